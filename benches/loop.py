@@ -36,8 +36,8 @@ F_TARGET = 6.0e9
 FC = 11e6               # crossover the pump code aims at (plan section 6)
 R1 = 8.2e3              # circuits/lpf.sp, before kr
 LOCK_PS, LOCK_CYCLES = 50.0, 32
-T_SIM = float(os.environ.get("LOOP_T_SIM_US", "0.5")) * 1e-6
-MAX_STEP = float(os.environ.get("LOOP_MAX_STEP_PS", "2")) * 1e-12
+T_SIM = float(os.environ.get("LOOP_T_SIM_US", "0.45")) * 1e-6
+MAX_STEP = float(os.environ.get("LOOP_MAX_STEP_PS", "3")) * 1e-12
 ERRORS = re.compile(r"(?mi)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
                     r"no such vector|unable to open|undefined parameter|singular matrix")
 
@@ -113,8 +113,24 @@ def pins(names, value):
     return [f"v{n} {n} 0 {{{'vdd' if bit else 0}}}" for n, bit in zip(names, bits(value, len(names)))]
 
 
+def ring_edges(run, name, nets):
+    """Frequency and duty of each net over its last four full periods, from the run's waveforms."""
+    import numpy as np
+    data = np.loadtxt(run.dir / f"{name}.dat")
+    found = {}
+    for k, net in enumerate(nets):
+        t, v = data[:, 2 * k], data[:, 2 * k + 1]
+        up, down = rising(t, v, run.vdd / 2), rising(t, -v, -run.vdd / 2)
+        if len(up) < 6:
+            continue
+        period = (up[-1] - up[-5]) / 4
+        highs = [d - u for u in up[-5:-1] for d in down if u < d < u + period]
+        found[net] = (1 / period, 100 * float(np.mean(highs)) / period if highs else math.nan)
+    return found
+
+
 def measure_bands(run):
-    """Frequency of every band at vctrl = vmid: one ring a band, one shared bias (its vctrl input drawn no current)."""
+    """Frequency and duty of every band at vctrl = vmid: one ring a band, one shared bias (vctrl draws no current)."""
     lines = ["vdd vdd 0 {vdd}", "vctl vctrl 0 {vdd/2}", "irf iref 0 20u",
              "xb iref vctrl vmid pb nb vbp vbn vhi vlo vdd 0 bias"]
     for net in ("iref", "vctrl", "vmid", "pb", "nb", "vbp", "vbn", "vhi", "vlo"):
@@ -122,18 +138,16 @@ def measure_bands(run):
     for b in range(16):
         lines.append(f"xv{b} vbp vbn " + " ".join("vdd" if bit else "0" for bit in bits(b, 4)) + f" osc{b} vdd 0 vco")
         lines.append(f"cl{b} osc{b} 0 3f")  # prescaler clock input, post-divider input and wire
-    lines.append(".tran 1p 3.2n 0 2p")
-    meas = [f".meas tran t{b} trig v(osc{b}) val={{vdd/2}} rise=3 targ v(osc{b}) val={{vdd/2}} rise=7"
-            for b in range(16)]
-    log = run.ngspice("bands", "\n".join(lines + meas))
-    freq = {}
-    for b in range(16):
-        m = re.search(rf"(?m)^t{b}\s*=\s*(\S+)", log)
-        if m and re.fullmatch(r"[-+0-9.eE]+", m[1]) and float(m[1]) > 0:
-            freq[b] = 4 / float(m[1])
-    if not freq:
-        fail("no band oscillated at vmid")
-    return freq
+    nets = [f"osc{b}" for b in range(16)]
+    # From the operating point, with each ring's first node (n1 of circuits/vco.sp) started low.
+    lines += [".ic " + " ".join(f"v(xv{b}.n1)=0" for b in range(16))]
+    lines += [".options method=trap", ".tran 1p 3n 0 2p", ".control", "run", "rusage time",
+              "wrdata bands.dat " + " ".join(f"v({n})" for n in nets), ".endc"]
+    run.ngspice("bands", "\n".join(lines))
+    found = ring_edges(run, "bands", nets)
+    if len(found) < 16:
+        fail(f"bands {sorted(b for b in range(16) if f'osc{b}' not in found)} did not oscillate at vmid")
+    return {b: found[f"osc{b}"][0] for b in range(16)}, {b: found[f"osc{b}"][1] for b in range(16)}
 
 
 def measure_kvco(run, band):
@@ -145,21 +159,18 @@ def measure_kvco(run, band):
         lines += [f"xb{k} iref{k} vc{k} vmid{k} pb{k} nb{k} vbp{k} vbn{k} vhi{k} vlo{k} vdd 0 bias",
                   f"xv{k} vbp{k} vbn{k} {code} osc{k} vdd 0 vco", f"cl{k} osc{k} 0 3f"]
         lines += [f"cw_{n}{k} {n}{k} 0 {{cw}}" for n in ("iref", "vc", "vmid", "pb", "nb", "vbp", "vbn", "vhi", "vlo")]
-    lines.append(".tran 1p 3.2n 0 2p")
-    lines += [f".meas tran t{k} trig v(osc{k}) val={{vdd/2}} rise=3 targ v(osc{k}) val={{vdd/2}} rise=7" for k in (1, 2)]
-    log = run.ngspice("kvco", "\n".join(lines))
-    f = []
-    for k in (1, 2):
-        m = re.search(rf"(?m)^t{k}\s*=\s*(\S+)", log)
-        if not m or not re.fullmatch(r"[-+0-9.eE]+", m[1]):
-            fail(f"the Kvco run found no period at vmid {'-+'[k - 1]} 50 mV")
-        f.append(4 / float(m[1]))
-    return (f[1] - f[0]) / 0.1
+    lines += [".ic v(xv1.n1)=0 v(xv2.n1)=0", ".options method=trap", ".tran 1p 2n 0 2p", ".control", "run", "rusage time",
+              "wrdata kvco.dat v(osc1) v(osc2)", ".endc"]
+    run.ngspice("kvco", "\n".join(lines))
+    found = ring_edges(run, "kvco", ["osc1", "osc2"])
+    if len(found) < 2:
+        fail("the Kvco run found no period at vmid -+ 50 mV")
+    return (found["osc2"][0] - found["osc1"][0]) / 0.1
 
 
 def loop_deck(run, band, icp):
     """The whole PLL, its logic pins held at the preset codes."""
-    lines = ["vdd vdd 0 pwl(0 0 0.2n {vdd})",
+    lines = ["vdd vdd 0 pwl(0 0 0.2n {vdd})",                          # power-on: the supply ramps from 0
              "vref ref 0 pulse(0 {vdd} 2.5n 20p 20p 1.98n 4n)",          # 250 MHz, 20 ps edges
              "irf iref 0 20u",                                          # the SoC sinks 20 uA
              "vrst rst_n 0 pwl(0 0 1n 0 1.02n {vdd})"]                  # rst_n released at the start
@@ -170,11 +181,13 @@ def loop_deck(run, band, icp):
              "clk_tile fb inwin refwin lor fbdead heal vhi vlo").split()
     lines += [f"cw_{n} {n} 0 {{cw}}" for n in ports]
     lines += [f".include {ROOT}/circuits/pll.sp", "xpll " + " ".join(ports) + " vdd 0 pll",
+              # from power-on (every node at 0: the PFD's and flops' latches have no operating point to
+              # converge to), with vctrl and the filter's capacitor at vmid, as the band search leaves them
               ".ic v(xpll.vctrl)={vdd/2} v(xpll.xlpf.nz)={vdd/2}",
-              ".save v(ref) v(fb) v(xpll.vctrl) v(clk_tile) i(vdd)",
+              ".save v(ref) v(fb) v(xpll.vctrl) v(vhi) v(vlo) i(vdd)",
               ".options method=trap",
               f".tran 1p {T_SIM:.4g} 0 {MAX_STEP:.4g} uic",
-              ".control", "run", "rusage time", "wrdata loop.dat v(ref) v(fb) v(xpll.vctrl) i(vdd)", ".endc"]
+              ".control", "run", "rusage time", "wrdata loop.dat v(ref) v(fb) v(xpll.vctrl) i(vdd) v(vhi) v(vlo)", ".endc"]
     return "\n".join(lines)
 
 
@@ -191,6 +204,7 @@ def analyse(run, t_release):
     import numpy as np
     data = np.loadtxt(run.dir / "loop.dat")
     t, ref, fb, vctrl, idd = data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7]
+    rails = (data[:, 9] > run.vdd / 2) | (data[:, 11] > run.vdd / 2)
     tr, tf = np.array(rising(t, ref, run.vdd / 2)), np.array(rising(t, fb, run.vdd / 2))
     if len(tf) < 2:
         fail("fb never ran")
@@ -202,6 +216,10 @@ def analyse(run, t_release):
     good = np.abs(np.nan_to_num(err, nan=1.0)) < LOCK_PS * 1e-12
     lock_at = next((k for k in range(len(tr) - LOCK_CYCLES + 1) if good[k:k + LOCK_CYCLES].all()), None)
     result = {"fb_edges": len(tf)}
+    # Time with vhi or vlo raised (the pump's compliance range left) while the loop acquires: the logic must not
+    # step the band on these (second review, case S2), so the datasheet records how long they last.
+    dt = np.diff(t, prepend=t[0])
+    result["rail_flag_ns"] = float(np.sum(dt[rails])) * 1e9
     if lock_at is not None:
         result["lock_us"] = (tr[lock_at] - t_release) * 1e6
         result["lock_held"] = int(good[lock_at:].all())
@@ -247,7 +265,7 @@ def main():
     parser.add_argument("--standin", default="", help="cells to replace by behavioural stand-ins (with --dev)")
     args = parser.parse_args()
     run = Run(args)
-    freq = measure_bands(run)
+    freq, duty = measure_bands(run)
     band = min(freq, key=lambda b: abs(freq[b] - F_TARGET))
     kvco = measure_kvco(run, band)
     if kvco <= 0:
@@ -256,7 +274,10 @@ def main():
     icp = min(7, max(0, round(icp_amps / 8e-6 - 1)))
     run.ngspice("loop", loop_deck(run, band, icp))
     result = analyse(run, t_release=1.02e-9)
-    figures = {"band": band, "f_band_ghz": freq[band] / 1e9, "kvco_ghz_per_v": kvco / 1e9, "icp_code": icp,
+    # b is a band number: a higher code must be a faster band (second review, case S5).
+    rising = int(all(freq[b + 1] > freq[b] for b in range(15)))
+    figures = {"band": band, "f_band_ghz": freq[band] / 1e9, "bands_rising": rising,
+               "f_band0_ghz": freq[0] / 1e9, "f_band15_ghz": freq[15] / 1e9, "vco_duty_pct": duty.get(band, math.nan), "kvco_ghz_per_v": kvco / 1e9, "icp_code": icp,
                "icp_ua": 8 * (1 + icp), **result, "t_sim_us": T_SIM * 1e6, "max_step_ps": MAX_STEP * 1e12,
                **{f"cpu_{name}_s": sec for name, sec in run.cpu.items()}}
     for name, value in figures.items():

@@ -1,0 +1,53 @@
+# Design failures
+
+Each failure met while designing Jorvane: what was seen, its cause, and the fix. A few lines each, newest last.
+
+## Sizing tables: inverter delays five times too long
+Seen: the first inverter-delay table gave 37 ps for 2 fins into 1 fF, where a 2-fin ring stage with 1 fF ran at
+10 ps. Cause: one 2-fin driver fed all forty inverters of the sweep, so every input edge was slow. Fix: each
+inverter has a driver of its own size (a fanout-of-one edge); sizing/sweep.py regenerated the table.
+
+## postdiv: /2 and /4 never started
+Seen: with /2 or /4 selected, clk_tile stayed still. Cause: the mux NAND3's inner nodes and the /2 divider's master
+node had the same name (nm2), so the divider's node was tied into the mux and stuck. Fix: the mux's nodes renamed
+(no1, no2); each block file is now read for nets with one device on them and for exactly one wire cap a net.
+
+## postdiv: /1 duty 47.8 % from a 50 % ring
+Cause: the rising edge through the mux path was slower than the falling edge with a 32/32-fin last stage.
+Fix: 40 pmos fins in the last stage: 50.2 %.
+
+## pfd: 8.4 ps between up and upb
+Cause: upb came through a 2-fin transmission gate, faster than up's 2-fin inverter. Fix: a 1-fin gate against a
+3-fin inverter: under 1 ps.
+
+## pfd check deck: no operating point at ss_cold, and silent aborts
+Seen: gmin and source stepping both failed on the PFD's two-state latches, so every transient was void; changing
+fb's PULSE per offset with alter gave "Timestep too small" with exit code 0. Cause: a latch has no single
+operating point; edges a few ps apart. Fix: start from power-on (uic, every node at 0), one transient with a PWL
+fb whose edges are kept apart, and a check that the run reached its last time point. The loop bench starts from
+power-on for the same reason.
+
+## postdiv check deck: false duty figures
+Seen: a first run printed an 11 % pulse. Cause: nutmeg's vector(n) is 0..n-1, not zeros, and the duty windows
+divided by a count of high pulses cut at the window's edges. Fix: vector(n)*0+1, and duty as mean high over
+mean high plus mean low.
+
+## bias: the ring's current went flat in the upper half of the band
+Cause: the first V-to-I stage pulled its current straight out of the vbp diode at about 0.22 V, so the nmos on
+vctrl ran out of drain headroom above 0.45 V. Fix: that current has its own low-VGS pmos diode and is mirrored
+into the vbn diode; the pmos part on vctrl is mirrored out of the same node.
+
+## vco: the b3 current step ran backwards
+Seen: f(b8) below f(b7), and Kvco/f of 0.65 /V on the upper half. Cause: with 24-fin inverters the inverters'
+own resistance limited each stage, so the rate rose less than the starving current. Fix: 48-fin inverters and
+b3 legs equal to the main legs: f(b8)/f(b7) = 1.093, Kvco/f 0.87 /V at vmid.
+
+## cp check deck: up and dn seemed 10..30 % apart
+Cause: with up measured alone, the dummy node fell and the matching amplifier's output moved the up cells'
+gate during the measurement. Fix: the deck measures Iup - Idn with both on, as in lock, and Idn alone: within
+0.25 % at mid code.
+
+## core check decks: a lost figure and a misread unit
+Cause: a vector made with let inside the loop lived in the transient's plot and went with destroy all; supply
+currents in mA were printed under mW names. Fix: the vector is made in the const plot before the first analysis,
+and the deck prints -I x vdd in mW.
