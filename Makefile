@@ -25,9 +25,9 @@ sizing:
 loop-dev:
 	$(PYTHON) benches/loop.py loop --dev --standin "$(STANDIN)"
 
-# The loop at tt with the maximum time step halved (3 ps -> 1.5 ps), to show the lock figure does not move.
+# The loop at tt with the maximum time step halved (4 ps -> 2 ps), to show the lock figure does not move.
 loop-halfstep:
-	LOOP_MAX_STEP_PS=1.5 $(SIGNOFF) sim $(CONFIG) loop --corner tt
+	LOOP_MAX_STEP_PS=2 $(PYTHON) benches/loop.py loop --dev --out build/loop-halfstep
 
 clean:
 	rm -rf build

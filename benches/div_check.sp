@@ -42,8 +42,9 @@ Cw_hc heal_clr 0 {cw}
 .options method=trap
 .control
 set noaskquit
-* every vector that must outlive a tran is made here, in the const plot (a vector first made after
-* a tran lives in that tran's plot and is gone after the next tran)
+* Loop state lives in the const plot. Each run measures in its own tran plot, passes its result out
+* through a shell variable, and is destroyed ("destroy all" makes const the current plot again), so
+* every update below lands in const.
 let errors = 0
 let falseheal = 0
 let fast_ok = 1
@@ -53,25 +54,13 @@ let flow = 99
 let going = 0
 let vd = 0.7
 let tc = 151.52e-12
-let pp = 0
-let ss = 0
 let nn = 0
-let v0 = 0
-let v1 = 0
-let v2 = 0
-let w0 = 0
-let w1 = 0
-let tstop = 0
-let tmax = 0
-let pw = 0
-let ff = 0
-let bad = 0
 let i = 0
 compose plist values 3 3 3 4 4 6
 compose slist values 0 1 3 0 3 0
 compose plow values 3 4 6
 compose flist values 8 9 10 11 12
-* ---------------- 6.6 GHz, every N --------------------------------------------------------
+* ---------------- 6.6 GHz, every N: four fb periods from the first rising edge ------------
 alter @vclk[pulse] = [ 0 0.7 0 15p 15p 60.76p 151.52p ]
 let i = 0
 while i lt 6
@@ -111,14 +100,8 @@ while i lt 6
     let tprev = tk
     let k = k + 1
   end
-  let errors = errors + bad
-  if bad gt 0
-    let fast_ok = 0
-  end
   meas tran hf find v(heal) at=$&tstop
-  if hf gt 0.35
-    let falseheal = falseheal + 1
-  end
+  let hflag = hf gt 0.35
   let fbper = 1e12*(t5 - t1)/4
   echo "fb_period_ps_n$&nn = $&fbper"
   if nn = 13
@@ -160,9 +143,17 @@ while i lt 6
     echo "power_prescaler_mw = $&pwp"
     echo "power_counters_mw = $&pwc"
   end
+  set b_run = "$&bad"
+  set h_run = "$&hflag"
+  destroy all
+  let errors = errors + $b_run
+  if $b_run gt 0
+    let fast_ok = 0
+  end
+  let falseheal = falseheal + $h_run
   let i = i + 1
 end
-* ---------------- 0.4 GHz, N = 12 16 24 (S = 0) ---------------------------------------------
+* ---------------- 0.4 GHz, N = 12 16 24 (S = 0): three fb periods ---------------------------
 let tc = 2.5e-9
 alter @vclk[pulse] = [ 0 0.7 0 15p 15p 1.235n 2.5n ]
 alter vs0 0
@@ -196,17 +187,19 @@ while i lt 3
     let tprev = tk
     let k = k + 1
   end
-  let errors = errors + bad
-  if bad gt 0
+  meas tran hf find v(heal) at=$&tstop
+  let hflag = hf gt 0.35
+  set b_run = "$&bad"
+  set h_run = "$&hflag"
+  destroy all
+  let errors = errors + $b_run
+  if $b_run gt 0
     let slow_ok = 0
   end
-  meas tran hf find v(heal) at=$&tstop
-  if hf gt 0.35
-    let falseheal = falseheal + 1
-  end
+  let falseheal = falseheal + $h_run
   let i = i + 1
 end
-* ---------------- reach: 8 to 12 GHz, N = 13, until the first failure ----------------------
+* ---------------- reach: 8 to 12 GHz, N = 13, three fb periods, until the first failure ------
 alter vp0 0.7
 alter vp1 0.7
 alter vp2 0
@@ -244,7 +237,9 @@ while i lt 5
       let tprev = tk
       let k = k + 1
     end
-    if bad gt 0
+    set b_run = "$&bad"
+    destroy all
+    if $b_run gt 0
       let going = 0
     else
       let fhigh = ff

@@ -119,7 +119,9 @@ else
     let badh = 1
   end
 end
-let errors = errors + badh
+set b_run = "$&badh"
+destroy all
+let errors = errors + $b_run
 alter @vkick[pwl] = [ 0 0 1 0 ]
 alter @vhc[pwl] = [ 0 0 1 0 ]
 alter @vrst[pwl] = [ 0 0 1n 0 1.015n 0.7 ]
@@ -162,7 +164,9 @@ while k lt 6
   let tprev = tk
   let k = k + 1
 end
-let errors = errors + bad
+set b_run = "$&bad"
+destroy all
+let errors = errors + $b_run
 alter @vkick[pwl] = [ 0 0 1 0 ]
 echo "errors_comp = $&errors"
 rusage time

@@ -11,6 +11,8 @@
 .param vdd=0.70 kr=1.0 kc=1.0
 .temp 25
 .options method=trap rshunt=1e11
+* rshunt: TSPC nodes float at DC; at ff_cold (and ss_cold) the operating point fails without a
+* shunt (1e12 is not enough at ff_cold). 1e11 ohm is 7 pA at 0.7 V, under the devices' leakage.
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 * ref: rising edges at 1, 5, 9 ns; the verdict on the 9 ns edge is registered at 11 ns
@@ -40,7 +42,7 @@ repeat 2
     alter @vfb[pulse] = [ 0 $&vd $&td 10p 10p $&pw 4n ]
     tran 5p 12n
     let res = -1
-    if length(time) gt 10
+    if time[length(time)-1] gt 11.9n
       meas tran v8 find v(inwin) at=8n
       meas tran v12 find v(inwin) at=12n
       let res = (v8 gt vd/2) + 2*(v12 gt vd/2)
@@ -80,7 +82,7 @@ alter @vfb[pulse] = [ 0 $&vd 1n 10p 10p 1.99n 4n ]
 alter @vrstb[pwl] = [ 0 0 0.5n 0 0.51n $&vd 10n $&vd 10.01n 0 ]
 tran 5p 12n
 let rok = 0
-if length(time) gt 10
+if time[length(time)-1] gt 11.9n
   meas tran vb find v(inwin) at=9.9n
   meas tran va find v(inwin) at=10.5n
   let rok = (vb gt vd/2) and (va lt vd/2)

@@ -36,8 +36,8 @@ F_TARGET = 6.0e9
 FC = 11e6               # crossover the pump code aims at (plan section 6)
 R1 = 8.2e3              # circuits/lpf.sp, before kr
 LOCK_PS, LOCK_CYCLES = 50.0, 32
-T_SIM = float(os.environ.get("LOOP_T_SIM_US", "0.45")) * 1e-6
-MAX_STEP = float(os.environ.get("LOOP_MAX_STEP_PS", "3")) * 1e-12
+T_SIM = float(os.environ.get("LOOP_T_SIM_US", "0.42")) * 1e-6
+MAX_STEP = float(os.environ.get("LOOP_MAX_STEP_PS", "4")) * 1e-12
 ERRORS = re.compile(r"(?mi)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
                     r"no such vector|unable to open|undefined parameter|singular matrix")
 
@@ -51,7 +51,7 @@ class Run:
     """Where the bench works, and the header and netlist it simulates."""
 
     def __init__(self, args):
-        self.dir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "loop-dev")
+        self.dir = Path(os.environ.get("SIGNOFF_DIR") or args.out)
         self.dir.mkdir(parents=True, exist_ok=True)
         if args.dev:
             self.vdd, self.kr = 0.70, 1.0
@@ -263,6 +263,7 @@ def main():
     parser.add_argument("bench", choices=["loop"])
     parser.add_argument("--dev", action="store_true", help="run at tt outside signoff")
     parser.add_argument("--standin", default="", help="cells to replace by behavioural stand-ins (with --dev)")
+    parser.add_argument("--out", default=str(ROOT / "build" / "loop-dev"), help="run folder (with --dev)")
     args = parser.parse_args()
     run = Run(args)
     freq, duty = measure_bands(run)

@@ -19,6 +19,9 @@
 .param vdd=0.70 kr=1.0 kc=1.0
 .temp 25
 .options method=trap rshunt=1e11
+* rshunt: TSPC nodes float at DC; at ff_cold (and ss_cold) the operating point fails without a
+* shunt (1e12 is not enough at ff_cold). 1e11 ohm is 7 pA at 0.7 V, under the devices' leakage.
+* 5 ps steps: with 20 ps steps the run aborts at reference edges (timestep too small at refb)
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vrefraw refraw 0 pulse(0 {vdd} 1n 10p 10p 1.99n 4n)
@@ -51,8 +54,9 @@ Cw_gate gate vss {cw}
 let vd = 0.70
 let h = vd/2
 tran 5p 840n
+* a run that stops short (aborted) counts as a failure; its figures are then void
 let fails = 1
-if length(time) gt 100
+if time[length(time)-1] gt 839n
   let fails = 0
 end
 * rstb_a: low before the 17 ns edge, high within 100 ps after it

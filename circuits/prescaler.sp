@@ -7,7 +7,8 @@
 *   heal_clr  active-high: clears only the heal flag; the compensators stay as they are
 *   pout      output to the counters, rising edge once every 4 or 5 clk cycles (high 2 or 3 clk, low 2)
 *   heal      latched status: a floating node flipped since the last reset or heal_clr
-* Figures: benches/div_check.sp (make div): division at 0.4 and 6.6 GHz, reach, heal repair and flag.
+* Figures: benches/div_check.sp (division at 0.4 and 6.6 GHz, reach) and benches/div_check_heal.sp
+* (heal repair and flag, division with the compensators on).
 *
 * State (q1 q2 q3), positive-edge TSPC flops (each gives out = the inverting gate of its first stage):
 *   q1+ = not(q2 or q3)   (F1)      q2+ = q1   (F2 gives q2b)      q3+ = q2 and mc   (F3)

@@ -8,7 +8,7 @@
 * Ports: ref fb rst_n clr hold_l gate_l refwin lor fbdead rstb_a hold gate vdd vss.
 * Figures: benches/refmon_check.sp. Flops clocked at 62.5 MHz or faster are TSPC (no node floats
 * over 8 ns); rstb_a's flops and refwin's last three stages (31 MHz and below) are static (refmon_dff).
-* Devices: 248 (92 here, 5 refmon_dff of 18, 6 refmon_tffr of 11).
+* Devices: 252 (96 here, 5 refmon_dff of 18, 6 refmon_tffr of 11).
 
 * refmon_dff: static master-slave D flop, rising clk (clkb its complement), active-low reset rn in
 * the master. The slave takes the reset while clk is high: in a ripple chain clocked by qn the reset
@@ -42,26 +42,27 @@ Cw_sf2 sf2 vss {cw}
 .ends refmon_dff
 
 * refmon_tffr: TSPC divide-by-2 (11 devices): o toggles on each rising clk (its D is its own output);
-* an active-low reset rn forces o high and holds it statically. A toggle loop has no DC solution
-* while clk is high, so every one sits in reset at the operating point (decks start with rst_n low).
-.subckt refmon_tffr clk rn o vdd vss
+* an active-high reset r forces o low and holds it statically. Low, so that a following stage's clock
+* (this o) rests low and no stage toggles when r falls. A toggle loop has no DC solution while clk is
+* high, so every one sits in reset at the operating point (decks start with rst_n low).
+.subckt refmon_tffr clk r o vdd vss
 Nt1p x1 o vdd vdd pmos_lvt l=21n nfin=1 ; input p-latch; 1 fin: at 250 MHz or less speed is no issue
 Nt2p x clk x1 vdd pmos_lvt l=21n nfin=1 ; clocked pmos of the input latch
 Nt1n x o vss vss nmos_lvt l=21n nfin=1 ; input latch pull-down
 Nt3p y clk vdd vdd pmos_lvt l=21n nfin=1 ; precharge while clk is low
 Nt2n y x ym vss nmos_lvt l=21n nfin=1 ; evaluate
 Nt3n ym clk vss vss nmos_lvt l=21n nfin=1 ; clocked foot
-Nt4p o y vdd vdd pmos_lvt l=21n nfin=1 ; output pull-up
+Nt4p op y vdd vdd pmos_lvt l=21n nfin=1 ; output pull-up
+Nt6p o r op vdd pmos_lvt l=21n nfin=1 ; reset: cuts the pull-up while r is high
 Nt4n o clk om vss nmos_lvt l=21n nfin=1 ; clocked output pull-down
-Nt5n om y on1 vss nmos_lvt l=21n nfin=1 ; output pull-down
-Nt6n on1 rn vss vss nmos_lvt l=21n nfin=1 ; reset: cuts the pull-down while rn is low
-Nt6p o rn vdd vdd pmos_lvt l=21n nfin=1 ; reset: holds o high while rn is low
+Nt5n om y vss vss nmos_lvt l=21n nfin=1 ; output pull-down
+Nt6n o r vss vss nmos_lvt l=21n nfin=1 ; reset: holds o low while r is high
 Cw_x1 x1 vss {cw}
 Cw_x x vss {cw}
 Cw_y y vss {cw}
 Cw_ym ym vss {cw}
 Cw_om om vss {cw}
-Cw_on1 on1 vss {cw}
+Cw_op op vss {cw}
 .ends refmon_tffr
 
 .subckt refmon ref fb rst_n clr hold_l gate_l refwin lor fbdead rstb_a hold gate vdd vss
@@ -77,15 +78,16 @@ Nra1p rg qa2n vdd vdd pmos_lvt l=21n nfin=4 ; rstb_a = NOR(qa2n, rst); 4 fins in
 Nra2p rstb_a rst rg vdd pmos_lvt l=21n nfin=4 ; series pmos of the NOR
 Nra1n rstb_a qa2n vss vss nmos_lvt l=21n nfin=2 ; NOR pull-down, 2 fins (parallel pair)
 Nra2n rstb_a rst vss vss nmos_lvt l=21n nfin=2 ; NOR pull-down from rst_n: assertion needs no ref edge
-* --- refwin: ref/64 by six ripple stages, the first on ref's falling edge (clock refb)
-XW1 refb rstb_a w1 vdd vss refmon_tffr
-XW2 w1 rstb_a w2 vdd vss refmon_tffr
-XW3 w2 rstb_a w3 vdd vss refmon_tffr
+* --- refwin: ref/64 by six ripple stages, the first on ref's falling edge (clock refb); a free-running
+* divider (its phase is free), held by rst_n so that the operating point is defined
+XW1 refb rst w1 vdd vss refmon_tffr
+XW2 w1 rst w2 vdd vss refmon_tffr
+XW3 w2 rst w3 vdd vss refmon_tffr
 Niw3p w3b w3 vdd vdd pmos_lvt l=21n nfin=1 ; complement clock for the first static stage
 Niw3n w3b w3 vss vss nmos_lvt l=21n nfin=1 ; 1 fin: 31 MHz
-XW4 w4n w3 w3b rstb_a w4 w4n vdd vss refmon_dff
-XW5 w5n w4n w4 rstb_a w5 w5n vdd vss refmon_dff
-XW6 w6n w5n w5 rstb_a refwin w6n vdd vss refmon_dff
+XW4 w4n w3 w3b rst_n w4 w4n vdd vss refmon_dff
+XW5 w5n w4n w4 rst_n w5 w5n vdd vss refmon_dff
+XW6 w6n w5n w5 rst_n refwin w6n vdd vss refmon_dff
 * --- lor: each ref rising edge charges Ct through Nlsw for a pulse of three inverter delays;
 * Rt drains it; the timer inverter trips at about vdd/2, i.e. Rt Ct ln 2 after the last edge.
 Nlp1p la2 refb vdd vdd pmos_lvt l=21n nfin=1 ; pulse line, 1 fin: about 4 ps a stage (sizing/inv_delay_tt.csv)
@@ -115,8 +117,9 @@ Nlk4n lor rst vss vss nmos_lvt l=21n nfin=1 ; NOR3 pull-down
 Nlk5n lor lorb vss vss nmos_lvt l=21n nfin=1 ; NOR3 pull-down
 * --- fbdead. fb's rising edge sets the fb-seen latch X (a NAND latch, set by a 3-stage pulse);
 * Z = not X, sampled on each ref rising edge (TSPC, rst clears it to 0 = seen). Z = 0 clears X and
-* holds the counter at 111; while Z = 1 the counter steps down on each ref falling edge and reaches
-* 000 on the falling edge after the 8th ref edge with no fb edge; that sets the fbdead latch.
+* holds the counter at 000; while Z = 1 (released just after a rising edge) the counter steps down
+* on each ref falling edge, 000 -> 111 -> ... -> 001 after 7 steps: the falling edge after the 8th ref
+* edge with no fb edge; count 001 sets the fbdead latch.
 Nfp1p fbb fb vdd vdd pmos_lvt l=21n nfin=1 ; pulse line, 1 fin
 Nfp1n fbb fb vss vss nmos_lvt l=21n nfin=1 ; pulse line
 Nfp2p fb2 fbb vdd vdd pmos_lvt l=21n nfin=1 ; pulse line
@@ -148,14 +151,18 @@ Nfz5p z rst zp vdd pmos_lvt l=21n nfin=1 ; reset: cuts the pull-up while rst is 
 Nfz4n z ref zm vss nmos_lvt l=21n nfin=1 ; clocked output pull-down
 Nfz5n zm zy vss vss nmos_lvt l=21n nfin=1 ; output pull-down
 Nfz6n z rst vss vss nmos_lvt l=21n nfin=1 ; reset: holds z low while rst is high
-* counter: three TSPC stages with reset to 111, the first on ref's falling edge
-XC1 refb z c1 vdd vss refmon_tffr
-XC2 c1 z c2 vdd vss refmon_tffr
-XC3 c2 z c3 vdd vss refmon_tffr
-Nfd1p fd1 c1 vdd vdd pmos_lvt l=21n nfin=1 ; fset = NOR3(c1, c2, c3): count 000
+* counter: three TSPC stages held at 000 while zb is high, the first on ref's falling edge
+Nzbp zb z vdd vdd pmos_lvt l=21n nfin=1 ; zb = not z, the counter's reset; 1 fin
+Nzbn zb z vss vss nmos_lvt l=21n nfin=1 ; 1 fin
+XC1 refb zb c1 vdd vss refmon_tffr
+XC2 c1 zb c2 vdd vss refmon_tffr
+XC3 c2 zb c3 vdd vss refmon_tffr
+Nc1bp c1b c1 vdd vdd pmos_lvt l=21n nfin=1 ; c1b = not c1, for the decode
+Nc1bn c1b c1 vss vss nmos_lvt l=21n nfin=1 ; 1 fin
+Nfd1p fd1 c1b vdd vdd pmos_lvt l=21n nfin=1 ; fset = NOR3(c1b, c2, c3): count 001
 Nfd2p fd2 c2 fd1 vdd pmos_lvt l=21n nfin=1 ; NOR3 series pmos
 Nfd3p fset c3 fd2 vdd pmos_lvt l=21n nfin=1 ; NOR3 series pmos
-Nfd1n fset c1 vss vss nmos_lvt l=21n nfin=1 ; NOR3 pull-down
+Nfd1n fset c1b vss vss nmos_lvt l=21n nfin=1 ; NOR3 pull-down
 Nfd2n fset c2 vss vss nmos_lvt l=21n nfin=1 ; NOR3 pull-down
 Nfd3n fset c3 vss vss nmos_lvt l=21n nfin=1 ; NOR3 pull-down
 * fbdead latch: fdb = NOR(fset, fbdead); fbdead = NOR(clr, rst, fdb)
@@ -229,7 +236,9 @@ Cw_zym zym vss {cw}
 Cw_zp zp vss {cw}
 Cw_zm zm vss {cw}
 Cw_z z vss {cw}
+Cw_zb zb vss {cw}
 Cw_c1 c1 vss {cw}
+Cw_c1b c1b vss {cw}
 Cw_c2 c2 vss {cw}
 Cw_c3 c3 vss {cw}
 Cw_fd1 fd1 vss {cw}

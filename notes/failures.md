@@ -51,3 +51,25 @@ gate during the measurement. Fix: the deck measures Iup - Idn with both on, as i
 Cause: a vector made with let inside the loop lived in the transient's plot and went with destroy all; supply
 currents in mA were printed under mW names. Fix: the vector is made in the const plot before the first analysis,
 and the deck prints -I x vdd in mW.
+
+## counters: a TSPC flop that never toggled
+Cause: the clocked pmos sat at the top of the first stage's pull-up stack; when the output fell with the clock
+high, charge from the stack's inner node lifted the first-stage node. Fix: in every TSPC flop of the prescaler and
+counters the clocked device sits next to that node.
+
+## counters: fb alternating between 17 and 12 clock cycles
+Cause: the load device (T and p) next to the first-stage node dumped its stored charge onto it while it floated
+low. Fix: that device moved to the vss end of the stack.
+
+## counters: a short first fb period after reset
+Cause: rstb in series in the second-stage stack, so its release with pout high let the flops evaluate stale
+first-stage values (12 clocks where 13 or 15 were due). Fix: a shared rst inverter holds the first-stage node low
+and the second-stage node high in reset.
+
+## divider check deck: "Timestep too small" at 0.4 GHz
+Seen: with a maximum step of 10 ps or more the 0.4 GHz runs aborted on the prescaler's first-stage node. Fix:
+5 ps maximum step; the operating point of the latches does not converge either, so the decks start from uic.
+
+## divider check deck: a run with the wrong P
+Cause: nutmeg's let treats > and < as redirections, and a vector first made after a tran goes with the next one.
+Fix: gt and lt; each run's results leave through set variables before destroy all.
