@@ -3,9 +3,9 @@
 * at vmid its duty, Kvco, Kvco/f and the power of vco and bias. The pump is checked in core_check_cp.sp.
 * Run: ngspice -b core_check.sp (from benches/, with a .spiceinit loading the BSIM-CMG OSDI model).
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.include ../circuits/wires_1x.spice
-.include ../circuits/bias.sp
-.include ../circuits/vco.sp
+.include circuits/wires_1x.spice
+.include circuits/bias.sp
+.include circuits/vco.sp
 .temp 25
 .param vdd=0.70 kr=1.0 kc=1.0
 vddb vddb 0 {vdd}

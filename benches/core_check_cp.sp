@@ -5,10 +5,10 @@
 * Currents: up and dn both on for 2 ns give Iup - Idn (the dummy branch is left alone, as in lock);
 * dn alone for 2 ns gives Idn. Run: ngspice -b core_check_cp.sp (from benches/).
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.include ../circuits/wires_1x.spice
-.include ../circuits/bias.sp
-.include ../circuits/cp.sp
-.include ../circuits/lpf.sp
+.include circuits/wires_1x.spice
+.include circuits/bias.sp
+.include circuits/cp.sp
+.include circuits/lpf.sp
 .temp 25
 .param vdd=0.70 kr=1.0 kc=1.0
 vddb vddb 0 {vdd}

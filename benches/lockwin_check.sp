@@ -6,8 +6,8 @@
 * each also by sign (_neg: fb early, _pos: fb late), resolution 2.5 ps; unsteady_points counts errors
 * whose two verdicts differ; rstb_clear_ok; sim_failures.
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.include ../circuits/wires_1x.spice
-.include ../circuits/lockwin.sp
+.include circuits/wires_1x.spice
+.include circuits/lockwin.sp
 .param vdd=0.70 kr=1.0 kc=1.0
 .temp 25
 .options method=trap rshunt=1e11

@@ -51,7 +51,7 @@ class Run:
     """Where the bench works, and the header and netlist it simulates."""
 
     def __init__(self, args):
-        self.dir = Path(os.environ.get("SIGNOFF_DIR") or args.out)
+        self.dir = Path(os.environ.get("SIGNOFF_DIR") or args.out).resolve()
         self.dir.mkdir(parents=True, exist_ok=True)
         if args.dev:
             self.vdd, self.kr = 0.70, 1.0

@@ -12,8 +12,8 @@
 * The run starts from zero (uic): the gates settle before the first edge at 1 ns.
 * Run from a folder that holds the project's .spiceinit: ngspice -b benches/pfd_check.sp
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.include ../circuits/wires_1x.spice
-.include ../circuits/pfd.sp
+.include circuits/wires_1x.spice
+.include circuits/pfd.sp
 .param vdd=0.70 kr=1.0 kc=1.0
 .temp 25
 .options method=trap

@@ -15,8 +15,8 @@
 * ideal source, mean of the two runs) and runs_ok (transients that reached their end: 2 expected).
 * Run from a folder that holds the project's .spiceinit: ngspice -b benches/postdiv_check.sp
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.include ../circuits/wires_1x.spice
-.include ../circuits/postdiv.sp
+.include circuits/wires_1x.spice
+.include circuits/postdiv.sp
 .param vdd=0.70 kr=1.0 kc=1.0
 .param pwosc=60p
 .temp 25

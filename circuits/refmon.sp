@@ -6,7 +6,7 @@
 *   rstb_a  rst_n asserted at once, released on the second ref rising edge after it (two flops);
 *   hold = hold_l or lor or fbdead;  gate = gate_l and not (lor or fbdead)  (static gates, no fb).
 * Ports: ref fb rst_n clr hold_l gate_l refwin lor fbdead rstb_a hold gate vdd vss.
-* Figures: benches/refmon_check.sp. Flops clocked at 62.5 MHz or faster are TSPC (no node floats
+* Figures: benches refmon_cases (duties, every corner) and refmon (timer, mismatch seeds). Flops clocked at 62.5 MHz or faster are TSPC (no node floats
 * over 8 ns); rstb_a's flops and refwin's last three stages (31 MHz and below) are static (refmon_dff).
 * Devices: 252 (96 here, 5 refmon_dff of 18, 6 refmon_tffr of 11).
 

@@ -1,0 +1,87 @@
+#!/usr/bin/env python3
+"""Bench refmon: the lost-reference timer, once for each named mismatch seed, at one corner.
+
+A command bench (signoff/pll.toml, bench refmon, cell refmon): reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST,
+puts a 20 mV sigma threshold offset on every device (benches/mismatch.py) and runs one short transient a seed
+in $SIGNOFF_DIR. The reference runs 250 MHz from 1 ns (rst_n released at 6.5 ns, fb in lock) and stops after
+its edge at 21 ns. Prints lor_trip_periods once a seed: reference periods from that last edge to lor
+(rows lor_trip, at most 8, and lor_trip_floor, at least 3). A seed whose lor rose while the reference ran prints
+nan. Exits non-zero when a simulation fails.
+"""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import mismatch  # noqa: E402
+
+ERRORS = re.compile(r"(?mi)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|unable to open|"
+                    r"undefined parameter")
+LAST_EDGE_NS, PERIOD_NS = 21.0, 4.0
+
+DECK = """* refmon lost-reference timer, seed {seed}
+.include {header}
+.option seed={seed}
+.include cells_mm.spice
+.options method=trap rshunt=1e11
+* rshunt: TSPC nodes float at DC; the cold corners' operating point needs it (7 pA at 0.7 V)
+Vdd vdd 0 {{vdd}}
+Vss vss 0 0
+Vrefraw refraw 0 pulse(0 {{vdd}} 1n 10p 10p 1.99n 4n)
+Vrefen refen 0 pwl(0 1 24n 1 24.01n 0)
+Bref ref 0 v = v(refraw)*v(refen)
+Bfb fb 0 v = v(refraw)
+Vrst_n rst_n 0 pwl(0 0 6.5n 0 6.51n {{vdd}})
+Vclr clr 0 0
+Vhold_l hold_l 0 0
+Vgate_l gate_l 0 {{vdd}}
+Xrm ref fb rst_n clr hold_l gate_l refwin lor fbdead rstb_a hold gate vdd vss refmon
+""" + "".join(f"Cw_{n} {n} vss {{{{cw}}}}\n" for n in
+              "ref fb rst_n clr hold_l gate_l refwin lor fbdead rstb_a hold gate".split()) + """.tran 5p 62n
+.control
+run
+let h = v(vdd)[0]/2
+meas tran lr_early max v(lor) from=14n to=21n
+meas tran lr_t when v(lor)=h rise=1 td=22n
+let reached = time[length(time)-1]
+echo "reached = $&reached"
+.endc
+.end
+"""
+
+
+def value(log, name):
+    m = re.search(rf"(?m)^{name}\s*=\s*([-+0-9.eE]+)", log)
+    return float(m[1]) if m else None
+
+
+def main():
+    try:
+        header, netlist = os.environ["SIGNOFF_HEADER"], Path(os.environ["SIGNOFF_NETLIST"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        sys.exit(f"refmon bench: {missing} is not set; run it through signoff")
+    (folder / "cells_mm.spice").write_text(mismatch.with_offsets(netlist.read_text()))
+    for seed in mismatch.SEEDS:
+        deck = folder / f"seed{seed}.sp"
+        deck.write_text(DECK.format(seed=seed, header=header))
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+        log = done.stdout + done.stderr
+        (folder / f"seed{seed}.log").write_text(log)
+        reached = value(log, "reached")
+        if done.returncode or ERRORS.search(log) or reached is None or reached < 61.9e-9:
+            sys.exit(f"refmon bench: the run of seed {seed} failed; see {folder}/seed{seed}.log")
+        early, trip = value(log, "lr_early"), value(log, "lr_t")
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        if early is None or early > vdd / 2 or trip is None:
+            print(f"note: seed {seed}: lor rose while the reference ran, or not within 10 periods", file=sys.stderr)
+            periods = float("nan")
+        else:
+            periods = (trip * 1e9 - LAST_EDGE_NS) / PERIOD_NS
+        print(f"lor_trip_periods = {periods:.4g}")
+
+
+if __name__ == "__main__":
+    main()
