@@ -2,7 +2,8 @@
 
 The specification's mismatch is a 20 mV sigma threshold offset. Each ASAP7 device line gets
 delvtrand={agauss(0, 0.02, 1)}; ngspice draws it anew for every instance of every subcircuit, from the
-generator that `.option seed=S` starts, so a seed names one whole sample of the circuit.
+generator that the deck's first `.option seed=S` starts (a later one is ignored), so a seed names one whole
+sample of the circuit.
 """
 import re
 
@@ -20,3 +21,9 @@ def with_offsets(netlist: str) -> str:
             line = f"{body.rstrip()} delvtrand={{agauss(0, {SIGMA_V}, 1)}}{comment}"
         out.append(line)
     return "\n".join(out)
+
+
+def seeded(header: str, seed: int) -> str:
+    """The corner's header with its seed option set to this seed (ngspice keeps the first one it reads)."""
+    text, count = re.subn(r"(?im)^(\.options?\s.*\bseed\s*=\s*)\d+", rf"\g<1>{seed}", header)
+    return text if count else f".option seed={seed}\n{header}"

@@ -22,8 +22,7 @@ ERRORS = re.compile(r"(?mi)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timeste
 LAST_EDGE_NS, PERIOD_NS = 21.0, 4.0
 
 DECK = """* refmon lost-reference timer, seed {seed}
-.include {header}
-.option seed={seed}
+.include header_seed{seed}.spice
 .include cells_mm.spice
 .options method=trap rshunt=1e11
 * rshunt: TSPC nodes float at DC; the cold corners' operating point needs it (7 pA at 0.7 V)
@@ -65,8 +64,10 @@ def main():
         sys.exit(f"refmon bench: {missing} is not set; run it through signoff")
     (folder / "cells_mm.spice").write_text(mismatch.with_offsets(netlist.read_text()))
     for seed in mismatch.SEEDS:
+        # ngspice keeps the first `.option seed`: the header's own line is the one that takes this seed
+        (folder / f"header_seed{seed}.spice").write_text(mismatch.seeded(Path(header).read_text(), seed))
         deck = folder / f"seed{seed}.sp"
-        deck.write_text(DECK.format(seed=seed, header=header))
+        deck.write_text(DECK.format(seed=seed))
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
         log = done.stdout + done.stderr
         (folder / f"seed{seed}.log").write_text(log)
