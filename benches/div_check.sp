@@ -11,7 +11,7 @@
 * periods each); reach at 8 to 12 GHz (N = 13: both moduli, three periods) until the first failure.
 * Steps: at most Tclk/50, and at most 5 ps (larger steps stop ngspice with "Timestep too small").
 * The heal checks are benches/div_check_heal.sp. Run from the repository root:
-* ngspice -b benches/div_check.sp (with a .spiceinit as in notes/tools-and-kit.md).
+* make check-div_check (ngspice from the project root, with the kit's OSDI models loaded).
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .include circuits/wires_1x.spice
 .include circuits/prescaler.sp

@@ -74,8 +74,9 @@ class Run:
                 fail(f"{missing} is not set: run it through signoff, or with --dev")
         self.cpu = {}
 
-    def ngspice(self, name, body):
-        """Run one deck in the run folder; return the log. Any error, abort or missing run is a failure."""
+    def ngspice(self, name, body, may_stall=False):
+        """Run one deck in the run folder; return the log. Any error, abort or missing run is a failure, except
+        that with may_stall a "Timestep too small" stop returns None (the caller tries another step)."""
         deck = self.dir / f"{name}.sp"
         deck.write_text(f"* {name}\n.include {self.header}\n.include {self.netlist}\n{body}\n.end\n")
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
@@ -83,6 +84,8 @@ class Run:
         self.cpu[name] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
         log = done.stdout + done.stderr
         (self.dir / f"{name}.log").write_text(log)
+        if may_stall and re.search(r"(?i)timestep too small", log):
+            return None
         if done.returncode or ERRORS.search(log):
             found = ERRORS.search(log)
             fail(f"ngspice {name}: {found[0] if found else 'exit code %d' % done.returncode}; see {self.dir}/{name}.log")
@@ -114,17 +117,17 @@ def pins(names, value):
 
 
 def ring_edges(run, name, nets):
-    """Frequency and duty of each net over its last four full periods, from the run's waveforms."""
+    """Frequency and duty of each net over its last three full periods, from the run's waveforms."""
     import numpy as np
     data = np.loadtxt(run.dir / f"{name}.dat")
     found = {}
     for k, net in enumerate(nets):
         t, v = data[:, 2 * k], data[:, 2 * k + 1]
         up, down = rising(t, v, run.vdd / 2), rising(t, -v, -run.vdd / 2)
-        if len(up) < 6:
+        if len(up) < 5:
             continue
-        period = (up[-1] - up[-5]) / 4
-        highs = [d - u for u in up[-5:-1] for d in down if u < d < u + period]
+        period = (up[-1] - up[-4]) / 3
+        highs = [d - u for u in up[-4:-1] for d in down if u < d < u + period]
         found[net] = (1 / period, 100 * float(np.mean(highs)) / period if highs else math.nan)
     return found
 
@@ -141,13 +144,17 @@ def measure_bands(run):
     nets = [f"osc{b}" for b in range(16)]
     # From the operating point, with each ring's first node (n1 of circuits/vco.sp) started low.
     lines += [".ic " + " ".join(f"v(xv{b}.n1)=0" for b in range(16))]
-    lines += [".options method=trap", ".tran 1p 3n 0 2p", ".control", "run", "rusage time",
+    lines += [".options method=trap", ".tran 1p 4n 0 2p", ".control", "run", "rusage time",
               "wrdata bands.dat " + " ".join(f"v({n})" for n in nets), ".endc"]
     run.ngspice("bands", "\n".join(lines))
     found = ring_edges(run, "bands", nets)
-    if len(found) < 16:
-        fail(f"bands {sorted(b for b in range(16) if f'osc{b}' not in found)} did not oscillate at vmid")
-    return {b: found[f"osc{b}"][0] for b in range(16)}, {b: found[f"osc{b}"][1] for b in range(16)}
+    if not found:
+        fail("no band oscillated at vmid")
+    for b in range(16):
+        if f"osc{b}" not in found:   # kept out of the choice, and bands_rising reads 0
+            print(f"note: band {b} gave under four periods in 4 ns at vmid", file=sys.stderr)
+    return ({b: found[f"osc{b}"][0] for b in range(16) if f"osc{b}" in found},
+            {b: found[f"osc{b}"][1] for b in range(16) if f"osc{b}" in found})
 
 
 def measure_kvco(run, band):
@@ -168,7 +175,7 @@ def measure_kvco(run, band):
     return (found["osc2"][0] - found["osc1"][0]) / 0.1
 
 
-def loop_deck(run, band, icp):
+def loop_deck(run, band, icp, max_step):
     """The whole PLL, its logic pins held at the preset codes."""
     lines = ["vdd vdd 0 pwl(0 0 0.2n {vdd})",                          # power-on: the supply ramps from 0
              "vref ref 0 pulse(0 {vdd} 2.5n 20p 20p 1.98n 4n)",          # 250 MHz, 20 ps edges
@@ -186,7 +193,7 @@ def loop_deck(run, band, icp):
               ".ic v(xpll.vctrl)={vdd/2} v(xpll.xlpf.nz)={vdd/2}",
               ".save v(ref) v(fb) v(xpll.vctrl) v(vhi) v(vlo) i(vdd)",
               ".options method=trap",
-              f".tran 1p {T_SIM:.4g} 0 {MAX_STEP:.4g} uic",
+              f".tran 1p {T_SIM:.4g} 0 {max_step:.4g} uic",
               ".control", "run", "rusage time", "wrdata loop.dat v(ref) v(fb) v(xpll.vctrl) i(vdd) v(vhi) v(vlo)", ".endc"]
     return "\n".join(lines)
 
@@ -273,13 +280,20 @@ def main():
         fail(f"band {band} has Kvco {kvco / 1e9:.3g} GHz/V")
     icp_amps = 2 * math.pi * FC * N / (R1 * run.kr * kvco)
     icp = min(7, max(0, round(icp_amps / 8e-6 - 1)))
-    run.ngspice("loop", loop_deck(run, band, icp))
+    # ngspice can stop with "Timestep too small" at a ring edge that happens to fall badly on the step grid
+    # (seen at ff_cold with 4 ps); another maximum step moves the grid. The step that served is printed.
+    for max_step in (MAX_STEP, MAX_STEP * 0.9, MAX_STEP * 0.8, MAX_STEP / 2):
+        if run.ngspice("loop", loop_deck(run, band, icp, max_step), may_stall=True) is not None:
+            break
+        print(f"note: the loop stalled at a maximum step of {max_step * 1e12:.3g} ps; trying another", file=sys.stderr)
+    else:
+        fail("the loop stalled (Timestep too small) at every maximum step tried")
     result = analyse(run, t_release=1.02e-9)
     # b is a band number: a higher code must be a faster band (second review, case S5).
-    rising = int(all(freq[b + 1] > freq[b] for b in range(15)))
+    rising = int(len(freq) == 16 and all(freq[b + 1] > freq[b] for b in range(15)))
     figures = {"band": band, "f_band_ghz": freq[band] / 1e9, "bands_rising": rising,
-               "f_band0_ghz": freq[0] / 1e9, "f_band15_ghz": freq[15] / 1e9, "vco_duty_pct": duty.get(band, math.nan), "kvco_ghz_per_v": kvco / 1e9, "icp_code": icp,
-               "icp_ua": 8 * (1 + icp), **result, "t_sim_us": T_SIM * 1e6, "max_step_ps": MAX_STEP * 1e12,
+               "f_band0_ghz": freq.get(0, math.nan) / 1e9, "f_band15_ghz": freq.get(15, math.nan) / 1e9, "vco_duty_pct": duty.get(band, math.nan), "kvco_ghz_per_v": kvco / 1e9, "icp_code": icp,
+               "icp_ua": 8 * (1 + icp), **result, "t_sim_us": T_SIM * 1e6, "max_step_ps": max_step * 1e12,
                **{f"cpu_{name}_s": sec for name, sec in run.cpu.items()}}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

@@ -24,9 +24,9 @@ LAST_EDGE_NS, PERIOD_NS = 21.0, 4.0
 DECK = """* refmon lost-reference timer, seed {seed}
 .include header_seed{seed}.spice
 .include cells_mm.spice
-.options method=trap rshunt=1e11
-* rshunt: TSPC nodes float at DC; the cold corners' operating point needs it (7 pA at 0.7 V)
-Vdd vdd 0 {{vdd}}
+.options method=trap
+* from power-on (uic, the supply ramps in 0.2 ns, rst_n low): the TSPC nodes have no operating point at cold
+Vdd vdd 0 pwl(0 0 0.2n {{vdd}})
 Vss vss 0 0
 Vrefraw refraw 0 pulse(0 {{vdd}} 1n 10p 10p 1.99n 4n)
 Vrefen refen 0 pwl(0 1 24n 1 24.01n 0)
@@ -38,10 +38,10 @@ Vhold_l hold_l 0 0
 Vgate_l gate_l 0 {{vdd}}
 Xrm ref fb rst_n clr hold_l gate_l refwin lor fbdead rstb_a hold gate vdd vss refmon
 """ + "".join(f"Cw_{n} {n} vss {{{{cw}}}}\n" for n in
-              "ref fb rst_n clr hold_l gate_l refwin lor fbdead rstb_a hold gate".split()) + """.tran 5p 62n
+              "ref fb rst_n clr hold_l gate_l refwin lor fbdead rstb_a hold gate".split()) + """.tran 5p 62n uic
 .control
 run
-let h = v(vdd)[0]/2
+let h = v(vdd)[length(time)-1]/2
 meas tran lr_early max v(lor) from=14n to=21n
 meas tran lr_t when v(lor)=h rise=1 td=22n
 let reached = time[length(time)-1]

@@ -14,10 +14,10 @@
 *               (228 ns) or lor (316 ns) high, hold = 1 and gate = 0 whatever hold_l and gate_l say.
 * Prints rstb_a_release_ok, fbdead_false_trips, fbdead_trip_periods, fbdead_held, fbdead_clear_ok,
 * lor_false_trips, lor_trip_periods, lor_reraise_ok, lor_held, lor_clear_ok, hold_gate_errors, run_ok.
-.options method=trap rshunt=1e11
-* rshunt: TSPC nodes float at DC; at the cold corners the operating point fails without a shunt.
-* 1e11 ohm is 7 pA at 0.7 V, under the devices' leakage.
-Vdd vdd 0 {vdd}
+.options method=trap
+* From power-on (uic: every node at 0, the supply ramps in 0.2 ns, rst_n low): the TSPC nodes and latches have
+* no operating point that converges at the cold corners.
+Vdd vdd 0 pwl(0 0 0.2n {vdd})
 Vss vss 0 0
 Vrefraw refraw 0 pulse(0 {vdd} 1n 10p 10p 1.99n 4n)
 Vrefen refen 0 pwl(0 1 288n 1 288.01n 0 336n 0 336.01n 1)
@@ -44,10 +44,10 @@ Cw_fbdead fbdead vss {cw}
 Cw_rstb_a rstb_a vss {cw}
 Cw_hold hold vss {cw}
 Cw_gate gate vss {cw}
-.tran 5p 400n
+.tran 5p 400n uic
 .control
 run
-let h = v(vdd)[0]/2
+let h = v(vdd)[length(time)-1]/2
 * a run that stops short (aborted) counts as a failure
 let run_ok = time[length(time)-1] gt 399n
 meas tran ra_t when v(rstb_a)=h rise=1
