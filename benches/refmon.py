@@ -3,8 +3,8 @@
 
 A command bench (signoff/pll.toml, bench refmon, cell refmon): reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST,
 puts a 20 mV sigma threshold offset on every device (benches/mismatch.py) and runs one short transient a seed
-in $SIGNOFF_DIR. The reference runs 250 MHz from 1 ns (rst_n released at 6.5 ns, fb in lock) and stops after
-its edge at 21 ns. Prints lor_trip_periods once a seed: reference periods from that last edge to lor
+in $SIGNOFF_DIR. The reference runs 250 MHz from 1 ns (rst_n released at 10.5 ns, fb in lock) and stops after
+its edge at 25 ns. Prints lor_trip_periods once a seed: reference periods from that last edge to lor
 (rows lor_trip, at most 8, and lor_trip_floor, at least 3). A seed whose lor rose while the reference ran prints
 nan. Exits non-zero when a simulation fails.
 """
@@ -17,9 +17,11 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import mismatch  # noqa: E402
 
-ERRORS = re.compile(r"(?mi)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|unable to open|"
-                    r"undefined parameter")
-LAST_EDGE_NS, PERIOD_NS = 21.0, 4.0
+ERRORS = re.compile(r"(?mi)^\s*(error\b(?!: measure)|fatal\b)|simulation\(s\) aborted|unable to open|undefined parameter")
+LAST_EDGE_NS, PERIOD_NS, END_NS = 25.0, 4.0, 68.0
+# ngspice can stop with "Timestep too small" at a reference edge that falls badly on the step grid (seen at
+# ff_cold); each seed's run tries these maximum steps in turn.
+STEPS_PS = (5, 4, 3, 2)
 
 DECK = """* refmon lost-reference timer, seed {seed}
 .include header_seed{seed}.spice
@@ -29,21 +31,21 @@ DECK = """* refmon lost-reference timer, seed {seed}
 Vdd vdd 0 pwl(0 0 0.2n {{vdd}})
 Vss vss 0 0
 Vrefraw refraw 0 pulse(0 {{vdd}} 1n 10p 10p 1.99n 4n)
-Vrefen refen 0 pwl(0 1 24n 1 24.01n 0)
+Vrefen refen 0 pwl(0 1 28n 1 28.01n 0)
 Bref ref 0 v = v(refraw)*v(refen)
 Bfb fb 0 v = v(refraw)
-Vrst_n rst_n 0 pwl(0 0 6.5n 0 6.51n {{vdd}})
+Vrst_n rst_n 0 pwl(0 0 10.5n 0 10.51n {{vdd}})
 Vclr clr 0 0
 Vhold_l hold_l 0 0
 Vgate_l gate_l 0 {{vdd}}
 Xrm ref fb rst_n clr hold_l gate_l refwin lor fbdead rstb_a hold gate vdd vss refmon
 """ + "".join(f"Cw_{n} {n} vss {{{{cw}}}}\n" for n in
-              "ref fb rst_n clr hold_l gate_l refwin lor fbdead rstb_a hold gate".split()) + """.tran 5p 62n uic
+              "ref fb rst_n clr hold_l gate_l refwin lor fbdead rstb_a hold gate".split()) + """.tran 1p {end}n 0 {step}p uic
 .control
 run
 let h = v(vdd)[length(time)-1]/2
-meas tran lr_early max v(lor) from=14n to=21n
-meas tran lr_t when v(lor)=h rise=1 td=22n
+meas tran lr_early max v(lor) from=18n to=25n
+meas tran lr_t when v(lor)=h rise=1 td=26n
 let reached = time[length(time)-1]
 echo "reached = $&reached"
 .endc
@@ -67,12 +69,16 @@ def main():
         # ngspice keeps the first `.option seed`: the header's own line is the one that takes this seed
         (folder / f"header_seed{seed}.spice").write_text(mismatch.seeded(Path(header).read_text(), seed))
         deck = folder / f"seed{seed}.sp"
-        deck.write_text(DECK.format(seed=seed))
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-        log = done.stdout + done.stderr
-        (folder / f"seed{seed}.log").write_text(log)
+        for step in STEPS_PS:
+            deck.write_text(DECK.format(seed=seed, end=END_NS, step=step))
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+            log = done.stdout + done.stderr
+            (folder / f"seed{seed}.log").write_text(log)
+            if not re.search(r"(?i)timestep too small", log):
+                break
+            print(f"note: seed {seed} stalled at a {step} ps maximum step; trying another", file=sys.stderr)
         reached = value(log, "reached")
-        if done.returncode or ERRORS.search(log) or reached is None or reached < 61.9e-9:
+        if done.returncode or ERRORS.search(log) or reached is None or reached < (END_NS - 0.1) * 1e-9:
             sys.exit(f"refmon bench: the run of seed {seed} failed; see {folder}/seed{seed}.log")
         early, trip = value(log, "lr_early"), value(log, "lr_t")
         vdd = float(os.environ["SIGNOFF_VDD"])
