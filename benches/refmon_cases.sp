@@ -1,6 +1,7 @@
 * refmon_cases: the reference monitor's duties at one corner, nominal devices, one 400 ns transient.
 * Cases of the second review (S1: fbdead must mean that fb has stopped; S3: lor sticky until clr) and the plan's
-* reset and hold/gate duties. Run: signoff sim signoff/pll.toml refmon_cases --corner tt
+* reset and hold/gate duties. Run by benches/run_deck.py (which puts the corner's header and the cells ahead of it,
+* and tries a smaller maximum step if ngspice stalls): signoff sim signoff/pll.toml refmon_cases --corner tt
 * Timeline (ref rising edges at 1 + 4k ns):
 *   0..10.5 ns  rst_n low; rstb_a must rise just after the 17 ns reference edge (the second after release)
 *   24..104 ns  fb in lock, its edges on the reference edges with +-2 ps of jitter (a slow sine on its phase)
@@ -44,7 +45,7 @@ Cw_fbdead fbdead vss {cw}
 Cw_rstb_a rstb_a vss {cw}
 Cw_hold hold vss {cw}
 Cw_gate gate vss {cw}
-.tran 5p 400n uic
+.tran 1p 400n 0 5p uic
 .control
 run
 let h = v(vdd)[length(time)-1]/2
