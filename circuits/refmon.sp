@@ -8,7 +8,7 @@
 * Ports: ref fb rst_n clr hold_l gate_l refwin lor fbdead rstb_a hold gate vdd vss.
 * Figures: benches refmon_cases (duties, every corner) and refmon (timer, mismatch seeds). Flops clocked at 62.5 MHz or faster are TSPC (no node floats
 * over 8 ns); rstb_a's flops and refwin's last three stages (31 MHz and below) are static (refmon_dff).
-* Devices: 252 (96 here, 5 refmon_dff of 18, 6 refmon_tffr of 11).
+* Devices: 253 (97 here, 5 refmon_dff of 18, 6 refmon_tffr of 11).
 
 * refmon_dff: static master-slave D flop, rising clk (clkb its complement), active-low reset rn in
 * the master. The slave takes the reset while clk is high: in a ripple chain clocked by qn the reset
@@ -99,6 +99,9 @@ Nlg2p lpn la3 vdd vdd pmos_lvt l=21n nfin=1 ; NAND pmos
 Nlg1n lpn ref lgx vss nmos_lvt l=21n nfin=2 ; NAND series nmos, 2 fins for a full-depth pulse
 Nlg2n lgx la3 vss vss nmos_lvt l=21n nfin=2 ; NAND series nmos
 Nlsw ct lpn vdd vdd pmos_lvt l=21n nfin=4 ; 4 fins, about 150 uA: refills the 10 fF timer (89 mV drained a period) well within the pulse
+* reset precharge: rst_n low holds Ct full, so after release the timer gives the reference its full 3..8 periods
+* (without it, lor latched at power-on before the reference's first edge and held vctrl at vmid)
+Nlrs ct rst_n vdd vdd pmos_lvt l=21n nfin=1 ; 1 fin: fills 10 fF in under 1 ns; its off leakage is a few % of Rt's current
 Ct ct vss {10f*kc} ; timer capacitor
 Rt ct vss {2.94Meg*kr} ; Rt Ct = 29.4 ns: trips 29.4 ns x ln 2 = 20.4 ns (5.1 periods) after the last edge at tt; the kr kc spread 0.64..1.44 gives 3.3..7.3 periods
 Nltp tmo ct vdd vdd pmos_lvt l=21n nfin=1 ; timer inverter, threshold near vdd/2; 1 fin limits the current while ct ramps through it

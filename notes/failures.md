@@ -73,3 +73,21 @@ Seen: with a maximum step of 10 ps or more the 0.4 GHz runs aborted on the presc
 ## divider check deck: a run with the wrong P
 Cause: nutmeg's let treats > and < as redirections, and a vector first made after a tran goes with the next one.
 Fix: gt and lt; each run's results leave through set variables before destroy all.
+
+## loop: no lock at tt with the transistor reference monitor; vctrl sat at vmid
+Seen: the whole transistor loop at tt (signoff sim, bench loop) cycle-slipped for all of 0.42 us with vctrl flat
+at vmid, where the same loop with a behavioural monitor had locked in 0.23 us. Cause: at power-on the lost-
+reference timer's capacitor starts empty, rst_n was released before the reference's first edge, so lor latched
+at once; lor is sticky until clr (second review, case S3) and forces hold, so the pump never ran. Fix: rst_n low
+precharges the timer capacitor (one pmos), so the timer gives the reference its full 3..8 periods after release.
+
+## loop and monitor benches: "Timestep too small" at ff_cold
+Seen: at ff_cold ngspice stopped on an ordinary edge (node iref in the loop, refb in the monitor) with the step
+cut to 5e-24 s; gear, a larger itl4, gmin, rshunt and tighter tolerances did not help, and a slightly different
+maximum step or any small change in the circuit passed the same point. Cause: not found; an edge that falls
+badly on the step grid. Fix (in the benches, not the circuits): a stalled run is tried again on another step
+grid, and the step that served is printed with the figures.
+
+## monitor benches: no operating point at the cold corners
+Cause: TSPC nodes and latches have no single DC solution. Fix: the benches start from power-on (uic, the
+supply ramping in 0.2 ns, rst_n low).
