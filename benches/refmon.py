@@ -10,6 +10,7 @@ nan. Exits non-zero when a simulation fails.
 """
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -88,6 +89,7 @@ def main():
         else:
             periods = (trip * 1e9 - LAST_EDGE_NS) / PERIOD_NS
         print(f"lor_trip_periods = {periods:.4g}")
+    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.4g}")
 
 
 if __name__ == "__main__":

@@ -10,6 +10,7 @@ other ngspice error.
 """
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -55,6 +56,7 @@ def main():
         m = re.search(rf"(?m)^{name}\s*=\s*([-+0-9.eE]+)\s*$", log)
         print(f"{name} = {m[1] if m else 'nan'}")
     print(f"max_step_ps = {step * 1e12:.3g}")
+    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.4g}")
 
 
 if __name__ == "__main__":

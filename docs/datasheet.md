@@ -34,12 +34,29 @@ the run that made it; a figure with no run is a design target, and says so.
 | prescaler | TSPC /4/5; a leakage detector on the floating node q1 (a shadow latch and a clocked comparator), three compensators, a latched heal flag | 86 | divides right at 0.4 and 6.6 GHz, and up to 12 GHz (the highest rate tried); a 60 uA, 30 ps kick on q1 at 0.4 GHz: 0 wrong periods, heal raised (benches/div_check.sp, div_check_heal.sp) |
 | counters | P counter of three TSPC flops on a fixed chain, S down-counter, mc, fb | 118 | every N of 12, 13, 15, 16, 19, 24 right at 6.6 GHz; mc settles 43.6 ps after its clock edge (benches/div_check.sp) |
 | lockwin | two equal delay lines and two TSPC flops; verdict registered on ref's falling edge | 45 | in lock up to 40 ps, out of lock from 42.5 ps, both signs (benches/lockwin_check.sp) |
-| refmon | refwin (ref/64), lor (RC timer, sticky), fbdead (8 empty reference edges, sticky), rstb_a, forced hold and gate | 252 | bench refmon_cases and bench refmon (below) |
+| refmon | refwin (ref/64), lor (RC timer precharged in reset, sticky), fbdead (8 empty reference edges, sticky), rstb_a, forced hold and gate | 253 | lor 5.1 periods after the reference stops (4.7..5.5 over 8 seeds), fbdead after 8 empty edges, no false trip in lock or at fb = 125 MHz (signoff run, benches refmon_cases and refmon, tt) |
 | postdiv | /2, /4, per-branch two-flop synchronisers of sel and gate (the second on the falling edge, the clock gate's latch), NAND-NAND mux, buffer | 146 | shortest tile-clock pulse 44.8 % of the faster period over every ratio change and gate edge with a 45 % and a 55 % ring; 0.18 mW at /1 into 50 fF (benches/postdiv_check.sp) |
 
 The check decks named in this table are the block designers' own plain decks at tt (no corners, no mismatch),
 run by hand from build/; the figures are as those runs printed them. Sign-off figures come only from the
 benches in signoff/pll.toml.
+
+## The whole loop on transistors (signoff run signoff/pll.toml, bench loop, 2026-12-20)
+
+N = 24, 6.0 GHz, /1 into 50 fF, rst_n released at 1 ns, band and icp preset from the bench's own band run,
+vctrl starting at vmid; 0.42 us at a 4 ps maximum step.
+
+| corner | band (f at vmid) | Kvco | icp | lock | static phase error | power |
+|---|---|---|---|---|---|---|
+| tt | 11 (5.82 GHz) | 5.79 GHz/V | 011 (32 uA) | 0.197 us | -2.3 ps | 0.63 mW |
+| ss_cold | 15 (5.81 GHz) | 5.73 GHz/V | 101 (48 uA) | 0.205 us | 10.1 ps | 0.51 mW |
+| ss_hot | 15 (5.30 GHz) | 4.11 GHz/V | 100 (40 uA) | none in 0.42 us: vctrl at the top rail | | |
+| ff_hot | 7 (5.51 GHz) | 6.25 GHz/V | 010 (24 uA) | 0.197 us | -1.4 ps | 0.65 mW |
+
+ff_cold finished after this table was written; its figures are in that run's report. At tt, 0.22 us after
+lock, vctrl stepped down by 25 mV and the last fb edge came 60 ps late; the cause is not found yet (row
+lock_stays, pending). During acquisition vhi or vlo was raised for 2.7 ns at tt and 24.6 ns at ff_hot (figure
+rail_flag_ns): the logic must not step the band on such flags (second review, case S2).
 
 ## Loop design (plan section 6, design review R5, R6)
 
