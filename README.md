@@ -31,14 +31,16 @@ transistors at the typical corner; see the table of results and `signoff/pending
 
 ## Results
 
-Figures of the last whole sign-off run, `signoff run signoff/pll.toml` on a clean clone (`bash .ci/run`,
-2026-12-20), unless the row says otherwise. Every row of the specification is listed; a row not met or not built
+Figures of the last whole sign-off run, `signoff run signoff/pll.toml` on a clean clone of commit eb25e2b
+(`bash .ci/run`, 2026-12-20, 89 minutes on 8 cores), unless the row says otherwise; the commits after it change
+only the pending list, the documents, the own row lock_stays (read from the same runs) and two printed CPU
+figures. Every row of the specification is listed; a row not met or not built
 yet stands in `signoff/pending` with its reason.
 
 | row | limit | figure | corners | status |
 |---|---|---|---|---|
 | lock_typical: lock from preset codes, tt | <= 1.0 us | 0.197 us (band 11, icp 011, static phase error -2.3 ps) | tt | met |
-| lock: the same at every corner | <= 1.0 us | tt 0.197, ss_cold 0.205, ff_hot 0.197 us; ss_hot no lock in 0.42 us (top band 5.30 GHz at vmid) | all five | pending |
+| lock: the same at every corner | <= 1.0 us | tt 0.197, ss_cold 0.205, ff_cold 0.149, ff_hot 0.197 us; ss_hot no lock in 0.42 us (top band 5.30 GHz at vmid) | all five | pending |
 | power: whole loop locked at 6.0 GHz, /1 into 50 fF | <= 12 mW | 0.63 mW | tt | met |
 | band_code_rising (own row): higher b is faster | 1 | 1 (b0..b15 at vmid: 2.57..7.87 GHz at tt) | all five | met |
 | lock_stays (own row): in lock to the end of the run | 1 | 0 at tt (a 25 mV step of vctrl 0.22 us after lock, cause not found yet) | all five | pending |
@@ -56,8 +58,8 @@ The lock transient at tt (phase error of each reference edge, and vctrl), from t
 ![lock at tt](docs/lock_tt.png)
 
 Simulation cost of that run, each corner's run on a core of its own: bench loop 3,840..4,060 s of CPU a corner
-(its own cpu_*_s figures; 0.42 us of the whole transistor loop, about 800 devices, 4 ps maximum step; ff_cold
-needed a third step grid and ran longer); bench refmon_cases 380..610 s a corner and 1,050 s at ff_cold, bench
+(its own cpu_*_s figures; 0.42 us of the whole transistor loop, about 800 devices, 4 ps maximum step) and
+4,930 s at ff_cold, where 4 and 3.6 ps stalled early and 3.2 ps served; bench refmon_cases 380..610 s a corner and 1,050 s at ff_cold, bench
 refmon (8 seeds) 640..710 s and 1,710 s at ff_cold (wall time of each run on a fully loaded machine: these two
 benches did not yet print their CPU time; they do now, as cpu_s). The lock figure with the maximum step halved (2 ps) is
 not shown yet: that run needs about two hours of one core and did not finish in this session.

@@ -41,7 +41,7 @@ The check decks named in this table are the block designers' own plain decks at 
 run by hand from build/; the figures are as those runs printed them. Sign-off figures come only from the
 benches in signoff/pll.toml.
 
-## The whole loop on transistors (signoff run signoff/pll.toml, bench loop, 2026-12-20)
+## The whole loop on transistors (bench loop, 2026-12-20)
 
 N = 24, 6.0 GHz, /1 into 50 fF, rst_n released at 1 ns, band and icp preset from the bench's own band run,
 vctrl starting at vmid; 0.42 us at a 4 ps maximum step.
@@ -51,9 +51,11 @@ vctrl starting at vmid; 0.42 us at a 4 ps maximum step.
 | tt | 11 (5.82 GHz) | 5.79 GHz/V | 011 (32 uA) | 0.197 us | -2.3 ps | 0.63 mW |
 | ss_cold | 15 (5.81 GHz) | 5.73 GHz/V | 101 (48 uA) | 0.205 us | 10.1 ps | 0.51 mW |
 | ss_hot | 15 (5.30 GHz) | 4.11 GHz/V | 100 (40 uA) | none in 0.42 us: vctrl at the top rail | | |
+| ff_cold | 7 (5.56 GHz) | 8.69 GHz/V | 011 (32 uA) | 0.149 us | -2.7 ps | 0.62 mW |
 | ff_hot | 7 (5.51 GHz) | 6.25 GHz/V | 010 (24 uA) | 0.197 us | -1.4 ps | 0.65 mW |
 
-ff_cold finished after this table was written; its figures are in that run's report. At tt, 0.22 us after
+The run was `signoff run signoff/pll.toml` on a clean clone of commit eb25e2b; ff_cold ran at a 3.2 ps maximum
+step (4 and 3.6 ps stalled early), every other corner at 4 ps. At tt, 0.22 us after
 lock, vctrl stepped down by 25 mV and the last fb edge came 60 ps late; the cause is not found yet (row
 lock_stays, pending). During acquisition vhi or vlo was raised for 2.7 ns at tt and 24.6 ns at ff_hot (figure
 rail_flag_ns): the logic must not step the band on such flags (second review, case S2).
