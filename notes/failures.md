@@ -91,3 +91,14 @@ grid, and the step that served is printed with the figures.
 ## monitor benches: no operating point at the cold corners
 Cause: TSPC nodes and latches have no single DC solution. Fix: the benches start from power-on (uic, the
 supply ramping in 0.2 ns, rst_n low).
+
+## refmon_cases: fbdead counted from the wrong reference edge
+Seen: fbdead_trip_periods read 7 at tt where the circuit keeps the 8-edge rule. Cause: fb's last edge sits within
+2 ps of a reference edge, and the bench counted from the next reference edge whether fb came before or after it.
+Fix: the bench reads which came first and counts that reference edge when fb was before it. (At ss_cold the
+circuit itself trips after 7 edges in that case: pending.)
+
+## refmon bench: every seed gave the same figure
+Seen: three seeds gave lor at exactly 41.0619 ns. Cause: ngspice keeps the first `.option seed` it reads, and
+signoff's header already holds one; the bench's own seed line came later and did nothing. Fix: the bench writes a
+copy of the header with the seed option set to each named seed (benches/mismatch.py).
