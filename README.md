@@ -73,7 +73,7 @@ off; SIGNOFF OPEN means every miss is on the pending list, which is not a sign-o
 
 - `make lock`: the main job. The whole transistor loop at the typical corner (`signoff sim signoff/pll.toml
   loop --corner tt`), printing the lock time, power and the codes it preset, and its lock-transient plot
-  `docs/lock_tt.png`. About an hour of one core.
+  `docs/lock_tt.png`. It took 4,050 s of CPU for the loop in the CI run of commit eb25e2b.
 - `make test`: the tests. Prints `signoff/pending` (every row not met and every part not built yet, with its
   reason), then `signoff run signoff/pll.toml`: every row at every corner, ending with signoff's verdict. CI
   runs it through `.ci/run`, which installs what it uses.

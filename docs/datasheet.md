@@ -28,7 +28,7 @@ the run that made it; a figure with no run is a design target, and says so.
 |---|---|---|---|
 | pfd | tri-state PFD of static complex gates, reset through stacked inverters | 52 | reset pulse 77.9 ps, no dead zone, up/upb skew under 1 ps, 1.5 uW (benches/pfd_check.sp) |
 | cp | current-steering pump with a dummy branch and a matching amplifier; hold ties vctrl to vmid | 33 | up/dn within 0.25 % from vctrl 0.20 to 0.50 V at mid code; Icp 36 uA at vmid (mid code, 10 % under the 40 uA aimed at); leakage under 0.1 nA; 0.028 mW (benches/core_check_cp.sp) |
-| lpf | R1 = 8.2 kOhm, C1 = 10 pF, C2 = 0.29 pF, each spread by kr or kc | 0 | zero 1.9 MHz, C1/C2 = 35 |
+| lpf | R1 = 8.2 kOhm, C1 = 10 pF, C2 = 0.29 pF, each spread by kr or kc | 0 | zero 1.9 MHz, C1/C2 = 35 (computed from the values, not simulated) |
 | bias | iref mirror, V-to-I (floor plus a linear part, clamped), vmid, vhi/vlo | 40 | vhi at 0.510 V, vlo at 0.197 V; 0.109 mW (benches/core_check.sp) |
 | vco | three-stage starved ring, binary band capacitors (b0..b2) and a current step (b3), buffer | 49 | 2.58 GHz (b=0) to 7.86 GHz (b=15) at vmid; bands 6.1..9.3 % apart, 31..41 % wide over 0.15..0.55 V; duty 49.3 %; 0.29 mW (benches/core_check.sp) |
 | prescaler | TSPC /4/5; a leakage detector on the floating node q1 (a shadow latch and a clocked comparator), three compensators, a latched heal flag | 86 | divides right at 0.4 and 6.6 GHz, and up to 12 GHz (the highest rate tried); a 60 uA, 30 ps kick on q1 at 0.4 GHz: 0 wrong periods, heal raised (benches/div_check.sp, div_check_heal.sp) |
@@ -62,8 +62,8 @@ rail_flag_ns): the logic must not step the band on such flags (second review, ca
 
 ## Loop design (plan section 6, design review R5, R6)
 
-Crossover fc = Icp R1 Kvco / (2 pi N). With the ring's Kvco near 5.6 GHz/V at 6 GHz (bench loop measures it at
-every run) and N = 24, Icp = 32..40 uA gives fc near 11 MHz with R1 = 8.2 kOhm; the zero at 1/(2 pi R1 C1) =
+Crossover fc = Icp R1 Kvco / (2 pi N). With the ring's Kvco of 5.79 GHz/V at 6 GHz at tt (bench loop in the CI
+run of commit eb25e2b, which measures it at every run) and N = 24, Icp = 32..40 uA gives fc near 11 MHz with R1 = 8.2 kOhm; the zero at 1/(2 pi R1 C1) =
 1.9 MHz (about fc/6) and C1/C2 = 35 give about 70 degrees of continuous phase peak, less 180 x fc / fref = 8
 degrees of sampling delay. Bench loop picks icp from its own Kvco measurement as the nearest code to
 2 pi 11 MHz N / (R1 Kvco).
