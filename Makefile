@@ -1,38 +1,50 @@
-# Jorvane: one target a job. `make lock` is the main job (the whole loop at tt), `make test` the tests.
+# Jorvane PLL
 SIGNOFF ?= signoff
 CONFIG  := signoff/pll.toml
 PYTHON  ?= python3
+CORNER  ?= tt
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+CORES   := $(shell nproc)
 
-.PHONY: lock test sizing loop-dev loop-halfstep checks clean
+.PHONY: lock lock-corners test deps sizing checks clean
 
-# The whole transistor loop at the typical corner, and its lock-transient plot (docs/lock_tt.png).
-lock:
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt
-	cp build/signoff/pll-1x.sim.loop/spec/loop/tt/lock.png docs/lock_tt.png
+# install the Python packages
+deps: build/.deps
+build/.deps: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
-# The tests: the pending list, then every sign-off check at every corner; signoff's last line is the verdict.
-test:
+# run the whole transistor loop at tt (the main job)
+lock: deps
+	$(PYTHON) benches/loop.py whole --corner tt --out build/lock/tt
+	cp build/lock/tt/lock.png doc/lock_tt.png
+
+# run the whole transistor loop at every corner, one core each (make -j5 lock-corners)
+lock-corners: $(addprefix lock-,$(CORNERS))
+lock-%: deps
+	$(PYTHON) benches/loop.py whole --corner $* --out build/lock/$*
+
+# run the tests, print the pending list, then sign off every row at every corner
+test: deps
+	$(PYTHON) -m pytest -q tests
 	@echo "== signoff/pending: what is not met or not built yet =="
 	@cat signoff/pending
 	@echo
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(CONFIG) -j $(CORES)
 
-# The sizing tables that the netlists' comments cite (sizing/*.csv, generated).
-sizing:
+# run one bench at one corner: make sim-osc CORNER=ss_hot
+sim-%: deps
+	$(SIGNOFF) sim $(CONFIG) $* --corner $(CORNER) --out build/sim/$*-$(CORNER)
+
+# write the sizing tables
+sizing: deps
 	$(PYTHON) sizing/sweep.py
 
-# The loop at tt outside signoff, with behavioural stand-ins where asked: make loop-dev STANDIN=vco,bias
-loop-dev:
-	$(PYTHON) benches/loop.py loop --dev --standin "$(STANDIN)"
-
-# The loop at tt with the maximum time step halved (4 ps -> 2 ps), to show the lock figure does not move.
-loop-halfstep:
-	LOOP_MAX_STEP_PS=2 $(PYTHON) benches/loop.py loop --dev --out build/loop-halfstep
-
-# The block designers' check decks at tt (plain ngspice, run from the project's root): make check-pfd, ...
-CHECKS := $(patsubst benches/%.sp,check-%,$(wildcard benches/*_check*.sp))
+# run a designer's check deck at tt: make check-pfd_check
+CHECKS := $(patsubst benches/check/%.sp,check-%,$(wildcard benches/check/*.sp))
 checks: $(CHECKS)
-check-%: benches/%.sp
+check-%: benches/check/%.sp
 	mkdir -p build/check
 	printf 'set num_threads=1\nset ng_nomodcheck\nosdi %s/asap7/models/osdi/bsimcmg.osdi\n' "$$PDK_ROOT" > build/check/.spiceinit
 	SPICE_USERINIT_DIR=build/check ngspice -b $< | tee build/check/$*.log | grep -E '^[a-z_0-9]+ += ' || true

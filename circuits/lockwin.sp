@@ -1,29 +1,18 @@
-* lockwin: lock-window detector. inwin = 1 after a reference rising edge whose error against fb's
-* rising edge lies inside the window (30..50 ps either sign, about 40 ps aimed at tt), 0 after one outside it.
-* Ports: ref fb rstb inwin vdd vss. rstb low clears inwin to 0. Figures: benches/lockwin_check.sp.
-* How the window is made: ref and fb pass through two equal delay lines (an inverter pair whose first
-* node carries a MOS capacitor). Flop A samples fb on the delayed reference edge: fb is high, so fb came
-* no later than ref + window. Flop B samples ref on the delayed fb edge: ref came no later than
-* fb + window. Both high = in window. The window is the line's delay less the flops' set-up offset;
-* its trim is the MOS capacitor pair Nca1/Ncb1 (equal, so both signs match); a corner-proof version
-* would swap them for a switched-capacitor trim. Flop C registers the verdict on the reference's
-* falling edge, 2 ns after the judged rising edge, and holds it for one reference period.
-* All three flops are TSPC (9 devices, C 11 with its clear): at 250 MHz no node floats over 2 ns.
-* Devices: 45.
+* lockwin: lock-window detector
 .subckt lockwin ref fb rstb inwin vdd vss
-* --- reference delay line: ref -> ra1 -> refd
+* delay ref
 Nra1p ra1 ref vdd vdd pmos_lvt l=21n nfin=1 ; 1 fin: a slow edge into Nca1 makes most of the window
 Nra1n ra1 ref vss vss nmos_lvt l=21n nfin=1 ; 1 fin, same as the pmos (sizing/inv_delay_tt.csv: 1 fin row)
 Nca1 vss ra1 vss vss nmos_lvt l=21n nfin=38 ; MOS capacitor, the window trim: 38 fins (about 2.4 fF) for a 40..45 ps window at tt (bench lockwin); a gate capacitor, not an ideal C: no kc spread
 Nra2p refd ra1 vdd vdd pmos_lvt l=21n nfin=2 ; 2 fins: sharp clock edge into flop A's three clock gates
 Nra2n refd ra1 vss vss nmos_lvt l=21n nfin=2 ; 2 fins: 4.3 ps into 0.5 fF (sizing/inv_delay_tt.csv)
-* --- feedback delay line: fb -> fa1 -> fbd, a copy of the reference line
+* delay fb
 Nfa1p fa1 fb vdd vdd pmos_lvt l=21n nfin=1 ; copy of Nra1p
 Nfa1n fa1 fb vss vss nmos_lvt l=21n nfin=1 ; copy of Nra1n
 Ncb1 vss fa1 vss vss nmos_lvt l=21n nfin=38 ; copy of Nca1 (window trim)
 Nfa2p fbd fa1 vdd vdd pmos_lvt l=21n nfin=2 ; copy of Nra2p
 Nfa2n fbd fa1 vss vss nmos_lvt l=21n nfin=2 ; copy of Nra2n
-* --- flop A: TSPC, rising refd, D = fb; qa_n = not fb(ref + window)
+* sample fb on delayed ref
 NAp1 xa1 fb vdd vdd pmos_lvt l=21n nfin=1 ; input p-latch, 1 fin: at 250 MHz speed is no issue, least load on fb
 NAp2 xa refd xa1 vdd pmos_lvt l=21n nfin=1 ; clocked pmos of the input latch
 NAn1 xa fb vss vss nmos_lvt l=21n nfin=1 ; input latch pull-down
@@ -33,7 +22,7 @@ NAn3 yam refd vss vss nmos_lvt l=21n nfin=1 ; clocked foot
 NAp4 qa_n ya vdd vdd pmos_lvt l=21n nfin=1 ; output stage, drives only the NOR below
 NAn4 qa_n refd qam vss nmos_lvt l=21n nfin=1 ; clocked output pull-down
 NAn5 qam ya vss vss nmos_lvt l=21n nfin=1 ; output pull-down
-* --- flop B: TSPC, rising fbd, D = ref; qb_n = not ref(fb + window) (a copy of flop A)
+* sample ref on delayed fb
 NBp1 xb1 ref vdd vdd pmos_lvt l=21n nfin=1 ; copy of NAp1
 NBp2 xb fbd xb1 vdd pmos_lvt l=21n nfin=1 ; copy of NAp2
 NBn1 xb ref vss vss nmos_lvt l=21n nfin=1 ; copy of NAn1
@@ -43,12 +32,12 @@ NBn3 ybm fbd vss vss nmos_lvt l=21n nfin=1 ; copy of NAn3
 NBp4 qb_n yb vdd vdd pmos_lvt l=21n nfin=1 ; copy of NAp4
 NBn4 qb_n fbd qbm vss nmos_lvt l=21n nfin=1 ; copy of NAn4
 NBn5 qbm yb vss vss nmos_lvt l=21n nfin=1 ; copy of NAn5
-* --- verdict: inl = not (qa_n or qb_n) = both edges inside the window
+* combine both verdicts
 Ngp1 gm qa_n vdd vdd pmos_lvt l=21n nfin=1 ; NOR2 series pmos; 1 fin: inl has 2 ns to settle
 Ngp2 inl qb_n gm vdd pmos_lvt l=21n nfin=1 ; NOR2 series pmos
 Ngn1 inl qa_n vss vss nmos_lvt l=21n nfin=1 ; NOR2 pull-down
 Ngn2 inl qb_n vss vss nmos_lvt l=21n nfin=1 ; NOR2 pull-down
-* --- flop C: n-type TSPC, falling ref, D = inl, clear by rstb; qc_n = not inl
+* register on falling ref
 NCn1 xc1 inl vss vss nmos_lvt l=21n nfin=1 ; input n-latch, transparent while ref is high
 NCn2 xc ref xc1 vss nmos_lvt l=21n nfin=1 ; clocked nmos of the input latch
 NCp1 xc inl vdd vdd pmos_lvt l=21n nfin=1 ; input latch pull-up
@@ -60,10 +49,10 @@ NCn6 qcm rstb vss vss nmos_lvt l=21n nfin=1 ; clear: cuts the pull-down while rs
 NCp4 qc_n ref qcp vdd pmos_lvt l=21n nfin=1 ; clocked output pull-up
 NCp5 qcp yc vdd vdd pmos_lvt l=21n nfin=1 ; output pull-up
 NCp6 qc_n rstb vdd vdd pmos_lvt l=21n nfin=1 ; clear: holds qc_n high (inwin low) while rstb is low
-* --- output
+* drive inwin
 Nop inwin qc_n vdd vdd pmos_lvt l=21n nfin=2 ; 2 fins: 6.7 ps into 1 fF of logic input and wire (sizing/inv_delay_tt.csv)
 Non inwin qc_n vss vss nmos_lvt l=21n nfin=2 ; 2 fins, as the pmos
-* --- wire loads, one a local net
+* add wire loads
 Cw_ra1 ra1 vss {cw}
 Cw_refd refd vss {cw}
 Cw_fa1 fa1 vss {cw}

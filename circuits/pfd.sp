@@ -1,15 +1,6 @@
-* pfd: tri-state phase-frequency detector on the rising edges of ref and fb, with a delayed reset.
-* Ports: ref fb up upb dn dnb vdd vss. up, dn active high; upb, dnb their complements, edge-aligned, for the
-* pump's switches (about 1 fF each). Figures: benches/pfd_check.sp (reset pulse, dead zone, skew, power).
-* Each side is two static complex gates, with no dynamic node (a side may hold its state for a whole
-* reference period and longer during acquisition, at ff_hot leakage):
-*   x = !(rst + in & xb)     armed: set while in is low, cleared by rst, held while in is high
-*   y = !(x & (in + up))     up = !y: set by the rising edge of in while armed, held, cleared with x
-* rst = up & dn through a line of stacked inverters, so that up and dn overlap for the reset time and
-* both fully switch the pump at ss_cold: no dead zone. upb is y through an always-on transmission gate
-* whose delay matches the up inverter's, so up/upb (and dn/dnb) switch together. 52 devices.
+* pfd: tri-state phase detector with delayed reset
 .subckt pfd ref fb up upb dn dnb vdd vss
-* --- ref side: x (armed), y, up, upb
+* arm and set the ref side
 Npxr1 pxr rst vdd vdd pmos_lvt l=21n nfin=1    ; x recharges within the low half of ref (2 ns): 1 fin is ample
 Npxr2 xr ref pxr vdd pmos_lvt l=21n nfin=1     ; arms while ref is low
 Npxr3 xr xbr pxr vdd pmos_lvt l=21n nfin=1     ; holds x high while ref is high (xb low)
@@ -28,7 +19,7 @@ Npup up yr vdd vdd pmos_lvt l=21n nfin=3       ; up = !y into the pump's 1 fF an
 Nnup up yr vss vss nmos_lvt l=21n nfin=3       ;   3 fins, about 6 ps (sizing/inv_delay_tt.csv, 2 and 4 fins)
 Ntnr upb vdd yr vss nmos_lvt l=21n nfin=1      ; always-on transmission gate, upb = y: 1 fin each matches the
 Ntpr upb vss yr vdd pmos_lvt l=21n nfin=1      ;   up inverter's delay within 1 ps (pfd_check; 2 fins: 8 ps early)
-* --- fb side: the same circuit
+* arm and set the fb side
 Npxf1 pxf rst vdd vdd pmos_lvt l=21n nfin=1    ; as Npxr1
 Npxf2 xf fb pxf vdd pmos_lvt l=21n nfin=1
 Npxf3 xf xbf pxf vdd pmos_lvt l=21n nfin=1
@@ -47,7 +38,7 @@ Npdn dn yf vdd vdd pmos_lvt l=21n nfin=3
 Nndn dn yf vss vss nmos_lvt l=21n nfin=3
 Ntnf dnb vdd yf vss nmos_lvt l=21n nfin=1
 Ntpf dnb vss yf vdd pmos_lvt l=21n nfin=1
-* --- reset: rst = up & dn, delayed by a NAND and three stacked inverters
+* delay the reset
 Npr1 nr up vdd vdd pmos_lvt l=21n nfin=1       ; NAND2 up, dn: 1 fin, the first delay stage
 Npr2 nr dn vdd vdd pmos_lvt l=21n nfin=1
 Nnr1 nr up nnr vss nmos_lvt l=21n nfin=1
@@ -64,7 +55,7 @@ Npd3a pd3 d2 vdd vdd pmos_lvt l=21n nfin=1     ; delay stage 3, drives rst (four
 Npd3b rst d2 pd3 vdd pmos_lvt l=21n nfin=1
 Nnd3a rst d2 nd3 vss nmos_lvt l=21n nfin=1
 Nnd3b nd3 d2 vss vss nmos_lvt l=21n nfin=1
-* --- wire load on every local net
+* add wire loads
 Cw_pxr pxr vss {cw}
 Cw_xr xr vss {cw}
 Cw_nxr nxr vss {cw}

@@ -1,28 +1,6 @@
-* postdiv: tile-clock post-divider: /1, /2 or /4 of the ring, a glitch-free clock mux with a clock gate,
-* and a buffer into the tile's 50 fF.
-* Ports: osc sel0 sel1 gate rstb clk_tile vdd vss. sel1 sel0: 00 = /1, 01 = /2, 10 = /4, 11 = /4.
-* osc: the ring's buffered output, 3.0..6.0 GHz, full swing. sel0, sel1 and gate come from the fb-clocked
-* logic, asynchronous to osc. rstb low: dividers and synchronisers reset, clock off, clk_tile low.
-* Figures: benches/postdiv_check.sp (min_pulse_pct over every ratio change and gate edge, duty, power).
-*
-* Clocks c1 = osc, c2 = osc/2, c4 = c2/2, each with its complement (c1b, c2b, c4b). Branch i passes c_i when
-* its enable q_i is set; clk_tile = c1 q1 + c2 q2 + c4 q4 (NAND-NAND), buffered.
-* Each branch's request d_i = gate & (sel decodes to i) & (no other branch enabled) is synchronised to c_i
-* by two flops, the first on the rising edge of c_i, the second on the falling edge (so q_i moves only while
-* c_i is low: the second flop's slave is the latch of a clock gate, transparent while the clock is low).
-* A branch turns off at a falling edge of its clock and another branch turns on only after that, at a
-* falling edge of its own clock: every tile-clock pulse is a whole pulse of one of the three clocks
-* (break before make). The gate acts through the same requests: gate low turns the running branch off
-* exactly as a ratio change does, so a gate edge is synchronised to the clock it stops or starts.
-* Flops are C2MOS master-slave pairs with no keeper: every clock runs while rstb is high (c4 at 750 MHz or
-* more), so no dynamic node holds for more than about 0.7 ns. The first flop's master is a clocked NOR that
-* takes the request's logic. Reset: the falling-edge flops' slaves (q_i off), the dividers (c2, c4 stop
-* low) and, in the c2 and c4 branches, the falling-edge flop's master (it is opaque while its clock
-* is stopped low, so it would keep a stale value through the reset). The reset is asynchronous: its
-* assertion (the SoC's rst_n through refmon, never the logic) may cut a pulse; its release is glitch-free.
-* Loads: osc sees 17 device fins (about 1 fF); clk_tile drives the tile's 50 fF. 146 devices.
+* postdiv: tile-clock divider, glitch-free mux and gate
 .subckt postdiv osc sel0 sel1 gate rstb clk_tile vdd vss
-* --- input inverters: rst, gate and select complements (static, 1 fin: they switch once per change)
+* invert reset, gate and selects
 Nprst rst rstb vdd vdd pmos_lvt l=21n nfin=1    ; rst = !rstb, 8 reset gates (1 fF): 1 fin, about 11 ps
 Nnrst rst rstb vss vss nmos_lvt l=21n nfin=1
 Npgb gb gate vdd vdd pmos_lvt l=21n nfin=1      ; gb = !gate into three requests
@@ -31,10 +9,10 @@ Nps0b s0b sel0 vdd vdd pmos_lvt l=21n nfin=1    ; s0b = !sel0 (the /2 request)
 Nns0b s0b sel0 vss vss nmos_lvt l=21n nfin=1
 Nps1b s1b sel1 vdd vdd pmos_lvt l=21n nfin=1    ; s1b = !sel1 (the /4 request)
 Nns1b s1b sel1 vss vss nmos_lvt l=21n nfin=1
-* --- c1b = !osc for the C2MOS stages clocked by osc (6 device gates and a NAND input, about 0.6 fF)
+* invert osc
 Npc1b c1b osc vdd vdd pmos_lvt l=21n nfin=2     ; 2 fins: about 4 ps of ck-to-ckb skew, which C2MOS tolerates
 Nnc1b c1b osc vss vss nmos_lvt l=21n nfin=2
-* --- /2: toggle flop on the rising edge of osc; c2b = !sd2 is its data, c2 = !c2b
+* divide osc by 2
 Npm2a pm2 c2b vdd vdd pmos_lvt l=21n nfin=1     ; master, transparent while osc is low: md2 = !c2b
 Npm2b md2 osc pm2 vdd pmos_lvt l=21n nfin=1     ;   1 fin: one slave input (0.15 fF), settles in 5 ps of an 83 ps half
 Nnm2b md2 c1b nm2 vss nmos_lvt l=21n nfin=1
@@ -49,7 +27,7 @@ Npc2b c2b sd2 vdd vdd pmos_lvt l=21n nfin=2     ; c2b: the toggle's data, c2's d
 Nnc2b c2b sd2 vss vss nmos_lvt l=21n nfin=2     ;   2 fins, 7 ps (sizing/inv_delay_tt.csv)
 Npc2 c2 c2b vdd vdd pmos_lvt l=21n nfin=2       ; c2: the mux, the /4 divider and branch 2, about 1 fF: 2 fins
 Nnc2 c2 c2b vss vss nmos_lvt l=21n nfin=2
-* --- /4: the same toggle flop on the rising edge of c2; c4b = !sd4, c4 = !c4b
+* divide c2 by 2
 Npm4a pm4 c4b vdd vdd pmos_lvt l=21n nfin=1     ; master, transparent while c2 is low
 Npm4b md4 c2 pm4 vdd pmos_lvt l=21n nfin=1
 Nnm4b md4 c2b nm4 vss nmos_lvt l=21n nfin=1
@@ -64,7 +42,7 @@ Npc4b c4b sd4 vdd vdd pmos_lvt l=21n nfin=1     ; c4b: data, c4's driver and 6 c
 Nnc4b c4b sd4 vss vss nmos_lvt l=21n nfin=1
 Npc4 c4 c4b vdd vdd pmos_lvt l=21n nfin=1       ; c4: the mux and branch 4 (0.6 fF): 1 fin
 Nnc4 c4 c4b vss vss nmos_lvt l=21n nfin=1
-* --- branch 1 (c1 = osc): d1 = gate & !sel1 & !sel0 & !q2 & !q4
+* synchronise branch 1 (osc)
 Np11a p11a gb vdd vdd pmos_lvt l=21n nfin=2     ; flop 1 master: clocked NOR5, m11 = d1 while osc is low
 Np11b p11b sel1 p11a vdd pmos_lvt l=21n nfin=2  ;   six pmos in series at 2 fins: m11 crosses vdd/2 8 ps after
 Np11c p11c sel0 p11b vdd pmos_lvt l=21n nfin=2  ;   osc falls, 24 ps 20-80 % (tt), inside the 75 ps low half at
@@ -93,7 +71,7 @@ Nn14r n14r rstb vss vss nmos_lvt l=21n nfin=1    ; reset cuts the pull-down ...
 Np14r s12 rstb vdd vdd pmos_lvt l=21n nfin=1    ;   ... and holds s12 high: q1 = 0
 Npq1 q1 s12 vdd vdd pmos_lvt l=21n nfin=1       ; q1 into the mux NAND and two requests (0.6 fF): 1 fin, 9 ps,
 Nnq1 q1 s12 vss vss nmos_lvt l=21n nfin=1       ;   settled long before the next rising edge of osc
-* --- branch 2 (c2): d2 = gate & !sel1 & sel0 & !q1 & !q4
+* synchronise branch 2 (c2)
 Np21a p21a gb vdd vdd pmos_lvt l=21n nfin=2     ; flop 1 master: clocked NOR5, m21 = d2 while c2 is low
 Np21b p21b sel1 p21a vdd pmos_lvt l=21n nfin=2
 Np21c p21c s0b p21b vdd pmos_lvt l=21n nfin=2
@@ -124,7 +102,7 @@ Nn24r n24r rstb vss vss nmos_lvt l=21n nfin=1
 Np24r s22 rstb vdd vdd pmos_lvt l=21n nfin=1    ; reset: q2 = 0
 Npq2 q2 s22 vdd vdd pmos_lvt l=21n nfin=1       ; q2 into the mux NAND and two requests
 Nnq2 q2 s22 vss vss nmos_lvt l=21n nfin=1
-* --- branch 4 (c4): d4 = gate & sel1 & !q1 & !q2
+* synchronise branch 4 (c4)
 Np41a p41a gb vdd vdd pmos_lvt l=21n nfin=2     ; flop 1 master: clocked NOR4, m41 = d4 while c4 is low
 Np41b p41b s1b p41a vdd pmos_lvt l=21n nfin=2
 Np41d p41d q1 p41b vdd pmos_lvt l=21n nfin=2
@@ -153,7 +131,7 @@ Nn44r n44r rstb vss vss nmos_lvt l=21n nfin=1
 Np44r s42 rstb vdd vdd pmos_lvt l=21n nfin=1    ; reset: q4 = 0
 Npq4 q4 s42 vdd vdd pmos_lvt l=21n nfin=1       ; q4 into the mux NAND and two requests
 Nnq4 q4 s42 vss vss nmos_lvt l=21n nfin=1
-* --- mux: cm = (osc & q1) | (c2 & q2) | (c4 & q4), two NAND levels
+* mux the branches
 Npa1k a1 osc vdd vdd pmos_lvt l=21n nfin=2      ; NAND2 osc, q1 into a NAND3 input (0.5 fF): pmos 2 fins,
 Npa1q a1 q1 vdd vdd pmos_lvt l=21n nfin=2       ;   nmos 4 fins in a stack of two, like a 2-fin inverter:
 Nna1k a1 osc na1 vss nmos_lvt l=21n nfin=4      ;   about 5 ps each way (osc next to the output node)
@@ -172,12 +150,12 @@ Npo4 cm a4 vdd vdd pmos_lvt l=21n nfin=2        ;   7 ps (sizing/inv_delay_tt.cs
 Nno1 cm a1 no1 vss nmos_lvt l=21n nfin=6
 Nno2 no1 a2 no2 vss nmos_lvt l=21n nfin=6
 Nno4 no2 a4 vss vss nmos_lvt l=21n nfin=6
-* --- buffer into the tile's 50 fF
+* drive the tile's 50 fF
 Npbb cmb cm vdd vdd pmos_lvt l=21n nfin=8       ; 8 fins into the last stage's 4.3 fF (72 fins at 0.06 fF)
 Nnbb cmb cm vss vss nmos_lvt l=21n nfin=8       ;   about 8 ps (sizing/inv_delay_tt.csv)
 Npbo clk_tile cmb vdd vdd pmos_lvt l=21n nfin=40  ; 40 pmos fins balance the /1 path's rise and fall (50.2 % out
 Nnbo clk_tile cmb vss vss nmos_lvt l=21n nfin=32  ;   of 50 %); 32 fins into 50 fF: 16 ps, 20 ps edges (16 into 25 fF)
-* --- wire load on every local net
+* add wire loads
 Cw_rst rst vss {cw}
 Cw_gb gb vss {cw}
 Cw_s0b s0b vss {cw}

@@ -1,0 +1,238 @@
+Jorvane design review
+=====================
+
+Each finding of the design reviews is listed with the case that fails, its severity, the fix (or the
+reason for none) and the bench, row or test that covers it. Findings R1 to R10 come from the review of
+the plan before any circuit, cases S1 to S6 from the second reading of the plan, and F1 to F12 from the
+review of the first locking loop. The first two rounds gave no severity; theirs were labelled by reading
+each record: high where the finding blocks a binding row or CI, medium where it risks one.
+
+A status of *holds* means that the named row or test runs in ``make test`` and passes at every corner it
+names. *Pending* means that the row is on ``signoff/pending`` with its reason and best figure.
+*Not built* means that the part does not exist yet and is listed on ``signoff/pending``.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 26 20 15
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - The logic held its own clock in reset: held counters stop fb, so its fb-synchronised release
+       never came. No tile clock at any corner.
+     - high
+     - rst_n reaches the prescaler, counters, lock window and post-divider through refmon's rstb_a,
+       released on ref. The logic resets to N = 16 and clears healing status with heal_clr only.
+     - row reset_on_ref (bench refmon_cases); logic bench start-up case
+     - STATUS_R1
+   * - R2
+     - A toggle on every ref edge sampled by fb aliases (fb = 187.5 MHz counts 0.67 edges a cycle).
+     - high
+     - refmon gives refwin (ref/64) and a lost-reference timer that needs no fb.
+     - rows lor_trip (bench refmon), lor_detect (bench logic), relock_cold (bench model)
+     - STATUS_R2
+   * - R3
+     - A one-sided band search leaves 44 % of targets out of reach, and a railed vctrl has no escape.
+     - high
+     - Bands at least 25 % wide and at most 12 % apart, a 5th count picks the nearer band, vhi and
+       vlo step the band, a time-out reruns the search.
+     - rows osc_overlap, band_width, band_step (bench osc), relock_cold (bench model); logic bench
+       railed-vctrl case
+     - STATUS_R3
+   * - R4
+     - The ring can outrun the divider at ff_cold and stay locked up at the top rail.
+     - high
+     - bias clamps the ring, the divider divides right up to that clamp, fbdead forces hold, cfg_n is
+       range-checked, P and S are captured half an fb period from their launch.
+     - rows div_reach, div_high (bench div); fbdead_trip (bench refmon_cases); logic bench refused
+       cfg_n case
+     - STATUS_R4
+   * - R5
+     - The sampling delay costs 180 deg x fc/fref, so the margin fell to 47 deg at ss_hot.
+     - high
+     - About 70 deg of continuous phase peak (C1/C2 about 35), crossover centred near 12 MHz.
+     - rows phase_margin, bw_low, bw_high (bench model); model_settle, model_peak (bench loop)
+     - STATUS_R5
+   * - R6
+     - A fixed pump cannot hold 8 to 20 MHz over the corners and bands.
+     - medium
+     - icp[2:0] from a per-band table in the logic; Kvco/f flattened by a floor current.
+     - rows bw_low, bw_high (bench model)
+     - STATUS_R6
+   * - R7
+     - An unsynchronised tile-clock gate gives a runt or metastable pulse at each gate edge.
+     - high
+     - postdiv synchronises gate and each sel to the clock it acts on.
+     - row postdiv_pulse and fault fault_gate_sync_removed (bench postdiv)
+     - not built (bench postdiv); the synchroniser is in circuits/postdiv.sp
+   * - R8
+     - A lock window sized to 50 ps at ss_cold shrinks to about 25 ps at ff_hot, near the static error.
+     - medium
+     - Window 30 to 50 ps at every corner and seed.
+     - rows lock_window, lock_window_floor (bench lockwin)
+     - not built (bench lockwin)
+   * - R9
+     - The simulation budget was off by 3x (loop) to 100x (divider).
+     - high
+     - Budgets from transistors x points, every bench printing cpu_s, the loop in two runs.
+     - the README's table of each bench's CPU time a corner
+     - STATUS_R9
+   * - R10
+     - Benches lacked the blocks whose figures they need.
+     - medium
+     - Each bench holds the cells its figures need (osc has cp, div has vco and bias).
+     - the cell lists of the benches in signoff/pll.toml
+     - STATUS_R10
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 26 20 15
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - S1
+     - fbdead set by one empty reference interval trips at fb = 125 MHz and on jitter in lock.
+     - high
+     - fbdead only after 8 successive reference edges with no fb edge, sticky until clr.
+     - rows fbdead_quiet, fbdead_trip, fbdead_sticky (bench refmon_cases)
+     - STATUS_S1
+   * - S2
+     - Normal pump pulses raise vhi or vlo and would step the band.
+     - medium
+     - The band steps only after vhi or vlo has stayed high for 16 fb cycles.
+     - logic bench railed-vctrl case; the model's event-driven loop carries the same rule
+     - STATUS_S2
+   * - S3
+     - The tile clock restarts unlocked when a lost reference returns.
+     - high
+     - lor sticky until clr; the logic holds the gate off and vctrl at vmid before clr and reopens the
+       gate only after lock.
+     - rows lor_sticky, lor_rearm, lor_clear, forced_hold_gate (bench refmon_cases); logic bench
+       reference-loss case
+     - STATUS_S3
+   * - S4
+     - The oscillator range and the bandwidth were signed off without mismatch.
+     - medium
+     - The osc and model benches run the named mismatch seeds and print the worst.
+     - benches osc and model
+     - STATUS_S4
+   * - S5
+     - The band code's direction was undefined and no bench joined the logic to the ring.
+     - medium
+     - b is a band number (higher is faster); the logic bench searches the bands measured on
+       transistors.
+     - row band_code_rising (bench osc); logic bench cold-start cases
+     - STATUS_S5
+   * - S6
+     - The post-divider bench can pass with a cleaner clock than the ring gives.
+     - medium
+     - Bench postdiv drives osc with the ring buffer's edges at 45 % and 55 % duty; bench osc holds the
+       ring's duty within 45 to 55 %.
+     - rows vco_duty_low, vco_duty_high (bench osc); row postdiv_pulse (bench postdiv)
+     - STATUS_S6
+
+Review of the first locking loop
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 26 20 15
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - F1
+     - CI took 89 minutes on 8 cores, about 430 CPU-minutes, and cannot finish on two cores.
+     - high
+     - The two-run loop replaces the whole transistor loop in CI; every bench prints cpu_s; CI stays
+       under 160 CPU-minutes. The whole loop runs in ``make lock`` and ``make lock-corners``.
+     - the README's table of CPU time; ``make lock-corners`` results in the datasheet
+     - STATUS_F1
+   * - F2
+     - At ss_hot band 15 reaches 5.30 GHz at vmid; at ff_cold band 0 is 3.41 GHz at vmid.
+     - high
+     - New bands: at every corner the top band at vmid is at least 6.6 GHz and the bottom band at most
+       2.7 GHz.
+     - rows osc_low, osc_high, band_top_vmid, band_bottom_vmid (bench osc)
+     - STATUS_F2
+   * - F3
+     - Band 7 to band 8 is a 19 % step at ff_cold and 5 % at ss_hot.
+     - medium
+     - Adjacent bands at most 12 % apart at every corner.
+     - row band_step (bench osc)
+     - STATUS_F3
+   * - F4
+     - The loop bench picked icp from its own Kvco and the corner's kr.
+     - high
+     - icp comes from one per-band table (rtl/icp_table.mem) read by the RTL, the model and the
+       benches, the same at every corner.
+     - benches model and loop read the table; rows bw_low, bw_high, phase_margin
+     - STATUS_F4
+   * - F5
+     - Clocks reached the blocks from ideal sources.
+     - medium
+     - Every bench feeds ref, clocks and data through kit inverters (benches/spice.py, drive).
+     - the decks of every bench
+     - STATUS_F5
+   * - F6
+     - fbdead tripped in lock at tt when fb's lead over ref shrank through about 2.3 ps, and held the
+       loop open.
+     - high
+     - An fb activity detector that does not depend on fb's phase against ref.
+     - bench refmon_cases offset sweep (-20 to +20 ps in 0.5 ps steps, every corner); row lock_stays
+       (bench loop)
+     - STATUS_F6
+   * - F7
+     - The swallow counter had two bits.
+     - medium
+     - A 3-bit S with S <= P; bench div runs S >= 4 settings.
+     - row div_errors (bench div)
+     - STATUS_F7
+   * - F8
+     - The benches' own measurement code had no test.
+     - high
+     - Known-answer tests of every measurement in tests/, run by ``make test``.
+     - tests/test_*.py
+     - STATUS_F8
+   * - F9
+     - No planted fault moved a row of the model.
+     - medium
+     - Four faults: fault_heal_removed (bench div), fault_cp_unit_halved (bench model, row bw_low),
+       fault_logic_lor_broken (bench logic), fault_gate_sync_removed (bench postdiv).
+     - the [[fault]] entries of signoff/pll.toml
+     - STATUS_F9
+   * - F10
+     - The review table lacked severity and lived under another name.
+     - medium
+     - This table.
+     - doc/design_review.rst
+     - holds
+   * - F11
+     - At 0.4 GHz and ff_hot a leaking TSPC node in the counters gave fb a runt pulse.
+     - high
+     - Counters on static or keeper-held flops; bench div counts extra fb edges and runts.
+     - row div_errors (bench div)
+     - STATUS_F11
+   * - F12
+     - At ff_cold and 13.4 GHz heal rose with no flip in every mismatch draw.
+     - medium
+     - The detector holds to the ring's clamped maximum at every corner.
+     - row heal_false (bench div)
+     - STATUS_F12
