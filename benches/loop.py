@@ -1,302 +1,624 @@
 #!/usr/bin/env python3
-"""Bench loop: the whole Jorvane PLL on transistors at 6.0 GHz, locked from preset codes.
-
-A command bench (signoff/pll.toml, bench loop): signoff runs it once a corner, with $SIGNOFF_HEADER (models,
-temperature, vdd, kr, kc and the wire loads) and $SIGNOFF_NETLIST (the ten leaves). Every figure comes from
-simulations run here, in $SIGNOFF_DIR; nothing is shared with other benches or runs.
-
-1. Oscillator: vco + bias with vctrl held at vmid, as the band search leaves it, one ring a band; the band
-   nearest 6.0 GHz is preset, and a second run at vmid +- 50 mV gives that band's Kvco.
-2. Pump code: icp = the code nearest Icp = 2 pi fc N / (R1 Kvco), fc = 11 MHz (plan section 6), R1 = 8.2 kOhm kr.
-3. Loop: circuits/pll.sp at N = 24 (P = 6, S = 0), post-divider /1 into 50 fF, rst_n released at the start,
-   vctrl starting at vmid; the logic's pins are held by sources at the preset codes.
-Prints: lock_us (from rst_n's release to the first reference edge after which |t_fb - t_ref| < 50 ps for 32
-consecutive reference cycles), power_mw (all of vdd over the last 32 reference cycles, locked), and figures
-for the datasheet (band, icp, Kvco, static phase error, CPU seconds). Exits non-zero when a simulation fails.
-Writes lock.png (phase error and vctrl against time) in $SIGNOFF_DIR.
-
-Outside signoff, `python3 benches/loop.py loop --dev [--standin vco,bias,...]` runs at tt with the header made
-here, and puts the behavioural stand-ins of benches/standins.sp in place of the named cells (or of any cell
-whose file does not exist yet).
-"""
+"""Bench loop: the settling run, ten cycles of the transistor loop, and the whole transistor loop."""
 import argparse
 import math
 import os
 import re
-import resource
-import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+import numpy as np
+
+BENCHES = Path(__file__).resolve().parent
+ROOT = BENCHES.parent
+# import the model package before benches/ (which holds a model.py of its own) comes first on the path
+sys.path.insert(0, str(ROOT))
+from model import fit as model_fit, pll  # noqa: E402
+sys.path.insert(0, str(BENCHES))
+import measure  # noqa: E402
+import osc  # noqa: E402
+from measure import MeasureError  # noqa: E402
+from spice import Bench, BenchError  # noqa: E402
+
 CELLS = ["pfd", "cp", "lpf", "bias", "vco", "prescaler", "counters", "lockwin", "refmon", "postdiv"]
-FREF = 250e6            # reference, Hz
-N, P, S = 24, 6, 0      # the loop bench's ratio: 6.0 GHz
-F_TARGET = 6.0e9
-FC = 11e6               # crossover the pump code aims at (plan section 6)
-R1 = 8.2e3              # circuits/lpf.sp, before kr
-LOCK_PS, LOCK_CYCLES = 50.0, 32
-T_SIM = float(os.environ.get("LOOP_T_SIM_US", "0.42")) * 1e-6
-MAX_STEP = float(os.environ.get("LOOP_MAX_STEP_PS", "4")) * 1e-12
-ERRORS = re.compile(r"(?mi)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
-                    r"no such vector|unable to open|undefined parameter|singular matrix")
+FREF = 250e6
+T_REF = 1 / FREF
+N, P, S = 24, 6, 0
+F_TARGET = N * FREF
+LOCK_LIMIT = 50e-12          # lock: |t_fb - t_ref| under this for LOCK_CYCLES reference edges
+LOCK_CYCLES = 32
+STEP = 200e-12               # reference phase step of the settling run
+SETTLE_TOL = 20e-12
+OFFSET = 30e-12              # reference offset of the transistor cycles, early then late
+CYCLE_STEPS = [4e-12, 3.2e-12]   # the transistor cycles' maximum time steps, tried in turn
+CYCLES = 10
+START_LAG = 200e-12          # settling run: fb's first edge behind the reference's first edge
+T_STEP = (0.6e-6, 1.16e-6)   # phase step times: the short run, and the run that leaves the whole 1 us for lock
+T_AFTER = 0.4e-6             # settling run: time kept after the step
+STATIC_EDGES = 16            # reference edges before the step that give the static phase error
+CW_FIN = 0.04e-15            # gate capacitance a fin near threshold (ngspice, 7nm_TT)
+PINS = ("ref iref rst_n b0 b1 b2 b3 p0 p1 p2 s0 s1 s2 icp0 icp1 icp2 sel0 sel1 gate_l hold_l clr heal_clr "
+        "clk_tile fb inwin refwin lor fbdead heal vhi vlo").split()
+LOGIC_INPUTS = ["fb", "inwin", "refwin", "lor", "fbdead", "heal", "vhi", "vlo"]
 
 
-def fail(text):
-    print(f"loop bench failed: {text}", file=sys.stderr)
-    sys.exit(1)
-
-
-class Run:
-    """Where the bench works, and the header and netlist it simulates."""
-
-    def __init__(self, args):
-        self.dir = Path(os.environ.get("SIGNOFF_DIR") or args.out).resolve()
-        self.dir.mkdir(parents=True, exist_ok=True)
-        if args.dev:
-            self.vdd, self.kr = 0.70, 1.0
-            pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-            header = (f".include {pdk}/asap7/models/ngspice/7nm_TT.pm\n.temp 25\n.param vdd=0.7\n.param kr=1.0\n"
-                      f".param kc=1.0\n.include {ROOT}/circuits/wires_1x.spice\n")
-            (self.dir / "header.spice").write_text(header)
-            (self.dir / ".spiceinit").write_text(
-                f"set num_threads=1\nset ng_nomodcheck\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
-            self.header = self.dir / "header.spice"
-            self.netlist = self.dir / "cells.spice"
-            self.netlist.write_text(dev_netlist(set(filter(None, args.standin.split(",")))))
-        else:
-            try:
-                self.header = Path(os.environ["SIGNOFF_HEADER"])
-                self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
-                self.vdd = float(os.environ["SIGNOFF_VDD"])
-                self.kr = float(os.environ.get("SIGNOFF_KR", "1"))
-            except KeyError as missing:
-                fail(f"{missing} is not set: run it through signoff, or with --dev")
-        self.cpu = {}
-
-    def ngspice(self, name, body, may_stall=False):
-        """Run one deck in the run folder; return the log. Any error, abort or missing run is a failure, except
-        that with may_stall a "Timestep too small" stop returns None (the caller tries another step)."""
-        deck = self.dir / f"{name}.sp"
-        deck.write_text(f"* {name}\n.include {self.header}\n.include {self.netlist}\n{body}\n.end\n")
-        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir, capture_output=True, text=True)
-        self.cpu[name] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-        log = done.stdout + done.stderr
-        (self.dir / f"{name}.log").write_text(log)
-        if may_stall and re.search(r"(?i)timestep too small", log):
-            return None
-        if done.returncode or ERRORS.search(log):
-            found = ERRORS.search(log)
-            fail(f"ngspice {name}: {found[0] if found else 'exit code %d' % done.returncode}; see {self.dir}/{name}.log")
-        return log
-
-
-def dev_netlist(standin):
-    """The cells' files, with the stand-ins of benches/standins.sp for the named cells and any cell not built."""
-    parts, text = [], (ROOT / "benches" / "standins.sp").read_text()
-    for cell in CELLS:
-        path = ROOT / "circuits" / f"{cell}.sp"
-        if cell in standin or not path.exists():
-            block = re.search(rf"(?ms)^\.subckt {cell}\b.*?^\.ends {cell}\b", text)
-            if not block:
-                fail(f"no stand-in for {cell}")
-            parts.append(block[0])
-            print(f"note: {cell} is a behavioural stand-in", file=sys.stderr)
-        else:
-            parts.append(path.read_text())
-    return "\n".join(parts) + "\n"
-
+# ---- measurements
 
 def bits(value, width):
     return [(value >> k) & 1 for k in range(width)]
 
 
-def pins(names, value):
-    return [f"v{n} {n} 0 {{{'vdd' if bit else 0}}}" for n, bit in zip(names, bits(value, len(names)))]
-
-
-def ring_edges(run, name, nets):
-    """Frequency and duty of each net over its last three full periods, from the run's waveforms."""
-    import numpy as np
-    data = np.loadtxt(run.dir / f"{name}.dat")
-    found = {}
-    for k, net in enumerate(nets):
-        t, v = data[:, 2 * k], data[:, 2 * k + 1]
-        up, down = rising(t, v, run.vdd / 2), rising(t, -v, -run.vdd / 2)
-        if len(up) < 5:
-            continue
-        period = (up[-1] - up[-4]) / 3
-        highs = [d - u for u in up[-4:-1] for d in down if u < d < u + period]
-        found[net] = (1 / period, 100 * float(np.mean(highs)) / period if highs else math.nan)
-    return found
-
-
-def measure_bands(run):
-    """Frequency and duty of every band at vctrl = vmid: one ring a band, one shared bias (vctrl draws no current)."""
-    lines = ["vdd vdd 0 {vdd}", "vctl vctrl 0 {vdd/2}", "irf iref 0 20u",
-             "xb iref vctrl vmid pb nb vbp vbn vhi vlo vdd 0 bias"]
-    for net in ("iref", "vctrl", "vmid", "pb", "nb", "vbp", "vbn", "vhi", "vlo"):
-        lines.append(f"cw_{net} {net} 0 {{cw}}")
-    for b in range(16):
-        lines.append(f"xv{b} vbp vbn " + " ".join("vdd" if bit else "0" for bit in bits(b, 4)) + f" osc{b} vdd 0 vco")
-        lines.append(f"cl{b} osc{b} 0 3f")  # prescaler clock input, post-divider input and wire
-    nets = [f"osc{b}" for b in range(16)]
-    # From the operating point, with each ring's first node (n1 of circuits/vco.sp) started low.
-    lines += [".ic " + " ".join(f"v(xv{b}.n1)=0" for b in range(16))]
-    lines += [".options method=trap", ".tran 1p 4n 0 2p", ".control", "run", "rusage time",
-              "wrdata bands.dat " + " ".join(f"v({n})" for n in nets), ".endc"]
-    run.ngspice("bands", "\n".join(lines))
-    found = ring_edges(run, "bands", nets)
+def nearest_band(f_vmid, target=F_TARGET):
+    """The band whose f at vmid is nearest the target, as the search's last count picks it."""
+    found = {b: f for b, f in f_vmid.items() if math.isfinite(f)}
     if not found:
-        fail("no band oscillated at vmid")
-    for b in range(16):
-        if f"osc{b}" not in found:   # kept out of the choice, and bands_rising reads 0
-            print(f"note: band {b} gave under four periods in 4 ns at vmid", file=sys.stderr)
-    return ({b: found[f"osc{b}"][0] for b in range(16) if f"osc{b}" in found},
-            {b: found[f"osc{b}"][1] for b in range(16) if f"osc{b}" in found})
+        raise MeasureError("no band oscillated at vmid")
+    return min(found, key=lambda b: abs(found[b] - target))
 
 
-def measure_kvco(run, band):
-    """The preset band's frequency at vmid - 50 mV and vmid + 50 mV."""
-    lines = ["vdd vdd 0 {vdd}", "irf1 iref1 0 20u", "irf2 iref2 0 20u",
-             "vlo1 vc1 0 {vdd/2-0.05}", "vhi2 vc2 0 {vdd/2+0.05}"]
-    code = " ".join("vdd" if bit else "0" for bit in bits(band, 4))
-    for k in (1, 2):
-        lines += [f"xb{k} iref{k} vc{k} vmid{k} pb{k} nb{k} vbp{k} vbn{k} vhi{k} vlo{k} vdd 0 bias",
-                  f"xv{k} vbp{k} vbn{k} {code} osc{k} vdd 0 vco", f"cl{k} osc{k} 0 3f"]
-        lines += [f"cw_{n}{k} {n}{k} 0 {{cw}}" for n in ("iref", "vc", "vmid", "pb", "nb", "vbp", "vbn", "vhi", "vlo")]
-    lines += [".ic v(xv1.n1)=0 v(xv2.n1)=0", ".options method=trap", ".tran 1p 2n 0 2p", ".control", "run", "rusage time",
-              "wrdata kvco.dat v(osc1) v(osc2)", ".endc"]
-    run.ngspice("kvco", "\n".join(lines))
-    found = ring_edges(run, "kvco", ["osc1", "osc2"])
-    if len(found) < 2:
-        fail("the Kvco run found no period at vmid -+ 50 mV")
-    return (found["osc2"][0] - found["osc1"][0]) / 0.1
+def vctrl_for(vctrls, freqs, target=F_TARGET):
+    """The vctrl where a band's f(vctrl) meets the target, by linear interpolation between its points."""
+    v, f = np.asarray(vctrls, float), np.asarray(freqs, float)
+    keep = np.isfinite(f)
+    v, f = v[keep], f[keep]
+    order = np.argsort(v)
+    v, f = v[order], f[order]
+    if v.size < 2 or np.any(np.diff(f) <= 0):
+        raise MeasureError("the band's f(vctrl) does not rise through its points")
+    if not f[0] <= target <= f[-1]:
+        raise MeasureError(f"the band spans {f[0] / 1e9:.3f}..{f[-1] / 1e9:.3f} GHz, not {target / 1e9:.3f} GHz")
+    return float(np.interp(target, f, v))
 
 
-def loop_deck(run, band, icp, max_step):
-    """The whole PLL, its logic pins held at the preset codes."""
-    lines = ["vdd vdd 0 pwl(0 0 0.2n {vdd})",                          # power-on: the supply ramps from 0
-             "vref ref 0 pulse(0 {vdd} 2.5n 20p 20p 1.98n 4n)",          # 250 MHz, 20 ps edges
-             "irf iref 0 20u",                                          # the SoC sinks 20 uA
-             "vrst rst_n 0 pwl(0 0 1n 0 1.02n {vdd})"]                  # rst_n released at the start
-    lines += pins(["b0", "b1", "b2", "b3"], band) + pins(["p0", "p1", "p2"], P) + pins(["s0", "s1", "s2"], S)
-    lines += pins(["icp0", "icp1", "icp2"], icp) + pins(["sel0", "sel1"], 0)
-    lines += ["vgl gate_l 0 {vdd}", "vhl hold_l 0 0", "vclr clr 0 0", "vhc heal_clr 0 0", "cload clk_tile 0 50f"]
-    ports = ("ref iref rst_n b0 b1 b2 b3 p0 p1 p2 s0 s1 s2 icp0 icp1 icp2 sel0 sel1 gate_l hold_l clr heal_clr "
-             "clk_tile fb inwin refwin lor fbdead heal vhi vlo").split()
-    lines += [f"cw_{n} {n} 0 {{cw}}" for n in ports]
-    lines += [f".include {ROOT}/circuits/pll.sp", "xpll " + " ".join(ports) + " vdd 0 pll",
-              # from power-on (every node at 0: the PFD's and flops' latches have no operating point to
-              # converge to), with vctrl and the filter's capacitor at vmid, as the band search leaves them
-              ".ic v(xpll.vctrl)={vdd/2} v(xpll.xlpf.nz)={vdd/2}",
-              ".save v(ref) v(fb) v(xpll.vctrl) v(vhi) v(vlo) i(vdd)",
+def osc_counts(osc_edges, fb_edges):
+    """Oscillator rising edges in each fb period (fb_k, fb_k+1]."""
+    osc_edges, fb_edges = np.asarray(osc_edges, float), np.asarray(fb_edges, float)
+    if fb_edges.size < 2:
+        raise MeasureError(f"{fb_edges.size} fb edges, at least 2 wanted")
+    index = np.searchsorted(osc_edges, fb_edges, side="right")
+    return [int(k) for k in np.diff(index)]
+
+
+def count_errors(counts, n=N):
+    """fb periods whose oscillator count is not n."""
+    if not counts:
+        raise MeasureError("no fb period to count")
+    return sum(1 for c in counts if c != n)
+
+
+def sign_ok(dv_early, dv_late, kvco):
+    """1 when vctrl moved to cancel both offsets: an early reference speeds the ring, a late one slows it."""
+    if not all(math.isfinite(x) for x in (dv_early, dv_late, kvco)) or kvco == 0:
+        raise MeasureError("sign check: a vctrl move or the oscillator gain is missing")
+    faster = math.copysign(1.0, kvco)
+    return int(dv_early * faster > 0 and dv_late * faster < 0)
+
+
+def power_mw(t, i_supply, vdd, t0, t1):
+    """Mean power drawn from a supply over [t0, t1], mW; ngspice gives a delivering source negative current."""
+    t, i_supply = np.asarray(t, float), np.asarray(i_supply, float)
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise MeasureError(f"power window {t0:.4g}..{t1:.4g} s outside the run")
+    grid = np.concatenate(([t0], t[(t > t0) & (t < t1)], [t1]))
+    current = np.interp(grid, t, i_supply)
+    return float(-np.trapezoid(current, grid) / (t1 - t0) * vdd * 1e3)
+
+
+def lock_figures(ref_edges, errors, t_start, t_end=math.inf):
+    """lock_us from t_start to the first edge that opens LOCK_CYCLES edges under the limit, and lock_held:
+    every edge from there up to t_end under the limit. (nan, 0) without lock."""
+    ref_edges, errors = np.asarray(ref_edges, float), np.asarray(errors, float)
+    if ref_edges.shape != errors.shape:
+        raise MeasureError("lock: one error a reference edge wanted")
+    before = ref_edges < t_end
+    start = measure.lock_index(errors[before], LOCK_LIMIT, LOCK_CYCLES)
+    if start is None:
+        return math.nan, 0
+    return (ref_edges[start] - t_start) * 1e6, int(measure.lock_held(errors[before], start, LOCK_LIMIT))
+
+
+def step_trace(ref_edges, errors, t_step):
+    """(t, err) after a reference step at t_step: t from the first moved edge, err less the static error
+    of the STATIC_EDGES edges before it; and that static error."""
+    ref_edges, errors = np.asarray(ref_edges, float), np.asarray(errors, float)
+    before, after = ref_edges < t_step, ref_edges >= t_step
+    if before.sum() < STATIC_EDGES or after.sum() < 2:
+        raise MeasureError("step: too few reference edges either side of the step")
+    static = float(np.mean(errors[before][-STATIC_EDGES:]))
+    err = errors[after] - static
+    if not np.all(np.isfinite(err)):
+        raise MeasureError("step: a reference edge after the step has no fb edge within reach")
+    return ref_edges[after] - ref_edges[after][0], err, static
+
+
+def disagreement_pct(model, transistors):
+    """100 |model - transistors| / transistors."""
+    if not (math.isfinite(model) and math.isfinite(transistors)) or transistors == 0:
+        return math.nan
+    return 100 * abs(model - transistors) / abs(transistors)
+
+
+def edges(table, column, level):
+    return measure.crossings(table[:, 0], table[:, column], level, "rise")
+
+
+# ---- decks
+
+def lpf_nodes():
+    """The filter's inner nodes (its capacitors' top plates), read from circuits/lpf.sp."""
+    text = (ROOT / "circuits" / "lpf.sp").read_text()
+    block = re.search(r"(?ms)^\.subckt lpf (.*?)$(.*?)^\.ends", text)
+    if not block:
+        raise BenchError("circuits/lpf.sp: no subckt lpf")
+    ports = set(block[1].split())
+    nodes = set()
+    for line in block[2].splitlines():
+        parts = line.split(";")[0].split()
+        if parts and parts[0][0] in "RCrc" and not parts[0].lower().startswith("cw"):
+            nodes.update(parts[1:3])
+    return sorted(nodes - ports - {"0"})
+
+
+def tied(names, value, high="vlog"):
+    """Logic pins tied to the code's levels."""
+    return [f"r{n} {n} {high if bit else 0} 1" for n, bit in zip(names, bits(value, len(names)))]
+
+
+def code_pins(band, icp, sel=0):
+    lines = tied(["b0", "b1", "b2", "b3"], band) + tied(["p0", "p1", "p2"], P) + tied(["s0", "s1", "s2"], S)
+    return lines + tied(["icp0", "icp1", "icp2"], icp) + tied(["sel0", "sel1"], sel)
+
+
+def loads():
+    """The logic's inputs (a kit inverter each) and the tile's 50 fF."""
+    lines = [f"xl{n} 0 vdrv {n} {n}_l INVx1_ASAP7_75t_L" for n in LOGIC_INPUTS]
+    return lines + [f"cw_{n}_l {n}_l 0 {{cw}}" for n in LOGIC_INPUTS] + ["cload clk_tile 0 50f"]
+
+
+def curve_table(points, vdd, n=N, step=2e-3):
+    """fb's rate against vctrl for the behavioural ring: the model's monotone cubic through the band's points
+    (held at its ends, as the model holds it), sampled every step volts."""
+    from scipy.interpolate import PchipInterpolator
+    v, f = np.array(sorted(p for p in points if math.isfinite(p[1]))).T
+    shape = PchipInterpolator(v, f, extrapolate=False)
+    grid = np.append(np.arange(v[0], v[-1], step), v[-1])
+    cntl = np.concatenate(([0.0], grid, [vdd]))
+    rate = np.concatenate(([f[0]], shape(grid), [f[-1]])) / n
+    return cntl, rate
+
+
+def settling_deck(band, icp, points, vdd, t_step, t_stop):
+    """Transistor pfd, cp, lpf and bias with the behavioural ring and divider; a reference step at t_step."""
+    cntl, rate = curve_table(points, vdd)
+    f_start = float(np.interp(vdd / 2, cntl, rate))
+    t_first = 1 / (2 * f_start) - START_LAG      # the square starts low and rises half a period in
+    ref, t, k = ["0 0"], t_first, 0
+    while t < t_stop:
+        shift = STEP if t >= t_step else 0.0
+        for dt, level in ((-10e-12, 0), (10e-12, 1), (T_REF / 2 - 10e-12, 1), (T_REF / 2 + 10e-12, 0)):
+            ref.append(f"{t + shift + dt:.6g} {'{vdd}' if level else 0}")
+        k += 1
+        t = t_first + k * T_REF
+    lines = ["vsup vdd 0 {vdd}", "vdrv vdrv 0 {vdd}", "vlog vlog 0 {vdd}", "irf iref 0 20u",
+             f"vrs refs 0 pwl({' '.join(ref)})",
+             "xdr refs ref vdrv 0 drive",
+             *tied(["icp0", "icp1", "icp2"], icp),
+             "* hold vctrl at vmid, as the band search leaves it, until 0.5 ns",
+             "vhs holds 0 pwl(0 {vdd} 0.5n {vdd} 0.52n 0)", "xdh holds hold vdrv 0 drive",
+             "xpfd ref fb up upb dn dnb vdd 0 pfd",
+             "xcp up upb dn dnb hold vmid vctrl pb nb icp0 icp1 icp2 vdd 0 cp",
+             "xlpf vctrl 0 lpf",
+             "xbias iref vctrl vmid pb nb vbp vbn vhi vlo vdd 0 bias",
+             "* ring legs' gates on vbp and vbn: 3 stages of 112 pmos and 84 nmos fins (circuits/vco.sp)",
+             f"cvbp vbp vdd {336 * CW_FIN:.4g}", f"cvbn vbn 0 {252 * CW_FIN:.4g}",
+             "xrd vctrl fbs ringdiv", "xdf fbs fb vdrv 0 drive",
+             f".model ringdiv_curve square(cntl_array=[{' '.join(f'{x:.5g}' for x in cntl)}] "
+             f"freq_array=[{' '.join(f'{x:.8g}' for x in rate)}] out_low=0 out_high={vdd:.4g} duty_cycle=0.5 "
+             "rise_time=30p fall_time=30p)",
+             "xlv1 0 vdrv vhi vhi_l INVx1_ASAP7_75t_L", "xlv2 0 vdrv vlo vlo_l INVx1_ASAP7_75t_L",
+             "xlr 0 vdrv ref ref_l INVx2_ASAP7_75t_L", "xlf 0 vdrv fb fb_l INVx2_ASAP7_75t_L"]
+    nets = ["ref", "fb", "fbs", "up", "upb", "dn", "dnb", "hold", "holds", "vmid", "vctrl", "pb", "nb", "vbp",
+            "vbn", "vhi", "vlo", "iref", "icp0", "icp1", "icp2", "vhi_l", "vlo_l", "ref_l", "fb_l"]
+    lines += [f"cw_{n} {n} 0 {{cw}}" for n in nets]
+    lines += [f".include {BENCHES / 'standins.sp'}",
               ".options method=trap",
-              f".tran 1p {T_SIM:.4g} 0 {max_step:.4g} uic",
-              ".control", "run", "rusage time", "wrdata loop.dat v(ref) v(fb) v(xpll.vctrl) i(vdd) v(vhi) v(vlo)", ".endc"]
+              f".tran 2p {t_stop:.6g} 0 MAXSTEP",
+              ".control", "set noaskquit", "run", "wrdata settling.dat v(ref) v(fb) v(vctrl) v(up) v(dn)", "quit",
+              ".endc"]
     return "\n".join(lines)
 
 
-def rising(t, v, level):
-    """Times where v rises through level, by linear interpolation."""
-    out = []
-    for k in range(1, len(t)):
-        if v[k - 1] < level <= v[k]:
-            out.append(t[k - 1] + (level - v[k - 1]) * (t[k] - t[k - 1]) / (v[k] - v[k - 1]))
-    return out
+def cycles_deck(band, icp, v6, d_drive, t_stop):
+    """The whole transistor loop started in lock at v6; the reference starts on fb's first edge, then runs
+    OFFSET early for five cycles and OFFSET late for five."""
+    early, late = (-OFFSET - d_drive) * FREF, (OFFSET - d_drive) * FREF
+    pair = 0.005
+    theta = f"(v(rph) < 0.75 ? {pair:.5f} : (v(rph) < {CYCLES // 2 + 0.75} ? {early:.5f} : {late:.5f}))"
+    lpf_ic = " ".join(f"v(xpll.xlpf.{n})={v6:.5f}" for n in lpf_nodes())
+    lines = ["vsup vdd 0 pwl(0 0 0.1n {vdd})", "vdrv vdrv 0 {vdd}", "vlog vlog 0 {vdd}", "irf iref 0 20u",
+             "* reference: a 250 MHz phase ramp started by fb's first rising edge, so the loop starts in lock",
+             "crph rph 0 1p", "rrph rph 0 1e15",
+             f"brph 0 rph I = (v(rph) > 1e-5 || v(fb) > {{vdd/2}}) ? {1e-12 * FREF:.6g} : 0",
+             f"brs refs 0 V = v(rph) > 1e-5 ? {{vdd/2}} * (1 + tanh(25 * sin(6.283185307 * (v(rph) - {theta})))) : 0",
+             "xdr refs ref vdrv 0 drive",
+             "* clr until the reference runs: the monitor's timer starts empty",
+             "bclr clr 0 V = v(rph) < 1.5 ? {vdd} : 0",
+             "rrst rst_n vlog 1", "rgate gate_l vlog 1", "rhold hold_l 0 1", "rheal heal_clr 0 1",
+             *code_pins(band, icp), *loads(),
+             f".include {ROOT / 'circuits' / 'pll.sp'}",
+             "xpll " + " ".join(PINS) + " vdd 0 pll"]
+    lines += [f"cw_{n} {n} 0 {{cw}}" for n in PINS]
+    lines += [f".ic v(xpll.vctrl)={v6:.5f} {lpf_ic} v(xpll.vmid)={{vdd/2}}",
+              ".options method=trap",
+              f".tran 1p {t_stop:.6g} 0 MAXSTEP uic",
+              ".control", "set noaskquit", "run",
+              "wrdata cycles.dat v(ref) v(fb) v(xpll.osc) v(xpll.vctrl) "
+              + " ".join(f"v(xpll.xlpf.{n})" for n in lpf_nodes()) + " i(vsup) v(xpll.rstb_a) v(xpll.hold)",
+              "quit", ".endc"]
+    return "\n".join(lines)
 
 
-def analyse(run, t_release):
-    import numpy as np
-    data = np.loadtxt(run.dir / "loop.dat")
-    t, ref, fb, vctrl, idd = data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7]
-    rails = (data[:, 9] > run.vdd / 2) | (data[:, 11] > run.vdd / 2)
-    tr, tf = np.array(rising(t, ref, run.vdd / 2)), np.array(rising(t, fb, run.vdd / 2))
-    if len(tf) < 2:
-        fail("fb never ran")
-    err = []
-    for x in tr:
-        j = int(np.argmin(np.abs(tf - x)))
-        err.append(tf[j] - x if abs(tf[j] - x) < 2e-9 else math.nan)
-    err = np.array(err)
-    good = np.abs(np.nan_to_num(err, nan=1.0)) < LOCK_PS * 1e-12
-    lock_at = next((k for k in range(len(tr) - LOCK_CYCLES + 1) if good[k:k + LOCK_CYCLES].all()), None)
-    result = {"fb_edges": len(tf)}
-    # Time with vhi or vlo raised (the pump's compliance range left) while the loop acquires: the logic must not
-    # step the band on these (second review, case S2), so the datasheet records how long they last.
-    dt = np.diff(t, prepend=t[0])
-    result["rail_flag_ns"] = float(np.sum(dt[rails])) * 1e9
-    if lock_at is not None:
-        result["lock_us"] = (tr[lock_at] - t_release) * 1e6
-        result["lock_held"] = int(good[lock_at:].all())
-        t0, t1 = tr[-LOCK_CYCLES - 1], tr[-1]        # the last 32 reference cycles
-        span = (t >= t0) & (t <= t1)
-        result["power_mw"] = -np.trapezoid(idd[span], t[span]) / (t1 - t0) * run.vdd * 1e3
-        result["static_phase_ps"] = float(np.mean(err[-LOCK_CYCLES:])) * 1e12
-        result["fb_period_ps"] = float(np.mean(np.diff(tf[-LOCK_CYCLES:]))) * 1e12
-    else:
-        result["lock_us"] = math.nan
-        result["power_mw"] = math.nan
-    plot(run, tr, err, t, vctrl, result)
-    return result
+def tune_deck(band, vctrls, t_stop):
+    """Rings of the preset band with vctrl held, each loaded as in the loop (prescaler and post-divider into
+    50 fF), started from power-on at the transistor cycles' time step."""
+    code = " ".join("vlog" if bit else "0" for bit in bits(band, 4))
+    lines = ["vsup vdd 0 pwl(0 0 0.1n {vdd})", "vlog vlog 0 {vdd}"]
+    for k, v in enumerate(vctrls):
+        lines += [f"irf{k} iref{k} 0 20u", f"vc{k} vctrl{k} 0 {v:.5f}",
+                  f"xb{k} iref{k} vctrl{k} vmid{k} pb{k} nb{k} vbp{k} vbn{k} vhi{k} vlo{k} vdd 0 bias",
+                  f"xv{k} vbp{k} vbn{k} {code} osc{k} vdd 0 vco",
+                  f"xp{k} osc{k} 0 vlog 0 pout{k} heal{k} vdd 0 prescaler",
+                  f"xd{k} osc{k} 0 0 vlog vlog tile{k} vdd 0 postdiv", f"cl{k} tile{k} 0 50f",
+                  f"xlp{k} 0 vlog pout{k} pout{k}_l INVx1_ASAP7_75t_L"]
+        lines += [f"cw_{n}{k} {n}{k} 0 {{cw}}" for n in
+                  ("iref", "vctrl", "vmid", "pb", "nb", "vbp", "vbn", "vhi", "vlo", "osc", "pout", "heal", "tile")]
+    lines += [".options method=trap", f".tran 1p {t_stop:.4g} 0 MAXSTEP uic", ".control", "set noaskquit", "run",
+              "wrdata tune.dat " + " ".join(f"v(osc{k})" for k in range(len(vctrls))), "quit", ".endc"]
+    return "\n".join(lines)
 
 
-def plot(run, tr, err, t, vctrl, result):
+def tune_v6(bench, band, v_guess, kvco_guess):
+    """The 6.0 GHz vctrl and Kvco of the ring as the transistor cycles run it (same loads and time step)."""
+    vctrls = [round(v_guess + dv, 4) for dv in (-0.01, 0.0, 0.01)]
+    bench.say(f"band {band} as the loop loads it, near {v_guess:.4f} V")
+    bench.run("tune", tune_deck(band, vctrls, 3e-9), steps=CYCLE_STEPS)
+    table = measure.load_table(bench.dir / "tune.dat", 2 * len(vctrls))
+    keep = table[:, 0] > 1.2e-9
+    freqs = [measure.frequency(table[keep, 0], table[keep, 2 * k + 1], bench.vdd / 2, 8) for k in range(len(vctrls))]
+    return vctrl_for(vctrls, freqs), (freqs[2] - freqs[0]) / (vctrls[2] - vctrls[0]), freqs
+
+
+def drive_deck():
+    """The kit driver's delay into the loop's reference load (pfd, lockwin and refmon inputs, as kit gates)."""
+    lines = ["vdrv vdrv 0 {vdd}", "vs s 0 pwl(0 0 0.3n 0 0.32n {vdd})", "xd s ref vdrv 0 drive",
+             "xa 0 vdrv ref a INVx2_ASAP7_75t_L", "xb 0 vdrv ref b INVx2_ASAP7_75t_L", "cw_ref ref 0 {cw}",
+             ".options method=trap", ".tran 0.2p 0.6n", ".control", "set noaskquit", "run",
+             "wrdata drive.dat v(s) v(ref)", "quit", ".endc"]
+    return "\n".join(lines)
+
+
+def whole_deck(band, icp, t_stop):
+    """The whole loop from power-on: preset codes, vctrl at vmid, rst_n released on the reference."""
+    lpf_ic = " ".join(f"v(xpll.xlpf.{n})={{vdd/2}}" for n in lpf_nodes())
+    lines = ["vsup vdd 0 pwl(0 0 0.2n {vdd})", "vdrv vdrv 0 pwl(0 0 0.2n {vdd})", "vlog vlog 0 {vdd}",
+             "irf iref 0 20u",
+             "vrs refs 0 pulse(0 {vdd} 2.5n 20p 20p 1.98n 4n)", "xdr refs ref vdrv 0 drive",
+             "vrst rsts 0 pwl(0 0 1n 0 1.02n {vdd})", "xdrst rsts rst_n vdrv 0 drive",
+             "rgate gate_l vlog 1", "rhold hold_l 0 1", "rclr clr 0 1", "rheal heal_clr 0 1",
+             *code_pins(band, icp), *loads(),
+             f".include {ROOT / 'circuits' / 'pll.sp'}",
+             "xpll " + " ".join(PINS) + " vdd 0 pll"]
+    lines += [f"cw_{n} {n} 0 {{cw}}" for n in PINS]
+    lines += [f".ic v(xpll.vctrl)={{vdd/2}} {lpf_ic} v(xpll.vmid)={{vdd/2}}",
+              ".options method=trap",
+              f".tran 1p {t_stop:.6g} 0 MAXSTEP uic",
+              ".control", "set noaskquit", "run",
+              "wrdata whole.dat v(ref) v(fb) v(xpll.vctrl) i(vsup) v(vhi) v(vlo)", "quit", ".endc"]
+    return "\n".join(lines)
+
+
+# ---- runs
+
+def search_band(bench):
+    """The band the logic's search leaves: a 4-step binary search on f at vmid from BAND_RESET, then the
+    nearer of the two bracketing bands; returns it and every band measured on the way."""
+    vmid = round(bench.vdd / 2, 4)
+    seen = {}
+
+    def f_at(band):
+        if band not in seen:
+            seen[band] = osc.band_curves(bench, [band], [vmid])[(band, vmid)][0]
+            if not math.isfinite(seen[band]):
+                raise MeasureError(f"band {band} gave no frequency at vmid")
+        return seen[band]
+    band = pll.PKG["BAND_RESET"]
+    for step in (4, 2, 1):
+        band += -step if f_at(band) > F_TARGET else step
+    other = band - 1 if f_at(band) > F_TARGET else band + 1
+    if 0 <= other <= 15:
+        f_at(other)
+    return nearest_band(seen), seen
+
+
+def fit_band(bench, band, v_lo, v_hi, f_vmid):
+    """The band's curve between the rail flags' trip points, and a first 6.0 GHz vctrl and Kvco."""
+    vmid = round(bench.vdd / 2, 4)
+    grid = sorted({round(float(v), 4) for v in np.linspace(v_lo, v_hi, 5)} | {vmid})
+    bench.say(f"band {band} from {v_lo:.3f} to {v_hi:.3f} V")
+    guess = {(band, v): f_vmid * (1 + (v - vmid) / 0.7) for v in grid}
+    curves = osc.band_curves(bench, [band], grid, guess=guess)
+    freqs = [curves[(band, v)][0] for v in grid]
+    v6 = vctrl_for(grid, freqs)
+    kvco = float(np.interp(v6, grid[1:], np.diff(freqs) / np.diff(grid)))
+    return dict(v6=v6, kvco=kvco, points=list(zip(grid, freqs)), vmid=vmid)
+
+
+def settling_run(bench, band, icp, fit):
+    """Settling run: lock from vmid, then the reference phase step; returns its figures."""
+    for t_step in T_STEP:
+        t_stop = t_step + T_AFTER
+        bench.say(f"settling run: lock from vmid, {STEP * 1e12:.0f} ps reference step at {t_step * 1e6:.2f} us")
+        bench.run("settling", settling_deck(band, icp, fit["points"], bench.vdd, t_step, t_stop),
+                  steps=[20e-12, 16e-12, 10e-12])
+        table = measure.load_table(bench.dir / "settling.dat", 10)
+        level = bench.vdd / 2
+        ref, fb = edges(table, 1, level), edges(table, 3, level)
+        errors = measure.phase_errors(ref, fb, T_REF / 2)
+        lock_us, held = lock_figures(ref, errors, 0.0, t_step)
+        if math.isfinite(lock_us) and lock_us * 1e-6 + LOCK_CYCLES * T_REF < t_step:
+            break
+        bench.say(f"settling run: no lock before the step at {t_step * 1e6:.2f} us")
+    t, err, static = step_trace(ref, errors, t_step)
+    return dict(lock_us=lock_us, lock_held=held, t=t, err=err, static=static, ref=ref, errors=errors,
+                t_step=t_step, t_reset=reset_width(table, level, t_step))
+
+
+def load_model_bench():
+    """benches/model.py, whose pump and rail measurements the model's fit takes (imported under another name,
+    since the model package is called model too)."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("model_bench", BENCHES / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def reset_width(table, level, t_end):
+    """The PFD's reset time in lock: the shorter of up and dn at each of the last edges before t_end."""
+    t = table[:, 0]
+    widths = []
+    for column in (7, 9):
+        rise = measure.crossings(t, table[:, column], level, "rise")
+        fall = measure.crossings(t, table[:, column], level, "fall")
+        pulses = []
+        for start in rise[rise < t_end][-STATIC_EDGES:]:
+            after = fall[fall > start]
+            if after.size:
+                pulses.append(after[0] - start)
+        widths.append(pulses)
+    if min(len(w) for w in widths) < STATIC_EDGES // 2:
+        raise MeasureError("settling run: too few up and dn pulses in lock for the reset time")
+    count = min(len(w) for w in widths)
+    return float(np.mean(np.minimum(widths[0][-count:], widths[1][-count:])))
+
+
+def rail_trips(bench):
+    """(v_hi, v_lo, vmid): vctrl where vhi rises and where vlo falls, and vmid, from a DC sweep of the bias."""
+    lines = ["vsup vdd 0 {vdd}", "irf iref 0 20u", "vc vctrl 0 0",
+             "xb iref vctrl vmid pb nb vbp vbn vhi vlo vdd 0 bias",
+             "xl1 0 vdd vhi vhi_l INVx1_ASAP7_75t_L", "xl2 0 vdd vlo vlo_l INVx1_ASAP7_75t_L"]
+    lines += [f"cw_{n} {n} 0 {{cw}}" for n in ["iref", "vctrl", "vmid", "pb", "nb", "vbp", "vbn", "vhi", "vlo"]]
+    lines += [f".dc vc 0 {bench.vdd:.4g} 1m", ".control", "set noaskquit", "run",
+              "wrdata rails.dat v(vhi) v(vlo) v(vmid)", "quit", ".endc"]
+    bench.run("rails", "\n".join(lines))
+    table = measure.load_table(bench.dir / "rails.dat", 6)
+    v = table[:, 0]
+    up = measure.crossings(v, table[:, 1], bench.vdd / 2, "rise")
+    down = measure.crossings(v, table[:, 3], bench.vdd / 2, "fall")
+    if len(up) != 1 or len(down) != 1:
+        raise MeasureError(f"rails: vhi rose {len(up)} times and vlo fell {len(down)} times")
+    return float(up[0]), float(down[0]), float(np.interp(bench.vdd / 2, v, table[:, 5]))
+
+
+def model_params(bench, blocks, band, fit, f_vmid, rails, t_reset):
+    """Params through model/fit.py from this run: the band's curve, the pump at the 6.0 GHz vctrl, the rail
+    trips and the PFD's reset time in lock."""
+    grid = [round(fit["v6"] + dv, 4) for dv in (-0.02, 0.0, 0.02)]
+    bench.say("pump currents at every code near the 6.0 GHz vctrl")
+    pump = blocks.pump_currents(bench, grid)
+    v_hi, v_lo, vmid = rails
+    curves = {(band, v): (f, math.nan) for v, f in fit["points"]}
+    curves.update({(b, fit["vmid"]): (f, math.nan) for b, f in f_vmid.items() if b != band})
+    values = model_fit.filter_values(bench.kr, bench.kc)
+    rows = {b: np.array(sorted((v, f) for (c, v), (f, _) in curves.items() if c == b and math.isfinite(f)))
+            for b in range(16)}
+    return pll.Params(fref=FREF, N=N, R1=values["R1"], C1=values["C1"], C2=values["C2"],
+                  icp_amps=model_fit.icp_at({c: pump[c][:3] for c in pump}, fit["v6"]),
+                  bands=[rows[b] for b in range(16)], vdd=bench.vdd, vmid=vmid, v_hi=v_hi, v_lo=v_lo,
+                  t_reset=t_reset, r_hold=model_fit.R_HOLD + model_fit.R_VMID * bench.kr)
+
+
+def drive_delay(bench):
+    bench.run("drive", drive_deck())
+    table = measure.load_table(bench.dir / "drive.dat", 4)
+    src, out = edges(table, 1, bench.vdd / 2), edges(table, 3, bench.vdd / 2)
+    if len(src) != 1 or len(out) != 1:
+        raise MeasureError("drive: one edge in and one out wanted")
+    return float(out[0] - src[0])
+
+
+def cycles_run(bench, band, icp, fit):
+    """Ten reference cycles of the whole transistor loop started in lock; returns their figures."""
+    v6, kvco, freqs = tune_v6(bench, band, fit["v6"], fit["kvco"])
+    fit = dict(fit, v6=v6, kvco=kvco)
+    d_drive = drive_delay(bench)
+    t_stop = 5e-9 + (CYCLES + 0.6) * T_REF
+    bench.say(f"transistor cycles: whole loop from vctrl = {fit['v6']:.4f} V, reference {OFFSET * 1e12:.0f} ps "
+              f"early then late (driver {d_drive * 1e12:.1f} ps)")
+    bench.run("cycles", cycles_deck(band, icp, fit["v6"], d_drive, t_stop), steps=CYCLE_STEPS)
+    nodes = len(lpf_nodes())
+    table = measure.load_table(bench.dir / "cycles.dat", 2 * (7 + nodes))
+    figures = analyse_cycles(table, bench.vdd, kvco, nodes)
+    figures.update({"cycles_v6_v": v6, "cycles_kvco_ghz_per_v": kvco / 1e9})
+    return figures
+
+
+def analyse_cycles(table, vdd, kvco, nodes=1):
+    """count_errors, sign_ok, power_mw and the run's own figures from the cycles table:
+    t, ref, fb, osc, vctrl, the filter's inner nodes, i(vsup), rstb_a, hold (value columns at odd indices)."""
+    level = vdd / 2
+    t = table[:, 0]
+    col = {name: 2 * k + 1 for k, name in enumerate(["ref", "fb", "osc", "vctrl"])}
+    cap = 9                                    # the filter's first inner node
+    supply, rstb, hold = 2 * (4 + nodes) + 1, 2 * (5 + nodes) + 1, 2 * (6 + nodes) + 1
+    ref, fb, osc = (edges(table, col[n], level) for n in ("ref", "fb", "osc"))
+    if len(ref) < CYCLES + 1 or len(fb) < CYCLES + 1:
+        raise MeasureError(f"cycles: {len(ref)} reference and {len(fb)} fb edges, {CYCLES + 1} wanted")
+    if np.min(table[t > 0.5e-9, rstb]) < level or np.max(table[t > ref[0], hold]) > level:
+        raise MeasureError("cycles: the divider was in reset or the pump held during the run")
+    counts = osc_counts(osc, fb[:CYCLES + 1])
+    errors = measure.phase_errors(ref[:CYCLES + 1], fb, T_REF / 2)
+
+    def settled(k):
+        # the filter's capacitor just before reference edge k, when the pump is idle
+        at = ref[1] + (k - 1) * T_REF - 0.3e-9
+        if at > t[-1]:
+            raise MeasureError("cycles: the run ends before the last reference cycle is over")
+        return float(np.interp(at, t, table[:, cap]))
+    half = CYCLES // 2
+    dv_early, dv_late = settled(half + 1) - settled(1), settled(CYCLES + 1) - settled(half + 1)
+    f_osc = (np.searchsorted(osc, fb[CYCLES]) - np.searchsorted(osc, fb[0])) / (fb[CYCLES] - fb[0])
+    return {"count_errors": count_errors(counts), "sign_ok": sign_ok(dv_early, dv_late, kvco),
+            "power_mw": power_mw(t, table[:, supply], vdd, ref[0], ref[CYCLES]),
+            "cycles_osc_counts_min": min(counts), "cycles_osc_counts_max": max(counts),
+            "cycles_offset_early_ps": float(errors[1]) * 1e12, "cycles_offset_late_ps": float(errors[half + 1]) * 1e12,
+            "cycles_dv_early_mv": dv_early * 1e3, "cycles_dv_late_mv": dv_late * 1e3,
+            "cycles_f_osc_ghz": f_osc / 1e9}
+
+
+# ---- modes
+
+def bench_loop():
+    """CI's bench: the settling run and the transistor cycles at the corner signoff gives."""
+    bench = Bench("loop")
+    try:
+        blocks = load_model_bench()
+        bench.say("rail flags' trip points (bias, DC sweep)")
+        rails = rail_trips(bench)
+        bench.say("band search at vmid (bias and ring, nominal devices)")
+        band, f_vmid = search_band(bench)
+        icp = pll.read_icp_table()[band]
+        bench.say(f"preset band {band} ({f_vmid[band] / 1e9:.3f} GHz at vmid), icp {icp} from rtl/icp_table.mem")
+        fit = fit_band(bench, band, rails[1], rails[0], f_vmid[band])
+        settle = settling_run(bench, band, icp, fit)
+        figures = {"band": band, "icp_code": icp, "f_band_vmid_ghz": f_vmid[band] / 1e9,
+                   "v6_v": fit["v6"], "kvco_ghz_per_v": fit["kvco"] / 1e9,
+                   "lock_us": settle["lock_us"], "lock_held": settle["lock_held"],
+                   "static_phase_ps": settle["static"] * 1e12, "settling_step_at_us": settle["t_step"] * 1e6}
+        bench.say("model: step response with this run's parameters")
+        params = model_params(bench, blocks, band, fit, f_vmid, rails, settle["t_reset"])
+        t_model, err_model = pll.step_response(params, band, icp, step=STEP)
+        sign = -1.0 if settle["err"][0] * err_model[0] < 0 else 1.0
+        settle_tr = pll.settling_time(settle["t"], sign * settle["err"], SETTLE_TOL)
+        peak_tr = pll.peak_error(settle["t"], sign * settle["err"])
+        settle_mod, peak_mod = pll.settling_time(t_model, err_model, SETTLE_TOL), pll.peak_error(t_model, err_model)
+        figures.update({"settling_settle_ns": settle_tr * 1e9, "model_settle_ns": settle_mod * 1e9,
+                        "settling_peak_ps": peak_tr * 1e12, "model_peak_ps": peak_mod * 1e12,
+                        "settle_err_pct": disagreement_pct(settle_mod, settle_tr),
+                        "peak_err_pct": disagreement_pct(peak_mod, peak_tr)})
+        figures.update(cycles_run(bench, band, icp, fit))
+    except (BenchError, MeasureError, ValueError, RuntimeError) as error:
+        bench.fail(str(error))
+    bench.report(figures)
+
+
+def corner_header(name, folder):
+    """A header for a corner of signoff/pll.limits.toml's [[corner]] table, as signoff writes one."""
+    limits = tomllib.loads((ROOT / "signoff" / "pll.limits.toml").read_text())
+    corners = {c["name"]: c for c in limits.get("corner", [])}
+    if name not in corners:
+        raise SystemExit(f"loop: no corner {name} in signoff/pll.limits.toml (corners: {', '.join(corners)})")
+    corner = corners[name]
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    model = Path(pdk) / "asap7" / "models" / "ngspice" / f"7nm_{corner['process'].upper()}.pm"
+    if not model.exists():
+        raise SystemExit(f"loop: {model} is missing")
+    params = corner.get("params", {})
+    header = [f"* {name}", f".include {model}", ".option seed=1", f".temp {corner['temp']}",
+              f".param vdd={corner['vdd']}", f".param kr={params.get('kr', 1.0)}", f".param kc={params.get('kc', 1.0)}",
+              f'.include "{ROOT / "circuits" / "wires_1x.spice"}"']
+    (folder / "header.spice").write_text("\n".join(header) + "\n")
+    (folder / "cells.spice").write_text("\n".join((ROOT / "circuits" / f"{c}.sp").read_text() for c in CELLS))
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+    os.environ.update({"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(folder / "header.spice"),
+                       "SIGNOFF_NETLIST": str(folder / "cells.spice"), "SIGNOFF_VDD": str(corner["vdd"]),
+                       "SIGNOFF_CORNER": name, "SIGNOFF_TEMP": str(corner["temp"]),
+                       "SIGNOFF_KR": str(params.get("kr", 1.0)), "SIGNOFF_KC": str(params.get("kc", 1.0))})
+
+
+def whole_loop(corner, out, t_sim):
+    """make lock: the whole transistor loop from preset codes at one corner, outside signoff."""
+    folder = Path(out or ROOT / "build" / "lock" / corner).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    corner_header(corner, folder)
+    bench = Bench("loop")
+    try:
+        band, f_vmid = search_band(bench)
+        icp = pll.read_icp_table()[band]
+        bench.say(f"whole loop at {corner}: band {band} ({f_vmid[band] / 1e9:.3f} GHz at vmid), icp {icp}, "
+                  f"{t_sim * 1e6:.2f} us (this takes about an hour of CPU)")
+        bench.run("whole", whole_deck(band, icp, t_sim), steps=[4e-12, 3.6e-12, 3.2e-12, 2e-12])
+        table = measure.load_table(folder / "whole.dat", 12)
+        level = bench.vdd / 2
+        ref, fb = edges(table, 1, level), edges(table, 3, level)
+        errors = measure.phase_errors(ref, fb, T_REF / 2)
+        lock_us, held = lock_figures(ref, errors, 1.02e-9)
+        figures = {"band": band, "icp_code": icp, "f_band_vmid_ghz": f_vmid[band] / 1e9,
+                   "lock_us": lock_us, "lock_held": held}
+        if math.isfinite(lock_us):
+            last = ref[-LOCK_CYCLES - 1:]
+            figures["power_mw"] = power_mw(table[:, 0], table[:, 7], bench.vdd, last[0], last[-1])
+            figures["static_phase_ps"] = float(np.mean(errors[-LOCK_CYCLES:])) * 1e12
+        t, high = table[:, 0], (table[:, 9] > level) | (table[:, 11] > level)
+        figures["rail_flag_ns"] = float(np.sum(np.diff(t, prepend=t[0])[high])) * 1e9
+        plot_lock(folder, corner, ref, errors, table[:, 0], table[:, 5], lock_us)
+    except (BenchError, MeasureError, ValueError) as error:
+        bench.fail(str(error))
+    bench.report(figures)
+
+
+def plot_lock(folder, corner, ref, errors, t, vctrl, lock_us):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    corner = os.environ.get("SIGNOFF_CORNER", "tt (--dev)")
     fig, (a, b) = plt.subplots(2, 1, figsize=(6.4, 4.6), sharex=True)
-    a.plot(tr * 1e6, err * 1e12, ".", ms=2)
-    a.axhline(LOCK_PS, color="grey", lw=0.6)
-    a.axhline(-LOCK_PS, color="grey", lw=0.6)
+    a.plot(ref * 1e6, errors * 1e12, ".", ms=2)
+    for y in (LOCK_LIMIT, -LOCK_LIMIT):
+        a.axhline(y * 1e12, color="grey", lw=0.6)
     a.set_ylim(-400, 400)
     a.set_ylabel("t_fb - t_ref (ps)")
-    lock = result.get("lock_us")
-    a.set_title(f"Jorvane lock at {corner}, N = 24, 6.0 GHz: lock_us = {lock:.3f}" if lock == lock else
-                f"Jorvane at {corner}: no lock", fontsize=9)
+    a.set_title(f"Jorvane whole transistor loop at {corner}, N = 24, 6.0 GHz: " +
+                (f"lock at {lock_us:.3f} us" if math.isfinite(lock_us) else "no lock"), fontsize=9)
     step = max(1, len(t) // 4000)
     b.plot(t[::step] * 1e6, vctrl[::step], lw=0.7)
     b.set_ylabel("vctrl (V)")
     b.set_xlabel("time (us)")
-    fig.text(0.01, 0.005, "generated by benches/loop.py (bench loop)", fontsize=6, color="grey")
     fig.tight_layout()
-    fig.savefig(run.dir / "lock.png", dpi=80)
+    fig.savefig(folder / "lock.png", dpi=80)
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("bench", choices=["loop"])
-    parser.add_argument("--dev", action="store_true", help="run at tt outside signoff")
-    parser.add_argument("--standin", default="", help="cells to replace by behavioural stand-ins (with --dev)")
-    parser.add_argument("--out", default=str(ROOT / "build" / "loop-dev"), help="run folder (with --dev)")
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("mode", choices=["loop", "whole"])
+    parser.add_argument("--corner", default="tt", help="whole: a corner of signoff/pll.limits.toml")
+    parser.add_argument("--out", help="whole: the run folder (default build/lock/CORNER)")
+    parser.add_argument("--t-sim-us", type=float, default=0.45, help="whole: simulated time")
     args = parser.parse_args()
-    run = Run(args)
-    freq, duty = measure_bands(run)
-    band = min(freq, key=lambda b: abs(freq[b] - F_TARGET))
-    kvco = measure_kvco(run, band)
-    if kvco <= 0:
-        fail(f"band {band} has Kvco {kvco / 1e9:.3g} GHz/V")
-    icp_amps = 2 * math.pi * FC * N / (R1 * run.kr * kvco)
-    icp = min(7, max(0, round(icp_amps / 8e-6 - 1)))
-    # ngspice can stop with "Timestep too small" at a ring edge that happens to fall badly on the step grid
-    # (seen at ff_cold with 4 ps); another maximum step moves the grid. The step that served is printed.
-    for max_step in (MAX_STEP, MAX_STEP * 0.9, MAX_STEP * 0.8, MAX_STEP / 2):
-        if run.ngspice("loop", loop_deck(run, band, icp, max_step), may_stall=True) is not None:
-            break
-        print(f"note: the loop stalled at a maximum step of {max_step * 1e12:.3g} ps; trying another", file=sys.stderr)
+    if args.mode == "loop":
+        bench_loop()
     else:
-        fail("the loop stalled (Timestep too small) at every maximum step tried")
-    result = analyse(run, t_release=1.02e-9)
-    # b is a band number: a higher code must be a faster band (second review, case S5).
-    rising = int(len(freq) == 16 and all(freq[b + 1] > freq[b] for b in range(15)))
-    figures = {"band": band, "f_band_ghz": freq[band] / 1e9, "bands_rising": rising,
-               "f_band0_ghz": freq.get(0, math.nan) / 1e9, "f_band15_ghz": freq.get(15, math.nan) / 1e9, "vco_duty_pct": duty.get(band, math.nan), "kvco_ghz_per_v": kvco / 1e9, "icp_code": icp,
-               "icp_ua": 8 * (1 + icp), **result, "t_sim_us": T_SIM * 1e6, "max_step_ps": max_step * 1e12,
-               **{f"cpu_{name}_s": sec for name, sec in run.cpu.items()}}
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+        whole_loop(args.corner, args.out, args.t_sim_us * 1e-6)
 
 
 if __name__ == "__main__":

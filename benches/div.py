@@ -1,0 +1,410 @@
+#!/usr/bin/env python3
+"""Bench div: prescaler and counters over input rates, ratios, compensator states and mismatch seeds."""
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import osc  # noqa: E402
+from mismatch import SEEDS  # noqa: E402
+from spice import Bench, BenchError  # noqa: E402
+
+# Every (P, S) with S <= P and N = 4P + S in 12..24, S >= 4 included
+SETTINGS = [(p, s) for p in range(3, 7) for s in range(8) if s <= p and 12 <= 4 * p + s <= 24]
+LOW_GHZ, HIGH_GHZ = 0.4, 6.6
+MARGIN = 1.1                 # the top rate tried, over the ring's clamped maximum
+DUTIES = (0.45, 0.55)
+RAMP = 10e-12                # 0..vdd ramp at the driver's input, as the ring buffer's edges
+RESET_CYCLES = 4             # clk cycles with rstb low: the prescaler needs two edges to reach its reset state
+LAUNCH_CYCLES = 2            # p and s change this many clk cycles after the edge that raises fb
+TAIL_CYCLES = 3
+KICK_AMPS = 60e-6
+KICK_S = {LOW_GHZ: 30e-12, HIGH_GHZ: 10e-12}
+CLEAR_AFTER = 8              # clk cycles from the kick to the heal_clr pulse
+SHORT_PULSE = 3              # an fb pulse under this many clk periods is a runt (a true one lasts a pout cycle)
+LOW_OPTIONS = "method=trap chgtol=1e-16 trtol=2"
+FAST_OPTIONS = "method=trap"
+SAVED = ["clk", "xpre.q2b", "pout", "fb", "heal", "xpre.en"]
+
+
+def bits(value, width=3):
+    return [(value >> k) & 1 for k in range(width)]
+
+
+def loads_and_moduli(plan, first_load, count):
+    """Expected pout sequence: for the pout edges 0..count-1 after reset (edge 0 = the first load), the edge
+    index of each fb rise and each cycle's modulus (1 = divide by 5). plan[k] = (P, S) captured by load k.
+
+    The counters load on the edge after reset and then two pout edges after each fb rise; fb rises P - 2 edges
+    after a load; a load of S makes the S cycles that start on the next S edges divide by 5."""
+    fb_edges, modulus = [], np.zeros(count, int)
+    load, k = first_load, 0
+    while load < count:
+        p, s = plan[min(k, len(plan) - 1)]
+        modulus[load + 1:min(load + 1 + s, count)] = 1
+        fb = load + p - 2
+        fb_edges.append(fb)
+        load, k = fb + 2, k + 1
+    return fb_edges, modulus
+
+
+class Deck:
+    """One transient: a clk PWL at the planned rates and duties, p and s launched after each planned fb edge,
+    reset, an optional charge kick on q1 and a heal_clr pulse."""
+
+    def __init__(self, name, vdd, entries, kick=False):
+        self.name, self.vdd, self.entries, self.kick = name, vdd, entries, kick
+        self.plan()
+
+    def plan(self):
+        """Predict the clk edges, pout edges and fb edges of the plan (entry k sets period k; entry 0 the lead-in)."""
+        settings = [(p, s) for _, _, p, s in self.entries]
+        # reset: RESET_CYCLES clk edges; the first pout rise (load 0) comes on the fourth edge after release
+        first_pout_clk = RESET_CYCLES + 3
+        count = 4 + sum(p for p, _ in settings) + 2
+        fb_edges, modulus = loads_and_moduli(settings, 0, count)
+        pout_clk = [first_pout_clk]
+        for e in range(count - 1):
+            pout_clk.append(pout_clk[-1] + 4 + modulus[e])
+        self.fb_clk = [pout_clk[f] for f in fb_edges[:len(self.entries)]]
+        last_clk = self.fb_clk[-1] + TAIL_CYCLES
+        # each clk cycle's rate and duty: the entry whose period it lies in
+        rates = []
+        for n in range(last_clk + 1):
+            k = sum(1 for f in self.fb_clk if f <= n)
+            f_ghz, duty, _, _ = self.entries[min(k, len(self.entries) - 1)]
+            rates.append((f_ghz, duty))
+        self.rates = rates
+        self.rise = np.concatenate([[0.2e-9], 0.2e-9 + np.cumsum([1e-9 / f for f, _ in rates])])[:len(rates)]
+        self.tstop = self.rise[-1] + 1e-9 / rates[-1][0]
+        self.release = self.rise[RESET_CYCLES - 1] + 0.5e-9 / rates[RESET_CYCLES - 1][0]
+        # p and s: setting k launched LAUNCH_CYCLES after the clk edge that raises fb k
+        self.launch = [0.0] + [self.rise[c + LAUNCH_CYCLES] for c in self.fb_clk[:-1]]
+        self.settings = settings
+        # the kick: mid-way through the low phase of the first cycle after fb 1 (low deck) or of the fifth
+        # cycle after release (fast deck)
+        self.kick_at = None
+        if self.kick:
+            n = self.fb_clk[1] + 1 if self.kick == "period" else RESET_CYCLES + 5
+            f_ghz, duty = rates[n]
+            period = 1e-9 / f_ghz
+            self.kick_at = self.rise[n] + period * (duty + 0.5 * (1 - duty))
+            self.kick_len = KICK_S[LOW_GHZ] if f_ghz <= 1.0 else KICK_S[HIGH_GHZ]
+            self.clear_at = self.rise[n + CLEAR_AFTER]
+
+    def clk_pwl(self):
+        points = [(0.0, 0.0)]
+        for (f_ghz, duty), start in zip(self.rates, self.rise):
+            period = 1e-9 / f_ghz
+            fall = start + duty * period
+            points += [(start - RAMP / 2, 0.0), (start + RAMP / 2, 1.0), (fall - RAMP / 2, 1.0), (fall + RAMP / 2, 0.0)]
+        return points
+
+    def setting_at(self, t):
+        """(P, S) on the p and s pins at time t."""
+        k = int(np.searchsorted(self.launch, t, side="right")) - 1
+        return self.settings[max(k, 0)]
+
+    def body(self):
+        v = self.vdd
+        lines = ["vsup vdd 0 pwl(0 0 0.2n {vdd})", "vss vss 0 0"]
+        pwl = " ".join(f"{t:.6g} {level * v:.4g}" for t, level in self.clk_pwl())
+        lines += [f"vclk clkin vss pwl({pwl})", "xdrv clkin clk vdd vss drive"]
+        # the logic's pins, each through a kit inverter (so each source gives the inverted level)
+        pins = {f"p{i}": [] for i in range(3)} | {f"s{i}": [] for i in range(3)}
+        for t, (p, s) in zip(self.launch, self.settings):
+            for i, bit in enumerate(bits(p)):
+                pins[f"p{i}"].append((t, bit))
+            for i, bit in enumerate(bits(s)):
+                pins[f"s{i}"].append((t, bit))
+        for pin, changes in pins.items():
+            lines.append(f"v{pin} {pin}in vss pwl({self.levels(changes, invert=True)})")
+            lines.append(f"xi{pin} vss vdd {pin}in {pin} INVx1_ASAP7_75t_L")
+        lines.append(f"vrst rstin vss pwl({self.levels([(0.0, 0), (self.release, 1)], invert=True)})")
+        lines.append("xirst vss vdd rstin rstb INVx1_ASAP7_75t_L")
+        clear = [(0.0, 0)] + ([(self.clear_at, 1), (self.clear_at + 0.3e-9, 0)] if self.kick else [])
+        lines.append(f"vhc hcin vss pwl({self.levels(clear, invert=True)})")
+        lines.append("xihc vss vdd hcin heal_clr INVx1_ASAP7_75t_L")
+        # the divider, and its next stages: the PFD, lock window, monitor and logic on fb, a synchroniser on heal
+        lines += ["xpre clk mc rstb heal_clr pout heal vdd vss prescaler",
+                  "xcnt pout p0 p1 p2 s0 s1 s2 rstb mc fb vdd vss counters",
+                  "xlfb1 vss vdd fb fbl1 INVx2_ASAP7_75t_L", "xlfb2 vss vdd fb fbl2 INVx1_ASAP7_75t_L",
+                  "xlh vss vdd heal healb INVx1_ASAP7_75t_L"]
+        for net in ["clkin", "clk", "pout", "mc", "fb", "heal", "heal_clr", "rstb", "fbl1", "fbl2", "healb",
+                    "p0", "p1", "p2", "s0", "s1", "s2", "rstin", "hcin",
+                    "p0in", "p1in", "p2in", "s0in", "s1in", "s2in"]:
+            lines.append(f"cw_{net} {net} vss {{cw}}")
+        # push q1 away from the shadow latch's level during the kick, so it flips whichever level it holds
+        if self.kick:
+            end = self.kick_at + self.kick_len
+            lines.append(f"vkick kick vss pwl(0 0 {self.kick_at:.6g} 0 {self.kick_at + 2e-12:.6g} 1 "
+                         f"{end:.6g} 1 {end + 2e-12:.6g} 0)")
+            lines.append(f"bkick vss xpre.q1 i = {KICK_AMPS:.3g}*v(kick)*tanh(({v / 2:.4g} - v(xpre.l))/0.02)")
+        options = LOW_OPTIONS if max(f for f, _ in self.rates) <= 1.0 else FAST_OPTIONS
+        lines += [f".options {options}", f".tran 1p {self.tstop:.6g} 0 MAXSTEP uic", ".control", "run",
+                  "set wr_singlescale",
+                  f"wrdata {self.name}.dat " + " ".join(f"v({n})" for n in SAVED), ".endc"]
+        return "\n".join(lines)
+
+    def levels(self, changes, invert=False):
+        """A PWL of logic levels that change at the given times, with RAMP edges."""
+        points, last = [], None
+        for t, bit in changes:
+            level = (1 - bit if invert else bit) * self.vdd
+            if last is None:
+                points.append((0.0, level))
+            elif level != last:
+                points += [(t, last), (t + RAMP, level)]
+            last = level
+        return " ".join(f"{t:.6g} {level:.4g}" for t, level in points)
+
+    def steps(self):
+        if max(f for f, _ in self.rates) <= 1.0:
+            return [50e-12, 30e-12, 20e-12]
+        period = 1e-9 / max(f for f, _ in self.rates)
+        step = min(4e-12, period / 20)
+        return [step, 0.8 * step, 0.6 * step]
+
+
+# ---------------------------------------------------------------------------------------------------------
+# measurements
+
+def pout_clk_index(clk_rises, q2b_rises, pout_rises):
+    """The clk edge that launched each pout rise: the last clk rise before the q2b rise that precedes it."""
+    clk_rises, q2b_rises, pout_rises = (np.asarray(x, float) for x in (clk_rises, q2b_rises, pout_rises))
+    k = np.searchsorted(q2b_rises, pout_rises, side="right") - 1
+    if np.any(k < 0):
+        raise measure.MeasureError("a pout rise with no q2b rise before it")
+    n = np.searchsorted(clk_rises, q2b_rises[k], side="right") - 1
+    if np.any(n < 0):
+        raise measure.MeasureError("a q2b rise with no clk rise before it")
+    return n
+
+
+def fb_pout_index(pout_rises, fb_rises):
+    """The pout rise that each fb rise follows."""
+    j = np.searchsorted(np.asarray(pout_rises, float), np.asarray(fb_rises, float), side="right") - 1
+    if np.any(j < 0):
+        raise measure.MeasureError("an fb rise before the first pout rise")
+    return j
+
+
+def expected_cycles(fb_index, settings_at_loads, first_load, count):
+    """Modulus of each pout cycle 0..count-1 from the loads that happened: the first at first_load, then two
+    pout edges after each fb rise, each with the (P, S) on the pins at that moment."""
+    modulus = np.zeros(count, int)
+    loads = [first_load] + [f + 2 for f in fb_index]
+    for load, (_, s) in zip(loads, settings_at_loads):
+        modulus[load + 1:min(load + 1 + s, count)] = 1
+    return modulus
+
+
+def wrong_fb_periods(pout_clk, fb_index, modulus, p_at_loads):
+    """fb periods (between successive fb rises) whose pout count is not P or whose clk count is not 4P + the
+    cycles that divide by 5; returns one flag a period."""
+    wrong = []
+    for k in range(len(fb_index) - 1):
+        start, end = fb_index[k], fb_index[k + 1]
+        p = p_at_loads[k + 1]
+        clocks = pout_clk[end] - pout_clk[start]
+        expected = 4 * p + int(modulus[start:start + p].sum())
+        wrong.append(end - start != p or clocks != expected)
+    return wrong
+
+
+def wrong_pout_periods(pout_clk, modulus, first, last):
+    """Flags for the pout cycles first..last-1 whose clk count is not 4 + modulus."""
+    lengths = np.diff(np.asarray(pout_clk))
+    return [bool(lengths[e] != 4 + modulus[e]) for e in range(first, min(last, len(lengths)))]
+
+
+def runts(t, v, vdd, clk_period):
+    """Excursions past a third of the swing that never reach vdd/2, and pulses either way shorter than
+    SHORT_PULSE clk periods."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    count = 0
+    for low, high in ((vdd / 3, 2 * vdd / 3), ):
+        up, down = measure.crossings(t, v, low, "rise"), measure.crossings(t, v, low, "fall")
+        mid_up, mid_down = measure.crossings(t, v, vdd / 2, "rise"), measure.crossings(t, v, vdd / 2, "fall")
+        # rises past vdd/3 that fall back below it before crossing vdd/2
+        for start in up:
+            after = down[down > start]
+            end = after[0] if after.size else t[-1]
+            if not np.any((mid_up > start) & (mid_up < end)):
+                count += 1
+        # falls below 2 vdd/3 that rise back above it before crossing vdd/2
+        hi_up, hi_down = measure.crossings(t, v, high, "rise"), measure.crossings(t, v, high, "fall")
+        for start in hi_down:
+            after = hi_up[hi_up > start]
+            end = after[0] if after.size else t[-1]
+            if not np.any((mid_down > start) & (mid_down < end)):
+                count += 1
+        # full crossings that make too short a pulse
+        edges = sorted([(x, 1) for x in mid_up] + [(x, 0) for x in mid_down])
+        for (t0, _), (t1, _) in zip(edges, edges[1:]):
+            if t1 - t0 < SHORT_PULSE * clk_period:
+                count += 1
+    return count
+
+
+def heal_events(t, heal, vdd, kick_at, clear_at, since):
+    """(false flags, flagged): rises of heal after `since` other than the one that a kick at kick_at may
+    cause before clear_at, and whether that kick raised heal (heal low before it, high before clear_at)."""
+    t, heal = np.asarray(t, float), np.asarray(heal, float)
+    rises = measure.crossings(t, heal, vdd / 2, "rise")
+    rises = rises[rises > since]
+    high_at_start = heal[np.searchsorted(t, since)] > vdd / 2
+    false_flags = int(high_at_start)
+    flagged = 0
+    for r in rises:
+        if kick_at is not None and kick_at <= r < clear_at:
+            flagged = 1
+        else:
+            false_flags += 1
+    if kick_at is not None:
+        before = heal[np.searchsorted(t, kick_at) - 1] > vdd / 2
+        after = heal[np.searchsorted(t, clear_at) - 1] > vdd / 2
+        flagged = int(flagged and not before and after)
+    return false_flags, flagged
+
+
+def judge(deck, table, vdd):
+    """Figures of one deck: wrong periods by rate, runts, heal events, wrong pout periods after the kick."""
+    t = table[:, 0]
+    v = {name: table[:, k + 1] for k, name in enumerate(SAVED)}
+    if t[-1] < 0.999 * deck.tstop:
+        raise measure.MeasureError(f"{deck.name}: the run stopped at {t[-1]:.4g} s of {deck.tstop:.4g} s")
+    half = vdd / 2
+    clk = measure.crossings(t, v["clk"], half, "rise")
+    if clk.size != len(deck.rates):
+        raise measure.MeasureError(f"{deck.name}: {clk.size} clk rises at the prescaler, {len(deck.rates)} driven")
+    q2b = measure.crossings(t, v["xpre.q2b"], half, "rise")
+    pout = measure.crossings(t, v["pout"], half, "rise")
+    pout = pout[pout > deck.release]
+    fb = measure.crossings(t, v["fb"], half, "rise")
+    if pout.size < 3 or fb.size < 2:
+        raise_missing = f"{deck.name}: {pout.size} pout and {fb.size} fb rises after reset"
+        return {"errors": len(deck.entries), "by_rate": {f: False for f, _ in deck.rates}, "note": raise_missing,
+                "runts": 0, "false_flags": 0, "flagged": 0, "pout_wrong": 8, "latched": False}
+    pout_clk = pout_clk_index(clk, q2b, pout)
+    fb_index = fb_pout_index(pout, fb)
+    settings = [deck.setting_at(pout[0])] + [deck.setting_at(pout[f + 2]) if f + 2 < pout.size else (3, 0)
+                                             for f in fb_index]
+    modulus = expected_cycles(fb_index, settings, 0, pout.size)
+    wrong = wrong_fb_periods(pout_clk, fb_index, modulus, [p for p, _ in settings])
+    # a missing fb edge at the end: the last period would have ended before the tail
+    p_last = settings[len(fb_index)][0]
+    last_needed = fb_index[-1] + p_last
+    missing = int(last_needed < pout.size - 1 and fb.size == len(fb_index))
+    by_rate = {}
+    for k, bad in enumerate(wrong):
+        f_ghz = deck.rates[min(pout_clk[fb_index[k]], len(deck.rates) - 1)][0]
+        by_rate[f_ghz] = by_rate.get(f_ghz, True) and not bad
+    lead_wrong = wrong_pout_periods(pout_clk, modulus, 0, fb_index[0])
+    if any(lead_wrong):
+        by_rate[deck.rates[0][0]] = False
+    clk_period = 1e-9 / max(f for f, _ in deck.rates)
+    keep = t > deck.release
+    runt_count = runts(t[keep], v["fb"][keep], vdd, clk_period)
+    false_flags, flagged = heal_events(t, v["heal"], vdd, deck.kick_at,
+                                       deck.clear_at if deck.kick else None, deck.release + 1e-12)
+    result = {"errors": sum(wrong) + sum(lead_wrong) + missing + runt_count, "by_rate": by_rate,
+              "runts": runt_count, "false_flags": false_flags, "flagged": flagged, "pout_wrong": 0,
+              "latched": True, "note": ""}
+    if deck.kick:
+        first = int(np.searchsorted(pout, deck.kick_at)) - 1
+        result["pout_wrong"] = sum(wrong_pout_periods(pout_clk, modulus, max(first, 0), pout.size - 1))
+        result["latched"] = bool(v["xpre.en"][-1] > half)
+        if not result["latched"]:
+            result["errors"] += 1
+            result["note"] = "the kick did not latch the compensators on"
+    return result
+
+
+# ---------------------------------------------------------------------------------------------------------
+
+def low_deck(seed_index, vdd):
+    """0.4 GHz: a lead-in, one period comp off, then a kick on q1 and one period with the compensators on."""
+    x = SETTINGS[seed_index % len(SETTINGS)]
+    y = SETTINGS[(seed_index + 8) % len(SETTINGS)]
+    d0, d1 = DUTIES[seed_index % 2], DUTIES[1 - seed_index % 2]
+    entries = [(LOW_GHZ, d0, 3, 0), (LOW_GHZ, d0, *x), (LOW_GHZ, d1, *y)]
+    return Deck(f"low_s{seed_index}", vdd, entries, kick="period")
+
+
+def fast_deck(seed_index, vdd, f_clamp_ghz):
+    """6.6 GHz, the ring's clamped maximum with two of the settings, and MARGIN above it; odd seeds with the
+    compensators latched on by a kick after reset."""
+    a = SETTINGS[(2 * seed_index) % len(SETTINGS)]
+    b = SETTINGS[(2 * seed_index + 1) % len(SETTINGS)]
+    d0, d1 = DUTIES[seed_index % 2], DUTIES[1 - seed_index % 2]
+    entries = [(HIGH_GHZ, d0, 4, 2), (HIGH_GHZ, d1, 4, 2), (f_clamp_ghz, d0, *a), (f_clamp_ghz, d1, *b),
+               (MARGIN * f_clamp_ghz, d0, 4, 2)]
+    return Deck(f"fast_s{seed_index}", vdd, entries, kick="lead" if seed_index % 2 else False)
+
+
+def main():
+    bench = Bench("div")
+    try:
+        bench.say("the ring's clamped maximum: band 15, vctrl at the supply, nominal devices")
+        f_clamp = osc.band_curves(bench, [15], [bench.vdd])[(15, bench.vdd)][0]
+        if not math.isfinite(f_clamp):
+            bench.fail("the ring gave no frequency at band 15 with vctrl at the supply")
+        f_clamp_ghz = round(f_clamp / 1e9, 3)
+        bench.say(f"f_clamp = {f_clamp_ghz:.3f} GHz")
+        seeds = []
+        for index, seed in enumerate(SEEDS):
+            results = []
+            for deck in (low_deck(index, bench.vdd), fast_deck(index, bench.vdd, f_clamp_ghz)):
+                bench.say(f"seed {seed}: {deck.name}, {len(deck.rates)} clk cycles")
+                bench.run(deck.name, deck.body(), steps=deck.steps(), seed=seed)
+                table = measure.load_table(bench.dir / f"{deck.name}.dat", len(SAVED) + 1)
+                result = judge(deck, table, bench.vdd)
+                bench.say(f"seed {seed}: {deck.name}: errors {result['errors']}, runts {result['runts']}, "
+                          f"false heal {result['false_flags']} {result['note']}")
+                results.append((deck, result))
+            seeds.append(results)
+    except (BenchError, measure.MeasureError) as error:
+        bench.fail(str(error))
+    bench.report(figures(seeds, f_clamp_ghz))
+
+
+def seed_figures(results, f_clamp_ghz):
+    """One seed's figures from its decks."""
+    ok = {}
+    for _, result in results:
+        for f_ghz, good in result["by_rate"].items():
+            ok[f_ghz] = ok.get(f_ghz, True) and good
+    rates = sorted(ok)
+    passing = [f for f in rates if ok[f]]
+    f_low = passing[0] if passing else math.nan
+    f_high = math.nan
+    for f in rates:
+        if f < f_low:
+            continue
+        if not ok[f]:
+            break
+        f_high = f
+    low = [r for d, r in results if d.kick == "period"]
+    return {"errors": sum(r["errors"] for _, r in results), "f_low_ghz": f_low, "f_high_ghz": f_high,
+            "reach_margin_pct": 100 * (f_high / f_clamp_ghz - 1),
+            "heal_wrong_periods": low[0]["pout_wrong"] if low else math.nan,
+            "heal_flagged": low[0]["flagged"] if low else math.nan,
+            "heal_false_flags": sum(r["false_flags"] for _, r in results)}
+
+
+def figures(seeds, f_clamp_ghz):
+    """The worst seed's figure of each kind, and f_clamp_ghz."""
+    each = [seed_figures(results, f_clamp_ghz) for results in seeds]
+    larger_is_worse = {"errors": True, "f_low_ghz": True, "f_high_ghz": False, "reach_margin_pct": False,
+                       "heal_wrong_periods": True, "heal_flagged": False, "heal_false_flags": True}
+    out = {name: measure.worst([e[name] for e in each], worse) for name, worse in larger_is_worse.items()}
+    out["f_clamp_ghz"] = f_clamp_ghz
+    return out
+
+
+if __name__ == "__main__":
+    main()

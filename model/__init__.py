@@ -1,0 +1,1 @@
+"""Jorvane loop model."""

@@ -1,0 +1,78 @@
+"""Block figures to loop-model parameters."""
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from model.pll import Params, read_icp_table
+
+ROOT = Path(__file__).resolve().parent.parent
+LPF = ROOT / "circuits" / "lpf.sp"
+FREF = 250e6
+R_HOLD = 1.5e3           # cp's hold switches, Nhm1 and Nhm2
+R_VMID = 5e3             # bias's vmid divider, Rm1 || Rm2, before kr
+
+SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "": 1.0}
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix (8.2k, 0.29p, 10meg)."""
+    match = re.fullmatch(r"(?i)([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.strip())
+    if not match:
+        raise ValueError(f"not a SPICE number: {text}")
+    return float(match[1]) * SI[(match[2] or "").lower()]
+
+
+def filter_values(kr=1.0, kc=1.0, path=LPF):
+    """R1, C1, C2 of circuits/lpf.sp with the corner's spread applied."""
+    text = Path(path).read_text()
+    values = {}
+    for name, scale in (("R1", kr), ("C1", kc), ("C2", kc)):
+        match = re.search(rf"(?m)^{name}\s+\S+\s+\S+\s+\{{([^*}}]+)\*k[rc]\}}", text)
+        if not match:
+            raise ValueError(f"{path}: no {name} line of the form `{name} a b {{value*kr}}`")
+        values[name] = spice_number(match[1]) * scale
+    return values
+
+
+def measured(curves, band):
+    """(vctrl, f_hz) rows of one band from band_curves' dict, ordered by vctrl, nan rows dropped."""
+    return np.array(sorted((v, f) for (b, v), (f, _) in curves.items() if b == band and math.isfinite(f)))
+
+
+def band_points(curves, band, vmid):
+    """A band's curve; a band measured at vmid alone takes the shape of the nearest band measured over the range.
+
+    The logic holds vctrl at vmid while it counts such a band, so only its vmid point bears on the search.
+    """
+    rows = measured(curves, band)
+    if len(rows) >= 3:
+        return rows
+    full = [b for b in range(16) if len(measured(curves, b)) >= 3]
+    if not full or len(rows) < 1:
+        raise ValueError(f"band {band}: no frequency at vmid, or no band measured over the range")
+    nearest = min(full, key=lambda b: abs(b - band))
+    shape = measured(curves, nearest)
+    # f_b(v) = f_b(vmid) f_n(v) / f_n(vmid)
+    f_mid = float(np.interp(vmid, rows[:, 0], rows[:, 1])) if len(rows) > 1 else float(rows[0, 1])
+    return np.column_stack([shape[:, 0], f_mid * shape[:, 1] / np.interp(vmid, shape[:, 0], shape[:, 1])])
+
+
+def icp_at(pump, vctrl):
+    """Each code's Icp (up and dn mean) at vctrl, from pump = {code: (grid, up, dn)}."""
+    return [float(np.interp(vctrl, pump[code][0], (np.asarray(pump[code][1]) + np.asarray(pump[code][2])) / 2))
+            for code in range(8)]
+
+
+def make_params(curves, pump, vdd, vmid, v_hi, v_lo, t_reset, kr=1.0, kc=1.0, N=24, vctrl=None, table=None):
+    """Params from the block figures: curves {(band, vctrl): (f, duty)}, pump {code: (grid, up, dn)}.
+
+    Icp is taken at vctrl (the settled control voltage of the case at hand), at vmid when none is given.
+    """
+    values = filter_values(kr, kc)
+    return Params(fref=FREF, N=N, R1=values["R1"], C1=values["C1"], C2=values["C2"],
+                  icp_amps=icp_at(pump, vmid if vctrl is None else vctrl),
+                  bands=[band_points(curves, b, vmid) for b in range(16)], vdd=vdd, vmid=vmid, v_hi=v_hi, v_lo=v_lo,
+                  t_reset=t_reset, r_hold=R_HOLD + R_VMID * kr,
+                  icp_table=read_icp_table() if table is None else list(table))

@@ -1,0 +1,88 @@
+"""Tests of the logic bench's own measurements."""
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import logic  # noqa: E402
+import measure  # noqa: E402
+from spice import BenchError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def flag_sweep(v_hi=0.51, v_lo=0.20, vdd=0.7):
+    """Ideal flags over a vctrl sweep: vhi high above v_hi, vlo high below v_lo."""
+    v = np.linspace(0, vdd, 701)
+    return v, np.where(v > v_hi, vdd, 0.0), np.where(v < v_lo, vdd, 0.0)
+
+
+def test_trip_points_known():
+    v, vhi, vlo = flag_sweep()
+    high, low = logic.trip_points(v, vhi, vlo, 0.35)
+    assert high == pytest.approx(0.5105, abs=1e-3)
+    assert low == pytest.approx(0.1995, abs=1e-3)
+
+
+def test_trip_points_swapped_flags_fail():
+    v, vhi, vlo = flag_sweep()
+    with pytest.raises(measure.MeasureError):
+        logic.trip_points(v, vlo, vhi, 0.35)
+
+
+def test_trip_points_crossed_ranges_fail():
+    v, vhi, vlo = flag_sweep(v_hi=0.2, v_lo=0.5)
+    with pytest.raises(measure.MeasureError):
+        logic.trip_points(v, vhi, vlo, 0.35)
+
+
+def test_trip_points_twice_fails():
+    v, vhi, vlo = flag_sweep()
+    vhi[100:120] = 0.7
+    with pytest.raises(measure.MeasureError):
+        logic.trip_points(v, vhi, vlo, 0.35)
+
+
+def test_reports_and_worst():
+    reported = logic.read_reports(CASES / "logic_reports.jsonl")
+    assert set(reported) == {"cold_start", "reference_loss", "healing"}
+    assert logic.worst_figure(reported, "lor_ref_periods") == pytest.approx(9.5)
+    assert logic.worst_figure(reported, "relock_us") == pytest.approx(2.2)
+
+
+def test_worst_in_both_orders():
+    a = {"a": {"figures": {"lor_ref_periods_N12": 7.0}}, "b": {"figures": {"lor_ref_periods_N24": 12.0}}}
+    b = {"b": a["b"], "a": a["a"]}
+    assert logic.worst_figure(a, "lor_ref_periods") == logic.worst_figure(b, "lor_ref_periods") == 12.0
+
+
+def test_worst_without_a_value_is_nan():
+    assert math.isnan(logic.worst_figure({"a": {"figures": {}}}, "lor_ref_periods"))
+    assert math.isnan(logic.worst_figure({"a": {"figures": {"lor_ref_periods_N12": math.nan,
+                                                            "lor_ref_periods_N24": 7.0}}}, "lor_ref_periods"))
+
+
+def test_failure_count():
+    reported = logic.read_reports(CASES / "logic_reports.jsonl")
+    broken = {"cold_start": False, "reference_loss": True, "healing": True, "fb_death": True}
+    counts = logic.count_failures(["cold_start", "reference_loss", "healing", "fb_death", "lost_lock"], broken,
+                                  reported)
+    # one message; a case stopped with no message; a case with no report; a case that never ran
+    assert counts == {"cold_start": 0, "reference_loss": 1, "healing": 1, "fb_death": 1, "lost_lock": 1}
+
+
+def test_garbled_reports_fail():
+    with pytest.raises(BenchError):
+        logic.read_reports(CASES / "logic_reports_garbled.jsonl")
+
+
+def test_table():
+    assert len(logic.read_table()) == 16
+    with pytest.raises(BenchError):
+        logic.read_table(CASES / "icp_table_garbled.mem")
+    with pytest.raises(BenchError):
+        logic.read_table(CASES / "no_such_table.mem")

@@ -1,0 +1,191 @@
+"""Tests of the loop model and its bench's measurements."""
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model import fit, pll  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+import importlib.util  # noqa: E402
+
+spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+
+def linear_bands(K=5.0e9, f_mid=6.0e9, step=1.08):
+    """16 bands, each f = f_b + K (v - 0.35) from 0.15 to 0.55 V, band 11 at f_mid."""
+    v = np.linspace(0.15, 0.55, 9)
+    return [np.column_stack([v, f_mid * step ** (b - 11) + K * (v - 0.35)]) for b in range(16)]
+
+
+def make(**change):
+    values = dict(fref=250e6, N=24, R1=8.2e3, C1=10e-12, C2=0.29e-12, icp_amps=[8e-6 * (1 + k) for k in range(8)],
+                  bands=linear_bands(), vdd=0.7, vmid=0.35, v_hi=0.51, v_lo=0.2, t_reset=78e-12,
+                  icp_table=[4] * 16)
+    values.update(change)
+    return pll.Params(**values)
+
+
+# compare the crossover and margin with a type-II loop's hand formula
+def test_crossover_and_margin_against_hand_formula():
+    params = make(C2=1e-18, fref=1e15)
+    Icp, K, N, R1, C1 = 40e-6, 5.0e9, 24, 8.2e3, 10e-12
+    a, tau = Icp * K / (N * C1), R1 * C1
+    # |G| = a sqrt(1 + (w tau)^2) / w^2 = 1
+    w = math.sqrt((a * a * tau * tau + math.sqrt(a ** 4 * tau ** 4 + 4 * a * a)) / 2)
+    assert pll.crossover(params, 11, 4, vctrl=0.35) == pytest.approx(w / (2 * math.pi), rel=1e-3)
+    assert pll.phase_margin(params, 11, 4, vctrl=0.35) == pytest.approx(math.degrees(math.atan(w * tau)), abs=0.05)
+
+
+def test_margin_loses_the_sampling_delay():
+    wide, sampled = make(fref=1e15), make()
+    fc = pll.crossover(sampled, 11, 4)
+    loss = pll.phase_margin(wide, 11, 4, vctrl=0.35) - pll.phase_margin(sampled, 11, 4)
+    assert loss == pytest.approx(180 * fc / 250e6, rel=0.1)
+    assert 5 < loss < 15
+
+
+def test_twice_icp_moves_crossover_by_two():
+    params = make(C2=1e-18, fref=1e15)
+    ratio = pll.crossover(params, 11, 7, vctrl=0.35) / pll.crossover(params, 11, 3, vctrl=0.35)
+    assert ratio == pytest.approx(2.0, rel=0.05)
+
+
+def test_kvco_and_settled_vctrl_of_a_linear_band():
+    params = make()
+    assert pll.Kvco(params, 11, 0.3) == pytest.approx(5.0e9, rel=1e-6)
+    assert pll.settled_vctrl(params, 11, 24) == pytest.approx(0.35, abs=1e-5)
+    assert math.isnan(pll.settled_vctrl(params, 0, 24))
+
+
+# check the step response's sign and shape
+def test_step_response_starts_at_minus_step_and_settles():
+    params = make()
+    t, err = pll.step_response(params, 11, 4, step=200e-12, cycles=200)
+    assert t[0] == 0 and t[1] == pytest.approx(4e-9, rel=1e-6)
+    assert err[0] == pytest.approx(-200e-12, abs=1e-12)
+    assert err[1] > err[0]
+    assert abs(err[-1]) < 2e-12
+    assert pll.peak_error(t, err) > 0
+    late = make()
+    t2, err2 = pll.step_response(late, 11, 4, step=-200e-12, cycles=50)
+    assert err2[0] == pytest.approx(200e-12, abs=5e-12)  # the pump speeds the ring before fb arrives
+
+
+# measure settling and peak on known waveforms
+def test_settling_time_of_known_exponential():
+    t = np.arange(0, 400e-9, 4e-9)
+    err = -200e-12 * np.exp(-t / 50e-9)
+    # |err| < 20 ps from t > 50 ns ln 10 = 115.1 ns: the first sample after is 116 ns
+    assert pll.settling_time(t, err, 20e-12) == pytest.approx(116e-9)
+    assert pll.settling_time(t * 2, err, 20e-12) == pytest.approx(232e-9)
+
+
+def test_settling_time_never_settled_is_nan():
+    t = np.arange(5) * 4e-9
+    assert math.isnan(pll.settling_time(t, np.array([-200, -100, 0, 5, 30]) * 1e-12))
+
+
+def test_peak_error_of_known_overshoot_either_sign():
+    t = np.arange(8) * 4e-9
+    err = np.array([-200, -100, 0, 30, 45, 20, 5, 1]) * 1e-12
+    assert pll.peak_error(t, err) == pytest.approx(45e-12)
+    assert pll.peak_error(t, -err) == pytest.approx(45e-12)
+    assert pll.settling_time(t, err, 20e-12) == pytest.approx(t[6])
+    assert pll.peak_error(t, np.array([-200, -100, -50, -10, -1, 0, 0, 0]) * 1e-12) == 0.0
+
+
+def test_measurements_refuse_bad_input():
+    with pytest.raises(ValueError):
+        pll.settling_time([], [])
+    with pytest.raises(ValueError):
+        pll.peak_error([0, 1], [1e-12])
+    with pytest.raises(ValueError):
+        pll.peak_error([0, 1], [0.0, 1e-12])
+
+
+# pick the worst seed in both orders
+def test_worst_seed_either_order():
+    figures = {101: 9.5, 202: 8.1, 303: 12.0}
+    assert bench.worst_seed(figures, larger_is_worse=False) == (8.1, 202)
+    assert bench.worst_seed(dict(reversed(list(figures.items()))), larger_is_worse=False) == (8.1, 202)
+    assert bench.worst_seed(figures, larger_is_worse=True) == (12.0, 303)
+    assert bench.worst_seed(dict(reversed(list(figures.items()))), larger_is_worse=True) == (12.0, 303)
+
+
+def test_worst_seed_with_a_missing_figure_is_nan():
+    value, seed = bench.worst_seed({101: 9.5, 202: math.nan}, larger_is_worse=False)
+    assert math.isnan(value) and seed == 202
+    with pytest.raises(ValueError):
+        bench.worst_seed({}, larger_is_worse=False)
+
+
+# parse the icp table and the package
+def test_icp_table_of_the_project():
+    codes = pll.read_icp_table()
+    assert len(codes) == 16 and all(0 <= code <= 7 for code in codes)
+
+
+@pytest.mark.parametrize("name", ["model_icp_bad_digit.mem", "model_icp_short.mem", "model_icp_untitled.mem",
+                                  "no_such_table.mem"])
+def test_icp_table_refuses_a_garbled_file(name):
+    with pytest.raises(ValueError):
+        pll.read_icp_table(CASES / name)
+
+
+def test_package_of_the_project():
+    found = pll.read_package()
+    assert found["N_MIN"] == 12 and found["N_MAX"] == 24 and found["RAIL_CYCLES"] == 16
+
+
+@pytest.mark.parametrize("name", ["model_pkg_garbled.sv", "model_pkg_missing.sv", "no_such_package.sv"])
+def test_package_refuses_a_garbled_file(name):
+    with pytest.raises(ValueError):
+        pll.read_package(CASES / name)
+
+
+def test_filter_values_follow_the_corner():
+    nominal, spread = fit.filter_values(), fit.filter_values(kr=1.2, kc=0.8)
+    assert spread["R1"] == pytest.approx(1.2 * nominal["R1"])
+    assert spread["C1"] == pytest.approx(0.8 * nominal["C1"])
+    assert spread["C2"] == pytest.approx(0.8 * nominal["C2"])
+    assert fit.spice_number("8.2k") == 8200 and fit.spice_number("0.29p") == pytest.approx(0.29e-12)
+    with pytest.raises(ValueError):
+        fit.spice_number("8.2x")
+
+
+# run the event-driven loop with the logic's rules
+def test_search_picks_the_band_nearest_the_target():
+    params = make()
+    assert pll.search_band(params, 24) == 11
+    assert pll.search_band(params, 12) == 2
+
+
+def test_cold_start_locks_in_the_searched_band():
+    params = make()
+    t, band = pll.cold_start(params, 24)
+    assert band == 11
+    assert 1e-6 < t < 5e-6
+
+
+def test_calibration_that_cannot_succeed_never_locks():
+    params = make()
+    loop = pll.Loop(params, vctrl=0.0)
+    loop.scale_bands(5.0)
+    controller = pll.Controller(params)
+    cfg = {"cfg_n": 24, "cfg_sel": 0, "cfg_req": 1}
+    assert math.isnan(pll.drive(loop, controller, pll.relocked(), 6e-6, cfg))
+    assert controller.band == 0 and controller.cal_fail == 1
+
+
+def test_lost_reference_holds_and_relocks():
+    params = make()
+    t, band = pll.returning_reference(params, 11, 24)
+    assert band == 11 and t < 5e-6

@@ -1,0 +1,208 @@
+"""Tests of bench osc's own measurements."""
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import measure  # noqa: E402
+import osc  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def square(f, duty, t_end, level=0.7, points=40, delay=0.0):
+    """A square wave of rate f and duty (share high), edges 2 % of a period long."""
+    t = np.linspace(0, t_end, int(t_end * f * points) + 1)
+    phase = ((t - delay) * f) % 1.0
+    v = np.where(phase < duty, level, 0.0)
+    return t, v
+
+
+# ring_figures: f and duty over the last three periods, nan under three
+def test_ring_figures_known_answer():
+    t, v = square(4e9, 0.48, 2e-9, points=400)
+    f, duty = osc.ring_figures(t, v, 0.35)
+    assert f == pytest.approx(4e9, rel=1e-3)
+    assert duty == pytest.approx(48, abs=0.5)
+
+
+def test_ring_figures_inverted_wave_swaps_duty():
+    t, v = square(4e9, 0.40, 2e-9, points=400)
+    _, duty = osc.ring_figures(t, 0.7 - v, 0.35)
+    assert duty == pytest.approx(60, abs=0.5)
+
+
+def test_ring_figures_too_few_periods_is_nan():
+    t, v = square(4e9, 0.5, 0.9e-9, points=400)
+    f, duty = osc.ring_figures(t, v, 0.35)
+    assert math.isnan(f) and math.isnan(duty)
+
+
+def test_ring_figures_stopped_ring_is_nan():
+    t = np.linspace(0, 2e-9, 500)
+    assert all(math.isnan(x) for x in osc.ring_figures(t, np.full_like(t, 0.7), 0.35))
+
+
+def test_ring_figures_from_a_table_case():
+    table = measure.load_table(CASES / "osc_ring.dat", 2)
+    f, duty = osc.ring_figures(table[:, 0], table[:, 1], 0.35)
+    assert f == pytest.approx(5e9, rel=2e-3)
+    assert duty == pytest.approx(45, abs=0.5)
+
+
+def test_garbled_table_fails(tmp_path):
+    bad = tmp_path / "ring.dat"
+    bad.write_text("0 0.1\n1e-12 nonsense\n")
+    with pytest.raises(measure.MeasureError):
+        measure.load_table(bad, 2)
+
+
+# overlap of adjacent bands
+def test_overlap_known_answer():
+    assert osc.overlap_pct((3.0, 4.0), (3.8, 5.0)) == pytest.approx(20.0)
+
+
+def test_overlap_takes_the_narrower_band():
+    assert osc.overlap_pct((3.0, 4.0), (3.9, 4.4)) == pytest.approx(20.0)
+
+
+def test_overlap_gap_is_negative():
+    assert osc.overlap_pct((3.0, 4.0), (4.5, 5.5)) == pytest.approx(-50.0)
+
+
+def test_overlap_of_a_dead_band_is_nan():
+    assert math.isnan(osc.overlap_pct((3.0, 3.0), (3.5, 4.0)))
+
+
+# band step
+def test_step_known_answer_both_directions():
+    assert osc.step_pct(5e9, 5.5e9) == pytest.approx(10.0)
+    assert osc.step_pct(5.5e9, 5e9) == pytest.approx(100 * (1 - 5 / 5.5))
+
+
+# figures of one sample
+def bands_of(ratio, width, f0=2.5e9, vl=0.2, vm=0.35, vh=0.5, duty=50.0):
+    curves = {}
+    for b in osc.BANDS:
+        f = f0 * ratio ** b
+        curves[(b, vl)] = (f * (1 - width / 2), duty)
+        curves[(b, vm)] = (f, duty)
+        curves[(b, vh)] = (f * (1 + width / 2), duty)
+    return curves
+
+
+def test_sample_figures_known_band_set():
+    s = osc.sample_figures(bands_of(1.10, 0.30), 0.2, 0.35, 0.5)
+    assert s["f_min"] == pytest.approx(2.5e9 * 0.85)
+    assert s["f_max"] == pytest.approx(2.5e9 * 1.1 ** 15 * 1.15)
+    assert s["step"] == pytest.approx(10.0)
+    assert s["width"] == pytest.approx(30.0)
+    # band b reaches 1.15 f_b, band b+1 starts at 0.85 * 1.1 f_b: overlap 0.215 of the narrower 0.30 f_b
+    assert s["overlap"] == pytest.approx(100 * (1.15 - 0.935) / 0.30)
+    assert s["rising"] == 1.0
+
+
+def test_sample_figures_uneven_step_found():
+    curves = bands_of(1.10, 0.30)
+    for v in (0.2, 0.35, 0.5):
+        f, d = curves[(8, v)]
+        for b in range(8, 16):
+            curves[(b, v)] = (curves[(b, v)][0] * 1.08, d)
+    s = osc.sample_figures(curves, 0.2, 0.35, 0.5)
+    assert s["step"] == pytest.approx(100 * (1.1 * 1.08 - 1))
+
+
+def test_sample_figures_falling_band_flagged():
+    curves = bands_of(1.10, 0.30)
+    curves[(9, 0.35)] = (curves[(7, 0.35)][0], 50.0)
+    assert osc.sample_figures(curves, 0.2, 0.35, 0.5)["rising"] == 0.0
+
+
+def test_sample_figures_partial_sample():
+    curves = bands_of(1.10, 0.30)
+    part = {p: curves[p] for p in [(0, 0.2), (0, 0.35), (15, 0.35), (15, 0.5)]}
+    s = osc.sample_figures(part, 0.2, 0.35, 0.5)
+    assert set(s) == {"f_min", "f_max", "top", "bottom", "duty_min", "duty_max"}
+
+
+def test_sample_figures_dead_ring_is_nan():
+    curves = bands_of(1.10, 0.30)
+    curves[(0, 0.2)] = (math.nan, math.nan)
+    s = osc.sample_figures(curves, 0.2, 0.35, 0.5)
+    assert math.isnan(s["f_min"]) and math.isnan(s["overlap"])
+
+
+# worst over samples, in both orders
+def test_worst_figures_both_orders():
+    good = osc.sample_figures(bands_of(1.10, 0.30), 0.2, 0.35, 0.5)
+    bad = osc.sample_figures(bands_of(1.10, 0.20, f0=2.8e9, duty=56.0), 0.2, 0.35, 0.5)
+    for samples in ([good, bad], [bad, good]):
+        w = osc.worst_figures(samples)
+        assert w["f_min_ghz"] == pytest.approx(2.8 * 0.9)
+        assert w["f_max_ghz"] == pytest.approx(2.5 * 1.1 ** 15 * 1.15)
+        assert w["width_min_pct"] == pytest.approx(20.0)
+        assert w["duty_max_pct"] == pytest.approx(56.0)
+        assert w["duty_min_pct"] == pytest.approx(50.0)
+        assert w["f_bottom_vmid_ghz"] == pytest.approx(2.8)
+        assert w["f_top_vmid_ghz"] == pytest.approx(2.5 * 1.1 ** 15)
+
+
+def test_worst_figures_nan_when_a_sample_has_none():
+    good = osc.sample_figures(bands_of(1.10, 0.30), 0.2, 0.35, 0.5)
+    dead = dict(good, f_min=math.nan)
+    assert math.isnan(osc.worst_figures([good, dead])["f_min_ghz"])
+    assert math.isnan(osc.worst_figures([dead, good])["f_min_ghz"])
+
+
+def test_worst_figures_skips_samples_without_the_points():
+    good = osc.sample_figures(bands_of(1.10, 0.30), 0.2, 0.35, 0.5)
+    seed = {"f_min": 2.9e9}
+    assert osc.worst_figures([good, seed])["f_min_ghz"] == pytest.approx(2.9)
+    assert osc.worst_figures([seed, good])["overlap_min_pct"] == pytest.approx(good["overlap"])
+
+
+# compliance range from the pump's currents
+def test_compliance_known_answer():
+    grid = np.arange(0.1, 0.61, 0.05)
+    up = 40e-6 * (1 - np.clip(grid - 0.45, 0, None))          # falls 1 %/10 mV above 0.45 V
+    dn = 40e-6 * (1 - np.clip(0.25 - grid, 0, None) * 2)      # falls 2 %/10 mV below 0.25 V
+    low, high = osc.compliance_edges(grid, up, dn, 0.35, tolerance=0.10)
+    assert low == pytest.approx(0.20, abs=1e-9)
+    assert high == pytest.approx(0.55, abs=1e-9)
+
+
+def test_compliance_takes_the_worse_current():
+    grid = np.arange(0.1, 0.61, 0.05)
+    flat = np.full(grid.shape, 40e-6)
+    sag = 40e-6 * (1 - np.clip(0.3 - grid, 0, None) * 2)
+    assert osc.compliance_edges(grid, flat, sag, 0.35, 0.10)[0] == pytest.approx(0.25)
+    assert osc.compliance_edges(grid, sag, flat, 0.35, 0.10)[0] == pytest.approx(0.25)
+
+
+def test_compliance_swapped_sign_fails():
+    grid = np.arange(0.1, 0.61, 0.05)
+    with pytest.raises(measure.MeasureError):
+        osc.compliance_edges(grid, np.full(grid.shape, 40e-6), np.full(grid.shape, -40e-6), 0.35)
+
+
+def test_compliance_vmid_outside_grid_fails():
+    grid = np.arange(0.4, 0.61, 0.05)
+    with pytest.raises(measure.MeasureError):
+        osc.compliance_edges(grid, np.full(grid.shape, 40e-6), np.full(grid.shape, 40e-6), 0.35)
+
+
+def test_compliance_range_reaching_the_grid_end_stops_there():
+    grid = np.arange(0.1, 0.61, 0.05)
+    flat = np.full(grid.shape, 40e-6)
+    assert osc.compliance_edges(grid, flat, flat, 0.35) == (pytest.approx(0.1), pytest.approx(0.6))
+
+
+# run lengths from a probe
+def test_interpolate_guess_geometric():
+    probe = {(0, 0.35): (2e9, 50), (8, 0.35): (4e9, 50), (15, 0.35): (8e9, 50)}
+    guess = osc.interpolate_guess(probe, [4, 12], [0.35])
+    assert guess[(4, 0.35)] == pytest.approx(2e9 * 2 ** 0.5)
+    assert guess[(12, 0.35)] == pytest.approx(4e9 * 2 ** (4 / 7))
