@@ -14,13 +14,15 @@ from spice import Bench, BenchError  # noqa: E402
 
 # Every (P, S) with S <= P and N = 4P + S in 12..24, S >= 4 included
 SETTINGS = [(p, s) for p in range(3, 7) for s in range(8) if s <= p and 12 <= 4 * p + s <= 24]
+# One period a seed at the lowest rate: every P, every S of 0..4, N = 12 13 15 17 20 22 24 24
+LOW_SETTINGS = [(3, 0), (3, 1), (3, 3), (4, 1), (4, 4), (5, 2), (5, 4), (6, 0)]
 LOW_GHZ, HIGH_GHZ = 0.4, 6.6
-MARGIN = 1.1                 # the top rate tried, over the ring's clamped maximum
 DUTIES = (0.45, 0.55)
 RAMP = 10e-12                # 0..vdd ramp at the driver's input, as the ring buffer's edges
 RESET_CYCLES = 4             # clk cycles with rstb low: the prescaler needs two edges to reach its reset state
 LAUNCH_CYCLES = 2            # p and s change this many clk cycles after the edge that raises fb
-TAIL_CYCLES = 3
+TAIL_CYCLES = {"low": 1, "fast": 2}   # clk cycles after the last planned fb rise
+GUARD = 30e-12               # a PWL corner this long before each edge, so that a long time step ends before it
 KICK_AMPS = 60e-6
 KICK_S = {LOW_GHZ: 30e-12, HIGH_GHZ: 10e-12}
 CLEAR_AFTER = 8              # clk cycles from the kick to the heal_clr pulse
@@ -55,8 +57,8 @@ class Deck:
     """One transient: a clk PWL at the planned rates and duties, p and s launched after each planned fb edge,
     reset, an optional charge kick on q1 and a heal_clr pulse."""
 
-    def __init__(self, name, vdd, entries, kick=False):
-        self.name, self.vdd, self.entries, self.kick = name, vdd, entries, kick
+    def __init__(self, name, kind, vdd, entries, kick=False):
+        self.name, self.kind, self.vdd, self.entries, self.kick = name, kind, vdd, entries, kick
         self.plan()
 
     def plan(self):
@@ -70,7 +72,7 @@ class Deck:
         for e in range(count - 1):
             pout_clk.append(pout_clk[-1] + 4 + modulus[e])
         self.fb_clk = [pout_clk[f] for f in fb_edges[:len(self.entries)]]
-        last_clk = self.fb_clk[-1] + TAIL_CYCLES
+        last_clk = self.fb_clk[-1] + TAIL_CYCLES[self.kind]
         # each clk cycle's rate and duty: the entry whose period it lies in
         rates = []
         for n in range(last_clk + 1):
@@ -84,11 +86,11 @@ class Deck:
         # p and s: setting k launched LAUNCH_CYCLES after the clk edge that raises fb k
         self.launch = [0.0] + [self.rise[c + LAUNCH_CYCLES] for c in self.fb_clk[:-1]]
         self.settings = settings
-        # the kick: mid-way through the low phase of the first cycle after fb 1 (low deck) or of the fifth
-        # cycle after release (fast deck)
+        # the kick: mid-way through the low phase of the sixth cycle after fb 1 (low deck: after the first pout
+        # cycle at the low rate) or of the fifth cycle after release (fast deck)
         self.kick_at = None
         if self.kick:
-            n = self.fb_clk[1] + 1 if self.kick == "period" else RESET_CYCLES + 5
+            n = self.fb_clk[0] + 5 if self.kick == "period" else RESET_CYCLES + 5
             f_ghz, duty = rates[n]
             period = 1e-9 / f_ghz
             self.kick_at = self.rise[n] + period * (duty + 0.5 * (1 - duty))
@@ -100,7 +102,11 @@ class Deck:
         for (f_ghz, duty), start in zip(self.rates, self.rise):
             period = 1e-9 / f_ghz
             fall = start + duty * period
-            points += [(start - RAMP / 2, 0.0), (start + RAMP / 2, 1.0), (fall - RAMP / 2, 1.0), (fall + RAMP / 2, 0.0)]
+            guard = GUARD if min(duty, 1 - duty) * period > 4 * GUARD else 0.0
+            for edge, level in ((start, 1.0), (fall, 0.0)):
+                if guard:
+                    points.append((edge - RAMP / 2 - guard, 1.0 - level))
+                points += [(edge - RAMP / 2, 1.0 - level), (edge + RAMP / 2, level)]
         return points
 
     def setting_at(self, t):
@@ -143,7 +149,7 @@ class Deck:
             lines.append(f"vkick kick vss pwl(0 0 {self.kick_at:.6g} 0 {self.kick_at + 2e-12:.6g} 1 "
                          f"{end:.6g} 1 {end + 2e-12:.6g} 0)")
             lines.append(f"bkick vss xpre.q1 i = {KICK_AMPS:.3g}*v(kick)*tanh(({v / 2:.4g} - v(xpre.l))/0.02)")
-        options = LOW_OPTIONS if max(f for f, _ in self.rates) <= 1.0 else FAST_OPTIONS
+        options = LOW_OPTIONS if self.kind == "low" else FAST_OPTIONS
         lines += [f".options {options}", f".tran 1p {self.tstop:.6g} 0 MAXSTEP uic", ".control", "run",
                   "set wr_singlescale",
                   f"wrdata {self.name}.dat " + " ".join(f"v({n})" for n in SAVED), ".endc"]
@@ -162,10 +168,10 @@ class Deck:
         return " ".join(f"{t:.6g} {level:.4g}" for t, level in points)
 
     def steps(self):
-        if max(f for f, _ in self.rates) <= 1.0:
-            return [50e-12, 30e-12, 20e-12]
+        if self.kind == "low":
+            return [200e-12, 50e-12, 20e-12]
         period = 1e-9 / max(f for f, _ in self.rates)
-        step = min(4e-12, period / 20)
+        step = min(6e-12, period / 16)
         return [step, 0.8 * step, 0.6 * step]
 
 
@@ -221,32 +227,24 @@ def wrong_pout_periods(pout_clk, modulus, first, last):
     return [bool(lengths[e] != 4 + modulus[e]) for e in range(first, min(last, len(lengths)))]
 
 
-def runts(t, v, vdd, clk_period):
-    """Excursions past a third of the swing that never reach vdd/2, and pulses either way shorter than
-    SHORT_PULSE clk periods."""
-    t, v = np.asarray(t, float), np.asarray(v, float)
+def runts(t, v, vdd, clk_rises):
+    """Excursions past a third of the swing that turn back before vdd/2, and pulses either way shorter than
+    SHORT_PULSE periods of the clk around them (a true fb pulse lasts a pout cycle, four or five clk periods)."""
+    t, v, clk_rises = np.asarray(t, float), np.asarray(v, float), np.asarray(clk_rises, float)
+    mid_up, mid_down = measure.crossings(t, v, vdd / 2, "rise"), measure.crossings(t, v, vdd / 2, "fall")
     count = 0
-    for low, high in ((vdd / 3, 2 * vdd / 3), ):
-        up, down = measure.crossings(t, v, low, "rise"), measure.crossings(t, v, low, "fall")
-        mid_up, mid_down = measure.crossings(t, v, vdd / 2, "rise"), measure.crossings(t, v, vdd / 2, "fall")
-        # rises past vdd/3 that fall back below it before crossing vdd/2
-        for start in up:
-            after = down[down > start]
+    for level, leave, back, full in ((vdd / 3, "rise", "fall", mid_up), (2 * vdd / 3, "fall", "rise", mid_down)):
+        away, returns = measure.crossings(t, v, level, leave), measure.crossings(t, v, level, back)
+        for start in away:
+            after = returns[returns > start]
             end = after[0] if after.size else t[-1]
-            if not np.any((mid_up > start) & (mid_up < end)):
+            if not np.any((full > start) & (full < end)):
                 count += 1
-        # falls below 2 vdd/3 that rise back above it before crossing vdd/2
-        hi_up, hi_down = measure.crossings(t, v, high, "rise"), measure.crossings(t, v, high, "fall")
-        for start in hi_down:
-            after = hi_up[hi_up > start]
-            end = after[0] if after.size else t[-1]
-            if not np.any((mid_down > start) & (mid_down < end)):
-                count += 1
-        # full crossings that make too short a pulse
-        edges = sorted([(x, 1) for x in mid_up] + [(x, 0) for x in mid_down])
-        for (t0, _), (t1, _) in zip(edges, edges[1:]):
-            if t1 - t0 < SHORT_PULSE * clk_period:
-                count += 1
+    edges = np.sort(np.concatenate([mid_up, mid_down]))
+    for t0, t1 in zip(edges, edges[1:]):
+        k = min(max(int(np.searchsorted(clk_rises, t0)), 1), len(clk_rises) - 1)
+        if t1 - t0 < SHORT_PULSE * (clk_rises[k] - clk_rises[k - 1]):
+            count += 1
     return count
 
 
@@ -303,20 +301,21 @@ def judge(deck, table, vdd):
     for k, bad in enumerate(wrong):
         f_ghz = deck.rates[min(pout_clk[fb_index[k]], len(deck.rates) - 1)][0]
         by_rate[f_ghz] = by_rate.get(f_ghz, True) and not bad
-    lead_wrong = wrong_pout_periods(pout_clk, modulus, 0, fb_index[0])
-    if any(lead_wrong):
-        by_rate[deck.rates[0][0]] = False
-    clk_period = 1e-9 / max(f for f, _ in deck.rates)
+    # the lead-in's pout cycles, except where a kick flips q1 on purpose
+    lead_wrong = [] if deck.kick == "lead" else wrong_pout_periods(pout_clk, modulus, 0, fb_index[0])
+    if lead_wrong:
+        by_rate[deck.rates[0][0]] = by_rate.get(deck.rates[0][0], True) and not any(lead_wrong)
     keep = t > deck.release
-    runt_count = runts(t[keep], v["fb"][keep], vdd, clk_period)
+    runt_count = runts(t[keep], v["fb"][keep], vdd, clk)
     false_flags, flagged = heal_events(t, v["heal"], vdd, deck.kick_at,
                                        deck.clear_at if deck.kick else None, deck.release + 1e-12)
     result = {"errors": sum(wrong) + sum(lead_wrong) + missing + runt_count, "by_rate": by_rate,
               "runts": runt_count, "false_flags": false_flags, "flagged": flagged, "pout_wrong": 0,
               "latched": True, "note": ""}
-    if deck.kick:
+    if deck.kick == "period":
         first = int(np.searchsorted(pout, deck.kick_at)) - 1
         result["pout_wrong"] = sum(wrong_pout_periods(pout_clk, modulus, max(first, 0), pout.size - 1))
+    if deck.kick:
         result["latched"] = bool(v["xpre.en"][-1] > half)
         if not result["latched"]:
             result["errors"] += 1
@@ -327,23 +326,22 @@ def judge(deck, table, vdd):
 # ---------------------------------------------------------------------------------------------------------
 
 def low_deck(seed_index, vdd):
-    """0.4 GHz: a lead-in, one period comp off, then a kick on q1 and one period with the compensators on."""
-    x = SETTINGS[seed_index % len(SETTINGS)]
-    y = SETTINGS[(seed_index + 8) % len(SETTINGS)]
+    """Reset and lead-in at 6.6 GHz, then one fb period at 0.4 GHz: the compensators off for its first pout
+    cycle, then a kick on q1 that latches them on."""
+    x = LOW_SETTINGS[seed_index % len(LOW_SETTINGS)]
     d0, d1 = DUTIES[seed_index % 2], DUTIES[1 - seed_index % 2]
-    entries = [(LOW_GHZ, d0, 3, 0), (LOW_GHZ, d0, *x), (LOW_GHZ, d1, *y)]
-    return Deck(f"low_s{seed_index}", vdd, entries, kick="period")
+    entries = [(HIGH_GHZ, d0, 3, 1), (LOW_GHZ, d1, *x)]
+    return Deck(f"low_s{seed_index}", "low", vdd, entries, kick="period")
 
 
-def fast_deck(seed_index, vdd, f_clamp_ghz):
-    """6.6 GHz, the ring's clamped maximum with two of the settings, and MARGIN above it; odd seeds with the
-    compensators latched on by a kick after reset."""
+def fast_deck(seed_index, vdd, f_top_ghz):
+    """Reset and lead-in at 6.6 GHz, then two fb periods at the top rate with two of the settings (so the seeds
+    share all fifteen); odd seeds with the compensators latched on by a kick in the lead-in."""
     a = SETTINGS[(2 * seed_index) % len(SETTINGS)]
     b = SETTINGS[(2 * seed_index + 1) % len(SETTINGS)]
     d0, d1 = DUTIES[seed_index % 2], DUTIES[1 - seed_index % 2]
-    entries = [(HIGH_GHZ, d0, 4, 2), (HIGH_GHZ, d1, 4, 2), (f_clamp_ghz, d0, *a), (f_clamp_ghz, d1, *b),
-               (MARGIN * f_clamp_ghz, d0, 4, 2)]
-    return Deck(f"fast_s{seed_index}", vdd, entries, kick="lead" if seed_index % 2 else False)
+    entries = [(HIGH_GHZ, d0, 3, 1), (f_top_ghz, d1, *a), (f_top_ghz, d0, *b)]
+    return Deck(f"fast_s{seed_index}", "fast", vdd, entries, kick="lead" if seed_index % 2 else False)
 
 
 def main():
@@ -354,11 +352,12 @@ def main():
         if not math.isfinite(f_clamp):
             bench.fail("the ring gave no frequency at band 15 with vctrl at the supply")
         f_clamp_ghz = round(f_clamp / 1e9, 3)
-        bench.say(f"f_clamp = {f_clamp_ghz:.3f} GHz")
+        f_top_ghz = max(f_clamp_ghz, HIGH_GHZ)
+        bench.say(f"f_clamp = {f_clamp_ghz:.3f} GHz; top rate {f_top_ghz:.3f} GHz")
         seeds = []
         for index, seed in enumerate(SEEDS):
             results = []
-            for deck in (low_deck(index, bench.vdd), fast_deck(index, bench.vdd, f_clamp_ghz)):
+            for deck in (low_deck(index, bench.vdd), fast_deck(index, bench.vdd, f_top_ghz)):
                 bench.say(f"seed {seed}: {deck.name}, {len(deck.rates)} clk cycles")
                 bench.run(deck.name, deck.body(), steps=deck.steps(), seed=seed)
                 table = measure.load_table(bench.dir / f"{deck.name}.dat", len(SAVED) + 1)

@@ -173,6 +173,14 @@ def count_failures(cases, broken, reported):
     return counts
 
 
+def twin_mismatches(reported):
+    """Edges where the model's Controller, clocked beside the RTL, set other pins; nan if it could not run."""
+    tallies = [entry.get("twin") for entry in reported.values()]
+    if not tallies or any(not tally or tally.get("error") or not tally.get("compared") for tally in tallies):
+        return math.nan
+    return sum(tally["mismatches"] for tally in tallies)
+
+
 def worst_figure(reported, prefix):
     """The largest figure whose name starts with prefix over every case; nan if none, or if any is not finite."""
     values = [value for entry in reported.values() for name, value in entry["figures"].items()
@@ -215,6 +223,12 @@ def closed_loop(bench, plant_path):
         for message in entry["failures"][:10]:
             bench.say(f"  {message}")
         bench.say(f"case {case}: {counts[case]} failed checks over {entry['edges']} fb edges")
+        twin = entry.get("twin") or {}
+        if twin.get("error"):
+            bench.say(f"case {case}: the model's Controller could not run: {twin['error']}")
+        elif twin.get("mismatches"):
+            bench.say(f"case {case}: the model's Controller set other pins on {twin['mismatches']} of "
+                      f"{twin['compared']} edges")
     return sum(counts.values()), reported
 
 
@@ -249,7 +263,7 @@ def main():
     figures = {"failures": warnings + synth_failed + wrong + case_failures, "lint_warnings": warnings,
                "synth_cells": cells, "reset_unknown_outputs": unknown, "reset_value_errors": wrong,
                "case_failures": case_failures, "lor_ref_periods": lor_periods,
-               "relock_worst_us": relock, "cpu_s": cpu}
+               "relock_worst_us": relock, "model_mismatch_edges": twin_mismatches(reported), "cpu_s": cpu}
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
 

@@ -34,8 +34,8 @@ OFFSET = 30e-12              # reference offset of the transistor cycles, early 
 CYCLE_STEPS = [4e-12, 3.2e-12]   # the transistor cycles' maximum time steps, tried in turn
 CYCLES = 10
 START_LAG = 200e-12          # settling run: fb's first edge behind the reference's first edge
-T_STEP = (0.6e-6, 1.16e-6)   # phase step times: the short run, and the run that leaves the whole 1 us for lock
-T_AFTER = 0.4e-6             # settling run: time kept after the step
+T_STEP = (0.35e-6, 1.16e-6)  # phase step times: the short run, and the run that leaves the whole 1 us for lock
+T_AFTER = 0.3e-6             # settling run: time kept after the step
 STATIC_EDGES = 16            # reference edges before the step that give the static phase error
 CW_FIN = 0.04e-15            # gate capacitance a fin near threshold (ngspice, 7nm_TT)
 PINS = ("ref iref rst_n b0 b1 b2 b3 p0 p1 p2 s0 s1 s2 icp0 icp1 icp2 sel0 sel1 gate_l hold_l clr heal_clr "
@@ -176,9 +176,9 @@ def loads():
     return lines + [f"cw_{n}_l {n}_l 0 {{cw}}" for n in LOGIC_INPUTS] + ["cload clk_tile 0 50f"]
 
 
-def curve_table(points, vdd, n=N, step=2e-3):
+def curve_table(points, vdd, n=N, step=5e-3):
     """fb's rate against vctrl for the behavioural ring: the model's monotone cubic through the band's points
-    (held at its ends, as the model holds it), sampled every step volts."""
+    (held at its ends, as the model holds it), sampled every step volts, over N."""
     from scipy.interpolate import PchipInterpolator
     v, f = np.array(sorted(p for p in points if math.isfinite(p[1]))).T
     shape = PchipInterpolator(v, f, extrapolate=False)
@@ -192,7 +192,8 @@ def settling_deck(band, icp, points, vdd, t_step, t_stop):
     """Transistor pfd, cp, lpf and bias with the behavioural ring and divider; a reference step at t_step."""
     cntl, rate = curve_table(points, vdd)
     f_start = float(np.interp(vdd / 2, cntl, rate))
-    t_first = 1 / (2 * f_start) - START_LAG      # the square starts low and rises half a period in
+    t_first = 1.0e-9
+    phase = (180 - 360 * (t_first + START_LAG) * f_start) % 360   # d_osc rises at 180 degrees
     ref, t, k = ["0 0"], t_first, 0
     while t < t_stop:
         shift = STEP if t >= t_step else 0.0
@@ -212,17 +213,21 @@ def settling_deck(band, icp, points, vdd, t_step, t_stop):
              "xbias iref vctrl vmid pb nb vbp vbn vhi vlo vdd 0 bias",
              "* ring legs' gates on vbp and vbn: 3 stages of 112 pmos and 84 nmos fins (circuits/vco.sp)",
              f"cvbp vbp vdd {336 * CW_FIN:.4g}", f"cvbn vbn 0 {252 * CW_FIN:.4g}",
-             "xrd vctrl fbs ringdiv", "xdf fbs fb vdrv 0 drive",
-             f".model ringdiv_curve square(cntl_array=[{' '.join(f'{x:.5g}' for x in cntl)}] "
-             f"freq_array=[{' '.join(f'{x:.8g}' for x in rate)}] out_low=0 out_high={vdd:.4g} duty_cycle=0.5 "
-             "rise_time=30p fall_time=30p)",
+             f"xrd vctrl fbs ringdiv high={vdd:.4g}", "xdf fbs fb vdrv 0 drive",
+             f".model ringdiv_osc d_osc(cntl_array=[{' '.join(f'{x:.5g}' for x in cntl)}] "
+             f"freq_array=[{' '.join(f'{y:.8g}' for y in rate)}] duty_cycle=0.5 init_phase={phase:.4f} "
+             "rise_delay=1e-12 fall_delay=1e-12)",
              "xlv1 0 vdrv vhi vhi_l INVx1_ASAP7_75t_L", "xlv2 0 vdrv vlo vlo_l INVx1_ASAP7_75t_L",
              "xlr 0 vdrv ref ref_l INVx2_ASAP7_75t_L", "xlf 0 vdrv fb fb_l INVx2_ASAP7_75t_L"]
     nets = ["ref", "fb", "fbs", "up", "upb", "dn", "dnb", "hold", "holds", "vmid", "vctrl", "pb", "nb", "vbp",
             "vbn", "vhi", "vlo", "iref", "icp0", "icp1", "icp2", "vhi_l", "vlo_l", "ref_l", "fb_l"]
     lines += [f"cw_{n} {n} 0 {{cw}}" for n in nets]
     lines += [f".include {BENCHES / 'standins.sp'}",
-              ".options method=trap",
+              "* start the PFD idle: with ref and fb low its latches have a balanced operating point too",
+              ".ic v(up)=0 v(dn)=0",
+              "* let the step control see the tiny wire and gate charges: with the default chgtol (1e-14 C)",
+              "* the steps grow to 50 ps through a switching edge and ngspice stops (Timestep too small)",
+              ".options method=gear chgtol=1e-15",
               f".tran 2p {t_stop:.6g} 0 MAXSTEP",
               ".control", "set noaskquit", "run", "wrdata settling.dat v(ref) v(fb) v(vctrl) v(up) v(dn)", "quit",
               ".endc"]
@@ -243,13 +248,13 @@ def cycles_deck(band, icp, v6, d_drive, t_stop):
              f"brs refs 0 V = v(rph) > 1e-5 ? {{vdd/2}} * (1 + tanh(25 * sin(6.283185307 * (v(rph) - {theta})))) : 0",
              "xdr refs ref vdrv 0 drive",
              "* clr until the reference runs: the monitor's timer starts empty",
-             "bclr clr 0 V = v(rph) < 1.5 ? {vdd} : 0",
+             "bclr clrs 0 V = v(rph) < 1.5 ? {vdd} : 0", "xdc clrs clr vdrv 0 drive",
              "rrst rst_n vlog 1", "rgate gate_l vlog 1", "rhold hold_l 0 1", "rheal heal_clr 0 1",
              *code_pins(band, icp), *loads(),
              f".include {ROOT / 'circuits' / 'pll.sp'}",
              "xpll " + " ".join(PINS) + " vdd 0 pll"]
-    lines += [f"cw_{n} {n} 0 {{cw}}" for n in PINS]
-    lines += [f".ic v(xpll.vctrl)={v6:.5f} {lpf_ic} v(xpll.vmid)={{vdd/2}}",
+    lines += [f"cw_{n} {n} 0 {{cw}}" for n in PINS + ["refs", "clrs"]]
+    lines += [f".ic v(xpll.vctrl)={v6:.5f} {lpf_ic} v(xpll.vmid)={{vdd/2}} v(xpll.up)=0 v(xpll.dn)=0",
               ".options method=trap",
               f".tran 1p {t_stop:.6g} 0 MAXSTEP uic",
               ".control", "set noaskquit", "run",
@@ -309,7 +314,7 @@ def whole_deck(band, icp, t_stop):
              *code_pins(band, icp), *loads(),
              f".include {ROOT / 'circuits' / 'pll.sp'}",
              "xpll " + " ".join(PINS) + " vdd 0 pll"]
-    lines += [f"cw_{n} {n} 0 {{cw}}" for n in PINS]
+    lines += [f"cw_{n} {n} 0 {{cw}}" for n in PINS + ["refs", "rsts"]]
     lines += [f".ic v(xpll.vctrl)={{vdd/2}} {lpf_ic} v(xpll.vmid)={{vdd/2}}",
               ".options method=trap",
               f".tran 1p {t_stop:.6g} 0 MAXSTEP uic",
@@ -360,7 +365,7 @@ def settling_run(bench, band, icp, fit):
         t_stop = t_step + T_AFTER
         bench.say(f"settling run: lock from vmid, {STEP * 1e12:.0f} ps reference step at {t_step * 1e6:.2f} us")
         bench.run("settling", settling_deck(band, icp, fit["points"], bench.vdd, t_step, t_stop),
-                  steps=[20e-12, 16e-12, 10e-12])
+                  steps=[50e-12, 40e-12, 20e-12])
         table = measure.load_table(bench.dir / "settling.dat", 10)
         level = bench.vdd / 2
         ref, fb = edges(table, 1, level), edges(table, 3, level)
@@ -424,9 +429,10 @@ def rail_trips(bench):
 def model_params(bench, blocks, band, fit, f_vmid, rails, t_reset):
     """Params through model/fit.py from this run: the band's curve, the pump at the 6.0 GHz vctrl, the rail
     trips and the PFD's reset time in lock."""
-    grid = [round(fit["v6"] + dv, 4) for dv in (-0.02, 0.0, 0.02)]
-    bench.say("pump currents at every code near the 6.0 GHz vctrl")
-    pump = blocks.pump_currents(bench, grid)
+    v6, icp = round(fit["v6"], 4), pll.read_icp_table()[band]
+    points = sorted({(code, v6) for code in range(8)} | {(icp, round(v6 + dv, 4)) for dv in (-0.02, 0.02)})
+    bench.say("pump currents at every code at the 6.0 GHz vctrl")
+    pump = {code: [row[:3] for row in rows] for code, rows in blocks.pump_currents(bench, points).items()}
     v_hi, v_lo, vmid = rails
     curves = {(band, v): (f, math.nan) for v, f in fit["points"]}
     curves.update({(b, fit["vmid"]): (f, math.nan) for b, f in f_vmid.items() if b != band})
@@ -434,7 +440,7 @@ def model_params(bench, blocks, band, fit, f_vmid, rails, t_reset):
     rows = {b: np.array(sorted((v, f) for (c, v), (f, _) in curves.items() if c == b and math.isfinite(f)))
             for b in range(16)}
     return pll.Params(fref=FREF, N=N, R1=values["R1"], C1=values["C1"], C2=values["C2"],
-                  icp_amps=model_fit.icp_at({c: pump[c][:3] for c in pump}, fit["v6"]),
+                  icp_amps=model_fit.icp_at(pump, fit["v6"]),
                   bands=[rows[b] for b in range(16)], vdd=bench.vdd, vmid=vmid, v_hi=v_hi, v_lo=v_lo,
                   t_reset=t_reset, r_hold=model_fit.R_HOLD + model_fit.R_VMID * bench.kr)
 
@@ -458,10 +464,14 @@ def cycles_run(bench, band, icp, fit):
               f"early then late (driver {d_drive * 1e12:.1f} ps)")
     bench.run("cycles", cycles_deck(band, icp, fit["v6"], d_drive, t_stop), steps=CYCLE_STEPS)
     nodes = len(lpf_nodes())
-    table = measure.load_table(bench.dir / "cycles.dat", 2 * (7 + nodes))
-    figures = analyse_cycles(table, bench.vdd, kvco, nodes)
+    figures = cycles_figures(bench.dir / "cycles.dat", bench.vdd, kvco, nodes)
     figures.update({"cycles_v6_v": v6, "cycles_kvco_ghz_per_v": kvco / 1e9})
     return figures
+
+
+def cycles_figures(path, vdd, kvco, nodes=1):
+    """The transistor cycles' figures from their ngspice table."""
+    return analyse_cycles(measure.load_table(path, 2 * (7 + nodes)), vdd, kvco, nodes)
 
 
 def analyse_cycles(table, vdd, kvco, nodes=1):

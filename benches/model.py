@@ -15,9 +15,12 @@ import osc  # noqa: E402
 from mismatch import SEEDS  # noqa: E402
 from spice import Bench, BenchError  # noqa: E402
 
-POINTS = 9               # band points over the pump's range, ends included
-OUTSIDE = 0.05           # V beyond each end of the range, for acquisition
-PULSE = 0.8e-9           # pump pulse width, s
+LOG_SLOPE = 1.0          # /V, d(ln f)/d(vctrl) assumed for placing the first points only
+SPAN = 0.04              # V either side of a ratio's expected settled vctrl
+NEAR = 0.04              # V either side of the settled vctrl for a seed's Kvco
+GUESS_SCALE = 0.6        # runs sized for 0.6 x the expected f: about 12 periods, so the ring has settled
+PULSE = 0.4e-9           # pump pulse width, s
+EDGE = 20e-12
 
 
 def worst_seed(figures, larger_is_worse):
@@ -36,44 +39,46 @@ def bits(value, width):
     return [(value >> k) & 1 for k in range(width)]
 
 
-def pump_deck(bench, grid, codes):
-    """Every code at every held vctrl: pumps side by side, up then dn pulsed through kit drivers."""
-    t_up, t_dn = 0.6e-9, 1.8e-9
+def ratios():
+    return range(pll.PKG["N_MIN"], pll.PKG["N_MAX"] + 1)
+
+
+# ---- pump
+
+
+def pwl_pulse(start, low, high):
+    return (f"pwl(0 {low} {start:.4g} {low} {start + EDGE:.4g} {high} {start + PULSE:.4g} {high} "
+            f"{start + PULSE + EDGE:.4g} {low})")
+
+
+def pump_currents(bench, points, seed=None):
+    """{code: [(vctrl, up, dn, idle)]} at the (code, vctrl) points: one pump each, up then dn pulsed alone.
+
+    Currents in A: up and dn positive, idle signed (into vctrl).
+    """
+    t_up, t_dn = 0.3e-9, 0.3e-9 + PULSE + 0.2e-9
     lines = [".param vsup={vdd}", "vsup vdd 0 {vsup}", "vss vss 0 0", "iref iref vss 20u", "vcb vcb vss {vsup/2}",
-             "xb iref vcb vmid pb nb vbp vbn vhi vlo vdd vss bias"]
+             "xb iref vcb vmid pb nb vbp vbn vhi vlo vdd vss bias",
+             "vup su vss " + pwl_pulse(t_up, 0, "{vsup}"), "vupb sub vss " + pwl_pulse(t_up, "{vsup}", 0),
+             "vdn sd vss " + pwl_pulse(t_dn, 0, "{vsup}"), "vdnb sdb vss " + pwl_pulse(t_dn, "{vsup}", 0),
+             "vhold shold vss 0", "vone sone vss {vsup}", "vzero szero vss 0"]
     lines += [f"cw_{net} {net} vss {{cw}}" for net in ["iref", "vmid", "pb", "nb", "vbp", "vbn", "vhi", "vlo"]]
 
-    # pulse up, then dn; complements from inverted sources
-    def pulse(name, start, high_first):
-        low, high = ("{vsup}", "0") if high_first else ("0", "{vsup}")
-        return (f"{name} vss pwl(0 {low} {start:.4g} {low} {start + 20e-12:.4g} {high} {start + PULSE:.4g} {high} "
-                f"{start + PULSE + 20e-12:.4g} {low})")
-    lines += ["vup su " + pulse("", t_up, False)[1:], "vupb sub " + pulse("", t_up, True)[1:],
-              "vdn sd " + pulse("", t_dn, False)[1:], "vdnb sdb " + pulse("", t_dn, True)[1:],
-              "vhold shold vss 0", "vone sone vss {vsup}", "vzero szero vss 0"]
+    # drive every pin through kit inverters
     for src, net in [("su", "up"), ("sub", "upb"), ("sd", "dn"), ("sdb", "dnb"), ("shold", "hold"),
                      ("sone", "one"), ("szero", "zero")]:
         lines += [f"xd{net} {src} {net} vdd vss drive", f"cw_{net} {net} vss {{cw}}"]
 
-    # one pump for each code and vctrl
-    for code in codes:
+    # one pump a point
+    for k, (code, v) in enumerate(points):
         pins = " ".join("one" if bit else "zero" for bit in bits(code, 3))
-        for k, v in enumerate(grid):
-            lines += [f"vc{code}_{k} vc{code}_{k} vss {v:.5g}",
-                      f"xcp{code}_{k} up upb dn dnb hold vmid vc{code}_{k} pb nb {pins} vdd vss cp"]
-    stop = t_dn + PULSE + 0.2e-9
-    names = [f"i(vc{code}_{k})" for code in codes for k in range(len(grid))]
+        lines += [f"vc{k} vc{k} vss {v:.5g}", f"xcp{k} up upb dn dnb hold vmid vc{k} pb nb {pins} vdd vss cp"]
+    stop = t_dn + PULSE + 0.1e-9
+    name = "pumps" if seed is None else f"pumps_seed{seed}"
     lines += [".options method=trap", ".control", "set noaskquit", f"tran 5p {stop:.4g} 0 5p",
-              "wrdata pump.dat " + " ".join(names), "quit", ".endc"]
-    return "\n".join(lines), (t_up, t_dn)
-
-
-def pump_currents(bench, grid, codes=range(8), seed=None):
-    """{code: (grid, up, dn, idle)}: currents in A (up and dn positive, idle signed, into vctrl)."""
-    codes = list(codes)
-    body, (t_up, t_dn) = pump_deck(bench, grid, codes)
-    bench.run("pump" if seed is None else f"pump_seed{seed}", body, seed=seed)
-    table = measure.load_table(bench.dir / "pump.dat", 2 * len(codes) * len(grid))
+              f"wrdata {name}.dat " + " ".join(f"i(vc{k})" for k in range(len(points))), "quit", ".endc"]
+    bench.run(name, "\n".join(lines), seed=seed)
+    table = measure.load_table(bench.dir / f"{name}.dat", 2 * len(points))
     t, currents = table[:, 0], table[:, 1::2]
 
     def mean(start, end):
@@ -83,22 +88,24 @@ def pump_currents(bench, grid, codes=range(8), seed=None):
         return currents[window].mean(axis=0)
 
     # ngspice's i(vc) is the current entering the source: up charges vctrl (into the source)
-    idle = mean(t_up - 0.3e-9, t_up - 0.05e-9)
-    up = mean(t_up + 0.4 * PULSE, t_up + 0.95 * PULSE) - idle
-    dn = -(mean(t_dn + 0.4 * PULSE, t_dn + 0.95 * PULSE) - idle)
+    idle = mean(t_up - 0.2e-9, t_up - 0.02e-9)
+    up = mean(t_up + 0.5 * PULSE, t_up + PULSE) - idle
+    dn = -(mean(t_dn + 0.5 * PULSE, t_dn + PULSE) - idle)
     found = {}
-    for j, code in enumerate(codes):
-        cut = slice(j * len(grid), (j + 1) * len(grid))
-        found[code] = (np.asarray(grid), up[cut], dn[cut], idle[cut])
-        if np.any(up[cut] <= 0) or np.any(dn[cut] <= 0):
-            raise measure.MeasureError(f"pump code {code}: an up or dn current is not positive")
+    for k, (code, v) in enumerate(points):
+        if not (up[k] > 0 and dn[k] > 0):
+            raise measure.MeasureError(f"pump code {code} at {v:.3f} V: up or dn not positive (a swapped sign?)")
+        found.setdefault(code, []).append((v, float(up[k]), float(dn[k]), float(idle[k])))
     return found
+
+
+# ---- PFD and rail flags
 
 
 def reset_delay(bench):
     """The PFD's reset time: the width of up (and dn) when ref and fb rise together, loaded by the pump."""
     lines = [".param vsup={vdd}", "vsup vdd 0 {vsup}", "vss vss 0 0", "iref iref vss 20u", "vcb vctrl vss {vsup/2}",
-             "vref sref vss pulse(0 {vsup} 1n 20p 20p 1.98n 4n)", "vfb sfb vss pulse(0 {vsup} 1n 20p 20p 1.98n 4n)",
+             "vref sref vss pulse(0 {vsup} 0.3n 20p 20p 0.98n 2n)", "vfb sfb vss pulse(0 {vsup} 0.3n 20p 20p 0.98n 2n)",
              "vzero szero vss 0", "vone sone vss {vsup}",
              "xdr sref ref vdd vss drive", "xdf sfb fb vdd vss drive", "xdz szero zero vdd vss drive",
              "xdo sone one vdd vss drive",
@@ -106,9 +113,9 @@ def reset_delay(bench):
              "xb iref vctrl vmid pb nb vbp vbn vhi vlo vdd vss bias",
              "xcp up upb dn dnb zero vmid vctrl pb nb zero zero one vdd vss cp"]
     lines += [f"cw_{net} {net} vss {{cw}}" for net in
-              ["ref", "fb", "up", "upb", "dn", "dnb", "zero", "one", "iref", "vmid", "pb", "nb", "vbp", "vbn", "vhi", "vlo"]]
-    lines += [".options method=trap", ".tran 1p 13.5n 0 MAXSTEP", ".control", "run",
-              "wrdata pfd.dat v(up) v(dn)", ".endc"]
+              ["ref", "fb", "up", "upb", "dn", "dnb", "zero", "one", "iref", "vmid", "pb", "nb", "vbp", "vbn", "vhi",
+               "vlo"]]
+    lines += [".options method=trap", ".tran 1p 2.8n 0 MAXSTEP", ".control", "run", "wrdata pfd.dat v(up) v(dn)", ".endc"]
     bench.run("pfd", "\n".join(lines), steps=[2e-12, 1.5e-12, 1e-12])
     table = measure.load_table(bench.dir / "pfd.dat", 4)
     t, up, dn = table[:, 0], table[:, 1], table[:, 3]
@@ -116,63 +123,75 @@ def reset_delay(bench):
     for wave in (up, dn):
         rise = measure.crossings(t, wave, bench.vdd / 2, "rise")
         fall = measure.crossings(t, wave, bench.vdd / 2, "fall")
-        rise, fall = rise[rise > 8.5e-9], fall[fall > 8.5e-9]
-        if len(rise) < 1 or len(fall) < 1 or fall[0] < rise[0]:
-            raise measure.MeasureError("pfd run: no whole up or dn pulse in the last period")
+        rise, fall = rise[rise > 2.2e-9], fall[fall > 2.2e-9]
+        if len(rise) != 1 or len(fall) != 1 or fall[0] < rise[0]:
+            raise measure.MeasureError("pfd run: no single whole up or dn pulse after the second edge")
         widths.append(fall[0] - rise[0])
     return float(np.mean(widths))
 
 
 def rail_trips(bench):
-    """vctrl where vlo falls and where vhi rises, from a DC sweep of the bias."""
+    """vctrl where vhi rises and where vlo falls, from a DC sweep of the bias."""
     lines = [".param vsup={vdd}", "vsup vdd 0 {vsup}", "vss vss 0 0", "iref iref vss 20u", "vc vctrl vss 0",
              "xb iref vctrl vmid pb nb vbp vbn vhi vlo vdd vss bias"]
     lines += [f"cw_{net} {net} vss {{cw}}" for net in ["iref", "vctrl", "vmid", "pb", "nb", "vbp", "vbn", "vhi", "vlo"]]
-    lines += [".control", "set noaskquit", f"dc vc 0 {bench.vdd:.4g} 1m", "wrdata rails.dat v(vhi) v(vlo) v(vmid)", "quit",
+    lines += [".control", "set noaskquit", f"dc vc 0 {bench.vdd:.4g} 1m", "wrdata rails.dat v(vhi) v(vlo)", "quit",
               ".endc"]
     bench.run("rails", "\n".join(lines))
-    table = measure.load_table(bench.dir / "rails.dat", 6)
+    table = measure.load_table(bench.dir / "rails.dat", 4)
     v, vhi, vlo = table[:, 0], table[:, 1], table[:, 3]
     up = measure.crossings(v, vhi, bench.vdd / 2, "rise")
     down = measure.crossings(v, vlo, bench.vdd / 2, "fall")
     if len(up) != 1 or len(down) != 1:
         raise measure.MeasureError(f"rails run: vhi rose {len(up)} times and vlo fell {len(down)} times")
-    return float(up[0]), float(down[0]), float(np.interp(bench.vdd / 2, v, table[:, 5]))
+    return float(up[0]), float(down[0])
+
+
+# ---- bands
 
 
 def curves_retried(bench, bands, vctrls, seed=None, guess=None):
-    """osc.band_curves, tried again 1 mV and 2 mV off when ngspice stalls (a ring edge badly on the step grid)."""
+    """osc.band_curves, tried again 1 mV and 2 mV off when ngspice stalls (an edge badly on the grid)."""
     for nudge in (0.0, 0.001, 0.002):
+        shifted = [round(v + nudge, 4) for v in vctrls]
+        moved = None if guess is None else {(b, round(v + nudge, 4)): f for (b, v), f in guess.items()}
         try:
-            shifted = [round(v + nudge, 4) for v in vctrls]
-            found = osc.band_curves(bench, bands, shifted, seed=seed, guess=shift_guess(guess, nudge))
+            found = osc.band_curves(bench, bands, shifted, seed=seed, guess=moved)
         except BenchError as error:
             if "Timestep too small" not in str(error) or nudge == 0.002:
                 raise
-            bench.say(f"band run stalled; trying vctrl {1000 * (nudge + 0.001):.0f} mV higher")
+            bench.say(f"bands {bands} stalled; trying vctrl {1000 * (nudge + 0.001):.0f} mV higher")
             continue
         return {(b, round(v - nudge, 4)): value for (b, v), value in found.items()}
 
 
-def shift_guess(guess, nudge):
-    return None if guess is None else {(b, round(v + nudge, 4)): f for (b, v), f in guess.items()}
+def expected_vctrl(f_vmid, N, vmid):
+    # ln(N fref / f_vmid) = LOG_SLOPE (v - vmid)
+    return vmid + math.log(N * fit.FREF / f_vmid) / LOG_SLOPE
 
 
-def guesses(curves, bands, vctrls, vmid):
-    """Expected f at each point, for sizing the runs: the band's vmid f with a log slope of 1 /V."""
-    return {(b, v): curves[(b, vmid)][0] * math.exp(v - vmid) for b in bands for v in vctrls}
+def settle_points(curves, band, N, vmid):
+    """Points that bracket the ratio's settled vctrl in this band: around the expected one, then wider if needed."""
+    rows = fit.measured(curves, band)
+    target = N * fit.FREF
+    below = rows[rows[:, 1] <= target]
+    above = rows[rows[:, 1] >= target]
+    if len(below) and len(above) and 0 < above[0, 0] - below[-1, 0] <= 2 * SPAN + 1e-9:
+        return []
+    v = expected_vctrl(float(np.interp(vmid, rows[:, 0], rows[:, 1])), N, vmid)
+    if len(below) and len(above):
+        v = below[-1, 0] + (target - below[-1, 1]) * (above[0, 0] - below[-1, 0]) / (above[0, 1] - below[-1, 1])
+    elif len(above):
+        v = min(v, above[0, 0] - SPAN)
+    else:
+        v = max(v, below[-1, 0] + SPAN)
+    return [round(x, 4) for x in (v - SPAN, v + SPAN) if np.min(np.abs(rows[:, 0] - x)) > SPAN / 4]
 
 
-def case(curves, pump, blocks, bench, table, N, band):
-    """(vctrl, Kvco, fc, pm) of the loop at N in band, Icp taken at the settled vctrl."""
-    params = fit.make_params(curves, pump, kr=bench.kr, kc=bench.kc, N=N, table=table, **blocks)
-    vctrl = pll.settled_vctrl(params, band, N)
-    if math.isnan(vctrl):
-        return math.nan, math.nan, math.nan, math.nan
-    params = fit.make_params(curves, pump, kr=bench.kr, kc=bench.kc, N=N, vctrl=vctrl, table=table, **blocks)
-    icp = params.icp_table[band]
-    return (vctrl, pll.Kvco(params, band, vctrl), pll.crossover(params, band, icp),
-            pll.phase_margin(params, band, icp))
+def guess_for(curves, band, vctrls, vmid):
+    rows = fit.measured(curves, band)
+    f_mid = float(np.interp(vmid, rows[:, 0], rows[:, 1]))
+    return {(band, v): GUESS_SCALE * f_mid * math.exp(LOG_SLOPE * (v - vmid)) for v in vctrls}
 
 
 def in_use_band(params, N):
@@ -189,8 +208,45 @@ def in_use_band(params, N):
     return None
 
 
-def ratios():
-    return range(pll.PKG["N_MIN"], pll.PKG["N_MAX"] + 1)
+# ---- loop figures
+
+
+def case(params, band, N):
+    """(vctrl, Kvco, fc, pm) of the loop at N in band, Icp taken at the settled vctrl."""
+    vctrl = pll.settled_vctrl(params, band, N)
+    if math.isnan(vctrl):
+        return math.nan, math.nan, math.nan, math.nan
+    icp = params.icp_table[band]
+    return (vctrl, pll.Kvco(params, band, vctrl), pll.crossover(params, band, icp, N, vctrl),
+            pll.phase_margin(params, band, icp, N, vctrl))
+
+
+def seeded_case(points, pump, band, N, params):
+    """fc and pm at N with one seed's two points about the settled vctrl and its Icp there."""
+    rows = fit.measured(points, band)
+    if len(rows) < 2:
+        return math.nan, math.nan
+    target = N * fit.FREF
+    # Kvco = (f2 - f1) / (v2 - v1); settled vctrl on the line through the two points
+    kvco = (rows[1, 1] - rows[0, 1]) / (rows[1, 0] - rows[0, 0])
+    vctrl = rows[0, 0] + (target - rows[0, 1]) / kvco
+    code = params.icp_table[band]
+    table = np.array(sorted(pump[code]))
+    icp = float(np.interp(vctrl, table[:, 0], (table[:, 1] + table[:, 2]) / 2))
+    line = np.array([[v, target + kvco * (v - vctrl)] for v in (vctrl - 0.1, vctrl + 0.1)])
+    seeded = pll.Params(**{**params.__dict__, "N": N, "icp_amps": [icp] * 8, "bands": [line] * 16, "_curves": {}})
+    return pll.crossover(seeded, band, code), pll.phase_margin(seeded, band, code)
+
+
+def write_tables(bench, curves, pump, rows):
+    """curves.csv and rows.csv in the run folder: the nominal bands, and each ratio's band, vctrl, Kvco and Icp."""
+    lines = ["band,vctrl,f_hz"] + [f"{b},{v:.5g},{f:.6g}" for (b, v), (f, _) in sorted(curves.items())]
+    (bench.dir / "curves.csv").write_text("\n".join(lines) + "\n")
+    lines = ["N,band,vctrl,kvco," + ",".join(f"icp{c}" for c in range(8))]
+    for N, (band, vctrl, kvco, fc, pm) in rows.items():
+        icps = fit.icp_at(pump, vctrl) if math.isfinite(vctrl) else [math.nan] * 8
+        lines.append(f"{N},{band},{vctrl:.5g},{kvco:.5g}," + ",".join(f"{i:.5g}" for i in icps))
+    (bench.dir / "rows.csv").write_text("\n".join(lines) + "\n")
 
 
 def main():
@@ -200,35 +256,45 @@ def main():
     try:
         bench.say("pump's compliance range (bench osc's definition)")
         v_low, v_high = osc.compliance(bench)
-        grid = [round(v, 4) for v in (v_low - OUTSIDE, v_low, v_high, v_high + OUTSIDE)]
         bench.say(f"range {v_low:.3f}..{v_high:.3f} V; PFD reset delay and the rail flags' trip points")
         t_reset = reset_delay(bench)
-        v_hi, v_lo, _ = rail_trips(bench)
+        v_hi, v_lo = rail_trips(bench)
         blocks = dict(vdd=bench.vdd, vmid=vmid, v_hi=v_hi, v_lo=v_lo, t_reset=t_reset)
 
         # survey every band at vmid, as the search sees them
         bench.say("every band at vmid, nominal devices")
-        curves = curves_retried(bench, range(16), [vmid])
-        survey = {b: curves[(b, vmid)][0] for b in range(16)}
-        if any(math.isnan(f) for f in survey.values()):
-            raise measure.MeasureError(f"a band gave no frequency at vmid: {survey}")
+        curves = curves_retried(bench, list(range(16)), [vmid])
+        if any(not math.isfinite(curves[(b, vmid)][0]) for b in range(16)):
+            raise measure.MeasureError("a band gave no frequency at vmid")
 
-        # measure the bands the search picks over the range, then any band a rail step reaches
-        wanted = {pll.search(survey.get, N, fit.FREF) for N in ratios()}
-        measured_bands = set()
-        pump = None
-        while wanted - measured_bands:
-            more = sorted(wanted - measured_bands)
-            bench.say(f"bands {more} over the range, nominal devices")
-            curves.update(curves_retried(bench, more, grid, guess=guesses(curves, more, grid, vmid)))
-            measured_bands |= set(more)
-            if pump is None:
-                bench.say("pump currents at every code")
-                pump = pump_currents(bench, sorted(set(grid) | {vmid}))
-            currents = {c: pump[c][:3] for c in pump}
-            in_use = {N: in_use_band(fit.make_params(curves, currents, kr=bench.kr, kc=bench.kc, N=N, table=table,
-                                                     **blocks), N) for N in ratios()}
-            wanted |= {b for b in in_use.values() if b is not None}
+        # bracket each ratio's settled vctrl in the band the search picks, or the band a rail step reaches
+        survey = {b: curves[(b, vmid)][0] for b in range(16)}
+        in_use = {N: pll.search(survey.get, N, fit.FREF) for N in ratios()}
+        for attempt in range(4):
+            wanted = {}
+            for N, band in in_use.items():
+                if band is not None:
+                    wanted.setdefault(band, set()).update(settle_points(curves, band, N, vmid))
+            wanted = {band: sorted(v for v in points if (band, v) not in curves) for band, points in wanted.items()}
+            for band, points in sorted(wanted.items()):
+                if points:
+                    bench.say(f"band {band} at {', '.join(f'{v:.3f}' for v in points)} V, nominal devices")
+                    curves.update(curves_retried(bench, [band], points, guess=guess_for(curves, band, points, vmid)))
+            shapes = fit.make_params(curves, {c: [(vmid, 1.0, 1.0), (vmid + 0.1, 1.0, 1.0)] for c in range(8)},
+                                     N=24, table=table, kr=bench.kr, kc=bench.kc, **blocks)
+            moved = {N: in_use_band(shapes, N) for N in ratios()}
+            if moved == in_use and not any(wanted.values()):
+                break
+            in_use = moved
+
+        # pump: every code at vmid, the codes in use at each settled vctrl
+        settled = {N: pll.settled_vctrl(shapes, band, N) for N, band in in_use.items() if band is not None}
+        points = [(code, vmid) for code in range(8)]
+        points += sorted({(table[in_use[N]], round(v, 4)) for N, v in settled.items() if math.isfinite(v)})
+        points += [(table[pll.PKG["BAND_RESET"]], round(v_low, 4)), (table[pll.PKG["BAND_RESET"]], round(v_high, 4))]
+        bench.say(f"pump currents at {len(points)} (code, vctrl) points")
+        pump = pump_currents(bench, points)
+        currents = {code: [row[:3] for row in rows] for code, rows in pump.items()}
     except (BenchError, measure.MeasureError, ValueError) as error:
         bench.fail(str(error))
 
@@ -236,47 +302,57 @@ def main():
     rows = {}
     for N in ratios():
         band = in_use[N]
-        rows[N] = (band, *case(curves, currents, blocks, bench, table, N, band)) if band is not None else \
-            (None, math.nan, math.nan, math.nan, math.nan)
+        if band is None:
+            rows[N] = (None, math.nan, math.nan, math.nan, math.nan)
+            continue
+        params = fit.make_params(curves, currents, N=N, vctrl=settled[N], table=table, kr=bench.kr, kc=bench.kc,
+                                 **blocks)
+        rows[N] = (band, *case(params, band, N))
         vctrl, kvco, fc, pm = rows[N][1:]
-        bench.say(f"N = {N}: band {band}, icp {table[band] if band is not None else '-'}, vctrl {vctrl:.3f} V, "
-                  f"Kvco {kvco / 1e9:.2f} GHz/V, fc {fc / 1e6:.2f} MHz, pm {pm:.1f} deg")
-    write_rows(bench, rows, currents)
-    fc = {N: row[3] for N, row in rows.items()}
-    pm = {N: row[4] for N, row in rows.items()}
-    n_low = min(fc, key=lambda N: fc[N] if math.isfinite(fc[N]) else -1)
-    n_high = max(fc, key=lambda N: fc[N] if math.isfinite(fc[N]) else math.inf)
-    n_pm = min(pm, key=lambda N: pm[N] if math.isfinite(pm[N]) else -1)
-    bw_min = {"nominal": fc[n_low]}
-    bw_max = {"nominal": fc[n_high]}
-    pm_min = {"nominal": pm[n_pm]}
+        bench.say(f"N = {N}: band {band}, icp {table[band]}, vctrl {vctrl:.3f} V, Kvco {kvco / 1e9:.2f} GHz/V, "
+                  f"Icp {params.icp_amps[table[band]] * 1e6:.1f} uA, fc {fc / 1e6:.2f} MHz, pm {pm:.1f} deg")
+    write_tables(bench, curves, currents, rows)
 
-    # mismatch: the three extreme cases again at each named seed, with that seed's Kvco and Icp
+    def extreme(pick, column):
+        finite = {N: row[column] for N, row in rows.items() if math.isfinite(row[column])}
+        return pick(finite, key=finite.get) if len(finite) == len(rows) else None
+    n_low, n_high, n_pm = extreme(min, 3), extreme(max, 3), extreme(min, 4)
+    if None in (n_low, n_high, n_pm):
+        bench.fail("a ratio has no band that reaches it: " + ", ".join(f"N = {N}" for N, row in rows.items()
+                                                                        if not math.isfinite(row[3])))
+    bw_min, bw_max, pm_min = {"nominal": rows[n_low][3]}, {"nominal": rows[n_high][3]}, {"nominal": rows[n_pm][4]}
+
+    # mismatch: the extreme ratios again at each named seed, with that seed's Kvco and Icp
     try:
         for seed in SEEDS:
-            bench.say(f"seed {seed}: N = {n_low}, {n_high}, {n_pm} with their bands near the settled vctrl")
+            cases = sorted({n_low, n_high, n_pm})
+            bench.say(f"seed {seed}: N = {', '.join(map(str, cases))} near their settled vctrl")
             seeded = {}
-            for N in sorted({n_low, n_high, n_pm}):
+            for N in cases:
                 band, vctrl = rows[N][0], rows[N][1]
                 near = [round(vctrl - NEAR, 4), round(vctrl + NEAR, 4)]
-                seeded[N] = curves_retried(bench, [band], near, seed=seed, guess=guesses_at(curves, band, near, blocks))
-            codes = sorted({table[rows[N][0]] for N in seeded})
-            seed_pump = pump_currents(bench, sorted({round(rows[N][1], 4) for N in seeded}), codes, seed=seed)
-            for N, points in seeded.items():
-                fc_s, pm_s = seeded_case(points, seed_pump, rows[N], blocks, bench, table, N)
+                seeded[N] = curves_retried(bench, [band], near, seed=seed, guess=guess_for(curves, band, near, vmid))
+            seed_pump = pump_currents(bench, sorted({(table[rows[N][0]], round(rows[N][1], 4)) for N in cases}),
+                                      seed=seed)
+            for N in cases:
+                params = fit.make_params(curves, currents, N=N, table=table, kr=bench.kr, kc=bench.kc, **blocks)
+                fc, pm = seeded_case(seeded[N], {c: [r[:3] for r in v] for c, v in seed_pump.items()}, rows[N][0], N,
+                                     params)
                 if N == n_low:
-                    bw_min[seed] = fc_s
+                    bw_min[seed] = fc
                 if N == n_high:
-                    bw_max[seed] = fc_s
+                    bw_max[seed] = fc
                 if N == n_pm:
-                    pm_min[seed] = pm_s
+                    pm_min[seed] = pm
     except (BenchError, measure.MeasureError, ValueError) as error:
         bench.fail(str(error))
 
     # relock times from the event-driven loop, nominal devices
     bench.say("relock times: cold start, returning reference at every N, ratio steps within a band")
-    params = fit.make_params(curves, currents, kr=bench.kr, kc=bench.kc, N=pll.PKG["N_RESET"], table=table, **blocks)
+    params = fit.make_params(curves, currents, N=pll.PKG["N_RESET"], table=table, kr=bench.kr, kc=bench.kc, **blocks)
     relock = pll.relock_times(params)
+    for name, value in relock["cold"].items():
+        bench.say(f"{name}: {value * 1e6:.3f} us")
 
     figures = {"v_low": v_low, "v_high": v_high, "v_hi_trip": v_hi, "v_lo_trip": v_lo, "t_reset_ps": t_reset * 1e12}
     value, seed = worst_seed(bw_min, larger_is_worse=False)
@@ -285,49 +361,16 @@ def main():
     figures.update(bw_max_mhz=value / 1e6, bw_max_seed=seed, bw_max_n=n_high)
     value, seed = worst_seed(pm_min, larger_is_worse=False)
     figures.update(pm_min_deg=value, pm_min_seed=seed, pm_min_n=n_pm)
+    figures["bw_nominal_min_mhz"] = rows[n_low][3] / 1e6
+    figures["bw_nominal_max_mhz"] = rows[n_high][3] / 1e6
     figures["relock_step_us"] = relock["relock_step_us"]
     figures["relock_cold_us"] = relock["relock_cold_us"]
-    inside = [k for k, v in enumerate(pump[table[8]][0]) if v_low <= v <= v_high]
-    idle, up = pump[table[8]][3][inside], pump[table[8]][1][inside]
-    figures["cp_leak_pct"] = float(np.max(np.abs(idle) / up)) * 100
+    # idle pump's current on vctrl over the compliance range, against Icp, at the reset band's code
+    mid = np.array(sorted(pump[table[pll.PKG["BAND_RESET"]]]))
+    inside = mid[(mid[:, 0] >= v_low - 1e-4) & (mid[:, 0] <= v_high + 1e-4)]
+    figures["cp_leak_pct"] = float(np.max(np.abs(inside[:, 3]) / inside[:, 1])) * 100
+    bench.say("CPU seconds by run: " + ", ".join(f"{name} {sec:.0f}" for name, sec in bench.cpu.items()))
     bench.report(figures)
-
-
-NEAR = 0.02              # V either side of the settled vctrl for a seed's Kvco
-
-
-def guesses_at(curves, band, vctrls, blocks):
-    rows = fit.measured(curves, band)
-    return {(band, v): float(np.interp(v, rows[:, 0], rows[:, 1])) for v in vctrls}
-
-
-def seeded_case(points, pump, row, blocks, bench, table, N):
-    """fc and pm at N with one seed's two points about the settled vctrl and its Icp there."""
-    band, vctrl = row[0], row[1]
-    rows = fit.measured(points, band)
-    if len(rows) < 2:
-        return math.nan, math.nan
-    f_target = N * fit.FREF
-    # Kvco = (f2 - f1) / (v2 - v1); settled vctrl by the line through the two points
-    kvco = (rows[1, 1] - rows[0, 1]) / (rows[1, 0] - rows[0, 0])
-    v_settle = rows[0, 0] + (f_target - rows[0, 1]) / kvco
-    code = table[band]
-    grid, up, dn = pump[code][:3]
-    icp = float(np.interp(v_settle, grid, (up + dn) / 2))
-    values = fit.filter_values(bench.kr, bench.kc)
-    line = np.array([[v, f_target + kvco * (v - v_settle)] for v in (v_settle - 0.1, v_settle + 0.1)])
-    params = pll.Params(fref=fit.FREF, N=N, R1=values["R1"], C1=values["C1"], C2=values["C2"],
-                        icp_amps=[icp] * 8, bands=[line] * 16, icp_table=table, **blocks)
-    return pll.crossover(params, band, code), pll.phase_margin(params, band, code)
-
-
-def write_rows(bench, rows, currents):
-    """rows.csv in the run folder: each N's band, settled vctrl, Kvco and every code's Icp there (for the table)."""
-    lines = ["N,band,vctrl,kvco," + ",".join(f"icp{c}" for c in range(8))]
-    for N, (band, vctrl, kvco, fc, pm) in rows.items():
-        icps = fit.icp_at(currents, vctrl) if math.isfinite(vctrl) else [math.nan] * 8
-        lines.append(f"{N},{band},{vctrl:.5g},{kvco:.5g}," + ",".join(f"{i:.5g}" for i in icps))
-    (bench.dir / "rows.csv").write_text("\n".join(lines) + "\n")
 
 
 if __name__ == "__main__":

@@ -1,8 +1,8 @@
 * counters: static pulse-swallow counters
 
-* static master-slave flop: q = d at ck rising, clear while rstb is low and ck is high
+* capture d on ck rising; clear q while rstb is low and ck is high
 .subckt counters_dff d ck ckb rstb q qb vdd vss
-* master, transparent while ck is low
+* pass d while ck is low
 Nmtn d  ckb m   vss nmos_lvt l=21n nfin=1 ; 1 fin: pout is at most a quarter of the ring's clamped rate
 Nmtp d  ck  m   vdd pmos_lvt l=21n nfin=1
 Nmap mb m    vdd vdd pmos_lvt l=21n nfin=1 ; NAND with rstb in place of the latch inverter
@@ -13,7 +13,7 @@ Nmfp mfp mb  vdd vdd pmos_lvt l=21n nfin=1 ; clocked feedback, on while ck is hi
 Nmcp m   ckb mfp vdd pmos_lvt l=21n nfin=1
 Nmcn m   ck  mfn vss nmos_lvt l=21n nfin=1
 Nmfn mfn mb  vss vss nmos_lvt l=21n nfin=1
-* slave, transparent while ck is high
+* pass mb while ck is high
 Nstn mb ck  qb  vss nmos_lvt l=21n nfin=1
 Nstp mb ckb qb  vdd pmos_lvt l=21n nfin=1
 Nsqp q  qb  vdd vdd pmos_lvt l=21n nfin=1 ; 1 fin drives at most four gates
@@ -31,9 +31,9 @@ Cw_sfp sfp vss {cw}
 Cw_sfn sfn vss {cw}
 .ends counters_dff
 
-* the same flop with q set to 1 while rst is high and ck is high
+* capture d on ck rising; set q while rst and ck are high
 .subckt counters_dffs d ck ckb rst q qb vdd vss
-* master, transparent while ck is low
+* pass d while ck is low
 Nmtn d  ckb m   vss nmos_lvt l=21n nfin=1
 Nmtp d  ck  m   vdd pmos_lvt l=21n nfin=1
 Nmap mx m   vdd vdd pmos_lvt l=21n nfin=1 ; NOR with rst in place of the latch inverter
@@ -44,7 +44,7 @@ Nmfp mfp mb  vdd vdd pmos_lvt l=21n nfin=1 ; clocked feedback, on while ck is hi
 Nmcp m   ckb mfp vdd pmos_lvt l=21n nfin=1
 Nmcn m   ck  mfn vss nmos_lvt l=21n nfin=1
 Nmfn mfn mb  vss vss nmos_lvt l=21n nfin=1
-* slave, transparent while ck is high
+* pass mb while ck is high
 Nstn mb ck  qb  vss nmos_lvt l=21n nfin=1
 Nstp mb ckb qb  vdd pmos_lvt l=21n nfin=1
 Nsqp q  qb  vdd vdd pmos_lvt l=21n nfin=1
@@ -77,7 +77,7 @@ NTn1 tt c0 vss vss nmos_lvt l=21n nfin=1
 NTn2 tt c1 vss vss nmos_lvt l=21n nfin=1
 NTn3 tt c2 vss vss nmos_lvt l=21n nfin=1
 
-* next state of c0: not (c0 or t and p0)
+* form the next c0: not (c0 or t and p0)
 N0p1 a01 tt  vdd vdd pmos_lvt l=21n nfin=1
 N0p2 a01 p0  vdd vdd pmos_lvt l=21n nfin=1
 N0p3 d0  c0  a01 vdd pmos_lvt l=21n nfin=1
@@ -85,7 +85,7 @@ N0n1 d0  c0  vss vss nmos_lvt l=21n nfin=1
 N0n2 d0  p0  a02 vss nmos_lvt l=21n nfin=1
 N0n3 a02 tt  vss vss nmos_lvt l=21n nfin=1
 
-* next state of c1: not (c0 and c2b or t and p2)
+* form the next c1: not (c0 and c2b or t and p2)
 N1p1 a11 c0  vdd vdd pmos_lvt l=21n nfin=1
 N1p2 a11 c2b vdd vdd pmos_lvt l=21n nfin=1
 N1p3 d1  tt  a11 vdd pmos_lvt l=21n nfin=1
@@ -95,7 +95,7 @@ N1n2 a12 c2b vss vss nmos_lvt l=21n nfin=1
 N1n3 d1  p2  a13 vss nmos_lvt l=21n nfin=1
 N1n4 a13 tt  vss vss nmos_lvt l=21n nfin=1
 
-* next state of c2: not (c1 or t and p1)
+* form the next c2: not (c1 or t and p1)
 N2p1 a21 tt  vdd vdd pmos_lvt l=21n nfin=1
 N2p2 a21 p1  vdd vdd pmos_lvt l=21n nfin=1
 N2p3 d2  c1  a21 vdd pmos_lvt l=21n nfin=1
@@ -103,19 +103,19 @@ N2n1 d2  c1  vss vss nmos_lvt l=21n nfin=1
 N2n2 d2  p1  a22 vss nmos_lvt l=21n nfin=1
 N2n3 a22 tt  vss vss nmos_lvt l=21n nfin=1
 
-* program counter: t loads c = (not p1, not p2, not p0), P - 1 steps before t
+* count P: t loads c = (not p1, not p2, not p0), P - 1 steps before t
 Xc0 d0 pout ckb rstb c0 c0b vdd vss counters_dff
 Xc1 d1 pout ckb rstb c1 c1b vdd vss counters_dff
 Xc2 d2 pout ckb rstb c2 c2b vdd vss counters_dff
 
-* next state of fb: c1 and not c0, so fb is high in state 3 only
+* form the next fb: c1 and not c0, high in state 3 only
 Nfp1 af1 c1b vdd vdd pmos_lvt l=21n nfin=1
 Nfp2 dfb c0  af1 vdd pmos_lvt l=21n nfin=1
 Nfn1 dfb c1b vss vss nmos_lvt l=21n nfin=1
 Nfn2 dfb c0  vss vss nmos_lvt l=21n nfin=1
 Xfb dfb pout ckb rstb fbq fbqb vdd vss counters_dff
 
-* next state of r0, inverted: not (t and s0 or r0b and (r1 or r2))
+* form the next r0, inverted: not (t and s0 or r0b and (r1 or r2))
 * The swallow terms need no gating by t: with S <= P the count is 0 or 1 at t, and both step to 0.
 Nr0p1 ar1 tt  vdd vdd pmos_lvt l=21n nfin=1
 Nr0p2 ar1 s0  vdd vdd pmos_lvt l=21n nfin=1
@@ -128,7 +128,7 @@ Nr0n3 e0  r0b ar4 vss nmos_lvt l=21n nfin=1
 Nr0n4 ar4 r1  vss vss nmos_lvt l=21n nfin=1
 Nr0n5 ar4 r2  vss vss nmos_lvt l=21n nfin=1
 
-* next state of r1, inverted: not (t and s1 or r0 and r1 or r0b and r1b and r2)
+* form the next r1, inverted: not (t and s1 or r0 and r1 or r0b and r1b and r2)
 Nr1p1 as1 tt  vdd vdd pmos_lvt l=21n nfin=1
 Nr1p2 as1 s1  vdd vdd pmos_lvt l=21n nfin=1
 Nr1p3 as2 r0  as1 vdd pmos_lvt l=21n nfin=1
@@ -144,7 +144,7 @@ Nr1n5 e1  r0b as5 vss nmos_lvt l=21n nfin=1
 Nr1n6 as5 r1b as6 vss nmos_lvt l=21n nfin=1
 Nr1n7 as6 r2  vss vss nmos_lvt l=21n nfin=1
 
-* next state of r2, inverted: not (t and s2 or r2 and (r0 or r1))
+* form the next r2, inverted: not (t and s2 or r2 and (r0 or r1))
 Nr2p1 au1 tt  vdd vdd pmos_lvt l=21n nfin=1
 Nr2p2 au1 s2  vdd vdd pmos_lvt l=21n nfin=1
 Nr2p3 e2  r2  au1 vdd pmos_lvt l=21n nfin=1
@@ -156,12 +156,12 @@ Nr2n3 e2  r2  au4 vss nmos_lvt l=21n nfin=1
 Nr2n4 au4 r0  vss vss nmos_lvt l=21n nfin=1
 Nr2n5 au4 r1  vss vss nmos_lvt l=21n nfin=1
 
-* swallow counter: counts S down to 0 and stays; the flops hold the inverted bits, set to r = 0 in reset
+* count S down to 0 and stay there; the flops hold the inverted bits, set to r = 0 in reset
 Xr0 e0 pout ckb rst r0b r0 vdd vss counters_dffs
 Xr1 e1 pout ckb rst r1b r1 vdd vss counters_dffs
 Xr2 e2 pout ckb rst r2b r2 vdd vss counters_dffs
 
-* mc = r0 or r1 or r2
+* raise mc while r is not 0
 Nmp1 mc r0b vdd vdd pmos_lvt l=21n nfin=1
 Nmp2 mc r1b vdd vdd pmos_lvt l=21n nfin=1
 Nmp3 mc r2b vdd vdd pmos_lvt l=21n nfin=1

@@ -1,31 +1,8 @@
-* prescaler: self-healing TSPC divide-by-4 (mc=0) or divide-by-5 (mc=1) of clk.
-* Ports: clk mc rstb heal_clr pout heal vdd vss.
-*   clk       ring buffer output, full swing, 3.0..6.6 GHz in the loop (0.4..6.6 GHz on the bench)
-*   mc        modulus control from the counters: sampled on the clk edge where q2 falls (pout rises),
-*             so it sets the length of the next pout cycle and has one whole pout cycle to settle
-*   rstb      active-low reset: clears the flops (pout held high), the compensators and heal
-*   heal_clr  active-high: clears only the heal flag; the compensators stay as they are
-*   pout      output to the counters, rising edge once every 4 or 5 clk cycles (high 2 or 3 clk, low 2)
-*   heal      latched status: a floating node flipped since the last reset or heal_clr
-* Figures: benches/div_check.sp (division at 0.4 and 6.6 GHz, reach) and benches/div_check_heal.sp
-* (heal repair and flag, division with the compensators on).
-*
-* State (q1 q2 q3), positive-edge TSPC flops (each gives out = the inverting gate of its first stage):
-*   q1+ = not(q2 or q3)   (F1)      q2+ = q1   (F2 gives q2b)      q3+ = q2 and mc   (F3)
-*   000 -> 100 -> 110 -> 01x -> 00m -> (001 -> 000 if m = 1) -> 000: /4 or /5 with m = mc on the
-*   edge leaving 01x. Unused states (101, 111) fall into the cycle within two edges, so a flipped
-*   node costs at most two wrong pout periods even before healing.
-* Self-healing after "A 65-nm CMOS Implementation of Efficient PLL Using Self-Healing Prescalar",
-* section III (one leakage detector, three compensators, a latched flag), carried to 0.7 V as follows:
-*   the watched node is q1, F1's output, which floats for the whole clk-low phase. A static shadow
-*   latch (L) copies q1 while clk is high and holds it while clk is low; while clk is low a PMOS
-*   comparator (gated directly by clk, so no clock-inverter race at the rising edge) pulls dset high
-*   if q1 differs from L (dset is cleared by an NMOS while clk is high). dset sets two latches: heal (cleared by rstb or heal_clr) and en (cleared
-*   by rstb only). en turns on three weak compensators: one drives q1 back to the held value of L
-*   (repair within the same clk-low phase), two keep q2b and q3 at their levels (no further flips).
+* prescaler: self-healing TSPC divide by 4 or 5
+
 .subckt prescaler clk mc rstb heal_clr pout heal vdd vss
-* ---- F1: q1 = NOR(q2, q3) captured on clk rising; reset (rstb low) forces q1 = 0 on the next clk
-* high, and the rest of the state follows (q2b = 1, q3 = 0) within two edges: pout held high.
+
+* capture q1 = NOR(q2, q3) in F1; reset holds q1 low, so pout goes high within two edges
 Np1a  f1a q2  vdd vdd pmos_lvt l=21n nfin=2   ; 2 fins: x1 rises through three series PMOS in under half a period at 9 GHz (55 ps)
 Np1b  f1b q3  f1a vdd pmos_lvt l=21n nfin=2   ; series NOR pull-up
 Np1c  x1  clk f1b vdd pmos_lvt l=21n nfin=2   ; clocked device next to x1: no charge sharing into x1 while clk is high
@@ -38,7 +15,8 @@ Nn1r  f1d rstb vss vss nmos_lvt l=21n nfin=2  ; reset: y1 cannot discharge, so q
 Np1q  q1  y1  vdd vdd pmos_lvt l=21n nfin=2   ; 2 fins: 6.7 ps into about 1 fF (F2 input, latch, comparator, compensator; sizing/inv_delay_tt.csv)
 Nn1q  q1  clk f1e vss nmos_lvt l=21n nfin=2   ; output stage pull-down, clocked
 Nn1s  f1e y1  vss vss nmos_lvt l=21n nfin=2   ; output stage pull-down
-* ---- F2: q2b = not q1 captured on clk rising
+
+* capture q2b = not q1 in F2
 Np2a  f2a q1  vdd vdd pmos_lvt l=21n nfin=2   ; stage 1 pull-up
 Np2c  x2  clk f2a vdd pmos_lvt l=21n nfin=2   ; stage 1 pull-up, clocked, next to x2
 Nn2a  x2  q1  vss vss nmos_lvt l=21n nfin=1   ; stage 1 pull-down
@@ -48,8 +26,9 @@ Nn2c  f2b clk vss vss nmos_lvt l=21n nfin=2   ; evaluate on clk high
 Np2q  q2b y2  vdd vdd pmos_lvt l=21n nfin=2   ; 2 fins: q2b drives F3, the loop inverter and a keeper, about 1 fF
 Nn2q  q2b clk f2c vss nmos_lvt l=21n nfin=2   ; output stage pull-down, clocked
 Nn2s  f2c y2  vss vss nmos_lvt l=21n nfin=2   ; output stage pull-down
-* ---- F3: q3 = q2 and mc captured on clk rising (x3 = q2 while clk is low; mc sits in the
-* evaluate stack, where it is stable: it changes only after q2 has fallen and x3 is low)
+
+* capture q3 = q2 and mc in F3
+* mc sits in the evaluate stack: it changes only after q2 has fallen and x3 is low.
 Np3a  f3a q2b vdd vdd pmos_lvt l=21n nfin=1   ; 1 fin: F3 is off the q1-q2 loop, a full period to settle
 Np3c  x3  clk f3a vdd pmos_lvt l=21n nfin=1   ; stage 1 pull-up, clocked, next to x3
 Nn3a  x3  q2b vss vss nmos_lvt l=21n nfin=1   ; stage 1 pull-down
@@ -60,34 +39,47 @@ Nn3c  f3c clk vss vss nmos_lvt l=21n nfin=2   ; evaluate on clk high
 Np3q  q3  y3  vdd vdd pmos_lvt l=21n nfin=1   ; 1 fin: q3 drives only F1's NOR and its keeper, under 0.5 fF
 Nn3q  q3  clk f3d vss nmos_lvt l=21n nfin=1   ; output stage pull-down, clocked
 Nn3s  f3d y3  vss vss nmos_lvt l=21n nfin=1   ; output stage pull-down
-* ---- loop inverter and output buffer
+
+* invert q2 and buffer pout
 Npi   q2  q2b vdd vdd pmos_lvt l=21n nfin=2   ; 2 fins: q2 drives F1's NOR and the pout buffer, about 1 fF: 6.7 ps
 Nni   q2  q2b vss vss nmos_lvt l=21n nfin=2   ; loop inverter pull-down
-Npo   pout q2 vdd vdd pmos_lvt l=21n nfin=4   ; 4 fins: the counters' clock, about 2 fF: 6.7 ps (sizing/inv_delay_tt.csv)
+Npo   pout q2 vdd vdd pmos_lvt l=21n nfin=4   ; 4 fins: the counters' 28 clock gates and ckb inverter, about 3 fF
 Nno   pout q2 vss vss nmos_lvt l=21n nfin=4   ; pout buffer pull-down
-* ---- detector: shadow latch L of q1 (transparent while clk high, holds while clk low)
-Npk   clkb clk vdd vdd pmos_lvt l=21n nfin=1  ; 1 fin: clkb only clocks the shadow latch, about 0.3 fF
-Nnk   clkb clk vss vss nmos_lvt l=21n nfin=1  ; clock inverter pull-down
-Npl1  l1  clkb vdd vdd pmos_lvt l=21n nfin=1  ; clocked inverter q1 -> lb, on while clk high
-Npl2  lb  q1  l1  vdd pmos_lvt l=21n nfin=1   ; 1 fin: minimum load on the watched node
-Nnl2  lb  q1  l2  vss nmos_lvt l=21n nfin=1   ; clocked inverter pull-down
-Nnl1  l2  clk vss vss nmos_lvt l=21n nfin=1   ; on while clk high
-Npl3  l   lb  vdd vdd pmos_lvt l=21n nfin=1   ; l = held copy of q1
-Nnl3  l   lb  vss vss nmos_lvt l=21n nfin=1   ; latch inverter pull-down
-Npl4  l3  clk vdd vdd pmos_lvt l=21n nfin=1   ; feedback clocked inverter l -> lb, on while clk low
-Npl5  lb  l   l3  vdd pmos_lvt l=21n nfin=1   ; feedback pull-up
-Nnl5  lb  l   l4  vss nmos_lvt l=21n nfin=1   ; feedback pull-down
-Nnl4  l4  clkb vss vss nmos_lvt l=21n nfin=1  ; on while clk low
-* ---- detector: comparator, pulls dset high while clk is low and q1 differs from L
+
+* delay the detector's clock
+* The shadow latch closes and the comparator wakes three inverter delays after clk falls, so a q1 that
+* settles late at the ring's clamped rate is latched before it is compared (a false heal otherwise).
+Npk   clkb clk vdd vdd pmos_lvt l=21n nfin=1  ; 1 fin: the three inverters drive only the latch and comparator
+Nnk   clkb clk vss vss nmos_lvt l=21n nfin=1
+Npk2  cd  clkb vdd vdd pmos_lvt l=21n nfin=1
+Nnk2  cd  clkb vss vss nmos_lvt l=21n nfin=1
+Npk3  cdb cd  vdd vdd pmos_lvt l=21n nfin=1
+Nnk3  cdb cd  vss vss nmos_lvt l=21n nfin=1
+
+* copy q1 into the shadow latch L while cd is high
+Npl1  l1  cdb vdd vdd pmos_lvt l=21n nfin=1   ; clocked inverter q1 -> lb
+Npl2  lb  q1  l1  vdd pmos_lvt l=21n nfin=1   ; 1 fin: least load on the watched node
+Nnl2  lb  q1  l2  vss nmos_lvt l=21n nfin=1
+Nnl1  l2  cd  vss vss nmos_lvt l=21n nfin=1
+Npl3  l   lb  vdd vdd pmos_lvt l=21n nfin=1   ; l: the held copy of q1
+Nnl3  l   lb  vss vss nmos_lvt l=21n nfin=1
+Npl4  l3  cd  vdd vdd pmos_lvt l=21n nfin=1   ; clocked feedback l -> lb, on while cd is low
+Npl5  lb  l   l3  vdd pmos_lvt l=21n nfin=1
+Nnl5  lb  l   l4  vss nmos_lvt l=21n nfin=1
+Nnl4  l4  cdb vss vss nmos_lvt l=21n nfin=1
+
+* compare q1 with L while clk and cd are low
 Npb   q1b q1  vdd vdd pmos_lvt l=21n nfin=1   ; q1b: static complement of q1 for the comparator
-Nnb   q1b q1  vss vss nmos_lvt l=21n nfin=1   ; q1b pull-down
-Npd0  d0  clk vdd vdd pmos_lvt l=21n nfin=2   ; compare only while clk is low; off the instant clk rises
+Nnb   q1b q1  vss vss nmos_lvt l=21n nfin=1
+Npd0  d0  clk dc  vdd pmos_lvt l=21n nfin=2   ; off the instant clk rises
+Npdc  dc  cd  vdd vdd pmos_lvt l=21n nfin=2   ; on once the latch has closed
 Npd1  d1  q1b d0  vdd pmos_lvt l=21n nfin=2   ; branch q1 = 1 and L = 0
 Npd2  dset l  d1  vdd pmos_lvt l=21n nfin=2   ; branch q1 = 1 and L = 0
 Npd3  d2  q1  d0  vdd pmos_lvt l=21n nfin=2   ; branch q1 = 0 and L = 1
 Npd4  dset lb d2  vdd pmos_lvt l=21n nfin=2   ; branch q1 = 0 and L = 1
-Nnd1  dset clk vss vss nmos_lvt l=21n nfin=1  ; clears dset while clk is high; off while clk low, so the comparator sets without a ratio
-* ---- heal flag: set by dset, cleared by rstb low or heal_clr high
+Nnd1  dset cd  vss vss nmos_lvt l=21n nfin=1  ; clears dset while cd is high; off while the comparator works, so it sets without a ratio
+
+* latch heal: set by dset, cleared by rstb low or heal_clr high
 Nnhs  hb  dset vss vss nmos_lvt l=21n nfin=2  ; set: 2 fins overpower the stacked 1-fin keeper pull-up
 Nphr  hb  rstb vdd vdd pmos_lvt l=21n nfin=2  ; reset: pulls hb high against the stacked 1-fin keeper pull-down
 Nph1  h1  heal vdd vdd pmos_lvt l=21n nfin=1  ; keeper heal -> hb, stacked pair (weak)
@@ -97,7 +89,8 @@ Nnh1  h2  heal vss vss nmos_lvt l=21n nfin=1  ; keeper pull-down, second of the 
 Nphd  heal hb vdd vdd pmos_lvt l=21n nfin=1   ; 1 fin drives the heal port (the logic's synchroniser, about 1 fF)
 Nnhd  heal hb vss vss nmos_lvt l=21n nfin=1   ; heal pull-down
 Nnhc  heal heal_clr vss vss nmos_lvt l=21n nfin=2 ; clear: 2 fins overpower the 1-fin driver pull-up
-* ---- compensator enable: set by dset, cleared by rstb low only
+
+* latch the compensators' enable: set by dset, cleared by rstb low only
 Nnes  enb dset vss vss nmos_lvt l=21n nfin=2  ; set
 Nper  enb rstb vdd vdd pmos_lvt l=21n nfin=2  ; reset
 Npe1  e1  en  vdd vdd pmos_lvt l=21n nfin=1   ; keeper en -> enb, stacked pair (weak)
@@ -106,7 +99,8 @@ Nne2  enb en  e2  vss nmos_lvt l=21n nfin=1   ; keeper pull-down, stacked pair (
 Nne1  e2  en  vss vss nmos_lvt l=21n nfin=1   ; keeper pull-down, second of the pair
 Nped  en  enb vdd vdd pmos_lvt l=21n nfin=1   ; en drives three compensator gates
 Nned  en  enb vss vss nmos_lvt l=21n nfin=1   ; en pull-down
-* ---- compensators (weak: 1 fin behind a 1-fin enable device, so the TSPC output stages overpower them)
+
+* hold q1, q2b and q3 with the compensators: 1 fin behind a 1-fin enable, so the TSPC stages overpower them
 Npc1  c1a enb vdd vdd pmos_lvt l=21n nfin=1   ; q1 <- held value of L (restores a flipped q1)
 Npc2  q1  lb  c1a vdd pmos_lvt l=21n nfin=1   ; q1 compensator pull-up
 Nnc2  q1  lb  c1b vss nmos_lvt l=21n nfin=1   ; q1 compensator pull-down
@@ -121,7 +115,7 @@ Npc5  c3a enb vdd vdd pmos_lvt l=21n nfin=1   ; q3 keeper from q3b
 Npc6  q3  q3b c3a vdd pmos_lvt l=21n nfin=1   ; q3 keeper pull-up
 Nnc6  q3  q3b c3b vss nmos_lvt l=21n nfin=1   ; q3 keeper pull-down
 Nnc5  c3b en  vss vss nmos_lvt l=21n nfin=1   ; q3 keeper enable
-* ---- wire load: one per local net
+
 Cw_f1a f1a vss {cw}
 Cw_f1b f1b vss {cw}
 Cw_x1  x1  vss {cw}
@@ -145,6 +139,9 @@ Cw_q3  q3  vss {cw}
 Cw_f3d f3d vss {cw}
 Cw_q2  q2  vss {cw}
 Cw_clkb clkb vss {cw}
+Cw_cd  cd  vss {cw}
+Cw_cdb cdb vss {cw}
+Cw_dc  dc  vss {cw}
 Cw_l1  l1  vss {cw}
 Cw_lb  lb  vss {cw}
 Cw_l2  l2  vss {cw}

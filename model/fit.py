@@ -38,7 +38,10 @@ def filter_values(kr=1.0, kc=1.0, path=LPF):
 
 def measured(curves, band):
     """(vctrl, f_hz) rows of one band from band_curves' dict, ordered by vctrl, nan rows dropped."""
-    return np.array(sorted((v, f) for (b, v), (f, _) in curves.items() if b == band and math.isfinite(f)))
+    rows = np.array(sorted((v, f) for (b, v), (f, _) in curves.items() if b == band and math.isfinite(f)))
+    if len(rows) > 1 and np.any(np.diff(rows[:, 0]) <= 0):
+        raise ValueError(f"band {band}: two points at one vctrl")
+    return rows
 
 
 def band_points(curves, band, vmid):
@@ -60,13 +63,32 @@ def band_points(curves, band, vmid):
 
 
 def icp_at(pump, vctrl):
-    """Each code's Icp (up and dn mean) at vctrl, from pump = {code: (grid, up, dn)}."""
-    return [float(np.interp(vctrl, pump[code][0], (np.asarray(pump[code][1]) + np.asarray(pump[code][2])) / 2))
-            for code in range(8)]
+    """Each code's Icp (up and dn mean) at vctrl, from pump = {code: rows of (vctrl, up, dn)}.
+
+    A code measured at one vctrl alone takes the shape over vctrl of the code measured at the most points.
+    """
+    rows = {code: np.array(sorted(points)) for code, points in pump.items()}
+    if sorted(rows) != list(range(8)):
+        raise ValueError(f"pump: codes {sorted(rows)} measured, 0..7 wanted")
+    shape = rows[max(rows, key=lambda code: len(rows[code]))]
+    if len(shape) < 2:
+        raise ValueError("pump: no code measured at two vctrl points or more")
+
+    def mean_at(table, v):
+        return float(np.interp(v, table[:, 0], (table[:, 1] + table[:, 2]) / 2))
+    found = []
+    for code in range(8):
+        table = rows[code]
+        if len(table) >= 2:
+            found.append(mean_at(table, vctrl))
+        else:
+            # Icp(code, v) = Icp(code, v0) Icp_shape(v) / Icp_shape(v0)
+            found.append(mean_at(table, table[0, 0]) * mean_at(shape, vctrl) / mean_at(shape, table[0, 0]))
+    return found
 
 
 def make_params(curves, pump, vdd, vmid, v_hi, v_lo, t_reset, kr=1.0, kc=1.0, N=24, vctrl=None, table=None):
-    """Params from the block figures: curves {(band, vctrl): (f, duty)}, pump {code: (grid, up, dn)}.
+    """Params from the block figures: curves {(band, vctrl): (f, duty)}, pump {code: rows of (vctrl, up, dn)}.
 
     Icp is taken at vctrl (the settled control voltage of the case at hand), at vmid when none is given.
     """

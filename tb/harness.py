@@ -19,6 +19,7 @@ CONTROLS = ["b", "p", "s", "icp", "sel", "gate_l", "hold_l", "clr", "heal_clr"]
 STATUS = ["status_locked", "status_lor", "status_fbdead", "status_heal", "status_heal_count", "status_band",
           "status_icp", "status_state", "status_cfg_err", "status_cal_fail", "cfg_ack"]
 STATES = ["START", "SEARCH", "LOCKING", "LOCKED", "CHANGE", "LOST", "WAIT_REF", "CAL_FAIL"]
+TWIN = {}                # case: edges compared with the model's Controller, edges that differ, its first error
 
 SETUP_PS = 10            # flags settle this long before fb rises
 SAMPLE_PS = 50           # outputs read this long after fb rises
@@ -62,6 +63,10 @@ class Harness:
         self.figures = {}
         self.dead_edges = 0
         self.earlier_edges = 0
+        # the model's Controller, clocked beside the RTL once it leaves reset
+        self.twin = None
+        self.twin_wait = 0
+        self.tally = TWIN.setdefault(name.split()[0], {"compared": 0, "mismatches": 0, "error": None})
         self.heal_forced = None
         self.req = 0
         self.pending_req = None
@@ -106,6 +111,12 @@ class Harness:
         for _ in range(edges):
             await self.edge()
         dut.rst_n.value = 1
+        try:
+            self.twin = pll.Controller(self.params)
+        except Exception as error:  # the model's own fault: reported, not the logic's
+            self.twin = None
+            self.tally["error"] = self.tally["error"] or f"Controller(): {error!r}"
+        self.twin_wait = SYNC
 
     def request(self, N, sel=0):
         """A configuration request: data first, then the toggle (after the next edge)."""
@@ -135,6 +146,7 @@ class Harness:
             self.dut.cfg_req.value = self.pending_req
             self.pending_req = None
         await Timer(SETUP_PS, "ps")
+        cfg = {name: self.pin(name) for name in ("cfg_n", "cfg_sel", "cfg_req")}
         self.dut.fb.value = 1
         await Timer(SAMPLE_PS, "ps")
         out = self.read()
@@ -146,7 +158,33 @@ class Harness:
                   "vctrl": seen["vctrl"], "f_osc": seen["f_osc"], "phase_err": seen["phase_err"]}
         self.trace.append(record)
         self.check(len(self.trace) - 1)
+        self.compare_twin(seen, cfg, out)
         return record
+
+    def pin(self, name):
+        value = getattr(self.dut, name).value
+        return int(value) if value.is_resolvable else None
+
+    def compare_twin(self, seen, cfg, out):
+        """Step the model's Controller on the same inputs and count the edges where its pins differ."""
+        if self.twin is None:
+            return
+        if self.twin_wait > 0:
+            self.twin_wait -= 1
+            return
+        try:
+            model = self.twin.step({**seen, **cfg})
+        except Exception as error:  # the model's own fault: reported, not the logic's
+            self.twin = None
+            self.tally["error"] = self.tally["error"] or f"Controller.step: {error!r}"
+            return
+        self.tally["compared"] += 1
+        differ = [name for name in CONTROLS if model.get(name) != out[name]]
+        if differ:
+            if self.tally["mismatches"] == 0:
+                self.dut._log.warning(f"{self.name}: the model's Controller differs in {differ} at "
+                                      f"t = {seen['t'] * 1e6:.3f} us: {[(model.get(n), out[n]) for n in differ]}")
+            self.tally["mismatches"] += 1
 
     async def run(self, edges=None, until=None, limit=4000):
         """Clock up to `edges` fb edges, or until until(record) holds (then return that record; None if not)."""
@@ -206,7 +244,7 @@ class Harness:
                 self.fail(f"gate still open after {misses} misses in the last {width} cycles")
 
         # N and sel move only behind a closed gate
-        gate_wait = PKG.get("GATE_WAIT_CYCLES", 2)
+        gate_wait = PKG["GATE_WAIT_CYCLES"]
         moved_n = (out["p"], out["s"]) != (prev["p"], prev["s"])
         moved_sel = out["sel"] != prev["sel"]
         if moved_n or moved_sel:
@@ -214,7 +252,7 @@ class Harness:
             if out["gate_l"] or not all(closed) or len(closed) < gate_wait:
                 self.fail(f"N or sel moved without the gate shut for {gate_wait} cycles first")
         if moved_sel:
-            if k - self.last_sel_change < PKG.get("SEL_GAP_CYCLES", 2):
+            if k - self.last_sel_change < PKG["SEL_GAP_CYCLES"]:
                 self.fail(f"sel moved {k - self.last_sel_change} cycles after the last change")
             self.last_sel_change = k
 
@@ -240,5 +278,6 @@ class Harness:
         if path:
             with open(path, "a") as stream:
                 stream.write(json.dumps({"case": self.name, "failures": self.failures, "figures": self.figures,
+                                         "twin": self.tally,
                                          "edges": self.earlier_edges + len(self.trace)}) + "\n")
         return self.failures

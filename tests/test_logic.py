@@ -86,3 +86,12 @@ def test_table():
         logic.read_table(CASES / "icp_table_garbled.mem")
     with pytest.raises(BenchError):
         logic.read_table(CASES / "no_such_table.mem")
+
+
+def test_twin_mismatches():
+    good = {"a": {"twin": {"compared": 100, "mismatches": 3, "error": None}},
+            "b": {"twin": {"compared": 50, "mismatches": 0, "error": None}}}
+    assert logic.twin_mismatches(good) == 3
+    broken = {**good, "c": {"twin": {"compared": 0, "mismatches": 0, "error": "Controller.step: KeyError('x')"}}}
+    assert math.isnan(logic.twin_mismatches(broken))
+    assert math.isnan(logic.twin_mismatches({"a": {}}))
