@@ -25,10 +25,11 @@ TAIL_CYCLES = {"low": 1, "fast": 2}   # clk cycles after the last planned fb ris
 GUARD = 30e-12               # a PWL corner this long before each edge, so that a long time step ends before it
 KICK_AMPS = 60e-6
 KICK_S = {LOW_GHZ: 30e-12, HIGH_GHZ: 10e-12}
+HEAL_CYCLES = 3              # pout cycles from the kicked one that row heal_repair judges in place of div_errors
 CLEAR_AFTER = 8              # clk cycles from the kick to the heal_clr pulse
 SHORT_PULSE = 3              # an fb pulse under this many clk periods is a runt (a true one lasts a pout cycle)
 LOW_OPTIONS = "method=trap chgtol=1e-16 trtol=2"
-FAST_OPTIONS = "method=trap"
+FAST_OPTIONS = "method=trap chgtol=1e-16"
 SAVED = ["clk", "xpre.q2b", "pout", "fb", "heal", "xpre.en"]
 
 
@@ -116,7 +117,10 @@ class Deck:
 
     def body(self):
         v = self.vdd
-        lines = ["vsup vdd 0 pwl(0 0 0.2n {vdd})", "vss vss 0 0"]
+        # ramp the supply from 0 (uic), with a corner every 5 ps for 0.6 ns to hold the time step short while
+        # the latches settle: a long first step stalls at the cold corners
+        ramp = " ".join(f"{k * 5}p {{vdd*{min(k * 5 / 200, 1):.3f}}}" for k in range(121))
+        lines = [f"vsup vdd 0 pwl({ramp})", "vss vss 0 0"]
         pwl = " ".join(f"{t:.6g} {level * v:.4g}" for t, level in self.clk_pwl())
         lines += [f"vclk clkin vss pwl({pwl})", "xdrv clkin clk vdd vss drive"]
         # the logic's pins, each through a kit inverter (so each source gives the inverted level)
@@ -208,16 +212,17 @@ def expected_cycles(fb_index, settings_at_loads, first_load, count):
     return modulus
 
 
-def wrong_fb_periods(pout_clk, fb_index, modulus, p_at_loads):
-    """fb periods (between successive fb rises) whose pout count is not P or whose clk count is not 4P + the
-    cycles that divide by 5; returns one flag a period."""
+def wrong_fb_periods(pout_clk, fb_index, modulus, p_at_loads, excused=()):
+    """fb periods (between successive fb rises) whose pout count is not P or that hold a pout cycle whose clk
+    count is not 4 + its modulus; the cycles in `excused` (those that a kick may upset) are not judged here.
+    Returns one flag a period."""
+    lengths = np.diff(np.asarray(pout_clk))
     wrong = []
     for k in range(len(fb_index) - 1):
         start, end = fb_index[k], fb_index[k + 1]
         p = p_at_loads[k + 1]
-        clocks = pout_clk[end] - pout_clk[start]
-        expected = 4 * p + int(modulus[start:start + p].sum())
-        wrong.append(end - start != p or clocks != expected)
+        cycles = [e for e in range(start, min(start + p, end)) if e not in excused]
+        wrong.append(end - start != p or any(lengths[e] != 4 + modulus[e] for e in cycles))
     return wrong
 
 
@@ -284,15 +289,19 @@ def judge(deck, table, vdd):
     pout = pout[pout > deck.release]
     fb = measure.crossings(t, v["fb"], half, "rise")
     if pout.size < 3 or fb.size < 2:
-        raise_missing = f"{deck.name}: {pout.size} pout and {fb.size} fb rises after reset"
-        return {"errors": len(deck.entries), "by_rate": {f: False for f, _ in deck.rates}, "note": raise_missing,
-                "runts": 0, "false_flags": 0, "flagged": 0, "pout_wrong": 8, "latched": False}
+        # a dead divider: every period wrong, and no figure for the repair
+        note = f"{pout.size} pout and {fb.size} fb rises after reset"
+        return {"errors": len(deck.entries), "by_rate": {f: False for f, _ in deck.rates}, "note": note,
+                "runts": 0, "false_flags": 0, "flagged": 0, "pout_wrong": math.nan, "latched": False}
     pout_clk = pout_clk_index(clk, q2b, pout)
     fb_index = fb_pout_index(pout, fb)
     settings = [deck.setting_at(pout[0])] + [deck.setting_at(pout[f + 2]) if f + 2 < pout.size else (3, 0)
                                              for f in fb_index]
     modulus = expected_cycles(fb_index, settings, 0, pout.size)
-    wrong = wrong_fb_periods(pout_clk, fb_index, modulus, [p for p, _ in settings])
+    # the pout cycle that a kick on q1 upsets and the two after it count for heal_wrong_periods only
+    kicked = int(np.searchsorted(pout, deck.kick_at)) - 1 if deck.kick == "period" else None
+    excused = set(range(kicked, kicked + HEAL_CYCLES)) if kicked is not None else set()
+    wrong = wrong_fb_periods(pout_clk, fb_index, modulus, [p for p, _ in settings], excused)
     # a missing fb edge at the end: the last period would have ended before the tail
     p_last = settings[len(fb_index)][0]
     last_needed = fb_index[-1] + p_last
@@ -312,9 +321,8 @@ def judge(deck, table, vdd):
     result = {"errors": sum(wrong) + sum(lead_wrong) + missing + runt_count, "by_rate": by_rate,
               "runts": runt_count, "false_flags": false_flags, "flagged": flagged, "pout_wrong": 0,
               "latched": True, "note": ""}
-    if deck.kick == "period":
-        first = int(np.searchsorted(pout, deck.kick_at)) - 1
-        result["pout_wrong"] = sum(wrong_pout_periods(pout_clk, modulus, max(first, 0), pout.size - 1))
+    if kicked is not None:
+        result["pout_wrong"] = sum(wrong_pout_periods(pout_clk, modulus, max(kicked, 0), pout.size - 1))
     if deck.kick:
         result["latched"] = bool(v["xpre.en"][-1] > half)
         if not result["latched"]:
@@ -326,11 +334,11 @@ def judge(deck, table, vdd):
 # ---------------------------------------------------------------------------------------------------------
 
 def low_deck(seed_index, vdd):
-    """Reset and lead-in at 6.6 GHz, then one fb period at 0.4 GHz: the compensators off for its first pout
-    cycle, then a kick on q1 that latches them on."""
+    """0.4 GHz: reset, a lead-in and one fb period, the compensators off until a kick on q1 in the period's
+    second pout cycle latches them on."""
     x = LOW_SETTINGS[seed_index % len(LOW_SETTINGS)]
     d0, d1 = DUTIES[seed_index % 2], DUTIES[1 - seed_index % 2]
-    entries = [(HIGH_GHZ, d0, 3, 1), (LOW_GHZ, d1, *x)]
+    entries = [(LOW_GHZ, d0, 3, 1), (LOW_GHZ, d1, *x)]
     return Deck(f"low_s{seed_index}", "low", vdd, entries, kick="period")
 
 
@@ -363,7 +371,7 @@ def main():
                 table = measure.load_table(bench.dir / f"{deck.name}.dat", len(SAVED) + 1)
                 result = judge(deck, table, bench.vdd)
                 bench.say(f"seed {seed}: {deck.name}: errors {result['errors']}, runts {result['runts']}, "
-                          f"false heal {result['false_flags']} {result['note']}")
+                          f"false heal {result['false_flags']}, cpu {bench.cpu[deck.name]:.0f} s {result['note']}")
                 results.append((deck, result))
             seeds.append(results)
     except (BenchError, measure.MeasureError) as error:

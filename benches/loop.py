@@ -243,8 +243,9 @@ def cycles_deck(band, icp, v6, d_drive, t_stop):
     lpf_ic = " ".join(f"v(xpll.xlpf.{n})={v6:.5f}" for n in lpf_nodes())
     lines = ["vsup vdd 0 pwl(0 0 0.1n {vdd})", "vdrv vdrv 0 {vdd}", "vlog vlog 0 {vdd}", "irf iref 0 20u",
              "* reference: a 250 MHz phase ramp started by fb's first rising edge, so the loop starts in lock",
+             "* (from 0.5 ns on: fb glitches while the supply comes up)",
              "crph rph 0 1p", "rrph rph 0 1e15",
-             f"brph 0 rph I = (v(rph) > 1e-5 || v(fb) > {{vdd/2}}) ? {1e-12 * FREF:.6g} : 0",
+             f"brph 0 rph I = (v(rph) > 1e-5 || (time > 0.5n && v(fb) > {{vdd/2}})) ? {1e-12 * FREF:.6g} : 0",
              f"brs refs 0 V = v(rph) > 1e-5 ? {{vdd/2}} * (1 + tanh(25 * sin(6.283185307 * (v(rph) - {theta})))) : 0",
              "xdr refs ref vdrv 0 drive",
              "* clr until the reference runs: the monitor's timer starts empty",
@@ -283,15 +284,16 @@ def tune_deck(band, vctrls, t_stop):
     return "\n".join(lines)
 
 
-def tune_v6(bench, band, v_guess, kvco_guess):
-    """The 6.0 GHz vctrl and Kvco of the ring as the transistor cycles run it (same loads and time step)."""
-    vctrls = [round(v_guess + dv, 4) for dv in (-0.01, 0.0, 0.01)]
+def tune_v6(bench, band, v_guess):
+    """The 6.0 GHz vctrl and Kvco of the ring as the transistor cycles run it: the same loads, time step and
+    start from power-on, measured over 8 periods from 3 ns, once the bias has settled."""
+    vctrls = [round(v_guess + dv, 4) for dv in (-0.025, 0.025)]
     bench.say(f"band {band} as the loop loads it, near {v_guess:.4f} V")
-    bench.run("tune", tune_deck(band, vctrls, 3e-9), steps=CYCLE_STEPS)
+    bench.run("tune", tune_deck(band, vctrls, 4.4e-9), steps=CYCLE_STEPS)
     table = measure.load_table(bench.dir / "tune.dat", 2 * len(vctrls))
-    keep = table[:, 0] > 1.2e-9
-    freqs = [measure.frequency(table[keep, 0], table[keep, 2 * k + 1], bench.vdd / 2, 8) for k in range(len(vctrls))]
-    return vctrl_for(vctrls, freqs), (freqs[2] - freqs[0]) / (vctrls[2] - vctrls[0]), freqs
+    keep = table[:, 0] > 3e-9
+    freqs = [measure.frequency(table[keep, 0], table[keep, 2 * k + 1], bench.vdd / 2, 6) for k in range(len(vctrls))]
+    return vctrl_for(vctrls, freqs), (freqs[1] - freqs[0]) / (vctrls[1] - vctrls[0]), freqs
 
 
 def drive_deck():
@@ -456,25 +458,26 @@ def drive_delay(bench):
 
 def cycles_run(bench, band, icp, fit):
     """Ten reference cycles of the whole transistor loop started in lock; returns their figures."""
-    v6, kvco, freqs = tune_v6(bench, band, fit["v6"], fit["kvco"])
+    v6, kvco, freqs = tune_v6(bench, band, fit["v6"])
     fit = dict(fit, v6=v6, kvco=kvco)
     d_drive = drive_delay(bench)
-    t_stop = 5e-9 + (CYCLES + 0.6) * T_REF
+    t_stop = 4e-9 + CYCLES * T_REF
     bench.say(f"transistor cycles: whole loop from vctrl = {fit['v6']:.4f} V, reference {OFFSET * 1e12:.0f} ps "
               f"early then late (driver {d_drive * 1e12:.1f} ps)")
     bench.run("cycles", cycles_deck(band, icp, fit["v6"], d_drive, t_stop), steps=CYCLE_STEPS)
     nodes = len(lpf_nodes())
-    figures = cycles_figures(bench.dir / "cycles.dat", bench.vdd, kvco, nodes)
+    values = model_fit.filter_values(bench.kr, bench.kc)
+    figures = cycles_figures(bench.dir / "cycles.dat", bench.vdd, kvco, values["C1"], values["C2"], nodes)
     figures.update({"cycles_v6_v": v6, "cycles_kvco_ghz_per_v": kvco / 1e9})
     return figures
 
 
-def cycles_figures(path, vdd, kvco, nodes=1):
+def cycles_figures(path, vdd, kvco, c1, c2, nodes=1):
     """The transistor cycles' figures from their ngspice table."""
-    return analyse_cycles(measure.load_table(path, 2 * (7 + nodes)), vdd, kvco, nodes)
+    return analyse_cycles(measure.load_table(path, 2 * (7 + nodes)), vdd, kvco, c1, c2, nodes)
 
 
-def analyse_cycles(table, vdd, kvco, nodes=1):
+def analyse_cycles(table, vdd, kvco, c1, c2, nodes=1):
     """count_errors, sign_ok, power_mw and the run's own figures from the cycles table:
     t, ref, fb, osc, vctrl, the filter's inner nodes, i(vsup), rstb_a, hold (value columns at odd indices)."""
     level = vdd / 2
@@ -490,14 +493,14 @@ def analyse_cycles(table, vdd, kvco, nodes=1):
     counts = osc_counts(osc, fb[:CYCLES + 1])
     errors = measure.phase_errors(ref[:CYCLES + 1], fb, T_REF / 2)
 
-    def settled(k):
-        # the filter's capacitor just before reference edge k, when the pump is idle
-        at = ref[1] + (k - 1) * T_REF - 0.3e-9
+    def settled(at):
+        # vctrl once the filter's charge has shared out: (C1 v(nz) + C2 vctrl) / (C1 + C2), the pump idle
         if at > t[-1]:
             raise MeasureError("cycles: the run ends before the last reference cycle is over")
-        return float(np.interp(at, t, table[:, cap]))
+        return float((c1 * np.interp(at, t, table[:, cap]) + c2 * np.interp(at, t, table[:, col["vctrl"]])) / (c1 + c2))
     half = CYCLES // 2
-    dv_early, dv_late = settled(half + 1) - settled(1), settled(CYCLES + 1) - settled(half + 1)
+    before = [ref[k] - 0.3e-9 for k in (1, half + 1)] + [ref[CYCLES] + 0.5e-9]
+    dv_early, dv_late = settled(before[1]) - settled(before[0]), settled(before[2]) - settled(before[1])
     f_osc = (np.searchsorted(osc, fb[CYCLES]) - np.searchsorted(osc, fb[0])) / (fb[CYCLES] - fb[0])
     return {"count_errors": count_errors(counts), "sign_ok": sign_ok(dv_early, dv_late, kvco),
             "power_mw": power_mw(t, table[:, supply], vdd, ref[0], ref[CYCLES]),
@@ -577,7 +580,7 @@ def whole_loop(corner, out, t_sim):
         band, f_vmid = search_band(bench)
         icp = pll.read_icp_table()[band]
         bench.say(f"whole loop at {corner}: band {band} ({f_vmid[band] / 1e9:.3f} GHz at vmid), icp {icp}, "
-                  f"{t_sim * 1e6:.2f} us (this takes about an hour of CPU)")
+                  f"{t_sim * 1e6:.2f} us (about 12 s of CPU a nanosecond at tt)")
         bench.run("whole", whole_deck(band, icp, t_sim), steps=[4e-12, 3.6e-12, 3.2e-12, 2e-12])
         table = measure.load_table(folder / "whole.dat", 12)
         level = bench.vdd / 2
@@ -623,7 +626,7 @@ def main():
     parser.add_argument("mode", choices=["loop", "whole"])
     parser.add_argument("--corner", default="tt", help="whole: a corner of signoff/pll.limits.toml")
     parser.add_argument("--out", help="whole: the run folder (default build/lock/CORNER)")
-    parser.add_argument("--t-sim-us", type=float, default=0.45, help="whole: simulated time")
+    parser.add_argument("--t-sim-us", type=float, default=0.42, help="whole: simulated time")
     args = parser.parse_args()
     if args.mode == "loop":
         bench_loop()

@@ -103,10 +103,14 @@ def pump_currents(bench, points, seed=None):
 
 
 def reset_delay(bench):
-    """The PFD's reset time: the width of up (and dn) when ref and fb rise together, loaded by the pump."""
-    lines = [".param vsup={vdd}", "vsup vdd 0 {vsup}", "vss vss 0 0", "iref iref vss 20u", "vcb vctrl vss {vsup/2}",
-             "vref sref vss pulse(0 {vsup} 0.3n 20p 20p 0.98n 2n)", "vfb sfb vss pulse(0 {vsup} 0.3n 20p 20p 0.98n 2n)",
-             "vzero szero vss 0", "vone sone vss {vsup}",
+    """The PFD's reset time: the width of up (and dn) when ref and fb rise together, loaded by the pump.
+
+    The run starts from power-on (uic), since the bias's operating point does not converge at ff_cold.
+    """
+    lines = [".param vsup={vdd}", "vsup vdd 0 pwl(0 0 0.2n {vsup})", "vss vss 0 0", "iref iref vss pwl(0 0 0.3n 20u)",
+             "vcb vctrl vss pwl(0 0 0.2n {vsup/2})",
+             "vref sref vss pulse(0 {vsup} 1n 20p 20p 0.98n 2n)", "vfb sfb vss pulse(0 {vsup} 1n 20p 20p 0.98n 2n)",
+             "vzero szero vss 0", "vone sone vss pwl(0 0 0.2n {vsup})",
              "xdr sref ref vdd vss drive", "xdf sfb fb vdd vss drive", "xdz szero zero vdd vss drive",
              "xdo sone one vdd vss drive",
              "xp ref fb up upb dn dnb vdd vss pfd",
@@ -115,7 +119,8 @@ def reset_delay(bench):
     lines += [f"cw_{net} {net} vss {{cw}}" for net in
               ["ref", "fb", "up", "upb", "dn", "dnb", "zero", "one", "iref", "vmid", "pb", "nb", "vbp", "vbn", "vhi",
                "vlo"]]
-    lines += [".options method=trap", ".tran 1p 2.8n 0 MAXSTEP", ".control", "run", "wrdata pfd.dat v(up) v(dn)", ".endc"]
+    lines += [".options method=trap", ".tran 1p 3.5n 0 MAXSTEP uic", ".control", "run", "wrdata pfd.dat v(up) v(dn)",
+              ".endc"]
     bench.run("pfd", "\n".join(lines), steps=[2e-12, 1.5e-12, 1e-12])
     table = measure.load_table(bench.dir / "pfd.dat", 4)
     t, up, dn = table[:, 0], table[:, 1], table[:, 3]
@@ -123,7 +128,7 @@ def reset_delay(bench):
     for wave in (up, dn):
         rise = measure.crossings(t, wave, bench.vdd / 2, "rise")
         fall = measure.crossings(t, wave, bench.vdd / 2, "fall")
-        rise, fall = rise[rise > 2.2e-9], fall[fall > 2.2e-9]
+        rise, fall = rise[rise > 2.9e-9], fall[fall > 2.9e-9]
         if len(rise) != 1 or len(fall) != 1 or fall[0] < rise[0]:
             raise measure.MeasureError("pfd run: no single whole up or dn pulse after the second edge")
         widths.append(fall[0] - rise[0])
@@ -170,72 +175,45 @@ def expected_vctrl(f_vmid, N, vmid):
     return vmid + math.log(N * fit.FREF / f_vmid) / LOG_SLOPE
 
 
-def settle_points(curves, band, N, vmid):
-    """Points that bracket the ratio's settled vctrl in this band: around the expected one, then wider if needed."""
-    rows = fit.measured(curves, band)
-    target = N * fit.FREF
-    below = rows[rows[:, 1] <= target]
-    above = rows[rows[:, 1] >= target]
-    if len(below) and len(above) and 0 < above[0, 0] - below[-1, 0] <= 2 * SPAN + 1e-9:
-        return []
-    v = expected_vctrl(float(np.interp(vmid, rows[:, 0], rows[:, 1])), N, vmid)
-    if len(below) and len(above):
-        v = below[-1, 0] + (target - below[-1, 1]) * (above[0, 0] - below[-1, 0]) / (above[0, 1] - below[-1, 1])
-    elif len(above):
-        v = min(v, above[0, 0] - SPAN)
-    else:
-        v = max(v, below[-1, 0] + SPAN)
-    return [round(x, 4) for x in (v - SPAN, v + SPAN) if np.min(np.abs(rows[:, 0] - x)) > SPAN / 4]
+def chord(pair, N):
+    """(settled vctrl, Kvco) on the line through a pair of points (v, f) of one run."""
+    (v1, f1), (v2, f2) = pair
+    kvco = (f2 - f1) / (v2 - v1)
+    return v1 + (N * fit.FREF - f1) / kvco, kvco
 
 
-def guess_for(curves, band, vctrls, vmid):
-    rows = fit.measured(curves, band)
-    f_mid = float(np.interp(vmid, rows[:, 0], rows[:, 1]))
-    return {(band, v): GUESS_SCALE * f_mid * math.exp(LOG_SLOPE * (v - vmid)) for v in vctrls}
+def run_pairs(bench, band, centres, f_vmid, vmid, seed=None, scale=None):
+    """A pair of points SPAN either side of each centre, in one run sized alike, with vmid in the same run.
+
+    A run sized for fewer steps a period reads every ring about 1 % slow, so each run's frequencies are scaled
+    by the survey's f(vmid) over the run's own (or by the given scale, for a seed).
+    """
+    vctrls = sorted({round(c + dv, 4) for c in centres for dv in (-SPAN, SPAN)} | ({vmid} if scale is None else set()))
+    # one guess for the whole run: every point gets the same time step and length
+    guess = GUESS_SCALE * f_vmid * math.exp(LOG_SLOPE * (float(np.mean(vctrls)) - vmid))
+    found = curves_retried(bench, [band], vctrls, seed=seed, guess={(band, v): guess for v in vctrls})
+    if scale is None:
+        scale = f_vmid / found[(band, vmid)][0]
+    points = {(b, v): (f * scale, duty) for (b, v), (f, duty) in found.items() if v != vmid}
+    return {c: tuple((round(c + dv, 4), points[(band, round(c + dv, 4))][0]) for dv in (-SPAN, SPAN))
+            for c in centres}, points, scale
 
 
-def in_use_band(params, N):
-    """The searched band, stepped one band at a time while its settled vctrl lies outside v_lo..v_hi."""
-    band = pll.search_band(params, N)
-    for _ in range(16):
-        vctrl = pll.settled_vctrl(params, band, N)
-        if not math.isnan(vctrl) and params.v_lo < vctrl < params.v_hi:
-            return band
-        f = float(pll.f_osc(params, band, params.vmid))
-        band += 1 if f < N * params.fref else -1
-        if not 0 <= band <= 15:
-            return None
-    return None
-
-
-# ---- loop figures
-
-
-def case(params, band, N):
-    """(vctrl, Kvco, fc, pm) of the loop at N in band, Icp taken at the settled vctrl."""
-    vctrl = pll.settled_vctrl(params, band, N)
-    if math.isnan(vctrl):
-        return math.nan, math.nan, math.nan, math.nan
+def loop_case(params, band, N, vctrl, kvco):
+    """(fc, pm) of the loop at N in band: the band as its chord of slope Kvco, Icp at the settled vctrl."""
+    line = np.array([[v, N * fit.FREF + kvco * (v - vctrl)] for v in (vctrl - 0.1, vctrl + 0.1)])
+    local = pll.Params(**{**params.__dict__, "N": N, "bands": [line] * 16, "_curves": {}})
     icp = params.icp_table[band]
-    return (vctrl, pll.Kvco(params, band, vctrl), pll.crossover(params, band, icp, N, vctrl),
-            pll.phase_margin(params, band, icp, N, vctrl))
+    return pll.crossover(local, band, icp, N, vctrl), pll.phase_margin(local, band, icp, N, vctrl)
 
 
-def seeded_case(points, pump, band, N, params):
-    """fc and pm at N with one seed's two points about the settled vctrl and its Icp there."""
-    rows = fit.measured(points, band)
-    if len(rows) < 2:
-        return math.nan, math.nan
-    target = N * fit.FREF
-    # Kvco = (f2 - f1) / (v2 - v1); settled vctrl on the line through the two points
-    kvco = (rows[1, 1] - rows[0, 1]) / (rows[1, 0] - rows[0, 0])
-    vctrl = rows[0, 0] + (target - rows[0, 1]) / kvco
+def seeded_case(pair, pump, band, N, params):
+    """(fc, pm) at N with one seed's pair of points about the settled vctrl and its Icp there."""
+    vctrl, kvco = chord(pair, N)
     code = params.icp_table[band]
     table = np.array(sorted(pump[code]))
     icp = float(np.interp(vctrl, table[:, 0], (table[:, 1] + table[:, 2]) / 2))
-    line = np.array([[v, target + kvco * (v - vctrl)] for v in (vctrl - 0.1, vctrl + 0.1)])
-    seeded = pll.Params(**{**params.__dict__, "N": N, "icp_amps": [icp] * 8, "bands": [line] * 16, "_curves": {}})
-    return pll.crossover(seeded, band, code), pll.phase_margin(seeded, band, code)
+    return loop_case(pll.Params(**{**params.__dict__, "icp_amps": [icp] * 8, "_curves": {}}), band, N, vctrl, kvco)
 
 
 def write_tables(bench, curves, pump, rows):
@@ -267,30 +245,52 @@ def main():
         if any(not math.isfinite(curves[(b, vmid)][0]) for b in range(16)):
             raise measure.MeasureError("a band gave no frequency at vmid")
 
-        # bracket each ratio's settled vctrl in the band the search picks, or the band a rail step reaches
+        # bracket each ratio's settled vctrl with a pair of points in the band the search picks, then in the
+        # band a rail step reaches when it settles outside v_lo..v_hi
         survey = {b: curves[(b, vmid)][0] for b in range(16)}
         in_use = {N: pll.search(survey.get, N, fit.FREF) for N in ratios()}
-        for attempt in range(4):
-            wanted = {}
+        pairs, scales = {}, {}
+        for attempt in range(5):
+            todo = {}
             for N, band in in_use.items():
-                if band is not None:
-                    wanted.setdefault(band, set()).update(settle_points(curves, band, N, vmid))
-            wanted = {band: sorted(v for v in points if (band, v) not in curves) for band, points in wanted.items()}
-            for band, points in sorted(wanted.items()):
-                if points:
-                    bench.say(f"band {band} at {', '.join(f'{v:.3f}' for v in points)} V, nominal devices")
-                    curves.update(curves_retried(bench, [band], points, guess=guess_for(curves, band, points, vmid)))
-            shapes = fit.make_params(curves, {c: [(vmid, 1.0, 1.0), (vmid + 0.1, 1.0, 1.0)] for c in range(8)},
-                                     N=24, table=table, kr=bench.kr, kc=bench.kc, **blocks)
-            moved = {N: in_use_band(shapes, N) for N in ratios()}
-            if moved == in_use and not any(wanted.values()):
+                if band is None:
+                    continue
+                if N in pairs and pairs[N][0] == band:
+                    vctrl, _ = chord(pairs[N][1], N)
+                    (v1, _), (v2, _) = pairs[N][1]
+                    if v1 - SPAN <= vctrl <= v2 + SPAN:
+                        continue
+                    centre = min(max(vctrl, 0.05), bench.vdd - 0.05)
+                else:
+                    centre = expected_vctrl(survey[band], N, vmid)
+                todo.setdefault(band, {})[N] = round(centre, 4)
+            for band, centres in sorted(todo.items()):
+                bench.say(f"band {band} about {', '.join(f'{c:.3f}' for c in sorted(set(centres.values())))} V, "
+                          "nominal devices")
+                found, points, scales[band] = run_pairs(bench, band, sorted(set(centres.values())), survey[band],
+                                                        vmid)
+                bench.say(f"band {band}: that run read {100 * (1 - 1 / scales[band]):.2f} % slow at vmid")
+                curves.update({key: value for key, value in points.items() if key not in curves})
+                for N, centre in centres.items():
+                    pairs[N] = (band, found[centre])
+            moved = dict(in_use)
+            for N, band in in_use.items():
+                if band is None or N not in pairs:
+                    continue
+                vctrl, _ = chord(pairs[N][1], N)
+                (v1, _), (v2, _) = pairs[N][1]
+                if v1 - SPAN <= vctrl <= v2 + SPAN and not v_lo < vctrl < v_hi:
+                    step = 1 if vctrl >= v_hi else -1
+                    moved[N] = band + step if 0 <= band + step <= 15 else None
+            if not todo and moved == in_use:
                 break
             in_use = moved
+        settled = {N: chord(pairs[N][1], N)[0] for N, band in in_use.items()
+                   if band is not None and N in pairs and pairs[N][0] == band}
 
         # pump: every code at vmid, the codes in use at each settled vctrl
-        settled = {N: pll.settled_vctrl(shapes, band, N) for N, band in in_use.items() if band is not None}
         points = [(code, vmid) for code in range(8)]
-        points += sorted({(table[in_use[N]], round(v, 4)) for N, v in settled.items() if math.isfinite(v)})
+        points += sorted({(table[in_use[N]], round(v, 4)) for N, v in settled.items()})
         points += [(table[pll.PKG["BAND_RESET"]], round(v_low, 4)), (table[pll.PKG["BAND_RESET"]], round(v_high, 4))]
         bench.say(f"pump currents at {len(points)} (code, vctrl) points")
         pump = pump_currents(bench, points)
@@ -302,24 +302,31 @@ def main():
     rows = {}
     for N in ratios():
         band = in_use[N]
-        if band is None:
+        if band is None or N not in settled:
             rows[N] = (None, math.nan, math.nan, math.nan, math.nan)
+            bench.say(f"N = {N}: no band reaches it")
             continue
-        params = fit.make_params(curves, currents, N=N, vctrl=settled[N], table=table, kr=bench.kr, kc=bench.kc,
+        vctrl, kvco = chord(pairs[N][1], N)
+        if not (v_lo < vctrl < v_hi):
+            # still on a rail after the steps tried: the loop cannot settle there
+            rows[N] = (None, math.nan, math.nan, math.nan, math.nan)
+            bench.say(f"N = {N}: band {band} settles at {vctrl:.3f} V, outside the rail flags")
+            continue
+        params = fit.make_params(curves, currents, N=N, vctrl=vctrl, table=table, kr=bench.kr, kc=bench.kc,
                                  **blocks)
-        rows[N] = (band, *case(params, band, N))
-        vctrl, kvco, fc, pm = rows[N][1:]
+        rows[N] = (band, vctrl, kvco, *loop_case(params, band, N, vctrl, kvco))
         bench.say(f"N = {N}: band {band}, icp {table[band]}, vctrl {vctrl:.3f} V, Kvco {kvco / 1e9:.2f} GHz/V, "
-                  f"Icp {params.icp_amps[table[band]] * 1e6:.1f} uA, fc {fc / 1e6:.2f} MHz, pm {pm:.1f} deg")
+                  f"Icp {params.icp_amps[table[band]] * 1e6:.1f} uA, fc {rows[N][3] / 1e6:.2f} MHz, "
+                  f"pm {rows[N][4]:.1f} deg")
     write_tables(bench, curves, currents, rows)
 
     def extreme(pick, column):
         finite = {N: row[column] for N, row in rows.items() if math.isfinite(row[column])}
-        return pick(finite, key=finite.get) if len(finite) == len(rows) else None
+        return pick(finite, key=finite.get) if finite else None
     n_low, n_high, n_pm = extreme(min, 3), extreme(max, 3), extreme(min, 4)
     if None in (n_low, n_high, n_pm):
-        bench.fail("a ratio has no band that reaches it: " + ", ".join(f"N = {N}" for N, row in rows.items()
-                                                                        if not math.isfinite(row[3])))
+        bench.fail("no ratio has a band that reaches it")
+    unreached = [N for N, row in rows.items() if not math.isfinite(row[3])]
     bw_min, bw_max, pm_min = {"nominal": rows[n_low][3]}, {"nominal": rows[n_high][3]}, {"nominal": rows[n_pm][4]}
 
     # mismatch: the extreme ratios again at each named seed, with that seed's Kvco and Icp
@@ -327,23 +334,27 @@ def main():
         for seed in SEEDS:
             cases = sorted({n_low, n_high, n_pm})
             bench.say(f"seed {seed}: N = {', '.join(map(str, cases))} near their settled vctrl")
+            result = {}
             seeded = {}
             for N in cases:
-                band, vctrl = rows[N][0], rows[N][1]
-                near = [round(vctrl - NEAR, 4), round(vctrl + NEAR, 4)]
-                seeded[N] = curves_retried(bench, [band], near, seed=seed, guess=guess_for(curves, band, near, vmid))
+                band, vctrl = rows[N][0], round(rows[N][1], 4)
+                found, _, _ = run_pairs(bench, band, [vctrl], survey[band], vmid, seed=seed, scale=scales[band])
+                seeded[N] = found[vctrl]
             seed_pump = pump_currents(bench, sorted({(table[rows[N][0]], round(rows[N][1], 4)) for N in cases}),
                                       seed=seed)
             for N in cases:
                 params = fit.make_params(curves, currents, N=N, table=table, kr=bench.kr, kc=bench.kc, **blocks)
                 fc, pm = seeded_case(seeded[N], {c: [r[:3] for r in v] for c, v in seed_pump.items()}, rows[N][0], N,
                                      params)
+                result[N] = (fc, pm)
                 if N == n_low:
                     bw_min[seed] = fc
                 if N == n_high:
                     bw_max[seed] = fc
                 if N == n_pm:
                     pm_min[seed] = pm
+            bench.say(f"seed {seed}: " + ", ".join(f"N = {N} fc {fc / 1e6:.2f} MHz pm {pm:.1f} deg"
+                                                   for N, (fc, pm) in result.items()))
     except (BenchError, measure.MeasureError, ValueError) as error:
         bench.fail(str(error))
 
@@ -361,6 +372,13 @@ def main():
     figures.update(bw_max_mhz=value / 1e6, bw_max_seed=seed, bw_max_n=n_high)
     value, seed = worst_seed(pm_min, larger_is_worse=False)
     figures.update(pm_min_deg=value, pm_min_seed=seed, pm_min_n=n_pm)
+    if unreached:
+        # a ratio that no band reaches has no bandwidth: the rows fail, and the reached ratios' figures stay
+        bench.say(f"no band reaches N = {', '.join(map(str, unreached))}: bw and pm are not a number")
+        figures.update(bw_reached_min_mhz=figures["bw_min_mhz"], bw_reached_max_mhz=figures["bw_max_mhz"],
+                       pm_reached_min_deg=figures["pm_min_deg"], bw_min_mhz=math.nan, bw_max_mhz=math.nan,
+                       pm_min_deg=math.nan)
+    figures["unreached_ratios"] = len(unreached)
     figures["bw_nominal_min_mhz"] = rows[n_low][3] / 1e6
     figures["bw_nominal_max_mhz"] = rows[n_high][3] / 1e6
     figures["relock_step_us"] = relock["relock_step_us"]

@@ -1,95 +1,347 @@
-#!/usr/bin/env python3
-"""Bench refmon: the lost-reference timer, once for each named mismatch seed, at one corner.
-
-A command bench (signoff/pll.toml, bench refmon, cell refmon): reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST,
-puts a 20 mV sigma threshold offset on every device (benches/mismatch.py) and runs one short transient a seed
-in $SIGNOFF_DIR. The reference runs 250 MHz from 1 ns (rst_n released at 10.5 ns, fb in lock) and stops after
-its edge at 25 ns. Prints lor_trip_periods once a seed: reference periods from that last edge to lor
-(rows lor_trip, at most 8, and lor_trip_floor, at least 3). A seed whose lor rose while the reference ran prints
-nan. Exits non-zero when a simulation fails.
-"""
-import os
-import re
-import resource
-import subprocess
+"""Reference monitor benches: cases, sweep and timer."""
+import math
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
 import mismatch  # noqa: E402
 
-ERRORS = re.compile(r"(?mi)^\s*(error\b(?!: measure)|fatal\b)|simulation\(s\) aborted|unable to open|undefined parameter")
-LAST_EDGE_NS, PERIOD_NS, END_NS = 25.0, 4.0, 68.0
-# ngspice can stop with "Timestep too small" at a reference edge that falls badly on the step grid (seen at
-# ff_cold); each seed's run tries these maximum steps in turn.
-STEPS_PS = (5, 4, 3, 2)
-
-DECK = """* refmon lost-reference timer, seed {seed}
-.include header_seed{seed}.spice
-.include cells_mm.spice
-.options method=trap
-* from power-on (uic, the supply ramps in 0.2 ns, rst_n low): the TSPC nodes have no operating point at cold
-Vdd vdd 0 pwl(0 0 0.2n {{vdd}})
-Vss vss 0 0
-Vrefraw refraw 0 pulse(0 {{vdd}} 1n 10p 10p 1.99n 4n)
-Vrefen refen 0 pwl(0 1 28n 1 28.01n 0)
-Bref ref 0 v = v(refraw)*v(refen)
-Bfb fb 0 v = v(refraw)
-Vrst_n rst_n 0 pwl(0 0 10.5n 0 10.51n {{vdd}})
-Vclr clr 0 0
-Vhold_l hold_l 0 0
-Vgate_l gate_l 0 {{vdd}}
-Xrm ref fb rst_n clr hold_l gate_l refwin lor fbdead rstb_a hold gate vdd vss refmon
-""" + "".join(f"Cw_{n} {n} vss {{{{cw}}}}\n" for n in
-              "ref fb rst_n clr hold_l gate_l refwin lor fbdead rstb_a hold gate".split()) + """.tran 1p {end}n 0 {step}p uic
-.control
-run
-let h = v(vdd)[length(time)-1]/2
-meas tran lr_early max v(lor) from=18n to=25n
-meas tran lr_t when v(lor)=h rise=1 td=26n
-let reached = time[length(time)-1]
-echo "reached = $&reached"
-.endc
-.end
-"""
+DECK = Path(__file__).resolve().parent / "refmon_cases.sp"
+T = 4e-9                # reference period
+T0 = 1e-9               # first reference rising edge
+EDGE = 20e-12           # source edge into each driver
+COLUMNS = ["ref", "fb", "rst_n", "clr", "hold_l", "gate_l", "refwin", "lor", "fbdead", "rstb_a", "hold", "gate"]
+OFFSETS_PS = [-20 + 0.5 * k for k in range(81)]     # the sweep, held 10 periods each (review F6)
+SWEEP_HOLD = 10
+STEPS = {"cases": [200e-12, 50e-12], "sweep": [200e-12, 50e-12], "timer": [200e-12, 50e-12]}
 
 
-def value(log, name):
-    m = re.search(rf"(?m)^{name}\s*=\s*([-+0-9.eE]+)", log)
-    return float(m[1]) if m else None
+def tref(k):
+    """Time of the reference's k-th rising edge at its source."""
+    return T0 + k * T
+
+
+class Source:
+    """A PWL source into a driver: a level that changes at given times, with EDGE-long ramps."""
+
+    def __init__(self, level=0):
+        self.points, self.level = [(0.0, level)], level
+
+    def set(self, t, level):
+        if level != self.level:
+            if t < self.points[-1][0] + EDGE:
+                raise ValueError(f"source edge at {t:.4g} s overlaps the one before")
+            self.points += [(t, self.level), (t + EDGE, level)]
+            self.level = level
+
+    def pulse(self, t, width):
+        self.set(t, 1)
+        self.set(t + width, 0)
+
+    def pwl(self, name, vdd):
+        text = " ".join(f"{t:.7g} {v * vdd:.4g}" for t, v in self.points)
+        return f"V{name} {name} 0 pwl({text})\n"
+
+
+# ----- measurements
+
+def rising(t, v, vdd):
+    return measure.crossings(t, v, vdd / 2, "rise")
+
+
+def falling(t, v, vdd):
+    return measure.crossings(t, v, vdd / 2, "fall")
+
+
+def edges_after(ref_edges, t_last, t_trip):
+    """Reference rising edges after t_last up to t_trip: the empty edges a flag waited for."""
+    ref_edges = np.asarray(ref_edges, float)
+    if not t_last < t_trip:
+        raise measure.MeasureError(f"trip at {t_trip:.4g} s is not after the last edge at {t_last:.4g} s")
+    return int(np.count_nonzero((ref_edges > t_last) & (ref_edges < t_trip)))
+
+
+def periods_since(t_last, t_trip, period=T):
+    """Reference periods from the last reference edge to a trip."""
+    if not t_last < t_trip:
+        raise measure.MeasureError(f"trip at {t_trip:.4g} s is not after the last edge at {t_last:.4g} s")
+    return (t_trip - t_last) / period
+
+
+def first_after(times, t, before=math.inf):
+    """The first of times after t and before `before`, or None."""
+    times = np.asarray(times, float)
+    inside = times[(times > t) & (times < before)]
+    return float(inside[0]) if inside.size else None
+
+
+def last_before(times, t):
+    times = np.asarray(times, float)
+    inside = times[times < t]
+    if not inside.size:
+        raise measure.MeasureError(f"no edge before {t:.4g} s")
+    return float(inside[-1])
+
+
+def high_in(t, v, vdd, start, end):
+    """1 when v is above vdd/2 anywhere in [start, end]."""
+    inside = (t >= start) & (t <= end)
+    if not np.any(inside):
+        raise measure.MeasureError(f"no waveform points in {start:.4g}..{end:.4g} s")
+    return int(np.max(v[inside]) > vdd / 2)
+
+
+def low_in(t, v, vdd, start, end):
+    inside = (t >= start) & (t <= end)
+    if not np.any(inside):
+        raise measure.MeasureError(f"no waveform points in {start:.4g}..{end:.4g} s")
+    return int(np.min(v[inside]) < vdd / 2)
+
+
+def level_at(t, v, vdd, when):
+    if not t[0] <= when <= t[-1]:
+        raise measure.MeasureError(f"{when:.4g} s is outside the run")
+    return int(np.interp(when, t, v) > vdd / 2)
+
+
+def refwin_errors(t, refwin, ref, vdd):
+    """Whole refwin periods that are not 64 reference periods, high 32, with each edge on a ref falling edge."""
+    up, down, ref_down = rising(t, refwin, vdd), falling(t, refwin, vdd), falling(t, ref, vdd)
+    if len(up) < 2:
+        raise measure.MeasureError(f"{len(up)} refwin rising edges, 2 needed")
+    errors = 0
+    for start, end in zip(up[:-1], up[1:]):
+        inside = down[(down > start) & (down < end)]
+        errors += abs((end - start) / T - 64) > 0.25
+        errors += len(inside) != 1 or abs((inside[0] - start) / T - 32) > 0.25
+    for edge in np.concatenate([up, down]):
+        launch = ref_down[ref_down < edge]
+        errors += not (launch.size and edge - launch[-1] < 0.5e-9)
+    return int(errors)
+
+
+def pin_offsets(ref_edges, fb_edges, start, end):
+    """t_fb - t_ref at the monitor's pins for the reference edges in [start, end)."""
+    chosen = ref_edges[(ref_edges >= start) & (ref_edges < end)]
+    return measure.phase_errors(chosen, fb_edges, T / 4)
+
+
+STOP = [0.0]
+
+
+# ----- stimulus
+
+def base_sources():
+    """rst_n released at 6.5 ns, between the reference's 2nd and 3rd edges; clr low; hold_l high, gate_l low."""
+    src = {name: Source() for name in ["sref", "sfb", "srst_n", "sclr", "shold_l", "sgate_l"]}
+    src["srst_n"].set(6.5e-9, 1)
+    src["shold_l"] = Source(1)
+    return src
+
+
+def ref_run(src, first, last):
+    for k in range(first, last + 1):
+        src["sref"].pulse(tref(k), T / 2)
+
+
+def fb_at(src, times, width=None):
+    for t in times:
+        src["sfb"].pulse(t, width or T / 2)
+
+
+def cases_stimulus():
+    """Every duty but the sweep; returns the sources and the named moments."""
+    src, at = base_sources(), {}
+    # reference: runs to edge 103, stops low until 114, runs to 121, stops high
+    ref_run(src, 0, 103)
+    ref_run(src, 114, 120)
+    src["sref"].set(tref(121), 1)
+    # fb in lock from edge 2, the logic's four hold_l, gate_l combinations read at edges 5, 7, 9, 11
+    fb_at(src, [tref(k) for k in range(2, 14)])
+    src["shold_l"].set(tref(6) + 1e-9, 0)
+    src["sgate_l"].set(tref(8) + 1e-9, 1)
+    src["shold_l"].set(tref(10) + 1e-9, 1)
+    src["shold_l"].set(tref(12) + 1e-9, 0)
+    at["combos"] = [(tref(k) + 3e-9, h, g) for k, h, g in [(5, 1, 0), (7, 0, 0), (9, 0, 1), (11, 1, 1)]]
+    # fb at 125 MHz (N = 24 at 3 GHz), its edges 3 ps before every second reference edge
+    fb_at(src, [tref(k) - 3e-12 for k in range(14, 26, 2)], T)
+    # fb near 2 x ref, near 4 x ref and at the ring's clamp over 12 (4.47 x)
+    for first, ratio in [(26, 2.02), (38, 4.04), (50, 4.47)]:
+        n = int(12 * ratio)
+        fb_at(src, [tref(first) + 7e-12 + j * T / ratio for j in range(n)], T / ratio / 2)
+    at["quiet"] = [(tref(3), tref(62))]
+    # stop A: fb's last edge 1 ps after edge 65; back at 76, clr at 81.5
+    fb_at(src, [tref(k) + 1e-12 for k in range(62, 66)])
+    fb_at(src, [tref(k) for k in range(76, 84)])
+    src["sclr"].pulse(tref(81) + 2e-9, T)
+    # stop B: fb's last edge 1 ps before edge 84; back at 96, clr at 99.5
+    fb_at(src, [tref(84) - 1e-12])
+    fb_at(src, [tref(k) for k in range(96, 130)])
+    src["sclr"].pulse(tref(99) + 2e-9, T)
+    at["stops"] = [(tref(65) + 1e-12, tref(76)), (tref(84) - 1e-12, tref(96))]
+    at["fd_held"] = (tref(77), tref(81) + 2e-9)
+    at["fd_clear"] = [(tref(83), tref(84)), (tref(101), tref(103))]
+    at["fd_gate"] = tref(79) + 1e-9
+    # reference stopped low after edge 103: clr at 111.5 while absent, back at 114, clr at 117.5
+    src["sclr"].pulse(tref(111) + 2e-9, T / 2)
+    src["sclr"].pulse(tref(117) + 2e-9, T / 2)
+    at["ref_low"] = tref(103)
+    at["lor_gate"] = tref(111) + 1e-9
+    at["rearm"] = (tref(111) + 2e-9, tref(114) - 1e-9)
+    at["lor_held"] = (tref(113), tref(117) + 2e-9)
+    at["lor_clear"] = (tref(118), tref(121))
+    at["ref_high"] = tref(121)
+    at["lor_quiet"] = (tref(3), tref(103) + 2e-9)
+    STOP[0] = tref(131)
+    return src, at
+
+
+def sweep_stimulus():
+    """fb locked to ref at each offset of OFFSETS_PS in turn, SWEEP_HOLD periods each."""
+    src = base_sources()
+    src["shold_l"].set(tref(2), 0)
+    src["sgate_l"].set(tref(2), 1)
+    first = 4
+    last = first + len(OFFSETS_PS) * SWEEP_HOLD
+    ref_run(src, 0, last + 1)
+    fb_at(src, [tref(k) for k in range(2, first)])
+    for j, offset in enumerate(OFFSETS_PS):
+        fb_at(src, [tref(first + j * SWEEP_HOLD + m) + offset * 1e-12 for m in range(SWEEP_HOLD)])
+    fb_at(src, [tref(last), tref(last + 1)])
+    STOP[0] = tref(last + 1) + 3e-9
+    return src, {"window": (tref(first), tref(last))}
+
+
+def timer_stimulus():
+    """The reference runs 6 edges from rst_n's release and stops low; fb stays locked to it."""
+    src = base_sources()
+    src["shold_l"].set(tref(2), 0)
+    src["sgate_l"].set(tref(2), 1)
+    ref_run(src, 0, 7)
+    fb_at(src, [tref(k) for k in range(2, 8)])
+    STOP[0] = tref(7) + 11 * T
+    return src, {"last": tref(7)}
+
+
+def deck(mode, src, vdd):
+    body = DECK.read_text().split("\n", 1)[1]
+    return (body.replace("TSTOP", f"{STOP[0]:.6g}"),
+            "".join(s.pwl(name, vdd) for name, s in src.items()))
+
+
+def simulate(bench, mode, src, seed=None):
+    body, stimulus = deck(mode, src, bench.vdd)
+    (bench.dir / "stimulus.spice").write_text(stimulus)
+    name = mode if seed is None else f"{mode}_seed{seed}"
+    bench.run(name, body, steps=STEPS[mode], seed=seed)
+    table = bench.dir / f"{name}.txt"
+    (bench.dir / "waves.txt").replace(table)
+    return table
+
+
+# ----- figures
+
+def cases_figures(t, w, vdd, at):
+    ref_up = rising(t, w["ref"], vdd)
+    fb_up = rising(t, w["fb"], vdd)
+    f = {}
+    # reset release on the second reference edge
+    rst_up = first_after(rising(t, w["rst_n"], vdd), 0)
+    ra_up = first_after(rising(t, w["rstb_a"], vdd), 0)
+    f["rstb_a_release_ok"] = int(rst_up is not None and ra_up is not None and
+                                 edges_after(ref_up, rst_up, ra_up) == 2 and ra_up - last_before(ref_up, ra_up) < 0.3e-9)
+    # fbdead stays low with fb locked, at 125 MHz, near 2 x and 4 x and at 4.47 x
+    f["fbdead_false_trips"] = sum(high_in(t, w["fbdead"], vdd, a, b) for a, b in at["quiet"])
+    # fbdead after the empty reference edges; held until clr; clear after it
+    counts = []
+    for last, back in at["stops"]:
+        fb_last = last_before(fb_up, last + 0.2e-9)
+        trip = first_after(rising(t, w["fbdead"], vdd), fb_last, back)
+        counts.append(math.nan if trip is None else edges_after(ref_up, fb_last, trip))
+    f["fbdead_trip_periods"] = measure.worst(counts, larger_is_worse=False)
+    f["fbdead_trip_late_periods"] = measure.worst(counts)
+    f["fbdead_held"] = int(not low_in(t, w["fbdead"], vdd, *at["fd_held"]))
+    f["fbdead_clear_ok"] = int(not any(high_in(t, w["fbdead"], vdd, a, b) for a, b in at["fd_clear"]))
+    # lor: never while the reference runs; after it stops low and high
+    f["lor_false_trips"] = high_in(t, w["lor"], vdd, *at["lor_quiet"])
+    lor_up = rising(t, w["lor"], vdd)
+    trip = first_after(lor_up, at["ref_low"], at["ref_low"] + 12 * T)
+    f["lor_trip_periods"] = math.nan if trip is None else periods_since(last_before(ref_up, at["ref_low"] + 1e-9), trip)
+    high_last = last_before(ref_up, at["ref_high"] + 1e-9)
+    trip = first_after(lor_up, high_last)
+    f["lor_trip_high_periods"] = math.nan if trip is None else periods_since(high_last, trip)
+    clr_on, before_back = at["rearm"]
+    f["lor_reraise_ok"] = int(low_in(t, w["lor"], vdd, clr_on, clr_on + T / 2) and
+                              not low_in(t, w["lor"], vdd, before_back - T, before_back))
+    f["lor_held"] = int(not low_in(t, w["lor"], vdd, *at["lor_held"]))
+    f["lor_clear_ok"] = int(not high_in(t, w["lor"], vdd, *at["lor_clear"]))
+    # hold = hold_l or lor or fbdead; gate = gate_l and not (lor or fbdead)
+    errors = 0
+    for when, h, g in at["combos"] + [(at["fd_gate"], 1, 0), (at["lor_gate"], 1, 0)]:
+        errors += (level_at(t, w["hold"], vdd, when) != h) + (level_at(t, w["gate"], vdd, when) != g)
+    f["hold_gate_errors"] = errors
+    return f
+
+
+def sweep_figures(t, w, vdd, at):
+    start, end = at["window"]
+    ref_up, fb_up = rising(t, w["ref"], vdd), rising(t, w["fb"], vdd)
+    offsets = pin_offsets(ref_up, fb_up, start - 1e-9, end - 1e-9)
+    if np.any(np.isnan(offsets)) or len(offsets) != len(OFFSETS_PS) * SWEEP_HOLD:
+        raise measure.MeasureError(f"{len(offsets)} fb edges paired in the sweep, {len(OFFSETS_PS) * SWEEP_HOLD} wanted")
+    return {"fbdead_phase_trips": high_in(t, w["fbdead"], vdd, start, end),
+            "lor_sweep_trips": high_in(t, w["lor"], vdd, start, end),
+            "fb_offset_min_ps": float(np.min(offsets)) * 1e12,
+            "fb_offset_max_ps": float(np.max(offsets)) * 1e12,
+            "refwin_errors": refwin_errors(t, w["refwin"], w["ref"], vdd)}
+
+
+def timer_figure(t, w, vdd, last):
+    """Reference periods from the last reference edge to lor; nan when lor rose before it or never."""
+    ref_up = rising(t, w["ref"], vdd)
+    t_last = last_before(ref_up, last + 1e-9)
+    if high_in(t, w["lor"], vdd, t[0] + 10e-9, t_last):
+        return math.nan
+    trip = first_after(rising(t, w["lor"], vdd), t_last)
+    return math.nan if trip is None else periods_since(t_last, trip)
 
 
 def main():
+    from spice import Bench, BenchError
+    mode = sys.argv[1] if len(sys.argv) == 2 else ""
+    if mode not in ("cases", "sweep", "timer"):
+        sys.exit("usage: refmon.py cases|sweep|timer")
+    bench = Bench(f"refmon_{mode}" if mode != "timer" else "refmon")
     try:
-        header, netlist = os.environ["SIGNOFF_HEADER"], Path(os.environ["SIGNOFF_NETLIST"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        sys.exit(f"refmon bench: {missing} is not set; run it through signoff")
-    (folder / "cells_mm.spice").write_text(mismatch.with_offsets(netlist.read_text()))
-    for seed in mismatch.SEEDS:
-        # ngspice keeps the first `.option seed`: the header's own line is the one that takes this seed
-        (folder / f"header_seed{seed}.spice").write_text(mismatch.seeded(Path(header).read_text(), seed))
-        deck = folder / f"seed{seed}.sp"
-        for step in STEPS_PS:
-            deck.write_text(DECK.format(seed=seed, end=END_NS, step=step))
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-            log = done.stdout + done.stderr
-            (folder / f"seed{seed}.log").write_text(log)
-            if not re.search(r"(?i)timestep too small", log):
-                break
-            print(f"note: seed {seed} stalled at a {step} ps maximum step; trying another", file=sys.stderr)
-        reached = value(log, "reached")
-        if done.returncode or ERRORS.search(log) or reached is None or reached < (END_NS - 0.1) * 1e-9:
-            sys.exit(f"refmon bench: the run of seed {seed} failed; see {folder}/seed{seed}.log")
-        early, trip = value(log, "lr_early"), value(log, "lr_t")
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        if early is None or early > vdd / 2 or trip is None:
-            print(f"note: seed {seed}: lor rose while the reference ran, or not within 10 periods", file=sys.stderr)
-            periods = float("nan")
+        if mode == "timer":
+            figures = []
+            for seed in mismatch.SEEDS:
+                bench.say(f"seed {seed}")
+                src, at = timer_stimulus()
+                t, w = load_named(simulate(bench, mode, src, seed), bench.vdd)
+                figures.append(timer_figure(t, w, bench.vdd, at["last"]))
+                bench.say(f"seed {seed}: lor after {figures[-1]:.4g} periods")
+            report = {"lor_trip_periods": measure.worst(figures),
+                      "lor_trip_min_periods": measure.worst(figures, larger_is_worse=False)}
         else:
-            periods = (trip * 1e9 - LAST_EDGE_NS) / PERIOD_NS
-        print(f"lor_trip_periods = {periods:.4g}")
-    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.4g}")
+            src, at = cases_stimulus() if mode == "cases" else sweep_stimulus()
+            bench.say(f"{mode}: {STOP[0] * 1e9:.0f} ns from power-on")
+            t, w = load_named(simulate(bench, mode, src), bench.vdd)
+            report = (cases_figures if mode == "cases" else sweep_figures)(t, w, bench.vdd, at)
+    except (BenchError, measure.MeasureError, ValueError) as error:
+        bench.fail(str(error))
+    bench.report(report)
+
+
+def load_named(table, vdd):
+    data = measure.load_table(table, len(COLUMNS) + 1)
+    t = data[:, 0]
+    if t[-1] < 0.999 * STOP[0]:
+        raise measure.MeasureError(f"{table.name}: the run stopped at {t[-1]:.4g} s of {STOP[0]:.4g} s")
+    return t, {name: data[:, k + 1] for k, name in enumerate(COLUMNS)}
 
 
 if __name__ == "__main__":

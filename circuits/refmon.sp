@@ -1,34 +1,22 @@
-* refmon: reference monitor. From ref (250 MHz), fb and the SoC's rst_n it makes:
-*   refwin  ref/64, high 32 reference periods and low 32, launched on ref's falling edge;
-*   lor     lost reference: no ref rising edge for about 5 periods (3..8), from an RC timer that needs
-*           no fb; sticky until clr or rst_n; raised again after clr while ref is still absent;
-*   fbdead  8 successive ref rising edges with no fb rising edge among them; sticky until clr or rst_n;
-*   rstb_a  rst_n asserted at once, released on the second ref rising edge after it (two flops);
-*   hold = hold_l or lor or fbdead;  gate = gate_l and not (lor or fbdead)  (static gates, no fb).
-* Ports: ref fb rst_n clr hold_l gate_l refwin lor fbdead rstb_a hold gate vdd vss.
-* Figures: benches refmon_cases (duties, every corner) and refmon (timer, mismatch seeds). Flops clocked at 62.5 MHz or faster are TSPC (no node floats
-* over 8 ns); rstb_a's flops and refwin's last three stages (31 MHz and below) are static (refmon_dff).
-* Devices: 253 (97 here, 5 refmon_dff of 18, 6 refmon_tffr of 11).
+* refmon: reference monitor
 
-* refmon_dff: static master-slave D flop, rising clk (clkb its complement), active-low reset rn in
-* the master. The slave takes the reset while clk is high: in a ripple chain clocked by qn the reset
-* reaches every stage within one period of the first stage's clock.
+* static master-slave D flop, rising clk, reset rn in the master
 .subckt refmon_dff d clk clkb rn q qn vdd vss
-Nm1n d clkb m vss nmos_lvt l=21n nfin=1 ; master pass gate, open while clk is low; 1 fin: nodes under 1 fF
+Nm1n d clkb m vss nmos_lvt l=21n nfin=1 ; master pass gate; 1 fin: every node here is under 1 fF
 Nm1p d clk m vdd pmos_lvt l=21n nfin=1 ; master pass gate, pmos half
-Nm2p mb m vdd vdd pmos_lvt l=21n nfin=1 ; NAND2(m, rn): the reset forces mb high
-Nm3p mb rn vdd vdd pmos_lvt l=21n nfin=1 ; NAND2 reset pmos
+Nm2p mb m vdd vdd pmos_lvt l=21n nfin=1 ; mb = NAND2(m, rn)
+Nm3p mb rn vdd vdd pmos_lvt l=21n nfin=1 ; reset forces mb high
 Nm2n mb m mx vss nmos_lvt l=21n nfin=1 ; NAND2 series nmos
 Nm3n mx rn vss vss nmos_lvt l=21n nfin=1 ; NAND2 series nmos (reset)
-Nm4p mf1 mb vdd vdd pmos_lvt l=21n nfin=1 ; master keeper, clocked: on while clk is high, so no fight with the pass gate
+Nm4p mf1 mb vdd vdd pmos_lvt l=21n nfin=1 ; clocked keeper, on while clk is high: no fight with the pass gate
 Nm5p m clkb mf1 vdd pmos_lvt l=21n nfin=1 ; keeper clock pmos
 Nm4n m clk mf2 vss nmos_lvt l=21n nfin=1 ; keeper clock nmos
 Nm5n mf2 mb vss vss nmos_lvt l=21n nfin=1 ; keeper nmos
 Ns1n mb clk qn vss nmos_lvt l=21n nfin=1 ; slave pass gate, open while clk is high
 Ns1p mb clkb qn vdd pmos_lvt l=21n nfin=1 ; slave pass gate, pmos half
-Ns2p q qn vdd vdd pmos_lvt l=21n nfin=1 ; output inverter, 1 fin: loads under 1 fF at these rates
+Ns2p q qn vdd vdd pmos_lvt l=21n nfin=1 ; output inverter; 1 fin: loads under 1 fF
 Ns2n q qn vss vss nmos_lvt l=21n nfin=1 ; output inverter
-Ns3p sf1 q vdd vdd pmos_lvt l=21n nfin=1 ; slave keeper, clocked: on while clk is low
+Ns3p sf1 q vdd vdd pmos_lvt l=21n nfin=1 ; slave keeper, on while clk is low
 Ns4p qn clk sf1 vdd pmos_lvt l=21n nfin=1 ; keeper clock pmos
 Ns3n qn clkb sf2 vss nmos_lvt l=21n nfin=1 ; keeper clock nmos
 Ns4n sf2 q vss vss nmos_lvt l=21n nfin=1 ; keeper nmos
@@ -41,73 +29,209 @@ Cw_sf1 sf1 vss {cw}
 Cw_sf2 sf2 vss {cw}
 .ends refmon_dff
 
-* refmon_tffr: TSPC divide-by-2 (11 devices): o toggles on each rising clk (its D is its own output);
-* an active-high reset r forces o low and holds it statically. Low, so that a following stage's clock
-* (this o) rests low and no stage toggles when r falls. A toggle loop has no DC solution while clk is
-* high, so every one sits in reset at the operating point (decks start with rst_n low).
-.subckt refmon_tffr clk r o vdd vss
-Nt1p x1 o vdd vdd pmos_lvt l=21n nfin=1 ; input p-latch; 1 fin: at 250 MHz or less speed is no issue
+* static master-slave D flop without reset
+* The master's clocked keeper closes a regenerative loop at clk's rising edge, so a sample taken while d
+* moves resolves to one side or the other within a few ps.
+.subckt refmon_dffn d clk clkb q qn vdd vss
+Nm1n d clkb m vss nmos_lvt l=21n nfin=1 ; master pass gate; 1 fin: nodes under 1 fF
+Nm1p d clk m vdd pmos_lvt l=21n nfin=1 ; master pass gate, pmos half
+Nm2p mb m vdd vdd pmos_lvt l=21n nfin=1 ; master inverter
+Nm2n mb m vss vss nmos_lvt l=21n nfin=1 ; master inverter
+Nm4p mf1 mb vdd vdd pmos_lvt l=21n nfin=1 ; clocked keeper, on while clk is high
+Nm5p m clkb mf1 vdd pmos_lvt l=21n nfin=1 ; keeper clock pmos
+Nm4n m clk mf2 vss nmos_lvt l=21n nfin=1 ; keeper clock nmos
+Nm5n mf2 mb vss vss nmos_lvt l=21n nfin=1 ; keeper nmos
+Ns1n mb clk qn vss nmos_lvt l=21n nfin=1 ; slave pass gate, open while clk is high
+Ns1p mb clkb qn vdd pmos_lvt l=21n nfin=1 ; slave pass gate, pmos half
+Ns2p q qn vdd vdd pmos_lvt l=21n nfin=1 ; output inverter
+Ns2n q qn vss vss nmos_lvt l=21n nfin=1 ; output inverter
+Ns3p sf1 q vdd vdd pmos_lvt l=21n nfin=1 ; slave keeper, on while clk is low
+Ns4p qn clk sf1 vdd pmos_lvt l=21n nfin=1 ; keeper clock pmos
+Ns3n qn clkb sf2 vss nmos_lvt l=21n nfin=1 ; keeper clock nmos
+Ns4n sf2 q vss vss nmos_lvt l=21n nfin=1 ; keeper nmos
+Cw_m m vss {cw}
+Cw_mb mb vss {cw}
+Cw_mf1 mf1 vss {cw}
+Cw_mf2 mf2 vss {cw}
+Cw_sf1 sf1 vss {cw}
+Cw_sf2 sf2 vss {cw}
+.ends refmon_dffn
+
+* edge-triggered D flop of six NAND gates, rising clk, one clock phase
+* No pass gate is transparent around an edge, so a flop whose d depends on its own output cannot step twice.
+.subckt refmon_dffe d clk q qn vdd vss
+Ne1p y1 y4 vdd vdd pmos_lvt l=21n nfin=1 ; y1 = NAND(y4, y2); 1 fin: nodes under 1 fF at 1.1 GHz
+Ne2p y1 y2 vdd vdd pmos_lvt l=21n nfin=1 ; NAND pmos
+Ne1n y1 y4 e1 vss nmos_lvt l=21n nfin=1 ; NAND series nmos
+Ne2n e1 y2 vss vss nmos_lvt l=21n nfin=1 ; NAND series nmos
+Ne3p y2 y1 vdd vdd pmos_lvt l=21n nfin=1 ; y2 = NAND(y1, clk)
+Ne4p y2 clk vdd vdd pmos_lvt l=21n nfin=1 ; NAND pmos
+Ne3n y2 y1 e2 vss nmos_lvt l=21n nfin=1 ; NAND series nmos
+Ne4n e2 clk vss vss nmos_lvt l=21n nfin=1 ; NAND series nmos
+Ne5p y3 y2 vdd vdd pmos_lvt l=21n nfin=1 ; y3 = NAND(y2, clk, y4)
+Ne6p y3 clk vdd vdd pmos_lvt l=21n nfin=1 ; NAND3 pmos
+Ne7p y3 y4 vdd vdd pmos_lvt l=21n nfin=1 ; NAND3 pmos
+Ne5n y3 y2 e3 vss nmos_lvt l=21n nfin=1 ; NAND3 series nmos
+Ne6n e3 clk e4 vss nmos_lvt l=21n nfin=1 ; NAND3 series nmos
+Ne7n e4 y4 vss vss nmos_lvt l=21n nfin=1 ; NAND3 series nmos
+Ne8p y4 y3 vdd vdd pmos_lvt l=21n nfin=1 ; y4 = NAND(y3, d)
+Ne9p y4 d vdd vdd pmos_lvt l=21n nfin=1 ; NAND pmos
+Ne8n y4 y3 e5 vss nmos_lvt l=21n nfin=1 ; NAND series nmos
+Ne9n e5 d vss vss nmos_lvt l=21n nfin=1 ; NAND series nmos
+Neap q y2 vdd vdd pmos_lvt l=21n nfin=1 ; q = NAND(y2, qn)
+Nebp q qn vdd vdd pmos_lvt l=21n nfin=1 ; NAND pmos
+Nean q y2 e6 vss nmos_lvt l=21n nfin=1 ; NAND series nmos
+Nebn e6 qn vss vss nmos_lvt l=21n nfin=1 ; NAND series nmos
+Necp qn q vdd vdd pmos_lvt l=21n nfin=1 ; qn = NAND(q, y3)
+Nedp qn y3 vdd vdd pmos_lvt l=21n nfin=1 ; NAND pmos
+Necn qn q e7 vss nmos_lvt l=21n nfin=1 ; NAND series nmos
+Nedn e7 y3 vss vss nmos_lvt l=21n nfin=1 ; NAND series nmos
+Cw_y1 y1 vss {cw}
+Cw_y2 y2 vss {cw}
+Cw_y3 y3 vss {cw}
+Cw_y4 y4 vss {cw}
+Cw_e1 e1 vss {cw}
+Cw_e2 e2 vss {cw}
+Cw_e3 e3 vss {cw}
+Cw_e4 e4 vss {cw}
+Cw_e5 e5 vss {cw}
+Cw_e6 e6 vss {cw}
+Cw_e7 e7 vss {cw}
+.ends refmon_dffe
+
+* TSPC flop, rising clk, inverting: o = not d; r high holds o low
+.subckt refmon_tspcr d clk r o vdd vss
+Nt1p x1 d vdd vdd pmos_lvt l=21n nfin=1 ; input p-latch; 1 fin: 250 MHz or less
 Nt2p x clk x1 vdd pmos_lvt l=21n nfin=1 ; clocked pmos of the input latch
-Nt1n x o vss vss nmos_lvt l=21n nfin=1 ; input latch pull-down
+Nt1n x d vss vss nmos_lvt l=21n nfin=1 ; input latch pull-down
 Nt3p y clk vdd vdd pmos_lvt l=21n nfin=1 ; precharge while clk is low
 Nt2n y x ym vss nmos_lvt l=21n nfin=1 ; evaluate
 Nt3n ym clk vss vss nmos_lvt l=21n nfin=1 ; clocked foot
 Nt4p op y vdd vdd pmos_lvt l=21n nfin=1 ; output pull-up
-Nt6p o r op vdd pmos_lvt l=21n nfin=1 ; reset: cuts the pull-up while r is high
+Nt6p o r op vdd pmos_lvt l=21n nfin=1 ; reset cuts the pull-up
 Nt4n o clk om vss nmos_lvt l=21n nfin=1 ; clocked output pull-down
 Nt5n om y vss vss nmos_lvt l=21n nfin=1 ; output pull-down
-Nt6n o r vss vss nmos_lvt l=21n nfin=1 ; reset: holds o low while r is high
+Nt6n o r vss vss nmos_lvt l=21n nfin=1 ; reset holds o low
 Cw_x1 x1 vss {cw}
 Cw_x x vss {cw}
 Cw_y y vss {cw}
 Cw_ym ym vss {cw}
 Cw_om om vss {cw}
 Cw_op op vss {cw}
-.ends refmon_tffr
+.ends refmon_tspcr
+
+* TSPC flop, rising clk, inverting: o = not d; rn low holds o high
+.subckt refmon_tspcs d clk rn o vdd vss
+Nt1p x1 d vdd vdd pmos_lvt l=21n nfin=1 ; input p-latch; 1 fin: 250 MHz
+Nt2p x clk x1 vdd pmos_lvt l=21n nfin=1 ; clocked pmos of the input latch
+Nt1n x d vss vss nmos_lvt l=21n nfin=1 ; input latch pull-down
+Nt3p y clk vdd vdd pmos_lvt l=21n nfin=1 ; precharge while clk is low
+Nt2n y x ym vss nmos_lvt l=21n nfin=1 ; evaluate
+Nt3n ym clk vss vss nmos_lvt l=21n nfin=1 ; clocked foot
+Nt4p o y vdd vdd pmos_lvt l=21n nfin=1 ; output pull-up
+Nt6p o rn vdd vdd pmos_lvt l=21n nfin=1 ; reset holds o high
+Nt4n o clk om vss nmos_lvt l=21n nfin=1 ; clocked output pull-down
+Nt5n om y onr vss nmos_lvt l=21n nfin=1 ; output pull-down
+Nt6n onr rn vss vss nmos_lvt l=21n nfin=1 ; reset cuts the pull-down
+Cw_x1 x1 vss {cw}
+Cw_x x vss {cw}
+Cw_y y vss {cw}
+Cw_ym ym vss {cw}
+Cw_om om vss {cw}
+Cw_onr onr vss {cw}
+.ends refmon_tspcs
+
+* TSPC flop, rising clk, inverting: o = not d
+.subckt refmon_tspc d clk o vdd vss
+Nt1p x1 d vdd vdd pmos_lvt l=21n nfin=1 ; input p-latch; 1 fin: 250 MHz
+Nt2p x clk x1 vdd pmos_lvt l=21n nfin=1 ; clocked pmos of the input latch
+Nt1n x d vss vss nmos_lvt l=21n nfin=1 ; input latch pull-down
+Nt3p y clk vdd vdd pmos_lvt l=21n nfin=1 ; precharge while clk is low
+Nt2n y x ym vss nmos_lvt l=21n nfin=1 ; evaluate
+Nt3n ym clk vss vss nmos_lvt l=21n nfin=1 ; clocked foot
+Nt4p o y vdd vdd pmos_lvt l=21n nfin=1 ; output pull-up
+Nt4n o clk om vss nmos_lvt l=21n nfin=1 ; clocked output pull-down
+Nt5n om y vss vss nmos_lvt l=21n nfin=1 ; output pull-down
+Cw_x1 x1 vss {cw}
+Cw_x x vss {cw}
+Cw_y y vss {cw}
+Cw_ym ym vss {cw}
+Cw_om om vss {cw}
+.ends refmon_tspc
 
 .subckt refmon ref fb rst_n clr hold_l gate_l refwin lor fbdead rstb_a hold gate vdd vss
-* --- shared inverters
-Nib1p refb ref vdd vdd pmos_lvt l=21n nfin=2 ; 2 fins: refb clocks 3 flops and the pulse line, about 1 fF (6.7 ps, sizing/inv_delay_tt.csv)
-Nib1n refb ref vss vss nmos_lvt l=21n nfin=2 ; 2 fins, as the pmos
+* invert ref and rst_n
+Nib1p refb ref vdd vdd pmos_lvt l=21n nfin=4 ; 4 fins: refb clocks 9 flops, about 3 fF
+Nib1n refb ref vss vss nmos_lvt l=21n nfin=4 ; as the pmos
 Nir1p rst rst_n vdd vdd pmos_lvt l=21n nfin=1 ; rst = not rst_n; 1 fin: a static level
 Nir1n rst rst_n vss vss nmos_lvt l=21n nfin=1 ; 1 fin
-* --- rstb_a: rst_n released on the second ref rising edge; asserted at once through the NOR
+
+* --- rstb_a: rst_n released on the second ref rising edge, asserted at once
 XFa1 vdd ref refb rst_n qa1 qa1n vdd vss refmon_dff
 XFa2 qa1 ref refb rst_n qa2 qa2n vdd vss refmon_dff
-Nra1p rg qa2n vdd vdd pmos_lvt l=21n nfin=4 ; rstb_a = NOR(qa2n, rst); 4 fins in series pair: rstb_a fans out to four blocks' resets
+Nra1p rg qa2n vdd vdd pmos_lvt l=21n nfin=4 ; rstb_a = NOR(qa2n, rst); 4 fins: fans out to four blocks' resets
 Nra2p rstb_a rst rg vdd pmos_lvt l=21n nfin=4 ; series pmos of the NOR
-Nra1n rstb_a qa2n vss vss nmos_lvt l=21n nfin=2 ; NOR pull-down, 2 fins (parallel pair)
-Nra2n rstb_a rst vss vss nmos_lvt l=21n nfin=2 ; NOR pull-down from rst_n: assertion needs no ref edge
-* --- refwin: ref/64 by six ripple stages, the first on ref's falling edge (clock refb); a free-running
-* divider (its phase is free), held by rst_n so that the operating point is defined
-XW1 refb rst w1 vdd vss refmon_tffr
-XW2 w1 rst w2 vdd vss refmon_tffr
-XW3 w2 rst w3 vdd vss refmon_tffr
-Niw3p w3b w3 vdd vdd pmos_lvt l=21n nfin=1 ; complement clock for the first static stage
+Nra1n rstb_a qa2n vss vss nmos_lvt l=21n nfin=2 ; NOR pull-down
+Nra2n rstb_a rst vss vss nmos_lvt l=21n nfin=2 ; assertion needs no ref edge
+
+* --- refwin: ref/64, six ripple stages from ref's falling edge
+* A free-running divider, held by rst_n so that the operating point is defined.
+XW1 w1 refb rst w1 vdd vss refmon_tspcr
+XW2 w2 w1 rst w2 vdd vss refmon_tspcr
+XW3 w3 w2 rst w3 vdd vss refmon_tspcr
+Niw3p w3b w3 vdd vdd pmos_lvt l=21n nfin=1 ; complement clock for the static stages
 Niw3n w3b w3 vss vss nmos_lvt l=21n nfin=1 ; 1 fin: 31 MHz
+* static below 62.5 MHz: a TSPC node would float over 8 ns
 XW4 w4n w3 w3b rst_n w4 w4n vdd vss refmon_dff
 XW5 w5n w4n w4 rst_n w5 w5n vdd vss refmon_dff
 XW6 w6n w5n w5 rst_n refwin w6n vdd vss refmon_dff
-* --- lor: each ref rising edge charges Ct through Nlsw for a pulse of three inverter delays;
-* Rt drains it; the timer inverter trips at about vdd/2, i.e. Rt Ct ln 2 after the last edge.
-Nlp1p la2 refb vdd vdd pmos_lvt l=21n nfin=1 ; pulse line, 1 fin: about 4 ps a stage (sizing/inv_delay_tt.csv)
-Nlp1n la2 refb vss vss nmos_lvt l=21n nfin=1 ; pulse line
-Nlp2p la3 la2 vdd vdd pmos_lvt l=21n nfin=1 ; pulse line: la3 = not ref, three stages late
-Nlp2n la3 la2 vss vss nmos_lvt l=21n nfin=1 ; pulse line
-Nlg1p lpn ref vdd vdd pmos_lvt l=21n nfin=1 ; lpn = NAND(ref, la3): low for about 12 ps after each ref rising edge
-Nlg2p lpn la3 vdd vdd pmos_lvt l=21n nfin=1 ; NAND pmos
-Nlg1n lpn ref lgx vss nmos_lvt l=21n nfin=2 ; NAND series nmos, 2 fins for a full-depth pulse
-Nlg2n lgx la3 vss vss nmos_lvt l=21n nfin=2 ; NAND series nmos
-Nlsw ct lpn vdd vdd pmos_lvt l=21n nfin=4 ; 4 fins, about 150 uA: refills the 10 fF timer (89 mV drained a period) well within the pulse
-* reset precharge: rst_n low holds Ct full, so after release the timer gives the reference its full 3..8 periods
-* (without it, lor latched at power-on before the reference's first edge and held vctrl at vmid)
-Nlrs ct rst_n vdd vdd pmos_lvt l=21n nfin=1 ; 1 fin: fills 10 fF in under 1 ns; its off leakage is a few % of Rt's current
-Ct ct vss {10f*kc} ; timer capacitor
-Rt ct vss {2.94Meg*kr} ; Rt Ct = 29.4 ns: trips 29.4 ns x ln 2 = 20.4 ns (5.1 periods) after the last edge at tt; the kr kc spread 0.64..1.44 gives 3.3..7.3 periods
-Nltp tmo ct vdd vdd pmos_lvt l=21n nfin=1 ; timer inverter, threshold near vdd/2; 1 fin limits the current while ct ramps through it
-Nltn tmo ct vss vss nmos_lvt l=21n nfin=1 ; timer inverter
-* lor latch: lorb = NOR(tmo, lor); lor = NOR(clr, rst, lorb). clr wins while high; if tmo is still
-* high when clr falls, lor rises again.
+
+* --- lor: two RC timers, one emptied while ref is high, one while it is low
+* A stopped ref, low or high, leaves one of them to charge through Rt toward vdd; its comparator trips at about
+* 0.48 vdd, 0.66 Rt Ct later. Ideal R and C set the time, ratioed to vdd. While ref runs neither rises
+* above 6 % of vdd, so no comparator sees a slow edge.
+Nlsa cta ref vss vss nmos_lvt l=21n nfin=1 ; empties Cta in ref's 2 ns high phase: Ron Cta about 0.4 ns; 1 fin keeps its leakage under 2 % of Rt's current at ff_hot
+Nlsb ctb refb vss vss nmos_lvt l=21n nfin=1 ; empties Ctb in ref's low phase
+Nlra cta rst vss vss nmos_lvt l=21n nfin=1 ; rst_n low holds both timers empty, so they start full-length at release
+Nlrb ctb rst vss vss nmos_lvt l=21n nfin=1 ; as Nlra
+Cta cta vss {40f*kc} ; timer capacitor
+Ctb ctb vss {40f*kc} ; timer capacitor
+Rta vdd cta {684k*kr} ; Rt Ct = 27.4 ns: a ref stopped low trips 3.45 periods after its last edge at ff_cold (kr kc 0.64), 7.1 at ss_hot (1.44)
+Rtb vdd ctb {759k*kr} ; 2 ns of Rt Ct longer than Rta, as Ctb starts at the rising edge: a ref stopped high trips 3.3..7.3 periods
+* comparators: six parallel pairs each average the 20 mV offsets to about 6 mV
+Nca1p tma cta vdd vdd pmos_lvt l=21n nfin=1 ; one of six pmos: threshold 0.48 vdd at every corner
+Nca2p tma cta vdd vdd pmos_lvt l=21n nfin=1 ; averaging pair
+Nca3p tma cta vdd vdd pmos_lvt l=21n nfin=1 ; averaging pair
+Nca4p tma cta vdd vdd pmos_lvt l=21n nfin=1 ; averaging pair
+Nca5p tma cta vdd vdd pmos_lvt l=21n nfin=1 ; averaging pair
+Nca6p tma cta vdd vdd pmos_lvt l=21n nfin=1 ; averaging pair
+Nca1n tma cta vss vss nmos_lvt l=21n nfin=1 ; one of six nmos
+Nca2n tma cta vss vss nmos_lvt l=21n nfin=1 ; averaging pair
+Nca3n tma cta vss vss nmos_lvt l=21n nfin=1 ; averaging pair
+Nca4n tma cta vss vss nmos_lvt l=21n nfin=1 ; averaging pair
+Nca5n tma cta vss vss nmos_lvt l=21n nfin=1 ; averaging pair
+Nca6n tma cta vss vss nmos_lvt l=21n nfin=1 ; averaging pair
+Ncb1p tmb ctb vdd vdd pmos_lvt l=21n nfin=1 ; one of six pmos
+Ncb2p tmb ctb vdd vdd pmos_lvt l=21n nfin=1 ; averaging pair
+Ncb3p tmb ctb vdd vdd pmos_lvt l=21n nfin=1 ; averaging pair
+Ncb4p tmb ctb vdd vdd pmos_lvt l=21n nfin=1 ; averaging pair
+Ncb5p tmb ctb vdd vdd pmos_lvt l=21n nfin=1 ; averaging pair
+Ncb6p tmb ctb vdd vdd pmos_lvt l=21n nfin=1 ; averaging pair
+Ncb1n tmb ctb vss vss nmos_lvt l=21n nfin=1 ; one of six nmos
+Ncb2n tmb ctb vss vss nmos_lvt l=21n nfin=1 ; averaging pair
+Ncb3n tmb ctb vss vss nmos_lvt l=21n nfin=1 ; averaging pair
+Ncb4n tmb ctb vss vss nmos_lvt l=21n nfin=1 ; averaging pair
+Ncb5n tmb ctb vss vss nmos_lvt l=21n nfin=1 ; averaging pair
+Ncb6n tmb ctb vss vss nmos_lvt l=21n nfin=1 ; averaging pair
+* slow the comparators' outputs to about 50 ps edges: ngspice stalls when the lor latch flips within one long step
+Cfa tma vss {2f*kc} ; output filter
+Cfb tmb vss {2f*kc} ; output filter
+Ntm1p tmo tma vdd vdd pmos_lvt l=21n nfin=1 ; tmo = NAND(tma, tmb): high once either timer has run out
+Ntm2p tmo tmb vdd vdd pmos_lvt l=21n nfin=1 ; NAND pmos
+Ntm1n tmo tma tmx vss nmos_lvt l=21n nfin=1 ; NAND series nmos
+Ntm2n tmx tmb vss vss nmos_lvt l=21n nfin=1 ; NAND series nmos
+* lor latch: lorb = NOR(tmo, lor); lor = NOR(clr, rst, lorb)
+* clr wins while high; if tmo is still high when clr falls, lor rises again.
 Nlk1p lk1 tmo vdd vdd pmos_lvt l=21n nfin=1 ; NOR2 series pmos
 Nlk2p lorb lor lk1 vdd pmos_lvt l=21n nfin=1 ; NOR2 series pmos
 Nlk1n lorb tmo vss vss nmos_lvt l=21n nfin=1 ; NOR2 pull-down
@@ -118,56 +242,71 @@ Nlk5p lor lorb lk3 vdd pmos_lvt l=21n nfin=1 ; NOR3 series pmos
 Nlk3n lor clr vss vss nmos_lvt l=21n nfin=1 ; NOR3 pull-down
 Nlk4n lor rst vss vss nmos_lvt l=21n nfin=1 ; NOR3 pull-down
 Nlk5n lor lorb vss vss nmos_lvt l=21n nfin=1 ; NOR3 pull-down
-* --- fbdead. fb's rising edge sets the fb-seen latch X (a NAND latch, set by a 3-stage pulse);
-* Z = not X, sampled on each ref rising edge (TSPC, rst clears it to 0 = seen). Z = 0 clears X and
-* holds the counter at 000; while Z = 1 (released just after a rising edge) the counter steps down
-* on each ref falling edge, 000 -> 111 -> ... -> 001 after 7 steps: the falling edge after the 8th ref
-* edge with no fb edge; count 001 sets the fbdead latch.
-Nfp1p fbb fb vdd vdd pmos_lvt l=21n nfin=1 ; pulse line, 1 fin
-Nfp1n fbb fb vss vss nmos_lvt l=21n nfin=1 ; pulse line
-Nfp2p fb2 fbb vdd vdd pmos_lvt l=21n nfin=1 ; pulse line
-Nfp2n fb2 fbb vss vss nmos_lvt l=21n nfin=1 ; pulse line
-Nfp3p fb3 fb2 vdd vdd pmos_lvt l=21n nfin=1 ; pulse line: fb3 = not fb, three stages late
-Nfp3n fb3 fb2 vss vss nmos_lvt l=21n nfin=1 ; pulse line
-Nfg1p fpn fb vdd vdd pmos_lvt l=21n nfin=1 ; fpn = NAND(fb, fb3): low for about 12 ps after each fb rising edge
-Nfg2p fpn fb3 vdd vdd pmos_lvt l=21n nfin=1 ; NAND pmos
-Nfg1n fpn fb fgx vss nmos_lvt l=21n nfin=2 ; NAND series nmos, 2 fins for a full-depth pulse
-Nfg2n fgx fb3 vss vss nmos_lvt l=21n nfin=2 ; NAND series nmos
-* X = NAND(fpn, xb); xb = NAND(z, X)
-Nfx1p fx fpn vdd vdd pmos_lvt l=21n nfin=2 ; set side, 2 fins: X must flip within the 12 ps pulse
-Nfx2p fx fxb vdd vdd pmos_lvt l=21n nfin=1 ; latch pmos
-Nfx1n fx fpn fxm vss nmos_lvt l=21n nfin=1 ; latch series nmos
-Nfx2n fxm fxb vss vss nmos_lvt l=21n nfin=1 ; latch series nmos
-Nfy1p fxb z vdd vdd pmos_lvt l=21n nfin=1 ; clear side: z low clears X
-Nfy2p fxb fx vdd vdd pmos_lvt l=21n nfin=1 ; latch pmos
-Nfy1n fxb z fym vss nmos_lvt l=21n nfin=1 ; latch series nmos
-Nfy2n fym fx vss vss nmos_lvt l=21n nfin=2 ; latch series nmos, 2 fins: pulls fxb down fast once X rises
-* Z: TSPC on ref's rising edge, D = X, output z = not X; rst forces z low
-Nfz1p zx1 fx vdd vdd pmos_lvt l=21n nfin=1 ; input p-latch
-Nfz2p zx ref zx1 vdd pmos_lvt l=21n nfin=1 ; clocked pmos
-Nfz1n zx fx vss vss nmos_lvt l=21n nfin=1 ; input latch pull-down
-Nfz3p zy ref vdd vdd pmos_lvt l=21n nfin=1 ; precharge
-Nfz2n zy zx zym vss nmos_lvt l=21n nfin=1 ; evaluate
-Nfz3n zym ref vss vss nmos_lvt l=21n nfin=1 ; clocked foot
-Nfz4p zp zy vdd vdd pmos_lvt l=21n nfin=1 ; output pull-up
-Nfz5p z rst zp vdd pmos_lvt l=21n nfin=1 ; reset: cuts the pull-up while rst is high
-Nfz4n z ref zm vss nmos_lvt l=21n nfin=1 ; clocked output pull-down
-Nfz5n zm zy vss vss nmos_lvt l=21n nfin=1 ; output pull-down
-Nfz6n z rst vss vss nmos_lvt l=21n nfin=1 ; reset: holds z low while rst is high
-* counter: three TSPC stages held at 000 while zb is high, the first on ref's falling edge
-Nzbp zb z vdd vdd pmos_lvt l=21n nfin=1 ; zb = not z, the counter's reset; 1 fin
-Nzbn zb z vss vss nmos_lvt l=21n nfin=1 ; 1 fin
-XC1 refb zb c1 vdd vss refmon_tffr
-XC2 c1 zb c2 vdd vss refmon_tffr
-XC3 c2 zb c3 vdd vss refmon_tffr
-Nc1bp c1b c1 vdd vdd pmos_lvt l=21n nfin=1 ; c1b = not c1, for the decode
-Nc1bn c1b c1 vss vss nmos_lvt l=21n nfin=1 ; 1 fin
-Nfd1p fd1 c1b vdd vdd pmos_lvt l=21n nfin=1 ; fset = NOR3(c1b, c2, c3): count 001
-Nfd2p fd2 c2 fd1 vdd pmos_lvt l=21n nfin=1 ; NOR3 series pmos
-Nfd3p fset c3 fd2 vdd pmos_lvt l=21n nfin=1 ; NOR3 series pmos
-Nfd1n fset c1b vss vss nmos_lvt l=21n nfin=1 ; NOR3 pull-down
-Nfd2n fset c2 vss vss nmos_lvt l=21n nfin=1 ; NOR3 pull-down
-Nfd3n fset c3 vss vss nmos_lvt l=21n nfin=1 ; NOR3 pull-down
+
+* --- fbdead: a mod-6 Johnson count of fb edges, sampled on ref, unchanged for 8 samples
+* Each fb edge changes exactly one bit, so a sample taken while a bit moves reads the old or the new count and
+* costs at most one sample. Mod 6 aliases only at fb = 6 x ref (1.5 GHz), past the ring's clamp over 12.
+* count fb: j1 <- not j3, j2 <- j1 and (j2 or not j3), j3 <- j2
+* The j2 term sends the two states outside the count (010, 101) back into it within two fb edges.
+XJ1 j3n fb j1 j1n vdd vss refmon_dffe
+XJ2 j2d fb j2n j2 vdd vss refmon_dffe
+XJ3 j2 fb j3 j3n vdd vss refmon_dffe
+Nja1p j2d j1 vdd vdd pmos_lvt l=21n nfin=1 ; j2d = OAI21(j1; j2, j3n), the flop stores not j2
+Nja2p j2d j2 ja vdd pmos_lvt l=21n nfin=1 ; OAI series pmos
+Nja3p ja j3n vdd vdd pmos_lvt l=21n nfin=1 ; OAI series pmos
+Nja1n j2d j1 jb vss nmos_lvt l=21n nfin=1 ; OAI series nmos
+Nja2n jb j2 vss vss nmos_lvt l=21n nfin=1 ; OAI parallel nmos
+Nja3n jb j3n vss vss nmos_lvt l=21n nfin=1 ; OAI parallel nmos
+* sample the count on ref (static flops, regenerative), keep the previous sample (TSPC, inverting)
+XS1 j1 ref refb s1 s1n vdd vss refmon_dffn
+XS2 j2 ref refb s2 s2n vdd vss refmon_dffn
+XS3 j3 ref refb s3 s3n vdd vss refmon_dffn
+XP1 s1 ref p1n vdd vss refmon_tspc
+XP2 s2 ref p2n vdd vss refmon_tspc
+XP3 s3 ref p3n vdd vss refmon_tspc
+Np1p p1 p1n vdd vdd pmos_lvt l=21n nfin=1 ; p1 = previous s1; 1 fin
+Np1n p1 p1n vss vss nmos_lvt l=21n nfin=1 ; 1 fin
+Np2p p2 p2n vdd vdd pmos_lvt l=21n nfin=1 ; p2 = previous s2
+Np2n p2 p2n vss vss nmos_lvt l=21n nfin=1 ; 1 fin
+Np3p p3 p3n vdd vdd pmos_lvt l=21n nfin=1 ; p3 = previous s3
+Np3n p3 p3n vss vss nmos_lvt l=21n nfin=1 ; 1 fin
+* compare: x = s xor p, a pass-gate mux of s and s1n
+Nx1an x1 p1n s1 vss nmos_lvt l=21n nfin=1 ; passes s1 while p1 = 0
+Nx1ap x1 p1 s1 vdd pmos_lvt l=21n nfin=1 ; pmos half
+Nx1bn x1 p1 s1n vss nmos_lvt l=21n nfin=1 ; passes s1n while p1 = 1
+Nx1bp x1 p1n s1n vdd pmos_lvt l=21n nfin=1 ; pmos half
+Nx2an x2 p2n s2 vss nmos_lvt l=21n nfin=1 ; passes s2 while p2 = 0
+Nx2ap x2 p2 s2 vdd pmos_lvt l=21n nfin=1 ; pmos half
+Nx2bn x2 p2 s2n vss nmos_lvt l=21n nfin=1 ; passes s2n while p2 = 1
+Nx2bp x2 p2n s2n vdd pmos_lvt l=21n nfin=1 ; pmos half
+Nx3an x3 p3n s3 vss nmos_lvt l=21n nfin=1 ; passes s3 while p3 = 0
+Nx3ap x3 p3 s3 vdd pmos_lvt l=21n nfin=1 ; pmos half
+Nx3bn x3 p3 s3n vss nmos_lvt l=21n nfin=1 ; passes s3n while p3 = 1
+Nx3bp x3 p3n s3n vdd pmos_lvt l=21n nfin=1 ; pmos half
+* chn = NOR4(x1, x2, x3, rst); ch = not chn clears the counter
+Nch1p cg1 x1 vdd vdd pmos_lvt l=21n nfin=1 ; NOR4 series pmos: settles within a period, speed is no issue
+Nch2p cg2 x2 cg1 vdd pmos_lvt l=21n nfin=1 ; NOR4 series pmos
+Nch3p cg3 x3 cg2 vdd pmos_lvt l=21n nfin=1 ; NOR4 series pmos
+Nch4p chn rst cg3 vdd pmos_lvt l=21n nfin=1 ; NOR4 series pmos
+Nch1n chn x1 vss vss nmos_lvt l=21n nfin=1 ; NOR4 pull-down
+Nch2n chn x2 vss vss nmos_lvt l=21n nfin=1 ; NOR4 pull-down
+Nch3n chn x3 vss vss nmos_lvt l=21n nfin=1 ; NOR4 pull-down
+Nch4n chn rst vss vss nmos_lvt l=21n nfin=1 ; NOR4 pull-down: rst holds the counter
+Nchip ch chn vdd vdd pmos_lvt l=21n nfin=1 ; ch = not chn; 1 fin: two reset gates
+Nchin ch chn vss vss nmos_lvt l=21n nfin=1 ; 1 fin
+* count ref's falling edges while ch = 0: a 4-bit Johnson count, one bit a step, so the decode has no glitch
+* Flops are inverting; k2 and k4 hold the complement, so ch sets the state 0000 as k = 0101.
+XK1 k4n refb ch k1 vdd vss refmon_tspcr
+XK2 k1 refb chn k2 vdd vss refmon_tspcs
+XK3 k2 refb ch k3 vdd vss refmon_tspcr
+XK4 k3 refb chn k4 vdd vss refmon_tspcs
+Nk4p k4n k4 vdd vdd pmos_lvt l=21n nfin=1 ; k4n = not k4, the Johnson feedback
+Nk4n k4n k4 vss vss nmos_lvt l=21n nfin=1 ; 1 fin
+* fset = NOR(k3, k4): the 7th step, only state 0001 has both low
+Nfd1p fd1 k3 vdd vdd pmos_lvt l=21n nfin=1 ; NOR2 series pmos
+Nfd2p fset k4 fd1 vdd pmos_lvt l=21n nfin=1 ; NOR2 series pmos
+Nfd1n fset k3 vss vss nmos_lvt l=21n nfin=1 ; NOR2 pull-down
+Nfd2n fset k4 vss vss nmos_lvt l=21n nfin=1 ; NOR2 pull-down
 * fbdead latch: fdb = NOR(fset, fbdead); fbdead = NOR(clr, rst, fdb)
 Nfk1p fk1 fset vdd vdd pmos_lvt l=21n nfin=1 ; NOR2 series pmos
 Nfk2p fdb fbdead fk1 vdd pmos_lvt l=21n nfin=1 ; NOR2 series pmos
@@ -179,6 +318,7 @@ Nfk5p fbdead fdb fk3 vdd pmos_lvt l=21n nfin=1 ; NOR3 series pmos
 Nfk3n fbdead clr vss vss nmos_lvt l=21n nfin=1 ; NOR3 pull-down
 Nfk4n fbdead rst vss vss nmos_lvt l=21n nfin=1 ; NOR3 pull-down
 Nfk5n fbdead fdb vss vss nmos_lvt l=21n nfin=1 ; NOR3 pull-down
+
 * --- hold = not NOR(hold_l, lor, fbdead); gate = NOR(not gate_l, lor, fbdead)
 Nh1p h1 hold_l vdd vdd pmos_lvt l=21n nfin=1 ; NOR3 series pmos
 Nh2p h2 lor h1 vdd pmos_lvt l=21n nfin=1 ; NOR3 series pmos
@@ -186,16 +326,17 @@ Nh3p hn fbdead h2 vdd pmos_lvt l=21n nfin=1 ; NOR3 series pmos
 Nh1n hn hold_l vss vss nmos_lvt l=21n nfin=1 ; NOR3 pull-down
 Nh2n hn lor vss vss nmos_lvt l=21n nfin=1 ; NOR3 pull-down
 Nh3n hn fbdead vss vss nmos_lvt l=21n nfin=1 ; NOR3 pull-down
-Nh4p hold hn vdd vdd pmos_lvt l=21n nfin=2 ; output, 2 fins: hold drives the pump's switches (a few fF)
+Nh4p hold hn vdd vdd pmos_lvt l=21n nfin=2 ; 2 fins: hold drives the pump's switches, about 22 fins of gate
 Nh4n hold hn vss vss nmos_lvt l=21n nfin=2 ; output
 Ng0p glb gate_l vdd vdd pmos_lvt l=21n nfin=1 ; glb = not gate_l
 Ng0n glb gate_l vss vss nmos_lvt l=21n nfin=1 ; 1 fin
-Ng1p g1 glb vdd vdd pmos_lvt l=21n nfin=2 ; NOR3 series pmos, 2 fins: gate is an output (postdiv's synchroniser)
+Ng1p g1 glb vdd vdd pmos_lvt l=21n nfin=2 ; NOR3 series pmos, 2 fins: gate drives postdiv's synchroniser
 Ng2p g2 lor g1 vdd pmos_lvt l=21n nfin=2 ; NOR3 series pmos
 Ng3p gate fbdead g2 vdd pmos_lvt l=21n nfin=2 ; NOR3 series pmos
 Ng1n gate glb vss vss nmos_lvt l=21n nfin=1 ; NOR3 pull-down
 Ng2n gate lor vss vss nmos_lvt l=21n nfin=1 ; NOR3 pull-down
 Ng3n gate fbdead vss vss nmos_lvt l=21n nfin=1 ; NOR3 pull-down
+
 * --- wire loads, one a local net
 Cw_refb refb vss {cw}
 Cw_rst rst vss {cw}
@@ -213,39 +354,51 @@ Cw_w4n w4n vss {cw}
 Cw_w5 w5 vss {cw}
 Cw_w5n w5n vss {cw}
 Cw_w6n w6n vss {cw}
-Cw_la2 la2 vss {cw}
-Cw_la3 la3 vss {cw}
-Cw_lpn lpn vss {cw}
-Cw_lgx lgx vss {cw}
-Cw_ct ct vss {cw}
+Cw_cta cta vss {cw}
+Cw_ctb ctb vss {cw}
+Cw_tma tma vss {cw}
+Cw_tmb tmb vss {cw}
+Cw_tmx tmx vss {cw}
 Cw_tmo tmo vss {cw}
 Cw_lk1 lk1 vss {cw}
 Cw_lorb lorb vss {cw}
 Cw_lk2 lk2 vss {cw}
 Cw_lk3 lk3 vss {cw}
-Cw_fbb fbb vss {cw}
-Cw_fb2 fb2 vss {cw}
-Cw_fb3 fb3 vss {cw}
-Cw_fpn fpn vss {cw}
-Cw_fgx fgx vss {cw}
-Cw_fx fx vss {cw}
-Cw_fxb fxb vss {cw}
-Cw_fxm fxm vss {cw}
-Cw_fym fym vss {cw}
-Cw_zx1 zx1 vss {cw}
-Cw_zx zx vss {cw}
-Cw_zy zy vss {cw}
-Cw_zym zym vss {cw}
-Cw_zp zp vss {cw}
-Cw_zm zm vss {cw}
-Cw_z z vss {cw}
-Cw_zb zb vss {cw}
-Cw_c1 c1 vss {cw}
-Cw_c1b c1b vss {cw}
-Cw_c2 c2 vss {cw}
-Cw_c3 c3 vss {cw}
+Cw_j1 j1 vss {cw}
+Cw_j1n j1n vss {cw}
+Cw_j2 j2 vss {cw}
+Cw_j2n j2n vss {cw}
+Cw_j2d j2d vss {cw}
+Cw_j3 j3 vss {cw}
+Cw_j3n j3n vss {cw}
+Cw_ja ja vss {cw}
+Cw_jb jb vss {cw}
+Cw_s1 s1 vss {cw}
+Cw_s1n s1n vss {cw}
+Cw_s2 s2 vss {cw}
+Cw_s2n s2n vss {cw}
+Cw_s3 s3 vss {cw}
+Cw_s3n s3n vss {cw}
+Cw_p1 p1 vss {cw}
+Cw_p1n p1n vss {cw}
+Cw_p2 p2 vss {cw}
+Cw_p2n p2n vss {cw}
+Cw_p3 p3 vss {cw}
+Cw_p3n p3n vss {cw}
+Cw_x1 x1 vss {cw}
+Cw_x2 x2 vss {cw}
+Cw_x3 x3 vss {cw}
+Cw_cg1 cg1 vss {cw}
+Cw_cg2 cg2 vss {cw}
+Cw_cg3 cg3 vss {cw}
+Cw_chn chn vss {cw}
+Cw_ch ch vss {cw}
+Cw_k1 k1 vss {cw}
+Cw_k2 k2 vss {cw}
+Cw_k3 k3 vss {cw}
+Cw_k4 k4 vss {cw}
+Cw_k4n k4n vss {cw}
 Cw_fd1 fd1 vss {cw}
-Cw_fd2 fd2 vss {cw}
 Cw_fset fset vss {cw}
 Cw_fk1 fk1 vss {cw}
 Cw_fdb fdb vss {cw}

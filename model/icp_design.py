@@ -23,7 +23,8 @@ def read_rows(folder):
     found = {}
     for row in csv.DictReader(path.open()):
         if row["band"] in ("", "None"):
-            raise ValueError(f"{path}: N = {row['N']} has no band")
+            print(f"{path}: N = {row['N']} has no band; left out", file=sys.stderr)
+            continue
         found[int(row["N"])] = (int(row["band"]), float(row["vctrl"]), float(row["kvco"]),
                                 [float(row[f"icp{c}"]) for c in range(8)])
     return found

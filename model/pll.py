@@ -55,6 +55,8 @@ FBDEAD_EDGES = 8         # refmon: reference edges with no fb edge
 REFWIN_HALF = 32         # refmon: refwin is ref/64
 FB_WAIT_PERIODS = 16     # next_fb gives up after this many reference periods
 GRID = 25e-12            # integration grid of the oscillator's phase, s
+PUMP_STEP = 100e-12      # longest segment with the pump on, s, so its current follows vctrl near a rail
+HEADROOM = 0.1           # V from a rail over which the pump's current falls to zero
 
 
 @dataclass
@@ -375,9 +377,11 @@ class Loop:
 
     def _current(self):
         # pump: +Icp while up alone, -Icp while dn alone, cut off by hold
-        if self.hold:
+        if self.hold or self.up == self.dn:
             return 0.0
-        return self.p.icp_amps[self.icp] * (self.up - self.dn)
+        # each side's current falls to zero over the last HEADROOM volts before its rail
+        room = (self.p.vdd - self.v2) if self.up else self.v2
+        return self.p.icp_amps[self.icp] * (self.up - self.dn) * min(1.0, max(0.0, room / HEADROOM))
 
     def _advance(self, t_end):
         """Integrate to t_end; stop early at an fb edge and return its time, else None."""
@@ -455,6 +459,8 @@ class Loop:
             t_lor = max(self.t_last_ref, self.t_clr) + LOR_PERIODS * self.T if not self.lor else math.inf
             events = [(self.t_ref, "ref"), (self.t_fall, "fall"), (self.t_rst, "reset"), (t_lor, "lor"),
                       (deadline, "deadline")]
+            if self.up != self.dn and not self.hold and self.forced is None:
+                events.append((self.t + PUMP_STEP, "step"))
             t_next, kind = min(events, key=lambda event: event[0])
             if self._advance(t_next) is not None:
                 self._on_fb()
@@ -467,7 +473,7 @@ class Loop:
                 self._on_reset()
             elif kind == "lor":
                 self.lor = 1
-            else:
+            elif kind == "deadline":
                 return self._seen(True)
 
 

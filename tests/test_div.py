@@ -77,23 +77,32 @@ def test_settings_cover_every_ratio():
 def test_right_divider_gives_no_error(low):
     result = div.judge(low, ideal_table(low, heal_at=low.kick_at + 40e-12), VDD)
     assert result["errors"] == 0 and result["runts"] == 0
-    assert result["by_rate"] == {div.LOW_GHZ: True, div.HIGH_GHZ: True}
+    assert result["by_rate"] == {div.LOW_GHZ: True}
     assert result["flagged"] == 1 and result["false_flags"] == 0 and result["pout_wrong"] == 0
 
 
 def test_doubled_cycle_is_caught(low):
-    # one pout cycle of 8 clocks in place of 4 (a divider dividing by twice its ratio there)
-    first_fb = div.loads_and_moduli(low.settings, 0, 64)[0][0]
-    result = div.judge(low, ideal_table(low, stretch=(first_fb + 1, 4), heal_at=low.kick_at + 40e-12), VDD)
+    # one pout cycle of 8 clocks in place of 4 in the lead-in (a divider dividing by twice its ratio there)
+    result = div.judge(low, ideal_table(low, stretch=(0, 4), heal_at=low.kick_at + 40e-12), VDD)
     assert result["errors"] >= 1
     assert result["by_rate"][div.LOW_GHZ] is False
-    assert result["pout_wrong"] >= 1
 
 
 def test_one_clock_short_is_caught(low):
-    first_fb = div.loads_and_moduli(low.settings, 0, 64)[0][0]
-    result = div.judge(low, ideal_table(low, stretch=(first_fb + 2, -1), heal_at=low.kick_at + 40e-12), VDD)
+    result = div.judge(low, ideal_table(low, stretch=(0, -1), heal_at=low.kick_at + 40e-12), VDD)
     assert result["errors"] >= 1
+
+
+def test_kicked_cycle_counts_for_heal_only(low):
+    # the cycle that the kick upsets: judged by heal_repair, not div_errors
+    kicked = div.loads_and_moduli(low.settings, 0, 64)[0][0] + 1
+    result = div.judge(low, ideal_table(low, stretch=(kicked, 1), heal_at=low.kick_at + 40e-12), VDD)
+    assert result["pout_wrong"] == 1 and result["errors"] == 0
+    # a wrong cycle past the heal window counts for both (P = 5, so the window ends inside the period)
+    long = div.low_deck(6, VDD)
+    late = div.loads_and_moduli(long.settings, 0, 64)[0][0] + 1 + div.HEAL_CYCLES
+    result = div.judge(long, ideal_table(long, stretch=(late, 1), heal_at=long.kick_at + 40e-12), VDD)
+    assert result["pout_wrong"] == 1 and result["errors"] >= 1
 
 
 def test_runts_on_fb():
@@ -116,11 +125,11 @@ def test_runts_on_fb():
 
 def test_runt_counts_as_error(low):
     # below vdd/2: counted as a runt
-    table = ideal_table(low, extra_fb=(low.release + 20e-9, 1.2e-9, 0.3), heal_at=low.kick_at + 40e-12)
+    table = ideal_table(low, extra_fb=(low.rise[low.fb_clk[0] + 7], 1.2e-9, 0.3), heal_at=low.kick_at + 40e-12)
     result = div.judge(low, table, VDD)
     assert result["runts"] == 1 and result["errors"] == 1
     # the second review's runt, 0.47 V of 0.735 V for 1.2 ns: it crosses vdd/2, so it splits an fb period
-    table = ideal_table(low, extra_fb=(low.release + 20e-9, 1.2e-9, 0.47 * VDD / 0.735),
+    table = ideal_table(low, extra_fb=(low.rise[low.fb_clk[0] + 7], 1.2e-9, 0.47 * VDD / 0.735),
                         heal_at=low.kick_at + 40e-12)
     result = div.judge(low, table, VDD)
     assert result["errors"] >= 2 and result["by_rate"][div.LOW_GHZ] is False

@@ -206,7 +206,7 @@ def cycles_table(early=+1, late=-1, n_list=None, current=-5e-3, vdd=0.7):
         return v
     ref, fb, osc = square(ref_edges, 2e-9), square(fb_edges, 0.6e-9), square(osc_edges, T_OSC / 2)
     cap = np.full_like(t, 0.38)
-    half = ref_edges[6] - 0.3e-9
+    half = ref_edges[6] - 0.3e-9             # the early half's end, as the measurement takes it
     cap += np.where(t < half, early * 1e-3 * (t - t[0]) / (half - t[0]), early * 1e-3)
     cap += np.where(t > half, late * 1e-3 * (t - half) / (t[-1] - half), 0.0)
     columns = [ref, fb, osc, cap, cap, np.full_like(t, current), np.full_like(t, vdd), np.zeros_like(t)]
@@ -217,7 +217,7 @@ def cycles_table(early=+1, late=-1, n_list=None, current=-5e-3, vdd=0.7):
 
 
 def test_cycles_of_a_right_loop():
-    figures = loop.analyse_cycles(cycles_table(), 0.7, 4e9)
+    figures = loop.analyse_cycles(cycles_table(), 0.7, 4e9, 10e-12, 0.3e-12)
     assert figures["count_errors"] == 0
     assert figures["sign_ok"] == 1
     assert figures["power_mw"] == pytest.approx(3.5, rel=1e-6)
@@ -225,19 +225,20 @@ def test_cycles_of_a_right_loop():
 
 
 def test_cycles_catch_a_wrong_count_and_a_wrong_sign():
-    figures = loop.analyse_cycles(cycles_table(early=-1, late=+1, n_list=[24, 24, 25] + [24] * 8), 0.7, 4e9)
+    figures = loop.analyse_cycles(cycles_table(early=-1, late=+1, n_list=[24, 24, 25] + [24] * 8), 0.7, 4e9,
+                                 10e-12, 0.3e-12)
     assert figures["count_errors"] == 1
     assert figures["sign_ok"] == 0
 
 
 def test_cycles_table_garbled_or_missing_fails():
     with pytest.raises(measure.MeasureError):
-        loop.cycles_figures(CASES / "loop_cycles_garbled.dat", 0.7, 4e9)
+        loop.cycles_figures(CASES / "loop_cycles_garbled.dat", 0.7, 4e9, 10e-12, 0.3e-12)
     with pytest.raises(measure.MeasureError):
-        loop.cycles_figures(CASES / "no_such_cycles.dat", 0.7, 4e9)
+        loop.cycles_figures(CASES / "no_such_cycles.dat", 0.7, 4e9, 10e-12, 0.3e-12)
 
 
 def test_cycles_table_with_too_few_edges_fails():
     table = cycles_table()[: 20000]
     with pytest.raises(measure.MeasureError):
-        loop.analyse_cycles(table, 0.7, 4e9)
+        loop.analyse_cycles(table, 0.7, 4e9, 10e-12, 0.3e-12)

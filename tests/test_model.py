@@ -127,6 +127,16 @@ def test_worst_seed_with_a_missing_figure_is_nan():
         bench.worst_seed({}, larger_is_worse=False)
 
 
+# read the settled vctrl and Kvco off a pair of points
+def test_chord_of_a_known_line():
+    vctrl, kvco = bench.chord(((0.30, 5.8e9), (0.38, 6.2e9)), 24)
+    assert kvco == pytest.approx(5.0e9)
+    assert vctrl == pytest.approx(0.34)
+    swapped, _ = bench.chord(((0.38, 6.2e9), (0.30, 5.8e9)), 24)
+    assert swapped == pytest.approx(0.34)
+    assert bench.chord(((0.30, 5.8e9), (0.38, 6.2e9)), 12)[0] < 0
+
+
 # parse the icp table and the package
 def test_icp_table_of_the_project():
     codes = pll.read_icp_table()
@@ -189,3 +199,11 @@ def test_lost_reference_holds_and_relocks():
     params = make()
     t, band = pll.returning_reference(params, 11, 24)
     assert band == 11 and t < 5e-6
+
+
+def test_vctrl_stays_between_the_rails():
+    params = make()
+    loop = pll.Loop(params, vctrl=0.35, band=0, icp=7, hold_l=0)
+    seen = [loop.next_fb() for _ in range(200)]
+    assert max(s["vctrl"] for s in seen) <= 0.7 + 1e-6
+    assert seen[-1]["vhi"] == 1

@@ -1,0 +1,153 @@
+"""Tests of the reference monitor benches' measurements."""
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+import refmon  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+VDD = 0.7
+T = refmon.T
+
+
+def square(edges_up, width, end, step=5e-12, slew=10e-12):
+    """A 0..VDD waveform rising at each of edges_up for `width` seconds, sampled every `step`."""
+    t = np.arange(0, end, step)
+    v = np.zeros_like(t)
+    for up in edges_up:
+        v = np.maximum(v, np.clip((t - up) / slew, 0, 1) * np.clip((up + width - t) / slew + 1, 0, 1))
+    return t, v * VDD
+
+
+# ----- trip periods from edge times
+
+def test_fbdead_eight_empty_edges():
+    ref = 1e-9 + T * np.arange(40)
+    fb_last = ref[10] + 1e-12                 # just after edge 10: edges 11.. are empty
+    trip = ref[11] + 7.5 * T                  # the counter's 7th falling edge
+    assert refmon.edges_after(ref, fb_last, trip) == 8
+
+
+def test_fbdead_edge_count_sees_a_late_sample():
+    ref = 1e-9 + T * np.arange(40)
+    fb_last = ref[11] - 1e-12                 # just before edge 11, sampled one edge late
+    trip = ref[12] + 7.5 * T
+    assert refmon.edges_after(ref, fb_last, trip) == 9
+
+
+def test_fbdead_count_scales_with_the_period():
+    ref = 1e-9 + 2 * T * np.arange(40)        # a reference twice as slow halves the count
+    assert refmon.edges_after(ref, ref[10] + 1e-12, ref[10] + 34e-9) == 4
+
+
+def test_trip_before_the_last_edge_fails():
+    ref = 1e-9 + T * np.arange(40)
+    with pytest.raises(measure.MeasureError):
+        refmon.edges_after(ref, ref[20], ref[19])
+    with pytest.raises(measure.MeasureError):
+        refmon.periods_since(30e-9, 29e-9)
+
+
+def test_lor_periods():
+    assert refmon.periods_since(29e-9, 29e-9 + 5.5 * T) == pytest.approx(5.5)
+    assert refmon.periods_since(29e-9, 29e-9 + 5.5 * T, period=2 * T) == pytest.approx(2.75)
+
+
+def test_rising_and_falling_are_not_swapped():
+    t, v = square([1e-9, 5e-9], 2e-9, 8e-9)
+    up, down = refmon.rising(t, v, VDD), refmon.falling(t, v, VDD)
+    assert up == pytest.approx([1.005e-9, 5.005e-9], abs=1e-12)
+    assert down == pytest.approx([3.005e-9, 7.005e-9], abs=1e-12)
+
+
+def test_timer_figure_known_answer():
+    ref = [1e-9 + k * T for k in range(8)]
+    t, r = square(ref, T / 2, 80e-9)
+    _, lor = square([ref[-1] + 5.25 * T], 50e-9, 80e-9)
+    w = {"ref": r, "lor": lor}
+    assert refmon.timer_figure(t, w, VDD, ref[-1]) == pytest.approx(5.25, abs=0.01)
+
+
+def test_timer_figure_early_or_missing_lor_is_nan():
+    ref = [1e-9 + k * T for k in range(8)]
+    t, r = square(ref, T / 2, 80e-9)
+    _, early = square([20e-9], 60e-9, 80e-9)
+    assert math.isnan(refmon.timer_figure(t, {"ref": r, "lor": early}, VDD, ref[-1]))
+    assert math.isnan(refmon.timer_figure(t, {"ref": r, "lor": np.zeros_like(t)}, VDD, ref[-1]))
+
+
+# ----- worst of seeds
+
+def test_worst_in_both_orders():
+    assert measure.worst([7.1, 7.9, 6.5]) == 7.9
+    assert measure.worst([6.5, 7.9, 7.1]) == 7.9
+    assert measure.worst([3.4, 3.2, 3.9], larger_is_worse=False) == 3.2
+    assert measure.worst([3.9, 3.2, 3.4], larger_is_worse=False) == 3.2
+
+
+def test_worst_with_a_missing_seed_is_nan():
+    assert math.isnan(measure.worst([5.0, math.nan, 6.0]))
+    assert math.isnan(measure.worst([5.0, None]))
+
+
+# ----- refwin and the sweep's pairing
+
+def test_refwin_known_answer():
+    ref = [1e-9 + k * T for k in range(200)]
+    t, r = square(ref, T / 2, 200 * T, step=20e-12)
+    falls = [x + T / 2 + 30e-12 for x in ref]
+    _, win = square(falls[10:200:64], 32 * T, 200 * T, step=20e-12)
+    assert refmon.refwin_errors(t, win, r, VDD) == 0
+    _, half = square(falls[10:200:32], 16 * T, 200 * T, step=20e-12)
+    assert refmon.refwin_errors(t, half, r, VDD) > 0
+
+
+def test_pin_offsets_sign():
+    ref = 1e-9 + T * np.arange(10)
+    fb = ref + 5e-12
+    assert refmon.pin_offsets(ref, fb, 0, 1) == pytest.approx(np.full(10, 5e-12))
+    assert refmon.pin_offsets(ref, ref - 5e-12, 0, 1) == pytest.approx(np.full(10, -5e-12))
+
+
+# ----- the stimulus
+
+def test_source_edges():
+    s = refmon.Source()
+    s.pulse(1e-9, 2e-9)
+    assert s.pwl("sx", VDD).startswith("Vsx sx 0 pwl(0 0 1e-09 0 1.02e-09 0.7 3e-09 0.7 3.02e-09 0)")
+    with pytest.raises(ValueError):
+        s.pulse(3.01e-9, 1e-9)
+
+
+def test_cases_moments_in_order():
+    src, at = refmon.cases_stimulus()
+    for name, s in src.items():
+        times = [p[0] for p in s.points]
+        assert times == sorted(times), name
+    assert at["stops"][0][0] < at["fd_held"][0] < at["stops"][1][0] < at["ref_low"] < at["ref_high"]
+
+
+# ----- a missing or garbled table must fail
+
+def test_missing_table_fails(tmp_path):
+    refmon.STOP[0] = 20e-9
+    with pytest.raises(measure.MeasureError):
+        refmon.load_named(tmp_path / "none.txt", VDD)
+
+
+def test_garbled_table_fails():
+    refmon.STOP[0] = 20e-9
+    with pytest.raises(measure.MeasureError):
+        refmon.load_named(CASES / "refmon_garbled.txt", VDD)
+
+
+def test_short_run_fails():
+    refmon.STOP[0] = 20e-9
+    with pytest.raises(measure.MeasureError):
+        refmon.load_named(CASES / "refmon_short.txt", VDD)
