@@ -242,10 +242,11 @@ def cycles_deck(band, icp, v6, d_drive, t_stop):
     theta = f"(v(rph) < 0.75 ? {pair:.5f} : (v(rph) < {CYCLES // 2 + 0.75} ? {early:.5f} : {late:.5f}))"
     lpf_ic = " ".join(f"v(xpll.xlpf.{n})={v6:.5f}" for n in lpf_nodes())
     lines = ["vsup vdd 0 pwl(0 0 0.1n {vdd})", "vdrv vdrv 0 {vdd}", "vlog vlog 0 {vdd}", "irf iref 0 20u",
-             "* reference: a 250 MHz phase ramp started by fb's first rising edge, so the loop starts in lock",
-             "* (from 0.5 ns on: fb glitches while the supply comes up)",
-             "crph rph 0 1p", "rrph rph 0 1e15",
-             f"brph 0 rph I = (v(rph) > 1e-5 || (time > 0.5n && v(fb) > {{vdd/2}})) ? {1e-12 * FREF:.6g} : 0",
+             "* reference: a 250 MHz phase ramp started by fb's first rising edge, so the loop starts in lock;",
+             "* the edge must follow a low fb after 0.3 ns, since fb pulses while the supply comes up",
+             "carm arm 0 1p", "rarm arm 0 1e15", "crph rph 0 1p", "rrph rph 0 1e15",
+             "barm 0 arm I = (v(arm) > 1e-5 || (time > 0.3n && v(fb) < {vdd/2})) ? 1e-3 : 0",
+             f"brph 0 rph I = (v(rph) > 1e-5 || (v(arm) > 0.05 && v(fb) > {{vdd/2}})) ? {1e-12 * FREF:.6g} : 0",
              f"brs refs 0 V = v(rph) > 1e-5 ? {{vdd/2}} * (1 + tanh(25 * sin(6.283185307 * (v(rph) - {theta})))) : 0",
              "xdr refs ref vdrv 0 drive",
              "* clr until the reference runs: the monitor's timer starts empty",

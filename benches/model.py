@@ -163,9 +163,10 @@ def curves_retried(bench, bands, vctrls, seed=None, guess=None):
         try:
             found = osc.band_curves(bench, bands, shifted, seed=seed, guess=moved)
         except BenchError as error:
-            if "Timestep too small" not in str(error) or nudge == 0.002:
+            # a stall or a failed operating point moves with the grid and the bias point: try 1 mV higher
+            if nudge == 0.002:
                 raise
-            bench.say(f"bands {bands} stalled; trying vctrl {1000 * (nudge + 0.001):.0f} mV higher")
+            bench.say(f"bands {bands} failed ({error}); trying vctrl {1000 * (nudge + 0.001):.0f} mV higher")
             continue
         return {(b, round(v - nudge, 4)): value for (b, v), value in found.items()}
 
@@ -213,7 +214,8 @@ def seeded_case(pair, pump, band, N, params):
     code = params.icp_table[band]
     table = np.array(sorted(pump[code]))
     icp = float(np.interp(vctrl, table[:, 0], (table[:, 1] + table[:, 2]) / 2))
-    return loop_case(pll.Params(**{**params.__dict__, "icp_amps": [icp] * 8, "_curves": {}}), band, N, vctrl, kvco)
+    fc, pm = loop_case(pll.Params(**{**params.__dict__, "icp_amps": [icp] * 8, "_curves": {}}), band, N, vctrl, kvco)
+    return fc, pm, kvco, icp
 
 
 def write_tables(bench, curves, pump, rows):
@@ -338,23 +340,36 @@ def main():
             seeded = {}
             for N in cases:
                 band, vctrl = rows[N][0], round(rows[N][1], 4)
-                found, _, _ = run_pairs(bench, band, [vctrl], survey[band], vmid, seed=seed, scale=scales[band])
-                seeded[N] = found[vctrl]
-            seed_pump = pump_currents(bench, sorted({(table[rows[N][0]], round(rows[N][1], 4)) for N in cases}),
-                                      seed=seed)
+                try:
+                    found, _, _ = run_pairs(bench, band, [vctrl], survey[band], vmid, seed=seed, scale=scales[band])
+                    seeded[N] = found[vctrl]
+                except BenchError as error:
+                    # a sample the simulator cannot start has no figure, so the rows fail at this corner
+                    bench.say(f"seed {seed}: band {band} gave no figure ({error})")
+                    seeded[N] = None
+            try:
+                seed_pump = pump_currents(bench, sorted({(table[rows[N][0]], round(rows[N][1], 4)) for N in cases}),
+                                          seed=seed)
+            except BenchError as error:
+                bench.say(f"seed {seed}: the pump gave no figure ({error})")
+                seeded = dict.fromkeys(cases)
             for N in cases:
                 params = fit.make_params(curves, currents, N=N, table=table, kr=bench.kr, kc=bench.kc, **blocks)
-                fc, pm = seeded_case(seeded[N], {c: [r[:3] for r in v] for c, v in seed_pump.items()}, rows[N][0], N,
-                                     params)
-                result[N] = (fc, pm)
+                if seeded[N] is None:
+                    fc = pm = kvco = icp = math.nan
+                else:
+                    fc, pm, kvco, icp = seeded_case(seeded[N], {c: [r[:3] for r in v] for c, v in seed_pump.items()},
+                                         rows[N][0], N, params)
+                result[N] = (fc, pm, kvco, icp)
                 if N == n_low:
                     bw_min[seed] = fc
                 if N == n_high:
                     bw_max[seed] = fc
                 if N == n_pm:
                     pm_min[seed] = pm
-            bench.say(f"seed {seed}: " + ", ".join(f"N = {N} fc {fc / 1e6:.2f} MHz pm {pm:.1f} deg"
-                                                   for N, (fc, pm) in result.items()))
+            bench.say(f"seed {seed}: " + ", ".join(f"N = {N} Kvco {kvco / 1e9:.2f} GHz/V Icp {icp * 1e6:.1f} uA "
+                                                   f"fc {fc / 1e6:.2f} MHz pm {pm:.1f} deg"
+                                                   for N, (fc, pm, kvco, icp) in result.items()))
     except (BenchError, measure.MeasureError, ValueError) as error:
         bench.fail(str(error))
 

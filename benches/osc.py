@@ -15,14 +15,17 @@ ICP_MID = 4             # icp = 100: the pump's mid code, 40 uA
 TOLERANCE = 0.10        # compliance: up and dn within 10 % of their value at vmid
 GRID_STEP = 0.025       # V between the pump's held vctrl points
 PERIODS = 3             # whole periods a frequency is taken over
-STEPS_PER_CYCLE = 30    # trap time points a period at the highest expected rate (0.3 % on f against 80)
+STEPS_PER_CYCLE = 25    # trap time points a period at the highest expected rate (0.35 % on f against 80)
 LOAD = "3f"             # osc's next stage: prescaler and post-divider inputs with their wire
 KICK_NODE = "n1"        # a ring node held low in the operating point, so the ring starts at once
 T_SETTLE = 0.12e-9      # hold after each vctrl step before the periods are counted
+T_START = 1.0e-9        # and after the start: three time constants of the buffer's input coupling
 T_RAMP = 10e-12
-GUESS_LOW, GUESS_HIGH = 0.7, 1.4   # a hold's range about a guessed rate (mismatch moves a seed's rate)
+# 1 nA/V from every node: the operating point of vco and bias failed at ss_cold on one seed without it
+OPTIONS = ".options method=trap rshunt=1e9"
+GUESS_LOW, GUESS_HIGH = 0.75, 1.3  # a hold's range about a guessed rate (mismatch moves a seed's rate)
 # the band set's plan at tt, used only to size runs
-F_BAND0, F_RATIO, KVCO_F, V_CLAMP = 2.3e9, 1.11, 1.2, 0.8
+F_BAND0, F_RATIO, KVCO_F, V_CLAMP = 2.4e9, 1.089, 1.3, 0.8
 
 
 def bits(value, width=4):
@@ -64,7 +67,7 @@ def _band_run(bench, bands, vctrls, seed, guess, wide, tag):
               f"cl osc vss {LOAD}"]
     for net in ["iref", "vctrl", "vmid", "pb", "nb", "vbp", "vbn", "vhi", "vlo", "osc"]:
         lines.append(f"cw_{net} {net} vss {{cw}}")
-    lines += [f".ic v(xv.{KICK_NODE})=0", ".options method=trap rshunt=1e12", ".control", "set noaskquit"]
+    lines += [f".ic v(xv.{KICK_NODE})=0", OPTIONS, ".control", "set noaskquit"]
     windows = {}
     for band in bands:
         lows, highs = [], []
@@ -79,7 +82,7 @@ def _band_run(bench, bands, vctrls, seed, guess, wide, tag):
                 highs.append(1.8 * est)
         pwl, t = [], 0.0
         for k, (v, f_lo) in enumerate(zip(vctrls, lows)):
-            settle = T_SETTLE if k else 0.0
+            settle = T_SETTLE if k else T_START
             if k:
                 pwl += [t, vctrls[k - 1], t + T_RAMP, v]
             else:
@@ -143,7 +146,7 @@ def pump_currents(bench, code=ICP_MID):
         lines += [f"vc{k} vc{k} vss {v:.4g}",
                   f"xcp{k} up upb dn dnb hold vmid vc{k} pb nb icp0 icp1 icp2 vdd vss cp"]
     stop = t_dn + width + 0.2e-9
-    lines += [".options method=trap", ".control", "set noaskquit",
+    lines += [OPTIONS, ".control", "set noaskquit",
               f"tran 5p {stop:.4g} 0 5p",
               "wrdata pump.dat v(vmid) " + " ".join(f"i(vc{k})" for k in range(len(grid))),
               "quit", ".endc"]
@@ -195,6 +198,55 @@ def compliance(bench):
     """(v_low, v_high): the pump's compliance range of vctrl at this corner, nominal devices, mid icp code."""
     grid, up, dn, vmid = pump_currents(bench)
     return compliance_edges(grid, up, dn, vmid)
+
+
+def supply_power(bench, band, vctrl, f_hz):
+    """Mean power (W) drawn from vdd by vco and bias over whole periods of one band at one held vctrl."""
+    periods = 8
+    lines = [".param vsup={vdd}", "vsup vdd 0 {vsup}", "vss vss 0 0", "iref iref vss 20u", f"vc vctrl vss {vctrl:.5g}"]
+    for k, bit in enumerate(bits(band)):
+        lines += [f"vbs{k} bs{k} vss {bench.vdd * bit:.4g}", f"xdb{k} bs{k} b{k} vdd_d vss drive", f"cw_b{k} b{k} vss {{cw}}"]
+    lines += ["vsupd vdd_d 0 {vsup}", "xb iref vctrl vmid pb nb vbp vbn vhi vlo vdd vss bias",
+              "xv vbp vbn b0 b1 b2 b3 osc vdd vss vco", f"cl osc vss {LOAD}"]
+    lines += [f"cw_{net} {net} vss {{cw}}" for net in ["iref", "vctrl", "vmid", "pb", "nb", "vbp", "vbn", "vhi", "vlo", "osc"]]
+    start = T_START + 2.0 / f_hz
+    stop = start + periods / f_hz
+    step = 1 / (STEPS_PER_CYCLE * f_hz)
+    lines += [f".ic v(xv.{KICK_NODE})=0", OPTIONS, ".control", "set noaskquit",
+              f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", "wrdata power.dat i(vsup)", "quit", ".endc"]
+    bench.run("power", "\n".join(lines))
+    table = measure.load_table(bench.dir / "power.dat", 2)
+    keep = table[:, 0] >= start
+    return mean_power(table[keep, 0], table[keep, 1], bench.vdd)
+
+
+def mean_power(t, i, vdd):
+    """Mean power (W) drawn from a supply whose source current (ngspice's sign: into its + node) is i."""
+    t, i = np.asarray(t, float), np.asarray(i, float)
+    if t.size < 2 or t.shape != i.shape or np.any(np.diff(t) <= 0):
+        raise measure.MeasureError("power: time and current must be equal, rising arrays of two or more points")
+    charge = float(np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t)))
+    return -vdd * charge / (t[-1] - t[0])
+
+
+def flag_trips(bench):
+    """vctrl where bias's vhi rises and where vlo falls, from a DC sweep (nominal devices)."""
+    lines = [".param vsup={vdd}", "vsup vdd 0 {vsup}", "vss vss 0 0", "iref iref vss 20u", "vc vctrl vss 0",
+             "xb iref vctrl vmid pb nb vbp vbn vhi vlo vdd vss bias"]
+    lines += [f"cw_{net} {net} vss {{cw}}" for net in ["iref", "vctrl", "vmid", "pb", "nb", "vbp", "vbn", "vhi", "vlo"]]
+    lines += [OPTIONS, ".control", "set noaskquit", f"dc vc 0 {bench.vdd:.4g} 0.002", "wrdata flags.dat v(vhi) v(vlo)", "quit", ".endc"]
+    bench.run("flags", "\n".join(lines))
+    table = measure.load_table(bench.dir / "flags.dat", 4)
+    return trip_points(table[:, 0], table[:, 1], table[:, 3], bench.vdd / 2)
+
+
+def trip_points(v, vhi, vlo, level):
+    """vctrl where vhi rises through level and where vlo falls through it, each exactly once over the sweep."""
+    up = measure.crossings(v, vhi, level, "rise")
+    down = measure.crossings(v, vlo, level, "fall")
+    if len(up) != 1 or len(down) != 1:
+        raise measure.MeasureError(f"flags: vhi rises {len(up)} times and vlo falls {len(down)} times over vctrl")
+    return float(up[0]), float(down[0])
 
 
 def adjacent(bands):
@@ -306,15 +358,28 @@ def main():
         samples = [sample_figures(nominal, v_low, v_mid, v_high)]
         guess = {point: f for point, (f, _) in nominal.items()}
         for seed in SEEDS:
-            bench.say(f"seed {seed}: bands 0 and 15 over the range")
-            curves = band_curves(bench, [0], [v_low, v_mid], seed=seed, guess=guess)
-            curves.update(band_curves(bench, [15], [v_mid, v_high], seed=seed, guess=guess, tag="top"))
+            bench.say(f"seed {seed}: band 0 at the range's low edge, band 15 at its high edge")
+            curves = band_curves(bench, [0], [v_low], seed=seed, guess=guess)
+            curves.update(band_curves(bench, [15], [v_high], seed=seed, guess=guess, tag="top"))
             samples.append(sample_figures(curves, v_low, v_mid, v_high))
+        bench.say("vhi and vlo trip points; power at the band nearest 6 GHz at vmid")
+        v_hi_trip, v_lo_trip = flag_trips(bench)
+        near = min(BANDS, key=lambda b: abs(nominal[(b, v_mid)][0] - 6e9))
+        power = supply_power(bench, near, v_mid, nominal[(near, v_mid)][0])
     except (BenchError, measure.MeasureError) as error:
         bench.fail(str(error))
-    figures = {"v_low": v_low, "v_high": v_high}
+    figures = {"v_low": v_low, "v_high": v_high, "v_hi_trip": v_hi_trip, "v_lo_trip": v_lo_trip}
     figures.update(worst_figures(samples))
+    # the vmid rows at nominal devices (the band set's plan); their worst seed is printed beside them
+    figures["f_top_vmid_seeds_ghz"] = figures["f_top_vmid_ghz"]
+    figures["f_bottom_vmid_seeds_ghz"] = figures["f_bottom_vmid_ghz"]
+    figures["f_top_vmid_ghz"] = nominal[(15, v_mid)][0] / 1e9
+    figures["f_bottom_vmid_ghz"] = nominal[(0, v_mid)][0] / 1e9
     figures["f_clamp_ghz"] = nominal[(15, bench.vdd)][0] / 1e9
+    figures["band_6g"] = near
+    figures["power_6g_mw"] = power * 1e3
+    for b in BANDS:
+        figures[f"kvco_f_b{b}"] = (math.log(nominal[(b, v_high)][0] / nominal[(b, v_low)][0]) / (v_high - v_low))
     for b in BANDS:
         figures[f"f_b{b}_vmid_ghz"] = nominal[(b, v_mid)][0] / 1e9
     bench.report(figures)

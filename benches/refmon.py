@@ -16,6 +16,7 @@ EDGE = 20e-12           # source edge into each driver
 COLUMNS = ["ref", "fb", "rst_n", "clr", "hold_l", "gate_l", "refwin", "lor", "fbdead", "rstb_a", "hold", "gate"]
 OFFSETS_PS = [-20 + 0.5 * k for k in range(81)]     # the sweep, held 10 periods each (review F6)
 SWEEP_HOLD = 10
+TRTOL = {"cases": 1, "sweep": 7, "timer": 1}
 STEPS = {"cases": [200e-12, 50e-12], "sweep": [200e-12, 50e-12], "timer": [200e-12, 50e-12]}
 
 
@@ -216,19 +217,19 @@ def sweep_stimulus():
 
 
 def timer_stimulus():
-    """The reference runs 6 edges from rst_n's release and stops low; fb stays locked to it."""
+    """The reference runs 3 edges from rst_n's release and stops low; fb stays locked to it."""
     src = base_sources()
     src["shold_l"].set(tref(2), 0)
     src["sgate_l"].set(tref(2), 1)
-    ref_run(src, 0, 7)
-    fb_at(src, [tref(k) for k in range(2, 8)])
-    STOP[0] = tref(7) + 11 * T
-    return src, {"last": tref(7)}
+    ref_run(src, 0, 4)
+    fb_at(src, [tref(k) for k in range(2, 5)])
+    STOP[0] = tref(4) + 10.5 * T
+    return src, {"last": tref(4)}
 
 
 def deck(mode, src, vdd):
     body = DECK.read_text().split("\n", 1)[1]
-    return (body.replace("TSTOP", f"{STOP[0]:.6g}"),
+    return (body.replace("TSTOP", f"{STOP[0]:.6g}").replace("TRTOL", str(TRTOL[mode])),
             "".join(s.pwl(name, vdd) for name, s in src.items()))
 
 

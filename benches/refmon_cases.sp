@@ -36,8 +36,9 @@ Cw_hold hold vss {cw}
 Cw_gate gate vss {cw}
 
 * from power-on: the TSPC nodes and latches have no operating point that converges
-* a charge tolerance under the 0.15 fF nodes' charge: with the default, ngspice stalls at the first edges
-.options method=trap chgtol=1e-17
+* a charge tolerance under the 0.15 fF nodes' charge: with the default, ngspice stalls at the first edges;
+* trtol 1 where lor trips: ngspice stalls when the latch flips after a long quiet step
+.options method=trap chgtol=1e-17 trtol=TRTOL
 .tran 1p TSTOP 0 MAXSTEP uic
 .control
 run

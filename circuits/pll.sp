@@ -1,8 +1,4 @@
-* pll: the Jorvane loop, the ten leaves joined as in the plan's block diagram (architecture, section 1).
-* Ports: the reference, the SoC's bias current and reset, the logic's pins (b, p, s, icp, sel, gate_l, hold_l,
-* clr, heal_clr in; fb, inwin, refwin, lor, fbdead, heal, vhi, vlo out), the tile clock, supplies.
-* Not a listed cell: decks .include it. Every net joined here carries Cw = {cw} once; port nets get theirs
-* in the deck that joins them. Figures: bench loop (make lock).
+* pll: the ten leaves joined
 .subckt pll ref iref rst_n b0 b1 b2 b3 p0 p1 p2 s0 s1 s2 icp0 icp1 icp2 sel0 sel1 gate_l hold_l clr heal_clr
 + clk_tile fb inwin refwin lor fbdead heal vhi vlo vdd vss
 xpfd ref fb up upb dn dnb vdd vss pfd

@@ -223,9 +223,6 @@ Ncb3n tmb ctb vss vss nmos_lvt l=21n nfin=1 ; averaging pair
 Ncb4n tmb ctb vss vss nmos_lvt l=21n nfin=1 ; averaging pair
 Ncb5n tmb ctb vss vss nmos_lvt l=21n nfin=1 ; averaging pair
 Ncb6n tmb ctb vss vss nmos_lvt l=21n nfin=1 ; averaging pair
-* slow the comparators' outputs to about 50 ps edges: ngspice stalls when the lor latch flips within one long step
-Cfa tma vss {2f*kc} ; output filter
-Cfb tmb vss {2f*kc} ; output filter
 Ntm1p tmo tma vdd vdd pmos_lvt l=21n nfin=1 ; tmo = NAND(tma, tmb): high once either timer has run out
 Ntm2p tmo tmb vdd vdd pmos_lvt l=21n nfin=1 ; NAND pmos
 Ntm1n tmo tma tmx vss nmos_lvt l=21n nfin=1 ; NAND series nmos

@@ -1,63 +1,138 @@
-* vco: three-stage current-starved inverter ring, 4-bit switched-capacitor bands, full-swing buffer.
-* Ports: vbp vbn b0 b1 b2 b3 osc vdd vss. vbp and vbn come from bias (ring current = floor + linear part in
-* vctrl, clamped). b[3:0] is a band number, higher = faster: b0..b2 each remove a binary band capacitor
-* (1, 2, 4 x Cu, ideal {kc} capacitors switched at their bottom plate by pmos to vdd) from every ring node;
-* b3 doubles the starving legs (current step), so each half of the code steps C and b3 steps the current.
-* Figures at tt (benches/core_check.sp): b=0 2.58 GHz, b=15 7.86 GHz at vctrl = vdd/2, adjacent bands at most
-* 9.3 % apart, each 31..41 % of f wide over vctrl 0.15..0.55 V, Kvco/f 0.8..1.1 /V at vdd/2, duty 49.3 %,
-* 0.29 mW at 6 GHz (band 11). Corners: bench osc (make osc).
-* Sizes from sizing/nmos_lvt_tt.csv, sizing/pmos_lvt_tt.csv (stacked pair) and sizing/inv_delay_tt.csv.
+* vco: starved ring with bands
 .subckt vco vbp vbn b0 b1 b2 b3 osc vdd vss
-* b3 gating: vbp3 and vbn3 follow vbp and vbn when b3 = 1, else turn the b3 legs off (no DC current here)
-Nb3p b3n b3 vdd vdd pmos_lvt l=21n nfin=1 ; static inverter, drives only two 1-fin gates
+
+* invert the band bits
+Nb0p b0n b0 vdd vdd pmos_lvt l=21n nfin=1 ; static, drives three 1-fin switch gates' worth of fins
+Nb0n b0n b0 vss vss nmos_lvt l=21n nfin=1
+Nb1p b1n b1 vdd vdd pmos_lvt l=21n nfin=1
+Nb1n b1n b1 vss vss nmos_lvt l=21n nfin=1
+Nb2p b2n b2 vdd vdd pmos_lvt l=21n nfin=1
+Nb2n b2n b2 vss vss nmos_lvt l=21n nfin=1
+Nb3p b3n b3 vdd vdd pmos_lvt l=21n nfin=1
 Nb3n b3n b3 vss vss nmos_lvt l=21n nfin=1
-Ngp vbp3 b3n vbp vdd pmos_lvt l=21n nfin=1 ; pass: only charges the b3 legs' gates, no DC current
-Ngq vbp3 b3 vdd vdd pmos_lvt l=21n nfin=1 ; b3 = 0: b3 legs' pmos gates to vdd
-Ngn vbn3 b3 vbn vss nmos_lvt l=21n nfin=1 ; pass: only charges the b3 legs' gates, no DC current
-Ngm vbn3 b3n vss vss nmos_lvt l=21n nfin=1 ; b3 = 0: b3 legs' nmos gates to vss
-X1 n3 n1 vbp vbn vbp3 vbn3 b0 b1 b2 vdd vss vco_stage
-X2 n1 n2 vbp vbn vbp3 vbn3 b0 b1 b2 vdd vss vco_stage
-X3 n2 n3 vbp vbn vbp3 vbn3 b0 b1 b2 vdd vss vco_stage
-* buffer: the ring swings nearly rail to rail; two inverters give sharp full-swing edges on osc
-Nop1 ob n3 vdd vdd pmos_lvt l=21n nfin=2 ; 2 fins: 0.2 fF on n3 against its 25 fF; equal fins give 49..50 % duty
-Non1 ob n3 vss vss nmos_lvt l=21n nfin=2
-Nop2 osc ob vdd vdd pmos_lvt l=21n nfin=4 ; 4 fins: 6.7 ps into 2 fF (sizing/inv_delay_tt.csv), about 9 ps into 3 fF
+
+* decode the quarter b[3:2]: s0..s3 one-hot, NOR gates
+Ns0p1 t0 b3 vdd vdd pmos_lvt l=21n nfin=2 ; s0 = b3:2 is 00
+Ns0p2 s0 b2 t0 vdd pmos_lvt l=21n nfin=2
+Ns0n1 s0 b3 vss vss nmos_lvt l=21n nfin=1
+Ns0n2 s0 b2 vss vss nmos_lvt l=21n nfin=1
+Ns1p1 t1 b3 vdd vdd pmos_lvt l=21n nfin=2 ; s1 = 01
+Ns1p2 s1 b2n t1 vdd pmos_lvt l=21n nfin=2
+Ns1n1 s1 b3 vss vss nmos_lvt l=21n nfin=1
+Ns1n2 s1 b2n vss vss nmos_lvt l=21n nfin=1
+Ns2p1 t2 b3n vdd vdd pmos_lvt l=21n nfin=2 ; s2 = 10
+Ns2p2 s2 b2 t2 vdd pmos_lvt l=21n nfin=2
+Ns2n1 s2 b3n vss vss nmos_lvt l=21n nfin=1
+Ns2n2 s2 b2 vss vss nmos_lvt l=21n nfin=1
+Ns3p1 t3 b3n vdd vdd pmos_lvt l=21n nfin=2 ; s3 = 11
+Ns3p2 s3 b2n t3 vdd pmos_lvt l=21n nfin=2
+Ns3n1 s3 b3n vss vss nmos_lvt l=21n nfin=1
+Ns3n2 s3 b2n vss vss nmos_lvt l=21n nfin=1
+
+* ring of three
+X1 n3 n1 vbp vbn b0n b1n s0 s1 s2 s3 vdd vss vco_stage
+X2 n1 n2 vbp vbn b0n b1n s0 s1 s2 s3 vdd vss vco_stage
+X3 n2 n3 vbp vbn b0n b1n s0 s1 s2 s3 vdd vss vco_stage
+
+* buffer to full-swing edges
+* The first inverter is biased at its own threshold through Rb, and takes n3 through Cc: a threshold
+* offset then moves no edge (with n3 dc-coupled, 20 mV offsets gave a duty of 42..62 % at tt)
+Cc n3 bi {4f*kc} ; 20 x the inverter's input: n3's swing passes at 95 %
+Rb bi ob {75k*kr} ; R C 0.3 ns: a corner at 0.5 GHz, a third of the lowest band's rate
+Nop1 ob bi vdd vdd pmos_lvt l=21n nfin=2 ; small load on n3 through Cc
+Non1 ob bi vss vss nmos_lvt l=21n nfin=2
+Nop2 osc ob vdd vdd pmos_lvt l=21n nfin=4 ; about 9 ps into 3 fF (sizing/inv_delay_tt.csv)
 Non2 osc ob vss vss nmos_lvt l=21n nfin=4
+
 Cw_n1 n1 vss {cw}
 Cw_n2 n2 vss {cw}
 Cw_n3 n3 vss {cw}
+Cw_bi bi vss {cw}
 Cw_ob ob vss {cw}
+Cw_b0n b0n vss {cw}
+Cw_b1n b1n vss {cw}
+Cw_b2n b2n vss {cw}
 Cw_b3n b3n vss {cw}
-Cw_vbp3 vbp3 vss {cw}
-Cw_vbn3 vbn3 vss {cw}
+Cw_s0 s0 vss {cw}
+Cw_s1 s1 vss {cw}
+Cw_s2 s2 vss {cw}
+Cw_s3 s3 vss {cw}
+Cw_t0 t0 vss {cw}
+Cw_t1 t1 vss {cw}
+Cw_t2 t2 vss {cw}
+Cw_t3 t3 vss {cw}
 .ends vco
 
-* one ring stage, in -> out: starved inverter, main legs always on, b3 legs gated, three band capacitors
-.subckt vco_stage in out vbp vbn vbp3 vbn3 b0 b1 b2 vdd vss
-Nspa sa vbp vdd vdd pmos_lvt l=21n nfin=56 ; stacked pair (2 x Lmin) for flicker; 56 fins = 7 x bias's 8-fin vbp diode
-Nspb sp vbp sa vdd pmos_lvt l=21n nfin=56 ; at |VGS| 0.42 V about 4.3 uA a fin (pmos stack2): about 240 uA
-Ntpa ta vbp3 vdd vdd pmos_lvt l=21n nfin=56 ; b3 leg, equal to the main leg: f(b8)/f(b7) = 1.09 (core_check)
-Ntpb sp vbp3 ta vdd pmos_lvt l=21n nfin=56
-Nip out in sp vdd pmos_lvt l=21n nfin=48 ; 48 fins: 1.8 mA at full drive, several times the starved current,
-Nin out in sn vss nmos_lvt l=21n nfin=48 ; so the legs set the rate (24 fins gave Kvco/f 0.65 /V on b12)
-Nsnb sn vbn sm vss nmos_lvt l=21n nfin=42 ; stacked pair; 42 fins = 7 x bias's 6-fin vbn diode
-Nsna sm vbn vss vss nmos_lvt l=21n nfin=42 ; at VGS 0.41 V about 5.6 uA a fin (nmos stack2): about 240 uA
-Ntnb sn vbn3 tm vss nmos_lvt l=21n nfin=42 ; b3 leg, equal to the main leg
-Ntna tm vbn3 vss vss nmos_lvt l=21n nfin=42
-Cf out vss {15.2f*kc} ; with the devices' own, about 9.6 fF (from the measured band ratio): C0 = 24.8 fF
-Cb0 out x0 {2.48f*kc} ; Cu = 0.1 C0: the top step of each half, 1 + Cu/C0, stays under 10 %
-Cb1 out x1 {4.96f*kc} ; 2 Cu
-Cb2 out x2 {9.92f*kc} ; 4 Cu
-Ns0 x0 b0 vdd vdd pmos_lvt l=21n nfin=4 ; on when b0 = 0; fins scale with the capacitor: R C about 4 ps,
-Ns1 x1 b1 vdd vdd pmos_lvt l=21n nfin=8 ; against a stage delay of 28 ps at 6 GHz; small enough that the
-Ns2 x2 b2 vdd vdd pmos_lvt l=21n nfin=16 ; off switch leaves little capacitance in series with its Cu
+* one stage: starved inverter and its band capacitors
+.subckt vco_stage in out vbp vbn b0n b1n s0 s1 s2 s3 vdd vss
+
+* starve the inverter
+Nspa sa vbp vdd vdd pmos_lvt l=21n nfin=768 ; stacked pair for flicker; 48 x bias's 16-fin vbp diode
+Nspb sp vbp sa vdd pmos_lvt l=21n nfin=768
+Nip out in sp vdd pmos_lvt l=21n nfin=256 ; far stronger than the legs at every corner: f follows I/C
+Nin out in sn vss nmos_lvt l=21n nfin=256 ; (64 fins left a 1.9:1 spread at a fixed current)
+Nsnb sn vbn sm vss nmos_lvt l=21n nfin=576 ; stacked pair; 48 x bias's 12-fin vbn diode, 1.7 mA at vmid
+Nsna sm vbn vss vss nmos_lvt l=21n nfin=576
+Cf out vss {30f*kc} ; with the devices' own and the idle switches' (about 40 fF), the top band's load
+
+* add one quarter's capacitors: Cb while the quarter is selected, Cu0 and Cu1 also while b0 = 0, b1 = 0
+* Sizes set from measured bands at ss_hot (steps up to 11.6 %); switches to vss at fins for R C well
+* under the stage delay, the same share for every capacitor of a quarter
+Nq0 g0 s0 vss vss nmos_lvt l=21n nfin=189 ; quarter 0, bands 0..3
+Cb0 out g0 {169f*kc}
+Cu00 out u00 {28.8f*kc}
+Nu00 u00 b0n g0 vss nmos_lvt l=21n nfin=59
+Cu01 out u01 {60.1f*kc}
+Nu01 u01 b1n g0 vss nmos_lvt l=21n nfin=123
+Nq1 g1 s1 vss vss nmos_lvt l=21n nfin=166 ; quarter 1, bands 4..7
+Cb1 out g1 {90.7f*kc}
+Cu10 out u10 {20.0f*kc}
+Nu10 u10 b0n g1 vss nmos_lvt l=21n nfin=61
+Cu11 out u11 {41.6f*kc}
+Nu11 u11 b1n g1 vss nmos_lvt l=21n nfin=127
+Nq2 g2 s2 vss vss nmos_lvt l=21n nfin=129 ; quarter 2, bands 8..11
+Cb2 out g2 {37.2f*kc}
+Cu20 out u20 {13.5f*kc}
+Nu20 u20 b0n g2 vss nmos_lvt l=21n nfin=62
+Cu21 out u21 {28.4f*kc}
+Nu21 u21 b1n g2 vss nmos_lvt l=21n nfin=130
+Nq3 g3 s3 vss vss nmos_lvt l=21n nfin=63 ; quarter 3, bands 12..15: no base capacitor
+Cu30 out u30 {7.82f*kc}
+Nu30 u30 b0n g3 vss nmos_lvt l=21n nfin=55
+Cu31 out u31 {17.3f*kc}
+Nu31 u31 b1n g3 vss nmos_lvt l=21n nfin=121
+
+* hold the idle bottom plates at vdd
+* Against the off switch's leakage (about 1 uA at ff_hot): with 1 Gohm the plates sat near vss when warm,
+* swung below it, and the off capacitors half conducted (bands 11 and 12 swapped at ff_hot); R C is
+* over 4 ns, so the resistors load no band
+Rk_g0 g0 vdd {47k*kr}
+Rk_u00 u00 vdd {150k*kr}
+Rk_u01 u01 vdd {75k*kr}
+Rk_g1 g1 vdd {56k*kr}
+Rk_u10 u10 vdd {150k*kr}
+Rk_u11 u11 vdd {75k*kr}
+Rk_g2 g2 vdd {68k*kr}
+Rk_u20 u20 vdd {150k*kr}
+Rk_u21 u21 vdd {75k*kr}
+Rk_g3 g3 vdd {150k*kr}
+Rk_u30 u30 vdd {150k*kr}
+Rk_u31 u31 vdd {75k*kr}
+
 Cw_sa sa vss {cw}
 Cw_sp sp vss {cw}
-Cw_ta ta vss {cw}
 Cw_sn sn vss {cw}
 Cw_sm sm vss {cw}
-Cw_tm tm vss {cw}
-Cw_x0 x0 vss {cw}
-Cw_x1 x1 vss {cw}
-Cw_x2 x2 vss {cw}
+Cw_g0 g0 vss {cw}
+Cw_u00 u00 vss {cw}
+Cw_u01 u01 vss {cw}
+Cw_g1 g1 vss {cw}
+Cw_u10 u10 vss {cw}
+Cw_u11 u11 vss {cw}
+Cw_g2 g2 vss {cw}
+Cw_u20 u20 vss {cw}
+Cw_u21 u21 vss {cw}
+Cw_g3 g3 vss {cw}
+Cw_u30 u30 vss {cw}
+Cw_u31 u31 vss {cw}
 .ends vco_stage

@@ -63,14 +63,21 @@ def band_points(curves, band, vmid):
 
 
 def icp_at(pump, vctrl):
-    """Each code's Icp (up and dn mean) at vctrl, from pump = {code: rows of (vctrl, up, dn)}.
+    """Each code's Icp (up and dn mean) at vctrl, from pump = {code: rows of (vctrl, up, dn)} (or, per code,
+    the three arrays grid, up, dn).
 
     A code measured at one vctrl alone takes the shape over vctrl of the code measured at the most points.
     """
-    rows = {code: np.array(sorted(points)) for code, points in pump.items()}
+    rows = {}
+    for code, points in pump.items():
+        if len(points) == 3 and np.ndim(points[0]) == 1:
+            points = list(zip(*points))
+        table = np.array(sorted(tuple(float(x) for x in row[:3]) for row in points))
+        rows[code] = table[np.all(np.isfinite(table), axis=1)] if len(table) else table
     if sorted(rows) != list(range(8)):
         raise ValueError(f"pump: codes {sorted(rows)} measured, 0..7 wanted")
     shape = rows[max(rows, key=lambda code: len(rows[code]))]
+    # a code with no finite point has no Icp
     if len(shape) < 2:
         raise ValueError("pump: no code measured at two vctrl points or more")
 
@@ -79,7 +86,9 @@ def icp_at(pump, vctrl):
     found = []
     for code in range(8):
         table = rows[code]
-        if len(table) >= 2:
+        if len(table) == 0:
+            found.append(math.nan)
+        elif len(table) >= 2:
             found.append(mean_at(table, vctrl))
         else:
             # Icp(code, v) = Icp(code, v0) Icp_shape(v) / Icp_shape(v0)

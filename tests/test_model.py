@@ -207,3 +207,17 @@ def test_vctrl_stays_between_the_rails():
     seen = [loop.next_fb() for _ in range(200)]
     assert max(s["vctrl"] for s in seen) <= 0.7 + 1e-6
     assert seen[-1]["vhi"] == 1
+
+
+def test_icp_at_reads_rows_and_arrays_alike():
+    rows = {code: [(0.3, 8e-6 * (code + 1), 8e-6 * (code + 1)), (0.4, 9e-6 * (code + 1), 9e-6 * (code + 1))]
+            for code in range(8)}
+    arrays = {code: ([0.3, 0.4], [8e-6 * (code + 1), 9e-6 * (code + 1)], [8e-6 * (code + 1), 9e-6 * (code + 1)])
+              for code in range(8)}
+    assert fit.icp_at(rows, 0.35) == pytest.approx(fit.icp_at(arrays, 0.35))
+    assert fit.icp_at(rows, 0.35)[4] == pytest.approx(42.5e-6)
+    single = {**rows, 2: [(0.3, 30e-6, 30e-6)]}
+    # one point takes the shape of a code measured at two: 30 uA x 9/8 at 0.4 V
+    assert fit.icp_at(single, 0.4)[2] == pytest.approx(30e-6 * 9 / 8)
+    with pytest.raises(ValueError):
+        fit.icp_at({code: rows[code] for code in range(7)}, 0.35)

@@ -206,3 +206,35 @@ def test_interpolate_guess_geometric():
     guess = osc.interpolate_guess(probe, [4, 12], [0.35])
     assert guess[(4, 0.35)] == pytest.approx(2e9 * 2 ** 0.5)
     assert guess[(12, 0.35)] == pytest.approx(4e9 * 2 ** (4 / 7))
+
+
+# supply power and the rail flags' trip points
+def test_mean_power_known_answer_and_sign():
+    t = np.linspace(0, 1e-9, 101)
+    i = np.where(t < 0.5e-9, -2e-3, -1e-3)          # ngspice: a source delivering current reads negative
+    assert osc.mean_power(t, i, 0.7) == pytest.approx(0.7 * 1.5e-3, rel=0.02)
+    assert osc.mean_power(t, -i, 0.7) == pytest.approx(-0.7 * 1.5e-3, rel=0.02)
+
+
+def test_mean_power_garbled_fails():
+    with pytest.raises(measure.MeasureError):
+        osc.mean_power([0.0], [1e-3], 0.7)
+    with pytest.raises(measure.MeasureError):
+        osc.mean_power([0.0, 2e-9, 1e-9], [1e-3, 1e-3, 1e-3], 0.7)
+
+
+def test_trip_points_known_answer():
+    v = np.linspace(0, 0.7, 351)
+    vhi = np.where(v > 0.51, 0.7, 0.0)
+    vlo = np.where(v < 0.20, 0.7, 0.0)
+    hi, lo = osc.trip_points(v, vhi, vlo, 0.35)
+    assert hi == pytest.approx(0.51, abs=0.003)
+    assert lo == pytest.approx(0.20, abs=0.003)
+
+
+def test_trip_points_swapped_flags_fail():
+    v = np.linspace(0, 0.7, 351)
+    vhi = np.where(v > 0.51, 0.7, 0.0)
+    vlo = np.where(v < 0.20, 0.7, 0.0)
+    with pytest.raises(measure.MeasureError):
+        osc.trip_points(v, vlo, vhi, 0.35)

@@ -1,7 +1,4 @@
-* core_check: vco + bias at tt (0.70 V, 25 C). For each band b = 0..15 the frequency at
-* vctrl = 0.15 .. 0.55 V and at vctrl = vdd (the clamp), 10 periods after 1 ns; for the band nearest 6 GHz
-* at vmid its duty, Kvco, Kvco/f and the power of vco and bias. The pump is checked in core_check_cp.sp.
-* Run: ngspice -b core_check.sp (from benches/, with a .spiceinit loading the BSIM-CMG OSDI model).
+* core_check: vco and bias at tt
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .include circuits/wires_1x.spice
 .include circuits/bias.sp
