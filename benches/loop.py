@@ -234,13 +234,12 @@ def settling_deck(band, icp, points, vdd, t_step, t_stop):
     return "\n".join(lines)
 
 
-def cycles_deck(band, icp, v6, d_drive, t_stop):
+def cycles_deck(band, icp, v6, d_drive, t_stop, start):
     """The whole transistor loop started in lock at v6; the reference starts on fb's first edge, then runs
     OFFSET early for five cycles and OFFSET late for five."""
     early, late = (-OFFSET - d_drive) * FREF, (OFFSET - d_drive) * FREF
     pair = 0.005
     theta = f"(v(rph) < 0.75 ? {pair:.5f} : (v(rph) < {CYCLES // 2 + 0.75} ? {early:.5f} : {late:.5f}))"
-    lpf_ic = " ".join(f"v(xpll.xlpf.{n})={v6:.5f}" for n in lpf_nodes())
     lines = ["vsup vdd 0 pwl(0 0 0.1n {vdd})", "vdrv vdrv 0 {vdd}", "vlog vlog 0 {vdd}", "irf iref 0 20u",
              "* reference: a 250 MHz phase ramp started by fb's first rising edge, so the loop starts in lock;",
              "* the edge must follow a low fb after 0.3 ns, since fb pulses while the supply comes up",
@@ -256,7 +255,8 @@ def cycles_deck(band, icp, v6, d_drive, t_stop):
              f".include {ROOT / 'circuits' / 'pll.sp'}",
              "xpll " + " ".join(PINS) + " vdd 0 pll"]
     lines += [f"cw_{n} {n} 0 {{cw}}" for n in PINS + ["refs", "clrs"]]
-    lines += [f".ic v(xpll.vctrl)={v6:.5f} {lpf_ic} v(xpll.vmid)={{vdd/2}} v(xpll.up)=0 v(xpll.dn)=0",
+    start = dict(start, **{f"xpll.xlpf.{n}": v6 for n in lpf_nodes()})
+    lines += [".ic " + " ".join(f"v({name})={value:.6g}" for name, value in sorted(start.items())),
               ".options method=trap",
               f".tran 1p {t_stop:.6g} 0 MAXSTEP uic",
               ".control", "set noaskquit", "run",
@@ -295,6 +295,33 @@ def tune_v6(bench, band, v_guess):
     keep = table[:, 0] > 3e-9
     freqs = [measure.frequency(table[keep, 0], table[keep, 2 * k + 1], bench.vdd / 2, 6) for k in range(len(vctrls))]
     return vctrl_for(vctrls, freqs), (freqs[1] - freqs[0]) / (vctrls[1] - vctrls[0]), freqs
+
+
+def start_point(bench, icp, v6):
+    """The pfd, cp and lpf operating point with vctrl held at v6 and the PFD idle, as .ic values for their
+    nodes inside circuits/pll.sp: the pump's matching loop takes tens of ns to settle from zero."""
+    lines = ["vsup vdd 0 {vdd}", "vlog vlog 0 {vdd}", "irf iref 0 20u", f"vc vctrl 0 {v6:.5f}",
+             "vref ref 0 0", "vfb fb 0 0", "vhold hold 0 0", *tied(["icp0", "icp1", "icp2"], icp),
+             "xpfd ref fb up upb dn dnb vdd 0 pfd",
+             "xcp up upb dn dnb hold vmid vctrl pb nb icp0 icp1 icp2 vdd 0 cp",
+             "xlpf vctrl 0 lpf",
+             "xbias iref vctrl vmid pb nb vbp vbn vhi vlo vdd 0 bias",
+             ".nodeset v(up)=0 v(dn)=0 v(upb)={vdd} v(dnb)={vdd}",
+             ".control", "set noaskquit", "op", "print all", "quit", ".endc"]
+    log = bench.run("start", "\n".join(lines))
+    # the bias and the ring start from zero, as the tune run starts them
+    joined = {"up", "upb", "dn", "dnb", "vmid", "vctrl", "pb", "nb"}
+    values = {}
+    for name, value in re.findall(r"(?m)^([\w.#]+) = ([-+\d.eE]+)\s*$", log):
+        name = name.lower()
+        if name.split(".")[0] in ("xpfd", "xcp", "xlpf") and "#" not in name:
+            values[f"xpll.{name}"] = float(value)
+        elif name in joined:
+            values[f"xpll.{name}"] = float(value)
+    if "xpll.vctrl" not in values or len(values) < 20:
+        raise MeasureError("start point: the operating point printed too few nodes")
+    values["xpll.vctrl"] = v6
+    return values
 
 
 def drive_deck():
@@ -358,7 +385,8 @@ def fit_band(bench, band, v_lo, v_hi, f_vmid):
     curves = osc.band_curves(bench, [band], grid, guess=guess)
     freqs = [curves[(band, v)][0] for v in grid]
     v6 = vctrl_for(grid, freqs)
-    kvco = float(np.interp(v6, grid[1:], np.diff(freqs) / np.diff(grid)))
+    k = min(max(int(np.searchsorted(grid, v6)), 1), len(grid) - 1)
+    kvco = (freqs[k] - freqs[k - 1]) / (grid[k] - grid[k - 1])
     return dict(v6=v6, kvco=kvco, points=list(zip(grid, freqs)), vmid=vmid)
 
 
@@ -463,9 +491,10 @@ def cycles_run(bench, band, icp, fit):
     fit = dict(fit, v6=v6, kvco=kvco)
     d_drive = drive_delay(bench)
     t_stop = 4e-9 + CYCLES * T_REF
-    bench.say(f"transistor cycles: whole loop from vctrl = {fit['v6']:.4f} V, reference {OFFSET * 1e12:.0f} ps "
+    bench.say(f"transistor cycles: whole loop from vctrl = {v6:.4f} V, reference {OFFSET * 1e12:.0f} ps "
               f"early then late (driver {d_drive * 1e12:.1f} ps)")
-    bench.run("cycles", cycles_deck(band, icp, fit["v6"], d_drive, t_stop), steps=CYCLE_STEPS)
+    start = start_point(bench, icp, v6)
+    bench.run("cycles", cycles_deck(band, icp, v6, d_drive, t_stop, start), steps=CYCLE_STEPS)
     nodes = len(lpf_nodes())
     values = model_fit.filter_values(bench.kr, bench.kc)
     figures = cycles_figures(bench.dir / "cycles.dat", bench.vdd, kvco, values["C1"], values["C2"], nodes)
@@ -487,6 +516,7 @@ def analyse_cycles(table, vdd, kvco, c1, c2, nodes=1):
     cap = 9                                    # the filter's first inner node
     supply, rstb, hold = 2 * (4 + nodes) + 1, 2 * (5 + nodes) + 1, 2 * (6 + nodes) + 1
     ref, fb, osc = (edges(table, col[n], level) for n in ("ref", "fb", "osc"))
+    fb = fb[fb > ref[0] - T_REF / 2] if len(ref) else fb     # from the edge that started the reference
     if len(ref) < CYCLES + 1 or len(fb) < CYCLES + 1:
         raise MeasureError(f"cycles: {len(ref)} reference and {len(fb)} fb edges, {CYCLES + 1} wanted")
     if np.min(table[t > 0.5e-9, rstb]) < level or np.max(table[t > ref[0], hold]) > level:

@@ -13,16 +13,17 @@ from spice import Bench, BenchError  # noqa: E402
 BANDS = list(range(16))
 ICP_MID = 4             # icp = 100: the pump's mid code, 40 uA
 TOLERANCE = 0.10        # compliance: up and dn within 10 % of their value at vmid
-GRID_STEP = 0.025       # V between the pump's held vctrl points
+GRID_STEP = 0.04        # V between the pump's held vctrl points
 PERIODS = 3             # whole periods a frequency is taken over
-STEPS_PER_CYCLE = 25    # trap time points a period at the highest expected rate (0.35 % on f against 80)
+STEPS_PER_CYCLE = 22    # trap time points a period at the highest expected rate (0.4 % on f against 80)
 LOAD = "3f"             # osc's next stage: prescaler and post-divider inputs with their wire
 KICK_NODE = "n1"        # a ring node held low in the operating point, so the ring starts at once
 T_SETTLE = 0.12e-9      # hold after each vctrl step before the periods are counted
 T_START = 1.0e-9        # and after the start: three time constants of the buffer's input coupling
 T_RAMP = 10e-12
-# 1 nA/V from every node: the operating point of vco and bias failed at ss_cold on one seed without it
-OPTIONS = ".options method=trap rshunt=1e9"
+# 1 nA/V from every node and 400 Newton steps before gmin stepping: without them the operating point of
+# vco and bias failed at ss_cold on one seed, and at tt another passed through a singular matrix
+OPTIONS = ".options method=trap rshunt=1e9 itl1=400"
 GUESS_LOW, GUESS_HIGH = 0.75, 1.3  # a hold's range about a guessed rate (mismatch moves a seed's rate)
 # the band set's plan at tt, used only to size runs
 F_BAND0, F_RATIO, KVCO_F, V_CLAMP = 2.4e9, 1.089, 1.3, 0.8
@@ -45,12 +46,28 @@ def band_curves(bench, bands, vctrls, seed=None, guess=None, wide=1.0, tag=""):
     sizes each hold (else the plan's rate, `wide` times wider, sizes it). A band with a point that gave under
     three whole periods runs once more with holds three times longer; a point that still does gives nan.
     """
-    curves = _band_run(bench, bands, vctrls, seed, guess, wide, tag)
+    curves = _shifted_run(bench, bands, vctrls, seed, guess, wide, tag)
     missed = sorted({b for (b, v), (f, _) in curves.items() if not math.isfinite(f)})
     if missed:
         bench.say(f"bands {missed} gave under three periods somewhere; again with holds three times longer")
-        curves.update(_band_run(bench, missed, vctrls, seed, None, 3.0 * wide, (tag + "_retry").lstrip("_")))
+        curves.update(_shifted_run(bench, missed, vctrls, seed, None, 3.0 * wide, (tag + "_retry").lstrip("_")))
     return curves
+
+
+def _shifted_run(bench, bands, vctrls, seed, guess, wide, tag):
+    """_band_run, tried again with every vctrl 1 mV and then 2 mV higher when ngspice reports a singular
+    matrix (it does, rarely, in the operating point of a mismatch sample, on a device's internal node)."""
+    for shift in (0.0, 1e-3, 2e-3):
+        moved = [v + shift for v in vctrls]
+        known = {(b, v + shift): f for (b, v), f in guess.items()} if guess else None
+        try:
+            found = _band_run(bench, bands, moved, seed, known, wide, tag + (f"_up{shift * 1e3:.0f}mv" if shift else ""))
+        except BenchError as error:
+            if "singular matrix" not in str(error) or shift == 2e-3:
+                raise
+            bench.say(f"{error}; again with vctrl {shift * 1e3 + 1:.0f} mV higher")
+            continue
+        return {(b, v): found[(b, v + shift)] for b in bands for v in vctrls}
 
 
 def _band_run(bench, bands, vctrls, seed, guess, wide, tag):
@@ -147,7 +164,7 @@ def pump_currents(bench, code=ICP_MID):
                   f"xcp{k} up upb dn dnb hold vmid vc{k} pb nb icp0 icp1 icp2 vdd vss cp"]
     stop = t_dn + width + 0.2e-9
     lines += [OPTIONS, ".control", "set noaskquit",
-              f"tran 5p {stop:.4g} 0 5p",
+              f"tran 10p {stop:.4g} 0 10p",
               "wrdata pump.dat v(vmid) " + " ".join(f"i(vc{k})" for k in range(len(grid))),
               "quit", ".endc"]
     bench.run("pump", "\n".join(lines))
@@ -370,11 +387,6 @@ def main():
         bench.fail(str(error))
     figures = {"v_low": v_low, "v_high": v_high, "v_hi_trip": v_hi_trip, "v_lo_trip": v_lo_trip}
     figures.update(worst_figures(samples))
-    # the vmid rows at nominal devices (the band set's plan); their worst seed is printed beside them
-    figures["f_top_vmid_seeds_ghz"] = figures["f_top_vmid_ghz"]
-    figures["f_bottom_vmid_seeds_ghz"] = figures["f_bottom_vmid_ghz"]
-    figures["f_top_vmid_ghz"] = nominal[(15, v_mid)][0] / 1e9
-    figures["f_bottom_vmid_ghz"] = nominal[(0, v_mid)][0] / 1e9
     figures["f_clamp_ghz"] = nominal[(15, bench.vdd)][0] / 1e9
     figures["band_6g"] = near
     figures["power_6g_mw"] = power * 1e3

@@ -174,15 +174,16 @@ def cases_stimulus():
         n = int(12 * ratio)
         fb_at(src, [tref(first) + 7e-12 + j * T / ratio for j in range(n)], T / ratio / 2)
     at["quiet"] = [(tref(3), tref(62))]
-    # stop A: fb's last edge 1 ps after edge 65; back at 76, clr at 81.5
-    fb_at(src, [tref(k) + 1e-12 for k in range(62, 66)])
+    # stop A: fb's last edge 30 ps after edge 65 (ref's driver carries the heavier load: about 20 ps at the
+    # pins); back at 76, clr at 81.5
+    fb_at(src, [tref(k) + 30e-12 for k in range(62, 66)])
     fb_at(src, [tref(k) for k in range(76, 84)])
     src["sclr"].pulse(tref(81) + 2e-9, T)
     # stop B: fb's last edge 1 ps before edge 84; back at 96, clr at 99.5
     fb_at(src, [tref(84) - 1e-12])
     fb_at(src, [tref(k) for k in range(96, 130)])
     src["sclr"].pulse(tref(99) + 2e-9, T)
-    at["stops"] = [(tref(65) + 1e-12, tref(76)), (tref(84) - 1e-12, tref(96))]
+    at["stops"] = [(tref(65) + 30e-12, tref(76)), (tref(84) - 1e-12, tref(96))]
     at["fd_held"] = (tref(77), tref(81) + 2e-9)
     at["fd_clear"] = [(tref(83), tref(84)), (tref(101), tref(103))]
     at["fd_gate"] = tref(79) + 1e-9

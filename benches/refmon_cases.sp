@@ -39,6 +39,7 @@ Cw_gate gate vss {cw}
 * a charge tolerance under the 0.15 fF nodes' charge: with the default, ngspice stalls at the first edges;
 * trtol 1 where lor trips: ngspice stalls when the latch flips after a long quiet step
 .options method=trap chgtol=1e-17 trtol=TRTOL
+.save v(ref) v(fb) v(rst_n) v(clr) v(hold_l) v(gate_l) v(refwin) v(lor) v(fbdead) v(rstb_a) v(hold) v(gate)
 .tran 1p TSTOP 0 MAXSTEP uic
 .control
 run

@@ -4,6 +4,7 @@
 * mirror iref into the pump's unit cells
 Nria ria iref vdd vdd pmos_lvt l=21n nfin=5 ; iref diode: 20 uA in 5 fins, 4 uA a fin at |VGS| 0.41 V (pmos stack2)
 Nrib iref iref ria vdd pmos_lvt l=21n nfin=5
+Cref iref vdd {50f*kc} ; holds the mirrors' gate line against the ring's kicks (ngspice stalled on iref without it)
 Nr1a r1a iref vdd vdd pmos_lvt l=21n nfin=2 ; 2 of the 5 fins: 8 uA into the nb cell
 Nr1b nb iref r1a vdd pmos_lvt l=21n nfin=2
 Nnbb nb nb nbm vss nmos_lvt l=21n nfin=1 ; nb unit cell: 8 uA in 1 fin at VGS 0.45 V (nmos stack2, gm/ID 6.6 /V)

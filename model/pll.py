@@ -169,12 +169,18 @@ def crossover(params, band, icp, N=None, vctrl=None):
     """fc (Hz) where |G| = 1."""
     def gain_db(log_f):
         return 20 * np.log10(abs(open_loop(params, band, icp, 10 ** log_f, N, vctrl)))
-    return 10 ** brentq(gain_db, 3.0, math.log10(params.fref / 2), xtol=1e-6)
+    low, high = 3.0, math.log10(params.fref / 2)
+    # no crossover below fref / 2 (or a gain that is not a number): the loop has no bandwidth to give
+    if not gain_db(low) > 0 > gain_db(high):
+        return math.nan
+    return 10 ** brentq(gain_db, low, high, xtol=1e-6)
 
 
 def phase_margin(params, band, icp, N=None, vctrl=None):
     """Degrees: 180 + angle G(j 2 pi fc), the detector's sampling delay included."""
     fc = crossover(params, band, icp, N, vctrl)
+    if math.isnan(fc):
+        return math.nan
     w = 2 * math.pi * fc
     R1, C1, C2 = params.R1, params.C1, params.C2
     # PM = atan(w R1 C1) - atan(w R1 C1 C2 / (C1 + C2)) - w T / 2

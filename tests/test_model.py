@@ -221,3 +221,9 @@ def test_icp_at_reads_rows_and_arrays_alike():
     assert fit.icp_at(single, 0.4)[2] == pytest.approx(30e-6 * 9 / 8)
     with pytest.raises(ValueError):
         fit.icp_at({code: rows[code] for code in range(7)}, 0.35)
+
+
+def test_no_crossover_is_nan():
+    strong = make(icp_amps=[1e-3] * 8, fref=1e7)
+    assert math.isnan(pll.crossover(strong, 11, 4, vctrl=0.35))
+    assert math.isnan(pll.phase_margin(strong, 11, 4, vctrl=0.35))
