@@ -267,29 +267,27 @@ def cycles_deck(band, icp, v6, d_drive, t_stop, start):
 
 
 def tune_deck(band, vctrls, t_stop):
-    """Rings of the preset band with vctrl held, each loaded as in the loop (prescaler and post-divider into
-    50 fF), started from power-on at the transistor cycles' time step."""
+    """Rings of the preset band with vctrl held, each loaded by kit inverters in place of the prescaler's and
+    post-divider's inputs (their flops give no operating point), at the transistor cycles' time step."""
     code = " ".join("vlog" if bit else "0" for bit in bits(band, 4))
-    lines = ["vsup vdd 0 pwl(0 0 0.1n {vdd})", "vlog vlog 0 {vdd}"]
+    lines = ["vsup vdd 0 {vdd}", "vlog vlog 0 {vdd}"]
     for k, v in enumerate(vctrls):
         lines += [f"irf{k} iref{k} 0 20u", f"vc{k} vctrl{k} 0 {v:.5f}",
                   f"xb{k} iref{k} vctrl{k} vmid{k} pb{k} nb{k} vbp{k} vbn{k} vhi{k} vlo{k} vdd 0 bias",
                   f"xv{k} vbp{k} vbn{k} {code} osc{k} vdd 0 vco",
-                  f"xp{k} osc{k} 0 vlog 0 pout{k} heal{k} vdd 0 prescaler",
-                  f"xd{k} osc{k} 0 0 vlog vlog tile{k} vdd 0 postdiv", f"cl{k} tile{k} 0 50f",
-                  f"xlp{k} 0 vlog pout{k} pout{k}_l INVx1_ASAP7_75t_L"]
+                  f"xp{k} 0 vlog osc{k} pin{k} INVx2_ASAP7_75t_L", f"xd{k} 0 vlog osc{k} din{k} INVx1_ASAP7_75t_L"]
         lines += [f"cw_{n}{k} {n}{k} 0 {{cw}}" for n in
-                  ("iref", "vctrl", "vmid", "pb", "nb", "vbp", "vbn", "vhi", "vlo", "osc", "pout", "heal", "tile")]
-    lines += [".options method=trap", f".tran 1p {t_stop:.4g} 0 MAXSTEP uic", ".control", "set noaskquit", "run",
+                  ("iref", "vctrl", "vmid", "pb", "nb", "vbp", "vbn", "vhi", "vlo", "osc", "pin", "din")]
+    lines += [".ic " + " ".join(f"v(xv{k}.{osc.KICK_NODE})=0" for k in range(len(vctrls))),
+              osc.OPTIONS, f".tran 1p {t_stop:.4g} 0 MAXSTEP", ".control", "set noaskquit", "run",
               "wrdata tune.dat " + " ".join(f"v(osc{k})" for k in range(len(vctrls))), "quit", ".endc"]
     return "\n".join(lines)
 
 
 def tune_v6(bench, band, v_guess):
-    """The 6.0 GHz vctrl and Kvco of the ring as the transistor cycles run it: the same loads, time step and
-    start from power-on, measured over 8 periods from 3 ns, once the bias has settled."""
+    """The 6.0 GHz vctrl and Kvco of the ring at the transistor cycles' time step, over 6 periods from 3 ns."""
     vctrls = [round(v_guess + dv, 4) for dv in (-0.025, 0.025)]
-    bench.say(f"band {band} as the loop loads it, near {v_guess:.4f} V")
+    bench.say(f"band {band} at the transistor cycles' time step, near {v_guess:.4f} V")
     bench.run("tune", tune_deck(band, vctrls, 4.4e-9), steps=CYCLE_STEPS)
     table = measure.load_table(bench.dir / "tune.dat", 2 * len(vctrls))
     keep = table[:, 0] > 3e-9
@@ -298,8 +296,9 @@ def tune_v6(bench, band, v_guess):
 
 
 def start_point(bench, icp, v6):
-    """The pfd, cp and lpf operating point with vctrl held at v6 and the PFD idle, as .ic values for their
-    nodes inside circuits/pll.sp: the pump's matching loop takes tens of ns to settle from zero."""
+    """The pfd, cp, lpf and bias operating point with vctrl held at v6 and the PFD idle, as .ic values for
+    their nodes inside circuits/pll.sp: from zero, the pump's matching loop takes tens of ns to settle and
+    the bias several ns."""
     lines = ["vsup vdd 0 {vdd}", "vlog vlog 0 {vdd}", "irf iref 0 20u", f"vc vctrl 0 {v6:.5f}",
              "vref ref 0 0", "vfb fb 0 0", "vhold hold 0 0", *tied(["icp0", "icp1", "icp2"], icp),
              "xpfd ref fb up upb dn dnb vdd 0 pfd",
@@ -309,12 +308,11 @@ def start_point(bench, icp, v6):
              ".nodeset v(up)=0 v(dn)=0 v(upb)={vdd} v(dnb)={vdd}",
              ".control", "set noaskquit", "op", "print all", "quit", ".endc"]
     log = bench.run("start", "\n".join(lines))
-    # the bias and the ring start from zero, as the tune run starts them
-    joined = {"up", "upb", "dn", "dnb", "vmid", "vctrl", "pb", "nb"}
+    joined = {"up", "upb", "dn", "dnb", "vmid", "vctrl", "pb", "nb", "vbp", "vbn"}
     values = {}
     for name, value in re.findall(r"(?m)^([\w.#]+) = ([-+\d.eE]+)\s*$", log):
         name = name.lower()
-        if name.split(".")[0] in ("xpfd", "xcp", "xlpf") and "#" not in name:
+        if name.split(".")[0] in ("xpfd", "xcp", "xlpf", "xbias") and "#" not in name:
             values[f"xpll.{name}"] = float(value)
         elif name in joined:
             values[f"xpll.{name}"] = float(value)

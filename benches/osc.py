@@ -55,22 +55,25 @@ def band_curves(bench, bands, vctrls, seed=None, guess=None, wide=1.0, tag=""):
 
 
 def _shifted_run(bench, bands, vctrls, seed, guess, wide, tag):
-    """_band_run, tried again with every vctrl 1 mV and then 2 mV higher when ngspice reports a singular
-    matrix (it does, rarely, in the operating point of a mismatch sample, on a device's internal node)."""
-    for shift in (0.0, 1e-3, 2e-3):
+    """_band_run, tried again with every vctrl 1 mV higher and a finer step, then 2 mV and finer still, when
+    ngspice stalls ("Timestep too small", seen on the kit drivers' parasitic nodes at ff_cold) or reports a
+    singular matrix (seen, rarely, in the operating point of a mismatch sample)."""
+    for shift, fine in ((0.0, 1.0), (1e-3, 1.3), (2e-3, 1.7)):
         moved = [v + shift for v in vctrls]
         known = {(b, v + shift): f for (b, v), f in guess.items()} if guess else None
         try:
-            found = _band_run(bench, bands, moved, seed, known, wide, tag + (f"_up{shift * 1e3:.0f}mv" if shift else ""))
+            found = _band_run(bench, bands, moved, seed, known, wide, tag + (f"_up{shift * 1e3:.0f}mv" if shift else ""),
+                              fine)
         except BenchError as error:
-            if "singular matrix" not in str(error) or shift == 2e-3:
+            text = str(error).lower()
+            if ("singular matrix" not in text and "timestep too small" not in text) or shift == 2e-3:
                 raise
-            bench.say(f"{error}; again with vctrl {shift * 1e3 + 1:.0f} mV higher")
+            bench.say(f"{error}; again with vctrl {shift * 1e3 + 1:.0f} mV higher and a finer step")
             continue
         return {(b, v): found[(b, v + shift)] for b in bands for v in vctrls}
 
 
-def _band_run(bench, bands, vctrls, seed, guess, wide, tag):
+def _band_run(bench, bands, vctrls, seed, guess, wide, tag, fine=1.0):
     """One ngspice run of band_curves."""
     vctrls = sorted(vctrls)
     name = "bands_" + ("nominal" if seed is None else f"seed{seed}") + (f"_{tag}" if tag else "")
@@ -108,7 +111,7 @@ def _band_run(bench, bands, vctrls, seed, guess, wide, tag):
             windows[(band, v)] = (t + settle, t + length)
             t += length
         pwl += [t + 1e-12, vctrls[-1]]
-        tmax = 1 / (STEPS_PER_CYCLE * max(highs))
+        tmax = 1 / (fine * STEPS_PER_CYCLE * max(highs))
         lines += [f"alter vbs{i} dc = {bench.vdd * bit:.4g}" for i, bit in enumerate(bits(band))]
         lines += ["alter @vc[pwl] = [ " + " ".join(f"{x:.6g}" for x in pwl) + " ]",
                   f"tran {tmax:.4g} {t:.6g} 0 {tmax:.4g}", f"wrdata {name}_b{band}.dat v(osc)", "destroy all"]

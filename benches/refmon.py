@@ -17,7 +17,7 @@ COLUMNS = ["ref", "fb", "rst_n", "clr", "hold_l", "gate_l", "refwin", "lor", "fb
 OFFSETS_PS = [-20 + 0.5 * k for k in range(81)]     # the sweep, held 10 periods each (review F6)
 SWEEP_HOLD = 10
 TRTOL = {"cases": 1, "sweep": 7, "timer": 1}
-STEPS = {"cases": [200e-12, 50e-12], "sweep": [200e-12, 50e-12], "timer": [200e-12, 50e-12]}
+STEPS = {"cases": [200e-12, 50e-12, 10e-12], "sweep": [200e-12, 50e-12, 10e-12], "timer": [200e-12, 50e-12, 10e-12]}
 
 
 def tref(k):

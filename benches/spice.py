@@ -108,6 +108,7 @@ class Bench:
             log = done.stdout + done.stderr
             (self.dir / f"{name}.log").write_text(log)
             if STALL.search(log) and k + 1 < len(steps):
+                (self.dir / f"{name}.stall{k}.log").write_text(log)
                 self.say(f"{name} stalled at a maximum step of {step * 1e12:.3g} ps; trying {steps[k + 1] * 1e12:.3g} ps")
                 continue
             found = ERRORS.search(log)

@@ -74,8 +74,8 @@ def icp_at(pump, vctrl):
             points = list(zip(*points))
         table = np.array(sorted(tuple(float(x) for x in row[:3]) for row in points))
         rows[code] = table[np.all(np.isfinite(table), axis=1)] if len(table) else table
-    if sorted(rows) != list(range(8)):
-        raise ValueError(f"pump: codes {sorted(rows)} measured, 0..7 wanted")
+    for code in range(8):
+        rows.setdefault(code, np.zeros((0, 3)))
     shape = rows[max(rows, key=lambda code: len(rows[code]))]
     # a code with no finite point has no Icp
     if len(shape) < 2:

@@ -219,8 +219,7 @@ def test_icp_at_reads_rows_and_arrays_alike():
     single = {**rows, 2: [(0.3, 30e-6, 30e-6)]}
     # one point takes the shape of a code measured at two: 30 uA x 9/8 at 0.4 V
     assert fit.icp_at(single, 0.4)[2] == pytest.approx(30e-6 * 9 / 8)
-    with pytest.raises(ValueError):
-        fit.icp_at({code: rows[code] for code in range(7)}, 0.35)
+    assert math.isnan(fit.icp_at({code: rows[code] for code in range(7)}, 0.35)[7])
 
 
 def test_no_crossover_is_nan():
