@@ -14,22 +14,27 @@ from spice import Bench, BenchError  # noqa: E402
 
 # Every (P, S) with S <= P and N = 4P + S in 12..24, S >= 4 included
 SETTINGS = [(p, s) for p in range(3, 7) for s in range(8) if s <= p and 12 <= 4 * p + s <= 24]
-# One period a seed at the lowest rate: every P, every S of 0..4, N = 12 13 15 17 20 22 24 24
+# One period a seed at the lowest rate, each after a load of the same setting so that it lasts N:
+# every P, every S of 0..4, N = 12 13 15 17 20 22 24 24
 LOW_SETTINGS = [(3, 0), (3, 1), (3, 3), (4, 1), (4, 4), (5, 2), (5, 4), (6, 0)]
 LOW_GHZ, HIGH_GHZ = 0.4, 6.6
 DUTIES = (0.45, 0.55)
 RAMP = 10e-12                # 0..vdd ramp at the driver's input, as the ring buffer's edges
 RESET_CYCLES = 4             # clk cycles with rstb low: the prescaler needs two edges to reach its reset state
 LAUNCH_CYCLES = 2            # p and s change this many clk cycles after the edge that raises fb
-TAIL_CYCLES = {"low": 1, "fast": 2}   # clk cycles after the last planned fb rise
-GUARD = 30e-12               # a PWL corner this long before each edge, so that a long time step ends before it
+TAIL_CYCLES = 2              # clk cycles at HIGH_GHZ after the last planned fb rise
+RAMP_CORNER = 20e-12         # supply ramp's PWL corners
+GUARD = 30e-12               # a PWL corner this long before each slow edge, so that a long time step ends before it
 KICK_AMPS = 60e-6
 KICK_S = {LOW_GHZ: 30e-12, HIGH_GHZ: 10e-12}
 HEAL_CYCLES = 3              # pout cycles from the kicked one that row heal_repair judges in place of div_errors
-CLEAR_AFTER = 8              # clk cycles from the kick to the heal_clr pulse
+CLEAR_AFTER = 4              # clk cycles from the kick to heal_clr: inside the kicked period (heal rises in 50 ps)
 SHORT_PULSE = 3              # an fb pulse under this many clk periods is a runt (a true one lasts a pout cycle)
-LOW_OPTIONS = "method=trap chgtol=1e-16 trtol=2"
-FAST_OPTIONS = "method=trap chgtol=1e-16"
+# gear: trap at the default trtol stalls on the kit driver's inner node in the 0.4 GHz periods; chgtol for
+# that driver at the cold corners; on a stall, once more with the old 0.4 GHz decks' trap and trtol
+OPTIONS = "method=gear chgtol=1e-16"
+FALLBACK_OPTIONS = "method=trap chgtol=1e-16 trtol=2"
+MAX_STEP = 200e-12           # the clk edges' PWL corners set the step at every rate; this caps the 0.4 GHz flats
 SAVED = ["clk", "xpre.q2b", "pout", "fb", "heal", "xpre.en"]
 
 
@@ -55,11 +60,11 @@ def loads_and_moduli(plan, first_load, count):
 
 
 class Deck:
-    """One transient: a clk PWL at the planned rates and duties, p and s launched after each planned fb edge,
-    reset, an optional charge kick on q1 and a heal_clr pulse."""
+    """One seed's transient: a clk PWL at the planned rates and duties, p and s launched after each planned fb
+    edge, reset, a charge kick on q1 in one period and a heal_clr pulse after it."""
 
-    def __init__(self, name, kind, vdd, entries, kick=False):
-        self.name, self.kind, self.vdd, self.entries, self.kick = name, kind, vdd, entries, kick
+    def __init__(self, name, vdd, entries, kick_entry):
+        self.name, self.vdd, self.entries, self.kick_entry = name, vdd, entries, kick_entry
         self.plan()
 
     def plan(self):
@@ -73,12 +78,12 @@ class Deck:
         for e in range(count - 1):
             pout_clk.append(pout_clk[-1] + 4 + modulus[e])
         self.fb_clk = [pout_clk[f] for f in fb_edges[:len(self.entries)]]
-        last_clk = self.fb_clk[-1] + TAIL_CYCLES[self.kind]
-        # each clk cycle's rate and duty: the entry whose period it lies in
+        last_clk = self.fb_clk[-1] + TAIL_CYCLES
+        # each clk cycle's rate and duty: the entry whose period it lies in; the tail at HIGH_GHZ
         rates = []
         for n in range(last_clk + 1):
             k = sum(1 for f in self.fb_clk if f <= n)
-            f_ghz, duty, _, _ = self.entries[min(k, len(self.entries) - 1)]
+            f_ghz, duty, _, _ = self.entries[k] if k < len(self.entries) else (HIGH_GHZ, *self.entries[-1][1:])
             rates.append((f_ghz, duty))
         self.rates = rates
         self.rise = np.concatenate([[0.2e-9], 0.2e-9 + np.cumsum([1e-9 / f for f, _ in rates])])[:len(rates)]
@@ -87,11 +92,10 @@ class Deck:
         # p and s: setting k launched LAUNCH_CYCLES after the clk edge that raises fb k
         self.launch = [0.0] + [self.rise[c + LAUNCH_CYCLES] for c in self.fb_clk[:-1]]
         self.settings = settings
-        # the kick: mid-way through the low phase of the sixth cycle after fb 1 (low deck: after the first pout
-        # cycle at the low rate) or of the fifth cycle after release (fast deck)
-        self.kick_at = None
-        if self.kick:
-            n = self.fb_clk[0] + 5 if self.kick == "period" else RESET_CYCLES + 5
+        # the kick: mid-way through the low phase of the period's sixth clk cycle (after its first pout cycle)
+        n = self.fb_clk[kick_entry - 1] + 5 if (kick_entry := self.kick_entry) else None
+        self.kick_at = self.clear_at = None
+        if n is not None:
             f_ghz, duty = rates[n]
             period = 1e-9 / f_ghz
             self.kick_at = self.rise[n] + period * (duty + 0.5 * (1 - duty))
@@ -115,11 +119,11 @@ class Deck:
         k = int(np.searchsorted(self.launch, t, side="right")) - 1
         return self.settings[max(k, 0)]
 
-    def body(self):
+    def body(self, options=OPTIONS):
         v = self.vdd
-        # ramp the supply from 0 (uic), with a corner every 5 ps for 0.6 ns to hold the time step short while
-        # the latches settle: a long first step stalls at the cold corners
-        ramp = " ".join(f"{k * 5}p {{vdd*{min(k * 5 / 200, 1):.3f}}}" for k in range(121))
+        # ramp the supply from 0 (uic) in 0.2 ns, with a corner every RAMP_CORNER to hold the first steps short:
+        # a long first step stalls at the cold corners
+        ramp = " ".join(f"{t * 1e12:.0f}p {{vdd*{t / 0.2e-9:.3f}}}" for t in np.arange(0, 0.2e-9 + 1e-15, RAMP_CORNER))
         lines = [f"vsup vdd 0 pwl({ramp})", "vss vss 0 0"]
         pwl = " ".join(f"{t:.6g} {level * v:.4g}" for t, level in self.clk_pwl())
         lines += [f"vclk clkin vss pwl({pwl})", "xdrv clkin clk vdd vss drive"]
@@ -135,7 +139,7 @@ class Deck:
             lines.append(f"xi{pin} vss vdd {pin}in {pin} INVx1_ASAP7_75t_L")
         lines.append(f"vrst rstin vss pwl({self.levels([(0.0, 0), (self.release, 1)], invert=True)})")
         lines.append("xirst vss vdd rstin rstb INVx1_ASAP7_75t_L")
-        clear = [(0.0, 0)] + ([(self.clear_at, 1), (self.clear_at + 0.3e-9, 0)] if self.kick else [])
+        clear = [(0.0, 0)] + ([(self.clear_at, 1), (self.clear_at + 0.3e-9, 0)] if self.clear_at else [])
         lines.append(f"vhc hcin vss pwl({self.levels(clear, invert=True)})")
         lines.append("xihc vss vdd hcin heal_clr INVx1_ASAP7_75t_L")
         # the divider, and its next stages: the PFD, lock window, monitor and logic on fb, a synchroniser on heal
@@ -148,12 +152,13 @@ class Deck:
                     "p0in", "p1in", "p2in", "s0in", "s1in", "s2in"]:
             lines.append(f"cw_{net} {net} vss {{cw}}")
         # push q1 away from the shadow latch's level during the kick, so it flips whichever level it holds
-        if self.kick:
+        if self.kick_at is not None:
             end = self.kick_at + self.kick_len
             lines.append(f"vkick kick vss pwl(0 0 {self.kick_at:.6g} 0 {self.kick_at + 2e-12:.6g} 1 "
                          f"{end:.6g} 1 {end + 2e-12:.6g} 0)")
             lines.append(f"bkick vss xpre.q1 i = {KICK_AMPS:.3g}*v(kick)*tanh(({v / 2:.4g} - v(xpre.l))/0.02)")
-        options = LOW_OPTIONS if self.kind == "low" else FAST_OPTIONS
+        # keep only the judged vectors
+        lines += [".save " + " ".join(f"v({n})" for n in SAVED)]
         lines += [f".options {options}", f".tran 1p {self.tstop:.6g} 0 MAXSTEP uic", ".control", "run",
                   "set wr_singlescale",
                   f"wrdata {self.name}.dat " + " ".join(f"v({n})" for n in SAVED), ".endc"]
@@ -170,13 +175,6 @@ class Deck:
                 points += [(t, last), (t + RAMP, level)]
             last = level
         return " ".join(f"{t:.6g} {level:.4g}" for t, level in points)
-
-    def steps(self):
-        if self.kind == "low":
-            return [200e-12, 50e-12, 20e-12]
-        period = 1e-9 / max(f for f, _ in self.rates)
-        step = min(6e-12, period / 16)
-        return [step, 0.8 * step, 0.6 * step]
 
 
 # ---------------------------------------------------------------------------------------------------------
@@ -299,7 +297,7 @@ def judge(deck, table, vdd):
                                              for f in fb_index]
     modulus = expected_cycles(fb_index, settings, 0, pout.size)
     # the pout cycle that a kick on q1 upsets and the two after it count for heal_wrong_periods only
-    kicked = int(np.searchsorted(pout, deck.kick_at)) - 1 if deck.kick == "period" else None
+    kicked = int(np.searchsorted(pout, deck.kick_at)) - 1 if deck.kick_at is not None else None
     excused = set(range(kicked, kicked + HEAL_CYCLES)) if kicked is not None else set()
     wrong = wrong_fb_periods(pout_clk, fb_index, modulus, [p for p, _ in settings], excused)
     # a missing fb edge at the end: the last period would have ended before the tail
@@ -310,46 +308,60 @@ def judge(deck, table, vdd):
     for k, bad in enumerate(wrong):
         f_ghz = deck.rates[min(pout_clk[fb_index[k]], len(deck.rates) - 1)][0]
         by_rate[f_ghz] = by_rate.get(f_ghz, True) and not bad
-    # the lead-in's pout cycles, except where a kick flips q1 on purpose
-    lead_wrong = [] if deck.kick == "lead" else wrong_pout_periods(pout_clk, modulus, 0, fb_index[0])
+    # the lead-in's pout cycles
+    lead_wrong = wrong_pout_periods(pout_clk, modulus, 0, fb_index[0])
     if lead_wrong:
         by_rate[deck.rates[0][0]] = by_rate.get(deck.rates[0][0], True) and not any(lead_wrong)
     keep = t > deck.release
     runt_count = runts(t[keep], v["fb"][keep], vdd, clk)
     false_flags, flagged = heal_events(t, v["heal"], vdd, deck.kick_at,
-                                       deck.clear_at if deck.kick else None, deck.release + 1e-12)
+                                       deck.clear_at, deck.release + 1e-12)
     result = {"errors": sum(wrong) + sum(lead_wrong) + missing + runt_count, "by_rate": by_rate,
               "runts": runt_count, "false_flags": false_flags, "flagged": flagged, "pout_wrong": 0,
               "latched": True, "note": ""}
     if kicked is not None:
         result["pout_wrong"] = sum(wrong_pout_periods(pout_clk, modulus, max(kicked, 0), pout.size - 1))
-    if deck.kick:
+    if deck.kick_at is not None:
+        # the compensators: off from reset to the kick, latched on from it to the end
+        off_before = bool(v["xpre.en"][np.searchsorted(t, deck.kick_at) - 1] < half)
         result["latched"] = bool(v["xpre.en"][-1] > half)
+        if not off_before:
+            result["errors"] += 1
+            result["note"] = "the compensators were on before the kick"
         if not result["latched"]:
             result["errors"] += 1
-            result["note"] = "the kick did not latch the compensators on"
+            result["note"] += " the kick did not latch the compensators on"
     return result
 
 
 # ---------------------------------------------------------------------------------------------------------
 
-def low_deck(seed_index, vdd):
-    """0.4 GHz: reset, a lead-in and one fb period, the compensators off until a kick on q1 in the period's
-    second pout cycle latches them on."""
+def top_plan(seeds):
+    """Settings at the top rate, a list a seed, all fifteen among them: an even seed's second is its 0.4 GHz
+    setting (loaded just before that period, so the period lasts N), the rest in order, two a seed."""
+    low = [LOW_SETTINGS[k % len(LOW_SETTINGS)] for k in range(seeds)]
+    rest = [x for x in SETTINGS if x not in low[0::2]]
+    plan = []
+    for k in range(seeds):
+        take = 1 if k % 2 == 0 else 2
+        mine, rest = rest[:take], rest[take:]
+        plan.append(mine + [low[k]] if k % 2 == 0 else mine)
+    return plan
+
+
+def seed_deck(seed_index, vdd, f_top_ghz, seeds=len(SEEDS)):
+    """One seed's deck: reset and a lead-in at 6.6 GHz, fb periods at the top rate with the seed's top_plan
+    settings, and one period at 0.4 GHz with its LOW_SETTINGS entry, in which a kick on q1 latches the
+    compensators on. Even seeds: the 0.4 GHz period last, after a top-rate period of the same setting (the top
+    rate with the compensators off). Odd seeds: the lead-in loads the 0.4 GHz period's setting, that period
+    comes first, and the top rate follows with the compensators on."""
     x = LOW_SETTINGS[seed_index % len(LOW_SETTINGS)]
     d0, d1 = DUTIES[seed_index % 2], DUTIES[1 - seed_index % 2]
-    entries = [(LOW_GHZ, d0, 3, 1), (LOW_GHZ, d1, *x)]
-    return Deck(f"low_s{seed_index}", "low", vdd, entries, kick="period")
-
-
-def fast_deck(seed_index, vdd, f_top_ghz):
-    """Reset and lead-in at 6.6 GHz, then two fb periods at the top rate with two of the settings (so the seeds
-    share all fifteen); odd seeds with the compensators latched on by a kick in the lead-in."""
-    a = SETTINGS[(2 * seed_index) % len(SETTINGS)]
-    b = SETTINGS[(2 * seed_index + 1) % len(SETTINGS)]
-    d0, d1 = DUTIES[seed_index % 2], DUTIES[1 - seed_index % 2]
-    entries = [(HIGH_GHZ, d0, 3, 1), (f_top_ghz, d1, *a), (f_top_ghz, d0, *b)]
-    return Deck(f"fast_s{seed_index}", "fast", vdd, entries, kick="lead" if seed_index % 2 else False)
+    top = [(f_top_ghz, (d1, d0)[k % 2], *t) for k, t in enumerate(top_plan(seeds)[seed_index])]
+    low = (LOW_GHZ, d1, *x)
+    if seed_index % 2:
+        return Deck(f"div_s{seed_index}", vdd, [(HIGH_GHZ, d0, *x), low, *top], kick_entry=1)
+    return Deck(f"div_s{seed_index}", vdd, [(HIGH_GHZ, d0, 3, 1), *top, low], kick_entry=len(top) + 1)
 
 
 def main():
@@ -364,16 +376,24 @@ def main():
         bench.say(f"f_clamp = {f_clamp_ghz:.3f} GHz; top rate {f_top_ghz:.3f} GHz")
         seeds = []
         for index, seed in enumerate(SEEDS):
-            results = []
-            for deck in (low_deck(index, bench.vdd), fast_deck(index, bench.vdd, f_top_ghz)):
-                bench.say(f"seed {seed}: {deck.name}, {len(deck.rates)} clk cycles")
-                bench.run(deck.name, deck.body(), steps=deck.steps(), seed=seed)
-                table = measure.load_table(bench.dir / f"{deck.name}.dat", len(SAVED) + 1)
-                result = judge(deck, table, bench.vdd)
-                bench.say(f"seed {seed}: {deck.name}: errors {result['errors']}, runts {result['runts']}, "
-                          f"false heal {result['false_flags']}, cpu {bench.cpu[deck.name]:.0f} s {result['note']}")
-                results.append((deck, result))
-            seeds.append(results)
+            deck = seed_deck(index, bench.vdd, f_top_ghz)
+            plan = ", ".join(f"{p},{s} at {f:g} GHz" for f, _, p, s in deck.entries)
+            bench.say(f"seed {seed}: {deck.name}, {len(deck.rates)} clk cycles: {plan}")
+            try:
+                bench.run(deck.name, deck.body(), steps=[MAX_STEP], seed=seed)
+            except BenchError as error:
+                if "timestep too small" not in str(error).lower():
+                    raise
+                stalled = bench.dir / f"{deck.name}.log"
+                stalled.rename(bench.dir / f"{deck.name}.stall.log")
+                bench.say(f"{deck.name} stalled with {OPTIONS}; again with {FALLBACK_OPTIONS}")
+                bench.run(deck.name, deck.body(FALLBACK_OPTIONS), steps=[MAX_STEP], seed=seed)
+            table = measure.load_table(bench.dir / f"{deck.name}.dat", len(SAVED) + 1)
+            result = judge(deck, table, bench.vdd)
+            bench.say(f"seed {seed}: {deck.name}: errors {result['errors']}, runts {result['runts']}, "
+                      f"heal flagged {result['flagged']}, false heal {result['false_flags']}, "
+                      f"cpu {bench.cpu[deck.name]:.0f} s {result['note']}")
+            seeds.append([(deck, result)])
     except (BenchError, measure.MeasureError) as error:
         bench.fail(str(error))
     bench.report(figures(seeds, f_clamp_ghz))
@@ -395,7 +415,7 @@ def seed_figures(results, f_clamp_ghz):
         if not ok[f]:
             break
         f_high = f
-    low = [r for d, r in results if d.kick == "period"]
+    low = [r for d, r in results if d.kick_at is not None]
     return {"errors": sum(r["errors"] for _, r in results), "f_low_ghz": f_low, "f_high_ghz": f_high,
             "reach_margin_pct": 100 * (f_high / f_clamp_ghz - 1),
             "heal_wrong_periods": low[0]["pout_wrong"] if low else math.nan,

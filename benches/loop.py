@@ -250,11 +250,14 @@ def cycles_deck(band, icp, v6, d_drive, t_stop, start):
              "xdr refs ref vdrv 0 drive",
              "* clr until the reference runs: the monitor's timer starts empty",
              "bclr clrs 0 V = v(rph) < 1.5 ? {vdd} : 0", "xdc clrs clr vdrv 0 drive",
-             "rrst rst_n vlog 1", "rgate gate_l vlog 1", "rhold hold_l 0 1", "rheal heal_clr 0 1",
+             "* hold the pump off until the reference's first edge: fb pulses while the supply comes up, and",
+             "* that edge, unpaired, would leave dn on for a whole period",
+             "bhl holds 0 V = v(rph) < 0.25 ? {vdd} : 0", "xdhl holds hold_l vdrv 0 drive",
+             "rrst rst_n vlog 1", "rgate gate_l vlog 1", "rheal heal_clr 0 1",
              *code_pins(band, icp), *loads(),
              f".include {ROOT / 'circuits' / 'pll.sp'}",
              "xpll " + " ".join(PINS) + " vdd 0 pll"]
-    lines += [f"cw_{n} {n} 0 {{cw}}" for n in PINS + ["refs", "clrs"]]
+    lines += [f"cw_{n} {n} 0 {{cw}}" for n in PINS + ["refs", "clrs", "holds"]]
     start = dict(start, **{f"xpll.xlpf.{n}": v6 for n in lpf_nodes()})
     lines += [".ic " + " ".join(f"v({name})={value:.6g}" for name, value in sorted(start.items())),
               ".options method=trap",
@@ -517,7 +520,7 @@ def analyse_cycles(table, vdd, kvco, c1, c2, nodes=1):
     fb = fb[fb > ref[0] - T_REF / 2] if len(ref) else fb     # from the edge that started the reference
     if len(ref) < CYCLES + 1 or len(fb) < CYCLES + 1:
         raise MeasureError(f"cycles: {len(ref)} reference and {len(fb)} fb edges, {CYCLES + 1} wanted")
-    if np.min(table[t > 0.5e-9, rstb]) < level or np.max(table[t > ref[0], hold]) > level:
+    if np.min(table[t > 0.5e-9, rstb]) < level or np.max(table[t > ref[0] + 1.5e-9, hold]) > level:
         raise MeasureError("cycles: the divider was in reset or the pump held during the run")
     counts = osc_counts(osc, fb[:CYCLES + 1])
     errors = measure.phase_errors(ref[:CYCLES + 1], fb, T_REF / 2)
@@ -572,6 +575,7 @@ def bench_loop():
         figures.update(cycles_run(bench, band, icp, fit))
     except (BenchError, MeasureError, ValueError, RuntimeError) as error:
         bench.fail(str(error))
+    figures.update({f"cpu_{name}_s": seconds for name, seconds in bench.cpu.items()})
     bench.report(figures)
 
 

@@ -21,7 +21,6 @@ NEAR = 0.04              # V either side of the settled vctrl for a seed's Kvco
 GUESS_SCALE = 0.6        # runs sized for 0.6 x the expected f: about 12 periods, so the ring has settled
 PULSE = 0.4e-9           # pump pulse width, s
 EDGE = 20e-12
-PUMP_CEILING = 1e-3      # A: no code of the pump gives a milliampere
 
 
 def worst_seed(figures, larger_is_worse):
@@ -96,11 +95,6 @@ def pump_currents(bench, points, seed=None):
     for k, (code, v) in enumerate(points):
         if not (up[k] > 0 and dn[k] > 0):
             raise measure.MeasureError(f"pump code {code} at {v:.3f} V: up or dn not positive (a swapped sign?)")
-        if max(up[k], dn[k]) > PUMP_CEILING:
-            # a pump the simulator left far off its operating point: its code gets no Icp there
-            print(f"model: pump code {code} at {v:.3f} V read {up[k] * 1e6:.0f} uA up, {dn[k] * 1e6:.0f} uA dn; "
-                  "left out", file=sys.stderr)
-            continue
         found.setdefault(code, []).append((v, float(up[k]), float(dn[k]), float(idle[k])))
     return found
 

@@ -36,8 +36,8 @@ Nqd qd qd vdd vdd pmos_lvt l=21n nfin=4 ; the vctrl half's diode
 Nqc vbn qd vdd vdd pmos_lvt l=21n nfin=4 ; and its copy into the vbn diode
 
 * take the ring current in the vbn diode
-Nd0a vbn vbn d0m vss nmos_lvt l=21n nfin=6 ; two 6-fin stacked pairs, 3 uA a fin: the ring's 576-fin legs
-Nd0b d0m vbn vss vss nmos_lvt l=21n nfin=6 ; carry 48 x, and the floor's pmos keep 0.25 V of headroom at 0.665 V
+Nd0a vbn vbn d0m vss nmos_lvt l=21n nfin=6 ; two 6-fin stacked pairs, 3 uA a fin: the ring's 504-fin legs
+Nd0b d0m vbn vss vss nmos_lvt l=21n nfin=6 ; carry 42 x, and the floor's pmos keep 0.25 V of headroom at 0.665 V
 Nd1a vbn vbn d1m vss nmos_lvt l=21n nfin=6
 Nd1b d1m vbn vss vss nmos_lvt l=21n nfin=6
 
@@ -46,8 +46,8 @@ Ne0a vbp vbn e0m vss nmos_lvt l=21n nfin=6 ; copies of the vbn diode's pairs
 Ne0b e0m vbn vss vss nmos_lvt l=21n nfin=6
 Ne1a vbp vbn e1m vss nmos_lvt l=21n nfin=6
 Ne1b e1m vbn vss vss nmos_lvt l=21n nfin=6
-Np0a p0a vbp vdd vdd pmos_lvt l=21n nfin=8 ; vbp diode: two 8-fin stacked pairs, 1/48 of the ring's
-Np0b vbp vbp p0a vdd pmos_lvt l=21n nfin=8 ; 768-fin pmos legs
+Np0a p0a vbp vdd vdd pmos_lvt l=21n nfin=8 ; vbp diode: two 8-fin stacked pairs, 1/42 of the ring's
+Np0b vbp vbp p0a vdd pmos_lvt l=21n nfin=8 ; 672-fin pmos legs
 Np1a p1a vbp vdd vdd pmos_lvt l=21n nfin=8
 Np1b vbp vbp p1a vdd pmos_lvt l=21n nfin=8
 

@@ -2,7 +2,7 @@
 .subckt vco vbp vbn b0 b1 b2 b3 osc vdd vss
 
 * invert the band bits
-Nb0p b0n b0 vdd vdd pmos_lvt l=21n nfin=1 ; static, drives three 1-fin switch gates' worth of fins
+Nb0p b0n b0 vdd vdd pmos_lvt l=21n nfin=1 ; static: a band change settles in a few ns through the switch gates
 Nb0n b0n b0 vss vss nmos_lvt l=21n nfin=1
 Nb1p b1n b1 vdd vdd pmos_lvt l=21n nfin=1
 Nb1n b1n b1 vss vss nmos_lvt l=21n nfin=1
@@ -67,17 +67,17 @@ Cw_t3 t3 vss {cw}
 .subckt vco_stage in out vbp vbn b0n b1n s0 s1 s2 s3 vdd vss
 
 * starve the inverter
-Nspa sa vbp vdd vdd pmos_lvt l=21n nfin=768 ; stacked pair for flicker; 48 x bias's 16-fin vbp diode
-Nspb sp vbp sa vdd pmos_lvt l=21n nfin=768
+Nspa sa vbp vdd vdd pmos_lvt l=21n nfin=672 ; stacked pair for flicker; 42 x bias's 16-fin vbp diode
+Nspb sp vbp sa vdd pmos_lvt l=21n nfin=672
 Nip out in sp vdd pmos_lvt l=21n nfin=256 ; far stronger than the legs at every corner: f follows I/C
 Nin out in sn vss nmos_lvt l=21n nfin=256 ; (64 fins left a 1.9:1 spread at a fixed current)
-Nsnb sn vbn sm vss nmos_lvt l=21n nfin=576 ; stacked pair; 48 x bias's 12-fin vbn diode, 1.7 mA at vmid
-Nsna sm vbn vss vss nmos_lvt l=21n nfin=576
+Nsnb sn vbn sm vss nmos_lvt l=21n nfin=504 ; stacked pair; 42 x bias's 12-fin vbn diode, 1.5 mA at vmid
+Nsna sm vbn vss vss nmos_lvt l=21n nfin=504
 Cf out vss {30f*kc} ; with the devices' own and the idle switches' (about 40 fF), the top band's load
 
 * add one quarter's capacitors: Cb while the quarter is selected, Cu0 and Cu1 also while b0 = 0, b1 = 0
-* Sizes set from measured bands at ss_hot (steps up to 11.6 %); switches to vss at fins for R C well
-* under the stage delay, the same share for every capacitor of a quarter
+* Sizes set from measured bands (ring at a fixed bias, ss_hot, steps aimed at 10.5 %); switches to vss,
+* their fins for R C well under the stage delay, the same share for every capacitor of a quarter
 Nq0 g0 s0 vss vss nmos_lvt l=21n nfin=189 ; quarter 0, bands 0..3
 Cb0 out g0 {169f*kc}
 Cu00 out u00 {28.8f*kc}

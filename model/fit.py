@@ -70,7 +70,8 @@ def icp_at(pump, vctrl):
     """
     rows = {}
     for code, points in pump.items():
-        if len(points) == 3 and np.ndim(points[0]) == 1:
+        # a tuple holds the three arrays grid, up, dn; a list holds rows
+        if isinstance(points, tuple):
             points = list(zip(*points))
         table = np.array(sorted(tuple(float(x) for x in row[:3]) for row in points))
         rows[code] = table[np.all(np.isfinite(table), axis=1)] if len(table) else table

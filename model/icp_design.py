@@ -25,12 +25,8 @@ def read_rows(folder):
         if row["band"] in ("", "None"):
             print(f"{path}: N = {row['N']} has no band; left out", file=sys.stderr)
             continue
-        icps = [float(row[f"icp{c}"]) for c in range(8)]
-        for code in range(1, 7):
-            # a code the bench left out (or read as no pump gives) sits midway between its neighbours
-            if not 0 < icps[code] < 1e-3:
-                icps[code] = (icps[code - 1] + icps[code + 1]) / 2
-        found[int(row["N"])] = (int(row["band"]), float(row["vctrl"]), float(row["kvco"]), icps)
+        found[int(row["N"])] = (int(row["band"]), float(row["vctrl"]), float(row["kvco"]),
+                                [float(row[f"icp{c}"]) for c in range(8)])
     return found
 
 

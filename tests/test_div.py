@@ -12,13 +12,15 @@ import div  # noqa: E402
 import measure  # noqa: E402
 
 VDD = 0.7
+TOP = 9.0   # GHz, a top rate for the plans
 CASES = ROOT / "tests" / "cases"
 
 
-def ideal_table(deck, stretch=None, extra_fb=None, heal_at=None, dt=1e-12):
+def ideal_table(deck, stretch=None, extra_fb=None, heal_at=None, en_at=None, dt=1e-12):
     """Waveforms of a divider that follows the plan exactly: clk from the deck's PWL, pout rising 10 ps after
     the clk edge that launches it, fb 20 ps after its pout edge and high for one pout cycle. stretch = (edge,
-    clocks) adds clocks to one pout cycle; extra_fb = (time, width, peak) adds a pulse on fb; heal_at raises heal."""
+    clocks) adds clocks to one pout cycle; extra_fb = (time, width, peak) adds a pulse on fb; heal_at raises heal
+    (and heal_clr drops it); en_at raises the compensators' enable."""
     print(f"ideal waveforms for {deck.name}", file=sys.stderr)
     t = np.arange(0.0, deck.tstop + 1e-12, dt)
     clk_points = np.array(deck.clk_pwl())
@@ -47,15 +49,32 @@ def ideal_table(deck, stretch=None, extra_fb=None, heal_at=None, dt=1e-12):
         start, width, peak = extra_fb
         fb += peak * (np.clip((t - start) / 5e-12, 0, 1) - np.clip((t - start - width) / 5e-12, 0, 1))
     heal = np.zeros_like(t) if heal_at is None else VDD * np.clip((t - heal_at) / 5e-12, 0, 1)
-    if heal_at is not None and deck.kick:
+    if heal_at is not None and deck.kick_at is not None:
         heal -= VDD * np.clip((t - deck.clear_at - 50e-12) / 5e-12, 0, 1) * (heal_at < deck.clear_at)
-    en = np.full_like(t, VDD if deck.kick else 0.0)
+    en = np.zeros_like(t) if en_at is None else VDD * np.clip((t - en_at) / 5e-12, 0, 1)
     return np.column_stack([t, clk, q2b, pout, fb, heal, en])
+
+
+def right_table(deck, **changes):
+    """The plan's waveforms with heal and the compensators' enable raised 40 ps after the kick."""
+    return ideal_table(deck, heal_at=deck.kick_at + 40e-12, en_at=deck.kick_at + 40e-12, **changes)
+
+
+def kicked_cycle(deck):
+    """The pout cycle that holds the kick: the second of its period."""
+    return div.loads_and_moduli(deck.settings, 0, 64)[0][deck.kick_entry - 1] + 1
 
 
 @pytest.fixture(scope="module")
 def low():
-    return div.low_deck(0, VDD)
+    # seed 0's deck: the 0.4 GHz period, kicked, comes last, after the two at the top rate
+    return div.seed_deck(0, VDD, TOP)
+
+
+@pytest.fixture(scope="module")
+def first():
+    # seed 1's deck: the 0.4 GHz period, kicked, comes first
+    return div.seed_deck(1, VDD, TOP)
 
 
 def test_model_gives_n(low):
@@ -74,35 +93,81 @@ def test_settings_cover_every_ratio():
     assert {p for p, _ in div.LOW_SETTINGS} == {3, 4, 5, 6}
 
 
-def test_right_divider_gives_no_error(low):
-    result = div.judge(low, ideal_table(low, heal_at=low.kick_at + 40e-12), VDD)
-    assert result["errors"] == 0 and result["runts"] == 0
-    assert result["by_rate"] == {div.LOW_GHZ: True}
-    assert result["flagged"] == 1 and result["false_flags"] == 0 and result["pout_wrong"] == 0
+def test_right_divider_gives_no_error(low, first):
+    for deck in (low, first):
+        result = div.judge(deck, right_table(deck), VDD)
+        assert result["errors"] == 0 and result["runts"] == 0, result["note"]
+        assert result["by_rate"] == {div.LOW_GHZ: True, div.HIGH_GHZ: True, TOP: True}
+        assert result["flagged"] == 1 and result["false_flags"] == 0 and result["pout_wrong"] == 0
 
 
 def test_doubled_cycle_is_caught(low):
     # one pout cycle of 8 clocks in place of 4 in the lead-in (a divider dividing by twice its ratio there)
-    result = div.judge(low, ideal_table(low, stretch=(0, 4), heal_at=low.kick_at + 40e-12), VDD)
+    result = div.judge(low, right_table(low, stretch=(0, 4)), VDD)
     assert result["errors"] >= 1
-    assert result["by_rate"][div.LOW_GHZ] is False
+    assert result["by_rate"][div.HIGH_GHZ] is False
 
 
-def test_one_clock_short_is_caught(low):
-    result = div.judge(low, ideal_table(low, stretch=(0, -1), heal_at=low.kick_at + 40e-12), VDD)
+def test_one_clock_short_is_caught(low, first):
+    result = div.judge(low, right_table(low, stretch=(0, -1)), VDD)
     assert result["errors"] >= 1
+    # the first pout cycle of the 0.4 GHz period, before the kick
+    result = div.judge(first, right_table(first, stretch=(kicked_cycle(first) - 1, -1)), VDD)
+    assert result["errors"] >= 1 and result["by_rate"][div.LOW_GHZ] is False
 
 
 def test_kicked_cycle_counts_for_heal_only(low):
     # the cycle that the kick upsets: judged by heal_repair, not div_errors
-    kicked = div.loads_and_moduli(low.settings, 0, 64)[0][0] + 1
-    result = div.judge(low, ideal_table(low, stretch=(kicked, 1), heal_at=low.kick_at + 40e-12), VDD)
+    result = div.judge(low, right_table(low, stretch=(kicked_cycle(low), 1)), VDD)
     assert result["pout_wrong"] == 1 and result["errors"] == 0
     # a wrong cycle past the heal window counts for both (P = 5, so the window ends inside the period)
-    long = div.low_deck(6, VDD)
-    late = div.loads_and_moduli(long.settings, 0, 64)[0][0] + 1 + div.HEAL_CYCLES
-    result = div.judge(long, ideal_table(long, stretch=(late, 1), heal_at=long.kick_at + 40e-12), VDD)
+    long = div.seed_deck(6, VDD, TOP)
+    assert long.settings[long.kick_entry][0] == 5
+    late = kicked_cycle(long) + div.HEAL_CYCLES
+    result = div.judge(long, right_table(long, stretch=(late, 1)), VDD)
     assert result["pout_wrong"] == 1 and result["errors"] >= 1
+
+
+def test_kick_lands_in_the_low_period():
+    for index in range(len(div.SEEDS)):
+        deck = div.seed_deck(index, VDD, TOP)
+        n = int(np.searchsorted(deck.rise, deck.kick_at)) - 1
+        assert deck.rates[n][0] == div.LOW_GHZ and deck.rates[n + div.CLEAR_AFTER][0] == div.LOW_GHZ
+        assert deck.rise[n] + 0.45e-9 / div.LOW_GHZ < deck.kick_at < deck.rise[n + 1]
+
+
+def test_plans_cover_the_sweep():
+    # every seed one deck; every LOW_SETTINGS entry at 0.4 GHz, every setting at the top rate, each duty at
+    # both, and the top rate with the compensators off (before the kick) and latched on (after it)
+    low, top, duties, states = [], set(), set(), set()
+    for index in range(len(div.SEEDS)):
+        deck = div.seed_deck(index, VDD, TOP)
+        assert deck.entries[0][0] == div.HIGH_GHZ
+        for k, (f_ghz, duty, p, s) in enumerate(deck.entries[1:], 1):
+            duties.add((f_ghz, duty))
+            if f_ghz == div.LOW_GHZ:
+                low.append((p, s))
+                assert k == deck.kick_entry
+                # loaded after a period of the same setting: the 0.4 GHz period lasts N clocks
+                assert deck.settings[k - 1] == (p, s)
+                assert sum(1 for f, _ in deck.rates if f == div.LOW_GHZ) == 4 * p + s
+            else:
+                top.add((p, s))
+                states.add(k > deck.kick_entry)
+    assert sorted(low) == sorted(div.LOW_SETTINGS)
+    assert top == set(div.SETTINGS)
+    assert duties == {(f, d) for f in (div.LOW_GHZ, TOP) for d in div.DUTIES}
+    assert states == {False, True}
+
+
+def test_compensators_on_before_the_kick_fail(low):
+    table = ideal_table(low, heal_at=low.kick_at + 40e-12, en_at=0.0)
+    result = div.judge(low, table, VDD)
+    assert result["errors"] == 1 and "before the kick" in result["note"]
+    # and never latched on
+    table = ideal_table(low, heal_at=low.kick_at + 40e-12)
+    result = div.judge(low, table, VDD)
+    assert result["errors"] == 1 and not result["latched"]
 
 
 def test_runts_on_fb():
@@ -124,13 +189,13 @@ def test_runts_on_fb():
 
 
 def test_runt_counts_as_error(low):
-    # below vdd/2: counted as a runt
-    table = ideal_table(low, extra_fb=(low.rise[low.fb_clk[0] + 7], 1.2e-9, 0.3), heal_at=low.kick_at + 40e-12)
+    # below vdd/2, in the 0.4 GHz period while fb is low: counted as a runt
+    at = low.rise[low.fb_clk[low.kick_entry - 1] + 7]
+    table = right_table(low, extra_fb=(at, 1.2e-9, 0.3))
     result = div.judge(low, table, VDD)
     assert result["runts"] == 1 and result["errors"] == 1
     # the second review's runt, 0.47 V of 0.735 V for 1.2 ns: it crosses vdd/2, so it splits an fb period
-    table = ideal_table(low, extra_fb=(low.rise[low.fb_clk[0] + 7], 1.2e-9, 0.47 * VDD / 0.735),
-                        heal_at=low.kick_at + 40e-12)
+    table = right_table(low, extra_fb=(at, 1.2e-9, 0.47 * VDD / 0.735))
     result = div.judge(low, table, VDD)
     assert result["errors"] >= 2 and result["by_rate"][div.LOW_GHZ] is False
 
@@ -151,7 +216,7 @@ def test_heal_flags():
 
 
 def test_late_heal_is_not_a_flag(low):
-    result = div.judge(low, ideal_table(low, heal_at=low.clear_at + 1e-9), VDD)
+    result = div.judge(low, ideal_table(low, heal_at=low.clear_at + 1e-9, en_at=low.kick_at + 40e-12), VDD)
     assert result["flagged"] == 0 and result["false_flags"] == 1
 
 
@@ -169,7 +234,7 @@ def test_pout_index_order():
 def worst_of(seeds):
     fake = []
     for errors, f_high, flagged in seeds:
-        deck = type("D", (), {"kick": "period"})()
+        deck = type("D", (), {"kick_at": 1e-9})()
         fake.append([(deck, {"errors": errors, "by_rate": {0.4: True, 6.6: True, f_high: errors == 0},
                              "pout_wrong": errors, "flagged": flagged, "false_flags": 0})])
     return div.figures(fake, 9.0)
@@ -194,13 +259,13 @@ def test_reach_of_a_clean_sweep():
 
 
 def test_truncated_run_fails(low):
-    table = ideal_table(low, heal_at=low.kick_at + 40e-12)
+    table = right_table(low)
     with pytest.raises(measure.MeasureError):
         div.judge(low, table[: len(table) // 2], VDD)
 
 
 def test_missing_clk_edges_fail(low):
-    table = ideal_table(low, heal_at=low.kick_at + 40e-12)
+    table = right_table(low)
     table[:, 1] = 0.0
     with pytest.raises(measure.MeasureError):
         div.judge(low, table, VDD)
@@ -216,7 +281,7 @@ def test_garbled_and_missing_tables():
 
 
 def test_dead_fb_fails_every_rate(low):
-    table = ideal_table(low, heal_at=low.kick_at + 40e-12)
+    table = right_table(low)
     table[:, 4] = 0.0
     result = div.judge(low, table, VDD)
     assert result["errors"] > 0 and not any(result["by_rate"].values())

@@ -216,6 +216,8 @@ def test_icp_at_reads_rows_and_arrays_alike():
               for code in range(8)}
     assert fit.icp_at(rows, 0.35) == pytest.approx(fit.icp_at(arrays, 0.35))
     assert fit.icp_at(rows, 0.35)[4] == pytest.approx(42.5e-6)
+    three = {**rows, 5: [(0.3, 40e-6, 40e-6), (0.35, 45e-6, 45e-6), (0.4, 50e-6, 50e-6)]}
+    assert fit.icp_at(three, 0.35)[5] == pytest.approx(45e-6)
     single = {**rows, 2: [(0.3, 30e-6, 30e-6)]}
     # one point takes the shape of a code measured at two: 30 uA x 9/8 at 0.4 V
     assert fit.icp_at(single, 0.4)[2] == pytest.approx(30e-6 * 9 / 8)
