@@ -491,7 +491,7 @@ def cycles_run(bench, band, icp, fit):
     v6, kvco, freqs = tune_v6(bench, band, fit["v6"])
     fit = dict(fit, v6=v6, kvco=kvco)
     d_drive = drive_delay(bench)
-    t_stop = 4e-9 + CYCLES * T_REF
+    t_stop = 6e-9 + CYCLES * T_REF
     bench.say(f"transistor cycles: whole loop from vctrl = {v6:.4f} V, reference {OFFSET * 1e12:.0f} ps "
               f"early then late (driver {d_drive * 1e12:.1f} ps)")
     start = start_point(bench, icp, v6)
