@@ -6,7 +6,7 @@ CORNER  ?= tt
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CORES   := $(shell nproc)
 
-.PHONY: lock lock-corners test deps sizing checks clean
+.PHONY: lock lock-corners refmon-sweep test deps sizing checks clean
 
 # install the Python packages
 deps: build/.deps
@@ -24,6 +24,11 @@ lock: deps
 lock-corners: $(addprefix lock-,$(CORNERS))
 lock-%: deps
 	$(PYTHON) benches/loop.py whole --corner $* --out build/lock/$*
+
+# sweep fb's phase against ref at every corner, outside CI (about 50 CPU-minutes a corner; make -j5 refmon-sweep)
+refmon-sweep: $(addprefix refmon-sweep-,$(CORNERS))
+refmon-sweep-%: deps
+	$(PYTHON) benches/corner.py $* build/refmon-sweep/$* refmon $(PYTHON) benches/refmon.py sweep
 
 # run the tests, print the pending list, then sign off every row at every corner
 test: deps

@@ -2,10 +2,8 @@
 """Bench loop: the settling run, ten cycles of the transistor loop, and the whole transistor loop."""
 import argparse
 import math
-import os
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -19,7 +17,7 @@ sys.path.insert(0, str(BENCHES))
 import measure  # noqa: E402
 import osc  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from spice import Bench, BenchError  # noqa: E402
+from spice import Bench, BenchError, corner_setup  # noqa: E402
 
 CELLS = ["pfd", "cp", "lpf", "bias", "vco", "prescaler", "counters", "lockwin", "refmon", "postdiv"]
 FREF = 250e6
@@ -581,26 +579,10 @@ def bench_loop():
 
 def corner_header(name, folder):
     """A header for a corner of signoff/pll.limits.toml's [[corner]] table, as signoff writes one."""
-    limits = tomllib.loads((ROOT / "signoff" / "pll.limits.toml").read_text())
-    corners = {c["name"]: c for c in limits.get("corner", [])}
-    if name not in corners:
-        raise SystemExit(f"loop: no corner {name} in signoff/pll.limits.toml (corners: {', '.join(corners)})")
-    corner = corners[name]
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    model = Path(pdk) / "asap7" / "models" / "ngspice" / f"7nm_{corner['process'].upper()}.pm"
-    if not model.exists():
-        raise SystemExit(f"loop: {model} is missing")
-    params = corner.get("params", {})
-    header = [f"* {name}", f".include {model}", ".option seed=1", f".temp {corner['temp']}",
-              f".param vdd={corner['vdd']}", f".param kr={params.get('kr', 1.0)}", f".param kc={params.get('kc', 1.0)}",
-              f'.include "{ROOT / "circuits" / "wires_1x.spice"}"']
-    (folder / "header.spice").write_text("\n".join(header) + "\n")
-    (folder / "cells.spice").write_text("\n".join((ROOT / "circuits" / f"{c}.sp").read_text() for c in CELLS))
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
-    os.environ.update({"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(folder / "header.spice"),
-                       "SIGNOFF_NETLIST": str(folder / "cells.spice"), "SIGNOFF_VDD": str(corner["vdd"]),
-                       "SIGNOFF_CORNER": name, "SIGNOFF_TEMP": str(corner["temp"]),
-                       "SIGNOFF_KR": str(params.get("kr", 1.0)), "SIGNOFF_KC": str(params.get("kc", 1.0))})
+    try:
+        corner_setup(name, folder, CELLS)
+    except BenchError as error:
+        raise SystemExit(f"loop: {error}") from None
 
 
 def whole_loop(corner, out, t_sim):

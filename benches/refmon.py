@@ -298,7 +298,7 @@ def sweep_figures(t, w, vdd, at):
             "lor_sweep_trips": high_in(t, w["lor"], vdd, start, end),
             "fb_offset_min_ps": float(np.min(offsets)) * 1e12,
             "fb_offset_max_ps": float(np.max(offsets)) * 1e12,
-            "refwin_errors": refwin_errors(t, w["refwin"], w["ref"], vdd)}
+            "refwin_errors": refwin_errors(t[t > start], w["refwin"][t > start], w["ref"][t > start], vdd)}
 
 
 def timer_figure(t, w, vdd, last):

@@ -4,6 +4,7 @@ import re
 import resource
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -126,3 +127,29 @@ class Bench:
         for name, value in figures.items():
             print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
         print(f"cpu_s = {self.cpu_s():.1f}")
+
+
+def corner_setup(name, folder, cells):
+    """Write a header and netlist for a corner of signoff/pll.limits.toml into folder and point the SIGNOFF_
+    variables at them, as signoff does for a bench, so that a bench can run outside signoff (long make targets)."""
+    limits = tomllib.loads((ROOT / "signoff" / "pll.limits.toml").read_text())
+    corners = {corner["name"]: corner for corner in limits.get("corner", [])}
+    if name not in corners:
+        raise BenchError(f"no corner {name} in signoff/pll.limits.toml (corners: {', '.join(corners)})")
+    corner = corners[name]
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    model = Path(pdk) / "asap7" / "models" / "ngspice" / f"7nm_{corner['process'].upper()}.pm"
+    if not model.exists():
+        raise BenchError(f"{model} is missing")
+    params = corner.get("params", {})
+    header = [f"* {name}", f".include {model}", ".option seed=1", f".temp {corner['temp']}",
+              f".param vdd={corner['vdd']}", f".param kr={params.get('kr', 1.0)}", f".param kc={params.get('kc', 1.0)}",
+              f'.include "{ROOT / "circuits" / "wires_1x.spice"}"']
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text("\n".join(header) + "\n")
+    (folder / "cells.spice").write_text("\n".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in cells))
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+    os.environ.update({"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(folder / "header.spice"),
+                       "SIGNOFF_NETLIST": str(folder / "cells.spice"), "SIGNOFF_VDD": str(corner["vdd"]),
+                       "SIGNOFF_CORNER": name, "SIGNOFF_TEMP": str(corner["temp"]),
+                       "SIGNOFF_KR": str(params.get("kr", 1.0)), "SIGNOFF_KC": str(params.get("kc", 1.0))})

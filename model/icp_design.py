@@ -1,7 +1,6 @@
 """The icp table from bench model's runs at every corner."""
 import argparse
 import csv
-import math
 import sys
 from pathlib import Path
 

@@ -7,8 +7,9 @@
 .param vdd=0.70 kr=1 kc=1
 vdd vdd 0 pwl(0 0 0.2n {vdd})
 vin in 0 pulse(0 {vdd} 0.3n 10p 10p 1.24n 2.5n)
-vrst rstb 0 pwl(0 0 4n 0 4.01n {vdd} 60n {vdd} 60.01n 0 66n 0 66.01n {vdd})
-vhc heal_clr 0 pwl(0 0 50n 0 50.01n {vdd} 51n {vdd} 51.01n 0)
+* rstb and heal_clr through inverters: the sources give the inverted levels
+vrst rstin 0 pwl(0 {vdd} 4n {vdd} 4.01n 0 60n 0 60.01n {vdd} 66n {vdd} 66.01n 0)
+vhc hcin 0 pwl(0 {vdd} 50n {vdd} 50.01n 0 51n 0 51.01n {vdd})
 vp0 p0 0 {vdd}
 vp1 p1 0 {vdd}
 vp2 p2 0 0
@@ -21,6 +22,14 @@ Ndp1 inb in vdd vdd pmos_lvt l=21n nfin=2
 Ndn1 inb in 0 0 nmos_lvt l=21n nfin=2
 Ndp2 clk inb vdd vdd pmos_lvt l=21n nfin=4
 Ndn2 clk inb 0 0 nmos_lvt l=21n nfin=4
+Nrp rstb rstin vdd vdd pmos_lvt l=21n nfin=1
+Nrn rstb rstin 0 0 nmos_lvt l=21n nfin=1
+Nhp heal_clr hcin vdd vdd pmos_lvt l=21n nfin=1
+Nhn heal_clr hcin 0 0 nmos_lvt l=21n nfin=1
+
+* load heal with the logic's synchroniser input, an inverter
+Nlp healb heal vdd vdd pmos_lvt l=21n nfin=1
+Nln healb heal 0 0 nmos_lvt l=21n nfin=1
 
 * push q1 away from the shadow latch's level for 30 ps, mid-way through a clk-low phase
 vkick kick 0 pwl(0 0 22.45n 0 22.452n 1 22.48n 1 22.482n 0)
@@ -34,6 +43,12 @@ Cw_clk clk 0 {cw}
 Cw_mc mc 0 {cw}
 Cw_pout pout 0 {cw}
 Cw_heal heal 0 {cw}
+Cw_healb healb 0 {cw}
+Cw_rstin rstin 0 {cw}
+Cw_rstb rstb 0 {cw}
+Cw_hcin hcin 0 {cw}
+Cw_heal_clr heal_clr 0 {cw}
+Cw_in in 0 {cw}
 Cw_fb fb 0 {cw}
 .options method=trap chgtol=1e-16 trtol=2
 .tran 1p 70n 0 50p uic
@@ -52,7 +67,7 @@ let reset_clears = en_reset lt 0.35
 echo "heal_flagged = $&flagged"
 echo "heal_clear_keeps_comp = $&clear_keeps"
 echo "reset_clears_comp = $&reset_clears"
-* pout periods from the one across the kick, in clk periods (5 4 4 5 for N = 13)
+* pout periods from the one across the kick, in clk periods (N = 13 repeats 5 4 4)
 let k = 1
 while k lt 5
   meas tran ta when v(pout)=0.35 rise=$&k td=10n
