@@ -13,19 +13,400 @@ wire loads of circuits/wires_1x.spice (0.15 fF on every local net). The kit's BS
 junction section, so junction areas change nothing, and the wire loads are the only parasitics beyond the
 devices' own. Frequencies and delays below carry that caveat.
 
-SECTION_PINS
+## Pins and codes
 
-SECTION_OPERATION
+| pin | dir | meaning |
+|---|---|---|
+| ref | in | 250 MHz reference |
+| iref | in | bias current: the SoC sinks 20 uA from this pin |
+| rst_n | in | the SoC's reset, asynchronous, active low. It reaches the divider, the lock window and the post-divider through refmon's rstb_a, released on ref |
+| b[3:0] | in | band number, higher is faster (0000 slowest, 1111 fastest, reset 1000) |
+| p[2:0], s[2:0] | in | N = 4P + S with P = 3 to 6 and S = 0 to 7, S <= P. The counters load P and S on the second pout edge after fb rises. The logic drives P = N div 4 and S = N mod 4 |
+| icp[2:0] | in | pump code: Icp is 1 + icp units of about 6.6 uA at tt. The logic takes it from the per-band table rtl/icp_table.mem |
+| sel[1:0] | in | post-divider: 00 = /1, 01 = /2, 10 = /4, 11 = /4 (never driven by the logic) |
+| gate_l, hold_l, clr, heal_clr | in | the logic's tile-clock gate, vctrl hold, monitor clear and healing-flag clear |
+| clk_tile | out | the tile clock, into 50 fF |
+| fb | out | the feedback clock, which also clocks the logic |
+| inwin, refwin, lor, fbdead, heal, vhi, vlo | out | lock window, reference window (ref/64), lost reference, dead feedback, healing status, vctrl above or below the pump's range |
 
-SECTION_LOGIC
+The icp table (rtl/icp_table.mem, written by model/icp_design.py from bench model's runs at the five corners)
+gives, for bands 0 to 15: 001 001 001 010 001 010 011 011 011 010 101 111 111 100 100 100. It is the same at
+every corner. The RTL, the model and the benches read this one file.
 
-SECTION_BLOCKS
+## Normal operation
+
+After the SoC releases rst_n, refmon releases rstb_a on the second reference edge, so the prescaler, the counters,
+the lock window and the post-divider start before the logic leaves reset. The logic leaves reset on the second fb
+edge after rst_n rises, with N = 16, band 1000, vctrl held at vmid (hold_l = 1) and the tile clock gated off.
+
+The band search keeps vctrl at vmid and counts fb cycles while refwin is high (32 reference periods). Four counts
+set the band bits from b3 down, and a fifth count picks the nearer of the two bracketing bands. The logic then
+sets icp from the table, releases hold_l and waits for lock. Lock means inwin for 32 consecutive reference cycles,
+that is, under 50 ps of phase error. The logic then opens the tile-clock gate. A search takes 1.3 to 1.7 us,
+and a cold start locks in 1.8 to 2.0 us in the logic bench.
+
+You change N and the post-divider with cfg_n, cfg_sel and a toggle of cfg_req. The logic shuts the gate, waits
+for the gate to be off, applies N and sel, and relocks without a new search. The band steps only if vhi or vlo
+stays high for 16 fb cycles. The gate reopens once the loop is locked again. A cfg_n outside 12 to 24 is refused
+with status_cfg_err, and the old N stays.
+
+## Special cases
+
+- **Lost reference.** refmon raises lor when no reference edge has come for 3 to 8 periods. Its timer needs no
+  fb. lor forces hold and shuts the gate at once, and stays high until clr. The logic flags it (within 16
+  reference periods), pulses clr once hold_l = 1 and gate_l = 0, and reruns the band search when refwin runs
+  again.
+- **Dead feedback.** refmon raises fbdead after 8 reference edges with no fb edge, whatever fb's phase against
+  ref. It forces hold and shuts the gate like lor, and the logic handles it the same way once fb runs again.
+- **Railed vctrl.** vhi or vlo high for 16 consecutive fb cycles while the loop locks steps the band one way. No
+  lock within 8 refwin periods (about 2 us) reruns the search.
+- **Calibration that cannot succeed.** If every band is too slow or too fast, status_cal_fail is set, no lock is
+  claimed, the gate stays shut and the search is retried every 8 refwin periods.
+- **Healing.** When the prescaler's detector sees its floating node flip, it turns on the compensators and raises
+  heal. The logic counts the repair and clears the flag with heal_clr. The compensators stay on until rstb_a.
+
+## The logic
+
+The control logic (rtl/, SystemVerilog, top module `jorvane_logic`) runs on fb alone. Every input from another
+domain passes two flops, so the logic acts on a flag two fb edges after it was seen. After reset it holds vctrl
+at vmid, searches for the band, closes the loop and opens the tile-clock gate once the loop is locked. You
+change N and the post-divider through the SoC port. The gate is shut while they move and reopens once the loop is
+locked again.
+
+| pin | dir | meaning |
+|---|---|---|
+| fb | in | clock of the logic |
+| rst_n | in | asynchronous reset, released on the second fb edge after it rises |
+| inwin, refwin, lor, fbdead, vhi, vlo, heal | in | lockwin, refmon, bias and prescaler flags (two flops each) |
+| cfg_n[4:0], cfg_sel[1:0] | in | requested N (12..24) and post-divider code; hold them until cfg_ack toggles |
+| cfg_req | in | toggle: one request per change; reset it with rst_n (it must be 0 at release) |
+| b[3:0], p[2:0], s[2:0], icp[2:0], sel[1:0] | out | band, P = N div 4, S = N mod 4 (s2 = 0), pump code from rtl/icp_table.mem, post-divider |
+| gate_l, hold_l, clr, heal_clr | out | tile-clock gate (1 only in lock), vctrl hold, monitor clear, healing-flag clear |
+| cfg_ack | out | toggles once per request, taken or refused |
+| status_* | out | status register below |
+
+| status | meaning |
+|---|---|
+| status_locked | the loop is locked and the gate is open (equals gate_l) |
+| status_lor, status_fbdead | set straight from the synchroniser, held until the loop locks again |
+| status_heal, status_heal_count[3:0] | set by the first repair report; repairs counted, saturating at 15; cleared by rst_n only |
+| status_band[3:0], status_icp[2:0] | b and icp |
+| status_state[2:0] | state code below |
+| status_cfg_err | the last request was refused (N outside 12..24, or sel = 11); the old setting stays |
+| status_cal_fail | the last search found every band too slow or too fast by more than CAL_MARGIN counts |
+
+| state | code | hold_l | gate_l | leaves for |
+|---|---|---|---|---|
+| START | 000 | 1 | 0 | SEARCH on the next edge |
+| SEARCH | 001 | 1 | 0 | LOCKING with the chosen band, or CAL_FAIL |
+| LOCKING | 010 | 0 | 0 | LOCKED; a band step on a rail; SEARCH on the time-out; CHANGE on a request |
+| LOCKED | 011 | 0 | 1 | LOCKING on lost lock; CHANGE on a request |
+| CHANGE | 100 | 0 | 0 | LOCKING once N and sel are applied |
+| LOST | 101 | 1 | 0 | WAIT_REF after the clr pulse |
+| WAIT_REF | 110 | 1 | 0 | SEARCH on a refwin edge with both flags clear, else LOST |
+| CAL_FAIL | 111 | 1 | 0 | SEARCH after TIMEOUT_REFWIN refwin periods, or at once on a request |
+A lor or fbdead seen in any state but LOST and WAIT_REF sends the logic to LOST.
+
+Reset state: hold_l = 1, gate_l = 0, b = 1000, N = 16 (P = 4, S = 0), sel = 00, icp = the table's code for band 8.
+
+The band search holds vctrl at vmid and counts fb edges while refwin is high (32 reference periods). A count
+above SEARCH_TARGET (32) means the band is too fast. Four counts set the band bits from b3 down, as a
+successive-approximation search. A fifth count is taken at the result, and the logic takes it or the band above
+it (counted during the search), whichever count is nearer 32, the lower on a tie. Each count starts on a refwin
+rising edge, so the band settles during the 32 periods that refwin is low. A search takes 5 to 6.5 refwin
+periods (1.3..1.7 us). The flag status_cal_fail is set when the chosen band is 15 with a count under 30, or band 0
+with a count over 34. In that case no lock is claimed and the search is retried every 8 refwin periods.
+
+Timing is counted in fb edges after the edge that first samples the input.
+
+| rule | parameter | timing |
+|---|---|---|
+| lock | LOCK_CYCLES = 32 | gate_l rises on the 3rd edge after the 32nd inwin in a row |
+| lost lock | UNLOCK_MISSES = 4 of UNLOCK_WINDOW = 8 | gate_l falls on the 3rd edge after the 4th miss |
+| rail step (while locking) | RAIL_CYCLES = 16 | b steps by one on the 3rd edge after the 16th vhi (up) or vlo (down) in a row |
+| time-out (while locking) | TIMEOUT_REFWIN = 8 | a new search 7.5..8 refwin periods (1.9..2.05 us) after LOCKING began |
+| lost reference or fb | CLR_CYCLES = 2 | status flag on the 1st edge; gate_l = 0, hold_l = 1 on the 2nd; clr high on the 3rd and 4th |
+| ratio change | GATE_WAIT_CYCLES = 4 | from lock, gate_l falls on the 3rd edge after the toggle; N and sel move 5 edges later, and cfg_ack toggles; LOCKING 4 edges after that |
+| sel spacing | SEL_GAP_CYCLES = 2 | two changes of sel are at least 3 edges apart |
+| refused request | | cfg_err and cfg_ack on the 2nd edge after the toggle |
+| healing | HEAL_CLR_CYCLES = 2 | heal_clr high on the 2nd and 3rd edges after heal |
+
+A change of sel alone keeps the loop closed, and the gate reopens as soon as the lock detector still reads 32
+cycles in the window (56 ns at 250 MHz in the bench). A change of N clears the lock detector, and the band steps
+only if a rail flag holds for 16 cycles.
+
+The logic never resets a block that makes its clock. heal_clr clears only the prescaler's flag; the repair itself
+stays on.
+
+### Verification (bench logic)
+
+Bench logic runs Verilator 5 (`--lint-only -Wall`), Yosys (read_slang, synth), a reset test in Icarus 13
+(tb/reset_tb.sv: every output bit after an unclocked reset with unknown inputs, in reset with fb running, and 42
+edges after release) and eleven closed-loop cases in cocotb on Icarus (tb/cases.py). The cases run around the
+model's event-driven plant (model/pll.py Loop). Its bands are this run's transistor rings at vmid (vco fed by
+bias, tt), shaped over vctrl by band 11's measured f at the rail flags' trip points. Its flags' trip points and
+the pump's current come from the same run. At every fb edge the bench checks that icp is the table's code for b,
+that N and sel move only behind a gate shut for 4 edges, that clr comes only after gate_l = 0 and hold_l = 1,
+that the gate opens only after 32 in-window cycles and shuts after 4 misses in 8, and that a band step in the
+closed loop follows 16 cycles of one rail flag. The model's Controller (model/pll.py) is clocked beside the RTL on
+the same inputs and set the same pins on all 27,569 edges compared (figure model_mismatch_edges = 0), so the
+model's relock figures follow these rules.
+
+| case | what it checks | figure (signoff sim, tt) |
+|---|---|---|
+| cold_start | every N = 12..24 from vctrl = 0: nearest band within one count, P and S, lock | lock 1.81..2.04 us |
+| ratio_steps | 20 to 22, 20, 18, 19, 21, 20 from lock, no search | relock 0.38..0.54 us inside a band |
+| sel_changes | six sel changes back to back at N = 16 | gate open again after 56 ns |
+| refused_cfg | N = 11, 25, 31, 0 and sel = 11 refused, lock kept; then N = 17 taken | |
+| reference_loss | stop in lock at N = 12, 16, 20, 24 and in the search at band 4 (N = 18) | lor_ref_periods 6.58..6.89; relock 1.92..2.18 us after return |
+| fb_death | divider stopped 40 periods, then restarted | flagged, search, relock |
+| railed_vctrl | vctrl pinned at vdd: band steps up only; released | relock 0.99 us |
+| calibration_fails | bands x0.5 at N = 24 and x3 at N = 12: flagged, never locked | |
+| lost_lock | reference phase jump | gate shut, relock |
+| healing | two repair reports | heal_clr, count 2, nothing else moves |
+| lock_timeout | vctrl pinned at vmid | time-outs after 7.46..7.50 refwin periods |
+
+The bench takes 188 s of CPU (signoff sim signoff/pll.toml logic --corner tt, run folder
+build/sim/logic-logic-tt). The plant's lost-reference timer trips after 5 periods, so lor_ref_periods is 5 periods plus the logic's 1 to 2 fb
+periods. With the transistor refmon's 3..8 periods (bench refmon), the flag comes within 11 periods at 250 MHz fb.
+
+## Blocks
+
+Each block is one subcircuit in circuits/, with the reason for each device's size beside it. circuits/pll.sp
+joins the ten leaves with the logic's pins as its ports. It is not a listed cell, and decks `.include` it. Every
+net joined there carries the wire load once, and port nets get theirs in the deck that joins them.
+
+### vco and bias
+
+The ring has three current-starved inverter stages of 256 fins, with stacked legs of 672 (pmos) and 504 (nmos)
+fins, 42 times the bias diodes, and carries about 1.5 mA at vmid. The bands are capacitors only (ideal capacitors
+spread by kc, switched at their bottom plate by nmos to vss). The band number is 4 b[3:2] + 2 b1 + b0. b[3:2]
+picks a quarter through a shared NOR decoder, which connects that quarter's base capacitor Cb, and b1 = 0 and
+b0 = 0 add the quarter's Cu1 and Cu0. Idle bottom plates are held at vdd through 47 to 150 kOhm, sized against
+the switches' leakage. The buffer's first inverter is AC-coupled from the ring (4 fF) and self-biased through
+75 kOhm, which holds the duty near 50 % under mismatch. A deck that starts the ring must allow about 1 ns for this
+coupling to settle.
+
+| quarter (bands) | Cb per stage | Cu0 | Cu1 |
+|---|---|---|---|
+| 0 (0 to 3) | 169 fF | 28.8 fF | 60.1 fF |
+| 1 (4 to 7) | 90.7 fF | 20.0 fF | 41.6 fF |
+| 2 (8 to 11) | 37.2 fF | 13.5 fF | 28.4 fF |
+| 3 (12 to 15) | none | 7.82 fF | 17.3 fF |
+
+Each node also carries Cf = 30 fF and about 40 fF of device capacitance. The bias block mirrors iref into the
+pump's unit cells (pb, nb), gives vmid = vdd/2, flags vctrl above the pump's range (vhi) and below it (vlo), and
+sets the ring current: a floor of three 12 uA copies taken straight from the iref diode, plus a degenerated nmos
+pair that compares vctrl with vmid. The pair's 24 uA tail is also the clamp that keeps the ring within the
+divider's reach. At vctrl = vmid the pair adds nothing at any corner. The vco has 82 devices and the bias 49.
+
+Bench osc measures every band at the edges of the pump's compliance range and at vmid, with nominal devices, and
+reruns band 0 at the low edge and band 15 at the high edge for each named mismatch seed. The compliance range is
+where the pump's up and dn currents both stay within 10 % of their value at vmid (icp = 100). Overlap, band step,
+band width and the vmid rows use nominal devices, because every band shares the ring and bias devices and a seed
+moves all bands by nearly one factor.
+
+| figure (schematic) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| compliance range | 0.186 to 0.512 V | 0.171 to 0.511 V | 0.199 to 0.482 V | 0.200 to 0.537 V |
+| vhi trips, vlo clears | 0.510, 0.197 V | 0.524, 0.137 V | 0.516, 0.131 V | 0.487, 0.271 V |
+| band 15 with vctrl at vdd (the clamp) | 10.97 GHz | 9.46 GHz | 8.74 GHz | 12.04 GHz |
+| Kvco/f, band 0 to band 15 | 1.63 to 1.21 /V | 1.17 to 0.88 /V | 1.16 to 0.83 /V | 2.0 to 1.49 /V |
+| vco and bias power, band nearest 6 GHz | 1.25 mW (band 12) | 0.99 mW (band 13) | 1.03 mW (band 13) | 1.58 mW (band 11) |
+
+These come from `signoff sim signoff/pll.toml osc --corner C` runs made while the circuits were designed, on the
+final circuit. The rows' figures at every corner are in the results table below.
+
+### pump (cp) and filter (lpf)
+
+The pump steers current between vctrl and a dummy branch, so the cells' drains never swing, and a pmos-input
+amplifier sets the up cells' gate until up equals dn in the dummy branch at vdum = vctrl. The dn side is 1 + icp
+unit cells (`cp_unit`, a 2-fin stack, nominal 8 uA, about 6.6 uA measured at tt), biased from four pb copies into
+four unit-sized diodes, so one mirror's mismatch does not set every unit. The nb port is not used inside the pump.
+hold = 1 cuts the pump from vctrl and ties vctrl to vmid.
+
+| figure | value | run |
+|---|---|---|
+| Icp at code 100, vctrl at vmid | 32.9 uA (tt), 25 uA (ss_hot), 37.7 uA (ff_cold) | bench model |
+| up/dn mean, code 100, vctrl 0.2 to 0.5 V | within 3 % | a design deck at tt (schematic, nominal devices) |
+| idle leakage on vctrl | at most 0.00033 % of Icp (ff_hot) | bench model, row cp_leakage |
+
+The filter is R1 = 8.2 kOhm kr in series with C1 = 10 pF kc, and C2 = 0.29 pF kc across them: a zero at 1.9 MHz
+and C1/C2 = 34.5.
+
+### prescaler
+
+A TSPC divide-by-4/5 with a leakage detector on its floating first-stage node q1 (91 devices). A static shadow
+latch holds a copy of q1, and a comparator enabled three inverter delays after clk falls compares them until clk
+rises. A mismatch sets a latch that turns on the three compensators and raises heal. The delay keeps a q1 that
+settles late at the ring's clamped rate from raising a false heal.
+
+| pin | dir | meaning |
+|---|---|---|
+| clk | in | the ring's buffered output |
+| mc | in | 1 = divide by 5, read on the clk edge on which pout rises |
+| rstb | in | low: q1 held low, pout high within two clk edges, heal and the compensators cleared |
+| heal_clr | in | high: clears heal only; the compensators stay on |
+| pout | out | rises every 4 or 5 clk, high for 2 (3) clk |
+| heal | out | latched when q1 differed from its shadow copy |
+
+### counters
+
+The pulse-swallow counters run on static master-slave flops with clocked feedback (206 devices), so no node
+floats at a 0.4 GHz ring, where pout runs at 80 to 100 MHz. The P counter and fb use a NAND-reset flop and the S
+counter a NOR-set flop. S is a 3-bit count-down that stops at 0, so S = 0 to 7 with S <= P.
+
+| pin | dir | meaning |
+|---|---|---|
+| pout | in | clock, rising edge |
+| p[2:0], s[2:0] | in | P = 3 to 6 (2 and 7 stop fb), S = 0 to 7 with S <= P |
+| rstb | in | low: fb low at once; the first pout edge after release loads P and S |
+| mc | out | high for the S pout cycles after each load |
+| fb | out | one period every N = 4P + S clk, high for one pout cycle |
+
+P and S are loaded on the second pout edge after fb rises, at least a third of an fb period after the logic
+launches them on fb and a third before its next launch.
+
+Bench div drives clk from the ring buffer's edge rate at 45 % and 55 % duty through kit inverters, sweeps every
+(P, S) including S >= 4 from 0.4 GHz to the ring's clamp measured in the same run, with the compensators off and
+latched on, and counts every wrong period, extra fb edge and runt. At 0.4 GHz a 60 uA, 30 ps kick on q1 checks the
+repair. The clamp it measures is printed as f_clamp_ghz; where it lies below 6.6 GHz the top rate is 6.6 GHz.
+
+### refmon
+
+The reference monitor works from ref alone wherever fb may be missing (438 devices).
+
+| port | dir | meaning |
+|---|---|---|
+| ref | in | 250 MHz reference |
+| fb | in | feedback clock, 125 MHz to about 1.1 GHz |
+| rst_n | in | the SoC's reset, active low, asynchronous |
+| clr | in | clears lor and fbdead while high |
+| hold_l, gate_l | in | the logic's hold and gate requests |
+| refwin | out | ref/64, high for 32 periods, its edge 161 ps after a ref falling edge (tt) |
+| lor | out | no ref edge for 3 to 8 periods, with ref stopped low or high; sticky until clr or rst_n |
+| fbdead | out | 8 reference edges with no fb edge (9 when fb's last edge falls in the sampling aperture), whatever fb's phase; sticky until clr or rst_n |
+| rstb_a | out | low at once with rst_n, released on the second ref rising edge after it |
+| hold | out | hold_l or lor or fbdead |
+| gate | out | gate_l and not (lor or fbdead) |
+
+fb's edges drive a mod-6 Johnson count of edge-triggered flops. ref samples the count, a TSPC stage keeps the
+previous sample, and an XOR compares them. While the sample does not change, a 4-bit Johnson count of ref's
+falling edges runs, and its 7th step sets the sticky latch. A sample taken near an fb edge may resolve either
+way, which costs at most one sample, so fb's phase against ref does not matter. The count aliases only at
+fb = 6 x ref (1.5 GHz), beyond the ring's clamp over N = 12.
+
+lor comes from two RC timers of 40 fF. One is emptied by a 1-fin nmos while ref is high and the other while ref is
+low, so a reference stopped at either level trips one of them. Each timer has a comparator of six inverter pairs
+in parallel (about 0.48 vdd), which averages their mismatch to about 6 mV. rst_n holds both timers empty. refwin
+is a six-stage ripple divider and is not defined while rst_n is low.
+
+Bench refmon (the timer over the named seeds) and bench refmon_cases (every duty at nominal devices, from kit
+drivers, with kit-inverter loads) run in CI at every corner. The sweep of fb's offset against ref from -20 to
++20 ps in 0.5 ps steps, 10 reference periods each, costs about 2,960 s of CPU a corner and runs outside CI
+(`make refmon-sweep`). At tt it gave no fbdead trip over its 810 periods (fb's offset at the pins -21.3 to
++19.0 ps), and every refwin period was 64 reference periods. The other four corners have not been run.
+
+### pfd
+
+A tri-state phase-frequency detector on the rising edges of ref and fb (ports ref fb up upb dn dnb vdd vss).
+Each side is two static complex gates with no dynamic node, because a side may hold its state for a whole
+reference period or longer during acquisition at ff_hot leakage. The armed node x = !(rst + in & xb) is set
+while the input is low, and y = !(x & (in + up)) sets up = !y on the input's rising edge. The reset rst = up &
+dn passes a NAND and three stacked inverters, so up and dn overlap for the reset time and both fully switch the
+pump at ss_cold, which leaves no dead zone. upb is y through an always-on transmission gate whose delay matches
+the up inverter's, so up and upb (and dn and dnb) switch together. The block has 52 devices.
+
+| figure at tt | value | run |
+|---|---|---|
+| reset pulse | 77.9 ps | benches/check/pfd_check.sp (schematic, nominal devices) |
+| dead zone | none found | the same run |
+| up/upb skew | under 1 ps | the same run |
+| power at 250 MHz | 1.5 uW | the same run |
+
+### lockwin
+
+The lock-window detector sets inwin after a reference rising edge whose error against fb's rising edge lies
+inside the window (30 to 50 ps either sign), and clears it after one outside (ports ref fb rstb inwin vdd vss;
+rstb low clears inwin). ref and fb pass two equal delay lines, each an inverter pair whose first node carries a
+MOS capacitor. Flop A samples fb on the delayed reference edge (fb came no later than ref plus the window), and
+flop B samples ref on the delayed fb edge. Both high means the edges lie inside the window, which is the line's
+delay less the flops' set-up offset. Flop C registers the verdict on the reference's falling edge, 2 ns after
+the judged rising edge, and holds it for one reference period. The three flops are TSPC: at 250 MHz no node
+floats for more than 2 ns. The block has 45 devices.
+
+| figure at tt | value | run |
+|---|---|---|
+| in lock up to | 40 ps, both signs | benches/check/lockwin_check.sp (schematic, nominal devices) |
+| out of lock from | 42.5 ps, both signs | the same run |
+
+The window at every corner with mismatch (rows lock_window and lock_window_floor) is not built yet.
+
+### postdiv
+
+The post-divider gives the tile osc, osc/2 or osc/4 through a glitch-free mux with a clock gate, and buffers it
+into 50 fF (ports osc sel0 sel1 gate rstb clk_tile vdd vss). Branch i passes clock c_i (c1 = osc, c2 = osc/2,
+c4 = c2/2) when its enable q_i is set, and clk_tile = c1 q1 + c2 q2 + c4 q4 through two NAND levels. Each
+branch's request (branch 1: gate & !sel1 & !sel0 & !q2 & !q4; branch 2: gate & !sel1 & sel0 & !q1 & !q4;
+branch 4: gate & sel1 & !q1 & !q2) is synchronised to its own clock by two flops, the first on the rising edge
+and the second on the falling edge, so q_i moves only while c_i is low. A branch turns off at a falling edge of
+its clock, and another branch turns on only after that, at a falling edge of its own clock: every tile-clock
+pulse is a whole pulse of one of the three clocks. The gate acts through the same requests, so a gate edge is
+synchronised to the clock it stops or starts. The flops are C2MOS master-slave pairs with no keeper, because
+every clock runs while rstb is high (c4 at 750 MHz or more). The reset is asynchronous: its assertion (the
+SoC's rst_n through refmon, never the logic) may cut a pulse, and its release is glitch-free. osc sees about
+1 fF. The block has 146 devices.
+
+| figure at tt | value | run |
+|---|---|---|
+| shortest tile-clock pulse over every ratio change and gate edge | 44.8 % of the faster period, with a 45 % and a 55 % ring | benches/check/postdiv_check.sp (schematic, nominal devices) |
+| power at /1 into 50 fF, 6 GHz | 0.18 mW | the same run |
+
+Row postdiv_pulse, at every corner with mismatch, is not built yet (bench postdiv).
 
 SECTION_RESULTS
 
-SECTION_LOOP
+## The loop on transistors
 
-SECTION_MODEL
+The whole transistor loop costs about 12 s of CPU a nanosecond of circuit time (about 85 CPU-minutes for 0.42 us
+at tt), so CI runs the specification's two runs in its place (bench loop), and the whole loop runs outside CI
+(`make lock` at tt, `make lock-corners` at every corner).
+
+- The settling run has the pfd, cp, lpf and bias on transistors, with a behavioural ring and divider (an XSPICE
+  oscillator following this run's own measured band curve, and kit inverters on its output) at N = 24 and 6.0 GHz.
+  It starts from the band the search would pick and that band's icp from the table, with vctrl at vmid, and steps
+  the reference's phase by 200 ps once the loop has locked. It prints lock_us, lock_held, static_phase_ps and the
+  settling time and peak error against the model's step response (settle_err_pct, peak_err_pct).
+- The transistor cycles run every block on transistors, the logic's pins tied to the codes, for ten reference
+  cycles started in lock (vctrl at the value the band needs for 6.0 GHz), with the reference 30 ps early for five
+  cycles and 30 ps late for five. They print count_errors (fb periods whose oscillator count is not 24), sign_ok
+  (vctrl moves to cancel each offset) and power_mw (all of vdd over the ten cycles, /1 into 50 fF).
+
+SECTION_LOCK
+
+## The loop model
+
+model/pll.py reads as the loop's equations. The open-loop gain is Icp Z(s) Kvco / (N s) e^(-sT/2), with Z the
+filter's impedance and e^(-sT/2) the detector's sampling delay (T = 1/fref). The crossover fc is where its
+magnitude is 1, and the phase margin is atan(w R1 C1) - atan(w R1 C1 C2 / (C1 + C2)) - w T / 2 at fc. The
+response to a 200 ps reference phase step gives the settling time (the first edge after which the error stays
+under 20 ps) and the peak error. The event-driven Loop models the reference, the PFD with its reset delay, the
+pump (whose current falls to zero within 0.1 V of each rail), the filter, the ring from the measured band curves,
+the dividers, the lock window and refmon's lor and fbdead. The Controller is a clock-by-clock copy of the RTL, and
+the logic bench checks that both set the same pins on every fb edge. model/fit.py turns the block figures into
+the model's parameters, and model/icp_design.py chooses the icp table.
+
+Bench model measures at each corner every band at vmid and, for each N = 12 to 24, the two points that bracket
+the vctrl where the loop settles in the band the search picks (Kvco is the chord through them), the pump's
+currents at every icp code, the PFD's reset delay and the rail flags' trip points, with nominal devices and the
+named mismatch seeds. It prints the worst seed's bandwidth and margin over every N, and the relock times from the
+event-driven loop with the Controller.
+
+The bandwidth rows are not met (results table). The ring's Kvco at one band varies about 3:1 between ff_hot
+(10 to 17 GHz/V on bands 5 to 10) and the slow corners (3.5 to 7 GHz/V), about 2:1 along vctrl within a band
+(ss_cold band 11: 4.3 to 9.6 GHz/V), and the seeds move Kvco and Icp by about +-50 % each. model/icp_design.py
+shows that no single table keeps every corner and seed within 8 to 20 MHz: its best table misses by 20 %. A
+flatter Kvco/f in the bias block, and a pump whose units do not share bias's pb chain, are the next steps.
 
 ## Carried from the 65 nm original
 
@@ -34,8 +415,9 @@ SECTION_MODEL
 pump. Jorvane carries it to 0.7 V on ASAP7 as follows:
 - The detector keeps the original's idea (compare a floating node with a held copy, then latch an enable that
   turns on compensators), but watches the first stage's floating node with a static shadow latch and a
-  comparator gated by the clock itself, since at 0.7 V there is no headroom for the original's pulse
-  generator and cascoded pair.
+  comparator enabled three inverter delays after the clock falls, since at 0.7 V there is no headroom for the
+  original's pulse generator and cascoded pair, and a node that settles late at the ring's clamped rate must
+  not raise a false flag.
 - The ratio range is 12 to 24 (a 3-bit P of 3 to 6 and a 3-bit S with S <= P), since the ring covers 3.0 to
   6.0 GHz from one 250 MHz reference. The swallow counter keeps the original's three bits.
 - The pump is matched by a replica amplifier in place of the original's 4-bit TDC calibration of the down
