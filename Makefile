@@ -6,7 +6,7 @@ CORNER  ?= tt
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CORES   := $(shell nproc)
 
-.PHONY: lock lock-corners refmon-sweep test deps sizing checks clean
+.PHONY: lock lock-corners refmon-sweep test deps sizing checks heal-check clean
 
 # install the Python packages
 deps: build/.deps
@@ -54,6 +54,12 @@ check-%: benches/check/%.sp
 	printf 'set num_threads=1\nset ng_nomodcheck\nosdi %s/asap7/models/osdi/bsimcmg.osdi\n' "$$PDK_ROOT" > build/check/.spiceinit
 	SPICE_USERINIT_DIR=build/check ngspice -b $< | tee build/check/$*.log | grep -E '^[a-z_0-9]+ += ' || true
 	! grep -Eqi '^(error|fatal)|aborted|timestep too small' build/check/$*.log
+
+# check the prescaler's heal flag at tt with the check deck (the catch of fault_heal_removed)
+heal-check: check-div_check_heal
+	@if grep -Eq '^heal_flagged = 1$$' build/check/div_check_heal.log; then echo "heal-check: heal flagged"; \
+	elif grep -Eq '^heal_flagged = 0$$' build/check/div_check_heal.log; then echo "heal-check: the kick did not raise heal"; exit 1; \
+	else echo "heal-check: no heal_flagged figure in build/check/div_check_heal.log"; exit 1; fi
 
 clean:
 	rm -rf build
