@@ -1,2 +1,2 @@
-* Wire loads, 1x: every local net carries Cw = {cw} to vss once (specification: 0.15 fF a net).
+* wire loads, 1x
 .param cw=0.15f

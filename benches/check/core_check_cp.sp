@@ -1,9 +1,4 @@
-* core_check_cp: charge pump (with bias) at tt (0.70 V, 25 C). For icp = 100 (mid), 000 and 111: up and
-* dn currents against vctrl 0.10..0.60 V and their mismatch; vctrl's leakage with the pump idle; pump power
-* at mid code; hold: vctrl pulled from 0.55 V to vmid through the loop filter (circuits/lpf.sp); bias's
-* rail flags vhi and vlo: their trip points on vctrl.
-* Currents: up and dn both on for 2 ns give Iup - Idn (the dummy branch is left alone, as in lock);
-* dn alone for 2 ns gives Idn. Run: ngspice -b core_check_cp.sp (from benches/).
+* core_check_cp: charge pump and bias at tt
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .include circuits/wires_1x.spice
 .include circuits/bias.sp

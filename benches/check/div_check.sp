@@ -1,4 +1,4 @@
-* div_check: prescaler and counters at tt, N = 20 two ways and N = 23, 24 at 6.6 GHz
+* div_check: prescaler and counters at 6.6 GHz
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .include circuits/wires_1x.spice
 .include circuits/prescaler.sp

@@ -1,10 +1,4 @@
-* lockwin_check: the lock window at tt. ref at 250 MHz; fb is ref shifted by an error e (positive:
-* fb late), swept in 2.5 ps steps over -60..+60 ps, three reference cycles a run; the verdicts on the
-* 5 ns and 9 ns reference edges are read at 8 ns and 12 ns. Done twice: fb 50 % wide, and fb 0.6 ns
-* wide (a short divider pulse). Then rstb is pulled low with fb in the window: inwin must clear.
-* Prints window_ps (largest |e| read as in lock) and window_min_ps (smallest |e| read as out of lock),
-* each also by sign (_neg: fb early, _pos: fb late), resolution 2.5 ps; unsteady_points counts errors
-* whose two verdicts differ; rstb_clear_ok; sim_failures.
+* lockwin_check: lock window at tt
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .include circuits/wires_1x.spice
 .include circuits/lockwin.sp

@@ -1,16 +1,4 @@
-* pfd_check: the phase-frequency detector's pulses against the phase offset of fb from ref.
-* ref and fb at 250 MHz with 20 ps edges. One transient of eight periods: a first period at offset 0,
-* then one period at each offset off = -100, -20, -5, 0, +5, +20, +100 ps of fb's rising edge after
-* ref's (off > 0: ref leads, up is the longer pulse). The detector returns to its idle state in every
-* period, so each period is measured on its own.
-* Prints per offset: up_ps, dn_ps (pulse widths at vdd/2), diff_err_ps = (up_ps - dn_ps) - off (the
-* detector's gain error; a dead zone shows as a large one at small off), skew_up_ps (upb falling minus
-* up rising, then upb rising minus up falling, crossings at vdd/2) and skew_dn_ps likewise.
-* Then: reset_ps (the overlapping pulse at off = 0), diff_err_max_ps, skew_max_ps, power_uw (the block's
-* supply over the period at off = 0) and run_ok (1 when the transient reached its end).
-* Loads: 1 fF on each output, the pump's switch gates, and the port nets' wire loads.
-* The run starts from zero (uic): the gates settle before the first edge at 1 ns.
-* Run from a folder that holds the project's .spiceinit: ngspice -b benches/pfd_check.sp
+* pfd_check: detector pulses against phase offset
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .include circuits/wires_1x.spice
 .include circuits/pfd.sp

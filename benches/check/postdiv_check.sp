@@ -1,19 +1,4 @@
-* postdiv_check: the post-divider's tile clock across every ratio change and gate edge, at 6 GHz.
-* osc is 6 GHz with 15 ps edges (0-100 %), run twice: at 45 % and at 55 % duty (the ring's limits).
-* Schedule (ns), gate high unless it says otherwise, rstb low until 0.3:
-*   /1 from reset; 2.0 -> /2; 4.5 -> /1; 6.5 -> /4 (sel 10); 10.5 -> /1; 12.5 -> /2; 14.5 -> /4 (sel 11);
-*   17.0 -> /2; 19..24 gate off and on three times at /2; 24.5 -> /1; 25.5..28.5 three times at /1;
-*   29.0 -> /4 (sel 10); 31.5..40 three times at /4. Successive gate edges step through the ratio's period
-*   by a third (off) and a fifth (on) of it; sel and gate have 20 ps edges.
-* Every high and low pulse of clk_tile (crossings at vdd/2) is divided by the faster period of the ratios
-* around it (the ratio in force, or the two that a change joins; a pulse across two spans takes the
-* faster one): min_pulse_pct is the smallest share over both runs (row postdiv_pulse: at least 40).
-* Also printed, per run: the steady duty and period at /1 (1.0..2.0 ns), /2 (3.2..4.5) and /4 (8.5..10.5);
-* then gate_leak_edges (rising edges while the gate is off, after a stop latency of two periods of the
-* running clock: 0 expected), gate_restarts (gate-on edges followed by a clock within three periods:
-* 18 expected, 9 a run), power_mw (the block's supply at /1 over 1.0..2.0 ns into 50 fF, osc from an
-* ideal source, mean of the two runs) and runs_ok (transients that reached their end: 2 expected).
-* Run from a folder that holds the project's .spiceinit: ngspice -b benches/postdiv_check.sp
+* postdiv_check: tile clock across ratio changes at 6 GHz
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .include circuits/wires_1x.spice
 .include circuits/postdiv.sp

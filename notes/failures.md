@@ -102,3 +102,105 @@ circuit itself trips after 7 edges in that case: pending.)
 Seen: three seeds gave lor at exactly 41.0619 ns. Cause: ngspice keeps the first `.option seed` it reads, and
 signoff's header already holds one; the bench's own seed line came later and did nothing. Fix: the bench writes a
 copy of the header with the seed option set to each named seed (benches/mismatch.py).
+
+## refmon: fbdead tripped in lock (review F6)
+Seen: in a 0.7 us whole-loop run at tt, fbdead rose eight reference edges after fb's lead over ref shrank through
+about 2.3 ps, and, sticky, held the loop open. Cause: the fb-seen latch raced the reference's sample of it, so an
+fb edge a few ps before a reference edge was lost. Fix: a mod-6 Johnson count of fb edges sampled on ref, flagged
+when the sample has not changed for 8 samples; a sample taken near an fb edge costs at most one sample.
+
+## refmon: the Johnson count stepped twice
+Seen: fbdead rose with fb running. Cause: in the pass-gate flops clkb lagged clk (a 1-fin inverter driving 12
+gates), so master and slave were both open at fb's falling edge and the count fell into a 001/011 loop. Fix:
+six-NAND edge-triggered flops for the fb count. refwin's divider and rstb_a's flops still use the pass-gate flop;
+the tt sweep showed refwin right, the other corners are not checked.
+
+## refmon: a glitch in the no-change counter
+Cause: the 3-stage ripple counter's terminal state 001 also appears during its first step. Fix: a 4-bit
+synchronous Johnson count, decoded as NOR(k3, k4).
+
+## refmon: lor later than 8 periods at ss_hot and ff_hot
+Causes: the 4-fin pmos switch leaked into the 2.94 MOhm timer at 110 C, a single inverter's threshold moved with
+mismatch, and the kr and kc spread (0.64 to 1.44) leaves only about 8.5 % for everything else. Fix: two timers
+emptied over a whole reference phase by a 1-fin nmos, comparators of six inverter pairs in parallel, and the
+time constant centred between ff_cold and ss_hot. The spread over the seeds is now about 3.5 %.
+
+## refmon benches: stalls when the lor latch flips after a long quiet step
+Seen: ngspice cut the step to 1e-22 s at a driver node whenever lor's latch flipped after a long step; a pulse
+generator with a 1.5 ns RC also stalled. Fix: timers emptied by level (nothing slow crosses a threshold while ref
+runs), trtol=1 in the cases and timer decks, and a retry at a 10 ps maximum step.
+
+## vco: kit inverters as the ring's load stalled ngspice
+Cause: the kit's extracted nets hold 0.03 Ohm resistors with attofarad capacitors. Fix: osc is loaded with 3 fF
+in bench osc; kit inverters drive static inputs only there.
+
+## bias: mismatch moved band 0 from -55 % to +10 %
+Cause: the ring's current reached it through four mirrors. Fix: the floor is copied once from the iref diode, with
+averaged instances: the worst seed moves band 0 by about -35 to +21 % and band 15 by about 19 %.
+
+## vco: the b3 current step moved with the corner (review F3)
+Cause: binary capacitors cannot give equal frequency ratios, and a current step tracks the corner differently
+from a capacitor step. Fix: bands of capacitors only, in quarters, sized from measured bands. Five sizings
+were tried; the largest step is still 12.2 % at ss_hot and 12.5 % at ss_cold (pending).
+
+## vco: bands 11 and 12 swapped at ff_hot
+Cause: 1 GOhm bleeders on the idle bottom plates lost to the switches' leakage at warm corners, so the plates sat
+near vss and the "off" capacitors half conducted. Fix: bleeders of 47 to 150 kOhm, sized against the leakage.
+
+## vco: duty 42 to 62 % under mismatch
+Cause: the buffer was DC-coupled to the ring, so 20 mV offsets moved its threshold. Fix: an AC-coupled,
+self-biased first buffer inverter.
+
+## counters: a runt on fb at 0.4 GHz, ff_hot (review F11)
+Cause: a leaking TSPC node in the counters, which float for up to 5 ns with pout at 80 to 100 MHz. Fix: static
+master-slave flops with clocked feedback. Two slips on the way: the flop's qb port was never joined to its slave
+node (fb every 8 clocks), and the S flops hold inverted bits, so a reset to 0 loaded 7 (a set-type flop now).
+
+## prescaler: heal at the ring's clamped rate with no flip (review F12)
+Seen: at 17 GHz, ff_cold, seed 707, q1 settled 19 ps after clk rose with clk high for 26 ps; the shadow latch
+closed before following q1 and the comparator raised heal. Fix: the latch and the comparator's enable use clk
+delayed by three inverters; no false heal up to 20 GHz in that case.
+
+## div bench: "Timestep too small" at the kit driver's first inverter
+Cause: the default chgtol (1e-14 C) is larger than the charge on the kit cell's small nodes (about 0.1 fC), so
+the step control ignored them; trap at the default trtol then stepped past them after slow edges. Fix: gear with
+chgtol=1e-16, trap with trtol=2 as the fallback, and a PWL corner 30 ps before each clock edge.
+
+## div bench: the 0.4 GHz period did not last N
+Cause: the fb period after a load of another setting holds only min(S, P - 3) of its setting's divide-by-5
+cycles, so S = 3 and 4 were never swallowed at 0.4 GHz. Fix: each 0.4 GHz period follows a load of the same
+setting; a test checks that the plan covers every setting.
+
+## pump: the unit dn cell could not be "one fin short"
+Cause: the unit was a 1-fin stack. Fix: `cp_unit`, a 2-fin stack at a local diode; four pb copies into four
+diodes, since a single local diode added a 35 % spread of Icp over the seeds. A common spread of about 25 % from
+bias's pb chain remains.
+
+## model: vctrl ran past both rails in the event-driven loop
+Cause: an ideal pump. The rail rule then stepped the band over and over, and relock took 5.5 us at tt, N = 19.
+Fix: the pump's current falls to zero within 0.1 V of each rail.
+
+## model: Kvco from ring runs of mixed length
+Cause: runs sized by a guess read rings 0.5 to 3.8 % slow against long runs, so Kvco came out between 3.5 and
+12 GHz/V at tt. Fix: the two points that bracket each ratio come from one run that also measures vmid, scaled to
+the survey's f(vmid).
+
+## loop bench: the settling run stalled at every edge
+Cause: with a maximum step of 7 ps or more, the default chgtol (1e-14 C) exceeds the 0.15 fF wire charges, and a
+B-source phase integrator gave no breakpoint at its edges. Fix: gear with chgtol=1e-15, and an XSPICE oscillator
+with dac bridges whose edges are breakpoints.
+
+## loop bench: the transistor cycles move vctrl the wrong way (pending)
+Seen: with the reference 233 to 903 ps ahead of fb at tt, the filter's capacitor fell from 0.3685 to 0.3648 V, and
+the ring ran 2.2 % slower than the tune run said. Cause: not found. Earlier attempts: a power-up fb pulse 1.5 ns
+off, then a dn pulse of 3.6 ns from an unpaired fb edge (fixed by holding hold_l until after the first reference
+edge).
+
+## logic: a ratio request lost across reset
+Cause: the bench kept cfg_req high through rst_n and toggled it in reset; the logic's record of the toggle resets
+to 0, so it saw no change. Fix: the bench resets its toggle with rst_n; the datasheet states that cfg_req must be
+0 at release.
+
+## logic: Icarus 13 limits
+Icarus stops on SystemVerilog `inside` ("sorry: not supported") and cannot bind a `parameter string`. Fix: plain
+comparisons and an untyped parameter.
