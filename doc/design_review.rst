@@ -31,13 +31,13 @@ Review of the plan
      - rst_n reaches the prescaler, counters, lock window and post-divider through refmon's rstb_a,
        released on ref. The logic resets to N = 16 and clears healing status with heal_clr only.
      - row reset_on_ref (bench refmon_cases); logic bench start-up case
-     - STATUS_R1
+     - holds (reset_on_ref at every corner; logic bench start-up)
    * - R2
      - A toggle on every ref edge sampled by fb aliases (fb = 187.5 MHz counts 0.67 edges a cycle).
      - high
      - refmon gives refwin (ref/64) and a lost-reference timer that needs no fb.
      - rows lor_trip (bench refmon), lor_detect (bench logic), relock_cold (bench model)
-     - STATUS_R2
+     - holds (lor_trip 3.5..7.4 periods, lor_detect 7.0 periods); relock_cold holds
    * - R3
      - A one-sided band search leaves 44 % of targets out of reach, and a railed vctrl has no escape.
      - high
@@ -45,7 +45,7 @@ Review of the plan
        vlo step the band, a time-out reruns the search.
      - rows osc_overlap, band_width, band_step (bench osc), relock_cold (bench model); logic bench
        railed-vctrl case
-     - STATUS_R3
+     - pending: band_width misses at ss_hot (24.2 %); osc_overlap and relock_cold hold
    * - R4
      - The ring can outrun the divider at ff_cold and stay locked up at the top rail.
      - high
@@ -53,19 +53,19 @@ Review of the plan
        range-checked, P and S are captured half an fb period from their launch.
      - rows div_reach, div_high (bench div); fbdead_trip (bench refmon_cases); logic bench refused
        cfg_n case
-     - STATUS_R4
+     - holds (div_reach, div_high at every corner; refused cfg_n case)
    * - R5
      - The sampling delay costs 180 deg x fc/fref, so the margin fell to 47 deg at ss_hot.
      - high
      - About 70 deg of continuous phase peak (C1/C2 about 35), crossover centred near 12 MHz.
      - rows phase_margin, bw_low, bw_high (bench model); model_settle, model_peak (bench loop)
-     - STATUS_R5
+     - pending: phase_margin 16.6..43.3 deg, bw rows miss (bench model)
    * - R6
      - A fixed pump cannot hold 8 to 20 MHz over the corners and bands.
      - medium
      - icp[2:0] from a per-band table in the logic; Kvco/f flattened by a floor current.
      - rows bw_low, bw_high (bench model)
-     - STATUS_R6
+     - pending: the icp table cannot hold 8..20 MHz over the corners and seeds
    * - R7
      - An unsynchronised tile-clock gate gives a runt or metastable pulse at each gate edge.
      - high
@@ -83,13 +83,13 @@ Review of the plan
      - high
      - Budgets from transistors x points, every bench printing cpu_s, the loop in two runs.
      - the README's table of each bench's CPU time a corner
-     - STATUS_R9
+     - pending: CI took 326 CPU-minutes (ci_budget)
    * - R10
      - Benches lacked the blocks whose figures they need.
      - medium
      - Each bench holds the cells its figures need (osc has cp, div has vco and bias).
      - the cell lists of the benches in signoff/pll.toml
-     - STATUS_R10
+     - holds
 
 Second reading of the plan
 --------------------------
@@ -109,13 +109,13 @@ Second reading of the plan
      - high
      - fbdead only after 8 successive reference edges with no fb edge, sticky until clr.
      - rows fbdead_quiet, fbdead_trip, fbdead_sticky (bench refmon_cases)
-     - STATUS_S1
+     - holds at every corner
    * - S2
      - Normal pump pulses raise vhi or vlo and would step the band.
      - medium
      - The band steps only after vhi or vlo has stayed high for 16 fb cycles.
      - logic bench railed-vctrl case; the model's event-driven loop carries the same rule
-     - STATUS_S2
+     - holds in the logic bench; the model's Controller matches the RTL on every edge
    * - S3
      - The tile clock restarts unlocked when a lost reference returns.
      - high
@@ -123,27 +123,27 @@ Second reading of the plan
        gate only after lock.
      - rows lor_sticky, lor_rearm, lor_clear, forced_hold_gate (bench refmon_cases); logic bench
        reference-loss case
-     - STATUS_S3
+     - holds at every corner and in the logic bench
    * - S4
      - The oscillator range and the bandwidth were signed off without mismatch.
      - medium
      - The osc and model benches run the named mismatch seeds and print the worst.
      - benches osc and model
-     - STATUS_S4
+     - built: benches osc and model run the named seeds; rows osc_low, osc_high and the bw rows print the worst seed
    * - S5
      - The band code's direction was undefined and no bench joined the logic to the ring.
      - medium
      - b is a band number (higher is faster); the logic bench searches the bands measured on
        transistors.
      - row band_code_rising (bench osc); logic bench cold-start cases
-     - STATUS_S5
+     - holds where bench osc ran (band_code_rising); the logic bench searches the transistor bands
    * - S6
      - The post-divider bench can pass with a cleaner clock than the ring gives.
      - medium
      - Bench postdiv drives osc with the ring buffer's edges at 45 % and 55 % duty; bench osc holds the
        ring's duty within 45 to 55 %.
      - rows vco_duty_low, vco_duty_high (bench osc); row postdiv_pulse (bench postdiv)
-     - STATUS_S6
+     - duty rows hold where bench osc ran; postdiv_pulse not built
 
 Review of the first locking loop
 --------------------------------
@@ -164,33 +164,33 @@ Review of the first locking loop
      - The two-run loop replaces the whole transistor loop in CI; every bench prints cpu_s; CI stays
        under 160 CPU-minutes. The whole loop runs in ``make lock`` and ``make lock-corners``.
      - the README's table of CPU time; ``make lock-corners`` results in the datasheet
-     - STATUS_F1
+     - pending: the two-run loop runs in CI, but CI took 326 CPU-minutes (ci_budget); make lock-corners not run yet
    * - F2
      - At ss_hot band 15 reaches 5.30 GHz at vmid; at ff_cold band 0 is 3.41 GHz at vmid.
      - high
      - New bands: at every corner the top band at vmid is at least 6.6 GHz and the bottom band at most
        2.7 GHz.
      - rows osc_low, osc_high, band_top_vmid, band_bottom_vmid (bench osc)
-     - STATUS_F2
+     - holds where bench osc ran (top band at vmid 7.12..8.01 GHz, bottom 1.70..2.60 GHz)
    * - F3
      - Band 7 to band 8 is a 19 % step at ff_cold and 5 % at ss_hot.
      - medium
      - Adjacent bands at most 12 % apart at every corner.
      - row band_step (bench osc)
-     - STATUS_F3
+     - pending: 12.52 % at ss_cold and 12.19 % at ss_hot
    * - F4
      - The loop bench picked icp from its own Kvco and the corner's kr.
      - high
      - icp comes from one per-band table (rtl/icp_table.mem) read by the RTL, the model and the
        benches, the same at every corner.
      - benches model and loop read the table; rows bw_low, bw_high, phase_margin
-     - STATUS_F4
+     - built: one table in rtl/icp_table.mem; the bw rows it serves are pending
    * - F5
      - Clocks reached the blocks from ideal sources.
      - medium
      - Every bench feeds ref, clocks and data through kit inverters (benches/spice.py, drive).
      - the decks of every bench
-     - STATUS_F5
+     - built: every sign-off bench drives through kit inverters (the settling run's behavioural ring too)
    * - F6
      - fbdead tripped in lock at tt when fb's lead over ref shrank through about 2.3 ps, and held the
        loop open.
@@ -198,26 +198,26 @@ Review of the first locking loop
      - An fb activity detector that does not depend on fb's phase against ref.
      - bench refmon_cases offset sweep (-20 to +20 ps in 0.5 ps steps, every corner); row lock_stays
        (bench loop)
-     - STATUS_F6
+     - built: the tt sweep gave no trip over 810 periods (make refmon-sweep, outside CI); lock_stays holds at tt and ss_hot, no figure at the other corners
    * - F7
      - The swallow counter had two bits.
      - medium
      - A 3-bit S with S <= P; bench div runs S >= 4 settings.
      - row div_errors (bench div)
-     - STATUS_F7
+     - holds (div_errors at every corner, S up to 4 in the sweep)
    * - F8
      - The benches' own measurement code had no test.
      - high
      - Known-answer tests of every measurement in tests/, run by ``make test``.
      - tests/test_*.py
-     - STATUS_F8
+     - holds (tests/, run by make test)
    * - F9
      - No planted fault moved a row of the model.
      - medium
-     - Four faults: fault_heal_removed (bench div), fault_cp_unit_halved (bench model, row bw_low),
+     - Four faults: fault_heal_removed (make heal-check at tt), fault_cp_unit_halved (bench model, row bw_low),
        fault_logic_lor_broken (bench logic), fault_gate_sync_removed (bench postdiv).
      - the [[fault]] entries of signoff/pll.toml
-     - STATUS_F9
+     - two of four planted: fault_heal_removed and fault_logic_lor_broken; fault_cp_unit_halved waits for bw_low, fault_gate_sync_removed for bench postdiv
    * - F10
      - The review table lacked severity and lived under another name.
      - medium
@@ -229,10 +229,10 @@ Review of the first locking loop
      - high
      - Counters on static or keeper-held flops; bench div counts extra fb edges and runts.
      - row div_errors (bench div)
-     - STATUS_F11
+     - holds (div_errors and div_low at every corner and seed)
    * - F12
      - At ff_cold and 13.4 GHz heal rose with no flip in every mismatch draw.
      - medium
      - The detector holds to the ring's clamped maximum at every corner.
      - row heal_false (bench div)
-     - STATUS_F12
+     - holds (heal_false 0 at every corner, up to the clamp measured in the run)

@@ -159,10 +159,10 @@ async def refused_cfg(dut):
 
 @cocotb.test()
 async def reference_loss(dut):
-    """The reference stops in lock, or in the search at a slow band: flag it, hold, shut the gate, clear; on its
+    """The reference stops in lock, or in the search's first count: flag it, hold, shut the gate, clear; on its
     return search again and relock."""
     failures, figures, edges = [], {}, 0
-    for N, settle, search_band in [(12, 10, None), (24, 10, None), (16, 3, None), (20, 7, None), (18, 0, 4)]:
+    for N, settle, search_band in [(12, 10, None), (24, 10, None), (16, 3, None), (20, 7, None), (24, 0, 8)]:
         where = "lock" if search_band is None else f"search band {search_band}"
         h = Harness(dut, f"reference_loss N={N} in {where}", vctrl=0.0)
         h.earlier_edges = edges
@@ -170,7 +170,8 @@ async def reference_loss(dut):
             await cold_lock(h, N)
             await h.run(edges=settle)
         else:
-            # stop it while the search counts at a slow band, where fb is slowest
+            # stop it in the first count, at the reset band: every search counts there, and with N = 24 it
+            # gives the slowest fb that a search meets (band 8 sits below 6 GHz at every corner)
             await h.reset()
             h.request(N)
             counting = await h.run(until=lambda r: h.state(r) == "SEARCH" and r["out"]["b"] == search_band
