@@ -152,13 +152,13 @@ closed loop follows 16 cycles of one rail flag. The model's Controller (model/pl
 the same inputs and set the same pins on all 27,569 edges compared (figure model_mismatch_edges = 0), so the
 model's relock figures follow these rules.
 
-| case | what it checks | figure (signoff sim, tt) |
+| case | what it checks | figure (a design run of bench logic at tt, on the ring before its redesign) |
 |---|---|---|
 | cold_start | every N = 12..24 from vctrl = 0: nearest band within one count, P and S, lock | lock 1.81..2.04 us |
 | ratio_steps | 20 to 22, 20, 18, 19, 21, 20 from lock, no search | relock 0.38..0.54 us inside a band |
 | sel_changes | six sel changes back to back at N = 16 | gate open again after 56 ns |
 | refused_cfg | N = 11, 25, 31, 0 and sel = 11 refused, lock kept; then N = 17 taken | |
-| reference_loss | stop in lock at N = 12, 16, 20, 24 and in the search at band 4 (N = 18) | lor_ref_periods 6.58..6.89; relock 1.92..2.18 us after return |
+| reference_loss | stop in lock at N = 12, 16, 20, 24 and in the search's first count (band 8, N = 24) | lor_ref_periods 6.58..6.89 in lock; relock 1.92..2.18 us after return |
 | fb_death | divider stopped 40 periods, then restarted | flagged, search, relock |
 | railed_vctrl | vctrl pinned at vdd: band steps up only; released | relock 0.99 us |
 | calibration_fails | bands x0.5 at N = 24 and x3 at N = 12: flagged, never locked | |
@@ -166,8 +166,9 @@ model's relock figures follow these rules.
 | healing | two repair reports | heal_clr, count 2, nothing else moves |
 | lock_timeout | vctrl pinned at vmid | time-outs after 7.46..7.50 refwin periods |
 
-The bench takes 188 s of CPU (signoff sim signoff/pll.toml logic --corner tt, run folder
-build/sim/logic-logic-tt). The plant's lost-reference timer trips after 5 periods, so lor_ref_periods is 5 periods plus the logic's 1 to 2 fb
+On the final circuits (`signoff sim signoff/pll.toml logic --corner tt`, tree of commit 92a47e9) the bench gave
+failures 0, reset_unknown_outputs 0, lor_ref_periods 7.85 (worst case, the reference stopped in the search's first
+count at N = 24, where fb is slowest), relock_worst_us 2.12 and model_mismatch_edges 0, in 364 s of CPU. The plant's lost-reference timer trips after 5 periods, so lor_ref_periods is 5 periods plus the logic's 1 to 2 fb
 periods. With the transistor refmon's 3..8 periods (bench refmon), the flag comes within 11 periods at 250 MHz fb.
 
 ## Blocks
@@ -364,7 +365,63 @@ SoC's rst_n through refmon, never the logic) may cut a pulse, and its release is
 
 Row postdiv_pulse, at every corner with mismatch, is not built yet (bench postdiv).
 
-SECTION_RESULTS
+## Results
+
+Every row of the specification and the project's own rows, from the sign-off run in CI's script on a clean
+clone of commit 8b466bf (2026-12-21), on the schematics. A figure marked (a) and the logic bench's final figures
+come from the later single-bench runs named below the table. signoff/pending lists every row not met, with its
+reason.
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
+|---|---|---|---|---|---|---|---|
+| osc_low (GHz) | <= 3.0 | 2.04 | 1.76 | 1.70 | 2.52 (a) | 2.31 | met |
+| osc_high (GHz) | >= 6.0 | 7.77 | 6.70 | 6.97 | 7.95 (a) | 8.55 | met |
+| osc_overlap (%) | >= 10 | 79.9 | 68.0 | 59.1 | 88.1 (a) | 87.3 | met |
+| band_step, own (%) | <= 12 | 11.99 | 12.52 | 12.19 | 11.19 (a) | 11.34 | pending |
+| band_top_vmid, own (GHz) | >= 6.6 | 7.93 | 7.26 | 7.12 | 8.31 (a) | 8.01 | met |
+| band_bottom_vmid, own (GHz) | <= 2.7 | 2.12 | 1.70 | 1.77 | 2.49 (a) | 2.60 | met |
+| band_width, own (%) | >= 25 | 41.4 | 31.7 | 24.2 | 55.3 (a) | 51.2 | pending |
+| vco_duty_low, vco_duty_high, own (%) | 45..55 | 46.4..51.4 | 45.6..51.4 | 45.3..50.8 | 44.9..52.5 (a) | 46.9..51.3 | pending (vco_duty_low) |
+| band_code_rising, own | 1 | 1 | 1 | 1 | 1 (a) | 1 | met |
+| div_errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| div_low (GHz) | <= 0.4 | 0.4 | 0.4 | 0.4 | 0.4 | 0.4 | met |
+| div_high (GHz) | >= 6.6 | 11.12 | 9.53 | 8.89 | 12.50 | 12.32 | met |
+| div_reach (%) | >= 0 | 0 | 0 | 0 | 0 | 0 | met |
+| heal_repair, heal_flag, heal_false (own) | <= 2, 1, 0 | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | met |
+| bw_low (MHz) | >= 8 | 5.88 | 3.33 | 5.83 | 6.20 | 8.56 | pending |
+| bw_high (MHz) | <= 20 | 45.1 | 29.3 | 23.7 | 58.3 | 47.6 | pending |
+| phase_margin (deg) | >= 50 | 21.9 | 42.8 | 43.3 | 16.6 | 19.7 | pending |
+| relock_step (us) | <= 1 | 0.84 | 0.68 | 1.28 | 0.65 | 0.42 | pending (ss_hot) |
+| relock_cold (us) | <= 5 | 2.35 | 2.66 | 2.66 | 2.09 | 2.47 | met |
+| cp_leakage, own (% of Icp) | <= 0.5 | 0.0002 | 0.0002 | 0.0001 | 0.0002 | 0.0003 | met |
+| lock (us) | <= 1 | 0.085 | no figure | 0.021 | no figure | no figure | pending |
+| lock_typical (us) | <= 1 | 0.085 | | | | | met |
+| lock_stays, own | 1 | 1 | no figure | 1 | no figure | no figure | pending |
+| model_settle (%) | <= 20 | 25.0 | no figure | 33.3 | no figure | no figure | pending |
+| model_peak (%) | <= 20 | 12.8 | no figure | 3.6 | no figure | no figure | pending |
+| loop_count | 0 | 0 | no figure | 0 | no figure | no figure | pending |
+| loop_sign | 1 | 0 | no figure | 0 | no figure | no figure | pending |
+| power (mW) | <= 12 | 1.47 | | | | | met |
+| lor_trip (periods) | <= 8 | 5.20 | 5.02 | 7.41 | 3.49 | 5.10 | met |
+| lor_trip_floor, own (periods) | >= 3 | 4.88 | 4.69 | 6.92 | 3.30 | 4.79 | met |
+| refmon_cases rows, own (fbdead_quiet, fbdead_trip 8, fbdead_trip_late 9, sticky, clear, lor rows, forced_hold_gate, reset_on_ref) | as named | held | held | held | held | held | met |
+| logic_failures, logic_reset, lor_detect (periods) | 0, 0, <= 16 | 1, 0, 7.03 | | | | | see below |
+| jitter, spur, lock_window, lock_window_floor, postdiv_pulse, flow_* | see the limits | not built yet | | | | | pending |
+
+(a) In the CI run bench osc stopped at ff_cold at its 12-minute time-out (now 40 minutes). These figures come from
+`signoff sim signoff/pll.toml osc --corner ff_cold` on the circuits of commit 92a47e9 (779 s of CPU).
+
+The loop figures come from bench loop's two runs. lock, lock_stays, static phase and the model comparison come
+from the settling run (transistor pfd, cp, lpf and bias with a behavioural ring and divider), and loop_count,
+loop_sign and power from the ten cycles with every block on transistors. At ss_cold, ff_cold and ff_hot the
+settling run stopped with a singular matrix, so the bench printed no figure there.
+
+In that run logic_failures read 1: the reference-loss case waited for the band search to count at band 4
+for N = 18, a band that the search no longer visits with the redesigned ring, so the case could not start. The
+case now stops the reference in the search's first count (band 8, N = 24), and bench logic gives failures 0,
+reset_unknown_outputs 0 and lor_ref_periods 7.85 (`signoff sim signoff/pll.toml logic --corner tt` on commit
+92a47e9). fault_logic_lor_broken failed in that run for the same reason (the row failed without the fault), and
+fault_heal_removed was caught.
 
 ## The loop on transistors
 
@@ -382,7 +439,30 @@ at tt), so CI runs the specification's two runs in its place (bench loop), and t
   cycles and 30 ps late for five. They print count_errors (fb periods whose oscillator count is not 24), sign_ok
   (vctrl moves to cancel each offset) and power_mw (all of vdd over the ten cycles, /1 into 50 fF).
 
-SECTION_LOCK
+Figures of the CI run of commit 8b466bf (bench loop, schematics, nominal devices):
+
+| figure | tt | ss_hot | run |
+|---|---|---|---|
+| preset band (f at vmid), icp | 11 (5.78 GHz), 111 | 13 (5.99 GHz), 100 | the bench's own band and table reads |
+| lock_us, lock_held, static phase | 0.085 us, 1, 4.6 ps | 0.021 us, 1, 2.2 ps | settling run |
+| settling to 20 ps after the 200 ps step: transistors, model | 16 ns, 12 ns | 12 ns, 8 ns | settling run |
+| peak error after the step: transistors, model | 37.7 ps, 42.6 ps | 18.0 ps, 17.3 ps | settling run |
+| oscillator count of each fb period | 24 in every period | 24 in every period | transistor cycles |
+| ref ahead of fb, early and late halves | 233 ps, 628 ps | 242 ps, 341 ps | transistor cycles |
+| vctrl change, early and late halves | -2.05 mV, -0.92 mV | -1.00 mV, -0.78 mV | transistor cycles |
+| power, /1 into 50 fF | 1.47 mW | 1.23 mW | transistor cycles |
+
+At ss_cold, ff_cold and ff_hot the settling run stopped (an ngspice error at ss_cold, a singular matrix at ff_cold
+and ff_hot), so the bench gave no loop figure there.
+
+The settling times are read at reference edges, 4 ns apart, so one edge is 25 to 33 % of a 12 to 16 ns settling
+time: the model_settle figure cannot resolve the 20 % that the row asks for until the settling is read between
+edges. The transistor cycles do not start in lock: the ring ran at 5.85 GHz at tt against the 6.0 GHz that the tune
+run gave for the same vctrl, so the reference led fb by hundreds of ps instead of 30 ps, and vctrl fell where it
+should have risen. Row loop_sign is pending with that cause not found.
+
+The whole transistor loop (`make lock`) at tt, from preset codes, MAKE_LOCK_RESULT The whole loop at the other
+corners (`make lock-corners`) has not been run on these circuits.
 
 ## The loop model
 
