@@ -33,8 +33,8 @@ SystemVerilog clocked from the feedback clock, and the loop model is NumPy and S
 
 Figures of the sign-off run `signoff run signoff/pll.toml` in CI's script on a clean clone of commit 8b466bf
 (`bash .ci/run`, 2026-12-21, 8 cores), on the schematics with nominal devices and the named mismatch seeds where
-the bench runs them. The commits after it change only documents, the pending list and the benches' time-outs
-(`minutes`). A row not met or not built stands in `signoff/pending` with its reason, and so does every corner
+the bench runs them. The commits after it change only documents, the pending list, the benches' time-outs
+(`minutes`), comment lines and one case of the logic bench (below). A row not met or not built stands in `signoff/pending` with its reason, and so does every corner
 whose bench gave no figure.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
@@ -88,7 +88,9 @@ reset_unknown_outputs 0 and lor_ref_periods 7.85 (`signoff sim signoff/pll.toml 
 92a47e9). fault_logic_lor_broken failed in that run for the same reason (the row failed without the fault), and
 fault_heal_removed was caught.
 
-The lock transient below (phase error of each reference edge, and vctrl) LOCK_CAPTION
+The lock transient below (phase error of each reference edge, and vctrl) is the whole transistor loop at tt on
+the first-cut circuits, from the CI run of commit eb25e2b, before the oscillator, monitor, counters and pump were
+redesigned. `make lock` on the final circuits had not finished after 95 CPU-minutes when this session ended.
 
 ![lock at tt](doc/lock_tt.png)
 

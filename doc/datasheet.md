@@ -306,7 +306,9 @@ Bench refmon (the timer over the named seeds) and bench refmon_cases (every duty
 drivers, with kit-inverter loads) run in CI at every corner. The sweep of fb's offset against ref from -20 to
 +20 ps in 0.5 ps steps, 10 reference periods each, costs about 2,960 s of CPU a corner and runs outside CI
 (`make refmon-sweep`). At tt it gave no fbdead trip over its 810 periods (fb's offset at the pins -21.3 to
-+19.0 ps), and every refwin period was 64 reference periods. The other four corners have not been run.
++19.0 ps), and every refwin period was 64 reference periods. Runs at ss_cold and ff_hot had not finished after
+46 CPU-minutes each (ss_cold stalled at the 200 and 50 ps maximum steps and went on at 10 ps), and ss_hot and
+ff_cold have not been run.
 
 ### pfd
 
@@ -461,7 +463,9 @@ edges. The transistor cycles do not start in lock: the ring ran at 5.85 GHz at t
 run gave for the same vctrl, so the reference led fb by hundreds of ps instead of 30 ps, and vctrl fell where it
 should have risen. Row loop_sign is pending with that cause not found.
 
-The whole transistor loop (`make lock`) at tt, from preset codes, MAKE_LOCK_RESULT The whole loop at the other
+The whole transistor loop (`make lock`) at tt, from preset codes, started at 01:06 UTC on the final circuits (commit c1f779e; only comment lines of circuits/ changed after it), had not
+finished after 95 CPU-minutes when the session ended, so it gave no figure, and doc/lock_tt.png is still the plot of
+the whole loop on the first-cut circuits (CI run of commit eb25e2b, before the redesigns). The whole loop at the other
 corners (`make lock-corners`) has not been run on these circuits.
 
 ## The loop model
