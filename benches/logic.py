@@ -80,34 +80,10 @@ def reset_test(bench):
     return int(figures["reset_unknown_outputs"]), int(figures["reset_value_errors"])
 
 
-def bias_flags(bench):
-    """vmid and the rail flags' trip points of the bias block, from one DC sweep of vctrl."""
-    lines = [".param vsup={vdd}", "vsup vdd 0 {vsup}", "vss vss 0 0", "iref iref vss 20u", "vc vctrl vss 0",
-             "xb iref vctrl vmid pb nb vbp vbn vhi vlo vdd vss bias"]
-    lines += [f"cw_{net} {net} vss {{cw}}" for net in ["iref", "vctrl", "vmid", "pb", "nb", "vbp", "vbn", "vhi", "vlo"]]
-    lines += [".control", "set noaskquit", f"dc vc 0 {bench.vdd:.4g} 1m", "wrdata flags.dat v(vmid) v(vhi) v(vlo)", "quit",
-              ".endc"]
-    bench.run("flags", "\n".join(lines))
-    table = measure.load_table(bench.dir / "flags.dat", 6)
-    v_hi, v_lo = trip_points(table[:, 0], table[:, 3], table[:, 5], bench.vdd / 2)
-    return float(table[len(table) // 2, 1]), v_hi, v_lo
-
-
-def trip_points(v, vhi, vlo, level):
-    """vctrl where vhi rises and where vlo falls through level, each exactly once over the sweep."""
-    rises = measure.crossings(v, vhi, level, "rise")
-    falls = measure.crossings(v, vlo, level, "fall")
-    if len(rises) != 1 or len(falls) != 1:
-        raise measure.MeasureError(f"flags: vhi rises {len(rises)} times, vlo falls {len(falls)} times, once each wanted")
-    if not falls[0] < rises[0]:
-        raise measure.MeasureError(f"flags: vlo trips at {falls[0]:.3f} V, not below vhi's {rises[0]:.3f} V")
-    return float(rises[0]), float(falls[0])
-
-
 def plant_figures(bench):
     """The band frequencies at vmid, one band's shape over vctrl, the flags and the pump, at this corner."""
     bench.say("bias: vmid and the rail flags' trip points")
-    vmid, v_hi, v_lo = bias_flags(bench)
+    vmid, v_hi, v_lo = osc.bias_flags(bench)
     vmid = round(vmid, 4)
     bench.say(f"vmid {vmid:.3f} V, vlo below {v_lo:.3f} V, vhi above {v_hi:.3f} V")
     bench.say("every band at vmid, through the bias block")

@@ -135,23 +135,6 @@ def reset_delay(bench):
     return float(np.mean(widths))
 
 
-def rail_trips(bench):
-    """vctrl where vhi rises and where vlo falls, from a DC sweep of the bias."""
-    lines = [".param vsup={vdd}", "vsup vdd 0 {vsup}", "vss vss 0 0", "iref iref vss 20u", "vc vctrl vss 0",
-             "xb iref vctrl vmid pb nb vbp vbn vhi vlo vdd vss bias"]
-    lines += [f"cw_{net} {net} vss {{cw}}" for net in ["iref", "vctrl", "vmid", "pb", "nb", "vbp", "vbn", "vhi", "vlo"]]
-    lines += [".control", "set noaskquit", f"dc vc 0 {bench.vdd:.4g} 1m", "wrdata rails.dat v(vhi) v(vlo)", "quit",
-              ".endc"]
-    bench.run("rails", "\n".join(lines))
-    table = measure.load_table(bench.dir / "rails.dat", 4)
-    v, vhi, vlo = table[:, 0], table[:, 1], table[:, 3]
-    up = measure.crossings(v, vhi, bench.vdd / 2, "rise")
-    down = measure.crossings(v, vlo, bench.vdd / 2, "fall")
-    if len(up) != 1 or len(down) != 1:
-        raise measure.MeasureError(f"rails run: vhi rose {len(up)} times and vlo fell {len(down)} times")
-    return float(up[0]), float(down[0])
-
-
 # ---- bands
 
 
@@ -238,7 +221,7 @@ def main():
         v_low, v_high = osc.compliance(bench)
         bench.say(f"range {v_low:.3f}..{v_high:.3f} V; PFD reset delay and the rail flags' trip points")
         t_reset = reset_delay(bench)
-        v_hi, v_lo = rail_trips(bench)
+        _, v_hi, v_lo = osc.bias_flags(bench)
         blocks = dict(vdd=bench.vdd, vmid=vmid, v_hi=v_hi, v_lo=v_lo, t_reset=t_reset)
 
         # survey every band at vmid, as the search sees them

@@ -268,6 +268,8 @@ def trip_points(v, vhi, vlo, level):
     down = measure.crossings(v, vlo, level, "fall")
     if len(up) != 1 or len(down) != 1:
         raise measure.MeasureError(f"flags: vhi rises {len(up)} times and vlo falls {len(down)} times over vctrl")
+    if not down[0] < up[0]:
+        raise measure.MeasureError(f"flags: vlo trips at {down[0]:.3f} V, not below vhi's {up[0]:.3f} V")
     return float(up[0]), float(down[0])
 
 
@@ -400,6 +402,20 @@ def main():
     for b in BANDS:
         figures[f"f_b{b}_vmid_ghz"] = nominal[(b, v_mid)][0] / 1e9
     bench.report(figures)
+
+
+
+def bias_flags(bench):
+    """vmid and the rail flags' trip points of the bias block, from one DC sweep of vctrl."""
+    lines = [".param vsup={vdd}", "vsup vdd 0 {vsup}", "vss vss 0 0", "iref iref vss 20u", "vc vctrl vss 0",
+             "xb iref vctrl vmid pb nb vbp vbn vhi vlo vdd vss bias"]
+    lines += [f"cw_{net} {net} vss {{cw}}" for net in ["iref", "vctrl", "vmid", "pb", "nb", "vbp", "vbn", "vhi", "vlo"]]
+    lines += [".control", "set noaskquit", f"dc vc 0 {bench.vdd:.4g} 1m", "wrdata vmid_flags.dat v(vmid) v(vhi) v(vlo)", "quit",
+              ".endc"]
+    bench.run("vmid_flags", "\n".join(lines))
+    table = measure.load_table(bench.dir / "vmid_flags.dat", 6)
+    v_hi, v_lo = trip_points(table[:, 0], table[:, 3], table[:, 5], bench.vdd / 2)
+    return float(table[len(table) // 2, 1]), v_hi, v_lo
 
 
 if __name__ == "__main__":

@@ -3,48 +3,14 @@ import math
 import sys
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import logic  # noqa: E402
-import measure  # noqa: E402
 from spice import BenchError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-
-
-def flag_sweep(v_hi=0.51, v_lo=0.20, vdd=0.7):
-    """Ideal flags over a vctrl sweep: vhi high above v_hi, vlo high below v_lo."""
-    v = np.linspace(0, vdd, 701)
-    return v, np.where(v > v_hi, vdd, 0.0), np.where(v < v_lo, vdd, 0.0)
-
-
-def test_trip_points_known():
-    v, vhi, vlo = flag_sweep()
-    high, low = logic.trip_points(v, vhi, vlo, 0.35)
-    assert high == pytest.approx(0.5105, abs=1e-3)
-    assert low == pytest.approx(0.1995, abs=1e-3)
-
-
-def test_trip_points_swapped_flags_fail():
-    v, vhi, vlo = flag_sweep()
-    with pytest.raises(measure.MeasureError):
-        logic.trip_points(v, vlo, vhi, 0.35)
-
-
-def test_trip_points_crossed_ranges_fail():
-    v, vhi, vlo = flag_sweep(v_hi=0.2, v_lo=0.5)
-    with pytest.raises(measure.MeasureError):
-        logic.trip_points(v, vhi, vlo, 0.35)
-
-
-def test_trip_points_twice_fails():
-    v, vhi, vlo = flag_sweep()
-    vhi[100:120] = 0.7
-    with pytest.raises(measure.MeasureError):
-        logic.trip_points(v, vhi, vlo, 0.35)
 
 
 def test_reports_and_worst():

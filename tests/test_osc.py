@@ -238,3 +238,20 @@ def test_trip_points_swapped_flags_fail():
     vlo = np.where(v < 0.20, 0.7, 0.0)
     with pytest.raises(measure.MeasureError):
         osc.trip_points(v, vlo, vhi, 0.35)
+
+
+def test_trip_points_crossed_ranges_fail():
+    v = np.linspace(0, 0.7, 701)
+    vhi = np.where(v > 0.20, 0.7, 0.0)
+    vlo = np.where(v < 0.50, 0.7, 0.0)
+    with pytest.raises(measure.MeasureError):
+        osc.trip_points(v, vhi, vlo, 0.35)
+
+
+def test_trip_points_twice_fails():
+    v = np.linspace(0, 0.7, 701)
+    vhi = np.where(v > 0.51, 0.7, 0.0)
+    vlo = np.where(v < 0.20, 0.7, 0.0)
+    vhi[100:120] = 0.7
+    with pytest.raises(measure.MeasureError):
+        osc.trip_points(v, vhi, vlo, 0.35)
