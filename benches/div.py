@@ -374,7 +374,7 @@ def main():
         f_clamp_ghz = round(f_clamp / 1e9, 3)
         f_top_ghz = max(f_clamp_ghz, HIGH_GHZ)
         bench.say(f"f_clamp = {f_clamp_ghz:.3f} GHz; top rate {f_top_ghz:.3f} GHz")
-        seeds = []
+        seeds, points = [], 0
         for index, seed in enumerate(SEEDS):
             deck = seed_deck(index, bench.vdd, f_top_ghz)
             plan = ", ".join(f"{p},{s} at {f:g} GHz" for f, _, p, s in deck.entries)
@@ -392,8 +392,11 @@ def main():
             result = judge(deck, table, bench.vdd)
             bench.say(f"seed {seed}: {deck.name}: errors {result['errors']}, runts {result['runts']}, "
                       f"heal flagged {result['flagged']}, false heal {result['false_flags']}, "
-                      f"cpu {bench.cpu[deck.name]:.0f} s {result['note']}")
+                      f"cpu {bench.cpu[deck.name]:.0f} s over {len(table)} time points {result['note']}")
             seeds.append([(deck, result)])
+            points += len(table)
+        # time points do not depend on the machine's load, CPU seconds do: both, to compare runs on two machines
+        bench.say(f"{points} time points in the seeds' decks, {bench.cpu_s():.0f} s of CPU in all")
     except (BenchError, measure.MeasureError) as error:
         bench.fail(str(error))
     bench.report(figures(seeds, f_clamp_ghz))
