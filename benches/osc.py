@@ -15,16 +15,30 @@ ICP_MID = 4             # icp = 100: the pump's mid code, 40 uA
 TOLERANCE = 0.10        # compliance: up and dn within 10 % of their value at vmid
 GRID_STEP = 0.04        # V between the pump's held vctrl points
 PERIODS = 3             # whole periods a frequency is taken over
-STEPS_PER_CYCLE = 22    # trap time points a period at the highest expected rate (0.4 % on f against 80)
+STEPS_PER_CYCLE = 40    # trap time points a period at the highest rate a point's run allows (-0.2 % on f against 160)
 LOAD = "3f"             # osc's next stage: prescaler and post-divider inputs with their wire
-KICK_NODE = "n1"        # a ring node held low in the operating point, so the ring starts at once
-T_SETTLE = 0.12e-9      # hold after each vctrl step before the periods are counted
-T_START = 1.0e-9        # and after the start: three time constants of the buffer's input coupling
-T_RAMP = 10e-12
+KICK_NODE = "n1"        # a ring node held low in the operating point, so the ring starts at once (bench loop)
+# Each band's points run in one transient from one operating point. Before each point the ring is pinned about
+# mid-rail (PIN_OHMS to the KICK levels) while vctrl steps and vbn and vbp are held (HOLD_OHMS) at their DC values at
+# the new vctrl, from a DC sweep of bias alone (their gates draw no current, so the ring does not move them). The
+# pins let go T_PIN after the step, and the hold HOLD_PERIODS later: the band capacitors' idle plates and the buffer's
+# coupling capacitor start charged as the running ring keeps them (with n1 held low they took 10 ns and more to
+# settle, at 0.3 % of f), the starting ring's kick on the legs' gates is taken by the hold (it moved f by 2 to 3 %,
+# over about 2 ns), and after a vctrl step the bias does not have to slew vbn and vbp (0.5 ns a time constant).
+# Each point's window opens at the hold's release.
+KICK = (("n1", 0.05), ("n2", -0.05), ("n3", 0.0))   # V about vdd/2 while pinned
+PIN_OHMS, HOLD_OHMS = 10.0, 0.1
+T_PIN = 0.1e-9          # pinned after a step: the control pair and the mirrors settle in tens of ps
+HOLD_PERIODS = 3.0      # a ring let go about mid-rail reaches full swing within two periods
+WINDOW_PERIODS = PERIODS + 2.3   # ring_figures drops the first edge and needs PERIODS more whole periods
+T_EDGE = 20e-12         # the steps of vctrl, the pins and the hold
 # 1 nA/V from every node and 400 Newton steps before gmin stepping: without them the operating point of
 # vco and bias failed at ss_cold on one seed, and at tt another passed through a singular matrix
 OPTIONS = ".options method=trap rshunt=1e9 itl1=400"
-GUESS_LOW, GUESS_HIGH = 0.75, 1.3  # a hold's range about a guessed rate (mismatch moves a seed's rate)
+GUESS_LOW, GUESS_HIGH = 0.75, 1.3  # a point's range about a guessed rate (mismatch moves a seed's rate)
+PLAN_LOW, PLAN_HIGH = 0.55, 1.8    # and about the plan's rate, with no guess (the corners span about 2:1)
+PLANNED = (0.85, 1.2)   # about the plan's rate scaled to a measured band (the plan's Kvco/f and steps are tt's)
+PROBED = (0.93, 1.08)   # about a rate interpolated between probed bands (adjacent bands step 9 to 12 %)
 # the band set's plan at tt, used only to size runs
 F_BAND0, F_RATIO, KVCO_F, V_CLAMP = 2.2e9, 1.089, 1.3, 0.8
 
@@ -38,32 +52,55 @@ def _estimate(bench, band, vctrl):
     return F_BAND0 * F_RATIO ** band * math.exp(KVCO_F * (min(vctrl, V_CLAMP * bench.vdd) - bench.vdd / 2))
 
 
-def band_curves(bench, bands, vctrls, seed=None, guess=None, wide=1.0, tag=""):
+def band_curves(bench, bands, vctrls, seed=None, guess=None, wide=1.0, tag="", spread=(GUESS_LOW, GUESS_HIGH)):
     """f_hz and duty_pct of each band at each held vctrl: vco fed by bias as in the loop.
 
-    One ngspice run, with one transient a band, vctrl stepped through the values (ascending), each held for a
-    settling time and about six periods. guess: optional dict (band, vctrl) -> f_hz from an earlier run, which
-    sizes each hold (else the plan's rate, `wide` times wider, sizes it). A band with a point that gave under
-    three whole periods runs once more with holds three times longer; a point that still does gives nan.
+    One ngspice run, with one transient a band from its own operating point, its points in vctrl's order (see KICK).
+    guess: optional dict (band, vctrl) -> f_hz from an earlier run; a point's run is sized for spread[0] to
+    spread[1] times its guess (else for PLAN_LOW / wide to PLAN_HIGH times the plan's rate). A point whose rate falls
+    outside the range its run was sized for runs once more, sized for the rate it gave; a point that gave under
+    three whole periods runs once more sized three times wider; a point that still does gives nan.
     """
-    curves = _shifted_run(bench, bands, vctrls, seed, guess, wide, tag)
-    missed = sorted({b for (b, v), (f, _) in curves.items() if not math.isfinite(f)})
-    if missed:
-        bench.say(f"bands {missed} gave under three periods somewhere; again with holds three times longer")
-        curves.update(_shifted_run(bench, missed, vctrls, seed, None, 3.0 * wide, (tag + "_retry").lstrip("_")))
+    return point_curves(bench, [(b, v) for b in bands for v in vctrls], seed, guess, wide, tag, spread)
+
+
+def point_curves(bench, points, seed=None, guess=None, wide=1.0, tag="", spread=(GUESS_LOW, GUESS_HIGH)):
+    """band_curves at the given (band, vctrl) points."""
+    ranges = {}
+    for b, v in points:
+        known = guess.get((b, v), math.nan) if guess else math.nan
+        if math.isfinite(known):
+            ranges[(b, v)] = (spread[0] * known, spread[1] * known)
+        else:
+            est = _estimate(bench, b, v)
+            ranges[(b, v)] = (PLAN_LOW / wide * est, PLAN_HIGH * est)
+    curves, rough = _shifted_run(bench, ranges, seed, tag)
+    again = {}
+    for point, (f, _) in curves.items():
+        low, high = ranges[point]
+        if not math.isfinite(f):
+            if math.isfinite(rough[point]):
+                again[point] = (0.9 * rough[point], 1.1 * rough[point])
+            else:
+                est = _estimate(bench, *point)
+                again[point] = (PLAN_LOW / (3.0 * wide) * est, 3.0 * PLAN_HIGH * est)
+        elif not low <= f <= high:
+            again[point] = (0.97 * f, 1.03 * f)
+    if again:
+        bench.say(f"{len(again)} point(s) outside the range their run was sized for, or under three periods: again, "
+                  "sized for the rate they gave")
+        curves.update(_shifted_run(bench, again, seed, (tag + "_again").lstrip("_"))[0])
     return curves
 
 
-def _shifted_run(bench, bands, vctrls, seed, guess, wide, tag):
-    """_band_run, tried again with every vctrl 1 mV higher and a finer step, then 2 mV and finer still, when
+def _shifted_run(bench, ranges, seed, tag):
+    """_band_run (its curves and rough rates), tried again with every vctrl 1 mV higher and a finer step, then 2 mV and finer still, when
     ngspice stalls ("Timestep too small", seen on the kit drivers' parasitic nodes at ff_cold) or reports a
     singular matrix (seen, rarely, in the operating point of a mismatch sample)."""
     for shift, fine in ((0.0, 1.0), (1e-3, 1.3), (2e-3, 1.7)):
-        moved = [v + shift for v in vctrls]
-        known = {(b, v + shift): f for (b, v), f in guess.items()} if guess else None
+        moved = {(b, v + shift): r for (b, v), r in ranges.items()}
         try:
-            found = _band_run(bench, bands, moved, seed, known, wide, tag + (f"_up{shift * 1e3:.0f}mv" if shift else ""),
-                              fine)
+            found = _band_run(bench, moved, seed, tag + (f"_up{shift * 1e3:.0f}mv" if shift else ""), fine)
         except BenchError as error:
             text = str(error).lower()
             if ("singular matrix" not in text and "timestep too small" not in text) or shift == 2e-3:
@@ -72,61 +109,119 @@ def _shifted_run(bench, bands, vctrls, seed, guess, wide, tag):
             bench.say(f"a band run stopped early (its log is kept); again with vctrl {shift * 1e3 + 1:.0f} mV higher "
                       "and a finer step")
             continue
-        return {(b, v): found[(b, v + shift)] for b in bands for v in vctrls}
+        return ({(b, v): found[0][(b, v + shift)] for (b, v) in ranges},
+                {(b, v): found[1][(b, v + shift)] for (b, v) in ranges})
 
 
-def _band_run(bench, bands, vctrls, seed, guess, wide, tag, fine=1.0):
-    """One ngspice run of band_curves."""
-    vctrls = sorted(vctrls)
-    name = "bands_" + ("nominal" if seed is None else f"seed{seed}") + (f"_{tag}" if tag else "")
-    lines = [".param vsup={vdd}", "vsup vdd 0 {vsup}", "vss vss 0 0", "iref iref vss 20u",
-             f"vc vctrl vss pwl(0 {vctrls[0]:.5g} 1 {vctrls[0]:.5g})"]
-    # drive each band bit through a kit driver
-    for k in range(4):
-        lines += [f"vbs{k} bs{k} vss 0", f"xdb{k} bs{k} b{k} vdd vss drive", f"cw_b{k} b{k} vss {{cw}}"]
+def bias_targets(bench, vctrls, seed=None):
+    """vbn and vbp of bias alone against vctrl, from a DC sweep in 1 mV steps over vctrls: a function of vctrl."""
+    lines = [".param vsup={vdd}", "vsup vdd 0 {vsup}", "vss vss 0 0", "iref iref vss 20u", "vc vctrl vss 0",
+             "xb iref vctrl vmid pb nb vbp vbn vhi vlo vdd vss bias"]
+    lines += [f"cw_{net} {net} vss {{cw}}" for net in ["iref", "vctrl", "vmid", "pb", "nb", "vbp", "vbn", "vhi", "vlo"]]
+    name = "bias_dc" + ("" if seed is None else f"_seed{seed}")
+    low, high = min(vctrls) - 2e-3, max(vctrls) + 2e-3
+    lines += [OPTIONS, ".control", "set noaskquit", f"dc vc {low:.5g} {high:.5g} 1m", f"wrdata {name}.dat v(vbn) v(vbp)",
+              "quit", ".endc"]
+    bench.run(name, "\n".join(lines), seed=seed)
+    table = measure.load_table(bench.dir / f"{name}.dat", 4)
+    v = table[:, 0]
+    if v.size < 3 or np.any(np.diff(v) <= 0):
+        raise measure.MeasureError(f"{name}: the sweep of vctrl does not rise")
+
+    def at(vctrl):
+        if not v[0] <= vctrl <= v[-1] + 1e-9:
+            raise measure.MeasureError(f"{name}: vctrl {vctrl:.4f} V outside the sweep")
+        return float(np.interp(vctrl, v, table[:, 1])), float(np.interp(vctrl, v, table[:, 3]))
+    return at
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def ring_lines(bench, band=0, drivers="vdd"):
+    """vco fed by bias, band bits through kit drivers (supplied from `drivers`), vctrl, the pins and the hold as
+    sources vc, vpin, vhold, vtbn and vtbp (see KICK)."""
+    lines = [".param vsup={vdd}", "vsup vdd 0 {vsup}", "vss vss 0 0", "iref iref vss 20u"]
+    for k, bit in enumerate(bits(band)):
+        lines += [f"vbs{k} bs{k} vss {bench.vdd * bit:.4g}", f"xdb{k} bs{k} b{k} {drivers} vss drive",
+                  f"cw_b{k} b{k} vss {{cw}}"]
     lines += ["xb iref vctrl vmid pb nb vbp vbn vhi vlo vdd vss bias",
               "xv vbp vbn b0 b1 b2 b3 osc vdd vss vco",
               f"cl osc vss {LOAD}"]
     for net in ["iref", "vctrl", "vmid", "pb", "nb", "vbp", "vbn", "vhi", "vlo", "osc"]:
         lines.append(f"cw_{net} {net} vss {{cw}}")
-    lines += [f".ic v(xv.{KICK_NODE})=0", OPTIONS, ".control", "set noaskquit"]
+    for src in ["vc vctrl", "vpin pin", "vhold hold", "vtbn tbn", "vtbp tbp"]:
+        lines.append(f"{src} vss pwl(0 0 1 0)")
+    for node, dv in KICK:
+        lines.append(f"bpin_{node} xv.{node} vss i = v(xv.{node}, vss) * v(pin) / {PIN_OHMS} - {bench.vdd / 2 + dv:.4f} "
+                     f"* v(pin) / {PIN_OHMS}")
+    lines += [f"bhold_n vbn vss i = v(vbn, tbn) * v(hold) / {HOLD_OHMS}",
+              f"bhold_p vbp vss i = v(vbp, tbp) * v(hold) / {HOLD_OHMS}", OPTIONS]
+    return lines
+
+
+def schedule(vctrls, ranges, targets):
+    """The sources' waveforms for points at vctrls (in order) and their windows: each point pinned for T_PIN after
+    its step (the first from the operating point), held HOLD_PERIODS of its lowest rate more, then measured over
+    WINDOW_PERIODS of it; the pins and the hold close again at the window's end."""
+    t = 0.0
+    waves = {name: [] for name in ("vc", "vpin", "vhold", "vtbn", "vtbp")}
+    windows = []
+    for k, (v, (f_lo, _)) in enumerate(zip(vctrls, ranges)):
+        bn, bp = targets(v)
+        if k:
+            waves["vc"] += [(t, vctrls[k - 1]), (t + T_EDGE, v)]
+            waves["vtbn"] += [(t, prev[0]), (t + T_EDGE, bn)]
+            waves["vtbp"] += [(t, prev[1]), (t + T_EDGE, bp)]
+            waves["vpin"] += [(t, 0), (t + T_EDGE, 1)]
+            waves["vhold"] += [(t, 0), (t + T_EDGE, 1)]
+            release = t + T_EDGE + T_PIN
+        else:
+            for name, value in (("vc", v), ("vtbn", bn), ("vtbp", bp), ("vpin", 1), ("vhold", 1)):
+                waves[name].append((0.0, value))
+            release = T_EDGE
+        waves["vpin"] += [(release, 1), (release + T_EDGE, 0)]
+        opened = release + T_EDGE + HOLD_PERIODS / f_lo
+        waves["vhold"] += [(opened, 1), (opened + T_EDGE, 0)]
+        t = opened + T_EDGE + WINDOW_PERIODS / f_lo
+        windows.append((opened + T_EDGE, t))
+        prev = (bn, bp)
+    for name in waves:
+        waves[name].append((t + 1e-12, waves[name][-1][1]))
+    return waves, windows, t
+
+
+def _band_run(bench, ranges, seed, tag, fine=1.0):
+    """One ngspice run of band_curves: ranges maps each (band, vctrl) to the (lowest, highest) rate its run allows;
+    one transient a band. Returns the points' (f_hz, duty_pct), and a rough rate of each from whatever edges its
+    window held (nan under two), which sizes a point that gave under three periods when it runs again."""
+    name = "bands_" + ("nominal" if seed is None else f"seed{seed}") + (f"_{tag}" if tag else "")
+    targets = bias_targets(bench, [v for _, v in ranges], seed)
+    bands = sorted({b for b, _ in ranges})
+    lines = ring_lines(bench) + [".control", "set noaskquit"]
     windows = {}
     for band in bands:
-        lows, highs = [], []
-        for v in vctrls:
-            known = guess.get((band, v), math.nan) if guess else math.nan
-            if math.isfinite(known):
-                lows.append(GUESS_LOW * known)
-                highs.append(GUESS_HIGH * known)
-            else:
-                est = _estimate(bench, band, v)
-                lows.append(0.55 / wide * est)
-                highs.append(1.8 * est)
-        pwl, t = [], 0.0
-        for k, (v, f_lo) in enumerate(zip(vctrls, lows)):
-            settle = T_SETTLE if k else T_START
-            if k:
-                pwl += [t, vctrls[k - 1], t + T_RAMP, v]
-            else:
-                pwl += [0.0, v]
-            length = settle + (PERIODS + 2.5) / f_lo
-            windows[(band, v)] = (t + settle, t + length)
-            t += length
-        pwl += [t + 1e-12, vctrls[-1]]
-        tmax = 1 / (fine * STEPS_PER_CYCLE * max(highs))
+        vctrls = sorted(v for b, v in ranges if b == band)
+        waves, found, stop = schedule(vctrls, [ranges[(band, v)] for v in vctrls], targets)
+        windows.update({(band, v): w for v, w in zip(vctrls, found)})
+        tmax = 1 / (fine * STEPS_PER_CYCLE * max(ranges[(band, v)][1] for v in vctrls))
         lines += [f"alter vbs{i} dc = {bench.vdd * bit:.4g}" for i, bit in enumerate(bits(band))]
-        lines += ["alter @vc[pwl] = [ " + " ".join(f"{x:.6g}" for x in pwl) + " ]",
-                  f"tran {tmax:.4g} {t:.6g} 0 {tmax:.4g}", f"wrdata {name}_b{band}.dat v(osc)", "destroy all"]
+        lines += [f"alter @{src}[pwl] = [ " + " ".join(f"{x:.6g}" for point in wave for x in point) + " ]"
+                  for src, wave in waves.items()]
+        lines += [f"tran {tmax:.4g} {stop:.6g} 0 {tmax:.4g}", f"wrdata {name}_b{band}.dat v(osc)", "destroy all"]
     lines += ["quit", ".endc"]
     bench.run(name, "\n".join(lines), seed=seed)
-    curves = {}
+    curves, rough = {}, {}
     for band in bands:
         table = measure.load_table(bench.dir / f"{name}_b{band}.dat", 2)
-        for v in vctrls:
+        for v in sorted(v for b, v in ranges if b == band):
             start, end = windows[(band, v)]
             keep = (table[:, 0] >= start) & (table[:, 0] <= end)
             curves[(band, v)] = ring_figures(table[keep, 0], table[keep, 1], bench.vdd / 2)
-    return curves
+            up = measure.crossings(table[keep, 0], table[keep, 1], bench.vdd / 2, "rise") if keep.sum() > 1 else []
+            rough[(band, v)] = 1 / float(np.median(np.diff(up))) if len(up) > 2 else math.nan
+    return curves, rough
 
 
 def ring_figures(t, v, level):
@@ -225,17 +320,14 @@ def compliance(bench):
 def supply_power(bench, band, vctrl, f_hz):
     """Mean power (W) drawn from vdd by vco and bias over whole periods of one band at one held vctrl."""
     periods = 8
-    lines = [".param vsup={vdd}", "vsup vdd 0 {vsup}", "vss vss 0 0", "iref iref vss 20u", f"vc vctrl vss {vctrl:.5g}"]
-    for k, bit in enumerate(bits(band)):
-        lines += [f"vbs{k} bs{k} vss {bench.vdd * bit:.4g}", f"xdb{k} bs{k} b{k} vdd_d vss drive", f"cw_b{k} b{k} vss {{cw}}"]
-    lines += ["vsupd vdd_d 0 {vsup}", "xb iref vctrl vmid pb nb vbp vbn vhi vlo vdd vss bias",
-              "xv vbp vbn b0 b1 b2 b3 osc vdd vss vco", f"cl osc vss {LOAD}"]
-    lines += [f"cw_{net} {net} vss {{cw}}" for net in ["iref", "vctrl", "vmid", "pb", "nb", "vbp", "vbn", "vhi", "vlo", "osc"]]
-    start = T_START + 2.0 / f_hz
+    waves, windows, _ = schedule([vctrl], [(f_hz, f_hz)], bias_targets(bench, [vctrl]))
+    start = windows[0][0] + 1.0 / f_hz
     stop = start + periods / f_hz
     step = 1 / (STEPS_PER_CYCLE * f_hz)
-    lines += [f".ic v(xv.{KICK_NODE})=0", OPTIONS, ".control", "set noaskquit",
-              f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", "wrdata power.dat i(vsup)", "quit", ".endc"]
+    lines = ring_lines(bench, band, drivers="vdd_d") + ["vsupd vdd_d 0 {vsup}", ".control", "set noaskquit"]
+    lines += [f"alter @{src}[pwl] = [ " + " ".join(f"{x:.6g}" for point in wave for x in point) + " ]"
+              for src, wave in waves.items()]
+    lines += [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", "wrdata power.dat i(vsup)", "quit", ".endc"]
     bench.run("power", "\n".join(lines))
     table = measure.load_table(bench.dir / "power.dat", 2)
     keep = table[:, 0] >= start
@@ -359,14 +451,23 @@ def interpolate_guess(probe, bands, vctrls):
 
 
 def nominal_curves(bench, vctrls):
-    """Every band at every vctrl, and bands 0, 8, 15 also at vdd, nominal devices: a probe of those three
-    bands sizes the run of the rest."""
+    """Every band at every vctrl, and band 15 also at vdd, nominal devices. Band 8 at vmid scales the plan; a probe
+    of bands 0, 8 and 15, sized by the scaled plan, sizes the runs of the rest."""
+    vmid = round(bench.vdd / 2, 4)
+    bench.say("band 8 at vmid, nominal devices, for the corner's rate")
+    first = band_curves(bench, [8], [vmid], tag="first")
+    scale = first[(8, vmid)][0] / _estimate(bench, 8, vmid)
+    if not math.isfinite(scale):
+        raise measure.MeasureError("band 8 gave no frequency at vmid")
     probe_bands = [0, 8, 15]
-    bench.say("probe: bands 0, 8, 15 at every vctrl and at vdd, nominal devices")
-    curves = band_curves(bench, probe_bands, vctrls + [bench.vdd], tag="probe")
+    bench.say("probe: bands 0, 8, 15 at every vctrl, and band 15 at vdd, nominal devices")
+    points = [(b, v) for b in probe_bands for v in vctrls if (b, v) != (8, vmid)] + [(15, bench.vdd)]
+    plan = {(b, v): scale * _estimate(bench, b, v) for b, v in points}
+    curves = dict(first)
+    curves.update(point_curves(bench, points, guess=plan, spread=PLANNED, tag="probe"))
     rest = [b for b in BANDS if b not in probe_bands]
     bench.say("the other bands, nominal devices")
-    curves.update(band_curves(bench, rest, vctrls, guess=interpolate_guess(curves, rest, vctrls)))
+    curves.update(band_curves(bench, rest, vctrls, guess=interpolate_guess(curves, rest, vctrls), spread=PROBED))
     return curves
 
 
@@ -383,8 +484,7 @@ def main():
         guess = {point: f for point, (f, _) in nominal.items()}
         for seed in SEEDS:
             bench.say(f"seed {seed}: band 0 at the range's low edge, band 15 at its high edge")
-            curves = band_curves(bench, [0], [v_low], seed=seed, guess=guess)
-            curves.update(band_curves(bench, [15], [v_high], seed=seed, guess=guess, tag="top"))
+            curves = point_curves(bench, [(0, v_low), (15, v_high)], seed=seed, guess=guess)
             samples.append(sample_figures(curves, v_low, v_mid, v_high))
         bench.say("vhi and vlo trip points; power at the band nearest 6 GHz at vmid")
         v_hi_trip, v_lo_trip = flag_trips(bench)
@@ -392,6 +492,7 @@ def main():
         power = supply_power(bench, near, v_mid, nominal[(near, v_mid)][0])
     except (BenchError, measure.MeasureError) as error:
         bench.fail(str(error))
+    bench.say("CPU seconds by run: " + ", ".join(f"{name} {sec:.1f}" for name, sec in bench.cpu.items()))
     figures = {"v_low": v_low, "v_high": v_high, "v_hi_trip": v_hi_trip, "v_lo_trip": v_lo_trip}
     figures.update(worst_figures(samples))
     figures["f_clamp_ghz"] = nominal[(15, bench.vdd)][0] / 1e9
