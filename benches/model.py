@@ -18,7 +18,8 @@ from spice import Bench, BenchError  # noqa: E402
 LOG_SLOPE = 1.0          # /V, d(ln f)/d(vctrl) assumed for placing the first points only
 SPAN = 0.04              # V either side of a ratio's expected settled vctrl
 NEAR = 0.04              # V either side of the settled vctrl for a seed's Kvco
-GUESS_SCALE = 0.6        # runs sized for 0.6 x the expected f: about 12 periods, so the ring has settled
+GUESS_SCALE = 1.0        # runs sized for the expected f (osc.band_curves starts each point settled, see osc.KICK)
+SPREAD = (0.85, 1.2)     # a run's range about it: LOG_SLOPE is a guess (the bands' Kvco/f is 1.2 to 2 /V)
 PULSE = 0.4e-9           # pump pulse width, s
 EDGE = 20e-12
 
@@ -138,13 +139,13 @@ def reset_delay(bench):
 # ---- bands
 
 
-def curves_retried(bench, bands, vctrls, seed=None, guess=None):
+def curves_retried(bench, bands, vctrls, seed=None, guess=None, spread=(osc.GUESS_LOW, osc.GUESS_HIGH)):
     """osc.band_curves, tried again 1 mV and 2 mV off when ngspice stalls (an edge badly on the grid)."""
     for nudge in (0.0, 0.001, 0.002):
         shifted = [round(v + nudge, 4) for v in vctrls]
         moved = None if guess is None else {(b, round(v + nudge, 4)): f for (b, v), f in guess.items()}
         try:
-            found = osc.band_curves(bench, bands, shifted, seed=seed, guess=moved)
+            found = osc.band_curves(bench, bands, shifted, seed=seed, guess=moved, spread=spread)
         except BenchError as error:
             # a stall or a failed operating point moves with the grid and the bias point: try 1 mV higher
             if nudge == 0.002:
@@ -175,7 +176,8 @@ def run_pairs(bench, band, centres, f_vmid, vmid, seed=None, scale=None):
     vctrls = sorted({round(c + dv, 4) for c in centres for dv in (-SPAN, SPAN)} | ({vmid} if scale is None else set()))
     # one guess for the whole run: every point gets the same time step and length
     guess = GUESS_SCALE * f_vmid * math.exp(LOG_SLOPE * (float(np.mean(vctrls)) - vmid))
-    found = curves_retried(bench, [band], vctrls, seed=seed, guess={(band, v): guess for v in vctrls})
+    found = curves_retried(bench, [band], vctrls, seed=seed, guess={(band, v): guess for v in vctrls},
+                           spread=SPREAD if seed is None else (osc.GUESS_LOW, osc.GUESS_HIGH))
     if scale is None:
         scale = f_vmid / found[(band, vmid)][0]
     points = {(b, v): (f * scale, duty) for (b, v), (f, duty) in found.items() if v != vmid}

@@ -65,15 +65,31 @@ def band_curves(bench, bands, vctrls, seed=None, guess=None, wide=1.0, tag="", s
 
 
 def point_curves(bench, points, seed=None, guess=None, wide=1.0, tag="", spread=(GUESS_LOW, GUESS_HIGH)):
-    """band_curves at the given (band, vctrl) points."""
-    ranges = {}
+    """band_curves at the given (band, vctrl) points. When three or more points have no guess, the middle one runs
+    first, sized by the plan, and the plan scaled to the rate it gave sizes the others (PLANNED)."""
+    ranges, found = {}, {}
+    unknown = sorted(p for p in points if not math.isfinite(guess.get(p, math.nan) if guess else math.nan))
+    if len(unknown) >= 3:
+        first = unknown[len(unknown) // 2]
+        found = point_curves(bench, [first], seed, None, wide, (tag + "_first").lstrip("_"))
+        scale = found[first][0] / _estimate(bench, *first)
+        if math.isfinite(scale):
+            guess = dict(guess or {})
+            guess.update({p: scale * _estimate(bench, *p) for p in unknown if p != first})
+            spread = PLANNED if spread == (GUESS_LOW, GUESS_HIGH) else spread
+        else:
+            found = {}
     for b, v in points:
+        if (b, v) in found:
+            continue
         known = guess.get((b, v), math.nan) if guess else math.nan
         if math.isfinite(known):
             ranges[(b, v)] = (spread[0] * known, spread[1] * known)
         else:
             est = _estimate(bench, b, v)
             ranges[(b, v)] = (PLAN_LOW / wide * est, PLAN_HIGH * est)
+    if not ranges:
+        return found
     curves, rough = _shifted_run(bench, ranges, seed, tag)
     again = {}
     for point, (f, _) in curves.items():
@@ -90,6 +106,7 @@ def point_curves(bench, points, seed=None, guess=None, wide=1.0, tag="", spread=
         bench.say(f"{len(again)} point(s) outside the range their run was sized for, or under three periods: again, "
                   "sized for the rate they gave")
         curves.update(_shifted_run(bench, again, seed, (tag + "_again").lstrip("_"))[0])
+    curves.update(found)
     return curves
 
 

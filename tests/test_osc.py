@@ -255,3 +255,28 @@ def test_trip_points_twice_fails():
     vhi[100:120] = 0.7
     with pytest.raises(measure.MeasureError):
         osc.trip_points(v, vhi, vlo, 0.35)
+
+
+# the schedule of a band's points: pinned after each step, held, then measured
+def test_schedule_windows_follow_the_hold():
+    targets = lambda v: (0.3 + v / 10, 0.4 - v / 10)
+    waves, windows, stop = osc.schedule([0.2, 0.35], [(2e9, 2.2e9), (4e9, 4.4e9)], targets)
+    (a0, b0), (a1, b1) = windows
+    hold_off = [t for t, level in waves["vhold"] if level == 0]
+    assert a0 == pytest.approx(osc.T_EDGE + osc.T_EDGE + osc.HOLD_PERIODS / 2e9 + osc.T_EDGE)
+    assert b0 - a0 == pytest.approx(osc.WINDOW_PERIODS / 2e9)
+    assert b1 - a1 == pytest.approx(osc.WINDOW_PERIODS / 4e9)
+    assert b0 <= a1 and b1 == pytest.approx(stop)
+    assert min(hold_off) == pytest.approx(a0)        # the window opens as the hold lets go
+    # vctrl and the hold's targets step together at the second point, while the ring is pinned
+    step = [t for (t, v), (_, w) in zip(waves["vc"][1:], waves["vc"][:-1]) if v != w][0]
+    assert step == pytest.approx(b0 + osc.T_EDGE)
+    assert dict(waves["vtbn"])[step] == pytest.approx(targets(0.35)[0])
+    assert dict(waves["vpin"])[step] == 1
+
+
+def test_schedule_times_rise():
+    waves, _, _ = osc.schedule([0.2, 0.35, 0.5], [(2e9, 2.2e9)] * 3, lambda v: (0.3, 0.4))
+    for wave in waves.values():
+        times = [t for t, _ in wave]
+        assert all(b > a for a, b in zip(times, times[1:]))
