@@ -463,10 +463,24 @@ edges. The transistor cycles do not start in lock: the ring ran at 5.85 GHz at t
 run gave for the same vctrl, so the reference led fb by hundreds of ps instead of 30 ps, and vctrl fell where it
 should have risen. Row loop_sign is pending with that cause not found.
 
-The whole transistor loop (`make lock`) at tt, from preset codes, started at 01:06 UTC on the final circuits (commit c1f779e; only comment lines of circuits/ changed after it), had not
-finished after 95 CPU-minutes when the session ended, so it gave no figure, and doc/lock_tt.png is still the plot of
-the whole loop on the first-cut circuits (CI run of commit eb25e2b, before the redesigns). The whole loop at the other
-corners (`make lock-corners`) has not been run on these circuits.
+The whole transistor loop at every corner (`make -j5 lock-corners`, 0.42 us from preset codes, every block on
+transistors, nominal devices, N = 24 at 6.0 GHz) ran on the circuits of commit 73e515b, started 2026-12-21 04:06 UTC,
+beside other runs (so its CPU times are high). It locked at every corner and stayed locked:
+
+| corner | preset band (f at vmid), icp | lock (us) | lock held | static phase (ps) | power (mW) | vctrl on a rail flag (ns) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 11 (5.78 GHz), 111 | 0.198 | 1 | 10.3 | 1.53 | 8.8 | 2,568 |
+| ss_cold | 13 (6.00 GHz), 100 | 0.082 | 1 | 1.7 | 1.21 | 1.0 | 2,579 |
+| ss_hot | 13 (5.99 GHz), 100 | 0.246 | 1 | 18.4 | 1.24 | 0.9 | 2,477 |
+| ff_cold | 10 (5.84 GHz), 101 | 0.138 | 1 | 0.07 | 1.76 | 9.7 | 3,276 (a) |
+| ff_hot | 10 (5.90 GHz), 101 | 0.066 | 1 | -2.2 | 1.91 | 1.1 | 2,553 |
+
+(a) At ff_cold ngspice stopped ("Timestep too small") at 3.4 ns with a 4 ps maximum step and at 20.9 ns with 3.6 ps;
+the run at 3.2 ps finished. Lock is the first reference edge from which 32 edges keep |t_fb - t_ref| under 50 ps;
+static phase is the mean error over the last 32 edges; power is all of vdd over those edges, /1 into 50 fF. The plot
+at tt, doc/lock_tt.png, is that run's own (made by benches/loop.py whole, which `make lock` copies into doc/).
+
+![lock at tt](lock_tt.png)
 
 ## The loop model
 
