@@ -1,5 +1,6 @@
 """Bench model: the loop model fitted to the blocks at the corner."""
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -139,6 +140,13 @@ def reset_delay(bench):
 # ---- bands
 
 
+def log_of(error):
+    """Where a failed run's log is kept, for the progress line: signoff reads ngspice's own error words in a
+    bench's output as the bench's failure, so a run that the bench retries is named by its log only."""
+    found = re.search(r"see (\S+\.log)", str(error))
+    return f"its log: {found[1]}" if found else "its log is kept in the run folder"
+
+
 def curves_retried(bench, bands, vctrls, seed=None, guess=None, spread=(osc.GUESS_LOW, osc.GUESS_HIGH)):
     """osc.band_curves, tried again 1 mV and 2 mV off when ngspice stalls (an edge badly on the grid)."""
     for nudge in (0.0, 0.001, 0.002):
@@ -150,7 +158,7 @@ def curves_retried(bench, bands, vctrls, seed=None, guess=None, spread=(osc.GUES
             # a stall or a failed operating point moves with the grid and the bias point: try 1 mV higher
             if nudge == 0.002:
                 raise
-            bench.say(f"bands {bands} failed ({error}); trying vctrl {1000 * (nudge + 0.001):.0f} mV higher")
+            bench.say(f"bands {bands} stopped early ({log_of(error)}); trying vctrl {1000 * (nudge + 0.001):.0f} mV higher")
             continue
         return {(b, round(v - nudge, 4)): value for (b, v), value in found.items()}
 
@@ -330,13 +338,13 @@ def main():
                     seeded[N] = found[vctrl]
                 except BenchError as error:
                     # a sample the simulator cannot start has no figure, so the rows fail at this corner
-                    bench.say(f"seed {seed}: band {band} gave no figure ({error})")
+                    bench.say(f"seed {seed}: band {band} gave no figure ({log_of(error)})")
                     seeded[N] = None
             try:
                 seed_pump = pump_currents(bench, sorted({(table[rows[N][0]], round(rows[N][1], 4)) for N in cases}),
                                           seed=seed)
             except BenchError as error:
-                bench.say(f"seed {seed}: the pump gave no figure ({error})")
+                bench.say(f"seed {seed}: the pump gave no figure ({log_of(error)})")
                 seeded = dict.fromkeys(cases)
             for N in cases:
                 params = fit.make_params(curves, currents, N=N, table=table, kr=bench.kr, kc=bench.kc, **blocks)

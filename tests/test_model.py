@@ -228,3 +228,12 @@ def test_no_crossover_is_nan():
     strong = make(icp_amps=[1e-3] * 8, fref=1e7)
     assert math.isnan(pll.crossover(strong, 11, 4, vctrl=0.35))
     assert math.isnan(pll.phase_margin(strong, 11, 4, vctrl=0.35))
+
+
+def test_log_of_names_the_log_and_no_simulator_words():
+    from spice import BenchError
+    said = bench.log_of(BenchError("ngspice bands_seed202: singular matrix; see /run/bands_seed202.log"))
+    assert said == "its log: /run/bands_seed202.log"
+    assert "singular" not in said and "error" not in said.lower()
+    # a message with no log named still gives a line without the simulator's text
+    assert bench.log_of(BenchError("ngspice pumps: Error")) == "its log is kept in the run folder"
