@@ -204,3 +204,65 @@ to 0, so it saw no change. Fix: the bench resets its toggle with rst_n; the data
 ## logic: Icarus 13 limits
 Icarus stops on SystemVerilog `inside` ("sorry: not supported") and cannot bind a `parameter string`. Fix: plain
 comparisons and an untyped parameter.
+
+## loop: bandwidth and phase margin with one icp table (bw_low, bw_high, phase_margin; pending)
+Seen (bench model, CI run of 8b466bf): bw_min 3.3..6.2 MHz at four corners, bw_max 23.7..58.3 MHz and phase margin
+16.6..43.3 deg at every corner, worst at the seed of the highest bandwidth. Cause, found with DC check decks at
+five corners and 8 to 12 seeds (h/gain helper's runs, not committed): the seeds' share of the ring current's slope
+came through a weak-inversion pmos mirror (Nqd/Nqc), so they moved dI/dvctrl by 0.61..1.41; the steering pair's
+tail ran in triode, so kr x Kvco/f of the bias went from 1.84 to 2.87 over the corners; and Icp passed four
+single-instance mirrors (iref, nb, pb, the units' diodes), each losing 7 to 17 % to drain-voltage differences
+(Icp at code 4 from 25.3 at ss_hot to 37.1 uA, seed sigma 20.7 %).
+Attempts:
+1. One code in every band: no code holds 8..20 MHz over the corners (previous session).
+2. A table from the first-cut ring's Kvco: as above (previous session).
+3. A table from the redesigned ring (rtl/icp_table.mem today): model/icp_design.py finds no table within
+   8..20 MHz, best worst margin -20 % (previous session).
+4. Bias redesigned (branch h/gain, commits 63425e1..ed05fb1, not merged): one iref diode in five averaged
+   instances feeding every copy; a split-tail steering pair in weak inversion (2 x 200 fins a side, 9 kOhm between
+   the sources) with no mirror in the slope, since 1/gm = Ut/I and Ut/kr is within 5 % over the corners; the pump's
+   dn units on bias's nb diodes (two mirrors from iref to Icp). DC: kr x Kvco/f 1.92..2.01 over the corners, seed
+   sigma of the slope 5.9 % (was 17.6 %), of Icp 14.9 % (was 20.7 %). Bench model at tt with one code: bw 7.04..15.75
+   MHz, pm 58.7 deg, relock_step 0.43 us; ss_hot 5.24..12.40 MHz, 60.3 deg.
+5. Attempt 4 with the tail diode and both tails in eight 1-fin instances each, C1 7p and C2 0.2p, and a table from
+   each corner's worst-seed fc ratios (h/gain e57841c, not merged). Bench model: bw_low tt 9.74, ss_cold 8.66,
+   ss_hot 7.21, ff_hot 11.87 MHz; bw_high 16.0..17.5, ff_hot 20.56 MHz; pm 56.0..58.6 deg; relock_step 0.44..1.06
+   us; ff_cold no figure (two seeds' pump runs stopped on a singular matrix). Not merged, because bench osc then
+   missed rows that hold on main: duty up to 58.4 % at tt, 61.2 at ss_cold, 67.4 at ff_cold and 55.2 at ff_hot (the
+   low end of the ring current became the floor less both tails, about 20 uA: seed 101, band 0 at the low end,
+   tt, 1.06 GHz at 58.2 % duty over a 20 ns run), band_step 13.93 % at ff_cold, osc_low 2.96 GHz at ff_cold, and
+   ss_hot's osc run stopped on a singular matrix (no figure). The singular matrices came with the added devices
+   (main's bias at ss_cold failed 0 of 18 band-survey runs, the redesigned one 4), with no floating node found.
+Next: keep attempt 4's slope (no mirror in it, copies straight from an averaged iref diode) but hold the ring
+current's low end above the floor less one tail, so the duty and band steps stay as on main; then the table.
+
+## model: a band's frequency held flat outside its measured points
+Seen (h/gain circuits, ss_hot): band 12 measured over 0.2686..0.3486 V only, N = 23 settling at 0.348 V; any
+overshoot saw zero Kvco in the model, and the 22 to 23 step took 1.06..1.27 us there. On main's circuits the worst
+relock step at ss_hot is N 17 to 18 in band 9 at code 010 (1.288 us): the loop at about 7 MHz, the phase error
+swinging to about 1 ns and decaying on the R1 C1 tail (about 118 ns). Not mended yet (row relock_step pending).
+
+## div bench: CPU budget, levers measured
+Where the time points go (tt, all seeds): 0.4 GHz cycles cost about 90 points each, 6.6 GHz about 57, the top rate
+about 47; judged fb periods 75 %, reset 9 %, lead-in 10 %, tail 4 %, start-up 2 %. Each case is one fb period and
+seeds cannot share a run. Tried on seed 101 at tt against a gear run at reltol 1e-4: MAXSTEP 1 ns (-1.2 % points),
+no 30 ps guard corner (-2.9 %), reltol 2e-3 (-20 %, fb edges off by 2.7 ps), KLU (3 x the CPU), trap at trtol 7..2
+(-24 % to +13 %; trtol 4 to 6 stalled at ff_cold seeds 303 and 707). None taken. The bench costs 160..202 s a corner
+on a quiet machine (h/div at 73e515b); the 536..608 s of the CI run of 8b466bf came with the machine loaded by
+make lock and two sweeps beside it.
+
+## osc: bands read 0.3 to 4 % slow
+Cause: after each vctrl step and after the ring started, the bias took about 0.5 ns a time constant to settle, and
+the windows held only a few periods; band 15 at the high end read 4.1 % slow at tt. Starting from n1 held low also
+left the idle band plates about 0.4 V off (a 0.3 % drift over 10 ns). Fix: an operating point for each band;
+before each point the ring is pinned about mid-rail through 10 Ohm and vbn, vbp are held at their DC values
+(0.1 Ohm: 10 Ohm still let them move 1.6 mV), then let go three periods later. Within -0.18..+0.12 % of 10 ns runs
+at 100 steps a cycle at tt (bands 0, 8, 15; other bands, the seeds' points and other corners not checked). With
+it band_step at tt reads 10.44 % (was 11.99) and at ff_cold 10.14 % (11.19).
+
+## osc: "Timestep too small" at node iref on a vctrl step
+Seen at tt and ff_cold, each time rerunning the whole band set. Fix: vctrl steps only while the ring is pinned and
+the bias held.
+
+## bias: the seeds' DC sweep gave a singular matrix from vctrl = 0
+Seen for seed 202. Fix: the sweep covers only the points' range; the 1 mV retry serves the rest.
