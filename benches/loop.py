@@ -36,6 +36,10 @@ T_STEP = (0.35e-6, 1.16e-6)  # phase step times: the short run, and the run that
 T_AFTER = 0.3e-6             # settling run: time kept after the step
 STATIC_EDGES = 16            # reference edges before the step that give the static phase error
 CW_FIN = 0.04e-15            # gate capacitance a fin near threshold (ngspice, 7nm_TT)
+# the operating point of pfd, cp and bias: without 1 nA/V from every node, Newton, gmin and source stepping
+# all fail at ss_cold and ff_cold (iref and the pump's nodes go to nan); a shunt on any one node of the pump's
+# matching loop or the bias did not serve
+RSHUNT_NOTE = "1 nA/V from every node (1e-5 of Icp at vmid): the operating point converges at the cold corners"
 PINS = ("ref iref rst_n b0 b1 b2 b3 p0 p1 p2 s0 s1 s2 icp0 icp1 icp2 sel0 sel1 gate_l hold_l clr heal_clr "
         "clk_tile fb inwin refwin lor fbdead heal vhi vlo").split()
 LOGIC_INPUTS = ["fb", "inwin", "refwin", "lor", "fbdead", "heal", "vhi", "vlo"]
@@ -222,10 +226,11 @@ def settling_deck(band, icp, points, vdd, t_step, t_stop):
     lines += [f"cw_{n} {n} 0 {{cw}}" for n in nets]
     lines += [f".include {BENCHES / 'standins.sp'}",
               "* start the PFD idle: with ref and fb low its latches have a balanced operating point too",
-              ".ic v(up)=0 v(dn)=0",
+              ".ic v(up)=0 v(dn)=0 v(upb)={vdd} v(dnb)={vdd}",
               "* let the step control see the tiny wire and gate charges: with the default chgtol (1e-14 C)",
-              "* the steps grow to 50 ps through a switching edge and ngspice stops (Timestep too small)",
-              ".options method=gear chgtol=1e-15",
+              "* the steps grow to 50 ps through a switching edge and ngspice stops (Timestep too small);",
+              f"* {RSHUNT_NOTE}",
+              ".options method=gear chgtol=1e-15 rshunt=1e9",
               f".tran 2p {t_stop:.6g} 0 MAXSTEP",
               ".control", "set noaskquit", "run", "wrdata settling.dat v(ref) v(fb) v(vctrl) v(up) v(dn)", "quit",
               ".endc"]
@@ -306,7 +311,9 @@ def start_point(bench, icp, v6):
              "xcp up upb dn dnb hold vmid vctrl pb nb icp0 icp1 icp2 vdd 0 cp",
              "xlpf vctrl 0 lpf",
              "xbias iref vctrl vmid pb nb vbp vbn vhi vlo vdd 0 bias",
-             ".nodeset v(up)=0 v(dn)=0 v(upb)={vdd} v(dnb)={vdd}",
+             "* hold the PFD idle: with ref and fb low its latches also solve at about vdd/2",
+             "vfub upb 0 {vdd}", "vfdb dnb 0 {vdd}",
+             f"* {RSHUNT_NOTE}", ".options rshunt=1e9",
              ".control", "set noaskquit", "op", "print all", "quit", ".endc"]
     log = bench.run("start", "\n".join(lines))
     joined = {"up", "upb", "dn", "dnb", "vmid", "vctrl", "pb", "nb", "vbp", "vbn"}

@@ -209,16 +209,27 @@ def step_response(params, band, icp, step=200e-12, cycles=250):
 
 
 def settling_time(t, err, tol=20e-12):
-    """First t from which |err| < tol to the end; nan when the last sample is outside."""
+    """The time from which the error stays inside +-tol: err interpolated linearly between the last reference
+    edge outside the band and the next (between edges the phase drifts at the frequency the pump left) crosses
+    the band's edge on that edge's side. t[0] when no edge is outside; nan when the last edge is outside."""
     t, err = np.asarray(t, float), np.asarray(err, float)
     if t.size == 0 or t.shape != err.shape:
         raise ValueError("settling_time: equal, non-empty arrays wanted")
-    outside = np.nonzero(~(np.abs(err) < tol))[0]
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(err))):
+        raise ValueError("settling_time: an edge time or an error is missing")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("settling_time: edge times must rise")
+    if not tol > 0:
+        raise ValueError("settling_time: the tolerance must be positive")
+    outside = np.nonzero(np.abs(err) >= tol)[0]
     if outside.size == 0:
         return float(t[0])
-    if outside[-1] == t.size - 1:
+    k = outside[-1]
+    if k == t.size - 1:
         return math.nan
-    return float(t[outside[-1] + 1])
+    edge = math.copysign(tol, err[k])
+    share = (err[k] - edge) / (err[k] - err[k + 1])
+    return float(t[k] + share * (t[k + 1] - t[k]))
 
 
 def peak_error(t, err):

@@ -83,14 +83,48 @@ def test_step_response_starts_at_minus_step_and_settles():
 def test_settling_time_of_known_exponential():
     t = np.arange(0, 400e-9, 4e-9)
     err = -200e-12 * np.exp(-t / 50e-9)
-    # |err| < 20 ps from t > 50 ns ln 10 = 115.1 ns: the first sample after is 116 ns
-    assert pll.settling_time(t, err, 20e-12) == pytest.approx(116e-9)
-    assert pll.settling_time(t * 2, err, 20e-12) == pytest.approx(232e-9)
+    # |err| < 20 ps from t > 50 ns ln 10 = 115.13 ns, read between the edges at 112 and 116 ns (grid: 116 ns)
+    assert pll.settling_time(t, err, 20e-12) == pytest.approx(115.13e-9, abs=0.05e-9)
+    assert pll.settling_time(t * 2, err, 20e-12) == pytest.approx(230.26e-9, abs=0.1e-9)
+    assert pll.settling_time(t, err, 40e-12) == pytest.approx(80.47e-9, abs=0.1e-9)
+
+
+def test_settling_time_of_a_known_ramp_between_edges():
+    t = np.arange(12) * 4e-9
+    err = np.minimum(-200e-12 + 10e-3 * t, 0.0)     # 10 ps a ns: inside 20 ps from 18 ns, halfway between edges
+    assert pll.settling_time(t, err, 20e-12) == pytest.approx(18e-9, rel=1e-9)
+    assert pll.settling_time(t, -err, 20e-12) == pytest.approx(18e-9, rel=1e-9)
+    assert pll.settling_time(t + 1e-9, err, 20e-12) == pytest.approx(19e-9, rel=1e-9)
+
+
+def test_settling_time_crossing_zero_between_edges():
+    t = np.arange(6) * 4e-9
+    err = np.array([-200, -60, 5, 2, 1, 0]) * 1e-12
+    # from -60 to +5 ps in 4 ns: -20 ps at 40/65 of the way
+    assert pll.settling_time(t, err, 20e-12) == pytest.approx(4e-9 + 4e-9 * 40 / 65, rel=1e-9)
+    assert pll.settling_time(t, -err, 20e-12) == pytest.approx(4e-9 + 4e-9 * 40 / 65, rel=1e-9)
+    err = np.array([-200, -100, 0, 30, 45, 20, 5, 1]) * 1e-12
+    t = np.arange(8) * 4e-9
+    # the overshoot's last edge on the band's edge (20 ps) counts as outside: inside from it
+    assert pll.settling_time(t, err, 20e-12) == pytest.approx(t[5])
 
 
 def test_settling_time_never_settled_is_nan():
     t = np.arange(5) * 4e-9
     assert math.isnan(pll.settling_time(t, np.array([-200, -100, 0, 5, 30]) * 1e-12))
+    assert pll.settling_time(t, np.array([5, -3, 0, 1, 2]) * 1e-12) == 0.0
+
+
+def test_settling_time_refuses_a_missing_or_garbled_input():
+    t = np.arange(5) * 4e-9
+    with pytest.raises(ValueError):
+        pll.settling_time(t, np.array([-200, math.nan, -10, 0, 0]) * 1e-12)
+    with pytest.raises(ValueError):
+        pll.settling_time(t[::-1], np.array([-200, -100, -10, 0, 0]) * 1e-12)
+    with pytest.raises(ValueError):
+        pll.settling_time(t, np.array([-200, -100, -10, 0]) * 1e-12)
+    with pytest.raises(ValueError):
+        pll.settling_time(t, np.array([-200, -100, -10, 0, 0]) * 1e-12, 0.0)
 
 
 def test_peak_error_of_known_overshoot_either_sign():
@@ -98,7 +132,6 @@ def test_peak_error_of_known_overshoot_either_sign():
     err = np.array([-200, -100, 0, 30, 45, 20, 5, 1]) * 1e-12
     assert pll.peak_error(t, err) == pytest.approx(45e-12)
     assert pll.peak_error(t, -err) == pytest.approx(45e-12)
-    assert pll.settling_time(t, err, 20e-12) == pytest.approx(t[6])
     assert pll.peak_error(t, np.array([-200, -100, -50, -10, -1, 0, 0, 0]) * 1e-12) == 0.0
 
 
