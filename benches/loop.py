@@ -31,9 +31,13 @@ SETTLE_TOL = 20e-12
 OFFSET = 30e-12              # reference offset of the transistor cycles, early then late
 CYCLE_STEPS = [4e-12, 3.2e-12]   # the transistor cycles' maximum time steps, tried in turn
 CYCLES = 10
+RING_T, RING_FROM = 5.5e-9, 3.0e-9   # ring run: its length, and the start of the periods it counts (about 15)
+RING_PERIODS = 10
+T_ARM = 2.5e-9               # transistor cycles: the reference starts on fb's first rising edge after this
 START_LAG = 200e-12          # settling run: fb's first edge behind the reference's first edge
-T_STEP = (0.35e-6, 1.16e-6)  # phase step times: the short run, and the run that leaves the whole 1 us for lock
-T_AFTER = 0.3e-6             # settling run: time kept after the step
+T_STEP = (0.25e-6, 1.16e-6)  # phase step times: the short run (lock by 0.12 us; 0.013..0.085 us seen), and the
+                             # run that leaves the whole 1 us for lock
+T_AFTER = 0.12e-6            # settling run: time kept after the step, 30 edges (tt: inside 3 ps after 20)
 STATIC_EDGES = 16            # reference edges before the step that give the static phase error
 CW_FIN = 0.04e-15            # gate capacitance a fin near threshold (ngspice, 7nm_TT)
 # the operating point of pfd, cp and bias: without 1 nA/V from every node, Newton, gmin and source stepping
@@ -225,8 +229,9 @@ def settling_deck(band, icp, points, vdd, t_step, t_stop):
             "vbn", "vhi", "vlo", "iref", "icp0", "icp1", "icp2", "vhi_l", "vlo_l", "ref_l", "fb_l"]
     lines += [f"cw_{n} {n} 0 {{cw}}" for n in nets]
     lines += [f".include {BENCHES / 'standins.sp'}",
-              "* start the PFD idle: with ref and fb low its latches have a balanced operating point too",
-              ".ic v(up)=0 v(dn)=0 v(upb)={vdd} v(dnb)={vdd}",
+              "* start the PFD idle: with ref and fb low its latches also solve at about vdd/2 (held on up and",
+              "* dn as well, the operating point met a singular matrix at tt)",
+              ".ic v(upb)={vdd} v(dnb)={vdd}",
               "* let the step control see the tiny wire and gate charges: with the default chgtol (1e-14 C)",
               "* the steps grow to 50 ps through a switching edge and ngspice stops (Timestep too small);",
               f"* {RSHUNT_NOTE}",
@@ -237,38 +242,84 @@ def settling_deck(band, icp, points, vdd, t_step, t_stop):
     return "\n".join(lines)
 
 
+def quiet_start(band):
+    """.ic values that start the whole loop from uic without a power-on edge and near its running state: the
+    supplies at vdd (with uic a node left out starts at 0 V, and every capacitor to vdd then takes the supply's
+    step: the pump's Cc lifted vpu to vdd and turned its up cells off for the whole run); fb's output stage low
+    and the monitor's hold low (at power-on fb pulsed and left dn on, unpaired, until the reference's first
+    edge); the ring's band-capacitor plates at their DC levels (through their resistors, R C up to 8 ns, they
+    held the ring 0.1 % slow for the first cycles) and its buffer's input at mid-rail."""
+    high = ["vdd", "vdrv", "vlog", "xpll.xcnt.fbn", "xpll.xcnt.fbqb", "xpll.xrm.hn"]
+    values = {**{n: "{vdd}" for n in high}, **{n: "0" for n in ["fb", "xpll.xcnt.fbq", "xpll.hold"]},
+              "xpll.xvco.bi": "{vdd/2}", "xpll.xvco.ob": "{vdd/2}"}
+    quarter, b0, b1 = band >> 2, band & 1, (band >> 1) & 1
+    for stage in (1, 2, 3):
+        for q in range(4):
+            # the selected quarter's switch holds its plate at vss, and each unit plate whose bit is 0 with it
+            on = q == quarter
+            values[f"xpll.xvco.x{stage}.g{q}"] = "0" if on else "{vdd}"
+            values[f"xpll.xvco.x{stage}.u{q}0"] = "0" if on and not b0 else "{vdd}"
+            values[f"xpll.xvco.x{stage}.u{q}1"] = "0" if on and not b1 else "{vdd}"
+    return values
+
+
+def ic_line(start):
+    return ".ic " + " ".join(f"v({name})={value if isinstance(value, str) else f'{value:.6g}'}"
+                             for name, value in sorted(start.items()))
+
+
+def whole_pins(band, icp):
+    """The whole loop's pins as the transistor cycles tie them: rst_n released, the pump not held, the codes
+    preset, the logic's loads."""
+    return ["vsup vdd 0 {vdd}", "vdrv vdrv 0 {vdd}", "vlog vlog 0 {vdd}", "irf iref 0 20u",
+            "rrst rst_n vlog 1", "rgate gate_l vlog 1", "rhold hold_l 0 1", "rheal heal_clr 0 1",
+            *code_pins(band, icp), *loads(),
+            f".include {ROOT / 'circuits' / 'pll.sp'}",
+            "xpll " + " ".join(PINS) + " vdd 0 pll"]
+
+
 def cycles_deck(band, icp, v6, d_drive, t_stop, start):
     """The whole transistor loop started in lock at v6; the reference starts on fb's first edge, then runs
     OFFSET early for five cycles and OFFSET late for five."""
     early, late = (-OFFSET - d_drive) * FREF, (OFFSET - d_drive) * FREF
-    pair = 0.005
+    # the first edge as soon as fb's: the PFD sees it a driver's delay after fb (with 20 ps more, the pair's
+    # extra dn charge took 8 mV off C2 and fb lagged 26 ps more at the first early edge, at tt)
+    pair = 0.0
     theta = f"(v(rph) < 0.75 ? {pair:.5f} : (v(rph) < {CYCLES // 2 + 0.75} ? {early:.5f} : {late:.5f}))"
-    lines = ["vsup vdd 0 pwl(0 0 0.1n {vdd})", "vdrv vdrv 0 {vdd}", "vlog vlog 0 {vdd}", "irf iref 0 20u",
-             "* reference: a 250 MHz phase ramp started by fb's first rising edge, so the loop starts in lock;",
-             "* the edge must follow a low fb after 0.3 ns, since fb pulses while the supply comes up",
+    lines = ["* reference: a 250 MHz phase ramp started by fb's first rising edge after T_ARM, so the loop starts",
+             f"* in lock; armed at {T_ARM * 1e9:.1f} ns with fb low, when the ring, started from rest, runs within 0.2 %",
+             "* of its rate. Until armed the reference copies fb, so that the PFD pairs each of fb's edges (the",
+             "* first comes after a part count, as the counters start) and the pump is left idle, not held",
              "carm arm 0 1p", "rarm arm 0 1e15", "crph rph 0 1p", "rrph rph 0 1e15",
-             "barm 0 arm I = (v(arm) > 1e-5 || (time > 0.3n && v(fb) < {vdd/2})) ? 1e-3 : 0",
+             f"barm 0 arm I = (v(arm) > 1e-5 || (time > {T_ARM * 1e9:.2f}n && v(fb) < {{vdd/2}})) ? 1e-3 : 0",
              f"brph 0 rph I = (v(rph) > 1e-5 || (v(arm) > 0.05 && v(fb) > {{vdd/2}})) ? {1e-12 * FREF:.6g} : 0",
-             f"brs refs 0 V = v(rph) > 1e-5 ? {{vdd/2}} * (1 + tanh(25 * sin(6.283185307 * (v(rph) - {theta})))) : 0",
+             f"brs refs 0 V = v(rph) > 1e-5 ? {{vdd/2}} * (1 + tanh(25 * sin(6.283185307 * (v(rph) - {theta})))) : "
+             "(v(arm) < 0.05 && v(fb) > {vdd/2} ? {vdd} : 0)",
              "xdr refs ref vdrv 0 drive",
              "* clr until the reference runs: the monitor's timer starts empty",
              "bclr clrs 0 V = v(rph) < 1.5 ? {vdd} : 0", "xdc clrs clr vdrv 0 drive",
-             "* hold the pump off until the reference's first edge: fb pulses while the supply comes up, and",
-             "* that edge, unpaired, would leave dn on for a whole period",
-             "bhl holds 0 V = v(rph) < 0.25 ? {vdd} : 0", "xdhl holds hold_l vdrv 0 drive",
-             "rrst rst_n vlog 1", "rgate gate_l vlog 1", "rheal heal_clr 0 1",
-             *code_pins(band, icp), *loads(),
-             f".include {ROOT / 'circuits' / 'pll.sp'}",
-             "xpll " + " ".join(PINS) + " vdd 0 pll"]
-    lines += [f"cw_{n} {n} 0 {{cw}}" for n in PINS + ["refs", "clrs", "holds"]]
-    start = dict(start, **{f"xpll.xlpf.{n}": v6 for n in lpf_nodes()})
-    lines += [".ic " + " ".join(f"v({name})={value:.6g}" for name, value in sorted(start.items())),
+             *whole_pins(band, icp)]
+    lines += [f"cw_{n} {n} 0 {{cw}}" for n in PINS + ["refs", "clrs"]]
+    start = dict(start, **{f"xpll.xlpf.{n}": v6 for n in lpf_nodes()}, **quiet_start(band))
+    lines += [ic_line(start),
               ".options method=trap",
               f".tran 1p {t_stop:.6g} 0 MAXSTEP uic",
               ".control", "set noaskquit", "run",
               "wrdata cycles.dat v(ref) v(fb) v(xpll.osc) v(xpll.vctrl) "
-              + " ".join(f"v(xpll.xlpf.{n})" for n in lpf_nodes()) + " i(vsup) v(xpll.rstb_a) v(xpll.hold)",
+              + " ".join(f"v(xpll.xlpf.{n})" for n in lpf_nodes()) + " i(vsup) v(xpll.rstb_a) v(xpll.hold) v(rph)",
               "quit", ".endc"]
+    return "\n".join(lines)
+
+
+def ring_deck(band, icp, vctrl, t_stop, start):
+    """The whole transistor loop started as the transistor cycles start, with vctrl held by a source and no
+    reference: the ring loaded by the real prescaler and post-divider at their own states."""
+    lines = ["vref ref 0 0", "vclr clr 0 {vdd}", *whole_pins(band, icp), f"vfc xpll.vctrl 0 {vctrl:.5f}"]
+    lines += [f"cw_{n} {n} 0 {{cw}}" for n in PINS]
+    lines += [ic_line(dict(start, **quiet_start(band))),
+              ".options method=trap",
+              f".tran 1p {t_stop:.6g} 0 MAXSTEP uic",
+              ".control", "set noaskquit", "run", "wrdata ring.dat v(xpll.osc)", "quit", ".endc"]
     return "\n".join(lines)
 
 
@@ -383,13 +434,17 @@ def search_band(bench):
 
 
 def fit_band(bench, band, v_lo, v_hi, f_vmid):
-    """The band's curve between the rail flags' trip points, and a first 6.0 GHz vctrl and Kvco."""
+    """The band's curve between the rail flags' trip points, and a first 6.0 GHz vctrl and Kvco. One run a point,
+    each from its own operating point: in one run with vctrl stepped, a point held after a step of 75..97 mV read
+    1.7..2.3 % low (the bias had not settled), and beside the next point, 3 mV on, it put a 45 GHz/V kink in the
+    curve that the settling run's ring and the model then read differently."""
     vmid = round(bench.vdd / 2, 4)
-    grid = sorted({round(float(v), 4) for v in np.linspace(v_lo, v_hi, 5)} | {vmid})
-    bench.say(f"band {band} from {v_lo:.3f} to {v_hi:.3f} V")
-    guess = {(band, v): f_vmid * (1 + (v - vmid) / 0.7) for v in grid}
-    curves = osc.band_curves(bench, [band], grid, guess=guess)
-    freqs = [curves[(band, v)][0] for v in grid]
+    grid = sorted({round(float(v), 4) for v in (v_lo, (v_lo + vmid) / 2, vmid, (vmid + v_hi) / 2, v_hi)})
+    bench.say(f"band {band} from {v_lo:.3f} to {v_hi:.3f} V, one run a point")
+    freqs = []
+    for v in grid:
+        guess = {(band, v): f_vmid * (1 + (v - vmid) / 0.7)}
+        freqs.append(osc.band_curves(bench, [band], [v], guess=guess)[(band, v)][0])
     v6 = vctrl_for(grid, freqs)
     k = min(max(int(np.searchsorted(grid, v6)), 1), len(grid) - 1)
     kvco = (freqs[k] - freqs[k - 1]) / (grid[k] - grid[k - 1])
@@ -491,41 +546,87 @@ def drive_delay(bench):
     return float(out[0] - src[0])
 
 
+def ring_rate(table, level, t_from):
+    """The oscillator's mean rate over its whole periods from t_from to the run's end."""
+    t = table[:, 0]
+    up = measure.crossings(t, table[:, 1], level, "rise")
+    up = up[up >= t_from]
+    if len(up) < RING_PERIODS + 1:
+        raise MeasureError(f"ring run: {max(len(up) - 1, 0)} periods after {t_from * 1e9:.1f} ns, "
+                           f"{RING_PERIODS} wanted")
+    return (len(up) - 1) / (up[-1] - up[0])
+
+
 def cycles_run(bench, band, icp, fit):
-    """Ten reference cycles of the whole transistor loop started in lock; returns their figures."""
-    v6, kvco, freqs = tune_v6(bench, band, fit["v6"])
-    fit = dict(fit, v6=v6, kvco=kvco)
+    """Ten reference cycles of the whole transistor loop started in lock; returns their figures. The 6.0 GHz
+    vctrl: the kit-loaded rings' (tune) corrected by the whole loop's own ring at that vctrl (ring run), where
+    the ring ran 0.3 % faster than the tune at ss_cold and fb gained 15 ps in the first cycle."""
+    v_tune, kvco, freqs = tune_v6(bench, band, fit["v6"])
     d_drive = drive_delay(bench)
-    t_stop = 6e-9 + CYCLES * T_REF
-    bench.say(f"transistor cycles: whole loop from vctrl = {v6:.4f} V, reference {OFFSET * 1e12:.0f} ps "
-              f"early then late (driver {d_drive * 1e12:.1f} ps)")
-    start = start_point(bench, icp, v6)
-    bench.run("cycles", cycles_deck(band, icp, v6, d_drive, t_stop, start), steps=CYCLE_STEPS)
+    t_stop = T_ARM + (N + 2) / F_TARGET + CYCLES * T_REF + 0.6e-9   # fb's first edge after T_ARM, ten cycles
+    for k, step in enumerate(CYCLE_STEPS):
+        # the ring run and the cycles at one maximum step: the ring's rate moves with it
+        try:
+            bench.say(f"ring run: whole loop with vctrl held at {v_tune:.4f} V")
+            bench.run("ring", ring_deck(band, icp, v_tune, RING_T, start_point(bench, icp, v_tune)).replace(
+                "MAXSTEP", f"{step:.4g}"))
+            f_ring = ring_rate(measure.load_table(bench.dir / "ring.dat", 2), bench.vdd / 2, RING_FROM)
+            v6 = v_tune + (F_TARGET - f_ring) / kvco
+            bench.say(f"transistor cycles: whole loop from vctrl = {v6:.4f} V, reference {OFFSET * 1e12:.0f} ps "
+                      f"early then late (driver {d_drive * 1e12:.1f} ps)")
+            start = start_point(bench, icp, v6)
+            bench.run("cycles", cycles_deck(band, icp, v6, d_drive, t_stop, start).replace("MAXSTEP", f"{step:.4g}"))
+        except BenchError as error:
+            if "timestep too small" not in str(error).lower() or k + 1 == len(CYCLE_STEPS):
+                raise
+            for name in ("ring", "cycles"):
+                log = bench.dir / f"{name}.log"
+                if log.exists():
+                    log.rename(bench.dir / f"{name}.stall{k}.log")
+            bench.say(f"a whole-loop run stalled at a maximum step of {step * 1e12:.3g} ps (its log is kept); "
+                      f"both again at {CYCLE_STEPS[k + 1] * 1e12:.3g} ps")
+            continue
+        break
     nodes = len(lpf_nodes())
     values = model_fit.filter_values(bench.kr, bench.kc)
     figures = cycles_figures(bench.dir / "cycles.dat", bench.vdd, kvco, values["C1"], values["C2"], nodes)
-    figures.update({"cycles_v6_v": v6, "cycles_kvco_ghz_per_v": kvco / 1e9})
+    figures.update({"cycles_tune_v6_v": v_tune, "cycles_ring_ghz": f_ring / 1e9, "cycles_v6_v": v6,
+                    "cycles_kvco_ghz_per_v": kvco / 1e9, "cycles_step_ps": step * 1e12})
     return figures
 
 
 def cycles_figures(path, vdd, kvco, c1, c2, nodes=1):
     """The transistor cycles' figures from their ngspice table."""
-    return analyse_cycles(measure.load_table(path, 2 * (7 + nodes)), vdd, kvco, c1, c2, nodes)
+    return analyse_cycles(measure.load_table(path, 2 * (8 + nodes)), vdd, kvco, c1, c2, nodes)
+
+
+PAIR_REACH = 0.1e-9          # a reference copy follows its fb edge through the kit driver within this
 
 
 def analyse_cycles(table, vdd, kvco, c1, c2, nodes=1):
     """count_errors, sign_ok, power_mw and the run's own figures from the cycles table:
-    t, ref, fb, osc, vctrl, the filter's inner nodes, i(vsup), rstb_a, hold (value columns at odd indices)."""
+    t, ref, fb, osc, vctrl, the filter's inner nodes, i(vsup), rstb_a, hold, rph (value columns at odd
+    indices; rph is the reference's phase in periods, 0 until its cycles start)."""
     level = vdd / 2
     t = table[:, 0]
     col = {name: 2 * k + 1 for k, name in enumerate(["ref", "fb", "osc", "vctrl"])}
     cap = 9                                    # the filter's first inner node
-    supply, rstb, hold = 2 * (4 + nodes) + 1, 2 * (5 + nodes) + 1, 2 * (6 + nodes) + 1
-    ref, fb, osc = (edges(table, col[n], level) for n in ("ref", "fb", "osc"))
-    fb = fb[fb > ref[0] - T_REF / 2] if len(ref) else fb     # from the edge that started the reference
-    if len(ref) < CYCLES + 1 or len(fb) < CYCLES + 1:
+    supply, rstb, hold, rph = (2 * (k + nodes) + 1 for k in (4, 5, 6, 7))
+    ref_all, fb_all, osc = (edges(table, col[n], level) for n in ("ref", "fb", "osc"))
+    # the reference's cycles: its edges once its phase runs; before that it copies fb
+    running = np.interp(ref_all, t, table[:, rph]) > 1e-3
+    ref = ref_all[running]
+    if len(ref) < CYCLES + 1:
+        raise MeasureError(f"cycles: {len(ref)} reference edges with its phase running, {CYCLES + 1} wanted")
+    early_fb = fb_all[fb_all < ref[0] - T_REF / 2]
+    for edge in early_fb:
+        if not np.any((ref_all >= edge) & (ref_all <= edge + PAIR_REACH)):
+            raise MeasureError(f"cycles: fb rose at {edge * 1e9:.3f} ns, before the reference's cycles, with no "
+                               "reference copy to pair it at the PFD")
+    fb = fb_all[fb_all > ref[0] - T_REF / 2]                 # from the edge that started the reference
+    if len(fb) < CYCLES + 1:
         raise MeasureError(f"cycles: {len(ref)} reference and {len(fb)} fb edges, {CYCLES + 1} wanted")
-    if np.min(table[t > 0.5e-9, rstb]) < level or np.max(table[t > ref[0] + 1.5e-9, hold]) > level:
+    if np.min(table[t > 0.5e-9, rstb]) < level or np.max(table[t > 0.5e-9, hold]) > level:
         raise MeasureError("cycles: the divider was in reset or the pump held during the run")
     counts = osc_counts(osc, fb[:CYCLES + 1])
     errors = measure.phase_errors(ref[:CYCLES + 1], fb, T_REF / 2)
@@ -568,7 +669,8 @@ def bench_loop():
                    "static_phase_ps": settle["static"] * 1e12, "settling_step_at_us": settle["t_step"] * 1e6}
         bench.say("model: step response with this run's parameters")
         params = model_params(bench, blocks, band, fit, f_vmid, rails, settle["t_reset"])
-        t_model, err_model = pll.step_response(params, band, icp, step=STEP)
+        # the model's record as long as the transistors', so that both settle "to the end" of the same span
+        t_model, err_model = pll.step_response(params, band, icp, step=STEP, cycles=len(settle["t"]))
         sign = -1.0 if settle["err"][0] * err_model[0] < 0 else 1.0
         settle_tr = pll.settling_time(settle["t"], sign * settle["err"], SETTLE_TOL)
         peak_tr = pll.peak_error(settle["t"], sign * settle["err"])

@@ -192,11 +192,13 @@ def test_curve_table_holds_the_ends_and_divides_by_n():
 
 
 # the transistor cycles' table
-def cycles_table(early=+1, late=-1, n_list=None, current=-5e-3, vdd=0.7):
-    """ref, fb, osc as square waves; the filter's capacitor moving by early/late mV a half; i(vsup)."""
+def cycles_table(early=+1, late=-1, n_list=None, current=-5e-3, vdd=0.7, copies=(), unpaired=()):
+    """ref, fb, osc as square waves; the filter's capacitor moving by early/late mV a half; i(vsup); the
+    reference's phase. Before the reference's cycles fb pulses at `copies` (each copied onto ref 15 ps later)
+    and at `unpaired` (not copied)."""
     n_list = n_list or [24] * 11
     t = np.arange(0, 50e-9, 1e-12)
-    osc_edges, fb_edges = divider(n_list, t0=2e-9)
+    osc_edges, fb_edges = divider(n_list, t0=6e-9)
     ref_edges = fb_edges - 30e-12
 
     def square(edges, high):
@@ -204,12 +206,16 @@ def cycles_table(early=+1, late=-1, n_list=None, current=-5e-3, vdd=0.7):
         for e in edges:
             v[(t >= e) & (t < e + high)] = vdd
         return v
-    ref, fb, osc = square(ref_edges, 2e-9), square(fb_edges, 0.6e-9), square(osc_edges, T_OSC / 2)
+    early_fb = np.array(sorted(list(copies) + list(unpaired)))
+    ref = np.maximum(square(np.array(copies) + 15e-12, 0.6e-9), square(ref_edges, 2e-9))
+    fb = square(np.concatenate((early_fb, fb_edges)), 0.6e-9)
+    osc = square(osc_edges, T_OSC / 2)
     cap = np.full_like(t, 0.38)
     half = ref_edges[6] - 0.3e-9             # the early half's end, as the measurement takes it
     cap += np.where(t < half, early * 1e-3 * (t - t[0]) / (half - t[0]), early * 1e-3)
     cap += np.where(t > half, late * 1e-3 * (t - half) / (t[-1] - half), 0.0)
-    columns = [ref, fb, osc, cap, cap, np.full_like(t, current), np.full_like(t, vdd), np.zeros_like(t)]
+    rph = np.clip((t - ref_edges[0] + 5e-12) * 250e6, 0.0, None)
+    columns = [ref, fb, osc, cap, cap, np.full_like(t, current), np.full_like(t, vdd), np.zeros_like(t), rph]
     table = np.empty((t.size, 2 * len(columns)))
     for k, column in enumerate(columns):
         table[:, 2 * k], table[:, 2 * k + 1] = t, column
@@ -238,7 +244,64 @@ def test_cycles_table_garbled_or_missing_fails():
         loop.cycles_figures(CASES / "no_such_cycles.dat", 0.7, 4e9, 10e-12, 0.3e-12)
 
 
-def test_cycles_table_with_too_few_edges_fails():
-    table = cycles_table()[: 20000]
+def test_cycles_take_the_reference_from_its_phase_and_need_early_fb_edges_paired():
+    paired = loop.analyse_cycles(cycles_table(copies=[1.2e-9, 3.2e-9]), 0.7, 4e9, 10e-12, 0.3e-12)
+    assert paired["count_errors"] == 0 and paired["sign_ok"] == 1
+    assert paired["cycles_offset_early_ps"] == pytest.approx(30, abs=1)
+    with pytest.raises(measure.MeasureError):
+        loop.analyse_cycles(cycles_table(copies=[1.2e-9], unpaired=[3.2e-9]), 0.7, 4e9, 10e-12, 0.3e-12)
+
+
+def test_cycles_with_the_pump_held_fail():
+    table = cycles_table()
+    table[30000:30100, 15] = 0.7                 # hold high for 0.1 ns at 30 ns
     with pytest.raises(measure.MeasureError):
         loop.analyse_cycles(table, 0.7, 4e9, 10e-12, 0.3e-12)
+
+
+def test_cycles_table_with_too_few_edges_fails():
+    table = cycles_table()[: 24000]
+    with pytest.raises(measure.MeasureError):
+        loop.analyse_cycles(table, 0.7, 4e9, 10e-12, 0.3e-12)
+
+
+# the transistor cycles' start
+def test_quiet_start_sets_the_band_plates_of_a_known_band():
+    values = loop.quiet_start(6)                 # 0110: quarter 1 selected, b0 = 0, b1 = 1
+    for stage in (1, 2, 3):
+        assert values[f"xpll.xvco.x{stage}.g1"] == "0"
+        assert values[f"xpll.xvco.x{stage}.u10"] == "0"
+        assert values[f"xpll.xvco.x{stage}.u11"] == "{vdd}"
+        for q in (0, 2, 3):
+            assert {values[f"xpll.xvco.x{stage}.{n}{q}{b}"] for n, b in (("g", ""), ("u", "0"), ("u", "1"))} == {"{vdd}"}
+    top = loop.quiet_start(15)                   # 1111: quarter 3, both unit plates free
+    assert top["xpll.xvco.x2.g3"] == "0" and top["xpll.xvco.x2.u30"] == top["xpll.xvco.x2.u31"] == "{vdd}"
+    assert loop.quiet_start(0)["xpll.xvco.x3.u01"] == "0"
+
+
+def test_quiet_start_holds_the_supplies_and_keeps_fb_and_hold_low():
+    values = loop.quiet_start(11)
+    assert values["vdd"] == values["vdrv"] == values["vlog"] == "{vdd}"
+    assert values["fb"] == values["xpll.hold"] == values["xpll.xcnt.fbq"] == "0"
+    assert values["xpll.xcnt.fbn"] == "{vdd}"
+    line = loop.ic_line({"a": 0.123456789, **values})
+    assert line.startswith(".ic ") and "v(a)=0.123457" in line and "v(vdd)={vdd}" in line
+
+
+# the ring run's rate
+def test_ring_rate_of_a_known_clock():
+    t = np.arange(0, 5.5e-9, 1e-12)
+    v = 0.35 * (1 + np.sin(2 * np.pi * 6.02e9 * t + 0.3))
+    table = np.column_stack((t, v))
+    assert loop.ring_rate(table, 0.35, 3e-9) == pytest.approx(6.02e9, rel=2e-4)
+    slow = np.column_stack((t, 0.35 * (1 + np.sin(2 * np.pi * 3.01e9 * t + 0.3))))
+    assert loop.ring_rate(slow, 0.35, 1e-9) == pytest.approx(3.01e9, rel=2e-4)
+
+
+def test_ring_rate_needs_its_periods():
+    t = np.arange(0, 5.5e-9, 1e-12)
+    v = 0.35 * (1 + np.sign(np.sin(2 * np.pi * 6e9 * t)))
+    with pytest.raises(measure.MeasureError):
+        loop.ring_rate(np.column_stack((t, v)), 0.35, 4.5e-9)
+    with pytest.raises(measure.MeasureError):
+        loop.ring_rate(np.column_stack((t, np.zeros_like(t))), 0.35, 3e-9)
