@@ -37,7 +37,7 @@ T_ARM = 2.5e-9               # transistor cycles: the reference starts on fb's f
 START_LAG = 200e-12          # settling run: fb's first edge behind the reference's first edge
 T_STEP = (0.25e-6, 1.16e-6)  # phase step times: the short run (lock by 0.12 us; 0.013..0.085 us seen), and the
                              # run that leaves the whole 1 us for lock
-T_AFTER = 0.12e-6            # settling run: time kept after the step, 30 edges (tt: inside 3 ps after 20)
+T_AFTER = 0.2e-6             # settling run: time kept after the step, 50 edges (ss_cold settled after 29)
 STATIC_EDGES = 16            # reference edges before the step that give the static phase error
 CW_FIN = 0.04e-15            # gate capacitance a fin near threshold (ngspice, 7nm_TT)
 # the operating point of pfd, cp and bias: without 1 nA/V from every node, Newton, gmin and source stepping
@@ -304,19 +304,48 @@ def cycles_deck(band, icp, v6, d_drive, t_stop, start):
     lines += [ic_line(start),
               ".options method=trap",
               f".tran 1p {t_stop:.6g} 0 MAXSTEP uic",
-              ".control", "set noaskquit", "run",
+              ".control", "set noaskquit",
+              f"* end 0.8 ns after the last cycle's reference edge; t_stop allows fb's first edge a whole period late",
+              f"stop when v(rph) > {CYCLES + 0.2}", "run",
               "wrdata cycles.dat v(ref) v(fb) v(xpll.osc) v(xpll.vctrl) "
               + " ".join(f"v(xpll.xlpf.{n})" for n in lpf_nodes()) + " i(vsup) v(xpll.rstb_a) v(xpll.hold) v(rph)",
               "quit", ".endc"]
     return "\n".join(lines)
 
 
+RING_BLOCKS = ("xbias", "xvco", "xpre", "xcnt", "xpd")
+
+
+def ring_loads(path=ROOT / "circuits" / "pll.sp"):
+    """circuits/pll.sp cut to the ring, its bias and the blocks its output drives (prescaler, counters,
+    post-divider) with their wire loads, under pll's own instance names; the monitor's rstb_a and gate, whose
+    block is left out, held high as in the cycles."""
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    block = re.search(r"(?ms)^\.subckt pll (.*?)$(.*?)^\.ends", text)
+    if not block:
+        raise BenchError(f"{path}: no subckt pll")
+    lines = [line.split() for line in block[2].splitlines() if line.split() and not line.startswith("*")]
+    kept = [words for words in lines if words[0].lower() in RING_BLOCKS]
+    if len(kept) != len(RING_BLOCKS):
+        raise BenchError(f"{path}: not every one of {', '.join(RING_BLOCKS)} found")
+    nets = {net for words in kept for net in words[1:-1]}
+    wires = [words for words in lines if words[0].lower().startswith("cw_") and words[1] in nets]
+    return [f".subckt ringload {block[1]}", *(" ".join(words) for words in kept + wires),
+            "vra rstb_a vss {vdd}", "vga gate vss {vdd}", ".ends ringload"]
+
+
 def ring_deck(band, icp, vctrl, t_stop, start):
-    """The whole transistor loop started as the transistor cycles start, with vctrl held by a source and no
-    reference: the ring loaded by the real prescaler and post-divider at their own states."""
-    lines = ["vref ref 0 0", "vclr clr 0 {vdd}", *whole_pins(band, icp), f"vfc xpll.vctrl 0 {vctrl:.5f}"]
+    """The ring at a held vctrl, loaded as the whole loop loads it: pll's bias, ring, prescaler, counters and
+    post-divider from the transistor cycles' start (the reference's blocks and the pump load no node of the ring)."""
+    lines = ["vsup vdd 0 {vdd}", "vdrv vdrv 0 {vdd}", "vlog vlog 0 {vdd}", "irf iref 0 20u",
+             "rrst rst_n vlog 1", "rgate gate_l vlog 1", "rhold hold_l 0 1", "rheal heal_clr 0 1", "vref ref 0 0",
+             "vclr clr 0 0", *code_pins(band, icp), *loads(), *ring_loads(),
+             "xpll " + " ".join(PINS) + " vdd 0 ringload", f"vfc xpll.vctrl 0 {vctrl:.5f}"]
     lines += [f"cw_{n} {n} 0 {{cw}}" for n in PINS]
-    lines += [ic_line(dict(start, **quiet_start(band))),
+    kept = {n: v for n, v in start.items() if n.split(".")[1] in ("xbias", "vbp", "vbn", "vmid", "pb", "nb")}
+    ring = {n: v for n, v in quiet_start(band).items() if not n.startswith("xpll.") or n.split(".")[1] in
+            ("xvco", "xcnt")}
+    lines += [ic_line(dict(kept, **ring)),
               ".options method=trap",
               f".tran 1p {t_stop:.6g} 0 MAXSTEP uic",
               ".control", "set noaskquit", "run", "wrdata ring.dat v(xpll.osc)", "quit", ".endc"]
@@ -342,8 +371,10 @@ def tune_deck(band, vctrls, t_stop):
 
 
 def tune_v6(bench, band, v_guess):
-    """The 6.0 GHz vctrl and Kvco of the ring at the transistor cycles' time step, over 6 periods from 3 ns."""
-    vctrls = [round(v_guess + dv, 4) for dv in (-0.025, 0.025)]
+    """The 6.0 GHz vctrl and Kvco of the ring at the transistor cycles' time step, over 6 periods from 3 ns.
+    Points 12 mV either side of the band's curve's 6.0 GHz vctrl: Kvco is the ring run's correction's slope,
+    and at ss_cold a secant over 50 mV read 10.6 GHz/V where the slope near 6.0 GHz is about 15."""
+    vctrls = [round(v_guess + dv, 4) for dv in (-0.012, 0.012)]
     bench.say(f"band {band} at the transistor cycles' time step, near {v_guess:.4f} V")
     bench.run("tune", tune_deck(band, vctrls, 4.4e-9), steps=CYCLE_STEPS)
     table = measure.load_table(bench.dir / "tune.dat", 2 * len(vctrls))

@@ -305,3 +305,25 @@ def test_ring_rate_needs_its_periods():
         loop.ring_rate(np.column_stack((t, v)), 0.35, 4.5e-9)
     with pytest.raises(measure.MeasureError):
         loop.ring_rate(np.column_stack((t, np.zeros_like(t))), 0.35, 3e-9)
+
+
+# the ring run's netlist
+def test_ring_loads_keep_the_ring_and_what_its_output_drives():
+    lines = loop.ring_loads()
+    names = [line.split()[0].lower() for line in lines[1:-1]]
+    for block in ("xbias", "xvco", "xpre", "xcnt", "xpd"):
+        assert block in names
+    for gone in ("xpfd", "xcp", "xlpf", "xlw", "xrm", "cw_up", "cw_hold"):
+        assert gone not in names
+    assert "cw_osc" in names and "cw_pout" in names
+    assert lines[0].startswith(".subckt ringload ref iref") and lines[-1] == ".ends ringload"
+
+
+def test_ring_loads_refuse_a_netlist_without_its_blocks(tmp_path):
+    cut = tmp_path / "pll.sp"
+    cut.write_text("* pll\n.subckt pll ref fb vdd vss\nxvco a b c d e f osc vdd vss vco\n.ends pll\n")
+    with pytest.raises(loop.BenchError):
+        loop.ring_loads(cut)
+    (tmp_path / "none.sp").write_text("* nothing\n")
+    with pytest.raises(loop.BenchError):
+        loop.ring_loads(tmp_path / "none.sp")
