@@ -247,11 +247,12 @@ def quiet_start(band):
     supplies at vdd (with uic a node left out starts at 0 V, and every capacitor to vdd then takes the supply's
     step: the pump's Cc lifted vpu to vdd and turned its up cells off for the whole run); fb's output stage low
     and the monitor's hold low (at power-on fb pulsed and left dn on, unpaired, until the reference's first
-    edge); the ring's band-capacitor plates at their DC levels (through their resistors, R C up to 8 ns, they
-    held the ring 0.1 % slow for the first cycles) and its buffer's input at mid-rail."""
+    edge); the ring's band-capacitor plates at their DC levels and the ring's nodes at mid-rail, about their
+    mean once it runs (from 0 V the ring's swing lifted the plates held only by their resistors 0.2 V above vdd,
+    and as they fell back, R C up to 8 ns, the ring slowed 0.4 % over the ten cycles at ss_cold)."""
     high = ["vdd", "vdrv", "vlog", "xpll.xcnt.fbn", "xpll.xcnt.fbqb", "xpll.xrm.hn"]
     values = {**{n: "{vdd}" for n in high}, **{n: "0" for n in ["fb", "xpll.xcnt.fbq", "xpll.hold"]},
-              "xpll.xvco.bi": "{vdd/2}", "xpll.xvco.ob": "{vdd/2}"}
+              **{f"xpll.xvco.{n}": "{vdd/2}" for n in ("n1", "n2", "n3", "bi", "ob")}}
     quarter, b0, b1 = band >> 2, band & 1, (band >> 1) & 1
     for stage in (1, 2, 3):
         for q in range(4):
@@ -287,7 +288,7 @@ def cycles_deck(band, icp, v6, d_drive, t_stop, start):
     pair = 0.0
     theta = f"(v(rph) < 0.75 ? {pair:.5f} : (v(rph) < {CYCLES // 2 + 0.75} ? {early:.5f} : {late:.5f}))"
     lines = ["* reference: a 250 MHz phase ramp started by fb's first rising edge after T_ARM, so the loop starts",
-             f"* in lock; armed at {T_ARM * 1e9:.1f} ns with fb low, when the ring, started from rest, runs within 0.2 %",
+             f"* in lock; armed at {T_ARM * 1e9:.1f} ns with fb low, when the ring, started from rest, runs within 0.5 %",
              "* of its rate. Until armed the reference copies fb, so that the PFD pairs each of fb's edges (the",
              "* first comes after a part count, as the counters start) and the pump is left idle, not held",
              "carm arm 0 1p", "rarm arm 0 1e15", "crph rph 0 1p", "rrph rph 0 1e15",
@@ -590,15 +591,15 @@ def ring_rate(table, level, t_from):
 
 def cycles_run(bench, band, icp, fit):
     """Ten reference cycles of the whole transistor loop started in lock; returns their figures. The 6.0 GHz
-    vctrl: the kit-loaded rings' (tune) corrected by the whole loop's own ring at that vctrl (ring run), where
-    the ring ran 0.3 % faster than the tune at ss_cold and fb gained 15 ps in the first cycle."""
+    vctrl: the kit-loaded rings' (tune) corrected by the ring loaded as the whole loop loads it (ring run): at
+    the tune's vctrl that ring ran 0.5 % fast at ss_cold, and fb gained 15 ps in the first cycle."""
     v_tune, kvco, freqs = tune_v6(bench, band, fit["v6"])
     d_drive = drive_delay(bench)
     t_stop = T_ARM + (N + 2) / F_TARGET + CYCLES * T_REF + 0.6e-9   # fb's first edge after T_ARM, ten cycles
     for k, step in enumerate(CYCLE_STEPS):
         # the ring run and the cycles at one maximum step: the ring's rate moves with it
         try:
-            bench.say(f"ring run: whole loop with vctrl held at {v_tune:.4f} V")
+            bench.say(f"ring run: the ring loaded as in the whole loop, vctrl held at {v_tune:.4f} V")
             bench.run("ring", ring_deck(band, icp, v_tune, RING_T, start_point(bench, icp, v_tune)).replace(
                 "MAXSTEP", f"{step:.4g}"))
             f_ring = ring_rate(measure.load_table(bench.dir / "ring.dat", 2), bench.vdd / 2, RING_FROM)

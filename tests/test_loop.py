@@ -284,6 +284,7 @@ def test_quiet_start_holds_the_supplies_and_keeps_fb_and_hold_low():
     assert values["vdd"] == values["vdrv"] == values["vlog"] == "{vdd}"
     assert values["fb"] == values["xpll.hold"] == values["xpll.xcnt.fbq"] == "0"
     assert values["xpll.xcnt.fbn"] == "{vdd}"
+    assert values["xpll.xvco.n1"] == values["xpll.xvco.n3"] == "{vdd/2}"
     line = loop.ic_line({"a": 0.123456789, **values})
     assert line.startswith(".ic ") and "v(a)=0.123457" in line and "v(vdd)={vdd}" in line
 
