@@ -489,7 +489,7 @@ def settling_run(bench, band, icp, fit):
         t_stop = t_step + T_AFTER
         bench.say(f"settling run: lock from vmid, {STEP * 1e12:.0f} ps reference step at {t_step * 1e6:.2f} us")
         bench.run("settling", settling_deck(band, icp, fit["points"], bench.vdd, t_step, t_stop),
-                  steps=[50e-12, 40e-12, 20e-12])
+                  steps=[40e-12, 20e-12])
         table = measure.load_table(bench.dir / "settling.dat", 10)
         level = bench.vdd / 2
         ref, fb = edges(table, 1, level), edges(table, 3, level)
