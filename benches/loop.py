@@ -31,13 +31,13 @@ SETTLE_TOL = 20e-12
 OFFSET = 30e-12              # reference offset of the transistor cycles, early then late
 CYCLE_STEPS = [4e-12, 3.2e-12]   # the transistor cycles' maximum time steps, tried in turn
 CYCLES = 10
-RING_T, RING_FROM = 5.5e-9, 3.0e-9   # ring run: its length, and the start of the periods it counts (about 15)
+RING_T, RING_FROM = 5.0e-9, 3.0e-9   # ring run: its length, and the start of the periods it counts (about 12)
 RING_PERIODS = 10
 T_ARM = 2.5e-9               # transistor cycles: the reference starts on fb's first rising edge after this
 START_LAG = 200e-12          # settling run: fb's first edge behind the reference's first edge
 T_STEP = (0.25e-6, 1.16e-6)  # phase step times: the short run (lock by 0.12 us; 0.013..0.085 us seen), and the
                              # run that leaves the whole 1 us for lock
-T_AFTER = 0.2e-6             # settling run: time kept after the step, 50 edges (ss_cold settled after 29)
+T_AFTER = 0.16e-6            # settling run: time kept after the step, 40 edges (ss_cold settled after 29)
 STATIC_EDGES = 16            # reference edges before the step that give the static phase error
 CW_FIN = 0.04e-15            # gate capacitance a fin near threshold (ngspice, 7nm_TT)
 # the operating point of pfd, cp and bias: without 1 nA/V from every node, Newton, gmin and source stepping
@@ -489,7 +489,7 @@ def settling_run(bench, band, icp, fit):
         t_stop = t_step + T_AFTER
         bench.say(f"settling run: lock from vmid, {STEP * 1e12:.0f} ps reference step at {t_step * 1e6:.2f} us")
         bench.run("settling", settling_deck(band, icp, fit["points"], bench.vdd, t_step, t_stop),
-                  steps=[40e-12, 20e-12])
+                  steps=[50e-12, 40e-12, 20e-12])
         table = measure.load_table(bench.dir / "settling.dat", 10)
         level = bench.vdd / 2
         ref, fb = edges(table, 1, level), edges(table, 3, level)
