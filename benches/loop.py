@@ -35,7 +35,7 @@ RING_T, RING_FROM = 5.0e-9, 3.0e-9   # ring run: its length, and the start of th
 RING_PERIODS = 10
 T_ARM = 2.5e-9               # transistor cycles: the reference starts on fb's first rising edge after this
 START_LAG = 200e-12          # settling run: fb's first edge behind the reference's first edge
-T_STEP = (0.25e-6, 1.16e-6)  # phase step times: the short run (lock by 0.12 us; 0.013..0.085 us seen), and the
+T_STEP = (0.25e-6, 1.16e-6)  # phase step times: the short run (lock by 0.12 us; 0.013..0.105 us seen), and the
                              # run that leaves the whole 1 us for lock
 T_AFTER = 0.16e-6            # settling run: time kept after the step, 40 edges (ss_cold settled after 29)
 STATIC_EDGES = 16            # reference edges before the step that give the static phase error
