@@ -16,8 +16,12 @@ EDGE = 20e-12           # source edge into each driver
 COLUMNS = ["ref", "fb", "rst_n", "clr", "hold_l", "gate_l", "refwin", "lor", "fbdead", "rstb_a", "hold", "gate"]
 OFFSETS_PS = [-20 + 0.5 * k for k in range(81)]     # the sweep, held 10 periods each (review F6)
 SWEEP_HOLD = 10
-TRTOL = {"cases": 1, "sweep": 7, "timer": 1}
 STEPS = {"cases": [200e-12, 50e-12, 10e-12], "sweep": [200e-12, 50e-12, 10e-12], "timer": [200e-12, 50e-12, 10e-12]}
+# ngspice's step tolerance (trtol). 1 through the power-on and wherever a slow timer ends in the lor latch's
+# flip or the reference returns to a full timer: with a longer step there ngspice stalls. 7 (ngspice's default)
+# elsewhere, which halves the time points of the edges.
+TIGHT, LOOSE = 1, 7
+POWER_ON = 0.3e-9       # vdd's 0.2 ns ramp from 0 V and the first settling of the TSPC nodes
 
 
 def tref(k):
@@ -197,6 +201,9 @@ def cases_stimulus():
     at["lor_clear"] = (tref(118), tref(121))
     at["ref_high"] = tref(121)
     at["lor_quiet"] = (tref(3), tref(103) + 2e-9)
+    # trtol TIGHT from 1 ns after the reference's last falling edge until it has come back and emptied its timer,
+    # and from 1 ns after its last rising edge to the end
+    at["tight"] = [(tref(103) + T / 2 + 1e-9, tref(114) + T / 2), (tref(121) + 1e-9, tref(131))]
     STOP[0] = tref(131)
     return src, at
 
@@ -218,27 +225,66 @@ def sweep_stimulus():
 
 
 def timer_stimulus():
-    """The reference runs 3 edges from rst_n's release and stops low; fb stays locked to it."""
+    """The reference runs 3 edges from rst_n's release and stops low; fb stays locked to it. Its edges 0 and 1,
+    which fell inside the reset, are left out (start-up only)."""
     src = base_sources()
     src["shold_l"].set(tref(2), 0)
     src["sgate_l"].set(tref(2), 1)
-    ref_run(src, 0, 4)
+    ref_run(src, 2, 4)
     fb_at(src, [tref(k) for k in range(2, 5)])
     STOP[0] = tref(4) + 10.5 * T
-    return src, {"last": tref(4)}
+    # trtol TIGHT from 1 ns after the reference's last falling edge to the end
+    return src, {"last": tref(4), "tight": [(tref(4) + T / 2 + 1e-9, STOP[0])]}
 
 
-def deck(mode, src, vdd):
+def tolerances(windows, stop, power_on=POWER_ON):
+    """(time, trtol) from power-on: TIGHT until power_on and in each (start, end) window, LOOSE between."""
+    steps, t_last = [(0.0, TIGHT), (power_on, LOOSE)], power_on
+    for start, end in windows:
+        if not t_last < start < end:
+            raise ValueError(f"tight window {start:.4g}..{end:.4g} s is not after {t_last:.4g} s")
+        steps += [(start, TIGHT)] + ([(end, LOOSE)] if end < stop else [])
+        t_last = end
+    return steps
+
+
+def control(steps):
+    """ngspice control lines that run the transient with steps[0]'s trtol and change it at each later time.
+    A run that ends before a change (a stall) quits, so that ngspice does not start it again on resume."""
+    if not steps or steps[0][0] != 0.0:
+        raise ValueError("the tolerance steps must start at time 0")
+    lines, verb = [], "run"
+    for k, (t, trtol) in enumerate(steps[1:]):
+        if not steps[k][0] < t:
+            raise ValueError(f"tolerance change at {t:.4g} s is not after the one at {steps[k][0]:.4g} s")
+        lines += [f"stop when time > {t:.6g}", verb, f"if time[length(time) - 1] < {t:.6g}", "quit 1", "end",
+                  "delete all", f"option trtol={trtol}"]
+        verb = "resume"
+    return "\n".join(lines + [verb])
+
+
+def deck(src, vdd, steps):
     body = DECK.read_text().split("\n", 1)[1]
-    return (body.replace("TSTOP", f"{STOP[0]:.6g}").replace("TRTOL", str(TRTOL[mode])),
+    return (body.replace("TSTOP", f"{STOP[0]:.6g}").replace("TRTOL", str(steps[0][1])).replace("RUN", control(steps)),
             "".join(s.pwl(name, vdd) for name, s in src.items()))
 
 
-def simulate(bench, mode, src, seed=None):
-    body, stimulus = deck(mode, src, bench.vdd)
+def simulate(bench, mode, src, steps, seed=None):
+    """Run one deck with the tolerance steps; if it stalls, once more at TIGHT throughout with STEPS' maximum steps."""
+    body, stimulus = deck(src, bench.vdd, steps)
     (bench.dir / "stimulus.spice").write_text(stimulus)
     name = mode if seed is None else f"{mode}_seed{seed}"
-    bench.run(name, body, steps=STEPS[mode], seed=seed)
+    from spice import STALL, BenchError
+    try:
+        bench.run(name, body, steps=STEPS[mode] if len(steps) == 1 else STEPS[mode][:1], seed=seed)
+    except BenchError as error:
+        log = bench.dir / f"{name}.log"
+        if len(steps) == 1 or not log.exists() or not STALL.search(log.read_text()):
+            raise
+        log.replace(bench.dir / f"{name}.stall_scheduled.log")
+        bench.say(f"{name} stalled with trtol {LOOSE} between the tight windows ({error}); again at trtol {TIGHT} throughout")
+        body, _ = deck(src, bench.vdd, [(0.0, TIGHT)])
+        bench.run(name, body, steps=STEPS[mode], seed=seed)
     table = bench.dir / f"{name}.txt"
     (bench.dir / "waves.txt").replace(table)
     return table
@@ -323,7 +369,7 @@ def main():
             for seed in mismatch.SEEDS:
                 bench.say(f"seed {seed}")
                 src, at = timer_stimulus()
-                t, w = load_named(simulate(bench, mode, src, seed), bench.vdd)
+                t, w = load_named(simulate(bench, mode, src, tolerances(at["tight"], STOP[0]), seed), bench.vdd)
                 figures.append(timer_figure(t, w, bench.vdd, at["last"]))
                 bench.say(f"seed {seed}: lor after {figures[-1]:.4g} periods")
             report = {"lor_trip_periods": measure.worst(figures),
@@ -331,7 +377,8 @@ def main():
         else:
             src, at = cases_stimulus() if mode == "cases" else sweep_stimulus()
             bench.say(f"{mode}: {STOP[0] * 1e9:.0f} ns from power-on")
-            t, w = load_named(simulate(bench, mode, src), bench.vdd)
+            steps = tolerances(at["tight"], STOP[0]) if mode == "cases" else [(0.0, LOOSE)]
+            t, w = load_named(simulate(bench, mode, src, steps), bench.vdd)
             report = (cases_figures if mode == "cases" else sweep_figures)(t, w, bench.vdd, at)
     except (BenchError, measure.MeasureError, ValueError) as error:
         bench.fail(str(error))

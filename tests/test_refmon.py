@@ -151,3 +151,66 @@ def test_short_run_fails():
     refmon.STOP[0] = 20e-9
     with pytest.raises(measure.MeasureError):
         refmon.load_named(CASES / "refmon_short.txt", VDD)
+
+
+# ----- the step tolerance over a run
+
+def test_tolerances_known_answer():
+    steps = refmon.tolerances([(10e-9, 20e-9), (30e-9, 50e-9)], 50e-9, power_on=1e-9)
+    assert steps == [(0.0, refmon.TIGHT), (1e-9, refmon.LOOSE), (10e-9, refmon.TIGHT), (20e-9, refmon.LOOSE),
+                     (30e-9, refmon.TIGHT)]
+    assert refmon.TIGHT < refmon.LOOSE
+
+
+def test_tolerances_windows_out_of_order_fail():
+    with pytest.raises(ValueError):
+        refmon.tolerances([(30e-9, 40e-9), (10e-9, 20e-9)], 50e-9)
+    with pytest.raises(ValueError):
+        refmon.tolerances([(20e-9, 10e-9)], 50e-9)
+    with pytest.raises(ValueError):
+        refmon.tolerances([(0.1e-9, 10e-9)], 50e-9, power_on=1e-9)
+
+
+def test_control_known_answer():
+    text = refmon.control([(0.0, 1), (3e-10, 7), (2e-08, 1)])
+    assert text.split("\n") == ["stop when time > 3e-10", "run", "if time[length(time) - 1] < 3e-10", "quit 1", "end",
+                                "delete all", "option trtol=7",
+                                "stop when time > 2e-08", "resume", "if time[length(time) - 1] < 2e-08", "quit 1", "end",
+                                "delete all", "option trtol=1", "resume"]
+    assert refmon.control([(0.0, 7)]) == "run"
+
+
+def test_control_bad_steps_fail():
+    with pytest.raises(ValueError):
+        refmon.control([(1e-9, 1)])
+    with pytest.raises(ValueError):
+        refmon.control([(0.0, 1), (2e-9, 7), (2e-9, 1)])
+    with pytest.raises(ValueError):
+        refmon.control([])
+
+
+def test_deck_fills_every_placeholder():
+    src, at = refmon.cases_stimulus()
+    body, stimulus = refmon.deck(src, VDD, refmon.tolerances(at["tight"], refmon.STOP[0]))
+    for word in ["TSTOP", "TRTOL", "\nRUN\n"]:
+        assert word not in body
+    assert "trtol=1\n" in body and "option trtol=7" in body and "MAXSTEP" in body
+    assert "Vsref sref 0 pwl(" in stimulus
+
+
+def test_cases_tight_windows_hold_the_lor_events():
+    src, at = refmon.cases_stimulus()
+    (low_start, low_end), (high_start, high_end) = at["tight"]
+    # after the reference's last falling edge, before the earliest trip (3 periods), until after its return
+    assert at["ref_low"] + T / 2 < low_start < at["ref_low"] + 3 * T
+    assert at["lor_held"][0] < low_end and refmon.tref(114) < low_end < at["lor_held"][1]
+    assert at["ref_high"] < high_start < at["ref_high"] + 3 * T and high_end == refmon.STOP[0]
+
+
+def test_timer_stimulus_three_edges_then_tight():
+    src, at = refmon.timer_stimulus()
+    points = src["sref"].points
+    ups = [t0 for (t0, v0), (t1, v1) in zip(points, points[1:]) if v0 == 0 and v1 == 1]
+    assert ups == pytest.approx([refmon.tref(2), refmon.tref(3), refmon.tref(4)])
+    (start, end), = at["tight"]
+    assert at["last"] + T / 2 < start < at["last"] + 3 * T and end == refmon.STOP[0]
