@@ -1,5 +1,6 @@
 """Reference monitor benches: cases, sweep and timer."""
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -269,22 +270,52 @@ def deck(src, vdd, steps):
             "".join(s.pwl(name, vdd) for name, s in src.items()))
 
 
-def simulate(bench, mode, src, steps, seed=None):
-    """Run one deck with the tolerance steps; if it stalls, once more at TIGHT throughout with STEPS' maximum steps."""
+STALL_AT = re.compile(r"(?i)timestep too small; time = ([-+0-9.e]+)")
+RETRIES = 3             # scheduled runs, each after the first with a tight window where the one before stalled
+
+
+def with_window(windows, t, stop, before=1e-9, after=1e-9):
+    """The tight windows with one more around t (from `before` ahead of it to `after` past it), overlaps merged."""
+    merged = []
+    for start, end in sorted(list(windows) + [(max(t - before, POWER_ON * 2), min(t + after, stop))]):
+        if merged and start <= merged[-1][1]:
+            merged[-1] = (merged[-1][0], max(merged[-1][1], end))
+        else:
+            merged.append((start, end))
+    return merged
+
+
+def simulate(bench, mode, src, windows, seed=None):
+    """Run one deck, trtol TIGHT in the windows and LOOSE between (windows None: LOOSE throughout, with STEPS' maximum
+    steps). A run that stalls outside the windows runs again with a tight window around the stall, up to RETRIES
+    times, then at TIGHT throughout; one that stalls inside a window runs again at STEPS' smaller maximum steps."""
+    from spice import BenchError
+    name = mode if seed is None else f"{mode}_seed{seed}"
+    if windows is None:
+        return run_deck(bench, name, src, [(0.0, LOOSE)], STEPS[mode], seed)
+    log = bench.dir / f"{name}.log"
+    for k in range(RETRIES):
+        try:
+            return run_deck(bench, name, src, tolerances(windows, STOP[0]), STEPS[mode][:1], seed)
+        except BenchError as error:
+            stalled = STALL_AT.search(log.read_text()) if log.exists() else None
+            if not stalled:
+                raise
+            log.replace(bench.dir / f"{name}.stall{k}_scheduled.log")
+            t = float(stalled[1])
+            bench.say(f"{name} stalled at {t * 1e9:.4g} ns ({error})")
+            if any(start <= t <= end for start, end in windows):
+                bench.say(f"{name}: again with the same windows at the smaller maximum steps")
+                return run_deck(bench, name, src, tolerances(windows, STOP[0]), STEPS[mode][1:], seed)
+            windows = with_window(windows, t, STOP[0])
+    bench.say(f"{name}: again at trtol {TIGHT} throughout")
+    return run_deck(bench, name, src, [(0.0, TIGHT)], STEPS[mode], seed)
+
+
+def run_deck(bench, name, src, steps, maxsteps, seed):
     body, stimulus = deck(src, bench.vdd, steps)
     (bench.dir / "stimulus.spice").write_text(stimulus)
-    name = mode if seed is None else f"{mode}_seed{seed}"
-    from spice import STALL, BenchError
-    try:
-        bench.run(name, body, steps=STEPS[mode] if len(steps) == 1 else STEPS[mode][:1], seed=seed)
-    except BenchError as error:
-        log = bench.dir / f"{name}.log"
-        if len(steps) == 1 or not log.exists() or not STALL.search(log.read_text()):
-            raise
-        log.replace(bench.dir / f"{name}.stall_scheduled.log")
-        bench.say(f"{name} stalled with trtol {LOOSE} between the tight windows ({error}); again at trtol {TIGHT} throughout")
-        body, _ = deck(src, bench.vdd, [(0.0, TIGHT)])
-        bench.run(name, body, steps=STEPS[mode], seed=seed)
+    bench.run(name, body, steps=maxsteps, seed=seed)
     table = bench.dir / f"{name}.txt"
     (bench.dir / "waves.txt").replace(table)
     return table
@@ -369,7 +400,7 @@ def main():
             for seed in mismatch.SEEDS:
                 bench.say(f"seed {seed}")
                 src, at = timer_stimulus()
-                t, w = load_named(simulate(bench, mode, src, tolerances(at["tight"], STOP[0]), seed), bench.vdd)
+                t, w = load_named(simulate(bench, mode, src, at["tight"], seed), bench.vdd)
                 figures.append(timer_figure(t, w, bench.vdd, at["last"]))
                 bench.say(f"seed {seed}: lor after {figures[-1]:.4g} periods")
             report = {"lor_trip_periods": measure.worst(figures),
@@ -377,8 +408,7 @@ def main():
         else:
             src, at = cases_stimulus() if mode == "cases" else sweep_stimulus()
             bench.say(f"{mode}: {STOP[0] * 1e9:.0f} ns from power-on")
-            steps = tolerances(at["tight"], STOP[0]) if mode == "cases" else [(0.0, LOOSE)]
-            t, w = load_named(simulate(bench, mode, src, steps), bench.vdd)
+            t, w = load_named(simulate(bench, mode, src, at["tight"] if mode == "cases" else None), bench.vdd)
             report = (cases_figures if mode == "cases" else sweep_figures)(t, w, bench.vdd, at)
     except (BenchError, measure.MeasureError, ValueError) as error:
         bench.fail(str(error))

@@ -214,3 +214,17 @@ def test_timer_stimulus_three_edges_then_tight():
     assert ups == pytest.approx([refmon.tref(2), refmon.tref(3), refmon.tref(4)])
     (start, end), = at["tight"]
     assert at["last"] + T / 2 < start < at["last"] + 3 * T and end == refmon.STOP[0]
+
+
+def test_with_window_adds_and_merges():
+    windows = [(100e-9, 120e-9), (200e-9, 240e-9)]
+    assert refmon.with_window(windows, 150e-9, 300e-9) == [(100e-9, 120e-9), (149e-9, 151e-9), (200e-9, 240e-9)]
+    assert refmon.with_window(windows, 120.5e-9, 300e-9) == [(100e-9, 121.5e-9), (200e-9, 240e-9)]
+    assert refmon.with_window(windows, 199.5e-9, 300e-9) == [(100e-9, 120e-9), (198.5e-9, 240e-9)]
+    assert refmon.with_window([], 299.5e-9, 300e-9) == [(298.5e-9, 300e-9)]
+
+
+def test_stall_time_is_read():
+    log = 'doAnalyses: TRAN:  Timestep too small; time = 1.78275e-07, timestep = 2.5e-22: trouble with node "x"'
+    assert float(refmon.STALL_AT.search(log)[1]) == pytest.approx(178.275e-9)
+    assert refmon.STALL_AT.search("run simulation(s) aborted") is None
