@@ -17,7 +17,10 @@ EDGE = 20e-12           # source edge into each driver
 COLUMNS = ["ref", "fb", "rst_n", "clr", "hold_l", "gate_l", "refwin", "lor", "fbdead", "rstb_a", "hold", "gate"]
 OFFSETS_PS = [-20 + 0.5 * k for k in range(81)]     # the sweep, held 10 periods each (review F6)
 SWEEP_HOLD = 10
-STEPS = {"cases": [200e-12, 50e-12, 10e-12], "sweep": [200e-12, 50e-12, 10e-12], "timer": [200e-12, 50e-12, 10e-12]}
+# maximum steps, each tried in turn while ngspice stalls: 100 ps lets trtol 7 through the slow drifts of the TSPC
+# nodes at ff_hot (at 200 ps it stalled there)
+STEPS = {"cases": [100e-12, 50e-12, 10e-12], "sweep": [200e-12, 50e-12, 10e-12], "timer": [100e-12, 50e-12, 10e-12]}
+LOR_END = 0.9           # after the last tolerance change, a run ends once lor is above this share of vdd
 # ngspice's step tolerance (trtol). 1 through the power-on and wherever a slow timer ends in the lor latch's
 # flip or the reference returns to a full timer: with a longer step there ngspice stalls. 7 (ngspice's default)
 # elsewhere, which halves the time points of the edges.
@@ -249,9 +252,10 @@ def tolerances(windows, stop, power_on=POWER_ON):
     return steps
 
 
-def control(steps):
+def control(steps, lor_end=None):
     """ngspice control lines that run the transient with steps[0]'s trtol and change it at each later time.
-    A run that ends before a change (a stall) quits, so that ngspice does not start it again on resume."""
+    A run that ends before a change (a stall) quits, so that ngspice does not start it again on resume. With
+    lor_end (volts) and a change, the run ends once lor rises above it after the last change."""
     if not steps or steps[0][0] != 0.0:
         raise ValueError("the tolerance steps must start at time 0")
     lines, verb = [], "run"
@@ -261,12 +265,15 @@ def control(steps):
         lines += [f"stop when time > {t:.6g}", verb, f"if time[length(time) - 1] < {t:.6g}", "quit 1", "end",
                   "delete all", f"option trtol={trtol}"]
         verb = "resume"
+    if lor_end is not None and len(steps) > 1:
+        lines.append(f"stop when v(lor) > {lor_end:.4g}")
     return "\n".join(lines + [verb])
 
 
-def deck(src, vdd, steps):
+def deck(src, vdd, steps, lor_end=False):
     body = DECK.read_text().split("\n", 1)[1]
-    return (body.replace("TSTOP", f"{STOP[0]:.6g}").replace("TRTOL", str(steps[0][1])).replace("RUN", control(steps)),
+    run = control(steps, LOR_END * vdd if lor_end else None)
+    return (body.replace("TSTOP", f"{STOP[0]:.6g}").replace("TRTOL", str(steps[0][1])).replace("RUN", run),
             "".join(s.pwl(name, vdd) for name, s in src.items()))
 
 
@@ -285,10 +292,11 @@ def with_window(windows, t, stop, before=1e-9, after=1e-9):
     return merged
 
 
-def simulate(bench, mode, src, windows, seed=None):
+def simulate(bench, mode, src, windows, seed=None, lor_end=False):
     """Run one deck, trtol TIGHT in the windows and LOOSE between (windows None: LOOSE throughout, with STEPS' maximum
     steps). A run that stalls outside the windows runs again with a tight window around the stall, up to RETRIES
-    times, then at TIGHT throughout; one that stalls inside a window runs again at STEPS' smaller maximum steps."""
+    times, then at TIGHT throughout; one that stalls inside a window runs again at STEPS' smaller maximum steps.
+    lor_end: a scheduled run ends once lor has risen after the last tolerance change (see control)."""
     from spice import BenchError
     name = mode if seed is None else f"{mode}_seed{seed}"
     if windows is None:
@@ -296,7 +304,7 @@ def simulate(bench, mode, src, windows, seed=None):
     log = bench.dir / f"{name}.log"
     for k in range(RETRIES):
         try:
-            return run_deck(bench, name, src, tolerances(windows, STOP[0]), STEPS[mode][:1], seed)
+            return run_deck(bench, name, src, tolerances(windows, STOP[0]), STEPS[mode][:1], seed, lor_end)
         except BenchError as error:
             stalled = STALL_AT.search(log.read_text()) if log.exists() else None
             if not stalled:
@@ -306,14 +314,14 @@ def simulate(bench, mode, src, windows, seed=None):
             bench.say(f"{name} stalled at {t * 1e9:.4g} ns ({error})")
             if any(start <= t <= end for start, end in windows):
                 bench.say(f"{name}: again with the same windows at the smaller maximum steps")
-                return run_deck(bench, name, src, tolerances(windows, STOP[0]), STEPS[mode][1:], seed)
+                return run_deck(bench, name, src, tolerances(windows, STOP[0]), STEPS[mode][1:], seed, lor_end)
             windows = with_window(windows, t, STOP[0])
     bench.say(f"{name}: again at trtol {TIGHT} throughout")
     return run_deck(bench, name, src, [(0.0, TIGHT)], STEPS[mode], seed)
 
 
-def run_deck(bench, name, src, steps, maxsteps, seed):
-    body, stimulus = deck(src, bench.vdd, steps)
+def run_deck(bench, name, src, steps, maxsteps, seed, lor_end=False):
+    body, stimulus = deck(src, bench.vdd, steps, lor_end)
     (bench.dir / "stimulus.spice").write_text(stimulus)
     bench.run(name, body, steps=maxsteps, seed=seed)
     table = bench.dir / f"{name}.txt"
@@ -400,7 +408,7 @@ def main():
             for seed in mismatch.SEEDS:
                 bench.say(f"seed {seed}")
                 src, at = timer_stimulus()
-                t, w = load_named(simulate(bench, mode, src, at["tight"], seed), bench.vdd)
+                t, w = load_named(simulate(bench, mode, src, at["tight"], seed, lor_end=True), bench.vdd, lor_end=True)
                 figures.append(timer_figure(t, w, bench.vdd, at["last"]))
                 bench.say(f"seed {seed}: lor after {figures[-1]:.4g} periods")
             report = {"lor_trip_periods": measure.worst(figures),
@@ -408,19 +416,22 @@ def main():
         else:
             src, at = cases_stimulus() if mode == "cases" else sweep_stimulus()
             bench.say(f"{mode}: {STOP[0] * 1e9:.0f} ns from power-on")
-            t, w = load_named(simulate(bench, mode, src, at["tight"] if mode == "cases" else None), bench.vdd)
+            cases = mode == "cases"
+            t, w = load_named(simulate(bench, mode, src, at["tight"] if cases else None, lor_end=cases), bench.vdd,
+                              lor_end=cases)
             report = (cases_figures if mode == "cases" else sweep_figures)(t, w, bench.vdd, at)
     except (BenchError, measure.MeasureError, ValueError) as error:
         bench.fail(str(error))
     bench.report(report)
 
 
-def load_named(table, vdd):
+def load_named(table, vdd, lor_end=False):
+    """The table's columns by name. It must reach STOP, or with lor_end, end with lor above LOR_END of vdd."""
     data = measure.load_table(table, len(COLUMNS) + 1)
-    t = data[:, 0]
-    if t[-1] < 0.999 * STOP[0]:
+    t, w = data[:, 0], {name: data[:, k + 1] for k, name in enumerate(COLUMNS)}
+    if t[-1] < 0.999 * STOP[0] and not (lor_end and w["lor"][-1] > LOR_END * vdd):
         raise measure.MeasureError(f"{table.name}: the run stopped at {t[-1]:.4g} s of {STOP[0]:.4g} s")
-    return t, {name: data[:, k + 1] for k, name in enumerate(COLUMNS)}
+    return t, w
 
 
 if __name__ == "__main__":

@@ -228,3 +228,33 @@ def test_stall_time_is_read():
     log = 'doAnalyses: TRAN:  Timestep too small; time = 1.78275e-07, timestep = 2.5e-22: trouble with node "x"'
     assert float(refmon.STALL_AT.search(log)[1]) == pytest.approx(178.275e-9)
     assert refmon.STALL_AT.search("run simulation(s) aborted") is None
+
+
+def test_control_ends_on_lor_after_the_last_change():
+    lines = refmon.control([(0.0, 1), (3e-10, 7), (2e-08, 1)], lor_end=0.63).split("\n")
+    assert lines[-2:] == ["stop when v(lor) > 0.63", "resume"]
+    assert lines.index("stop when v(lor) > 0.63") > lines.index("option trtol=1")
+    assert refmon.control([(0.0, 1)], lor_end=0.63) == "run"
+
+
+def write_table(path, end, lor_last):
+    """A table of COLUMNS from 0 to end, every column low but lor, which is lor_last at the last row."""
+    t = np.linspace(0, end, 50)
+    data = np.zeros((t.size, len(refmon.COLUMNS) + 1))
+    data[:, 0] = t
+    data[-1, 1 + refmon.COLUMNS.index("lor")] = lor_last
+    np.savetxt(path, data)
+    return path
+
+
+def test_run_ended_by_lor(tmp_path):
+    refmon.STOP[0] = 40e-9
+    high = write_table(tmp_path / "high.txt", 30e-9, 0.69)
+    t, w = refmon.load_named(high, VDD, lor_end=True)
+    assert t[-1] == pytest.approx(30e-9) and w["lor"][-1] == pytest.approx(0.69)
+    with pytest.raises(measure.MeasureError):
+        refmon.load_named(high, VDD)
+    with pytest.raises(measure.MeasureError):
+        refmon.load_named(write_table(tmp_path / "low.txt", 30e-9, 0.5), VDD, lor_end=True)
+    full = refmon.load_named(write_table(tmp_path / "full.txt", 40e-9, 0.0), VDD, lor_end=True)[0]
+    assert full[-1] == pytest.approx(40e-9)
