@@ -305,13 +305,13 @@ def simulate(bench, mode, src, windows, seed=None, lor_end=False):
     for k in range(RETRIES):
         try:
             return run_deck(bench, name, src, tolerances(windows, STOP[0]), STEPS[mode][:1], seed, lor_end)
-        except BenchError as error:
+        except BenchError:
             stalled = STALL_AT.search(log.read_text()) if log.exists() else None
             if not stalled:
                 raise
             log.replace(bench.dir / f"{name}.stall{k}_scheduled.log")
             t = float(stalled[1])
-            bench.say(f"{name} stalled at {t * 1e9:.4g} ns ({error})")
+            bench.say(f"{name} stalled at {t * 1e9:.4g} ns; its log is {name}.stall{k}_scheduled.log")
             if any(start <= t <= end for start, end in windows):
                 bench.say(f"{name}: again with the same windows at the smaller maximum steps")
                 return run_deck(bench, name, src, tolerances(windows, STOP[0]), STEPS[mode][1:], seed, lor_end)
