@@ -278,13 +278,16 @@ def deck(src, vdd, steps, lor_end=False):
 
 
 STALL_AT = re.compile(r"(?i)timestep too small; time = ([-+0-9.e]+)")
-RETRIES = 3             # scheduled runs, each after the first with a tight window where the one before stalled
+RETRIES = 4             # paced reruns after stalls, before a last run at TIGHT throughout
+PACE = 10e-12           # the longest step in a paced window
+PACE_BEFORE, PACE_AFTER = 1e-9, 0.5e-9      # a paced window around a stall
 
 
-def with_window(windows, t, stop, before=1e-9, after=1e-9):
-    """The tight windows with one more around t (from `before` ahead of it to `after` past it), overlaps merged."""
+def with_window(windows, t, stop, before, after, floor):
+    """The windows with one more around t (from `before` ahead of it, not before floor, to `after` past it, not past
+    stop), overlaps merged."""
     merged = []
-    for start, end in sorted(list(windows) + [(max(t - before, POWER_ON * 2), min(t + after, stop))]):
+    for start, end in sorted(list(windows) + [(max(t - before, floor), min(t + after, stop))]):
         if merged and start <= merged[-1][1]:
             merged[-1] = (merged[-1][0], max(merged[-1][1], end))
         else:
@@ -292,37 +295,49 @@ def with_window(windows, t, stop, before=1e-9, after=1e-9):
     return merged
 
 
+def pace_source(windows, step=PACE):
+    """A PWL source with corners `step` apart in each window. ngspice takes a time point at each corner (a breakpoint),
+    so no step there is longer than `step`; its node drives nothing."""
+    points = [0.0]
+    for start, end in windows:
+        if not points[-1] < start < end:
+            raise ValueError(f"paced window {start:.4g}..{end:.4g} s is not after {points[-1]:.4g} s")
+        n = max(1, math.ceil((end - start) / step - 1e-9))
+        points += [start + k * (end - start) / n for k in range(n + 1)]
+    return "Vpace pace 0 pwl(" + " ".join(f"{t:.9g} 0" for t in points) + ")\n" if windows else ""
+
+
 def simulate(bench, mode, src, windows, seed=None, lor_end=False):
     """Run one deck, trtol TIGHT in the windows and LOOSE between (windows None: LOOSE throughout, with STEPS' maximum
-    steps). A run that stalls outside the windows runs again with a tight window around the stall, up to RETRIES
-    times, then at TIGHT throughout; one that stalls inside a window runs again at STEPS' smaller maximum steps.
-    lor_end: a scheduled run ends once lor has risen after the last tolerance change (see control)."""
+    steps). A run that stalls runs again with steps of at most PACE around each stall so far, up to RETRIES times,
+    then at TIGHT throughout with STEPS' maximum steps. lor_end: a scheduled run ends once lor has risen after the
+    last tolerance change (see control)."""
     from spice import BenchError
     name = mode if seed is None else f"{mode}_seed{seed}"
     if windows is None:
         return run_deck(bench, name, src, [(0.0, LOOSE)], STEPS[mode], seed)
-    log = bench.dir / f"{name}.log"
-    for k in range(RETRIES):
+    log, paced = bench.dir / f"{name}.log", []
+    for k in range(RETRIES + 1):
         try:
-            return run_deck(bench, name, src, tolerances(windows, STOP[0]), STEPS[mode][:1], seed, lor_end)
+            return run_deck(bench, name, src, tolerances(windows, STOP[0]), STEPS[mode][:1], seed, lor_end, paced)
         except BenchError:
             stalled = STALL_AT.search(log.read_text()) if log.exists() else None
             if not stalled:
                 raise
             log.replace(bench.dir / f"{name}.stall{k}_scheduled.log")
             t = float(stalled[1])
-            bench.say(f"{name} stalled at {t * 1e9:.4g} ns; its log is {name}.stall{k}_scheduled.log")
-            if any(start <= t <= end for start, end in windows):
-                bench.say(f"{name}: again with the same windows at the smaller maximum steps")
-                return run_deck(bench, name, src, tolerances(windows, STOP[0]), STEPS[mode][1:], seed, lor_end)
-            windows = with_window(windows, t, STOP[0])
+            if any(start <= t <= end for start, end in paced):
+                break
+            paced = with_window(paced, t, STOP[0], PACE_BEFORE, PACE_AFTER, PACE)
+            bench.say(f"{name} stalled at {t * 1e9:.4g} ns (its log: {name}.stall{k}_scheduled.log); again with steps "
+                      f"of at most {PACE * 1e12:.3g} ps around it")
     bench.say(f"{name}: again at trtol {TIGHT} throughout")
     return run_deck(bench, name, src, [(0.0, TIGHT)], STEPS[mode], seed)
 
 
-def run_deck(bench, name, src, steps, maxsteps, seed, lor_end=False):
+def run_deck(bench, name, src, steps, maxsteps, seed, lor_end=False, paced=()):
     body, stimulus = deck(src, bench.vdd, steps, lor_end)
-    (bench.dir / "stimulus.spice").write_text(stimulus)
+    (bench.dir / "stimulus.spice").write_text(stimulus + pace_source(paced))
     bench.run(name, body, steps=maxsteps, seed=seed)
     table = bench.dir / f"{name}.txt"
     (bench.dir / "waves.txt").replace(table)

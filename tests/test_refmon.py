@@ -218,10 +218,27 @@ def test_timer_stimulus_three_edges_then_tight():
 
 def test_with_window_adds_and_merges():
     windows = [(100e-9, 120e-9), (200e-9, 240e-9)]
-    assert refmon.with_window(windows, 150e-9, 300e-9) == [(100e-9, 120e-9), (149e-9, 151e-9), (200e-9, 240e-9)]
-    assert refmon.with_window(windows, 120.5e-9, 300e-9) == [(100e-9, 121.5e-9), (200e-9, 240e-9)]
-    assert refmon.with_window(windows, 199.5e-9, 300e-9) == [(100e-9, 120e-9), (198.5e-9, 240e-9)]
-    assert refmon.with_window([], 299.5e-9, 300e-9) == [(298.5e-9, 300e-9)]
+    def same(got, want):
+        return len(got) == len(want) and np.allclose(got, want, rtol=0, atol=1e-15)
+
+    def add(t, stop=300e-9):
+        return refmon.with_window(windows, t, stop, 1e-9, 0.5e-9, 10e-12)
+    assert same(add(150e-9), [(100e-9, 120e-9), (149e-9, 150.5e-9), (200e-9, 240e-9)])
+    assert same(add(120.2e-9), [(100e-9, 120.7e-9), (200e-9, 240e-9)])
+    assert same(add(199.5e-9), [(100e-9, 120e-9), (198.5e-9, 240e-9)])
+    assert same(refmon.with_window([], 299.8e-9, 300e-9, 1e-9, 0.5e-9, 10e-12), [(298.8e-9, 300e-9)])
+    assert same(refmon.with_window([], 0.5e-9, 300e-9, 1e-9, 0.5e-9, 10e-12), [(10e-12, 1e-9)])
+
+
+def test_pace_source_corners():
+    text = refmon.pace_source([(1e-9, 1.05e-9), (2e-9, 2.02e-9)], step=10e-12)
+    assert text.startswith("Vpace pace 0 pwl(") and text.endswith(")\n")
+    times = [float(x) for x in text[text.index("(") + 1:-2].split()[0::2]]
+    assert times == pytest.approx([0, 1e-9, 1.01e-9, 1.02e-9, 1.03e-9, 1.04e-9, 1.05e-9, 2e-9, 2.01e-9, 2.02e-9])
+    assert max(np.diff(times[1:7])) <= 10e-12 * 1.0001
+    assert refmon.pace_source([]) == ""
+    with pytest.raises(ValueError):
+        refmon.pace_source([(2e-9, 3e-9), (1e-9, 1.5e-9)])
 
 
 def test_stall_time_is_read():
