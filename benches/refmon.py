@@ -21,11 +21,12 @@ SWEEP_HOLD = 10
 # nodes at ff_hot (at 200 ps it stalled there)
 STEPS = {"cases": [100e-12, 50e-12, 10e-12], "sweep": [200e-12, 50e-12, 10e-12], "timer": [100e-12, 50e-12, 10e-12]}
 LOR_END = 0.9           # after the last tolerance change, a run ends once lor is above this share of vdd
-# ngspice's step tolerance (trtol). 1 through the power-on and wherever a slow timer ends in the lor latch's
-# flip or the reference returns to a full timer: with a longer step there ngspice stalls. 7 (ngspice's default)
-# elsewhere, which halves the time points of the edges.
-TIGHT, LOOSE = 1, 7
-POWER_ON = 0.3e-9       # vdd's 0.2 ns ramp from 0 V and the first settling of the TSPC nodes
+# ngspice's step tolerance (trtol). 1 through the power-on; 2 wherever a slow timer ends in the lor latch's flip or
+# the reference returns to a full timer (with 3 or more ngspice stalled at the flip at tt; 2 takes about a quarter
+# fewer points than 1 where the comparator's input crawls at ss_hot); 7 (ngspice's default) elsewhere, which halves
+# the time points of the edges.
+START, TIGHT, LOOSE = 1, 2, 7
+POWER_ON = 1e-9         # vdd's 0.2 ns ramp from 0 V and the settling of the TSPC nodes (at 0.3 ns, stalls at 0.4..0.8 ns)
 
 
 def tref(k):
@@ -207,7 +208,7 @@ def cases_stimulus():
     at["lor_quiet"] = (tref(3), tref(103) + 2e-9)
     # trtol TIGHT from 1 ns after the reference's last falling edge until it has come back and emptied its timer,
     # and from 1 ns after its last rising edge to the end
-    at["tight"] = [(tref(103) + T / 2 + 1e-9, tref(114) + T / 2), (tref(121) + 1e-9, tref(131))]
+    at["tight"] = [(tref(103) + T / 2 + 1e-9, tref(115) + T / 2), (tref(121) + 1e-9, tref(131))]
     STOP[0] = tref(131)
     return src, at
 
@@ -229,12 +230,11 @@ def sweep_stimulus():
 
 
 def timer_stimulus():
-    """The reference runs 3 edges from rst_n's release and stops low; fb stays locked to it. Its edges 0 and 1,
-    which fell inside the reset, are left out (start-up only)."""
+    """The reference runs 3 edges from rst_n's release and stops low; fb stays locked to it."""
     src = base_sources()
     src["shold_l"].set(tref(2), 0)
     src["sgate_l"].set(tref(2), 1)
-    ref_run(src, 2, 4)
+    ref_run(src, 0, 4)
     fb_at(src, [tref(k) for k in range(2, 5)])
     STOP[0] = tref(4) + 10.5 * T
     # trtol TIGHT from 1 ns after the reference's last falling edge to the end
@@ -242,8 +242,8 @@ def timer_stimulus():
 
 
 def tolerances(windows, stop, power_on=POWER_ON):
-    """(time, trtol) from power-on: TIGHT until power_on and in each (start, end) window, LOOSE between."""
-    steps, t_last = [(0.0, TIGHT), (power_on, LOOSE)], power_on
+    """(time, trtol) from power-on: START until power_on, TIGHT in each (start, end) window, LOOSE between."""
+    steps, t_last = [(0.0, START), (power_on, LOOSE)], power_on
     for start, end in windows:
         if not t_last < start < end:
             raise ValueError(f"tight window {start:.4g}..{end:.4g} s is not after {t_last:.4g} s")

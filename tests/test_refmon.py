@@ -157,9 +157,9 @@ def test_short_run_fails():
 
 def test_tolerances_known_answer():
     steps = refmon.tolerances([(10e-9, 20e-9), (30e-9, 50e-9)], 50e-9, power_on=1e-9)
-    assert steps == [(0.0, refmon.TIGHT), (1e-9, refmon.LOOSE), (10e-9, refmon.TIGHT), (20e-9, refmon.LOOSE),
+    assert steps == [(0.0, refmon.START), (1e-9, refmon.LOOSE), (10e-9, refmon.TIGHT), (20e-9, refmon.LOOSE),
                      (30e-9, refmon.TIGHT)]
-    assert refmon.TIGHT < refmon.LOOSE
+    assert refmon.START <= refmon.TIGHT < refmon.LOOSE
 
 
 def test_tolerances_windows_out_of_order_fail():
@@ -194,7 +194,7 @@ def test_deck_fills_every_placeholder():
     body, stimulus = refmon.deck(src, VDD, refmon.tolerances(at["tight"], refmon.STOP[0]))
     for word in ["TSTOP", "TRTOL", "\nRUN\n"]:
         assert word not in body
-    assert "trtol=1\n" in body and "option trtol=7" in body and "MAXSTEP" in body
+    assert "trtol=1\n" in body and "option trtol=7" in body and "option trtol=2" in body and "MAXSTEP" in body
     assert "Vsref sref 0 pwl(" in stimulus
 
 
@@ -203,15 +203,16 @@ def test_cases_tight_windows_hold_the_lor_events():
     (low_start, low_end), (high_start, high_end) = at["tight"]
     # after the reference's last falling edge, before the earliest trip (3 periods), until after its return
     assert at["ref_low"] + T / 2 < low_start < at["ref_low"] + 3 * T
-    assert at["lor_held"][0] < low_end and refmon.tref(114) < low_end < at["lor_held"][1]
+    assert at["lor_held"][0] < low_end and refmon.tref(114) + 1e-9 < low_end < at["lor_held"][1]
     assert at["ref_high"] < high_start < at["ref_high"] + 3 * T and high_end == refmon.STOP[0]
 
 
-def test_timer_stimulus_three_edges_then_tight():
+def test_timer_stimulus_three_edges_after_release_then_tight():
     src, at = refmon.timer_stimulus()
     points = src["sref"].points
     ups = [t0 for (t0, v0), (t1, v1) in zip(points, points[1:]) if v0 == 0 and v1 == 1]
-    assert ups == pytest.approx([refmon.tref(2), refmon.tref(3), refmon.tref(4)])
+    release = src["srst_n"].points[1][0]
+    assert [t for t in ups if t > release] == pytest.approx([refmon.tref(2), refmon.tref(3), refmon.tref(4)])
     (start, end), = at["tight"]
     assert at["last"] + T / 2 < start < at["last"] + 3 * T and end == refmon.STOP[0]
 
