@@ -21,11 +21,10 @@ SWEEP_HOLD = 10
 # nodes at ff_hot (at 200 ps it stalled there)
 STEPS = {"cases": [100e-12, 50e-12, 10e-12], "sweep": [200e-12, 50e-12, 10e-12], "timer": [100e-12, 50e-12, 10e-12]}
 LOR_END = 0.9           # after the last tolerance change, a run ends once lor is above this share of vdd
-# ngspice's step tolerance (trtol). 1 through the power-on; 2 wherever a slow timer ends in the lor latch's flip or
-# the reference returns to a full timer (with 3 or more ngspice stalled at the flip at tt; 2 takes about a quarter
-# fewer points than 1 where the comparator's input crawls at ss_hot); 7 (ngspice's default) elsewhere, which halves
-# the time points of the edges.
-START, TIGHT, LOOSE = 1, 2, 7
+# ngspice's step tolerance (trtol). 1 through the power-on and wherever a slow timer ends in the lor latch's flip or
+# the reference returns to a full timer (at 3 ngspice stalled at the flip at tt, at 2 at ff_hot); 7 (ngspice's
+# default) elsewhere, which halves the time points of the edges.
+START, TIGHT, LOOSE = 1, 1, 7
 POWER_ON = 1e-9         # vdd's 0.2 ns ramp from 0 V and the settling of the TSPC nodes (at 0.3 ns, stalls at 0.4..0.8 ns)
 
 

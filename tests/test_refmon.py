@@ -194,7 +194,8 @@ def test_deck_fills_every_placeholder():
     body, stimulus = refmon.deck(src, VDD, refmon.tolerances(at["tight"], refmon.STOP[0]))
     for word in ["TSTOP", "TRTOL", "\nRUN\n"]:
         assert word not in body
-    assert "trtol=1\n" in body and "option trtol=7" in body and "option trtol=2" in body and "MAXSTEP" in body
+    assert f"trtol={refmon.START}\n" in body and f"option trtol={refmon.LOOSE}" in body
+    assert f"option trtol={refmon.TIGHT}" in body and "MAXSTEP" in body
     assert "Vsref sref 0 pwl(" in stimulus
 
 
