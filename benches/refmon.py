@@ -229,12 +229,11 @@ def sweep_stimulus():
 
 
 def timer_stimulus():
-    """The reference runs 3 edges from rst_n's release and stops low; fb stays locked to it. Its edges 0 and 1,
-    which fell inside the reset, are left out (start-up only)."""
+    """The reference runs 3 edges from rst_n's release and stops low; fb stays locked to it."""
     src = base_sources()
     src["shold_l"].set(tref(2), 0)
     src["sgate_l"].set(tref(2), 1)
-    ref_run(src, 2, 4)
+    ref_run(src, 0, 4)
     fb_at(src, [tref(k) for k in range(2, 5)])
     STOP[0] = tref(4) + 10.5 * T
     # trtol TIGHT from 1 ns after the reference's last falling edge to the end

@@ -212,8 +212,8 @@ def test_timer_stimulus_three_edges_after_release_then_tight():
     src, at = refmon.timer_stimulus()
     points = src["sref"].points
     ups = [t0 for (t0, v0), (t1, v1) in zip(points, points[1:]) if v0 == 0 and v1 == 1]
-    assert ups == pytest.approx([refmon.tref(2), refmon.tref(3), refmon.tref(4)])
-    assert src["srst_n"].points[1][0] < ups[0]
+    release = src["srst_n"].points[1][0]
+    assert [t for t in ups if t > release] == pytest.approx([refmon.tref(2), refmon.tref(3), refmon.tref(4)])
     (start, end), = at["tight"]
     assert at["last"] + T / 2 < start < at["last"] + 3 * T and end == refmon.STOP[0]
 
