@@ -1,5 +1,6 @@
 """Reference monitor benches: cases, sweep and timer."""
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -16,8 +17,15 @@ EDGE = 20e-12           # source edge into each driver
 COLUMNS = ["ref", "fb", "rst_n", "clr", "hold_l", "gate_l", "refwin", "lor", "fbdead", "rstb_a", "hold", "gate"]
 OFFSETS_PS = [-20 + 0.5 * k for k in range(81)]     # the sweep, held 10 periods each (review F6)
 SWEEP_HOLD = 10
-TRTOL = {"cases": 1, "sweep": 7, "timer": 1}
-STEPS = {"cases": [200e-12, 50e-12, 10e-12], "sweep": [200e-12, 50e-12, 10e-12], "timer": [200e-12, 50e-12, 10e-12]}
+# maximum steps, each tried in turn while ngspice stalls: 100 ps lets trtol 7 through the slow drifts of the TSPC
+# nodes at ff_hot (at 200 ps it stalled there)
+STEPS = {"cases": [100e-12, 50e-12, 10e-12], "sweep": [200e-12, 50e-12, 10e-12], "timer": [100e-12, 50e-12, 10e-12]}
+LOR_END = 0.9           # after the last tolerance change, a run ends once lor is above this share of vdd
+# ngspice's step tolerance (trtol). 1 through the power-on and wherever a slow timer ends in the lor latch's flip or
+# the reference returns to a full timer (at 3 ngspice stalled at the flip at tt, at 2 at ff_hot); 7 (ngspice's
+# default) elsewhere, which halves the time points of the edges.
+START, TIGHT, LOOSE = 1, 1, 7
+POWER_ON = 1e-9         # vdd's 0.2 ns ramp from 0 V and the settling of the TSPC nodes (at 0.3 ns, stalls at 0.4..0.8 ns)
 
 
 def tref(k):
@@ -197,6 +205,9 @@ def cases_stimulus():
     at["lor_clear"] = (tref(118), tref(121))
     at["ref_high"] = tref(121)
     at["lor_quiet"] = (tref(3), tref(103) + 2e-9)
+    # trtol TIGHT from 1 ns after the reference's last falling edge until it has come back and emptied its timer,
+    # and from 1 ns after its last rising edge to the end
+    at["tight"] = [(tref(103) + T / 2 + 1e-9, tref(115) + T / 2), (tref(121) + 1e-9, tref(131))]
     STOP[0] = tref(131)
     return src, at
 
@@ -225,20 +236,108 @@ def timer_stimulus():
     ref_run(src, 0, 4)
     fb_at(src, [tref(k) for k in range(2, 5)])
     STOP[0] = tref(4) + 10.5 * T
-    return src, {"last": tref(4)}
+    # trtol TIGHT from 1 ns after the reference's last falling edge to the end
+    return src, {"last": tref(4), "tight": [(tref(4) + T / 2 + 1e-9, STOP[0])]}
 
 
-def deck(mode, src, vdd):
+def tolerances(windows, stop, power_on=POWER_ON):
+    """(time, trtol) from power-on: START until power_on, TIGHT in each (start, end) window, LOOSE between."""
+    steps, t_last = [(0.0, START), (power_on, LOOSE)], power_on
+    for start, end in windows:
+        if not t_last < start < end:
+            raise ValueError(f"tight window {start:.4g}..{end:.4g} s is not after {t_last:.4g} s")
+        steps += [(start, TIGHT)] + ([(end, LOOSE)] if end < stop else [])
+        t_last = end
+    return steps
+
+
+def control(steps, lor_end=None):
+    """ngspice control lines that run the transient with steps[0]'s trtol and change it at each later time.
+    A run that ends before a change (a stall) quits, so that ngspice does not start it again on resume. With
+    lor_end (volts) and a change, the run ends once lor rises above it after the last change."""
+    if not steps or steps[0][0] != 0.0:
+        raise ValueError("the tolerance steps must start at time 0")
+    lines, verb = [], "run"
+    for k, (t, trtol) in enumerate(steps[1:]):
+        if not steps[k][0] < t:
+            raise ValueError(f"tolerance change at {t:.4g} s is not after the one at {steps[k][0]:.4g} s")
+        lines += [f"stop when time > {t:.6g}", verb, f"if time[length(time) - 1] < {t:.6g}", "quit 1", "end",
+                  "delete all", f"option trtol={trtol}"]
+        verb = "resume"
+    if lor_end is not None and len(steps) > 1:
+        lines.append(f"stop when v(lor) > {lor_end:.4g}")
+    return "\n".join(lines + [verb])
+
+
+def deck(src, vdd, steps, lor_end=False):
     body = DECK.read_text().split("\n", 1)[1]
-    return (body.replace("TSTOP", f"{STOP[0]:.6g}").replace("TRTOL", str(TRTOL[mode])),
+    run = control(steps, LOR_END * vdd if lor_end else None)
+    return (body.replace("TSTOP", f"{STOP[0]:.6g}").replace("TRTOL", str(steps[0][1])).replace("RUN", run),
             "".join(s.pwl(name, vdd) for name, s in src.items()))
 
 
-def simulate(bench, mode, src, seed=None):
-    body, stimulus = deck(mode, src, bench.vdd)
-    (bench.dir / "stimulus.spice").write_text(stimulus)
+STALL_AT = re.compile(r"(?i)timestep too small; time = ([-+0-9.e]+)")
+RETRIES = 4             # paced reruns after stalls, before a last run at TIGHT throughout
+PACE = 10e-12           # the longest step in a paced window
+PACE_BEFORE, PACE_AFTER = 1e-9, 0.5e-9      # a paced window around a stall
+
+
+def with_window(windows, t, stop, before, after, floor):
+    """The windows with one more around t (from `before` ahead of it, not before floor, to `after` past it, not past
+    stop), overlaps merged."""
+    merged = []
+    for start, end in sorted(list(windows) + [(max(t - before, floor), min(t + after, stop))]):
+        if merged and start <= merged[-1][1]:
+            merged[-1] = (merged[-1][0], max(merged[-1][1], end))
+        else:
+            merged.append((start, end))
+    return merged
+
+
+def pace_source(windows, step=PACE):
+    """A PWL source with corners `step` apart in each window. ngspice takes a time point at each corner (a breakpoint),
+    so no step there is longer than `step`; its node drives nothing."""
+    points = [0.0]
+    for start, end in windows:
+        if not points[-1] < start < end:
+            raise ValueError(f"paced window {start:.4g}..{end:.4g} s is not after {points[-1]:.4g} s")
+        n = max(1, math.ceil((end - start) / step - 1e-9))
+        points += [start + k * (end - start) / n for k in range(n + 1)]
+    return "Vpace pace 0 pwl(" + " ".join(f"{t:.9g} 0" for t in points) + ")\n" if windows else ""
+
+
+def simulate(bench, mode, src, windows, seed=None, lor_end=False):
+    """Run one deck, trtol TIGHT in the windows and LOOSE between (windows None: LOOSE throughout, with STEPS' maximum
+    steps). A run that stalls runs again with steps of at most PACE around each stall so far, up to RETRIES times,
+    then at TIGHT throughout with STEPS' maximum steps. lor_end: a scheduled run ends once lor has risen after the
+    last tolerance change (see control)."""
+    from spice import BenchError
     name = mode if seed is None else f"{mode}_seed{seed}"
-    bench.run(name, body, steps=STEPS[mode], seed=seed)
+    if windows is None:
+        return run_deck(bench, name, src, [(0.0, LOOSE)], STEPS[mode], seed)
+    log, paced = bench.dir / f"{name}.log", []
+    for k in range(RETRIES + 1):
+        try:
+            return run_deck(bench, name, src, tolerances(windows, STOP[0]), STEPS[mode][:1], seed, lor_end, paced)
+        except BenchError:
+            stalled = STALL_AT.search(log.read_text()) if log.exists() else None
+            if not stalled:
+                raise
+            log.replace(bench.dir / f"{name}.stall{k}_scheduled.log")
+            t = float(stalled[1])
+            if any(start <= t <= end for start, end in paced):
+                break
+            paced = with_window(paced, t, STOP[0], PACE_BEFORE, PACE_AFTER, PACE)
+            bench.say(f"{name} stalled at {t * 1e9:.4g} ns (its log: {name}.stall{k}_scheduled.log); again with steps "
+                      f"of at most {PACE * 1e12:.3g} ps around it")
+    bench.say(f"{name}: again at trtol {TIGHT} throughout")
+    return run_deck(bench, name, src, [(0.0, TIGHT)], STEPS[mode], seed)
+
+
+def run_deck(bench, name, src, steps, maxsteps, seed, lor_end=False, paced=()):
+    body, stimulus = deck(src, bench.vdd, steps, lor_end)
+    (bench.dir / "stimulus.spice").write_text(stimulus + pace_source(paced))
+    bench.run(name, body, steps=maxsteps, seed=seed)
     table = bench.dir / f"{name}.txt"
     (bench.dir / "waves.txt").replace(table)
     return table
@@ -323,7 +422,7 @@ def main():
             for seed in mismatch.SEEDS:
                 bench.say(f"seed {seed}")
                 src, at = timer_stimulus()
-                t, w = load_named(simulate(bench, mode, src, seed), bench.vdd)
+                t, w = load_named(simulate(bench, mode, src, at["tight"], seed, lor_end=True), bench.vdd, lor_end=True)
                 figures.append(timer_figure(t, w, bench.vdd, at["last"]))
                 bench.say(f"seed {seed}: lor after {figures[-1]:.4g} periods")
             report = {"lor_trip_periods": measure.worst(figures),
@@ -331,19 +430,22 @@ def main():
         else:
             src, at = cases_stimulus() if mode == "cases" else sweep_stimulus()
             bench.say(f"{mode}: {STOP[0] * 1e9:.0f} ns from power-on")
-            t, w = load_named(simulate(bench, mode, src), bench.vdd)
+            cases = mode == "cases"
+            t, w = load_named(simulate(bench, mode, src, at["tight"] if cases else None, lor_end=cases), bench.vdd,
+                              lor_end=cases)
             report = (cases_figures if mode == "cases" else sweep_figures)(t, w, bench.vdd, at)
     except (BenchError, measure.MeasureError, ValueError) as error:
         bench.fail(str(error))
     bench.report(report)
 
 
-def load_named(table, vdd):
+def load_named(table, vdd, lor_end=False):
+    """The table's columns by name. It must reach STOP, or with lor_end, end with lor above LOR_END of vdd."""
     data = measure.load_table(table, len(COLUMNS) + 1)
-    t = data[:, 0]
-    if t[-1] < 0.999 * STOP[0]:
+    t, w = data[:, 0], {name: data[:, k + 1] for k, name in enumerate(COLUMNS)}
+    if t[-1] < 0.999 * STOP[0] and not (lor_end and w["lor"][-1] > LOR_END * vdd):
         raise measure.MeasureError(f"{table.name}: the run stopped at {t[-1]:.4g} s of {STOP[0]:.4g} s")
-    return t, {name: data[:, k + 1] for k, name in enumerate(COLUMNS)}
+    return t, w
 
 
 if __name__ == "__main__":

@@ -151,3 +151,129 @@ def test_short_run_fails():
     refmon.STOP[0] = 20e-9
     with pytest.raises(measure.MeasureError):
         refmon.load_named(CASES / "refmon_short.txt", VDD)
+
+
+# ----- the step tolerance over a run
+
+def test_tolerances_known_answer():
+    steps = refmon.tolerances([(10e-9, 20e-9), (30e-9, 50e-9)], 50e-9, power_on=1e-9)
+    assert steps == [(0.0, refmon.START), (1e-9, refmon.LOOSE), (10e-9, refmon.TIGHT), (20e-9, refmon.LOOSE),
+                     (30e-9, refmon.TIGHT)]
+    assert refmon.START <= refmon.TIGHT < refmon.LOOSE
+
+
+def test_tolerances_windows_out_of_order_fail():
+    with pytest.raises(ValueError):
+        refmon.tolerances([(30e-9, 40e-9), (10e-9, 20e-9)], 50e-9)
+    with pytest.raises(ValueError):
+        refmon.tolerances([(20e-9, 10e-9)], 50e-9)
+    with pytest.raises(ValueError):
+        refmon.tolerances([(0.1e-9, 10e-9)], 50e-9, power_on=1e-9)
+
+
+def test_control_known_answer():
+    text = refmon.control([(0.0, 1), (3e-10, 7), (2e-08, 1)])
+    assert text.split("\n") == ["stop when time > 3e-10", "run", "if time[length(time) - 1] < 3e-10", "quit 1", "end",
+                                "delete all", "option trtol=7",
+                                "stop when time > 2e-08", "resume", "if time[length(time) - 1] < 2e-08", "quit 1", "end",
+                                "delete all", "option trtol=1", "resume"]
+    assert refmon.control([(0.0, 7)]) == "run"
+
+
+def test_control_bad_steps_fail():
+    with pytest.raises(ValueError):
+        refmon.control([(1e-9, 1)])
+    with pytest.raises(ValueError):
+        refmon.control([(0.0, 1), (2e-9, 7), (2e-9, 1)])
+    with pytest.raises(ValueError):
+        refmon.control([])
+
+
+def test_deck_fills_every_placeholder():
+    src, at = refmon.cases_stimulus()
+    body, stimulus = refmon.deck(src, VDD, refmon.tolerances(at["tight"], refmon.STOP[0]))
+    for word in ["TSTOP", "TRTOL", "\nRUN\n"]:
+        assert word not in body
+    assert f"trtol={refmon.START}\n" in body and f"option trtol={refmon.LOOSE}" in body
+    assert f"option trtol={refmon.TIGHT}" in body and "MAXSTEP" in body
+    assert "Vsref sref 0 pwl(" in stimulus
+
+
+def test_cases_tight_windows_hold_the_lor_events():
+    src, at = refmon.cases_stimulus()
+    (low_start, low_end), (high_start, high_end) = at["tight"]
+    # after the reference's last falling edge, before the earliest trip (3 periods), until after its return
+    assert at["ref_low"] + T / 2 < low_start < at["ref_low"] + 3 * T
+    assert at["lor_held"][0] < low_end and refmon.tref(114) + 1e-9 < low_end < at["lor_held"][1]
+    assert at["ref_high"] < high_start < at["ref_high"] + 3 * T and high_end == refmon.STOP[0]
+
+
+def test_timer_stimulus_three_edges_after_release_then_tight():
+    src, at = refmon.timer_stimulus()
+    points = src["sref"].points
+    ups = [t0 for (t0, v0), (t1, v1) in zip(points, points[1:]) if v0 == 0 and v1 == 1]
+    release = src["srst_n"].points[1][0]
+    assert [t for t in ups if t > release] == pytest.approx([refmon.tref(2), refmon.tref(3), refmon.tref(4)])
+    (start, end), = at["tight"]
+    assert at["last"] + T / 2 < start < at["last"] + 3 * T and end == refmon.STOP[0]
+
+
+def test_with_window_adds_and_merges():
+    windows = [(100e-9, 120e-9), (200e-9, 240e-9)]
+    def same(got, want):
+        return len(got) == len(want) and np.allclose(got, want, rtol=0, atol=1e-15)
+
+    def add(t, stop=300e-9):
+        return refmon.with_window(windows, t, stop, 1e-9, 0.5e-9, 10e-12)
+    assert same(add(150e-9), [(100e-9, 120e-9), (149e-9, 150.5e-9), (200e-9, 240e-9)])
+    assert same(add(120.2e-9), [(100e-9, 120.7e-9), (200e-9, 240e-9)])
+    assert same(add(199.5e-9), [(100e-9, 120e-9), (198.5e-9, 240e-9)])
+    assert same(refmon.with_window([], 299.8e-9, 300e-9, 1e-9, 0.5e-9, 10e-12), [(298.8e-9, 300e-9)])
+    assert same(refmon.with_window([], 0.5e-9, 300e-9, 1e-9, 0.5e-9, 10e-12), [(10e-12, 1e-9)])
+
+
+def test_pace_source_corners():
+    text = refmon.pace_source([(1e-9, 1.05e-9), (2e-9, 2.02e-9)], step=10e-12)
+    assert text.startswith("Vpace pace 0 pwl(") and text.endswith(")\n")
+    times = [float(x) for x in text[text.index("(") + 1:-2].split()[0::2]]
+    assert times == pytest.approx([0, 1e-9, 1.01e-9, 1.02e-9, 1.03e-9, 1.04e-9, 1.05e-9, 2e-9, 2.01e-9, 2.02e-9])
+    assert max(np.diff(times[1:7])) <= 10e-12 * 1.0001
+    assert refmon.pace_source([]) == ""
+    with pytest.raises(ValueError):
+        refmon.pace_source([(2e-9, 3e-9), (1e-9, 1.5e-9)])
+
+
+def test_stall_time_is_read():
+    log = 'doAnalyses: TRAN:  Timestep too small; time = 1.78275e-07, timestep = 2.5e-22: trouble with node "x"'
+    assert float(refmon.STALL_AT.search(log)[1]) == pytest.approx(178.275e-9)
+    assert refmon.STALL_AT.search("run simulation(s) aborted") is None
+
+
+def test_control_ends_on_lor_after_the_last_change():
+    lines = refmon.control([(0.0, 1), (3e-10, 7), (2e-08, 1)], lor_end=0.63).split("\n")
+    assert lines[-2:] == ["stop when v(lor) > 0.63", "resume"]
+    assert lines.index("stop when v(lor) > 0.63") > lines.index("option trtol=1")
+    assert refmon.control([(0.0, 1)], lor_end=0.63) == "run"
+
+
+def write_table(path, end, lor_last):
+    """A table of COLUMNS from 0 to end, every column low but lor, which is lor_last at the last row."""
+    t = np.linspace(0, end, 50)
+    data = np.zeros((t.size, len(refmon.COLUMNS) + 1))
+    data[:, 0] = t
+    data[-1, 1 + refmon.COLUMNS.index("lor")] = lor_last
+    np.savetxt(path, data)
+    return path
+
+
+def test_run_ended_by_lor(tmp_path):
+    refmon.STOP[0] = 40e-9
+    high = write_table(tmp_path / "high.txt", 30e-9, 0.69)
+    t, w = refmon.load_named(high, VDD, lor_end=True)
+    assert t[-1] == pytest.approx(30e-9) and w["lor"][-1] == pytest.approx(0.69)
+    with pytest.raises(measure.MeasureError):
+        refmon.load_named(high, VDD)
+    with pytest.raises(measure.MeasureError):
+        refmon.load_named(write_table(tmp_path / "low.txt", 30e-9, 0.5), VDD, lor_end=True)
+    full = refmon.load_named(write_table(tmp_path / "full.txt", 40e-9, 0.0), VDD, lor_end=True)[0]
+    assert full[-1] == pytest.approx(40e-9)
