@@ -190,11 +190,52 @@ Cause: with a maximum step of 7 ps or more, the default chgtol (1e-14 C) exceeds
 B-source phase integrator gave no breakpoint at its edges. Fix: gear with chgtol=1e-15, and an XSPICE oscillator
 with dac bridges whose edges are breakpoints.
 
-## loop bench: the transistor cycles move vctrl the wrong way (pending)
+## loop bench: the transistor cycles moved vctrl the wrong way
 Seen: with the reference 233 to 903 ps ahead of fb at tt, the filter's capacitor fell from 0.3685 to 0.3648 V, and
-the ring ran 2.2 % slower than the tune run said. Cause: not found. Earlier attempts: a power-up fb pulse 1.5 ns
-off, then a dn pulse of 3.6 ns from an unpaired fb edge (fixed by holding hold_l until after the first reference
-edge).
+the ring ran 2.2 % slower than the tune run said. Earlier attempts: a power-up fb pulse 1.5 ns off, then a dn pulse
+of 3.6 ns from an unpaired fb edge (fixed by holding hold_l until after the first reference edge), then the ring's
+load (not the cause: the whole loop's ring at the tune's vctrl ran at 6.002 GHz). Cause: with uic, vdd started at
+0 V, so the pump's coupling capacitor to vdd took the supply step, which turned the up cells off for the whole run
+and left vctrl 8 to 10 mV low; holding the pump until the first reference edge also pulled vctrl toward vmid for
+about 4 ns. Fix: a quiet start (supplies, fb's output stage and hold set by .ic, the ring's band plates and nodes at
+their running levels), the reference copying fb until it is armed so that every early fb edge is paired, the first
+reference edge with fb's, and a 5 ns ring run on the real loads to correct the tune's vctrl. loop_sign is 1 at
+tt, ss_cold, ss_hot and ff_cold; at ff_hot the loop is underdamped and the net vctrl change is within 0.04 mV of
+zero, so the flag flips between runs (pending).
+
+## loop bench: no operating point in the settling run at ss_cold and ff_cold
+Cause: the pfd, cp and bias need a DC conductance at the cold corners, and the PFD's latches also solve at
+mid-rail; holding up and dn as well gave a singular matrix at tt. Fix: rshunt=1e9 (1 nA/V from every node) and
+upb, dnb held at vdd in the settling run and the start operating point. ff_cold still runs at a 20 ps step.
+
+## loop bench: a kink in the band's curve
+Cause: vctrl was stepped up within one run, and points after 75 to 97 mV steps read 1.7 to 2.3 % low, a 45 GHz/V
+kink. Fix: one run a point. model_peak at tt then read 23.2 % where it had read 12.8 %.
+
+## loop bench: over its CPU budget (pending)
+Tried: gear, and 6 and 8 ps maximum steps for the ten cycles (they stalled); ties on voltage sources, a shunt on
+one node and moving vctrl did not remove the stall on node iref at ff_cold, where the ring run and cycles run at
+3.2 ps. Done: a shorter settling run (step at 0.25 us, 0.16 us kept after) and the cycles stopped 0.8 ns after their
+last reference edge.
+
+## refmon benches over their CPU budget
+Cause: trtol 1 everywhere (about 25 points an edge) and a whole-deck rerun at each stall. Fix: trtol 1 only at
+power-on and where lor trips or the reference returns, trtol 7 elsewhere (switched inside one run with stop,
+option and resume, each stop checking that the run got there), a 100 ps maximum step, runs that end at lor's rise,
+and a rerun with a 10 ps pace source around a stall. Points at tt 47,414 to 26,417. Tried and rejected, each
+stalled: trtol 15 at tt; trtol 3 to 5 and reltol 5e-4 at ff_hot (timer); trtol 7 with reltol 2e-3 at ff_hot;
+reltol 5e-3 and 1e-2 at tt; gear with chgtol 1e-16; trtol 2 in the lor windows. ngspice's resume after a stall
+restarts the run from 0, hence the check at each stop.
+
+## refmon timer without its reset-time reference edges
+Seen: the prescaler-style TSPC outputs float near mid-rail for 9 ns, and ss_hot stalled five times (none with the
+edges). The edges were kept.
+
+## refmon: stalls where a TSPC node drifts by leakage and then flips
+Seen at ff_hot and ss_hot with trtol 7: XP1 to XP3 outputs and w3's node y drift and then flip inside one long
+step. itl4, xmu, abstol and kit-inverter loads changed nothing; a 100 ps maximum step and 10 ps steps around the
+stall did. Related find (pending as refmon_refwin_leak): at ff_hot, seed 505, refwin's w3 drooped from 0.735 to
+0.35 V with no clock edge.
 
 ## logic: a ratio request lost across reset
 Cause: the bench kept cfg_req high through rst_n and toggled it in reset; the logic's record of the toggle resets
