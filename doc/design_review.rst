@@ -45,7 +45,8 @@ Review of the plan
        vlo step the band, a time-out reruns the search.
      - rows osc_overlap, band_width, band_step (bench osc), relock_cold (bench model); logic bench
        railed-vctrl case
-     - pending: band_width misses at ss_hot (24.2 %); osc_overlap and relock_cold hold
+     - holds: band_width 27.7..63.3 %, osc_overlap 63.0..89.2 % and relock_cold 2.14..2.58 us at every corner
+       (CI run of af75f30); band_step is pending (F3)
    * - R4
      - The ring can outrun the divider at ff_cold and stay locked up at the top rail.
      - high
@@ -59,7 +60,7 @@ Review of the plan
      - high
      - About 70 deg of continuous phase peak (C1/C2 about 35), crossover centred near 12 MHz.
      - rows phase_margin, bw_low, bw_high (bench model); model_settle, model_peak (bench loop)
-     - pending: phase_margin 16.6..43.3 deg, bw rows miss (bench model)
+     - pending: phase_margin 16.4..40.4 deg, bw rows miss (bench model, CI run of af75f30)
    * - R6
      - A fixed pump cannot hold 8 to 20 MHz over the corners and bands.
      - medium
@@ -83,7 +84,8 @@ Review of the plan
      - high
      - Budgets from transistors x points, every bench printing cpu_s, the loop in two runs.
      - the README's table of each bench's CPU time a corner
-     - pending: CI took 326 CPU-minutes (ci_budget)
+     - holds: CI took 114 CPU-minutes (CI run of af75f30); model, refmon and loop at ff_cold exceed their
+       share of the plan's budget (bench_budgets, bench_loop_budget)
    * - R10
      - Benches lacked the blocks whose figures they need.
      - medium
@@ -164,7 +166,8 @@ Review of the first locking loop
      - The two-run loop replaces the whole transistor loop in CI; every bench prints cpu_s; CI stays
        under 160 CPU-minutes. The whole loop runs in ``make lock`` and ``make lock-corners``.
      - the README's table of CPU time; ``make lock-corners`` results in the datasheet
-     - pending: the two-run loop runs in CI, but CI took 326 CPU-minutes (ci_budget); make lock-corners not run yet
+     - holds: CI took 114 CPU-minutes (6,838 s) and 18.8 minutes on 8 cores (CI run of af75f30); make
+       lock-corners locked at every corner (datasheet, "The loop on transistors")
    * - F2
      - At ss_hot band 15 reaches 5.30 GHz at vmid; at ff_cold band 0 is 3.41 GHz at vmid.
      - high
@@ -177,7 +180,7 @@ Review of the first locking loop
      - medium
      - Adjacent bands at most 12 % apart at every corner.
      - row band_step (bench osc)
-     - pending: 12.52 % at ss_cold and 12.19 % at ss_hot
+     - pending: 12.85 % at ss_cold and 12.61 % at ss_hot (CI run of af75f30)
    * - F4
      - The loop bench picked icp from its own Kvco and the corner's kr.
      - high

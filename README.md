@@ -31,90 +31,80 @@ SystemVerilog clocked from the feedback clock, and the loop model is NumPy and S
 
 ## Results
 
-Figures of the sign-off run `signoff run signoff/pll.toml` in CI's script on a clean clone of commit 8b466bf
-(`bash .ci/run`, 2026-12-21, 8 cores), on the schematics with nominal devices and the named mismatch seeds where
-the bench runs them. The commits after it change only documents, the pending list, the benches' time-outs
-(`minutes`), comment lines and one case of the logic bench (below). A row not met or not built stands in `signoff/pending` with its reason, and so does every corner
-whose bench gave no figure.
+Figures of the sign-off run `signoff run signoff/pll.toml` in CI's script on a clean clone of commit af75f30
+(`bash .ci/run` with an empty HOME, 2026-12-21, 8 cores, nothing else running), on the schematics with nominal
+devices and the named mismatch seeds where the bench runs them. Its verdict was SIGNOFF FAIL for one stale row of
+the pending list (band_width, now met at every corner), which was then removed; every other failing item was on
+the list. A row not met or not built stands in `signoff/pending` with its reason.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| osc_low (GHz) | <= 3.0 | 2.04 | 1.76 | 1.70 | 2.52 (a) | 2.31 | met |
-| osc_high (GHz) | >= 6.0 | 7.77 | 6.70 | 6.97 | 7.95 (a) | 8.55 | met |
-| osc_overlap (%) | >= 10 | 79.9 | 68.0 | 59.1 | 88.1 (a) | 87.3 | met |
-| band_step, own (%) | <= 12 | 11.99 | 12.52 | 12.19 | 11.19 (a) | 11.34 | pending |
-| band_top_vmid, own (GHz) | >= 6.6 | 7.93 | 7.26 | 7.12 | 8.31 (a) | 8.01 | met |
-| band_bottom_vmid, own (GHz) | <= 2.7 | 2.12 | 1.70 | 1.77 | 2.49 (a) | 2.60 | met |
-| band_width, own (%) | >= 25 | 41.4 | 31.7 | 24.2 | 55.3 (a) | 51.2 | pending |
-| vco_duty_low, vco_duty_high, own (%) | 45..55 | 46.4..51.4 | 45.6..51.4 | 45.3..50.8 | 44.9..52.5 (a) | 46.9..51.3 | pending (vco_duty_low) |
-| band_code_rising, own | 1 | 1 | 1 | 1 | 1 (a) | 1 | met |
+| osc_low (GHz) | <= 3.0 | 2.05 | 1.77 | 1.71 | 2.55 | 2.32 | met |
+| osc_high (GHz) | >= 6.0 | 7.68 | 6.74 | 6.99 | 7.92 | 8.61 | met |
+| osc_overlap (%) | >= 10 | 83.1 | 70.4 | 63.0 | 89.2 | 89.0 | met |
+| band_step, own (%) | <= 12 | 10.44 | 12.85 | 12.61 | 10.14 | 9.84 | pending |
+| band_top_vmid, own (GHz) | >= 6.6 | 8.13 | 7.34 | 7.26 | 8.53 | 8.37 | met |
+| band_bottom_vmid, own (GHz) | <= 2.7 | 2.12 | 1.71 | 1.77 | 2.49 | 2.60 | met |
+| band_width, own (%) | >= 25 | 47.7 | 36.2 | 27.7 | 63.3 | 61.5 | met |
+| vco_duty_low, vco_duty_high, own (%) | 45..55 | 46.5..51.5 | 45.9..51.6 | 45.3..50.8 | 44.95..52.9 | 46.9..51.4 | pending (vco_duty_low) |
+| band_code_rising, own | 1 | 1 | 1 | 1 | 1 | 1 | met |
 | div_errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | div_low (GHz) | <= 0.4 | 0.4 | 0.4 | 0.4 | 0.4 | 0.4 | met |
-| div_high (GHz) | >= 6.6 | 11.12 | 9.53 | 8.89 | 12.50 | 12.32 | met |
+| div_high (GHz) | >= 6.6 | 11.12 | 9.52 | 8.88 | 12.49 | 12.32 | met |
 | div_reach (%) | >= 0 | 0 | 0 | 0 | 0 | 0 | met |
 | heal_repair, heal_flag, heal_false (own) | <= 2, 1, 0 | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | met |
-| bw_low (MHz) | >= 8 | 5.88 | 3.33 | 5.83 | 6.20 | 8.56 | pending |
-| bw_high (MHz) | <= 20 | 45.1 | 29.3 | 23.7 | 58.3 | 47.6 | pending |
-| phase_margin (deg) | >= 50 | 21.9 | 42.8 | 43.3 | 16.6 | 19.7 | pending |
-| relock_step (us) | <= 1 | 0.84 | 0.68 | 1.28 | 0.65 | 0.42 | pending (ss_hot) |
-| relock_cold (us) | <= 5 | 2.35 | 2.66 | 2.66 | 2.09 | 2.47 | met |
+| bw_low (MHz) | >= 8 | 6.11 | 4.28 | 5.60 | 6.19 | 9.09 | pending |
+| bw_high (MHz) | <= 20 | 48.8 | 31.2 | 26.6 | 56.2 | 50.4 | pending |
+| phase_margin (deg) | >= 50 | 17.2 | 40.4 | 38.8 | 18.8 | 16.4 | pending |
+| relock_step (us) | <= 1 | 0.84 | 0.90 | 1.21 | 0.68 | 0.70 | pending (ss_hot) |
+| relock_cold (us) | <= 5 | 2.43 | 2.33 | 2.58 | 2.14 | 2.27 | met |
 | cp_leakage, own (% of Icp) | <= 0.5 | 0.0002 | 0.0002 | 0.0001 | 0.0002 | 0.0003 | met |
-| lock (us) | <= 1 | 0.085 | no figure | 0.021 | no figure | no figure | pending |
-| lock_typical (us) | <= 1 | 0.085 | | | | | met |
-| lock_stays, own | 1 | 1 | no figure | 1 | no figure | no figure | pending |
-| model_settle (%) | <= 20 | 25.0 | no figure | 33.3 | no figure | no figure | pending |
-| model_peak (%) | <= 20 | 12.8 | no figure | 3.6 | no figure | no figure | pending |
-| loop_count | 0 | 0 | no figure | 0 | no figure | no figure | pending |
-| loop_sign | 1 | 0 | no figure | 0 | no figure | no figure | pending |
-| power (mW) | <= 12 | 1.47 | | | | | met |
+| lock (us) | <= 1 | 0.101 | 0.105 | 0.065 | 0.049 | 0.041 | met |
+| lock_typical (us) | <= 1 | 0.101 | | | | | met |
+| lock_stays, own | 1 | 1 | 1 | 1 | 1 | 1 | met |
+| model_settle (%) | <= 20 | 10.0 | 21.4 | 82.4 | 59.4 | 10.3 | pending |
+| model_peak (%) | <= 20 | 26.4 | 28.3 | 34.8 | 16.5 | 15.4 | pending |
+| loop_count | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| loop_sign | 1 | 1 | 1 | 1 | 1 | 0 | pending (ff_hot) |
+| power (mW) | <= 12 | 1.52 | | | | | met |
 | lor_trip (periods) | <= 8 | 5.20 | 5.02 | 7.41 | 3.49 | 5.10 | met |
 | lor_trip_floor, own (periods) | >= 3 | 4.88 | 4.69 | 6.92 | 3.30 | 4.79 | met |
-| refmon_cases rows, own (fbdead_quiet, fbdead_trip 8, fbdead_trip_late 9, sticky, clear, lor rows, forced_hold_gate, reset_on_ref) | as named | held | held | held | held | held | met |
-| logic_failures, logic_reset, lor_detect (periods) | 0, 0, <= 16 | 1, 0, 7.03 | | | | | see below |
+| lor_trip_high, own (periods) | 3..8 | 5.09 | 4.89 | 7.47 | 3.24 | 4.98 | met |
+| other refmon_cases rows, own (fbdead_quiet, fbdead_trip 8, fbdead_trip_late 9, sticky, clear, lor rows, forced_hold_gate, reset_on_ref) | as named | held | held | held | held | held | met |
+| logic_failures, logic_reset, lor_detect (periods) | 0, 0, <= 16 | 0, 0, 7.77 | | | | | met |
 | jitter, spur, lock_window, lock_window_floor, postdiv_pulse, flow_* | see the limits | not built yet | | | | | pending |
 
-(a) In the CI run bench osc stopped at ff_cold at its 12-minute time-out (now 40 minutes). These figures come from
-`signoff sim signoff/pll.toml osc --corner ff_cold` on the circuits of commit 92a47e9 (779 s of CPU).
+Both planted faults of this configuration were caught in that run (fault_heal_removed by `make heal-check`,
+fault_logic_lor_broken by row logic_failures).
 
-The loop figures come from bench loop's two runs. lock, lock_stays, static phase and the model comparison come
-from the settling run (transistor pfd, cp, lpf and bias with a behavioural ring and divider), and loop_count,
-loop_sign and power from the ten cycles with every block on transistors. At ss_cold, ff_cold and ff_hot the
-settling run stopped with a singular matrix, so the bench printed no figure there.
-
-In that run logic_failures read 1: the reference-loss case waited for the band search to count at band 4
-for N = 18, a band that the search no longer visits with the redesigned ring, so the case could not start. The
-case now stops the reference in the search's first count (band 8, N = 24), and bench logic gives failures 0,
-reset_unknown_outputs 0 and lor_ref_periods 7.85 (`signoff sim signoff/pll.toml logic --corner tt` on commit
-92a47e9). fault_logic_lor_broken failed in that run for the same reason (the row failed without the fault), and
-fault_heal_removed was caught.
-
-The lock transient below (phase error of each reference edge, and vctrl) is the whole transistor loop at tt on
-the first-cut circuits, from the CI run of commit eb25e2b, before the oscillator, monitor, counters and pump were
-redesigned. `make lock` on the final circuits had not finished after 95 CPU-minutes when this session ended.
+The loop figures come from bench loop's two runs: lock, lock_stays and the model comparison from the settling run
+(transistor pfd, cp, lpf and bias with a behavioural ring and divider), loop_count, loop_sign and power from ten
+reference cycles with every block on transistors, started in lock. The whole transistor loop (`make
+lock-corners`, on the circuits of commit 73e515b, which the commits up to af75f30 leave unchanged) locked at every
+corner in 0.07 to 0.25 us; its table is in the datasheet, and its transient at tt is below.
 
 ![lock at tt](doc/lock_tt.png)
 
 ## Simulation cost
 
-CPU time of each bench a corner, as each printed it (cpu_s) in the CI run of commit 8b466bf. The run took
-19,547 s of CPU (326 CPU-minutes) and 61 minutes of wall time on 8 cores, with `make lock` running beside it and,
-for its last 20 minutes, two runs of `make refmon-sweep`. This is twice the 160 CPU-minutes that CI must stay
-under (listed in `signoff/pending` as ci_budget), and on a machine of two cores it would not finish within CI's
-120 minutes.
+CPU time of each bench a corner, as each printed it (cpu_s), in the CI run of commit af75f30. That run took
+6,838 s of CPU (114 CPU-minutes, under CI's 160) and 18 minutes 47 s of wall time on 8 cores; on two cores it
+would take about an hour. CPU times on this machine move by 10 to 30 % with its load: the CI run of 8b466bf, made
+beside `make lock` and two sweeps, read about three times these figures for the same decks.
 
-| bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| osc | 438 s | 299 s | 270 s | stopped at its 12-minute time-out | 305 s |
-| div | 570 s | 573 s | 536 s | 608 s | 542 s |
-| model | 366 s | 377 s | 339 s | 540 s | 362 s |
-| loop | 998 s | stopped in the settling run | 960 s | stopped in the settling run | stopped in the settling run |
-| refmon | 328 s | 446 s | 414 s | 427 s | 850 s |
-| refmon_cases | 1,275 s | 1,334 s | 1,366 s | 1,426 s | 1,577 s |
-| logic (once) | 347 s | | | | |
-| fault_logic_lor_broken, fault_heal_removed (once) | 344 s of wall time together | | | | |
+| bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | plan's budget a corner |
+|---|---|---|---|---|---|---|
+| osc | 131 s | 126 s | 113 s | 150 s | 129 s | 120 s |
+| div | 194 s | 198 s | 185 s | 221 s | 209 s | 300 s |
+| model | 193 s | 201 s | 174 s | 224 s | 194 s | 180 s |
+| loop | 401 s | 405 s | 389 s | 493 s | 395 s | 480 s |
+| refmon (lor timer, 8 seeds) | 63 s | 77 s | 113 s | 80 s | 150 s | 180 s with refmon_cases |
+| refmon_cases | 263 s | 254 s | 282 s | 251 s | 268 s | |
+| logic (once) | 127 s | | | | | 600 s with the flow |
+| faults (fault_heal_removed, fault_logic_lor_broken, once) | 122 s of wall time together | | | | | |
 
-Outside CI: the whole transistor loop (`make lock`) costs about 12 s of CPU a nanosecond of circuit time, about
-85 CPU-minutes at tt, and the refmon sweep (`make refmon-sweep`) about 2,960 s of CPU a corner.
+Outside CI: the whole transistor loop (`make lock`, `make lock-corners`) costs 2,477 to 3,276 s of CPU a corner
+(run beside other work), and the F6 offset sweep (`make refmon-sweep`) about 2,960 s a corner.
 
 ## Set-up and the two commands
 
@@ -126,7 +116,7 @@ signoff's last line is its verdict, and only **SIGNOFF PASS** is signed off. SIG
 is on the pending list, which is not a sign-off.
 
 - `make lock` runs the main job: the whole transistor loop at tt from preset codes (0.42 us, all ten blocks on
-  transistors, about 85 CPU-minutes). It prints the lock time, power and the codes it preset, and writes the
+  transistors, about 45 CPU-minutes at tt). It prints the lock time, power and the codes it preset, and writes the
   lock-transient plot doc/lock_tt.png.
 - `make test` runs the tests of the project's own measurement code (tests/), prints `signoff/pending` (every row
   not met and every part not built yet, with its reason), then runs `signoff run signoff/pll.toml` on every core:

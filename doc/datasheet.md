@@ -369,65 +369,57 @@ Row postdiv_pulse, at every corner with mismatch, is not built yet (bench postdi
 
 ## Results
 
-Every row of the specification and the project's own rows, from the sign-off run in CI's script on a clean
-clone of commit 8b466bf (2026-12-21), on the schematics. A figure marked (a) and the logic bench's final figures
-come from the later single-bench runs named below the table. signoff/pending lists every row not met, with its
-reason.
+Every row of the specification and the project's own rows ("own"), from the sign-off run in CI's script on a clean
+clone of commit af75f30 (`bash .ci/run`, 2026-12-21), on the schematics with nominal devices and the named
+mismatch seeds where the bench runs them. The rows of benches osc, div, refmon, refmon_cases and logic are
+transistor (or RTL) figures; bw_low, bw_high, phase_margin, relock_step and relock_cold are the model's, from
+the blocks measured on transistors in the same run; lock, lock_stays, model_settle and model_peak come from the
+settling run, which has a behavioural ring and divider (below); loop_count, loop_sign and power from the whole
+loop on transistors. signoff/pending lists every row not met, with its reason.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| osc_low (GHz) | <= 3.0 | 2.04 | 1.76 | 1.70 | 2.52 (a) | 2.31 | met |
-| osc_high (GHz) | >= 6.0 | 7.77 | 6.70 | 6.97 | 7.95 (a) | 8.55 | met |
-| osc_overlap (%) | >= 10 | 79.9 | 68.0 | 59.1 | 88.1 (a) | 87.3 | met |
-| band_step, own (%) | <= 12 | 11.99 | 12.52 | 12.19 | 11.19 (a) | 11.34 | pending |
-| band_top_vmid, own (GHz) | >= 6.6 | 7.93 | 7.26 | 7.12 | 8.31 (a) | 8.01 | met |
-| band_bottom_vmid, own (GHz) | <= 2.7 | 2.12 | 1.70 | 1.77 | 2.49 (a) | 2.60 | met |
-| band_width, own (%) | >= 25 | 41.4 | 31.7 | 24.2 | 55.3 (a) | 51.2 | pending |
-| vco_duty_low, vco_duty_high, own (%) | 45..55 | 46.4..51.4 | 45.6..51.4 | 45.3..50.8 | 44.9..52.5 (a) | 46.9..51.3 | pending (vco_duty_low) |
-| band_code_rising, own | 1 | 1 | 1 | 1 | 1 (a) | 1 | met |
+| osc_low (GHz) | <= 3.0 | 2.05 | 1.77 | 1.71 | 2.55 | 2.32 | met |
+| osc_high (GHz) | >= 6.0 | 7.68 | 6.74 | 6.99 | 7.92 | 8.61 | met |
+| osc_overlap (%) | >= 10 | 83.1 | 70.4 | 63.0 | 89.2 | 89.0 | met |
+| band_step, own (%) | <= 12 | 10.44 | 12.85 | 12.61 | 10.14 | 9.84 | pending |
+| band_top_vmid, own (GHz) | >= 6.6 | 8.13 | 7.34 | 7.26 | 8.53 | 8.37 | met |
+| band_bottom_vmid, own (GHz) | <= 2.7 | 2.12 | 1.71 | 1.77 | 2.49 | 2.60 | met |
+| band_width, own (%) | >= 25 | 47.7 | 36.2 | 27.7 | 63.3 | 61.5 | met |
+| vco_duty_low, vco_duty_high, own (%) | 45..55 | 46.5..51.5 | 45.9..51.6 | 45.3..50.8 | 44.95..52.9 | 46.9..51.4 | pending (vco_duty_low) |
+| band_code_rising, own | 1 | 1 | 1 | 1 | 1 | 1 | met |
 | div_errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | div_low (GHz) | <= 0.4 | 0.4 | 0.4 | 0.4 | 0.4 | 0.4 | met |
-| div_high (GHz) | >= 6.6 | 11.12 | 9.53 | 8.89 | 12.50 | 12.32 | met |
+| div_high (GHz) | >= 6.6 | 11.12 | 9.52 | 8.88 | 12.49 | 12.32 | met |
 | div_reach (%) | >= 0 | 0 | 0 | 0 | 0 | 0 | met |
 | heal_repair, heal_flag, heal_false (own) | <= 2, 1, 0 | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | met |
-| bw_low (MHz) | >= 8 | 5.88 | 3.33 | 5.83 | 6.20 | 8.56 | pending |
-| bw_high (MHz) | <= 20 | 45.1 | 29.3 | 23.7 | 58.3 | 47.6 | pending |
-| phase_margin (deg) | >= 50 | 21.9 | 42.8 | 43.3 | 16.6 | 19.7 | pending |
-| relock_step (us) | <= 1 | 0.84 | 0.68 | 1.28 | 0.65 | 0.42 | pending (ss_hot) |
-| relock_cold (us) | <= 5 | 2.35 | 2.66 | 2.66 | 2.09 | 2.47 | met |
+| bw_low (MHz) | >= 8 | 6.11 | 4.28 | 5.60 | 6.19 | 9.09 | pending |
+| bw_high (MHz) | <= 20 | 48.8 | 31.2 | 26.6 | 56.2 | 50.4 | pending |
+| phase_margin (deg) | >= 50 | 17.2 | 40.4 | 38.8 | 18.8 | 16.4 | pending |
+| relock_step (us) | <= 1 | 0.84 | 0.90 | 1.21 | 0.68 | 0.70 | pending (ss_hot) |
+| relock_cold (us) | <= 5 | 2.43 | 2.33 | 2.58 | 2.14 | 2.27 | met |
 | cp_leakage, own (% of Icp) | <= 0.5 | 0.0002 | 0.0002 | 0.0001 | 0.0002 | 0.0003 | met |
-| lock (us) | <= 1 | 0.085 | no figure | 0.021 | no figure | no figure | pending |
-| lock_typical (us) | <= 1 | 0.085 | | | | | met |
-| lock_stays, own | 1 | 1 | no figure | 1 | no figure | no figure | pending |
-| model_settle (%) | <= 20 | 25.0 | no figure | 33.3 | no figure | no figure | pending |
-| model_peak (%) | <= 20 | 12.8 | no figure | 3.6 | no figure | no figure | pending |
-| loop_count | 0 | 0 | no figure | 0 | no figure | no figure | pending |
-| loop_sign | 1 | 0 | no figure | 0 | no figure | no figure | pending |
-| power (mW) | <= 12 | 1.47 | | | | | met |
+| lock (us) | <= 1 | 0.101 | 0.105 | 0.065 | 0.049 | 0.041 | met |
+| lock_typical (us) | <= 1 | 0.101 | | | | | met |
+| lock_stays, own | 1 | 1 | 1 | 1 | 1 | 1 | met |
+| model_settle (%) | <= 20 | 10.0 | 21.4 | 82.4 | 59.4 | 10.3 | pending |
+| model_peak (%) | <= 20 | 26.4 | 28.3 | 34.8 | 16.5 | 15.4 | pending |
+| loop_count | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| loop_sign | 1 | 1 | 1 | 1 | 1 | 0 | pending (ff_hot) |
+| power (mW) | <= 12 | 1.52 | | | | | met |
 | lor_trip (periods) | <= 8 | 5.20 | 5.02 | 7.41 | 3.49 | 5.10 | met |
 | lor_trip_floor, own (periods) | >= 3 | 4.88 | 4.69 | 6.92 | 3.30 | 4.79 | met |
-| refmon_cases rows, own (fbdead_quiet, fbdead_trip 8, fbdead_trip_late 9, sticky, clear, lor rows, forced_hold_gate, reset_on_ref) | as named | held | held | held | held | held | met |
-| logic_failures, logic_reset, lor_detect (periods) | 0, 0, <= 16 | 1, 0, 7.03 | | | | | see below |
+| lor_trip_high, own (periods) | 3..8 | 5.09 | 4.89 | 7.47 | 3.24 | 4.98 | met |
+| other refmon_cases rows, own (fbdead_quiet, fbdead_trip 8, fbdead_trip_late 9, sticky, clear, lor rows, forced_hold_gate, reset_on_ref) | as named | held | held | held | held | held | met |
+| logic_failures, logic_reset, lor_detect (periods) | 0, 0, <= 16 | 0, 0, 7.77 | | | | | met |
 | jitter, spur, lock_window, lock_window_floor, postdiv_pulse, flow_* | see the limits | not built yet | | | | | pending |
 
-(a) In the CI run bench osc stopped at ff_cold at its 12-minute time-out (now 40 minutes). These figures come from
-`signoff sim signoff/pll.toml osc --corner ff_cold` on the circuits of commit 92a47e9 (779 s of CPU).
-
-The loop figures come from bench loop's two runs. lock, lock_stays, static phase and the model comparison come
-from the settling run (transistor pfd, cp, lpf and bias with a behavioural ring and divider), and loop_count,
-loop_sign and power from the ten cycles with every block on transistors. At ss_cold, ff_cold and ff_hot the
-settling run stopped with a singular matrix, so the bench printed no figure there.
-
-In that run logic_failures read 1: the reference-loss case waited for the band search to count at band 4
-for N = 18, a band that the search no longer visits with the redesigned ring, so the case could not start. The
-case now stops the reference in the search's first count (band 8, N = 24), and bench logic gives failures 0,
-reset_unknown_outputs 0 and lor_ref_periods 7.85 (`signoff sim signoff/pll.toml logic --corner tt` on commit
-92a47e9). fault_logic_lor_broken failed in that run for the same reason (the row failed without the fault), and
-fault_heal_removed was caught.
+Both planted faults of this configuration were caught in that run: fault_heal_removed (`make heal-check`) and
+fault_logic_lor_broken (row logic_failures).
 
 ## The loop on transistors
 
-The whole transistor loop costs about 12 s of CPU a nanosecond of circuit time (about 85 CPU-minutes for 0.42 us
+The whole transistor loop costs about 6 s of CPU a nanosecond of circuit time (about 45 CPU-minutes for 0.42 us
 at tt), so CI runs the specification's two runs in its place (bench loop), and the whole loop runs outside CI
 (`make lock` at tt, `make lock-corners` at every corner).
 
@@ -441,27 +433,32 @@ at tt), so CI runs the specification's two runs in its place (bench loop), and t
   cycles and 30 ps late for five. They print count_errors (fb periods whose oscillator count is not 24), sign_ok
   (vctrl moves to cancel each offset) and power_mw (all of vdd over the ten cycles, /1 into 50 fF).
 
-Figures of the CI run of commit 8b466bf (bench loop, schematics, nominal devices):
+The settling run holds every node to ground through 1 GOhm (rshunt) and starts the PFD idle with upb and dnb at
+vdd: without them the pfd, cp and bias have no operating point at the cold corners. The transistor cycles start
+quiet (supplies, fb's output stage and hold set by .ic, the band plates and ring nodes at their running levels);
+the reference copies fb until it is armed, so every early fb edge is paired, and a 5 ns run of the ring on its
+real loads corrects the 6.0 GHz vctrl before the cycles.
 
-| figure | tt | ss_hot | run |
-|---|---|---|---|
-| preset band (f at vmid), icp | 11 (5.78 GHz), 111 | 13 (5.99 GHz), 100 | the bench's own band and table reads |
-| lock_us, lock_held, static phase | 0.085 us, 1, 4.6 ps | 0.021 us, 1, 2.2 ps | settling run |
-| settling to 20 ps after the 200 ps step: transistors, model | 16 ns, 12 ns | 12 ns, 8 ns | settling run |
-| peak error after the step: transistors, model | 37.7 ps, 42.6 ps | 18.0 ps, 17.3 ps | settling run |
-| oscillator count of each fb period | 24 in every period | 24 in every period | transistor cycles |
-| ref ahead of fb, early and late halves | 233 ps, 628 ps | 242 ps, 341 ps | transistor cycles |
-| vctrl change, early and late halves | -2.05 mV, -0.92 mV | -1.00 mV, -0.78 mV | transistor cycles |
-| power, /1 into 50 fF | 1.47 mW | 1.23 mW | transistor cycles |
+Figures of the CI run of commit af75f30 (bench loop, schematics, nominal devices):
 
-At ss_cold, ff_cold and ff_hot the settling run stopped (an ngspice error at ss_cold, a singular matrix at ff_cold
-and ff_hot), so the bench gave no loop figure there.
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | run |
+|---|---|---|---|---|---|---|
+| preset band (f at vmid), icp | 11 (5.78 GHz), 111 | 13 (6.05 GHz), 100 | 13 (6.03 GHz), 100 | 10 (5.83 GHz), 101 | 10 (5.91 GHz), 101 | the bench's band search and table read |
+| 6.0 GHz vctrl (V), Kvco (GHz/V) | 0.368, 12.3 | 0.327, 6.38 | 0.330, 6.30 | 0.378, 18.9 | 0.376, 13.9 | settling run's band curve |
+| lock (us), static phase (ps) | 0.101, 10.6 | 0.105, 1.8 | 0.065, -7.1 | 0.049, 0.2 | 0.041, 1.3 | settling run |
+| settling to 20 ps after the 200 ps step (ns): transistors, model | 16.5, 14.9 | 116.3, 91.5 | 118.7, 20.9 | 28.2, 11.5 | 15.0, 13.5 | settling run |
+| peak error after the step (ps): transistors, model | 20.6, 26.1 | 36.8, 26.4 | 28.7, 18.7 | 26.0, 21.7 | 25.6, 29.5 | settling run |
+| oscillator count of each fb period | 24 | 24 | 24 | 24 | 24 | transistor cycles |
+| t_fb - t_ref, first edge of the early and late halves (ps) | 39.8, -60.8 | 33.0, -50.2 | 24.7, -69.6 | 40.2, -61.1 | 30.4, -67.5 | transistor cycles |
+| vctrl change over the early and late halves (mV) | +0.18, -0.37 | +0.24, -0.31 | +0.10, -0.49 | +0.25, -0.30 | -0.02, -0.44 | transistor cycles |
+| power, /1 into 50 fF (mW) | 1.52 | 1.21 | 1.24 | 1.76 | 1.91 | transistor cycles |
 
-The settling times are read at reference edges, 4 ns apart, so one edge is 25 to 33 % of a 12 to 16 ns settling
-time: the model_settle figure cannot resolve the 20 % that the row asks for until the settling is read between
-edges. The transistor cycles do not start in lock: the ring ran at 5.85 GHz at tt against the 6.0 GHz that the tune
-run gave for the same vctrl, so the reference led fb by hundreds of ps instead of 30 ps, and vctrl fell where it
-should have risen. Row loop_sign is pending with that cause not found.
+The settling time is read where the error's envelope enters the 20 ps band, interpolated between reference edges
+the same way for the model and the transistors. Where the peak error after the step sits near 20 ps (ss_hot,
+ff_cold), one side settles on its first approach and the other only after its overshoot, and model_settle misses
+by far more than the loops differ; model_peak misses at tt, ss_cold and ss_hot, the model's overshoot differing
+from the transistors' by 15 to 35 % (cause not found). At ff_hot the loop is underdamped: the early half's vctrl
+change is within 0.04 mV of zero and changed sign between runs, so loop_sign reads 0 there.
 
 The whole transistor loop at every corner (`make -j5 lock-corners`, 0.42 us from preset codes, every block on
 transistors, nominal devices, N = 24 at 6.0 GHz) ran on the circuits of commit 73e515b, started 2026-12-21 04:06 UTC,

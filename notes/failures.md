@@ -307,3 +307,11 @@ the bias held.
 
 ## bias: the seeds' DC sweep gave a singular matrix from vctrl = 0
 Seen for seed 202. Fix: the sweep covers only the points' range; the 1 mV retry serves the rest.
+
+## loop bench: loop_sign at ff_hot reads the filter's charge after the loop has settled (pending)
+Seen (CI run of af75f30): vctrl's settled change over the early half -0.02 mV at ff_hot, where it should be
+positive. Cause: sign_ok compares the filter's settled charge, (C1 v(nz) + C2 vctrl)/(C1 + C2), before and after
+each half of five cycles; a type-II loop returns that charge to its old value once it has cancelled a phase offset,
+and at ff_hot it does so within the early half (the late half's first error reads -67.5 ps against the -30 ps of
+no correction). At the slower corners the loop is still moving after five cycles, so the flag reads 1 there. Not
+mended yet: the reading should follow the phase the ring gains over each half.
