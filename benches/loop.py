@@ -93,12 +93,22 @@ def count_errors(counts, n=N):
     return sum(1 for c in counts if c != n)
 
 
-def sign_ok(dv_early, dv_late, kvco):
-    """1 when vctrl moved to cancel both offsets: an early reference speeds the ring, a late one slows it."""
-    if not all(math.isfinite(x) for x in (dv_early, dv_late, kvco)) or kvco == 0:
-        raise MeasureError("sign check: a vctrl move or the oscillator gain is missing")
-    faster = math.copysign(1.0, kvco)
-    return int(dv_early * faster > 0 and dv_late * faster < 0)
+def sign_ok(errors, half, cycles=CYCLES):
+    """1 when vctrl moved the ring to cancel both offsets, read from the phase it gained in each half.
+
+    errors: t_fb - t_ref at the reference's edges 0..cycles, the reference early (fb behind, errors > 0) at
+    edges 1..half and late at edges half+1..cycles. Between two edges of one half the reference's offset is
+    the same and the divider's count is N (row loop_count), so a change of t_fb - t_ref is the phase that the
+    ring gained through vctrl: it must fall over the early half (the ring sped up) and rise over the late half.
+    The filter's settled charge cannot tell this, since a type-II loop returns it to its old value once the
+    offset is cancelled."""
+    errors = np.asarray(errors, float)
+    if errors.ndim != 1 or errors.size < cycles + 1 or not 1 < half < cycles - 1:
+        raise MeasureError(f"sign check: {errors.size} phase errors for {cycles} cycles split at {half}")
+    if not np.all(np.isfinite(errors[1:cycles + 1])):
+        raise MeasureError("sign check: a reference edge has no fb edge within reach")
+    gain_early, gain_late = errors[1] - errors[half], errors[half + 1] - errors[cycles]
+    return int(gain_early > 0 and gain_late < 0)
 
 
 def power_mw(t, i_supply, vdd, t0, t1):
@@ -621,21 +631,21 @@ def cycles_run(bench, band, icp, fit):
         break
     nodes = len(lpf_nodes())
     values = model_fit.filter_values(bench.kr, bench.kc)
-    figures = cycles_figures(bench.dir / "cycles.dat", bench.vdd, kvco, values["C1"], values["C2"], nodes)
+    figures = cycles_figures(bench.dir / "cycles.dat", bench.vdd, values["C1"], values["C2"], nodes)
     figures.update({"cycles_tune_v6_v": v_tune, "cycles_ring_ghz": f_ring / 1e9, "cycles_v6_v": v6,
                     "cycles_kvco_ghz_per_v": kvco / 1e9, "cycles_step_ps": step * 1e12})
     return figures
 
 
-def cycles_figures(path, vdd, kvco, c1, c2, nodes=1):
+def cycles_figures(path, vdd, c1, c2, nodes=1):
     """The transistor cycles' figures from their ngspice table."""
-    return analyse_cycles(measure.load_table(path, 2 * (8 + nodes)), vdd, kvco, c1, c2, nodes)
+    return analyse_cycles(measure.load_table(path, 2 * (8 + nodes)), vdd, c1, c2, nodes)
 
 
 PAIR_REACH = 0.1e-9          # a reference copy follows its fb edge through the kit driver within this
 
 
-def analyse_cycles(table, vdd, kvco, c1, c2, nodes=1):
+def analyse_cycles(table, vdd, c1, c2, nodes=1):
     """count_errors, sign_ok, power_mw and the run's own figures from the cycles table:
     t, ref, fb, osc, vctrl, the filter's inner nodes, i(vsup), rstb_a, hold, rph (value columns at odd
     indices; rph is the reference's phase in periods, 0 until its cycles start)."""
@@ -672,11 +682,13 @@ def analyse_cycles(table, vdd, kvco, c1, c2, nodes=1):
     before = [ref[k] - 0.3e-9 for k in (1, half + 1)] + [ref[CYCLES] + 0.5e-9]
     dv_early, dv_late = settled(before[1]) - settled(before[0]), settled(before[2]) - settled(before[1])
     f_osc = (np.searchsorted(osc, fb[CYCLES]) - np.searchsorted(osc, fb[0])) / (fb[CYCLES] - fb[0])
-    return {"count_errors": count_errors(counts), "sign_ok": sign_ok(dv_early, dv_late, kvco),
+    return {"count_errors": count_errors(counts), "sign_ok": sign_ok(errors, half),
             "power_mw": power_mw(t, table[:, supply], vdd, ref[0], ref[CYCLES]),
             "cycles_osc_counts_min": min(counts), "cycles_osc_counts_max": max(counts),
             "cycles_offset_early_ps": float(errors[1]) * 1e12, "cycles_offset_late_ps": float(errors[half + 1]) * 1e12,
             "cycles_dv_early_mv": dv_early * 1e3, "cycles_dv_late_mv": dv_late * 1e3,
+            "cycles_gain_early_ps": float(errors[1] - errors[half]) * 1e12,
+            "cycles_gain_late_ps": float(errors[half + 1] - errors[CYCLES]) * 1e12,
             "cycles_f_osc_ghz": f_osc / 1e9}
 
 

@@ -48,27 +48,46 @@ def test_counts_need_two_fb_edges():
         loop.count_errors([], 24)
 
 
-# correction sign
+# correction sign, from the phase the ring gains in each half
+CANCELS = [0.0, 30, 18, 9, 4, 1, -61, -40, -22, -10, -3]      # ps: early half falls, late half rises
+
+
+def ps(values):
+    return np.array(values, float) * 1e-12
+
+
 def test_sign_right_both_ways():
-    assert loop.sign_ok(+1e-3, -1e-3, 4e9) == 1
+    assert loop.sign_ok(ps(CANCELS), 5) == 1
+
+
+def test_sign_of_a_loop_that_overshoots_within_the_half():
+    # the early offset cancelled in one edge and overshot: what the ff_hot cycles showed
+    assert loop.sign_ok(ps([0.0, 30.4, -0.5, -16.6, -14.5, -9.2, -67.4, -19.9, 4.6, 3.0, -3.5]), 5) == 1
 
 
 def test_sign_swapped_or_one_sided_fails():
-    assert loop.sign_ok(-1e-3, +1e-3, 4e9) == 0
-    assert loop.sign_ok(+1e-3, +1e-3, 4e9) == 0
-    assert loop.sign_ok(-1e-3, -1e-3, 4e9) == 0
+    away = [0.0, 30, 42, 54, 66, 78, -61, -75, -90, -105, -120]        # the loop moves fb away both times
+    assert loop.sign_ok(ps(away), 5) == 0
+    drift = [0.0, 30, 31, 32, 33, 34, -26, -25, -24, -23, -22]       # a dead loop, the ring a little slow
+    assert loop.sign_ok(ps(drift), 5) == 0
+    flat = [0.0, 30, 30, 30, 30, 30, -30, -30, -30, -30, -30]
+    assert loop.sign_ok(ps(flat), 5) == 0
 
 
-def test_sign_follows_the_oscillator_gain():
-    assert loop.sign_ok(-1e-3, +1e-3, -4e9) == 1
-    assert loop.sign_ok(+1e-3, -1e-3, -4e9) == 0
+def test_sign_reads_the_halves_where_they_are():
+    # the halves swapped (late first) must not pass as a right loop
+    assert loop.sign_ok(ps([0.0, -61, -40, -22, -10, -3, 30, 18, 9, 4, 1]), 5) == 0
 
 
 def test_sign_without_a_figure_fails():
+    errors = ps(CANCELS)
+    errors[3] = math.nan
     with pytest.raises(measure.MeasureError):
-        loop.sign_ok(math.nan, -1e-3, 4e9)
+        loop.sign_ok(errors, 5)
     with pytest.raises(measure.MeasureError):
-        loop.sign_ok(1e-3, -1e-3, 0.0)
+        loop.sign_ok(ps(CANCELS[:8]), 5)
+    with pytest.raises(measure.MeasureError):
+        loop.sign_ok(ps(CANCELS), 0)
 
 
 # power from the supply current
@@ -192,14 +211,15 @@ def test_curve_table_holds_the_ends_and_divides_by_n():
 
 
 # the transistor cycles' table
-def cycles_table(early=+1, late=-1, n_list=None, current=-5e-3, vdd=0.7, copies=(), unpaired=()):
+def cycles_table(early=+1, late=-1, n_list=None, current=-5e-3, vdd=0.7, copies=(), unpaired=(), errors_ps=None):
     """ref, fb, osc as square waves; the filter's capacitor moving by early/late mV a half; i(vsup); the
     reference's phase. Before the reference's cycles fb pulses at `copies` (each copied onto ref 15 ps later)
     and at `unpaired` (not copied)."""
     n_list = n_list or [24] * 11
     t = np.arange(0, 50e-9, 1e-12)
     osc_edges, fb_edges = divider(n_list, t0=6e-9)
-    ref_edges = fb_edges - 30e-12
+    errors_ps = CANCELS if errors_ps is None else errors_ps
+    ref_edges = fb_edges[:11] - ps(errors_ps)
 
     def square(edges, high):
         v = np.zeros_like(t)
@@ -223,7 +243,7 @@ def cycles_table(early=+1, late=-1, n_list=None, current=-5e-3, vdd=0.7, copies=
 
 
 def test_cycles_of_a_right_loop():
-    figures = loop.analyse_cycles(cycles_table(), 0.7, 4e9, 10e-12, 0.3e-12)
+    figures = loop.analyse_cycles(cycles_table(), 0.7, 10e-12, 0.3e-12)
     assert figures["count_errors"] == 0
     assert figures["sign_ok"] == 1
     assert figures["power_mw"] == pytest.approx(3.5, rel=1e-6)
@@ -231,38 +251,39 @@ def test_cycles_of_a_right_loop():
 
 
 def test_cycles_catch_a_wrong_count_and_a_wrong_sign():
-    figures = loop.analyse_cycles(cycles_table(early=-1, late=+1, n_list=[24, 24, 25] + [24] * 8), 0.7, 4e9,
-                                 10e-12, 0.3e-12)
+    away = [0.0, 30, 42, 54, 66, 78, -61, -75, -90, -105, -120]       # fb moved away from the reference
+    figures = loop.analyse_cycles(cycles_table(early=-1, late=+1, n_list=[24, 24, 25] + [24] * 8, errors_ps=away),
+                                  0.7, 10e-12, 0.3e-12)
     assert figures["count_errors"] == 1
     assert figures["sign_ok"] == 0
 
 
 def test_cycles_table_garbled_or_missing_fails():
     with pytest.raises(measure.MeasureError):
-        loop.cycles_figures(CASES / "loop_cycles_garbled.dat", 0.7, 4e9, 10e-12, 0.3e-12)
+        loop.cycles_figures(CASES / "loop_cycles_garbled.dat", 0.7, 10e-12, 0.3e-12)
     with pytest.raises(measure.MeasureError):
-        loop.cycles_figures(CASES / "no_such_cycles.dat", 0.7, 4e9, 10e-12, 0.3e-12)
+        loop.cycles_figures(CASES / "no_such_cycles.dat", 0.7, 10e-12, 0.3e-12)
 
 
 def test_cycles_take_the_reference_from_its_phase_and_need_early_fb_edges_paired():
-    paired = loop.analyse_cycles(cycles_table(copies=[1.2e-9, 3.2e-9]), 0.7, 4e9, 10e-12, 0.3e-12)
+    paired = loop.analyse_cycles(cycles_table(copies=[1.2e-9, 3.2e-9]), 0.7, 10e-12, 0.3e-12)
     assert paired["count_errors"] == 0 and paired["sign_ok"] == 1
     assert paired["cycles_offset_early_ps"] == pytest.approx(30, abs=1)
     with pytest.raises(measure.MeasureError):
-        loop.analyse_cycles(cycles_table(copies=[1.2e-9], unpaired=[3.2e-9]), 0.7, 4e9, 10e-12, 0.3e-12)
+        loop.analyse_cycles(cycles_table(copies=[1.2e-9], unpaired=[3.2e-9]), 0.7, 10e-12, 0.3e-12)
 
 
 def test_cycles_with_the_pump_held_fail():
     table = cycles_table()
     table[30000:30100, 15] = 0.7                 # hold high for 0.1 ns at 30 ns
     with pytest.raises(measure.MeasureError):
-        loop.analyse_cycles(table, 0.7, 4e9, 10e-12, 0.3e-12)
+        loop.analyse_cycles(table, 0.7, 10e-12, 0.3e-12)
 
 
 def test_cycles_table_with_too_few_edges_fails():
     table = cycles_table()[: 24000]
     with pytest.raises(measure.MeasureError):
-        loop.analyse_cycles(table, 0.7, 4e9, 10e-12, 0.3e-12)
+        loop.analyse_cycles(table, 0.7, 10e-12, 0.3e-12)
 
 
 # the transistor cycles' start

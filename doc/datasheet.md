@@ -450,15 +450,21 @@ Figures of the CI run of commit af75f30 (bench loop, schematics, nominal devices
 | peak error after the step (ps): transistors, model | 20.6, 26.1 | 36.8, 26.4 | 28.7, 18.7 | 26.0, 21.7 | 25.6, 29.5 | settling run |
 | oscillator count of each fb period | 24 | 24 | 24 | 24 | 24 | transistor cycles |
 | t_fb - t_ref, first edge of the early and late halves (ps) | 39.8, -60.8 | 33.0, -50.2 | 24.7, -69.6 | 40.2, -61.1 | 30.4, -67.5 | transistor cycles |
-| vctrl change over the early and late halves (mV) | +0.18, -0.37 | +0.24, -0.31 | +0.10, -0.49 | +0.25, -0.30 | -0.02, -0.44 | transistor cycles |
+| filter's settled charge, change over the early and late halves (mV) | +0.18, -0.37 | +0.24, -0.31 | +0.10, -0.49 | +0.25, -0.30 | -0.02, -0.44 | transistor cycles |
+| phase gained through vctrl over the early and late halves (ps) | 43.0, -68.3 | 20.1, -47.6 | 30.1, -45.9 | 41.8, -64.5 | 39.6, -63.9 | transistor cycles (a) |
 | power, /1 into 50 fF (mW) | 1.52 | 1.21 | 1.24 | 1.76 | 1.91 | transistor cycles |
 
 The settling time is read where the error's envelope enters the 20 ps band, interpolated between reference edges
 the same way for the model and the transistors. Where the peak error after the step sits near 20 ps (ss_hot,
 ff_cold), one side settles on its first approach and the other only after its overshoot, and model_settle misses
 by far more than the loops differ; model_peak misses at tt, ss_cold and ss_hot, the model's overshoot differing
-from the transistors' by 15 to 35 % (cause not found). At ff_hot the loop is underdamped: the early half's vctrl
-change is within 0.04 mV of zero and changed sign between runs, so loop_sign reads 0 there.
+from the transistors' by 15 to 35 % (cause not found). loop_sign reads the phase that the ring gained through
+vctrl in each half (the change of t_fb - t_ref from the half's first edge to its last): the filter's settled
+charge cannot tell it, since a type-II loop returns that charge to its old value once the offset is cancelled, as
+at ff_hot, where the loop cancels the early offset within one edge.
+
+(a) Read from that run's cycles table with the reading of commit following af75f30 (benches/loop.py sign_ok); the
+run itself printed loop_sign from the settled charge: 1 at tt, ss_cold, ss_hot and ff_cold, 0 at ff_hot.
 
 The whole transistor loop at every corner (`make -j5 lock-corners`, 0.42 us from preset codes, every block on
 transistors, nominal devices, N = 24 at 6.0 GHz) ran on the circuits of commit 73e515b, started 2026-12-21 04:06 UTC,

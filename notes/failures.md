@@ -308,10 +308,12 @@ the bias held.
 ## bias: the seeds' DC sweep gave a singular matrix from vctrl = 0
 Seen for seed 202. Fix: the sweep covers only the points' range; the 1 mV retry serves the rest.
 
-## loop bench: loop_sign at ff_hot reads the filter's charge after the loop has settled (pending)
+## loop bench: loop_sign at ff_hot read the filter's charge after the loop had settled
 Seen (CI run of af75f30): vctrl's settled change over the early half -0.02 mV at ff_hot, where it should be
-positive. Cause: sign_ok compares the filter's settled charge, (C1 v(nz) + C2 vctrl)/(C1 + C2), before and after
+positive. Cause: sign_ok compared the filter's settled charge, (C1 v(nz) + C2 vctrl)/(C1 + C2), before and after
 each half of five cycles; a type-II loop returns that charge to its old value once it has cancelled a phase offset,
-and at ff_hot it does so within the early half (the late half's first error reads -67.5 ps against the -30 ps of
-no correction). At the slower corners the loop is still moving after five cycles, so the flag reads 1 there. Not
-mended yet: the reading should follow the phase the ring gains over each half.
+and at ff_hot it did so within the early half (the late half's first error read -67.5 ps against the -30 ps of
+no correction). Fix: the flag reads the phase the ring gained through vctrl in each half, the change of
+t_fb - t_ref between the first and last edges of the half (the reference's offset and the divider's count are the
+same across them). On the cycles of that CI run: early 20.1..43.0 ps gained, late -45.9..-68.3 ps, 1 at every
+corner; the settled-charge changes stay printed (cycles_dv_early_mv, cycles_dv_late_mv).
