@@ -65,7 +65,7 @@ the list. A row not met or not built stands in `signoff/pending` with its reason
 | model_settle (%) | <= 20 | 10.0 | 21.4 | 82.4 | 59.4 | 10.3 | pending |
 | model_peak (%) | <= 20 | 26.4 | 28.3 | 34.8 | 16.5 | 15.4 | pending |
 | loop_count | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| loop_sign | 1 | 1 | 1 | 1 | 1 | 0 | pending (ff_hot) |
+| loop_sign | 1 | 1 | 1 | 1 | 1 | 1 (b) | met |
 | power (mW) | <= 12 | 1.52 | | | | | met |
 | lor_trip (periods) | <= 8 | 5.20 | 5.02 | 7.41 | 3.49 | 5.10 | met |
 | lor_trip_floor, own (periods) | >= 3 | 4.88 | 4.69 | 6.92 | 3.30 | 4.79 | met |
@@ -76,6 +76,12 @@ the list. A row not met or not built stands in `signoff/pending` with its reason
 
 Both planted faults of this configuration were caught in that run (fault_heal_removed by `make heal-check`,
 fault_logic_lor_broken by row logic_failures).
+
+(b) In the run of af75f30 loop_sign read 0 at ff_hot: it read the filter's settled charge, which a type-II loop
+returns to its old value once it has cancelled an offset. Commit 67e595f reads the phase the ring gains through
+vctrl in each half instead, and CI's script on a clean clone of 67e595f gave SIGNOFF OPEN (exit 0), every other
+figure equal to the table's, loop_sign 1 at every corner (7,531 s of CPU and 28 minutes of wall time, with two
+design runs beside it).
 
 The loop figures come from bench loop's two runs: lock, lock_stays and the model comparison from the settling run
 (transistor pfd, cp, lpf and bias with a behavioural ring and divider), loop_count, loop_sign and power from ten

@@ -405,7 +405,7 @@ loop on transistors. signoff/pending lists every row not met, with its reason.
 | model_settle (%) | <= 20 | 10.0 | 21.4 | 82.4 | 59.4 | 10.3 | pending |
 | model_peak (%) | <= 20 | 26.4 | 28.3 | 34.8 | 16.5 | 15.4 | pending |
 | loop_count | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| loop_sign | 1 | 1 | 1 | 1 | 1 | 0 | pending (ff_hot) |
+| loop_sign | 1 | 1 | 1 | 1 | 1 | 1 (b) | met |
 | power (mW) | <= 12 | 1.52 | | | | | met |
 | lor_trip (periods) | <= 8 | 5.20 | 5.02 | 7.41 | 3.49 | 5.10 | met |
 | lor_trip_floor, own (periods) | >= 3 | 4.88 | 4.69 | 6.92 | 3.30 | 4.79 | met |
@@ -416,6 +416,9 @@ loop on transistors. signoff/pending lists every row not met, with its reason.
 
 Both planted faults of this configuration were caught in that run: fault_heal_removed (`make heal-check`) and
 fault_logic_lor_broken (row logic_failures).
+
+(b) From the CI run of commit 67e595f (SIGNOFF OPEN), which reads loop_sign from the phase the ring gains in each
+half; the run of af75f30 read the filter's settled charge and gave 0 at ff_hot (section "The loop on transistors").
 
 ## The loop on transistors
 
@@ -463,8 +466,8 @@ vctrl in each half (the change of t_fb - t_ref from the half's first edge to its
 charge cannot tell it, since a type-II loop returns that charge to its old value once the offset is cancelled, as
 at ff_hot, where the loop cancels the early offset within one edge.
 
-(a) Read from that run's cycles table with the reading of commit following af75f30 (benches/loop.py sign_ok); the
-run itself printed loop_sign from the settled charge: 1 at tt, ss_cold, ss_hot and ff_cold, 0 at ff_hot.
+(a) From the CI run of commit 67e595f, which reads loop_sign this way (1 at every corner) and gave every other
+figure of this table unchanged; the run of af75f30 read the settled charge and gave loop_sign 0 at ff_hot.
 
 The whole transistor loop at every corner (`make -j5 lock-corners`, 0.42 us from preset codes, every block on
 transistors, nominal devices, N = 24 at 6.0 GHz) ran on the circuits of commit 73e515b, started 2026-12-21 04:06 UTC,
