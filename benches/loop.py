@@ -148,6 +148,38 @@ def step_trace(ref_edges, errors, t_step):
     return ref_edges[after] - ref_edges[after][0], err, static
 
 
+def model_settling(params, band, icp, settle):
+    """The model's settling run from the transistor run's own start: its first reference edge and fb's lag
+    behind it at the PFD, vctrl at vmid, the same step time; its trace taken as step_trace takes the
+    transistors', and as many edges after the step. The loop is still settling from its lock when the step comes
+    (settling run of 67e595f at ss_hot: still rising 0.3 ps an edge, -4.5 ps at the step), and both traces carry
+    that tail."""
+    ref, errors = np.asarray(settle["ref"], float), np.asarray(settle["errors"], float)
+    if ref.size == 0 or not math.isfinite(errors[0]):
+        raise MeasureError("model: the settling run's first reference edge has no fb edge beside it")
+    count = len(settle["t"])
+    ref_m, err_m = pll.settling_run(params, band, icp, ref[0], errors[0], settle["t_step"], count, STEP)
+    t, err, static = step_trace(ref_m, err_m, settle["t_step"])
+    lock_us, _ = lock_figures(ref_m, err_m, 0.0, settle["t_step"])
+    return dict(t=t[:count], err=err[:count], static=static, lock_us=lock_us)
+
+
+def step_figures(t_tr, err_tr, t_mod, err_mod, tol=SETTLE_TOL):
+    """Settling time to tol and peak error of both step traces, and their disagreements. Both traces come from
+    one definition (step_trace), so a first error of the other sign is a fault, never a sign to flip."""
+    if len(t_tr) == 0 or len(t_mod) == 0:
+        raise MeasureError("step: an empty trace")
+    if err_tr[0] * err_mod[0] <= 0:
+        raise MeasureError(f"step: the transistors' first error {err_tr[0] * 1e12:.1f} ps and the model's "
+                           f"{err_mod[0] * 1e12:.1f} ps are not of one sign")
+    settle_tr, peak_tr = pll.settling_time(t_tr, err_tr, tol), pll.peak_error(t_tr, err_tr)
+    settle_mod, peak_mod = pll.settling_time(t_mod, err_mod, tol), pll.peak_error(t_mod, err_mod)
+    return {"settling_settle_ns": settle_tr * 1e9, "model_settle_ns": settle_mod * 1e9,
+            "settling_peak_ps": peak_tr * 1e12, "model_peak_ps": peak_mod * 1e12,
+            "settle_err_pct": disagreement_pct(settle_mod, settle_tr),
+            "peak_err_pct": disagreement_pct(peak_mod, peak_tr)}
+
+
 def disagreement_pct(model, transistors):
     """100 |model - transistors| / transistors."""
     if not (math.isfinite(model) and math.isfinite(transistors)) or transistors == 0:
@@ -711,18 +743,11 @@ def bench_loop():
                    "v6_v": fit["v6"], "kvco_ghz_per_v": fit["kvco"] / 1e9,
                    "lock_us": settle["lock_us"], "lock_held": settle["lock_held"],
                    "static_phase_ps": settle["static"] * 1e12, "settling_step_at_us": settle["t_step"] * 1e6}
-        bench.say("model: step response with this run's parameters")
+        bench.say("model: the settling run with this run's parameters, from the same start")
         params = model_params(bench, blocks, band, fit, f_vmid, rails, settle["t_reset"])
-        # the model's record as long as the transistors', so that both settle "to the end" of the same span
-        t_model, err_model = pll.step_response(params, band, icp, step=STEP, cycles=len(settle["t"]))
-        sign = -1.0 if settle["err"][0] * err_model[0] < 0 else 1.0
-        settle_tr = pll.settling_time(settle["t"], sign * settle["err"], SETTLE_TOL)
-        peak_tr = pll.peak_error(settle["t"], sign * settle["err"])
-        settle_mod, peak_mod = pll.settling_time(t_model, err_model, SETTLE_TOL), pll.peak_error(t_model, err_model)
-        figures.update({"settling_settle_ns": settle_tr * 1e9, "model_settle_ns": settle_mod * 1e9,
-                        "settling_peak_ps": peak_tr * 1e12, "model_peak_ps": peak_mod * 1e12,
-                        "settle_err_pct": disagreement_pct(settle_mod, settle_tr),
-                        "peak_err_pct": disagreement_pct(peak_mod, peak_tr)})
+        model = model_settling(params, band, icp, settle)
+        figures.update(step_figures(settle["t"], settle["err"], model["t"], model["err"]))
+        figures.update({"model_lock_us": model["lock_us"], "model_static_phase_ps": model["static"] * 1e12})
         figures.update(cycles_run(bench, band, icp, fit))
     except (BenchError, MeasureError, ValueError, RuntimeError) as error:
         bench.fail(str(error))

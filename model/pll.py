@@ -208,6 +208,28 @@ def step_response(params, band, icp, step=200e-12, cycles=250):
     return t_ref - t_ref[0], err
 
 
+def settling_run(params, band, icp, t_ref0, lag, t_step, edges_after, step=200e-12):
+    """(t_ref, err): t_fb - t_ref at each reference edge of the loop bench's settling run, which the model runs as
+    the bench does: vctrl and C1 at vmid and the pump free, the reference's first edge at t_ref0 and fb's first
+    edge lag after it, every reference edge due from t_step on moved later by step; until edges_after reference
+    edges past t_step. The loop is still settling from its lock when the step comes, and its response to the
+    step rides on that tail (both are in the bench's trace).
+    """
+    if not (t_ref0 >= 0 and t_step > t_ref0 and edges_after >= 1 and math.isfinite(lag)):
+        raise ValueError("settling_run: a start, a lag, a step time after the start and an edge count wanted")
+    loop = Loop(params, vctrl=params.vmid, band=band, icp=icp, hold_l=0)
+    loop.t_ref = t_ref0
+    # fb's first edge at t_ref0 + lag: the divider's count starts that far from its end
+    loop.cnt = params.N - float(f_osc(params, band, params.vmid)) * (t_ref0 + lag)
+    loop.shift_reference_from(t_step, step)
+    t_end = t_step + (edges_after + FB_WAIT_PERIODS) * params.T
+    while sum(t >= t_step for t, _ in loop.pairs[-edges_after:]) < edges_after:
+        if loop.next_fb()["fb_dead"] or loop.t > t_end:
+            raise RuntimeError("settling_run: fb stopped, or the reference's edges went unpaired")
+    t_ref, err = np.array(loop.pairs).T
+    return t_ref, err
+
+
 def settling_time(t, err, tol=20e-12):
     """The time from which the error stays inside +-tol: err interpolated linearly between the last reference
     edge outside the band and the next (between edges the phase drifts at the frequency the pump left) crosses
@@ -268,6 +290,7 @@ class Loop:
         self.ref_on = True
         self.t_ref = self.T
         self.shift = 0.0
+        self.step_from, self.step_dt = math.inf, 0.0
         self.t_fall = math.inf
         self.n_fall = 0
         self.refwin = 0
@@ -332,6 +355,14 @@ class Loop:
             self.t_ref += dt
         else:
             self.shift = dt
+
+    def shift_reference_from(self, t_from, dt):
+        """Move every reference edge due at t_from or later by dt: a phase step at a set time, as a bench's
+        source makes it."""
+        if self.t_ref >= t_from:
+            self.t_ref += dt
+        else:
+            self.step_from, self.step_dt = t_from, dt
 
     def stop_divider(self):
         self.div_on = False
@@ -428,6 +459,9 @@ class Loop:
         self.t_last_ref = self.t
         self.t_ref = self.t + self.T + self.shift
         self.shift = 0.0
+        if self.t_ref >= self.step_from:
+            self.t_ref += self.step_dt
+            self.step_from = math.inf
         self.t_fall = self.t + self.T / 2
         if self.up:
             self.inwin = 0            # a second reference edge with no fb edge: a slip

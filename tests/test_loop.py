@@ -176,6 +176,51 @@ def test_step_trace_needs_edges_either_side():
         loop.step_trace(ref, np.zeros(20), ref[10])
 
 
+def test_step_figures_of_known_traces():
+    t = 4e-9 * np.arange(8)
+    transistors = np.array([-200, -100, 30, 25, 10, 0, 0, 0]) * 1e-12
+    model = np.array([-200, -90, 24, 12, 5, 0, 0, 0]) * 1e-12
+    figures = loop.step_figures(t, transistors, t, model)
+    # settling: 25 ps at 12 ns, 10 ps at 16 ns: 20 ps a third of the way; 24 at 8 ns, 12 at 12 ns likewise
+    assert figures["settling_settle_ns"] == pytest.approx(12 + 4 / 3)
+    assert figures["model_settle_ns"] == pytest.approx(8 + 4 / 3)
+    assert figures["settling_peak_ps"] == pytest.approx(30) and figures["model_peak_ps"] == pytest.approx(24)
+    assert figures["peak_err_pct"] == pytest.approx(20) and figures["settle_err_pct"] == pytest.approx(30)
+    # both orders
+    swapped = loop.step_figures(t, model, t, transistors)
+    assert swapped["peak_err_pct"] == pytest.approx(25) and swapped["settling_peak_ps"] == pytest.approx(24)
+
+
+def test_step_figures_refuse_traces_of_opposite_sign_or_empty():
+    t = 4e-9 * np.arange(4)
+    trace = np.array([-200, -50, 10, 0]) * 1e-12
+    with pytest.raises(measure.MeasureError):
+        loop.step_figures(t, -trace, t, trace)
+    with pytest.raises(measure.MeasureError):
+        loop.step_figures(t, trace, t[:0], trace[:0])
+    with pytest.raises(ValueError):
+        loop.step_figures(t, trace, t[:3], trace)
+
+
+def test_model_settling_follows_the_runs_start_and_refuses_a_missing_one():
+    v = np.linspace(0.15, 0.55, 9)
+    band = np.column_stack([v, 6.0e9 + 5.0e9 * (v - 0.35)])
+    params = loop.pll.Params(fref=250e6, N=24, R1=8.2e3, C1=10e-12, C2=0.29e-12,
+                             icp_amps=[8e-6 * (1 + k) for k in range(8)], bands=[band] * 16,
+                             vdd=0.7, vmid=0.35, v_hi=0.51, v_lo=0.2, t_reset=78e-12, icp_table=[4] * 16)
+    ref = 1e-9 + 4e-9 * np.arange(120)
+    ref[ref >= 250e-9] += 200e-12
+    settle = {"ref": ref, "errors": np.full(120, 200e-12), "t_step": 250e-9, "t": np.zeros(40)}
+    model = loop.model_settling(params, 11, 4, settle)
+    assert len(model["t"]) == 40 and model["t"][0] == 0
+    # the step's first error is -200 ps less the lock tail's remainder, taken off as the static error
+    assert model["err"][0] == pytest.approx(-200e-12, abs=5e-12)
+    assert model["lock_us"] < 0.25
+    settle["errors"] = np.full(120, math.nan)
+    with pytest.raises(measure.MeasureError):
+        loop.model_settling(params, 11, 4, settle)
+
+
 def test_disagreement_in_both_orders():
     assert loop.disagreement_pct(120.0, 100.0) == pytest.approx(20.0)
     assert loop.disagreement_pct(100.0, 120.0) == pytest.approx(100 * 20 / 120)

@@ -80,6 +80,57 @@ def test_step_response_starts_at_minus_step_and_settles():
 
 
 # measure settling and peak on known waveforms
+# the settling run as the loop bench runs it: a step at a set time, from the bench's own start
+def test_reference_step_from_a_set_time_moves_only_the_later_edges():
+    loop = pll.Loop(make(), vctrl=0.35, band=11, icp=4, hold_l=0)
+    loop.shift_reference_from(18e-9, 100e-12)
+    while len(loop.pairs) < 7:
+        loop.next_fb()
+    ref = np.array([t for t, _ in loop.pairs])
+    assert ref == pytest.approx([4e-9, 8e-9, 12e-9, 16e-9, 20.1e-9, 24.1e-9, 28.1e-9], abs=1e-15)
+    # a step time already behind the pending edge moves that edge
+    late = pll.Loop(make(), vctrl=0.35, band=11, icp=4, hold_l=0)
+    late.shift_reference_from(1e-9, -50e-12)
+    assert late.t_ref == pytest.approx(3.95e-9, abs=1e-15)
+    while len(late.pairs) < 2:
+        late.next_fb()
+    assert late.pairs[1][0] == pytest.approx(7.95e-9, abs=1e-15)
+
+
+def test_settling_run_from_lock_is_the_step_response():
+    params = make()
+    t_step = 102e-9
+    ref, err = pll.settling_run(params, 11, 4, 4e-9, 0.0, t_step, 30)
+    after = ref >= t_step
+    assert after.sum() == 30 and ref[after][0] == pytest.approx(104e-9 + 200e-12, abs=1e-15)
+    assert np.abs(err[~after]).max() < 1e-13          # band 11 runs at 6.0 GHz at vmid: in lock from the start
+    _, reference = pll.step_response(params, 11, 4, cycles=30)
+    assert err[after] == pytest.approx(reference, abs=0.5e-12)
+    assert err[after][0] == pytest.approx(-200e-12, abs=1e-12)
+    _, swapped = pll.settling_run(params, 11, 4, 4e-9, 0.0, t_step, 30, step=-200e-12)
+    assert swapped[ref >= t_step][0] > 150e-12
+
+
+def test_settling_run_starts_with_fb_lag_behind_and_carries_the_lock_tail():
+    params = make()
+    ref, err = pll.settling_run(params, 11, 4, 1e-9, 200e-12, 250e-9, 40)
+    # fb's first edge lag behind, less what the pump's up pulse gained meanwhile (a few ps)
+    assert ref[0] == pytest.approx(1e-9) and err[0] == pytest.approx(200e-12, abs=5e-12)
+    before = err[ref < 250e-9]
+    # the start's error decays through lock, not to zero by the step: the tail is there
+    assert abs(before[-1]) < 50e-12 and abs(before[-1]) > 0.1e-12
+
+
+def test_settling_run_refuses_a_missing_start():
+    params = make()
+    with pytest.raises(ValueError):
+        pll.settling_run(params, 11, 4, 4e-9, math.nan, 100e-9, 30)
+    with pytest.raises(ValueError):
+        pll.settling_run(params, 11, 4, 4e-9, 0.0, 2e-9, 30)
+    with pytest.raises(ValueError):
+        pll.settling_run(params, 11, 4, 4e-9, 0.0, 100e-9, 0)
+
+
 def test_settling_time_of_known_exponential():
     t = np.arange(0, 400e-9, 4e-9)
     err = -200e-12 * np.exp(-t / 50e-9)
