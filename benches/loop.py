@@ -148,6 +148,28 @@ def step_trace(ref_edges, errors, t_step):
     return ref_edges[after] - ref_edges[after][0], err, static
 
 
+def osc_edge_error(t, vctrl, fb, cntl, rate, t_step, before=STATIC_EDGES):
+    """The behavioural ring's largest edge error in one fb period after t_step (s): fb's phase between two of its
+    edges by the integral of the ring's own table rate(vctrl) over the run's vctrl, less one cycle and less its
+    median over the `before` periods before the step (a steady part the loop takes as a static offset), over fb's
+    rate. The stand-in's own error, not the loop's: XSPICE's d_osc placed an edge up to 48 ps off (ff_cold, the
+    first period after the step) as vctrl moved within the period."""
+    t, vctrl, fb = np.asarray(t, float), np.asarray(vctrl, float), np.asarray(fb, float)
+    if t.ndim != 1 or t.shape != vctrl.shape or t.size < 2 or np.any(np.diff(t) <= 0):
+        raise MeasureError("ring edges: one vctrl a time point and rising times wanted")
+    if not np.all(np.isfinite(vctrl)):
+        raise MeasureError("ring edges: vctrl is missing at a time point")
+    f = np.interp(vctrl, cntl, rate)
+    phase = np.concatenate(([0.0], np.cumsum((f[1:] + f[:-1]) / 2 * np.diff(t))))
+    fb = fb[(fb >= t[0]) & (fb <= t[-1])]
+    cycles = np.diff(np.interp(fb, t, phase)) - 1
+    starts = fb[:-1]
+    pre, post = cycles[starts < t_step][-before:], cycles[starts >= t_step]
+    if pre.size < before or post.size < 2:
+        raise MeasureError(f"ring edges: {pre.size} fb periods before the step and {post.size} after it")
+    return float(np.max(np.abs(post - np.median(pre)) / np.interp(starts[starts >= t_step], t, f)))
+
+
 def model_settling(params, band, icp, settle):
     """The model's settling run from the transistor run's own start: its first reference edge and fb's lag
     behind it at the PFD, vctrl at vmid, the same step time; its trace taken as step_trace takes the
@@ -541,8 +563,10 @@ def settling_run(bench, band, icp, fit):
             break
         bench.say(f"settling run: no lock before the step at {t_step * 1e6:.2f} us")
     t, err, static = step_trace(ref, errors, t_step)
+    cntl, rate = curve_table(fit["points"], bench.vdd)
     return dict(lock_us=lock_us, lock_held=held, t=t, err=err, static=static, ref=ref, errors=errors,
-                t_step=t_step, t_reset=reset_width(table, level, t_step))
+                t_step=t_step, t_reset=reset_width(table, level, t_step),
+                osc_edge=osc_edge_error(table[:, 0], table[:, 5], fb, cntl, rate, t_step))
 
 
 def load_model_bench():
@@ -747,7 +771,8 @@ def bench_loop():
         params = model_params(bench, blocks, band, fit, f_vmid, rails, settle["t_reset"])
         model = model_settling(params, band, icp, settle)
         figures.update(step_figures(settle["t"], settle["err"], model["t"], model["err"]))
-        figures.update({"model_lock_us": model["lock_us"], "model_static_phase_ps": model["static"] * 1e12})
+        figures.update({"model_lock_us": model["lock_us"], "model_static_phase_ps": model["static"] * 1e12,
+                        "settling_osc_edge_ps": settle["osc_edge"] * 1e12})
         figures.update(cycles_run(bench, band, icp, fit))
     except (BenchError, MeasureError, ValueError, RuntimeError) as error:
         bench.fail(str(error))

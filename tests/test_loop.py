@@ -221,6 +221,40 @@ def test_model_settling_follows_the_runs_start_and_refuses_a_missing_one():
         loop.model_settling(params, 11, 4, settle)
 
 
+def ring_run(dip=0.03, t_dip=40.3e-9):
+    """A ring whose rate is 250 MHz + 500 MHz/V (vctrl - 0.35), vctrl dipping at t_dip and relaxing in 2.3 ns;
+    fb's edges where its exact phase crosses each whole cycle."""
+    t = np.linspace(0, 100e-9, 200001)
+    vctrl = np.where(t < t_dip, 0.35, 0.35 - dip * np.exp(-(t - t_dip) / 2.3e-9))
+    cntl, rate = np.array([0.0, 0.35, 0.7]), np.array([75e6, 250e6, 425e6])
+    f = np.interp(vctrl, cntl, rate)
+    phase = np.concatenate(([0.0], np.cumsum((f[1:] + f[:-1]) / 2 * np.diff(t))))
+    fb = np.interp(np.arange(1, int(phase[-1])), phase, t)
+    return t, vctrl, fb, cntl, rate
+
+
+def test_osc_edge_error_of_an_exact_ring_and_a_moved_edge():
+    t, vctrl, fb, cntl, rate = ring_run()
+    assert loop.osc_edge_error(t, vctrl, fb, cntl, rate, 40e-9, before=8) < 0.05e-12
+    for shift in (10e-12, -10e-12):
+        moved = fb.copy()
+        moved[12] += shift                       # the edge after the dip's period: one period long, the next short
+        assert loop.osc_edge_error(t, vctrl, moved, cntl, rate, 40e-9, before=8) == pytest.approx(10e-12, rel=0.02)
+    # a steady offset before and after the step is the loop's static part, not the ring's error
+    slow = fb + 1e-12 * np.arange(fb.size)
+    assert loop.osc_edge_error(t, vctrl, slow, cntl, rate, 40e-9, before=8) < 0.2e-12
+
+
+def test_osc_edge_error_refuses_missing_input():
+    t, vctrl, fb, cntl, rate = ring_run()
+    with pytest.raises(measure.MeasureError):
+        loop.osc_edge_error(t, vctrl[:-1], fb, cntl, rate, 40e-9)
+    with pytest.raises(measure.MeasureError):
+        loop.osc_edge_error(t, vctrl, fb[:5], cntl, rate, 40e-9, before=8)
+    with pytest.raises(measure.MeasureError):
+        loop.osc_edge_error(t, np.where(t > 50e-9, math.nan, vctrl), fb, cntl, rate, 40e-9, before=8)
+
+
 def test_disagreement_in_both_orders():
     assert loop.disagreement_pct(120.0, 100.0) == pytest.approx(20.0)
     assert loop.disagreement_pct(100.0, 120.0) == pytest.approx(100 * 20 / 120)
