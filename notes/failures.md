@@ -317,3 +317,18 @@ no correction). Fix: the flag reads the phase the ring gained through vctrl in e
 t_fb - t_ref between the first and last edges of the half (the reference's offset and the divider's count are the
 same across them). On the cycles of that CI run: early 20.1..43.0 ps gained, late -45.9..-68.3 ps, 1 at every
 corner; the settled-charge changes stay printed (cycles_dv_early_mv, cycles_dv_late_mv).
+
+## loop bench: the model's step response 15 to 35 % off the transistors' (model_settle, model_peak)
+Seen (CI run of af75f30): settle_err 21.4..82.4 %, peak_err 26.4..34.8 %. Cause 1: the reference stepped at 0.25 us
+while the loop was still settling from its lock from vmid (tt: 56 to 7.8 ps over the last 40 edges; ss_hot: -37
+to -4.5 ps); step_trace subtracts only the last 16 edges' mean, so the rest of that drift rode on the response,
+while the model stepped a loop in perfect lock. Fix: pll.settling_run runs the model as the bench runs the
+circuit (vmid, the run's first edges, the step time), both traces go through step_trace, and traces of opposite
+sign are refused instead of one being flipped. Settle/peak error after (bench loop, branch h/mpeak): tt 25.5/0.3,
+ss_cold 2.1/12.4, ss_hot 5.0/12.8, ff_cold 67.2/20.6, ff_hot 14.5/8.0 %.
+Cause 2 (open): the behavioural ring (XSPICE d_osc) misplaces fb's edges while vctrl moves within a period, up to
+48 ps in the first period after the step at ff_cold and 22 ps at tt (figure settling_osc_edge_ps); a d_osc bench
+alone gave -0.013..+0.019 cycles with a dip in its control, at 50, 5 and 1 ps maximum steps. With those errors in
+the model's divider the model gives the transistors' figures within 11 %. Tried: an analog phase integrator
+(B-source current into 1 pF, fb from tanh of its sine) in the settling deck; ngspice stopped with "Timestep too
+small" at the edges with gear at 50..5 ps, trap at 4 ps and a 5 ps RC on the edge. Not mended.
