@@ -1,43 +1,85 @@
 * bias: pump references and the ring current
 .subckt bias iref vctrl vmid pb nb vbp vbn vhi vlo vdd vss
 
-* mirror iref into the pump's unit cells
-Nria ria iref vdd vdd pmos_lvt l=21n nfin=5 ; iref diode: 20 uA in 5 fins, 4 uA a fin at |VGS| 0.41 V (pmos stack2)
-Nrib iref iref ria vdd pmos_lvt l=21n nfin=5
+* take iref in five diode instances, so that their offsets average in every copy
+* Every copy below is taken straight from this diode: one mirror to the floor, the tails and nb
+Nri0a iref iref ri0m vdd pmos_lvt l=21n nfin=1 ; 4 uA in a 1-fin stack at |VGS| 0.41 V (pmos stack2); five instances take 20 uA
+Nri0b ri0m iref vdd vdd pmos_lvt l=21n nfin=1
+Nri1a iref iref ri1m vdd pmos_lvt l=21n nfin=1
+Nri1b ri1m iref vdd vdd pmos_lvt l=21n nfin=1
+Nri2a iref iref ri2m vdd pmos_lvt l=21n nfin=1
+Nri2b ri2m iref vdd vdd pmos_lvt l=21n nfin=1
+Nri3a iref iref ri3m vdd pmos_lvt l=21n nfin=1
+Nri3b ri3m iref vdd vdd pmos_lvt l=21n nfin=1
+Nri4a iref iref ri4m vdd pmos_lvt l=21n nfin=1
+Nri4b ri4m iref vdd vdd pmos_lvt l=21n nfin=1
 Cref iref vdd {50f*kc} ; holds the mirrors' gate line against the ring's kicks (ngspice stalled on iref without it)
-Nr1a r1a iref vdd vdd pmos_lvt l=21n nfin=2 ; 2 of the 5 fins: 8 uA into the nb cell
-Nr1b nb iref r1a vdd pmos_lvt l=21n nfin=2
-Nnbb nb nb nbm vss nmos_lvt l=21n nfin=1 ; nb unit cell: 8 uA in 1 fin at VGS 0.45 V (nmos stack2, gm/ID 6.6 /V)
-Nnba nbm nb vss vss nmos_lvt l=21n nfin=1 ; the pump's dn cells and the control pair's tail copy it
-Nr2b pb nb r2m vss nmos_lvt l=21n nfin=1 ; a copy of the nb cell: 8 uA into the pb cell
-Nr2a r2m nb vss vss nmos_lvt l=21n nfin=1
-Npbb pb pb pba vdd pmos_lvt l=21n nfin=1 ; pb unit cell: 8 uA in 1 fin at |VGS| 0.50 V (pmos stack2, gm/ID 5.5 /V)
-Npba pba pb vdd vdd pmos_lvt l=21n nfin=1 ; the pump's up cells and vhi's load copy it
 
-* set the floor: three iref copies into the vbn diode, 36 uA
-* Straight from the iref diode (one mirror, not four): at vmid the ring current is this floor alone
-Nf0a f0a iref vdd vdd pmos_lvt l=21n nfin=3 ; 12 uA each; three instances so that their offsets average
-Nf0b vbn iref f0a vdd pmos_lvt l=21n nfin=3
-Nf1a f1a iref vdd vdd pmos_lvt l=21n nfin=3
-Nf1b vbn iref f1a vdd pmos_lvt l=21n nfin=3
-Nf2a f2a iref vdd vdd pmos_lvt l=21n nfin=3
-Nf2b vbn iref f2a vdd pmos_lvt l=21n nfin=3
+* set nb, the pump's unit gate: four iref copies into four diodes of a unit's density
+* The pump's dn units copy nb directly (two mirrors from iref to Icp, not four)
+Nrn0a nb iref rn0m vdd pmos_lvt l=21n nfin=1 ; 4 uA each, 16 uA in all
+Nrn0b rn0m iref vdd vdd pmos_lvt l=21n nfin=1
+Nrn1a nb iref rn1m vdd pmos_lvt l=21n nfin=1
+Nrn1b rn1m iref vdd vdd pmos_lvt l=21n nfin=1
+Nrn2a nb iref rn2m vdd pmos_lvt l=21n nfin=1
+Nrn2b rn2m iref vdd vdd pmos_lvt l=21n nfin=1
+Nrn3a nb iref rn3m vdd pmos_lvt l=21n nfin=1
+Nrn3b rn3m iref vdd vdd pmos_lvt l=21n nfin=1
+Nnd0a nb nb nd0m vss nmos_lvt l=21n nfin=1 ; 4 uA a fin at VGS 0.38 V (nmos stack2): a 2-fin unit copies 8 uA
+Nnd0b nd0m nb vss vss nmos_lvt l=21n nfin=1
+Nnd1a nb nb nd1m vss nmos_lvt l=21n nfin=1
+Nnd1b nd1m nb vss vss nmos_lvt l=21n nfin=1
+Nnd2a nb nb nd2m vss nmos_lvt l=21n nfin=1
+Nnd2b nd2m nb vss vss nmos_lvt l=21n nfin=1
+Nnd3a nb nb nd3m vss nmos_lvt l=21n nfin=1
+Nnd3b nd3m nb vss vss nmos_lvt l=21n nfin=1
 
-* steer the control current: a degenerated pair, vctrl against vmid
-* Equal halves at vctrl = vmid add nothing to the floor, at any corner; the tail (three nb cells, 24 uA)
-* is the clamp: at vctrl = vdd the ring current is at most the floor plus 24 uA
-Nc1 qd vctrl c1s vss nmos_lvt l=21n nfin=6 ; 6 fins: about 2 uA a fin at vmid, moderate inversion
-Rc1 c1s ct {4k*kr} ; degeneration: slope about 40 uA/V at vmid, Kvco/f near 1.2 /V
-Nc2 vbn vmid c2s vss nmos_lvt l=21n nfin=6 ; takes its half from the vbn diode's node
-Rc2 c2s ct {4k*kr}
-Ntb ct nb tm vss nmos_lvt l=21n nfin=3 ; tail: three nb cells (triode near vmid, saturated above)
-Nta tm nb vss vss nmos_lvt l=21n nfin=3
-Nqd qd qd vdd vdd pmos_lvt l=21n nfin=4 ; the vctrl half's diode
-Nqc vbn qd vdd vdd pmos_lvt l=21n nfin=4 ; and its copy into the vbn diode
+* set pb: an 8 uA nb copy into the pb cell
+Nr2a pb nb r2m vss nmos_lvt l=21n nfin=2 ; 2 fins at nb's 4 uA a fin: 8 uA
+Nr2b r2m nb vss vss nmos_lvt l=21n nfin=2
+Npbda pb pb pbdm vdd pmos_lvt l=21n nfin=1 ; pb cell: 8 uA in 1 fin at |VGS| 0.50 V (pmos stack2, gm/ID 5.5 /V); the pump's
+Npbdb pbdm pb vdd vdd pmos_lvt l=21n nfin=1 ; up-side tail and vhi's load copy it
+
+* set the floor: 52 uA from iref into the vbn diode, in four averaged instances
+* At vctrl = vmid the pair below takes its 16 uA tail back out of vbn: 36 uA remain, as the bands were sized
+Nfl0a vbn iref fl0m vdd pmos_lvt l=21n nfin=3 ; 12 uA
+Nfl0b fl0m iref vdd vdd pmos_lvt l=21n nfin=3
+Nfl1a vbn iref fl1m vdd pmos_lvt l=21n nfin=3
+Nfl1b fl1m iref vdd vdd pmos_lvt l=21n nfin=3
+Nfl2a vbn iref fl2m vdd pmos_lvt l=21n nfin=3
+Nfl2b fl2m iref vdd vdd pmos_lvt l=21n nfin=3
+Nfl3a vbn iref fl3m vdd pmos_lvt l=21n nfin=4 ; 16 uA
+Nfl3b fl3m iref vdd vdd pmos_lvt l=21n nfin=4
+
+* steer the control current: vctrl against vmid, split tails, Rs between the sources
+* Only the vmid half's drain is on vbn, so no mirror carries the slope: dI/dvctrl = 1 / (Rs + 2/gm).
+* The pair runs in weak inversion, where 1/gm = Ut/I: Ut/kr is within 5 % at every corner, so
+* kr x Kvco/f is flat and Icp R1 Kvco/f does not move with kr. No DC current flows in Rs at vmid, so the
+* sources keep 0.11 V for the tails at ss_cold
+Nc1x0 vdd vctrl c1s vss nmos_lvt l=21n nfin=200 ; 16 uA in 200 fins, weak inversion (gm/ID 29..49 /V over the corners)
+Nc1x1 vdd vctrl c1s vss nmos_lvt l=21n nfin=200 ; two instances a side: about 14 mV of pair offset
+Nc2x0 vbn vmid c2s vss nmos_lvt l=21n nfin=200
+Nc2x1 vbn vmid c2s vss nmos_lvt l=21n nfin=200
+Rs c1s c2s {9k*kr} ; slope about 70 uA/V at tt: Kvco/f near 2 /V at vmid in the bias current
+* take each tail from a diode of its own density
+Nrt0a td iref rt0m vdd pmos_lvt l=21n nfin=1 ; 16 uA into the tail diode in four 4 uA copies
+Nrt0b rt0m iref vdd vdd pmos_lvt l=21n nfin=1
+Nrt1a td iref rt1m vdd pmos_lvt l=21n nfin=1
+Nrt1b rt1m iref vdd vdd pmos_lvt l=21n nfin=1
+Nrt2a td iref rt2m vdd pmos_lvt l=21n nfin=1
+Nrt2b rt2m iref vdd vdd pmos_lvt l=21n nfin=1
+Nrt3a td iref rt3m vdd pmos_lvt l=21n nfin=1
+Nrt3b rt3m iref vdd vdd pmos_lvt l=21n nfin=1
+Ntd0 td td vss vss nmos_lvt l=21n nfin=4 ; tail diode: 2 uA a fin, single devices so that the tails
+Ntd1 td td vss vss nmos_lvt l=21n nfin=4 ; stay saturated with 0.11 V at ss_cold
+Nt1x0 c1s td vss vss nmos_lvt l=21n nfin=4 ; 8 uA each, 16 uA a side; at vctrl = vdd the pair clamps the ring
+Nt1x1 c1s td vss vss nmos_lvt l=21n nfin=4 ; current at the floor, 52 uA
+Nt2x0 c2s td vss vss nmos_lvt l=21n nfin=4
+Nt2x1 c2s td vss vss nmos_lvt l=21n nfin=4
 
 * take the ring current in the vbn diode
 Nd0a vbn vbn d0m vss nmos_lvt l=21n nfin=6 ; two 6-fin stacked pairs, 3 uA a fin: the ring's 504-fin legs
-Nd0b d0m vbn vss vss nmos_lvt l=21n nfin=6 ; carry 42 x, and the floor's pmos keep 0.25 V of headroom at 0.665 V
+Nd0b d0m vbn vss vss nmos_lvt l=21n nfin=6 ; carry 42 x
 Nd1a vbn vbn d1m vss nmos_lvt l=21n nfin=6
 Nd1b d1m vbn vss vss nmos_lvt l=21n nfin=6
 
@@ -46,10 +88,10 @@ Ne0a vbp vbn e0m vss nmos_lvt l=21n nfin=6 ; copies of the vbn diode's pairs
 Ne0b e0m vbn vss vss nmos_lvt l=21n nfin=6
 Ne1a vbp vbn e1m vss nmos_lvt l=21n nfin=6
 Ne1b e1m vbn vss vss nmos_lvt l=21n nfin=6
-Np0a p0a vbp vdd vdd pmos_lvt l=21n nfin=8 ; vbp diode: two 8-fin stacked pairs, 1/42 of the ring's
-Np0b vbp vbp p0a vdd pmos_lvt l=21n nfin=8 ; 672-fin pmos legs
-Np1a p1a vbp vdd vdd pmos_lvt l=21n nfin=8
-Np1b vbp vbp p1a vdd pmos_lvt l=21n nfin=8
+Np0a vbp vbp p0m vdd pmos_lvt l=21n nfin=8 ; vbp diode: two 8-fin stacked pairs, 1/42 of the ring's
+Np0b p0m vbp vdd vdd pmos_lvt l=21n nfin=8 ; 672-fin pmos legs
+Np1a vbp vbp p1m vdd pmos_lvt l=21n nfin=8
+Np1b p1m vbp vdd vdd pmos_lvt l=21n nfin=8
 
 * give vmid = vdd/2
 Rm1 vdd vmid {10k*kr} ; 35 uA
@@ -64,35 +106,48 @@ Nhm hl pb vdd vdd pmos_lvt l=21n nfin=5
 Nhi vhi hd vdd vdd pmos_lvt l=21n nfin=1 ; restores a full-swing flag
 Nhj vhi hd vss vss nmos_lvt l=21n nfin=1
 
-* flag vctrl low: pmos on vctrl against one nb cell (8 uA), clears near 0.20 V at tt
+* flag vctrl low: pmos on vctrl against an 8 uA nb copy, clears near 0.20 V at tt
 Nld ld vctrl ldm vdd pmos_lvt l=21n nfin=1
 Nle ldm vctrl vdd vdd pmos_lvt l=21n nfin=1
-Nll ld nb ll vss nmos_lvt l=21n nfin=1
-Nlm ll nb vss vss nmos_lvt l=21n nfin=1
+Nll ld nb ll vss nmos_lvt l=21n nfin=2 ; 2 fins at nb's 4 uA a fin
+Nlm ll nb vss vss nmos_lvt l=21n nfin=2
 Nli lb ld vdd vdd pmos_lvt l=21n nfin=1 ; two inverters: vlo = 1 when vctrl is low
 Nlj lb ld vss vss nmos_lvt l=21n nfin=1
 Nlk vlo lb vdd vdd pmos_lvt l=21n nfin=1
 Nln vlo lb vss vss nmos_lvt l=21n nfin=1
 
-Cw_ria ria vss {cw}
-Cw_r1a r1a vss {cw}
-Cw_nbm nbm vss {cw}
+Cw_ri0m ri0m vss {cw}
+Cw_ri1m ri1m vss {cw}
+Cw_ri2m ri2m vss {cw}
+Cw_ri3m ri3m vss {cw}
+Cw_ri4m ri4m vss {cw}
+Cw_rn0m rn0m vss {cw}
+Cw_rn1m rn1m vss {cw}
+Cw_rn2m rn2m vss {cw}
+Cw_rn3m rn3m vss {cw}
+Cw_nd0m nd0m vss {cw}
+Cw_nd1m nd1m vss {cw}
+Cw_nd2m nd2m vss {cw}
+Cw_nd3m nd3m vss {cw}
 Cw_r2m r2m vss {cw}
-Cw_pba pba vss {cw}
-Cw_f0a f0a vss {cw}
-Cw_f1a f1a vss {cw}
-Cw_f2a f2a vss {cw}
+Cw_pbdm pbdm vss {cw}
+Cw_fl0m fl0m vss {cw}
+Cw_fl1m fl1m vss {cw}
+Cw_fl2m fl2m vss {cw}
+Cw_fl3m fl3m vss {cw}
+Cw_rt0m rt0m vss {cw}
+Cw_rt1m rt1m vss {cw}
+Cw_rt2m rt2m vss {cw}
+Cw_rt3m rt3m vss {cw}
 Cw_c1s c1s vss {cw}
 Cw_c2s c2s vss {cw}
-Cw_ct ct vss {cw}
-Cw_tm tm vss {cw}
-Cw_qd qd vss {cw}
+Cw_td td vss {cw}
 Cw_d0m d0m vss {cw}
 Cw_d1m d1m vss {cw}
 Cw_e0m e0m vss {cw}
 Cw_e1m e1m vss {cw}
-Cw_p0a p0a vss {cw}
-Cw_p1a p1a vss {cw}
+Cw_p0m p0m vss {cw}
+Cw_p1m p1m vss {cw}
 Cw_hd hd vss {cw}
 Cw_hdm hdm vss {cw}
 Cw_hl hl vss {cw}

@@ -6,35 +6,17 @@ Cw_m m vss {cw}
 .ends cp_unit
 
 .subckt cp up upb dn dnb hold vmid vctrl pb nb icp0 icp1 icp2 vdd vss
-* set the units' gate: four pb-cell copies into four unit-sized diodes, so their offsets average
-Nla1 la1 pb vdd vdd pmos_lvt l=21n nfin=1 ; copy of the pb cell: 8 uA
-Nlb1 ng pb la1 vdd pmos_lvt l=21n nfin=1
-Nla2 la2 pb vdd vdd pmos_lvt l=21n nfin=1
-Nlb2 ng pb la2 vdd pmos_lvt l=21n nfin=1
-Nla3 la3 pb vdd vdd pmos_lvt l=21n nfin=1
-Nlb3 ng pb la3 vdd pmos_lvt l=21n nfin=1
-Nla4 la4 pb vdd vdd pmos_lvt l=21n nfin=1
-Nlb4 ng pb la4 vdd pmos_lvt l=21n nfin=1
-Nlc1 ng ng lm1 vss nmos_lvt l=21n nfin=2 ; diode the size of a unit, kept out of cp_unit so a slip in the unit shows
-Nld1 lm1 ng vss vss nmos_lvt l=21n nfin=2
-Nlc2 ng ng lm2 vss nmos_lvt l=21n nfin=2
-Nld2 lm2 ng vss vss nmos_lvt l=21n nfin=2
-Nlc3 ng ng lm3 vss nmos_lvt l=21n nfin=2
-Nld3 lm3 ng vss vss nmos_lvt l=21n nfin=2
-Nlc4 ng ng lm4 vss nmos_lvt l=21n nfin=2
-Nld4 lm4 ng vss vss nmos_lvt l=21n nfin=2
-
-* switch the dn units: 1 + icp of them, each its own instance so their offsets average
-xu0 pd ng vss cp_unit
-xu1 d1 ng vss cp_unit
+* switch the dn units: 1 + icp of them on bias's nb diodes, each its own instance so their offsets average
+xu0 pd nb vss cp_unit
+xu1 d1 nb vss cp_unit
 Nk1 pd icp0 d1 vss nmos_lvt l=21n nfin=2 ; code switch at full VGS: 2 fins a unit keep its drop under 10 mV
-xu2a d2 ng vss cp_unit
-xu2b d2 ng vss cp_unit
+xu2a d2 nb vss cp_unit
+xu2b d2 nb vss cp_unit
 Nk2 pd icp1 d2 vss nmos_lvt l=21n nfin=4
-xu4a d4 ng vss cp_unit
-xu4b d4 ng vss cp_unit
-xu4c d4 ng vss cp_unit
-xu4d d4 ng vss cp_unit
+xu4a d4 nb vss cp_unit
+xu4b d4 nb vss cp_unit
+xu4c d4 nb vss cp_unit
+xu4d d4 nb vss cp_unit
 Nk4 pd icp2 d4 vss nmos_lvt l=21n nfin=8
 
 * up cells
@@ -81,13 +63,4 @@ Cw_tt tt vss {cw}
 Cw_oa oa vss {cw}
 Cw_cz cz vss {cw}
 Cw_holdb holdb vss {cw}
-Cw_la1 la1 vss {cw}
-Cw_la2 la2 vss {cw}
-Cw_la3 la3 vss {cw}
-Cw_la4 la4 vss {cw}
-Cw_ng ng vss {cw}
-Cw_lm1 lm1 vss {cw}
-Cw_lm2 lm2 vss {cw}
-Cw_lm3 lm3 vss {cw}
-Cw_lm4 lm4 vss {cw}
 .ends cp
