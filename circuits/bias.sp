@@ -15,9 +15,9 @@ Nri4a iref iref ri4m vdd pmos_lvt l=21n nfin=1
 Nri4b ri4m iref vdd vdd pmos_lvt l=21n nfin=1
 Cref iref vdd {50f*kc} ; holds the mirrors' gate line against the ring's kicks (ngspice stalled on iref without it)
 
-* set nb, the pump's unit gate: four iref copies into four diodes of a unit's density
+* set nb, the pump's unit gate: five iref copies into four diodes of a unit's density
 * The pump's dn units copy nb directly (two mirrors from iref to Icp, not four)
-Nrn0a nb iref rn0m vdd pmos_lvt l=21n nfin=1 ; 4 uA each, 16 uA in all
+Nrn0a nb iref rn0m vdd pmos_lvt l=21n nfin=1 ; 4 uA each, 20 uA in all
 Nrn0b rn0m iref vdd vdd pmos_lvt l=21n nfin=1
 Nrn1a nb iref rn1m vdd pmos_lvt l=21n nfin=1
 Nrn1b rn1m iref vdd vdd pmos_lvt l=21n nfin=1
@@ -25,19 +25,21 @@ Nrn2a nb iref rn2m vdd pmos_lvt l=21n nfin=1
 Nrn2b rn2m iref vdd vdd pmos_lvt l=21n nfin=1
 Nrn3a nb iref rn3m vdd pmos_lvt l=21n nfin=1
 Nrn3b rn3m iref vdd vdd pmos_lvt l=21n nfin=1
-Nnd0a nb nb nd0m vss nmos_lvt l=21n nfin=1 ; 4 uA a fin at VGS 0.38 V (nmos stack2): a 2-fin unit copies 8 uA
-Nnd0b nd0m nb vss vss nmos_lvt l=21n nfin=1
-Nnd1a nb nb nd1m vss nmos_lvt l=21n nfin=1
-Nnd1b nd1m nb vss vss nmos_lvt l=21n nfin=1
-Nnd2a nb nb nd2m vss nmos_lvt l=21n nfin=1
-Nnd2b nd2m nb vss vss nmos_lvt l=21n nfin=1
-Nnd3a nb nb nd3m vss nmos_lvt l=21n nfin=1
-Nnd3b nd3m nb vss vss nmos_lvt l=21n nfin=1
+Nrn4a nb iref rn4m vdd pmos_lvt l=21n nfin=1
+Nrn4b rn4m iref vdd vdd pmos_lvt l=21n nfin=1
+Nnd0a nb nb nd0m vss nmos_lvt l=21n nfin=2 ; 2.5 uA a fin at VGS 0.34 V (nmos stack2): a 2-fin unit copies 5 uA;
+Nnd0b nd0m nb vss vss nmos_lvt l=21n nfin=2 ; a low density keeps the units' drop small at vctrl 0.2 V (ss_hot)
+Nnd1a nb nb nd1m vss nmos_lvt l=21n nfin=2
+Nnd1b nd1m nb vss vss nmos_lvt l=21n nfin=2
+Nnd2a nb nb nd2m vss nmos_lvt l=21n nfin=2
+Nnd2b nd2m nb vss vss nmos_lvt l=21n nfin=2
+Nnd3a nb nb nd3m vss nmos_lvt l=21n nfin=2
+Nnd3b nd3m nb vss vss nmos_lvt l=21n nfin=2
 
-* set pb: an 8 uA nb copy into the pb cell
-Nr2a pb nb r2m vss nmos_lvt l=21n nfin=2 ; 2 fins at nb's 4 uA a fin: 8 uA
-Nr2b r2m nb vss vss nmos_lvt l=21n nfin=2
-Npbda pb pb pbdm vdd pmos_lvt l=21n nfin=1 ; pb cell: 8 uA in 1 fin at |VGS| 0.50 V (pmos stack2, gm/ID 5.5 /V); the pump's
+* set pb: a 7.5 uA nb copy into the pb cell
+Nr2a pb nb r2m vss nmos_lvt l=21n nfin=3 ; 3 fins at nb's 2.5 uA a fin: 7.5 uA
+Nr2b r2m nb vss vss nmos_lvt l=21n nfin=3
+Npbda pb pb pbdm vdd pmos_lvt l=21n nfin=1 ; pb cell: 7.5 uA in 1 fin at |VGS| 0.49 V (pmos stack2, gm/ID 5.7 /V); the pump's
 Npbdb pbdm pb vdd vdd pmos_lvt l=21n nfin=1 ; up-side tail and vhi's load copy it
 
 * set the floor: 52 uA from iref into the vbn diode, in four averaged instances
@@ -98,7 +100,7 @@ Rm1 vdd vmid {10k*kr} ; 35 uA
 Rm2 vmid vss {10k*kr}
 Cm vmid vss {1p*kc} ; takes the first charge from the filter's C2 when hold closes
 
-* flag vctrl high: nmos on vctrl against five pb cells (40 uA), trips near 0.51 V at tt
+* flag vctrl high: nmos on vctrl against five pb cells (38 uA), trips near 0.51 V at tt
 Nhd hd vctrl hdm vss nmos_lvt l=21n nfin=3
 Nhe hdm vctrl vss vss nmos_lvt l=21n nfin=3
 Nhl hd pb hl vdd pmos_lvt l=21n nfin=5
@@ -106,11 +108,11 @@ Nhm hl pb vdd vdd pmos_lvt l=21n nfin=5
 Nhi vhi hd vdd vdd pmos_lvt l=21n nfin=1 ; restores a full-swing flag
 Nhj vhi hd vss vss nmos_lvt l=21n nfin=1
 
-* flag vctrl low: pmos on vctrl against an 8 uA nb copy, clears near 0.20 V at tt
+* flag vctrl low: pmos on vctrl against a 7.5 uA nb copy, clears near 0.20 V at tt
 Nld ld vctrl ldm vdd pmos_lvt l=21n nfin=1
 Nle ldm vctrl vdd vdd pmos_lvt l=21n nfin=1
-Nll ld nb ll vss nmos_lvt l=21n nfin=2 ; 2 fins at nb's 4 uA a fin
-Nlm ll nb vss vss nmos_lvt l=21n nfin=2
+Nll ld nb ll vss nmos_lvt l=21n nfin=3 ; 3 fins at nb's 2.5 uA a fin
+Nlm ll nb vss vss nmos_lvt l=21n nfin=3
 Nli lb ld vdd vdd pmos_lvt l=21n nfin=1 ; two inverters: vlo = 1 when vctrl is low
 Nlj lb ld vss vss nmos_lvt l=21n nfin=1
 Nlk vlo lb vdd vdd pmos_lvt l=21n nfin=1
@@ -125,6 +127,7 @@ Cw_rn0m rn0m vss {cw}
 Cw_rn1m rn1m vss {cw}
 Cw_rn2m rn2m vss {cw}
 Cw_rn3m rn3m vss {cw}
+Cw_rn4m rn4m vss {cw}
 Cw_nd0m nd0m vss {cw}
 Cw_nd1m nd1m vss {cw}
 Cw_nd2m nd2m vss {cw}

@@ -32,7 +32,7 @@ Nsd2 po dnb pd vdd pmos_lvt l=21n nfin=8
 Nsd3 vdum dnb pd vss nmos_lvt l=21n nfin=8
 Nsd4 vdum dn pd vdd pmos_lvt l=21n nfin=8
 * match up to dn at vdum = vctrl
-Nta ta pb vdd vdd pmos_lvt l=21n nfin=1 ; tail: a pb cell, 8 uA
+Nta ta pb vdd vdd pmos_lvt l=21n nfin=1 ; tail: a pb cell, 7.5 uA
 Ntb tt pb ta vdd pmos_lvt l=21n nfin=1
 Npa oa vdum tt vdd pmos_lvt l=21n nfin=4 ; pmos input in weak inversion: works with vctrl 0.1..0.55 V
 Npb vpu vctrl tt vdd pmos_lvt l=21n nfin=4
