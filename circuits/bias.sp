@@ -15,7 +15,7 @@ Nri4a iref iref ri4m vdd pmos_lvt l=21n nfin=1
 Nri4b ri4m iref vdd vdd pmos_lvt l=21n nfin=1
 Cref iref vdd {50f*kc} ; holds the mirrors' gate line against the ring's kicks (ngspice stalled on iref without it)
 
-* set nb, the pump's unit gate: five iref copies into four diodes of a unit's density
+* set nb, the pump's unit gate: five iref copies into eight 1-fin diodes, averaged like the units
 * The pump's dn units copy nb directly (two mirrors from iref to Icp, not four)
 Nrn0a nb iref rn0m vdd pmos_lvt l=21n nfin=1 ; 4 uA each, 20 uA in all
 Nrn0b rn0m iref vdd vdd pmos_lvt l=21n nfin=1
@@ -27,14 +27,22 @@ Nrn3a nb iref rn3m vdd pmos_lvt l=21n nfin=1
 Nrn3b rn3m iref vdd vdd pmos_lvt l=21n nfin=1
 Nrn4a nb iref rn4m vdd pmos_lvt l=21n nfin=1
 Nrn4b rn4m iref vdd vdd pmos_lvt l=21n nfin=1
-Nnd0a nb nb nd0m vss nmos_lvt l=21n nfin=2 ; 2.5 uA a fin at VGS 0.34 V (nmos stack2): a 2-fin unit copies 5 uA;
-Nnd0b nd0m nb vss vss nmos_lvt l=21n nfin=2 ; a low density keeps the units' drop small at vctrl 0.2 V (ss_hot)
-Nnd1a nb nb nd1m vss nmos_lvt l=21n nfin=2
-Nnd1b nd1m nb vss vss nmos_lvt l=21n nfin=2
-Nnd2a nb nb nd2m vss nmos_lvt l=21n nfin=2
-Nnd2b nd2m nb vss vss nmos_lvt l=21n nfin=2
-Nnd3a nb nb nd3m vss nmos_lvt l=21n nfin=2
-Nnd3b nd3m nb vss vss nmos_lvt l=21n nfin=2
+Nnd0a nb nb nd0m vss nmos_lvt l=21n nfin=1 ; 2.5 uA a fin at VGS 0.34 V (nmos stack2): a 2-fin unit copies 5 uA;
+Nnd0b nd0m nb vss vss nmos_lvt l=21n nfin=1 ; a low density keeps the units' drop small at vctrl 0.2 V (ss_hot)
+Nnd1a nb nb nd1m vss nmos_lvt l=21n nfin=1
+Nnd1b nd1m nb vss vss nmos_lvt l=21n nfin=1
+Nnd2a nb nb nd2m vss nmos_lvt l=21n nfin=1
+Nnd2b nd2m nb vss vss nmos_lvt l=21n nfin=1
+Nnd3a nb nb nd3m vss nmos_lvt l=21n nfin=1
+Nnd3b nd3m nb vss vss nmos_lvt l=21n nfin=1
+Nnd4a nb nb nd4m vss nmos_lvt l=21n nfin=1
+Nnd4b nd4m nb vss vss nmos_lvt l=21n nfin=1
+Nnd5a nb nb nd5m vss nmos_lvt l=21n nfin=1
+Nnd5b nd5m nb vss vss nmos_lvt l=21n nfin=1
+Nnd6a nb nb nd6m vss nmos_lvt l=21n nfin=1
+Nnd6b nd6m nb vss vss nmos_lvt l=21n nfin=1
+Nnd7a nb nb nd7m vss nmos_lvt l=21n nfin=1
+Nnd7b nd7m nb vss vss nmos_lvt l=21n nfin=1
 
 * set pb: a 7.5 uA nb copy into the pb cell
 Nr2a pb nb r2m vss nmos_lvt l=21n nfin=3 ; 3 fins at nb's 2.5 uA a fin: 7.5 uA
@@ -132,6 +140,10 @@ Cw_nd0m nd0m vss {cw}
 Cw_nd1m nd1m vss {cw}
 Cw_nd2m nd2m vss {cw}
 Cw_nd3m nd3m vss {cw}
+Cw_nd4m nd4m vss {cw}
+Cw_nd5m nd5m vss {cw}
+Cw_nd6m nd6m vss {cw}
+Cw_nd7m nd7m vss {cw}
 Cw_r2m r2m vss {cw}
 Cw_pbdm pbdm vss {cw}
 Cw_fl0m fl0m vss {cw}
