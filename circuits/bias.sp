@@ -116,11 +116,11 @@ Nhm hl pb vdd vdd pmos_lvt l=21n nfin=5
 Nhi vhi hd vdd vdd pmos_lvt l=21n nfin=1 ; restores a full-swing flag
 Nhj vhi hd vss vss nmos_lvt l=21n nfin=1
 
-* flag vctrl low: pmos on vctrl against a 7.5 uA nb copy, clears near 0.20 V at tt
+* flag vctrl low: pmos on vctrl against a 5 uA nb copy, clears near 0.21 V at tt
 Nld ld vctrl ldm vdd pmos_lvt l=21n nfin=1
 Nle ldm vctrl vdd vdd pmos_lvt l=21n nfin=1
-Nll ld nb ll vss nmos_lvt l=21n nfin=3 ; 3 fins at nb's 2.5 uA a fin
-Nlm ll nb vss vss nmos_lvt l=21n nfin=3
+Nll ld nb ll vss nmos_lvt l=21n nfin=2 ; 2 fins at nb's 2.5 uA a fin (3 fins gave a singular matrix in the operating point at ff_hot)
+Nlm ll nb vss vss nmos_lvt l=21n nfin=2
 Nli lb ld vdd vdd pmos_lvt l=21n nfin=1 ; two inverters: vlo = 1 when vctrl is low
 Nlj lb ld vss vss nmos_lvt l=21n nfin=1
 Nlk vlo lb vdd vdd pmos_lvt l=21n nfin=1

@@ -10,6 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import fit, pll  # noqa: E402
 
 BW_MIN, BW_MAX = 8e6, 20e6
+# the worst named seed against nominal devices, as fc ratios (bench model at tt and ss_hot, worktree h/gain)
+SEED_LOW, SEED_HIGH = 0.62, 1.10
 SPREAD = {"tt": (1.0, 1.0), "ss_cold": (0.8, 1.2), "ss_hot": (1.2, 1.2), "ff_cold": (0.8, 0.8), "ff_hot": (1.2, 0.8)}
 TITLE = "// icp code of each band, b = 0 first"
 
@@ -40,8 +42,8 @@ def fc_of(corner, N, vctrl, kvco, icp_amps, code):
 
 
 def margin(fc):
-    # the nearer edge of the window, as a ratio: min(fc / 8 MHz, 20 MHz / fc)
-    return min(fc / BW_MIN, BW_MAX / fc)
+    # the nearer edge of the window with the worst seed's ratio applied: min(SEED_LOW fc / 8 MHz, 20 MHz / (SEED_HIGH fc))
+    return min(SEED_LOW * fc / BW_MIN, BW_MAX / (SEED_HIGH * fc))
 
 
 def design(runs):
