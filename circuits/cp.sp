@@ -1,6 +1,6 @@
 * cp: single-ended charge pump with a dummy branch
 .subckt cp_unit d g vss
-Nua d g m vss nmos_lvt l=21n nfin=2 ; 2 fins at the local diode's 4 uA a fin: a unit of Icp
+Nua d g m vss nmos_lvt l=21n nfin=2 ; 2 fins at bias's nb diodes' 2.5 uA a fin: a unit of Icp, 5 uA
 Nub m g vss vss nmos_lvt l=21n nfin=2
 Cw_m m vss {cw}
 .ends cp_unit
