@@ -10,8 +10,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import fit, pll  # noqa: E402
 
 BW_MIN, BW_MAX = 8e6, 20e6
-# the worst named seed against nominal devices, as fc ratios (bench model at tt and ss_hot, worktree h/gain)
-SEED_LOW, SEED_HIGH = 0.62, 1.10
+# the worst named seed against nominal devices, as fc ratios at the same N: bench model at all five corners on
+# commit 8cc0e60 (low 0.55 at ff_cold N = 21, high 2.03 at ff_cold N = 21)
+SEED_LOW, SEED_HIGH = 0.55, 2.03
 SPREAD = {"tt": (1.0, 1.0), "ss_cold": (0.8, 1.2), "ss_hot": (1.2, 1.2), "ff_cold": (0.8, 0.8), "ff_hot": (1.2, 0.8)}
 TITLE = "// icp code of each band, b = 0 first"
 
