@@ -80,12 +80,30 @@ Nrt2a td iref rt2m vdd pmos_lvt l=21n nfin=1
 Nrt2b rt2m iref vdd vdd pmos_lvt l=21n nfin=1
 Nrt3a td iref rt3m vdd pmos_lvt l=21n nfin=1
 Nrt3b rt3m iref vdd vdd pmos_lvt l=21n nfin=1
-Ntd0 td td vss vss nmos_lvt l=21n nfin=4 ; tail diode: 2 uA a fin, single devices so that the tails
-Ntd1 td td vss vss nmos_lvt l=21n nfin=4 ; stay saturated with 0.11 V at ss_cold
-Nt1x0 c1s td vss vss nmos_lvt l=21n nfin=4 ; 8 uA each, 16 uA a side; at vctrl = vdd the pair clamps the ring
-Nt1x1 c1s td vss vss nmos_lvt l=21n nfin=4 ; current at the floor, 52 uA
-Nt2x0 c2s td vss vss nmos_lvt l=21n nfin=4
-Nt2x1 c2s td vss vss nmos_lvt l=21n nfin=4
+Ntd0 td td vss vss nmos_lvt l=21n nfin=1 ; tail diode: 2 uA a fin, single devices so that the tails stay saturated
+Ntd1 td td vss vss nmos_lvt l=21n nfin=1 ; with 0.11 V at ss_cold; that is weak inversion (gm/ID near 30 /V), where
+Ntd2 td td vss vss nmos_lvt l=21n nfin=1 ; a 20 mV offset moves a device's current by 60 %, and the ring current at
+Ntd3 td td vss vss nmos_lvt l=21n nfin=1 ; vmid is the floor less a tail: eight 1-fin instances, here and in each
+Ntd4 td td vss vss nmos_lvt l=21n nfin=1 ; tail, average it (bias alone at tt, 8 seeds: 29.6..40.7 uA at vmid,
+Ntd5 td td vss vss nmos_lvt l=21n nfin=1 ; 14.7..44.5 uA with two 4-fin instances)
+Ntd6 td td vss vss nmos_lvt l=21n nfin=1
+Ntd7 td td vss vss nmos_lvt l=21n nfin=1
+Nt1x0 c1s td vss vss nmos_lvt l=21n nfin=1 ; 2 uA each, 16 uA a side; at vctrl = vdd the pair clamps the ring
+Nt1x1 c1s td vss vss nmos_lvt l=21n nfin=1 ; current at the floor, 52 uA
+Nt1x2 c1s td vss vss nmos_lvt l=21n nfin=1
+Nt1x3 c1s td vss vss nmos_lvt l=21n nfin=1
+Nt1x4 c1s td vss vss nmos_lvt l=21n nfin=1
+Nt1x5 c1s td vss vss nmos_lvt l=21n nfin=1
+Nt1x6 c1s td vss vss nmos_lvt l=21n nfin=1
+Nt1x7 c1s td vss vss nmos_lvt l=21n nfin=1
+Nt2x0 c2s td vss vss nmos_lvt l=21n nfin=1
+Nt2x1 c2s td vss vss nmos_lvt l=21n nfin=1
+Nt2x2 c2s td vss vss nmos_lvt l=21n nfin=1
+Nt2x3 c2s td vss vss nmos_lvt l=21n nfin=1
+Nt2x4 c2s td vss vss nmos_lvt l=21n nfin=1
+Nt2x5 c2s td vss vss nmos_lvt l=21n nfin=1
+Nt2x6 c2s td vss vss nmos_lvt l=21n nfin=1
+Nt2x7 c2s td vss vss nmos_lvt l=21n nfin=1
 
 * take the ring current in the vbn diode
 Nd0a vbn vbn d0m vss nmos_lvt l=21n nfin=6 ; two 6-fin stacked pairs, 3 uA a fin: the ring's 504-fin legs
