@@ -10,9 +10,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import fit, pll  # noqa: E402
 
 BW_MIN, BW_MAX = 8e6, 20e6
-# the worst named seed against nominal devices, as fc ratios at the same N: bench model at all five corners on
-# commit 8cc0e60 (low 0.55 at ff_cold N = 21, high 2.03 at ff_cold N = 21)
-SEED_LOW, SEED_HIGH = 0.55, 2.03
+# the worst named seed against nominal devices at each corner, as fc ratios (low, high) at the same N: bench model
+# on commit ed057e0
+SEED = {"tt": (0.66, 1.12), "ss_cold": (0.68, 1.16), "ss_hot": (0.70, 1.13), "ff_cold": (0.55, 1.07), "ff_hot": (0.63, 1.08)}
 SPREAD = {"tt": (1.0, 1.0), "ss_cold": (0.8, 1.2), "ss_hot": (1.2, 1.2), "ff_cold": (0.8, 0.8), "ff_hot": (1.2, 0.8)}
 TITLE = "// icp code of each band, b = 0 first"
 
@@ -42,9 +42,10 @@ def fc_of(corner, N, vctrl, kvco, icp_amps, code):
     return pll.crossover(params, 0, code)
 
 
-def margin(fc):
-    # the nearer edge of the window with the worst seed's ratio applied: min(SEED_LOW fc / 8 MHz, 20 MHz / (SEED_HIGH fc))
-    return min(SEED_LOW * fc / BW_MIN, BW_MAX / (SEED_HIGH * fc))
+def margin(corner, fc):
+    # the nearer edge of the window with the corner's worst seed applied: min(low fc / 8 MHz, 20 MHz / (high fc))
+    low, high = SEED[corner]
+    return min(low * fc / BW_MIN, BW_MAX / (high * fc))
 
 
 def design(runs):
@@ -58,8 +59,9 @@ def design(runs):
             continue
         scores = {}
         for code in range(8):
-            fcs = [fc_of(corner, N, row[1], row[2], row[3], code) for corner, N, row in cases]
-            scores[code] = (min(margin(fc) for fc in fcs), min(fcs), max(fcs))
+            fcs = [(corner, fc_of(corner, N, row[1], row[2], row[3], code)) for corner, N, row in cases]
+            scores[code] = (min(margin(corner, fc) for corner, fc in fcs), min(fc for _, fc in fcs),
+                            max(fc for _, fc in fcs))
         best = max(scores, key=lambda code: scores[code][0])
         table.append(best)
         worst, low, high = scores[best]
