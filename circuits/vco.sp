@@ -38,7 +38,7 @@ X3 n2 n3 vbp vbn b0n b1n s0 s1 s2 s3 vdd vss vco_stage
 * The first inverter is biased at its own threshold through Rb, and takes n3 through Cc: a threshold
 * offset then moves no edge (with n3 dc-coupled, 20 mV offsets gave a duty of 42..62 % at tt)
 Cc n3 bi {4f*kc} ; 20 x the inverter's input: n3's swing passes at 95 %
-Rb bi ob {75k*kr} ; R C 0.3 ns: a corner at 0.5 GHz, a third of the lowest band's rate
+Rb bi ob {300k*kr} ; R C 1.2 ns: a corner at 0.13 GHz, under a seventh of the slowest seed's rate (0.3 ns drooped at 1 GHz: duty 61 %)
 Nop1 ob bi vdd vdd pmos_lvt l=21n nfin=2 ; small load on n3 through Cc
 Non1 ob bi vss vss nmos_lvt l=21n nfin=2
 Nop2 osc ob vdd vdd pmos_lvt l=21n nfin=4 ; about 9 ps into 3 fF (sizing/inv_delay_tt.csv)
@@ -67,12 +67,27 @@ Cw_t3 t3 vss {cw}
 .subckt vco_stage in out vbp vbn b0n b1n s0 s1 s2 s3 vdd vss
 
 * starve the inverter
-Nspa sa vbp vdd vdd pmos_lvt l=21n nfin=672 ; stacked pair for flicker; 42 x bias's 16-fin vbp diode
-Nspb sp vbp sa vdd pmos_lvt l=21n nfin=672
+* each leg in four instances on a shared middle node: the seeds' 20 mV offsets, drawn a device, average over
+* four (in weak inversion at the range's low end one device's offset moved its leg by 40 %, and the p legs
+* against the n legs set the duty: 58 % at tt, 67 % at ff_cold on one seed with single devices)
+Nspa0 sa vbp vdd vdd pmos_lvt l=21n nfin=168 ; stacked pairs for flicker; 4 x 168 = 42 x bias's 16-fin vbp diode
+Nspa1 sa vbp vdd vdd pmos_lvt l=21n nfin=168
+Nspa2 sa vbp vdd vdd pmos_lvt l=21n nfin=168
+Nspa3 sa vbp vdd vdd pmos_lvt l=21n nfin=168
+Nspb0 sp vbp sa vdd pmos_lvt l=21n nfin=168
+Nspb1 sp vbp sa vdd pmos_lvt l=21n nfin=168
+Nspb2 sp vbp sa vdd pmos_lvt l=21n nfin=168
+Nspb3 sp vbp sa vdd pmos_lvt l=21n nfin=168
 Nip out in sp vdd pmos_lvt l=21n nfin=256 ; far stronger than the legs at every corner: f follows I/C
 Nin out in sn vss nmos_lvt l=21n nfin=256 ; (64 fins left a 1.9:1 spread at a fixed current)
-Nsnb sn vbn sm vss nmos_lvt l=21n nfin=504 ; stacked pair; 42 x bias's 12-fin vbn diode, 1.5 mA at vmid
-Nsna sm vbn vss vss nmos_lvt l=21n nfin=504
+Nsnb0 sn vbn sm vss nmos_lvt l=21n nfin=126 ; stacked pairs; 4 x 126 = 42 x bias's 12-fin vbn diode, 1.5 mA at vmid
+Nsnb1 sn vbn sm vss nmos_lvt l=21n nfin=126
+Nsnb2 sn vbn sm vss nmos_lvt l=21n nfin=126
+Nsnb3 sn vbn sm vss nmos_lvt l=21n nfin=126
+Nsna0 sm vbn vss vss nmos_lvt l=21n nfin=126
+Nsna1 sm vbn vss vss nmos_lvt l=21n nfin=126
+Nsna2 sm vbn vss vss nmos_lvt l=21n nfin=126
+Nsna3 sm vbn vss vss nmos_lvt l=21n nfin=126
 Cf out vss {30f*kc} ; with the devices' own and the idle switches' (about 40 fF), the top band's load
 
 * add one quarter's capacitors: Cb while the quarter is selected, Cu0 and Cu1 also while b0 = 0, b1 = 0
