@@ -106,34 +106,35 @@ Nt2x6 c2s td vss vss nmos_lvt l=21n nfin=1
 Nt2x7 c2s td vss vss nmos_lvt l=21n nfin=1
 
 * take the ring current in the vbn diode
-* Each diode and copy below in four instances on a shared middle node, as the ring's legs: their offsets
+* Each diode and copy below in four instances, as the ring's legs: their offsets
 * average, so the seeds move the n legs against the p legs (the duty) and the ring's rate less
-Nd0a vbn vbn dm vss nmos_lvt l=21n nfin=3 ; four 3-fin stacked pairs, 3 uA a fin: the ring's 4 x 126-fin legs
-Nd0b dm vbn vss vss nmos_lvt l=21n nfin=3 ; carry 42 x
-Nd1a vbn vbn dm vss nmos_lvt l=21n nfin=3
-Nd1b dm vbn vss vss nmos_lvt l=21n nfin=3
-Nd2a vbn vbn dm vss nmos_lvt l=21n nfin=3
-Nd2b dm vbn vss vss nmos_lvt l=21n nfin=3
-Nd3a vbn vbn dm vss nmos_lvt l=21n nfin=3
-Nd3b dm vbn vss vss nmos_lvt l=21n nfin=3
+* Each pair on its own middle node: with one node shared, the flags' sweep from vctrl = 0 met a singular matrix (ss_cold)
+Nd0a vbn vbn d0m vss nmos_lvt l=21n nfin=3 ; four 3-fin stacked pairs, 3 uA a fin: the ring's 4 x 126-fin legs
+Nd0b d0m vbn vss vss nmos_lvt l=21n nfin=3 ; carry 42 x
+Nd1a vbn vbn d1m vss nmos_lvt l=21n nfin=3
+Nd1b d1m vbn vss vss nmos_lvt l=21n nfin=3
+Nd2a vbn vbn d2m vss nmos_lvt l=21n nfin=3
+Nd2b d2m vbn vss vss nmos_lvt l=21n nfin=3
+Nd3a vbn vbn d3m vss nmos_lvt l=21n nfin=3
+Nd3b d3m vbn vss vss nmos_lvt l=21n nfin=3
 
 * copy it to the vbp diode
-Ne0a vbp vbn em vss nmos_lvt l=21n nfin=3 ; copies of the vbn diode's pairs
-Ne0b em vbn vss vss nmos_lvt l=21n nfin=3
-Ne1a vbp vbn em vss nmos_lvt l=21n nfin=3
-Ne1b em vbn vss vss nmos_lvt l=21n nfin=3
-Ne2a vbp vbn em vss nmos_lvt l=21n nfin=3
-Ne2b em vbn vss vss nmos_lvt l=21n nfin=3
-Ne3a vbp vbn em vss nmos_lvt l=21n nfin=3
-Ne3b em vbn vss vss nmos_lvt l=21n nfin=3
-Np0a vbp vbp pm vdd pmos_lvt l=21n nfin=4 ; vbp diode: four 4-fin stacked pairs, 1/42 of the ring's
-Np0b pm vbp vdd vdd pmos_lvt l=21n nfin=4 ; 4 x 168-fin pmos legs
-Np1a vbp vbp pm vdd pmos_lvt l=21n nfin=4
-Np1b pm vbp vdd vdd pmos_lvt l=21n nfin=4
-Np2a vbp vbp pm vdd pmos_lvt l=21n nfin=4
-Np2b pm vbp vdd vdd pmos_lvt l=21n nfin=4
-Np3a vbp vbp pm vdd pmos_lvt l=21n nfin=4
-Np3b pm vbp vdd vdd pmos_lvt l=21n nfin=4
+Ne0a vbp vbn e0m vss nmos_lvt l=21n nfin=3 ; copies of the vbn diode's pairs
+Ne0b e0m vbn vss vss nmos_lvt l=21n nfin=3
+Ne1a vbp vbn e1m vss nmos_lvt l=21n nfin=3
+Ne1b e1m vbn vss vss nmos_lvt l=21n nfin=3
+Ne2a vbp vbn e2m vss nmos_lvt l=21n nfin=3
+Ne2b e2m vbn vss vss nmos_lvt l=21n nfin=3
+Ne3a vbp vbn e3m vss nmos_lvt l=21n nfin=3
+Ne3b e3m vbn vss vss nmos_lvt l=21n nfin=3
+Np0a vbp vbp p0m vdd pmos_lvt l=21n nfin=4 ; vbp diode: four 4-fin stacked pairs, 1/42 of the ring's
+Np0b p0m vbp vdd vdd pmos_lvt l=21n nfin=4 ; 4 x 168-fin pmos legs
+Np1a vbp vbp p1m vdd pmos_lvt l=21n nfin=4
+Np1b p1m vbp vdd vdd pmos_lvt l=21n nfin=4
+Np2a vbp vbp p2m vdd pmos_lvt l=21n nfin=4
+Np2b p2m vbp vdd vdd pmos_lvt l=21n nfin=4
+Np3a vbp vbp p3m vdd pmos_lvt l=21n nfin=4
+Np3b p3m vbp vdd vdd pmos_lvt l=21n nfin=4
 
 * give vmid = vdd/2
 Rm1 vdd vmid {10k*kr} ; 35 uA
@@ -189,9 +190,18 @@ Cw_rt3m rt3m vss {cw}
 Cw_c1s c1s vss {cw}
 Cw_c2s c2s vss {cw}
 Cw_td td vss {cw}
-Cw_dm dm vss {cw}
-Cw_em em vss {cw}
-Cw_pm pm vss {cw}
+Cw_d0m d0m vss {cw}
+Cw_d1m d1m vss {cw}
+Cw_d2m d2m vss {cw}
+Cw_d3m d3m vss {cw}
+Cw_e0m e0m vss {cw}
+Cw_e1m e1m vss {cw}
+Cw_e2m e2m vss {cw}
+Cw_e3m e3m vss {cw}
+Cw_p0m p0m vss {cw}
+Cw_p1m p1m vss {cw}
+Cw_p2m p2m vss {cw}
+Cw_p3m p3m vss {cw}
 Cw_hd hd vss {cw}
 Cw_hdm hdm vss {cw}
 Cw_hl hl vss {cw}
