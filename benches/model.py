@@ -188,9 +188,19 @@ def run_pairs(bench, band, centres, f_vmid, vmid, seed=None, scale=None):
                            spread=SPREAD if seed is None else (osc.GUESS_LOW, osc.GUESS_HIGH))
     if scale is None:
         scale = f_vmid / found[(band, vmid)][0]
-    points = {(b, v): (f * scale, duty) for (b, v), (f, duty) in found.items() if v != vmid}
+    return (*pair_points(found, band, centres, vmid, scale), scale)
+
+
+def pair_points(found, band, centres, vmid, scale):
+    """Each centre's pair (v, f) and the run's points scaled, vmid's own point left out unless a pair needs it
+    (a pair point may fall on vmid itself)."""
+    pairs = {round(c + dv, 4) for c in centres for dv in (-SPAN, SPAN)}
+    points = {(b, v): (f * scale, duty) for (b, v), (f, duty) in found.items() if v != vmid or v in pairs}
+    missing = sorted(v for v in pairs if (band, v) not in points)
+    if missing:
+        raise measure.MeasureError(f"band {band}: the run gave no point at {missing} V")
     return {c: tuple((round(c + dv, 4), points[(band, round(c + dv, 4))][0]) for dv in (-SPAN, SPAN))
-            for c in centres}, points, scale
+            for c in centres}, points
 
 
 def loop_case(params, band, N, vctrl, kvco):

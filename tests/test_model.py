@@ -321,3 +321,22 @@ def test_log_of_names_the_log_and_no_simulator_words():
     assert "singular" not in said and "error" not in said.lower()
     # a message with no log named still gives a line without the simulator's text
     assert bench.log_of(BenchError("ngspice pumps: Error")) == "its log is kept in the run folder"
+
+
+def test_pair_points_keep_a_pair_point_on_vmid_and_leave_vmid_out_otherwise():
+    span = bench.SPAN
+    vmid = 0.35
+    centre = round(vmid + span, 4)                       # its lower point falls on vmid itself
+    found = {(10, vmid): (5.0e9, 50.0), (10, round(centre + span, 4)): (5.4e9, 50.0)}
+    pairs, points = bench.pair_points(found, 10, [centre], vmid, 2.0)
+    assert pairs[centre] == ((vmid, 10.0e9), (round(centre + span, 4), 10.8e9))
+    other = round(vmid + 3 * span, 4)
+    found = {(10, vmid): (5.0e9, 50.0), (10, round(other - span, 4)): (5.2e9, 50.0),
+             (10, round(other + span, 4)): (5.4e9, 50.0)}
+    pairs, points = bench.pair_points(found, 10, [other], vmid, 1.0)
+    assert (10, vmid) not in points and pairs[other][1][1] == 5.4e9
+
+
+def test_pair_points_missing_a_point_fails():
+    with pytest.raises(bench.measure.MeasureError):
+        bench.pair_points({(10, 0.35): (5.0e9, 50.0)}, 10, [0.40], 0.35, 1.0)
