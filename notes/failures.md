@@ -274,8 +274,26 @@ Attempts:
    tt, 1.06 GHz at 58.2 % duty over a 20 ns run), band_step 13.93 % at ff_cold, osc_low 2.96 GHz at ff_cold, and
    ss_hot's osc run stopped on a singular matrix (no figure). The singular matrices came with the added devices
    (main's bias at ss_cold failed 0 of 18 band-survey runs, the redesigned one 4), with no floating node found.
-Next: keep attempt 4's slope (no mirror in it, copies straight from an averaged iref diode) but hold the ring
-current's low end above the floor less one tail, so the duty and band steps stay as on main; then the table.
+6. Attempt 5 with the ring and bias averaged (merged in commit 1c7b514's parent): each starving leg of the ring
+   in four instances on a shared middle node, the buffer's Rb 300 kOhm (R C 1.2 ns, was 0.3 ns), and the vbn
+   diode, its copies and the vbp diode in four instances each, every pair on its own middle node. Bench model
+   (h/gain 21f41f7; ss_cold from a copy of bench model with the vmid pair fix): bw_low 8.22..12.33 MHz, bw_high
+   14.9..21.47 MHz (misses at ff_cold 20.08 and ff_hot 21.47), phase margin 55.2..59.9 deg, relock_step 0.43..0.75
+   us. model/icp_design.py finds no single code for bands 6 and 7 over ss_cold to ff_hot (best margins -7 % and
+   -1 %).
+
+## osc: duty 58 to 67 % at the slowest seeds (attempt 5 of the bias)
+Cause: band 0 at the low end of the range fell to 0.8..1.1 GHz on some seeds, since single-instance starving legs
+and bias diodes each take one 20 mV offset, worth about 40 % of the current in weak inversion; the buffer's Cc-Rb
+high-pass (0.3 ns, 0.19 ns at ff_cold) then drooped within each half period and turned a rise and fall imbalance
+into 58..67 % duty. Fix: Rb 300 kOhm (1.2 ns); legs, the vbn diode, its copies and the vbp diode in four
+instances each. Legs and diodes split alone (seed points, 9 samples): tt 49.2..53.1 %, ff_cold 46.6..60.7 %; with
+Rb 300 kOhm too: tt 50.0..52.2 %, ff_cold 50.2..52.9 %. One shared middle node for the bias diodes' pairs gave a
+singular matrix in the flags' sweep at ss_cold; a node for each pair mended it.
+
+## model bench: a pair point on vmid
+Seen at ss_cold on the redesigned bias: KeyError (10, 0.3325), since run_pairs dropped every point at vmid and a
+ratio's pair point fell on it. Fix: pair_points keeps a pair's point on vmid and fails plainly on a missing one.
 
 ## model: a band's frequency held flat outside its measured points
 Seen (h/gain circuits, ss_hot): band 12 measured over 0.2686..0.3486 V only, N = 23 settling at 0.348 V; any
