@@ -31,86 +31,83 @@ SystemVerilog clocked from the feedback clock, and the loop model is NumPy and S
 
 ## Results
 
-Figures of the sign-off run `signoff run signoff/pll.toml` in CI's script on a clean clone of commit af75f30
+Figures of the sign-off run `signoff run signoff/pll.toml` in CI's script on a clean clone of commit 1c7b514
 (`bash .ci/run` with an empty HOME, 2026-12-21, 8 cores, nothing else running), on the schematics with nominal
-devices and the named mismatch seeds where the bench runs them. Its verdict was SIGNOFF FAIL for one stale row of
-the pending list (band_width, now met at every corner), which was then removed; every other failing item was on
-the list. A row not met or not built stands in `signoff/pending` with its reason.
+devices and the named mismatch seeds where the bench runs them. Its verdict was SIGNOFF FAIL only because four rows
+of the pending list had come to be met (bw_low, phase_margin, relock_step, vco_duty_low) and stood there still;
+they were then removed, and every failing item of that run is on the list. A row not met or not built stands in
+`signoff/pending` with its reason.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| osc_low (GHz) | <= 3.0 | 2.05 | 1.77 | 1.71 | 2.55 | 2.32 | met |
-| osc_high (GHz) | >= 6.0 | 7.68 | 6.74 | 6.99 | 7.92 | 8.61 | met |
-| osc_overlap (%) | >= 10 | 83.1 | 70.4 | 63.0 | 89.2 | 89.0 | met |
-| band_step, own (%) | <= 12 | 10.44 | 12.85 | 12.61 | 10.14 | 9.84 | pending |
-| band_top_vmid, own (GHz) | >= 6.6 | 8.13 | 7.34 | 7.26 | 8.53 | 8.37 | met |
-| band_bottom_vmid, own (GHz) | <= 2.7 | 2.12 | 1.71 | 1.77 | 2.49 | 2.60 | met |
-| band_width, own (%) | >= 25 | 47.7 | 36.2 | 27.7 | 63.3 | 61.5 | met |
-| vco_duty_low, vco_duty_high, own (%) | 45..55 | 46.5..51.5 | 45.9..51.6 | 45.3..50.8 | 44.95..52.9 | 46.9..51.4 | pending (vco_duty_low) |
+| osc_low (GHz) | <= 3.0 | 1.93 | 1.63 | 1.65 | 2.38 | 2.29 | met |
+| osc_high (GHz) | >= 6.0 | 9.64 | 8.56 | 7.88 | 10.15 | 10.22 | met |
+| osc_overlap (%) | >= 10 | 85.9 | 76.6 | 67.4 | 89.5 | 88.8 | met |
+| band_step, own (%) | <= 12 | 10.37 | 12.81 | 12.60 | 10.04 | 9.85 | pending |
+| band_top_vmid, own (GHz) | >= 6.6 | 8.26 | 7.60 | 7.27 | 8.70 | 8.23 | met |
+| band_bottom_vmid, own (GHz) | <= 2.7 | 2.16 | 1.78 | 1.78 | 2.55 | 2.56 | met |
+| band_width, own (%) | >= 25 | 51.9 | 40.9 | 30.1 | 62.9 | 59.5 | met |
+| vco_duty_low, vco_duty_high, own (%) | 45..55 | 47.3..52.2 | 47.2..52.1 | 46.2..52.1 | 48.6..52.6 | 47.8..52.2 | met |
 | band_code_rising, own | 1 | 1 | 1 | 1 | 1 | 1 | met |
 | div_errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | div_low (GHz) | <= 0.4 | 0.4 | 0.4 | 0.4 | 0.4 | 0.4 | met |
-| div_high (GHz) | >= 6.6 | 11.12 | 9.52 | 8.88 | 12.49 | 12.32 | met |
+| div_high (GHz) | >= 6.6 | 10.51 | 9.28 | 8.80 | 11.37 | 11.38 | met |
 | div_reach (%) | >= 0 | 0 | 0 | 0 | 0 | 0 | met |
 | heal_repair, heal_flag, heal_false (own) | <= 2, 1, 0 | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | met |
-| bw_low (MHz) | >= 8 | 6.11 | 4.28 | 5.60 | 6.19 | 9.09 | pending |
-| bw_high (MHz) | <= 20 | 48.8 | 31.2 | 26.6 | 56.2 | 50.4 | pending |
-| phase_margin (deg) | >= 50 | 17.2 | 40.4 | 38.8 | 18.8 | 16.4 | pending |
-| relock_step (us) | <= 1 | 0.84 | 0.90 | 1.21 | 0.68 | 0.70 | pending (ss_hot) |
-| relock_cold (us) | <= 5 | 2.43 | 2.33 | 2.58 | 2.14 | 2.27 | met |
-| cp_leakage, own (% of Icp) | <= 0.5 | 0.0002 | 0.0002 | 0.0001 | 0.0002 | 0.0003 | met |
-| lock (us) | <= 1 | 0.101 | 0.105 | 0.065 | 0.049 | 0.041 | met |
-| lock_typical (us) | <= 1 | 0.101 | | | | | met |
+| bw_low (MHz) | >= 8 | 9.64 | 8.22 | 8.53 | 10.31 | 12.33 | met |
+| bw_high (MHz) | <= 20 | 17.8 | 15.4 | 14.9 | 20.07 | 21.47 | pending |
+| phase_margin (deg) | >= 50 | 58.2 | 59.9 | 59.8 | 56.0 | 55.2 | met |
+| relock_step (us) | <= 1 | 0.75 | 0.71 | 0.44 | 0.43 | 0.44 | met |
+| relock_cold (us) | <= 5 | 2.27 | 2.26 | 2.46 | 2.20 | 2.20 | met |
+| cp_leakage, own (% of Icp) | <= 0.5 | 0.0003 | 0.0002 | 0.0002 | 0.0006 | 0.0010 | met |
+| lock (us) | <= 1 | 0.073 | 0.077 | 0.069 | 0.029 | 0.077 | met |
+| lock_typical (us) | <= 1 | 0.073 | | | | | met |
 | lock_stays, own | 1 | 1 | 1 | 1 | 1 | 1 | met |
-| model_settle (%) | <= 20 | 10.0 | 21.4 | 82.4 | 59.4 | 10.3 | pending |
-| model_peak (%) | <= 20 | 26.4 | 28.3 | 34.8 | 16.5 | 15.4 | pending |
+| model_settle (%) | <= 20 | 33.7 | 30.6 | 15.8 | 21.4 | 82.0 | pending |
+| model_peak (%) | <= 20 | 39.1 | 41.7 | 19.9 | 43.6 | 41.5 | pending |
 | loop_count | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| loop_sign | 1 | 1 | 1 | 1 | 1 | 1 (b) | met |
+| loop_sign | 1 | 1 | 1 | 1 | 1 | 1 | met |
 | power (mW) | <= 12 | 1.52 | | | | | met |
 | lor_trip (periods) | <= 8 | 5.20 | 5.02 | 7.41 | 3.49 | 5.10 | met |
 | lor_trip_floor, own (periods) | >= 3 | 4.88 | 4.69 | 6.92 | 3.30 | 4.79 | met |
 | lor_trip_high, own (periods) | 3..8 | 5.09 | 4.89 | 7.47 | 3.24 | 4.98 | met |
 | other refmon_cases rows, own (fbdead_quiet, fbdead_trip 8, fbdead_trip_late 9, sticky, clear, lor rows, forced_hold_gate, reset_on_ref) | as named | held | held | held | held | held | met |
-| logic_failures, logic_reset, lor_detect (periods) | 0, 0, <= 16 | 0, 0, 7.77 | | | | | met |
+| logic_failures, logic_reset, lor_detect (periods) | 0, 0, <= 16 | 0, 0, 7.80 | | | | | met |
 | jitter, spur, lock_window, lock_window_floor, postdiv_pulse, flow_* | see the limits | not built yet | | | | | pending |
 
 Both planted faults of this configuration were caught in that run (fault_heal_removed by `make heal-check`,
 fault_logic_lor_broken by row logic_failures).
 
-(b) In the run of af75f30 loop_sign read 0 at ff_hot: it read the filter's settled charge, which a type-II loop
-returns to its old value once it has cancelled an offset. Commit 67e595f reads the phase the ring gains through
-vctrl in each half instead, and CI's script on a clean clone of 67e595f gave SIGNOFF OPEN (exit 0), every other
-figure equal to the table's, loop_sign 1 at every corner (7,531 s of CPU and 28 minutes of wall time, with two
-design runs beside it).
-
 The loop figures come from bench loop's two runs: lock, lock_stays and the model comparison from the settling run
 (transistor pfd, cp, lpf and bias with a behavioural ring and divider), loop_count, loop_sign and power from ten
 reference cycles with every block on transistors, started in lock. The whole transistor loop (`make
-lock-corners`, on the circuits of commit 73e515b, which the commits up to af75f30 leave unchanged) locked at every
-corner in 0.07 to 0.25 us; its table is in the datasheet, and its transient at tt is below.
+lock-corners`) locked at every corner in 0.07 to 0.25 us on the circuits of commit 73e515b, before the bias,
+pump, ring buffer and filter of 1c7b514; it has not been run on these. Its transient at tt:
 
 ![lock at tt](doc/lock_tt.png)
 
 ## Simulation cost
 
-CPU time of each bench a corner, as each printed it (cpu_s), in the CI run of commit af75f30. That run took
-6,838 s of CPU (114 CPU-minutes, under CI's 160) and 18 minutes 47 s of wall time on 8 cores; on two cores it
-would take about an hour. CPU times on this machine move by 10 to 30 % with its load: the CI run of 8b466bf, made
-beside `make lock` and two sweeps, read about three times these figures for the same decks.
+CPU time of each bench a corner, as each printed it (cpu_s), in the CI run of commit 1c7b514. That run took
+8,318 s of CPU (139 CPU-minutes, under CI's 160) and 22 minutes of wall time on 8 cores; on two cores it would take
+about 70 minutes. The redesigned bias and ring (about 70 devices more) raised osc, model and loop by about 30 %
+over the run of af75f30 (6,838 s). CPU times on this machine move by 10 to 30 % with its load: the CI run of
+8b466bf, made beside `make lock` and two sweeps, read about three times the figures of af75f30 for the same decks.
 
 | bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | plan's budget a corner |
 |---|---|---|---|---|---|---|
-| osc | 131 s | 126 s | 113 s | 150 s | 129 s | 120 s |
-| div | 194 s | 198 s | 185 s | 221 s | 209 s | 300 s |
-| model | 193 s | 201 s | 174 s | 224 s | 194 s | 180 s |
-| loop | 401 s | 405 s | 389 s | 493 s | 395 s | 480 s |
-| refmon (lor timer, 8 seeds) | 63 s | 77 s | 113 s | 80 s | 150 s | 180 s with refmon_cases |
-| refmon_cases | 263 s | 254 s | 282 s | 251 s | 268 s | |
-| logic (once) | 127 s | | | | | 600 s with the flow |
-| faults (fault_heal_removed, fault_logic_lor_broken, once) | 122 s of wall time together | | | | | |
+| osc | 221 s | 200 s | 179 s | 218 s | 203 s | 120 s |
+| div | 207 s | 207 s | 185 s | 229 s | 208 s | 300 s |
+| model | 275 s | 282 s | 244 s | 341 s | 279 s | 180 s |
+| loop | 496 s | 493 s | 471 s | 624 s | 484 s | 480 s |
+| refmon (lor timer, 8 seeds) | 80 s | 85 s | 113 s | 81 s | 145 s | 180 s with refmon_cases |
+| refmon_cases | 284 s | 290 s | 326 s | 290 s | 305 s | |
+| logic (once) | 106 s | | | | | 600 s with the flow |
+| faults (fault_heal_removed, fault_logic_lor_broken, once) | 100 s of wall time together | | | | | |
 
-Outside CI: the whole transistor loop (`make lock`, `make lock-corners`) costs 2,477 to 3,276 s of CPU a corner
-(run beside other work), and the F6 offset sweep (`make refmon-sweep`) about 2,960 s a corner.
+Outside CI: the whole transistor loop (`make lock`, `make lock-corners`) cost 2,477 to 3,276 s of CPU a corner
+(run beside other work, circuits of 73e515b), and the F6 offset sweep (`make refmon-sweep`) 1,050 to 1,120 s a
+corner where it ran in one pass.
 
 ## Set-up and the two commands
 

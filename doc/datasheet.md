@@ -180,13 +180,14 @@ net joined there carries the wire load once, and port nets get theirs in the dec
 ### vco and bias
 
 The ring has three current-starved inverter stages of 256 fins, with stacked legs of 672 (pmos) and 504 (nmos)
-fins, 42 times the bias diodes, and carries about 1.5 mA at vmid. The bands are capacitors only (ideal capacitors
+fins, 42 times the bias diodes, each leg in four instances on a shared middle node so that the seeds' offsets
+average, and carries about 1.5 mA at vmid. The bands are capacitors only (ideal capacitors
 spread by kc, switched at their bottom plate by nmos to vss). The band number is 4 b[3:2] + 2 b1 + b0. b[3:2]
 picks a quarter through a shared NOR decoder, which connects that quarter's base capacitor Cb, and b1 = 0 and
 b0 = 0 add the quarter's Cu1 and Cu0. Idle bottom plates are held at vdd through 47 to 150 kOhm, sized against
 the switches' leakage. The buffer's first inverter is AC-coupled from the ring (4 fF) and self-biased through
-75 kOhm, which holds the duty near 50 % under mismatch. A deck that starts the ring must allow about 1 ns for this
-coupling to settle.
+300 kOhm (R C 1.2 ns, under a seventh of the slowest seed's rate), which holds the duty near 50 % under mismatch.
+A deck that starts the ring must allow for this coupling to settle.
 
 | quarter (bands) | Cb per stage | Cu0 | Cu1 |
 |---|---|---|---|
@@ -195,11 +196,16 @@ coupling to settle.
 | 2 (8 to 11) | 37.2 fF | 13.5 fF | 28.4 fF |
 | 3 (12 to 15) | none | 7.82 fF | 17.3 fF |
 
-Each node also carries Cf = 30 fF and about 40 fF of device capacitance. The bias block mirrors iref into the
-pump's unit cells (pb, nb), gives vmid = vdd/2, flags vctrl above the pump's range (vhi) and below it (vlo), and
-sets the ring current: a floor of three 12 uA copies taken straight from the iref diode, plus a degenerated nmos
-pair that compares vctrl with vmid. The pair's 24 uA tail is also the clamp that keeps the ring within the
-divider's reach. At vctrl = vmid the pair adds nothing at any corner. The vco has 82 devices and the bias 49.
+Each node also carries Cf = 30 fF and about 40 fF of device capacitance. The bias block takes iref in five averaged
+diode instances and takes every copy straight from them: nb (the pump's unit gate, eight 1-fin diodes at 2.5 uA a
+fin), pb (from nb), the ring's floor (52 uA in four instances into the vbn diode) and the tails of the steering
+pair. The pair compares vctrl with vmid in weak inversion (200 fins a device, two devices a side), with split 16 uA
+tails and 9 kOhm kr between the sources; only the vmid half's drain is on vbn, so no mirror carries the slope,
+dI/dvctrl = 1/(Rs + 2/gm) with 1/gm = Ut/I, and since Ut/kr moves by under 5 % over the corners, kr x Kvco/f (and
+so Icp R1 Kvco/f) is flat. At vctrl = vmid the ring current is the floor less a tail, 36 uA; at vctrl = vdd it is
+the floor, 52 uA, the clamp that keeps the ring within the divider's reach. The tails and their diode are eight
+1-fin instances each, since a 20 mV offset moves a weak-inversion device's current by about 60 %. vmid = vdd/2;
+vhi and vlo flag vctrl above and below the pump's range. The vco has 58 device lines and the bias 122.
 
 Bench osc measures every band at the edges of the pump's compliance range and at vmid, with nominal devices, and
 reruns band 0 at the low edge and band 15 at the high edge for each named mismatch seed. The compliance range is
@@ -215,25 +221,26 @@ moves all bands by nearly one factor.
 | Kvco/f, band 0 to band 15 | 1.63 to 1.21 /V | 1.17 to 0.88 /V | 1.16 to 0.83 /V | 2.0 to 1.49 /V |
 | vco and bias power, band nearest 6 GHz | 1.25 mW (band 12) | 0.99 mW (band 13) | 1.03 mW (band 13) | 1.58 mW (band 11) |
 
-These come from `signoff sim signoff/pll.toml osc --corner C` runs made while the circuits were designed, on the
-final circuit. The rows' figures at every corner are in the results table below.
+These come from `signoff sim signoff/pll.toml osc --corner C` runs made on the circuits of 73e515b, before the
+bias redesign of 1c7b514 (not rerun since). The rows' figures at every corner, on 1c7b514, are in the results
+table below.
 
 ### pump (cp) and filter (lpf)
 
 The pump steers current between vctrl and a dummy branch, so the cells' drains never swing, and a pmos-input
 amplifier sets the up cells' gate until up equals dn in the dummy branch at vdum = vctrl. The dn side is 1 + icp
-unit cells (`cp_unit`, a 2-fin stack, nominal 8 uA, about 6.6 uA measured at tt), biased from four pb copies into
-four unit-sized diodes, so one mirror's mismatch does not set every unit. The nb port is not used inside the pump.
-hold = 1 cuts the pump from vctrl and ties vctrl to vmid.
+unit cells (`cp_unit`, a 2-fin stack at bias's nb diodes' 2.5 uA a fin: a unit of 5 uA), so Icp is two mirrors
+from iref and every unit copies the averaged nb diodes. hold = 1 cuts the pump from vctrl and ties vctrl to vmid.
+The icp table (rtl/icp_table.mem, band 0 first) is 100 100 100 100 100 100 101 101 100 101 101 101 110 110 100 100,
+set by model/icp_design.py from bench model's runs at the five corners with each corner's worst-seed bandwidth
+ratios; no single code holds bands 6 and 7 within 8..20 MHz from ss_cold to ff_hot (row bw_high pending).
 
 | figure | value | run |
 |---|---|---|
-| Icp at code 100, vctrl at vmid | 32.9 uA (tt), 25 uA (ss_hot), 37.7 uA (ff_cold) | bench model |
-| up/dn mean, code 100, vctrl 0.2 to 0.5 V | within 3 % | a design deck at tt (schematic, nominal devices) |
-| idle leakage on vctrl | at most 0.00033 % of Icp (ff_hot) | bench model, row cp_leakage |
+| idle leakage on vctrl | at most 0.00096 % of Icp (ff_hot) | CI run of 1c7b514, row cp_leakage |
 
-The filter is R1 = 8.2 kOhm kr in series with C1 = 10 pF kc, and C2 = 0.29 pF kc across them: a zero at 1.9 MHz
-and C1/C2 = 34.5.
+The filter is R1 = 8.2 kOhm kr in series with C1 = 7 pF kc, and C2 = 0.2 pF kc across them: a zero at 2.8 MHz
+(about fc/4, a short R1 C1 tail after a ratio step) and C1/C2 = 35, about 71 degrees of phase peak.
 
 ### prescaler
 
@@ -370,7 +377,7 @@ Row postdiv_pulse, at every corner with mismatch, is not built yet (bench postdi
 ## Results
 
 Every row of the specification and the project's own rows ("own"), from the sign-off run in CI's script on a clean
-clone of commit af75f30 (`bash .ci/run`, 2026-12-21), on the schematics with nominal devices and the named
+clone of commit 1c7b514 (`bash .ci/run`, 2026-12-21), on the schematics with nominal devices and the named
 mismatch seeds where the bench runs them. The rows of benches osc, div, refmon, refmon_cases and logic are
 transistor (or RTL) figures; bw_low, bw_high, phase_margin, relock_step and relock_cold are the model's, from
 the blocks measured on transistors in the same run; lock, lock_stays, model_settle and model_peak come from the
@@ -379,46 +386,43 @@ loop on transistors. signoff/pending lists every row not met, with its reason.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| osc_low (GHz) | <= 3.0 | 2.05 | 1.77 | 1.71 | 2.55 | 2.32 | met |
-| osc_high (GHz) | >= 6.0 | 7.68 | 6.74 | 6.99 | 7.92 | 8.61 | met |
-| osc_overlap (%) | >= 10 | 83.1 | 70.4 | 63.0 | 89.2 | 89.0 | met |
-| band_step, own (%) | <= 12 | 10.44 | 12.85 | 12.61 | 10.14 | 9.84 | pending |
-| band_top_vmid, own (GHz) | >= 6.6 | 8.13 | 7.34 | 7.26 | 8.53 | 8.37 | met |
-| band_bottom_vmid, own (GHz) | <= 2.7 | 2.12 | 1.71 | 1.77 | 2.49 | 2.60 | met |
-| band_width, own (%) | >= 25 | 47.7 | 36.2 | 27.7 | 63.3 | 61.5 | met |
-| vco_duty_low, vco_duty_high, own (%) | 45..55 | 46.5..51.5 | 45.9..51.6 | 45.3..50.8 | 44.95..52.9 | 46.9..51.4 | pending (vco_duty_low) |
+| osc_low (GHz) | <= 3.0 | 1.93 | 1.63 | 1.65 | 2.38 | 2.29 | met |
+| osc_high (GHz) | >= 6.0 | 9.64 | 8.56 | 7.88 | 10.15 | 10.22 | met |
+| osc_overlap (%) | >= 10 | 85.9 | 76.6 | 67.4 | 89.5 | 88.8 | met |
+| band_step, own (%) | <= 12 | 10.37 | 12.81 | 12.60 | 10.04 | 9.85 | pending |
+| band_top_vmid, own (GHz) | >= 6.6 | 8.26 | 7.60 | 7.27 | 8.70 | 8.23 | met |
+| band_bottom_vmid, own (GHz) | <= 2.7 | 2.16 | 1.78 | 1.78 | 2.55 | 2.56 | met |
+| band_width, own (%) | >= 25 | 51.9 | 40.9 | 30.1 | 62.9 | 59.5 | met |
+| vco_duty_low, vco_duty_high, own (%) | 45..55 | 47.3..52.2 | 47.2..52.1 | 46.2..52.1 | 48.6..52.6 | 47.8..52.2 | met |
 | band_code_rising, own | 1 | 1 | 1 | 1 | 1 | 1 | met |
 | div_errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | div_low (GHz) | <= 0.4 | 0.4 | 0.4 | 0.4 | 0.4 | 0.4 | met |
-| div_high (GHz) | >= 6.6 | 11.12 | 9.52 | 8.88 | 12.49 | 12.32 | met |
+| div_high (GHz) | >= 6.6 | 10.51 | 9.28 | 8.80 | 11.37 | 11.38 | met |
 | div_reach (%) | >= 0 | 0 | 0 | 0 | 0 | 0 | met |
 | heal_repair, heal_flag, heal_false (own) | <= 2, 1, 0 | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | met |
-| bw_low (MHz) | >= 8 | 6.11 | 4.28 | 5.60 | 6.19 | 9.09 | pending |
-| bw_high (MHz) | <= 20 | 48.8 | 31.2 | 26.6 | 56.2 | 50.4 | pending |
-| phase_margin (deg) | >= 50 | 17.2 | 40.4 | 38.8 | 18.8 | 16.4 | pending |
-| relock_step (us) | <= 1 | 0.84 | 0.90 | 1.21 | 0.68 | 0.70 | pending (ss_hot) |
-| relock_cold (us) | <= 5 | 2.43 | 2.33 | 2.58 | 2.14 | 2.27 | met |
-| cp_leakage, own (% of Icp) | <= 0.5 | 0.0002 | 0.0002 | 0.0001 | 0.0002 | 0.0003 | met |
-| lock (us) | <= 1 | 0.101 | 0.105 | 0.065 | 0.049 | 0.041 | met |
-| lock_typical (us) | <= 1 | 0.101 | | | | | met |
+| bw_low (MHz) | >= 8 | 9.64 | 8.22 | 8.53 | 10.31 | 12.33 | met |
+| bw_high (MHz) | <= 20 | 17.8 | 15.4 | 14.9 | 20.07 | 21.47 | pending |
+| phase_margin (deg) | >= 50 | 58.2 | 59.9 | 59.8 | 56.0 | 55.2 | met |
+| relock_step (us) | <= 1 | 0.75 | 0.71 | 0.44 | 0.43 | 0.44 | met |
+| relock_cold (us) | <= 5 | 2.27 | 2.26 | 2.46 | 2.20 | 2.20 | met |
+| cp_leakage, own (% of Icp) | <= 0.5 | 0.0003 | 0.0002 | 0.0002 | 0.0006 | 0.0010 | met |
+| lock (us) | <= 1 | 0.073 | 0.077 | 0.069 | 0.029 | 0.077 | met |
+| lock_typical (us) | <= 1 | 0.073 | | | | | met |
 | lock_stays, own | 1 | 1 | 1 | 1 | 1 | 1 | met |
-| model_settle (%) | <= 20 | 10.0 | 21.4 | 82.4 | 59.4 | 10.3 | pending |
-| model_peak (%) | <= 20 | 26.4 | 28.3 | 34.8 | 16.5 | 15.4 | pending |
+| model_settle (%) | <= 20 | 33.7 | 30.6 | 15.8 | 21.4 | 82.0 | pending |
+| model_peak (%) | <= 20 | 39.1 | 41.7 | 19.9 | 43.6 | 41.5 | pending |
 | loop_count | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| loop_sign | 1 | 1 | 1 | 1 | 1 | 1 (b) | met |
+| loop_sign | 1 | 1 | 1 | 1 | 1 | 1 | met |
 | power (mW) | <= 12 | 1.52 | | | | | met |
 | lor_trip (periods) | <= 8 | 5.20 | 5.02 | 7.41 | 3.49 | 5.10 | met |
 | lor_trip_floor, own (periods) | >= 3 | 4.88 | 4.69 | 6.92 | 3.30 | 4.79 | met |
 | lor_trip_high, own (periods) | 3..8 | 5.09 | 4.89 | 7.47 | 3.24 | 4.98 | met |
 | other refmon_cases rows, own (fbdead_quiet, fbdead_trip 8, fbdead_trip_late 9, sticky, clear, lor rows, forced_hold_gate, reset_on_ref) | as named | held | held | held | held | held | met |
-| logic_failures, logic_reset, lor_detect (periods) | 0, 0, <= 16 | 0, 0, 7.77 | | | | | met |
+| logic_failures, logic_reset, lor_detect (periods) | 0, 0, <= 16 | 0, 0, 7.80 | | | | | met |
 | jitter, spur, lock_window, lock_window_floor, postdiv_pulse, flow_* | see the limits | not built yet | | | | | pending |
 
 Both planted faults of this configuration were caught in that run: fault_heal_removed (`make heal-check`) and
 fault_logic_lor_broken (row logic_failures).
-
-(b) From the CI run of commit 67e595f (SIGNOFF OPEN), which reads loop_sign from the phase the ring gains in each
-half; the run of af75f30 read the filter's settled charge and gave 0 at ff_hot (section "The loop on transistors").
 
 ## The loop on transistors
 
@@ -442,35 +446,36 @@ quiet (supplies, fb's output stage and hold set by .ic, the band plates and ring
 the reference copies fb until it is armed, so every early fb edge is paired, and a 5 ns run of the ring on its
 real loads corrects the 6.0 GHz vctrl before the cycles.
 
-Figures of the CI run of commit af75f30 (bench loop, schematics, nominal devices):
+Figures of the CI run of commit 1c7b514 (bench loop, schematics, nominal devices):
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | run |
 |---|---|---|---|---|---|---|
-| preset band (f at vmid), icp | 11 (5.78 GHz), 111 | 13 (6.05 GHz), 100 | 13 (6.03 GHz), 100 | 10 (5.83 GHz), 101 | 10 (5.91 GHz), 101 | the bench's band search and table read |
-| 6.0 GHz vctrl (V), Kvco (GHz/V) | 0.368, 12.3 | 0.327, 6.38 | 0.330, 6.30 | 0.378, 18.9 | 0.376, 13.9 | settling run's band curve |
-| lock (us), static phase (ps) | 0.101, 10.6 | 0.105, 1.8 | 0.065, -7.1 | 0.049, 0.2 | 0.041, 1.3 | settling run |
-| settling to 20 ps after the 200 ps step (ns): transistors, model | 16.5, 14.9 | 116.3, 91.5 | 118.7, 20.9 | 28.2, 11.5 | 15.0, 13.5 | settling run |
-| peak error after the step (ps): transistors, model | 20.6, 26.1 | 36.8, 26.4 | 28.7, 18.7 | 26.0, 21.7 | 25.6, 29.5 | settling run |
+| preset band (f at vmid), icp | 11 (5.86 GHz), 101 | 12 (5.86 GHz), 110 | 13 (6.04 GHz), 110 | 10 (5.95 GHz), 101 | 10 (5.83 GHz), 101 | the bench's band search and table read |
+| 6.0 GHz vctrl (V), Kvco (GHz/V) | 0.366, 8.92 | 0.349, 9.27 | 0.328, 7.22 | 0.373, 13.5 | 0.391, 9.25 | settling run's band curve |
+| lock (us), static phase (ps) | 0.073, -0.4 | 0.077, 5.0 | 0.069, 0.9 | 0.029, -2.5 | 0.077, -3.0 | settling run |
+| settling to 20 ps after the 200 ps step (ns): transistors, model | 78.4, 52.0 | 80.2, 55.6 | 81.0, 68.2 | 63.4, 49.8 | 62.5, 11.3 | settling run |
+| peak error after the step (ps): transistors, model | 37.9, 23.1 | 42.1, 24.6 | 29.8, 23.9 | 55.5, 31.3 | 34.0, 19.9 | settling run |
+| the behavioural ring's largest fb edge error after the step (ps) | 16.3 | 17.1 | 10.2 | 32.8 | 21.5 | settling run |
 | oscillator count of each fb period | 24 | 24 | 24 | 24 | 24 | transistor cycles |
-| t_fb - t_ref, first edge of the early and late halves (ps) | 39.8, -60.8 | 33.0, -50.2 | 24.7, -69.6 | 40.2, -61.1 | 30.4, -67.5 | transistor cycles |
-| filter's settled charge, change over the early and late halves (mV) | +0.18, -0.37 | +0.24, -0.31 | +0.10, -0.49 | +0.25, -0.30 | -0.02, -0.44 | transistor cycles |
-| phase gained through vctrl over the early and late halves (ps) | 43.0, -68.3 | 20.1, -47.6 | 30.1, -45.9 | 41.8, -64.5 | 39.6, -63.9 | transistor cycles (a) |
-| power, /1 into 50 fF (mW) | 1.52 | 1.21 | 1.24 | 1.76 | 1.91 | transistor cycles |
+| t_fb - t_ref, first edge of the early and late halves (ps) | 13.0, -107.6 | 22.7, -80.9 | 12.8, -107.3 | 9.8, -109.7 | -6.0, -132.7 | transistor cycles |
+| phase gained through vctrl over the early and late halves (ps) | 58.4, -65.5 | 41.3, -60.6 | 56.5, -59.3 | 60.9, -79.8 | 67.7, -79.8 | transistor cycles |
+| filter's settled charge, change over the early and late halves (mV) | -0.45, -1.51 | -0.09, -1.00 | -0.42, -1.52 | -0.76, -1.66 | -1.35, -2.36 | transistor cycles |
+| power, /1 into 50 fF (mW) | 1.52 | 1.30 | 1.27 | 1.76 | 1.92 | transistor cycles |
 
-The settling time is read where the error's envelope enters the 20 ps band, interpolated between reference edges
-the same way for the model and the transistors. Where the peak error after the step sits near 20 ps (ss_hot,
-ff_cold), one side settles on its first approach and the other only after its overshoot, and model_settle misses
-by far more than the loops differ; model_peak misses at tt, ss_cold and ss_hot, the model's overshoot differing
-from the transistors' by 15 to 35 % (cause not found). loop_sign reads the phase that the ring gained through
-vctrl in each half (the change of t_fb - t_ref from the half's first edge to its last): the filter's settled
-charge cannot tell it, since a type-II loop returns that charge to its old value once the offset is cancelled, as
-at ff_hot, where the loop cancels the early offset within one edge.
-
-(a) From the CI run of commit 67e595f, which reads loop_sign this way (1 at every corner) and gave every other
-figure of this table unchanged; the run of af75f30 read the settled charge and gave loop_sign 0 at ff_hot.
+The settling time is read where the error's envelope enters the 20 ps band, interpolated between reference edges,
+and the model is run as the settling run runs the circuit (lock from vmid, the run's first edges, the step at
+the run's time), both traces read the same way. The model still differs from the transistors by 16 to 82 %: the
+behavioural ring (XSPICE d_osc) misplaces fb's edges while vctrl moves within a period (the row above), and on the
+circuits before the bias redesign the model agreed within 11 % once those errors were put into its divider
+(notes/failures.md). loop_sign reads the phase that the ring gained through vctrl in each half (the change of
+t_fb - t_ref from the half's first edge to its last); the filter's settled charge cannot tell it, since a type-II
+loop returns that charge to its old value once the offset is cancelled. On these circuits the cycles start
+10 to 30 ps off lock (the first early edge reads 13 ps at tt where 30 ps is applied), and both halves' charge
+changes are negative; the phase gained has the right sign in both halves at every corner.
 
 The whole transistor loop at every corner (`make -j5 lock-corners`, 0.42 us from preset codes, every block on
-transistors, nominal devices, N = 24 at 6.0 GHz) ran on the circuits of commit 73e515b, started 2026-12-21 04:06 UTC,
+transistors, nominal devices, N = 24 at 6.0 GHz) ran on the circuits of commit 73e515b (before the bias, pump, ring
+buffer and filter of 1c7b514; not yet run on those), started 2026-12-21 04:06 UTC,
 beside other runs (so its CPU times are high). It locked at every corner and stayed locked:
 
 | corner | preset band (f at vmid), icp | lock (us) | lock held | static phase (ps) | power (mW) | vctrl on a rail flag (ns) | CPU (s) |
@@ -506,11 +511,12 @@ currents at every icp code, the PFD's reset delay and the rail flags' trip point
 named mismatch seeds. It prints the worst seed's bandwidth and margin over every N, and the relock times from the
 event-driven loop with the Controller.
 
-The bandwidth rows are not met (results table). The ring's Kvco at one band varies about 3:1 between ff_hot
-(10 to 17 GHz/V on bands 5 to 10) and the slow corners (3.5 to 7 GHz/V), about 2:1 along vctrl within a band
-(ss_cold band 11: 4.3 to 9.6 GHz/V), and the seeds move Kvco and Icp by about +-50 % each. model/icp_design.py
-shows that no single table keeps every corner and seed within 8 to 20 MHz: its best table misses by 20 %. A
-flatter Kvco/f in the bias block, and a pump whose units do not share bias's pb chain, are the next steps.
+With the bias of 1c7b514 (a steering pair in weak inversion with no mirror in its slope, every copy taken
+straight from an averaged iref diode, the pump two mirrors from iref) bw_low, phase_margin and relock_step meet at
+every corner; bw_high misses at ff_cold (20.07 MHz) and ff_hot (21.47 MHz) on the worst seed. Before it, the
+ring's Kvco at one band varied about 3:1 between corners and the seeds moved Kvco and Icp by about +-50 % each, and
+bw_min read 4.3 to 9.1 MHz, bw_max 26.6 to 56.2 MHz and the margin 16.4 to 40.4 deg (CI run of af75f30; six
+attempts in notes/failures.md).
 
 ## Carried from the 65 nm original
 
