@@ -126,7 +126,7 @@ is on the pending list, which is not a sign-off.
   every row at every corner, ending with signoff's verdict. CI runs it through `.ci/run`.
 
 Other targets: `make lock-corners` (the whole loop at every corner, `make -j2 lock-corners` for two at a time),
-`make refmon-sweep` (fb's phase against ref swept at every corner, about 50 CPU-minutes a corner),
+`make refmon-sweep` (fb's phase against ref swept at every corner, about 18 CPU-minutes a corner in one pass),
 `make sim-BENCH CORNER=ss_hot` (one bench at one corner), `make heal-check` (the prescaler's repair at tt),
 `make sizing` (the sizing tables) and `make check-NAME` (a designer's check deck at tt, for example
 `make check-pfd_check`).
