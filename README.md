@@ -35,8 +35,9 @@ Figures of the sign-off run `signoff run signoff/pll.toml` in CI's script on a c
 (`bash .ci/run` with an empty HOME, 2026-12-21, 8 cores, nothing else running), on the schematics with nominal
 devices and the named mismatch seeds where the bench runs them. Its verdict was SIGNOFF FAIL only because four rows
 of the pending list had come to be met (bw_low, phase_margin, relock_step, vco_duty_low) and stood there still;
-they were then removed, and every failing item of that run is on the list. A row not met or not built stands in
-`signoff/pending` with its reason.
+they were then removed, and every failing item of that run is on the list. CI's script on a clean clone of
+commit b51ebf9 (that list, documents changed) then gave the same figure for every row and SIGNOFF OPEN, exit 0
+(7,759 s of CPU, 20 minutes on 8 cores). A row not met or not built stands in `signoff/pending` with its reason.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|

@@ -382,7 +382,8 @@ mismatch seeds where the bench runs them. The rows of benches osc, div, refmon, 
 transistor (or RTL) figures; bw_low, bw_high, phase_margin, relock_step and relock_cold are the model's, from
 the blocks measured on transistors in the same run; lock, lock_stays, model_settle and model_peak come from the
 settling run, which has a behavioural ring and divider (below); loop_count, loop_sign and power from the whole
-loop on transistors. signoff/pending lists every row not met, with its reason.
+loop on transistors. CI's script on a clean clone of commit b51ebf9 gave the same figures and SIGNOFF OPEN.
+signoff/pending lists every row not met, with its reason.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
