@@ -152,8 +152,10 @@ def bias_targets(bench, vctrls, seed=None):
     return at
 
 
-def pwl(points):
-    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+def alter_pwl(waves):
+    """ngspice control lines that set each source's PWL to its wave [(t, v), ...]."""
+    return [f"alter @{src}[pwl] = [ " + " ".join(f"{x:.6g}" for point in wave for x in point) + " ]"
+            for src, wave in waves.items()]
 
 
 def ring_lines(bench, band=0, drivers="vdd"):
@@ -224,8 +226,7 @@ def _band_run(bench, ranges, seed, tag, fine=1.0):
         windows.update({(band, v): w for v, w in zip(vctrls, found)})
         tmax = 1 / (fine * STEPS_PER_CYCLE * max(ranges[(band, v)][1] for v in vctrls))
         lines += [f"alter vbs{i} dc = {bench.vdd * bit:.4g}" for i, bit in enumerate(bits(band))]
-        lines += [f"alter @{src}[pwl] = [ " + " ".join(f"{x:.6g}" for point in wave for x in point) + " ]"
-                  for src, wave in waves.items()]
+        lines += alter_pwl(waves)
         lines += [f"tran {tmax:.4g} {stop:.6g} 0 {tmax:.4g}", f"wrdata {name}_b{band}.dat v(osc)", "destroy all"]
     lines += ["quit", ".endc"]
     bench.run(name, "\n".join(lines), seed=seed)
@@ -342,8 +343,7 @@ def supply_power(bench, band, vctrl, f_hz):
     stop = start + periods / f_hz
     step = 1 / (STEPS_PER_CYCLE * f_hz)
     lines = ring_lines(bench, band, drivers="vdd_d") + ["vsupd vdd_d 0 {vsup}", ".control", "set noaskquit"]
-    lines += [f"alter @{src}[pwl] = [ " + " ".join(f"{x:.6g}" for point in wave for x in point) + " ]"
-              for src, wave in waves.items()]
+    lines += alter_pwl(waves)
     lines += [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", "wrdata power.dat i(vsup)", "quit", ".endc"]
     bench.run("power", "\n".join(lines))
     table = measure.load_table(bench.dir / "power.dat", 2)

@@ -280,3 +280,8 @@ def test_schedule_times_rise():
     for wave in waves.values():
         times = [t for t, _ in wave]
         assert all(b > a for a, b in zip(times, times[1:]))
+
+
+def test_alter_pwl_gives_each_source_its_wave_in_order():
+    lines = osc.alter_pwl({"vc": [(0.0, 0.35), (1e-9, 0.4)], "vpin": [(0.0, 1)]})
+    assert lines == ["alter @vc[pwl] = [ 0 0.35 1e-09 0.4 ]", "alter @vpin[pwl] = [ 0 1 ]"]
