@@ -169,7 +169,7 @@ Review of the first locking loop
        under 160 CPU-minutes. The whole loop runs in ``make lock`` and ``make lock-corners``.
      - the README's table of CPU time; ``make lock-corners`` results in the datasheet
      - holds: CI took 139 CPU-minutes (8,318 s) and 22 minutes on 8 cores (CI run of 1c7b514); make
-       lock-corners locked at every corner (datasheet, "The loop on transistors")
+       lock-corners locked at every corner on commit 8357930 (datasheet, "The loop on transistors")
    * - F2
      - At ss_hot band 15 reaches 5.30 GHz at vmid; at ff_cold band 0 is 3.41 GHz at vmid.
      - high
@@ -204,7 +204,8 @@ Review of the first locking loop
      - bench refmon_cases offset sweep (-20 to +20 ps in 0.5 ps steps, every corner); row lock_stays
        (bench loop)
      - built: the sweep gave no trip at tt (810 periods, earlier circuits), ss_hot and ff_hot (make refmon-sweep,
-       outside CI); ss_cold and ff_cold not finished (case_f6_offset_sweep); lock_stays holds at every corner
+       outside CI); ss_cold and ff_cold not finished (case_f6_offset_sweep); lock_stays holds at every corner, and
+       make lock-corners held lock at every corner (commit 8357930)
    * - F7
      - The swallow counter had two bits.
      - medium

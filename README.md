@@ -82,8 +82,8 @@ fault_logic_lor_broken by row logic_failures).
 The loop figures come from bench loop's two runs: lock, lock_stays and the model comparison from the settling run
 (transistor pfd, cp, lpf and bias with a behavioural ring and divider), loop_count, loop_sign and power from ten
 reference cycles with every block on transistors, started in lock. The whole transistor loop (`make
-lock-corners`) locked at every corner in 0.07 to 0.25 us on the circuits of commit 73e515b, before the bias,
-pump, ring buffer and filter of 1c7b514; it has not been run on these. Its transient at tt:
+lock-corners`, run of 2026-12-21 09:14 UTC on commit 8357930) locked at every corner in 0.08 to 0.17 us and
+held lock, static phase -3.3 to 6.3 ps, power 1.27 to 1.91 mW. Its transient at tt:
 
 ![lock at tt](doc/lock_tt.png)
 
@@ -106,8 +106,8 @@ over the run of af75f30 (6,838 s). CPU times on this machine move by 10 to 30 % 
 | logic (once) | 106 s | | | | | 600 s with the flow |
 | faults (fault_heal_removed, fault_logic_lor_broken, once) | 100 s of wall time together | | | | | |
 
-Outside CI: the whole transistor loop (`make lock`, `make lock-corners`) cost 2,477 to 3,276 s of CPU a corner
-(run beside other work, circuits of 73e515b), and the F6 offset sweep (`make refmon-sweep`) 1,050 to 1,120 s a
+Outside CI: the whole transistor loop (`make lock`, `make lock-corners`) cost 2,165 to 2,791 s of CPU a corner
+(run of commit 8357930, beside other work), and the F6 offset sweep (`make refmon-sweep`) 1,050 to 1,120 s a
 corner where it ran in one pass.
 
 ## Set-up and the two commands

@@ -475,22 +475,25 @@ loop returns that charge to its old value once the offset is cancelled. On these
 changes are negative; the phase gained has the right sign in both halves at every corner.
 
 The whole transistor loop at every corner (`make -j5 lock-corners`, 0.42 us from preset codes, every block on
-transistors, nominal devices, N = 24 at 6.0 GHz) ran on the circuits of commit 73e515b (before the bias, pump, ring
-buffer and filter of 1c7b514; not yet run on those), started 2026-12-21 04:06 UTC,
-beside other runs (so its CPU times are high). It locked at every corner and stayed locked:
+transistors, nominal devices, N = 24 at 6.0 GHz) ran on the circuits of commit 8357930 (the bias, pump, ring buffer
+and filter of 1c7b514), started 2026-12-21 09:14 UTC beside four helpers' bench runs (so its CPU times are high).
+It locked at every corner and stayed locked:
 
 | corner | preset band (f at vmid), icp | lock (us) | lock held | static phase (ps) | power (mW) | vctrl on a rail flag (ns) | CPU (s) |
 |---|---|---|---|---|---|---|---|
-| tt | 11 (5.78 GHz), 111 | 0.198 | 1 | 10.3 | 1.53 | 8.8 | 2,568 |
-| ss_cold | 13 (6.00 GHz), 100 | 0.082 | 1 | 1.7 | 1.21 | 1.0 | 2,579 |
-| ss_hot | 13 (5.99 GHz), 100 | 0.246 | 1 | 18.4 | 1.24 | 0.9 | 2,477 |
-| ff_cold | 10 (5.84 GHz), 101 | 0.138 | 1 | 0.07 | 1.76 | 9.7 | 3,276 (a) |
-| ff_hot | 10 (5.90 GHz), 101 | 0.066 | 1 | -2.2 | 1.91 | 1.1 | 2,553 |
+| tt | 11 (5.86 GHz), 101 | 0.162 | 1 | -0.46 | 1.52 | 11.2 | 2,257 |
+| ss_cold | 12 (5.86 GHz), 110 | 0.098 | 1 | 4.4 | 1.30 | 3.1 | 2,245 |
+| ss_hot | 13 (6.04 GHz), 110 | 0.174 | 1 | 6.3 | 1.27 | 8.8 | 2,165 |
+| ff_cold | 10 (5.95 GHz), 101 | 0.110 | 1 | -3.3 | 1.76 | 14.0 | 2,791 (a) |
+| ff_hot | 10 (5.83 GHz), 101 | 0.078 | 1 | -3.0 | 1.91 | 4.9 | 2,239 |
 
-(a) At ff_cold ngspice stopped ("Timestep too small") at 3.4 ns with a 4 ps maximum step and at 20.9 ns with 3.6 ps;
-the run at 3.2 ps finished. Lock is the first reference edge from which 32 edges keep |t_fb - t_ref| under 50 ps;
-static phase is the mean error over the last 32 edges; power is all of vdd over those edges, /1 into 50 fF. The plot
-at tt, doc/lock_tt.png, is that run's own (made by benches/loop.py whole, which `make lock` copies into doc/).
+(a) At ff_cold ngspice stopped ("Timestep too small") with 4 ps and 3.6 ps maximum steps; the run at 3.2 ps
+finished. Lock is the first reference edge from which 32 edges keep |t_fb - t_ref| under 50 ps; static phase is the
+mean error over the last 32 edges; power is all of vdd over those edges, /1 into 50 fF. The plot at tt,
+doc/lock_tt.png, is that run's own (made by benches/loop.py whole, which `make lock` copies into doc/).
+
+The earlier run on the circuits of commit 73e515b (started 2026-12-21 04:06 UTC) also locked and held at every
+corner: lock 0.066..0.246 us, static phase -2.2..18.4 ps, power 1.21..1.91 mW, CPU 2,477..3,276 s.
 
 ![lock at tt](lock_tt.png)
 
