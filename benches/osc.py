@@ -21,20 +21,32 @@ KICK_NODE = "n1"        # a ring node held low in the operating point, so the ri
 # Each band's points run in one transient from one operating point. Before each point the ring is pinned about
 # mid-rail (PIN_OHMS to the KICK levels) while vctrl steps and vbn and vbp are held (HOLD_OHMS) at their DC values at
 # the new vctrl, from a DC sweep of bias alone (their gates draw no current, so the ring does not move them). The
-# pins let go T_PIN after the step, and the hold HOLD_PERIODS later: the band capacitors' idle plates and the buffer's
-# coupling capacitor start charged as the running ring keeps them (with n1 held low they took 10 ns and more to
-# settle, at 0.3 % of f), the starting ring's kick on the legs' gates is taken by the hold (it moved f by 2 to 3 %,
-# over about 2 ns), and after a vctrl step the bias does not have to slew vbn and vbp (0.5 ns a time constant).
-# Each point's window opens at the hold's release.
+# pins let go T_PIN after the step; the hold stays HOLD_PERIODS more, then lets go over RELEASE_PERIODS in the steps
+# of RELEASE: the band capacitors' idle plates and the buffer's coupling capacitor start charged as the running ring
+# keeps them (with n1 held low they took 10 ns and more to settle, at 0.3 % of f), the starting ring's kick on the
+# legs' gates is taken by the hold (it moved f by 2 to 3 %, over about 2 ns), and after a vctrl step the bias does
+# not have to slew vbn and vbp (0.5 ns a time constant). The running ring keeps vbn and vbp at their DC values on
+# average but ripples them by about +-4 mV: a hold let go at once left the ripple's value at that instant as an
+# offset that decayed over 0.4 to 0.6 ns, and read f up to 1.3 % off depending on the ring's phase at the release
+# (tt, bands 0 to 15). Let go in steps over a period, the hold's conductance passes the nodes' own (about 1 mS) and
+# their ripple's (about 15 mS) slowly enough that no offset is left. Each point's window opens at the release's end.
 KICK = (("n1", 0.05), ("n2", -0.05), ("n3", 0.0))   # V about vdd/2 while pinned
 PIN_OHMS, HOLD_OHMS = 10.0, 0.1
 T_PIN = 0.1e-9          # pinned after a step: the control pair and the mirrors settle in tens of ps
-HOLD_PERIODS = 3.0      # a ring let go about mid-rail reaches full swing within two periods
+HOLD_PERIODS = 1.0      # held while the ring let go about mid-rail reaches full swing
+RELEASE_PERIODS = 1.0   # the hold's release; f within 0.1 % of a 25-period run at tt whatever the phase
+RELEASE = [math.exp(-4.0 - k) for k in range(9)]   # the hold's strength in its steps: 180 mS down to 60 uS
 WINDOW_PERIODS = PERIODS + 2.3   # ring_figures drops the first edge and needs PERIODS more whole periods
 T_EDGE = 20e-12         # the steps of vctrl, the pins and the hold
 # 1 nA/V from every node and 400 Newton steps before gmin stepping: without them the operating point of
 # vco and bias failed at ss_cold on one seed, and at tt another passed through a singular matrix
 OPTIONS = ".options method=trap rshunt=1e9 itl1=400"
+# In the band runs and the bias's sweeps a pivot may also be as small as 1e-6 of its column's largest (ngspice's
+# default 1e-3): at 1e-3 the first Newton step of an operating point printed "singular matrix" on a bias device's
+# thermal node now and then (n.xb.nrn4a#t at tt, n.xb.nll#t at ff_hot seed 202) before gmin stepping found the point,
+# and the run, read as failed, ran once more 1 mV higher and finer (tt's probe and bands, three seeds at ff_cold and
+# ff_hot); the sweep's values agree with the default's to 41 nV
+BAND_OPTIONS = OPTIONS + " pivrel=1e-6"
 GUESS_LOW, GUESS_HIGH = 0.75, 1.3  # a point's range about a guessed rate (mismatch moves a seed's rate)
 PLAN_LOW, PLAN_HIGH = 0.55, 1.8    # and about the plan's rate, with no guess (the corners span about 2:1)
 PLANNED = (0.85, 1.2)   # about the plan's rate scaled to a measured band (the plan's Kvco/f and steps are tt's)
@@ -137,7 +149,7 @@ def bias_targets(bench, vctrls, seed=None):
     lines += [f"cw_{net} {net} vss {{cw}}" for net in ["iref", "vctrl", "vmid", "pb", "nb", "vbp", "vbn", "vhi", "vlo"]]
     name = "bias_dc" + ("" if seed is None else f"_seed{seed}")
     low, high = min(vctrls) - 2e-3, max(vctrls) + 2e-3
-    lines += [OPTIONS, ".control", "set noaskquit", f"dc vc {low:.5g} {high:.5g} 1m", f"wrdata {name}.dat v(vbn) v(vbp)",
+    lines += [BAND_OPTIONS, ".control", "set noaskquit", f"dc vc {low:.5g} {high:.5g} 1m", f"wrdata {name}.dat v(vbn) v(vbp)",
               "quit", ".endc"]
     bench.run(name, "\n".join(lines), seed=seed)
     table = measure.load_table(bench.dir / f"{name}.dat", 4)
@@ -176,14 +188,15 @@ def ring_lines(bench, band=0, drivers="vdd"):
         lines.append(f"bpin_{node} xv.{node} vss i = v(xv.{node}, vss) * v(pin) / {PIN_OHMS} - {bench.vdd / 2 + dv:.4f} "
                      f"* v(pin) / {PIN_OHMS}")
     lines += [f"bhold_n vbn vss i = v(vbn, tbn) * v(hold) / {HOLD_OHMS}",
-              f"bhold_p vbp vss i = v(vbp, tbp) * v(hold) / {HOLD_OHMS}", OPTIONS]
+              f"bhold_p vbp vss i = v(vbp, tbp) * v(hold) / {HOLD_OHMS}", BAND_OPTIONS]
     return lines
 
 
 def schedule(vctrls, ranges, targets):
     """The sources' waveforms for points at vctrls (in order) and their windows: each point pinned for T_PIN after
-    its step (the first from the operating point), held HOLD_PERIODS of its lowest rate more, then measured over
-    WINDOW_PERIODS of it; the pins and the hold close again at the window's end."""
+    its step (the first from the operating point), held HOLD_PERIODS of its lowest rate more and let go over
+    RELEASE_PERIODS of it, then measured over WINDOW_PERIODS of it; the pins and the hold close again at the
+    window's end."""
     t = 0.0
     waves = {name: [] for name in ("vc", "vpin", "vhold", "vtbn", "vtbp")}
     windows = []
@@ -201,8 +214,11 @@ def schedule(vctrls, ranges, targets):
                 waves[name].append((0.0, value))
             release = T_EDGE
         waves["vpin"] += [(release, 1), (release + T_EDGE, 0)]
-        opened = release + T_EDGE + HOLD_PERIODS / f_lo
-        waves["vhold"] += [(opened, 1), (opened + T_EDGE, 0)]
+        start = release + T_EDGE + HOLD_PERIODS / f_lo
+        step = RELEASE_PERIODS / f_lo / (len(RELEASE) - 1)
+        waves["vhold"] += [(start, 1)] + [(start + T_EDGE + k * step, g) for k, g in enumerate(RELEASE)]
+        opened = start + T_EDGE + RELEASE_PERIODS / f_lo
+        waves["vhold"].append((opened + T_EDGE, 0))
         t = opened + T_EDGE + WINDOW_PERIODS / f_lo
         windows.append((opened + T_EDGE, t))
         prev = (bn, bp)

@@ -257,22 +257,34 @@ def test_trip_points_twice_fails():
         osc.trip_points(v, vhi, vlo, 0.35)
 
 
-# the schedule of a band's points: pinned after each step, held, then measured
+# the schedule of a band's points: pinned after each step, held, let go in steps, then measured
 def test_schedule_windows_follow_the_hold():
     targets = lambda v: (0.3 + v / 10, 0.4 - v / 10)
     waves, windows, stop = osc.schedule([0.2, 0.35], [(2e9, 2.2e9), (4e9, 4.4e9)], targets)
     (a0, b0), (a1, b1) = windows
     hold_off = [t for t, level in waves["vhold"] if level == 0]
-    assert a0 == pytest.approx(osc.T_EDGE + osc.T_EDGE + osc.HOLD_PERIODS / 2e9 + osc.T_EDGE)
+    assert a0 == pytest.approx(4 * osc.T_EDGE + (osc.HOLD_PERIODS + osc.RELEASE_PERIODS) / 2e9)
     assert b0 - a0 == pytest.approx(osc.WINDOW_PERIODS / 2e9)
     assert b1 - a1 == pytest.approx(osc.WINDOW_PERIODS / 4e9)
     assert b0 <= a1 and b1 == pytest.approx(stop)
-    assert min(hold_off) == pytest.approx(a0)        # the window opens as the hold lets go
+    assert min(hold_off) == pytest.approx(a0)        # the window opens as the hold has let go
     # vctrl and the hold's targets step together at the second point, while the ring is pinned
     step = [t for (t, v), (_, w) in zip(waves["vc"][1:], waves["vc"][:-1]) if v != w][0]
     assert step == pytest.approx(b0 + osc.T_EDGE)
     assert dict(waves["vtbn"])[step] == pytest.approx(targets(0.35)[0])
     assert dict(waves["vpin"])[step] == 1
+
+
+def test_schedule_hold_lets_go_in_falling_steps_over_its_release():
+    waves, windows, _ = osc.schedule([0.2], [(2e9, 2.2e9)], lambda v: (0.3, 0.4))
+    hold = waves["vhold"]
+    held = [t for t, level in hold if level == 1]
+    steps = [(t, level) for t, level in hold if 0 < level < 1]
+    assert len(steps) == len(osc.RELEASE)
+    assert all(b[1] < a[1] for a, b in zip(steps, steps[1:]))           # each step weaker than the one before
+    assert max(held) == pytest.approx(osc.T_EDGE + osc.T_EDGE + osc.HOLD_PERIODS / 2e9)
+    assert steps[-1][0] - steps[0][0] == pytest.approx(osc.RELEASE_PERIODS / 2e9)
+    assert windows[0][0] >= steps[-1][0]                                 # measured only once it has let go
 
 
 def test_schedule_times_rise():
