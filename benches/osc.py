@@ -51,6 +51,10 @@ GUESS_LOW, GUESS_HIGH = 0.75, 1.3  # a point's range about a guessed rate (misma
 PLAN_LOW, PLAN_HIGH = 0.55, 1.8    # and about the plan's rate, with no guess (the corners span about 2:1)
 PLANNED = (0.85, 1.2)   # about the plan's rate scaled to a measured band (the plan's Kvco/f and steps are tt's)
 PROBED = (0.93, 1.08)   # about a rate interpolated between probed bands (adjacent bands step 9 to 12 %)
+FIRST = (0.75, 1.4)     # band 8 at vmid about the plan's rate: 0.87..1.16 of it over the corners (CI run of 1c7b514)
+# about the nominal rate, for a seed's points: band 0 at the range's low edge read 0.79..1.18 of it, band 15 at the
+# high edge 0.87..1.04 (the seeds at tt, ss_cold and ss_hot, CI run of 1c7b514)
+SEED_SPREAD = {0: (GUESS_LOW, GUESS_HIGH), 15: (0.85, 1.1)}
 # the band set's plan at tt, used only to size runs
 F_BAND0, F_RATIO, KVCO_F, V_CLAMP = 2.2e9, 1.089, 1.3, 0.8
 
@@ -69,56 +73,63 @@ def band_curves(bench, bands, vctrls, seed=None, guess=None, wide=1.0, tag="", s
 
     One ngspice run, with one transient a band from its own operating point, its points in vctrl's order (see KICK).
     guess: optional dict (band, vctrl) -> f_hz from an earlier run; a point's run is sized for spread[0] to
-    spread[1] times its guess (else for PLAN_LOW / wide to PLAN_HIGH times the plan's rate). A point whose rate falls
-    outside the range its run was sized for runs once more, sized for the rate it gave; a point that gave under
-    three whole periods runs once more sized three times wider; a point that still does gives nan.
+    spread[1] times its guess (else from the plan, see point_curves). See measured for the points that run again.
     """
     return point_curves(bench, [(b, v) for b in bands for v in vctrls], seed, guess, wide, tag, spread)
 
 
 def point_curves(bench, points, seed=None, guess=None, wide=1.0, tag="", spread=(GUESS_LOW, GUESS_HIGH)):
-    """band_curves at the given (band, vctrl) points. When three or more points have no guess, the middle one runs
-    first, sized by the plan, and the plan scaled to the rate it gave sizes the others (PLANNED)."""
-    ranges, found = {}, {}
-    unknown = sorted(p for p in points if not math.isfinite(guess.get(p, math.nan) if guess else math.nan))
+    """band_curves at the given (band, vctrl) points. A point with no guess is sized for PLAN_LOW / wide to PLAN_HIGH
+    times the plan's rate; when three or more have none, the middle one of them runs first so, and the plan scaled to
+    the rate it gave sizes the others (PLANNED)."""
+    guess = dict(guess or {})
+    unknown = sorted(p for p in points if not math.isfinite(guess.get(p, math.nan)))
+    found, planned = {}, {}
     if len(unknown) >= 3:
         first = unknown[len(unknown) // 2]
-        found = point_curves(bench, [first], seed, None, wide, (tag + "_first").lstrip("_"))
+        found = measured(bench, {first: plan_range(bench, first, wide)}, seed, (tag + "_first").lstrip("_"))
         scale = found[first][0] / _estimate(bench, *first)
         if math.isfinite(scale):
-            guess = dict(guess or {})
-            guess.update({p: scale * _estimate(bench, *p) for p in unknown if p != first})
-            spread = PLANNED if spread == (GUESS_LOW, GUESS_HIGH) else spread
+            planned = {p: scale * _estimate(bench, *p) for p in unknown if p != first}
         else:
             found = {}
-    for b, v in points:
-        if (b, v) in found:
-            continue
-        known = guess.get((b, v), math.nan) if guess else math.nan
-        if math.isfinite(known):
-            ranges[(b, v)] = (spread[0] * known, spread[1] * known)
-        else:
-            est = _estimate(bench, b, v)
-            ranges[(b, v)] = (PLAN_LOW / wide * est, PLAN_HIGH * est)
+    ranges = {}
+    for p in points:
+        if p in planned:
+            ranges[p] = (PLANNED[0] * planned[p], PLANNED[1] * planned[p])
+        elif p in guess and math.isfinite(guess[p]):
+            ranges[p] = (spread[0] * guess[p], spread[1] * guess[p])
+        elif p not in found:
+            ranges[p] = plan_range(bench, p, wide)
+    return {**measured(bench, ranges, seed, tag), **found}
+
+
+def plan_range(bench, point, wide=1.0):
+    """The (lowest, highest) rate a point's run allows with no guess: about the plan's rate."""
+    est = _estimate(bench, *point)
+    return PLAN_LOW / wide * est, PLAN_HIGH * est
+
+
+def measured(bench, ranges, seed=None, tag=""):
+    """Each point's (f_hz, duty_pct) from one run sized by ranges: (band, vctrl) -> (lowest, highest) rate its run
+    allows. A point whose rate falls outside its range runs once more, sized for the rate it gave; a point that gave
+    under three whole periods runs once more sized for the rough rate its window showed, or three times wider; a
+    point that still does gives nan."""
     if not ranges:
-        return found
+        return {}
     curves, rough = _shifted_run(bench, ranges, seed, tag)
     again = {}
     for point, (f, _) in curves.items():
         low, high = ranges[point]
         if not math.isfinite(f):
-            if math.isfinite(rough[point]):
-                again[point] = (0.9 * rough[point], 1.1 * rough[point])
-            else:
-                est = _estimate(bench, *point)
-                again[point] = (PLAN_LOW / (3.0 * wide) * est, 3.0 * PLAN_HIGH * est)
+            r = rough[point]
+            again[point] = (0.9 * r, 1.1 * r) if math.isfinite(r) else (low / 3.0, 3.0 * high)
         elif not low <= f <= high:
             again[point] = (0.97 * f, 1.03 * f)
     if again:
         bench.say(f"{len(again)} point(s) outside the range their run was sized for, or under three periods: again, "
                   "sized for the rate they gave")
         curves.update(_shifted_run(bench, again, seed, (tag + "_again").lstrip("_"))[0])
-    curves.update(found)
     return curves
 
 
@@ -488,7 +499,7 @@ def nominal_curves(bench, vctrls):
     of bands 0, 8 and 15, sized by the scaled plan, sizes the runs of the rest."""
     vmid = round(bench.vdd / 2, 4)
     bench.say("band 8 at vmid, nominal devices, for the corner's rate")
-    first = band_curves(bench, [8], [vmid], tag="first")
+    first = band_curves(bench, [8], [vmid], guess={(8, vmid): _estimate(bench, 8, vmid)}, spread=FIRST, tag="first")
     scale = first[(8, vmid)][0] / _estimate(bench, 8, vmid)
     if not math.isfinite(scale):
         raise measure.MeasureError("band 8 gave no frequency at vmid")
@@ -514,10 +525,12 @@ def main():
         bench.say(f"compliance range {v_low:.3f}..{v_high:.3f} V")
         nominal = nominal_curves(bench, [v_low, v_mid, v_high])
         samples = [sample_figures(nominal, v_low, v_mid, v_high)]
-        guess = {point: f for point, (f, _) in nominal.items()}
+        ranges = {(b, v): ((SEED_SPREAD[b][0] * nominal[(b, v)][0], SEED_SPREAD[b][1] * nominal[(b, v)][0])
+                           if math.isfinite(nominal[(b, v)][0]) else plan_range(bench, (b, v)))
+                  for b, v in [(0, v_low), (15, v_high)]}
         for seed in SEEDS:
             bench.say(f"seed {seed}: band 0 at the range's low edge, band 15 at its high edge")
-            curves = point_curves(bench, [(0, v_low), (15, v_high)], seed=seed, guess=guess)
+            curves = measured(bench, ranges, seed)
             samples.append(sample_figures(curves, v_low, v_mid, v_high))
         bench.say("vhi and vlo trip points; power at the band nearest 6 GHz at vmid")
         v_hi_trip, v_lo_trip = flag_trips(bench)
