@@ -33,10 +33,10 @@ KICK_NODE = "n1"        # a ring node held low in the operating point, so the ri
 KICK = (("n1", 0.05), ("n2", -0.05), ("n3", 0.0))   # V about vdd/2 while pinned
 PIN_OHMS, HOLD_OHMS = 10.0, 0.1
 T_PIN = 0.1e-9          # pinned after a step: the control pair and the mirrors settle in tens of ps
-HOLD_PERIODS = 1.0      # held while the ring let go about mid-rail reaches full swing
-RELEASE_PERIODS = 1.0   # the hold's release; f within 0.1 % of a 25-period run at tt whatever the phase
+HOLD_PERIODS = 0.5      # held while the ring let go about mid-rail swings up
+RELEASE_PERIODS = 0.75  # the hold's release: f within 0.13 % of 25-period runs (tt, bands 0, 8, 11, 12, 15)
 RELEASE = [math.exp(-4.0 - k) for k in range(9)]   # the hold's strength in its steps: 180 mS down to 60 uS
-WINDOW_PERIODS = PERIODS + 2.3   # ring_figures drops the first edge and needs PERIODS more whole periods
+WINDOW_PERIODS = PERIODS + 1.3   # ring_figures needs PERIODS whole periods, from the first edge within one
 T_EDGE = 20e-12         # the steps of vctrl, the pins and the hold
 # 1 nA/V from every node and 400 Newton steps before gmin stepping: without them the operating point of
 # vco and bias failed at ss_cold on one seed, and at tt another passed through a singular matrix
@@ -51,6 +51,7 @@ GUESS_LOW, GUESS_HIGH = 0.75, 1.3  # a point's range about a guessed rate (misma
 PLAN_LOW, PLAN_HIGH = 0.55, 1.8    # and about the plan's rate, with no guess (the corners span about 2:1)
 PLANNED = (0.85, 1.2)   # about the plan's rate scaled to a measured band (the plan's Kvco/f and steps are tt's)
 PROBED = (0.93, 1.08)   # about a rate interpolated between probed bands (adjacent bands step 9 to 12 %)
+BIAS_STEP = 5e-3        # V: read between its points, the hold's targets are within 5 uV of a 1 mV sweep's (tt)
 FIRST = (0.75, 1.4)     # band 8 at vmid about the plan's rate: 0.87..1.16 of it over the corners (CI run of 1c7b514)
 # about the nominal rate, for a seed's points: band 0 at the range's low edge read 0.79..1.18 of it, band 15 at the
 # high edge 0.87..1.04 (the seeds at tt, ss_cold and ss_hot, CI run of 1c7b514)
@@ -154,13 +155,14 @@ def _shifted_run(bench, ranges, seed, tag):
 
 
 def bias_targets(bench, vctrls, seed=None):
-    """vbn and vbp of bias alone against vctrl, from a DC sweep in 1 mV steps over vctrls: a function of vctrl."""
+    """vbn and vbp of bias alone against vctrl, from a DC sweep in BIAS_STEP steps over vctrls: a function of vctrl."""
     lines = [".param vsup={vdd}", "vsup vdd 0 {vsup}", "vss vss 0 0", "iref iref vss 20u", "vc vctrl vss 0",
              "xb iref vctrl vmid pb nb vbp vbn vhi vlo vdd vss bias"]
     lines += [f"cw_{net} {net} vss {{cw}}" for net in ["iref", "vctrl", "vmid", "pb", "nb", "vbp", "vbn", "vhi", "vlo"]]
     name = "bias_dc" + ("" if seed is None else f"_seed{seed}")
-    low, high = min(vctrls) - 2e-3, max(vctrls) + 2e-3
-    lines += [BAND_OPTIONS, ".control", "set noaskquit", f"dc vc {low:.5g} {high:.5g} 1m", f"wrdata {name}.dat v(vbn) v(vbp)",
+    low, high = min(vctrls) - BIAS_STEP, max(vctrls) + 2 * BIAS_STEP
+    lines += [BAND_OPTIONS, ".control", "set noaskquit", f"dc vc {low:.5g} {high:.5g} {BIAS_STEP:.4g}",
+              f"wrdata {name}.dat v(vbn) v(vbp)",
               "quit", ".endc"]
     bench.run(name, "\n".join(lines), seed=seed)
     table = measure.load_table(bench.dir / f"{name}.dat", 4)
@@ -273,14 +275,14 @@ def _band_run(bench, ranges, seed, tag, fine=1.0):
 
 
 def ring_figures(t, v, level):
-    """(f_hz, duty_pct) over the last three whole periods, after the first (start-up) edge; nan if fewer."""
+    """(f_hz, duty_pct) over the last three whole periods; nan if fewer. (The window opens on a running ring, its
+    hold let go: no start-up edge to drop.)"""
     if len(t) < 2:
         return math.nan, math.nan
     up = measure.crossings(t, v, level, "rise")
-    if len(up) < PERIODS + 2:
+    if len(up) < PERIODS + 1:
         return math.nan, math.nan
-    keep = t > (up[0] + up[1]) / 2
-    return measure.frequency(t[keep], v[keep], level, PERIODS), measure.duty_pct(t[keep], v[keep], level, PERIODS)
+    return measure.frequency(t, v, level, PERIODS), measure.duty_pct(t, v, level, PERIODS)
 
 
 def pump_currents(bench, code=ICP_MID):
@@ -304,9 +306,11 @@ def pump_currents(bench, code=ICP_MID):
               "vhold shold vss 0"]
     for k, bit in enumerate(bits(code, 3)):
         lines.append(f"vicp{k} sicp{k} vss {bench.vdd * bit:.4g}")
-    for src, net in [("su", "up"), ("sub", "upb"), ("sd", "dn"), ("sdb", "dnb"), ("shold", "hold"),
-                     ("sicp0", "icp0"), ("sicp1", "icp1"), ("sicp2", "icp2")]:
+    for src, net in [("su", "up"), ("sub", "upb"), ("sd", "dn"), ("sdb", "dnb")]:
         lines += [f"xd{net} {src} {net} vdd vss drive", f"cw_{net} {net} vss {{cw}}"]
+    # hold and the code are static: sources set them (kit drivers there moved the range's edges by 4 uV, tt)
+    for src, net in [("shold", "hold"), ("sicp0", "icp0"), ("sicp1", "icp1"), ("sicp2", "icp2")]:
+        lines += [f"vx{net} {net} {src} 0", f"cw_{net} {net} vss {{cw}}"]
     for k, v in enumerate(grid):
         lines += [f"vc{k} vc{k} vss {v:.4g}",
                   f"xcp{k} up upb dn dnb hold vmid vc{k} pb nb icp0 icp1 icp2 vdd vss cp"]
