@@ -28,12 +28,16 @@ KICK_NODE = "n1"        # a ring node held low in the operating point, so the ri
 # not have to slew vbn and vbp (0.5 ns a time constant). The running ring keeps vbn and vbp at their DC values on
 # average but ripples them by about +-4 mV: a hold let go at once left the ripple's value at that instant as an
 # offset that decayed over 0.4 to 0.6 ns, and read f up to 1.3 % off depending on the ring's phase at the release
-# (tt, bands 0 to 15). Let go in steps over a period, the hold's conductance passes the nodes' own (about 1 mS) and
+# (tt, bands 0, 8, 11, 12 and 15). Let go in steps, the hold's conductance passes the nodes' own (about 1 mS) and
 # their ripple's (about 15 mS) slowly enough that no offset is left. Each point's window opens at the release's end.
 KICK = (("n1", 0.05), ("n2", -0.05), ("n3", 0.0))   # V about vdd/2 while pinned
 PIN_OHMS, HOLD_OHMS = 10.0, 0.1
 T_PIN = 0.1e-9          # pinned after a step: the control pair and the mirrors settle in tens of ps
 HOLD_PERIODS = 0.5      # held while the ring let go about mid-rail swings up
+# (A run's first point starts from the operating point, where the buffer's coupling capacitor holds the pinned n3's
+# level, not the running ring's mean. It charges through Rb over about 1.2 ns, and until then osc's duty reads low and
+# f off: seed 707, band 15 at the range's high edge, tt, read 47.6 % and +0.3 % here, 48.8 % and -0.6 % with the
+# hold of 3 periods let go at once, and 50.5 % after 3 ns. Not mended.)
 RELEASE_PERIODS = 0.75  # the hold's release: f within 0.13 % of 25-period runs (tt, bands 0, 8, 11, 12, 15)
 RELEASE = [math.exp(-4.0 - k) for k in range(9)]   # the hold's strength in its steps: 180 mS down to 60 uS
 WINDOW_PERIODS = PERIODS + 1.3   # ring_figures needs PERIODS whole periods, from the first edge within one
@@ -42,20 +46,20 @@ T_EDGE = 20e-12         # the steps of vctrl, the pins and the hold
 # vco and bias failed at ss_cold on one seed, and at tt another passed through a singular matrix
 OPTIONS = ".options method=trap rshunt=1e9 itl1=400"
 # In the band runs and the bias's sweeps a pivot may also be as small as 1e-6 of its column's largest (ngspice's
-# default 1e-3): at 1e-3 the first Newton step of an operating point printed "singular matrix" on a bias device's
-# thermal node now and then (n.xb.nrn4a#t at tt, n.xb.nll#t at ff_hot seed 202) before gmin stepping found the point,
-# and the run, read as failed, ran once more 1 mV higher and finer (tt's probe and bands, three seeds at ff_cold and
-# ff_hot); the sweep's values agree with the default's to 41 nV
+# default 1e-3): at 1e-3 the first Newton step of the bias's operating point printed "singular matrix" on a device's
+# internal node (n.xb.nrn4a#t, tt, from vctrl 0.1614 V) before gmin stepping found the point, and the run, read as
+# failed, ran once more 1 mV higher and 1.3 times finer (tt's probe and band runs); at 1e-6 it printed none, and the
+# sweep's values agree with the default's to 41 nV. (It still did on two seeds' sweeps: see bias_targets.)
 BAND_OPTIONS = OPTIONS + " pivrel=1e-6"
 GUESS_LOW, GUESS_HIGH = 0.75, 1.3  # a point's range about a guessed rate (mismatch moves a seed's rate)
 PLAN_LOW, PLAN_HIGH = 0.55, 1.8    # and about the plan's rate, with no guess (the corners span about 2:1)
 PLANNED = (0.85, 1.2)   # about the plan's rate scaled to a measured band (the plan's Kvco/f and steps are tt's)
 PROBED = (0.93, 1.08)   # about a rate interpolated between probed bands (adjacent bands step 9 to 12 %)
 BIAS_STEP = 5e-3        # V: read between its points, the hold's targets are within 5 uV of a 1 mV sweep's (tt)
-FIRST = (0.75, 1.4)     # band 8 at vmid about the plan's rate: 0.87..1.16 of it over the corners (CI run of 1c7b514)
+FIRST = (0.75, 1.4)     # band 8 at vmid about the plan's rate: 0.87..1.16 of it over the corners (bench osc, 8357930)
 # about the nominal rate, for a seed's points: band 0 at the range's low edge read 0.79..1.18 of it, band 15 at the
-# high edge 0.87..1.04 (the seeds at tt, ss_cold and ss_hot, CI run of 1c7b514)
-SEED_SPREAD = {0: (GUESS_LOW, GUESS_HIGH), 15: (0.85, 1.1)}
+# high edge 0.87..1.04 (the seeds at tt, ss_cold and ss_hot, bench osc at 8357930)
+SEED_SPREAD = {0: (GUESS_LOW, GUESS_HIGH), 15: (0.85, 1.15)}
 # the band set's plan at tt, used only to size runs
 F_BAND0, F_RATIO, KVCO_F, V_CLAMP = 2.2e9, 1.089, 1.3, 0.8
 
@@ -161,11 +165,21 @@ def bias_targets(bench, vctrls, seed=None):
     lines += [f"cw_{net} {net} vss {{cw}}" for net in ["iref", "vctrl", "vmid", "pb", "nb", "vbp", "vbn", "vhi", "vlo"]]
     name = "bias_dc" + ("" if seed is None else f"_seed{seed}")
     low, high = min(vctrls) - BIAS_STEP, max(vctrls) + 2 * BIAS_STEP
-    lines += [BAND_OPTIONS, ".control", "set noaskquit", f"dc vc {low:.5g} {high:.5g} {BIAS_STEP:.4g}",
-              f"wrdata {name}.dat v(vbn) v(vbp)",
-              "quit", ".endc"]
-    bench.run(name, "\n".join(lines), seed=seed)
+    # from the low end, else from the high end: the first operating point printed "singular matrix" now and then
+    # before gmin stepping found it (ss_cold seed 505, ss_hot seed 202, from the low end), and the run counts as failed
+    for start, stop, step in ((low, high, BIAS_STEP), (high, low, -BIAS_STEP)):
+        deck = lines + [BAND_OPTIONS, ".control", "set noaskquit", f"dc vc {start:.5g} {stop:.5g} {step:.4g}",
+                        f"wrdata {name}.dat v(vbn) v(vbp)", "quit", ".endc"]
+        try:
+            bench.run(name, "\n".join(deck), seed=seed)
+            break
+        except BenchError as error:
+            if "singular matrix" not in str(error).lower() or step < 0:
+                raise
+            (bench.dir / f"{name}.log").replace(bench.dir / f"{name}.from_low.log")
+            bench.say(f"{name} stopped early (its log: {name}.from_low.log); again from the sweep's high end")
     table = measure.load_table(bench.dir / f"{name}.dat", 4)
+    table = table[np.argsort(table[:, 0])]
     v = table[:, 0]
     if v.size < 3 or np.any(np.diff(v) <= 0):
         raise measure.MeasureError(f"{name}: the sweep of vctrl does not rise")

@@ -46,6 +46,23 @@ def test_ring_figures_stopped_ring_is_nan():
     assert all(math.isnan(x) for x in osc.ring_figures(t, np.full_like(t, 0.7), 0.35))
 
 
+def test_ring_figures_three_whole_periods_are_enough():
+    # four rising edges (0.1, 0.35, 0.6, 0.85 ns): the window opens on a running ring, no edge is dropped
+    t, v = square(4e9, 0.48, 1.0e-9, points=400, delay=0.1e-9)
+    f, duty = osc.ring_figures(t, v, 0.35)
+    assert f == pytest.approx(4e9, rel=1e-3)
+    assert duty == pytest.approx(48, abs=0.5)
+
+
+def test_ring_figures_take_the_last_periods():
+    # 3 GHz for 1 ns, then 4 GHz: the last three periods give 4 GHz, not a mean of the two
+    t1, v1 = square(3e9, 0.5, 1.0e-9, points=400)
+    t2, v2 = square(4e9, 0.5, 1.0e-9, points=400)
+    t, v = np.concatenate([t1, 1.0e-9 + t2[1:]]), np.concatenate([v1, v2[1:]])
+    f, _ = osc.ring_figures(t, v, 0.35)
+    assert f == pytest.approx(4e9, rel=1e-3)
+
+
 def test_ring_figures_from_a_table_case():
     table = measure.load_table(CASES / "osc_ring.dat", 2)
     f, duty = osc.ring_figures(table[:, 0], table[:, 1], 0.35)
@@ -264,6 +281,9 @@ def test_schedule_windows_follow_the_hold():
     (a0, b0), (a1, b1) = windows
     hold_off = [t for t, level in waves["vhold"] if level == 0]
     assert a0 == pytest.approx(4 * osc.T_EDGE + (osc.HOLD_PERIODS + osc.RELEASE_PERIODS) / 2e9)
+    hold_on = [t for (t, level), (_, before) in zip(waves["vhold"][1:], waves["vhold"][:-1]) if level == 1 and before == 0]
+    # the second point, after its step, is held HOLD_PERIODS before its release
+    assert a1 == pytest.approx(hold_on[0] + osc.T_PIN + 3 * osc.T_EDGE + (osc.HOLD_PERIODS + osc.RELEASE_PERIODS) / 4e9)
     assert b0 - a0 == pytest.approx(osc.WINDOW_PERIODS / 2e9)
     assert b1 - a1 == pytest.approx(osc.WINDOW_PERIODS / 4e9)
     assert b0 <= a1 and b1 == pytest.approx(stop)
@@ -297,3 +317,65 @@ def test_schedule_times_rise():
 def test_alter_pwl_gives_each_source_its_wave_in_order():
     lines = osc.alter_pwl({"vc": [(0.0, 0.35), (1e-9, 0.4)], "vpin": [(0.0, 1)]})
     assert lines == ["alter @vc[pwl] = [ 0 0.35 1e-09 0.4 ]", "alter @vpin[pwl] = [ 0 1 ]"]
+
+
+# runs sized by ranges, and the points that run again
+def fake_runs(monkeypatch, answers):
+    """_shifted_run replaced: each call returns answers[call][point] as (f, rough); the calls' ranges are kept."""
+    calls = []
+
+    def run(bench, ranges, seed, tag):
+        calls.append((dict(ranges), tag))
+        got = answers[len(calls) - 1]
+        return ({p: (got[p][0], 50.0) for p in ranges}, {p: got[p][1] for p in ranges})
+    monkeypatch.setattr(osc, "_shifted_run", run)
+    return calls
+
+
+class Quiet:
+    vdd = 0.7
+
+    def say(self, text):
+        pass
+
+
+def test_measured_runs_again_outside_the_range(monkeypatch):
+    a, b = (0, 0.2), (15, 0.5)
+    calls = fake_runs(monkeypatch, [{a: (2.0e9, 2.0e9), b: (12e9, 12e9)}, {b: (12.1e9, 12.1e9)}])
+    got = osc.measured(Quiet(), {a: (1.8e9, 2.2e9), b: (9e9, 11e9)})
+    assert got[a][0] == 2.0e9 and got[b][0] == 12.1e9
+    assert list(calls[1][0]) == [b]
+    assert calls[1][0][b] == (pytest.approx(0.97 * 12e9), pytest.approx(1.03 * 12e9))
+    assert calls[1][1] == "again"
+
+
+def test_measured_short_window_runs_again_by_its_rough_rate_or_wider(monkeypatch):
+    a, b = (0, 0.2), (15, 0.5)
+    nan = math.nan
+    calls = fake_runs(monkeypatch, [{a: (nan, 1.5e9), b: (nan, nan)}, {a: (1.5e9, 1.5e9), b: (nan, nan)}])
+    got = osc.measured(Quiet(), {a: (1.8e9, 2.2e9), b: (9e9, 11e9)})
+    assert calls[1][0][a] == (pytest.approx(0.9 * 1.5e9), pytest.approx(1.1 * 1.5e9))
+    assert calls[1][0][b] == (pytest.approx(3e9), pytest.approx(33e9))
+    assert got[a][0] == 1.5e9 and math.isnan(got[b][0])                 # still none: nan, so the rows fail
+
+
+def test_point_curves_sizes_unknown_points_from_a_measured_middle_one(monkeypatch):
+    points = [(0, 0.35), (8, 0.35), (15, 0.35)]
+    est = {p: osc._estimate(Quiet(), *p) for p in points}
+    calls = fake_runs(monkeypatch, [{(8, 0.35): (1.1 * est[(8, 0.35)], nan)} for nan in [math.nan]] +
+                      [{p: (1.1 * est[p], math.nan) for p in points}])
+    got = osc.point_curves(Quiet(), points)
+    assert list(calls[0][0]) == [(8, 0.35)]                              # the middle one first, from the plan
+    assert calls[0][0][(8, 0.35)] == (pytest.approx(osc.PLAN_LOW * est[(8, 0.35)]),
+                                      pytest.approx(osc.PLAN_HIGH * est[(8, 0.35)]))
+    for p in [(0, 0.35), (15, 0.35)]:                                   # the others about the plan scaled by 1.1
+        assert calls[1][0][p] == (pytest.approx(osc.PLANNED[0] * 1.1 * est[p]), pytest.approx(osc.PLANNED[1] * 1.1 * est[p]))
+    assert (8, 0.35) not in calls[1][0]
+    assert got[(8, 0.35)][0] == pytest.approx(1.1 * est[(8, 0.35)]) and set(got) == set(points)
+
+
+def test_point_curves_guess_sets_the_range(monkeypatch):
+    p = (4, 0.3)
+    calls = fake_runs(monkeypatch, [{p: (3.1e9, math.nan)}])
+    osc.point_curves(Quiet(), [p], guess={p: 3e9}, spread=(0.9, 1.2))
+    assert calls[0][0][p] == (pytest.approx(2.7e9), pytest.approx(3.6e9))
