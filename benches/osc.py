@@ -15,7 +15,9 @@ ICP_MID = 4             # icp = 100: the pump's mid code, 40 uA
 TOLERANCE = 0.10        # compliance: up and dn within 10 % of their value at vmid
 GRID_STEP = 0.04        # V between the pump's held vctrl points
 PERIODS = 3             # whole periods a frequency is taken over
-STEPS_PER_CYCLE = 40    # trap time points a period at the highest rate a point's run allows (-0.2 % on f against 160)
+# trap time points a period at the highest rate a point's run allows: f reads 0.04..0.16 % below 40 steps' (tt, bands
+# 0, 8, 11, 12, 15 at the range's edges and vmid), and 40 read up to 0.2 % below 160
+STEPS_PER_CYCLE = 32
 LOAD = "3f"             # osc's next stage: prescaler and post-divider inputs with their wire
 KICK_NODE = "n1"        # a ring node held low in the operating point, so the ring starts at once (bench loop)
 # Each band's points run in one transient from one operating point. Before each point the ring is pinned about
@@ -32,7 +34,7 @@ KICK_NODE = "n1"        # a ring node held low in the operating point, so the ri
 # their ripple's (about 15 mS) slowly enough that no offset is left. Each point's window opens at the release's end.
 KICK = (("n1", 0.05), ("n2", -0.05), ("n3", 0.0))   # V about vdd/2 while pinned
 PIN_OHMS, HOLD_OHMS = 10.0, 0.1
-T_PIN = 0.1e-9          # pinned after a step: the control pair and the mirrors settle in tens of ps
+T_PIN = 0.05e-9         # pinned after a step: the control pair and the mirrors settle in tens of ps (f within 0.03 % of 0.1 ns's)
 HOLD_PERIODS = 0.5      # held while the ring let go about mid-rail swings up
 # (A run's first point starts from the operating point, where the buffer's coupling capacitor holds the pinned n3's
 # level, not the running ring's mean. It charges through Rb over about 1.2 ns, and until then osc's duty reads low and
