@@ -34,7 +34,8 @@ KICK_NODE = "n1"        # a ring node held low in the operating point, so the ri
 # their ripple's (about 15 mS) slowly enough that no offset is left. Each point's window opens at the release's end.
 KICK = (("n1", 0.05), ("n2", -0.05), ("n3", 0.0))   # V about vdd/2 while pinned
 PIN_OHMS, HOLD_OHMS = 10.0, 0.1
-T_PIN = 0.05e-9         # pinned after a step: the control pair and the mirrors settle in tens of ps (f within 0.03 % of 0.1 ns's)
+T_PIN = 0.05e-9         # pinned after a step: the control pair and the mirrors settle in tens of ps (f within 0.03 %
+                        # of 0.1 ns's)
 HOLD_PERIODS = 0.5      # held while the ring let go about mid-rail swings up
 # (A run's first point starts from the operating point, where the buffer's coupling capacitor holds the pinned n3's
 # level, not the running ring's mean. It charges through Rb over about 1.2 ns, and until then osc's duty reads low and

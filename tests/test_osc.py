@@ -379,3 +379,46 @@ def test_point_curves_guess_sets_the_range(monkeypatch):
     calls = fake_runs(monkeypatch, [{p: (3.1e9, math.nan)}])
     osc.point_curves(Quiet(), [p], guess={p: 3e9}, spread=(0.9, 1.2))
     assert calls[0][0][p] == (pytest.approx(2.7e9), pytest.approx(3.6e9))
+
+
+# the bias's sweep, run again from its high end on a singular-matrix warning
+class SweepBench(Quiet):
+    """bench.run replaced: the first deck fails with `first_error` (None: it passes); a passing deck writes a table of
+    vbn = 0.3 + v / 10 and vbp = 0.4 - v / 10 in the deck's own sweep order."""
+
+    def __init__(self, folder, first_error):
+        self.dir, self.first_error, self.decks = folder, first_error, []
+
+    def run(self, name, body, seed=None):
+        self.decks.append(body)
+        (self.dir / f"{name}.log").write_text("log")
+        if len(self.decks) == 1 and self.first_error:
+            raise osc.BenchError(f"ngspice {name}: {self.first_error}; see {name}.log")
+        start, stop, step = [float(x) for x in body.split("dc vc ")[1].split()[:3]]
+        v = np.arange(start, stop + step / 2, step)
+        np.savetxt(self.dir / f"{name}.dat", np.column_stack([v, 0.3 + v / 10, v, 0.4 - v / 10]))
+
+
+def test_bias_targets_known_answer(tmp_path):
+    bench = SweepBench(tmp_path, None)
+    at = osc.bias_targets(bench, [0.2, 0.5])
+    assert at(0.2) == (pytest.approx(0.32), pytest.approx(0.38))
+    assert at(0.5) == (pytest.approx(0.35), pytest.approx(0.35))
+    assert len(bench.decks) == 1
+
+
+def test_bias_targets_singular_matrix_runs_again_from_the_high_end(tmp_path):
+    bench = SweepBench(tmp_path, "Warning: singular matrix")
+    at = osc.bias_targets(bench, [0.2, 0.5])
+    assert len(bench.decks) == 2 and float(bench.decks[1].split("dc vc ")[1].split()[2]) < 0
+    assert (tmp_path / "bias_dc.from_low.log").exists()
+    assert at(0.2) == (pytest.approx(0.32), pytest.approx(0.38))        # the falling sweep read in vctrl's order
+    assert at(0.35) == (pytest.approx(0.335), pytest.approx(0.365))
+
+
+def test_bias_targets_other_failures_and_points_outside_fail(tmp_path):
+    with pytest.raises(osc.BenchError):
+        osc.bias_targets(SweepBench(tmp_path, "Timestep too small"), [0.2, 0.5])
+    at = osc.bias_targets(SweepBench(tmp_path, None), [0.2, 0.5])
+    with pytest.raises(measure.MeasureError):
+        at(0.7)
