@@ -42,7 +42,8 @@ HOLD_PERIODS = 0.5      # held while the ring let go about mid-rail swings up
 # f off: seed 707, band 15 at the range's high edge, tt, read 47.6 % and +0.3 % here, 48.8 % and -0.6 % with the
 # hold of 3 periods let go at once, and 50.5 % after 3 ns. Not mended.)
 RELEASE_PERIODS = 0.75  # the hold's release: f within 0.13 % of 25-period runs (tt, bands 0, 8, 11, 12, 15)
-RELEASE = [math.exp(-4.0 - k) for k in range(9)]   # the hold's strength in its steps: 180 mS down to 60 uS
+# the hold's strength in its steps, 180 mS down to 60 uS (in nine steps f moved by 0.08 % at most, tt)
+RELEASE = [math.exp(-4.0 - 2 * k) for k in range(5)]
 WINDOW_PERIODS = PERIODS + 1.3   # ring_figures needs PERIODS whole periods, from the first edge within one
 T_EDGE = 20e-12         # the steps of vctrl, the pins and the hold
 # 1 nA/V from every node and 400 Newton steps before gmin stepping: without them the operating point of
