@@ -15,30 +15,55 @@ ICP_MID = 4             # icp = 100: the pump's mid code, 40 uA
 TOLERANCE = 0.10        # compliance: up and dn within 10 % of their value at vmid
 GRID_STEP = 0.04        # V between the pump's held vctrl points
 PERIODS = 3             # whole periods a frequency is taken over
-STEPS_PER_CYCLE = 40    # trap time points a period at the highest rate a point's run allows (-0.2 % on f against 160)
+# trap time points a period at the highest rate a point's run allows: f reads 0.04..0.16 % below 40 steps' (tt, bands
+# 0, 8, 11, 12, 15 at the range's edges and vmid), and 40 read up to 0.2 % below 160
+STEPS_PER_CYCLE = 32
 LOAD = "3f"             # osc's next stage: prescaler and post-divider inputs with their wire
 KICK_NODE = "n1"        # a ring node held low in the operating point, so the ring starts at once (bench loop)
 # Each band's points run in one transient from one operating point. Before each point the ring is pinned about
 # mid-rail (PIN_OHMS to the KICK levels) while vctrl steps and vbn and vbp are held (HOLD_OHMS) at their DC values at
 # the new vctrl, from a DC sweep of bias alone (their gates draw no current, so the ring does not move them). The
-# pins let go T_PIN after the step, and the hold HOLD_PERIODS later: the band capacitors' idle plates and the buffer's
-# coupling capacitor start charged as the running ring keeps them (with n1 held low they took 10 ns and more to
-# settle, at 0.3 % of f), the starting ring's kick on the legs' gates is taken by the hold (it moved f by 2 to 3 %,
-# over about 2 ns), and after a vctrl step the bias does not have to slew vbn and vbp (0.5 ns a time constant).
-# Each point's window opens at the hold's release.
+# pins let go T_PIN after the step; the hold stays HOLD_PERIODS more, then lets go over RELEASE_PERIODS in the steps
+# of RELEASE: the band capacitors' idle plates and the buffer's coupling capacitor start charged as the running ring
+# keeps them (with n1 held low they took 10 ns and more to settle, at 0.3 % of f), the starting ring's kick on the
+# legs' gates is taken by the hold (it moved f by 2 to 3 %, over about 2 ns), and after a vctrl step the bias does
+# not have to slew vbn and vbp (0.5 ns a time constant). The running ring keeps vbn and vbp at their DC values on
+# average but ripples them by about +-4 mV: a hold let go at once left the ripple's value at that instant as an
+# offset that decayed over 0.4 to 0.6 ns, and read f up to 1.3 % off depending on the ring's phase at the release
+# (tt, bands 0, 8, 11, 12 and 15). Let go in steps, the hold's conductance passes the nodes' own (about 1 mS) and
+# their ripple's (about 15 mS) slowly enough that no offset is left. Each point's window opens at the release's end.
 KICK = (("n1", 0.05), ("n2", -0.05), ("n3", 0.0))   # V about vdd/2 while pinned
 PIN_OHMS, HOLD_OHMS = 10.0, 0.1
-T_PIN = 0.1e-9          # pinned after a step: the control pair and the mirrors settle in tens of ps
-HOLD_PERIODS = 3.0      # a ring let go about mid-rail reaches full swing within two periods
-WINDOW_PERIODS = PERIODS + 2.3   # ring_figures drops the first edge and needs PERIODS more whole periods
+T_PIN = 0.05e-9         # pinned after a step: the control pair and the mirrors settle in tens of ps (f within 0.03 %
+                        # of 0.1 ns's)
+HOLD_PERIODS = 0.5      # held while the ring let go about mid-rail swings up
+# (A run's first point starts from the operating point, where the buffer's coupling capacitor holds the pinned n3's
+# level, not the running ring's mean. It charges through Rb over about 1.2 ns, and until then osc's duty reads low and
+# f off: seed 707, band 15 at the range's high edge, tt, read 47.6 % and +0.3 % here, 48.8 % and -0.6 % with the
+# hold of 3 periods let go at once, and 50.5 % after 3 ns. Not mended.)
+RELEASE_PERIODS = 0.75  # the hold's release: f within 0.13 % of 25-period runs (tt, bands 0, 8, 11, 12, 15)
+# the hold's strength in its steps, 180 mS down to 60 uS (in nine steps f moved by 0.08 % at most, tt)
+RELEASE = [math.exp(-4.0 - 2 * k) for k in range(5)]
+WINDOW_PERIODS = PERIODS + 1.3   # ring_figures needs PERIODS whole periods, from the first edge within one
 T_EDGE = 20e-12         # the steps of vctrl, the pins and the hold
 # 1 nA/V from every node and 400 Newton steps before gmin stepping: without them the operating point of
 # vco and bias failed at ss_cold on one seed, and at tt another passed through a singular matrix
 OPTIONS = ".options method=trap rshunt=1e9 itl1=400"
+# In the band runs and the bias's sweeps a pivot may also be as small as 1e-6 of its column's largest (ngspice's
+# default 1e-3): at 1e-3 the first Newton step of the bias's operating point printed "singular matrix" on a device's
+# internal node (n.xb.nrn4a#t, tt, from vctrl 0.1614 V) before gmin stepping found the point, and the run, read as
+# failed, ran once more 1 mV higher and 1.3 times finer (tt's probe and band runs); at 1e-6 it printed none, and the
+# sweep's values agree with the default's to 41 nV. (It still did on two seeds' sweeps: see bias_targets.)
+BAND_OPTIONS = OPTIONS + " pivrel=1e-6"
 GUESS_LOW, GUESS_HIGH = 0.75, 1.3  # a point's range about a guessed rate (mismatch moves a seed's rate)
 PLAN_LOW, PLAN_HIGH = 0.55, 1.8    # and about the plan's rate, with no guess (the corners span about 2:1)
 PLANNED = (0.85, 1.2)   # about the plan's rate scaled to a measured band (the plan's Kvco/f and steps are tt's)
 PROBED = (0.93, 1.08)   # about a rate interpolated between probed bands (adjacent bands step 9 to 12 %)
+BIAS_STEP = 5e-3        # V: read between its points, the hold's targets are within 5 uV of a 1 mV sweep's (tt)
+FIRST = (0.75, 1.4)     # band 8 at vmid about the plan's rate: 0.87..1.16 of it over the corners (bench osc, 8357930)
+# about the nominal rate, for a seed's points: band 0 at the range's low edge read 0.79..1.18 of it, band 15 at the
+# high edge 0.87..1.04 (the seeds at tt, ss_cold and ss_hot, bench osc at 8357930)
+SEED_SPREAD = {0: (GUESS_LOW, GUESS_HIGH), 15: (0.85, 1.15)}
 # the band set's plan at tt, used only to size runs
 F_BAND0, F_RATIO, KVCO_F, V_CLAMP = 2.2e9, 1.089, 1.3, 0.8
 
@@ -57,56 +82,63 @@ def band_curves(bench, bands, vctrls, seed=None, guess=None, wide=1.0, tag="", s
 
     One ngspice run, with one transient a band from its own operating point, its points in vctrl's order (see KICK).
     guess: optional dict (band, vctrl) -> f_hz from an earlier run; a point's run is sized for spread[0] to
-    spread[1] times its guess (else for PLAN_LOW / wide to PLAN_HIGH times the plan's rate). A point whose rate falls
-    outside the range its run was sized for runs once more, sized for the rate it gave; a point that gave under
-    three whole periods runs once more sized three times wider; a point that still does gives nan.
+    spread[1] times its guess (else from the plan, see point_curves). See measured for the points that run again.
     """
     return point_curves(bench, [(b, v) for b in bands for v in vctrls], seed, guess, wide, tag, spread)
 
 
 def point_curves(bench, points, seed=None, guess=None, wide=1.0, tag="", spread=(GUESS_LOW, GUESS_HIGH)):
-    """band_curves at the given (band, vctrl) points. When three or more points have no guess, the middle one runs
-    first, sized by the plan, and the plan scaled to the rate it gave sizes the others (PLANNED)."""
-    ranges, found = {}, {}
-    unknown = sorted(p for p in points if not math.isfinite(guess.get(p, math.nan) if guess else math.nan))
+    """band_curves at the given (band, vctrl) points. A point with no guess is sized for PLAN_LOW / wide to PLAN_HIGH
+    times the plan's rate; when three or more have none, the middle one of them runs first so, and the plan scaled to
+    the rate it gave sizes the others (PLANNED)."""
+    guess = dict(guess or {})
+    unknown = sorted(p for p in points if not math.isfinite(guess.get(p, math.nan)))
+    found, planned = {}, {}
     if len(unknown) >= 3:
         first = unknown[len(unknown) // 2]
-        found = point_curves(bench, [first], seed, None, wide, (tag + "_first").lstrip("_"))
+        found = measured(bench, {first: plan_range(bench, first, wide)}, seed, (tag + "_first").lstrip("_"))
         scale = found[first][0] / _estimate(bench, *first)
         if math.isfinite(scale):
-            guess = dict(guess or {})
-            guess.update({p: scale * _estimate(bench, *p) for p in unknown if p != first})
-            spread = PLANNED if spread == (GUESS_LOW, GUESS_HIGH) else spread
+            planned = {p: scale * _estimate(bench, *p) for p in unknown if p != first}
         else:
             found = {}
-    for b, v in points:
-        if (b, v) in found:
-            continue
-        known = guess.get((b, v), math.nan) if guess else math.nan
-        if math.isfinite(known):
-            ranges[(b, v)] = (spread[0] * known, spread[1] * known)
-        else:
-            est = _estimate(bench, b, v)
-            ranges[(b, v)] = (PLAN_LOW / wide * est, PLAN_HIGH * est)
+    ranges = {}
+    for p in points:
+        if p in planned:
+            ranges[p] = (PLANNED[0] * planned[p], PLANNED[1] * planned[p])
+        elif p in guess and math.isfinite(guess[p]):
+            ranges[p] = (spread[0] * guess[p], spread[1] * guess[p])
+        elif p not in found:
+            ranges[p] = plan_range(bench, p, wide)
+    return {**measured(bench, ranges, seed, tag), **found}
+
+
+def plan_range(bench, point, wide=1.0):
+    """The (lowest, highest) rate a point's run allows with no guess: about the plan's rate."""
+    est = _estimate(bench, *point)
+    return PLAN_LOW / wide * est, PLAN_HIGH * est
+
+
+def measured(bench, ranges, seed=None, tag=""):
+    """Each point's (f_hz, duty_pct) from one run sized by ranges: (band, vctrl) -> (lowest, highest) rate its run
+    allows. A point whose rate falls outside its range runs once more, sized for the rate it gave; a point that gave
+    under three whole periods runs once more sized for the rough rate its window showed, or three times wider; a
+    point that still does gives nan."""
     if not ranges:
-        return found
+        return {}
     curves, rough = _shifted_run(bench, ranges, seed, tag)
     again = {}
     for point, (f, _) in curves.items():
         low, high = ranges[point]
         if not math.isfinite(f):
-            if math.isfinite(rough[point]):
-                again[point] = (0.9 * rough[point], 1.1 * rough[point])
-            else:
-                est = _estimate(bench, *point)
-                again[point] = (PLAN_LOW / (3.0 * wide) * est, 3.0 * PLAN_HIGH * est)
+            r = rough[point]
+            again[point] = (0.9 * r, 1.1 * r) if math.isfinite(r) else (low / 3.0, 3.0 * high)
         elif not low <= f <= high:
             again[point] = (0.97 * f, 1.03 * f)
     if again:
         bench.say(f"{len(again)} point(s) outside the range their run was sized for, or under three periods: again, "
                   "sized for the rate they gave")
         curves.update(_shifted_run(bench, again, seed, (tag + "_again").lstrip("_"))[0])
-    curves.update(found)
     return curves
 
 
@@ -131,16 +163,27 @@ def _shifted_run(bench, ranges, seed, tag):
 
 
 def bias_targets(bench, vctrls, seed=None):
-    """vbn and vbp of bias alone against vctrl, from a DC sweep in 1 mV steps over vctrls: a function of vctrl."""
+    """vbn and vbp of bias alone against vctrl, from a DC sweep in BIAS_STEP steps over vctrls: a function of vctrl."""
     lines = [".param vsup={vdd}", "vsup vdd 0 {vsup}", "vss vss 0 0", "iref iref vss 20u", "vc vctrl vss 0",
              "xb iref vctrl vmid pb nb vbp vbn vhi vlo vdd vss bias"]
     lines += [f"cw_{net} {net} vss {{cw}}" for net in ["iref", "vctrl", "vmid", "pb", "nb", "vbp", "vbn", "vhi", "vlo"]]
     name = "bias_dc" + ("" if seed is None else f"_seed{seed}")
-    low, high = min(vctrls) - 2e-3, max(vctrls) + 2e-3
-    lines += [OPTIONS, ".control", "set noaskquit", f"dc vc {low:.5g} {high:.5g} 1m", f"wrdata {name}.dat v(vbn) v(vbp)",
-              "quit", ".endc"]
-    bench.run(name, "\n".join(lines), seed=seed)
+    low, high = min(vctrls) - BIAS_STEP, max(vctrls) + 2 * BIAS_STEP
+    # from the low end, else from the high end: the first operating point printed "singular matrix" now and then
+    # before gmin stepping found it (ss_cold seed 505, ss_hot seed 202, from the low end), and the run counts as failed
+    for start, stop, step in ((low, high, BIAS_STEP), (high, low, -BIAS_STEP)):
+        deck = lines + [BAND_OPTIONS, ".control", "set noaskquit", f"dc vc {start:.5g} {stop:.5g} {step:.4g}",
+                        f"wrdata {name}.dat v(vbn) v(vbp)", "quit", ".endc"]
+        try:
+            bench.run(name, "\n".join(deck), seed=seed)
+            break
+        except BenchError as error:
+            if "singular matrix" not in str(error).lower() or step < 0:
+                raise
+            (bench.dir / f"{name}.log").replace(bench.dir / f"{name}.from_low.log")
+            bench.say(f"{name} stopped early (its log: {name}.from_low.log); again from the sweep's high end")
     table = measure.load_table(bench.dir / f"{name}.dat", 4)
+    table = table[np.argsort(table[:, 0])]
     v = table[:, 0]
     if v.size < 3 or np.any(np.diff(v) <= 0):
         raise measure.MeasureError(f"{name}: the sweep of vctrl does not rise")
@@ -158,13 +201,16 @@ def alter_pwl(waves):
             for src, wave in waves.items()]
 
 
-def ring_lines(bench, band=0, drivers="vdd"):
-    """vco fed by bias, band bits through kit drivers (supplied from `drivers`), vctrl, the pins and the hold as
-    sources vc, vpin, vhold, vtbn and vtbp (see KICK)."""
+def ring_lines(bench, band=0):
+    """vco fed by bias, the band bits as sources vbs0..vbs3, vctrl, the pins and the hold as sources vc, vpin, vhold,
+    vtbn and vtbp (see KICK).
+
+    The band bits are static in every run, so sources set them: kit drivers there (48 devices and about 500
+    parasitic nodes) moved no point's f by more than 0.023 % nor its duty by 0.005 (tt, bands 0, 8, 11, 12 and 15
+    at the range's edges and vmid), doubled the time of each operating point and stalled at ff_cold."""
     lines = [".param vsup={vdd}", "vsup vdd 0 {vsup}", "vss vss 0 0", "iref iref vss 20u"]
     for k, bit in enumerate(bits(band)):
-        lines += [f"vbs{k} bs{k} vss {bench.vdd * bit:.4g}", f"xdb{k} bs{k} b{k} {drivers} vss drive",
-                  f"cw_b{k} b{k} vss {{cw}}"]
+        lines += [f"vbs{k} b{k} vss {bench.vdd * bit:.4g}", f"cw_b{k} b{k} vss {{cw}}"]
     lines += ["xb iref vctrl vmid pb nb vbp vbn vhi vlo vdd vss bias",
               "xv vbp vbn b0 b1 b2 b3 osc vdd vss vco",
               f"cl osc vss {LOAD}"]
@@ -176,14 +222,15 @@ def ring_lines(bench, band=0, drivers="vdd"):
         lines.append(f"bpin_{node} xv.{node} vss i = v(xv.{node}, vss) * v(pin) / {PIN_OHMS} - {bench.vdd / 2 + dv:.4f} "
                      f"* v(pin) / {PIN_OHMS}")
     lines += [f"bhold_n vbn vss i = v(vbn, tbn) * v(hold) / {HOLD_OHMS}",
-              f"bhold_p vbp vss i = v(vbp, tbp) * v(hold) / {HOLD_OHMS}", OPTIONS]
+              f"bhold_p vbp vss i = v(vbp, tbp) * v(hold) / {HOLD_OHMS}", BAND_OPTIONS]
     return lines
 
 
 def schedule(vctrls, ranges, targets):
     """The sources' waveforms for points at vctrls (in order) and their windows: each point pinned for T_PIN after
-    its step (the first from the operating point), held HOLD_PERIODS of its lowest rate more, then measured over
-    WINDOW_PERIODS of it; the pins and the hold close again at the window's end."""
+    its step (the first from the operating point), held HOLD_PERIODS of its lowest rate more and let go over
+    RELEASE_PERIODS of it, then measured over WINDOW_PERIODS of it; the pins and the hold close again at the
+    window's end."""
     t = 0.0
     waves = {name: [] for name in ("vc", "vpin", "vhold", "vtbn", "vtbp")}
     windows = []
@@ -201,8 +248,11 @@ def schedule(vctrls, ranges, targets):
                 waves[name].append((0.0, value))
             release = T_EDGE
         waves["vpin"] += [(release, 1), (release + T_EDGE, 0)]
-        opened = release + T_EDGE + HOLD_PERIODS / f_lo
-        waves["vhold"] += [(opened, 1), (opened + T_EDGE, 0)]
+        start = release + T_EDGE + HOLD_PERIODS / f_lo
+        step = RELEASE_PERIODS / f_lo / (len(RELEASE) - 1)
+        waves["vhold"] += [(start, 1)] + [(start + T_EDGE + k * step, g) for k, g in enumerate(RELEASE)]
+        opened = start + T_EDGE + RELEASE_PERIODS / f_lo
+        waves["vhold"].append((opened + T_EDGE, 0))
         t = opened + T_EDGE + WINDOW_PERIODS / f_lo
         windows.append((opened + T_EDGE, t))
         prev = (bn, bp)
@@ -243,14 +293,14 @@ def _band_run(bench, ranges, seed, tag, fine=1.0):
 
 
 def ring_figures(t, v, level):
-    """(f_hz, duty_pct) over the last three whole periods, after the first (start-up) edge; nan if fewer."""
+    """(f_hz, duty_pct) over the last three whole periods; nan if fewer. (The window opens on a running ring, its
+    hold let go: no start-up edge to drop.)"""
     if len(t) < 2:
         return math.nan, math.nan
     up = measure.crossings(t, v, level, "rise")
-    if len(up) < PERIODS + 2:
+    if len(up) < PERIODS + 1:
         return math.nan, math.nan
-    keep = t > (up[0] + up[1]) / 2
-    return measure.frequency(t[keep], v[keep], level, PERIODS), measure.duty_pct(t[keep], v[keep], level, PERIODS)
+    return measure.frequency(t, v, level, PERIODS), measure.duty_pct(t, v, level, PERIODS)
 
 
 def pump_currents(bench, code=ICP_MID):
@@ -274,9 +324,11 @@ def pump_currents(bench, code=ICP_MID):
               "vhold shold vss 0"]
     for k, bit in enumerate(bits(code, 3)):
         lines.append(f"vicp{k} sicp{k} vss {bench.vdd * bit:.4g}")
-    for src, net in [("su", "up"), ("sub", "upb"), ("sd", "dn"), ("sdb", "dnb"), ("shold", "hold"),
-                     ("sicp0", "icp0"), ("sicp1", "icp1"), ("sicp2", "icp2")]:
+    for src, net in [("su", "up"), ("sub", "upb"), ("sd", "dn"), ("sdb", "dnb")]:
         lines += [f"xd{net} {src} {net} vdd vss drive", f"cw_{net} {net} vss {{cw}}"]
+    # hold and the code are static: sources set them (kit drivers there moved the range's edges by 4 uV, tt)
+    for src, net in [("shold", "hold"), ("sicp0", "icp0"), ("sicp1", "icp1"), ("sicp2", "icp2")]:
+        lines += [f"vx{net} {net} {src} 0", f"cw_{net} {net} vss {{cw}}"]
     for k, v in enumerate(grid):
         lines += [f"vc{k} vc{k} vss {v:.4g}",
                   f"xcp{k} up upb dn dnb hold vmid vc{k} pb nb icp0 icp1 icp2 vdd vss cp"]
@@ -342,7 +394,7 @@ def supply_power(bench, band, vctrl, f_hz):
     start = windows[0][0] + 1.0 / f_hz
     stop = start + periods / f_hz
     step = 1 / (STEPS_PER_CYCLE * f_hz)
-    lines = ring_lines(bench, band, drivers="vdd_d") + ["vsupd vdd_d 0 {vsup}", ".control", "set noaskquit"]
+    lines = ring_lines(bench, band) + [".control", "set noaskquit"]
     lines += alter_pwl(waves)
     lines += [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", "wrdata power.dat i(vsup)", "quit", ".endc"]
     bench.run("power", "\n".join(lines))
@@ -472,7 +524,7 @@ def nominal_curves(bench, vctrls):
     of bands 0, 8 and 15, sized by the scaled plan, sizes the runs of the rest."""
     vmid = round(bench.vdd / 2, 4)
     bench.say("band 8 at vmid, nominal devices, for the corner's rate")
-    first = band_curves(bench, [8], [vmid], tag="first")
+    first = band_curves(bench, [8], [vmid], guess={(8, vmid): _estimate(bench, 8, vmid)}, spread=FIRST, tag="first")
     scale = first[(8, vmid)][0] / _estimate(bench, 8, vmid)
     if not math.isfinite(scale):
         raise measure.MeasureError("band 8 gave no frequency at vmid")
@@ -498,10 +550,12 @@ def main():
         bench.say(f"compliance range {v_low:.3f}..{v_high:.3f} V")
         nominal = nominal_curves(bench, [v_low, v_mid, v_high])
         samples = [sample_figures(nominal, v_low, v_mid, v_high)]
-        guess = {point: f for point, (f, _) in nominal.items()}
+        ranges = {(b, v): ((SEED_SPREAD[b][0] * nominal[(b, v)][0], SEED_SPREAD[b][1] * nominal[(b, v)][0])
+                           if math.isfinite(nominal[(b, v)][0]) else plan_range(bench, (b, v)))
+                  for b, v in [(0, v_low), (15, v_high)]}
         for seed in SEEDS:
             bench.say(f"seed {seed}: band 0 at the range's low edge, band 15 at its high edge")
-            curves = point_curves(bench, [(0, v_low), (15, v_high)], seed=seed, guess=guess)
+            curves = measured(bench, ranges, seed)
             samples.append(sample_figures(curves, v_low, v_mid, v_high))
         bench.say("vhi and vlo trip points; power at the band nearest 6 GHz at vmid")
         v_hi_trip, v_lo_trip = flag_trips(bench)

@@ -46,6 +46,23 @@ def test_ring_figures_stopped_ring_is_nan():
     assert all(math.isnan(x) for x in osc.ring_figures(t, np.full_like(t, 0.7), 0.35))
 
 
+def test_ring_figures_three_whole_periods_are_enough():
+    # four rising edges (0.1, 0.35, 0.6, 0.85 ns): the window opens on a running ring, no edge is dropped
+    t, v = square(4e9, 0.48, 1.0e-9, points=400, delay=0.1e-9)
+    f, duty = osc.ring_figures(t, v, 0.35)
+    assert f == pytest.approx(4e9, rel=1e-3)
+    assert duty == pytest.approx(48, abs=0.5)
+
+
+def test_ring_figures_take_the_last_periods():
+    # 3 GHz for 1 ns, then 4 GHz: the last three periods give 4 GHz, not a mean of the two
+    t1, v1 = square(3e9, 0.5, 1.0e-9, points=400)
+    t2, v2 = square(4e9, 0.5, 1.0e-9, points=400)
+    t, v = np.concatenate([t1, 1.0e-9 + t2[1:]]), np.concatenate([v1, v2[1:]])
+    f, _ = osc.ring_figures(t, v, 0.35)
+    assert f == pytest.approx(4e9, rel=1e-3)
+
+
 def test_ring_figures_from_a_table_case():
     table = measure.load_table(CASES / "osc_ring.dat", 2)
     f, duty = osc.ring_figures(table[:, 0], table[:, 1], 0.35)
@@ -257,22 +274,37 @@ def test_trip_points_twice_fails():
         osc.trip_points(v, vhi, vlo, 0.35)
 
 
-# the schedule of a band's points: pinned after each step, held, then measured
+# the schedule of a band's points: pinned after each step, held, let go in steps, then measured
 def test_schedule_windows_follow_the_hold():
     targets = lambda v: (0.3 + v / 10, 0.4 - v / 10)
     waves, windows, stop = osc.schedule([0.2, 0.35], [(2e9, 2.2e9), (4e9, 4.4e9)], targets)
     (a0, b0), (a1, b1) = windows
     hold_off = [t for t, level in waves["vhold"] if level == 0]
-    assert a0 == pytest.approx(osc.T_EDGE + osc.T_EDGE + osc.HOLD_PERIODS / 2e9 + osc.T_EDGE)
+    assert a0 == pytest.approx(4 * osc.T_EDGE + (osc.HOLD_PERIODS + osc.RELEASE_PERIODS) / 2e9)
+    hold_on = [t for (t, level), (_, before) in zip(waves["vhold"][1:], waves["vhold"][:-1]) if level == 1 and before == 0]
+    # the second point, after its step, is held HOLD_PERIODS before its release
+    assert a1 == pytest.approx(hold_on[0] + osc.T_PIN + 3 * osc.T_EDGE + (osc.HOLD_PERIODS + osc.RELEASE_PERIODS) / 4e9)
     assert b0 - a0 == pytest.approx(osc.WINDOW_PERIODS / 2e9)
     assert b1 - a1 == pytest.approx(osc.WINDOW_PERIODS / 4e9)
     assert b0 <= a1 and b1 == pytest.approx(stop)
-    assert min(hold_off) == pytest.approx(a0)        # the window opens as the hold lets go
+    assert min(hold_off) == pytest.approx(a0)        # the window opens as the hold has let go
     # vctrl and the hold's targets step together at the second point, while the ring is pinned
     step = [t for (t, v), (_, w) in zip(waves["vc"][1:], waves["vc"][:-1]) if v != w][0]
     assert step == pytest.approx(b0 + osc.T_EDGE)
     assert dict(waves["vtbn"])[step] == pytest.approx(targets(0.35)[0])
     assert dict(waves["vpin"])[step] == 1
+
+
+def test_schedule_hold_lets_go_in_falling_steps_over_its_release():
+    waves, windows, _ = osc.schedule([0.2], [(2e9, 2.2e9)], lambda v: (0.3, 0.4))
+    hold = waves["vhold"]
+    held = [t for t, level in hold if level == 1]
+    steps = [(t, level) for t, level in hold if 0 < level < 1]
+    assert len(steps) == len(osc.RELEASE)
+    assert all(b[1] < a[1] for a, b in zip(steps, steps[1:]))           # each step weaker than the one before
+    assert max(held) == pytest.approx(osc.T_EDGE + osc.T_EDGE + osc.HOLD_PERIODS / 2e9)
+    assert steps[-1][0] - steps[0][0] == pytest.approx(osc.RELEASE_PERIODS / 2e9)
+    assert windows[0][0] >= steps[-1][0]                                 # measured only once it has let go
 
 
 def test_schedule_times_rise():
@@ -285,3 +317,108 @@ def test_schedule_times_rise():
 def test_alter_pwl_gives_each_source_its_wave_in_order():
     lines = osc.alter_pwl({"vc": [(0.0, 0.35), (1e-9, 0.4)], "vpin": [(0.0, 1)]})
     assert lines == ["alter @vc[pwl] = [ 0 0.35 1e-09 0.4 ]", "alter @vpin[pwl] = [ 0 1 ]"]
+
+
+# runs sized by ranges, and the points that run again
+def fake_runs(monkeypatch, answers):
+    """_shifted_run replaced: each call returns answers[call][point] as (f, rough); the calls' ranges are kept."""
+    calls = []
+
+    def run(bench, ranges, seed, tag):
+        calls.append((dict(ranges), tag))
+        got = answers[len(calls) - 1]
+        return ({p: (got[p][0], 50.0) for p in ranges}, {p: got[p][1] for p in ranges})
+    monkeypatch.setattr(osc, "_shifted_run", run)
+    return calls
+
+
+class Quiet:
+    vdd = 0.7
+
+    def say(self, text):
+        pass
+
+
+def test_measured_runs_again_outside_the_range(monkeypatch):
+    a, b = (0, 0.2), (15, 0.5)
+    calls = fake_runs(monkeypatch, [{a: (2.0e9, 2.0e9), b: (12e9, 12e9)}, {b: (12.1e9, 12.1e9)}])
+    got = osc.measured(Quiet(), {a: (1.8e9, 2.2e9), b: (9e9, 11e9)})
+    assert got[a][0] == 2.0e9 and got[b][0] == 12.1e9
+    assert list(calls[1][0]) == [b]
+    assert calls[1][0][b] == (pytest.approx(0.97 * 12e9), pytest.approx(1.03 * 12e9))
+    assert calls[1][1] == "again"
+
+
+def test_measured_short_window_runs_again_by_its_rough_rate_or_wider(monkeypatch):
+    a, b = (0, 0.2), (15, 0.5)
+    nan = math.nan
+    calls = fake_runs(monkeypatch, [{a: (nan, 1.5e9), b: (nan, nan)}, {a: (1.5e9, 1.5e9), b: (nan, nan)}])
+    got = osc.measured(Quiet(), {a: (1.8e9, 2.2e9), b: (9e9, 11e9)})
+    assert calls[1][0][a] == (pytest.approx(0.9 * 1.5e9), pytest.approx(1.1 * 1.5e9))
+    assert calls[1][0][b] == (pytest.approx(3e9), pytest.approx(33e9))
+    assert got[a][0] == 1.5e9 and math.isnan(got[b][0])                 # still none: nan, so the rows fail
+
+
+def test_point_curves_sizes_unknown_points_from_a_measured_middle_one(monkeypatch):
+    points = [(0, 0.35), (8, 0.35), (15, 0.35)]
+    est = {p: osc._estimate(Quiet(), *p) for p in points}
+    calls = fake_runs(monkeypatch, [{(8, 0.35): (1.1 * est[(8, 0.35)], nan)} for nan in [math.nan]] +
+                      [{p: (1.1 * est[p], math.nan) for p in points}])
+    got = osc.point_curves(Quiet(), points)
+    assert list(calls[0][0]) == [(8, 0.35)]                              # the middle one first, from the plan
+    assert calls[0][0][(8, 0.35)] == (pytest.approx(osc.PLAN_LOW * est[(8, 0.35)]),
+                                      pytest.approx(osc.PLAN_HIGH * est[(8, 0.35)]))
+    for p in [(0, 0.35), (15, 0.35)]:                                   # the others about the plan scaled by 1.1
+        assert calls[1][0][p] == (pytest.approx(osc.PLANNED[0] * 1.1 * est[p]), pytest.approx(osc.PLANNED[1] * 1.1 * est[p]))
+    assert (8, 0.35) not in calls[1][0]
+    assert got[(8, 0.35)][0] == pytest.approx(1.1 * est[(8, 0.35)]) and set(got) == set(points)
+
+
+def test_point_curves_guess_sets_the_range(monkeypatch):
+    p = (4, 0.3)
+    calls = fake_runs(monkeypatch, [{p: (3.1e9, math.nan)}])
+    osc.point_curves(Quiet(), [p], guess={p: 3e9}, spread=(0.9, 1.2))
+    assert calls[0][0][p] == (pytest.approx(2.7e9), pytest.approx(3.6e9))
+
+
+# the bias's sweep, run again from its high end on a singular-matrix warning
+class SweepBench(Quiet):
+    """bench.run replaced: the first deck fails with `first_error` (None: it passes); a passing deck writes a table of
+    vbn = 0.3 + v / 10 and vbp = 0.4 - v / 10 in the deck's own sweep order."""
+
+    def __init__(self, folder, first_error):
+        self.dir, self.first_error, self.decks = folder, first_error, []
+
+    def run(self, name, body, seed=None):
+        self.decks.append(body)
+        (self.dir / f"{name}.log").write_text("log")
+        if len(self.decks) == 1 and self.first_error:
+            raise osc.BenchError(f"ngspice {name}: {self.first_error}; see {name}.log")
+        start, stop, step = [float(x) for x in body.split("dc vc ")[1].split()[:3]]
+        v = np.arange(start, stop + step / 2, step)
+        np.savetxt(self.dir / f"{name}.dat", np.column_stack([v, 0.3 + v / 10, v, 0.4 - v / 10]))
+
+
+def test_bias_targets_known_answer(tmp_path):
+    bench = SweepBench(tmp_path, None)
+    at = osc.bias_targets(bench, [0.2, 0.5])
+    assert at(0.2) == (pytest.approx(0.32), pytest.approx(0.38))
+    assert at(0.5) == (pytest.approx(0.35), pytest.approx(0.35))
+    assert len(bench.decks) == 1
+
+
+def test_bias_targets_singular_matrix_runs_again_from_the_high_end(tmp_path):
+    bench = SweepBench(tmp_path, "Warning: singular matrix")
+    at = osc.bias_targets(bench, [0.2, 0.5])
+    assert len(bench.decks) == 2 and float(bench.decks[1].split("dc vc ")[1].split()[2]) < 0
+    assert (tmp_path / "bias_dc.from_low.log").exists()
+    assert at(0.2) == (pytest.approx(0.32), pytest.approx(0.38))        # the falling sweep read in vctrl's order
+    assert at(0.35) == (pytest.approx(0.335), pytest.approx(0.365))
+
+
+def test_bias_targets_other_failures_and_points_outside_fail(tmp_path):
+    with pytest.raises(osc.BenchError):
+        osc.bias_targets(SweepBench(tmp_path, "Timestep too small"), [0.2, 0.5])
+    at = osc.bias_targets(SweepBench(tmp_path, None), [0.2, 0.5])
+    with pytest.raises(measure.MeasureError):
+        at(0.7)
