@@ -340,3 +340,127 @@ def test_pair_points_keep_a_pair_point_on_vmid_and_leave_vmid_out_otherwise():
 def test_pair_points_missing_a_point_fails():
     with pytest.raises(bench.measure.MeasureError):
         bench.pair_points({(10, 0.35): (5.0e9, 50.0)}, 10, [0.40], 0.35, 1.0)
+
+
+# the pump's currents from a table of known pulses, and the operating point's fallback
+class FakePumpBench:
+    """A bench whose ngspice writes, for each pump k, an idle current, up pulses of UP (k + 1) into vctrl and dn
+    pulses of DN (k + 1) out of it; runs whose options hold `refuse` fail as a failed operating point does."""
+    UP, DN, IDLE = 5.0e-6, 4.8e-6, -20e-12
+
+    def __init__(self, directory, refuse=("noopiter",), write=True):
+        self.dir, self.refuse, self.write, self.runs, self.lines = Path(directory), refuse, write, [], []
+
+    def say(self, text):
+        self.lines.append(text)
+
+    def run(self, name, body, seed=None):
+        from spice import BenchError
+        self.runs.append((name, seed, [line for line in body.split("\n") if line.startswith(".options")][0]))
+        if any(word in self.runs[-1][2] for word in self.refuse):
+            raise BenchError(f"ngspice {name}: simulation(s) aborted; see {self.dir / (name + '.log')}")
+        if not self.write:
+            return ""
+        count = body.count("\nxcp")
+        t = np.arange(0, 1.4e-9, 5e-12)
+        t_up, t_dn = 0.3e-9, 0.3e-9 + bench.PULSE + 0.2e-9
+        up = (t > t_up + 0.1e-9) & (t < t_up + bench.PULSE)
+        dn = (t > t_dn + 0.1e-9) & (t < t_dn + bench.PULSE)
+        columns = []
+        for k in range(count):
+            columns += [t, self.IDLE + (k + 1) * (self.UP * up - self.DN * dn)]
+        np.savetxt(self.dir / f"{name}.dat", np.column_stack(columns))
+        return ""
+
+
+def test_pump_currents_of_known_pulses_by_either_operating_point(tmp_path):
+    points = [(4, 0.35), (5, 0.30)]
+    for refuse in ((), ("noopiter",)):
+        fake = FakePumpBench(tmp_path, refuse=refuse)
+        found = bench.pump_currents(fake, points, seed=505)
+        assert found[4] == [(0.35, pytest.approx(5.0e-6, rel=1e-9), pytest.approx(4.8e-6, rel=1e-9),
+                             pytest.approx(-20e-12, rel=1e-9))]
+        assert found[5][0][1:3] == (pytest.approx(10.0e-6, rel=1e-9), pytest.approx(9.6e-6, rel=1e-9))
+    # source stepping first; gmin stepping (the default options) only when it fails, named apart
+    assert [run[0] for run in fake.runs] == ["pumps_seed505", "pumps_seed505_gmin"]
+    assert "noopiter gminsteps=0" in fake.runs[0][2] and fake.runs[1][2] == ".options method=trap"
+    assert "aborted" not in fake.lines[0] and "pumps_seed505.log" in fake.lines[0]
+
+
+def test_pump_currents_fail_when_no_run_gives_a_table(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.pump_currents(FakePumpBench(tmp_path, refuse=("method",)), [(4, 0.35)])
+    # a run that writes nothing is a failure too, never a stale table's figures
+    (tmp_path / "pumps_gmin.dat").write_text("garbled\n")
+    with pytest.raises(bench.BenchError):
+        bench.pump_currents(FakePumpBench(tmp_path, refuse=(), write=False), [(4, 0.35)])
+
+
+def test_pump_currents_refuse_a_swapped_sign(tmp_path):
+    fake = FakePumpBench(tmp_path, refuse=())
+    fake.UP = -fake.UP
+    with pytest.raises(bench.measure.MeasureError):
+        bench.pump_currents(fake, [(4, 0.35)])
+
+
+# the pair runs, on a stand-in for osc.band_curves: known bands, each run reading a set share slow
+class FakeRings:
+    """osc.band_curves' stand-in: band b's f(v) = F0 (1 + 0.08 b) + K (v - 0.35), each run's reading `slow`
+    below it; a run whose turn in `stall` is True raises BenchError as a stalled ngspice run does."""
+    F0, K = 5.0e9, 8.0e9
+
+    def __init__(self, slow=0.003, stall=()):
+        self.slow, self.stall, self.calls = slow, list(stall), []
+
+    def true(self, band, v):
+        return self.F0 * (1 + 0.08 * band) + self.K * (v - 0.35)
+
+    def __call__(self, bench_, bands, vctrls, seed=None, guess=None, wide=1.0, tag="", spread=None):
+        self.calls.append((list(bands), list(vctrls), seed, dict(guess or {}), spread))
+        if self.stall and self.stall.pop(0):
+            raise bench.BenchError("ngspice bands_nominal: timestep too small; see /run/bands_nominal.log")
+        return {(b, v): (self.true(b, v) * (1 - self.slow), 50.0) for b in bands for v in vctrls}
+
+
+class Said:
+    def __init__(self):
+        self.lines = []
+
+    def say(self, text):
+        self.lines.append(text)
+
+
+def test_run_pairs_scale_a_band_to_the_survey_and_read_its_line(monkeypatch):
+    rings = FakeRings(slow=0.003)
+    monkeypatch.setattr(bench.osc, "band_curves", rings)
+    f_vmid = rings.true(5, 0.35)
+    pairs, points, scale = bench.run_pairs(Said(), 5, [0.30, 0.40], f_vmid, 0.35)
+    assert rings.calls[0][1] == [0.26, 0.34, 0.35, 0.36, 0.44]       # the pairs and vmid in one run
+    assert scale == pytest.approx(1 / 0.997, rel=1e-12)
+    assert (5, 0.35) not in points and len(points) == 4
+    for c in (0.30, 0.40):
+        vctrl, kvco = bench.chord(pairs[c], 24)
+        assert kvco == pytest.approx(rings.K, rel=1e-9)
+        assert rings.true(5, vctrl) == pytest.approx(24 * bench.fit.FREF, rel=1e-12)
+    # one rate for every point of the run (one step and length a transient), at their mean vctrl
+    assert list(rings.calls[0][3].values()) == [pytest.approx(f_vmid, rel=1e-12)] * 5
+    assert rings.calls[0][4] == bench.SPREAD
+    # a seed's run: no vmid, the nominal run's scale, the wider spread
+    pairs, _, scale = bench.run_pairs(Said(), 5, [0.37], f_vmid, 0.35, seed=505, scale=1.01)
+    assert rings.calls[1][1] == [0.33, 0.41] and rings.calls[1][2] == 505 and scale == 1.01
+    assert pairs[0.37][0][1] == pytest.approx(rings.true(5, 0.33) * 0.997 * 1.01, rel=1e-12)
+
+
+def test_curves_retried_moves_a_stalled_run_1_mv_and_names_the_points_as_asked(monkeypatch):
+    rings = FakeRings(slow=0.0, stall=[True, False])
+    monkeypatch.setattr(bench.osc, "band_curves", rings)
+    said = Said()
+    found = bench.curves_retried(said, [5], [0.31, 0.35], guess={(5, 0.31): 5e9, (5, 0.35): 5e9})
+    assert sorted(found) == [(5, 0.31), (5, 0.35)]
+    assert rings.calls[1][1] == [0.311, 0.351] and (5, 0.311) in rings.calls[1][3]
+    assert found[(5, 0.31)][0] == pytest.approx(rings.true(5, 0.311), rel=1e-12)
+    assert "1 mV higher" in said.lines[0] and "timestep" not in said.lines[0].lower()
+    # a run that stalls at every nudge fails
+    monkeypatch.setattr(bench.osc, "band_curves", FakeRings(stall=[True, True, True]))
+    with pytest.raises(bench.BenchError):
+        bench.curves_retried(said, [5], [0.31])
