@@ -355,10 +355,9 @@ class FakePumpBench:
         self.lines.append(text)
 
     def run(self, name, body, seed=None):
-        from spice import BenchError
         self.runs.append((name, seed, [line for line in body.split("\n") if line.startswith(".options")][0]))
         if any(word in self.runs[-1][2] for word in self.refuse):
-            raise BenchError(f"ngspice {name}: simulation(s) aborted; see {self.dir / (name + '.log')}")
+            raise bench.BenchError(f"ngspice {name}: simulation(s) aborted; see {self.dir / (name + '.log')}")
         if not self.write:
             return ""
         count = body.count("\nxcp")
