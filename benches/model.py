@@ -76,23 +76,10 @@ def pump_currents(bench, points, seed=None):
         pins = " ".join("one" if bit else "zero" for bit in bits(code, 3))
         lines += [f"vc{k} vc{k} vss {v:.5g}", f"xcp{k} up upb dn dnb hold vmid vc{k} pb nb {pins} vdd vss cp"]
     stop = t_dn + PULSE + 0.1e-9
-    base = "pumps" if seed is None else f"pumps_seed{seed}"
-    # the operating point by source stepping: plain Newton fails on the idle pumps' nodes, and the default's dynamic
-    # gmin stepping took half the run (23 pumps at ff_cold: 8 of 12 s; the currents agree within 1e-6); by gmin
-    # stepping if source stepping fails
-    for name, options in ((base, " noopiter gminsteps=0"), (f"{base}_gmin", "")):
-        deck = lines + [f".options method=trap{options}", ".control", "set noaskquit", f"tran 5p {stop:.4g} 0 5p",
-                        f"wrdata {name}.dat " + " ".join(f"i(vc{k})" for k in range(len(points))), "quit", ".endc"]
-        (bench.dir / f"{name}.dat").unlink(missing_ok=True)
-        try:
-            bench.run(name, "\n".join(deck), seed=seed)
-            if not (bench.dir / f"{name}.dat").exists():
-                raise BenchError(f"ngspice {name}: no table written; see {bench.dir / (name + '.log')}")
-            break
-        except BenchError as error:
-            if not options:
-                raise
-            bench.say(f"{name}: no operating point by source stepping ({log_of(error)}); again by gmin stepping")
+    name = "pumps" if seed is None else f"pumps_seed{seed}"
+    lines += [".options method=trap", ".control", "set noaskquit", f"tran 5p {stop:.4g} 0 5p",
+              f"wrdata {name}.dat " + " ".join(f"i(vc{k})" for k in range(len(points))), "quit", ".endc"]
+    bench.run(name, "\n".join(lines), seed=seed)
     table = measure.load_table(bench.dir / f"{name}.dat", 2 * len(points))
     t, currents = table[:, 0], table[:, 1::2]
 

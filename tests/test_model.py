@@ -342,22 +342,17 @@ def test_pair_points_missing_a_point_fails():
         bench.pair_points({(10, 0.35): (5.0e9, 50.0)}, 10, [0.40], 0.35, 1.0)
 
 
-# the pump's currents from a table of known pulses, and the operating point's fallback
+# the pump's currents from a table of known pulses
 class FakePumpBench:
     """A bench whose ngspice writes, for each pump k, an idle current, up pulses of UP (k + 1) into vctrl and dn
-    pulses of DN (k + 1) out of it; runs whose options hold `refuse` fail as a failed operating point does."""
+    pulses of DN (k + 1) out of it (or no table, with write False)."""
     UP, DN, IDLE = 5.0e-6, 4.8e-6, -20e-12
 
-    def __init__(self, directory, refuse=("noopiter",), write=True):
-        self.dir, self.refuse, self.write, self.runs, self.lines = Path(directory), refuse, write, [], []
-
-    def say(self, text):
-        self.lines.append(text)
+    def __init__(self, directory, write=True):
+        self.dir, self.write, self.runs = Path(directory), write, []
 
     def run(self, name, body, seed=None):
-        self.runs.append((name, seed, [line for line in body.split("\n") if line.startswith(".options")][0]))
-        if any(word in self.runs[-1][2] for word in self.refuse):
-            raise bench.BenchError(f"ngspice {name}: simulation(s) aborted; see {self.dir / (name + '.log')}")
+        self.runs.append((name, seed))
         if not self.write:
             return ""
         count = body.count("\nxcp")
@@ -372,31 +367,25 @@ class FakePumpBench:
         return ""
 
 
-def test_pump_currents_of_known_pulses_by_either_operating_point(tmp_path):
-    points = [(4, 0.35), (5, 0.30)]
-    for refuse in ((), ("noopiter",)):
-        fake = FakePumpBench(tmp_path, refuse=refuse)
-        found = bench.pump_currents(fake, points, seed=505)
-        assert found[4] == [(0.35, pytest.approx(5.0e-6, rel=1e-9), pytest.approx(4.8e-6, rel=1e-9),
-                             pytest.approx(-20e-12, rel=1e-9))]
-        assert found[5][0][1:3] == (pytest.approx(10.0e-6, rel=1e-9), pytest.approx(9.6e-6, rel=1e-9))
-    # source stepping first; gmin stepping (the default options) only when it fails, named apart
-    assert [run[0] for run in fake.runs] == ["pumps_seed505", "pumps_seed505_gmin"]
-    assert "noopiter gminsteps=0" in fake.runs[0][2] and fake.runs[1][2] == ".options method=trap"
-    assert "aborted" not in fake.lines[0] and "pumps_seed505.log" in fake.lines[0]
+def test_pump_currents_of_known_pulses(tmp_path):
+    fake = FakePumpBench(tmp_path)
+    found = bench.pump_currents(fake, [(4, 0.35), (5, 0.30)], seed=505)
+    assert fake.runs == [("pumps_seed505", 505)]
+    assert found[4] == [(0.35, pytest.approx(5.0e-6, rel=1e-9), pytest.approx(4.8e-6, rel=1e-9),
+                         pytest.approx(-20e-12, rel=1e-9))]
+    assert found[5][0][1:3] == (pytest.approx(10.0e-6, rel=1e-9), pytest.approx(9.6e-6, rel=1e-9))
 
 
-def test_pump_currents_fail_when_no_run_gives_a_table(tmp_path):
-    with pytest.raises(bench.BenchError):
-        bench.pump_currents(FakePumpBench(tmp_path, refuse=("method",)), [(4, 0.35)])
-    # a run that writes nothing is a failure too, never a stale table's figures
-    (tmp_path / "pumps_gmin.dat").write_text("garbled\n")
-    with pytest.raises(bench.BenchError):
-        bench.pump_currents(FakePumpBench(tmp_path, refuse=(), write=False), [(4, 0.35)])
+def test_pump_currents_fail_with_no_table_or_a_garbled_one(tmp_path):
+    with pytest.raises(bench.measure.MeasureError):
+        bench.pump_currents(FakePumpBench(tmp_path, write=False), [(4, 0.35)])
+    (tmp_path / "pumps.dat").write_text("0 1e-6\n5e-12 garbled\n")
+    with pytest.raises(bench.measure.MeasureError):
+        bench.pump_currents(FakePumpBench(tmp_path, write=False), [(4, 0.35)])
 
 
 def test_pump_currents_refuse_a_swapped_sign(tmp_path):
-    fake = FakePumpBench(tmp_path, refuse=())
+    fake = FakePumpBench(tmp_path)
     fake.UP = -fake.UP
     with pytest.raises(bench.measure.MeasureError):
         bench.pump_currents(fake, [(4, 0.35)])
