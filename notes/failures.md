@@ -350,3 +350,35 @@ alone gave -0.013..+0.019 cycles with a dip in its control, at 50, 5 and 1 ps ma
 the model's divider the model gives the transistors' figures within 11 %. Tried: an analog phase integrator
 (B-source current into 1 pF, fb from tanh of its sine) in the settling deck; ngspice stopped with "Timestep too
 small" at the edges with gear at 50..5 ps, trap at 4 ps and a 5 ps RC on the edge. Not mended.
+
+## osc: a band's frequency read up to 1.3 % off with the ring's phase at the hold's release
+Seen (branch h/osc2, at tt): sizing a run 2 % shorter moved single points by up to 1.3 %; against 25-period runs
+the bench's band_step read 12.81 % at ss_cold and 12.60 % at ss_hot where the long runs read 13.30 and 13.01 %.
+Cause: the hold on vbn and vbp let go at once, freezing the ring's +-4 mV ripple on them as an offset that took 0.4
+to 0.6 ns to die out. Fix: the hold's strength falls in five steps over 0.75 of a period after half a period held;
+points after a vctrl step read within 0.13 % of 25-period runs at tt. band_step now reads 13.04 and 12.74 % at the
+slow corners, still about 0.25 points under the long runs (the first point of a run is the worst read).
+
+## osc: band runs repeated on a warning from an operating point that converged
+Seen at tt (probe and band runs) and in seed runs at every other corner: ngspice printed "singular matrix" in its
+first Newton step and then converged by gmin stepping, and the bench took the warning for a failure and reran the
+whole band set 1 mV higher at a finer step (so tt's figures were taken 1 mV high). Fix: pivrel 1e-6 in the band
+and bias decks, and the bias sweep run again from its high end on that warning.
+Attempts not kept (h/osc2): 30 steps a period (stalled on iref at tt); a 20 ps pump step (compliance edges moved
+0.7 and 1.0 mV); the pump's up and dn drivers as sources (v_high moved 2 mV); the release over half a period (f
+moved up to 0.26 %); one transient a point (operating points ate the saving); node-sets for the operating point;
+gminsteps 5 or source stepping in osc's decks (4 minutes for 13 operating points); holding the buffer's input to
+its output during the hold (duty overshot 2.7 points); a 3-period first-point hold (+15 s at tt, f still 0.7 % off).
+Open: duty_min is set by the seeds' band 15 at the range's high edge, the first point of its run, where the
+buffer's coupling capacitor is still charging through Rb (1.2 ns): seed 707 at tt reads 47.6 % there and 50.5 %
+after 3 ns, so the row's figure is low by about a point (margin at ss_hot 0.6 points).
+
+## model bench: over its CPU budget, levers measured (not cut)
+Measured (branch h/model2, main 8357930): 189..251 s a corner, of which osc's band runs 158..197 s; one pass of
+the centring loop ran at every corner. Not kept: a tighter survey (moved bands 10 and 11 by -0.7 % and N = 22 into
+another band); resizing a band run by 5 % (moved Kvco up to 5.5 %, since a reading depended on the window's
+length before the osc fix above); several bands or a seed's cases in one run (same figures, but one stall reruns
+the whole run 1 mV higher: seed 202 at tt); the pump's operating point by source stepping (half the time at tt,
+ss_hot and ff_cold, but it failed on iref at ss_cold and the retry cost more); the PFD run with edges 1 ns apart
+(t_reset moved 0.18 ps for 1.3 s). relock_step moves 0.65..0.93 us at tt under 0.05 % jiggles of the band points:
+it is good to about +-0.15 us.
