@@ -225,7 +225,9 @@ def sweep_stimulus():
         fb_at(src, [tref(first + j * SWEEP_HOLD + m) + offset * 1e-12 for m in range(SWEEP_HOLD)])
     fb_at(src, [tref(last), tref(last + 1)])
     STOP[0] = tref(last + 1) + 3e-9
-    return src, {"window": (tref(first), tref(last))}
+    # trtol START through the power-on (at LOOSE from time 0, ngspice stalled in vdd's ramp at ss_cold and ff_cold),
+    # LOOSE after it: nothing trips here, so no TIGHT window
+    return src, {"window": (tref(first), tref(last)), "tight": []}
 
 
 def timer_stimulus():
@@ -307,14 +309,11 @@ def pace_source(windows, step=PACE):
 
 
 def simulate(bench, mode, src, windows, seed=None, lor_end=False):
-    """Run one deck, trtol TIGHT in the windows and LOOSE between (windows None: LOOSE throughout, with STEPS' maximum
-    steps). A run that stalls runs again with steps of at most PACE around each stall so far, up to RETRIES times,
+    """Run one deck, trtol START through the power-on, TIGHT in the windows and LOOSE between. A run that stalls runs again with steps of at most PACE around each stall so far, up to RETRIES times,
     then at TIGHT throughout with STEPS' maximum steps. lor_end: a scheduled run ends once lor has risen after the
     last tolerance change (see control)."""
     from spice import BenchError
     name = mode if seed is None else f"{mode}_seed{seed}"
-    if windows is None:
-        return run_deck(bench, name, src, [(0.0, LOOSE)], STEPS[mode], seed)
     log, paced = bench.dir / f"{name}.log", []
     for k in range(RETRIES + 1):
         try:
@@ -431,8 +430,7 @@ def main():
             src, at = cases_stimulus() if mode == "cases" else sweep_stimulus()
             bench.say(f"{mode}: {STOP[0] * 1e9:.0f} ns from power-on")
             cases = mode == "cases"
-            t, w = load_named(simulate(bench, mode, src, at["tight"] if cases else None, lor_end=cases), bench.vdd,
-                              lor_end=cases)
+            t, w = load_named(simulate(bench, mode, src, at["tight"], lor_end=cases), bench.vdd, lor_end=cases)
             report = (cases_figures if mode == "cases" else sweep_figures)(t, w, bench.vdd, at)
     except (BenchError, measure.MeasureError, ValueError) as error:
         bench.fail(str(error))
