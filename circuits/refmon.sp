@@ -161,7 +161,7 @@ Cw_om om vss {cw}
 
 .subckt refmon ref fb rst_n clr hold_l gate_l refwin lor fbdead rstb_a hold gate vdd vss
 * invert ref and rst_n
-Nib1p refb ref vdd vdd pmos_lvt l=21n nfin=4 ; 4 fins: refb clocks 9 flops, about 3 fF
+Nib1p refb ref vdd vdd pmos_lvt l=21n nfin=4 ; 4 fins: refb clocks 9 flops and refwin's first stage, about 3 fF
 Nib1n refb ref vss vss nmos_lvt l=21n nfin=4 ; as the pmos
 Nir1p rst rst_n vdd vdd pmos_lvt l=21n nfin=1 ; rst = not rst_n; 1 fin: a static level
 Nir1n rst rst_n vss vss nmos_lvt l=21n nfin=1 ; 1 fin
@@ -175,14 +175,14 @@ Nra1n rstb_a qa2n vss vss nmos_lvt l=21n nfin=2 ; NOR pull-down
 Nra2n rstb_a rst vss vss nmos_lvt l=21n nfin=2 ; assertion needs no ref edge
 
 * --- refwin: ref/64, six ripple stages from ref's falling edge
-* A free-running divider, held by rst_n so that the operating point is defined.
-XW1 w1 refb rst w1 vdd vss refmon_tspcr
-XW2 w2 w1 rst w2 vdd vss refmon_tspcr
-XW3 w3 w2 rst w3 vdd vss refmon_tspcr
-Niw3p w3b w3 vdd vdd pmos_lvt l=21n nfin=1 ; complement clock for the static stages
-Niw3n w3b w3 vss vss nmos_lvt l=21n nfin=1 ; 1 fin: 31 MHz
-* static below 62.5 MHz: a TSPC node would float over 8 ns
-XW4 w4n w3 w3b rst_n w4 w4n vdd vss refmon_dff
+* A free-running divider, held by rst_n so that the operating point is defined. Every stage is static: a stopped
+* reference leaves a stage's clock still for as long as it is absent, and TSPC stages floated there (at ff_hot, seed
+* 505, w1 drifted to mid-rail in 40 ns and w2 oscillated, so refwin moved with no reference). Each stage is clocked by
+* the stage before through its q and qn, as the flops of one stage are 1 fin: under 1 fF on every node at 125 MHz.
+XW1 w1n refb ref rst_n w1 w1n vdd vss refmon_dff
+XW2 w2n w1 w1n rst_n w2 w2n vdd vss refmon_dff
+XW3 w3n w2 w2n rst_n w3 w3n vdd vss refmon_dff
+XW4 w4n w3 w3n rst_n w4 w4n vdd vss refmon_dff
 XW5 w5n w4n w4 rst_n w5 w5n vdd vss refmon_dff
 XW6 w6n w5n w5 rst_n refwin w6n vdd vss refmon_dff
 
@@ -345,7 +345,9 @@ Cw_rg rg vss {cw}
 Cw_w1 w1 vss {cw}
 Cw_w2 w2 vss {cw}
 Cw_w3 w3 vss {cw}
-Cw_w3b w3b vss {cw}
+Cw_w1n w1n vss {cw}
+Cw_w2n w2n vss {cw}
+Cw_w3n w3n vss {cw}
 Cw_w4 w4 vss {cw}
 Cw_w4n w4n vss {cw}
 Cw_w5 w5 vss {cw}
