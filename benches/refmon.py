@@ -17,6 +17,10 @@ EDGE = 20e-12           # source edge into each driver
 COLUMNS = ["ref", "fb", "rst_n", "clr", "hold_l", "gate_l", "refwin", "lor", "fbdead", "rstb_a", "hold", "gate"]
 OFFSETS_PS = [-20 + 0.5 * k for k in range(81)]     # the sweep, held 10 periods each (review F6)
 SWEEP_HOLD = 10
+# reference periods of each fb rate in the cases run's quiet part: fbdead trips after 8 unchanged samples, so a
+# rate that trips shows it within 9 (at 12 each, the five rates cost 40 % of the run's time points)
+STRETCH = 10
+TIMER_LAST = 2          # the timer run's last reference edge: the first after rst_n's release at 6.5 ns
 # maximum steps, each tried in turn while ngspice stalls: 100 ps lets trtol 7 through the slow drifts of the TSPC
 # nodes at ff_hot (at 200 ps it stalled there)
 STEPS = {"cases": [100e-12, 50e-12, 10e-12], "sweep": [200e-12, 50e-12, 10e-12], "timer": [100e-12, 50e-12, 10e-12]}
@@ -162,53 +166,57 @@ def fb_at(src, times, width=None):
 
 
 def cases_stimulus():
-    """Every duty but the sweep; returns the sources and the named moments."""
+    """Every duty but the sweep; returns the sources and the named moments. Edges are counted from a, the reference
+    edge after the quiet part (fb in lock, at 125 MHz, near 2 x and 4 x ref and at 4.47 x, STRETCH periods each)."""
     src, at = base_sources(), {}
-    # reference: runs to edge 103, stops low until 114, runs to 121, stops high
-    ref_run(src, 0, 103)
-    ref_run(src, 114, 120)
-    src["sref"].set(tref(121), 1)
+    a = 2 + 5 * STRETCH
+    # reference: runs to edge a + 41, stops low until a + 52, runs to a + 58, stops high at a + 59
+    ref_run(src, 0, a + 41)
+    ref_run(src, a + 52, a + 58)
+    src["sref"].set(tref(a + 59), 1)
     # fb in lock from edge 2, the logic's four hold_l, gate_l combinations read at edges 5, 7, 9, 11
-    fb_at(src, [tref(k) for k in range(2, 14)])
+    fb_at(src, [tref(k) for k in range(2, 2 + STRETCH)])
     src["shold_l"].set(tref(6) + 1e-9, 0)
     src["sgate_l"].set(tref(8) + 1e-9, 1)
     src["shold_l"].set(tref(10) + 1e-9, 1)
     src["shold_l"].set(tref(12) + 1e-9, 0)
     at["combos"] = [(tref(k) + 3e-9, h, g) for k, h, g in [(5, 1, 0), (7, 0, 0), (9, 0, 1), (11, 1, 1)]]
     # fb at 125 MHz (N = 24 at 3 GHz), its edges 3 ps before every second reference edge
-    fb_at(src, [tref(k) - 3e-12 for k in range(14, 26, 2)], T)
+    first = 2 + STRETCH
+    fb_at(src, [tref(k) - 3e-12 for k in range(first, first + STRETCH, 2)], T)
     # fb near 2 x ref, near 4 x ref and at the ring's clamp over 12 (4.47 x)
-    for first, ratio in [(26, 2.02), (38, 4.04), (50, 4.47)]:
-        n = int(12 * ratio)
-        fb_at(src, [tref(first) + 7e-12 + j * T / ratio for j in range(n)], T / ratio / 2)
-    at["quiet"] = [(tref(3), tref(62))]
-    # stop A: fb's last edge 30 ps after edge 65 (ref's driver carries the heavier load: about 20 ps at the
-    # pins); back at 76, clr at 81.5
-    fb_at(src, [tref(k) + 30e-12 for k in range(62, 66)])
-    fb_at(src, [tref(k) for k in range(76, 84)])
-    src["sclr"].pulse(tref(81) + 2e-9, T)
-    # stop B: fb's last edge 1 ps before edge 84; back at 96, clr at 99.5
-    fb_at(src, [tref(84) - 1e-12])
-    fb_at(src, [tref(k) for k in range(96, 130)])
-    src["sclr"].pulse(tref(99) + 2e-9, T)
-    at["stops"] = [(tref(65) + 30e-12, tref(76)), (tref(84) - 1e-12, tref(96))]
-    at["fd_held"] = (tref(77), tref(81) + 2e-9)
-    at["fd_clear"] = [(tref(83), tref(84)), (tref(101), tref(103))]
-    at["fd_gate"] = tref(79) + 1e-9
-    # reference stopped low after edge 103: clr at 111.5 while absent, back at 114, clr at 117.5
-    src["sclr"].pulse(tref(111) + 2e-9, T / 2)
-    src["sclr"].pulse(tref(117) + 2e-9, T / 2)
-    at["ref_low"] = tref(103)
-    at["lor_gate"] = tref(111) + 1e-9
-    at["rearm"] = (tref(111) + 2e-9, tref(114) - 1e-9)
-    at["lor_held"] = (tref(113), tref(117) + 2e-9)
-    at["lor_clear"] = (tref(118), tref(121))
-    at["ref_high"] = tref(121)
-    at["lor_quiet"] = (tref(3), tref(103) + 2e-9)
+    for j, ratio in enumerate([2.02, 4.04, 4.47]):
+        first = 2 + (2 + j) * STRETCH
+        n = int(STRETCH * ratio)
+        fb_at(src, [tref(first) + 7e-12 + i * T / ratio for i in range(n)], T / ratio / 2)
+    at["quiet"] = [(tref(3), tref(a))]
+    # stop A: fb's last edge 30 ps after edge a + 3 (ref's driver carries the heavier load: about 20 ps at the
+    # pins); back at a + 14, clr at a + 19.5
+    fb_at(src, [tref(k) + 30e-12 for k in range(a, a + 4)])
+    fb_at(src, [tref(k) for k in range(a + 14, a + 22)])
+    src["sclr"].pulse(tref(a + 19) + 2e-9, T)
+    # stop B: fb's last edge 1 ps before edge a + 22; back at a + 34, clr at a + 37.5
+    fb_at(src, [tref(a + 22) - 1e-12])
+    fb_at(src, [tref(k) for k in range(a + 34, a + 68)])
+    src["sclr"].pulse(tref(a + 37) + 2e-9, T)
+    at["stops"] = [(tref(a + 3) + 30e-12, tref(a + 14)), (tref(a + 22) - 1e-12, tref(a + 34))]
+    at["fd_held"] = (tref(a + 15), tref(a + 19) + 2e-9)
+    at["fd_clear"] = [(tref(a + 21), tref(a + 22)), (tref(a + 39), tref(a + 41))]
+    at["fd_gate"] = tref(a + 17) + 1e-9
+    # reference stopped low after edge a + 41: clr at a + 49.5 while absent, back at a + 52, clr at a + 55.5
+    src["sclr"].pulse(tref(a + 49) + 2e-9, T / 2)
+    src["sclr"].pulse(tref(a + 55) + 2e-9, T / 2)
+    at["ref_low"] = tref(a + 41)
+    at["lor_gate"] = tref(a + 49) + 1e-9
+    at["rearm"] = (tref(a + 49) + 2e-9, tref(a + 52) - 1e-9)
+    at["lor_held"] = (tref(a + 51), tref(a + 55) + 2e-9)
+    at["lor_clear"] = (tref(a + 56), tref(a + 59))
+    at["ref_high"] = tref(a + 59)
+    at["lor_quiet"] = (tref(3), tref(a + 41) + 2e-9)
     # trtol TIGHT from 1 ns after the reference's last falling edge until it has come back and emptied its timer,
     # and from 1 ns after its last rising edge to the end
-    at["tight"] = [(tref(103) + T / 2 + 1e-9, tref(115) + T / 2), (tref(121) + 1e-9, tref(131))]
-    STOP[0] = tref(131)
+    at["tight"] = [(tref(a + 41) + T / 2 + 1e-9, tref(a + 53) + T / 2), (tref(a + 59) + 1e-9, tref(a + 69))]
+    STOP[0] = tref(a + 69)
     return src, at
 
 
@@ -230,16 +238,19 @@ def sweep_stimulus():
     return src, {"window": (tref(first), tref(last)), "tight": []}
 
 
-def timer_stimulus():
-    """The reference runs 3 edges from rst_n's release and stops low; fb stays locked to it."""
+def timer_stimulus(last=TIMER_LAST):
+    """The reference runs to its edge `last`, the first after rst_n's release, and stops low; fb stays locked to it.
+    rst_n holds both timers empty until its release and the reference's high phase empties Cta again (Ron Cta about
+    0.4 ns, five time constants), so lor's time from the last edge is the same after one edge as after many: more
+    edges before the stop would only cost time points (two more cost a quarter of the run)."""
     src = base_sources()
     src["shold_l"].set(tref(2), 0)
     src["sgate_l"].set(tref(2), 1)
-    ref_run(src, 0, 4)
-    fb_at(src, [tref(k) for k in range(2, 5)])
-    STOP[0] = tref(4) + 10.5 * T
+    ref_run(src, 0, last)
+    fb_at(src, [tref(k) for k in range(2, last + 1)])
+    STOP[0] = tref(last) + 10.5 * T
     # trtol TIGHT from 1 ns after the reference's last falling edge to the end
-    return src, {"last": tref(4), "tight": [(tref(4) + T / 2 + 1e-9, STOP[0])]}
+    return src, {"last": tref(last), "tight": [(tref(last) + T / 2 + 1e-9, STOP[0])]}
 
 
 def tolerances(windows, stop, power_on=POWER_ON):
@@ -309,28 +320,38 @@ def pace_source(windows, step=PACE):
 
 
 def simulate(bench, mode, src, windows, seed=None, lor_end=False):
-    """Run one deck, trtol START through the power-on, TIGHT in the windows and LOOSE between. A run that stalls runs again with steps of at most PACE around each stall so far, up to RETRIES times,
-    then at TIGHT throughout with STEPS' maximum steps. lor_end: a scheduled run ends once lor has risen after the
-    last tolerance change (see control)."""
+    """Run one deck, trtol START through the power-on, TIGHT in the windows and LOOSE between, at STEPS' first maximum
+    step. This is the bench's one retry path (each run asks Bench.run for one maximum step, so Bench.run never retries
+    on its own): a run that stalls runs again with steps of at most PACE around each stall so far, up to RETRIES
+    times or until it stalls inside a paced window; then at TIGHT throughout, at each of STEPS' maximum steps in turn.
+    Each stalled run's log is kept. lor_end: a scheduled run ends once lor has risen after the last tolerance change
+    (see control)."""
     from spice import BenchError
     name = mode if seed is None else f"{mode}_seed{seed}"
-    log, paced = bench.dir / f"{name}.log", []
-    for k in range(RETRIES + 1):
+    log, paced, stalls, tight_steps = bench.dir / f"{name}.log", [], 0, iter(STEPS[mode])
+    steps, maxstep, end_on_lor, label = tolerances(windows, STOP[0]), STEPS[mode][0], lor_end, "scheduled"
+    while True:
         try:
-            return run_deck(bench, name, src, tolerances(windows, STOP[0]), STEPS[mode][:1], seed, lor_end, paced)
+            return run_deck(bench, name, src, steps, [maxstep], seed, end_on_lor, paced)
         except BenchError:
             stalled = STALL_AT.search(log.read_text()) if log.exists() else None
             if not stalled:
                 raise
-            log.replace(bench.dir / f"{name}.stall{k}_scheduled.log")
-            t = float(stalled[1])
-            if any(start <= t <= end for start, end in paced):
-                break
+        kept = f"{name}.stall{stalls}_{label}.log"
+        log.replace(bench.dir / kept)
+        stalls, t = stalls + 1, float(stalled[1])
+        if label == "scheduled" and stalls <= RETRIES and not any(a <= t <= b for a, b in paced):
             paced = with_window(paced, t, STOP[0], PACE_BEFORE, PACE_AFTER, PACE)
-            bench.say(f"{name} stalled at {t * 1e9:.4g} ns (its log: {name}.stall{k}_scheduled.log); again with steps "
-                      f"of at most {PACE * 1e12:.3g} ps around it")
-    bench.say(f"{name}: again at trtol {TIGHT} throughout")
-    return run_deck(bench, name, src, [(0.0, TIGHT)], STEPS[mode], seed)
+            bench.say(f"{name} stalled at {t * 1e9:.4g} ns (its log: {kept}); again with steps of at most "
+                      f"{PACE * 1e12:.3g} ps around it")
+            continue
+        steps, end_on_lor, paced, maxstep = [(0.0, TIGHT)], False, [], next(tight_steps, None)
+        if maxstep is None:
+            raise BenchError(f"ngspice {name}: stalled at trtol {TIGHT} at every maximum step (the last stall at "
+                             f"{t * 1e9:.4g} ns, see {kept})")
+        label = f"tight{maxstep * 1e12:.3g}ps"
+        bench.say(f"{name} stalled at {t * 1e9:.4g} ns (its log: {kept}); again at trtol {TIGHT} throughout, "
+                  f"maximum step {maxstep * 1e12:.3g} ps")
 
 
 def run_deck(bench, name, src, steps, maxsteps, seed, lor_end=False, paced=()):

@@ -202,20 +202,41 @@ def test_deck_fills_every_placeholder():
 def test_cases_tight_windows_hold_the_lor_events():
     src, at = refmon.cases_stimulus()
     (low_start, low_end), (high_start, high_end) = at["tight"]
+    back = at["rearm"][1] + 1e-9              # the reference's return after it stopped low
     # after the reference's last falling edge, before the earliest trip (3 periods), until after its return
     assert at["ref_low"] + T / 2 < low_start < at["ref_low"] + 3 * T
-    assert at["lor_held"][0] < low_end and refmon.tref(114) + 1e-9 < low_end < at["lor_held"][1]
+    assert at["lor_held"][0] < low_end and back + 1e-9 < low_end < at["lor_held"][1]
     assert at["ref_high"] < high_start < at["ref_high"] + 3 * T and high_end == refmon.STOP[0]
 
 
-def test_timer_stimulus_three_edges_after_release_then_tight():
-    src, at = refmon.timer_stimulus()
-    points = src["sref"].points
-    ups = [t0 for (t0, v0), (t1, v1) in zip(points, points[1:]) if v0 == 0 and v1 == 1]
-    release = src["srst_n"].points[1][0]
-    assert [t for t in ups if t > release] == pytest.approx([refmon.tref(2), refmon.tref(3), refmon.tref(4)])
-    (start, end), = at["tight"]
-    assert at["last"] + T / 2 < start < at["last"] + 3 * T and end == refmon.STOP[0]
+def rises(source):
+    return [t0 for (t0, v0), (t1, v1) in zip(source.points, source.points[1:]) if v0 == 0 and v1 == 1]
+
+
+def test_cases_quiet_part_holds_each_fb_rate_long_enough():
+    src, at = refmon.cases_stimulus()
+    fb = np.array(rises(src["sfb"]))
+    s = refmon.STRETCH
+    assert s >= 9                             # fbdead trips after 8 unchanged samples: a rate that trips shows it
+    for k, per_period in enumerate([1, 0.5, 2.02, 4.04, 4.47]):
+        start, end = refmon.tref(2 + k * s) - 10e-12, refmon.tref(2 + (k + 1) * s) - 10e-12
+        assert np.count_nonzero((fb >= start) & (fb < end)) == int(s * per_period), per_period
+    (quiet_start, quiet_end), = at["quiet"]
+    assert quiet_start <= refmon.tref(3) and quiet_end >= refmon.tref(2 + 5 * s)
+    assert quiet_end < at["stops"][0][0]
+
+
+def test_timer_stimulus_stops_after_its_last_edge_then_tight():
+    release = refmon.base_sources()["srst_n"].points[1][0]
+    assert refmon.tref(1) < release < refmon.tref(2)
+    for last, after in [(refmon.TIMER_LAST, [2]), (4, [2, 3, 4])]:
+        src, at = refmon.timer_stimulus(last)
+        assert [t for t in rises(src["sref"]) if t > release] == pytest.approx([refmon.tref(k) for k in after])
+        assert rises(src["sfb"]) == pytest.approx([refmon.tref(k) for k in after])
+        assert at["last"] == pytest.approx(refmon.tref(last))
+        (start, end), = at["tight"]
+        assert at["last"] + T / 2 < start < at["last"] + 3 * T and end == refmon.STOP[0]
+        assert refmon.STOP[0] == pytest.approx(at["last"] + 10.5 * T)
 
 
 def test_with_window_adds_and_merges():
@@ -277,3 +298,71 @@ def test_run_ended_by_lor(tmp_path):
         refmon.load_named(write_table(tmp_path / "low.txt", 30e-9, 0.5), VDD, lor_end=True)
     full = refmon.load_named(write_table(tmp_path / "full.txt", 40e-9, 0.0), VDD, lor_end=True)[0]
     assert full[-1] == pytest.approx(40e-9)
+
+
+# ----- the one retry path
+
+class StallingBench:
+    """Bench.run's interface: each run stalls at the next of `stalls` (None: fails otherwise), then runs through."""
+
+    def __init__(self, folder, stalls):
+        self.dir, self.vdd, self.stalls, self.runs, self.said = folder, VDD, list(stalls), [], []
+
+    def run(self, name, body, steps=None, seed=None):
+        from spice import BenchError
+        paced = "Vpace" in (self.dir / "stimulus.spice").read_text()
+        self.runs.append({"steps": list(steps), "paced": paced, "scheduled": "option trtol=" in body})
+        if self.stalls:
+            t = self.stalls.pop(0)
+            text = "singular matrix" if t is None else f"doAnalyses: TRAN:  Timestep too small; time = {t:g}, timestep = 1e-22"
+            (self.dir / f"{name}.log").write_text(text)
+            raise BenchError(f"ngspice {name}: failed")
+        (self.dir / f"{name}.log").write_text("done")
+        (self.dir / "waves.txt").write_text("0 0\n")
+        return "done"
+
+    def say(self, text):
+        self.said.append(text)
+
+
+def retried(tmp_path, stalls):
+    src, at = refmon.cases_stimulus()
+    bench = StallingBench(tmp_path, stalls)
+    return bench, (lambda: refmon.simulate(bench, "cases", src, at["tight"], lor_end=True))
+
+
+def test_retry_paces_each_new_stall(tmp_path):
+    bench, go = retried(tmp_path, [50e-9, 80e-9])
+    assert go() == tmp_path / "cases.txt"
+    first = refmon.STEPS["cases"][0]
+    assert [r["steps"] for r in bench.runs] == [[first]] * 3
+    assert [r["paced"] for r in bench.runs] == [False, True, True] and all(r["scheduled"] for r in bench.runs)
+    assert (tmp_path / "cases.stall0_scheduled.log").exists() and (tmp_path / "cases.stall1_scheduled.log").exists()
+
+
+def test_retry_goes_tight_on_a_stall_inside_a_paced_window_then_fails(tmp_path):
+    steps = refmon.STEPS["cases"]
+    bench, go = retried(tmp_path, [50e-9, 50.2e-9] + [60e-9] * len(steps))
+    from spice import BenchError
+    with pytest.raises(BenchError):
+        go()
+    assert [r["steps"] for r in bench.runs] == [[steps[0]], [steps[0]]] + [[s] for s in steps]
+    assert [r["scheduled"] for r in bench.runs] == [True, True] + [False] * len(steps)
+    assert not any(r["paced"] for r in bench.runs[2:])
+    assert len(list(tmp_path.glob("cases.stall*.log"))) == 2 + len(steps)
+
+
+def test_retry_gives_up_pacing_after_retries(tmp_path):
+    stalls = [(20 + 10 * k) * 1e-9 for k in range(refmon.RETRIES + 1)]
+    bench, go = retried(tmp_path, stalls)
+    go()
+    assert [r["scheduled"] for r in bench.runs] == [True] * (refmon.RETRIES + 1) + [False]
+    assert bench.runs[-1]["steps"] == [refmon.STEPS["cases"][0]]
+
+
+def test_retry_raises_other_errors_at_once(tmp_path):
+    bench, go = retried(tmp_path, [None])
+    from spice import BenchError
+    with pytest.raises(BenchError):
+        go()
+    assert len(bench.runs) == 1
