@@ -421,10 +421,14 @@ def sweep_figures(t, w, vdd, at):
 
 
 def timer_figure(t, w, vdd, last):
-    """Reference periods from the last reference edge to lor; nan when lor rose before it or never."""
+    """Reference periods from the last reference edge to lor; nan when lor rose between rst_n's release and that edge,
+    or never."""
     ref_up = rising(t, w["ref"], vdd)
     t_last = last_before(ref_up, last + 1e-9)
-    if high_in(t, w["lor"], vdd, t[0] + 10e-9, t_last):
+    release = first_after(rising(t, w["rst_n"], vdd), 0, t_last)
+    if release is None:
+        raise measure.MeasureError(f"rst_n is not released before the last reference edge at {t_last:.4g} s")
+    if high_in(t, w["lor"], vdd, release, t_last):
         return math.nan
     trip = first_after(rising(t, w["lor"], vdd), t_last)
     return math.nan if trip is None else periods_since(t_last, trip)

@@ -69,17 +69,31 @@ def test_rising_and_falling_are_not_swapped():
 def test_timer_figure_known_answer():
     ref = [1e-9 + k * T for k in range(8)]
     t, r = square(ref, T / 2, 80e-9)
+    _, rst_n = square([6.5e-9], 80e-9, 80e-9)
     _, lor = square([ref[-1] + 5.25 * T], 50e-9, 80e-9)
-    w = {"ref": r, "lor": lor}
+    w = {"ref": r, "lor": lor, "rst_n": rst_n}
     assert refmon.timer_figure(t, w, VDD, ref[-1]) == pytest.approx(5.25, abs=0.01)
+    # the timer run's own stop: the first edge after the release is the last
+    _, lor3 = square([ref[2] + 3.5 * T], 50e-9, 80e-9)
+    t2, r2 = square(ref[:3], T / 2, 80e-9)
+    assert refmon.timer_figure(t2, {"ref": r2, "lor": lor3, "rst_n": rst_n}, VDD, ref[2]) == pytest.approx(3.5, abs=0.01)
 
 
 def test_timer_figure_early_or_missing_lor_is_nan():
     ref = [1e-9 + k * T for k in range(8)]
     t, r = square(ref, T / 2, 80e-9)
-    _, early = square([20e-9], 60e-9, 80e-9)
-    assert math.isnan(refmon.timer_figure(t, {"ref": r, "lor": early}, VDD, ref[-1]))
-    assert math.isnan(refmon.timer_figure(t, {"ref": r, "lor": np.zeros_like(t)}, VDD, ref[-1]))
+    _, rst_n = square([6.5e-9], 80e-9, 80e-9)
+    _, early = square([ref[2] + 1e-9], 60e-9, 80e-9)
+    assert math.isnan(refmon.timer_figure(t, {"ref": r, "lor": early, "rst_n": rst_n}, VDD, ref[-1]))
+    assert math.isnan(refmon.timer_figure(t, {"ref": r, "lor": np.zeros_like(t), "rst_n": rst_n}, VDD, ref[-1]))
+
+
+def test_timer_figure_without_a_release_fails():
+    ref = [1e-9 + k * T for k in range(8)]
+    t, r = square(ref, T / 2, 80e-9)
+    _, lor = square([ref[-1] + 5.25 * T], 50e-9, 80e-9)
+    with pytest.raises(measure.MeasureError):
+        refmon.timer_figure(t, {"ref": r, "lor": lor, "rst_n": np.zeros_like(t)}, VDD, ref[-1])
 
 
 # ----- worst of seeds
