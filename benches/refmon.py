@@ -18,7 +18,7 @@ COLUMNS = ["ref", "fb", "rst_n", "clr", "hold_l", "gate_l", "refwin", "lor", "fb
 OFFSETS_PS = [-20 + 0.5 * k for k in range(81)]     # the sweep, held 10 periods each (review F6)
 SWEEP_HOLD = 10
 # reference periods of each fb rate in the cases run's quiet part: fbdead trips after 8 unchanged samples, so a
-# rate that trips shows it within 9 (at 12 each, the five rates cost 40 % of the run's time points)
+# rate that trips shows it within 9 (at 12 each, the five rates took 62 % of the run's time points at tt)
 STRETCH = 10
 TIMER_LAST = 2          # the timer run's last reference edge: the first after rst_n's release at 6.5 ns
 # maximum steps, each tried in turn while ngspice stalls: 100 ps lets trtol 7 through the slow drifts of the TSPC
