@@ -178,7 +178,7 @@ Nra2n rstb_a rst vss vss nmos_lvt l=21n nfin=2 ; assertion needs no ref edge
 * A free-running divider, held by rst_n so that the operating point is defined. Every stage is static: a stopped
 * reference leaves a stage's clock still for as long as it is absent, and TSPC stages floated there (at ff_hot, seed
 * 505, w1 drifted to mid-rail in 40 ns and w2 oscillated, so refwin moved with no reference). Each stage is clocked by
-* the stage before through its q and qn, as the flops of one stage are 1 fin: under 1 fF on every node at 125 MHz.
+* q and qn of the stage before, the first by refb and ref (it toggles on ref's falling edge).
 XW1 w1n refb ref rst_n w1 w1n vdd vss refmon_dff
 XW2 w2n w1 w1n rst_n w2 w2n vdd vss refmon_dff
 XW3 w3n w2 w2n rst_n w3 w3n vdd vss refmon_dff
