@@ -382,3 +382,31 @@ the whole run 1 mV higher: seed 202 at tt); the pump's operating point by source
 ss_hot and ff_cold, but it failed on iref at ss_cold and the retry cost more); the PFD run with edges 1 ns apart
 (t_reset moved 0.18 ps for 1.3 s). relock_step moves 0.65..0.93 us at tt under 0.05 % jiggles of the band points:
 it is good to about +-0.15 us.
+
+## refmon: refwin moved with no reference (refmon_refwin_leak)
+Seen (lor timer run, ff_hot, seed 505; then a stop of the reference from 19 to 161 ns): w3 fell to 0.33 V at 14 ns
+with no clock edge, then w1 drifted to 0.34 V, w2 oscillated and refwin toggled 13 times in 36 ns with no
+reference; with nominal devices w3 drooped to 0.26 V. The logic's WAIT_REF takes any refwin edge as the
+reference running again. Cause: refwin's first three stages were TSPC, whose nodes float while their clock stands
+still. Fix (h/refmon2, 51c4462): every stage a static flop clocked by q and qn of the one before (the first by
+refb and ref); in the same stop w1..w4 hold and refwin stays still, and it counts normally when the reference
+returns. Still open: fbdead's counter K1..K4 is TSPC on refb too, and fbdead rose about 99 ns into a stop at
+ff_hot with nominal devices (row refmon_fbdead_counter_leak).
+
+## refmon sweep: stalled at power-on at ss_cold and ff_cold
+Cause: trtol 7 from time 0; ngspice stalled at 57..67 ps, in vdd's ramp, at every maximum step. Fix: trtol 1 until
+1 ns, as in the cases and timer runs. The sweep then finished at every corner with no trip.
+Note: ngspice's "trouble with node" names only the first such node in the netlist (swapping two drivers' lines
+moved the name to the other at the same stall time); the earlier reading that these stalls sit at a driver node
+rests on that name alone.
+
+## refmon benches: CPU, levers tried (h/refmon2, on the first 110 ns of the cases deck at tt, 27.7 s)
+gear with chgtol 3e-16: 18.4 s, but stalled at 7.2 ns (with cshunt 1e-18 the whole run stalled at 115, 119 and
+127 ns); gear with chgtol 1e-15 or 1e-14: stalled near 1 ns; trap with chgtol 1e-16 and cshunt: 20.1 s, the whole
+run stalled at 269 ns; a 1 ns maximum step: 13 % fewer points, 5 % more CPU; trtol 10: 23.3 s (whole run not
+tried); vntol, abstol, itl4: no change (the rejected steps come from the step-error check). Kept: the timer run
+stopped at the first reference edge after rst_n's release (26..50 % fewer points; the same figures on the old
+circuit: lor_trip 5.1975 periods, shortest seed 4.8834 against 4.8835), each fb rate of the cases run held 10
+periods in place of 12 (10..24 % fewer points). The five fb rates take 62 % of the cases run's points (about 35 a
+fb edge at 1..2 ps steps), so halving the run without shortening what it checks is out of reach; a stall reruns the
+whole deck (ff_hot's cases run 429 s once for that).
