@@ -17,7 +17,7 @@ sys.path.insert(0, str(BENCHES))
 import measure  # noqa: E402
 import osc  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from spice import Bench, BenchError, corner_setup  # noqa: E402
+from spice import STALL, Bench, BenchError, corner_setup  # noqa: E402
 
 CELLS = ["pfd", "cp", "lpf", "bias", "vco", "prescaler", "counters", "lockwin", "refmon", "postdiv"]
 FREF = 250e6
@@ -31,9 +31,10 @@ SETTLE_TOL = 20e-12
 OFFSET = 30e-12              # reference offset of the transistor cycles, early then late
 CYCLE_STEPS = [4e-12, 3.2e-12]   # the transistor cycles' maximum time steps, tried in turn
 CYCLES = 10
-RING_T, RING_FROM = 5.0e-9, 3.0e-9   # ring run: its length, and the start of the periods it counts (about 12)
+RING_T, RING_FROM = 3.0e-9, 1.0e-9   # ring run: its length, and the start of the periods it counts (about 12)
 RING_PERIODS = 10
-T_ARM = 2.5e-9               # transistor cycles: the reference starts on fb's first rising edge after this
+T_ARM = 0.5e-9               # transistor cycles: the reference starts on fb's first rising edge after this
+BIAS_HOLD = (30e-12, 10e-12)   # the bias lines held at the start, then let go over (see bias_hold)
 START_LAG = 200e-12          # settling run: fb's first edge behind the reference's first edge
 T_STEP = (0.25e-6, 1.16e-6)  # phase step times: the short run (lock by 0.12 us; 0.013..0.105 us seen), and the
                              # run that leaves the whole 1 us for lock
@@ -333,14 +334,37 @@ def ic_line(start):
                              for name, value in sorted(start.items()))
 
 
-def whole_pins(band, icp):
-    """The whole loop's pins as the transistor cycles tie them: rst_n released, the pump not held, the codes
-    preset, the logic's loads."""
-    return ["vsup vdd 0 {vdd}", "vdrv vdrv 0 {vdd}", "vlog vlog 0 {vdd}", "irf iref 0 20u",
-            "rrst rst_n vlog 1", "rgate gate_l vlog 1", "rhold hold_l 0 1", "rheal heal_clr 0 1",
-            *code_pins(band, icp), *loads(),
-            f".include {ROOT / 'circuits' / 'pll.sp'}",
-            "xpll " + " ".join(PINS) + " vdd 0 pll"]
+BIAS_LINES = ("iref", "xpll.vbp", "xpll.vbn", "xpll.nb", "xpll.pb", "xpll.vmid", "xpll.vctrl")
+
+
+def bias_hold(start):
+    """Lines that hold the bias lines at their values in start (start_point's) through 10 ohm for BIAS_HOLD[0],
+    then let them go over BIAS_HOLD[1]. A run from uic starts each device's internal nodes (#di, #t, which .ic
+    cannot name) at 0 V; as they charged in the first step, the ring's 2,000 starve fins kicked vbp to 0.73 V,
+    whence it crept back for 3 ns (the ring at 5.97 GHz over 3..5 ns and 6.00 GHz once settled, at tt), and the
+    steering pair's 400 fins lifted vctrl 22 mV (the ring 2 % fast for 2 ns; fb gained 47 ps in the first cycle).
+    iref, left out of the .ic, started at 0 V. Held, the ring runs at its rate within 0.5 ns. A start from the
+    operating point with the .ic nodes held did as well, but the whole loop's took gmin stepping (1,600
+    iterations, 30 s at tt) and printed singular-matrix warnings."""
+    missing = [n for n in BIAS_LINES if n not in start]
+    if missing:
+        raise BenchError(f"bias hold: no start value for {', '.join(missing)}")
+    hold, fall = BIAS_HOLD
+    lines = ["* hold the bias lines while the devices' internal nodes charge (bias_hold in benches/loop.py)",
+             f"vbh bhold 0 pwl(0 1 {hold:.4g} 1 {hold + fall:.4g} 0)"]
+    lines += [f"bbh{k} 0 {n} I = v(bhold) * 0.1 * ({start[n]:.6g} - v({n}))" for k, n in enumerate(BIAS_LINES)]
+    return lines
+
+
+def whole_pins(band, icp, supply="{vdd}", reset=("rrst rst_n vlog 1",), cell="pll"):
+    """The whole loop's pins, as the transistor cycles, the ring run and make lock tie them: vdd and the drivers'
+    supply (supply: their value or waveform), the reset lines (rst_n released by default), the gate on, the pump
+    not held, the codes preset, the logic's loads; and xpll, an instance of cell (pll, from circuits/pll.sp)."""
+    lines = [f"vsup vdd 0 {supply}", f"vdrv vdrv 0 {supply}", "vlog vlog 0 {vdd}", "irf iref 0 20u", *reset,
+             "rgate gate_l vlog 1", "rhold hold_l 0 1", "rheal heal_clr 0 1", *code_pins(band, icp), *loads()]
+    if cell == "pll":
+        lines.append(f".include {ROOT / 'circuits' / 'pll.sp'}")
+    return lines + ["xpll " + " ".join(PINS) + f" vdd 0 {cell}"]
 
 
 def cycles_deck(band, icp, v6, d_drive, t_stop, start):
@@ -352,19 +376,23 @@ def cycles_deck(band, icp, v6, d_drive, t_stop, start):
     pair = 0.0
     theta = f"(v(rph) < 0.75 ? {pair:.5f} : (v(rph) < {CYCLES // 2 + 0.75} ? {early:.5f} : {late:.5f}))"
     lines = ["* reference: a 250 MHz phase ramp started by fb's first rising edge after T_ARM, so the loop starts",
-             f"* in lock; armed at {T_ARM * 1e9:.1f} ns with fb low, when the ring, started from rest, runs within 0.5 %",
-             "* of its rate. Until armed the reference copies fb, so that the PFD pairs each of fb's edges (the",
+             f"* in lock; armed at {T_ARM * 1e9:.1f} ns with fb low, when the ring, its bias held at the start, runs",
+             "* at its rate. Until the reference runs it copies fb, so that the PFD pairs each of fb's edges (the",
              "* first comes after a part count, as the counters start) and the pump is left idle, not held",
+             "* Smooth in fb: the copy is v(fb) itself, and arm and rph start through tanh steps of it (a copy that",
+             "* switched to vdd as fb crossed vdd/2 stopped a run at 6 ps steps on fb's first edge, Timestep too small)",
              "carm arm 0 1p", "rarm arm 0 1e15", "crph rph 0 1p", "rrph rph 0 1e15",
-             f"barm 0 arm I = (v(arm) > 1e-5 || (time > {T_ARM * 1e9:.2f}n && v(fb) < {{vdd/2}})) ? 1e-3 : 0",
-             f"brph 0 rph I = (v(rph) > 1e-5 || (v(arm) > 0.05 && v(fb) > {{vdd/2}})) ? {1e-12 * FREF:.6g} : 0",
-             f"brs refs 0 V = v(rph) > 1e-5 ? {{vdd/2}} * (1 + tanh(25 * sin(6.283185307 * (v(rph) - {theta})))) : "
-             "(v(arm) < 0.05 && v(fb) > {vdd/2} ? {vdd} : 0)",
+             f"barm 0 arm I = v(arm) > 1e-5 ? 1e-3 : (time > {T_ARM * 1e9:.2f}n ? "
+             "0.5e-3 * (1 - tanh(40 * (v(fb) / {vdd} - 0.5))) : 0)",
+             f"brph 0 rph I = v(rph) > 1e-5 ? {1e-12 * FREF:.6g} : (v(arm) > 0.05 ? "
+             f"{0.5e-12 * FREF:.6g} * (1 + tanh(40 * (v(fb) / {{vdd}} - 0.5))) : 0)",
+             f"brs refs 0 V = v(rph) > 1e-5 ? {{vdd/2}} * (1 + tanh(25 * sin(6.283185307 * (v(rph) - {theta})))) : v(fb)",
              "xdr refs ref vdrv 0 drive",
              "* clr until the reference runs: the monitor's timer starts empty",
-             "bclr clrs 0 V = v(rph) < 1.5 ? {vdd} : 0", "xdc clrs clr vdrv 0 drive",
+             "bclr clrs 0 V = {vdd/2} * (1 - tanh(20 * (v(rph) - 1.5)))", "xdc clrs clr vdrv 0 drive",
              *whole_pins(band, icp)]
     lines += [f"cw_{n} {n} 0 {{cw}}" for n in PINS + ["refs", "clrs"]]
+    lines += bias_hold(start)
     start = dict(start, **{f"xpll.xlpf.{n}": v6 for n in lpf_nodes()}, **quiet_start(band))
     lines += [ic_line(start),
               ".options method=trap",
@@ -402,14 +430,13 @@ def ring_loads(path=ROOT / "circuits" / "pll.sp"):
 def ring_deck(band, icp, vctrl, t_stop, start):
     """The ring at a held vctrl, loaded as the whole loop loads it: pll's bias, ring, prescaler, counters and
     post-divider from the transistor cycles' start (the reference's blocks and the pump load no node of the ring)."""
-    lines = ["vsup vdd 0 {vdd}", "vdrv vdrv 0 {vdd}", "vlog vlog 0 {vdd}", "irf iref 0 20u",
-             "rrst rst_n vlog 1", "rgate gate_l vlog 1", "rhold hold_l 0 1", "rheal heal_clr 0 1", "vref ref 0 0",
-             "vclr clr 0 0", *code_pins(band, icp), *loads(), *ring_loads(),
-             "xpll " + " ".join(PINS) + " vdd 0 ringload", f"vfc xpll.vctrl 0 {vctrl:.5f}"]
+    lines = ["vref ref 0 0", "vclr clr 0 0", *ring_loads(), *whole_pins(band, icp, cell="ringload"),
+             f"vfc xpll.vctrl 0 {vctrl:.5f}"]
     lines += [f"cw_{n} {n} 0 {{cw}}" for n in PINS]
-    kept = {n: v for n, v in start.items() if n.split(".")[1] in ("xbias", "vbp", "vbn", "vmid", "pb", "nb")}
+    kept = {n: v for n, v in start.items() if n == "iref" or n.split(".")[1] in ("xbias", "vbp", "vbn", "vmid", "pb", "nb")}
     ring = {n: v for n, v in quiet_start(band).items() if not n.startswith("xpll.") or n.split(".")[1] in
             ("xvco", "xcnt")}
+    lines += bias_hold(start)
     lines += [ic_line(dict(kept, **ring)),
               ".options method=trap",
               f".tran 1p {t_stop:.6g} 0 MAXSTEP uic",
@@ -435,13 +462,13 @@ def tune_deck(band, vctrls, t_stop):
     return "\n".join(lines)
 
 
-def tune_v6(bench, band, v_guess):
+def tune_v6(bench, band, v_guess, step):
     """The 6.0 GHz vctrl and Kvco of the ring at the transistor cycles' time step, over 6 periods from 3 ns.
     Points 12 mV either side of the band's curve's 6.0 GHz vctrl: Kvco is the ring run's correction's slope,
     and at ss_cold a secant over 50 mV read 10.6 GHz/V where the slope near 6.0 GHz is about 15."""
     vctrls = [round(v_guess + dv, 4) for dv in (-0.012, 0.012)]
     bench.say(f"band {band} at the transistor cycles' time step, near {v_guess:.4f} V")
-    bench.run("tune", tune_deck(band, vctrls, 4.4e-9), steps=CYCLE_STEPS)
+    bench.run("tune", tune_deck(band, vctrls, 4.4e-9), steps=[step])
     table = measure.load_table(bench.dir / "tune.dat", 2 * len(vctrls))
     keep = table[:, 0] > 3e-9
     freqs = [measure.frequency(table[keep, 0], table[keep, 2 * k + 1], bench.vdd / 2, 6) for k in range(len(vctrls))]
@@ -471,6 +498,8 @@ def start_point(bench, icp, v6):
             values[f"xpll.{name}"] = float(value)
         elif name in joined:
             values[f"xpll.{name}"] = float(value)
+        elif name == "iref":
+            values["iref"] = float(value)          # pll's pin: the deck's own node (uic started it at 0 V)
     if "xpll.vctrl" not in values or len(values) < 20:
         raise MeasureError("start point: the operating point printed too few nodes")
     values["xpll.vctrl"] = v6
@@ -489,14 +518,9 @@ def drive_deck():
 def whole_deck(band, icp, t_stop):
     """The whole loop from power-on: preset codes, vctrl at vmid, rst_n released on the reference."""
     lpf_ic = " ".join(f"v(xpll.xlpf.{n})={{vdd/2}}" for n in lpf_nodes())
-    lines = ["vsup vdd 0 pwl(0 0 0.2n {vdd})", "vdrv vdrv 0 pwl(0 0 0.2n {vdd})", "vlog vlog 0 {vdd}",
-             "irf iref 0 20u",
-             "vrs refs 0 pulse(0 {vdd} 2.5n 20p 20p 1.98n 4n)", "xdr refs ref vdrv 0 drive",
-             "vrst rsts 0 pwl(0 0 1n 0 1.02n {vdd})", "xdrst rsts rst_n vdrv 0 drive",
-             "rgate gate_l vlog 1", "rhold hold_l 0 1", "rclr clr 0 1", "rheal heal_clr 0 1",
-             *code_pins(band, icp), *loads(),
-             f".include {ROOT / 'circuits' / 'pll.sp'}",
-             "xpll " + " ".join(PINS) + " vdd 0 pll"]
+    lines = ["vrs refs 0 pulse(0 {vdd} 2.5n 20p 20p 1.98n 4n)", "xdr refs ref vdrv 0 drive",
+             *whole_pins(band, icp, supply="pwl(0 0 0.2n {vdd})",
+                         reset=["vrst rsts 0 pwl(0 0 1n 0 1.02n {vdd})", "xdrst rsts rst_n vdrv 0 drive", "rclr clr 0 1"])]
     lines += [f"cw_{n} {n} 0 {{cw}}" for n in PINS + ["refs", "rsts"]]
     lines += [f".ic v(xpll.vctrl)={{vdd/2}} {lpf_ic} v(xpll.vmid)={{vdd/2}}",
               ".options method=trap",
@@ -644,52 +668,60 @@ def drive_delay(bench):
     return float(out[0] - src[0])
 
 
-def ring_rate(table, level, t_from):
-    """The oscillator's mean rate over its whole periods from t_from to the run's end."""
-    t = table[:, 0]
-    up = measure.crossings(t, table[:, 1], level, "rise")
-    up = up[up >= t_from]
-    if len(up) < RING_PERIODS + 1:
-        raise MeasureError(f"ring run: {max(len(up) - 1, 0)} periods after {t_from * 1e9:.1f} ns, "
-                           f"{RING_PERIODS} wanted")
-    return (len(up) - 1) / (up[-1] - up[0])
+def ring_run(bench, band, icp, v_tune, step):
+    """The ring's rate, loaded as the whole loop loads it, at a held vctrl: its last RING_PERIODS whole periods
+    after RING_FROM."""
+    bench.say(f"ring run: the ring loaded as in the whole loop, vctrl held at {v_tune:.4f} V")
+    bench.run("ring", ring_deck(band, icp, v_tune, RING_T, start_point(bench, icp, v_tune)), steps=[step])
+    table = measure.load_table(bench.dir / "ring.dat", 2)
+    keep = table[:, 0] >= RING_FROM
+    return measure.frequency(table[keep, 0], table[keep, 1], bench.vdd / 2, RING_PERIODS)
+
+
+def stepped(bench, run, steps=CYCLE_STEPS):
+    """(run(step), step) at the first of steps where every ngspice run in run(step) finishes. A run that stops
+    with "Timestep too small" (an edge that falls badly on the step grid, notes/failures.md) has its log kept as
+    NAME.stallK.log, and run is tried whole at the next step: the ring's rate moves with the step, so the tune,
+    the ring run and the cycles keep one step. Any other failure, or a stall at the last step, is raised."""
+    for k, step in enumerate(steps):
+        try:
+            return run(step), step
+        except BenchError as error:
+            name = re.match(r"ngspice (\S+):", str(error))
+            if not STALL.search(str(error)) or not name or k + 1 == len(steps):
+                raise
+            log = bench.dir / f"{name[1]}.log"
+            if log.exists():
+                log.rename(bench.dir / f"{name[1]}.stall{k}.log")
+            # (signoff reads ngspice's own words in a bench's output as a failure: name the run only)
+            bench.say(f"the {name[1]} run stalled at a maximum step of {step * 1e12:.3g} ps (its log is kept); "
+                      f"tune, ring run and cycles again at {steps[k + 1] * 1e12:.3g} ps")
+    raise BenchError("no maximum step given")
 
 
 def cycles_run(bench, band, icp, fit):
     """Ten reference cycles of the whole transistor loop started in lock; returns their figures. The 6.0 GHz
     vctrl: the kit-loaded rings' (tune) corrected by the ring loaded as the whole loop loads it (ring run): at
     the tune's vctrl that ring ran 0.5 % fast at ss_cold, and fb gained 15 ps in the first cycle."""
-    v_tune, kvco, freqs = tune_v6(bench, band, fit["v6"])
     d_drive = drive_delay(bench)
     t_stop = T_ARM + (N + 2) / F_TARGET + CYCLES * T_REF + 0.6e-9   # fb's first edge after T_ARM, ten cycles
-    for k, step in enumerate(CYCLE_STEPS):
-        # the ring run and the cycles at one maximum step: the ring's rate moves with it
-        try:
-            bench.say(f"ring run: the ring loaded as in the whole loop, vctrl held at {v_tune:.4f} V")
-            bench.run("ring", ring_deck(band, icp, v_tune, RING_T, start_point(bench, icp, v_tune)).replace(
-                "MAXSTEP", f"{step:.4g}"))
-            f_ring = ring_rate(measure.load_table(bench.dir / "ring.dat", 2), bench.vdd / 2, RING_FROM)
-            v6 = v_tune + (F_TARGET - f_ring) / kvco
-            bench.say(f"transistor cycles: whole loop from vctrl = {v6:.4f} V, reference {OFFSET * 1e12:.0f} ps "
-                      f"early then late (driver {d_drive * 1e12:.1f} ps)")
-            start = start_point(bench, icp, v6)
-            bench.run("cycles", cycles_deck(band, icp, v6, d_drive, t_stop, start).replace("MAXSTEP", f"{step:.4g}"))
-        except BenchError as error:
-            if "timestep too small" not in str(error).lower() or k + 1 == len(CYCLE_STEPS):
-                raise
-            for name in ("ring", "cycles"):
-                log = bench.dir / f"{name}.log"
-                if log.exists():
-                    log.rename(bench.dir / f"{name}.stall{k}.log")
-            bench.say(f"a whole-loop run stalled at a maximum step of {step * 1e12:.3g} ps (its log is kept); "
-                      f"both again at {CYCLE_STEPS[k + 1] * 1e12:.3g} ps")
-            continue
-        break
+
+    def at_step(step):
+        v_tune, kvco, _ = tune_v6(bench, band, fit["v6"], step)
+        f_ring = ring_run(bench, band, icp, v_tune, step)
+        v6 = v_tune + (F_TARGET - f_ring) / kvco
+        bench.say(f"transistor cycles: whole loop from vctrl = {v6:.4f} V, reference {OFFSET * 1e12:.0f} ps "
+                  f"early then late (driver {d_drive * 1e12:.1f} ps)")
+        start = start_point(bench, icp, v6)
+        bench.run("cycles", cycles_deck(band, icp, v6, d_drive, t_stop, start), steps=[step])
+        return {"cycles_tune_v6_v": v_tune, "cycles_ring_ghz": f_ring / 1e9, "cycles_v6_v": v6,
+                "cycles_kvco_ghz_per_v": kvco / 1e9}
+    found, step = stepped(bench, at_step)
     nodes = len(lpf_nodes())
     values = model_fit.filter_values(bench.kr, bench.kc)
     figures = cycles_figures(bench.dir / "cycles.dat", bench.vdd, values["C1"], values["C2"], nodes)
-    figures.update({"cycles_tune_v6_v": v_tune, "cycles_ring_ghz": f_ring / 1e9, "cycles_v6_v": v6,
-                    "cycles_kvco_ghz_per_v": kvco / 1e9, "cycles_step_ps": step * 1e12})
+    figures.update(found)
+    figures["cycles_step_ps"] = step * 1e12
     return figures
 
 

@@ -1,5 +1,6 @@
 """Tests of bench loop's own measurements."""
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -389,23 +390,82 @@ def test_quiet_start_holds_the_supplies_and_keeps_fb_and_hold_low():
     assert line.startswith(".ic ") and "v(a)=0.123457" in line and "v(vdd)={vdd}" in line
 
 
-# the ring run's rate
-def test_ring_rate_of_a_known_clock():
-    t = np.arange(0, 5.5e-9, 1e-12)
-    v = 0.35 * (1 + np.sin(2 * np.pi * 6.02e9 * t + 0.3))
-    table = np.column_stack((t, v))
-    assert loop.ring_rate(table, 0.35, 3e-9) == pytest.approx(6.02e9, rel=2e-4)
-    slow = np.column_stack((t, 0.35 * (1 + np.sin(2 * np.pi * 3.01e9 * t + 0.3))))
-    assert loop.ring_rate(slow, 0.35, 1e-9) == pytest.approx(3.01e9, rel=2e-4)
+# the retry at the next maximum step
+class FakeBench:
+    def __init__(self, folder):
+        self.dir, self.said = folder, []
+
+    def say(self, text):
+        self.said.append(text)
 
 
-def test_ring_rate_needs_its_periods():
-    t = np.arange(0, 5.5e-9, 1e-12)
-    v = 0.35 * (1 + np.sign(np.sin(2 * np.pi * 6e9 * t)))
+def test_stepped_tries_the_whole_run_again_after_a_stall(tmp_path):
+    bench, tried = FakeBench(tmp_path), []
+
+    def run(step):
+        tried.append(step)
+        if step == 4e-12:
+            (tmp_path / "cycles.log").write_text("stalled\n")
+            raise loop.BenchError("ngspice cycles: Timestep too small; see cycles.log")
+        return {"ran_at": step}
+    assert loop.stepped(bench, run, [4e-12, 3.2e-12]) == ({"ran_at": 3.2e-12}, 3.2e-12)
+    assert tried == [4e-12, 3.2e-12]
+    assert (tmp_path / "cycles.stall0.log").read_text() == "stalled\n" and not (tmp_path / "cycles.log").exists()
+    assert "timestep" not in " ".join(bench.said).lower()      # signoff reads ngspice's words as a failure
+
+
+def test_stepped_keeps_the_first_step_that_serves(tmp_path):
+    tried = []
+    assert loop.stepped(FakeBench(tmp_path), lambda step: tried.append(step) or step, [4e-12, 3.2e-12]) == (4e-12, 4e-12)
+    assert tried == [4e-12]
+
+
+def test_stepped_raises_other_failures_and_a_stall_at_the_last_step(tmp_path):
+    def broken(step):
+        raise loop.BenchError("ngspice ring: singular matrix; see ring.log")
+    with pytest.raises(loop.BenchError, match="singular"):
+        loop.stepped(FakeBench(tmp_path), broken, [4e-12, 3.2e-12])
+
+    def stalls(step):
+        raise loop.BenchError("ngspice tune: Timestep too small; see tune.log")
+    with pytest.raises(loop.BenchError, match="tune"):
+        loop.stepped(FakeBench(tmp_path), stalls, [4e-12, 3.2e-12])
+
+    def fails_to_measure(step):
+        raise measure.MeasureError("ring run: 3 rising edges")
     with pytest.raises(measure.MeasureError):
-        loop.ring_rate(np.column_stack((t, v)), 0.35, 4.5e-9)
-    with pytest.raises(measure.MeasureError):
-        loop.ring_rate(np.column_stack((t, np.zeros_like(t))), 0.35, 3e-9)
+        loop.stepped(FakeBench(tmp_path), fails_to_measure, [4e-12, 3.2e-12])
+
+
+# the start of the ring run and the transistor cycles
+START = {"iref": 0.282, "xpll.vbp": 0.3335, "xpll.vbn": 0.3575, "xpll.nb": 0.3405, "xpll.pb": 0.209,
+         "xpll.vmid": 0.35, "xpll.vctrl": 0.368}
+
+
+def test_bias_hold_holds_each_bias_line_at_its_start_value_then_lets_go():
+    lines = loop.bias_hold(START)
+    assert lines[1] == "vbh bhold 0 pwl(0 1 3e-11 1 4e-11 0)"          # held 30 ps, let go over 10 ps
+    held = {line.split()[2]: line for line in lines[2:]}
+    assert set(held) == set(loop.BIAS_LINES)
+    assert "(0.3335 - v(xpll.vbp))" in held["xpll.vbp"] and "(0.282 - v(iref))" in held["iref"]
+    assert all(line.split()[1] == "0" and "v(bhold) * 0.1" in line for line in held.values())
+
+
+def test_bias_hold_refuses_a_start_without_a_bias_line():
+    start = dict(START)
+    del start["iref"]
+    with pytest.raises(loop.BenchError, match="iref"):
+        loop.bias_hold(start)
+
+
+def test_cycles_reference_is_smooth_in_fb():
+    # a source that switches as fb crosses a level stopped ngspice on fb's edges (Timestep too small)
+    deck = loop.cycles_deck(11, 5, 0.368, 13e-12, 46e-9, START)
+    sources = [line for line in deck.splitlines() if line.lower().startswith("b")]
+    assert any("v(fb)" in line for line in sources)
+    for line in sources:
+        assert not re.search(r"v\(fb\)\s*[<>]", line), line
+    assert "uic" in deck and "v(iref)=0.282" in deck and "bbh0 0 iref" in deck
 
 
 # the ring run's netlist
@@ -428,3 +488,22 @@ def test_ring_loads_refuse_a_netlist_without_its_blocks(tmp_path):
     (tmp_path / "none.sp").write_text("* nothing\n")
     with pytest.raises(loop.BenchError):
         loop.ring_loads(tmp_path / "none.sp")
+
+
+# the whole loop's pins, shared by the cycles, the ring run and make lock
+def test_whole_deck_shares_the_pins_and_keeps_its_power_on_start():
+    whole = loop.whole_deck(11, 5, 0.42e-6).splitlines()
+    cycles = loop.cycles_deck(11, 5, 0.368, 13e-12, 46e-9, START).splitlines()
+    shared = [line for line in loop.whole_pins(11, 5) if not line.startswith(("vsup", "vdrv", "rrst"))]
+    for line in shared:
+        assert whole.count(line) == 1 and cycles.count(line) == 1, line
+    assert "vsup vdd 0 pwl(0 0 0.2n {vdd})" in whole and "vsup vdd 0 {vdd}" in cycles
+    assert "xdrst rsts rst_n vdrv 0 drive" in whole and "rclr clr 0 1" in whole and "rrst rst_n vlog 1" not in whole
+    assert "rrst rst_n vlog 1" in cycles
+
+
+def test_ring_deck_takes_the_ring_loads_under_pll_pins():
+    deck = loop.ring_deck(11, 5, 0.365, 3e-9, START).splitlines()
+    assert "xpll " + " ".join(loop.PINS) + " vdd 0 ringload" in deck
+    assert not any(line.startswith(".include") and "pll.sp" in line for line in deck)
+    assert "vfc xpll.vctrl 0 0.36500" in deck and "rrst rst_n vlog 1" in deck
