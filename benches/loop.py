@@ -29,7 +29,9 @@ LOCK_CYCLES = 32
 STEP = 200e-12               # reference phase step of the settling run
 SETTLE_TOL = 20e-12
 OFFSET = 30e-12              # reference offset of the transistor cycles, early then late
-CYCLE_STEPS = [4e-12, 3.2e-12]   # the transistor cycles' maximum time steps, tried in turn
+CYCLE_STEPS = [5e-12, 4e-12, 3.2e-12]   # the transistor cycles' maximum time steps, tried in turn: at tt 5 ps
+                                        # took 37,000 Newton iterations where 4 ps took 43,500 (4.4 and 4.2 a
+                                        # point); 6 ps stalled on fb at 10 iterations a point
 CYCLES = 10
 RING_T, RING_FROM = 3.0e-9, 1.0e-9   # ring run: its length, and the start of the periods it counts (about 12)
 RING_PERIODS = 10
