@@ -27,11 +27,18 @@ F_TARGET = N * FREF
 LOCK_LIMIT = 50e-12          # lock: |t_fb - t_ref| under this for LOCK_CYCLES reference edges
 LOCK_CYCLES = 32
 STEP = 200e-12               # reference phase step of the settling run
+SETTLING_STEPS = [50e-12, 40e-12, 35e-12, 20e-12]   # its maximum steps, tried in turn while ngspice stalls: at
+                             # ff_cold 50 and 40 ps stalled in the first 10 ns, 35 ps ran whole in 72 s and 20 ps in 80 s
 SETTLE_TOL = 20e-12
 OFFSET = 30e-12              # reference offset of the transistor cycles, early then late
 CYCLE_STEPS = [5e-12, 4e-12, 3.2e-12]   # the transistor cycles' maximum time steps, tried in turn: at tt 5 ps
                                         # took 37,000 Newton iterations where 4 ps took 43,500 (4.4 and 4.2 a
                                         # point); 6 ps stalled on fb at 10 iterations a point
+# where the first steps stall, each stall costs its part of a run and the tune and ring run again: at ff_hot the
+# cycles stalled at 5 ps 8.4 ns in; at ff_cold every deck with the transistor ring stalled at 3.6..5 ps (the ring
+# run at 4 and 5 ps, the tune at 3.6..4.5 ps, the cycles at 3.6 ps 14.5 ns in, at 9 Newton iterations a point
+# where 3.2 ps took 4), while the cycles ran whole at 3.2 ps (runs of 2026-12-21 on 8357930's circuits)
+CYCLE_STEPS_AT = {"ff_hot": [4e-12, 3.2e-12], "ff_cold": [3.2e-12, 2.8e-12]}
 CYCLES = 10
 RING_T, RING_FROM = 3.0e-9, 1.0e-9   # ring run: its length, and the start of the periods it counts (about 12)
 RING_PERIODS = 10
@@ -579,7 +586,7 @@ def settling_run(bench, band, icp, fit):
         t_stop = t_step + T_AFTER
         bench.say(f"settling run: lock from vmid, {STEP * 1e12:.0f} ps reference step at {t_step * 1e6:.2f} us")
         bench.run("settling", settling_deck(band, icp, fit["points"], bench.vdd, t_step, t_stop),
-                  steps=[50e-12, 40e-12, 20e-12])
+                  steps=SETTLING_STEPS)
         table = measure.load_table(bench.dir / "settling.dat", 10)
         level = bench.vdd / 2
         ref, fb = edges(table, 1, level), edges(table, 3, level)
@@ -680,6 +687,11 @@ def ring_run(bench, band, icp, v_tune, step):
     return measure.frequency(table[keep, 0], table[keep, 1], bench.vdd / 2, RING_PERIODS)
 
 
+def cycle_steps(corner):
+    """The maximum steps the tune, ring run and cycles try in turn at a corner."""
+    return CYCLE_STEPS_AT.get(corner, CYCLE_STEPS)
+
+
 def stepped(bench, run, steps=CYCLE_STEPS):
     """(run(step), step) at the first of steps where every ngspice run in run(step) finishes. A run that stops
     with "Timestep too small" (an edge that falls badly on the step grid, notes/failures.md) has its log kept as
@@ -718,7 +730,7 @@ def cycles_run(bench, band, icp, fit):
         bench.run("cycles", cycles_deck(band, icp, v6, d_drive, t_stop, start), steps=[step])
         return {"cycles_tune_v6_v": v_tune, "cycles_ring_ghz": f_ring / 1e9, "cycles_v6_v": v6,
                 "cycles_kvco_ghz_per_v": kvco / 1e9}
-    found, step = stepped(bench, at_step)
+    found, step = stepped(bench, at_step, cycle_steps(bench.corner))
     nodes = len(lpf_nodes())
     values = model_fit.filter_values(bench.kr, bench.kc)
     figures = cycles_figures(bench.dir / "cycles.dat", bench.vdd, values["C1"], values["C2"], nodes)

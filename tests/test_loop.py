@@ -507,3 +507,10 @@ def test_ring_deck_takes_the_ring_loads_under_pll_pins():
     assert "xpll " + " ".join(loop.PINS) + " vdd 0 ringload" in deck
     assert not any(line.startswith(".include") and "pll.sp" in line for line in deck)
     assert "vfc xpll.vctrl 0 0.36500" in deck and "rrst rst_n vlog 1" in deck
+
+
+def test_cycle_steps_by_corner_fall_back_to_finer_steps():
+    for corner in ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold", ""):
+        steps = loop.cycle_steps(corner)
+        assert len(steps) >= 2 and all(a > b for a, b in zip(steps, steps[1:])), corner
+    assert loop.cycle_steps("ff_cold")[0] == 3.2e-12 and loop.cycle_steps("tt") == loop.CYCLE_STEPS
