@@ -40,7 +40,10 @@ CYCLE_STEPS = [5e-12, 4e-12, 3.2e-12]   # the transistor cycles' maximum time st
 # where 3.2 ps took 4), while the cycles ran whole at 3.2 ps (runs of 2026-12-21 on 8357930's circuits)
 CYCLE_STEPS_AT = {"ff_hot": [4e-12, 3.2e-12], "ff_cold": [3.2e-12, 2.8e-12]}
 CYCLES = 10
-RING_T, RING_FROM = 3.0e-9, 1.0e-9   # ring run: its length, and the start of the periods it counts (about 12)
+RING_T, RING_FROM = 5.0e-9, 3.0e-9   # ring run: its length, and the start of the periods it counts (about 12):
+# with the bias held the ring runs at its rate within 0.5 ns at tt, but at ff_hot its band plates, held only by
+# their resistors, settle for ns (5.77 GHz at 0.5 ns, 5.97 at 2, 5.99 at 5, 6.00 at 15): a 1..3 ns count read
+# 5.942 GHz, and the cycles, begun at fb's first edge at 3.6 ns, started 32 ps fast in their first cycle
 RING_PERIODS = 10
 T_ARM = 0.5e-9               # transistor cycles: the reference starts on fb's first rising edge after this
 BIAS_HOLD = (30e-12, 10e-12)   # the bias lines held at the start, then let go over (see bias_hold)
