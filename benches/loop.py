@@ -28,7 +28,7 @@ LOCK_LIMIT = 50e-12          # lock: |t_fb - t_ref| under this for LOCK_CYCLES r
 LOCK_CYCLES = 32
 STEP = 200e-12               # reference phase step of the settling run
 SETTLING_STEPS = [50e-12, 40e-12, 35e-12, 20e-12]   # its maximum steps, tried in turn while ngspice stalls: at
-                             # ff_cold 50 and 40 ps stalled in the first 10 ns, 35 ps ran whole in 72 s and 20 ps in 80 s
+                             # ff_cold 50 and 40 ps stalled in the first 10 ns, 35 ps ran whole in 72 s, 20 ps in 80 s
 SETTLE_TOL = 20e-12
 OFFSET = 30e-12              # reference offset of the transistor cycles, early then late
 CYCLE_STEPS = [5e-12, 4e-12, 3.2e-12]   # the transistor cycles' maximum time steps, tried in turn: at tt 5 ps
@@ -392,13 +392,14 @@ def cycles_deck(band, icp, v6, d_drive, t_stop, start):
              "* at its rate. Until the reference runs it copies fb, so that the PFD pairs each of fb's edges (the",
              "* first comes after a part count, as the counters start) and the pump is left idle, not held",
              "* Smooth in fb: the copy is v(fb) itself, and arm and rph start through tanh steps of it (a copy that",
-             "* switched to vdd as fb crossed vdd/2 stopped a run at 6 ps steps on fb's first edge, Timestep too small)",
+             "* switched to vdd as fb crossed vdd/2 stalled a run at 6 ps steps on fb's first edge)",
              "carm arm 0 1p", "rarm arm 0 1e15", "crph rph 0 1p", "rrph rph 0 1e15",
              f"barm 0 arm I = v(arm) > 1e-5 ? 1e-3 : (time > {T_ARM * 1e9:.2f}n ? "
              "0.5e-3 * (1 - tanh(40 * (v(fb) / {vdd} - 0.5))) : 0)",
              f"brph 0 rph I = v(rph) > 1e-5 ? {1e-12 * FREF:.6g} : (v(arm) > 0.05 ? "
              f"{0.5e-12 * FREF:.6g} * (1 + tanh(40 * (v(fb) / {{vdd}} - 0.5))) : 0)",
-             f"brs refs 0 V = v(rph) > 1e-5 ? {{vdd/2}} * (1 + tanh(25 * sin(6.283185307 * (v(rph) - {theta})))) : v(fb)",
+             f"brs refs 0 V = v(rph) > 1e-5 ? {{vdd/2}} * (1 + tanh(25 * sin(6.283185307 * (v(rph) - {theta})))) "
+             ": v(fb)",
              "xdr refs ref vdrv 0 drive",
              "* clr until the reference runs: the monitor's timer starts empty",
              "bclr clrs 0 V = {vdd/2} * (1 - tanh(20 * (v(rph) - 1.5)))", "xdc clrs clr vdrv 0 drive",
@@ -445,7 +446,8 @@ def ring_deck(band, icp, vctrl, t_stop, start):
     lines = ["vref ref 0 0", "vclr clr 0 0", *ring_loads(), *whole_pins(band, icp, cell="ringload"),
              f"vfc xpll.vctrl 0 {vctrl:.5f}"]
     lines += [f"cw_{n} {n} 0 {{cw}}" for n in PINS]
-    kept = {n: v for n, v in start.items() if n == "iref" or n.split(".")[1] in ("xbias", "vbp", "vbn", "vmid", "pb", "nb")}
+    kept = {n: v for n, v in start.items()
+            if n == "iref" or n.split(".")[1] in ("xbias", "vbp", "vbn", "vmid", "pb", "nb")}
     ring = {n: v for n, v in quiet_start(band).items() if not n.startswith("xpll.") or n.split(".")[1] in
             ("xvco", "xcnt")}
     lines += bias_hold(start)
@@ -531,8 +533,8 @@ def whole_deck(band, icp, t_stop):
     """The whole loop from power-on: preset codes, vctrl at vmid, rst_n released on the reference."""
     lpf_ic = " ".join(f"v(xpll.xlpf.{n})={{vdd/2}}" for n in lpf_nodes())
     lines = ["vrs refs 0 pulse(0 {vdd} 2.5n 20p 20p 1.98n 4n)", "xdr refs ref vdrv 0 drive",
-             *whole_pins(band, icp, supply="pwl(0 0 0.2n {vdd})",
-                         reset=["vrst rsts 0 pwl(0 0 1n 0 1.02n {vdd})", "xdrst rsts rst_n vdrv 0 drive", "rclr clr 0 1"])]
+             *whole_pins(band, icp, supply="pwl(0 0 0.2n {vdd})", reset=[
+                 "vrst rsts 0 pwl(0 0 1n 0 1.02n {vdd})", "xdrst rsts rst_n vdrv 0 drive", "rclr clr 0 1"])]
     lines += [f"cw_{n} {n} 0 {{cw}}" for n in PINS + ["refs", "rsts"]]
     lines += [f".ic v(xpll.vctrl)={{vdd/2}} {lpf_ic} v(xpll.vmid)={{vdd/2}}",
               ".options method=trap",
