@@ -410,3 +410,26 @@ circuit: lor_trip 5.1975 periods, shortest seed 4.8834 against 4.8835), each fb 
 periods in place of 12 (10..24 % fewer points). The five fb rates take 62 % of the cases run's points (about 35 a
 fb edge at 1..2 ps steps), so halving the run without shortening what it checks is out of reach; a stall reruns the
 whole deck (ff_hot's cases run 429 s once for that).
+
+## loop bench: the cycles began with the ring off its rate
+Cause: uic starts every device's internal nodes at 0 V (.ic cannot name them): the starve fins kicked vbp to
+0.73 V, the steering pair lifted vctrl 22 mV, and iref was missing from the .ic; the ring run read 5.97 GHz for
+6.00 and the cycles began 17 ps off (47 ps with vctrl kicked). Fix (h/loop2): iref in the .ic, the bias lines and
+vctrl held through 10 Ohm for 30 ps and let go over 10 ps; cycles_offset_early_ps (30 ps applied) now reads 27.6
+to 36.3 ps at every corner where it read 13.0 at tt, 9.8 at ff_cold and -6.0 at ff_hot. Tried: a start from the
+operating point (clean, but the whole loop's operating point took gmin stepping, 1,600 iterations, 30 s at tt, with
+singular-matrix warnings).
+
+## loop bench: larger steps in the cycles
+6 ps stalled on fb (10 iterations a point); 5 ps serves at tt, ss_cold and ss_hot and stalled at ff_hot 8.4 ns
+in. A 1..3 ns ring run read ff_hot's ring 1 % slow (the band plates settle for ns), so the ring run stays 5 ns with
+its periods read from 3 ns. The tune, ring run and cycles try 5, 4, 3.2 ps, from 4 ps at ff_hot and 3.2 ps at
+ff_cold (where larger steps stalled); side by side with 8357930: tt 435 -> 357 s, ff_cold 556 -> 507, ff_hot
+424 -> 419.
+
+## loop bench: stalls at ff_cold (open)
+Ring run: stalls at 4 and 5 ps, passes at 3.4, 3.6 and 4.5 ps. Tune: stalls at 3.6..4.5 ps. Cycles: stalled at
+3.6 ps (9 iterations a point where 3.2 ps took 4). Settling run: stalls at 30..50 ps, passes at 20, 25 and 35 ps.
+ngspice names the deck's first node (iref, fb) or no cause, at every step down to 5e-24 s. No effect: gmin,
+rshunt 1e8, abstol, vntol, reltol, gear, xmu, itl4, a capacitor on the bench's iref source. Suspected, not shown:
+Newton in the ring's starve stacks near Vds = 0 at -40 C.
