@@ -25,7 +25,7 @@ lock-corners: $(addprefix lock-,$(CORNERS))
 lock-%: deps
 	$(PYTHON) benches/loop.py whole --corner $* --out build/lock/$*
 
-# sweep fb's phase against ref at every corner, outside CI (about 18 CPU-minutes a corner in one pass; make -j5 refmon-sweep)
+# sweep fb's phase against ref at every corner, outside CI (about 17 to 19 CPU-minutes a corner; make -j5 refmon-sweep)
 refmon-sweep: $(addprefix refmon-sweep-,$(CORNERS))
 refmon-sweep-%: deps
 	$(PYTHON) benches/corner.py $* build/refmon-sweep/$* refmon $(PYTHON) benches/refmon.py sweep

@@ -195,7 +195,9 @@ Review of the first locking loop
      - medium
      - Every bench feeds ref, clocks and data through kit inverters (benches/spice.py, drive).
      - the decks of every bench
-     - built: every sign-off bench drives through kit inverters (the settling run's behavioural ring too)
+     - built: every sign-off bench drives ref, clocks and data edges through kit inverters (the settling run's
+       behavioural ring too); bench osc sets the band bits and the pump's hold and icp pins, which stand still
+       through a run, from sources (h/osc2: f moved at most 0.023 %)
    * - F6
      - fbdead tripped in lock at tt when fb's lead over ref shrank through about 2.3 ps, and held the
        loop open.
@@ -203,9 +205,10 @@ Review of the first locking loop
      - An fb activity detector that does not depend on fb's phase against ref.
      - bench refmon_cases offset sweep (-20 to +20 ps in 0.5 ps steps, every corner); row lock_stays
        (bench loop)
-     - built: the sweep gave no trip at tt (810 periods, earlier circuits), ss_hot and ff_hot (make refmon-sweep,
-       outside CI); ss_cold and ff_cold not finished (case_f6_offset_sweep); lock_stays holds at every corner, and
-       make lock-corners held lock at every corner (commit 8357930)
+     - holds: the sweep (make refmon-sweep, outside CI, about 1,000..1,130 s of CPU a corner) gave no trip and no
+       refwin error at every corner, 81 offsets of 10 periods each (runs of branch h/refmon2 on the monitor of
+       commit 8d66955, offsets at the pins -21.95..19.03 ps); lock_stays holds at every corner, and make
+       lock-corners held lock at every corner (commit 8357930)
    * - F7
      - The swallow counter had two bits.
      - medium

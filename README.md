@@ -107,8 +107,8 @@ over the run of af75f30 (6,838 s). CPU times on this machine move by 10 to 30 % 
 | faults (fault_heal_removed, fault_logic_lor_broken, once) | 100 s of wall time together | | | | | |
 
 Outside CI: the whole transistor loop (`make lock`, `make lock-corners`) cost 2,165 to 2,791 s of CPU a corner
-(run of commit 8357930, beside other work), and the F6 offset sweep (`make refmon-sweep`) 1,050 to 1,120 s a
-corner where it ran in one pass.
+(run of commit 8357930, beside other work), and the F6 offset sweep (`make refmon-sweep`) 994 to 1,125 s a
+corner (runs of branch h/refmon2, no trip at any corner).
 
 ## Set-up and the two commands
 
@@ -127,7 +127,7 @@ is on the pending list, which is not a sign-off.
   every row at every corner, ending with signoff's verdict. CI runs it through `.ci/run`.
 
 Other targets: `make lock-corners` (the whole loop at every corner, `make -j2 lock-corners` for two at a time),
-`make refmon-sweep` (fb's phase against ref swept at every corner, about 18 CPU-minutes a corner in one pass),
+`make refmon-sweep` (fb's phase against ref swept at every corner, about 18 CPU-minutes a corner),
 `make sim-BENCH CORNER=ss_hot` (one bench at one corner), `make heal-check` (the prescaler's repair at tt),
 `make sizing` (the sizing tables) and `make check-NAME` (a designer's check deck at tt, for example
 `make check-pfd_check`).

@@ -307,15 +307,24 @@ fb = 6 x ref (1.5 GHz), beyond the ring's clamp over N = 12.
 lor comes from two RC timers of 40 fF. One is emptied by a 1-fin nmos while ref is high and the other while ref is
 low, so a reference stopped at either level trips one of them. Each timer has a comparator of six inverter pairs
 in parallel (about 0.48 vdd), which averages their mismatch to about 6 mV. rst_n holds both timers empty. refwin
-is a six-stage ripple divider and is not defined while rst_n is low.
+is a six-stage ripple divider of static flops, each clocked by q and qn of the one before (the first by refb and
+ref), so that a stopped reference leaves every stage holding its state; it is not defined while rst_n is low.
+fbdead's 4-bit count is still TSPC on refb, and steps while the reference is stopped (fbdead rose about 99 ns into a
+stop at ff_hot, nominal devices, after lor): listed as refmon_fbdead_counter_leak.
 
 Bench refmon (the timer over the named seeds) and bench refmon_cases (every duty at nominal devices, from kit
 drivers, with kit-inverter loads) run in CI at every corner. The sweep of fb's offset against ref from -20 to
-+20 ps in 0.5 ps steps, 10 reference periods each, costs about 2,960 s of CPU a corner and runs outside CI
-(`make refmon-sweep`). At tt it gave no fbdead trip over its 810 periods (fb's offset at the pins -21.3 to
-+19.0 ps), and every refwin period was 64 reference periods. Runs at ss_cold and ff_hot had not finished after
-46 CPU-minutes each (ss_cold stalled at the 200 and 50 ps maximum steps and went on at 10 ps), and ss_hot and
-ff_cold have not been run.
++20 ps in 0.5 ps steps, 10 reference periods each, runs outside CI (`make refmon-sweep`). On the monitor of commit
+8d66955 (static refwin, branch h/refmon2, runs of 2026-12-21) it gave no fbdead trip over its 810 periods and every
+refwin period was 64 reference periods, at every corner:
+
+| corner | fb's offset at the pins (ps) | trips | refwin errors | CPU (s) |
+|---|---|---|---|---|
+| tt | -21.47 .. 18.86 | 0 | 0 | 994 |
+| ss_cold | -21.57 .. 18.76 | 0 | 0 | 1,062 |
+| ss_hot | -21.95 .. 18.41 | 0 | 0 | 1,039 |
+| ff_cold | -21.27 .. 19.03 | 0 | 0 | 1,120 |
+| ff_hot | -21.31 .. 18.84 | 0 | 0 | 1,125 |
 
 ### pfd
 
