@@ -45,8 +45,8 @@ Review of the plan
        vlo step the band, a time-out reruns the search.
      - rows osc_overlap, band_width, band_step (bench osc), relock_cold (bench model); logic bench
        railed-vctrl case
-     - holds: band_width 30.1..62.9 %, osc_overlap 67.4..89.5 % and relock_cold 2.20..2.46 us at every corner
-       (CI run of 1c7b514); band_step is pending (F3)
+     - holds: band_width 29.8..62.9 %, osc_overlap 66.6..89.8 % and relock_cold 2.13..2.51 us at every corner
+       (CI run of 61c41c6); band_step is pending (F3)
    * - R4
      - The ring can outrun the divider at ff_cold and stay locked up at the top rail.
      - high
@@ -60,15 +60,16 @@ Review of the plan
      - high
      - About 70 deg of continuous phase peak (C1/C2 about 35), crossover centred near 12 MHz.
      - rows phase_margin, bw_low, bw_high (bench model); model_settle, model_peak (bench loop)
-     - pending: phase_margin 55.2..59.9 deg and bw_low 8.2..12.3 MHz hold at every corner; bw_high misses at
-       ff_cold (20.07 MHz) and ff_hot (21.47 MHz) (bench model, CI run of 1c7b514)
+     - pending: phase_margin 55.8..59.9 deg and bw_low 8.4..11.9 MHz hold at every corner; bw_high misses at
+       ff_hot (20.82 MHz) (bench model, CI run of 61c41c6)
    * - R6
      - A fixed pump cannot hold 8 to 20 MHz over the corners and bands.
      - medium
      - icp[2:0] from a per-band table in the logic; Kvco/f flattened by a floor current.
      - rows bw_low, bw_high (bench model)
      - pending: with the bias of 1c7b514 (kr x Kvco/f flat over the corners) the table holds bw_low at every
-       corner; no single code holds bands 6 and 7 under 20 MHz at ff_cold and ff_hot (bw_high)
+       corner; no single code holds bands 6 and 7 within 8..20 MHz from ss_cold to ff_hot (bw_high misses at
+       ff_hot)
    * - R7
      - An unsynchronised tile-clock gate gives a runt or metastable pulse at each gate edge.
      - high
@@ -86,8 +87,8 @@ Review of the plan
      - high
      - Budgets from transistors x points, every bench printing cpu_s, the loop in two runs.
      - the README's table of each bench's CPU time a corner
-     - holds: CI took 139 CPU-minutes (CI run of 1c7b514); osc, model, refmon and loop exceed their share of
-       the plan's budget (bench_budgets, bench_loop_budget)
+     - holds: CI took 110 CPU-minutes (CI run of 61c41c6); refmon and refmon_cases, and loop at ff_cold, exceed
+       their share of the plan's budget (bench_budgets, bench_loop_budget)
    * - R10
      - Benches lacked the blocks whose figures they need.
      - medium
@@ -168,7 +169,7 @@ Review of the first locking loop
      - The two-run loop replaces the whole transistor loop in CI; every bench prints cpu_s; CI stays
        under 160 CPU-minutes. The whole loop runs in ``make lock`` and ``make lock-corners``.
      - the README's table of CPU time; ``make lock-corners`` results in the datasheet
-     - holds: CI took 139 CPU-minutes (8,318 s) and 22 minutes on 8 cores (CI run of 1c7b514); make
+     - holds: CI took 110 CPU-minutes (6,607 s) and 23 minutes on 8 cores (CI run of 61c41c6); make
        lock-corners locked at every corner on commit 8357930 (datasheet, "The loop on transistors")
    * - F2
      - At ss_hot band 15 reaches 5.30 GHz at vmid; at ff_cold band 0 is 3.41 GHz at vmid.
@@ -176,13 +177,14 @@ Review of the first locking loop
      - New bands: at every corner the top band at vmid is at least 6.6 GHz and the bottom band at most
        2.7 GHz.
      - rows osc_low, osc_high, band_top_vmid, band_bottom_vmid (bench osc)
-     - holds (top band at vmid 7.27..8.70 GHz, bottom 1.78..2.56 GHz at every corner, CI run of 1c7b514)
+     - holds (top band at vmid 7.28..8.67 GHz, bottom 1.78..2.56 GHz at every corner, CI run of 61c41c6)
    * - F3
      - Band 7 to band 8 is a 19 % step at ff_cold and 5 % at ss_hot.
      - medium
      - Adjacent bands at most 12 % apart at every corner.
      - row band_step (bench osc)
-     - pending: 12.81 % at ss_cold and 12.60 % at ss_hot (CI run of 1c7b514)
+     - pending: 13.04 % at ss_cold and 12.74 % at ss_hot (CI run of 61c41c6; 12.81 and 12.60 % before bench
+       osc's readings were mended)
    * - F4
      - The loop bench picked icp from its own Kvco and the corner's kr.
      - high
@@ -227,8 +229,9 @@ Review of the first locking loop
      - Four faults: fault_heal_removed (make heal-check at tt), fault_cp_unit_halved (bench model, row bw_low),
        fault_logic_lor_broken (bench logic), fault_gate_sync_removed (bench postdiv).
      - the [[fault]] entries of signoff/pll.toml
-     - two of four planted: fault_heal_removed and fault_logic_lor_broken; fault_cp_unit_halved can be planted now
-       that bw_low holds (not yet), fault_gate_sync_removed waits for bench postdiv
+     - three of four planted and caught (CI run of 61c41c6): fault_heal_removed, fault_logic_lor_broken and
+       fault_cp_unit_halved (bw_low 4.58..6.40 MHz at the five corners); fault_gate_sync_removed waits for bench
+       postdiv
    * - F10
      - The review table lacked severity and lived under another name.
      - medium

@@ -31,53 +31,52 @@ SystemVerilog clocked from the feedback clock, and the loop model is NumPy and S
 
 ## Results
 
-Figures of the sign-off run `signoff run signoff/pll.toml` in CI's script on a clean clone of commit 1c7b514
+Figures of the sign-off run `signoff run signoff/pll.toml` in CI's script on a clean clone of commit 61c41c6
 (`bash .ci/run` with an empty HOME, 2026-12-21, 8 cores, nothing else running), on the schematics with nominal
-devices and the named mismatch seeds where the bench runs them. Its verdict was SIGNOFF FAIL only because four rows
-of the pending list had come to be met (bw_low, phase_margin, relock_step, vco_duty_low) and stood there still;
-they were then removed, and every failing item of that run is on the list. CI's script on a clean clone of
-commit b51ebf9 (that list, documents changed) then gave the same figure for every row and SIGNOFF OPEN, exit 0
-(7,759 s of CPU, 20 minutes on 8 cores). A row not met or not built stands in `signoff/pending` with its reason.
+devices and the named mismatch seeds where the bench runs them: SIGNOFF OPEN, every failing item on the pending
+list, 6,607 s of CPU (110 CPU-minutes) and 23 minutes of wall time. A row not met or not built stands in
+`signoff/pending` with its reason.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| osc_low (GHz) | <= 3.0 | 1.93 | 1.63 | 1.65 | 2.38 | 2.29 | met |
-| osc_high (GHz) | >= 6.0 | 9.64 | 8.56 | 7.88 | 10.15 | 10.22 | met |
-| osc_overlap (%) | >= 10 | 85.9 | 76.6 | 67.4 | 89.5 | 88.8 | met |
-| band_step, own (%) | <= 12 | 10.37 | 12.81 | 12.60 | 10.04 | 9.85 | pending |
-| band_top_vmid, own (GHz) | >= 6.6 | 8.26 | 7.60 | 7.27 | 8.70 | 8.23 | met |
+| osc_low (GHz) | <= 3.0 | 1.93 | 1.63 | 1.64 | 2.38 | 2.29 | met |
+| osc_high (GHz) | >= 6.0 | 9.66 | 8.60 | 7.92 | 10.22 | 10.10 | met |
+| osc_overlap (%) | >= 10 | 85.9 | 76.6 | 66.6 | 89.8 | 88.7 | met |
+| band_step, own (%) | <= 12 | 10.41 | 13.04 | 12.74 | 10.02 | 9.84 | pending |
+| band_top_vmid, own (GHz) | >= 6.6 | 8.22 | 7.60 | 7.28 | 8.67 | 8.29 | met |
 | band_bottom_vmid, own (GHz) | <= 2.7 | 2.16 | 1.78 | 1.78 | 2.55 | 2.56 | met |
-| band_width, own (%) | >= 25 | 51.9 | 40.9 | 30.1 | 62.9 | 59.5 | met |
-| vco_duty_low, vco_duty_high, own (%) | 45..55 | 47.3..52.2 | 47.2..52.1 | 46.2..52.1 | 48.6..52.6 | 47.8..52.2 | met |
+| band_width, own (%) | >= 25 | 51.5 | 40.9 | 29.8 | 62.9 | 60.1 | met |
+| vco_duty_low, vco_duty_high, own (%) | 45..55 | 46.5..52.3 | 46.5..52.2 | 45.6..52.1 | 47.6..52.5 | 46.8..52.0 | met |
 | band_code_rising, own | 1 | 1 | 1 | 1 | 1 | 1 | met |
 | div_errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | div_low (GHz) | <= 0.4 | 0.4 | 0.4 | 0.4 | 0.4 | 0.4 | met |
-| div_high (GHz) | >= 6.6 | 10.51 | 9.28 | 8.80 | 11.37 | 11.38 | met |
+| div_high (GHz) | >= 6.6 | 10.51 | 9.27 | 8.80 | 11.38 | 11.42 | met |
 | div_reach (%) | >= 0 | 0 | 0 | 0 | 0 | 0 | met |
 | heal_repair, heal_flag, heal_false (own) | <= 2, 1, 0 | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | met |
-| bw_low (MHz) | >= 8 | 9.64 | 8.22 | 8.53 | 10.31 | 12.33 | met |
-| bw_high (MHz) | <= 20 | 17.8 | 15.4 | 14.9 | 20.07 | 21.47 | pending |
-| phase_margin (deg) | >= 50 | 58.2 | 59.9 | 59.8 | 56.0 | 55.2 | met |
-| relock_step (us) | <= 1 | 0.75 | 0.71 | 0.44 | 0.43 | 0.44 | met |
-| relock_cold (us) | <= 5 | 2.27 | 2.26 | 2.46 | 2.20 | 2.20 | met |
+| bw_low (MHz) | >= 8 | 10.19 | 8.37 | 8.52 | 9.93 | 11.92 | met |
+| bw_high (MHz) | <= 20 | 18.1 | 15.3 | 15.1 | 19.5 | 20.82 | pending |
+| phase_margin (deg) | >= 50 | 57.9 | 59.9 | 59.6 | 56.3 | 55.8 | met |
+| relock_step (us) | <= 1 | 0.60 | 0.86 | 0.72 | 0.45 | 0.43 | met |
+| relock_cold (us) | <= 5 | 2.25 | 2.30 | 2.51 | 2.13 | 2.27 | met |
 | cp_leakage, own (% of Icp) | <= 0.5 | 0.0003 | 0.0002 | 0.0002 | 0.0006 | 0.0010 | met |
-| lock (us) | <= 1 | 0.073 | 0.077 | 0.069 | 0.029 | 0.077 | met |
+| lock (us) | <= 1 | 0.073 | 0.077 | 0.065 | 0.025 | 0.073 | met |
 | lock_typical (us) | <= 1 | 0.073 | | | | | met |
 | lock_stays, own | 1 | 1 | 1 | 1 | 1 | 1 | met |
-| model_settle (%) | <= 20 | 33.7 | 30.6 | 15.8 | 21.4 | 82.0 | pending |
-| model_peak (%) | <= 20 | 39.1 | 41.7 | 19.9 | 43.6 | 41.5 | pending |
+| model_settle (%) | <= 20 | 34.9 | 31.2 | 16.3 | 22.5 | 47.6 | pending |
+| model_peak (%) | <= 20 | 38.4 | 41.9 | 19.9 | 45.0 | 40.7 | pending |
 | loop_count | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | loop_sign | 1 | 1 | 1 | 1 | 1 | 1 | met |
 | power (mW) | <= 12 | 1.52 | | | | | met |
-| lor_trip (periods) | <= 8 | 5.20 | 5.02 | 7.41 | 3.49 | 5.10 | met |
-| lor_trip_floor, own (periods) | >= 3 | 4.88 | 4.69 | 6.92 | 3.30 | 4.79 | met |
+| lor_trip (periods) | <= 8 | 5.13 | 4.95 | 7.30 | 3.44 | 5.02 | met |
+| lor_trip_floor, own (periods) | >= 3 | 4.88 | 4.70 | 6.90 | 3.30 | 4.76 | met |
 | lor_trip_high, own (periods) | 3..8 | 5.09 | 4.89 | 7.47 | 3.24 | 4.98 | met |
 | other refmon_cases rows, own (fbdead_quiet, fbdead_trip 8, fbdead_trip_late 9, sticky, clear, lor rows, forced_hold_gate, reset_on_ref) | as named | held | held | held | held | held | met |
-| logic_failures, logic_reset, lor_detect (periods) | 0, 0, <= 16 | 0, 0, 7.80 | | | | | met |
+| logic_failures, logic_reset, lor_detect (periods) | 0, 0, <= 16 | 0, 0, 7.74 | | | | | met |
 | jitter, spur, lock_window, lock_window_floor, postdiv_pulse, flow_* | see the limits | not built yet | | | | | pending |
 
-Both planted faults of this configuration were caught in that run (fault_heal_removed by `make heal-check`,
-fault_logic_lor_broken by row logic_failures).
+The three planted faults of this configuration were caught in that run (fault_heal_removed by `make
+heal-check`, fault_logic_lor_broken by row logic_failures, fault_cp_unit_halved by row bw_low at every corner, 4.58
+to 6.40 MHz).
 
 The loop figures come from bench loop's two runs: lock, lock_stays and the model comparison from the settling run
 (transistor pfd, cp, lpf and bias with a behavioural ring and divider), loop_count, loop_sign and power from ten
@@ -89,22 +88,24 @@ held lock, static phase -3.3 to 6.3 ps, power 1.27 to 1.91 mW. Its transient at 
 
 ## Simulation cost
 
-CPU time of each bench a corner, as each printed it (cpu_s), in the CI run of commit 1c7b514. That run took
-8,318 s of CPU (139 CPU-minutes, under CI's 160) and 22 minutes of wall time on 8 cores; on two cores it would take
-about 70 minutes. The redesigned bias and ring (about 70 devices more) raised osc, model and loop by about 30 %
-over the run of af75f30 (6,838 s). CPU times on this machine move by 10 to 30 % with its load: the CI run of
-8b466bf, made beside `make lock` and two sweeps, read about three times the figures of af75f30 for the same decks.
+CPU time of each bench a corner, as each printed it (cpu_s), in the CI run of commit 61c41c6. That run took
+6,607 s of CPU (110 CPU-minutes, under CI's 160) and 23 minutes of wall time on 8 cores; on two cores it would take
+about 55 minutes. Against the run of 1c7b514 (8,318 s): bench osc releases the hold on the bias lines in steps and
+sets its static pins from sources, bench loop holds the bias lines for its first 30 ps and tries a 5 ps step first,
+the refmon timer stops at the first reference edge after the reset, and fault_cp_unit_halved came in (bench model
+again at every corner). CPU times on this machine move by 10 to 30 % with its load, and a stall costs a rerun
+(refmon_cases at ff_hot).
 
 | bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | plan's budget a corner |
 |---|---|---|---|---|---|---|
-| osc | 221 s | 200 s | 179 s | 218 s | 203 s | 120 s |
-| div | 207 s | 207 s | 185 s | 229 s | 208 s | 300 s |
-| model | 275 s | 282 s | 244 s | 341 s | 279 s | 180 s |
-| loop | 496 s | 493 s | 471 s | 624 s | 484 s | 480 s |
-| refmon (lor timer, 8 seeds) | 80 s | 85 s | 113 s | 81 s | 145 s | 180 s with refmon_cases |
-| refmon_cases | 284 s | 290 s | 326 s | 290 s | 305 s | |
-| logic (once) | 106 s | | | | | 600 s with the flow |
-| faults (fault_heal_removed, fault_logic_lor_broken, once) | 100 s of wall time together | | | | | |
+| osc | 92 s | 87 s | 80 s | 98 s | 91 s | 120 s |
+| div | 162 s | 161 s | 150 s | 199 s | 172 s | 300 s |
+| model | 129 s | 118 s | 112 s | 177 s | 154 s | 180 s |
+| loop | 379 s | 381 s | 362 s | 488 s | 437 s | 480 s |
+| refmon (lor timer, 8 seeds) | 66 s | 71 s | 80 s | 64 s | 66 s | 180 s with refmon_cases |
+| refmon_cases | 250 s | 242 s | 222 s | 231 s | 386 s (a stall, rerun) | |
+| logic (once) | 64 s | | | | | 600 s with the flow |
+| faults (fault_heal_removed, fault_logic_lor_broken, fault_cp_unit_halved, once) | 398 s of wall time together | | | | | |
 
 Outside CI: the whole transistor loop (`make lock`, `make lock-corners`) cost 2,165 to 2,791 s of CPU a corner
 (run of commit 8357930, beside other work), and the F6 offset sweep (`make refmon-sweep`) 994 to 1,125 s a

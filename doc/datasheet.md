@@ -213,17 +213,16 @@ where the pump's up and dn currents both stay within 10 % of their value at vmid
 band width and the vmid rows use nominal devices, because every band shares the ring and bias devices and a seed
 moves all bands by nearly one factor.
 
-| figure (schematic) | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| compliance range | 0.186 to 0.512 V | 0.171 to 0.511 V | 0.199 to 0.482 V | 0.200 to 0.537 V |
-| vhi trips, vlo clears | 0.510, 0.197 V | 0.524, 0.137 V | 0.516, 0.131 V | 0.487, 0.271 V |
-| band 15 with vctrl at vdd (the clamp) | 10.97 GHz | 9.46 GHz | 8.74 GHz | 12.04 GHz |
-| Kvco/f, band 0 to band 15 | 1.63 to 1.21 /V | 1.17 to 0.88 /V | 1.16 to 0.83 /V | 2.0 to 1.49 /V |
-| vco and bias power, band nearest 6 GHz | 1.25 mW (band 12) | 0.99 mW (band 13) | 1.03 mW (band 13) | 1.58 mW (band 11) |
+| figure (schematic) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| compliance range | 0.163 to 0.568 V | 0.154 to 0.555 V | 0.193 to 0.492 V | 0.143 to 0.635 V | 0.177 to 0.612 V |
+| vhi trips, vlo clears | 0.514, 0.255 V | 0.539, 0.191 V | 0.545, 0.195 V | 0.475, 0.309 V | 0.487, 0.332 V |
+| band 15 with vctrl at vdd (the clamp) | 10.49 GHz | 9.26 GHz | 8.78 GHz | 11.36 GHz | 11.39 GHz |
+| Kvco/f, band 0 to band 15 | 1.50 to 1.30 /V | 1.21 to 1.02 /V | 1.21 to 1.01 /V | 1.44 to 1.33 /V | 1.51 to 1.40 /V |
+| vco and bias power, band nearest 6 GHz | 1.27 mW (band 11) | 1.08 mW (band 12) | 1.07 mW (band 13) | 1.50 mW (band 10) | 1.61 mW (band 10) |
 
-These come from `signoff sim signoff/pll.toml osc --corner C` runs made on the circuits of 73e515b, before the
-bias redesign of 1c7b514 (not rerun since). The rows' figures at every corner, on 1c7b514, are in the results
-table below.
+These come from bench osc in the CI run of commit 61c41c6 (the bias of 1c7b514, nominal devices); the rows' figures
+at every corner are in the results table below.
 
 ### pump (cp) and filter (lpf)
 
@@ -237,7 +236,7 @@ ratios; no single code holds bands 6 and 7 within 8..20 MHz from ss_cold to ff_h
 
 | figure | value | run |
 |---|---|---|
-| idle leakage on vctrl | at most 0.00096 % of Icp (ff_hot) | CI run of 1c7b514, row cp_leakage |
+| idle leakage on vctrl | at most 0.00096 % of Icp (ff_hot) | CI run of 61c41c6, row cp_leakage |
 
 The filter is R1 = 8.2 kOhm kr in series with C1 = 7 pF kc, and C2 = 0.2 pF kc across them: a zero at 2.8 MHz
 (about fc/4, a short R1 C1 tail after a ratio step) and C1/C2 = 35, about 71 degrees of phase peak.
@@ -386,53 +385,53 @@ Row postdiv_pulse, at every corner with mismatch, is not built yet (bench postdi
 ## Results
 
 Every row of the specification and the project's own rows ("own"), from the sign-off run in CI's script on a clean
-clone of commit 1c7b514 (`bash .ci/run`, 2026-12-21), on the schematics with nominal devices and the named
+clone of commit 61c41c6 (`bash .ci/run`, 2026-12-21, SIGNOFF OPEN), on the schematics with nominal devices and the named
 mismatch seeds where the bench runs them. The rows of benches osc, div, refmon, refmon_cases and logic are
 transistor (or RTL) figures; bw_low, bw_high, phase_margin, relock_step and relock_cold are the model's, from
 the blocks measured on transistors in the same run; lock, lock_stays, model_settle and model_peak come from the
 settling run, which has a behavioural ring and divider (below); loop_count, loop_sign and power from the whole
-loop on transistors. CI's script on a clean clone of commit b51ebf9 gave the same figures and SIGNOFF OPEN.
-signoff/pending lists every row not met, with its reason.
+loop on transistors. signoff/pending lists every row not met, with its reason.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| osc_low (GHz) | <= 3.0 | 1.93 | 1.63 | 1.65 | 2.38 | 2.29 | met |
-| osc_high (GHz) | >= 6.0 | 9.64 | 8.56 | 7.88 | 10.15 | 10.22 | met |
-| osc_overlap (%) | >= 10 | 85.9 | 76.6 | 67.4 | 89.5 | 88.8 | met |
-| band_step, own (%) | <= 12 | 10.37 | 12.81 | 12.60 | 10.04 | 9.85 | pending |
-| band_top_vmid, own (GHz) | >= 6.6 | 8.26 | 7.60 | 7.27 | 8.70 | 8.23 | met |
+| osc_low (GHz) | <= 3.0 | 1.93 | 1.63 | 1.64 | 2.38 | 2.29 | met |
+| osc_high (GHz) | >= 6.0 | 9.66 | 8.60 | 7.92 | 10.22 | 10.10 | met |
+| osc_overlap (%) | >= 10 | 85.9 | 76.6 | 66.6 | 89.8 | 88.7 | met |
+| band_step, own (%) | <= 12 | 10.41 | 13.04 | 12.74 | 10.02 | 9.84 | pending |
+| band_top_vmid, own (GHz) | >= 6.6 | 8.22 | 7.60 | 7.28 | 8.67 | 8.29 | met |
 | band_bottom_vmid, own (GHz) | <= 2.7 | 2.16 | 1.78 | 1.78 | 2.55 | 2.56 | met |
-| band_width, own (%) | >= 25 | 51.9 | 40.9 | 30.1 | 62.9 | 59.5 | met |
-| vco_duty_low, vco_duty_high, own (%) | 45..55 | 47.3..52.2 | 47.2..52.1 | 46.2..52.1 | 48.6..52.6 | 47.8..52.2 | met |
+| band_width, own (%) | >= 25 | 51.5 | 40.9 | 29.8 | 62.9 | 60.1 | met |
+| vco_duty_low, vco_duty_high, own (%) | 45..55 | 46.5..52.3 | 46.5..52.2 | 45.6..52.1 | 47.6..52.5 | 46.8..52.0 | met |
 | band_code_rising, own | 1 | 1 | 1 | 1 | 1 | 1 | met |
 | div_errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | div_low (GHz) | <= 0.4 | 0.4 | 0.4 | 0.4 | 0.4 | 0.4 | met |
-| div_high (GHz) | >= 6.6 | 10.51 | 9.28 | 8.80 | 11.37 | 11.38 | met |
+| div_high (GHz) | >= 6.6 | 10.51 | 9.27 | 8.80 | 11.38 | 11.42 | met |
 | div_reach (%) | >= 0 | 0 | 0 | 0 | 0 | 0 | met |
 | heal_repair, heal_flag, heal_false (own) | <= 2, 1, 0 | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | met |
-| bw_low (MHz) | >= 8 | 9.64 | 8.22 | 8.53 | 10.31 | 12.33 | met |
-| bw_high (MHz) | <= 20 | 17.8 | 15.4 | 14.9 | 20.07 | 21.47 | pending |
-| phase_margin (deg) | >= 50 | 58.2 | 59.9 | 59.8 | 56.0 | 55.2 | met |
-| relock_step (us) | <= 1 | 0.75 | 0.71 | 0.44 | 0.43 | 0.44 | met |
-| relock_cold (us) | <= 5 | 2.27 | 2.26 | 2.46 | 2.20 | 2.20 | met |
+| bw_low (MHz) | >= 8 | 10.19 | 8.37 | 8.52 | 9.93 | 11.92 | met |
+| bw_high (MHz) | <= 20 | 18.1 | 15.3 | 15.1 | 19.5 | 20.82 | pending |
+| phase_margin (deg) | >= 50 | 57.9 | 59.9 | 59.6 | 56.3 | 55.8 | met |
+| relock_step (us) | <= 1 | 0.60 | 0.86 | 0.72 | 0.45 | 0.43 | met |
+| relock_cold (us) | <= 5 | 2.25 | 2.30 | 2.51 | 2.13 | 2.27 | met |
 | cp_leakage, own (% of Icp) | <= 0.5 | 0.0003 | 0.0002 | 0.0002 | 0.0006 | 0.0010 | met |
-| lock (us) | <= 1 | 0.073 | 0.077 | 0.069 | 0.029 | 0.077 | met |
+| lock (us) | <= 1 | 0.073 | 0.077 | 0.065 | 0.025 | 0.073 | met |
 | lock_typical (us) | <= 1 | 0.073 | | | | | met |
 | lock_stays, own | 1 | 1 | 1 | 1 | 1 | 1 | met |
-| model_settle (%) | <= 20 | 33.7 | 30.6 | 15.8 | 21.4 | 82.0 | pending |
-| model_peak (%) | <= 20 | 39.1 | 41.7 | 19.9 | 43.6 | 41.5 | pending |
+| model_settle (%) | <= 20 | 34.9 | 31.2 | 16.3 | 22.5 | 47.6 | pending |
+| model_peak (%) | <= 20 | 38.4 | 41.9 | 19.9 | 45.0 | 40.7 | pending |
 | loop_count | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | loop_sign | 1 | 1 | 1 | 1 | 1 | 1 | met |
 | power (mW) | <= 12 | 1.52 | | | | | met |
-| lor_trip (periods) | <= 8 | 5.20 | 5.02 | 7.41 | 3.49 | 5.10 | met |
-| lor_trip_floor, own (periods) | >= 3 | 4.88 | 4.69 | 6.92 | 3.30 | 4.79 | met |
+| lor_trip (periods) | <= 8 | 5.13 | 4.95 | 7.30 | 3.44 | 5.02 | met |
+| lor_trip_floor, own (periods) | >= 3 | 4.88 | 4.70 | 6.90 | 3.30 | 4.76 | met |
 | lor_trip_high, own (periods) | 3..8 | 5.09 | 4.89 | 7.47 | 3.24 | 4.98 | met |
 | other refmon_cases rows, own (fbdead_quiet, fbdead_trip 8, fbdead_trip_late 9, sticky, clear, lor rows, forced_hold_gate, reset_on_ref) | as named | held | held | held | held | held | met |
-| logic_failures, logic_reset, lor_detect (periods) | 0, 0, <= 16 | 0, 0, 7.80 | | | | | met |
+| logic_failures, logic_reset, lor_detect (periods) | 0, 0, <= 16 | 0, 0, 7.74 | | | | | met |
 | jitter, spur, lock_window, lock_window_floor, postdiv_pulse, flow_* | see the limits | not built yet | | | | | pending |
 
-Both planted faults of this configuration were caught in that run: fault_heal_removed (`make heal-check`) and
-fault_logic_lor_broken (row logic_failures).
+The three planted faults of this configuration were caught in that run: fault_heal_removed (`make
+heal-check`), fault_logic_lor_broken (row logic_failures) and fault_cp_unit_halved (row bw_low, 4.58 to 6.40 MHz
+at the five corners).
 
 ## The loop on transistors
 
@@ -452,36 +451,39 @@ at tt), so CI runs the specification's two runs in its place (bench loop), and t
 
 The settling run holds every node to ground through 1 GOhm (rshunt) and starts the PFD idle with upb and dnb at
 vdd: without them the pfd, cp and bias have no operating point at the cold corners. The transistor cycles start
-quiet (supplies, fb's output stage and hold set by .ic, the band plates and ring nodes at their running levels);
-the reference copies fb until it is armed, so every early fb edge is paired, and a 5 ns run of the ring on its
-real loads corrects the 6.0 GHz vctrl before the cycles.
+quiet (supplies, fb's output stage and hold set by .ic, the band plates and ring nodes at their running levels,
+and the bias lines and vctrl held at their operating point for the first 30 ps while the devices' internal nodes
+charge); the reference copies fb until it is armed at 0.5 ns, so every early fb edge is paired, and a 5 ns run of
+the ring on its real loads corrects the 6.0 GHz vctrl before the cycles.
 
-Figures of the CI run of commit 1c7b514 (bench loop, schematics, nominal devices):
+Figures of the CI run of commit 61c41c6 (bench loop, schematics, nominal devices):
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | run |
 |---|---|---|---|---|---|---|
-| preset band (f at vmid), icp | 11 (5.86 GHz), 101 | 12 (5.86 GHz), 110 | 13 (6.04 GHz), 110 | 10 (5.95 GHz), 101 | 10 (5.83 GHz), 101 | the bench's band search and table read |
-| 6.0 GHz vctrl (V), Kvco (GHz/V) | 0.366, 8.92 | 0.349, 9.27 | 0.328, 7.22 | 0.373, 13.5 | 0.391, 9.25 | settling run's band curve |
-| lock (us), static phase (ps) | 0.073, -0.4 | 0.077, 5.0 | 0.069, 0.9 | 0.029, -2.5 | 0.077, -3.0 | settling run |
-| settling to 20 ps after the 200 ps step (ns): transistors, model | 78.4, 52.0 | 80.2, 55.6 | 81.0, 68.2 | 63.4, 49.8 | 62.5, 11.3 | settling run |
-| peak error after the step (ps): transistors, model | 37.9, 23.1 | 42.1, 24.6 | 29.8, 23.9 | 55.5, 31.3 | 34.0, 19.9 | settling run |
-| the behavioural ring's largest fb edge error after the step (ps) | 16.3 | 17.1 | 10.2 | 32.8 | 21.5 | settling run |
+| preset band (f at vmid), icp | 11 (5.86 GHz), 101 | 12 (5.85 GHz), 110 | 13 (6.03 GHz), 110 | 10 (5.94 GHz), 101 | 10 (5.81 GHz), 101 | the bench's band search and table read |
+| 6.0 GHz vctrl (V), Kvco (GHz/V) | 0.365, 9.22 | 0.349, 9.32 | 0.329, 7.02 | 0.372, 13.1 | 0.389, 9.07 | settling run's band curve |
+| lock (us), static phase (ps) | 0.073, -0.2 | 0.077, 5.0 | 0.065, 1.2 | 0.025, -2.5 | 0.073, -3.0 | settling run |
+| settling to 20 ps after the 200 ps step (ns): transistors, model | 75.5, 49.2 | 79.5, 54.7 | 84.5, 70.7 | 63.8, 49.4 | 63.0, 33.0 | settling run |
+| peak error after the step (ps): transistors, model | 36.8, 22.7 | 41.9, 24.3 | 30.2, 24.2 | 56.1, 30.9 | 34.2, 20.3 | settling run |
+| the behavioural ring's largest fb edge error after the step (ps) | 16.5 | 17.3 | 10.2 | 35.0 | 22.0 | settling run |
 | oscillator count of each fb period | 24 | 24 | 24 | 24 | 24 | transistor cycles |
-| t_fb - t_ref, first edge of the early and late halves (ps) | 13.0, -107.6 | 22.7, -80.9 | 12.8, -107.3 | 9.8, -109.7 | -6.0, -132.7 | transistor cycles |
-| phase gained through vctrl over the early and late halves (ps) | 58.4, -65.5 | 41.3, -60.6 | 56.5, -59.3 | 60.9, -79.8 | 67.7, -79.8 | transistor cycles |
-| filter's settled charge, change over the early and late halves (mV) | -0.45, -1.51 | -0.09, -1.00 | -0.42, -1.52 | -0.76, -1.66 | -1.35, -2.36 | transistor cycles |
-| power, /1 into 50 fF (mW) | 1.52 | 1.30 | 1.27 | 1.76 | 1.92 | transistor cycles |
+| t_fb - t_ref, first edge of the early and late halves (ps) | 32.4, -63.8 | 29.4, -64.8 | 31.1, -76.8 | 38.0, -75.2 | 30.1, -81.3 | transistor cycles |
+| phase gained through vctrl over the early and late halves (ps) | 33.8, -56.1 | 31.1, -55.9 | 42.2, -51.4 | 50.7, -66.4 | 49.8, -65.5 | transistor cycles |
+| filter's settled charge, change over the early and late halves (mV) | 0.31, -0.67 | 0.16, -0.73 | 0.14, -1.01 | 0.29, -0.89 | 0.11, -1.10 | transistor cycles |
+| maximum time step of the cycles (ps) | 5 | 5 | 5 | 3.2 | 4 | transistor cycles |
+| power, /1 into 50 fF (mW) | 1.52 | 1.31 | 1.27 | 1.76 | 1.92 | transistor cycles |
 
 The settling time is read where the error's envelope enters the 20 ps band, interpolated between reference edges,
 and the model is run as the settling run runs the circuit (lock from vmid, the run's first edges, the step at
-the run's time), both traces read the same way. The model still differs from the transistors by 16 to 82 %: the
+the run's time), both traces read the same way. The model still differs from the transistors by 16 to 48 %: the
 behavioural ring (XSPICE d_osc) misplaces fb's edges while vctrl moves within a period (the row above), and on the
 circuits before the bias redesign the model agreed within 11 % once those errors were put into its divider
 (notes/failures.md). loop_sign reads the phase that the ring gained through vctrl in each half (the change of
 t_fb - t_ref from the half's first edge to its last); the filter's settled charge cannot tell it, since a type-II
-loop returns that charge to its old value once the offset is cancelled. On these circuits the cycles start
-10 to 30 ps off lock (the first early edge reads 13 ps at tt where 30 ps is applied), and both halves' charge
-changes are negative; the phase gained has the right sign in both halves at every corner.
+loop returns that charge to its old value once the offset is cancelled. With the bias lines held at the start,
+the cycles start in lock: the first early edge reads 29 to 38 ps where 30 ps is applied, and the charge moves up
+in the early half and down in the late half at every corner (in the CI run of 1c7b514, before that hold, the first
+early edge read -6 to 23 ps and both halves' charge changes were negative).
 
 The whole transistor loop at every corner (`make -j5 lock-corners`, 0.42 us from preset codes, every block on
 transistors, nominal devices, N = 24 at 6.0 GHz) ran on the circuits of commit 8357930 (the bias, pump, ring buffer
@@ -526,7 +528,8 @@ event-driven loop with the Controller.
 
 With the bias of 1c7b514 (a steering pair in weak inversion with no mirror in its slope, every copy taken
 straight from an averaged iref diode, the pump two mirrors from iref) bw_low, phase_margin and relock_step meet at
-every corner; bw_high misses at ff_cold (20.07 MHz) and ff_hot (21.47 MHz) on the worst seed. Before it, the
+every corner; bw_high misses at ff_hot (20.82 MHz) on the worst seed (CI run of 61c41c6; ff_cold read 20.07 MHz in
+the run of 1c7b514, before bench osc's readings were mended). Before that bias, the
 ring's Kvco at one band varied about 3:1 between corners and the seeds moved Kvco and Icp by about +-50 % each, and
 bw_min read 4.3 to 9.1 MHz, bw_max 26.6 to 56.2 MHz and the margin 16.4 to 40.4 deg (CI run of af75f30; six
 attempts in notes/failures.md).
