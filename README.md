@@ -34,8 +34,10 @@ SystemVerilog clocked from the feedback clock, and the loop model is NumPy and S
 Figures of the sign-off run `signoff run signoff/pll.toml` in CI's script on a clean clone of commit 61c41c6
 (`bash .ci/run` with an empty HOME, 2026-12-21, 8 cores, nothing else running), on the schematics with nominal
 devices and the named mismatch seeds where the bench runs them: SIGNOFF OPEN, every failing item on the pending
-list, 6,607 s of CPU (110 CPU-minutes) and 23 minutes of wall time. A row not met or not built stands in
-`signoff/pending` with its reason.
+list, 6,607 s of CPU (110 CPU-minutes) and 23 minutes of wall time. CI's script on a clean clone of commit d4abce3
+(documents changed) gave the same figure for every row and SIGNOFF OPEN, exit 0, with 6,854 s of CPU (114
+CPU-minutes; div and model read 10 to 20 % higher) and 24 minutes of wall time. A row not met or not built stands
+in `signoff/pending` with its reason.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
