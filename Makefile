@@ -6,7 +6,7 @@ CORNER  ?= tt
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CORES   := $(shell nproc)
 
-.PHONY: lock lock-corners refmon-sweep test deps sizing checks heal-check clean
+.PHONY: lock lock-corners refmon-sweep phase-noise test deps sizing checks heal-check clean
 
 # install the Python packages
 deps: build/.deps
@@ -29,6 +29,11 @@ lock-%: deps
 refmon-sweep: $(addprefix refmon-sweep-,$(CORNERS))
 refmon-sweep-%: deps
 	$(PYTHON) benches/corner.py $* build/refmon-sweep/$* refmon $(PYTHON) benches/refmon.py sweep
+
+# plot the phase noise by source at tt from a run of bench model
+phase-noise: deps
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/sim/phase-noise
+	$(PYTHON) benches/noise.py plot build/sim/phase-noise doc/phase_noise_tt.png
 
 # run the tests, print the pending list, then sign off every row at every corner
 test: deps

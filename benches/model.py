@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 from model import fit, pll  # noqa: E402
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
+import noise  # noqa: E402
 import osc  # noqa: E402
 from mismatch import SEEDS  # noqa: E402
 from spice import Bench, BenchError  # noqa: E402
@@ -23,6 +24,8 @@ GUESS_SCALE = 1.0        # runs sized for the expected f (osc.band_curves starts
 SPREAD = (0.85, 1.2)     # a run's range about it: LOG_SLOPE is a guess (the bands' Kvco/f is 1.2 to 2 /V)
 PULSE = 0.4e-9           # pump pulse width, s
 EDGE = 20e-12
+JITTER_N = 24            # the jitter row's ratio: 6.0 GHz from 250 MHz
+JITTER_CORNERS = ("tt",)
 
 
 def worst_seed(figures, larger_is_worse):
@@ -221,6 +224,27 @@ def seeded_case(pair, pump, band, N, params):
     return fc, pm, kvco, icp
 
 
+def jitter(bench, params, band, vctrl, kvco):
+    """The loop's random jitter at N = JITTER_N over the integration band, in ps rms, in all and by source, from
+    the noise runs and the model's transfers; the phase noise by source goes to phase_noise.csv and the ring's
+    sensitivity to isf.csv in the run folder."""
+    line = np.array([[v, JITTER_N * fit.FREF + kvco * (v - vctrl)] for v in (vctrl - 0.1, vctrl + 0.1)])
+    local = pll.Params(**{**params.__dict__, "N": JITTER_N, "bands": [line] * 16, "_curves": {}})
+    icp = params.icp_table[band]
+    found = noise.sources(bench, band, icp, vctrl, JITTER_N * fit.FREF, t_reset=params.t_reset)
+    f = pll.offsets()
+    spectra = pll.phase_noise(local, band, icp, f, found, JITTER_N, vctrl, temp_c=bench.temp)
+    noise.write_table(bench.dir / "phase_noise.csv", f, spectra)
+    lines = ["x,g_rad_per_fc"] + [f"{x:.5f},{g * 1e-15:.6g}" for x, g in sorted(zip(found["isf_x"], found["isf_g"]))]
+    (bench.dir / "isf.csv").write_text("\n".join(lines) + "\n")
+    f0 = JITTER_N * fit.FREF
+    figures = {"jitter_ps": pll.integrated_jitter(f, sum(spectra.values()), f0) * 1e12}
+    figures.update({f"jitter_{name}_ps": pll.integrated_jitter(f, S, f0) * 1e12 for name, S in spectra.items()})
+    figures.update(noise.ring_figures(found["isf_x"], found["isf_g"], found["stage"], found["period"]))
+    figures["pump_duty_pct"] = 100 * params.t_reset * fit.FREF
+    return figures
+
+
 def write_tables(bench, curves, pump, rows):
     """curves.csv and rows.csv in the run folder: the nominal bands, and each ratio's band, vctrl, Kvco and Icp."""
     lines = ["band,vctrl,f_hz"] + [f"{b},{v:.5g},{f:.6g}" for (b, v), (f, _) in sorted(curves.items())]
@@ -325,6 +349,23 @@ def main():
                   f"pm {rows[N][4]:.1f} deg")
     write_tables(bench, curves, currents, rows)
 
+    # random jitter at 6.0 GHz, at the corners of the jitter rows only
+    jitter_figures = {}
+    if bench.corner in JITTER_CORNERS:
+        band, vctrl, kvco = rows[JITTER_N][:3]
+        try:
+            if band is None:
+                raise measure.MeasureError(f"no band settles at N = {JITTER_N}")
+            params = fit.make_params(curves, currents, N=JITTER_N, vctrl=vctrl, table=table, kr=bench.kr,
+                                     kc=bench.kc, **blocks)
+            jitter_figures = jitter(bench, params, band, vctrl, kvco)
+            bench.say("jitter by source (ps rms): " + ", ".join(f"{name[7:-3]} {value:.3f}" for name, value in
+                                                               jitter_figures.items() if name.startswith("jitter_")))
+        except (BenchError, measure.MeasureError, ValueError) as error:
+            # a noise run that fails leaves the jitter rows without a figure, so they fail
+            bench.say(f"jitter: {error}")
+            jitter_figures = {"jitter_ps": math.nan}
+
     def extreme(pick, column):
         finite = {N: row[column] for N, row in rows.items() if math.isfinite(row[column])}
         return pick(finite, key=finite.get) if finite else None
@@ -405,6 +446,7 @@ def main():
     mid = np.array(sorted(pump[table[pll.PKG["BAND_RESET"]]]))
     inside = mid[(mid[:, 0] >= v_low - 1e-4) & (mid[:, 0] <= v_high + 1e-4)]
     figures["cp_leak_pct"] = float(np.max(np.abs(inside[:, 3]) / inside[:, 1])) * 100
+    figures.update(jitter_figures)
     bench.say("CPU seconds by run: " + ", ".join(f"{name} {sec:.0f}" for name, sec in bench.cpu.items()))
     bench.report(figures)
 

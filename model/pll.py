@@ -883,3 +883,119 @@ def relock_times(params, ratios=None):
     worst_step = max(steps.values()) if steps and not any(math.isnan(x) for x in steps.values()) else math.nan
     return {"relock_step_us": worst_step * 1e6, "relock_cold_us": worst_cold * 1e6, "bands": bands,
             "cold": cold, "steps": steps}
+
+
+# ---- noise
+
+BOLTZMANN = 1.380649e-23
+JITTER_BAND = (1e6, 125e6)   # Hz, the specification's integration band
+CYCLE_GRID = 512             # points a cycle for the sensitivity's averages
+
+
+def on_cycle(x, values, grid=CYCLE_GRID):
+    """values at phases x (0..1, any order) on an even grid over one cycle, linear between points, wrapping."""
+    x, values = np.asarray(x, float), np.asarray(values, float)
+    if x.size < 2 or x.shape != values.shape or not (np.all(np.isfinite(x)) and np.all(np.isfinite(values))):
+        raise ValueError("on_cycle: two or more finite points of equal arrays wanted")
+    order = np.argsort(x % 1.0)
+    return np.interp((np.arange(grid) + 0.5) / grid, x[order] % 1.0, values[order], period=1.0)
+
+
+def isf_figures(x, g, q_max):
+    """Gamma_rms and Gamma_dc of Gamma(x) = q_max dphi/dq over the cycle."""
+    if not q_max > 0:
+        raise ValueError("isf_figures: q_max must be positive")
+    gamma = q_max * on_cycle(x, g)
+    # Gamma_rms^2 = <Gamma^2>, Gamma_dc = <Gamma>
+    return float(np.sqrt(np.mean(gamma ** 2))), float(np.mean(gamma))
+
+
+def ring_phase_noise(f, x, g, stage, stages=3):
+    """Free-running phase noise of the ring (rad^2/Hz, one-sided), Hajimiri and Lee, "A general theory of phase
+    noise in electrical oscillators", section III: each branch's noise current i = alpha(x) n(t) into the node
+    whose sensitivity is g(x) = Gamma(x) / q_max; stage = {"x", "white": {branch: W(x)}, "flicker": {branch: F(x)}}
+    with the branch's noise W(x) + F(x) / f (A^2/Hz) at phases x; the stages alike and independent."""
+    f = np.asarray(f, float)
+    if np.any(f <= 0):
+        raise ValueError("ring_phase_noise: offsets must be positive")
+    gg = on_cycle(x, g)
+    white = flicker = 0.0
+    for branch, W in stage["white"].items():
+        # white: <g^2 W>; flicker: <g sqrt(F)>^2 (the modulated 1/f noise up-converted through Gamma_dc)
+        white += np.mean(gg ** 2 * on_cycle(stage["x"], W))
+        flicker += np.mean(gg * np.sqrt(on_cycle(stage["x"], stage["flicker"][branch]))) ** 2
+    # S_phi = stages (<g^2 W> + <g sqrt(F)>^2 / f) / (2 pi f)^2
+    return stages * (white + flicker / f) / (2 * np.pi * f) ** 2
+
+
+def transfers(params, band, icp, f, N=None, vctrl=None):
+    """Each source's transfer to the output phase at offsets f: the ring's own phase, a voltage at vctrl, R1's
+    series voltage, the pump's current and a phase at the PFD's fb input (the dividers')."""
+    N = params.N if N is None else N
+    vctrl = settled_vctrl(params, band, N) if vctrl is None else vctrl
+    s = 2j * np.pi * np.asarray(f, float)
+    G = open_loop(params, band, icp, f, N, vctrl)
+    R1, C1, C2 = params.R1, params.C1, params.C2
+    # H_ring = 1 / (1 + G)
+    ring = 1 / (1 + G)
+    # H_v = 2 pi Kvco / (s (1 + G))
+    at_vctrl = 2 * np.pi * Kvco(params, band, vctrl) / (s * (1 + G))
+    # H_R1 = C1 / (C1 + C2 + s R1 C1 C2) H_v
+    r1 = C1 / (C1 + C2 + s * R1 * C1 * C2) * at_vctrl
+    # H_cp = Z(s) H_v
+    pump = Z(params, s) * at_vctrl
+    # H_div = N G / (1 + G)
+    div = N * G / (1 + G)
+    return {"ring": ring, "vctrl": at_vctrl, "r1": r1, "pump": pump, "div": div}
+
+
+def white_edges(sigma_t, rate):
+    """One-sided phase noise (rad^2/Hz) of edges at `rate` moved by independent errors of sigma_t rms, read
+    against a clock at that rate: S = 2 (2 pi rate sigma_t)^2 / rate, flat up to rate / 2."""
+    return 2 * (2 * math.pi * rate * sigma_t) ** 2 / rate
+
+
+def phase_noise(params, band, icp, f, noise, N=None, vctrl=None, temp_c=25.0):
+    """The output phase noise of each source (rad^2/Hz, one-sided) at offsets f, the reference taken as clean.
+
+    noise: the ring's sensitivity (isf_x, isf_g) and branch noise (stage), the bias's noise referred to vctrl and
+    the pump's with up and dn on (bias, pump_on: white V^2/Hz or A^2/Hz and flicker V^2 or A^2), the PFD's reset
+    time (t_reset), and the dividers' and post-divider's edge jitter (div_jitter, postdiv_jitter, s rms)."""
+    N = params.N if N is None else N
+    f = np.asarray(f, float)
+    H = transfers(params, band, icp, f, N, vctrl)
+    kT = BOLTZMANN * (temp_c + 273.15)
+    # the pump is on for the reset pulse: white noise by its duty d, flicker (slow) by d^2
+    duty = noise["t_reset"] * params.fref
+    pump_w, pump_f = noise["pump_on"]
+    bias_w, bias_f = noise["bias"]
+    f0 = N * params.fref
+    sources = {
+        "ring": ring_phase_noise(f, noise["isf_x"], noise["isf_g"], noise["stage"]) * abs(H["ring"]) ** 2,
+        "bias": (bias_w + bias_f / f) * abs(H["vctrl"]) ** 2,
+        # S_R1 = 4 k T R1
+        "r1": 4 * kT * params.R1 * abs(H["r1"]) ** 2,
+        "pump": (duty * pump_w + duty ** 2 * pump_f / f) * abs(H["pump"]) ** 2,
+        "div": white_edges(noise["div_jitter"], params.fref) * abs(H["div"]) ** 2,
+        "postdiv": np.full(f.shape, white_edges(noise["postdiv_jitter"], f0)),
+    }
+    return sources
+
+
+def integrated_jitter(f, S, f0, band=JITTER_BAND):
+    """rms jitter (s) of the phase noise S (rad^2/Hz, one-sided) at offsets f over band:
+    sigma_t = sqrt(integral S df) / (2 pi f0)."""
+    f, S = np.asarray(f, float), np.asarray(S, float)
+    if f.size < 2 or f.shape != S.shape or np.any(np.diff(f) <= 0):
+        raise ValueError("integrated_jitter: rising offsets and a density of equal length wanted")
+    if not (np.all(np.isfinite(S)) and np.all(S >= 0)):
+        raise ValueError("integrated_jitter: a density not a number or negative")
+    if f[0] > band[0] * (1 + 1e-9) or f[-1] < band[1] * (1 - 1e-9):
+        raise ValueError("integrated_jitter: the offsets do not cover the band")
+    inside = (f >= band[0] * (1 - 1e-9)) & (f <= band[1] * (1 + 1e-9))
+    return math.sqrt(np.trapezoid(S[inside], f[inside])) / (2 * math.pi * f0)
+
+
+def offsets(band=JITTER_BAND, points=400):
+    """A logarithmic grid over the integration band."""
+    return np.logspace(math.log10(band[0]), math.log10(band[1]), points)
