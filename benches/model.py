@@ -101,6 +101,19 @@ def pump_currents(bench, points, seed=None):
     return found
 
 
+def unit_current(pump, vctrl):
+    """The pump's unit current at vctrl: Icp / (1 + code), up and dn averaged, over every code measured there."""
+    if sorted(pump) != list(range(8)):
+        raise measure.MeasureError(f"pump codes {sorted(pump)}: all eight wanted")
+    units = []
+    for code, rows in pump.items():
+        at = [(up + dn) / 2 for v, up, dn, *_ in rows if abs(v - vctrl) < 1e-4]
+        if not at:
+            raise measure.MeasureError(f"pump code {code}: no point at {vctrl:.3f} V")
+        units.append(at[0] / (1 + code))
+    return float(np.mean(units))
+
+
 # ---- PFD and rail flags
 
 
@@ -405,6 +418,7 @@ def main():
     mid = np.array(sorted(pump[table[pll.PKG["BAND_RESET"]]]))
     inside = mid[(mid[:, 0] >= v_low - 1e-4) & (mid[:, 0] <= v_high + 1e-4)]
     figures["cp_leak_pct"] = float(np.max(np.abs(inside[:, 3]) / inside[:, 1])) * 100
+    figures["icp_unit_ua"] = unit_current(pump, vmid) * 1e6
     bench.say("CPU seconds by run: " + ", ".join(f"{name} {sec:.0f}" for name, sec in bench.cpu.items()))
     bench.report(figures)
 
