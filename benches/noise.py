@@ -336,6 +336,8 @@ def ring_figures(x, g, stage, period):
 
 def ring_alone(args):
     """The ring's sensitivity and device noise at a given band and vctrl, for the kick-count check."""
+    global STEPS_PER_CYCLE, KICK_CHARGE
+    STEPS_PER_CYCLE, KICK_CHARGE = args.steps, args.charge
     corner_setup(args.corner, args.out.resolve(), ["bias", "vco"])
     bench = Bench("noise")
     try:
@@ -344,7 +346,8 @@ def ring_alone(args):
     except (BenchError, measure.MeasureError) as error:
         bench.fail(str(error))
     figures = ring_figures(ring["x"], ring["g"], stage, ring["period"])
-    bench.report({"kicks": args.kicks, "f_ghz": 1e-9 / ring["period"], **figures})
+    bench.report({"kicks": args.kicks, "steps": args.steps, "charge_fc": args.charge * 1e15,
+                  "f_ghz": 1e-9 / ring["period"], **figures})
 
 
 # ---- the plot
@@ -421,6 +424,8 @@ def main():
     ring.add_argument("--band", type=int, required=True)
     ring.add_argument("--vctrl", type=float, required=True)
     ring.add_argument("--kicks", type=int, default=KICKS)
+    ring.add_argument("--steps", type=int, default=STEPS_PER_CYCLE, help="time points a cycle")
+    ring.add_argument("--charge", type=float, default=KICK_CHARGE, help="charge of a kick, C")
     ring.set_defaults(action=ring_alone)
     drawing = commands.add_parser("plot", help="the phase noise plot from a run of bench model")
     drawing.add_argument("run", type=Path)

@@ -218,3 +218,24 @@ def test_garbled_kick_run_and_plot_tables_fail():
         noise.read_csv(CASES / "noise_garbled.dat")
     with pytest.raises(measure.MeasureError):
         noise.read_csv(CASES / "no_such_table.csv")
+
+
+def test_stage_pins_of_band_11():
+    # band 11 = 1011: quarter 2, b1 = b0 = 1, so both unit capacitors are off
+    assert noise.stage_pins(11) == {"b0n": 0, "b1n": 0, "s0": 0, "s1": 0, "s2": 1, "s3": 0}
+    assert noise.stage_pins(4) == {"b0n": 1, "b1n": 1, "s0": 0, "s1": 1, "s2": 0, "s3": 0}
+
+
+def test_cycle_points_follow_the_waveforms():
+    T = 166e-12
+    t = np.linspace(0, 10 * T, 4001)
+    n1 = 0.35 + 0.3 * np.sin(2 * math.pi * t / T)
+    n3 = 0.35 - 0.3 * np.sin(2 * math.pi * t / T)
+    edges = measure.crossings(t, n1, 0.35, "rise")
+    ring = {"t": t, "n1": n1, "n3": n3, "vbn": np.full(t.shape, 0.3), "vbp": np.full(t.shape, 0.4), "edges": edges}
+    x, v_in, v_out, vbn, vbp = noise.cycle_points(ring, points=8)
+    assert v_out == pytest.approx(0.35 + 0.3 * np.sin(2 * math.pi * x), abs=2e-3)
+    assert v_in == pytest.approx(0.35 - 0.3 * np.sin(2 * math.pi * x), abs=2e-3)
+    assert (vbn, vbp) == pytest.approx((0.3, 0.4))
+    with pytest.raises(measure.MeasureError):
+        noise.cycle_points(dict(ring, edges=edges[:1]))

@@ -433,3 +433,35 @@ Ring run: stalls at 4 and 5 ps, passes at 3.4, 3.6 and 4.5 ps. Tune: stalls at 3
 ngspice names the deck's first node (iref, fb) or no cause, at every step down to 5e-24 s. No effect: gmin,
 rshunt 1e8, abstol, vntol, reltol, gear, xmu, itl4, a capacitor on the bench's iref source. Suspected, not shown:
 Newton in the ring's starve stacks near Vds = 0 at -40 C.
+
+## jitter: the kicked node read twice at its own crossing
+Seen (first impulse-sensitivity run, tt, band 11): two of 24 kicks read -67.8 ps and +45.6 ps of phase shift where
+their neighbours read under 1.6 ps. Cause: a kick during n1's own falling crossing pushed it back over vdd/2, so
+n1 crossed twice and the edge count after the kick slipped. Fix: the phase shift is read on n3's edges (the node
+before the kicked one, reached a stage later), and only the kick's phase comes from n1; the same run then read
+every kick within a smooth curve.
+
+## jitter: kicks too close, or landing in pairs
+With 4 periods between kicks and 1.5 periods left out after each, a kick had 4 edges about it, too few for a fit
+with drift. With 4.5 periods the kicks' phases, set by a 6.0 GHz guess against a ring at 6.01 GHz, fell in pairs
+0.01 cycle apart and left gaps of 0.1 cycle. Kept: 5 periods plus a twentieth between kicks, so the phases sweep
+the cycle once. Leaving out 1 period in place of 1.5 read one kick near n3's crossing 5 times off (350 fs for 66).
+
+## jitter: the held-stage noise runs took 53 s
+The 16 held points ran as 16 stage instances in one deck, and each of the 48 noise runs solved the whole deck
+(53 s of CPU at tt). Fix: one held stage whose input and output sources are altered for each point (2 s). ngspice
+names each noise run's plots noise1 and noise2, then noise3 and noise4, whatever was destroyed, so each table is
+written from its own plot by number.
+
+## jitter: the bias's noise sets the jitter (row jitter missed at tt)
+Bench model at tt (the circuits of 654a9a5, band 11 at 6.0 GHz, Kvco 9.48 GHz/V): 7.00 ps rms from 1 to 125 MHz,
+of which the bias 6.87 ps, R1 1.05, the ring's own devices 0.69, the pump 0.46, the dividers 0.10 and the
+post-divider 0.03 ps. The bias's noise on vbn - vbp, referred to vctrl, is 69 nV/rtHz white (R1's is 11.7), and
+it reaches the ring's current in all three stages at once, as vctrl does. Cause: the ring's current is a 42 x copy
+of a vbn diode of about 36 uA, the floor (52 uA from iref's 1-fin diodes) carries its own mirrors' noise in full,
+and the control slope is only about 70 uA/V; at 10 MHz the largest parts are the floor's mirrors (Nfl*b, 4 % each),
+the vbn diode's pairs (Nd*b, 4 % each) and iref's diodes (Nri*b, 3.5 % each), no one device dominating. Not a
+single-device fix: a low-pass on vbn or vbp below the crossover would sit in the loop's control path. What-if, on a
+copy of the bias with every device's fins and iref four times (Rs a quarter, the same ring current from a 10.5 x
+mirror), not committed since the bias is being redesigned on another branch: 34.8 nV/rtHz, half, so the bias's
+share falls to about 3.4 ps and the total to about 3.7 ps (the bias's current rises from about 0.2 mA to 0.8 mA).
