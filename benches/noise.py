@@ -67,11 +67,11 @@ def ring_deck(bench, band, vctrl, kicks, spacing):
 
 
 def kick_times(kicks, spacing):
-    # each kick a K-th of a period later in the cycle than the last
     return [T_START + k * spacing for k in range(kicks)]
 
 
 def kick_spacing(f_hz, kicks):
+    # each kick a K-th of a period later in the cycle than the last
     return (KICK_PERIODS + 1 / kicks) / f_hz
 
 
