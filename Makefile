@@ -30,9 +30,10 @@ refmon-sweep: $(addprefix refmon-sweep-,$(CORNERS))
 refmon-sweep-%: deps
 	$(PYTHON) benches/corner.py $* build/refmon-sweep/$* refmon $(PYTHON) benches/refmon.py sweep
 
-# plot the phase noise by source at tt from a run of bench model
+# plot the phase noise by source at tt from a run of bench model (a missed row still gives its plot)
 phase-noise: deps
-	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/sim/phase-noise
+	rm -rf build/sim/phase-noise
+	-$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/sim/phase-noise
 	$(PYTHON) benches/noise.py plot build/sim/phase-noise doc/phase_noise_tt.png
 
 # run the tests, print the pending list, then sign off every row at every corner

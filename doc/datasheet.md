@@ -541,6 +541,84 @@ ring's Kvco at one band varied about 3:1 between corners and the seeds moved Kvc
 bw_min read 4.3 to 9.1 MHz, bw_max 26.6 to 56.2 MHz and the margin 16.4 to 40.4 deg (CI run of af75f30; six
 attempts in notes/failures.md).
 
+### Jitter
+
+The random jitter is an estimate from simulated sensitivities and device noise, never the jitter of a noiseless
+run: ngspice has no periodic noise analysis, and its devices are silent in a transient. Bench model makes it at
+tt only, for the loop at N = 24 (6.0 GHz) in the band that the search picks, with the band's Kvco and the table's
+Icp at the settled vctrl. Each source's phase noise goes through its own closed-loop transfer to the output, and
+the sum is integrated from 1 to 125 MHz. The reference is taken as clean.
+
+| source | how it is found | transfer to the output phase |
+|---|---|---|
+| ring | impulse sensitivity from charge kicks, device noise at the cycle's bias points | 1 / (1 + G) |
+| bias | .noise of vbn - vbp, referred to vctrl | 2 pi Kvco / (s (1 + G)) |
+| R1 | 4 k T R1 | C1 / (C1 + C2 + s R1 C1 C2) times the bias's transfer |
+| pump | .noise of the output current with up and dn on, times the reset pulse's duty | Z(s) times the bias's transfer |
+| dividers | kT/C on 10 switching nodes at a kit gate's slope, an estimate | N G / (1 + G), as a phase at fb |
+| post-divider | kT/C on 8 switching nodes, an estimate | 1 |
+
+G is the model's open-loop gain with the detector's sampling delay. The ring's sensitivity comes from one
+transient of vco fed by bias, with the kit inverters of the prescaler's and post-divider's inputs on osc. Twenty
+kicks of 2 fC (3 % of the node's swing charge) enter n1, one every 5.05 periods, each a twentieth of a period
+later in the cycle than the last. Each kick's phase shift is read on n3's edges, fitted with the start-up's drift,
+and divided by the kick's charge. This gives dphi/dq at 20 phases of the cycle, and Gamma = q_max dphi/dq with
+q_max = C V, where C is the node's capacitance at 1 GHz and V its swing. The device noise comes from one ring
+stage held at 16 points of the cycle, its input and output pinned to the running waveform, the legs' gates at the
+running vbn and vbp. .noise (with `.options sparse`, since KLU breaks .noise) gives the pull-up and pull-down
+currents into the node, each fitted to W + F/f. The phase noise then follows "A general theory of phase noise in
+electrical oscillators" (Hajimiri and Lee, section III). White noise counts through the mean of (dphi/dq)^2 W over
+the cycle and flicker noise through the square of the mean of dphi/dq sqrt(F), each branch with its own
+modulation, and the three stages are alike and independent. The bias's noise moves the current of all three
+stages together, as vctrl does, so it is referred to vctrl. The pump is on in lock only for the PFD's reset
+pulse, so its white noise is scaled by the duty and its flicker noise by the duty squared.
+
+| figure at tt, 6.0 GHz | value |
+|---|---|
+| integrated jitter, 1 to 125 MHz | 7.00 ps rms |
+| bias | 6.87 ps |
+| R1 | 1.05 ps |
+| ring's own devices | 0.69 ps |
+| pump | 0.46 ps |
+| dividers (estimate) | 0.10 ps |
+| post-divider at /1 (estimate) | 0.03 ps |
+| Gamma_rms, Gamma_dc (n1, q_max = 68.3 fC) | 1.18, -0.045 |
+| free-running ring: L at 1 MHz and 10 MHz | -86.3, -106.4 dBc/Hz |
+
+These figures come from bench model at tt on the schematics of commit 1da32c4 (`make phase-noise`, which runs
+`signoff sim signoff/pll.toml model --corner tt`, 2026-12-21), where the band search picked band 11 with vctrl
+0.367 V, Kvco 9.48 GHz/V, Icp 29.6 uA and a crossover of 14.9 MHz. The pump's duty was 1.8 % (the PFD's 71.9 ps
+reset pulse), and the noise runs took 51 s of the bench's CPU time. The plot below is that run's own, made by `make
+phase-noise`.
+
+![phase noise by source at tt](phase_noise_tt.png)
+
+The jitter misses the specification's 5 ps, and the stretch row's 4 ps, because of the bias. Its noise on vbn -
+vbp, referred to vctrl, is 69 nV/rtHz white, about six times R1's 11.7 nV/rtHz (through vbn alone it reads 65
+nV/rtHz, through vbp alone 79 nV/rtHz), and no single device sets it. The ring's current is a 42 x copy of a vbn
+diode of about 36 uA, and the floor's mirrors carry their own noise in full. A low-pass on vbn or vbp below the
+crossover would sit in the control path. In a copy of the bias with every device's fins and iref four times (not
+part of the design), the bias's noise halved.
+
+The plan's hand estimate (R1 about 1 ps, the ring about 0.4 ps, the pump about 0.4 ps, about 1.2 ps in all) is
+confirmed for those three sources (R1 1.05, the ring 0.69, the pump 0.46 ps) and refuted for the total, because it
+leaves out the bias.
+
+The sensitivity's result does not hang on the kick count, the kick's size or the time step. Runs of the ring alone
+(`python3 benches/noise.py ring --out DIR --band 11 --vctrl 0.367` with the options named, at tt on commit 1da32c4,
+2026-12-21) gave:
+
+| kicks, charge, points a cycle | Gamma_rms | Gamma_dc | free-running ring's jitter, 1 to 125 MHz |
+|---|---|---|---|
+| 20, 2 fC, 70 (the bench's) | 1.183 | -0.040 | 1.79 ps |
+| 40, 2 fC, 70 (`--kicks 40`) | 1.192 | -0.022 | 1.80 ps |
+| 20, 2 fC, 140 (`--steps 140`) | 1.180 | -0.032 | 1.79 ps |
+| 20, 1 fC, 70 (`--charge 1e-15`) | 1.179 | -0.029 | 1.78 ps |
+
+Doubling the kicks moves Gamma_rms by 0.8 % and the ring's jitter by 0.6 %. Gamma_dc is near zero (under 4 % of
+Gamma_rms) and moves by up to 0.02 between runs, but the ring's flicker noise is under 3 % of its phase noise at
+1 MHz, so this moves the ring's jitter by under 1 %.
+
 ## Carried from the 65 nm original
 
 "A 65-nm CMOS Implementation of Efficient PLL Using Self-Healing Prescalar" (section III, section IV) used a
