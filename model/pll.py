@@ -911,10 +911,11 @@ def isf_figures(x, g, q_max):
 
 
 def ring_phase_noise(f, x, g, stage, stages=3):
-    """Free-running phase noise of the ring (rad^2/Hz, one-sided), Hajimiri and Lee, "A general theory of phase
-    noise in electrical oscillators", section III: each branch's noise current i = alpha(x) n(t) into the node
-    whose sensitivity is g(x) = Gamma(x) / q_max; stage = {"x", "white": {branch: W(x)}, "flicker": {branch: F(x)}}
-    with the branch's noise W(x) + F(x) / f (A^2/Hz) at phases x; the stages alike and independent."""
+    """Free-running phase noise of the ring (rad^2/Hz, one-sided), as in Hajimiri and Lee, "A general theory of phase
+    noise in electrical oscillators", its sections on the impulse sensitivity function and on cyclostationary
+    noise: each branch's noise current i = alpha(x) n(t) into the node whose sensitivity is g(x) = Gamma(x) / q_max;
+    stage = {"x", "white": {branch: W(x)}, "flicker": {branch: F(x)}} with the branch's noise W(x) + F(x) / f
+    (A^2/Hz) at phases x; the stages alike and independent."""
     f = np.asarray(f, float)
     if np.any(f <= 0):
         raise ValueError("ring_phase_noise: offsets must be positive")

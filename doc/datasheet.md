@@ -558,20 +558,21 @@ the sum is integrated from 1 to 125 MHz. The reference is taken as clean.
 | dividers | kT/C on 10 switching nodes at a kit gate's slope, an estimate | N G / (1 + G), as a phase at fb |
 | post-divider | kT/C on 8 switching nodes, an estimate | 1 |
 
-G is the model's open-loop gain with the detector's sampling delay. The ring's sensitivity comes from one
-transient of vco fed by bias, with the kit inverters of the prescaler's and post-divider's inputs on osc. Twenty
-kicks of 2 fC (3 % of the node's swing charge) enter n1, one every 5.05 periods, each a twentieth of a period
-later in the cycle than the last. Each kick's phase shift is read on n3's edges, fitted with the start-up's drift,
-and divided by the kick's charge. This gives dphi/dq at 20 phases of the cycle, and Gamma = q_max dphi/dq with
-q_max = C V, where C is the node's capacitance at 1 GHz and V its swing. The device noise comes from one ring
-stage held at 16 points of the cycle, its input and output pinned to the running waveform, the legs' gates at the
-running vbn and vbp. .noise (with `.options sparse`, since KLU breaks .noise) gives the pull-up and pull-down
-currents into the node, each fitted to W + F/f. The phase noise then follows "A general theory of phase noise in
-electrical oscillators" (Hajimiri and Lee, section III). White noise counts through the mean of (dphi/dq)^2 W over
-the cycle and flicker noise through the square of the mean of dphi/dq sqrt(F), each branch with its own
-modulation, and the three stages are alike and independent. The bias's noise moves the current of all three
-stages together, as vctrl does, so it is referred to vctrl. The pump is on in lock only for the PFD's reset
-pulse, so its white noise is scaled by the duty and its flicker noise by the duty squared.
+G is the model's open-loop gain with the detector's sampling delay. The ring's sensitivity comes from one transient
+of vco fed by bias, with the kit inverters of the prescaler's and post-divider's inputs on osc. Twenty kicks of 2
+fC (3 % of the node's swing charge) enter n1, one every 5.05 periods, each a twentieth of a period later in the
+cycle than the last. Each kick's phase shift is read on n3's edges, fitted with the start-up's drift, and divided
+by the kick's charge. This gives dphi/dq at 20 phases of the cycle, and Gamma = q_max dphi/dq with q_max = C V,
+where C is the node's capacitance at 1 GHz and V its swing. The device noise comes from one ring stage held at 16
+points of the cycle, its input and output pinned to the running waveform, the legs' gates at the running vbn and
+vbp. .noise (with `.options sparse`, since KLU breaks .noise) gives the pull-up and pull-down currents into the
+node, each fitted to W + F/f. The phase noise then follows "A general theory of phase noise in electrical
+oscillators" (Hajimiri and Lee, its sections on the impulse sensitivity function and on cyclostationary noise).
+White noise counts through the mean of (dphi/dq)^2 W over the cycle and flicker noise through the square of the
+mean of dphi/dq sqrt(F), each branch with its own modulation, and the three stages are alike and independent. The
+bias's noise moves the current of all three stages together, as vctrl does, so it is referred to vctrl. The pump is
+on in lock only for the PFD's reset pulse, so its white noise is scaled by the duty and its flicker noise by the
+duty squared.
 
 | figure at tt, 6.0 GHz | value |
 |---|---|

@@ -465,3 +465,8 @@ single-device fix: a low-pass on vbn or vbp below the crossover would sit in the
 copy of the bias with every device's fins and iref four times (Rs a quarter, the same ring current from a 10.5 x
 mirror), not committed since the bias is being redesigned on another branch: 34.8 nV/rtHz, half, so the bias's
 share falls to about 3.4 ps and the total to about 3.7 ps (the bias's current rises from about 0.2 mA to 0.8 mA).
+
+## jitter: make phase-noise drew no plot
+signoff sim exits non-zero when a row misses, so with the jitter row missed the plot step never ran. Fix: the
+target ignores the simulation's exit code and empties the run folder first, so the plot fails on its own when the
+run left no phase-noise table.
