@@ -459,9 +459,10 @@ of which the bias 6.87 ps, R1 1.05, the ring's own devices 0.69, the pump 0.46, 
 post-divider 0.03 ps. The bias's noise on vbn - vbp, referred to vctrl, is 69 nV/rtHz white (R1's is 11.7), and
 it reaches the ring's current in all three stages at once, as vctrl does. Cause: the ring's current is a 42 x copy
 of a vbn diode of about 36 uA, the floor (52 uA from iref's 1-fin diodes) carries its own mirrors' noise in full,
-and the control slope is only about 70 uA/V; at 10 MHz the largest parts are the floor's mirrors (Nfl*b, 4 % each),
-the vbn diode's pairs (Nd*b, 4 % each) and iref's diodes (Nri*b, 3.5 % each), no one device dominating. Not a
-single-device fix: a low-pass on vbn or vbp below the crossover would sit in the loop's control path. What-if, on a
+and the control slope is only about 70 uA/V. At 10 MHz (ngspice's noise by device) iref's diodes give 24 % of the
+power, the vbn diode 22 %, the floor's mirrors 19 %, the tails' diode 10 % and the tails 9 %, the vbp copy and
+diode 11 %, the steering pair under 1 %: no one device dominates. A low-pass on vbn or vbp below the crossover
+would sit in the loop's control path, and one on iref's gate line alone would take at most its 24 %. What-if, on a
 copy of the bias with every device's fins and iref four times (Rs a quarter, the same ring current from a 10.5 x
 mirror), not committed since the bias is being redesigned on another branch: 34.8 nV/rtHz, half, so the bias's
 share falls to about 3.4 ps and the total to about 3.7 ps (the bias's current rises from about 0.2 mA to 0.8 mA).
