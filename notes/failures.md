@@ -466,6 +466,8 @@ would sit in the loop's control path, and one on iref's gate line alone would ta
 copy of the bias with every device's fins and iref four times (Rs a quarter, the same ring current from a 10.5 x
 mirror), not committed since the bias is being redesigned on another branch: 34.8 nV/rtHz, half, so the bias's
 share falls to about 3.4 ps and the total to about 3.7 ps (the bias's current rises from about 0.2 mA to 0.8 mA).
+Target for the bias: the ring's frequency noise from the bias is Kvco times its vctrl-referred noise, 1.1e-7 of f
+per rtHz now (9.48 GHz/V x 69 nV/rtHz at 6.0 GHz); under about 5e-8 per rtHz its share stays under 3 ps.
 
 ## jitter: make phase-noise drew no plot
 signoff sim exits non-zero when a row misses, so with the jitter row missed the plot step never ran. Fix: the
