@@ -2,31 +2,33 @@
 .subckt bias iref vctrl vmid pb nb vbp vbn vhi vlo vdd vss
 
 * take iref in five diode instances, so that their offsets average in every copy
-* Every copy below is taken straight from this diode: one mirror to the floor, the tails and nb
-Nri0a iref iref ri0m vdd pmos_lvt l=21n nfin=1 ; 4 uA in a 1-fin stack at |VGS| 0.41 V (pmos stack2); five instances take 20 uA
-Nri0b ri0m iref vdd vdd pmos_lvt l=21n nfin=1
-Nri1a iref iref ri1m vdd pmos_lvt l=21n nfin=1
-Nri1b ri1m iref vdd vdd pmos_lvt l=21n nfin=1
-Nri2a iref iref ri2m vdd pmos_lvt l=21n nfin=1
-Nri2b ri2m iref vdd vdd pmos_lvt l=21n nfin=1
-Nri3a iref iref ri3m vdd pmos_lvt l=21n nfin=1
-Nri3b ri3m iref vdd vdd pmos_lvt l=21n nfin=1
-Nri4a iref iref ri4m vdd pmos_lvt l=21n nfin=1
-Nri4b ri4m iref vdd vdd pmos_lvt l=21n nfin=1
+* Every iref copy below is taken straight from this diode (nb's feed and the floor), each device on a source
+* resistor of 100 mV at 4 uA a fin: a 20 mV offset then moves a copy by about 15 %, where it moved a bare
+* stack by 40 %
+Nri0 iref iref ri0m vdd pmos_lvt l=21n nfin=1 ; 4 uA in 1 fin
+Rri0 vdd ri0m {25k*kr} ; 25k a fin, here and in each copy
+Nri1 iref iref ri1m vdd pmos_lvt l=21n nfin=1
+Rri1 vdd ri1m {25k*kr}
+Nri2 iref iref ri2m vdd pmos_lvt l=21n nfin=1
+Rri2 vdd ri2m {25k*kr}
+Nri3 iref iref ri3m vdd pmos_lvt l=21n nfin=1
+Rri3 vdd ri3m {25k*kr}
+Nri4 iref iref ri4m vdd pmos_lvt l=21n nfin=1
+Rri4 vdd ri4m {25k*kr}
 Cref iref vdd {50f*kc} ; holds the mirrors' gate line against the ring's kicks (ngspice stalled on iref without it)
 
 * set nb, the pump's unit gate: five iref copies into eight 1-fin diodes, averaged like the units
 * The pump's dn units copy nb directly (two mirrors from iref to Icp, not four)
-Nrn0a nb iref rn0m vdd pmos_lvt l=21n nfin=1 ; 4 uA each, 20 uA in all
-Nrn0b rn0m iref vdd vdd pmos_lvt l=21n nfin=1
-Nrn1a nb iref rn1m vdd pmos_lvt l=21n nfin=1
-Nrn1b rn1m iref vdd vdd pmos_lvt l=21n nfin=1
-Nrn2a nb iref rn2m vdd pmos_lvt l=21n nfin=1
-Nrn2b rn2m iref vdd vdd pmos_lvt l=21n nfin=1
-Nrn3a nb iref rn3m vdd pmos_lvt l=21n nfin=1
-Nrn3b rn3m iref vdd vdd pmos_lvt l=21n nfin=1
-Nrn4a nb iref rn4m vdd pmos_lvt l=21n nfin=1
-Nrn4b rn4m iref vdd vdd pmos_lvt l=21n nfin=1
+Nrn0 nb iref rn0m vdd pmos_lvt l=21n nfin=1 ; 4 uA each, 20 uA in all
+Rrn0 vdd rn0m {25k*kr}
+Nrn1 nb iref rn1m vdd pmos_lvt l=21n nfin=1
+Rrn1 vdd rn1m {25k*kr}
+Nrn2 nb iref rn2m vdd pmos_lvt l=21n nfin=1
+Rrn2 vdd rn2m {25k*kr}
+Nrn3 nb iref rn3m vdd pmos_lvt l=21n nfin=1
+Rrn3 vdd rn3m {25k*kr}
+Nrn4 nb iref rn4m vdd pmos_lvt l=21n nfin=1
+Rrn4 vdd rn4m {25k*kr}
 Nnd0a nb nb nd0m vss nmos_lvt l=21n nfin=1 ; 2.5 uA a fin at VGS 0.34 V (nmos stack2): a 2-fin unit copies 5 uA;
 Nnd0b nd0m nb vss vss nmos_lvt l=21n nfin=1 ; a low density keeps the units' drop small at vctrl 0.2 V (ss_hot)
 Nnd1a nb nb nd1m vss nmos_lvt l=21n nfin=1
@@ -50,60 +52,156 @@ Nr2b r2m nb vss vss nmos_lvt l=21n nfin=3
 Npbda pb pb pbdm vdd pmos_lvt l=21n nfin=1 ; pb cell: 7.5 uA in 1 fin at |VGS| 0.49 V (pmos stack2, gm/ID 5.7 /V); the pump's
 Npbdb pbdm pb vdd vdd pmos_lvt l=21n nfin=1 ; up-side tail and vhi's load copy it
 
-* set the floor: 52 uA from iref into the vbn diode, in four averaged instances
-* At vctrl = vmid the pair below takes its 16 uA tail back out of vbn: 36 uA remain, as the bands were sized
-Nfl0a vbn iref fl0m vdd pmos_lvt l=21n nfin=3 ; 12 uA
-Nfl0b fl0m iref vdd vdd pmos_lvt l=21n nfin=3
-Nfl1a vbn iref fl1m vdd pmos_lvt l=21n nfin=3
-Nfl1b fl1m iref vdd vdd pmos_lvt l=21n nfin=3
-Nfl2a vbn iref fl2m vdd pmos_lvt l=21n nfin=3
-Nfl2b fl2m iref vdd vdd pmos_lvt l=21n nfin=3
-Nfl3a vbn iref fl3m vdd pmos_lvt l=21n nfin=4 ; 16 uA
-Nfl3b fl3m iref vdd vdd pmos_lvt l=21n nfin=4
+* set the floor: 36 uA from iref into the vbn diode, in four averaged instances
+* At vctrl = vmid the tail copy and the pair's vmid tail below cancel, so the ring takes the floor, as the
+* bands were sized
+Nfl0 vbn iref fl0m vdd pmos_lvt l=21n nfin=3 ; 12 uA
+Rfl0 vdd fl0m {8.33k*kr}
+Nfl1 vbn iref fl1m vdd pmos_lvt l=21n nfin=2 ; 8 uA
+Rfl1 vdd fl1m {12.5k*kr}
+Nfl2 vbn iref fl2m vdd pmos_lvt l=21n nfin=2
+Rfl2 vdd fl2m {12.5k*kr}
+Nfl3 vbn iref fl3m vdd pmos_lvt l=21n nfin=2
+Rfl3 vdd fl3m {12.5k*kr}
+
+* set the tails' reference: constant gm on a kr resistor
+* Nga and Ngb run in weak inversion at densities 32:1, so Rg carries n Ut ln 32 and the tails' gm is
+* (I/Iref) ln 32 / Rg: the pair's 2/gm scales with kr at every temperature, as R1 does (design review F15).
+* Each device has a source resistor of 40 mV at tt (Ngb's cancel Nga's), which cuts the offsets' share
+Nga0 ng ng ga0 vss nmos_lvt l=21n nfin=1 ; 1 uA a fin, the tails' density
+Rga0 ga0 vss {40k*kr}
+Nga1 ng ng ga1 vss nmos_lvt l=21n nfin=1 ; eight instances: their offsets set the tails
+Rga1 ga1 vss {40k*kr}
+Nga2 ng ng ga2 vss nmos_lvt l=21n nfin=1
+Rga2 ga2 vss {40k*kr}
+Nga3 ng ng ga3 vss nmos_lvt l=21n nfin=1
+Rga3 ga3 vss {40k*kr}
+Nga4 ng ng ga4 vss nmos_lvt l=21n nfin=1
+Rga4 ga4 vss {40k*kr}
+Nga5 ng ng ga5 vss nmos_lvt l=21n nfin=1
+Rga5 ga5 vss {40k*kr}
+Nga6 ng ng ga6 vss nmos_lvt l=21n nfin=1
+Rga6 ga6 vss {40k*kr}
+Nga7 ng ng ga7 vss nmos_lvt l=21n nfin=1
+Rga7 ga7 vss {40k*kr}
+Ngb0 pg ng gb0 vss nmos_lvt l=21n nfin=64 ; 32 x Nga's fins
+Rgb0 gb0 gs {20k*kr} ; twice Nga's current an instance
+Ngb1 pg ng gb1 vss nmos_lvt l=21n nfin=64
+Rgb1 gb1 gs {20k*kr}
+Ngb2 pg ng gb2 vss nmos_lvt l=21n nfin=64
+Rgb2 gb2 gs {20k*kr}
+Ngb3 pg ng gb3 vss nmos_lvt l=21n nfin=64
+Rgb3 gb3 gs {20k*kr}
+Rg gs vss {14.7k*kr} ; 8 uA at tt; the tails take 3 x
+Npd0 pg pg pd0 vdd pmos_lvt l=21n nfin=2 ; pmos diode: 8 uA in 8 fins, 50 mV on its resistor
+Rpd0 vdd pd0 {25k*kr}
+Npd1 pg pg pd1 vdd pmos_lvt l=21n nfin=2
+Rpd1 vdd pd1 {25k*kr}
+Npd2 pg pg pd2 vdd pmos_lvt l=21n nfin=2
+Rpd2 vdd pd2 {25k*kr}
+Npd3 pg pg pd3 vdd pmos_lvt l=21n nfin=2
+Rpd3 vdd pd3 {25k*kr}
+Npf0 ng pg pf0 vdd pmos_lvt l=21n nfin=1 ; feeds Nga 1:1; eight instances, since its offsets reach the tails
+Rpf0 vdd pf0 {50k*kr}
+Npf1 ng pg pf1 vdd pmos_lvt l=21n nfin=1
+Rpf1 vdd pf1 {50k*kr}
+Npf2 ng pg pf2 vdd pmos_lvt l=21n nfin=1
+Rpf2 vdd pf2 {50k*kr}
+Npf3 ng pg pf3 vdd pmos_lvt l=21n nfin=1
+Rpf3 vdd pf3 {50k*kr}
+Npf4 ng pg pf4 vdd pmos_lvt l=21n nfin=1
+Rpf4 vdd pf4 {50k*kr}
+Npf5 ng pg pf5 vdd pmos_lvt l=21n nfin=1
+Rpf5 vdd pf5 {50k*kr}
+Npf6 ng pg pf6 vdd pmos_lvt l=21n nfin=1
+Rpf6 vdd pf6 {50k*kr}
+Npf7 ng pg pf7 vdd pmos_lvt l=21n nfin=1
+Rpf7 vdd pf7 {50k*kr}
+* start the reference: Nsb feeds ng until the reference's own current lifts su
+Nsa su pg vdd vdd pmos_lvt l=21n nfin=1
+Rsu su vss {1meg*kr} ; su at vdd from 1 uA
+Nsb ng su vdd vdd pmos_lvt l=21n nfin=1
+
+* copy a tail into vbn, against the vmid tail
+Ncp0 vbn pg cp0 vdd pmos_lvt l=21n nfin=3 ; 3 uA each, 24 uA in all at tt
+Rcp0 vdd cp0 {16.7k*kr}
+Ncp1 vbn pg cp1 vdd pmos_lvt l=21n nfin=3
+Rcp1 vdd cp1 {16.7k*kr}
+Ncp2 vbn pg cp2 vdd pmos_lvt l=21n nfin=3
+Rcp2 vdd cp2 {16.7k*kr}
+Ncp3 vbn pg cp3 vdd pmos_lvt l=21n nfin=3
+Rcp3 vdd cp3 {16.7k*kr}
+Ncp4 vbn pg cp4 vdd pmos_lvt l=21n nfin=3
+Rcp4 vdd cp4 {16.7k*kr}
+Ncp5 vbn pg cp5 vdd pmos_lvt l=21n nfin=3
+Rcp5 vdd cp5 {16.7k*kr}
+Ncp6 vbn pg cp6 vdd pmos_lvt l=21n nfin=3
+Rcp6 vdd cp6 {16.7k*kr}
+Ncp7 vbn pg cp7 vdd pmos_lvt l=21n nfin=3
+Rcp7 vdd cp7 {16.7k*kr}
 
 * steer the control current: vctrl against vmid, split tails, Rs between the sources
-* Only the vmid half's drain is on vbn, so no mirror carries the slope: dI/dvctrl = 1 / (Rs + 2/gm).
-* The pair runs in weak inversion, where 1/gm = Ut/I: Ut/kr is within 5 % at every corner, so
-* kr x Kvco/f is flat and Icp R1 Kvco/f does not move with kr. No DC current flows in Rs at vmid, so the
-* sources keep 0.11 V for the tails at ss_cold
-Nc1x0 vdd vctrl c1s vss nmos_lvt l=21n nfin=200 ; 16 uA in 200 fins, weak inversion (gm/ID 29..49 /V over the corners)
-Nc1x1 vdd vctrl c1s vss nmos_lvt l=21n nfin=200 ; two instances a side: about 14 mV of pair offset
+* Only the vmid half's drain is on vbn, so no mirror carries the slope: dI/dvctrl = 1 / (kr (Rs + 2 Rg / (3 ln 32))).
+* No DC current flows in Rs at vmid, so the sources keep about 0.1 V for the tails at ss_cold
+Nc1x0 cl vctrl c1s vss nmos_lvt l=21n nfin=200 ; 24 uA in 400 fins, weak inversion as the reference
+Nc1x1 cl vctrl c1s vss nmos_lvt l=21n nfin=200 ; two instances a side: about 14 mV of pair offset
+* limit the vctrl half to its tail and 20 uA, so that the ring stops 20 uA over the floor at vctrl = vdd
+* (52 uA at tt) and cannot outrun the divider; at the cold corners the vmid tail, under 20 uA, runs out first
+Nlg0 cl pg lg0 vdd pmos_lvt l=21n nfin=3 ; the vctrl tail's copy
+Rlg0 vdd lg0 {16.7k*kr}
+Nlg1 cl pg lg1 vdd pmos_lvt l=21n nfin=3
+Rlg1 vdd lg1 {16.7k*kr}
+Nlg2 cl pg lg2 vdd pmos_lvt l=21n nfin=3
+Rlg2 vdd lg2 {16.7k*kr}
+Nlg3 cl pg lg3 vdd pmos_lvt l=21n nfin=3
+Rlg3 vdd lg3 {16.7k*kr}
+Nlg4 cl pg lg4 vdd pmos_lvt l=21n nfin=3
+Rlg4 vdd lg4 {16.7k*kr}
+Nlg5 cl pg lg5 vdd pmos_lvt l=21n nfin=3
+Rlg5 vdd lg5 {16.7k*kr}
+Nlg6 cl pg lg6 vdd pmos_lvt l=21n nfin=3
+Rlg6 vdd lg6 {16.7k*kr}
+Nlg7 cl pg lg7 vdd pmos_lvt l=21n nfin=3
+Rlg7 vdd lg7 {16.7k*kr}
+Nlr0 cl iref lr0 vdd pmos_lvt l=21n nfin=3 ; 20 uA from iref
+Rlr0 vdd lr0 {8.333k*kr}
+Nlr1 cl iref lr1 vdd pmos_lvt l=21n nfin=2
+Rlr1 vdd lr1 {12.5k*kr}
 Nc2x0 vbn vmid c2s vss nmos_lvt l=21n nfin=200
 Nc2x1 vbn vmid c2s vss nmos_lvt l=21n nfin=200
-Rs c1s c2s {9k*kr} ; slope about 70 uA/V at tt: Kvco/f near 2 /V at vmid in the bias current
-* take each tail from a diode of its own density
-Nrt0a td iref rt0m vdd pmos_lvt l=21n nfin=1 ; 16 uA into the tail diode in four 4 uA copies
-Nrt0b rt0m iref vdd vdd pmos_lvt l=21n nfin=1
-Nrt1a td iref rt1m vdd pmos_lvt l=21n nfin=1
-Nrt1b rt1m iref vdd vdd pmos_lvt l=21n nfin=1
-Nrt2a td iref rt2m vdd pmos_lvt l=21n nfin=1
-Nrt2b rt2m iref vdd vdd pmos_lvt l=21n nfin=1
-Nrt3a td iref rt3m vdd pmos_lvt l=21n nfin=1
-Nrt3b rt3m iref vdd vdd pmos_lvt l=21n nfin=1
-Ntd0 td td vss vss nmos_lvt l=21n nfin=1 ; tail diode: 2 uA a fin, single devices so that the tails stay saturated
-Ntd1 td td vss vss nmos_lvt l=21n nfin=1 ; with 0.11 V at ss_cold; that is weak inversion (gm/ID near 30 /V), where
-Ntd2 td td vss vss nmos_lvt l=21n nfin=1 ; a 20 mV offset moves a device's current by 60 %, and the ring current at
-Ntd3 td td vss vss nmos_lvt l=21n nfin=1 ; vmid is the floor less a tail: eight 1-fin instances, here and in each
-Ntd4 td td vss vss nmos_lvt l=21n nfin=1 ; tail, average it (bias alone at tt, 8 seeds: 29.6..40.7 uA at vmid,
-Ntd5 td td vss vss nmos_lvt l=21n nfin=1 ; 14.7..44.5 uA with two 4-fin instances)
-Ntd6 td td vss vss nmos_lvt l=21n nfin=1
-Ntd7 td td vss vss nmos_lvt l=21n nfin=1
-Nt1x0 c1s td vss vss nmos_lvt l=21n nfin=1 ; 2 uA each, 16 uA a side; at vctrl = vdd the pair clamps the ring
-Nt1x1 c1s td vss vss nmos_lvt l=21n nfin=1 ; current at the floor, 52 uA
-Nt1x2 c1s td vss vss nmos_lvt l=21n nfin=1
-Nt1x3 c1s td vss vss nmos_lvt l=21n nfin=1
-Nt1x4 c1s td vss vss nmos_lvt l=21n nfin=1
-Nt1x5 c1s td vss vss nmos_lvt l=21n nfin=1
-Nt1x6 c1s td vss vss nmos_lvt l=21n nfin=1
-Nt1x7 c1s td vss vss nmos_lvt l=21n nfin=1
-Nt2x0 c2s td vss vss nmos_lvt l=21n nfin=1
-Nt2x1 c2s td vss vss nmos_lvt l=21n nfin=1
-Nt2x2 c2s td vss vss nmos_lvt l=21n nfin=1
-Nt2x3 c2s td vss vss nmos_lvt l=21n nfin=1
-Nt2x4 c2s td vss vss nmos_lvt l=21n nfin=1
-Nt2x5 c2s td vss vss nmos_lvt l=21n nfin=1
-Nt2x6 c2s td vss vss nmos_lvt l=21n nfin=1
-Nt2x7 c2s td vss vss nmos_lvt l=21n nfin=1
+Rs c1s c2s {9.6k*kr} ; with 2/gm (2.8k kr): 76 uA/V at tt; kr x slope within 7 % over the corners
+Nt1x0 c1s ng t1x0 vss nmos_lvt l=21n nfin=3 ; 3 uA each, 24 uA a side at tt; single devices, 40 mV on the resistor, so that the tails
+Rt1x0 t1x0 vss {13.3k*kr}
+Nt1x1 c1s ng t1x1 vss nmos_lvt l=21n nfin=3 ; stay saturated with 0.1 V at ss_cold. The tails follow the reference over the corners
+Rt1x1 t1x1 vss {13.3k*kr}
+Nt1x2 c1s ng t1x2 vss nmos_lvt l=21n nfin=3 ; (16 to 39 uA), and with them the ring's reach below vmid; the limiter caps it above
+Rt1x2 t1x2 vss {13.3k*kr}
+Nt1x3 c1s ng t1x3 vss nmos_lvt l=21n nfin=3
+Rt1x3 t1x3 vss {13.3k*kr}
+Nt1x4 c1s ng t1x4 vss nmos_lvt l=21n nfin=3
+Rt1x4 t1x4 vss {13.3k*kr}
+Nt1x5 c1s ng t1x5 vss nmos_lvt l=21n nfin=3
+Rt1x5 t1x5 vss {13.3k*kr}
+Nt1x6 c1s ng t1x6 vss nmos_lvt l=21n nfin=3
+Rt1x6 t1x6 vss {13.3k*kr}
+Nt1x7 c1s ng t1x7 vss nmos_lvt l=21n nfin=3
+Rt1x7 t1x7 vss {13.3k*kr}
+Nt2x0 c2s ng t2x0 vss nmos_lvt l=21n nfin=3
+Rt2x0 t2x0 vss {13.3k*kr}
+Nt2x1 c2s ng t2x1 vss nmos_lvt l=21n nfin=3
+Rt2x1 t2x1 vss {13.3k*kr}
+Nt2x2 c2s ng t2x2 vss nmos_lvt l=21n nfin=3
+Rt2x2 t2x2 vss {13.3k*kr}
+Nt2x3 c2s ng t2x3 vss nmos_lvt l=21n nfin=3
+Rt2x3 t2x3 vss {13.3k*kr}
+Nt2x4 c2s ng t2x4 vss nmos_lvt l=21n nfin=3
+Rt2x4 t2x4 vss {13.3k*kr}
+Nt2x5 c2s ng t2x5 vss nmos_lvt l=21n nfin=3
+Rt2x5 t2x5 vss {13.3k*kr}
+Nt2x6 c2s ng t2x6 vss nmos_lvt l=21n nfin=3
+Rt2x6 t2x6 vss {13.3k*kr}
+Nt2x7 c2s ng t2x7 vss nmos_lvt l=21n nfin=3
+Rt2x7 t2x7 vss {13.3k*kr}
 
 * take the ring current in the vbn diode
 * Each diode and copy below in four instances, as the ring's legs: their offsets
@@ -183,13 +281,71 @@ Cw_fl0m fl0m vss {cw}
 Cw_fl1m fl1m vss {cw}
 Cw_fl2m fl2m vss {cw}
 Cw_fl3m fl3m vss {cw}
-Cw_rt0m rt0m vss {cw}
-Cw_rt1m rt1m vss {cw}
-Cw_rt2m rt2m vss {cw}
-Cw_rt3m rt3m vss {cw}
 Cw_c1s c1s vss {cw}
+Cw_cl cl vss {cw}
+Cw_lg0 lg0 vss {cw}
+Cw_lg1 lg1 vss {cw}
+Cw_lg2 lg2 vss {cw}
+Cw_lg3 lg3 vss {cw}
+Cw_lg4 lg4 vss {cw}
+Cw_lg5 lg5 vss {cw}
+Cw_lg6 lg6 vss {cw}
+Cw_lg7 lg7 vss {cw}
+Cw_lr0 lr0 vss {cw}
+Cw_lr1 lr1 vss {cw}
+Cw_ng ng vss {cw}
+Cw_pg pg vss {cw}
+Cw_gs gs vss {cw}
+Cw_su su vss {cw}
+Cw_ga0 ga0 vss {cw}
+Cw_ga1 ga1 vss {cw}
+Cw_ga2 ga2 vss {cw}
+Cw_ga3 ga3 vss {cw}
+Cw_ga4 ga4 vss {cw}
+Cw_ga5 ga5 vss {cw}
+Cw_ga6 ga6 vss {cw}
+Cw_ga7 ga7 vss {cw}
+Cw_gb0 gb0 vss {cw}
+Cw_gb1 gb1 vss {cw}
+Cw_gb2 gb2 vss {cw}
+Cw_gb3 gb3 vss {cw}
+Cw_pd0 pd0 vss {cw}
+Cw_pd1 pd1 vss {cw}
+Cw_pd2 pd2 vss {cw}
+Cw_pd3 pd3 vss {cw}
+Cw_pf0 pf0 vss {cw}
+Cw_pf1 pf1 vss {cw}
+Cw_pf2 pf2 vss {cw}
+Cw_pf3 pf3 vss {cw}
+Cw_pf4 pf4 vss {cw}
+Cw_pf5 pf5 vss {cw}
+Cw_pf6 pf6 vss {cw}
+Cw_pf7 pf7 vss {cw}
+Cw_cp0 cp0 vss {cw}
+Cw_cp1 cp1 vss {cw}
+Cw_cp2 cp2 vss {cw}
+Cw_cp3 cp3 vss {cw}
+Cw_cp4 cp4 vss {cw}
+Cw_cp5 cp5 vss {cw}
+Cw_cp6 cp6 vss {cw}
+Cw_cp7 cp7 vss {cw}
+Cw_t1x0 t1x0 vss {cw}
+Cw_t1x1 t1x1 vss {cw}
+Cw_t1x2 t1x2 vss {cw}
+Cw_t1x3 t1x3 vss {cw}
+Cw_t1x4 t1x4 vss {cw}
+Cw_t1x5 t1x5 vss {cw}
+Cw_t1x6 t1x6 vss {cw}
+Cw_t1x7 t1x7 vss {cw}
+Cw_t2x0 t2x0 vss {cw}
+Cw_t2x1 t2x1 vss {cw}
+Cw_t2x2 t2x2 vss {cw}
+Cw_t2x3 t2x3 vss {cw}
+Cw_t2x4 t2x4 vss {cw}
+Cw_t2x5 t2x5 vss {cw}
+Cw_t2x6 t2x6 vss {cw}
+Cw_t2x7 t2x7 vss {cw}
 Cw_c2s c2s vss {cw}
-Cw_td td vss {cw}
 Cw_d0m d0m vss {cw}
 Cw_d1m d1m vss {cw}
 Cw_d2m d2m vss {cw}

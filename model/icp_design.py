@@ -1,7 +1,9 @@
 """The icp table from bench model's runs at every corner."""
 import argparse
 import csv
+import re
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -10,11 +12,33 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import fit, pll  # noqa: E402
 
 BW_MIN, BW_MAX = 8e6, 20e6
-# the worst named seed against nominal devices at each corner, as fc ratios (low, high) at the same N: bench model
-# on commit ed057e0
-SEED = {"tt": (0.66, 1.12), "ss_cold": (0.68, 1.16), "ss_hot": (0.70, 1.13), "ff_cold": (0.55, 1.07), "ff_hot": (0.63, 1.08)}
-SPREAD = {"tt": (1.0, 1.0), "ss_cold": (0.8, 1.2), "ss_hot": (1.2, 1.2), "ff_cold": (0.8, 0.8), "ff_hot": (1.2, 0.8)}
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "pll.limits.toml"
 TITLE = "// icp code of each band, b = 0 first"
+
+
+def read_spread(path=LIMITS):
+    """{corner: (kr, kc)} of the limits file's corners."""
+    corners = tomllib.loads(Path(path).read_text()).get("corner", [])
+    if not corners:
+        raise ValueError(f"{path}: no corners")
+    return {c["name"]: (c.get("params", {}).get("kr", 1.0), c.get("params", {}).get("kc", 1.0)) for c in corners}
+
+
+def read_seed_ratios(folder):
+    """(low, high): the worst seed's fc over nominal devices' at the same N, from the figures a bench model run
+    printed at the end of its command.log (bw_min_mhz over bw_nominal_min_mhz, bw_max_mhz over bw_nominal_max_mhz)."""
+    path = Path(folder) / "command.log"
+    if not path.exists():
+        raise ValueError(f"{path}: no log; run bench model at that corner first")
+    figures = dict(re.findall(r"(?m)^(bw_\w+_mhz) = ([-+.\deE]+|nan)$", path.read_text()))
+    names = ["bw_min_mhz", "bw_nominal_min_mhz", "bw_max_mhz", "bw_nominal_max_mhz"]
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise ValueError(f"{path}: no {', '.join(missing)} line")
+    low, nominal_low, high, nominal_high = (float(figures[name]) for name in names)
+    if not all(value > 0 for value in (low, nominal_low, high, nominal_high)):
+        raise ValueError(f"{path}: a bandwidth figure is not a positive number")
+    return low / nominal_low, high / nominal_high
 
 
 def read_rows(folder):
@@ -32,9 +56,10 @@ def read_rows(folder):
     return found
 
 
-def fc_of(corner, N, vctrl, kvco, icp_amps, code):
-    """Crossover of one ratio at one corner with one code: the band as a line of slope Kvco through N fref."""
-    kr, kc = SPREAD[corner]
+def fc_of(spread, N, vctrl, kvco, icp_amps, code):
+    """Crossover of one ratio at one corner (its kr, kc) with one code: the band as a line of slope Kvco through
+    N fref."""
+    kr, kc = spread
     values = fit.filter_values(kr, kc)
     line = np.array([[v, N * fit.FREF + kvco * (v - vctrl)] for v in (vctrl - 0.1, vctrl + 0.1)])
     params = pll.Params(fref=fit.FREF, N=N, R1=values["R1"], C1=values["C1"], C2=values["C2"], icp_amps=icp_amps,
@@ -42,14 +67,15 @@ def fc_of(corner, N, vctrl, kvco, icp_amps, code):
     return pll.crossover(params, 0, code)
 
 
-def margin(corner, fc):
+def margin(seed, fc):
     # the nearer edge of the window with the corner's worst seed applied: min(low fc / 8 MHz, 20 MHz / (high fc))
-    low, high = SEED[corner]
+    low, high = seed
     return min(low * fc / BW_MIN, BW_MAX / (high * fc))
 
 
-def design(runs):
-    """Each band's code: the one whose worst ratio over every corner and N that uses the band is largest."""
+def design(runs, spread, seeds, codes=range(8)):
+    """Each band's code, of the codes allowed: the one whose worst ratio over every corner and N that uses the band
+    is largest."""
     table, report = [], []
     for band in range(16):
         cases = [(corner, N, row) for corner, rows in runs.items() for N, row in rows.items() if row[0] == band]
@@ -58,9 +84,9 @@ def design(runs):
             report.append(f"band {band:2d}: no corner uses it; mid code 100")
             continue
         scores = {}
-        for code in range(8):
-            fcs = [(corner, fc_of(corner, N, row[1], row[2], row[3], code)) for corner, N, row in cases]
-            scores[code] = (min(margin(corner, fc) for corner, fc in fcs), min(fc for _, fc in fcs),
+        for code in codes:
+            fcs = [(corner, fc_of(spread[corner], N, row[1], row[2], row[3], code)) for corner, N, row in cases]
+            scores[code] = (min(margin(seeds[corner], fc) for corner, fc in fcs), min(fc for _, fc in fcs),
                             max(fc for _, fc in fcs))
         best = max(scores, key=lambda code: scores[code][0])
         table.append(best)
@@ -73,14 +99,23 @@ def design(runs):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("runs", nargs="+", help="CORNER=FOLDER of a bench model run")
+    parser.add_argument("--codes", default="0,1,2,3,4,5,6,7", help="the codes allowed, with commas between them")
     parser.add_argument("--write", action="store_true", help="write rtl/icp_table.mem")
     args = parser.parse_args()
-    runs = {}
+    spread = read_spread()
+    runs, seeds = {}, {}
     for item in args.runs:
         corner, folder = item.split("=", 1)
+        if corner not in spread:
+            parser.error(f"no corner {corner} in {LIMITS}")
         runs[corner] = read_rows(folder)
-        print(f"read {corner}: {len(runs[corner])} ratios", file=sys.stderr)
-    table, report = design(runs)
+        seeds[corner] = read_seed_ratios(folder)
+        print(f"read {corner}: {len(runs[corner])} ratios, worst seed {seeds[corner][0]:.2f} and "
+              f"{seeds[corner][1]:.2f} of nominal", file=sys.stderr)
+    codes = sorted({int(code) for code in args.codes.split(",")})
+    if not codes or any(not 0 <= code <= 7 for code in codes):
+        parser.error(f"codes must be 0..7, found {args.codes}")
+    table, report = design(runs, spread, seeds, codes)
     print("\n".join(report))
     if args.write:
         pll.ICP_TABLE.write_text(TITLE + "\n" + "".join(f"{code:03b}\n" for code in table))

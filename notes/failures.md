@@ -433,3 +433,32 @@ Ring run: stalls at 4 and 5 ps, passes at 3.4, 3.6 and 4.5 ps. Tune: stalls at 3
 ngspice names the deck's first node (iref, fb) or no cause, at every step down to 5e-24 s. No effect: gmin,
 rshunt 1e8, abstol, vntol, reltol, gear, xmu, itl4, a capacitor on the bench's iref source. Suspected, not shown:
 Newton in the ring's starve stacks near Vds = 0 at -40 C.
+
+## bias: the slope did not follow the resistor spread (review F15)
+Seen (bench model on the landed bias at the lock's new corners): bw_min 7.58 MHz at ss_hot, bw_max 21.92 MHz at
+ff_cold. Cause: dI/dvctrl = 1/(Rs + 2/gm) with 2/gm from fixed 16 uA tails in weak inversion (2.6 kOhm cold, 4.3
+hot), which kr does not scale: R1 x slope of the bias alone (DC) went from 0.489 at ss_hot to 0.678 at ff_cold.
+Fix: the tails from a constant-gm reference on a kr resistor (2/gm = 2 Rg / (3 ln 32)), a copy of a tail into vbn so
+that the ring current at vmid stays the floor, and a limiter on the vctrl half for the clamp; R1 x slope 0.565 to
+0.643 over the five corners (DC, bias alone, build/study on this branch).
+
+## bias: a slope resistor made to dominate 2/gm (F15, rejected)
+Tried: 48 uA tails with Rs 11.2 kOhm kr, the floor raised to 84 uA and a pmos limiter on the vctrl half. R1 x
+slope still went from 0.496 (ss_hot) to 0.621 (ff_cold), since 2/gm at 48 uA is 1.4 to 2.0 kOhm and the tails'
+output conductance adds 1 to 2 kOhm hot. Worse, the ring current at vmid became 84 uA less a 48 uA tail: 29.7 to
+49.9 uA over the eight seeds at ss_hot (30.5 to 38.0 on the landed bias), and bench model at ss_hot gave 5.89 MHz at
+seed 404 (Kvco 32 % under nominal).
+
+## bias: the constant-gm reference's offsets reached the ring
+Seen (first cut, DC, bias alone, eight seeds): ring current at vmid with a standard deviation of 4.9 uA at ss_hot
+and 7.4 uA at ff_cold (2.3 and 4.8 on the landed bias), and at ff_cold the slope of seed 808 at 0.64 of nominal.
+Cause: four weak-inversion mirrors now feed the ring (Nga to the tails, Npf to Nga, the tail copy, the floor), and
+at -40 C a 20 mV offset moves a device's current by a factor near e. Fix: a source resistor under every device of
+those mirrors and of iref's diode and copies (40 mV on the nmos, 50 to 100 mV on the pmos), single devices in
+place of the pmos stacks: 2.3 and 3.4 uA.
+
+## bias: the slope ran out at the cold corners
+Seen (bench model, ff_cold, second cut): with 16 uA tails at tt the constant-gm tails fall to 10 uA at the cold
+corners, so the pair steered only 10 uA either way, and seeds 303 and 606 settled on the knee with Kvco at 0.62 of
+nominal. Fix: 24 uA tails at tt (16 uA cold, 39 uA hot) with Rs 9.6 kOhm kr, and the limiter (the vctrl tail's copy
+and 20 uA from iref) for the clamp at the hot corners: the seeds' Kvco at ff_cold 0.86 to 1.21 of nominal.
