@@ -52,17 +52,21 @@ Nr2b r2m nb vss vss nmos_lvt l=21n nfin=3
 Npbda pb pb pbdm vdd pmos_lvt l=21n nfin=1 ; pb cell: 7.5 uA in 1 fin at |VGS| 0.49 V (pmos stack2, gm/ID 5.7 /V); the pump's
 Npbdb pbdm pb vdd vdd pmos_lvt l=21n nfin=1 ; up-side tail and vhi's load copy it
 
-* set the floor: 36 uA from iref into the vbn diode, in four averaged instances
+* filter iref's line for the floor
+Rfi iref irf {1meg*kr} ; with Cfi 40 kHz: the floor's current is DC; 1 meg, since gate leakage drops 0.3 mV
+Cfi irf vdd {4p*kc}
+
+* set the floor: 144 uA from iref into the vbn diode, in four averaged instances
 * At vctrl = vmid the tail copy and the pair's vmid tail below cancel, so the ring takes the floor, as the
 * bands were sized
-Nfl0 vbn iref fl0m vdd pmos_lvt l=21n nfin=3 ; 12 uA
-Rfl0 vdd fl0m {8.33k*kr}
-Nfl1 vbn iref fl1m vdd pmos_lvt l=21n nfin=2 ; 8 uA
-Rfl1 vdd fl1m {12.5k*kr}
-Nfl2 vbn iref fl2m vdd pmos_lvt l=21n nfin=2
-Rfl2 vdd fl2m {12.5k*kr}
-Nfl3 vbn iref fl3m vdd pmos_lvt l=21n nfin=2
-Rfl3 vdd fl3m {12.5k*kr}
+Nfl0 vbn irf fl0m vdd pmos_lvt l=21n nfin=9 ; 36 uA each: 144 uA, the ring's floor at 10.5 x
+Rfl0 vdd fl0m {2.78k*kr}
+Nfl1 vbn irf fl1m vdd pmos_lvt l=21n nfin=9
+Rfl1 vdd fl1m {2.78k*kr}
+Nfl2 vbn irf fl2m vdd pmos_lvt l=21n nfin=9
+Rfl2 vdd fl2m {2.78k*kr}
+Nfl3 vbn irf fl3m vdd pmos_lvt l=21n nfin=9
+Rfl3 vdd fl3m {2.78k*kr}
 
 * set the tails' reference: constant gm on a kr resistor
 * Nga and Ngb run in weak inversion at densities 32:1, so Rg carries n Ut ln 32 and the tails' gm is
@@ -122,117 +126,124 @@ Nsa su pg vdd vdd pmos_lvt l=21n nfin=1
 Rsu su vss {1meg*kr} ; su at vdd from 1 uA
 Nsb ng su vdd vdd pmos_lvt l=21n nfin=1
 
+* filter the reference's lines for the tails and their copy
+Rfp pg pgf {1meg*kr} ; 40 kHz corners, as Rfi
+Cfp pgf vdd {4p*kc}
+Rfn ng ngf {1meg*kr}
+Cfn ngf vss {4p*kc}
+
 * copy a tail into vbn, against the vmid tail
-Ncp0 vbn pg cp0 vdd pmos_lvt l=21n nfin=3 ; 3 uA each, 24 uA in all at tt
-Rcp0 vdd cp0 {16.7k*kr}
-Ncp1 vbn pg cp1 vdd pmos_lvt l=21n nfin=3
-Rcp1 vdd cp1 {16.7k*kr}
-Ncp2 vbn pg cp2 vdd pmos_lvt l=21n nfin=3
-Rcp2 vdd cp2 {16.7k*kr}
-Ncp3 vbn pg cp3 vdd pmos_lvt l=21n nfin=3
-Rcp3 vdd cp3 {16.7k*kr}
-Ncp4 vbn pg cp4 vdd pmos_lvt l=21n nfin=3
-Rcp4 vdd cp4 {16.7k*kr}
-Ncp5 vbn pg cp5 vdd pmos_lvt l=21n nfin=3
-Rcp5 vdd cp5 {16.7k*kr}
-Ncp6 vbn pg cp6 vdd pmos_lvt l=21n nfin=3
-Rcp6 vdd cp6 {16.7k*kr}
-Ncp7 vbn pg cp7 vdd pmos_lvt l=21n nfin=3
-Rcp7 vdd cp7 {16.7k*kr}
+Ncp0 vbn pgf cp0 vdd pmos_lvt l=21n nfin=12 ; 12 uA each, 96 uA in all at tt
+Rcp0 vdd cp0 {4.17k*kr}
+Ncp1 vbn pgf cp1 vdd pmos_lvt l=21n nfin=12
+Rcp1 vdd cp1 {4.17k*kr}
+Ncp2 vbn pgf cp2 vdd pmos_lvt l=21n nfin=12
+Rcp2 vdd cp2 {4.17k*kr}
+Ncp3 vbn pgf cp3 vdd pmos_lvt l=21n nfin=12
+Rcp3 vdd cp3 {4.17k*kr}
+Ncp4 vbn pgf cp4 vdd pmos_lvt l=21n nfin=12
+Rcp4 vdd cp4 {4.17k*kr}
+Ncp5 vbn pgf cp5 vdd pmos_lvt l=21n nfin=12
+Rcp5 vdd cp5 {4.17k*kr}
+Ncp6 vbn pgf cp6 vdd pmos_lvt l=21n nfin=12
+Rcp6 vdd cp6 {4.17k*kr}
+Ncp7 vbn pgf cp7 vdd pmos_lvt l=21n nfin=12
+Rcp7 vdd cp7 {4.17k*kr}
 
 * steer the control current: vctrl against vmid, split tails, Rs between the sources
-* Only the vmid half's drain is on vbn, so no mirror carries the slope: dI/dvctrl = 1 / (kr (Rs + 2 Rg / (3 ln 32))).
+* Only the vmid half's drain is on vbn, so no mirror carries the slope: dI/dvctrl = 1 / (kr (Rs + 2 Rg / (12 ln 32))).
 * No DC current flows in Rs at vmid, so the sources keep about 0.1 V for the tails at ss_cold
-Nc1x0 cl vctrl c1s vss nmos_lvt l=21n nfin=200 ; 24 uA in 400 fins, weak inversion as the reference
-Nc1x1 cl vctrl c1s vss nmos_lvt l=21n nfin=200 ; two instances a side: about 14 mV of pair offset
-* limit the vctrl half to its tail and 20 uA, so that the ring stops 20 uA over the floor at vctrl = vdd
-* (52 uA at tt) and cannot outrun the divider; at the cold corners the vmid tail, under 20 uA, runs out first
-Nlg0 cl pg lg0 vdd pmos_lvt l=21n nfin=3 ; the vctrl tail's copy
-Rlg0 vdd lg0 {16.7k*kr}
-Nlg1 cl pg lg1 vdd pmos_lvt l=21n nfin=3
-Rlg1 vdd lg1 {16.7k*kr}
-Nlg2 cl pg lg2 vdd pmos_lvt l=21n nfin=3
-Rlg2 vdd lg2 {16.7k*kr}
-Nlg3 cl pg lg3 vdd pmos_lvt l=21n nfin=3
-Rlg3 vdd lg3 {16.7k*kr}
-Nlg4 cl pg lg4 vdd pmos_lvt l=21n nfin=3
-Rlg4 vdd lg4 {16.7k*kr}
-Nlg5 cl pg lg5 vdd pmos_lvt l=21n nfin=3
-Rlg5 vdd lg5 {16.7k*kr}
-Nlg6 cl pg lg6 vdd pmos_lvt l=21n nfin=3
-Rlg6 vdd lg6 {16.7k*kr}
-Nlg7 cl pg lg7 vdd pmos_lvt l=21n nfin=3
-Rlg7 vdd lg7 {16.7k*kr}
-Nlr0 cl iref lr0 vdd pmos_lvt l=21n nfin=3 ; 20 uA from iref
-Rlr0 vdd lr0 {8.333k*kr}
-Nlr1 cl iref lr1 vdd pmos_lvt l=21n nfin=2
-Rlr1 vdd lr1 {12.5k*kr}
-Nc2x0 vbn vmid c2s vss nmos_lvt l=21n nfin=200
-Nc2x1 vbn vmid c2s vss nmos_lvt l=21n nfin=200
-Rs c1s c2s {9.6k*kr} ; with 2/gm (2.8k kr): 76 uA/V at tt; kr x slope within 7 % over the corners
-Nt1x0 c1s ng t1x0 vss nmos_lvt l=21n nfin=3 ; 3 uA each, 24 uA a side at tt; single devices, 40 mV on the resistor, so that the tails
-Rt1x0 t1x0 vss {13.3k*kr}
-Nt1x1 c1s ng t1x1 vss nmos_lvt l=21n nfin=3 ; stay saturated with 0.1 V at ss_cold. The tails follow the reference over the corners
-Rt1x1 t1x1 vss {13.3k*kr}
-Nt1x2 c1s ng t1x2 vss nmos_lvt l=21n nfin=3 ; (16 to 39 uA), and with them the ring's reach below vmid; the limiter caps it above
-Rt1x2 t1x2 vss {13.3k*kr}
-Nt1x3 c1s ng t1x3 vss nmos_lvt l=21n nfin=3
-Rt1x3 t1x3 vss {13.3k*kr}
-Nt1x4 c1s ng t1x4 vss nmos_lvt l=21n nfin=3
-Rt1x4 t1x4 vss {13.3k*kr}
-Nt1x5 c1s ng t1x5 vss nmos_lvt l=21n nfin=3
-Rt1x5 t1x5 vss {13.3k*kr}
-Nt1x6 c1s ng t1x6 vss nmos_lvt l=21n nfin=3
-Rt1x6 t1x6 vss {13.3k*kr}
-Nt1x7 c1s ng t1x7 vss nmos_lvt l=21n nfin=3
-Rt1x7 t1x7 vss {13.3k*kr}
-Nt2x0 c2s ng t2x0 vss nmos_lvt l=21n nfin=3
-Rt2x0 t2x0 vss {13.3k*kr}
-Nt2x1 c2s ng t2x1 vss nmos_lvt l=21n nfin=3
-Rt2x1 t2x1 vss {13.3k*kr}
-Nt2x2 c2s ng t2x2 vss nmos_lvt l=21n nfin=3
-Rt2x2 t2x2 vss {13.3k*kr}
-Nt2x3 c2s ng t2x3 vss nmos_lvt l=21n nfin=3
-Rt2x3 t2x3 vss {13.3k*kr}
-Nt2x4 c2s ng t2x4 vss nmos_lvt l=21n nfin=3
-Rt2x4 t2x4 vss {13.3k*kr}
-Nt2x5 c2s ng t2x5 vss nmos_lvt l=21n nfin=3
-Rt2x5 t2x5 vss {13.3k*kr}
-Nt2x6 c2s ng t2x6 vss nmos_lvt l=21n nfin=3
-Rt2x6 t2x6 vss {13.3k*kr}
-Nt2x7 c2s ng t2x7 vss nmos_lvt l=21n nfin=3
-Rt2x7 t2x7 vss {13.3k*kr}
+Nc1x0 cl vctrl c1s vss nmos_lvt l=21n nfin=800 ; 96 uA in 1600 fins, weak inversion as the reference
+Nc1x1 cl vctrl c1s vss nmos_lvt l=21n nfin=800 ; two instances a side: about 14 mV of pair offset
+* limit the vctrl half to its tail and 80 uA, so that the vbn diode stops at most 80 uA over the floor at vctrl = vdd
+* (212 uA at tt) and cannot outrun the divider; at the cold corners the vmid tail,
+* under 80 uA, runs out first
+Nlg0 cl pgf lg0 vdd pmos_lvt l=21n nfin=12 ; the vctrl tail's copy
+Rlg0 vdd lg0 {4.17k*kr}
+Nlg1 cl pgf lg1 vdd pmos_lvt l=21n nfin=12
+Rlg1 vdd lg1 {4.17k*kr}
+Nlg2 cl pgf lg2 vdd pmos_lvt l=21n nfin=12
+Rlg2 vdd lg2 {4.17k*kr}
+Nlg3 cl pgf lg3 vdd pmos_lvt l=21n nfin=12
+Rlg3 vdd lg3 {4.17k*kr}
+Nlg4 cl pgf lg4 vdd pmos_lvt l=21n nfin=12
+Rlg4 vdd lg4 {4.17k*kr}
+Nlg5 cl pgf lg5 vdd pmos_lvt l=21n nfin=12
+Rlg5 vdd lg5 {4.17k*kr}
+Nlg6 cl pgf lg6 vdd pmos_lvt l=21n nfin=12
+Rlg6 vdd lg6 {4.17k*kr}
+Nlg7 cl pgf lg7 vdd pmos_lvt l=21n nfin=12
+Rlg7 vdd lg7 {4.17k*kr}
+Nlr0 cl irf lr0 vdd pmos_lvt l=21n nfin=10 ; 80 uA from iref
+Rlr0 vdd lr0 {2.5k*kr}
+Nlr1 cl irf lr1 vdd pmos_lvt l=21n nfin=10
+Rlr1 vdd lr1 {2.5k*kr}
+Nc2x0 vbn vmid c2s vss nmos_lvt l=21n nfin=800
+Nc2x1 vbn vmid c2s vss nmos_lvt l=21n nfin=800
+Rs c1s c2s {2.4k*kr} ; with 2/gm (0.7k kr): about 300 uA/V at tt; kr x slope within 7 % over the corners
+Nt1x0 c1s ngf t1x0 vss nmos_lvt l=21n nfin=12 ; 12 uA each, 96 uA a side at tt; single devices, 40 mV on the resistor, so that the tails
+Rt1x0 t1x0 vss {3.33k*kr}
+Nt1x1 c1s ngf t1x1 vss nmos_lvt l=21n nfin=12 ; stay saturated with 0.1 V at ss_cold. The tails follow the reference over the corners
+Rt1x1 t1x1 vss {3.33k*kr}
+Nt1x2 c1s ngf t1x2 vss nmos_lvt l=21n nfin=12 ; (64 to 156 uA), and with them the ring's reach below vmid; the limiter caps it above
+Rt1x2 t1x2 vss {3.33k*kr}
+Nt1x3 c1s ngf t1x3 vss nmos_lvt l=21n nfin=12
+Rt1x3 t1x3 vss {3.33k*kr}
+Nt1x4 c1s ngf t1x4 vss nmos_lvt l=21n nfin=12
+Rt1x4 t1x4 vss {3.33k*kr}
+Nt1x5 c1s ngf t1x5 vss nmos_lvt l=21n nfin=12
+Rt1x5 t1x5 vss {3.33k*kr}
+Nt1x6 c1s ngf t1x6 vss nmos_lvt l=21n nfin=12
+Rt1x6 t1x6 vss {3.33k*kr}
+Nt1x7 c1s ngf t1x7 vss nmos_lvt l=21n nfin=12
+Rt1x7 t1x7 vss {3.33k*kr}
+Nt2x0 c2s ngf t2x0 vss nmos_lvt l=21n nfin=12
+Rt2x0 t2x0 vss {3.33k*kr}
+Nt2x1 c2s ngf t2x1 vss nmos_lvt l=21n nfin=12
+Rt2x1 t2x1 vss {3.33k*kr}
+Nt2x2 c2s ngf t2x2 vss nmos_lvt l=21n nfin=12
+Rt2x2 t2x2 vss {3.33k*kr}
+Nt2x3 c2s ngf t2x3 vss nmos_lvt l=21n nfin=12
+Rt2x3 t2x3 vss {3.33k*kr}
+Nt2x4 c2s ngf t2x4 vss nmos_lvt l=21n nfin=12
+Rt2x4 t2x4 vss {3.33k*kr}
+Nt2x5 c2s ngf t2x5 vss nmos_lvt l=21n nfin=12
+Rt2x5 t2x5 vss {3.33k*kr}
+Nt2x6 c2s ngf t2x6 vss nmos_lvt l=21n nfin=12
+Rt2x6 t2x6 vss {3.33k*kr}
+Nt2x7 c2s ngf t2x7 vss nmos_lvt l=21n nfin=12
+Rt2x7 t2x7 vss {3.33k*kr}
 
 * take the ring current in the vbn diode
 * Each diode and copy below in four instances, as the ring's legs: their offsets
 * average, so the seeds move the n legs against the p legs (the duty) and the ring's rate less
 * Each pair on its own middle node: with one node shared, the flags' sweep from vctrl = 0 met a singular matrix (ss_cold)
-Nd0a vbn vbn d0m vss nmos_lvt l=21n nfin=3 ; four 3-fin stacked pairs, 3 uA a fin: the ring's 4 x 126-fin legs
-Nd0b d0m vbn vss vss nmos_lvt l=21n nfin=3 ; carry 42 x
-Nd1a vbn vbn d1m vss nmos_lvt l=21n nfin=3
-Nd1b d1m vbn vss vss nmos_lvt l=21n nfin=3
-Nd2a vbn vbn d2m vss nmos_lvt l=21n nfin=3
-Nd2b d2m vbn vss vss nmos_lvt l=21n nfin=3
-Nd3a vbn vbn d3m vss nmos_lvt l=21n nfin=3
-Nd3b d3m vbn vss vss nmos_lvt l=21n nfin=3
+Nd0a vbn vbn d0m vss nmos_lvt l=21n nfin=12 ; four 12-fin stacked pairs, 3 uA a fin: the ring's 4 x 126-fin legs
+Nd0b d0m vbn vss vss nmos_lvt l=21n nfin=12 ; carry 10.5 x: a low ratio keeps the bias's noise, as 1/sqrt(I), low
+Nd1a vbn vbn d1m vss nmos_lvt l=21n nfin=12
+Nd1b d1m vbn vss vss nmos_lvt l=21n nfin=12
+Nd2a vbn vbn d2m vss nmos_lvt l=21n nfin=12
+Nd2b d2m vbn vss vss nmos_lvt l=21n nfin=12
+Nd3a vbn vbn d3m vss nmos_lvt l=21n nfin=12
+Nd3b d3m vbn vss vss nmos_lvt l=21n nfin=12
 
 * copy it to the vbp diode
-Ne0a vbp vbn e0m vss nmos_lvt l=21n nfin=3 ; copies of the vbn diode's pairs
-Ne0b e0m vbn vss vss nmos_lvt l=21n nfin=3
-Ne1a vbp vbn e1m vss nmos_lvt l=21n nfin=3
-Ne1b e1m vbn vss vss nmos_lvt l=21n nfin=3
-Ne2a vbp vbn e2m vss nmos_lvt l=21n nfin=3
-Ne2b e2m vbn vss vss nmos_lvt l=21n nfin=3
-Ne3a vbp vbn e3m vss nmos_lvt l=21n nfin=3
-Ne3b e3m vbn vss vss nmos_lvt l=21n nfin=3
-Np0a vbp vbp p0m vdd pmos_lvt l=21n nfin=4 ; vbp diode: four 4-fin stacked pairs, 1/42 of the ring's
-Np0b p0m vbp vdd vdd pmos_lvt l=21n nfin=4 ; 4 x 168-fin pmos legs
-Np1a vbp vbp p1m vdd pmos_lvt l=21n nfin=4
-Np1b p1m vbp vdd vdd pmos_lvt l=21n nfin=4
-Np2a vbp vbp p2m vdd pmos_lvt l=21n nfin=4
-Np2b p2m vbp vdd vdd pmos_lvt l=21n nfin=4
-Np3a vbp vbp p3m vdd pmos_lvt l=21n nfin=4
-Np3b p3m vbp vdd vdd pmos_lvt l=21n nfin=4
+Ne0a vbp vbn e0m vss nmos_lvt l=21n nfin=12 ; copies of the vbn diode's pairs
+Ne0b e0m vbn vss vss nmos_lvt l=21n nfin=12
+Ne1a vbp vbn e1m vss nmos_lvt l=21n nfin=12
+Ne1b e1m vbn vss vss nmos_lvt l=21n nfin=12
+Ne2a vbp vbn e2m vss nmos_lvt l=21n nfin=12
+Ne2b e2m vbn vss vss nmos_lvt l=21n nfin=12
+Ne3a vbp vbn e3m vss nmos_lvt l=21n nfin=12
+Ne3b e3m vbn vss vss nmos_lvt l=21n nfin=12
+Np0a vbp vbp p0m vdd pmos_lvt l=21n nfin=16 ; vbp diode: four 16-fin stacked pairs, 1/10.5 of the ring's
+Np0b p0m vbp vdd vdd pmos_lvt l=21n nfin=16 ; 4 x 168-fin pmos legs
+Np1a vbp vbp p1m vdd pmos_lvt l=21n nfin=16
+Np1b p1m vbp vdd vdd pmos_lvt l=21n nfin=16
+Np2a vbp vbp p2m vdd pmos_lvt l=21n nfin=16
+Np2b p2m vbp vdd vdd pmos_lvt l=21n nfin=16
+Np3a vbp vbp p3m vdd pmos_lvt l=21n nfin=16
+Np3b p3m vbp vdd vdd pmos_lvt l=21n nfin=16
 
 * give vmid = vdd/2
 Rm1 vdd vmid {10k*kr} ; 35 uA
@@ -365,4 +376,9 @@ Cw_ld ld vss {cw}
 Cw_ldm ldm vss {cw}
 Cw_ll ll vss {cw}
 Cw_lb lb vss {cw}
+Cw_irf irf vss {cw}
+Cw_pgf pgf vss {cw}
+Cw_ngf ngf vss {cw}
+* start the filtered lines near their levels (the first Newton step met a singular matrix without)
+.nodeset v(irf)=0.25 v(pgf)=0.39 v(ngf)=0.29
 .ends bias
