@@ -73,9 +73,10 @@ def margin(seed, fc):
     return min(low * fc / BW_MIN, BW_MAX / (high * fc))
 
 
-def design(runs, spread, seeds, codes=range(8)):
+def design(runs, spread, seeds, codes=range(8), low_margin=None):
     """Each band's code, of the codes allowed: the one whose worst ratio over every corner and N that uses the band
-    is largest."""
+    is largest; or, given low_margin, the lowest code whose every case clears 8 MHz by that share with the corner's
+    worst seed (so that bw_low holds first), and the largest worst ratio where none does."""
     table, report = [], []
     for band in range(16):
         cases = [(corner, N, row) for corner, rows in runs.items() for N, row in rows.items() if row[0] == band]
@@ -87,10 +88,13 @@ def design(runs, spread, seeds, codes=range(8)):
         for code in codes:
             fcs = [(corner, fc_of(spread[corner], N, row[1], row[2], row[3], code)) for corner, N, row in cases]
             scores[code] = (min(margin(seeds[corner], fc) for corner, fc in fcs), min(fc for _, fc in fcs),
-                            max(fc for _, fc in fcs))
+                            max(fc for _, fc in fcs), min(seeds[corner][0] * fc / BW_MIN for corner, fc in fcs))
         best = max(scores, key=lambda code: scores[code][0])
+        if low_margin is not None:
+            clear = [code for code in codes if scores[code][3] >= 1 + low_margin]
+            best = min(clear) if clear else best
         table.append(best)
-        worst, low, high = scores[best]
+        worst, low, high, _ = scores[best]
         report.append(f"band {band:2d}: code {best:03b}, {len(cases)} cases, fc {low / 1e6:.1f}..{high / 1e6:.1f} MHz, "
                       f"worst margin {100 * (worst - 1):.0f} %")
     return table, report
@@ -100,6 +104,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("runs", nargs="+", help="CORNER=FOLDER of a bench model run")
     parser.add_argument("--codes", default="0,1,2,3,4,5,6,7", help="the codes allowed, with commas between them")
+    parser.add_argument("--low-margin", type=float, help="take the lowest code that clears bw_low by this share")
     parser.add_argument("--write", action="store_true", help="write rtl/icp_table.mem")
     args = parser.parse_args()
     spread = read_spread()
@@ -115,7 +120,7 @@ def main():
     codes = sorted({int(code) for code in args.codes.split(",")})
     if not codes or any(not 0 <= code <= 7 for code in codes):
         parser.error(f"codes must be 0..7, found {args.codes}")
-    table, report = design(runs, spread, seeds, codes)
+    table, report = design(runs, spread, seeds, codes, args.low_margin)
     print("\n".join(report))
     if args.write:
         pll.ICP_TABLE.write_text(TITLE + "\n" + "".join(f"{code:03b}\n" for code in table))

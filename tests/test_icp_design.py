@@ -39,3 +39,19 @@ def test_margin_picks_the_nearer_edge():
     assert icp_design.margin((0.5, 1.0), 20e6) == pytest.approx(1.0)
     assert icp_design.margin((1.0, 2.0), 10e6) == pytest.approx(1.0)
     assert icp_design.margin((1.0, 1.0), 8e6) < icp_design.margin((1.0, 1.0), 12e6)
+
+
+# with a low margin, pick the lowest code that clears 8 MHz by it; without, the code nearest the window's middle
+def test_design_low_margin_picks_the_lowest_clearing_code():
+    icp = [5e-6 * (1 + code) for code in range(8)]
+    runs = {"tt": {16: (5, 0.35, 7e9, icp)}}
+    spread, seeds = {"tt": (1.0, 1.0)}, {"tt": (0.9, 1.1)}
+    fcs = [icp_design.fc_of(spread["tt"], 16, 0.35, 7e9, icp, code) for code in range(8)]
+    assert all(b > a for a, b in zip(fcs, fcs[1:]))
+    lowest = min(code for code in range(8) if 0.9 * fcs[code] / 8e6 >= 1.1)
+    table, _ = icp_design.design(runs, spread, seeds, low_margin=0.1)
+    assert table[5] == lowest
+    table, _ = icp_design.design(runs, spread, seeds)
+    best = max(range(8), key=lambda code: icp_design.margin(seeds["tt"], fcs[code]))
+    assert table[5] == best
+    assert table[0] == 4
