@@ -548,7 +548,7 @@ class Controller:
         # synchronisers
         self.meta = dict.fromkeys(self.FLAGS, 0)
         self.sync = dict.fromkeys(self.FLAGS, 0)
-        self.cfg_meta = self.cfg_sync = (0, 0, 0)
+        self.req_meta = self.req_sync = 0
         self.last_cfg = {"cfg_n": PKG["N_RESET"], "cfg_sel": 0, "cfg_req": 0}
         self.refwin_last = 0
         # band search
@@ -558,7 +558,7 @@ class Controller:
         self.run, self.misses = 0, [0] * PKG["UNLOCK_WINDOW"]
         self.high_run = self.low_run = 0
         # configuration port
-        self.req_seen, self.pending, self.new_n, self.new_sel = 0, 0, PKG["N_RESET"], 0
+        self.req_seen, self.capture, self.pending, self.new_n, self.new_sel = 0, 0, 0, PKG["N_RESET"], 0
         self.cfg_err = self.cfg_ack = 0
         # sequencer
         self.state, self.band, self.n, self.sel = "START", PKG["BAND_RESET"], PKG["N_RESET"], 0
@@ -593,7 +593,8 @@ class Controller:
         K = self.K
         self.last_cfg = {key: seen.get(key, self.last_cfg[key]) for key in self.last_cfg}
         x = self.sync
-        cfg_req_s, cfg_sel_s, cfg_n_s = self.cfg_sync
+        cfg_req_s = self.req_sync
+        cfg_n, cfg_sel = self.last_cfg["cfg_n"], self.last_cfg["cfg_sel"]
         refwin_rise = x["refwin"] and not self.refwin_last
         refwin_fall = not x["refwin"] and self.refwin_last
         refwin_edge = x["refwin"] != self.refwin_last
@@ -687,17 +688,18 @@ class Controller:
             state, band, n, sel, clr, timer, n_moved = "LOST", self.band, self.n, self.sel, 0, 0, self.n_moved
             start, abort, lock_clear, take = 0, 1, 1, 0
 
-        # configuration port
-        request = cfg_req_s != self.req_seen and not take
+        # configuration port: the word read from the pins an edge after the synchronised toggle
         if take:
             self.pending, self.cfg_ack = 0, self.cfg_ack ^ 1
-        elif request:
-            self.req_seen = cfg_req_s
-            if K["N_MIN"] <= cfg_n_s <= K["N_MAX"] and cfg_sel_s != 3:
-                self.pending, self.new_n, self.new_sel, self.cfg_err = 1, cfg_n_s, cfg_sel_s, 0
+        elif self.capture:
+            self.capture = 0
+            if K["N_MIN"] <= cfg_n <= K["N_MAX"] and cfg_sel != 3:
+                self.pending, self.new_n, self.new_sel, self.cfg_err = 1, cfg_n, cfg_sel, 0
             else:
                 # refuse it and keep the old ratio
                 self.cfg_err, self.cfg_ack = 1, self.cfg_ack ^ 1
+        elif cfg_req_s != self.req_seen:
+            self.req_seen, self.capture = cfg_req_s, 1
 
         self._search(start, abort, x["refwin"], refwin_rise, refwin_fall)
 
@@ -735,10 +737,9 @@ class Controller:
         self.clr, self.timer, self.timeout, self.n_moved = clr, timer, timeout, n_moved
         self.refwin_last = x["refwin"]
 
-        # synchronisers: two flops on every foreign input
+        # synchronisers: two flops on every flag and on cfg_req
         self.sync, self.meta = self.meta, {key: int(seen[key]) for key in self.FLAGS}
-        self.cfg_sync, self.cfg_meta = self.cfg_meta, (self.last_cfg["cfg_req"], self.last_cfg["cfg_sel"],
-                                                       self.last_cfg["cfg_n"])
+        self.req_sync, self.req_meta = self.req_meta, self.last_cfg["cfg_req"]
         return self.outputs()
 
     def _search(self, start, abort, refwin, rise, fall):

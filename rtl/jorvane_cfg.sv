@@ -16,16 +16,16 @@ module jorvane_cfg
 );
 
   logic req_seen;
-  logic request;
+  logic capture;
   logic valid;
 
-  // a toggle of cfg_req is a request; hold it off while a taken one is acknowledged
-  assign request = (cfg_req != req_seen) && !take;
+  // cfg_n and cfg_sel come straight from the SoC, held from the toggle until cfg_ack
   assign valid = (cfg_n >= 5'(N_MIN)) && (cfg_n <= 5'(N_MAX)) && (cfg_sel != 2'b11);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       req_seen <= 1'b0;
+      capture <= 1'b0;
       pending <= 1'b0;
       new_n <= 5'(N_RESET);
       new_sel <= 2'b00;
@@ -34,8 +34,9 @@ module jorvane_cfg
     end else if (take) begin
       pending <= 1'b0;
       cfg_ack <= ~cfg_ack;
-    end else if (request) begin
-      req_seen <= cfg_req;
+    end else if (capture) begin
+      // take the word one edge after the toggle was seen: a word written with its toggle has settled
+      capture <= 1'b0;
       if (valid) begin
         pending <= 1'b1;
         new_n <= cfg_n;
@@ -46,6 +47,10 @@ module jorvane_cfg
         cfg_err <= 1'b1;
         cfg_ack <= ~cfg_ack;
       end
+    end else if (cfg_req != req_seen) begin
+      // a toggle of the synchronised cfg_req is a request
+      req_seen <= cfg_req;
+      capture <= 1'b1;
     end
   end
 

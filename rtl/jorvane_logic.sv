@@ -49,9 +49,6 @@ module jorvane_logic
   logic       rst_sync_n;
   logic [6:0] flags;
   logic       inwin_s, refwin_s, lor_s, fbdead_s, vhi_s, vlo_s, heal_s;
-  logic [7:0] cfg_s;
-  logic [4:0] cfg_n_s;
-  logic [1:0] cfg_sel_s;
   logic       cfg_req_s;
 
   logic       refwin_last;
@@ -75,18 +72,17 @@ module jorvane_logic
     .clk(fb), .rst_n(rst_n), .rst_sync_n(rst_sync_n)
   );
 
-  // bring every foreign input through two flops
+  // bring every flag through two flops
   jorvane_sync #(.WIDTH(7)) u_sync_flags (
     .clk(fb), .rst_n(rst_sync_n),
     .d({inwin, refwin, lor, fbdead, vhi, vlo, heal}), .q(flags)
   );
   assign {inwin_s, refwin_s, lor_s, fbdead_s, vhi_s, vlo_s, heal_s} = flags;
 
-  jorvane_sync #(.WIDTH(8)) u_sync_cfg (
-    .clk(fb), .rst_n(rst_sync_n),
-    .d({cfg_req, cfg_sel, cfg_n}), .q(cfg_s)
+  // pass cfg_req alone: cfg_n and cfg_sel are held until cfg_ack, and read an edge after the toggle
+  jorvane_sync #(.WIDTH(1)) u_sync_req (
+    .clk(fb), .rst_n(rst_sync_n), .d(cfg_req), .q(cfg_req_s)
   );
-  assign {cfg_req_s, cfg_sel_s, cfg_n_s} = cfg_s;
 
   // refwin edges for the search and the time-outs
   always_ff @(posedge fb or negedge rst_sync_n) begin
@@ -117,7 +113,7 @@ module jorvane_logic
 
   jorvane_cfg u_cfg (
     .clk(fb), .rst_n(rst_sync_n),
-    .cfg_req(cfg_req_s), .cfg_n(cfg_n_s), .cfg_sel(cfg_sel_s), .take(cfg_take),
+    .cfg_req(cfg_req_s), .cfg_n(cfg_n), .cfg_sel(cfg_sel), .take(cfg_take),
     .pending(cfg_pending), .new_n(cfg_new_n), .new_sel(cfg_new_sel),
     .cfg_err(cfg_err), .cfg_ack(cfg_ack)
   );
