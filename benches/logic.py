@@ -22,8 +22,8 @@ TOP = "jorvane_logic"
 TABLE = ROOT / "rtl" / "icp_table.mem"
 TOOLS = ["verilator", "iverilog", "vvp", "yosys", "ngspice"]
 SHAPE_BAND = 11          # the band whose f(vctrl) shape stands for every band's
-CASES = ["cold_start", "ratio_steps", "sel_changes", "refused_cfg", "reference_loss", "fb_death", "railed_vctrl",
-         "calibration_fails", "lost_lock", "healing", "lock_timeout"]
+CASES = ["cold_start", "ratio_steps", "sel_changes", "torn_cfg", "refused_cfg", "reference_loss", "fb_death",
+         "railed_vctrl", "calibration_fails", "lost_lock", "healing", "lock_timeout"]
 
 
 def sources():

@@ -36,11 +36,13 @@ async def cold_lock(h, N, limit=COLD_LIMIT):
     return record["t"] - t0
 
 
-async def request_and_relock(h, N, sel=0, limit=COLD_LIMIT):
+async def request_and_relock(h, N, sel=0, limit=COLD_LIMIT, late=None):
     """A request from lock; the time from its toggle to the gate opening again (nan if none)."""
     t0 = h.loop.t
     ack = h.trace[-1]["out"]["cfg_ack"]
-    h.request(N, sel)
+    before = (h.trace[-1]["out"]["p"], h.trace[-1]["out"]["s"], h.trace[-1]["out"]["sel"])
+    start = len(h.trace)
+    h.request(N, sel, late)
     closed = await h.run(until=lambda r: r["out"]["gate_l"] == 0, limit=20)
     if closed is None:
         h.fail(f"the gate did not shut for the request N = {N}, sel = {sel}")
@@ -52,6 +54,9 @@ async def request_and_relock(h, N, sel=0, limit=COLD_LIMIT):
     out = record["out"]
     if (out["p"], out["s"], out["sel"]) != (N // 4, N % 4, sel):
         h.fail(f"after the request N = {N}, sel = {sel}: P = {out['p']}, S = {out['s']}, sel = {out['sel']}")
+    words = {(r["out"]["p"], r["out"]["s"], r["out"]["sel"]) for r in h.trace[start:]} - {before, (N // 4, N % 4, sel)}
+    if words:
+        h.fail(f"the request N = {N}, sel = {sel} passed through other settings (P, S, sel) {sorted(words)}")
     if out["cfg_ack"] == ack:
         h.fail(f"the request N = {N}, sel = {sel} was not acknowledged")
     return record["t"] - t0
@@ -131,6 +136,26 @@ async def sel_changes(dut):
         if changes != 1:
             h.fail(f"sel changed {changes} times for one request")
         dut._log.info(f"sel {sel:02b}: gate open again after {t * 1e9:.1f} ns")
+    assert not h.result(), f"{len(h.failures)} failed checks"
+
+
+@cocotb.test()
+async def torn_cfg(dut):
+    """Words written with their toggle in fb's setup window, and words that settle an edge after it: each is taken
+    whole, never half old and half new."""
+    h = Harness(dut, "torn_cfg", vctrl=0.0)
+    await cold_lock(h, 16)
+    await request_and_relock(h, 16, 2, limit=0.5e-6)
+    # N, sel and the cfg_n, cfg_sel bits that pass the first flop an edge after the toggle; taken on the toggle's
+    # edge, the first reads 23, /1, the second the old word 15, /2, the third N = 8 with sel = 11
+    for N, sel, late, what in [(15, 1, (0b11000, 0b01), "with its toggle"),
+                               (16, 2, (0b11111, 0b11), "an edge late"),
+                               (15, 1, (0b00111, 0b10), "with its toggle, the other bits late")]:
+        t = await request_and_relock(h, N, sel, late=late)
+        dut._log.info(f"N = {N}, sel {sel:02b} written {what}: relock {t * 1e6:.2f} us")
+        if h.trace[-1]["out"]["status_cfg_err"]:
+            h.fail(f"N = {N}, sel = {sel} written {what} was refused")
+        await h.run(edges=20)
     assert not h.result(), f"{len(h.failures)} failed checks"
 
 
@@ -225,13 +250,25 @@ async def reference_loss(dut):
 
 @cocotb.test()
 async def fb_death(dut):
-    """The divider stops: once fb returns, flag it, hold, shut the gate, clear, search and relock."""
+    """The divider stops: refmon's gate, lor and fbdead tell the SoC while the logic's status stands still; once fb
+    returns, flag it, hold, shut the gate, clear, search and relock."""
     h = Harness(dut, "fb_death", vctrl=0.0)
     await cold_lock(h, 16)
+    await h.run(edges=4)
+    if h.trace[-1]["refmon"] != {"gate": 1, "lor": 0, "fbdead": 0}:
+        h.fail(f"refmon's pins read {h.trace[-1]['refmon']} in lock")
     h.loop.stop_divider()
     await h.run_for(40 * h.T)
     if h.dead_edges == 0:
         h.fail("fb did not stop")
+    # refmon's pins over the outage: the SoC reads them through its own synchroniser
+    for seen in h.refmon_pins:
+        pins = {name: seen[name] for name in ("gate", "lor", "fbdead")}
+        if pins != {"gate": 0, "lor": 0, "fbdead": 1}:
+            h.fail(f"refmon's pins read {pins} {seen['t'] * 1e6:.3f} us into the run, with fb stopped")
+    frozen = h.refmon_pins[-1]["out"] if h.refmon_pins else {}
+    dut._log.info(f"fb stopped: refmon's pins read {len(h.refmon_pins)} times; the logic's status stands at "
+                  f"locked {frozen.get('status_locked')}, fbdead {frozen.get('status_fbdead')}")
     h.loop.restart_divider()
     start = len(h.trace)
     flagged = await h.run(until=lambda r: r["out"]["status_fbdead"] == 1, limit=10)
@@ -245,6 +282,9 @@ async def fb_death(dut):
             h.fail("clr was never pulsed")
         if not any(h.state(r) == "SEARCH" for r in h.trace[start:]):
             h.fail("the band search did not run again")
+        await h.run(edges=2)
+        if h.trace[-1]["refmon"] != {"gate": 1, "lor": 0, "fbdead": 0}:
+            h.fail(f"refmon's pins read {h.trace[-1]['refmon']} after the relock")
     assert not h.result(), f"{len(h.failures)} failed checks"
 
 

@@ -70,6 +70,9 @@ class Harness:
         self.heal_forced = None
         self.req = 0
         self.pending_req = None
+        self.pending_word = None
+        self.late_word = None
+        self.refmon_pins = []
         self.last_sel_change = -100
         # the plant's time 0 is now, in the simulator
         self.offset_ps = get_sim_time("ps") + 1000
@@ -118,12 +121,21 @@ class Harness:
             self.tally["error"] = self.tally["error"] or f"Controller(): {error!r}"
         self.twin_wait = SYNC
 
-    def request(self, N, sel=0):
-        """A configuration request: data first, then the toggle (after the next edge)."""
-        self.dut.cfg_n.value = N & 0x1F
-        self.dut.cfg_sel.value = sel & 0x3
+    def request(self, N, sel=0, late=None):
+        """A configuration request: data first, then the toggle (before the next edge).
+
+        late = (cfg_n bits, cfg_sel bits): one write in fb's setup window instead. The toggle and the other bits
+        change just before the next edge, these bits just after it, as the first flops would resolve them.
+        """
+        word = (N & 0x1F, sel & 0x3)
         self.req ^= 1
         self.pending_req = self.req
+        if late is None:
+            self.dut.cfg_n.value, self.dut.cfg_sel.value = word
+            return
+        old = (self.pin("cfg_n"), self.pin("cfg_sel"))
+        self.pending_word = tuple((o & m) | (w & ~m) for o, w, m in zip(old, word, late))
+        self.late_word = word
 
     async def edge(self):
         """Advance the plant to its next fb edge and clock the logic there; return the record (None: fb dead)."""
@@ -134,6 +146,9 @@ class Harness:
             self.dead_edges += 1
             if t_ps > now:
                 await Timer(t_ps - now, "ps")
+            # refmon's pins, which the SoC reads without fb, beside the logic's frozen status
+            self.refmon_pins.append({"t": seen["t"], "gate": seen["gate"], "lor": seen["lor"],
+                                     "fbdead": seen["fbdead"], "out": self.read()})
             return None
         if t_ps - now < SETUP_PS + 1:
             raise RuntimeError(f"fb edge at {t_ps} ps is under {SETUP_PS + 1} ps after the last event ({now} ps)")
@@ -142,19 +157,27 @@ class Harness:
             seen["heal"] = self.heal_forced
         for name in FLAGS:
             getattr(self.dut, name).value = int(seen[name])
+        late = None
         if self.pending_req is not None:
             self.dut.cfg_req.value = self.pending_req
             self.pending_req = None
+            if self.pending_word is not None:
+                self.dut.cfg_n.value, self.dut.cfg_sel.value = self.pending_word
+                self.pending_word, late, self.late_word = None, self.late_word, None
         await Timer(SETUP_PS, "ps")
         cfg = {name: self.pin(name) for name in ("cfg_n", "cfg_sel", "cfg_req")}
         self.dut.fb.value = 1
-        await Timer(SAMPLE_PS, "ps")
+        await Timer(1, "ps")
+        if late is not None:
+            self.dut.cfg_n.value, self.dut.cfg_sel.value = late
+        await Timer(SAMPLE_PS - 1, "ps")
         out = self.read()
         if all(out[name] is not None for name in CONTROLS):
             self.loop.apply(**{name: out[name] for name in CONTROLS})
         await Timer(LOW_PS - SAMPLE_PS, "ps")
         self.dut.fb.value = 0
         record = {"t": seen["t"], "in": {name: int(seen[name]) for name in FLAGS}, "out": out,
+                  "refmon": {name: int(seen[name]) for name in ("gate", "lor", "fbdead")},
                   "vctrl": seen["vctrl"], "f_osc": seen["f_osc"], "phase_err": seen["phase_err"]}
         self.trace.append(record)
         self.check(len(self.trace) - 1)
