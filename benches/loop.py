@@ -58,7 +58,7 @@ CW_FIN = 0.04e-15            # gate capacitance a fin near threshold (ngspice, 7
 # matching loop or the bias did not serve
 RSHUNT_NOTE = "1 nA/V from every node (1e-5 of Icp at vmid): the operating point converges at the cold corners"
 PINS = ("ref iref rst_n b0 b1 b2 b3 p0 p1 p2 s0 s1 s2 icp0 icp1 icp2 sel0 sel1 gate_l hold_l clr heal_clr "
-        "clk_tile fb inwin refwin lor fbdead heal vhi vlo").split()
+        "clk_tile fb inwin refwin lor fbdead gate heal vhi vlo").split()
 LOGIC_INPUTS = ["fb", "inwin", "refwin", "lor", "fbdead", "heal", "vhi", "vlo"]
 
 

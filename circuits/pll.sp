@@ -1,6 +1,6 @@
 * pll: the ten leaves joined
 .subckt pll ref iref rst_n b0 b1 b2 b3 p0 p1 p2 s0 s1 s2 icp0 icp1 icp2 sel0 sel1 gate_l hold_l clr heal_clr
-+ clk_tile fb inwin refwin lor fbdead heal vhi vlo vdd vss
++ clk_tile fb inwin refwin lor fbdead gate heal vhi vlo vdd vss
 xpfd ref fb up upb dn dnb vdd vss pfd
 xcp up upb dn dnb hold vmid vctrl pb nb icp0 icp1 icp2 vdd vss cp
 xlpf vctrl vss lpf
