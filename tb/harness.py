@@ -41,6 +41,15 @@ def plant(N):
     return fit.make_params(curves, pump, data["vdd"], data["vmid"], data["v_hi"], data["v_lo"], T_RESET, N=N)
 
 
+def torn_word(old, new, late, widths=(5, 2)):
+    """(cfg_n, cfg_sel) as the first flops take them on the toggle's edge: new, but old in the bits set in late."""
+    words = (old, new, late)
+    if any(len(word) != len(widths) for word in words) or \
+            any(not 0 <= value < 1 << width for word in words for value, width in zip(word, widths)):
+        raise ValueError(f"words of {len(widths)} fields of {widths} bits wanted: {words}")
+    return tuple((o & m) | (n & ~m) for o, n, m in zip(old, new, late))
+
+
 def longest_run(values):
     best = run = 0
     for value in values:
@@ -133,8 +142,7 @@ class Harness:
         if late is None:
             self.dut.cfg_n.value, self.dut.cfg_sel.value = word
             return
-        old = (self.pin("cfg_n"), self.pin("cfg_sel"))
-        self.pending_word = tuple((o & m) | (w & ~m) for o, w, m in zip(old, word, late))
+        self.pending_word = torn_word((self.pin("cfg_n"), self.pin("cfg_sel")), word, late)
         self.late_word = word
 
     async def edge(self):

@@ -7,6 +7,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tb"))
+import harness  # noqa: E402
 import logic  # noqa: E402
 from spice import BenchError  # noqa: E402
 
@@ -61,3 +63,21 @@ def test_twin_mismatches():
     broken = {**good, "c": {"twin": {"compared": 0, "mismatches": 0, "error": "Controller.step: KeyError('x')"}}}
     assert math.isnan(logic.twin_mismatches(broken))
     assert math.isnan(logic.twin_mismatches({"a": {}}))
+
+
+def test_torn_word():
+    # from N = 16, /4 to 15, /2 with cfg_n[4:3] and cfg_sel[0] late: 23, /1
+    assert harness.torn_word((16, 2), (15, 1), (0b11000, 0b01)) == (23, 0)
+    assert harness.torn_word((16, 2), (15, 1), (0b00111, 0b10)) == (8, 3)
+    assert harness.torn_word((15, 1), (16, 2), (0b11000, 0b01)) == (8, 3)
+    assert harness.torn_word((15, 1), (16, 2), (0b11111, 0b11)) == (15, 1)
+    assert harness.torn_word((15, 1), (16, 2), (0, 0)) == (16, 2)
+
+
+def test_torn_word_refuses_bad_words():
+    with pytest.raises(ValueError):
+        harness.torn_word((16, 2), (15, 1), (0b11000,))
+    with pytest.raises(ValueError):
+        harness.torn_word((16, 2), (15, 4), (0b11000, 0b01))
+    with pytest.raises(ValueError):
+        harness.torn_word((16, 2), (15, 1), (0b100000, 0b01))
