@@ -28,6 +28,7 @@ devices' own. Frequencies and delays below carry that caveat.
 | clk_tile | out | the tile clock, into 50 fF |
 | fb | out | the feedback clock, which also clocks the logic |
 | inwin, refwin, lor, fbdead, heal, vhi, vlo | out | lock window, reference window (ref/64), lost reference, dead feedback, healing status, vctrl above or below the pump's range |
+| gate | out | refmon's tile-clock gate, gate_l and not (lor or fbdead). With lor and fbdead it is the SoC's status of the tile clock while fb is stopped; synchronise all three to your own clock |
 
 The icp table (rtl/icp_table.mem, written by model/icp_design.py from bench model's runs at the five corners)
 gives, for bands 0 to 15: 001 001 001 010 001 010 011 011 011 010 101 111 111 100 100 100. It is the same at
@@ -67,19 +68,20 @@ with status_cfg_err, and the old N stays.
 
 ## The logic
 
-The control logic (rtl/, SystemVerilog, top module `jorvane_logic`) runs on fb alone. Every input from another
-domain passes two flops, so the logic acts on a flag two fb edges after it was seen. After reset it holds vctrl
+The control logic (rtl/, SystemVerilog, top module `jorvane_logic`) runs on fb alone. Every flag from another
+domain, and cfg_req, passes two flops, so the logic acts on a flag two fb edges after it was seen. After reset it holds vctrl
 at vmid, searches for the band, closes the loop and opens the tile-clock gate once the loop is locked. You
 change N and the post-divider through the SoC port. The gate is shut while they move and reopens once the loop is
-locked again.
+locked again. Every register of the logic, the status pins among them, stops with fb; while fb is stopped, you
+read the tile clock's state from refmon's gate, lor and fbdead (below).
 
 | pin | dir | meaning |
 |---|---|---|
 | fb | in | clock of the logic |
 | rst_n | in | asynchronous reset, released on the second fb edge after it rises |
 | inwin, refwin, lor, fbdead, vhi, vlo, heal | in | lockwin, refmon, bias and prescaler flags (two flops each) |
-| cfg_n[4:0], cfg_sel[1:0] | in | requested N (12..24) and post-divider code; hold them until cfg_ack toggles |
-| cfg_req | in | toggle: one request per change; reset it with rst_n (it must be 0 at release) |
+| cfg_n[4:0], cfg_sel[1:0] | in | requested N (12..24) and post-divider code, read without a synchroniser; hold them from the toggle until cfg_ack toggles |
+| cfg_req | in | toggle (two flops): one request per change; reset it with rst_n (it must be 0 at release) |
 | b[3:0], p[2:0], s[2:0], icp[2:0], sel[1:0] | out | band, P = N div 4, S = N mod 4 (s2 = 0), pump code from rtl/icp_table.mem, post-divider |
 | gate_l, hold_l, clr, heal_clr | out | tile-clock gate (1 only in lock), vctrl hold, monitor clear, healing-flag clear |
 | cfg_ack | out | toggles once per request, taken or refused |
@@ -87,8 +89,8 @@ locked again.
 
 | status | meaning |
 |---|---|
-| status_locked | the loop is locked and the gate is open (equals gate_l) |
-| status_lor, status_fbdead | set straight from the synchroniser, held until the loop locks again |
+| status_locked | the loop is locked and the gate is open (equals gate_l); it stays 1 while fb is stopped |
+| status_lor, status_fbdead | set straight from the synchroniser, held until the loop locks again; they cannot rise while fb is stopped |
 | status_heal, status_heal_count[3:0] | set by the first repair report; repairs counted, saturating at 15; cleared by rst_n only |
 | status_band[3:0], status_icp[2:0] | b and icp |
 | status_state[2:0] | state code below |
@@ -126,23 +128,55 @@ Timing is counted in fb edges after the edge that first samples the input.
 | rail step (while locking) | RAIL_CYCLES = 16 | b steps by one on the 3rd edge after the 16th vhi (up) or vlo (down) in a row |
 | time-out (while locking) | TIMEOUT_REFWIN = 8 | a new search 7.5..8 refwin periods (1.9..2.05 us) after LOCKING began |
 | lost reference or fb | CLR_CYCLES = 2 | status flag on the 1st edge; gate_l = 0, hold_l = 1 on the 2nd; clr high on the 3rd and 4th |
-| ratio change | GATE_WAIT_CYCLES = 4 | from lock, gate_l falls on the 3rd edge after the toggle; N and sel move 5 edges later, and cfg_ack toggles; LOCKING 4 edges after that |
+| ratio change | GATE_WAIT_CYCLES = 4 | from lock, gate_l falls on the 4th edge after the toggle; N and sel move 5 edges later, and cfg_ack toggles; LOCKING 4 edges after that |
 | sel spacing | SEL_GAP_CYCLES = 2 | two changes of sel are at least 3 edges apart |
-| refused request | | cfg_err and cfg_ack on the 2nd edge after the toggle |
+| refused request | | cfg_err and cfg_ack on the 3rd edge after the toggle |
 | healing | HEAL_CLR_CYCLES = 2 | heal_clr high on the 2nd and 3rd edges after heal |
 
 A change of sel alone keeps the loop closed, and the gate reopens as soon as the lock detector still reads 32
-cycles in the window (56 ns at 250 MHz in the bench). A change of N clears the lock detector, and the band steps
+cycles in the window (60 ns at 250 MHz in the bench). A change of N clears the lock detector, and the band steps
 only if a rail flag holds for 16 cycles.
 
 The logic never resets a block that makes its clock. heal_clr clears only the prescaler's flag; the repair itself
 stays on.
 
+### Changing N and the post-divider
+
+You change the ratio or the post-divider in one write or two:
+
+1. Put the new word on cfg_n and cfg_sel.
+2. Toggle cfg_req, in the same write or later.
+3. Hold cfg_n and cfg_sel unchanged until cfg_ack toggles, then write the next request, if any.
+
+Only cfg_req passes a two-flop synchroniser. The logic reads cfg_n and cfg_sel straight from the pins one fb
+edge after the synchronised toggle is seen, which is the 3rd edge after the edge that first samples the toggle. By
+then the word has been held for at least two fb periods, so a word written together with its toggle is taken
+whole, even when the write lands in fb's setup window, and so is a word that settles up to one fb edge after its
+toggle (case torn_cfg of bench logic). A word that you change before cfg_ack toggles may be taken half old, half
+new. A word outside the legal range is refused: cfg_ack toggles and status_cfg_err is set, with the old setting
+kept.
+
+### Status while fb is stopped
+
+The logic's registers run on fb, so its status stops when fb stops. If the divider stops in lock, refmon raises
+fbdead after 8 reference edges and shuts the gate at once, but status_locked stays 1 and status_fbdead stays 0
+until fb runs again. For a status that holds with fb stopped, read the three pins of the PLL that refmon drives
+from ref alone, each through a two-flop synchroniser of your own clock.
+
+| pin | meaning |
+|---|---|
+| gate | the tile clock runs: gate_l and not (lor or fbdead) |
+| lor | no reference edge for 3 to 8 periods; sticky until clr or rst_n |
+| fbdead | 8 reference edges with no fb edge; sticky until clr or rst_n |
+
+Once fb runs again the logic flags the loss, pulses clr (which clears lor and fbdead), searches and relocks, and
+gate rises with gate_l.
+
 ### Verification (bench logic)
 
 Bench logic runs Verilator 5 (`--lint-only -Wall`), Yosys (read_slang, synth), a reset test in Icarus 13
 (tb/reset_tb.sv: every output bit after an unclocked reset with unknown inputs, in reset with fb running, and 42
-edges after release) and eleven closed-loop cases in cocotb on Icarus (tb/cases.py). The cases run around the
+edges after release) and twelve closed-loop cases in cocotb on Icarus (tb/cases.py). The cases run around the
 model's event-driven plant (model/pll.py Loop). Its bands are this run's transistor rings at vmid (vco fed by
 bias, tt), shaped over vctrl by band 11's measured f at the rail flags' trip points. Its flags' trip points and
 the pump's current come from the same run. At every fb edge the bench checks that icp is the table's code for b,
@@ -157,9 +191,10 @@ model's relock figures follow these rules.
 | cold_start | every N = 12..24 from vctrl = 0: nearest band within one count, P and S, lock | lock 1.81..2.04 us |
 | ratio_steps | 20 to 22, 20, 18, 19, 21, 20 from lock, no search | relock 0.38..0.54 us inside a band |
 | sel_changes | six sel changes back to back at N = 16 | gate open again after 56 ns |
+| torn_cfg | from N = 16, /4: N = 15, /2 written with its toggle in fb's setup window (cfg_n[4:3] and cfg_sel[0] pass the first flop an edge after the toggle); 16, /4 settling an edge after its toggle; 15, /2 again with the other bits late. Each word taken whole, no other setting applied on the way | |
 | refused_cfg | N = 11, 25, 31, 0 and sel = 11 refused, lock kept; then N = 17 taken | |
 | reference_loss | stop in lock at N = 12, 16, 20, 24 and in the search's first count (band 8, N = 24) | lor_ref_periods 6.58..6.89 in lock; relock 1.92..2.18 us after return |
-| fb_death | divider stopped 40 periods, then restarted | flagged, search, relock |
+| fb_death | divider stopped 40 periods, then restarted: refmon's gate, lor, fbdead read 1, 0, 0 in lock, 0, 0, 1 through the outage and 1, 0, 0 after the relock | flagged, search, relock |
 | railed_vctrl | vctrl pinned at vdd: band steps up only; released | relock 0.99 us |
 | calibration_fails | bands x0.5 at N = 24 and x3 at N = 12: flagged, never locked | |
 | lost_lock | reference phase jump | gate shut, relock |

@@ -433,3 +433,17 @@ Ring run: stalls at 4 and 5 ps, passes at 3.4, 3.6 and 4.5 ps. Tune: stalls at 3
 ngspice names the deck's first node (iref, fb) or no cause, at every step down to 5e-24 s. No effect: gmin,
 rshunt 1e8, abstol, vntol, reltol, gear, xmu, itl4, a capacitor on the bench's iref source. Suspected, not shown:
 Newton in the ring's starve stacks near Vds = 0 at -40 C.
+
+## logic: a torn configuration word taken and acknowledged (F14)
+Cause: cfg_req, cfg_sel and cfg_n each passed its own two-flop synchroniser, and jorvane_cfg took the word on the
+edge that first saw the toggle, so a write in fb's setup window could pass the toggle with some data bits still
+old. The bench had always set the data an fb edge before the toggle. Seen: case torn_cfg run once against the old
+capture (jorvane_cfg and jorvane_logic of 25a9d85, the new cases, tt plant, 2026-12-21): from N = 16, /4 a write
+of 15, /2 was taken as 23, /1; a word settling an edge late was taken as the old one; a third read N = 8, sel 11
+and was refused; 7 failed checks. Fix: cfg_req alone passes two flops, and cfg_n and cfg_sel are read from the
+pins one fb edge after the synchronised toggle is seen; torn_cfg passes.
+
+## logic: status stood still while fb was stopped (F17)
+Cause: every status register is clocked by fb; with the divider stopped, status_locked read 1 and status_fbdead 0
+for the whole outage though refmon had shut the gate. Fix: refmon's gate is a port of pll beside lor and fbdead,
+and the SoC reads the three through its own synchroniser; case fb_death reads them through the outage.
