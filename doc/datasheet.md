@@ -194,7 +194,7 @@ model's relock figures follow these rules.
 | torn_cfg | from N = 16, /4: N = 15, /2 written with its toggle in fb's setup window (cfg_n[4:3] and cfg_sel[0] pass the first flop an edge after the toggle); 16, /4 settling an edge after its toggle; 15, /2 again with the other bits late. Each word taken whole, no other setting applied on the way | |
 | refused_cfg | N = 11, 25, 31, 0 and sel = 11 refused, lock kept; then N = 17 taken | |
 | reference_loss | stop in lock at N = 12, 16, 20, 24 and in the search's first count (band 8, N = 24) | lor_ref_periods 6.58..6.89 in lock; relock 1.92..2.18 us after return |
-| fb_death | divider stopped 40 periods, then restarted: refmon's gate, lor, fbdead read 1, 0, 0 in lock, 0, 0, 1 through the outage and 1, 0, 0 after the relock | flagged, search, relock |
+| fb_death | divider stopped 40 periods, then restarted: refmon's gate, lor, fbdead read 1, 0, 0 in lock, 0, 0, 1 every 16 reference periods of the outage and 1, 0, 0 after the relock, while status_locked stays 1 | flagged, search, relock |
 | railed_vctrl | vctrl pinned at vdd: band steps up only; released | relock 0.99 us |
 | calibration_fails | bands x0.5 at N = 24 and x3 at N = 12: flagged, never locked | |
 | lost_lock | reference phase jump | gate shut, relock |
