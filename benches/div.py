@@ -36,6 +36,12 @@ OPTIONS = "method=gear chgtol=1e-16"
 FALLBACK_OPTIONS = "method=trap chgtol=1e-16 trtol=2"
 MAX_STEP = 200e-12           # the clk edges' PWL corners set the step at every rate; this caps the 0.4 GHz flats
 SAVED = ["clk", "xpre.q2b", "pout", "fb", "heal", "xpre.en"]
+# a start with clk held low through rstb's release, as a ring that starts after rst_n (review F16)
+START_RELEASE = 0.6e-9       # rstb rises here, 0.4 ns after the supply has ramped, with clk low since power-up
+START_DELAY = 0.5e-9         # clk's first rise after the release
+START_LOW_CYCLES = 2         # then clk at 0.4 GHz (long low phases with the comparator on)
+START_TOP_CYCLES = 6         # and at the top rate
+START_SETTING = (3, 1)
 
 
 def bits(value, width=3):
@@ -177,6 +183,29 @@ class Deck:
         return " ".join(f"{t:.6g} {level:.4g}" for t, level in points)
 
 
+class StartDeck(Deck):
+    """A power-up with clk held low through rstb's release: the supply ramps, rstb rises at START_RELEASE, and clk
+    starts START_DELAY later with START_LOW_CYCLES cycles at 0.4 GHz and START_TOP_CYCLES at the top rate."""
+
+    def __init__(self, name, vdd, f_top_ghz, duty):
+        self.f_top_ghz, self.duty = f_top_ghz, duty
+        super().__init__(name, vdd, [(LOW_GHZ, duty, *START_SETTING)], None)
+
+    def plan(self):
+        self.rates = [(LOW_GHZ, self.duty)] * START_LOW_CYCLES + [(self.f_top_ghz, self.duty)] * START_TOP_CYCLES
+        self.release = START_RELEASE
+        start = START_RELEASE + START_DELAY
+        self.rise = start + np.concatenate([[0.0], np.cumsum([1e-9 / f for f, _ in self.rates])])[:len(self.rates)]
+        self.tstop = self.rise[-1] + 1e-9 / self.rates[-1][0]
+        self.settings, self.launch = [START_SETTING], [0.0]
+        self.kick_at = self.clear_at = None
+
+    def clk_pwl(self):
+        # a corner every RAMP_CORNER while clk is held low: long steps there stall on the kit driver's inner node
+        held = [(t, 0.0) for t in np.arange(0.0, self.rise[0] - RAMP / 2 - GUARD, RAMP_CORNER)]
+        return held + super().clk_pwl()[1:]
+
+
 # ---------------------------------------------------------------------------------------------------------
 # measurements
 
@@ -272,6 +301,26 @@ def heal_events(t, heal, vdd, kick_at, clear_at, since):
     return false_flags, flagged
 
 
+def judge_start(deck, table, vdd):
+    """Figures of a start deck: heal's false flags from rstb's release on, the compensators' enable at the end,
+    and pout's rises after clk started (a note only)."""
+    t = table[:, 0]
+    v = {name: table[:, k + 1] for k, name in enumerate(SAVED)}
+    if t[-1] < 0.999 * deck.tstop:
+        raise measure.MeasureError(f"{deck.name}: the run stopped at {t[-1]:.4g} s of {deck.tstop:.4g} s")
+    half = vdd / 2
+    clk = measure.crossings(t, v["clk"], half, "rise")
+    if clk.size != len(deck.rates) or clk[0] < deck.release:
+        raise measure.MeasureError(f"{deck.name}: {clk.size} clk rises at the prescaler, {len(deck.rates)} driven "
+                                   "after the release")
+    false_flags, _ = heal_events(t, v["heal"], vdd, None, None, deck.release + 1e-12)
+    latched = bool(v["xpre.en"][-1] > half)
+    pout = measure.crossings(t, v["pout"], half, "rise")
+    note = f"{int(np.sum(pout > clk[0]))} pout rises" + (", the compensators latched on" if latched else "")
+    return {"errors": 0, "by_rate": {}, "runts": 0, "false_flags": false_flags, "flagged": 0,
+            "pout_wrong": 0, "latched": latched, "note": note}
+
+
 def judge(deck, table, vdd):
     """Figures of one deck: wrong periods by rate, runts, heal events, wrong pout periods after the kick."""
     t = table[:, 0]
@@ -364,6 +413,26 @@ def seed_deck(seed_index, vdd, f_top_ghz, seeds=len(SEEDS)):
     return Deck(f"div_s{seed_index}", vdd, [(HIGH_GHZ, d0, 3, 1), *top, low], kick_entry=len(top) + 1)
 
 
+def simulate(bench, deck, seed):
+    """Run one deck (again with FALLBACK_OPTIONS on a stall) and return its table."""
+    try:
+        bench.run(deck.name, deck.body(), steps=[MAX_STEP], seed=seed)
+    except BenchError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        stalled = bench.dir / f"{deck.name}.log"
+        stalled.rename(bench.dir / f"{deck.name}.stall.log")
+        bench.say(f"{deck.name} stalled with {OPTIONS}; again with {FALLBACK_OPTIONS}")
+        bench.run(deck.name, deck.body(FALLBACK_OPTIONS), steps=[MAX_STEP], seed=seed)
+    return measure.load_table(bench.dir / f"{deck.name}.dat", len(SAVED) + 1)
+
+
+def start_deck(seed_index, vdd, f_top_ghz):
+    """The start with clk held low through the release: seed seed_index, or nominal devices (None)."""
+    name = "start_nom" if seed_index is None else f"start_s{seed_index}"
+    return StartDeck(name, vdd, f_top_ghz, DUTIES[(seed_index or 0) % 2])
+
+
 def main():
     bench = Bench("div")
     try:
@@ -374,32 +443,30 @@ def main():
         f_clamp_ghz = round(f_clamp / 1e9, 3)
         f_top_ghz = max(f_clamp_ghz, HIGH_GHZ)
         bench.say(f"f_clamp = {f_clamp_ghz:.3f} GHz; top rate {f_top_ghz:.3f} GHz")
-        seeds, points = [], 0
-        for index, seed in enumerate(SEEDS):
-            deck = seed_deck(index, bench.vdd, f_top_ghz)
-            plan = ", ".join(f"{p},{s} at {f:g} GHz" for f, _, p, s in deck.entries)
-            bench.say(f"seed {seed}: {deck.name}, {len(deck.rates)} clk cycles: {plan}")
-            try:
-                bench.run(deck.name, deck.body(), steps=[MAX_STEP], seed=seed)
-            except BenchError as error:
-                if "timestep too small" not in str(error).lower():
-                    raise
-                stalled = bench.dir / f"{deck.name}.log"
-                stalled.rename(bench.dir / f"{deck.name}.stall.log")
-                bench.say(f"{deck.name} stalled with {OPTIONS}; again with {FALLBACK_OPTIONS}")
-                bench.run(deck.name, deck.body(FALLBACK_OPTIONS), steps=[MAX_STEP], seed=seed)
-            table = measure.load_table(bench.dir / f"{deck.name}.dat", len(SAVED) + 1)
-            result = judge(deck, table, bench.vdd)
-            bench.say(f"seed {seed}: {deck.name}: errors {result['errors']}, runts {result['runts']}, "
-                      f"heal flagged {result['flagged']}, false heal {result['false_flags']}, "
-                      f"cpu {bench.cpu[deck.name]:.0f} s over {len(table)} time points {result['note']}")
-            seeds.append([(deck, result)])
-            points += len(table)
+        nominal, seeds, points = [], [], 0
+        for index, seed in [(None, None)] + list(enumerate(SEEDS)):
+            results = []
+            decks = [start_deck(index, bench.vdd, f_top_ghz)]
+            if seed is not None:
+                decks.insert(0, seed_deck(index, bench.vdd, f_top_ghz))
+            for deck in decks:
+                start = isinstance(deck, StartDeck)
+                plan = (f"clk held low through the release, started {START_DELAY * 1e9:g} ns after it"
+                        if start else ", ".join(f"{p},{s} at {f:g} GHz" for f, _, p, s in deck.entries))
+                bench.say(f"seed {seed or 'none (nominal devices)'}: {deck.name}, {len(deck.rates)} clk cycles: {plan}")
+                table = simulate(bench, deck, seed)
+                result = judge_start(deck, table, bench.vdd) if start else judge(deck, table, bench.vdd)
+                bench.say(f"seed {seed or 'none'}: {deck.name}: errors {result['errors']}, runts {result['runts']}, "
+                          f"heal flagged {result['flagged']}, false heal {result['false_flags']}, "
+                          f"cpu {bench.cpu[deck.name]:.0f} s over {len(table)} time points {result['note']}")
+                results.append((deck, result))
+                points += len(table)
+            (nominal if seed is None else seeds).append(results)
         # time points do not depend on the machine's load, CPU seconds do: both, to compare runs on two machines
-        bench.say(f"{points} time points in the seeds' decks, {bench.cpu_s():.0f} s of CPU in all")
+        bench.say(f"{points} time points in the decks, {bench.cpu_s():.0f} s of CPU in all")
     except (BenchError, measure.MeasureError) as error:
         bench.fail(str(error))
-    bench.report(figures(seeds, f_clamp_ghz))
+    bench.report(figures(seeds, f_clamp_ghz, nominal))
 
 
 def seed_figures(results, f_clamp_ghz):
@@ -426,12 +493,14 @@ def seed_figures(results, f_clamp_ghz):
             "heal_false_flags": sum(r["false_flags"] for _, r in results)}
 
 
-def figures(seeds, f_clamp_ghz):
-    """The worst seed's figure of each kind, and f_clamp_ghz."""
+def figures(seeds, f_clamp_ghz, nominal=()):
+    """The worst seed's figure of each kind, and f_clamp_ghz; heal_false_flags also over the nominal decks."""
     each = [seed_figures(results, f_clamp_ghz) for results in seeds]
     larger_is_worse = {"errors": True, "f_low_ghz": True, "f_high_ghz": False, "reach_margin_pct": False,
                        "heal_wrong_periods": True, "heal_flagged": False, "heal_false_flags": True}
     out = {name: measure.worst([e[name] for e in each], worse) for name, worse in larger_is_worse.items()}
+    nominal_flags = [sum(r["false_flags"] for _, r in results) for results in nominal]
+    out["heal_false_flags"] = measure.worst([out["heal_false_flags"], *nominal_flags])
     out["f_clamp_ghz"] = f_clamp_ghz
     return out
 

@@ -286,3 +286,76 @@ def test_dead_fb_fails_every_rate(low):
     result = div.judge(low, table, VDD)
     assert result["errors"] > 0 and not any(result["by_rate"].values())
     assert math.isfinite(result["errors"])
+
+
+def start_table(deck, heal_at=None, en_at=None, dt=1e-12):
+    """A start deck's waveforms: clk from its PWL, pout every fourth clk edge, heal and the compensators' enable
+    raised at the given times."""
+    t = np.arange(0.0, deck.tstop + 1e-12, dt)
+    clk_points = np.array(deck.clk_pwl())
+    clk = VDD * np.interp(t, clk_points[:, 0], clk_points[:, 1])
+    pout = VDD * np.isin(np.searchsorted(deck.rise, t) // 4 % 2, [1])
+    step = [np.zeros_like(t) if at is None else VDD * np.clip((t - at) / 5e-12, 0, 1) for at in (heal_at, en_at)]
+    zero = np.zeros_like(t)
+    return np.column_stack([t, clk, zero, pout, zero, *step])
+
+
+@pytest.fixture(scope="module")
+def start():
+    return div.start_deck(None, VDD, TOP)
+
+
+def test_start_holds_clk_low_through_the_release(start):
+    assert start.rise[0] - start.release == pytest.approx(div.START_DELAY)
+    points = np.array(start.clk_pwl())
+    assert np.all(points[points[:, 0] < start.rise[0] - div.RAMP][:, 1] == 0)
+    # no long flat step before the first edge
+    held = points[points[:, 0] < start.rise[0], 0]
+    assert np.max(np.diff(held)) <= div.GUARD + 1e-15
+    rates = [f for f, _ in start.rates]
+    assert rates.count(div.LOW_GHZ) == div.START_LOW_CYCLES and rates.count(TOP) == div.START_TOP_CYCLES
+    assert div.start_deck(1, VDD, TOP).duty != div.start_deck(0, VDD, TOP).duty
+
+
+def test_quiet_start_gives_no_flag(start):
+    result = div.judge_start(start, start_table(start), VDD)
+    assert result["false_flags"] == 0 and not result["latched"] and result["errors"] == 0
+
+
+def test_heal_at_the_release_is_a_false_flag(start):
+    # the review's fault: heal high from before the release (counted once), or rising after it
+    for at in (start.release - 0.2e-9, start.release + 20e-12, start.rise[3]):
+        result = div.judge_start(start, start_table(start, heal_at=at, en_at=at), VDD)
+        assert result["false_flags"] == 1 and result["latched"], at
+    # a heal that rose and fell in reset is no flag
+    table = start_table(start, heal_at=0.3e-9)
+    table[:, 5] -= VDD * np.clip((table[:, 0] - 0.4e-9) / 5e-12, 0, 1)
+    assert div.judge_start(start, table, VDD)["false_flags"] == 0
+
+
+def test_start_with_a_running_or_missing_clock_fails(start):
+    table = start_table(start)
+    early = table.copy()
+    early[:, 1] = VDD * ((early[:, 0] > 0.3e-9) & (early[:, 0] < 0.35e-9)) + table[:, 1]
+    with pytest.raises(measure.MeasureError):
+        div.judge_start(start, early, VDD)
+    dead = table.copy()
+    dead[:, 1] = 0.0
+    with pytest.raises(measure.MeasureError):
+        div.judge_start(start, dead, VDD)
+    with pytest.raises(measure.MeasureError):
+        div.judge_start(start, table[: len(table) // 2], VDD)
+
+
+def test_nominal_start_counts_in_heal_false_both_orders():
+    deck = type("D", (), {"kick_at": 1e-9})()
+    seed = [(deck, {"errors": 0, "by_rate": {0.4: True, 9.0: True}, "pout_wrong": 0, "flagged": 1,
+                    "false_flags": 0})]
+    start_deck = type("S", (), {"kick_at": None})()
+    flagged, quiet = {"errors": 0, "by_rate": {}, "false_flags": 1}, {"errors": 0, "by_rate": {}, "false_flags": 0}
+    for nominal in ([[(start_deck, flagged)], [(start_deck, quiet)]], [[(start_deck, quiet)], [(start_deck, flagged)]]):
+        out = div.figures([seed, seed], 9.0, nominal)
+        assert out["heal_false_flags"] == 1 and out["errors"] == 0 and out["heal_flagged"] == 1
+    # a seed's start deck counts with its seed
+    out = div.figures([seed + [(start_deck, {**flagged, "false_flags": 2})], seed], 9.0, [[(start_deck, quiet)]])
+    assert out["heal_false_flags"] == 2 and out["f_high_ghz"] == 9.0
