@@ -56,6 +56,25 @@ Nnk2  cd  clkb vss vss nmos_lvt l=21n nfin=1
 Npk3  cdb cd  vdd vdd pmos_lvt l=21n nfin=1
 Nnk3  cdb cd  vss vss nmos_lvt l=21n nfin=1
 
+* arm the detector on the first clk edge after reset
+* The shadow latch holds no copy of q1 until clk has run: with clk stopped through rstb's release, a comparator
+* enabled by cd alone would raise heal against a latch never loaded since power-up.
+Npar  armb rstb vdd vdd pmos_lvt l=21n nfin=2  ; disarm in reset: 2 fins overpower the stacked 1-fin keeper pull-down
+Nnas  armb cd  a1  vss nmos_lvt l=21n nfin=2   ; arm while cd is high after release: 2 fins, two high, over the keeper
+Nnar  a1  rstb vss vss nmos_lvt l=21n nfin=2   ; no arming in reset
+Npa1  a2  arm vdd vdd pmos_lvt l=21n nfin=1    ; keeper arm -> armb, stacked pair (weak)
+Npa2  armb arm a2  vdd pmos_lvt l=21n nfin=1   ; keeper pull-up, second of the pair
+Nna2  armb arm a3  vss nmos_lvt l=21n nfin=1   ; keeper pull-down, stacked pair (weak)
+Nna1  a3  arm vss vss nmos_lvt l=21n nfin=1    ; keeper pull-down, second of the pair
+Npam  arm armb vdd vdd pmos_lvt l=21n nfin=1   ; arm drives the gate below and the keeper
+Nnam  arm armb vss vss nmos_lvt l=21n nfin=1
+
+* gate the comparator's enable: cdarm = cd once armed, high (comparator off, dset cleared) before
+Npg1  cdarm clkb vdd vdd pmos_lvt l=21n nfin=1 ; NAND from clkb: cdarm follows clk as cd does, two gates behind
+Npg2  cdarm arm  vdd vdd pmos_lvt l=21n nfin=1 ; held high while disarmed
+Nng1  cdarm clkb g1 vss nmos_lvt l=21n nfin=2  ; 2 fins: the series pair pulls down as a 1-fin inverter
+Nng2  g1  arm  vss vss nmos_lvt l=21n nfin=2   ; series pull-down, second of the pair
+
 * copy q1 into the shadow latch L while cd is high
 Npl1  l1  cdb vdd vdd pmos_lvt l=21n nfin=1   ; clocked inverter q1 -> lb
 Npl2  lb  q1  l1  vdd pmos_lvt l=21n nfin=1   ; 1 fin: least load on the watched node
@@ -72,12 +91,12 @@ Nnl4  l4  cdb vss vss nmos_lvt l=21n nfin=1
 Npb   q1b q1  vdd vdd pmos_lvt l=21n nfin=1   ; q1b: static complement of q1 for the comparator
 Nnb   q1b q1  vss vss nmos_lvt l=21n nfin=1
 Npd0  d0  clk dc  vdd pmos_lvt l=21n nfin=2   ; off the instant clk rises
-Npdc  dc  cd  vdd vdd pmos_lvt l=21n nfin=2   ; on once the latch has closed
+Npdc  dc  cdarm vdd vdd pmos_lvt l=21n nfin=2 ; on once the latch has closed, if armed
 Npd1  d1  q1b d0  vdd pmos_lvt l=21n nfin=2   ; branch q1 = 1 and L = 0
 Npd2  dset l  d1  vdd pmos_lvt l=21n nfin=2   ; branch q1 = 1 and L = 0
 Npd3  d2  q1  d0  vdd pmos_lvt l=21n nfin=2   ; branch q1 = 0 and L = 1
 Npd4  dset lb d2  vdd pmos_lvt l=21n nfin=2   ; branch q1 = 0 and L = 1
-Nnd1  dset cd  vss vss nmos_lvt l=21n nfin=1  ; clears dset while cd is high; off while the comparator works, so it sets without a ratio
+Nnd1  dset cdarm vss vss nmos_lvt l=21n nfin=1 ; clears dset while cdarm is high; off while the comparator works, so it sets without a ratio
 
 * latch heal: set by dset, cleared by rstb low or heal_clr high
 Nnhs  hb  dset vss vss nmos_lvt l=21n nfin=2  ; set: 2 fins overpower the stacked 1-fin keeper pull-up
@@ -141,6 +160,13 @@ Cw_q2  q2  vss {cw}
 Cw_clkb clkb vss {cw}
 Cw_cd  cd  vss {cw}
 Cw_cdb cdb vss {cw}
+Cw_armb armb vss {cw}
+Cw_a1  a1  vss {cw}
+Cw_a2  a2  vss {cw}
+Cw_a3  a3  vss {cw}
+Cw_arm arm vss {cw}
+Cw_cdarm cdarm vss {cw}
+Cw_g1  g1  vss {cw}
 Cw_dc  dc  vss {cw}
 Cw_l1  l1  vss {cw}
 Cw_lb  lb  vss {cw}
