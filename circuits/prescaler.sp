@@ -87,7 +87,7 @@ Npl5  lb  l   l3  vdd pmos_lvt l=21n nfin=1
 Nnl5  lb  l   l4  vss nmos_lvt l=21n nfin=1
 Nnl4  l4  cdb vss vss nmos_lvt l=21n nfin=1
 
-* compare q1 with L while clk and cd are low
+* compare q1 with L while clk and cdarm are low
 Npb   q1b q1  vdd vdd pmos_lvt l=21n nfin=1   ; q1b: static complement of q1 for the comparator
 Nnb   q1b q1  vss vss nmos_lvt l=21n nfin=1
 Npd0  d0  clk dc  vdd pmos_lvt l=21n nfin=2   ; off the instant clk rises

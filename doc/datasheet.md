@@ -243,19 +243,43 @@ The filter is R1 = 8.2 kOhm kr in series with C1 = 7 pF kc, and C2 = 0.2 pF kc a
 
 ### prescaler
 
-A TSPC divide-by-4/5 with a leakage detector on its floating first-stage node q1 (91 devices). A static shadow
-latch holds a copy of q1, and a comparator enabled three inverter delays after clk falls compares them until clk
-rises. A mismatch sets a latch that turns on the three compensators and raises heal. The delay keeps a q1 that
-settles late at the ring's clamped rate from raising a false heal.
+A TSPC divide-by-4/5 with a leakage detector on its floating first-stage node q1 (104 devices). A static shadow
+latch holds a copy of q1, and a comparator enabled two gate delays after clk falls, as the latch closes, compares
+them until clk rises. A mismatch sets a latch that turns on the three compensators and raises heal. The delay keeps
+a q1 that settles late at the ring's clamped rate from raising a false heal.
+
+The detector is disarmed in reset. While rstb is low an arm latch holds the comparator off and its set node low.
+The first clk edge after rstb rises loads the shadow latch and arms the detector, which compares from the next
+clk-low phase on. So a clock that starts after the release (a ring whose iref or bias starts late) raises no
+heal, although the shadow latch holds no copy of q1 until that edge. Once armed, the detector stays armed until
+the next reset, also while clk stops.
 
 | pin | dir | meaning |
 |---|---|---|
 | clk | in | the ring's buffered output |
 | mc | in | 1 = divide by 5, read on the clk edge on which pout rises |
-| rstb | in | low: q1 held low, pout high within two clk edges, heal and the compensators cleared |
+| rstb | in | low: q1 held low at each clk high, pout high within two clk edges, heal and the compensators cleared, the detector disarmed until the first clk edge after release |
 | heal_clr | in | high: clears heal only; the compensators stay on |
 | pout | out | rises every 4 or 5 clk, high for 2 (3) clk |
 | heal | out | latched when q1 differed from its shadow copy |
+
+Bench div also starts the divider with clk held low through the release, with nominal devices and each named
+seed: the supply ramps, rstb rises at 0.6 ns, and clk starts 0.5 ns later with two cycles at 0.4 GHz and six at the
+top rate. Row heal_false counts the heal flags of these starts with those of the sweep. The figures below come from
+bench div at commit 7be4749 (`signoff sim signoff/pll.toml div --corner C`, 2026-12-21), worst seed.
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| heal_false (count) | 0 | 0 | 0 | 0 | 0 | 0 |
+| heal_flag | 1 | 1 | 1 | 1 | 1 | 1 |
+| heal_repair (wrong periods) | <= 2 | 0 | 0 | 0 | 0 | 0 |
+| div_errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| div_low (GHz), div_reach (%) | <= 0.4, >= 0 | 0.4, 0 | 0.4, 0 | 0.4, 0 | 0.4, 0 | 0.4, 0 |
+| div_high (GHz), at the ring's clamp | >= 6.6 | 10.512 | 9.196 | 8.892 | 11.280 | 11.556 |
+
+With the 91-device prescaler of main at 654a9a5, which had no arm latch, the same bench (commit 36c9cde, tt,
+2026-12-21) gave heal_false 1: in all nine starts heal rose 0.27 to 0.62 ns into the run, in reset or within 25 ps
+of the release, and the compensators latched on.
 
 ### counters
 

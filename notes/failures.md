@@ -433,3 +433,13 @@ Ring run: stalls at 4 and 5 ps, passes at 3.4, 3.6 and 4.5 ps. Tune: stalls at 3
 ngspice names the deck's first node (iref, fb) or no cause, at every step down to 5e-24 s. No effect: gmin,
 rshunt 1e8, abstol, vntol, reltol, gear, xmu, itl4, a capacitor on the bench's iref source. Suspected, not shown:
 Newton in the ring's starve stacks near Vds = 0 at -40 C.
+
+## prescaler: heal at reset release with the clock stopped (review F16)
+Seen: bench div's start decks (clk held low from power-up until 0.5 ns after rstb rises) on main's prescaler
+(bench of 36c9cde, tt, 2026-12-21): heal rose 0.27 to 0.62 ns into the run, in reset or within 25 ps of the
+release at 0.6 ns, and stayed, and the compensators latched on, with nominal devices and all eight seeds
+(heal_false 1). Cause: the comparator works whenever clk and cd are low, so with no clock it compared q1 with a
+shadow latch never loaded since power-up, and dset held the heal latch's hb against its reset. Fix (7be4749): an
+arm latch, cleared by rstb low and set by cd high after release; cdarm = NAND(clkb, arm) takes cd's place at the
+comparator's enable and dset's clear, so the detector is off with dset low until the first clk edge after reset.
+13 devices more (104). heal_false 0 at all five corners, every other div and heal row unchanged.
