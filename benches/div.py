@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Bench div: prescaler and counters over input rates, ratios, compensator states and mismatch seeds."""
+"""Bench div: prescaler and counters over input rates, ratios, compensator states and mismatch seeds, and a start
+with clk held low through rstb's release."""
 import math
 import sys
 from pathlib import Path

@@ -443,3 +443,9 @@ shadow latch never loaded since power-up, and dset held the heal latch's hb agai
 arm latch, cleared by rstb low and set by cd high after release; cdarm = NAND(clkb, arm) takes cd's place at the
 comparator's enable and dset's clear, so the detector is off with dset low until the first clk edge after reset.
 13 devices more (104). heal_false 0 at all five corners, every other div and heal row unchanged.
+
+## div bench: the start decks stalled while clk was held low
+Seen: "Timestep too small" on the kit driver's inner node 0.42 ns into start_s1 (tt), in the 0.9 ns with clk held
+low, with gear and again with trap. Cause: one long step over the quiet input, as in the 0.4 GHz flats. Fix: a PWL
+corner every 20 ps on clk's source until its first edge. Once since (start_s3 at ss_cold, 2.62 ns, in a 0.4 GHz low
+phase) gear stalled and the trap fallback served.
