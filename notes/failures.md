@@ -442,7 +442,9 @@ release at 0.6 ns, and stayed, and the compensators latched on, with nominal dev
 shadow latch never loaded since power-up, and dset held the heal latch's hb against its reset. Fix (7be4749): an
 arm latch, cleared by rstb low and set by cd high after release; cdarm = NAND(clkb, arm) takes cd's place at the
 comparator's enable and dset's clear, so the detector is off with dset low until the first clk edge after reset.
-13 devices more (104). heal_false 0 at all five corners, every other div and heal row unchanged.
+13 devices more (104). heal_false 0 at all five corners, every other div and heal row unchanged. The check deck
+at tt (0.4 GHz) reads the comparator's enable 11.9 ps after clk falls (12.2 before) and the latch closed at
+20.5 ps (18.3): clkb now also drives the NAND.
 
 ## div bench: the start decks stalled while clk was held low
 Seen: "Timestep too small" on the kit driver's inner node 0.42 ns into start_s1 (tt), in the 0.9 ns with clk held
