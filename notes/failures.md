@@ -447,3 +447,21 @@ pins one fb edge after the synchronised toggle is seen; torn_cfg passes.
 Cause: every status register is clocked by fb; with the divider stopped, status_locked read 1 and status_fbdead 0
 for the whole outage though refmon had shut the gate. Fix: refmon's gate is a port of pll beside lor and fbdead,
 and the SoC reads the three through its own synchroniser; case fb_death reads them through the outage.
+
+## prescaler: heal at reset release with the clock stopped (review F16)
+Seen: bench div's start decks (clk held low from power-up until 0.5 ns after rstb rises) on main's prescaler
+(bench of 36c9cde, tt, 2026-12-21): heal rose 0.27 to 0.62 ns into the run, in reset or within 25 ps of the
+release at 0.6 ns, and stayed, and the compensators latched on, with nominal devices and all eight seeds
+(heal_false 1). Cause: the comparator works whenever clk and cd are low, so with no clock it compared q1 with a
+shadow latch never loaded since power-up, and dset held the heal latch's hb against its reset. Fix (7be4749): an
+arm latch, cleared by rstb low and set by cd high after release; cdarm = NAND(clkb, arm) takes cd's place at the
+comparator's enable and dset's clear, so the detector is off with dset low until the first clk edge after reset.
+13 devices more (104). heal_false 0 at all five corners, every other div and heal row unchanged. The check deck
+at tt (0.4 GHz) reads the comparator's enable 11.9 ps after clk falls (12.2 before) and the latch closed at
+20.5 ps (18.3): clkb now also drives the NAND.
+
+## div bench: the start decks stalled while clk was held low
+Seen: "Timestep too small" on the kit driver's inner node 0.42 ns into start_s1 (tt), in the 0.9 ns with clk held
+low, with gear and again with trap. Cause: one long step over the quiet input, as in the 0.4 GHz flats. Fix: a PWL
+corner every 20 ps on clk's source until its first edge. Once since (start_s3 at ss_cold, 2.62 ns, in a 0.4 GHz low
+phase) gear stalled and the trap fallback served.
