@@ -434,6 +434,78 @@ ngspice names the deck's first node (iref, fb) or no cause, at every step down t
 rshunt 1e8, abstol, vntol, reltol, gear, xmu, itl4, a capacitor on the bench's iref source. Suspected, not shown:
 Newton in the ring's starve stacks near Vds = 0 at -40 C.
 
+## logic: a torn configuration word taken and acknowledged (F14)
+Cause: cfg_req, cfg_sel and cfg_n each passed its own two-flop synchroniser, and jorvane_cfg took the word on the
+edge that first saw the toggle, so a write in fb's setup window could pass the toggle with some data bits still
+old. The bench had always set the data an fb edge before the toggle. Seen: case torn_cfg run once against the old
+capture (jorvane_cfg and jorvane_logic of 25a9d85, the new cases, tt plant, 2026-12-21): from N = 16, /4 a write
+of 15, /2 was taken as 23, /1; a word settling an edge late was taken as the old one; a third read N = 8, sel 11
+and was refused; 7 failed checks. Fix: cfg_req alone passes two flops, and cfg_n and cfg_sel are read from the
+pins one fb edge after the synchronised toggle is seen; torn_cfg passes.
+
+## logic: status stood still while fb was stopped (F17)
+Cause: every status register is clocked by fb; with the divider stopped, status_locked read 1 and status_fbdead 0
+for the whole outage though refmon had shut the gate. Fix: refmon's gate is a port of pll beside lor and fbdead,
+and the SoC reads the three through its own synchroniser; case fb_death reads them through the outage.
+
+## prescaler: heal at reset release with the clock stopped (review F16)
+Seen: bench div's start decks (clk held low from power-up until 0.5 ns after rstb rises) on main's prescaler
+(bench of 36c9cde, tt, 2026-12-21): heal rose 0.27 to 0.62 ns into the run, in reset or within 25 ps of the
+release at 0.6 ns, and stayed, and the compensators latched on, with nominal devices and all eight seeds
+(heal_false 1). Cause: the comparator works whenever clk and cd are low, so with no clock it compared q1 with a
+shadow latch never loaded since power-up, and dset held the heal latch's hb against its reset. Fix (7be4749): an
+arm latch, cleared by rstb low and set by cd high after release; cdarm = NAND(clkb, arm) takes cd's place at the
+comparator's enable and dset's clear, so the detector is off with dset low until the first clk edge after reset.
+13 devices more (104). heal_false 0 at all five corners, every other div and heal row unchanged. The check deck
+at tt (0.4 GHz) reads the comparator's enable 11.9 ps after clk falls (12.2 before) and the latch closed at
+20.5 ps (18.3): clkb now also drives the NAND.
+
+## div bench: the start decks stalled while clk was held low
+Seen: "Timestep too small" on the kit driver's inner node 0.42 ns into start_s1 (tt), in the 0.9 ns with clk held
+low, with gear and again with trap. Cause: one long step over the quiet input, as in the 0.4 GHz flats. Fix: a PWL
+corner every 20 ps on clk's source until its first edge. Once since (start_s3 at ss_cold, 2.62 ns, in a 0.4 GHz low
+phase) gear stalled and the trap fallback served.
+
+## jitter: the kicked node read twice at its own crossing
+Seen (first impulse-sensitivity run, tt, band 11): two of 24 kicks read -67.8 ps and +45.6 ps of phase shift where
+their neighbours read under 1.6 ps. Cause: a kick during n1's own falling crossing pushed it back over vdd/2, so
+n1 crossed twice and the edge count after the kick slipped. Fix: the phase shift is read on n3's edges (the node
+before the kicked one, reached a stage later), and only the kick's phase comes from n1; the same run then read
+every kick within a smooth curve.
+
+## jitter: kicks too close, or landing in pairs
+With 4 periods between kicks and 1.5 periods left out after each, a kick had 4 edges about it, too few for a fit
+with drift. With 4.5 periods the kicks' phases, set by a 6.0 GHz guess against a ring at 6.01 GHz, fell in pairs
+0.01 cycle apart and left gaps of 0.1 cycle. Kept: 5 periods plus a twentieth between kicks, so the phases sweep
+the cycle once. Leaving out 1 period in place of 1.5 read one kick near n3's crossing 5 times off (350 fs for 66).
+
+## jitter: the held-stage noise runs took 53 s
+The 16 held points ran as 16 stage instances in one deck, and each of the 48 noise runs solved the whole deck
+(53 s of CPU at tt). Fix: one held stage whose input and output sources are altered for each point (2 s). ngspice
+names each noise run's plots noise1 and noise2, then noise3 and noise4, whatever was destroyed, so each table is
+written from its own plot by number.
+
+## jitter: the bias's noise sets the jitter (row jitter missed at tt)
+Bench model at tt (the circuits of 654a9a5, band 11 at 6.0 GHz, Kvco 9.48 GHz/V): 7.00 ps rms from 1 to 125 MHz,
+of which the bias 6.87 ps, R1 1.05, the ring's own devices 0.69, the pump 0.46, the dividers 0.10 and the
+post-divider 0.03 ps. The bias's noise on vbn - vbp, referred to vctrl, is 69 nV/rtHz white (R1's is 11.7), and
+it reaches the ring's current in all three stages at once, as vctrl does. Cause: the ring's current is a 42 x copy
+of a vbn diode of about 36 uA, the floor (52 uA from iref's 1-fin diodes) carries its own mirrors' noise in full,
+and the control slope is only about 70 uA/V. At 10 MHz (ngspice's noise by device) iref's diodes give 24 % of the
+power, the vbn diode 22 %, the floor's mirrors 19 %, the tails' diode 10 % and the tails 9 %, the vbp copy and
+diode 11 %, the steering pair under 1 %: no one device dominates. A low-pass on vbn or vbp below the crossover
+would sit in the loop's control path, and one on iref's gate line alone would take at most its 24 %. What-if, on a
+copy of the bias with every device's fins and iref four times (Rs a quarter, the same ring current from a 10.5 x
+mirror), not committed since the bias is being redesigned on another branch: 34.8 nV/rtHz, half, so the bias's
+share falls to about 3.4 ps and the total to about 3.7 ps (the bias's current rises from about 0.2 mA to 0.8 mA).
+Target for the bias: the ring's frequency noise from the bias is Kvco times its vctrl-referred noise, 1.1e-7 of f
+per rtHz now (9.48 GHz/V x 69 nV/rtHz at 6.0 GHz); under about 5e-8 per rtHz its share stays under 3 ps.
+
+## jitter: make phase-noise drew no plot
+signoff sim exits non-zero when a row misses, so with the jitter row missed the plot step never ran. Fix: the
+target ignores the simulation's exit code and empties the run folder first, so the plot fails on its own when the
+run left no phase-noise table.
+
 ## bias: the slope did not follow the resistor spread (review F15)
 Seen (bench model on the landed bias at the lock's new corners): bw_min 7.58 MHz at ss_hot, bw_max 21.92 MHz at
 ff_cold. Cause: dI/dvctrl = 1/(Rs + 2/gm) with 2/gm from fixed 16 uA tails in weak inversion (2.6 kOhm cold, 4.3
