@@ -28,6 +28,7 @@ devices' own. Frequencies and delays below carry that caveat.
 | clk_tile | out | the tile clock, into 50 fF |
 | fb | out | the feedback clock, which also clocks the logic |
 | inwin, refwin, lor, fbdead, heal, vhi, vlo | out | lock window, reference window (ref/64), lost reference, dead feedback, healing status, vctrl above or below the pump's range |
+| gate | out | refmon's tile-clock gate, gate_l and not (lor or fbdead). With lor and fbdead it is the SoC's status of the tile clock while fb is stopped; synchronise all three to your own clock |
 
 The icp table is rtl/icp_table.mem, written by model/icp_design.py from bench model's runs at the five corners.
 It is the same at every corner, and the RTL, the model and the benches read this one file. The table below is
@@ -74,19 +75,20 @@ with status_cfg_err, and the old N stays.
 
 ## The logic
 
-The control logic (rtl/, SystemVerilog, top module `jorvane_logic`) runs on fb alone. Every input from another
-domain passes two flops, so the logic acts on a flag two fb edges after it was seen. After reset it holds vctrl
+The control logic (rtl/, SystemVerilog, top module `jorvane_logic`) runs on fb alone. Every flag from another
+domain, and cfg_req, passes two flops, so the logic acts on a flag two fb edges after it was seen. After reset it holds vctrl
 at vmid, searches for the band, closes the loop and opens the tile-clock gate once the loop is locked. You
 change N and the post-divider through the SoC port. The gate is shut while they move and reopens once the loop is
-locked again.
+locked again. Every register of the logic, the status pins among them, stops with fb; while fb is stopped, you
+read the tile clock's state from refmon's gate, lor and fbdead (below).
 
 | pin | dir | meaning |
 |---|---|---|
 | fb | in | clock of the logic |
 | rst_n | in | asynchronous reset, released on the second fb edge after it rises |
 | inwin, refwin, lor, fbdead, vhi, vlo, heal | in | lockwin, refmon, bias and prescaler flags (two flops each) |
-| cfg_n[4:0], cfg_sel[1:0] | in | requested N (12..24) and post-divider code; hold them until cfg_ack toggles |
-| cfg_req | in | toggle: one request per change; reset it with rst_n (it must be 0 at release) |
+| cfg_n[4:0], cfg_sel[1:0] | in | requested N (12..24) and post-divider code, read without a synchroniser; hold them from the toggle until cfg_ack toggles |
+| cfg_req | in | toggle (two flops): one request per change; reset it with rst_n (it must be 0 at release) |
 | b[3:0], p[2:0], s[2:0], icp[2:0], sel[1:0] | out | band, P = N div 4, S = N mod 4 (s2 = 0), pump code from rtl/icp_table.mem, post-divider |
 | gate_l, hold_l, clr, heal_clr | out | tile-clock gate (1 only in lock), vctrl hold, monitor clear, healing-flag clear |
 | cfg_ack | out | toggles once per request, taken or refused |
@@ -94,8 +96,8 @@ locked again.
 
 | status | meaning |
 |---|---|
-| status_locked | the loop is locked and the gate is open (equals gate_l) |
-| status_lor, status_fbdead | set straight from the synchroniser, held until the loop locks again |
+| status_locked | the loop is locked and the gate is open (equals gate_l); it stays 1 while fb is stopped |
+| status_lor, status_fbdead | set straight from the synchroniser, held until the loop locks again; they cannot rise while fb is stopped |
 | status_heal, status_heal_count[3:0] | set by the first repair report; repairs counted, saturating at 15; cleared by rst_n only |
 | status_band[3:0], status_icp[2:0] | b and icp |
 | status_state[2:0] | state code below |
@@ -133,23 +135,55 @@ Timing is counted in fb edges after the edge that first samples the input.
 | rail step (while locking) | RAIL_CYCLES = 16 | b steps by one on the 3rd edge after the 16th vhi (up) or vlo (down) in a row |
 | time-out (while locking) | TIMEOUT_REFWIN = 8 | a new search 7.5..8 refwin periods (1.9..2.05 us) after LOCKING began |
 | lost reference or fb | CLR_CYCLES = 2 | status flag on the 1st edge; gate_l = 0, hold_l = 1 on the 2nd; clr high on the 3rd and 4th |
-| ratio change | GATE_WAIT_CYCLES = 4 | from lock, gate_l falls on the 3rd edge after the toggle; N and sel move 5 edges later, and cfg_ack toggles; LOCKING 4 edges after that |
+| ratio change | GATE_WAIT_CYCLES = 4 | from lock, gate_l falls on the 4th edge after the toggle; N and sel move 5 edges later, and cfg_ack toggles; LOCKING 4 edges after that |
 | sel spacing | SEL_GAP_CYCLES = 2 | two changes of sel are at least 3 edges apart |
-| refused request | | cfg_err and cfg_ack on the 2nd edge after the toggle |
+| refused request | | cfg_err and cfg_ack on the 3rd edge after the toggle |
 | healing | HEAL_CLR_CYCLES = 2 | heal_clr high on the 2nd and 3rd edges after heal |
 
 A change of sel alone keeps the loop closed, and the gate reopens as soon as the lock detector still reads 32
-cycles in the window (56 ns at 250 MHz in the bench). A change of N clears the lock detector, and the band steps
+cycles in the window (60 ns at 250 MHz in the bench). A change of N clears the lock detector, and the band steps
 only if a rail flag holds for 16 cycles.
 
 The logic never resets a block that makes its clock. heal_clr clears only the prescaler's flag; the repair itself
 stays on.
 
+### Changing N and the post-divider
+
+You change the ratio or the post-divider in one write or two:
+
+1. Put the new word on cfg_n and cfg_sel.
+2. Toggle cfg_req, in the same write or later.
+3. Hold cfg_n and cfg_sel unchanged until cfg_ack toggles, then write the next request, if any.
+
+Only cfg_req passes a two-flop synchroniser. The logic reads cfg_n and cfg_sel straight from the pins one fb
+edge after the synchronised toggle is seen, which is the 3rd edge after the edge that first samples the toggle. By
+then the word has been held for at least two fb periods, so a word written together with its toggle is taken
+whole, even when the write lands in fb's setup window, and so is a word that settles up to one fb edge after its
+toggle (case torn_cfg of bench logic). A word that you change before cfg_ack toggles may be taken half old, half
+new. A word outside the legal range is refused: cfg_ack toggles and status_cfg_err is set, with the old setting
+kept.
+
+### Status while fb is stopped
+
+The logic's registers run on fb, so its status stops when fb stops. If the divider stops in lock, refmon raises
+fbdead after 8 reference edges and shuts the gate at once, but status_locked stays 1 and status_fbdead stays 0
+until fb runs again. For a status that holds with fb stopped, read the three pins of the PLL that refmon drives
+from ref alone, each through a two-flop synchroniser of your own clock.
+
+| pin | meaning |
+|---|---|
+| gate | the tile clock runs: gate_l and not (lor or fbdead) |
+| lor | no reference edge for 3 to 8 periods; sticky until clr or rst_n |
+| fbdead | 8 reference edges with no fb edge; sticky until clr or rst_n |
+
+Once fb runs again the logic flags the loss, pulses clr (which clears lor and fbdead), searches and relocks, and
+gate rises with gate_l.
+
 ### Verification (bench logic)
 
 Bench logic runs Verilator 5 (`--lint-only -Wall`), Yosys (read_slang, synth), a reset test in Icarus 13
 (tb/reset_tb.sv: every output bit after an unclocked reset with unknown inputs, in reset with fb running, and 42
-edges after release) and eleven closed-loop cases in cocotb on Icarus (tb/cases.py). The cases run around the
+edges after release) and twelve closed-loop cases in cocotb on Icarus (tb/cases.py). The cases run around the
 model's event-driven plant (model/pll.py Loop). Its bands are this run's transistor rings at vmid (vco fed by
 bias, tt), shaped over vctrl by band 11's measured f at the rail flags' trip points. Its flags' trip points and
 the pump's current come from the same run. At every fb edge the bench checks that icp is the table's code for b,
@@ -164,9 +198,10 @@ model's relock figures follow these rules.
 | cold_start | every N = 12..24 from vctrl = 0: nearest band within one count, P and S, lock | lock 1.81..2.04 us |
 | ratio_steps | 20 to 22, 20, 18, 19, 21, 20 from lock, no search | relock 0.38..0.54 us inside a band |
 | sel_changes | six sel changes back to back at N = 16 | gate open again after 56 ns |
+| torn_cfg | from N = 16, /4: N = 15, /2 written with its toggle in fb's setup window (cfg_n[4:3] and cfg_sel[0] pass the first flop an edge after the toggle); 16, /4 settling an edge after its toggle; 15, /2 again with the other bits late. Each word taken whole, no other setting applied on the way | |
 | refused_cfg | N = 11, 25, 31, 0 and sel = 11 refused, lock kept; then N = 17 taken | |
 | reference_loss | stop in lock at N = 12, 16, 20, 24 and in the search's first count (band 8, N = 24) | lor_ref_periods 6.58..6.89 in lock; relock 1.92..2.18 us after return |
-| fb_death | divider stopped 40 periods, then restarted | flagged, search, relock |
+| fb_death | divider stopped 40 periods, then restarted: refmon's gate, lor, fbdead read 1, 0, 0 in lock, 0, 0, 1 every 16 reference periods of the outage and 1, 0, 0 after the relock, while status_locked stays 1 | flagged, search, relock |
 | railed_vctrl | vctrl pinned at vdd: band steps up only; released | relock 0.99 us |
 | calibration_fails | bands x0.5 at N = 24 and x3 at N = 12: flagged, never locked | |
 | lost_lock | reference phase jump | gate shut, relock |
@@ -250,19 +285,43 @@ The filter is R1 = 8.2 kOhm kr in series with C1 = 7 pF kc, and C2 = 0.2 pF kc a
 
 ### prescaler
 
-A TSPC divide-by-4/5 with a leakage detector on its floating first-stage node q1 (91 devices). A static shadow
-latch holds a copy of q1, and a comparator enabled three inverter delays after clk falls compares them until clk
-rises. A mismatch sets a latch that turns on the three compensators and raises heal. The delay keeps a q1 that
-settles late at the ring's clamped rate from raising a false heal.
+A TSPC divide-by-4/5 with a leakage detector on its floating first-stage node q1 (104 devices). A static shadow
+latch holds a copy of q1, and a comparator enabled two gate delays after clk falls, as the latch closes, compares
+them until clk rises. A mismatch sets a latch that turns on the three compensators and raises heal. The delay keeps
+a q1 that settles late at the ring's clamped rate from raising a false heal.
+
+The detector is disarmed in reset. While rstb is low an arm latch holds the comparator off and its set node low.
+The first clk edge after rstb rises loads the shadow latch and arms the detector, which compares from the next
+clk-low phase on. So a clock that starts after the release (a ring whose iref or bias starts late) raises no
+heal, although the shadow latch holds no copy of q1 until that edge. Once armed, the detector stays armed until
+the next reset, also while clk stops.
 
 | pin | dir | meaning |
 |---|---|---|
 | clk | in | the ring's buffered output |
 | mc | in | 1 = divide by 5, read on the clk edge on which pout rises |
-| rstb | in | low: q1 held low, pout high within two clk edges, heal and the compensators cleared |
+| rstb | in | low: q1 held low at each clk high, pout high within two clk edges, heal and the compensators cleared, the detector disarmed until the first clk edge after release |
 | heal_clr | in | high: clears heal only; the compensators stay on |
 | pout | out | rises every 4 or 5 clk, high for 2 (3) clk |
 | heal | out | latched when q1 differed from its shadow copy |
+
+Bench div also starts the divider with clk held low through the release, with nominal devices and each named
+seed: the supply ramps, rstb rises at 0.6 ns, and clk starts 0.5 ns later with two cycles at 0.4 GHz and six at the
+top rate. Row heal_false counts the heal flags of these starts with those of the sweep. The figures below come from
+bench div at commit 7be4749 (`signoff sim signoff/pll.toml div --corner C`, 2026-12-21), worst seed.
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| heal_false (count) | 0 | 0 | 0 | 0 | 0 | 0 |
+| heal_flag | 1 | 1 | 1 | 1 | 1 | 1 |
+| heal_repair (wrong periods) | <= 2 | 0 | 0 | 0 | 0 | 0 |
+| div_errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| div_low (GHz), div_reach (%) | <= 0.4, >= 0 | 0.4, 0 | 0.4, 0 | 0.4, 0 | 0.4, 0 | 0.4, 0 |
+| div_high (GHz), at the ring's clamp | >= 6.6 | 10.512 | 9.196 | 8.892 | 11.280 | 11.556 |
+
+With the 91-device prescaler of main at 654a9a5, which had no arm latch, the same bench (commit 36c9cde, tt,
+2026-12-21) gave heal_false 1: in all nine starts heal rose 0.27 to 0.62 ns into the run, in reset or within 25 ps
+of the release, and the compensators latched on.
 
 ### counters
 
