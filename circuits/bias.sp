@@ -156,7 +156,7 @@ Rcp7 vdd cp7 {4.17k*kr}
 Nc1x0 cl vctrl c1s vss nmos_lvt l=21n nfin=800 ; 96 uA in 1600 fins, weak inversion as the reference
 Nc1x1 cl vctrl c1s vss nmos_lvt l=21n nfin=800 ; two instances a side: about 14 mV of pair offset
 * limit the vctrl half to its tail and 80 uA, so that the vbn diode stops at most 80 uA over the floor at vctrl = vdd
-* (212 uA at tt) and cannot outrun the divider; at the cold corners the vmid tail,
+* (210 uA at tt) and cannot outrun the divider; at the cold corners the vmid tail,
 * under 80 uA, runs out first
 Nlg0 cl pgf lg0 vdd pmos_lvt l=21n nfin=12 ; the vctrl tail's copy
 Rlg0 vdd lg0 {4.17k*kr}

@@ -11,8 +11,8 @@ Vc vctrl 0 0.35
 xb iref vctrl vmid pb nb vbp vbn vhi vlo vdd 0 bias
 * read the ring current in a replica of one of the vbn diode's four stacked pairs, its drain held at vbn
 Ep pd 0 vbn 0 1
-Nq1 pd vbn pm 0 nmos_lvt l=21n nfin=3
-Nq2 pm vbn 0 0 nmos_lvt l=21n nfin=3
+Nq1 pd vbn pm 0 nmos_lvt l=21n nfin=12
+Nq2 pm vbn 0 0 nmos_lvt l=21n nfin=12
 Cw_iref iref 0 {cw}
 Cw_vctrl vctrl 0 {cw}
 Cw_vmid vmid 0 {cw}
