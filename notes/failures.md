@@ -534,3 +534,29 @@ Seen (bench model, ff_cold, second cut): with 16 uA tails at tt the constant-gm 
 corners, so the pair steered only 10 uA either way, and seeds 303 and 606 settled on the knee with Kvco at 0.62 of
 nominal. Fix: 24 uA tails at tt (16 uA cold, 39 uA hot) with Rs 9.6 kOhm kr, and the limiter (the vctrl tail's copy
 and 20 uA from iref) for the clamp at the hot corners: the seeds' Kvco at ff_cold 0.86 to 1.21 of nominal.
+
+## bias noise: the reference's lines filtered (attempt 1)
+Seen: on the bias of 9b81d7b, bench model at tt (2e37cff, 2026-12-21) gave 9.32 ps rms, the bias 9.19 ps; the
+bias alone under .noise (vctrl 0.35 V, tt, build/bn) gave 80.7 nV/rtHz at 10 MHz referred to vctrl. Per device,
+1 to 125 MHz: the constant-gm reference (Rga, Rpf, Nga, Npf) and iref's diodes gave about half the power, the vbn
+diode 15 %. Tried: an RC of 4 MOhm kr and 2 pF kc (20 kHz) on iref's line to the floor, on pg to the tail copy and
+on ng to the tails. Figure: 56.6 nV/rtHz at 10 MHz, bias alone (not run in bench model); what was left is each
+copy's own noise and its source resistor's (the vbn diode 31 %, the vbp copy and diode 17 %, the floor, the tail
+copy and the vmid tail about 15 % each), which no gate filter reaches.
+
+## bias noise: the output side at four times the current (attempt 2)
+Tried on top of the filters: the floor, the tail copy, the tails, the pair and the vbn and vbp diodes at four
+times the current and fins (Rs and the source resistors a quarter), so the ring's legs copy the vbn diode 10.5 x
+and the ring's current and slope stay. Bias alone: 29.6 nV/rtHz at 10 MHz. Bench model at tt (f591003's bias with
+4 MOhm filters, build/sim/model-tt1): 3.65 ps, the bias 3.31 ps; but the ring current at vmid rose 2.3 % and Kvco
+fell 2.5 % (bw_nominal_min 9.20 MHz against 9.44). Cause: gate leakage drops about 1 mV across each 4 MOhm filter.
+Fix: 1 MOhm kr and 4 pF kc (40 kHz), 0.2 to 0.4 mV: ring current at vmid 0.6 % over the bias of 9b81d7b and kr x
+slope within 0.2 % of it at all five corners (bias alone, DC). Bench model at tt (f591003, build/sim/model-tt2):
+3.71 ps, the bias 3.38 ps; bw_min 7.25 MHz (7.35 before), pm_min 59.7 deg. The bias takes about 0.40 mW at tt
+(0.15 mW before).
+
+## bias noise: the filters' first Newton step met a singular matrix
+Seen: the bias alone at five corners and nine vctrl from 0 to vdd, op from scratch: with the 4 MOhm filters 4 of
+25 points printed "singular matrix" before gmin stepping found the point (bench decks fail on that message). The
+bias of 9b81d7b printed it at 1 of 25, and in two of five DC sweeps. Fix: .nodeset on the three filtered lines:
+1 of 45 points (ss_hot, vctrl 0.7 V) and none in the five DC sweeps.
