@@ -222,7 +222,7 @@ net joined there carries the wire load once, and port nets get theirs in the dec
 ### vco and bias
 
 The ring has three current-starved inverter stages of 256 fins, with stacked legs of 672 (pmos) and 504 (nmos)
-fins, 42 times the bias diodes, each leg in four instances on a shared middle node so that the seeds' offsets
+fins, 10.5 times the bias diodes, each leg in four instances on a shared middle node so that the seeds' offsets
 average, and carries about 1.5 mA at vmid. The bands are capacitors only (ideal capacitors
 spread by kc, switched at their bottom plate by nmos to vss). The band number is 4 b[3:2] + 2 b1 + b0. b[3:2]
 picks a quarter through a shared NOR decoder, which connects that quarter's base capacitor Cb, and b1 = 0 and
@@ -248,6 +248,26 @@ so Icp R1 Kvco/f) is flat. At vctrl = vmid the ring current is the floor less a 
 the floor, 52 uA, the clamp that keeps the ring within the divider's reach. The tails and their diode are eight
 1-fin instances each, since a 20 mV offset moves a weak-inversion device's current by about 60 %. vmid = vdd/2;
 vhi and vlo flag vctrl above and below the pump's range. The vco has 58 device lines and the bias 122.
+
+The bias's noise moves the current of all three stages at once, as vctrl does, so you read it referred to vctrl.
+Every gate line that carries a DC current passes an RC of 1 MOhm kr and 4 pF kc (40 kHz): iref's line to the floor
+and the limiter, the constant-gm reference's pmos line to the tail copy and the limiter, and its nmos line to the
+tails. This takes iref's and the reference's noise out of the 1 to 125 MHz band. What the filters cannot reach is
+each copy's own noise, which, referred to vctrl, falls as 1/sqrt(I) when the slope keeps its ratio to the current.
+So the devices into the vbn diode (the floor, the tail copy, the tails, the pair) and the vbn and vbp diodes run at
+four times the current, and the ring's legs copy the vbn diode 10.5 times, so the ring's current and slope stay
+those the bands were sized for. Gate leakage drops 0.2 to 0.4 mV across each filter resistor, which moves the
+ring's current at vmid by under 1 %. A .nodeset starts the three filtered lines near their levels, since the
+first Newton step of an operating point could otherwise meet a singular matrix. The bias takes about 0.40 mW at tt
+(a DC operating point of the bias alone at vmid, on the circuits of commit 70c107a).
+
+| figure (bench model, tt) | value |
+|---|---|
+| bias's noise referred to vctrl, 1 / 10 / 100 MHz | 41.6 / 29.7 / 27.9 nV/rtHz |
+| bias's share of the jitter at 6.0 GHz, 1 to 125 MHz | 3.05 ps rms |
+| integrated jitter, all sources | 3.37 ps rms |
+
+These come from bench model at tt on the circuits of commit 70c107a (2026-12-21, run folder model-tt3).
 
 Bench osc measures every band at the edges of the pump's compliance range and at vmid, with nominal devices, and
 reruns band 0 at the low edge and band 15 at the high edge for each named mismatch seed. The compliance range is
