@@ -2,9 +2,8 @@
 .subckt bias iref vctrl vmid pb nb vbp vbn vhi vlo vdd vss
 
 * take iref in five diode instances, so that their offsets average in every copy
-* Every iref copy below is taken straight from this diode (nb's feed and the floor), each device on a source
-* resistor of 100 mV at 4 uA a fin: a 20 mV offset then moves a copy by about 15 %, where it moved a bare
-* stack by 40 %
+* Every iref copy below is taken straight from this diode (nb's feed, the floor and the limiter), each device on
+* a source resistor of 100 mV at 4 uA a fin, so that its offset moves its copy less
 Nri0 iref iref ri0m vdd pmos_lvt l=21n nfin=1 ; 4 uA in 1 fin
 Rri0 vdd ri0m {25k*kr} ; 25k a fin, here and in each copy
 Nri1 iref iref ri1m vdd pmos_lvt l=21n nfin=1

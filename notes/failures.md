@@ -533,4 +533,42 @@ place of the pmos stacks: 2.3 and 3.4 uA.
 Seen (bench model, ff_cold, second cut): with 16 uA tails at tt the constant-gm tails fall to 10 uA at the cold
 corners, so the pair steered only 10 uA either way, and seeds 303 and 606 settled on the knee with Kvco at 0.62 of
 nominal. Fix: 24 uA tails at tt (16 uA cold, 39 uA hot) with Rs 9.6 kOhm kr, and the limiter (the vctrl tail's copy
-and 20 uA from iref) for the clamp at the hot corners: the seeds' Kvco at ff_cold 0.86 to 1.21 of nominal.
+and 20 uA from iref) for the clamp at the hot corners: the seeds' Kvco at ff_cold 0.86 to 1.21 of nominal. The
+larger tails cost some of the matching: the seeds' ring current at vmid 3.5 uA at ss_hot and 4.6 uA at ff_cold.
+
+## loop: bandwidth over the seeds on the new bias (bw_high pending)
+Seen (bench model on the constant-gm bias, this branch): the same band and code give 1.6 to 1.8 times the
+crossover at ff_cold as at ss_hot, and the seeds move it from 0.73 to 1.59 of nominal at ff_cold. Causes: the
+ring's Kvco/f over its current (about 1.6 times higher at ff_cold than at ss_hot, now that the bias tracks kr), and
+Icp under mismatch at the cold corners: the pump's codes at vmid, ff_cold, seeds 505, 707 and 101 gave 49.5, 37.9 and
+22.3 uA at code 5 (30.9 nominal); with offsets on the bias alone 41.9, 37.7 and 28.2 uA (the eight nb diodes'
+average offset, worth about 25 % at -40 C), with offsets on the pump alone 29.1, 30.3 and 26.5 uA. A window of 8
+to 20 MHz then needs 2.9:1 from ss_hot's slowest seed to ff_cold's fastest. Attempts, each bench model at the five
+corners on the bias of 9b81d7b (2026-12-21):
+1. The landed table: bw_min 9.45 (ss_hot) to 14.28 MHz, bw_max 18.27 (ss_hot) to 32.55 MHz
+   (ff_cold; tt 24.79, ss_cold 20.39, ff_hot 27.50), phase margin 44.1 deg at ff_cold (seed 505, fc 32.6 MHz).
+2. model/icp_design.py's table of the largest worst margin: bw_min 7.07 (ss_hot), 7.17 (ff_cold),
+   7.24 (ss_cold), 7.35 (tt) and 8.30 MHz (ff_hot); bw_max 13.68 to 20.30 MHz (ff_cold, seed 505).
+3. The same with codes of four units or more: tt 9.06 to 15.96 MHz; ss_hot 7.07 and ss_cold
+   7.24 MHz as in 2, since their bands kept their codes.
+4. Kept: the lowest code that clears bw_low by 10 % at every corner with that corner's worst seed
+   (`--low-margin 0.1`, commit 4da3cc8): bw_min 8.46 (ss_cold) to 11.49 MHz, phase margin 50.5 (ff_cold) to 60.6 deg,
+   bw_max 14.13 (ss_hot), 15.79 (ss_cold), 20.23 (tt), 23.54 (ff_hot) and 26.36 MHz (ff_cold, seed 505). bw_high stays
+   pending; a pump whose unit cells and nb diodes average more instances, or run at a lower gm/ID, is the lever.
+
+## osc: duty 55.19 % at ff_cold, seed 707 (vco_duty_high, open)
+Seen (bench osc, ff_cold, on the constant-gm bias): band 15 at the range's high edge, seed 707, 9.99 GHz at
+55.19 % (52.5 % worst on the landed bias). The offsets are drawn in netlist order with the bias first, so the
+bias's 14 added devices gave every seed's ring a new sample. With offsets on the bias alone (drawn as in the full
+seed) the same point read 50.4 %, so the spread is the ring's own duty under mismatch; not mended here.
+
+## bias: its noise rose with the constant-gm tails (jitter, pending)
+Seen (bench model at tt after the merge of main): jitter 8.54 ps rms, of which the bias 8.42 ps (7.00 and 6.87 on
+the landed bias). The ring current at vmid now carries the noise of the tail copy and the vmid tail (24 uA each) on
+top of the floor's. Not mended; the bias's noise is the jitter row's main source either way.
+
+## osc: duty 44.62 % at ss_hot, seed 202, and band_step 12.88 % at ss_hot (open)
+Seen (bench osc, ss_hot, on the constant-gm bias): band 15 at the range's high edge, seed 202, 9.24 GHz at
+44.62 % (vco_duty_low; 45.6 % worst on the landed bias), a new sample of the ring as above. The largest band step
+at vmid, nominal devices, read 12.88 % at ss_hot (12.74 % on the landed bias, row band_step pending); the ring
+current at vmid there is 35.5 uA where it was 34.6 uA. Not mended.
