@@ -238,16 +238,41 @@ A deck that starts the ring must allow for this coupling to settle.
 | 2 (8 to 11) | 37.2 fF | 13.5 fF | 28.4 fF |
 | 3 (12 to 15) | none | 7.82 fF | 17.3 fF |
 
-Each node also carries Cf = 30 fF and about 40 fF of device capacitance. The bias block takes iref in five averaged
-diode instances and takes every copy straight from them: nb (the pump's unit gate, eight 1-fin diodes at 2.5 uA a
-fin), pb (from nb), the ring's floor (52 uA in four instances into the vbn diode) and the tails of the steering
-pair. The pair compares vctrl with vmid in weak inversion (200 fins a device, two devices a side), with split 16 uA
-tails and 9 kOhm kr between the sources; only the vmid half's drain is on vbn, so no mirror carries the slope,
-dI/dvctrl = 1/(Rs + 2/gm) with 1/gm = Ut/I, and since Ut/kr moves by under 5 % over the corners, kr x Kvco/f (and
-so Icp R1 Kvco/f) is flat. At vctrl = vmid the ring current is the floor less a tail, 36 uA; at vctrl = vdd it is
-the floor, 52 uA, the clamp that keeps the ring within the divider's reach. The tails and their diode are eight
-1-fin instances each, since a 20 mV offset moves a weak-inversion device's current by about 60 %. vmid = vdd/2;
-vhi and vlo flag vctrl above and below the pump's range. The vco has 58 device lines and the bias 122.
+Each node also carries Cf = 30 fF and about 40 fF of device capacitance.
+
+The bias block takes iref in five averaged diode instances and takes nb's feed and the ring's floor straight from
+them. Each of these pmos devices sits on a source resistor of 100 mV at 4 uA a fin, which cut the seeds' spread of
+the ring current at vmid by a quarter to a third. nb is the pump's unit gate (eight 1-fin diodes at 2.5 uA a
+fin), pb is taken from nb, and the floor is 36 uA in four instances into the vbn diode.
+
+The steering pair compares vctrl with vmid in weak inversion (200 fins a device, two devices a side), with split
+tails and Rs = 9.6 kOhm kr between the sources. Only the vmid half's drain is on vbn, so no mirror carries the
+slope, and dI/dvctrl = 1/(Rs + 2/gm). The tails come from a constant-gm reference: two nmos at densities 32:1 in
+weak inversion, with Rg = 14.7 kOhm kr under the wider one, carry n Ut ln 32 / Rg, and the tails take three times
+that. The tails' 2/gm is then 2 Rg / (3 ln 32), about 2.8 kOhm kr, so both terms of the slope scale with kr at
+every temperature and Icp R1 Kvco does not move with the resistor spread (design review F15). The tails follow the
+reference over the corners (16 uA a side at ss_cold and ff_cold, 24 uA at tt, 39 uA at ss_hot and ff_hot). A copy
+of one tail into vbn cancels the vmid tail at vctrl = vmid, so the ring current there is the floor at every corner.
+A limiter on the vctrl half (a copy of its tail and 20 uA from iref) stops the steered current 20 uA above the
+floor, so at vctrl = vdd the ring current is 52 uA at tt, the clamp that keeps the ring within the divider's reach;
+at the cold corners the vmid tail runs out first. Every device of these weak-inversion mirrors has its own source
+resistor (40 mV on the nmos, 50 mV on the pmos), since a 20 mV offset moves a bare device's current by a factor
+near e at -40 C. vmid = vdd/2, and vhi and vlo flag vctrl above and below the pump's range. The vco has 58 device
+lines and the bias 136.
+
+The check deck benches/check/bias_check.sp sweeps the bias alone in DC with nominal devices and reads the ring
+current in a replica of the vbn diode. Run on the circuit of commit 9b81d7b with each corner's model card,
+temperature, supply, kr and kc in place of tt's (2026-12-21), it gives the following. R1 x slope is the slope at vmid
+times R1 = 8.2 kOhm kr, the bias's share of the loop's crossover, which on the landed bias ran from 0.489 (ss_hot) to
+0.678 (ff_cold). The same sweep with every device's offset drawn for the eight named seeds gives the ring current at
+vmid a standard deviation of 3.5 uA at ss_hot and 4.6 uA at ff_cold (2.3 and 4.8 uA on the landed bias).
+
+| figure (bias alone, DC) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| ring current at vmid | 35.8 uA | 34.7 uA | 35.5 uA | 35.9 uA | 37.5 uA |
+| slope at vmid | 75.5 uA/V | 61.2 uA/V | 86.2 uA/V | 65.2 uA/V | 93.5 uA/V |
+| R1 x slope | 0.619 | 0.603 | 0.565 | 0.642 | 0.614 |
+| ring current at vctrl = 0 and at vdd | 23.3, 52.1 uA | 27.6, 46.6 uA | 20.8, 51.1 uA | 25.5, 49.5 uA | 17.0, 52.8 uA |
 
 The bias's noise moves the current of all three stages at once, as vctrl does, so you read it referred to vctrl.
 Every gate line that carries a DC current passes an RC of 1 MOhm kr and 4 pF kc (40 kHz): iref's line to the floor
@@ -292,13 +317,25 @@ The pump steers current between vctrl and a dummy branch, so the cells' drains n
 amplifier sets the up cells' gate until up equals dn in the dummy branch at vdum = vctrl. The dn side is 1 + icp
 unit cells (`cp_unit`, a 2-fin stack at bias's nb diodes' 2.5 uA a fin: a unit of 5 uA), so Icp is two mirrors
 from iref and every unit copies the averaged nb diodes. hold = 1 cuts the pump from vctrl and ties vctrl to vmid.
-The icp table (rtl/icp_table.mem, band 0 first) is 100 100 100 100 100 100 101 101 100 101 101 101 110 110 100 100,
-set by model/icp_design.py from bench model's runs at the five corners with each corner's worst-seed bandwidth
-ratios; no single code holds bands 6 and 7 within 8..20 MHz from ss_cold to ff_hot (row bw_high pending).
+The icp table (rtl/icp_table.mem, printed under Pins and codes) is written by model/icp_design.py from bench
+model's runs at the five corners. For each band it takes the lowest code whose crossover clears 8 MHz by 10 % at
+every corner and ratio that use the band, with that corner's worst-seed ratio applied, so that bw_low holds first
+and the crossover stays as low as it can. Because the bias tracks kr, the same band and code give 1.6 to 1.8 times
+the crossover at ff_cold as at ss_hot (the ring's own Kvco/f over its current), and at the cold corners the seeds
+move Icp by up to 40 % (the nb diodes' and the unit cells' offsets, at -40 C). No table then holds 8 to 20 MHz at
+every corner, and row bw_high is pending at tt, ff_cold and ff_hot.
 
-| figure | value | run |
-|---|---|---|
-| idle leakage on vctrl | at most 0.00096 % of Icp (ff_hot) | CI run of 61c41c6, row cp_leakage |
+Bench model with this table gives the following (commit 4da3cc8, the circuits and table of this section; tt on
+merge commit df571c6, with main at d0a2c00; 2026-12-21).
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| bw_min, worst seed (MHz) | 10.47 | 8.46 | 8.65 | 10.29 | 11.49 |
+| bw_max, worst seed (MHz) | 20.23 | 15.79 | 14.13 | 26.36 | 23.54 |
+| phase margin, worst seed (deg) | 56.2 | 58.8 | 60.6 | 50.5 | 54.0 |
+| relock_step (us) | 0.71 | 0.59 | 0.77 | 0.55 | 0.37 |
+| relock_cold (us) | 2.28 | 2.36 | 2.54 | 2.19 | 2.33 |
+| idle leakage on vctrl, share of Icp | 0.00039 % | 0.00025 % | 0.00015 % | 0.00032 % | 0.0013 % |
 
 The filter is R1 = 8.2 kOhm kr in series with C1 = 7 pF kc, and C2 = 0.2 pF kc across them: a zero at 2.8 MHz
 (about fc/4, a short R1 C1 tail after a ratio step) and C1/C2 = 35, about 71 degrees of phase peak.
