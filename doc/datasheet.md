@@ -645,11 +645,11 @@ duty squared.
 | Gamma_rms, Gamma_dc (n1, q_max = 68.3 fC) | 1.18, -0.045 |
 | free-running ring: L at 1 MHz and 10 MHz | -86.3, -106.4 dBc/Hz |
 
-These figures come from bench model at tt on the schematics of commit 1da32c4 (`make phase-noise`, which runs
+These figures come from bench model at tt on the schematics of commit d0a2c00 (`make phase-noise`, which runs
 `signoff sim signoff/pll.toml model --corner tt`, 2026-12-21), where the band search picked band 11 with vctrl
-0.367 V, Kvco 9.48 GHz/V, Icp 29.6 uA and a crossover of 14.9 MHz. The pump's duty was 1.8 % (the PFD's 71.9 ps
-reset pulse), and the noise runs took 51 s of the bench's CPU time. The plot below is that run's own, made by `make
-phase-noise`.
+0.367 V, Kvco 9.48 GHz/V, Icp 29.6 uA and a crossover of 14.9 MHz. The same run on commit 1da32c4, whose pfd, cp,
+lpf, bias and vco are the same, gave the same figures. The pump's duty was 1.8 % (the PFD's 71.9 ps reset pulse),
+and the noise runs took 47 s of the bench's CPU time. The plot below is that run's own, made by `make phase-noise`.
 
 ![phase noise by source at tt](phase_noise_tt.png)
 
