@@ -99,48 +99,6 @@ Cw_e6 e6 vss {cw}
 Cw_e7 e7 vss {cw}
 .ends refmon_dffe
 
-* TSPC flop, rising clk, inverting: o = not d; r high holds o low
-.subckt refmon_tspcr d clk r o vdd vss
-Nt1p x1 d vdd vdd pmos_lvt l=21n nfin=1 ; input p-latch; 1 fin: 250 MHz or less
-Nt2p x clk x1 vdd pmos_lvt l=21n nfin=1 ; clocked pmos of the input latch
-Nt1n x d vss vss nmos_lvt l=21n nfin=1 ; input latch pull-down
-Nt3p y clk vdd vdd pmos_lvt l=21n nfin=1 ; precharge while clk is low
-Nt2n y x ym vss nmos_lvt l=21n nfin=1 ; evaluate
-Nt3n ym clk vss vss nmos_lvt l=21n nfin=1 ; clocked foot
-Nt4p op y vdd vdd pmos_lvt l=21n nfin=1 ; output pull-up
-Nt6p o r op vdd pmos_lvt l=21n nfin=1 ; reset cuts the pull-up
-Nt4n o clk om vss nmos_lvt l=21n nfin=1 ; clocked output pull-down
-Nt5n om y vss vss nmos_lvt l=21n nfin=1 ; output pull-down
-Nt6n o r vss vss nmos_lvt l=21n nfin=1 ; reset holds o low
-Cw_x1 x1 vss {cw}
-Cw_x x vss {cw}
-Cw_y y vss {cw}
-Cw_ym ym vss {cw}
-Cw_om om vss {cw}
-Cw_op op vss {cw}
-.ends refmon_tspcr
-
-* TSPC flop, rising clk, inverting: o = not d; rn low holds o high
-.subckt refmon_tspcs d clk rn o vdd vss
-Nt1p x1 d vdd vdd pmos_lvt l=21n nfin=1 ; input p-latch; 1 fin: 250 MHz
-Nt2p x clk x1 vdd pmos_lvt l=21n nfin=1 ; clocked pmos of the input latch
-Nt1n x d vss vss nmos_lvt l=21n nfin=1 ; input latch pull-down
-Nt3p y clk vdd vdd pmos_lvt l=21n nfin=1 ; precharge while clk is low
-Nt2n y x ym vss nmos_lvt l=21n nfin=1 ; evaluate
-Nt3n ym clk vss vss nmos_lvt l=21n nfin=1 ; clocked foot
-Nt4p o y vdd vdd pmos_lvt l=21n nfin=1 ; output pull-up
-Nt6p o rn vdd vdd pmos_lvt l=21n nfin=1 ; reset holds o high
-Nt4n o clk om vss nmos_lvt l=21n nfin=1 ; clocked output pull-down
-Nt5n om y onr vss nmos_lvt l=21n nfin=1 ; output pull-down
-Nt6n onr rn vss vss nmos_lvt l=21n nfin=1 ; reset cuts the pull-down
-Cw_x1 x1 vss {cw}
-Cw_x x vss {cw}
-Cw_y y vss {cw}
-Cw_ym ym vss {cw}
-Cw_om om vss {cw}
-Cw_onr onr vss {cw}
-.ends refmon_tspcs
-
 * TSPC flop, rising clk, inverting: o = not d
 .subckt refmon_tspc d clk o vdd vss
 Nt1p x1 d vdd vdd pmos_lvt l=21n nfin=1 ; input p-latch; 1 fin: 250 MHz
@@ -292,18 +250,19 @@ Nch4n chn rst vss vss nmos_lvt l=21n nfin=1 ; NOR4 pull-down: rst holds the coun
 Nchip ch chn vdd vdd pmos_lvt l=21n nfin=1 ; ch = not chn; 1 fin: two reset gates
 Nchin ch chn vss vss nmos_lvt l=21n nfin=1 ; 1 fin
 * count ref's falling edges while ch = 0: a 4-bit Johnson count, one bit a step, so the decode has no glitch
-* Flops are inverting; k2 and k4 hold the complement, so ch sets the state 0000 as k = 0101.
-XK1 k4n refb ch k1 vdd vss refmon_tspcr
-XK2 k1 refb chn k2 vdd vss refmon_tspcs
-XK3 k2 refb ch k3 vdd vss refmon_tspcr
-XK4 k3 refb chn k4 vdd vss refmon_tspcs
-Nk4p k4n k4 vdd vdd pmos_lvt l=21n nfin=1 ; k4n = not k4, the Johnson feedback
-Nk4n k4n k4 vss vss nmos_lvt l=21n nfin=1 ; 1 fin
-* fset = NOR(k3, k4): the 7th step, only state 0001 has both low
-Nfd1p fd1 k3 vdd vdd pmos_lvt l=21n nfin=1 ; NOR2 series pmos
-Nfd2p fset k4 fd1 vdd pmos_lvt l=21n nfin=1 ; NOR2 series pmos
-Nfd1n fset k3 vss vss nmos_lvt l=21n nfin=1 ; NOR2 pull-down
-Nfd2n fset k4 vss vss nmos_lvt l=21n nfin=1 ; NOR2 pull-down
+* Static flops clocked by refb and ref, as refwin's first stage: a stopped reference leaves the count where it was.
+* chn low loads 0000 at ref's next falling edge, at once while ref is low.
+XK1 b4n refb ref chn b1 b1n vdd vss refmon_dff
+XK2 b1 refb ref chn b2 b2n vdd vss refmon_dff
+XK3 b2 refb ref chn b3 b3n vdd vss refmon_dff
+XK4 b3 refb ref chn b4 b4n vdd vss refmon_dff
+* fset = NOR(b3, b4n, ch): the 7th step, only state 0001 has both low
+Nfd1p fd1 b3 vdd vdd pmos_lvt l=21n nfin=1 ; NOR3 series pmos
+Nfd2p fd2 b4n fd1 vdd pmos_lvt l=21n nfin=1 ; NOR3 series pmos
+Nfd3p fset ch fd2 vdd pmos_lvt l=21n nfin=1 ; ch holds fset low while a clear moves b3 and b4 together
+Nfd1n fset b3 vss vss nmos_lvt l=21n nfin=1 ; NOR3 pull-down
+Nfd2n fset b4n vss vss nmos_lvt l=21n nfin=1 ; NOR3 pull-down
+Nfd3n fset ch vss vss nmos_lvt l=21n nfin=1 ; NOR3 pull-down
 * fbdead latch: fdb = NOR(fset, fbdead); fbdead = NOR(clr, rst, fdb)
 Nfk1p fk1 fset vdd vdd pmos_lvt l=21n nfin=1 ; NOR2 series pmos
 Nfk2p fdb fbdead fk1 vdd pmos_lvt l=21n nfin=1 ; NOR2 series pmos
@@ -392,12 +351,16 @@ Cw_cg2 cg2 vss {cw}
 Cw_cg3 cg3 vss {cw}
 Cw_chn chn vss {cw}
 Cw_ch ch vss {cw}
-Cw_k1 k1 vss {cw}
-Cw_k2 k2 vss {cw}
-Cw_k3 k3 vss {cw}
-Cw_k4 k4 vss {cw}
-Cw_k4n k4n vss {cw}
+Cw_b1 b1 vss {cw}
+Cw_b1n b1n vss {cw}
+Cw_b2 b2 vss {cw}
+Cw_b2n b2n vss {cw}
+Cw_b3 b3 vss {cw}
+Cw_b3n b3n vss {cw}
+Cw_b4 b4 vss {cw}
+Cw_b4n b4n vss {cw}
 Cw_fd1 fd1 vss {cw}
+Cw_fd2 fd2 vss {cw}
 Cw_fset fset vss {cw}
 Cw_fk1 fk1 vss {cw}
 Cw_fdb fdb vss {cw}
