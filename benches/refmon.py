@@ -17,18 +17,27 @@ EDGE = 20e-12           # source edge into each driver
 COLUMNS = ["ref", "fb", "rst_n", "clr", "hold_l", "gate_l", "refwin", "lor", "fbdead", "rstb_a", "hold", "gate"]
 OFFSETS_PS = [-20 + 0.5 * k for k in range(81)]     # the sweep, held 10 periods each (review F6)
 SWEEP_HOLD = 10
-# reference periods of each fb rate in the cases run's quiet part: fbdead trips after 8 unchanged samples, so a
-# rate that trips shows it within 9 (at 12 each, the five rates took 62 % of the run's time points at tt)
-STRETCH = 10
-TIMER_LAST = 2          # the timer run's last reference edge: the first after rst_n's release at 6.5 ns
+# reference periods of each fb rate in the rates run: fbdead trips after 8 unchanged samples, so a rate that trips
+# shows it within 9
+STRETCH = 9
+RELEASE = 6.5e-9        # rst_n's release in the cases runs: between the reference's 2nd and 3rd edges
+TIMER_RELEASE = 0.5e-9  # rst_n's release in the timer run, before the reference's first edge
+TIMER_LAST = 0          # the timer run's last reference edge: the first after rst_n's release
+STOP_PERIODS = 39       # the lor run's reference stop, stopped low: 154 ns from its last falling edge
 # maximum steps, each tried in turn while ngspice stalls: 100 ps lets trtol 7 through the slow drifts of the TSPC
-# nodes at ff_hot (at 200 ps it stalled there)
-STEPS = {"cases": [100e-12, 50e-12, 10e-12], "sweep": [200e-12, 50e-12, 10e-12], "timer": [100e-12, 50e-12, 10e-12]}
+# nodes at ff_hot (at 200 ps it stalled there); the lor and timer runs wait for lor at trtol 1, where 200 ps halves
+# the points of the wait (at 400 ps the timer stalled at lor's flip at ss_cold and ff_cold)
+STEPS = {"rates": [100e-12, 50e-12, 10e-12], "fbdead": [100e-12, 50e-12, 10e-12], "lor": [200e-12, 100e-12, 10e-12],
+         "timer": [200e-12, 100e-12, 10e-12], "sweep": [200e-12, 50e-12, 10e-12]}
 LOR_END = 0.9           # after the last tolerance change, a run ends once lor is above this share of vdd
 # ngspice's step tolerance (trtol). 1 through the power-on and wherever a slow timer ends in the lor latch's flip or
 # the reference returns to a full timer (at 3 ngspice stalled at the flip at tt, at 2 at ff_hot); 7 (ngspice's
 # default) elsewhere, which halves the time points of the edges.
 START, TIGHT, LOOSE = 1, 1, 7
+# ngspice's charge tolerance (chgtol): 1e-17 through the power-on and wherever trtol is TIGHT (at 1e-16, ff_cold
+# stalled in vdd's ramp, and tt where lor or fbdead flipped and where the reference returned), 1e-16 elsewhere, which
+# takes a third fewer Newton iterations at the edges
+CHARGE_START, CHARGE = 1e-17, 1e-16
 POWER_ON = 1e-9         # vdd's 0.2 ns ramp from 0 V and the settling of the TSPC nodes (at 0.3 ns, stalls at 0.4..0.8 ns)
 
 
@@ -147,10 +156,10 @@ STOP = [0.0]
 
 # ----- stimulus
 
-def base_sources():
-    """rst_n released at 6.5 ns, between the reference's 2nd and 3rd edges; clr low; hold_l high, gate_l low."""
+def base_sources(release=RELEASE):
+    """rst_n released at `release`; clr low; hold_l high, gate_l low."""
     src = {name: Source() for name in ["sref", "sfb", "srst_n", "sclr", "shold_l", "sgate_l"]}
-    src["srst_n"].set(6.5e-9, 1)
+    src["srst_n"].set(release, 1)
     src["shold_l"] = Source(1)
     return src
 
@@ -165,59 +174,93 @@ def fb_at(src, times, width=None):
         src["sfb"].pulse(t, width or T / 2)
 
 
-def cases_stimulus():
-    """Every duty but the sweep; returns the sources and the named moments. Edges are counted from a, the reference
-    edge after the quiet part (fb in lock, at 125 MHz, near 2 x and 4 x ref and at 4.47 x, STRETCH periods each)."""
+def rates_stimulus():
+    """fb in lock, at 125 MHz, near 2 x and 4 x ref and at 4.47 x, STRETCH periods each from edge 2; the logic's four
+    hold_l, gate_l combinations read at edges 5, 7, 9, 11. Returns the sources and the named moments."""
     src, at = base_sources(), {}
     a = 2 + 5 * STRETCH
-    # reference: runs to edge a + 41, stops low until a + 52, runs to a + 58, stops high at a + 59
-    ref_run(src, 0, a + 41)
-    ref_run(src, a + 52, a + 58)
-    src["sref"].set(tref(a + 59), 1)
-    # fb in lock from edge 2, the logic's four hold_l, gate_l combinations read at edges 5, 7, 9, 11
+    ref_run(src, 0, a)
     fb_at(src, [tref(k) for k in range(2, 2 + STRETCH)])
     src["shold_l"].set(tref(6) + 1e-9, 0)
     src["sgate_l"].set(tref(8) + 1e-9, 1)
     src["shold_l"].set(tref(10) + 1e-9, 1)
     src["shold_l"].set(tref(12) + 1e-9, 0)
     at["combos"] = [(tref(k) + 3e-9, h, g) for k, h, g in [(5, 1, 0), (7, 0, 0), (9, 0, 1), (11, 1, 1)]]
-    # fb at 125 MHz (N = 24 at 3 GHz), its edges 3 ps before every second reference edge
+    # fb at 125 MHz (N = 24 at 3 GHz), its edges 3 ps before every second reference edge, its last high phase ended
+    # a period before the next rate
     first = 2 + STRETCH
-    fb_at(src, [tref(k) - 3e-12 for k in range(first, first + STRETCH, 2)], T)
-    # fb near 2 x ref, near 4 x ref and at the ring's clamp over 12 (4.47 x)
+    fb_at(src, [tref(k) - 3e-12 for k in range(first, first + STRETCH - 1, 2)], T)
+    # fb near 2 x ref, near 4 x ref and at the ring's clamp over 12 (4.47 x), each from 7 ps after a reference edge
     for j, ratio in enumerate([2.02, 4.04, 4.47]):
         first = 2 + (2 + j) * STRETCH
         n = int(STRETCH * ratio)
         fb_at(src, [tref(first) + 7e-12 + i * T / ratio for i in range(n)], T / ratio / 2)
     at["quiet"] = [(tref(3), tref(a))]
-    # stop A: fb's last edge 30 ps after edge a + 3 (ref's driver carries the heavier load: about 20 ps at the
-    # pins); back at a + 14, clr at a + 19.5
-    fb_at(src, [tref(k) + 30e-12 for k in range(a, a + 4)])
-    fb_at(src, [tref(k) for k in range(a + 14, a + 22)])
-    src["sclr"].pulse(tref(a + 19) + 2e-9, T)
-    # stop B: fb's last edge 1 ps before edge a + 22; back at a + 34, clr at a + 37.5
-    fb_at(src, [tref(a + 22) - 1e-12])
-    fb_at(src, [tref(k) for k in range(a + 34, a + 68)])
-    src["sclr"].pulse(tref(a + 37) + 2e-9, T)
-    at["stops"] = [(tref(a + 3) + 30e-12, tref(a + 14)), (tref(a + 22) - 1e-12, tref(a + 34))]
-    at["fd_held"] = (tref(a + 15), tref(a + 19) + 2e-9)
-    at["fd_clear"] = [(tref(a + 21), tref(a + 22)), (tref(a + 39), tref(a + 41))]
-    at["fd_gate"] = tref(a + 17) + 1e-9
-    # reference stopped low after edge a + 41: clr at a + 49.5 while absent, back at a + 52, clr at a + 55.5
-    src["sclr"].pulse(tref(a + 49) + 2e-9, T / 2)
-    src["sclr"].pulse(tref(a + 55) + 2e-9, T / 2)
-    at["ref_low"] = tref(a + 41)
-    at["lor_gate"] = tref(a + 49) + 1e-9
-    at["rearm"] = (tref(a + 49) + 2e-9, tref(a + 52) - 1e-9)
-    at["lor_held"] = (tref(a + 51), tref(a + 55) + 2e-9)
-    at["lor_clear"] = (tref(a + 56), tref(a + 59))
-    at["ref_high"] = tref(a + 59)
-    at["lor_quiet"] = (tref(3), tref(a + 41) + 2e-9)
+    at["ref_runs"] = (tref(3), tref(a))
+    at["tight"] = []
+    STOP[0] = tref(a) + 0.2e-9
+    return src, at
+
+
+def fbdead_stimulus():
+    """Two stops of fb with the reference running, each followed by fb's return and a clr. Returns the sources and the
+    named moments."""
+    src, at = base_sources(), {}
+    # stop A: fb's edges 30 ps after the reference's from edge 2, the last after edge A (ref's driver carries the
+    # heavier load: about 20 ps at the pins); back at A + 11, clr at A + 14.5
+    A = 5
+    fb_at(src, [tref(k) + 30e-12 for k in range(2, A + 1)])
+    fb_at(src, [tref(k) for k in range(A + 11, A + 17)])
+    src["sclr"].pulse(tref(A + 14) + 2e-9, T)
+    # stop B: fb's last edge 1 ps before edge B; back at B + 11, clr at B + 13.5
+    B = A + 17
+    fb_at(src, [tref(B) - 1e-12])
+    fb_at(src, [tref(k) for k in range(B + 11, B + 18)])
+    src["sclr"].pulse(tref(B + 13) + 2e-9, T)
+    ref_run(src, 0, B + 17)
+    at["stops"] = [(tref(A) + 30e-12, tref(A + 11)), (tref(B) - 1e-12, tref(B + 11))]
+    at["fd_held"] = (tref(A + 12), tref(A + 14) + 2e-9)
+    at["fd_clear"] = [(tref(A + 16), tref(A + 17)), (tref(B + 15), tref(B + 17))]
+    at["fd_gate"] = tref(A + 13) + 1e-9
+    at["ref_runs"] = (tref(3), tref(B + 17))
+    # trtol TIGHT around the reference's falling edges after the 8th and 9th empty edges, where fbdead's latch flips
+    at["tight"] = [(tref(last + 8) + T / 2 - 1e-9, tref(last + 9) + T / 2 + 1e-9) for last in (A, B)]
+    STOP[0] = tref(B + 17)
+    return src, at
+
+
+def lor_stimulus(stop=STOP_PERIODS):
+    """The reference stopped low for `stop` periods with fb stopped too, then stuck high. Returns the sources and the
+    named moments."""
+    src, at = base_sources(), {}
+    # the reference runs to edge L, stopped low until edge R, then stuck high from R + 7; clr at L + 8.5 while absent
+    # and at R + 3.5. fb's last edge 30 ps after edge L - 5, so that fbdead's count has taken 4 of its 7 steps when
+    # the reference stops; fb back in lock at R
+    L = 7
+    R = L + stop
+    ref_run(src, 0, L)
+    ref_run(src, R, R + 6)
+    src["sref"].set(tref(R + 7), 1)
+    fb_at(src, [tref(k) + 30e-12 for k in range(1, L - 4)])
+    fb_at(src, [tref(k) for k in range(R, R + 8)])
+    src["sclr"].pulse(tref(L + 8) + 2e-9, T / 2)
+    src["sclr"].pulse(tref(R + 3) + 2e-9, T / 2)
+    at["ref_low"] = tref(L)
+    at["lor_gate"] = tref(L + 8) + 1e-9
+    at["rearm"] = (tref(L + 8) + 2e-9, tref(R) - 1e-9)
+    at["lor_held"] = (tref(R - 1), tref(R + 3) + 2e-9)
+    at["lor_clear"] = (tref(R + 4), tref(R + 7))
+    at["ref_high"] = tref(R + 7)
+    at["ref_runs"] = (tref(3), tref(L) + 2e-9)
+    at["fd_stop"] = tref(L)
     # trtol TIGHT from 1 ns after the reference's last falling edge until it has come back and emptied its timer,
     # and from 1 ns after its last rising edge to the end
-    at["tight"] = [(tref(a + 41) + T / 2 + 1e-9, tref(a + 53) + T / 2), (tref(a + 59) + 1e-9, tref(a + 69))]
-    STOP[0] = tref(a + 69)
+    at["tight"] = [(tref(L) + T / 2 + 1e-9, tref(R + 1) + T / 2), (tref(R + 7) + 1e-9, tref(R + 17))]
+    STOP[0] = tref(R + 17)
     return src, at
+
+
+CASES = {"rates": rates_stimulus, "fbdead": fbdead_stimulus, "lor": lor_stimulus}
 
 
 def sweep_stimulus():
@@ -238,44 +281,44 @@ def sweep_stimulus():
     return src, {"window": (tref(first), tref(last)), "tight": []}
 
 
-def timer_stimulus(last=TIMER_LAST):
-    """The reference runs to its edge `last`, the first after rst_n's release, and stops low; fb stays locked to it.
-    rst_n holds both timers empty until its release and the reference's high phase empties Cta again (Ron Cta about
-    0.4 ns, five time constants), so lor's time from the last edge is the same after one edge as after many: more
-    edges before the stop would only cost time points (two more cost a quarter of the run)."""
-    src = base_sources()
-    src["shold_l"].set(tref(2), 0)
-    src["sgate_l"].set(tref(2), 1)
+def timer_stimulus(last=TIMER_LAST, release=TIMER_RELEASE):
+    """rst_n released at `release`; the reference runs to its edge `last`, the first after the release, and stops
+    low; fb stays locked to it. rst_n holds both timers empty until its release and the reference's high phase
+    empties Cta again (Ron Cta about 0.4 ns, five time constants), so lor's time from the last edge is the same after
+    one edge as after many: more edges before the stop would only cost time points."""
+    src = base_sources(release)
     ref_run(src, 0, last)
-    fb_at(src, [tref(k) for k in range(2, last + 1)])
+    fb_at(src, [tref(k) for k in range(0, last + 1)])
     STOP[0] = tref(last) + 10.5 * T
     # trtol TIGHT from 1 ns after the reference's last falling edge to the end
     return src, {"last": tref(last), "tight": [(tref(last) + T / 2 + 1e-9, STOP[0])]}
 
 
 def tolerances(windows, stop, power_on=POWER_ON):
-    """(time, trtol) from power-on: START until power_on, TIGHT in each (start, end) window, LOOSE between."""
-    steps, t_last = [(0.0, START), (power_on, LOOSE)], power_on
+    """(time, trtol, chgtol) from power-on: START and CHARGE_START until power_on, TIGHT and CHARGE_START in each
+    (start, end) window, LOOSE and CHARGE between."""
+    steps, t_last = [(0.0, START, CHARGE_START), (power_on, LOOSE, CHARGE)], power_on
     for start, end in windows:
         if not t_last < start < end:
             raise ValueError(f"tight window {start:.4g}..{end:.4g} s is not after {t_last:.4g} s")
-        steps += [(start, TIGHT)] + ([(end, LOOSE)] if end < stop else [])
+        steps += [(start, TIGHT, CHARGE_START)] + ([(end, LOOSE, CHARGE)] if end < stop else [])
         t_last = end
     return steps
 
 
 def control(steps, lor_end=None):
-    """ngspice control lines that run the transient with steps[0]'s trtol and change it at each later time.
+    """ngspice control lines that run the transient with steps[0]'s trtol and chgtol and change them at each later
+    time.
     A run that ends before a change (a stall) quits, so that ngspice does not start it again on resume. With
     lor_end (volts) and a change, the run ends once lor rises above it after the last change."""
     if not steps or steps[0][0] != 0.0:
         raise ValueError("the tolerance steps must start at time 0")
     lines, verb = [], "run"
-    for k, (t, trtol) in enumerate(steps[1:]):
+    for k, (t, trtol, chgtol) in enumerate(steps[1:]):
         if not steps[k][0] < t:
             raise ValueError(f"tolerance change at {t:.4g} s is not after the one at {steps[k][0]:.4g} s")
         lines += [f"stop when time > {t:.6g}", verb, f"if time[length(time) - 1] < {t:.6g}", "quit 1", "end",
-                  "delete all", f"option trtol={trtol}"]
+                  "delete all", f"option trtol={trtol} chgtol={chgtol:g}"]
         verb = "resume"
     if lor_end is not None and len(steps) > 1:
         lines.append(f"stop when v(lor) > {lor_end:.4g}")
@@ -285,7 +328,8 @@ def control(steps, lor_end=None):
 def deck(src, vdd, steps, lor_end=False):
     body = DECK.read_text().split("\n", 1)[1]
     run = control(steps, LOR_END * vdd if lor_end else None)
-    return (body.replace("TSTOP", f"{STOP[0]:.6g}").replace("TRTOL", str(steps[0][1])).replace("RUN", run),
+    return (body.replace("TSTOP", f"{STOP[0]:.6g}").replace("TRTOL", str(steps[0][1]))
+            .replace("CHGTOL", f"{steps[0][2]:g}").replace("RUN", run),
             "".join(s.pwl(name, vdd) for name, s in src.items()))
 
 
@@ -320,10 +364,10 @@ def pace_source(windows, step=PACE):
 
 
 def simulate(bench, mode, src, windows, seed=None, lor_end=False):
-    """Run one deck, trtol START through the power-on, TIGHT in the windows and LOOSE between, at STEPS' first maximum
-    step. This is the bench's one retry path (each run asks Bench.run for one maximum step, so Bench.run never retries
+    """Run one deck with the tolerances of `tolerances` over the windows, at STEPS' first maximum step. This is the bench's one retry path (each run asks Bench.run for one maximum step, so Bench.run never retries
     on its own): a run that stalls runs again with steps of at most PACE around each stall so far, up to RETRIES
-    times or until it stalls inside a paced window; then at TIGHT throughout, at each of STEPS' maximum steps in turn.
+    times or until it stalls inside a paced window; then at TIGHT and CHARGE_START throughout, at each of STEPS'
+    maximum steps in turn.
     Each stalled run's log is kept. lor_end: a scheduled run ends once lor has risen after the last tolerance change
     (see control)."""
     from spice import BenchError
@@ -345,7 +389,7 @@ def simulate(bench, mode, src, windows, seed=None, lor_end=False):
             bench.say(f"{name} stalled at {t * 1e9:.4g} ns (its log: {kept}); again with steps of at most "
                       f"{PACE * 1e12:.3g} ps around it")
             continue
-        steps, end_on_lor, paced, maxstep = [(0.0, TIGHT)], False, [], next(tight_steps, None)
+        steps, end_on_lor, paced, maxstep = [(0.0, TIGHT, CHARGE_START)], False, [], next(tight_steps, None)
         if maxstep is None:
             raise BenchError(f"ngspice {name}: stalled at trtol {TIGHT} at every maximum step (the last stall at "
                              f"{t * 1e9:.4g} ns, see {kept})")
@@ -365,30 +409,51 @@ def run_deck(bench, name, src, steps, maxsteps, seed, lor_end=False, paced=()):
 
 # ----- figures
 
-def cases_figures(t, w, vdd, at):
+def release_ok(t, w, vdd):
+    """1 when rstb_a rises on the second reference edge after rst_n's release."""
     ref_up = rising(t, w["ref"], vdd)
-    fb_up = rising(t, w["fb"], vdd)
-    f = {}
-    # reset release on the second reference edge
     rst_up = first_after(rising(t, w["rst_n"], vdd), 0)
     ra_up = first_after(rising(t, w["rstb_a"], vdd), 0)
-    f["rstb_a_release_ok"] = int(rst_up is not None and ra_up is not None and
-                                 edges_after(ref_up, rst_up, ra_up) == 2 and ra_up - last_before(ref_up, ra_up) < 0.3e-9)
-    # fbdead stays low with fb locked, at 125 MHz, near 2 x and 4 x and at 4.47 x
-    f["fbdead_false_trips"] = sum(high_in(t, w["fbdead"], vdd, a, b) for a, b in at["quiet"])
-    # fbdead after the empty reference edges; held until clr; clear after it
+    return int(rst_up is not None and ra_up is not None and
+               edges_after(ref_up, rst_up, ra_up) == 2 and ra_up - last_before(ref_up, ra_up) < 0.3e-9)
+
+
+def gate_errors(t, w, vdd, moments):
+    """Readings of hold and gate at (time, hold, gate) moments that differ from the levels given."""
+    return sum((level_at(t, w["hold"], vdd, when) != h) + (level_at(t, w["gate"], vdd, when) != g)
+               for when, h, g in moments)
+
+
+def rates_figures(t, w, vdd, at):
+    """fbdead stays low at each fb rate; lor stays low; the four hold_l, gate_l combinations."""
+    return {"rstb_a_release_ok": release_ok(t, w, vdd),
+            "fbdead_false_trips": sum(high_in(t, w["fbdead"], vdd, a, b) for a, b in at["quiet"]),
+            "lor_false_trips": high_in(t, w["lor"], vdd, *at["ref_runs"]),
+            "hold_gate_errors": gate_errors(t, w, vdd, at["combos"])}
+
+
+def fbdead_figures(t, w, vdd, at):
+    """fbdead after the empty reference edges of each stop; held until clr; clear after it; hold and gate forced."""
+    ref_up, fb_up = rising(t, w["ref"], vdd), rising(t, w["fb"], vdd)
     counts = []
     for last, back in at["stops"]:
         fb_last = last_before(fb_up, last + 0.2e-9)
         trip = first_after(rising(t, w["fbdead"], vdd), fb_last, back)
         counts.append(math.nan if trip is None else edges_after(ref_up, fb_last, trip))
-    f["fbdead_trip_periods"] = measure.worst(counts, larger_is_worse=False)
-    f["fbdead_trip_late_periods"] = measure.worst(counts)
-    f["fbdead_held"] = int(not low_in(t, w["fbdead"], vdd, *at["fd_held"]))
-    f["fbdead_clear_ok"] = int(not any(high_in(t, w["fbdead"], vdd, a, b) for a, b in at["fd_clear"]))
-    # lor: never while the reference runs; after it stops low and high
-    f["lor_false_trips"] = high_in(t, w["lor"], vdd, *at["lor_quiet"])
-    lor_up = rising(t, w["lor"], vdd)
+    return {"rstb_a_release_ok": release_ok(t, w, vdd),
+            "fbdead_trip_periods": measure.worst(counts, larger_is_worse=False),
+            "fbdead_trip_late_periods": measure.worst(counts),
+            "fbdead_held": int(not low_in(t, w["fbdead"], vdd, *at["fd_held"])),
+            "fbdead_clear_ok": int(not any(high_in(t, w["fbdead"], vdd, a, b) for a, b in at["fd_clear"])),
+            "lor_false_trips": high_in(t, w["lor"], vdd, *at["ref_runs"]),
+            "hold_gate_errors": gate_errors(t, w, vdd, [(at["fd_gate"], 1, 0)])}
+
+
+def lor_figures(t, w, vdd, at):
+    """lor after the reference stops low and high; re-raised by a clr while absent; held until clr; clear after it.
+    fbdead stays low from the stop to the end of the run."""
+    ref_up, lor_up = rising(t, w["ref"], vdd), rising(t, w["lor"], vdd)
+    f = {"rstb_a_release_ok": release_ok(t, w, vdd), "lor_false_trips": high_in(t, w["lor"], vdd, *at["ref_runs"])}
     trip = first_after(lor_up, at["ref_low"], at["ref_low"] + 12 * T)
     f["lor_trip_periods"] = math.nan if trip is None else periods_since(last_before(ref_up, at["ref_low"] + 1e-9), trip)
     high_last = last_before(ref_up, at["ref_high"] + 1e-9)
@@ -399,12 +464,33 @@ def cases_figures(t, w, vdd, at):
                               not low_in(t, w["lor"], vdd, before_back - T, before_back))
     f["lor_held"] = int(not low_in(t, w["lor"], vdd, *at["lor_held"]))
     f["lor_clear_ok"] = int(not high_in(t, w["lor"], vdd, *at["lor_clear"]))
-    # hold = hold_l or lor or fbdead; gate = gate_l and not (lor or fbdead)
-    errors = 0
-    for when, h, g in at["combos"] + [(at["fd_gate"], 1, 0), (at["lor_gate"], 1, 0)]:
-        errors += (level_at(t, w["hold"], vdd, when) != h) + (level_at(t, w["gate"], vdd, when) != g)
-    f["hold_gate_errors"] = errors
+    f["fbdead_stop_trips"] = high_in(t, w["fbdead"], vdd, at["fd_stop"], t[-1])
+    f["hold_gate_errors"] = gate_errors(t, w, vdd, [(at["lor_gate"], 1, 0)])
     return f
+
+
+def cases_figures(parts):
+    """The rows' figures from the three runs' figures: flags must hold in every run, counts add up."""
+    if sorted(parts) != sorted(CASES):
+        raise measure.MeasureError(f"figures of the runs {sorted(parts)}, {sorted(CASES)} wanted")
+    every = list(parts.values())
+    return {"rstb_a_release_ok": min(f["rstb_a_release_ok"] for f in every),
+            "fbdead_false_trips": parts["rates"]["fbdead_false_trips"],
+            "fbdead_trip_periods": parts["fbdead"]["fbdead_trip_periods"],
+            "fbdead_trip_late_periods": parts["fbdead"]["fbdead_trip_late_periods"],
+            "fbdead_held": parts["fbdead"]["fbdead_held"],
+            "fbdead_clear_ok": parts["fbdead"]["fbdead_clear_ok"],
+            "fbdead_stop_trips": parts["lor"]["fbdead_stop_trips"],
+            "lor_false_trips": sum(f["lor_false_trips"] for f in every),
+            "lor_trip_periods": parts["lor"]["lor_trip_periods"],
+            "lor_trip_high_periods": parts["lor"]["lor_trip_high_periods"],
+            "lor_reraise_ok": parts["lor"]["lor_reraise_ok"],
+            "lor_held": parts["lor"]["lor_held"],
+            "lor_clear_ok": parts["lor"]["lor_clear_ok"],
+            "hold_gate_errors": sum(f["hold_gate_errors"] for f in every)}
+
+
+FIGURES = {"rates": rates_figures, "fbdead": fbdead_figures, "lor": lor_figures}
 
 
 def sweep_figures(t, w, vdd, at):
@@ -451,12 +537,22 @@ def main():
                 bench.say(f"seed {seed}: lor after {figures[-1]:.4g} periods")
             report = {"lor_trip_periods": measure.worst(figures),
                       "lor_trip_min_periods": measure.worst(figures, larger_is_worse=False)}
+        elif mode == "cases":
+            # three runs, each from power-on, so that a stall reruns one of them
+            parts = {}
+            for part, stimulus in CASES.items():
+                src, at = stimulus()
+                bench.say(f"{part}: {STOP[0] * 1e9:.0f} ns from power-on")
+                lor_end = part == "lor"
+                t, w = load_named(simulate(bench, part, src, at["tight"], lor_end=lor_end), bench.vdd, lor_end=lor_end)
+                parts[part] = FIGURES[part](t, w, bench.vdd, at)
+                bench.say(f"{part}: cpu_s {bench.cpu.get(part, 0.0):.1f}")
+            report = cases_figures(parts)
         else:
-            src, at = cases_stimulus() if mode == "cases" else sweep_stimulus()
+            src, at = sweep_stimulus()
             bench.say(f"{mode}: {STOP[0] * 1e9:.0f} ns from power-on")
-            cases = mode == "cases"
-            t, w = load_named(simulate(bench, mode, src, at["tight"], lor_end=cases), bench.vdd, lor_end=cases)
-            report = (cases_figures if mode == "cases" else sweep_figures)(t, w, bench.vdd, at)
+            t, w = load_named(simulate(bench, mode, src, at["tight"]), bench.vdd)
+            report = sweep_figures(t, w, bench.vdd, at)
     except (BenchError, measure.MeasureError, ValueError) as error:
         bench.fail(str(error))
     bench.report(report)

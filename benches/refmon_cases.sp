@@ -37,8 +37,8 @@ Cw_gate gate vss {cw}
 
 * from power-on: the TSPC nodes and latches have no operating point that converges
 * a charge tolerance under the 0.15 fF nodes' charge: with the default, ngspice stalls at the first edges;
-* trtol as benches/refmon.py sets it over the run: 1 at power-on and where lor trips, 7 elsewhere
-.options method=trap chgtol=1e-17 trtol=TRTOL
+* chgtol and trtol as benches/refmon.py sets them over the run
+.options method=trap chgtol=CHGTOL trtol=TRTOL
 .save v(ref) v(fb) v(rst_n) v(clr) v(hold_l) v(gate_l) v(refwin) v(lor) v(fbdead) v(rstb_a) v(hold) v(gate)
 .tran 1p TSTOP 0 MAXSTEP uic
 .control

@@ -140,11 +140,43 @@ def test_source_edges():
 
 
 def test_cases_moments_in_order():
-    src, at = refmon.cases_stimulus()
-    for name, s in src.items():
-        times = [p[0] for p in s.points]
-        assert times == sorted(times), name
-    assert at["stops"][0][0] < at["fd_held"][0] < at["stops"][1][0] < at["ref_low"] < at["ref_high"]
+    for part, stimulus in refmon.CASES.items():
+        src, at = stimulus()
+        for name, s in src.items():
+            times = [p[0] for p in s.points]
+            assert times == sorted(times), (part, name)
+        assert at["ref_runs"][0] < at["ref_runs"][1] <= refmon.STOP[0], part
+    src, at = refmon.fbdead_stimulus()
+    assert at["stops"][0][0] < at["fd_held"][0] < at["fd_gate"] < at["fd_held"][1] < at["fd_clear"][0][0]
+    assert at["fd_clear"][0][1] - 2e-12 < at["stops"][1][0] < at["stops"][1][1] < at["fd_clear"][1][0]
+    src, at = refmon.lor_stimulus()
+    assert at["ref_low"] < at["lor_gate"] < at["rearm"][0] < at["rearm"][1] < at["lor_held"][1] < at["lor_clear"][0]
+    assert at["lor_clear"][1] <= at["ref_high"]
+
+
+def test_lor_run_stops_reference_and_fb_together_for_150_ns():
+    src, at = refmon.lor_stimulus()
+    ref, fb = np.array(rises(src["sref"])), np.array(rises(src["sfb"]))
+    last = at["ref_low"]
+    back = ref[ref > last][0]
+    assert back - (last + T / 2) >= 150e-9       # from the reference's last falling edge to its return
+    assert not np.any((fb > last + 1e-9) & (fb < back - 1e-9))
+    assert refmon.RELEASE < last and at["fd_stop"] <= last
+    # fb's last edge 30 ps after the fifth reference edge before the stop: four unchanged samples before it
+    ref_before = ref[(ref > fb[fb < last][-1]) & (ref <= last)]
+    assert len(ref_before) == 5 and fb[fb < last][-1] - ref[ref < fb[fb < last][-1]][-1] == pytest.approx(30e-12)
+    # the rest of the run reads fbdead from the stop on
+    assert at["tight"][-1][1] == pytest.approx(refmon.STOP[0])
+
+
+def test_fbdead_stops_are_at_least_eleven_periods():
+    src, at = refmon.fbdead_stimulus()
+    fb = np.array(rises(src["sfb"]))
+    for (last, back), (start, end) in zip(at["stops"], at["tight"]):
+        assert (back - last) / T > 10.9           # a trip after 9 empty edges is still inside the stop
+        assert not np.any((fb > last + 1e-9) & (fb < back - 1e-9))
+        # trtol TIGHT over the falling edges after the 8th and 9th empty edges
+        assert start < last + 8.5 * T < last + 9.5 * T < end < back
 
 
 # ----- a missing or garbled table must fail
@@ -171,9 +203,10 @@ def test_short_run_fails():
 
 def test_tolerances_known_answer():
     steps = refmon.tolerances([(10e-9, 20e-9), (30e-9, 50e-9)], 50e-9, power_on=1e-9)
-    assert steps == [(0.0, refmon.START), (1e-9, refmon.LOOSE), (10e-9, refmon.TIGHT), (20e-9, refmon.LOOSE),
-                     (30e-9, refmon.TIGHT)]
-    assert refmon.START <= refmon.TIGHT < refmon.LOOSE
+    start, charge = refmon.CHARGE_START, refmon.CHARGE
+    assert steps == [(0.0, refmon.START, start), (1e-9, refmon.LOOSE, charge), (10e-9, refmon.TIGHT, start),
+                     (20e-9, refmon.LOOSE, charge), (30e-9, refmon.TIGHT, start)]
+    assert refmon.START <= refmon.TIGHT < refmon.LOOSE and refmon.CHARGE_START < refmon.CHARGE
 
 
 def test_tolerances_windows_out_of_order_fail():
@@ -186,35 +219,36 @@ def test_tolerances_windows_out_of_order_fail():
 
 
 def test_control_known_answer():
-    text = refmon.control([(0.0, 1), (3e-10, 7), (2e-08, 1)])
+    text = refmon.control([(0.0, 1, 1e-17), (3e-10, 7, 1e-16), (2e-08, 1, 1e-16)])
     assert text.split("\n") == ["stop when time > 3e-10", "run", "if time[length(time) - 1] < 3e-10", "quit 1", "end",
-                                "delete all", "option trtol=7",
+                                "delete all", "option trtol=7 chgtol=1e-16",
                                 "stop when time > 2e-08", "resume", "if time[length(time) - 1] < 2e-08", "quit 1", "end",
-                                "delete all", "option trtol=1", "resume"]
-    assert refmon.control([(0.0, 7)]) == "run"
+                                "delete all", "option trtol=1 chgtol=1e-16", "resume"]
+    assert refmon.control([(0.0, 7, 1e-17)]) == "run"
 
 
 def test_control_bad_steps_fail():
     with pytest.raises(ValueError):
-        refmon.control([(1e-9, 1)])
+        refmon.control([(1e-9, 1, 1e-17)])
     with pytest.raises(ValueError):
-        refmon.control([(0.0, 1), (2e-9, 7), (2e-9, 1)])
+        refmon.control([(0.0, 1, 1e-17), (2e-9, 7, 1e-16), (2e-9, 1, 1e-16)])
     with pytest.raises(ValueError):
         refmon.control([])
 
 
 def test_deck_fills_every_placeholder():
-    src, at = refmon.cases_stimulus()
+    src, at = refmon.lor_stimulus()
     body, stimulus = refmon.deck(src, VDD, refmon.tolerances(at["tight"], refmon.STOP[0]))
-    for word in ["TSTOP", "TRTOL", "\nRUN\n"]:
+    for word in ["TSTOP", "TRTOL", "CHGTOL", "\nRUN\n"]:
         assert word not in body
-    assert f"trtol={refmon.START}\n" in body and f"option trtol={refmon.LOOSE}" in body
-    assert f"option trtol={refmon.TIGHT}" in body and "MAXSTEP" in body
+    assert f"chgtol={refmon.CHARGE_START:g} trtol={refmon.START}\n" in body
+    assert f"option trtol={refmon.LOOSE} chgtol={refmon.CHARGE:g}" in body
+    assert f"option trtol={refmon.TIGHT} chgtol={refmon.CHARGE_START:g}" in body and "MAXSTEP" in body
     assert "Vsref sref 0 pwl(" in stimulus
 
 
 def test_cases_tight_windows_hold_the_lor_events():
-    src, at = refmon.cases_stimulus()
+    src, at = refmon.lor_stimulus()
     (low_start, low_end), (high_start, high_end) = at["tight"]
     back = at["rearm"][1] + 1e-9              # the reference's return after it stopped low
     # after the reference's last falling edge, before the earliest trip (3 periods), until after its return
@@ -228,7 +262,7 @@ def rises(source):
 
 
 def test_cases_quiet_part_holds_each_fb_rate_long_enough():
-    src, at = refmon.cases_stimulus()
+    src, at = refmon.rates_stimulus()
     fb = np.array(rises(src["sfb"]))
     s = refmon.STRETCH
     assert s >= 9                             # fbdead trips after 8 unchanged samples: a rate that trips shows it
@@ -237,16 +271,18 @@ def test_cases_quiet_part_holds_each_fb_rate_long_enough():
         assert np.count_nonzero((fb >= start) & (fb < end)) == int(s * per_period), per_period
     (quiet_start, quiet_end), = at["quiet"]
     assert quiet_start <= refmon.tref(3) and quiet_end >= refmon.tref(2 + 5 * s)
-    assert quiet_end < at["stops"][0][0]
+    assert quiet_end < refmon.STOP[0]
 
 
 def test_timer_stimulus_stops_after_its_last_edge_then_tight():
-    release = refmon.base_sources()["srst_n"].points[1][0]
-    assert refmon.tref(1) < release < refmon.tref(2)
-    for last, after in [(refmon.TIMER_LAST, [2]), (4, [2, 3, 4])]:
+    assert refmon.tref(1) < refmon.base_sources()["srst_n"].points[1][0] < refmon.tref(2)
+    release = refmon.base_sources(refmon.TIMER_RELEASE)["srst_n"].points[1][0]
+    assert refmon.POWER_ON / 2 <= release < refmon.tref(0) - 2 * refmon.EDGE
+    for last, after in [(refmon.TIMER_LAST, [0]), (2, [0, 1, 2])]:
         src, at = refmon.timer_stimulus(last)
+        assert src["srst_n"].points[1][0] == pytest.approx(release)
         assert [t for t in rises(src["sref"]) if t > release] == pytest.approx([refmon.tref(k) for k in after])
-        assert rises(src["sfb"]) == pytest.approx([refmon.tref(k) for k in after])
+        assert rises(src["sref"]) == rises(src["sfb"])
         assert at["last"] == pytest.approx(refmon.tref(last))
         (start, end), = at["tight"]
         assert at["last"] + T / 2 < start < at["last"] + 3 * T and end == refmon.STOP[0]
@@ -285,10 +321,10 @@ def test_stall_time_is_read():
 
 
 def test_control_ends_on_lor_after_the_last_change():
-    lines = refmon.control([(0.0, 1), (3e-10, 7), (2e-08, 1)], lor_end=0.63).split("\n")
+    lines = refmon.control([(0.0, 1, 1e-17), (3e-10, 7, 1e-16), (2e-08, 1, 1e-16)], lor_end=0.63).split("\n")
     assert lines[-2:] == ["stop when v(lor) > 0.63", "resume"]
-    assert lines.index("stop when v(lor) > 0.63") > lines.index("option trtol=1")
-    assert refmon.control([(0.0, 1)], lor_end=0.63) == "run"
+    assert lines.index("stop when v(lor) > 0.63") > lines.index("option trtol=1 chgtol=1e-16")
+    assert refmon.control([(0.0, 1, 1e-17)], lor_end=0.63) == "run"
 
 
 def write_table(path, end, lor_last):
@@ -340,22 +376,22 @@ class StallingBench:
 
 
 def retried(tmp_path, stalls):
-    src, at = refmon.cases_stimulus()
+    src, at = refmon.lor_stimulus()
     bench = StallingBench(tmp_path, stalls)
-    return bench, (lambda: refmon.simulate(bench, "cases", src, at["tight"], lor_end=True))
+    return bench, (lambda: refmon.simulate(bench, "lor", src, at["tight"], lor_end=True))
 
 
 def test_retry_paces_each_new_stall(tmp_path):
     bench, go = retried(tmp_path, [50e-9, 80e-9])
-    assert go() == tmp_path / "cases.txt"
-    first = refmon.STEPS["cases"][0]
+    assert go() == tmp_path / "lor.txt"
+    first = refmon.STEPS["lor"][0]
     assert [r["steps"] for r in bench.runs] == [[first]] * 3
     assert [r["paced"] for r in bench.runs] == [False, True, True] and all(r["scheduled"] for r in bench.runs)
-    assert (tmp_path / "cases.stall0_scheduled.log").exists() and (tmp_path / "cases.stall1_scheduled.log").exists()
+    assert (tmp_path / "lor.stall0_scheduled.log").exists() and (tmp_path / "lor.stall1_scheduled.log").exists()
 
 
 def test_retry_goes_tight_on_a_stall_inside_a_paced_window_then_fails(tmp_path):
-    steps = refmon.STEPS["cases"]
+    steps = refmon.STEPS["lor"]
     bench, go = retried(tmp_path, [50e-9, 50.2e-9] + [60e-9] * len(steps))
     from spice import BenchError
     with pytest.raises(BenchError):
@@ -363,7 +399,7 @@ def test_retry_goes_tight_on_a_stall_inside_a_paced_window_then_fails(tmp_path):
     assert [r["steps"] for r in bench.runs] == [[steps[0]], [steps[0]]] + [[s] for s in steps]
     assert [r["scheduled"] for r in bench.runs] == [True, True] + [False] * len(steps)
     assert not any(r["paced"] for r in bench.runs[2:])
-    assert len(list(tmp_path.glob("cases.stall*.log"))) == 2 + len(steps)
+    assert len(list(tmp_path.glob("lor.stall*.log"))) == 2 + len(steps)
 
 
 def test_retry_gives_up_pacing_after_retries(tmp_path):
@@ -371,7 +407,7 @@ def test_retry_gives_up_pacing_after_retries(tmp_path):
     bench, go = retried(tmp_path, stalls)
     go()
     assert [r["scheduled"] for r in bench.runs] == [True] * (refmon.RETRIES + 1) + [False]
-    assert bench.runs[-1]["steps"] == [refmon.STEPS["cases"][0]]
+    assert bench.runs[-1]["steps"] == [refmon.STEPS["lor"][0]]
 
 
 def test_retry_raises_other_errors_at_once(tmp_path):
@@ -380,3 +416,108 @@ def test_retry_raises_other_errors_at_once(tmp_path):
     with pytest.raises(BenchError):
         go()
     assert len(bench.runs) == 1
+
+
+# ----- the cases runs' figures
+
+def sampled(source, t):
+    """A Source's waveform on the grid t, 0..VDD."""
+    times, levels = zip(*source.points)
+    return np.interp(t, times, levels) * VDD
+
+
+def step_at(t, times_levels):
+    """0..VDD levels that change at the given (time, level) pairs, with 10 ps ramps."""
+    s = refmon.Source()
+    for when, level in times_levels:
+        s.set(when, level)
+    return sampled(s, t)
+
+
+def lor_run_waves(lor_low=5.0, lor_high=5.0, fbdead_at=None):
+    """The lor run's sources with a lor, fbdead, hold and gate of known answer."""
+    src, at = refmon.lor_stimulus()
+    t = np.arange(0, refmon.STOP[0], 10e-12)
+    w = {name: sampled(src["s" + name], t) for name in ["ref", "fb", "rst_n", "clr", "hold_l", "gate_l"]}
+    ref_high_last = at["ref_high"]
+    clr1, clr2 = at["rearm"][0], at["lor_held"][1]
+    lor = [(at["ref_low"] + lor_low * T, 1), (clr1 + 0.1e-9, 0), (clr1 + T / 2 + 0.1e-9, 1), (clr2 + 0.1e-9, 0),
+           (ref_high_last + lor_high * T, 1)]
+    w["lor"] = step_at(t, lor)
+    w["fbdead"] = step_at(t, [] if fbdead_at is None else [(fbdead_at, 1)])
+    w["rstb_a"] = step_at(t, [(refmon.tref(3) + 0.1e-9, 1)])
+    w["hold"] = np.maximum(w["lor"], w["hold_l"])
+    w["gate"] = np.minimum(w["gate_l"], VDD - w["lor"])
+    return t, w, at
+
+
+def test_lor_figures_known_answer():
+    t, w, at = lor_run_waves()
+    f = refmon.lor_figures(t, w, VDD, at)
+    assert f["lor_trip_periods"] == pytest.approx(5.0, abs=0.01)
+    assert f["lor_trip_high_periods"] == pytest.approx(5.0, abs=0.01)
+    assert f["lor_reraise_ok"] == 1 and f["lor_held"] == 1 and f["lor_clear_ok"] == 1
+    assert f["rstb_a_release_ok"] == 1 and f["lor_false_trips"] == 0 and f["fbdead_stop_trips"] == 0
+    assert f["hold_gate_errors"] == 0
+
+
+def test_lor_figures_see_fbdead_in_the_stop_and_a_late_lor():
+    _, at = refmon.lor_stimulus()
+    t, w, at = lor_run_waves(lor_low=6.5, fbdead_at=at["ref_low"] + 30 * T)
+    f = refmon.lor_figures(t, w, VDD, at)
+    assert f["fbdead_stop_trips"] == 1 and f["lor_trip_periods"] == pytest.approx(6.5, abs=0.01)
+    t, w, at = lor_run_waves(fbdead_at=refmon.STOP[0] - 1e-9)
+    assert refmon.lor_figures(t, w, VDD, at)["fbdead_stop_trips"] == 1
+
+
+def test_release_ok_counts_the_second_edge():
+    ref = [refmon.tref(k) for k in range(8)]
+    t, r = square(ref, T / 2, 40e-9)
+    rst_n = step_at(t, [(refmon.RELEASE, 1)])
+    for rise, ok in [(ref[3] + 0.1e-9, 1), (ref[2] + 0.1e-9, 0), (ref[4] + 0.1e-9, 0), (ref[3] + 0.5e-9, 0)]:
+        w = {"ref": r, "rst_n": rst_n, "rstb_a": step_at(t, [(rise, 1)])}
+        assert refmon.release_ok(t, w, VDD) == ok, rise
+
+
+def test_gate_errors_counts_each_wrong_level():
+    t = np.arange(0, 20e-9, 10e-12)
+    w = {"hold": step_at(t, [(5e-9, 1)]), "gate": step_at(t, [(10e-9, 1)])}
+    assert refmon.gate_errors(t, w, VDD, [(2e-9, 0, 0), (7e-9, 1, 0), (12e-9, 1, 1)]) == 0
+    assert refmon.gate_errors(t, w, VDD, [(2e-9, 1, 0), (7e-9, 1, 1), (12e-9, 0, 0)]) == 4
+    with pytest.raises(measure.MeasureError):
+        refmon.gate_errors(t, w, VDD, [(30e-9, 1, 1)])
+
+
+def parts(**changes):
+    base = {"rates": {"rstb_a_release_ok": 1, "fbdead_false_trips": 0, "lor_false_trips": 0, "hold_gate_errors": 0},
+            "fbdead": {"rstb_a_release_ok": 1, "fbdead_trip_periods": 8, "fbdead_trip_late_periods": 9,
+                       "fbdead_held": 1, "fbdead_clear_ok": 1, "lor_false_trips": 0, "hold_gate_errors": 0},
+            "lor": {"rstb_a_release_ok": 1, "lor_false_trips": 0, "lor_trip_periods": 5.0, "lor_trip_high_periods": 5.1,
+                    "lor_reraise_ok": 1, "lor_held": 1, "lor_clear_ok": 1, "fbdead_stop_trips": 0,
+                    "hold_gate_errors": 0}}
+    for key, value in changes.items():
+        part, name = key.split("__")
+        base[part][name] = value
+    return base
+
+
+def test_cases_figures_known_answer():
+    f = refmon.cases_figures(parts())
+    assert f["fbdead_trip_periods"] == 8 and f["fbdead_trip_late_periods"] == 9
+    assert f["lor_trip_high_periods"] == 5.1 and f["fbdead_stop_trips"] == 0
+    assert f["rstb_a_release_ok"] == 1 and f["lor_false_trips"] == 0 and f["hold_gate_errors"] == 0
+
+
+def test_cases_figures_a_failing_run_fails_the_row_in_either_place():
+    assert refmon.cases_figures(parts(fbdead__rstb_a_release_ok=0))["rstb_a_release_ok"] == 0
+    assert refmon.cases_figures(parts(lor__rstb_a_release_ok=0))["rstb_a_release_ok"] == 0
+    assert refmon.cases_figures(parts(rates__lor_false_trips=1, lor__lor_false_trips=1))["lor_false_trips"] == 2
+    assert refmon.cases_figures(parts(rates__hold_gate_errors=2, fbdead__hold_gate_errors=1))["hold_gate_errors"] == 3
+    assert refmon.cases_figures(parts(lor__hold_gate_errors=1))["hold_gate_errors"] == 1
+
+
+def test_cases_figures_missing_run_fails():
+    incomplete = parts()
+    del incomplete["fbdead"]
+    with pytest.raises(measure.MeasureError):
+        refmon.cases_figures(incomplete)
