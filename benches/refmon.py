@@ -34,10 +34,10 @@ LOR_END = 0.9           # after the last tolerance change, a run ends once lor i
 # the reference returns to a full timer (at 3 ngspice stalled at the flip at tt, at 2 at ff_hot); 7 (ngspice's
 # default) elsewhere, which halves the time points of the edges.
 START, TIGHT, LOOSE = 1, 1, 7
-# ngspice's charge tolerance (chgtol): 1e-17 through the power-on and wherever trtol is TIGHT (at 1e-16, ff_cold
-# stalled in vdd's ramp, and tt where lor or fbdead flipped and where the reference returned), 1e-16 elsewhere, which
-# takes a third fewer Newton iterations at the edges
-CHARGE_START, CHARGE = 1e-17, 1e-16
+# ngspice's charge tolerance (chgtol): 1e-17 through the power-on and wherever trtol is TIGHT, 5e-17 elsewhere, which
+# takes about a quarter fewer time points at the edges (at 1e-16, ff_cold stalled in vdd's ramp, tt where lor or
+# fbdead flipped and where the reference came back, ss_cold and ss_hot where hold switched)
+CHARGE_START, CHARGE = 1e-17, 5e-17
 POWER_ON = 1e-9         # vdd's 0.2 ns ramp from 0 V and the settling of the TSPC nodes (at 0.3 ns, stalls at 0.4..0.8 ns)
 
 

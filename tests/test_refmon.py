@@ -206,7 +206,7 @@ def test_tolerances_known_answer():
     start, charge = refmon.CHARGE_START, refmon.CHARGE
     assert steps == [(0.0, refmon.START, start), (1e-9, refmon.LOOSE, charge), (10e-9, refmon.TIGHT, start),
                      (20e-9, refmon.LOOSE, charge), (30e-9, refmon.TIGHT, start)]
-    assert refmon.START <= refmon.TIGHT < refmon.LOOSE and refmon.CHARGE_START < refmon.CHARGE
+    assert refmon.START <= refmon.TIGHT < refmon.LOOSE and refmon.CHARGE_START < refmon.CHARGE <= 1e-16
 
 
 def test_tolerances_windows_out_of_order_fail():
