@@ -433,3 +433,31 @@ Ring run: stalls at 4 and 5 ps, passes at 3.4, 3.6 and 4.5 ps. Tune: stalls at 3
 ngspice names the deck's first node (iref, fb) or no cause, at every step down to 5e-24 s. No effect: gmin,
 rshunt 1e8, abstol, vntol, reltol, gear, xmu, itl4, a capacitor on the bench's iref source. Suspected, not shown:
 Newton in the ring's starve stacks near Vds = 0 at -40 C.
+
+## refmon: fbdead's count stepped with the reference stopped (refmon_fbdead_counter_leak), h/refmon
+Cause: K1..K4 were TSPC flops on refb; with no clock edge their dynamic nodes float and leak, and a flipped output
+is a step of the count. Fix: four static master-slave flops (refmon_dff) clocked by refb and ref, as refwin's first
+stage, with chn in each master's NAND, so a changed sample loads 0000 at ref's next falling edge (at once while ref
+is low); the decode is NOR(b3, b4n, ch), as a clear moves b3 and b4 on one edge. Row fbdead_ref_stop (refmon_cases,
+lor run): fbdead stays low through a 154 ns stop of both clocks with the count 4 steps in. Not reproduced: the old
+counter, in the same run at ff_hot with nominal devices, did not trip either (the find came from a different run),
+so the row shows that the new count holds, not that it catches the old one. Still TSPC: XP1..XP3, which keep the
+previous sample; their drift can move ch, which clears the count.
+
+## refmon benches over their CPU budget (review F19), h/refmon
+Measured in Newton iterations (load-free) on a 4-period deck of fb at 4.47 x ref, tt: chgtol 1e-16 after the
+power-on 8,045 -> 5,053 (-37 %); trtol 10 on top, 9 % fewer (stalled at ff_cold); reltol 2e-3 (stalled at tt and
+ff_cold); 5 ps source edges +5 %; a 200 ps maximum step -2 %. chgtol 1e-16 stalled at ff_cold in vdd's ramp, at tt
+where lor and fbdead flipped and where the reference came back, and at ss_cold and ss_hot where hold switched: kept
+at 1e-17 through the power-on and the trtol-1 windows (now also around fbdead's trips) and 5e-17 elsewhere (the
+first 60 ns of the rates run at ss_cold: 2,327 -> 1,771 points). The timer's wait at 400 ps stalled at lor's flip
+at ss_cold and ff_cold; 200 ps kept (ss_cold 589 -> 449 points a seed, figures within 0.0001 period). Also kept:
+three runs from power-on in place of one deck, fb rates 9 periods, fb stopped while the reference is stopped (at
+trtol 1 each of its edges took about 70 points), the timer's rst_n released before its only reference edge (figures
+within 0.001 period of the run with three edges). Table points: cases 23,764 (tt, before) -> 16,600..17,300 (every
+corner, of which the rates run 8,900..9,600), timer 5,969 (tt, before) -> 2,900..3,700. CPU on this machine at a
+load of 6..10: cases 577 s (tt, before) -> 386..425 s, timer 122 s (tt, before) -> 62..87 s. Still over the 180 s
+together a corner: the five fb rates are 55 % of the cases' points, at about 100 points a reference period and
+20 a fb transition. The lor run stalled once in its long stop at ss_hot (80.1 ns) and ff_hot (72.7 ns; the old counter stalled
+there at the same time), cause not read (TSPC stages that drift and flip stalled runs before, notes above); each
+reran once, paced.
