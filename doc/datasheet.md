@@ -347,7 +347,7 @@ repair. The clamp it measures is printed as f_clamp_ghz; where it lies below 6.6
 
 ### refmon
 
-The reference monitor works from ref alone wherever fb may be missing (438 devices).
+The reference monitor works from ref alone wherever fb may be missing (485 devices).
 
 | port | dir | meaning |
 |---|---|---|
@@ -369,19 +369,62 @@ falling edges runs, and its 7th step sets the sticky latch. A sample taken near 
 way, which costs at most one sample, so fb's phase against ref does not matter. The count aliases only at
 fb = 6 x ref (1.5 GHz), beyond the ring's clamp over N = 12.
 
+The 4-bit count is four static master-slave flops clocked by refb and ref, as refwin's first stage, so a stopped
+reference leaves it where it was, and fbdead does not rise while ref is stopped (row fbdead_ref_stop). A changed
+sample clears the count through each flop's master NAND at ref's next falling edge (at once while ref is low).
+Since a clear moves two bits on one edge, ch holds the decode of the 7th step low while the clear is on. The stage
+that keeps the previous sample is still TSPC: while ref is stopped its output may drift, which can only clear the
+count, since the count steps only on ref's edges.
+
 lor comes from two RC timers of 40 fF. One is emptied by a 1-fin nmos while ref is high and the other while ref is
 low, so a reference stopped at either level trips one of them. Each timer has a comparator of six inverter pairs
 in parallel (about 0.48 vdd), which averages their mismatch to about 6 mV. rst_n holds both timers empty. refwin
 is a six-stage ripple divider of static flops, each clocked by q and qn of the one before (the first by refb and
 ref), so that a stopped reference leaves every stage holding its state; it is not defined while rst_n is low.
-fbdead's 4-bit count is still TSPC on refb, and steps while the reference is stopped (fbdead rose about 99 ns into a
-stop at ff_hot, nominal devices, after lor): listed as refmon_fbdead_counter_leak.
 
 Bench refmon (the timer over the named seeds) and bench refmon_cases (every duty at nominal devices, from kit
-drivers, with kit-inverter loads) run in CI at every corner. The sweep of fb's offset against ref from -20 to
-+20 ps in 0.5 ps steps, 10 reference periods each, runs outside CI (`make refmon-sweep`). On the monitor of commit
-8d66955 (static refwin, branch h/refmon2, runs of 2026-12-21) it gave no fbdead trip over its 810 periods and every
-refwin period was 64 reference periods, at every corner:
+drivers, with kit-inverter loads) run in CI at every corner. Bench refmon releases rst_n 0.5 ns into the run and
+stops the reference low after its first edge. Bench refmon_cases runs three decks from power-on, so that a stall
+reruns only one of them:
+
+| run | what it does | rows |
+|---|---|---|
+| rates | fb in lock, at 125 MHz, near 2 x and 4 x ref and at 4.47 x, 9 reference periods each; the four hold_l, gate_l combinations | fbdead_quiet, forced_hold_gate |
+| fbdead | two stops of fb, its last edge 30 ps after and 1 ps before a reference edge at the sources, each followed by fb's return and a clr | fbdead_trip, fbdead_trip_late, fbdead_sticky, fbdead_clear, forced_hold_gate |
+| lor | the reference stopped low for 154 ns with fb stopped too and fbdead's count 4 steps in, a clr while it is absent and one after its return, then the reference stuck high | lor_rearm, lor_sticky, lor_clear, lor_trip_high, fbdead_ref_stop, forced_hold_gate |
+
+Every run checks rstb_a's release (reset_on_ref) and that lor stays low while the reference runs (lor_quiet). With
+the static count, every row of both benches met at every corner (nominal devices; bench refmon over the named
+seeds). The runs are `signoff sim signoff/pll.toml BENCH --corner C` of 2026-12-21 on branch h/refmon: tt on commit
+7e6c6ea (main's d0a2c00 merged), the other corners on commit 6566328. CPU is as each bench printed it on a machine
+at a load of 6 to 10 of its 8 cores; the lor run stalled once at ss_hot and ff_hot and reran, paced.
+
+| row | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| fbdead_quiet (trips) | 0 | 0 | 0 | 0 | 0 |
+| fbdead_trip (periods) | 8 | 8 | 8 | 8 | 8 |
+| fbdead_trip_late (periods) | 9 | 9 | 9 | 9 | 9 |
+| fbdead_sticky | 1 | 1 | 1 | 1 | 1 |
+| fbdead_clear | 1 | 1 | 1 | 1 | 1 |
+| fbdead_ref_stop (trips) | 0 | 0 | 0 | 0 | 0 |
+| lor_quiet (trips) | 0 | 0 | 0 | 0 | 0 |
+| lor_trip_high (periods) | 5.09 | 7.35 | 4.96 | 4.86 | 3.30 |
+| lor_rearm | 1 | 1 | 1 | 1 | 1 |
+| lor_sticky | 1 | 1 | 1 | 1 | 1 |
+| lor_clear | 1 | 1 | 1 | 1 | 1 |
+| forced_hold_gate (errors) | 0 | 0 | 0 | 0 | 0 |
+| reset_on_ref | 1 | 1 | 1 | 1 | 1 |
+| lor_trip (periods, worst seed) | 5.13 | 7.19 | 5.01 | 4.92 | 3.50 |
+| lor_trip_floor (periods, shortest seed) | 4.88 | 6.82 | 4.74 | 4.70 | 3.33 |
+| refmon_cases CPU (s) | 392 | 388 | 425 | 386 | 395 |
+| refmon CPU (s) | 67 | 87 | 71 | 73 | 62 |
+
+Together the two benches take 448 to 496 s of CPU a corner here, over the 3 CPU-minutes a corner of the
+architecture's budgets (section 6); the five fb rates take 55 % of the cases' time points.
+
+The sweep of fb's offset against ref from -20 to +20 ps in 0.5 ps steps, 10 reference periods each, runs outside
+CI (`make refmon-sweep`). On the monitor of commit 8d66955 (static refwin, branch h/refmon2, runs of 2026-12-21) it
+gave no fbdead trip over its 810 periods and every refwin period was 64 reference periods, at every corner:
 
 | corner | fb's offset at the pins (ps) | trips | refwin errors | CPU (s) |
 |---|---|---|---|---|
@@ -390,6 +433,10 @@ refwin period was 64 reference periods, at every corner:
 | ss_hot | -21.95 .. 18.41 | 0 | 0 | 1,039 |
 | ff_cold | -21.27 .. 19.03 | 0 | 0 | 1,120 |
 | ff_hot | -21.31 .. 18.84 | 0 | 0 | 1,125 |
+
+On the static count (commit 6566328, the command of `make refmon-sweep-tt`, run of 2026-12-21 on branch h/refmon),
+the sweep at tt again gave no fbdead trip, no lor trip and no refwin error, with fb's offset at the pins from -22.00
+to 18.26 ps and 1,917 s of CPU on a loaded machine. The other corners have not been swept on the static count.
 
 ### pfd
 
