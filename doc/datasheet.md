@@ -190,7 +190,7 @@ the pump's current come from the same run. At every fb edge the bench checks tha
 that N and sel move only behind a gate shut for 4 edges, that clr comes only after gate_l = 0 and hold_l = 1,
 that the gate opens only after 32 in-window cycles and shuts after 4 misses in 8, and that a band step in the
 closed loop follows 16 cycles of one rail flag. The model's Controller (model/pll.py) is clocked beside the RTL on
-the same inputs and set the same pins on all 27,569 edges compared (figure model_mismatch_edges = 0), so the
+the same inputs and set the same pins on all 25,629 edges compared (figure model_mismatch_edges = 0), so the
 model's relock figures follow these rules.
 
 | case | what it checks | figure (a design run of bench logic at tt, on the ring before its redesign) |
@@ -198,7 +198,7 @@ model's relock figures follow these rules.
 | cold_start | every N = 12..24 from vctrl = 0: nearest band within one count, P and S, lock | lock 1.81..2.04 us |
 | ratio_steps | 20 to 22, 20, 18, 19, 21, 20 from lock, no search | relock 0.38..0.54 us inside a band |
 | sel_changes | six sel changes back to back at N = 16 | gate open again after 56 ns |
-| torn_cfg | from N = 16, /4: N = 15, /2 written with its toggle in fb's setup window (cfg_n[4:3] and cfg_sel[0] pass the first flop an edge after the toggle); 16, /4 settling an edge after its toggle; 15, /2 again with the other bits late. Each word taken whole, no other setting applied on the way | |
+| torn_cfg | from N = 16, /4: N = 15, /2 written with its toggle in fb's setup window (cfg_n[4:3] and cfg_sel[0] pass the first flop an edge after the toggle); 16, /4 settling an edge after its toggle; 15, /2 again with the other bits late. Each word taken whole, no other setting applied on the way | relock 0.32 us each (run of d0a2c00 below) |
 | refused_cfg | N = 11, 25, 31, 0 and sel = 11 refused, lock kept; then N = 17 taken | |
 | reference_loss | stop in lock at N = 12, 16, 20, 24 and in the search's first count (band 8, N = 24) | lor_ref_periods 6.58..6.89 in lock; relock 1.92..2.18 us after return |
 | fb_death | divider stopped 40 periods, then restarted: refmon's gate, lor, fbdead read 1, 0, 0 in lock, 0, 0, 1 every 16 reference periods of the outage and 1, 0, 0 after the relock, while status_locked stays 1 | flagged, search, relock |
@@ -208,9 +208,10 @@ model's relock figures follow these rules.
 | healing | two repair reports | heal_clr, count 2, nothing else moves |
 | lock_timeout | vctrl pinned at vmid | time-outs after 7.46..7.50 refwin periods |
 
-On the final circuits (`signoff sim signoff/pll.toml logic --corner tt`, tree of commit 92a47e9) the bench gave
-failures 0, reset_unknown_outputs 0, lor_ref_periods 7.85 (worst case, the reference stopped in the search's first
-count at N = 24, where fb is slowest), relock_worst_us 2.12 and model_mismatch_edges 0, in 364 s of CPU. The plant's lost-reference timer trips after 5 periods, so lor_ref_periods is 5 periods plus the logic's 1 to 2 fb
+On the tree of commit d0a2c00 (`signoff sim signoff/pll.toml logic --corner tt`, 2026-12-21) the bench gave
+failures 0, lint_warnings 0, synth_cells 698, reset_unknown_outputs 0, lor_ref_periods 7.68 (worst case, the
+reference stopped in the search's first count at N = 24, where fb is slowest), relock_worst_us 2.05 and
+model_mismatch_edges 0, in 144 s of CPU. The plant's lost-reference timer trips after 5 periods, so lor_ref_periods is 5 periods plus the logic's 1 to 2 fb
 periods. With the transistor refmon's 3..8 periods (bench refmon), the flag comes within 11 periods at 250 MHz fb.
 
 ## Blocks
