@@ -308,7 +308,8 @@ the next reset, also while clk stops.
 Bench div also starts the divider with clk held low through the release, with nominal devices and each named
 seed: the supply ramps, rstb rises at 0.6 ns, and clk starts 0.5 ns later with two cycles at 0.4 GHz and six at the
 top rate. Row heal_false counts the heal flags of these starts with those of the sweep. The figures below come from
-bench div at commit 7be4749 (`signoff sim signoff/pll.toml div --corner C`, 2026-12-21), worst seed.
+bench div at commit 7be4749 (`signoff sim signoff/pll.toml div --corner C`, 2026-12-21), worst seed; at tt
+the run of commit d0a2c00 (same day) gave the same figures.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
