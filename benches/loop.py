@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import minimize_scalar
 
 BENCHES = Path(__file__).resolve().parent
 ROOT = BENCHES.parent
@@ -30,6 +31,7 @@ STEP = 200e-12               # reference phase step of the settling run
 SETTLING_STEPS = [50e-12, 40e-12, 35e-12, 20e-12]   # its maximum steps, tried in turn while ngspice stalls: at
                              # ff_cold 50 and 40 ps stalled in the first 10 ns, 35 ps ran whole in 72 s, 20 ps in 80 s
 SETTLE_TOL = 20e-12
+OSC_EDGE_LIMIT = 2e-12       # the behavioural ring's fb edges against its own table: the settling run's own check
 OFFSET = 30e-12              # reference offset of the transistor cycles, early then late
 CYCLE_STEPS = [5e-12, 4e-12, 3.2e-12]   # the transistor cycles' maximum time steps, tried in turn: at tt 5 ps
                                         # took 37,000 Newton iterations where 4 ps took 43,500 (4.4 and 4.2 a
@@ -48,10 +50,12 @@ RING_PERIODS = 10
 T_ARM = 0.5e-9               # transistor cycles: the reference starts on fb's first rising edge after this
 BIAS_HOLD = (30e-12, 10e-12)   # the bias lines held at the start, then let go over (see bias_hold)
 START_LAG = 200e-12          # settling run: fb's first edge behind the reference's first edge
-T_STEP = (0.25e-6, 1.16e-6)  # phase step times: the short run (lock by 0.12 us; 0.013..0.105 us seen), and the
-                             # run that leaves the whole 1 us for lock
+T_STEP = (0.3e-6, 1.16e-6)   # phase step times: the short run (lock by 0.17 us: ss_cold, vctrl 23 mV from vmid,
+                             # locked at 0.14 us), and the run that leaves the whole 1 us for lock
 T_AFTER = 0.16e-6            # settling run: time kept after the step, 40 edges (ss_cold settled after 29)
-STATIC_EDGES = 16            # reference edges before the step that give the static phase error
+STATIC_EDGES = 16            # reference edges before the step for the stand-in's and the PFD's steady figures
+TAIL_EDGES = 40              # reference edges before the step that give the lock's tail
+TAIL_TAUS = np.geomspace(16e-9, 4e-6, 60)   # its time constants tried (R1 C1 is 46..69 ns over the corners)
 CW_FIN = 0.04e-15            # gate capacitance a fin near threshold (ngspice, 7nm_TT)
 # the operating point of pfd, cp and bias: without 1 nA/V from every node, Newton, gmin and source stepping
 # all fail at ss_cold and ff_cold (iref and the pump's nodes go to nan); a shunt on any one node of the pump's
@@ -147,26 +151,49 @@ def lock_figures(ref_edges, errors, t_start, t_end=math.inf):
     return (ref_edges[start] - t_start) * 1e6, int(measure.lock_held(errors[before], start, LOCK_LIMIT))
 
 
-def step_trace(ref_edges, errors, t_step):
-    """(t, err) after a reference step at t_step: t from the first moved edge, err less the static error
-    of the STATIC_EDGES edges before it; and that static error."""
+def lock_tail(ref_edges, errors, t_step, edges=TAIL_EDGES):
+    """(static, amplitude, tau) of the lock's tail before t_step: the errors of the last `edges` reference edges
+    fitted by static + amplitude exp(-(t - t_step) / tau), by least squares (tau over TAIL_TAUS, then refined
+    between its neighbours). The loop is
+    still settling from its lock when the step comes (its slow mode, about R1 C1), and that tail runs on under the
+    step's response."""
     ref_edges, errors = np.asarray(ref_edges, float), np.asarray(errors, float)
-    before, after = ref_edges < t_step, ref_edges >= t_step
-    if before.sum() < STATIC_EDGES or after.sum() < 2:
-        raise MeasureError("step: too few reference edges either side of the step")
-    static = float(np.mean(errors[before][-STATIC_EDGES:]))
-    err = errors[after] - static
+    before = ref_edges < t_step
+    t, e = ref_edges[before][-edges:], errors[before][-edges:]
+    if t.size < edges or not np.all(np.isfinite(e)):
+        raise MeasureError(f"step: {t.size} reference edges before the step with an fb edge each, {edges} wanted")
+    def fitted(log_tau):
+        basis = np.column_stack([np.ones_like(t), np.exp(-(t - t_step) / math.exp(log_tau))])
+        coef = np.linalg.lstsq(basis, e, rcond=None)[0]
+        return float(np.sum((basis @ coef - e) ** 2)), float(coef[0]), float(coef[1])
+    grid = np.log(TAIL_TAUS)
+    k = int(np.argmin([fitted(x)[0] for x in grid]))
+    low, high = grid[max(k - 1, 0)], grid[min(k + 1, grid.size - 1)]
+    log_tau = minimize_scalar(lambda x: fitted(x)[0], bounds=(low, high), method="bounded",
+                              options={"xatol": 1e-6}).x
+    _, static, amplitude = fitted(log_tau)
+    return static, amplitude, math.exp(log_tau)
+
+
+def step_trace(ref_edges, errors, t_step):
+    """(t, err) after a reference step at t_step: t from the first moved edge, err less the lock's tail
+    (lock_tail) carried on to each edge; and the static error that tail settles to."""
+    ref_edges, errors = np.asarray(ref_edges, float), np.asarray(errors, float)
+    after = ref_edges >= t_step
+    if after.sum() < 2:
+        raise MeasureError("step: too few reference edges after the step")
+    static, amplitude, tau = lock_tail(ref_edges, errors, t_step)
+    err = errors[after] - static - amplitude * np.exp(-(ref_edges[after] - t_step) / tau)
     if not np.all(np.isfinite(err)):
         raise MeasureError("step: a reference edge after the step has no fb edge within reach")
     return ref_edges[after] - ref_edges[after][0], err, static
 
 
-def osc_edge_error(t, vctrl, fb, cntl, rate, t_step, before=STATIC_EDGES):
-    """The behavioural ring's largest edge error in one fb period after t_step (s): fb's phase between two of its
-    edges by the integral of the ring's own table rate(vctrl) over the run's vctrl, less one cycle and less its
-    median over the `before` periods before the step (a steady part the loop takes as a static offset), over fb's
-    rate. The stand-in's own error, not the loop's: XSPICE's d_osc placed an edge up to 48 ps off (ff_cold, the
-    first period after the step) as vctrl moved within the period."""
+def osc_edge_error(t, vctrl, fb, cntl, rate, t_step, count=N, before=STATIC_EDGES):
+    """The behavioural ring's largest edge error in one fb period after t_step (s): the ring's cycles between two
+    of fb's edges by the integral of its own table rate(vctrl) over the run's vctrl, less the divider's count and
+    less its median over the `before` periods before the step (a steady part the loop takes as a static offset),
+    over the ring's rate. The stand-in's own error, not the loop's."""
     t, vctrl, fb = np.asarray(t, float), np.asarray(vctrl, float), np.asarray(fb, float)
     if t.ndim != 1 or t.shape != vctrl.shape or t.size < 2 or np.any(np.diff(t) <= 0):
         raise MeasureError("ring edges: one vctrl a time point and rising times wanted")
@@ -175,7 +202,7 @@ def osc_edge_error(t, vctrl, fb, cntl, rate, t_step, before=STATIC_EDGES):
     f = np.interp(vctrl, cntl, rate)
     phase = np.concatenate(([0.0], np.cumsum((f[1:] + f[:-1]) / 2 * np.diff(t))))
     fb = fb[(fb >= t[0]) & (fb <= t[-1])]
-    cycles = np.diff(np.interp(fb, t, phase)) - 1
+    cycles = np.diff(np.interp(fb, t, phase)) - count
     starts = fb[:-1]
     pre, post = cycles[starts < t_step][-before:], cycles[starts >= t_step]
     if pre.size < before or post.size < 2:
@@ -243,6 +270,43 @@ def lpf_nodes():
     return sorted(nodes - ports - {"0"})
 
 
+def ring_gate_fins(path=ROOT / "circuits" / "vco.sp", cell="vco", ports=("vbp", "vbn")):
+    """Fins whose gates are on each of a cell's ports, through every level of its subcircuits: the ring's load
+    on its bias lines, read from circuits/vco.sp."""
+    text = re.sub(r"\n\+", " ", Path(path).read_text()).lower()
+    cells = {}
+    for block in re.finditer(r"(?ms)^\.subckt\s+(\S+)([^\n]*)$(.*?)^\.ends", text):
+        cells[block[1]] = ([w for w in block[2].split() if "=" not in w and w != "params:"], block[3])
+
+    def fins_on(name, net):
+        if name not in cells:
+            raise BenchError(f"{path}: no subckt {name}")
+        total = 0
+        for line in cells[name][1].splitlines():
+            words = line.split(";")[0].split()
+            if not words or words[0].startswith("*"):
+                continue
+            nodes = [w for w in words[1:] if "=" not in w]
+            if words[0][0] == "n":
+                values = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+                if len(nodes) != 5 or not re.fullmatch(r"\d+", values.get("nfin", "")):
+                    raise BenchError(f"{path}: device line not read: {line.strip()}")
+                if nodes[1] == net:
+                    total += int(values["nfin"]) * int(values.get("m", "1"))
+            elif words[0][0] == "x":
+                inner, pins = nodes[-1], nodes[:-1]
+                if inner not in cells or len(pins) != len(cells[inner][0]):
+                    raise BenchError(f"{path}: instance line not read: {line.strip()}")
+                total += sum(fins_on(inner, port) for pin, port in zip(pins, cells[inner][0]) if pin == net)
+        return total
+    if cell not in cells:
+        raise BenchError(f"{path}: no subckt {cell}")
+    missing = [port for port in ports if port not in cells[cell][0]]
+    if missing:
+        raise BenchError(f"{path}: subckt {cell} has no port {', '.join(missing)}")
+    return {port: fins_on(cell, port) for port in ports}
+
+
 def tied(names, value, high="vlog"):
     """Logic pins tied to the code's levels."""
     return [f"r{n} {n} {high if bit else 0} 1" for n, bit in zip(names, bits(value, len(names)))]
@@ -259,9 +323,9 @@ def loads():
     return lines + [f"cw_{n}_l {n}_l 0 {{cw}}" for n in LOGIC_INPUTS] + ["cload clk_tile 0 50f"]
 
 
-def curve_table(points, vdd, n=N, step=5e-3):
-    """fb's rate against vctrl for the behavioural ring: the model's monotone cubic through the band's points
-    (held at its ends, as the model holds it), sampled every step volts, over N."""
+def curve_table(points, vdd, n=1, step=5e-3):
+    """The ring's rate against vctrl for the behavioural ring: the model's monotone cubic through the band's
+    points (held at its ends, as the model holds it), sampled every step volts, over n."""
     from scipy.interpolate import PchipInterpolator
     v, f = np.array(sorted(p for p in points if math.isfinite(p[1]))).T
     shape = PchipInterpolator(v, f, extrapolate=False)
@@ -271,12 +335,26 @@ def curve_table(points, vdd, n=N, step=5e-3):
     return cntl, rate
 
 
+def ring_start(f_ring, t_fb, n=N):
+    """(init_phase in degrees, the divider's count before the run, fb's first edge) for the behavioural ring at
+    f_ring: d_osc rises where its phase crosses 180 degrees, and d_fdiv raises fb on the ring edge that takes its
+    count past n (to 1). fb's first edge is t_fb, or up to a tenth of a ring period later where a ring edge would
+    fall within that of time 0, whose count is not sure."""
+    if not (f_ring > 0 and t_fb > 0 and n >= 2):
+        raise MeasureError("ring start: a rate, fb's first edge and a ratio wanted")
+    if (t_fb * f_ring) % 1 < 0.1:
+        t_fb += (0.1 - (t_fb * f_ring) % 1) / f_ring
+    before = math.floor(t_fb * f_ring)          # ring edges before fb's first
+    if before >= n - n // 2:
+        raise MeasureError(f"ring start: {before} ring edges before fb's first, under {n - n // 2} wanted")
+    return (180 - 360 * t_fb * f_ring) % 360, n - before, t_fb
+
+
 def settling_deck(band, icp, points, vdd, t_step, t_stop):
     """Transistor pfd, cp, lpf and bias with the behavioural ring and divider; a reference step at t_step."""
     cntl, rate = curve_table(points, vdd)
-    f_start = float(np.interp(vdd / 2, cntl, rate))
     t_first = 1.0e-9
-    phase = (180 - 360 * (t_first + START_LAG) * f_start) % 360   # d_osc rises at 180 degrees
+    phase, count, _ = ring_start(float(np.interp(vdd / 2, cntl, rate)), t_first + START_LAG)
     ref, t, k = ["0 0"], t_first, 0
     while t < t_stop:
         shift = STEP if t >= t_step else 0.0
@@ -284,6 +362,7 @@ def settling_deck(band, icp, points, vdd, t_step, t_stop):
             ref.append(f"{t + shift + dt:.6g} {'{vdd}' if level else 0}")
         k += 1
         t = t_first + k * T_REF
+    fins = ring_gate_fins()
     lines = ["vsup vdd 0 {vdd}", "vdrv vdrv 0 {vdd}", "vlog vlog 0 {vdd}", "irf iref 0 20u",
              f"vrs refs 0 pwl({' '.join(ref)})",
              "xdr refs ref vdrv 0 drive",
@@ -294,12 +373,14 @@ def settling_deck(band, icp, points, vdd, t_step, t_stop):
              "xcp up upb dn dnb hold vmid vctrl pb nb icp0 icp1 icp2 vdd 0 cp",
              "xlpf vctrl 0 lpf",
              "xbias iref vctrl vmid pb nb vbp vbn vhi vlo vdd 0 bias",
-             "* ring legs' gates on vbp and vbn: 3 stages of 112 pmos and 84 nmos fins (circuits/vco.sp)",
-             f"cvbp vbp vdd {336 * CW_FIN:.4g}", f"cvbn vbn 0 {252 * CW_FIN:.4g}",
+             f"* the ring's gates on vbp and vbn: {fins['vbp']} and {fins['vbn']} fins (circuits/vco.sp)",
+             f"cvbp vbp vdd {fins['vbp'] * CW_FIN:.4g}", f"cvbn vbn 0 {fins['vbn'] * CW_FIN:.4g}",
              f"xrd vctrl fbs ringdiv high={vdd:.4g}", "xdf fbs fb vdrv 0 drive",
              f".model ringdiv_osc d_osc(cntl_array=[{' '.join(f'{x:.5g}' for x in cntl)}] "
              f"freq_array=[{' '.join(f'{y:.8g}' for y in rate)}] duty_cycle=0.5 init_phase={phase:.4f} "
              "rise_delay=1e-12 fall_delay=1e-12)",
+             f".model ringdiv_div d_fdiv(div_factor={N} high_cycles={N // 2} i_count={count} rise_delay=1e-12 "
+             "fall_delay=1e-12)",
              "xlv1 0 vdrv vhi vhi_l INVx1_ASAP7_75t_L", "xlv2 0 vdrv vlo vlo_l INVx1_ASAP7_75t_L",
              "xlr 0 vdrv ref ref_l INVx2_ASAP7_75t_L", "xlf 0 vdrv fb fb_l INVx2_ASAP7_75t_L"]
     nets = ["ref", "fb", "fbs", "up", "upb", "dn", "dnb", "hold", "holds", "vmid", "vctrl", "pb", "nb", "vbp",
@@ -414,7 +495,8 @@ def cycles_deck(band, icp, v6, d_drive, t_stop, start):
               f"* end 0.8 ns after the last cycle's reference edge; t_stop allows fb's first edge a whole period late",
               f"stop when v(rph) > {CYCLES + 0.2}", "run",
               "wrdata cycles.dat v(ref) v(fb) v(xpll.osc) v(xpll.vctrl) "
-              + " ".join(f"v(xpll.xlpf.{n})" for n in lpf_nodes()) + " i(vsup) v(xpll.rstb_a) v(xpll.hold) v(rph)",
+              + " ".join(f"v(xpll.xlpf.{n})" for n in lpf_nodes())
+              + " i(vsup) v(xpll.rstb_a) v(xpll.hold) v(rph) v(lor) v(fbdead)",
               "quit", ".endc"]
     return "\n".join(lines)
 
@@ -602,9 +684,13 @@ def settling_run(bench, band, icp, fit):
         bench.say(f"settling run: no lock before the step at {t_step * 1e6:.2f} us")
     t, err, static = step_trace(ref, errors, t_step)
     cntl, rate = curve_table(fit["points"], bench.vdd)
+    osc_edge = osc_edge_error(table[:, 0], table[:, 5], fb, cntl, rate, t_step)
+    if not osc_edge < OSC_EDGE_LIMIT:
+        raise MeasureError(f"settling run: the behavioural ring put an fb edge {osc_edge * 1e12:.2f} ps off its own "
+                           f"table (at most {OSC_EDGE_LIMIT * 1e12:.0f} ps)")
     return dict(lock_us=lock_us, lock_held=held, t=t, err=err, static=static, ref=ref, errors=errors,
                 t_step=t_step, t_reset=reset_width(table, level, t_step),
-                osc_edge=osc_edge_error(table[:, 0], table[:, 5], fb, cntl, rate, t_step))
+                osc_edge=osc_edge)
 
 
 def load_model_bench():
@@ -642,7 +728,9 @@ def rail_trips(bench):
              "xb iref vctrl vmid pb nb vbp vbn vhi vlo vdd 0 bias",
              "xl1 0 vdd vhi vhi_l INVx1_ASAP7_75t_L", "xl2 0 vdd vlo vlo_l INVx1_ASAP7_75t_L"]
     lines += [f"cw_{n} {n} 0 {{cw}}" for n in ["iref", "vctrl", "vmid", "pb", "nb", "vbp", "vbn", "vhi", "vlo"]]
-    lines += [f".dc vc 0 {bench.vdd:.4g} 1m", ".control", "set noaskquit", "run",
+    # the band runs' options: at ff_cold, with ngspice's own, the first point printed "singular matrix" (on a
+    # diode's internal node) before gmin stepping found it
+    lines += [osc.BAND_OPTIONS, f".dc vc 0 {bench.vdd:.4g} 1m", ".control", "set noaskquit", "run",
               "wrdata rails.dat v(vhi) v(vlo) v(vmid)", "quit", ".endc"]
     bench.run("rails", "\n".join(lines))
     table = measure.load_table(bench.dir / "rails.dat", 6)
@@ -746,21 +834,24 @@ def cycles_run(bench, band, icp, fit):
 
 def cycles_figures(path, vdd, c1, c2, nodes=1):
     """The transistor cycles' figures from their ngspice table."""
-    return analyse_cycles(measure.load_table(path, 2 * (8 + nodes)), vdd, c1, c2, nodes)
+    return analyse_cycles(measure.load_table(path, 2 * (10 + nodes)), vdd, c1, c2, nodes)
 
 
 PAIR_REACH = 0.1e-9          # a reference copy follows its fb edge through the kit driver within this
 
 
 def analyse_cycles(table, vdd, c1, c2, nodes=1):
-    """count_errors, sign_ok, power_mw and the run's own figures from the cycles table:
-    t, ref, fb, osc, vctrl, the filter's inner nodes, i(vsup), rstb_a, hold, rph (value columns at odd
-    indices; rph is the reference's phase in periods, 0 until its cycles start)."""
+    """count_errors, sign_ok, power_mw, lock_held and the run's own figures from the cycles table:
+    t, ref, fb, osc, vctrl, the filter's inner nodes, i(vsup), rstb_a, hold, rph, lor, fbdead (value columns at
+    odd indices; rph is the reference's phase in periods, 0 until its cycles start).
+
+    lock_held: 1 when refmon keeps hold, lor and fbdead low through the whole run and every reference edge up
+    to the late half's 60 ps step keeps |t_fb - t_ref| under LOCK_LIMIT."""
     level = vdd / 2
     t = table[:, 0]
     col = {name: 2 * k + 1 for k, name in enumerate(["ref", "fb", "osc", "vctrl"])}
     cap = 9                                    # the filter's first inner node
-    supply, rstb, hold, rph = (2 * (k + nodes) + 1 for k in (4, 5, 6, 7))
+    supply, rstb, hold, rph, lor, fbdead = (2 * (k + nodes) + 1 for k in (4, 5, 6, 7, 8, 9))
     ref_all, fb_all, osc = (edges(table, col[n], level) for n in ("ref", "fb", "osc"))
     # the reference's cycles: its edges once its phase runs; before that it copies fb
     running = np.interp(ref_all, t, table[:, rph]) > 1e-3
@@ -775,22 +866,26 @@ def analyse_cycles(table, vdd, c1, c2, nodes=1):
     fb = fb_all[fb_all > ref[0] - T_REF / 2]                 # from the edge that started the reference
     if len(fb) < CYCLES + 1:
         raise MeasureError(f"cycles: {len(ref)} reference and {len(fb)} fb edges, {CYCLES + 1} wanted")
-    if np.min(table[t > 0.5e-9, rstb]) < level or np.max(table[t > 0.5e-9, hold]) > level:
-        raise MeasureError("cycles: the divider was in reset or the pump held during the run")
+    armed = t > T_ARM
+    if np.min(table[armed, rstb]) < level:
+        raise MeasureError("cycles: the divider was in reset during the run")
     counts = osc_counts(osc, fb[:CYCLES + 1])
     errors = measure.phase_errors(ref[:CYCLES + 1], fb, T_REF / 2)
+    half = CYCLES // 2
+    flags = max(float(np.max(table[armed, column])) for column in (hold, lor, fbdead))
+    held = int(flags < level and bool(np.all(np.abs(errors[:half + 1]) < LOCK_LIMIT)))
 
     def settled(at):
         # vctrl once the filter's charge has shared out: (C1 v(nz) + C2 vctrl) / (C1 + C2), the pump idle
         if at > t[-1]:
             raise MeasureError("cycles: the run ends before the last reference cycle is over")
         return float((c1 * np.interp(at, t, table[:, cap]) + c2 * np.interp(at, t, table[:, col["vctrl"]])) / (c1 + c2))
-    half = CYCLES // 2
     before = [ref[k] - 0.3e-9 for k in (1, half + 1)] + [ref[CYCLES] + 0.5e-9]
     dv_early, dv_late = settled(before[1]) - settled(before[0]), settled(before[2]) - settled(before[1])
     f_osc = (np.searchsorted(osc, fb[CYCLES]) - np.searchsorted(osc, fb[0])) / (fb[CYCLES] - fb[0])
     return {"count_errors": count_errors(counts), "sign_ok": sign_ok(errors, half),
-            "power_mw": power_mw(t, table[:, supply], vdd, ref[0], ref[CYCLES]),
+            "power_mw": power_mw(t, table[:, supply], vdd, ref[0], ref[CYCLES]), "lock_held": held,
+            "cycles_refmon_flags_v": flags,
             "cycles_osc_counts_min": min(counts), "cycles_osc_counts_max": max(counts),
             "cycles_offset_early_ps": float(errors[1]) * 1e12, "cycles_offset_late_ps": float(errors[half + 1]) * 1e12,
             "cycles_dv_early_mv": dv_early * 1e3, "cycles_dv_late_mv": dv_late * 1e3,
@@ -816,7 +911,7 @@ def bench_loop():
         settle = settling_run(bench, band, icp, fit)
         figures = {"band": band, "icp_code": icp, "f_band_vmid_ghz": f_vmid[band] / 1e9,
                    "v6_v": fit["v6"], "kvco_ghz_per_v": fit["kvco"] / 1e9,
-                   "lock_us": settle["lock_us"], "lock_held": settle["lock_held"],
+                   "lock_us": settle["lock_us"],
                    "static_phase_ps": settle["static"] * 1e12, "settling_step_at_us": settle["t_step"] * 1e6}
         bench.say("model: the settling run with this run's parameters, from the same start")
         params = model_params(bench, blocks, band, fit, f_vmid, rails, settle["t_reset"])

@@ -1,9 +1,11 @@
 * standins: behavioural ring and divider for the settling run
 
-* ringdiv: fb at f(vctrl) / N of the preset band. The deck defines the model ringdiv_osc, an XSPICE
-* d_osc whose table is fb's rate against vctrl and whose init_phase places fb's first edge.
+* ringdiv: the ring at f(vctrl) of the preset band, divided by N to fb. The deck defines the models
+* ringdiv_osc, an XSPICE d_osc whose table is the ring's rate against vctrl and whose init_phase puts a ring
+* edge on fb's first edge, and ringdiv_div, a d_fdiv whose count before the run makes that edge fb's first
 .subckt ringdiv vctrl fb params: high=0.7
-Aosc vctrl dfb ringdiv_osc
+Aosc vctrl ring ringdiv_osc
+Adiv ring dfb ringdiv_div
 Aout [dfb] [fb] edge
 * mark the end of each 20 ps edge with a breakpoint: the kit driver behind fb then switches on short
 * time steps, where a step grown past about 7 ps stops ngspice with "Timestep too small"

@@ -162,19 +162,40 @@ def test_missing_fb_edges_are_not_in_lock():
 
 # the step trace
 def test_step_trace_removes_the_static_error():
-    ref = 4e-9 * np.arange(40)
-    errors = np.full(40, 5e-12)
-    errors[20:] = 5e-12 - 200e-12 * np.exp(-np.arange(20) / 5)
-    t, err, static = loop.step_trace(ref, errors, ref[20] - 1e-9)
+    ref = 4e-9 * np.arange(80)
+    errors = np.full(80, 5e-12)
+    errors[50:] = 5e-12 - 200e-12 * np.exp(-np.arange(30) / 5)
+    t, err, static = loop.step_trace(ref, errors, ref[50] - 1e-9)
     assert static == pytest.approx(5e-12)
     assert t[0] == 0 and t[1] == pytest.approx(4e-9)
-    assert err[0] == pytest.approx(-200e-12)
+    assert np.allclose(err, -200e-12 * np.exp(-np.arange(30) / 5), rtol=0, atol=1e-15)
+
+
+def test_step_trace_carries_the_locks_tail_under_the_step():
+    # the lock's tail: 1 ps static, 6 ps more decaying in 45 ns, running on under the step's response
+    ref = 1e-9 + 4e-9 * np.arange(100)
+    t_step = ref[60] - 1e-9
+    tail = 1e-12 + 6e-12 * np.exp(-(ref - t_step) / 45e-9)
+    response = np.where(ref >= t_step, -200e-12 * np.exp(-(ref - ref[60]) / 20e-9), 0.0)
+    for sign in (1, -1):
+        t, err, static = loop.step_trace(ref, sign * tail + response, t_step)
+        assert static == pytest.approx(sign * 1e-12, abs=0.02e-12)
+        assert np.max(np.abs(err - response[60:])) < 0.05e-12
+    assert loop.lock_tail(ref, tail, t_step)[2] == pytest.approx(45e-9, rel=0.05)
+    # the mean of the last edges alone would leave about 3 ps of the tail in the trace's end
+    assert abs(np.mean(tail[44:60]) - tail[-1]) > 2e-12
 
 
 def test_step_trace_needs_edges_either_side():
-    ref = 4e-9 * np.arange(20)
+    ref = 4e-9 * np.arange(60)
     with pytest.raises(measure.MeasureError):
-        loop.step_trace(ref, np.zeros(20), ref[10])
+        loop.step_trace(ref, np.zeros(60), ref[30])
+    with pytest.raises(measure.MeasureError):
+        loop.step_trace(ref, np.zeros(60), ref[59] + 1e-9)
+    errors = np.zeros(60)
+    errors[45] = math.nan
+    with pytest.raises(measure.MeasureError):
+        loop.step_trace(ref, errors, ref[50])
 
 
 def test_step_figures_of_known_traces():
@@ -236,14 +257,36 @@ def ring_run(dip=0.03, t_dip=40.3e-9):
 
 def test_osc_edge_error_of_an_exact_ring_and_a_moved_edge():
     t, vctrl, fb, cntl, rate = ring_run()
-    assert loop.osc_edge_error(t, vctrl, fb, cntl, rate, 40e-9, before=8) < 0.05e-12
+    assert loop.osc_edge_error(t, vctrl, fb, cntl, rate, 40e-9, count=1, before=8) < 0.05e-12
     for shift in (10e-12, -10e-12):
         moved = fb.copy()
         moved[12] += shift                       # the edge after the dip's period: one period long, the next short
-        assert loop.osc_edge_error(t, vctrl, moved, cntl, rate, 40e-9, before=8) == pytest.approx(10e-12, rel=0.02)
+        assert loop.osc_edge_error(t, vctrl, moved, cntl, rate, 40e-9, count=1, before=8) == pytest.approx(
+            10e-12, rel=0.02)
     # a steady offset before and after the step is the loop's static part, not the ring's error
     slow = fb + 1e-12 * np.arange(fb.size)
-    assert loop.osc_edge_error(t, vctrl, slow, cntl, rate, 40e-9, before=8) < 0.2e-12
+    assert loop.osc_edge_error(t, vctrl, slow, cntl, rate, 40e-9, count=1, before=8) < 0.2e-12
+
+
+def test_osc_edge_error_at_the_rings_rate_sees_one_picosecond():
+    # a 6 GHz ring, fb every 24 of its cycles, vctrl kicked 30 mV at each fb edge and relaxing in 1.6 ns
+    t = np.linspace(0, 120e-9, 240001)
+    cntl, rate = np.array([0.0, 0.35, 0.7]), np.array([2.85e9, 6.0e9, 9.15e9])
+    vctrl = 0.35 + 0.03 * np.exp(-((t - 1e-9) % 4e-9) / 1.6e-9) * (t > 40e-9)
+    f = np.interp(vctrl, cntl, rate)
+    phase = np.concatenate(([0.0], np.cumsum((f[1:] + f[:-1]) / 2 * np.diff(t))))
+    fb = np.interp(24 * np.arange(1, int(phase[-1] / 24)), phase, t)
+    assert loop.osc_edge_error(t, vctrl, fb, cntl, rate, 40e-9, count=24, before=8) < 0.02e-12
+    for shift in (1e-12, -1e-12):
+        moved = fb.copy()
+        moved[15] += shift
+        assert loop.osc_edge_error(t, vctrl, moved, cntl, rate, 40e-9, count=24, before=8) == pytest.approx(
+            1e-12, rel=0.05)
+    # a ring that does not follow the kicks (fb every 4 ns) misses each period's integral, about 66 ps
+    steady = 4e-9 * np.arange(1, 30)
+    expected = 0.03 * 9e9 * 1.6e-9 * (1 - math.exp(-2.5)) / 6e9
+    assert loop.osc_edge_error(t, vctrl, steady, cntl, rate, 40e-9, count=24, before=8) == pytest.approx(
+        expected, rel=0.05)
 
 
 def test_osc_edge_error_refuses_missing_input():
@@ -251,9 +294,9 @@ def test_osc_edge_error_refuses_missing_input():
     with pytest.raises(measure.MeasureError):
         loop.osc_edge_error(t, vctrl[:-1], fb, cntl, rate, 40e-9)
     with pytest.raises(measure.MeasureError):
-        loop.osc_edge_error(t, vctrl, fb[:5], cntl, rate, 40e-9, before=8)
+        loop.osc_edge_error(t, vctrl, fb[:5], cntl, rate, 40e-9, count=1, before=8)
     with pytest.raises(measure.MeasureError):
-        loop.osc_edge_error(t, np.where(t > 50e-9, math.nan, vctrl), fb, cntl, rate, 40e-9, before=8)
+        loop.osc_edge_error(t, np.where(t > 50e-9, math.nan, vctrl), fb, cntl, rate, 40e-9, count=1, before=8)
 
 
 def test_disagreement_in_both_orders():
@@ -283,7 +326,10 @@ def test_vctrl_for_a_known_line():
 
 
 def test_curve_table_holds_the_ends_and_divides_by_n():
-    cntl, rate = loop.curve_table([(0.2, 4.8e9), (0.35, 6.0e9), (0.5, 7.2e9)], 0.7)
+    points = [(0.2, 4.8e9), (0.35, 6.0e9), (0.5, 7.2e9)]
+    cntl, rate = loop.curve_table(points, 0.7)
+    assert rate[0] == pytest.approx(4.8e9) and np.interp(0.35, cntl, rate) == pytest.approx(6.0e9)
+    cntl, rate = loop.curve_table(points, 0.7, n=24)
     assert cntl[0] == 0 and cntl[-1] == pytest.approx(0.7)
     assert rate[0] == pytest.approx(0.2e9) and rate[-1] == pytest.approx(0.3e9)
     assert np.interp(0.35, cntl, rate) == pytest.approx(0.25e9)
@@ -291,10 +337,11 @@ def test_curve_table_holds_the_ends_and_divides_by_n():
 
 
 # the transistor cycles' table
-def cycles_table(early=+1, late=-1, n_list=None, current=-5e-3, vdd=0.7, copies=(), unpaired=(), errors_ps=None):
+def cycles_table(early=+1, late=-1, n_list=None, current=-5e-3, vdd=0.7, copies=(), unpaired=(), errors_ps=None,
+                 flags=None):
     """ref, fb, osc as square waves; the filter's capacitor moving by early/late mV a half; i(vsup); the
-    reference's phase. Before the reference's cycles fb pulses at `copies` (each copied onto ref 15 ps later)
-    and at `unpaired` (not copied)."""
+    reference's phase; hold, lor and fbdead low, or one of them (flags) high for 0.1 ns at 30 ns. Before the
+    reference's cycles fb pulses at `copies` (each copied onto ref 15 ps later) and at `unpaired` (not copied)."""
     n_list = n_list or [24] * 11
     t = np.arange(0, 50e-9, 1e-12)
     osc_edges, fb_edges = divider(n_list, t0=6e-9)
@@ -315,7 +362,9 @@ def cycles_table(early=+1, late=-1, n_list=None, current=-5e-3, vdd=0.7, copies=
     cap += np.where(t < half, early * 1e-3 * (t - t[0]) / (half - t[0]), early * 1e-3)
     cap += np.where(t > half, late * 1e-3 * (t - half) / (t[-1] - half), 0.0)
     rph = np.clip((t - ref_edges[0] + 5e-12) * 250e6, 0.0, None)
-    columns = [ref, fb, osc, cap, cap, np.full_like(t, current), np.full_like(t, vdd), np.zeros_like(t), rph]
+    hold, lor, fbdead = (np.where((t >= 30e-9) & (t < 30.1e-9) & (flags == name), vdd, 0.0)
+                         for name in ("hold", "lor", "fbdead"))
+    columns = [ref, fb, osc, cap, cap, np.full_like(t, current), np.full_like(t, vdd), hold, rph, lor, fbdead]
     table = np.empty((t.size, 2 * len(columns)))
     for k, column in enumerate(columns):
         table[:, 2 * k], table[:, 2 * k + 1] = t, column
@@ -328,6 +377,7 @@ def test_cycles_of_a_right_loop():
     assert figures["sign_ok"] == 1
     assert figures["power_mw"] == pytest.approx(3.5, rel=1e-6)
     assert figures["cycles_offset_early_ps"] == pytest.approx(30, abs=1)
+    assert figures["lock_held"] == 1
 
 
 def test_cycles_catch_a_wrong_count_and_a_wrong_sign():
@@ -353,9 +403,19 @@ def test_cycles_take_the_reference_from_its_phase_and_need_early_fb_edges_paired
         loop.analyse_cycles(cycles_table(copies=[1.2e-9], unpaired=[3.2e-9]), 0.7, 10e-12, 0.3e-12)
 
 
-def test_cycles_with_the_pump_held_fail():
+def test_cycles_lose_lock_held_to_a_refmon_flag_or_an_early_edge_out_of_the_window():
+    for flag in ("hold", "lor", "fbdead"):
+        figures = loop.analyse_cycles(cycles_table(flags=flag), 0.7, 10e-12, 0.3e-12)
+        assert figures["lock_held"] == 0 and figures["cycles_refmon_flags_v"] == pytest.approx(0.7), flag
+    # the early half's edges count (51 ps at its third edge); the late half's step (-61 ps) does not
+    wide = [0.0, 30, 51, 9, 4, 1, -61, -40, -22, -10, -3]
+    assert loop.analyse_cycles(cycles_table(errors_ps=wide), 0.7, 10e-12, 0.3e-12)["lock_held"] == 0
+    assert loop.analyse_cycles(cycles_table(errors_ps=[-v for v in wide]), 0.7, 10e-12, 0.3e-12)["lock_held"] == 0
+
+
+def test_cycles_with_the_divider_in_reset_fail():
     table = cycles_table()
-    table[30000:30100, 15] = 0.7                 # hold high for 0.1 ns at 30 ns
+    table[30000:30100, 13] = 0.0                 # rstb_a low for 0.1 ns at 30 ns
     with pytest.raises(measure.MeasureError):
         loop.analyse_cycles(table, 0.7, 10e-12, 0.3e-12)
 
@@ -514,3 +574,50 @@ def test_cycle_steps_by_corner_fall_back_to_finer_steps():
         steps = loop.cycle_steps(corner)
         assert len(steps) >= 2 and all(a > b for a, b in zip(steps, steps[1:])), corner
     assert loop.cycle_steps("ff_cold")[0] == 3.2e-12 and loop.cycle_steps("tt") == loop.CYCLE_STEPS
+
+
+# the ring's load on its bias lines
+def test_ring_gate_fins_of_a_known_ring():
+    # bp: 3 stages x 10; bn: 3 x (4 x 2 + 3) and the buffer's 5
+    fins = loop.ring_gate_fins(CASES / "ring_fins.sp", "ring", ("bp", "bn"))
+    assert fins == {"bp": 30, "bn": 38}
+    assert loop.ring_gate_fins(CASES / "ring_fins.sp", "stage", ("vbp", "in")) == {"vbp": 10, "in": 14}
+
+
+def test_ring_gate_fins_of_the_ring_follow_its_netlist():
+    fins = loop.ring_gate_fins()
+    text = (ROOT / "circuits" / "vco.sp").read_text()
+    stages = len(re.findall(r"(?m)^X\d+ .* vco_stage\s*$", text))
+    legs = {net: sum(int(n) for n in re.findall(rf"(?m)^N\S+ \S+ {net} .*nfin=(\d+)", text)) for net in ("vbp", "vbn")}
+    assert stages == 3 and fins == {net: stages * legs[net] for net in ("vbp", "vbn")}
+
+
+def test_ring_gate_fins_refuse_a_garbled_or_missing_netlist(tmp_path):
+    with pytest.raises(loop.BenchError):
+        loop.ring_gate_fins(CASES / "ring_fins_garbled.sp", "ring", ("bp",))
+    with pytest.raises(loop.BenchError):
+        loop.ring_gate_fins(CASES / "ring_fins.sp", "vco", ("vbp",))
+    with pytest.raises(loop.BenchError):
+        loop.ring_gate_fins(CASES / "ring_fins.sp", "ring", ("vbp",))
+    with pytest.raises(FileNotFoundError):
+        loop.ring_gate_fins(tmp_path / "none.sp")
+
+
+# the behavioural ring's start
+def test_ring_start_puts_the_first_fb_edge_on_a_ring_edge():
+    for f_ring in (4.1e9, 5.86e9, 6.0e9, 7.3e9):
+        phase, count, t_fb = loop.ring_start(f_ring, 1.2e-9, 24)
+        assert 1.2e-9 <= t_fb < 1.2e-9 + 0.1 / f_ring
+        # d_osc rises where its phase crosses half a cycle: one rise at t_fb, the first after 0.1 of a period
+        rises = (0.5 - phase / 360 + np.arange(12)) % 12 / f_ring
+        rises = np.sort(rises[rises <= t_fb + 1e-15])
+        assert rises[-1] == pytest.approx(t_fb, abs=1e-15) and rises[0] > 0.09 / f_ring
+        # the divider's count reaches 25 (fb rises) at the rise on t_fb, and starts above 12 (fb low)
+        assert count + len(rises) == 25 and count > 12
+
+
+def test_ring_start_refuses_a_start_past_half_a_count():
+    with pytest.raises(measure.MeasureError):
+        loop.ring_start(6e9, 2.5e-9, 24)
+    with pytest.raises(measure.MeasureError):
+        loop.ring_start(0.0, 1.2e-9, 24)
