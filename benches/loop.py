@@ -50,6 +50,8 @@ RING_PERIODS = 10
 T_ARM = 0.5e-9               # transistor cycles: the reference starts on fb's first rising edge after this
 BIAS_HOLD = (30e-12, 10e-12)   # the bias lines held at the start, then let go over (see bias_hold)
 START_LAG = 200e-12          # settling run: fb's first edge behind the reference's first edge
+RING_FIRST_EDGE = 0.4        # the behavioural ring's first edge, in its periods: d_osc let one at 17 ps pass
+                             # unseen (one at 42 ps it took), and fb came a ring period late
 T_STEP = (0.3e-6, 1.16e-6)   # phase step times: the short run (lock by 0.17 us: ss_cold, vctrl 23 mV from vmid,
                              # locked at 0.14 us), and the run that leaves the whole 1 us for lock
 T_AFTER = 0.16e-6            # settling run: time kept after the step, 40 edges (ss_cold settled after 29)
@@ -60,6 +62,8 @@ CW_FIN = 0.04e-15            # gate capacitance a fin near threshold (ngspice, 7
 # the operating point of pfd, cp and bias: without 1 nA/V from every node, Newton, gmin and source stepping
 # all fail at ss_cold and ff_cold (iref and the pump's nodes go to nan); a shunt on any one node of the pump's
 # matching loop or the bias did not serve
+PULSE_OFFSETS = (0.0, STEP)  # the pulse run's cycles: fb on the reference (lock), then fb the step ahead of it
+PULSE_STEPS = [5e-12, 4e-12]   # its maximum steps (10 ps stalled at tt on node iref)
 RSHUNT_NOTE = "1 nA/V from every node (1e-5 of Icp at vmid): the operating point converges at the cold corners"
 PINS = ("ref iref rst_n b0 b1 b2 b3 p0 p1 p2 s0 s1 s2 icp0 icp1 icp2 sel0 sel1 gate_l hold_l clr heal_clr "
         "clk_tile fb inwin refwin lor fbdead heal vhi vlo").split()
@@ -213,9 +217,7 @@ def osc_edge_error(t, vctrl, fb, cntl, rate, t_step, count=N, before=STATIC_EDGE
 def model_settling(params, band, icp, settle):
     """The model's settling run from the transistor run's own start: its first reference edge and fb's lag
     behind it at the PFD, vctrl at vmid, the same step time; its trace taken as step_trace takes the
-    transistors', and as many edges after the step. The loop is still settling from its lock when the step comes
-    (settling run of 67e595f at ss_hot: still rising 0.3 ps an edge, -4.5 ps at the step), and both traces carry
-    that tail."""
+    transistors' (less its own lock's tail), and as many edges after the step."""
     ref, errors = np.asarray(settle["ref"], float), np.asarray(settle["errors"], float)
     if ref.size == 0 or not math.isfinite(errors[0]):
         raise MeasureError("model: the settling run's first reference edge has no fb edge beside it")
@@ -338,12 +340,12 @@ def curve_table(points, vdd, n=1, step=5e-3):
 def ring_start(f_ring, t_fb, n=N):
     """(init_phase in degrees, the divider's count before the run, fb's first edge) for the behavioural ring at
     f_ring: d_osc rises where its phase crosses 180 degrees, and d_fdiv raises fb on the ring edge that takes its
-    count past n (to 1). fb's first edge is t_fb, or up to a tenth of a ring period later where a ring edge would
-    fall within that of time 0, whose count is not sure."""
+    count past n (to 1). fb's first edge is t_fb, or up to RING_FIRST_EDGE of a ring period later, so that the
+    ring's first edge comes that late."""
     if not (f_ring > 0 and t_fb > 0 and n >= 2):
         raise MeasureError("ring start: a rate, fb's first edge and a ratio wanted")
-    if (t_fb * f_ring) % 1 < 0.1:
-        t_fb += (0.1 - (t_fb * f_ring) % 1) / f_ring
+    if (t_fb * f_ring) % 1 < RING_FIRST_EDGE:
+        t_fb += (RING_FIRST_EDGE - (t_fb * f_ring) % 1) / f_ring
     before = math.floor(t_fb * f_ring)          # ring edges before fb's first
     if before >= n - n // 2:
         raise MeasureError(f"ring start: {before} ring edges before fb's first, under {n - n // 2} wanted")
@@ -398,6 +400,70 @@ def settling_deck(band, icp, points, vdd, t_step, t_stop):
               ".control", "set noaskquit", "run", "wrdata settling.dat v(ref) v(fb) v(vctrl) v(up) v(dn)", "quit",
               ".endc"]
     return "\n".join(lines)
+
+
+def pulse_deck(icp, v6, offsets=PULSE_OFFSETS, period=T_REF):
+    """The PFD and pump on their bias, with the filter and the ring's bias-line loads as the settling run has
+    them, vctrl and the filter's plates at v6: one cycle a reference period, fb offsets[k] before the reference
+    (a cycle with fb on the reference first), the pump's current into the filter through vam."""
+    starts = [1e-9 + k * period for k in range(len(offsets) + 1)]
+    fb_at = [starts[0]] + [t - dt for t, dt in zip(starts[1:], offsets)]
+
+    def pwl(edges):
+        points = ["0 0"]
+        for t in edges:
+            points += [f"{t - 10e-12:.6g} 0", f"{t + 10e-12:.6g} {{vdd}}", f"{t + period / 2 - 10e-12:.6g} {{vdd}}",
+                       f"{t + period / 2 + 10e-12:.6g} 0"]
+        return "pwl(" + " ".join(points) + ")"
+    fins = ring_gate_fins()
+    lines = ["vsup vdd 0 {vdd}", "vdrv vdrv 0 {vdd}", "vlog vlog 0 {vdd}", "irf iref 0 20u", "vhold hold 0 0",
+             *tied(["icp0", "icp1", "icp2"], icp),
+             f"vrs refs 0 {pwl(starts)}", f"vfs fbs 0 {pwl(fb_at)}",
+             "xdr refs ref vdrv 0 drive", "xdf fbs fb vdrv 0 drive",
+             "xpfd ref fb up upb dn dnb vdd 0 pfd",
+             "xcp up upb dn dnb hold vmid vpump pb nb icp0 icp1 icp2 vdd 0 cp",
+             "vam vpump vctrl 0",
+             "xlpf vctrl 0 lpf",
+             "xbias iref vctrl vmid pb nb vbp vbn vhi vlo vdd 0 bias",
+             f"cvbp vbp vdd {fins['vbp'] * CW_FIN:.4g}", f"cvbn vbn 0 {fins['vbn'] * CW_FIN:.4g}",
+             "xlv1 0 vdrv vhi vhi_l INVx1_ASAP7_75t_L", "xlv2 0 vdrv vlo vlo_l INVx1_ASAP7_75t_L",
+             "xlr 0 vdrv ref ref_l INVx2_ASAP7_75t_L", "xlf 0 vdrv fb fb_l INVx2_ASAP7_75t_L"]
+    nets = ["ref", "fb", "up", "upb", "dn", "dnb", "hold", "vmid", "vctrl", "pb", "nb", "vbp", "vbn", "vhi", "vlo",
+            "iref", "icp0", "icp1", "icp2", "vhi_l", "vlo_l", "ref_l", "fb_l"]
+    lines += [f"cw_{n} {n} 0 {{cw}}" for n in nets]
+    lines += [".ic v(upb)={vdd} v(dnb)={vdd} "
+              + " ".join(f"v({n})={v6:.5f}" for n in ["vctrl", "vpump"] + [f"xlpf.{m}" for m in lpf_nodes()]),
+              f"* {RSHUNT_NOTE}",
+              ".options method=gear chgtol=1e-15 rshunt=1e9",
+              f".tran 1p {starts[-1] + period:.6g} 0 MAXSTEP",
+              ".control", "set noaskquit", "run", "wrdata pulses.dat v(up) v(dn) i(vam)", "quit", ".endc"]
+    return "\n".join(lines), starts[1:]
+
+
+def pulse_charges(table, starts, vdd, period=T_REF):
+    """[(up width, dn width, charge)] a cycle of the pulse run's table (t, up, dn, i(vam)): the widths where the
+    pins cross vdd/2, and the charge through vam (into the filter) from 0.4 ns before the cycle's reference edge to
+    0.4 ns before the next."""
+    t = table[:, 0]
+    charge = np.concatenate(([0.0], np.cumsum((table[1:, 5] + table[:-1, 5]) / 2 * np.diff(t))))
+    pulses = {}
+    for side, column in (("up", 1), ("dn", 3)):
+        rise = measure.crossings(t, table[:, column], vdd / 2, "rise")
+        fall = measure.crossings(t, table[:, column], vdd / 2, "fall")
+        pulses[side] = (rise, fall)
+    found = []
+    for start in starts:
+        t0, t1 = start - 0.4e-9, start + period - 0.4e-9
+        widths = []
+        for side in ("up", "dn"):
+            rise, fall = pulses[side]
+            inside = rise[(rise > t0) & (rise < t1)]
+            ends = fall[(fall > t0) & (fall < t1)]
+            if len(inside) != 1 or len(ends) != 1 or not ends[0] > inside[0]:
+                raise MeasureError(f"pulse run: not one {side} pulse in the cycle at {start * 1e9:.2f} ns")
+            widths.append(float(ends[0] - inside[0]))
+        found.append((*widths, float(np.interp(t1, t, charge) - np.interp(t0, t, charge))))
+    return found
 
 
 def quiet_start(band):
@@ -742,23 +808,37 @@ def rail_trips(bench):
     return float(up[0]), float(down[0]), float(np.interp(bench.vdd / 2, v, table[:, 5]))
 
 
+def pump_pulses(bench, icp, v6):
+    """The pump's current in the PFD's pulses: the pulse run's lock cycle and step cycle through model/fit.py."""
+    bench.say(f"pulse run: the PFD's pulses into the pump and filter, fb on the reference then {STEP * 1e12:.0f} ps "
+              "ahead of it")
+    deck, starts = pulse_deck(icp, v6)
+    bench.run("pulses", deck, steps=PULSE_STEPS)
+    (_, dn_lock, q_lock), (_, dn_step, q_step) = pulse_charges(
+        measure.load_table(bench.dir / "pulses.dat", 6), starts, bench.vdd)
+    return model_fit.pulse_current((dn_lock, q_lock), (dn_step, q_step))
+
+
 def model_params(bench, blocks, band, fit, f_vmid, rails, t_reset):
-    """Params through model/fit.py from this run: the band's curve, the pump at the 6.0 GHz vctrl, the rail
-    trips and the PFD's reset time in lock."""
+    """Params through model/fit.py from this run: the band's curve, the pump at the 6.0 GHz vctrl (the preset
+    code's Icp from its charge in the PFD's pulses), the rail trips and the PFD's reset time in lock. Returns them
+    and the preset code's Icp from the pump's steady current."""
     v6, icp = round(fit["v6"], 4), pll.read_icp_table()[band]
     points = sorted({(code, v6) for code in range(8)} | {(icp, round(v6 + dv, 4)) for dv in (-0.02, 0.02)})
     bench.say("pump currents at every code at the 6.0 GHz vctrl")
     pump = {code: [row[:3] for row in rows] for code, rows in blocks.pump_currents(bench, points).items()}
+    icp_amps = model_fit.icp_at(pump, fit["v6"])
+    steady = icp_amps[icp]
+    icp_amps[icp] = pump_pulses(bench, icp, fit["v6"])
     v_hi, v_lo, vmid = rails
     curves = {(band, v): (f, math.nan) for v, f in fit["points"]}
     curves.update({(b, fit["vmid"]): (f, math.nan) for b, f in f_vmid.items() if b != band})
     values = model_fit.filter_values(bench.kr, bench.kc)
     rows = {b: np.array(sorted((v, f) for (c, v), (f, _) in curves.items() if c == b and math.isfinite(f)))
             for b in range(16)}
-    return pll.Params(fref=FREF, N=N, R1=values["R1"], C1=values["C1"], C2=values["C2"],
-                  icp_amps=model_fit.icp_at(pump, fit["v6"]),
-                  bands=[rows[b] for b in range(16)], vdd=bench.vdd, vmid=vmid, v_hi=v_hi, v_lo=v_lo,
-                  t_reset=t_reset, r_hold=model_fit.R_HOLD + model_fit.R_VMID * bench.kr)
+    return pll.Params(fref=FREF, N=N, R1=values["R1"], C1=values["C1"], C2=values["C2"], icp_amps=icp_amps,
+                      bands=[rows[b] for b in range(16)], vdd=bench.vdd, vmid=vmid, v_hi=v_hi, v_lo=v_lo,
+                      t_reset=t_reset, r_hold=model_fit.R_HOLD + model_fit.R_VMID * bench.kr), steady
 
 
 def drive_delay(bench):
@@ -914,7 +994,8 @@ def bench_loop():
                    "lock_us": settle["lock_us"],
                    "static_phase_ps": settle["static"] * 1e12, "settling_step_at_us": settle["t_step"] * 1e6}
         bench.say("model: the settling run with this run's parameters, from the same start")
-        params = model_params(bench, blocks, band, fit, f_vmid, rails, settle["t_reset"])
+        params, steady = model_params(bench, blocks, band, fit, f_vmid, rails, settle["t_reset"])
+        figures.update({"pump_steady_ua": steady * 1e6, "pump_pulse_ua": params.icp_amps[icp] * 1e6})
         model = model_settling(params, band, icp, settle)
         figures.update(step_figures(settle["t"], settle["err"], model["t"], model["err"]))
         figures.update({"model_lock_us": model["lock_us"], "model_static_phase_ps": model["static"] * 1e12,

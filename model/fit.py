@@ -97,6 +97,17 @@ def icp_at(pump, vctrl):
     return found
 
 
+def pulse_current(lock, step):
+    """The pump's current in the PFD's pulses from two cycles of (dn width, charge into the filter): one in lock
+    and one with fb the step ahead of the reference. The model's Icp for a step response: from 0.4 ns pulses the
+    pump's steady current reads 2..8 % under what its pulses of 100..300 ps deliver."""
+    (width_lock, q_lock), (width_step, q_step) = lock, step
+    if not (width_step > width_lock > 0 and q_step < q_lock):
+        raise ValueError("pulse current: the step's dn pulse must be the longer and take charge off the filter")
+    # Icp = -(q_step - q_lock) / (width_step - width_lock)
+    return (q_lock - q_step) / (width_step - width_lock)
+
+
 def make_params(curves, pump, vdd, vmid, v_hi, v_lo, t_reset, kr=1.0, kc=1.0, N=24, vctrl=None, table=None):
     """Params from the block figures: curves {(band, vctrl): (f, duty)}, pump {code: rows of (vctrl, up, dn)}.
 

@@ -607,11 +607,11 @@ def test_ring_gate_fins_refuse_a_garbled_or_missing_netlist(tmp_path):
 def test_ring_start_puts_the_first_fb_edge_on_a_ring_edge():
     for f_ring in (4.1e9, 5.86e9, 6.0e9, 7.3e9):
         phase, count, t_fb = loop.ring_start(f_ring, 1.2e-9, 24)
-        assert 1.2e-9 <= t_fb < 1.2e-9 + 0.1 / f_ring
-        # d_osc rises where its phase crosses half a cycle: one rise at t_fb, the first after 0.1 of a period
+        assert 1.2e-9 <= t_fb < 1.2e-9 + 0.4 / f_ring
+        # d_osc rises where its phase crosses half a cycle: one rise at t_fb, the first after 0.4 of a period
         rises = (0.5 - phase / 360 + np.arange(12)) % 12 / f_ring
         rises = np.sort(rises[rises <= t_fb + 1e-15])
-        assert rises[-1] == pytest.approx(t_fb, abs=1e-15) and rises[0] > 0.09 / f_ring
+        assert rises[-1] == pytest.approx(t_fb, abs=1e-15) and rises[0] > 0.39 / f_ring
         # the divider's count reaches 25 (fb rises) at the rise on t_fb, and starts above 12 (fb low)
         assert count + len(rises) == 25 and count > 12
 
@@ -621,3 +621,48 @@ def test_ring_start_refuses_a_start_past_half_a_count():
         loop.ring_start(6e9, 2.5e-9, 24)
     with pytest.raises(measure.MeasureError):
         loop.ring_start(0.0, 1.2e-9, 24)
+
+
+# the pulse run
+def pulse_table(cycles, i_up=36e-6, i_dn=31e-6, vdd=0.7):
+    """t, up, dn, i(vam) of the pulse run: cycles of (start, up width, dn width), the pulses ending together at
+    start + the up width (the PFD's reset), each side's current while it is on alone, none while both are."""
+    t = np.arange(0, 13e-9, 0.5e-12)
+    up, dn = np.zeros_like(t), np.zeros_like(t)
+    for start, wu, wd in cycles:
+        end = start + wu
+        up[(t >= end - wu) & (t < end)] = vdd
+        dn[(t >= end - wd) & (t < end)] = vdd
+    current = np.where((up > 0) & (dn == 0), i_up, 0.0) - np.where((dn > 0) & (up == 0), i_dn, 0.0)
+    table = np.empty((t.size, 6))
+    for k, column in enumerate((up, dn, current)):
+        table[:, 2 * k], table[:, 2 * k + 1] = t, column
+    return table
+
+
+def test_pulse_charges_of_known_cycles():
+    starts = [5e-9, 9e-9]
+    table = pulse_table([(1e-9, 75e-12, 75e-12), (5e-9, 75e-12, 75e-12), (9e-9, 75e-12, 275e-12)])
+    (wu0, wd0, q0), (wu1, wd1, q1) = loop.pulse_charges(table, starts, 0.7)
+    assert wu0 == pytest.approx(75e-12, abs=1e-12) and wd1 == pytest.approx(275e-12, abs=1e-12)
+    assert q0 == pytest.approx(0, abs=1e-18) and q1 == pytest.approx(-31e-6 * 200e-12, rel=0.01)
+    assert loop.model_fit.pulse_current((wd0, q0), (wd1, q1)) == pytest.approx(31e-6, rel=0.01)
+    # an up-first cycle is the other sign
+    table = pulse_table([(1e-9, 75e-12, 75e-12), (5e-9, 75e-12, 75e-12), (9e-9, 275e-12, 75e-12)])
+    assert loop.pulse_charges(table, starts, 0.7)[1][2] == pytest.approx(36e-6 * 200e-12, rel=0.01)
+
+
+def test_pulse_charges_need_one_pulse_a_side_a_cycle():
+    table = pulse_table([(1e-9, 75e-12, 75e-12), (9e-9, 75e-12, 275e-12)])
+    with pytest.raises(measure.MeasureError):
+        loop.pulse_charges(table, [5e-9, 9e-9], 0.7)
+    with pytest.raises(measure.MeasureError):
+        loop.pulse_charges(pulse_table([]), [5e-9, 9e-9], 0.7)
+
+
+def test_pulse_deck_puts_fb_the_step_ahead_in_its_last_cycle():
+    deck, starts = loop.pulse_deck(5, 0.365)
+    assert starts == pytest.approx([5e-9, 9e-9])
+    fb = next(line for line in deck.splitlines() if line.startswith("vfs "))
+    assert "8.79e-09 0" in fb and "8.81e-09 {vdd}" in fb and "4.99e-09 0 5.01e-09 {vdd}" in fb
+    assert "vam vpump vctrl 0" in deck.splitlines() and "MAXSTEP" in deck

@@ -452,3 +452,19 @@ def test_curves_retried_moves_a_stalled_run_1_mv_and_names_the_points_as_asked(m
     monkeypatch.setattr(bench.osc, "band_curves", FakeRings(stall=[True, True, True]))
     with pytest.raises(bench.BenchError):
         bench.curves_retried(said, [5], [0.31])
+
+
+# the pump's current in the PFD's pulses
+def test_pulse_current_of_known_cycles():
+    # lock: 75 ps pulses, 0.05 fC net; step: a 275 ps dn pulse, -6.15 fC: 6.2 fC over 200 ps
+    assert fit.pulse_current((75e-12, 0.05e-15), (275e-12, -6.15e-15)) == pytest.approx(31e-6)
+    assert fit.pulse_current((60e-12, -0.1e-15), (160e-12, -3.3e-15)) == pytest.approx(32e-6)
+
+
+def test_pulse_current_refuses_swapped_or_signless_cycles():
+    with pytest.raises(ValueError):
+        fit.pulse_current((275e-12, -6.15e-15), (75e-12, 0.05e-15))
+    with pytest.raises(ValueError):
+        fit.pulse_current((75e-12, -6.15e-15), (275e-12, 0.05e-15))
+    with pytest.raises(ValueError):
+        fit.pulse_current((0.0, 0.0), (200e-12, -6e-15))
