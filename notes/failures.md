@@ -433,3 +433,53 @@ Ring run: stalls at 4 and 5 ps, passes at 3.4, 3.6 and 4.5 ps. Tune: stalls at 3
 ngspice names the deck's first node (iref, fb) or no cause, at every step down to 5e-24 s. No effect: gmin,
 rshunt 1e8, abstol, vntol, reltol, gear, xmu, itl4, a capacitor on the bench's iref source. Suspected, not shown:
 Newton in the ring's starve stacks near Vds = 0 at -40 C.
+
+## loop bench: the settling run's ring at fb's rate (review F13)
+Seen (CI run of 61c41c6): the stand-in's fb edges 10..35 ps off the integral of its own table
+(settling_osc_edge_ps); at tt the run settled in 75.5 ns with a 36.8 ps peak after the 200 ps step, the model in
+49.2 ns with 22.7 ps. Cause: an XSPICE d_osc at f(vctrl)/N places its next edge from the rate at its last time
+point, one edge in 2 ns, while each pump pulse puts a spike on vctrl that decays in R1 C2 (1.6 ns). Fix: d_osc at
+the ring's own rate (an edge every 83 ps at 6 GHz) and an XSPICE d_fdiv by 24; the run fails when an fb edge is
+2 ps or more off the table. settling_osc_edge_ps 0.55..1.19 ps at the five corners; at tt the transistors then
+settled in 43.1 ns with a 21.5 ps peak (runs of 2026-12-21 on 25a9d85's circuits). The same deck loaded vbp and
+vbn with 336 and 252 fins where circuits/vco.sp has 4,032 and 3,024: the count is now read from the netlist.
+
+## loop bench: the stand-in ring's first edge
+d_osc let a rising edge 17 ps after time 0 pass unseen (one at 42 ps it took), so fb's first edge came a ring
+period late. Fix: the ring's first edge at least 0.4 of its period in (fb's first edge up to 70 ps later).
+
+## loop bench: settling run stalls on fb's edges (ff_cold, ff_hot)
+Seen: "Timestep too small" with no node named, at 50, 40 and 35 ps maximum steps, on fb's edges (ff_cold at
+1.37 ns and 7.13 ns, ff_hot at 253 and 257 ns; the late ones cost about 100 s of CPU each). Cause: the stand-in's
+20 ps dac_bridge edges into fb's kit driver. Tried on the ff_cold deck: no breakpoint mark, trap, the default
+chgtol (still stalled); trtol 3 or 7 in place of the 1 XSPICE sets (stalled at 1.0..1.4 ns). Fix: 5 ps edges;
+both ff corners then ran whole at 50 ps.
+
+## loop bench: the lock's tail under the step response
+Seen: at ff_cold the transistors' peak read 19.8 ps and the model's 20.7 ps, either side of the 20 ps band, and
+settling 9.8 against 32.4 ns (230 %). Cause: the step came while the loop still settled from its lock (its slow
+mode, 41..47 ns); the mean of the 16 edges before the step left 1.3..2.8 ps of that tail in each trace (the model
+at tt: peak 23.1 ps with the step at 0.25 us, 25.0 ps at 0.6 us), and the transistors' tail ends at their static
+error (-1.8 ps at ff_cold) where the model's ends at zero. Fix: the tail fitted over the 40 edges before the step
+(a constant and one exponential; 43 ns in the transistors, 47 ns in the model at ff_cold) and taken off the trace.
+
+## loop bench: no lock before the step at ss_cold
+With the corners' new resistor pairing (kr 1.2, kc 1.2 at ss_cold) the band search picks band 13 (6.19 GHz at
+vmid), 23 mV from vmid, and the settling run locked at 0.141 us: the step at 0.25 us came first, and the
+fallback run to 1.16 us costs about four times as much. Fix: the step at 0.3 us.
+
+## model: Icp from the pump's steady current (model_settle, model_peak)
+Seen: with the lock's tail taken off, the model still settled 5..31 % slower than the transistors and peaked
+1..2 ps higher (ff_cold: 28.3 against 37.0 ns, 30.5 %); fitting one factor on Icp to each run's first 20 edges
+gave 1.04..1.06 at every corner. Cause: the model took Icp as the mean of up and dn over the second half of
+0.4 ns pulses into a held vctrl, and the PFD's 100..300 ps dn pulses into the filter deliver more: a pulse run
+(pfd, cp, bias and filter; a lock cycle, then fb 200 ps ahead) read 31.1 against 29.6 uA at tt, 33.7 against
+31.3 at ff_cold (1.03..1.08 over the corners). Fix: the preset code's Icp from that pulse run; settle/peak
+error 0.5..10.8 % and 1.1..5.1 % on the same settling runs. Open: the up side's charge grows with its pulse
+(ff_cold: 19 uA over its first 25 ps, 54 uA over 100..200 ps) and depends on the cycles before it, so one
+pulse run does not give it; bench model's bandwidths still use the steady currents.
+
+## loop bench: rail sweep at ff_cold
+With the new pairing the rails' DC sweep printed "singular matrix" on its first point (a diode's internal
+node) before gmin stepping found it, and the run counted as failed. Fix: the band runs' options (rshunt,
+itl1, pivrel 1e-6).
