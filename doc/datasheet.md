@@ -439,15 +439,23 @@ The whole transistor loop costs about 6 s of CPU a nanosecond of circuit time (a
 at tt), so CI runs the specification's two runs in its place (bench loop), and the whole loop runs outside CI
 (`make lock` at tt, `make lock-corners` at every corner).
 
-- The settling run has the pfd, cp, lpf and bias on transistors, with a behavioural ring and divider (an XSPICE
-  oscillator following this run's own measured band curve, and kit inverters on its output) at N = 24 and 6.0 GHz.
-  It starts from the band the search would pick and that band's icp from the table, with vctrl at vmid, and steps
-  the reference's phase by 200 ps once the loop has locked. It prints lock_us, lock_held, static_phase_ps and the
-  settling time and peak error against the model's step response (settle_err_pct, peak_err_pct).
+- The settling run has the pfd, cp, lpf and bias on transistors, with a behavioural ring and divider at N = 24 and
+  6.0 GHz: an XSPICE oscillator (d_osc) at the ring's own rate, following this run's measured band curve, divided
+  by 24 by an XSPICE divider (d_fdiv), with fb's edges through kit inverters. The ring's gates load vbp and vbn as
+  circuits/vco.sp puts them (4,032 and 3,024 fins, counted from the netlist). It starts from the band the search
+  would pick and that band's icp from the table, with vctrl at vmid, and steps the reference's phase by 200 ps at
+  0.3 us, once the loop has locked. It prints lock_us, static_phase_ps and the settling time and peak error against
+  the model's (settle_err_pct, peak_err_pct). Its own check: every fb edge after the step within 2 ps of the
+  integral of the ring's curve over the run's vctrl (settling_osc_edge_ps), or the run fails.
 - The transistor cycles run every block on transistors, the logic's pins tied to the codes, for ten reference
   cycles started in lock (vctrl at the value the band needs for 6.0 GHz), with the reference 30 ps early for five
   cycles and 30 ps late for five. They print count_errors (fb periods whose oscillator count is not 24), sign_ok
-  (vctrl moves to cancel each offset) and power_mw (all of vdd over the ten cycles, /1 into 50 fF).
+  (vctrl moves to cancel each offset), power_mw (all of vdd over the ten cycles, /1 into 50 fF) and lock_held:
+  1 when refmon keeps hold, lor and fbdead low through the whole run and every reference edge before the late
+  half's 60 ps step keeps |t_fb - t_ref| under 50 ps.
+- The pulse run drives the pfd, cp, bias and filter with one cycle of fb on the reference, then one with fb 200 ps
+  ahead of it, vctrl at the 6.0 GHz value, and gives the model the pump's current in those pulses
+  (pump_pulse_ua, beside the steady current of bench model's 0.4 ns pulses, pump_steady_ua).
 
 The settling run holds every node to ground through 1 GOhm (rshunt) and starts the PFD idle with upb and dnb at
 vdd: without them the pfd, cp and bias have no operating point at the cold corners. The transistor cycles start
@@ -473,12 +481,15 @@ Figures of the CI run of commit 61c41c6 (bench loop, schematics, nominal devices
 | maximum time step of the cycles (ps) | 5 | 5 | 5 | 3.2 | 4 | transistor cycles |
 | power, /1 into 50 fF (mW) | 1.52 | 1.31 | 1.27 | 1.76 | 1.92 | transistor cycles |
 
-The settling time is read where the error's envelope enters the 20 ps band, interpolated between reference edges,
-and the model is run as the settling run runs the circuit (lock from vmid, the run's first edges, the step at
-the run's time), both traces read the same way. The model still differs from the transistors by 16 to 48 %: the
-behavioural ring (XSPICE d_osc) misplaces fb's edges while vctrl moves within a period (the row above), and on the
-circuits before the bias redesign the model agreed within 11 % once those errors were put into its divider
-(notes/failures.md). loop_sign reads the phase that the ring gained through vctrl in each half (the change of
+The settling time is read where the error's envelope enters the 20 ps band, interpolated between reference edges.
+The loop is still settling from its lock when the step comes (its slow mode, about 45 ns), so each trace is the
+error less that tail: a constant and one exponential fitted over the 40 edges before the step and carried on under
+the response; the constant is the static phase. The model is run as the settling run runs the circuit (lock from
+vmid, the run's first edges, the step at the run's time), with the preset code's Icp from the pulse run, and both
+traces are read the same way. The pump's 100 to 300 ps pulses deliver 3 to 8 % more than its steady current, and
+with the steady current the model settled 5 to 31 % slower than the transistors. The behavioural ring at fb's rate
+that the settling run had before misplaced fb's edges by 10 to 35 ps while the pump's pulses moved vctrl within a
+period, and the model then differed by 16 to 48 % (CI run of 61c41c6). loop_sign reads the phase that the ring gained through vctrl in each half (the change of
 t_fb - t_ref from the half's first edge to its last); the filter's settled charge cannot tell it, since a type-II
 loop returns that charge to its old value once the offset is cancelled. With the bias lines held at the start,
 the cycles start in lock: the first early edge reads 29 to 38 ps where 30 ps is applied, and the charge moves up
