@@ -471,22 +471,28 @@ and the bias lines and vctrl held at their operating point for the first 30 ps w
 charge); the reference copies fb until it is armed at 0.5 ns, so every early fb edge is paired, and a 5 ns run of
 the ring on its real loads corrects the 6.0 GHz vctrl before the cycles.
 
-Figures of the CI run of commit 61c41c6 (bench loop, schematics, nominal devices):
+Figures of bench loop at commit 10848b4 on the circuits of 25a9d85 (`signoff sim signoff/pll.toml loop`, one corner
+at a time, schematics, nominal devices, 2026-12-21 17:05 to 17:56 UTC on a machine loaded 7 to 10 on 8 cores, so
+the CPU times are high):
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | run |
 |---|---|---|---|---|---|---|
-| preset band (f at vmid), icp | 11 (5.86 GHz), 101 | 12 (5.85 GHz), 110 | 13 (6.03 GHz), 110 | 10 (5.94 GHz), 101 | 10 (5.81 GHz), 101 | the bench's band search and table read |
-| 6.0 GHz vctrl (V), Kvco (GHz/V) | 0.365, 9.22 | 0.349, 9.32 | 0.329, 7.02 | 0.372, 13.1 | 0.389, 9.07 | settling run's band curve |
-| lock (us), static phase (ps) | 0.073, -0.2 | 0.077, 5.0 | 0.065, 1.2 | 0.025, -2.5 | 0.073, -3.0 | settling run |
-| settling to 20 ps after the 200 ps step (ns): transistors, model | 75.5, 49.2 | 79.5, 54.7 | 84.5, 70.7 | 63.8, 49.4 | 63.0, 33.0 | settling run |
-| peak error after the step (ps): transistors, model | 36.8, 22.7 | 41.9, 24.3 | 30.2, 24.2 | 56.1, 30.9 | 34.2, 20.3 | settling run |
-| the behavioural ring's largest fb edge error after the step (ps) | 16.5 | 17.3 | 10.2 | 35.0 | 22.0 | settling run |
+| preset band (f at vmid), icp | 11 (5.86 GHz), 101 | 13 (6.19 GHz), 110 | 13 (6.11 GHz), 110 | 10 (5.87 GHz), 101 | 10 (5.91 GHz), 101 | the bench's band search and table read |
+| 6.0 GHz vctrl (V), Kvco (GHz/V) | 0.365, 9.22 | 0.310, 8.17 | 0.321, 9.25 | 0.381, 9.79 | 0.375, 11.84 | settling run's band curve |
+| lock (us), static phase (ps) | 0.085, -0.1 | 0.145, 3.7 | 0.097, 4.0 | 0.061, -2.0 | 0.029, -3.1 | settling run |
+| Icp of the preset code (uA): steady, in the PFD's pulses | 29.6, 31.1 | 32.7, 34.9 | 32.1, 33.0 | 31.3, 33.7 | 31.2, 32.4 | bench model's pump run; pulse run |
+| settling to 20 ps after the 200 ps step (ns): transistors, model | 50.5, 52.5 | 11.1, 11.1 | 67.3, 70.2 | 28.3, 31.4 | 49.9, 52.2 | settling run |
+| peak error after the step (ps): transistors, model | 23.6, 24.3 | 17.1, 17.5 | 29.1, 28.3 | 20.1, 21.1 | 30.8, 31.6 | settling run |
+| model against transistors: settling, peak (%) | 3.9, 2.9 | 0.2, 2.5 | 4.2, 2.8 | 10.8, 5.1 | 4.5, 2.5 | settling run |
+| the behavioural ring's largest fb edge error after the step (ps) | 0.58 | 0.67 | 0.36 | 0.55 | 0.69 | settling run |
 | oscillator count of each fb period | 24 | 24 | 24 | 24 | 24 | transistor cycles |
-| t_fb - t_ref, first edge of the early and late halves (ps) | 32.4, -63.8 | 29.4, -64.8 | 31.1, -76.8 | 38.0, -75.2 | 30.1, -81.3 | transistor cycles |
-| phase gained through vctrl over the early and late halves (ps) | 33.8, -56.1 | 31.1, -55.9 | 42.2, -51.4 | 50.7, -66.4 | 49.8, -65.5 | transistor cycles |
-| filter's settled charge, change over the early and late halves (mV) | 0.31, -0.67 | 0.16, -0.73 | 0.14, -1.01 | 0.29, -0.89 | 0.11, -1.10 | transistor cycles |
+| t_fb - t_ref, first edge of the early and late halves (ps) | 32.4, -63.8 | 27.3, -67.9 | 34.1, -72.1 | 37.9, -75.0 | 27.6, -79.0 | transistor cycles |
+| phase gained through vctrl over the early and late halves (ps) | 33.8, -56.1 | 32.6, -61.4 | 40.8, -47.6 | 51.5, -64.9 | 44.3, -65.2 | transistor cycles |
+| filter's settled charge, change over the early and late halves (mV) | 0.31, -0.67 | 0.13, -0.72 | 0.19, -0.93 | 0.28, -0.90 | 0.15, -1.05 | transistor cycles |
+| lock held (refmon's hold, lor and fbdead low; early half within 50 ps) | 1 | 1 | 1 | 1 | 1 | transistor cycles |
 | maximum time step of the cycles (ps) | 5 | 5 | 5 | 3.2 | 4 | transistor cycles |
-| power, /1 into 50 fF (mW) | 1.52 | 1.31 | 1.27 | 1.76 | 1.92 | transistor cycles |
+| power, /1 into 50 fF (mW) | 1.52 | 1.21 | 1.29 | 1.74 | 1.94 | transistor cycles |
+| CPU (s): settling run, pulse run, cycles, whole bench | 165, 8, 488, 761 | 185, 14, 500, 820 | 176, 11, 485, 778 | 144, 14, 756, 1036 | 145, 14, 600, 870 | the bench's cpu figures |
 
 The settling time is read where the error's envelope enters the 20 ps band, interpolated between reference edges.
 The loop is still settling from its lock when the step comes (its slow mode, about 45 ns), so each trace is the
@@ -499,7 +505,7 @@ that the settling run had before misplaced fb's edges by 10 to 35 ps while the p
 period, and the model then differed by 16 to 48 % (CI run of 61c41c6). loop_sign reads the phase that the ring gained through vctrl in each half (the change of
 t_fb - t_ref from the half's first edge to its last); the filter's settled charge cannot tell it, since a type-II
 loop returns that charge to its old value once the offset is cancelled. With the bias lines held at the start,
-the cycles start in lock: the first early edge reads 29 to 38 ps where 30 ps is applied, and the charge moves up
+the cycles start in lock: the first early edge reads 27 to 38 ps where 30 ps is applied, and the charge moves up
 in the early half and down in the late half at every corner (in the CI run of 1c7b514, before that hold, the first
 early edge read -6 to 23 ps and both halves' charge changes were negative).
 

@@ -483,3 +483,12 @@ pulse run does not give it; bench model's bandwidths still use the steady curren
 With the new pairing the rails' DC sweep printed "singular matrix" on its first point (a diode's internal
 node) before gmin stepping found it, and the run counted as failed. Fix: the band runs' options (rshunt,
 itl1, pivrel 1e-6).
+
+## loop bench: stalls at ff_cold, their cause (transistor ring)
+The tune deck at ff_cold (two rings and their bias, 4.4 ns) stalls at 4 and 5 ps maximum steps within 0.2..0.8 ns,
+naming iref0 or xv0.x1.sn (a starve node) with the step cut to 5e-24 s, with or without 10 Mohm or 100 fF on the
+iref source and with gear. With a copy of the kit's FF card with igcmod = 0 (the gate-to-channel tunnelling
+current off; a diagnosis only, no bench uses it) it ran whole at 4 and 5 ps (18.6 s at 5 ps against 23.6 s at
+3.2 ps on the kit's card); gidlmod = 0 still stalled. The stalls come from the kit's gate-current model at
+-40 C on nodes held only by small currents. The benches keep the kit's card, so the cycles still start at 3.2 ps
+at ff_cold.
