@@ -214,6 +214,14 @@ def osc_edge_error(t, vctrl, fb, cntl, rate, t_step, count=N, before=STATIC_EDGE
     return float(np.max(np.abs(post - np.median(pre)) / np.interp(starts[starts >= t_step], t, f)))
 
 
+def trusted_ring(osc_edge, limit=OSC_EDGE_LIMIT):
+    """The behavioural ring's edge error, refused at limit or over (or not a number): the settling run's own check."""
+    if not osc_edge < limit:
+        raise MeasureError(f"settling run: the behavioural ring put an fb edge {osc_edge * 1e12:.2f} ps off its own "
+                           f"table (under {limit * 1e12:.0f} ps wanted)")
+    return osc_edge
+
+
 def model_settling(params, band, icp, settle):
     """The model's settling run from the transistor run's own start: its first reference edge and fb's lag
     behind it at the PFD, vctrl at vmid, the same step time; its trace taken as step_trace takes the
@@ -750,10 +758,7 @@ def settling_run(bench, band, icp, fit):
         bench.say(f"settling run: no lock before the step at {t_step * 1e6:.2f} us")
     t, err, static = step_trace(ref, errors, t_step)
     cntl, rate = curve_table(fit["points"], bench.vdd)
-    osc_edge = osc_edge_error(table[:, 0], table[:, 5], fb, cntl, rate, t_step)
-    if not osc_edge < OSC_EDGE_LIMIT:
-        raise MeasureError(f"settling run: the behavioural ring put an fb edge {osc_edge * 1e12:.2f} ps off its own "
-                           f"table (at most {OSC_EDGE_LIMIT * 1e12:.0f} ps)")
+    osc_edge = trusted_ring(osc_edge_error(table[:, 0], table[:, 5], fb, cntl, rate, t_step))
     return dict(lock_us=lock_us, lock_held=held, t=t, err=err, static=static, ref=ref, errors=errors,
                 t_step=t_step, t_reset=reset_width(table, level, t_step),
                 osc_edge=osc_edge)

@@ -289,6 +289,13 @@ def test_osc_edge_error_at_the_rings_rate_sees_one_picosecond():
         expected, rel=0.05)
 
 
+def test_trusted_ring_refuses_an_edge_2_ps_off():
+    assert loop.trusted_ring(1.9e-12) == 1.9e-12
+    for bad in (2.0e-12, 2.1e-12, 33e-12, math.nan):
+        with pytest.raises(measure.MeasureError):
+            loop.trusted_ring(bad)
+
+
 def test_osc_edge_error_refuses_missing_input():
     t, vctrl, fb, cntl, rate = ring_run()
     with pytest.raises(measure.MeasureError):
