@@ -54,7 +54,8 @@ RING_FIRST_EDGE = 0.4        # the behavioural ring's first edge, in its periods
                              # unseen (one at 42 ps it took), and fb came a ring period late
 T_STEP = (0.3e-6, 1.16e-6)   # phase step times: the short run (lock by 0.17 us: ss_cold, vctrl 23 mV from vmid,
                              # locked at 0.14 us), and the run that leaves the whole 1 us for lock
-T_AFTER = 0.16e-6            # settling run: time kept after the step, 40 edges (ss_cold settled after 29)
+T_AFTER = 0.12e-6            # settling run: time kept after the step, 30 edges (ss_hot settled after 17, and at
+                             # every corner 30 edges read the transistors' figures as 40 did)
 STATIC_EDGES = 16            # reference edges before the step for the stand-in's and the PFD's steady figures
 TAIL_EDGES = 40              # reference edges before the step that give the lock's tail
 TAIL_TAUS = np.geomspace(16e-9, 4e-6, 60)   # its time constants tried (R1 C1 is 46..69 ns over the corners)
