@@ -554,15 +554,23 @@ The whole transistor loop costs about 6 s of CPU a nanosecond of circuit time (a
 at tt), so CI runs the specification's two runs in its place (bench loop), and the whole loop runs outside CI
 (`make lock` at tt, `make lock-corners` at every corner).
 
-- The settling run has the pfd, cp, lpf and bias on transistors, with a behavioural ring and divider (an XSPICE
-  oscillator following this run's own measured band curve, and kit inverters on its output) at N = 24 and 6.0 GHz.
-  It starts from the band the search would pick and that band's icp from the table, with vctrl at vmid, and steps
-  the reference's phase by 200 ps once the loop has locked. It prints lock_us, lock_held, static_phase_ps and the
-  settling time and peak error against the model's step response (settle_err_pct, peak_err_pct).
+- The settling run has the pfd, cp, lpf and bias on transistors, with a behavioural ring and divider at N = 24 and
+  6.0 GHz: an XSPICE oscillator (d_osc) at the ring's own rate, following this run's measured band curve, divided
+  by 24 by an XSPICE divider (d_fdiv), with fb's edges through kit inverters. The ring's gates load vbp and vbn as
+  circuits/vco.sp puts them (4,032 and 3,024 fins, counted from the netlist). It starts from the band the search
+  would pick and that band's icp from the table, with vctrl at vmid, and steps the reference's phase by 200 ps at
+  0.3 us, once the loop has locked. It prints lock_us, static_phase_ps and the settling time and peak error against
+  the model's (settle_err_pct, peak_err_pct). Its own check: every fb edge after the step within 2 ps of the
+  integral of the ring's curve over the run's vctrl (settling_osc_edge_ps), or the run fails.
 - The transistor cycles run every block on transistors, the logic's pins tied to the codes, for ten reference
   cycles started in lock (vctrl at the value the band needs for 6.0 GHz), with the reference 30 ps early for five
   cycles and 30 ps late for five. They print count_errors (fb periods whose oscillator count is not 24), sign_ok
-  (vctrl moves to cancel each offset) and power_mw (all of vdd over the ten cycles, /1 into 50 fF).
+  (vctrl moves to cancel each offset), power_mw (all of vdd over the ten cycles, /1 into 50 fF) and lock_held:
+  1 when refmon keeps hold, lor and fbdead low through the whole run and every reference edge before the late
+  half's 60 ps step keeps |t_fb - t_ref| under 50 ps.
+- The pulse run drives the pfd, cp, bias and filter with one cycle of fb on the reference, then one with fb 200 ps
+  ahead of it, vctrl at the 6.0 GHz value, and gives the model the pump's current in those pulses
+  (pump_pulse_ua, beside the steady current of bench model's 0.4 ns pulses, pump_steady_ua).
 
 The settling run holds every node to ground through 1 GOhm (rshunt) and starts the PFD idle with upb and dnb at
 vdd: without them the pfd, cp and bias have no operating point at the cold corners. The transistor cycles start
@@ -571,32 +579,41 @@ and the bias lines and vctrl held at their operating point for the first 30 ps w
 charge); the reference copies fb until it is armed at 0.5 ns, so every early fb edge is paired, and a 5 ns run of
 the ring on its real loads corrects the 6.0 GHz vctrl before the cycles.
 
-Figures of the CI run of commit 61c41c6 (bench loop, schematics, nominal devices):
+Figures of bench loop at commit 10848b4 on the circuits of 25a9d85 (`signoff sim signoff/pll.toml loop`, one corner
+at a time, schematics, nominal devices, 2026-12-21 17:05 to 17:56 UTC on a machine loaded 7 to 10 on 8 cores, so
+the CPU times are high):
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | run |
 |---|---|---|---|---|---|---|
-| preset band (f at vmid), icp | 11 (5.86 GHz), 101 | 12 (5.85 GHz), 110 | 13 (6.03 GHz), 110 | 10 (5.94 GHz), 101 | 10 (5.81 GHz), 101 | the bench's band search and table read |
-| 6.0 GHz vctrl (V), Kvco (GHz/V) | 0.365, 9.22 | 0.349, 9.32 | 0.329, 7.02 | 0.372, 13.1 | 0.389, 9.07 | settling run's band curve |
-| lock (us), static phase (ps) | 0.073, -0.2 | 0.077, 5.0 | 0.065, 1.2 | 0.025, -2.5 | 0.073, -3.0 | settling run |
-| settling to 20 ps after the 200 ps step (ns): transistors, model | 75.5, 49.2 | 79.5, 54.7 | 84.5, 70.7 | 63.8, 49.4 | 63.0, 33.0 | settling run |
-| peak error after the step (ps): transistors, model | 36.8, 22.7 | 41.9, 24.3 | 30.2, 24.2 | 56.1, 30.9 | 34.2, 20.3 | settling run |
-| the behavioural ring's largest fb edge error after the step (ps) | 16.5 | 17.3 | 10.2 | 35.0 | 22.0 | settling run |
+| preset band (f at vmid), icp | 11 (5.86 GHz), 101 | 13 (6.19 GHz), 110 | 13 (6.11 GHz), 110 | 10 (5.87 GHz), 101 | 10 (5.91 GHz), 101 | the bench's band search and table read |
+| 6.0 GHz vctrl (V), Kvco (GHz/V) | 0.365, 9.22 | 0.310, 8.17 | 0.321, 9.25 | 0.381, 9.79 | 0.375, 11.84 | settling run's band curve |
+| lock (us), static phase (ps) | 0.085, -0.1 | 0.145, 3.7 | 0.097, 4.0 | 0.061, -2.0 | 0.029, -3.1 | settling run |
+| Icp of the preset code (uA): steady, in the PFD's pulses | 29.6, 31.1 | 32.7, 34.9 | 32.1, 33.0 | 31.3, 33.7 | 31.2, 32.4 | bench model's pump run; pulse run |
+| settling to 20 ps after the 200 ps step (ns): transistors, model | 50.5, 52.5 | 11.1, 11.1 | 67.3, 70.2 | 28.3, 31.4 | 49.9, 52.2 | settling run |
+| peak error after the step (ps): transistors, model | 23.6, 24.3 | 17.1, 17.5 | 29.1, 28.3 | 20.1, 21.1 | 30.8, 31.6 | settling run |
+| model against transistors: settling, peak (%) | 3.9, 2.9 | 0.2, 2.5 | 4.2, 2.8 | 10.8, 5.1 | 4.5, 2.5 | settling run |
+| the behavioural ring's largest fb edge error after the step (ps) | 0.58 | 0.67 | 0.36 | 0.55 | 0.69 | settling run |
 | oscillator count of each fb period | 24 | 24 | 24 | 24 | 24 | transistor cycles |
-| t_fb - t_ref, first edge of the early and late halves (ps) | 32.4, -63.8 | 29.4, -64.8 | 31.1, -76.8 | 38.0, -75.2 | 30.1, -81.3 | transistor cycles |
-| phase gained through vctrl over the early and late halves (ps) | 33.8, -56.1 | 31.1, -55.9 | 42.2, -51.4 | 50.7, -66.4 | 49.8, -65.5 | transistor cycles |
-| filter's settled charge, change over the early and late halves (mV) | 0.31, -0.67 | 0.16, -0.73 | 0.14, -1.01 | 0.29, -0.89 | 0.11, -1.10 | transistor cycles |
+| t_fb - t_ref, first edge of the early and late halves (ps) | 32.4, -63.8 | 27.3, -67.9 | 34.1, -72.1 | 37.9, -75.0 | 27.6, -79.0 | transistor cycles |
+| phase gained through vctrl over the early and late halves (ps) | 33.8, -56.1 | 32.6, -61.4 | 40.8, -47.6 | 51.5, -64.9 | 44.3, -65.2 | transistor cycles |
+| filter's settled charge, change over the early and late halves (mV) | 0.31, -0.67 | 0.13, -0.72 | 0.19, -0.93 | 0.28, -0.90 | 0.15, -1.05 | transistor cycles |
+| lock held (refmon's hold, lor and fbdead low; early half within 50 ps) | 1 | 1 | 1 | 1 | 1 | transistor cycles |
 | maximum time step of the cycles (ps) | 5 | 5 | 5 | 3.2 | 4 | transistor cycles |
-| power, /1 into 50 fF (mW) | 1.52 | 1.31 | 1.27 | 1.76 | 1.92 | transistor cycles |
+| power, /1 into 50 fF (mW) | 1.52 | 1.21 | 1.29 | 1.74 | 1.94 | transistor cycles |
+| CPU (s): settling run, pulse run, cycles, whole bench | 165, 8, 488, 761 | 185, 14, 500, 820 | 176, 11, 485, 778 | 144, 14, 756, 1036 | 145, 14, 600, 870 | the bench's cpu figures |
 
-The settling time is read where the error's envelope enters the 20 ps band, interpolated between reference edges,
-and the model is run as the settling run runs the circuit (lock from vmid, the run's first edges, the step at
-the run's time), both traces read the same way. The model still differs from the transistors by 16 to 48 %: the
-behavioural ring (XSPICE d_osc) misplaces fb's edges while vctrl moves within a period (the row above), and on the
-circuits before the bias redesign the model agreed within 11 % once those errors were put into its divider
-(notes/failures.md). loop_sign reads the phase that the ring gained through vctrl in each half (the change of
+The settling time is read where the error's envelope enters the 20 ps band, interpolated between reference edges.
+The loop is still settling from its lock when the step comes (its slow mode, about 45 ns), so each trace is the
+error less that tail: a constant and one exponential fitted over the 40 edges before the step and carried on under
+the response; the constant is the static phase. The model is run as the settling run runs the circuit (lock from
+vmid, the run's first edges, the step at the run's time), with the preset code's Icp from the pulse run, and both
+traces are read the same way. The pump's 100 to 300 ps pulses deliver 3 to 8 % more than its steady current, and
+with the steady current the model settled 5 to 31 % slower than the transistors. The behavioural ring at fb's rate
+that the settling run had before misplaced fb's edges by 10 to 35 ps while the pump's pulses moved vctrl within a
+period, and the model then differed by 16 to 48 % (CI run of 61c41c6). loop_sign reads the phase that the ring gained through vctrl in each half (the change of
 t_fb - t_ref from the half's first edge to its last); the filter's settled charge cannot tell it, since a type-II
 loop returns that charge to its old value once the offset is cancelled. With the bias lines held at the start,
-the cycles start in lock: the first early edge reads 29 to 38 ps where 30 ps is applied, and the charge moves up
+the cycles start in lock: the first early edge reads 27 to 38 ps where 30 ps is applied, and the charge moves up
 in the early half and down in the late half at every corner (in the CI run of 1c7b514, before that hold, the first
 early edge read -6 to 23 ps and both halves' charge changes were negative).
 
