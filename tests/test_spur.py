@@ -1,0 +1,214 @@
+"""Tests of bench spur's own measurements."""
+import cmath
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+import spur  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+FREF = 250e6
+T = 1 / FREF
+C1, C2 = 7e-12, 0.2e-12
+
+
+def uneven_grid(t0, t1, count=3000, seed=1):
+    """Ordered, unevenly spaced times from t0 to t1, as ngspice's step control leaves them."""
+    inner = np.sort(np.random.default_rng(seed).uniform(t0, t1, count))
+    return np.concatenate(([t0], inner, [t1]))
+
+
+# the Fourier sum at fref
+def test_fourier_of_a_known_sine():
+    t = uneven_grid(0, 4 * T)
+    v = 0.36 + 50e-6 * np.cos(2 * math.pi * FREF * t + 0.7)
+    c = spur.fourier(t, v, FREF, 0.2 * T, 2.2 * T)
+    assert abs(c) == pytest.approx(50e-6, rel=2e-3)
+    assert cmath.phase(c) == pytest.approx(0.7, abs=5e-3)
+
+
+def test_fourier_catches_a_factor_of_two():
+    t = uneven_grid(0, 4 * T)
+    half = spur.fourier(t, 25e-6 * np.sin(2 * math.pi * FREF * t), FREF, 0, 2 * T)
+    whole = spur.fourier(t, 50e-6 * np.sin(2 * math.pi * FREF * t), FREF, 0, 2 * T)
+    assert abs(whole) == pytest.approx(2 * abs(half), rel=1e-3)
+    assert abs(whole) == pytest.approx(50e-6, rel=2e-3)
+
+
+def test_fourier_takes_off_a_drift_and_ignores_harmonics():
+    t = uneven_grid(0, 4 * T, 6000)
+    v = 0.36 + 2e-3 * t / T + 40e-6 * np.cos(2 * math.pi * FREF * t) + 300e-6 * np.cos(2 * math.pi * 2 * FREF * t)
+    assert abs(spur.fourier(t, v, FREF, T, 3 * T)) == pytest.approx(40e-6, rel=5e-3)
+
+
+def test_fourier_wants_whole_periods_inside_the_run():
+    t = uneven_grid(0, 4 * T)
+    v = np.cos(2 * math.pi * FREF * t)
+    with pytest.raises(measure.MeasureError):
+        spur.fourier(t, v, FREF, 0, 1.5 * T)
+    with pytest.raises(measure.MeasureError):
+        spur.fourier(t, v, FREF, 3 * T, 5 * T)
+    v[100] = math.nan
+    with pytest.raises(measure.MeasureError):
+        spur.fourier(t, v, FREF, 0, 2 * T)
+
+
+# the sideband
+def test_sideband_of_a_known_case():
+    # beta = 10 GHz/V * 50 uV / 250 MHz = 2e-3, sideband beta / 2 = 1e-3: -60 dBc
+    assert spur.spur_dbc(10e9, 50e-6, FREF) == pytest.approx(-60.0, abs=1e-9)
+
+
+def test_sideband_moves_6_db_with_twice_the_ripple_or_the_gain():
+    base = spur.spur_dbc(9e9, 30e-6)
+    assert spur.spur_dbc(9e9, 60e-6) - base == pytest.approx(20 * math.log10(2), abs=1e-9)
+    assert spur.spur_dbc(18e9, 30e-6) - base == pytest.approx(20 * math.log10(2), abs=1e-9)
+
+
+def test_sideband_wants_positive_figures():
+    for kvco, v1 in ((0.0, 30e-6), (-9e9, 30e-6), (9e9, 0.0), (9e9, math.nan)):
+        with pytest.raises(measure.MeasureError):
+            spur.spur_dbc(kvco, v1)
+
+
+# the zero-charge offset
+def test_zero_charge_of_a_known_line():
+    icp, static = 30e-6, 1.5e-12
+    offsets = [-2e-12, 4e-12]
+    charges = [icp * (x - static) for x in offsets]
+    assert spur.zero_charge(offsets, charges) == pytest.approx(static, abs=1e-16)
+
+
+def test_zero_charge_outside_the_offsets():
+    offsets = [-19e-12, -15e-12]
+    charges = [30e-6 * (x + 17.7e-12) for x in offsets]
+    assert spur.zero_charge(offsets, charges) == pytest.approx(-17.7e-12, abs=1e-16)
+    assert spur.zero_charge(offsets[::-1], charges[::-1]) == pytest.approx(-17.7e-12, abs=1e-16)
+
+
+def test_zero_charge_with_the_sign_swapped_fails():
+    offsets = [-2e-12, 4e-12]
+    with pytest.raises(measure.MeasureError):
+        spur.zero_charge(offsets, [-30e-6 * x for x in offsets])
+    with pytest.raises(measure.MeasureError):
+        spur.zero_charge([1e-12, 1e-12], [1e-17, 2e-17])
+
+
+def test_ripple_taken_at_the_zero_charge_offset():
+    # each window's component is linear in the offset: (100 + 20j) uV at -2 ps, (-60 + 40j) uV at +2 ps
+    found = [{"offset": -2e-12, "charge": -3e-17, "c": complex(100e-6, 20e-6)},
+             {"offset": 2e-12, "charge": 1e-17, "c": complex(-60e-6, 40e-6)}]
+    static, v1 = spur.lock_figures(found)
+    assert static == pytest.approx(1e-12, abs=1e-16)
+    assert v1 == pytest.approx(abs(complex(-20e-6, 35e-6)), rel=1e-9)
+
+
+def test_second_offsets_stay_on_one_side_of_zero():
+    assert spur.offsets_about(0.5e-12) == pytest.approx([-1.5e-12, 2.5e-12])
+    assert spur.offsets_about(-17e-12) == pytest.approx([-19e-12, -15e-12])
+    low, high = spur.offsets_about(3e-12)
+    assert low > 0 and high > low and (low + high) / 2 == pytest.approx(3e-12)
+
+
+# the worst seed
+def test_worst_seed_in_both_orders():
+    figures = {"nominal": {"spur_dbc": -65.2}, 101: {"spur_dbc": -56.3}, 202: {"spur_dbc": -62.0}}
+    assert spur.worst(figures, "spur_dbc") == (-56.3, 101)
+    backwards = dict(reversed(list(figures.items())))
+    assert spur.worst(backwards, "spur_dbc") == (-56.3, 101)
+
+
+def test_worst_seed_missing_is_nan():
+    value, seed = spur.worst({"nominal": {"spur_dbc": -65.0}, 303: None}, "spur_dbc")
+    assert math.isnan(value) and seed == 303
+    value, seed = spur.worst({"nominal": {"spur_dbc": -65.0}, 404: {"spur_dbc": math.nan}}, "spur_dbc")
+    assert math.isnan(value) and seed == 404
+    with pytest.raises(measure.MeasureError):
+        spur.worst({}, "spur_dbc")
+
+
+# the ring's settled vctrl and Kvco
+def test_settled_vctrl_of_a_known_quadratic():
+    # f = 6 GHz + 10 GHz/V (v - 0.36) + 20 GHz/V^2 (v - 0.36)^2: 6.0 GHz at 0.36 V, slope 10 GHz/V there
+    def f(v):
+        return 6e9 + 10e9 * (v - 0.36) + 20e9 * (v - 0.36) ** 2
+    v6, kvco = spur.settled_vctrl([(v, f(v)) for v in (0.33, 0.37, 0.41)])
+    assert v6 == pytest.approx(0.36, abs=1e-9)
+    assert kvco == pytest.approx(10e9, rel=1e-6)
+
+
+def test_settled_vctrl_wants_a_rising_curve():
+    with pytest.raises(measure.MeasureError):
+        spur.settled_vctrl([(0.33, 6.3e9), (0.37, 6.0e9), (0.41, 5.7e9)])
+    with pytest.raises(measure.MeasureError):
+        spur.settled_vctrl([(0.33, 5.0e9), (0.37, math.nan), (0.41, 5.7e9)])
+
+
+def test_moved_band_scales_the_points():
+    # the seed's band 11 runs 5 % slow at vmid; band 12 is 9 % above band 11 (nominal)
+    f_vmid = {10: 5.40e9, 11: 5.90e9, 12: 6.431e9}
+    points = [(v, 0.95 * 5.90e9 * (1 + 1.6 * (v - 0.35))) for v in (0.32, 0.36, 0.40)]
+    band, v6, kvco = spur.moved_band(points, 11, f_vmid, 0.35)
+    assert band == 12
+    ratio = 6.431 / 5.90
+    assert v6 == pytest.approx(0.35 + (6e9 / (0.95 * 5.90e9 * ratio) - 1) / 1.6, abs=1e-6)
+    assert kvco == pytest.approx(ratio * 0.95 * 5.90e9 * 1.6, rel=1e-6)
+
+
+# the lock run's table
+def lock_table(path, static, ripple, drift_per_period=0.0, periods=6):
+    """A table as the lock deck writes it: ref at 250 MHz, fb `static` later, vctrl with a component of amplitude
+    `ripple` at fref and a drift, the filter's node equal to vctrl."""
+    t = np.arange(0, spur.FIRST_EDGE + periods * T, 2e-12)
+
+    def clock(start):
+        x = (t - start) % T
+        return 0.7 * np.interp(x, [0, 20e-12, T / 2, T / 2 + 20e-12, T], [0, 1, 1, 0, 0]) * (t >= start)
+    ref, fb = clock(spur.FIRST_EDGE), clock(spur.FIRST_EDGE + static)
+    vctrl = 0.36 + ripple * np.sin(2 * math.pi * FREF * t) + drift_per_period * t / T
+    np.savetxt(path, np.column_stack([t, ref, t, fb, t, vctrl, t, vctrl]))
+    return path
+
+
+def test_table_figures_of_a_known_run(tmp_path):
+    path = lock_table(tmp_path / "lock.dat", 4e-12, 30e-6, drift_per_period=0.1e-3)
+    found = spur.table_figures(path, 0.7, C1, C2, spur.windows(2))
+    for window in found:
+        assert window["offset"] == pytest.approx(4e-12, abs=0.05e-12)
+        assert abs(window["c"]) == pytest.approx(30e-6, rel=1e-2)
+        assert window["charge"] == pytest.approx((C1 + C2) * 0.1e-3, rel=1e-3)
+
+
+def test_table_figures_of_fb_early(tmp_path):
+    path = lock_table(tmp_path / "lock.dat", -6e-12, 10e-6, drift_per_period=-0.05e-3)
+    found = spur.table_figures(path, 0.7, C1, C2, spur.windows(2))
+    assert found[0]["offset"] == pytest.approx(-6e-12, abs=0.05e-12)
+    assert found[1]["charge"] < 0
+
+
+def test_table_figures_of_a_run_too_short(tmp_path):
+    path = lock_table(tmp_path / "lock.dat", 0.0, 10e-6, periods=2)
+    with pytest.raises(measure.MeasureError):
+        spur.table_figures(path, 0.7, C1, C2, spur.windows(2))
+
+
+def test_missing_or_garbled_tables_fail(tmp_path):
+    for path in (tmp_path / "none.dat", CASES / "spur_lock_garbled.dat", CASES / "spur_lock_short.dat"):
+        with pytest.raises(measure.MeasureError):
+            spur.table_figures(path, 0.7, C1, C2, spur.windows(2))
+
+
+# the direct FFT of a whole-loop run
+def test_direct_fft_of_a_known_sine_with_a_drift():
+    t = uneven_grid(0, 40 * T, 40000)
+    v = 0.36 + 1e-3 * t / T + 30e-6 * np.cos(2 * math.pi * FREF * t + 1.1) + 200e-6 * np.cos(2 * math.pi * 3 * FREF * t)
+    assert spur.direct_fft(t, v, 3 * T, 32) == pytest.approx(30e-6, rel=2e-2)
+    assert spur.direct_fft(t, 2 * v, 3 * T, 32) == pytest.approx(60e-6, rel=2e-2)
+    with pytest.raises(measure.MeasureError):
+        spur.direct_fft(t, v, 10 * T, 32)
