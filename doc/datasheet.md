@@ -433,6 +433,58 @@ The three planted faults of this configuration were caught in that run: fault_he
 heal-check`), fault_logic_lor_broken (row logic_failures) and fault_cp_unit_halved (row bw_low, 4.58 to 6.40 MHz
 at the five corners).
 
+### Reference spur
+
+Bench spur (`signoff sim signoff/pll.toml spur --corner tt`) holds the pump and filter in lock at 6.0 GHz with
+N = 24 and prints the reference spur (ref_spur_dbc, row spur) and the static phase error (static_phase_ps, row
+static_phase) of the worst of nine samples: nominal devices and the eight named mismatch seeds.
+
+- The band is the one the logic's search picks at the corner with nominal devices, and its icp code comes from
+  rtl/icp_table.mem. The ring (vco fed by bias) runs at three held vctrl points 15 mV apart about the vctrl that
+  gives 6.0 GHz; the quadratic through them gives that vctrl (v6) and Kvco, its slope there.
+- A seed's three points are 40 mV apart about the nominal v6 in the same band. Its band is the one nearest 6.0
+  GHz at vmid, each neighbour's rate taken as the measured curve times that neighbour's nominal rate over the
+  band's (the capacitors set a band's ratio to the next; mismatch moves the current they share), and its v6 and
+  Kvco come from that curve.
+- The lock run has the pfd, cp, lpf and bias on transistors, ref and fb at 250 MHz from kit drivers with fb a fixed
+  offset after ref, each input loaded by a kit inverter in place of lockwin and refmon, the ring's gates on vbp
+  and vbn as their capacitance, and vctrl and the filter's node preset to v6 in the operating point. After one
+  period it reads two windows, each at its own offset: the net charge a period into the filter (the drift of
+  (C1 v(nz) + C2 vctrl) / (C1 + C2), the filter's voltage once its charge has shared out), vctrl's complex
+  component at fref over whole periods (a Fourier sum, with the line through the window's ends taken off), and the
+  mean t_fb - t_ref at the PFD's inputs.
+- A first run with one-period windows at fb 5 ps early and 5 ps late places the offset of zero charge; a second
+  with two-period windows at most 2 ps either side of it, both on its side of zero unless it lies within 2 ps of
+  zero, gives the static offset (where the line through the two charges crosses zero) and V1, the magnitude of
+  the line through the two components at that offset. The spur is 20 log10(beta / 2) dBc with
+  beta = Kvco V1 / fref (narrow-band FM).
+
+In lock a type-II loop holds fb where the pump's net charge a period is zero, and vctrl repeats every period. A
+run with fb held at that offset from ref and vctrl at its settled value is therefore the closed loop in its
+periodic steady state, to first order: the loop's own response to the ripple moves fb's edge by beta / (2 pi
+6.0 GHz), 0.1 ps or less at every corner. Up and dn differ on a seed, so the charge and the ripple each bend at
+zero offset; the windows are kept on one side of it (notes/failures.md).
+
+Figures of the runs of commit 92f66f8 (`signoff sim signoff/pll.toml spur --corner CORNER`, 2026-12-21 16:55 to
+17:27 UTC, schematics, one corner after another on a shared machine at a load average of 6 to 11):
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| band (search, nominal), icp | 11, 101 | 13, 110 | 13, 110 | 10, 101 | 10, 101 |
+| v6 (V), Kvco (GHz/V), nominal | 0.365, 9.49 | 0.310, 8.24 | 0.321, 8.93 | 0.381, 9.73 | 0.375, 12.16 |
+| V1 (uV), spur (dBc), nominal | 28.8, -65.2 | 22.0, -68.8 | 20.6, -68.7 | 36.7, -62.9 | 34.4, -61.6 |
+| static offset (ps), nominal | 0.16 | 4.26 | 3.38 | -2.32 | -2.84 |
+| ref_spur_dbc, worst seed (row spur, at most -32) | -56.3 (505) | -63.0 (505) | -57.0 (505) | -58.1 (505) | -54.5 (505) |
+| static_phase_ps, worst seed (row static_phase, stretch, at most 15) | 17.7 (505) | 14.1 (505) | 21.5 (505) | 15.9 (505) | 20.4 (505) |
+| seeds whose band moved from the corner's | 6 | 6 | 5 | 8 | 6 |
+| cpu_s | 279 | 277 | 243 | 355 | 273 |
+
+The spur meets its limit by 22 dB or more at every corner. The static offsets of the eight seeds at tt are -8.0,
+0.8, -4.1, 3.4, -17.7, 1.1, -3.9 and 10.8 ps: the pump's matching amplifier sets up equal to dn in the dummy branch,
+and its own offset leaves them unequal at vctrl, which the loop pays for in phase over the reset pulse. The nominal
+offsets lie within 3 ps of the whole transistor loops' static phase at each corner (below: -0.46, 4.4, 6.3, -3.3
+and -3.0 ps, on the circuits of 8357930 and the corners before 25a9d85).
+
 ## The loop on transistors
 
 The whole transistor loop costs about 6 s of CPU a nanosecond of circuit time (about 45 CPU-minutes for 0.42 us

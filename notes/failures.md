@@ -433,3 +433,30 @@ Ring run: stalls at 4 and 5 ps, passes at 3.4, 3.6 and 4.5 ps. Tune: stalls at 3
 ngspice names the deck's first node (iref, fb) or no cause, at every step down to 5e-24 s. No effect: gmin,
 rshunt 1e8, abstol, vntol, reltol, gear, xmu, itl4, a capacitor on the bench's iref source. Suspected, not shown:
 Newton in the ring's starve stacks near Vds = 0 at -40 C.
+
+## spur bench: the first reference edge stopped the lock run
+Seen at tt: "Timestep too small" 14 ps after the first reference edge (in the kit driver), with maximum steps of
+10, 20 and 50 ps, gear or trap; without rshunt it ran 5 ns further, then stopped at a PFD reset. Fix: reltol 1e-4
+(3e-4 still stopped, and so did 1e-4 with trtol 20).
+
+## spur bench: V1 extrapolated across zero offset
+Seen (tt, seed 505): windows at fb 3 ps early and 3 ps late put zero charge at -26.7 ps and V1 there at 47 uV; a
+run with both windows near -28 ps read 106 uV. Cause: up and dn differ by 13 % at that vctrl, so the net charge and
+vctrl's component at fref each have a kink at zero offset, and a line through points either side of it does not
+hold beyond them. Tried: one run with windows at -8, 0 and +8 ps and the line on the zero's side (45 uV where two
+runs read 67 uV at seed 505, 34 where they read 29 nominal). Fix: a first run with one-period windows at +-5 ps
+places the zero; a second with its windows at most 2 ps either side of it, both on its side of zero unless it lies
+within 2 ps of zero, gives the figures.
+
+## spur bench: one period's ripple alternates
+Seen at tt, nominal devices, fb at ref: vctrl's component at fref over single periods read 24, 37, 25, 38 uV (gear,
+20 ps) and 44, 18, 44, 18 uV (trap, 50 ps); over pairs of periods 30.6 to 31.2 uV in both. Cause not found. Fix:
+windows of two periods.
+
+## spur bench: over its CPU budget (pending)
+At tt 279 s against 180 (machine load 7 to 11): the band search 18 s, each sample's Kvco points 7 to 17 s (a seed
+whose 6.0 GHz lies beyond its points runs them again, 3 of 8 at tt), its two lock runs 12 to 22 s. Done: the hold
+pin tied by 1 Ohm in place of a kit driver (a lock run 8.7 -> 5.7 s), the first reference edge at 0.3 ns, a seed's
+points 40 mV apart and its moved band read from them by the nominal band ratio (one Kvco run where the moved band
+took a second). Tried: a 200 ps maximum step (10 % fewer points, figures within 0.6 %), the first run without a
+settling period (zero charge 1.6 ps off at seed 505, no CPU saved), one run of three windows (see above).
