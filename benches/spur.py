@@ -215,25 +215,44 @@ def lock_deck(name, icp, v6, offsets, periods=WINDOW_PERIODS):
 
 # ---- runs
 
+def ring_points(bench, band, centre, seed, spacing, tag):
+    """The ring's (vctrl, f) in band at three held points `spacing` apart about centre, in one run."""
+    vctrls = [round(centre + k * spacing, 4) for k in (-1, 0, 1)]
+    sizes = {(band, v): F_TARGET * math.exp(LOG_SLOPE * (v - centre)) for v in vctrls}
+    found = osc.point_curves(bench, list(sizes), seed=seed, guess=sizes, tag=tag)
+    points = [(v, found[(band, v)][0]) for v in vctrls]
+    f = np.array([p[1] for p in points])
+    if not np.all(np.isfinite(f)) or np.any(np.diff(f) <= 0):
+        raise MeasureError(f"band {band}: f does not rise with vctrl over {vctrls[0]:.3f}..{vctrls[-1]:.3f} V")
+    return points
+
+
+def settled_near(points, spacing):
+    """settled_vctrl of the points, or None where 6.0 GHz lies beyond them by more than half a spacing."""
+    try:
+        v6, kvco = settled_vctrl(points)
+    except MeasureError:
+        return None
+    return (v6, kvco) if points[0][0] - spacing / 2 <= v6 <= points[-1][0] + spacing / 2 else None
+
+
+def secant_vctrl(points):
+    """Where the secant through the end points meets 6.0 GHz, from the nearer end."""
+    (v0, f0), (v2, f2) = points[0], points[-1]
+    v, f = (v0, f0) if F_TARGET < f0 else (v2, f2)
+    return v + (F_TARGET - f) * (v2 - v0) / (f2 - f0)
+
+
 def kvco_run(bench, band, centre, seed, spacing):
     """(v6, Kvco, points): where the ring in band meets 6.0 GHz and its slope there, from the quadratic through three
-    points `spacing` apart about centre in one run, re-centred (twice at most) when 6.0 GHz lies beyond them by more
-    than half a spacing."""
+    points `spacing` apart about centre, re-centred (twice at most) when 6.0 GHz lies beyond them by more than half
+    a spacing."""
     for attempt in range(3):
-        vctrls = [round(centre + k * spacing, 4) for k in (-1, 0, 1)]
-        sizes = {(band, v): F_TARGET * math.exp(LOG_SLOPE * (v - centre)) for v in vctrls}
-        found = osc.point_curves(bench, list(sizes), seed=seed, guess=sizes, tag=f"kvco{attempt}")
-        points = [(v, found[(band, v)][0]) for v in vctrls]
-        f = np.array([p[1] for p in points])
-        if not np.all(np.isfinite(f)) or np.any(np.diff(f) <= 0):
-            raise MeasureError(f"band {band}: f does not rise with vctrl over {vctrls[0]:.3f}..{vctrls[-1]:.3f} V")
-        if f[0] - (f[1] - f[0]) / 2 <= F_TARGET <= f[2] + (f[2] - f[1]) / 2:
-            v6, kvco = settled_vctrl(points)
-            if vctrls[0] - spacing / 2 <= v6 <= vctrls[2] + spacing / 2:
-                return v6, kvco, points
-        # 6.0 GHz beyond the points: move by the secant through the end points
-        end = 0 if F_TARGET < f[0] else 2
-        centre = vctrls[end] + (F_TARGET - f[end]) * (vctrls[2] - vctrls[0]) / (f[2] - f[0])
+        points = ring_points(bench, band, centre, seed, spacing, f"b{band}_kvco{attempt}")
+        found = settled_near(points, spacing)
+        if found:
+            return (*found, points)
+        centre = secant_vctrl(points)
         bench.say(f"6.0 GHz beyond the points, near {centre:.4f} V: again about it")
     raise MeasureError(f"band {band}: 6.0 GHz not found within three runs of points")
 
@@ -255,15 +274,13 @@ def quadratic(points):
 
 
 def moved_band(points, band, f_vmid, vmid):
-    """(band, v6, Kvco) on a seed: the band nearest 6.0 GHz at vmid, each neighbour's rate the corner band's measured
-    points times its nominal rate over the corner band's (a band's capacitors set its ratio to the next; mismatch
-    moves the current they share), and where that band meets 6.0 GHz and its slope there."""
-    curve = quadratic(points)
-    scale = float(np.polyval(curve, vmid)) / f_vmid[band]
+    """(band, points) on a seed: the band nearest 6.0 GHz at vmid, and its (vctrl, f) points, each neighbour's rate
+    taken as the corner band's measured points times its nominal rate over the corner band's (a band's capacitors
+    set its ratio to the next; mismatch moves the current they share)."""
+    scale = float(np.polyval(quadratic(points), vmid)) / f_vmid[band]
     picked = loop.nearest_band({b: f * scale for b, f in f_vmid.items() if abs(b - band) <= 1})
     ratio = f_vmid[picked] / f_vmid[band]
-    v6, kvco = settled_vctrl([(v, ratio * float(np.polyval(curve, v))) for v, _ in sorted(points)])
-    return picked, v6, kvco
+    return picked, [(v, ratio * f) for v, f in points]
 
 
 def offsets_about(static):
@@ -281,16 +298,18 @@ def sample(bench, band, icp_table, centre, seed, f_vmid):
     tag = "nominal" if seed is None else f"seed{seed}"
     spacing = KVCO_SPAN if seed is None else SEED_SPACING
     vmid = round(bench.vdd / 2, 4)
-    v6, kvco, points = kvco_run(bench, band, centre, seed, spacing)
-    if seed is not None:
-        picked, v6_moved, kvco_moved = moved_band(points, band, f_vmid, vmid)
+    if seed is None:
+        v6, kvco, _ = kvco_run(bench, band, centre, seed, spacing)
+    else:
+        points = ring_points(bench, band, centre, seed, spacing, f"b{band}_kvco")
+        picked, points = moved_band(points, band, f_vmid, vmid)
         if picked != band:
-            bench.say(f"{tag}: band {picked} is nearer 6.0 GHz at vmid; 6.0 GHz at {v6_moved:.4f} V there")
-            if not points[0][0] - spacing / 2 <= v6_moved <= points[-1][0] + spacing / 2:
-                v6, kvco, _ = kvco_run(bench, picked, v6_moved, seed, spacing)
-            else:
-                v6, kvco = v6_moved, kvco_moved
-            band = picked
+            bench.say(f"{tag}: band {picked} is nearer 6.0 GHz at vmid")
+        band, found = picked, settled_near(points, spacing)
+        if found:
+            v6, kvco = found
+        else:
+            v6, kvco, _ = kvco_run(bench, band, secant_vctrl(points), seed, spacing)
     icp = icp_table[band]
     coarse = [-COARSE_SPREAD, COARSE_SPREAD]
     bench.say(f"{tag}: band {band}, icp {icp}, 6.0 GHz at {v6:.4f} V, Kvco {kvco / 1e9:.2f} GHz/V; first lock run "

@@ -154,9 +154,11 @@ def test_moved_band_scales_the_points():
     # the seed's band 11 runs 5 % slow at vmid; band 12 is 9 % above band 11 (nominal)
     f_vmid = {10: 5.40e9, 11: 5.90e9, 12: 6.431e9}
     points = [(v, 0.95 * 5.90e9 * (1 + 1.6 * (v - 0.35))) for v in (0.32, 0.36, 0.40)]
-    band, v6, kvco = spur.moved_band(points, 11, f_vmid, 0.35)
+    band, moved = spur.moved_band(points, 11, f_vmid, 0.35)
     assert band == 12
     ratio = 6.431 / 5.90
+    assert [f for _, f in moved] == pytest.approx([ratio * f for _, f in points], rel=1e-12)
+    v6, kvco = spur.settled_vctrl(moved)
     assert v6 == pytest.approx(0.35 + (6e9 / (0.95 * 5.90e9 * ratio) - 1) / 1.6, abs=1e-6)
     assert kvco == pytest.approx(ratio * 0.95 * 5.90e9 * 1.6, rel=1e-6)
 
@@ -212,3 +214,20 @@ def test_direct_fft_of_a_known_sine_with_a_drift():
     assert spur.direct_fft(t, 2 * v, 3 * T, 32) == pytest.approx(60e-6, rel=2e-2)
     with pytest.raises(measure.MeasureError):
         spur.direct_fft(t, v, 10 * T, 32)
+
+
+def test_moved_band_stays_when_the_seed_is_near_nominal():
+    f_vmid = {10: 5.40e9, 11: 5.90e9, 12: 6.431e9}
+    points = [(v, 1.02 * 5.90e9 * (1 + 1.6 * (v - 0.35))) for v in (0.32, 0.36, 0.40)]
+    band, moved = spur.moved_band(points, 11, f_vmid, 0.35)
+    assert band == 11 and moved == points
+
+
+def test_settled_near_and_the_secant_beyond_the_points():
+    points = [(0.32, 5.0e9), (0.36, 5.3e9), (0.40, 5.6e9)]
+    assert spur.settled_near(points, 0.04) is None
+    assert spur.secant_vctrl(points) == pytest.approx(0.40 + 0.4e9 / 7.5e9, rel=1e-9)
+    low = [(0.32, 6.3e9), (0.36, 6.6e9), (0.40, 6.9e9)]
+    assert spur.secant_vctrl(low) == pytest.approx(0.32 - 0.3e9 / 7.5e9, rel=1e-9)
+    v6, kvco = spur.settled_near([(0.32, 5.8e9), (0.36, 6.1e9), (0.40, 6.4e9)], 0.04)
+    assert v6 == pytest.approx(0.32 + 0.2 / 7.5, rel=1e-9) and kvco == pytest.approx(7.5e9, rel=1e-9)
