@@ -485,6 +485,27 @@ and its own offset leaves them unequal at vctrl, which the loop pays for in phas
 offsets lie within 3 ps of the whole transistor loops' static phase at each corner (below: -0.46, 4.4, 6.3, -3.3
 and -3.0 ps, on the circuits of 8357930 and the corners before 25a9d85).
 
+The bench was held against a direct FFT of vctrl in the whole transistor loop at tt (benches/loop.py whole, as
+`make lock` runs it, on the circuits of 25a9d85, which the bench's runs share; started 2026-12-21 16:19 UTC, 5,672 s
+of CPU; lock at 0.162 us, static phase -0.38 ps over the last 32 edges). `python3 benches/spur.py --fft
+build/lock/tt/whole.dat --kvco 9.49177` resamples vctrl evenly over the last whole reference periods, takes off its
+least-squares line and reads the fref bin; through the bench's nominal Kvco at tt:
+
+| window of the whole loop | t_fb - t_ref over it (ps) | V1 (uV) | spur (dBc) | against the bench's nominal -65.2 dBc |
+|---|---|---|---|---|
+| last 16 periods (0.354..0.418 us) | -0.9 to -1.6 | 15.3 | -70.7 | 5.5 dB lower |
+| last 32 periods (0.290..0.418 us) | +2.2 to -1.6 | 47.1 | -61.0 | 4.3 dB higher |
+
+They do not agree within 3 dB. At 0.42 us the loop is still settling (t_fb - t_ref moves by about 0.1 ps a
+period), and each picosecond off the zero-charge offset adds about 45 uV at fref (Icp times the offset a period,
+through the filter's 3 kOhm at 250 MHz), so a direct FFT of this run reads the settling tail as much as the ripple.
+Read the bench's way (each two-period window's component against its drift of vctrl, taken at zero drift), the
+whole loop gives about 10 uV at t_fb - t_ref = -1.1 ps, where the bench gives 28.8 uV at +0.16 ps: the bench reads
+the ripple about 9 dB higher than the whole loop. With fb's and ref's edges slowed to the whole loop's (10 and 6 ps,
+20 to 80 %) the bench read 27.2 uV at -0.47 ps, and with trap at 4 ps steps (the whole loop's integration) 28.8 uV,
+so neither the edges nor the integration explain the difference (notes/failures.md). A longer whole-loop run, or a
+shorter one of the whole loop held in lock, is still to be made.
+
 ## The loop on transistors
 
 The whole transistor loop costs about 6 s of CPU a nanosecond of circuit time (about 45 CPU-minutes for 0.42 us

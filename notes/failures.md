@@ -460,3 +460,11 @@ pin tied by 1 Ohm in place of a kit driver (a lock run 8.7 -> 5.7 s), the first 
 points 40 mV apart and its moved band read from them by the nominal band ratio (one Kvco run where the moved band
 took a second). Tried: a 200 ps maximum step (10 % fewer points, figures within 0.6 %), the first run without a
 settling period (zero charge 1.6 ps off at seed 505, no CPU saved), one run of three windows (see above).
+
+## spur bench: the ripple 9 dB above the whole transistor loop's (open)
+Seen at tt, nominal devices: the bench reads V1 = 28.8 uV at zero charge (fb 0.16 ps after ref); the whole loop
+(make lock's run on the same circuits, 0.42 us) read 15.3 uV by a direct FFT over its last 16 periods and 47.1 uV
+over its last 32, while t_fb - t_ref still moved from +2.2 to -1.6 ps, and about 10 uV at zero drift (fb 1.1 ps
+before ref) read the bench's way. Tried: ref and fb slowed to the whole loop's edges (27.2 uV), trap at 4 ps steps
+(28.8 uV). Not yet tried: a run of the whole loop held in lock longer; the ring's and divider's activity on vbn,
+which the bench has only as the ring's gate capacitance.
