@@ -37,7 +37,12 @@ BEFORE_EDGE = 0.3e-9         # each window's ends: this long before a reference 
 EDGE = 20e-12                # source edges of ref and fb
 # reltol 1e-4: with the default, the first reference edge stopped the run (Timestep too small) at tt with a maximum
 # step of 10, 20 and 50 ps, gear or trap
-OPTIONS = ".options method=gear chgtol=1e-15 rshunt=1e9 reltol=1e-4"
+OPTIONS = ".options method=gear chgtol=1e-15 reltol=1e-4 rshunt={rshunt:.0e}"
+# a shunt from every node gives the operating point at the cold corners, but drains vctrl and the filter's node:
+# 1 nA/V read V1 at 28.8 uV where 10 pA/V and none read 8.0 (tt); 10 pA/V found no operating point at ss_cold or
+# ff_cold, 0.1 nA/V did (V1 3.9 uV at ss_cold where 10 pA/V read 2.8). The larger shunt serves only where the
+# smaller finds no operating point
+SHUNTS = [1e10, 1e9]
 STEPS = [50e-12, 35e-12, 20e-12]
 
 
@@ -178,7 +183,7 @@ def pwl_clock(delays, t_stop):
     return f"pwl({' '.join(points)})"
 
 
-def lock_deck(name, icp, v6, offsets, periods=WINDOW_PERIODS):
+def lock_deck(name, icp, v6, offsets, periods=WINDOW_PERIODS, rshunt=SHUNTS[0]):
     """pfd, cp, lpf and bias on transistors in lock: ref and fb through kit drivers, fb offsets[k] after ref in the
     k-th window (the periods before the first at its offset), vctrl and the filter at v6 in the operating point."""
     spans = windows(len(offsets), periods)
@@ -205,7 +210,7 @@ def lock_deck(name, icp, v6, offsets, periods=WINDOW_PERIODS):
     preset = " ".join(f"v(xlpf.{n})={v6:.5f}" for n in nodes)
     lines += ["* start the PFD idle, vctrl and the filter at the settled vctrl",
               f".ic v(upb)={{vdd}} v(dnb)={{vdd}} v(vctrl)={v6:.5f} {preset}",
-              f"* {loop.RSHUNT_NOTE}", OPTIONS,
+              OPTIONS.format(rshunt=rshunt),
               f".tran 1p {t_stop:.6g} 0 MAXSTEP",
               ".control", "set noaskquit", "run",
               f"wrdata {name}.dat v(ref) v(fb) v(vctrl) " + " ".join(f"v(xlpf.{n})" for n in nodes),
@@ -259,8 +264,19 @@ def kvco_run(bench, band, centre, seed, spacing):
 
 def lock_run(bench, name, icp, v6, offsets, seed, periods=WINDOW_PERIODS):
     """Each window's figures, fb at offsets[k] after ref in the k-th."""
-    deck, spans = lock_deck(name, icp, v6, offsets, periods)
-    bench.run(name, deck, steps=STEPS, seed=seed)
+    for k, rshunt in enumerate(SHUNTS):
+        deck, spans = lock_deck(name, icp, v6, offsets, periods, rshunt)
+        try:
+            bench.run(name, deck, steps=STEPS, seed=seed)
+            break
+        except BenchError:
+            log = bench.dir / f"{name}.log"
+            if k + 1 == len(SHUNTS) or "operating point could not" not in log.read_text():
+                raise
+            log.replace(bench.dir / f"{name}.shunt{k}.log")
+            bench.say(f"{name}: no operating point with a shunt of {1 / rshunt:.0e} A/V (its log is kept); "
+                      f"again with {1 / SHUNTS[k + 1]:.0e} A/V")
+            bench.shunted += 1
     values = fit.filter_values(bench.kr, bench.kc)
     return table_figures(bench.dir / f"{name}.dat", bench.vdd, values["C1"], values["C2"], spans, periods)
 
@@ -370,6 +386,7 @@ def main():
             sys.exit(f"spur: {error}")
         return
     bench = Bench("spur")
+    bench.shunted = 0
     samples = {}
     try:
         icp_table = pll.read_icp_table()
@@ -392,7 +409,8 @@ def main():
                "static_phase_seed": static_seed, "band": nominal["band"], "icp_code": nominal["icp"],
                "v6_v": nominal["v6"], "kvco_ghz_per_v": nominal["kvco"] / 1e9, "nominal_spur_dbc": nominal["spur_dbc"],
                "nominal_v1_uv": nominal["v1_uv"], "nominal_static_ps": nominal["static_ps"],
-               "seed_bands_moved": sum(1 for found in samples.values() if found["band"] != band)}
+               "seed_bands_moved": sum(1 for found in samples.values() if found["band"] != band),
+               "lock_runs_shunted": bench.shunted}
     bench.say("CPU seconds by run: " + ", ".join(f"{name} {sec:.1f}" for name, sec in bench.cpu.items()))
     bench.report(figures)
 
