@@ -461,10 +461,11 @@ points 40 mV apart and its moved band read from them by the nominal band ratio (
 took a second). Tried: a 200 ps maximum step (10 % fewer points, figures within 0.6 %), the first run without a
 settling period (zero charge 1.6 ps off at seed 505, no CPU saved), one run of three windows (see above).
 
-## spur bench: the ripple 9 dB above the whole transistor loop's (open)
-Seen at tt, nominal devices: the bench reads V1 = 28.8 uV at zero charge (fb 0.16 ps after ref); the whole loop
-(make lock's run on the same circuits, 0.42 us) read 15.3 uV by a direct FFT over its last 16 periods and 47.1 uV
-over its last 32, while t_fb - t_ref still moved from +2.2 to -1.6 ps, and about 10 uV at zero drift (fb 1.1 ps
-before ref) read the bench's way. Tried: ref and fb slowed to the whole loop's edges (27.2 uV), trap at 4 ps steps
-(28.8 uV). Not yet tried: a run of the whole loop held in lock longer; the ring's and divider's activity on vbn,
-which the bench has only as the ring's gate capacitance.
+## spur bench: the ripple 9 dB above the whole transistor loop's
+Seen at tt, nominal devices: the bench read V1 = 28.8 uV at zero charge (fb 0.16 ps after ref); the whole loop
+(make lock's run on the same circuits, 0.42 us) read about 10 uV at zero drift, fb 1.1 ps before ref. Tried first:
+ref and fb slowed to the whole loop's edges (27.2 uV), trap at 4 ps steps (28.8 uV). Cause: rshunt 1e9, taken from
+the settling run for the operating point at the cold corners, drains about 0.4 nA from vctrl and from the filter's
+node; the pulse's net charge balances it, and the hump it leaves after each pulse is the extra ripple. Fix: rshunt
+1e10 (no operating point at ss_cold and ff_cold with 1e11), 1e9 only where 1e10 finds none: V1 8.07 uV at -0.36 ps
+(tt), against 8.60 uV by a direct FFT of the whole loop's last 8 periods.
