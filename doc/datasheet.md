@@ -514,7 +514,8 @@ static_phase) of the worst of nine samples: nominal devices and the eight named 
   Kvco come from that curve.
 - The lock run has the pfd, cp, lpf and bias on transistors, ref and fb at 250 MHz from kit drivers with fb a fixed
   offset after ref, each input loaded by a kit inverter in place of lockwin and refmon, the ring's gates on vbp
-  and vbn as their capacitance, and vctrl and the filter's node preset to v6 in the operating point. After one
+  and vbn as their capacitance, and vctrl and the filter's node preset to v6 in the operating point (found with
+  0.1 nA/V from every node to ground, 1 nA/V where that finds none; lock_runs_shunted counts those). After one
   period it reads two windows, each at its own offset: the net charge a period into the filter (the drift of
   (C1 v(nz) + C2 vctrl) / (C1 + C2), the filter's voltage once its charge has shared out), vctrl's complex
   component at fref over whole periods (a Fourier sum, with the line through the window's ends taken off), and the
@@ -551,26 +552,25 @@ and its own offset leaves them unequal at vctrl, which the loop pays for in phas
 offsets lie within 3 ps of the whole transistor loops' static phase at each corner (below: -0.46, 4.4, 6.3, -3.3
 and -3.0 ps, on the circuits of 8357930 and the corners before 25a9d85).
 
-The bench was held against a direct FFT of vctrl in the whole transistor loop at tt (benches/loop.py whole, as
-`make lock` runs it, on the circuits of 25a9d85, which the bench's runs share; started 2026-12-21 16:19 UTC, 5,672 s
-of CPU; lock at 0.162 us, static phase -0.38 ps over the last 32 edges). `python3 benches/spur.py --fft
-build/lock/tt/whole.dat --kvco 9.49177` resamples vctrl evenly over the last whole reference periods, takes off its
-least-squares line and reads the fref bin; through the bench's nominal Kvco at tt:
+The bench agrees with a direct FFT of vctrl in the whole transistor loop at tt: benches/loop.py whole, as `make
+lock` runs it, on the circuits of 25a9d85 (those of the bench's run of commit e7ea728 at tt, 2026-12-21 18:17 UTC,
+whose nominal figures are V1 8.07 uV, -76.3 dBc, static offset -0.36 ps); the loop run started 2026-12-21 16:19 UTC,
+took 5,672 s of CPU, locked at 0.162 us and read a static phase of -0.38 ps over its last 32 edges. `python3
+benches/spur.py --fft build/lock/tt/whole.dat --kvco 9.49177 --periods P` resamples vctrl evenly over the last P
+whole reference periods, takes off its least-squares line and reads the fref bin, through the bench's nominal Kvco:
 
-| window of the whole loop | t_fb - t_ref over it (ps) | V1 (uV) | spur (dBc) | against the bench's nominal -65.2 dBc |
+| last periods of the whole loop | t_fb - t_ref over them (ps) | V1 (uV) | spur (dBc) | against the bench |
 |---|---|---|---|---|
-| last 16 periods (0.354..0.418 us) | -0.9 to -1.6 | 15.3 | -70.7 | 5.5 dB lower |
-| last 32 periods (0.290..0.418 us) | +2.2 to -1.6 | 47.1 | -61.0 | 4.3 dB higher |
+| 8 (0.386..0.418 us) | -1.25 to -1.68 | 8.60 | -75.7 | 0.6 dB higher |
+| 12 (0.370..0.418 us) | -1.09 to -1.68 | 11.66 | -73.1 | 3.2 dB higher |
+| 16 (0.354..0.418 us) | -0.84 to -1.68 | 15.33 | -70.7 | 5.6 dB higher |
+| 32 (0.290..0.418 us) | +2.24 to -1.68 | 47.12 | -61.0 | 15.3 dB higher |
 
-They do not agree within 3 dB. At 0.42 us the loop is still settling (t_fb - t_ref moves by about 0.1 ps a
-period), and each picosecond off the zero-charge offset adds about 45 uV at fref (Icp times the offset a period,
-through the filter's 3 kOhm at 250 MHz), so a direct FFT of this run reads the settling tail as much as the ripple.
-Read the bench's way (each two-period window's component against its drift of vctrl, taken at zero drift), the
-whole loop gives about 10 uV at t_fb - t_ref = -1.1 ps, where the bench gives 28.8 uV at +0.16 ps: the bench reads
-the ripple about 9 dB higher than the whole loop. With fb's and ref's edges slowed to the whole loop's (10 and 6 ps,
-20 to 80 %) the bench read 27.2 uV at -0.47 ps, and with trap at 4 ps steps (the whole loop's integration) 28.8 uV,
-so neither the edges nor the integration explain the difference (notes/failures.md). A longer whole-loop run, or a
-shorter one of the whole loop held in lock, is still to be made.
+At 0.42 us the loop is still settling, and each picosecond off the zero-charge offset adds about 40 uV at fref (twice
+Icp times the offset over T, through the filter's 3 kOhm at 250 MHz; 38 uV/ps in the bench's runs at tt): only the last 8 periods, over which t_fb - t_ref
+moves by 0.4 ps, are in lock to that measure, and there the two agree within 0.6 dB. The whole loop's fb comes from
+the counters with slower edges than the bench's kit driver (10 ps against 5 ps, 20 to 80 %), which moves its zero
+offset by about 0.6 ps. Before the bench's shunt was lowered to 0.1 nA/V it read 28.8 uV at tt (notes/failures.md).
 
 ## The loop on transistors
 
