@@ -532,32 +532,34 @@ periodic steady state, to first order: the loop's own response to the ripple mov
 6.0 GHz), 0.1 ps or less at every corner. Up and dn differ on a seed, so the charge and the ripple each bend at
 zero offset; the windows are kept on one side of it (notes/failures.md).
 
-Figures of the runs of commit 92f66f8 (`signoff sim signoff/pll.toml spur --corner CORNER`, 2026-12-21 16:55 to
-17:27 UTC, schematics, one corner after another on a shared machine at a load average of 6 to 11):
+Figures of the runs of commit 8042e61, with main's d0a2c00 merged (`signoff sim signoff/pll.toml spur --corner
+CORNER`, 2026-12-21 18:30 to 18:43 UTC, schematics, two corners at a time on a shared machine):
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | band (search, nominal), icp | 11, 101 | 13, 110 | 13, 110 | 10, 101 | 10, 101 |
 | v6 (V), Kvco (GHz/V), nominal | 0.365, 9.49 | 0.310, 8.24 | 0.321, 8.93 | 0.381, 9.73 | 0.375, 12.16 |
-| V1 (uV), spur (dBc), nominal | 28.8, -65.2 | 22.0, -68.8 | 20.6, -68.7 | 36.7, -62.9 | 34.4, -61.6 |
-| static offset (ps), nominal | 0.16 | 4.26 | 3.38 | -2.32 | -2.84 |
-| ref_spur_dbc, worst seed (row spur, at most -32) | -56.3 (505) | -63.0 (505) | -57.0 (505) | -58.1 (505) | -54.5 (505) |
-| static_phase_ps, worst seed (row static_phase, stretch, at most 15) | 17.7 (505) | 14.1 (505) | 21.5 (505) | 15.9 (505) | 20.4 (505) |
+| V1 (uV), spur (dBc), nominal | 8.07, -76.3 | 3.93, -83.8 | 2.72, -86.3 | 11.13, -73.3 | 14.25, -69.2 |
+| static offset (ps), nominal | -0.36 | 3.84 | 3.00 | -2.90 | -3.37 |
+| ref_spur_dbc, worst seed (row spur, at most -32) | -56.9 (505) | -63.1 (505) | -56.9 (505) | -59.9 (505) | -55.3 (505) |
+| static_phase_ps, worst seed (stretch row, at most 15) | 18.2 (505) | 15.2 (505) | 22.5 (505) | 16.5 (505) | 21.0 (505) |
 | seeds whose band moved from the corner's | 6 | 6 | 5 | 8 | 6 |
-| cpu_s | 279 | 277 | 243 | 355 | 273 |
+| cpu_s | 247 | 258 | 173 | 226 | 266 |
 
-The spur meets its limit by 22 dB or more at every corner. The static offsets of the eight seeds at tt are -8.0,
-0.8, -4.1, 3.4, -17.7, 1.1, -3.9 and 10.8 ps: the pump's matching amplifier sets up equal to dn in the dummy branch,
-and its own offset leaves them unequal at vctrl, which the loop pays for in phase over the reset pulse. The nominal
-offsets lie within 3 ps of the whole transistor loops' static phase at each corner (below: -0.46, 4.4, 6.3, -3.3
-and -3.0 ps, on the circuits of 8357930 and the corners before 25a9d85).
+The spur meets its limit by 23 dB or more at every corner; the static phase misses its stretch limit at every
+corner on seed 505. The static offsets of the eight seeds at tt are -8.5, 0.3, -4.6, 2.9, -18.2, 0.7, -4.2 and
+10.3 ps. Up and dn, set equal in the pump's dummy branch, differ at vctrl on a seed, and the loop pays for the
+difference over the reset pulse with a phase offset; the ripple grows with it (V1 63 uV on seed 505 at tt, where
+the nominal devices give 8). The nominal offsets lie within 3.3 ps of the whole transistor loops' static phase at
+each corner (below: -0.46, 4.4, 6.3, -3.3 and -3.0 ps, on the circuits of 8357930 and the corners before 25a9d85).
 
-The bench agrees with a direct FFT of vctrl in the whole transistor loop at tt: benches/loop.py whole, as `make
-lock` runs it, on the circuits of 25a9d85 (those of the bench's run of commit e7ea728 at tt, 2026-12-21 18:17 UTC,
-whose nominal figures are V1 8.07 uV, -76.3 dBc, static offset -0.36 ps); the loop run started 2026-12-21 16:19 UTC,
-took 5,672 s of CPU, locked at 0.162 us and read a static phase of -0.38 ps over its last 32 edges. `python3
-benches/spur.py --fft build/lock/tt/whole.dat --kvco 9.49177 --periods P` resamples vctrl evenly over the last P
-whole reference periods, takes off its least-squares line and reads the fref bin, through the bench's nominal Kvco:
+The bench agrees with a direct FFT of vctrl in the whole transistor loop at tt: benches/loop.py whole, as `make lock`
+runs it, on the circuits of 25a9d85 (the bench's cells are unchanged from it to 8042e61: its nominal figures at tt
+are V1 8.07 uV, -76.3 dBc and a static offset of -0.36 ps, in the runs of e7ea728 and 8042e61 alike); the loop run
+started 2026-12-21 16:19 UTC, took 5,672 s of CPU, locked at 0.162 us and read a static phase of -0.38 ps over its
+last 32 edges. `python3 benches/spur.py --fft build/lock/tt/whole.dat --kvco 9.49177 --periods P` resamples vctrl
+evenly over the last P whole reference periods, takes off its least-squares line and reads the fref bin, through the
+bench's nominal Kvco:
 
 | last periods of the whole loop | t_fb - t_ref over them (ps) | V1 (uV) | spur (dBc) | against the bench |
 |---|---|---|---|---|
@@ -566,9 +568,10 @@ whole reference periods, takes off its least-squares line and reads the fref bin
 | 16 (0.354..0.418 us) | -0.84 to -1.68 | 15.33 | -70.7 | 5.6 dB higher |
 | 32 (0.290..0.418 us) | +2.24 to -1.68 | 47.12 | -61.0 | 15.3 dB higher |
 
-At 0.42 us the loop is still settling, and each picosecond off the zero-charge offset adds about 40 uV at fref (twice
-Icp times the offset over T, through the filter's 3 kOhm at 250 MHz; 38 uV/ps in the bench's runs at tt): only the last 8 periods, over which t_fb - t_ref
-moves by 0.4 ps, are in lock to that measure, and there the two agree within 0.6 dB. The whole loop's fb comes from
+At 0.42 us the loop is still settling, and each picosecond off the zero-charge offset adds about 40 uV at fref
+(twice Icp times the offset over T, through the filter's 3 kOhm at 250 MHz; 38 uV/ps in the bench's runs at tt):
+only the last 8 periods, over which t_fb - t_ref moves by 0.4 ps, are in lock to that measure, and there the two
+agree within 0.6 dB. The whole loop's fb comes from
 the counters with slower edges than the bench's kit driver (10 ps against 5 ps, 20 to 80 %), which moves its zero
 offset by about 0.6 ps. Before the bench's shunt was lowered to 0.1 nA/V it read 28.8 uV at tt (notes/failures.md).
 

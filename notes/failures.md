@@ -454,12 +454,13 @@ Seen at tt, nominal devices, fb at ref: vctrl's component at fref over single pe
 windows of two periods.
 
 ## spur bench: over its CPU budget (pending)
-At tt 279 s against 180 (machine load 7 to 11): the band search 18 s, each sample's Kvco points 7 to 17 s (a seed
-whose 6.0 GHz lies beyond its points runs them again, 3 of 8 at tt), its two lock runs 12 to 22 s. Done: the hold
-pin tied by 1 Ohm in place of a kit driver (a lock run 8.7 -> 5.7 s), the first reference edge at 0.3 ns, a seed's
-points 40 mV apart and its moved band read from them by the nominal band ratio (one Kvco run where the moved band
-took a second). Tried: a 200 ps maximum step (10 % fewer points, figures within 0.6 %), the first run without a
-settling period (zero charge 1.6 ps off at seed 505, no CPU saved), one run of three windows (see above).
+At tt 279 s against 180 (92f66f8, machine load 7 to 11): the band search 18 s, each sample's Kvco points 7 to 17 s
+(a seed whose 6.0 GHz lay beyond its points ran them again), its two lock runs 12 to 22 s. Done: the hold pin tied
+by 1 Ohm in place of a kit driver (a lock run 8.7 -> 5.7 s), the first reference edge at 0.3 ns, a seed's points 40
+mV apart and its band picked from them before any re-centring (tt 279 -> 229 s, figures within 0.2 ps and 0.1 dB).
+Now 173 to 266 s a corner (8042e61, two corners at a time). Tried: a 200 ps maximum step (10 % fewer points, V1
+within 0.6 %), the first lock run without a settling period (its zero 1.7 ps off at seed 505, V1 0.4 dB off, no CPU
+saved), one run of three windows (see above). The two lock runs and the ring's points take about 20 s a sample.
 
 ## spur bench: the ripple 9 dB above the whole transistor loop's
 Seen at tt, nominal devices: the bench read V1 = 28.8 uV at zero charge (fb 0.16 ps after ref); the whole loop
