@@ -548,6 +548,82 @@ The three planted faults of this configuration were caught in that run: fault_he
 heal-check`), fault_logic_lor_broken (row logic_failures) and fault_cp_unit_halved (row bw_low, 4.58 to 6.40 MHz
 at the five corners).
 
+### Reference spur
+
+Bench spur (`signoff sim signoff/pll.toml spur --corner tt`) holds the pump and filter in lock at 6.0 GHz with
+N = 24 and prints the reference spur (ref_spur_dbc, row spur) and the static phase error (static_phase_ps, row
+static_phase) of the worst of nine samples: nominal devices and the eight named mismatch seeds.
+
+- The band is the one the logic's search picks at the corner with nominal devices, and its icp code comes from
+  rtl/icp_table.mem. The ring (vco fed by bias) runs at three held vctrl points 15 mV apart about the vctrl that
+  gives 6.0 GHz; the quadratic through them gives that vctrl (v6) and Kvco, its slope there.
+- A seed's three points are 40 mV apart about the nominal v6 in the same band. Its band is the one nearest 6.0
+  GHz at vmid, each neighbour's rate taken as the measured curve times that neighbour's nominal rate over the
+  band's (the capacitors set a band's ratio to the next; mismatch moves the current they share), and its v6 and
+  Kvco come from that curve.
+- The lock run has the pfd, cp, lpf and bias on transistors, ref and fb at 250 MHz from kit drivers with fb a fixed
+  offset after ref, each input loaded by a kit inverter in place of lockwin and refmon, the ring's gates on vbp
+  and vbn as their capacitance, and vctrl and the filter's node preset to v6 in the operating point (found with
+  0.1 nA/V from every node to ground, 1 nA/V where that finds none; lock_runs_shunted counts those). After one
+  period it reads two windows, each at its own offset: the net charge a period into the filter (the drift of
+  (C1 v(nz) + C2 vctrl) / (C1 + C2), the filter's voltage once its charge has shared out), vctrl's complex
+  component at fref over whole periods (a Fourier sum, with the line through the window's ends taken off), and the
+  mean t_fb - t_ref at the PFD's inputs.
+- A first run with one-period windows at fb 5 ps early and 5 ps late places the offset of zero charge; a second
+  with two-period windows at most 2 ps either side of it, both on its side of zero unless it lies within 2 ps of
+  zero, gives the static offset (where the line through the two charges crosses zero) and V1, the magnitude of
+  the line through the two components at that offset. The spur is 20 log10(beta / 2) dBc with
+  beta = Kvco V1 / fref (narrow-band FM).
+
+In lock a type-II loop holds fb where the pump's net charge a period is zero, and vctrl repeats every period. A
+run with fb held at that offset from ref and vctrl at its settled value is therefore the closed loop in its
+periodic steady state, to first order: the loop's own response to the ripple moves fb's edge by beta / (2 pi
+6.0 GHz), 0.1 ps or less at every corner. Up and dn differ on a seed, so the charge and the ripple each bend at
+zero offset; the windows are kept on one side of it (notes/failures.md).
+
+Figures of the runs of commit 8042e61, with main's d0a2c00 merged (`signoff sim signoff/pll.toml spur --corner
+CORNER`, 2026-12-21 18:30 to 18:43 UTC, schematics, two corners at a time on a shared machine):
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| band (search, nominal), icp | 11, 101 | 13, 110 | 13, 110 | 10, 101 | 10, 101 |
+| v6 (V), Kvco (GHz/V), nominal | 0.365, 9.49 | 0.310, 8.24 | 0.321, 8.93 | 0.381, 9.73 | 0.375, 12.16 |
+| V1 (uV), spur (dBc), nominal | 8.07, -76.3 | 3.93, -83.8 | 2.72, -86.3 | 11.13, -73.3 | 14.25, -69.2 |
+| static offset (ps), nominal | -0.36 | 3.84 | 3.00 | -2.90 | -3.37 |
+| ref_spur_dbc, worst seed (row spur, at most -32) | -56.9 (505) | -63.1 (505) | -56.9 (505) | -59.9 (505) | -55.3 (505) |
+| static_phase_ps, worst seed (stretch row, at most 15) | 18.2 (505) | 15.2 (505) | 22.5 (505) | 16.5 (505) | 21.0 (505) |
+| seeds whose band moved from the corner's | 6 | 6 | 5 | 8 | 6 |
+| cpu_s | 247 | 258 | 173 | 226 | 266 |
+
+The spur meets its limit by 23 dB or more at every corner; the static phase misses its stretch limit at every
+corner on seed 505. The static offsets of the eight seeds at tt are -8.5, 0.3, -4.6, 2.9, -18.2, 0.7, -4.2 and
+10.3 ps. Up and dn, set equal in the pump's dummy branch, differ at vctrl on a seed, and the loop pays for the
+difference over the reset pulse with a phase offset; the ripple grows with it (V1 63 uV on seed 505 at tt, where
+the nominal devices give 8). The nominal offsets lie within 3.3 ps of the whole transistor loops' static phase at
+each corner (below: -0.46, 4.4, 6.3, -3.3 and -3.0 ps, on the circuits of 8357930 and the corners before 25a9d85).
+
+The bench agrees with a direct FFT of vctrl in the whole transistor loop at tt: benches/loop.py whole, as `make lock`
+runs it, on the circuits of 25a9d85 (the bench's cells are unchanged from it to 8042e61: its nominal figures at tt
+are V1 8.07 uV, -76.3 dBc and a static offset of -0.36 ps, in the runs of e7ea728 and 8042e61 alike); the loop run
+started 2026-12-21 16:19 UTC, took 5,672 s of CPU, locked at 0.162 us and read a static phase of -0.38 ps over its
+last 32 edges. `python3 benches/spur.py --fft build/lock/tt/whole.dat --kvco 9.49177 --periods P` resamples vctrl
+evenly over the last P whole reference periods, takes off its least-squares line and reads the fref bin, through the
+bench's nominal Kvco:
+
+| last periods of the whole loop | t_fb - t_ref over them (ps) | V1 (uV) | spur (dBc) | against the bench |
+|---|---|---|---|---|
+| 8 (0.386..0.418 us) | -1.25 to -1.68 | 8.60 | -75.7 | 0.6 dB higher |
+| 12 (0.370..0.418 us) | -1.09 to -1.68 | 11.66 | -73.1 | 3.2 dB higher |
+| 16 (0.354..0.418 us) | -0.84 to -1.68 | 15.33 | -70.7 | 5.6 dB higher |
+| 32 (0.290..0.418 us) | +2.24 to -1.68 | 47.12 | -61.0 | 15.3 dB higher |
+
+At 0.42 us the loop is still settling, and each picosecond off the zero-charge offset adds about 40 uV at fref
+(twice Icp times the offset over T, through the filter's 3 kOhm at 250 MHz; 38 uV/ps in the bench's runs at tt):
+only the last 8 periods, over which t_fb - t_ref moves by 0.4 ps, are in lock to that measure, and there the two
+agree within 0.6 dB. The whole loop's fb comes from
+the counters with slower edges than the bench's kit driver (10 ps against 5 ps, 20 to 80 %), which moves its zero
+offset by about 0.6 ps. Before the bench's shunt was lowered to 0.1 nA/V it read 28.8 uV at tt (notes/failures.md).
+
 ## The loop on transistors
 
 The whole transistor loop costs about 6 s of CPU a nanosecond of circuit time (about 45 CPU-minutes for 0.42 us

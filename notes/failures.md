@@ -492,6 +492,43 @@ current off; a diagnosis only, no bench uses it) it ran whole at 4 and 5 ps (18.
 3.2 ps on the kit's card); gidlmod = 0 still stalled. The stalls come from the kit's gate-current model at
 -40 C on nodes held only by small currents. The benches keep the kit's card, so the cycles still start at 3.2 ps
 at ff_cold.
+## spur bench: the first reference edge stopped the lock run
+Seen at tt: "Timestep too small" 14 ps after the first reference edge (in the kit driver), with maximum steps of
+10, 20 and 50 ps, gear or trap; without rshunt it ran 5 ns further, then stopped at a PFD reset. Fix: reltol 1e-4
+(3e-4 still stopped, and so did 1e-4 with trtol 20).
+
+## spur bench: V1 extrapolated across zero offset
+Seen (tt, seed 505): windows at fb 3 ps early and 3 ps late put zero charge at -26.7 ps and V1 there at 47 uV; a
+run with both windows near -28 ps read 106 uV. Cause: up and dn differ by 13 % at that vctrl, so the net charge and
+vctrl's component at fref each have a kink at zero offset, and a line through points either side of it does not
+hold beyond them. Tried: one run with windows at -8, 0 and +8 ps and the line on the zero's side (45 uV where two
+runs read 67 uV at seed 505, 34 where they read 29 nominal). Fix: a first run with one-period windows at +-5 ps
+places the zero; a second with its windows at most 2 ps either side of it, both on its side of zero unless it lies
+within 2 ps of zero, gives the figures.
+
+## spur bench: one period's ripple alternates
+Seen at tt, nominal devices, fb at ref: vctrl's component at fref over single periods read 24, 37, 25, 38 uV (gear,
+20 ps) and 44, 18, 44, 18 uV (trap, 50 ps); over pairs of periods 30.6 to 31.2 uV in both. Cause not found. Fix:
+windows of two periods.
+
+## spur bench: over its CPU budget (pending)
+At tt 279 s against 180 (92f66f8, machine load 7 to 11): the band search 18 s, each sample's Kvco points 7 to 17 s
+(a seed whose 6.0 GHz lay beyond its points ran them again), its two lock runs 12 to 22 s. Done: the hold pin tied
+by 1 Ohm in place of a kit driver (a lock run 8.7 -> 5.7 s), the first reference edge at 0.3 ns, a seed's points 40
+mV apart and its band picked from them before any re-centring (tt 279 -> 229 s, figures within 0.2 ps and 0.1 dB).
+Now 173 to 266 s a corner (8042e61, two corners at a time). Tried: a 200 ps maximum step (10 % fewer points, V1
+within 0.6 %), the first lock run without a settling period (its zero 1.7 ps off at seed 505, V1 0.4 dB off, no CPU
+saved), one run of three windows (see above). The two lock runs and the ring's points take about 20 s a sample.
+
+## spur bench: the ripple 9 dB above the whole transistor loop's
+Seen at tt, nominal devices: the bench read V1 = 28.8 uV at zero charge (fb 0.16 ps after ref); the whole loop
+(make lock's run on the same circuits, 0.42 us) read about 10 uV at zero drift, fb 1.1 ps before ref. Tried first:
+ref and fb slowed to the whole loop's edges (27.2 uV), trap at 4 ps steps (28.8 uV). Cause: rshunt 1e9, taken from
+the settling run for the operating point at the cold corners, drains about 0.4 nA from vctrl and from the filter's
+node; the pulse's net charge balances it, and the hump it leaves after each pulse is the extra ripple. Fix: rshunt
+1e10 (no operating point at ss_cold and ff_cold with 1e11), 1e9 only where 1e10 finds none: V1 8.07 uV at -0.36 ps
+(tt), against 8.60 uV by a direct FFT of the whole loop's last 8 periods.
+
 ## logic: a torn configuration word taken and acknowledged (F14)
 Cause: cfg_req, cfg_sel and cfg_n each passed its own two-flop synchroniser, and jorvane_cfg took the word on the
 edge that first saw the toggle, so a write in fb's setup window could pass the toggle with some data bits still
