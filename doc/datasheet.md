@@ -190,7 +190,7 @@ the pump's current come from the same run. At every fb edge the bench checks tha
 that N and sel move only behind a gate shut for 4 edges, that clr comes only after gate_l = 0 and hold_l = 1,
 that the gate opens only after 32 in-window cycles and shuts after 4 misses in 8, and that a band step in the
 closed loop follows 16 cycles of one rail flag. The model's Controller (model/pll.py) is clocked beside the RTL on
-the same inputs and set the same pins on all 27,569 edges compared (figure model_mismatch_edges = 0), so the
+the same inputs and set the same pins on all 25,629 edges compared (figure model_mismatch_edges = 0), so the
 model's relock figures follow these rules.
 
 | case | what it checks | figure (a design run of bench logic at tt, on the ring before its redesign) |
@@ -198,7 +198,7 @@ model's relock figures follow these rules.
 | cold_start | every N = 12..24 from vctrl = 0: nearest band within one count, P and S, lock | lock 1.81..2.04 us |
 | ratio_steps | 20 to 22, 20, 18, 19, 21, 20 from lock, no search | relock 0.38..0.54 us inside a band |
 | sel_changes | six sel changes back to back at N = 16 | gate open again after 56 ns |
-| torn_cfg | from N = 16, /4: N = 15, /2 written with its toggle in fb's setup window (cfg_n[4:3] and cfg_sel[0] pass the first flop an edge after the toggle); 16, /4 settling an edge after its toggle; 15, /2 again with the other bits late. Each word taken whole, no other setting applied on the way | |
+| torn_cfg | from N = 16, /4: N = 15, /2 written with its toggle in fb's setup window (cfg_n[4:3] and cfg_sel[0] pass the first flop an edge after the toggle); 16, /4 settling an edge after its toggle; 15, /2 again with the other bits late. Each word taken whole, no other setting applied on the way | relock 0.32 us each (run of d0a2c00 below) |
 | refused_cfg | N = 11, 25, 31, 0 and sel = 11 refused, lock kept; then N = 17 taken | |
 | reference_loss | stop in lock at N = 12, 16, 20, 24 and in the search's first count (band 8, N = 24) | lor_ref_periods 6.58..6.89 in lock; relock 1.92..2.18 us after return |
 | fb_death | divider stopped 40 periods, then restarted: refmon's gate, lor, fbdead read 1, 0, 0 in lock, 0, 0, 1 every 16 reference periods of the outage and 1, 0, 0 after the relock, while status_locked stays 1 | flagged, search, relock |
@@ -208,9 +208,10 @@ model's relock figures follow these rules.
 | healing | two repair reports | heal_clr, count 2, nothing else moves |
 | lock_timeout | vctrl pinned at vmid | time-outs after 7.46..7.50 refwin periods |
 
-On the final circuits (`signoff sim signoff/pll.toml logic --corner tt`, tree of commit 92a47e9) the bench gave
-failures 0, reset_unknown_outputs 0, lor_ref_periods 7.85 (worst case, the reference stopped in the search's first
-count at N = 24, where fb is slowest), relock_worst_us 2.12 and model_mismatch_edges 0, in 364 s of CPU. The plant's lost-reference timer trips after 5 periods, so lor_ref_periods is 5 periods plus the logic's 1 to 2 fb
+On the tree of commit d0a2c00 (`signoff sim signoff/pll.toml logic --corner tt`, 2026-12-21) the bench gave
+failures 0, lint_warnings 0, synth_cells 698, reset_unknown_outputs 0, lor_ref_periods 7.68 (worst case, the
+reference stopped in the search's first count at N = 24, where fb is slowest), relock_worst_us 2.05 and
+model_mismatch_edges 0, in 144 s of CPU. The plant's lost-reference timer trips after 5 periods, so lor_ref_periods is 5 periods plus the logic's 1 to 2 fb
 periods. With the transistor refmon's 3..8 periods (bench refmon), the flag comes within 11 periods at 250 MHz fb.
 
 ## Blocks
@@ -365,7 +366,8 @@ the next reset, also while clk stops.
 Bench div also starts the divider with clk held low through the release, with nominal devices and each named
 seed: the supply ramps, rstb rises at 0.6 ns, and clk starts 0.5 ns later with two cycles at 0.4 GHz and six at the
 top rate. Row heal_false counts the heal flags of these starts with those of the sweep. The figures below come from
-bench div at commit 7be4749 (`signoff sim signoff/pll.toml div --corner C`, 2026-12-21), worst seed.
+bench div at commit 7be4749 (`signoff sim signoff/pll.toml div --corner C`, 2026-12-21), worst seed; at tt
+the run of commit d0a2c00 (same day) gave the same figures.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -404,7 +406,7 @@ repair. The clamp it measures is printed as f_clamp_ghz; where it lies below 6.6
 
 ### refmon
 
-The reference monitor works from ref alone wherever fb may be missing (438 devices).
+The reference monitor works from ref alone wherever fb may be missing (485 devices).
 
 | port | dir | meaning |
 |---|---|---|
@@ -426,19 +428,62 @@ falling edges runs, and its 7th step sets the sticky latch. A sample taken near 
 way, which costs at most one sample, so fb's phase against ref does not matter. The count aliases only at
 fb = 6 x ref (1.5 GHz), beyond the ring's clamp over N = 12.
 
+The 4-bit count is four static master-slave flops clocked by refb and ref, as refwin's first stage, so a stopped
+reference leaves it where it was, and fbdead does not rise while ref is stopped (row fbdead_ref_stop). A changed
+sample clears the count through each flop's master NAND at ref's next falling edge (at once while ref is low).
+Since a clear moves two bits on one edge, ch holds the decode of the 7th step low while the clear is on. The stage
+that keeps the previous sample is still TSPC: while ref is stopped its output may drift, which can only clear the
+count, since the count steps only on ref's edges.
+
 lor comes from two RC timers of 40 fF. One is emptied by a 1-fin nmos while ref is high and the other while ref is
 low, so a reference stopped at either level trips one of them. Each timer has a comparator of six inverter pairs
 in parallel (about 0.48 vdd), which averages their mismatch to about 6 mV. rst_n holds both timers empty. refwin
 is a six-stage ripple divider of static flops, each clocked by q and qn of the one before (the first by refb and
 ref), so that a stopped reference leaves every stage holding its state; it is not defined while rst_n is low.
-fbdead's 4-bit count is still TSPC on refb, and steps while the reference is stopped (fbdead rose about 99 ns into a
-stop at ff_hot, nominal devices, after lor): listed as refmon_fbdead_counter_leak.
 
 Bench refmon (the timer over the named seeds) and bench refmon_cases (every duty at nominal devices, from kit
-drivers, with kit-inverter loads) run in CI at every corner. The sweep of fb's offset against ref from -20 to
-+20 ps in 0.5 ps steps, 10 reference periods each, runs outside CI (`make refmon-sweep`). On the monitor of commit
-8d66955 (static refwin, branch h/refmon2, runs of 2026-12-21) it gave no fbdead trip over its 810 periods and every
-refwin period was 64 reference periods, at every corner:
+drivers, with kit-inverter loads) run in CI at every corner. Bench refmon releases rst_n 0.5 ns into the run and
+stops the reference low after its first edge. Bench refmon_cases runs three decks from power-on, so that a stall
+reruns only one of them:
+
+| run | what it does | rows |
+|---|---|---|
+| rates | fb in lock, at 125 MHz, near 2 x and 4 x ref and at 4.47 x, 9 reference periods each; the four hold_l, gate_l combinations | fbdead_quiet, forced_hold_gate |
+| fbdead | two stops of fb, its last edge 30 ps after and 1 ps before a reference edge at the sources, each followed by fb's return and a clr | fbdead_trip, fbdead_trip_late, fbdead_sticky, fbdead_clear, forced_hold_gate |
+| lor | the reference stopped low for 154 ns with fb stopped too and fbdead's count 4 steps in, a clr while it is absent and one after its return, then the reference stuck high | lor_rearm, lor_sticky, lor_clear, lor_trip_high, fbdead_ref_stop, forced_hold_gate |
+
+Every run checks rstb_a's release (reset_on_ref) and that lor stays low while the reference runs (lor_quiet). With
+the static count, every row of both benches met at every corner (nominal devices; bench refmon over the named
+seeds). The runs are `signoff sim signoff/pll.toml BENCH --corner C` of 2026-12-21 on branch h/refmon: tt on commit
+7e6c6ea (main's d0a2c00 merged), the other corners on commit 6566328. CPU is as each bench printed it on a machine
+at a load of 6 to 10 of its 8 cores; the lor run stalled once at ss_hot and ff_hot and reran, paced.
+
+| row | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| fbdead_quiet (trips) | 0 | 0 | 0 | 0 | 0 |
+| fbdead_trip (periods) | 8 | 8 | 8 | 8 | 8 |
+| fbdead_trip_late (periods) | 9 | 9 | 9 | 9 | 9 |
+| fbdead_sticky | 1 | 1 | 1 | 1 | 1 |
+| fbdead_clear | 1 | 1 | 1 | 1 | 1 |
+| fbdead_ref_stop (trips) | 0 | 0 | 0 | 0 | 0 |
+| lor_quiet (trips) | 0 | 0 | 0 | 0 | 0 |
+| lor_trip_high (periods) | 5.09 | 7.35 | 4.96 | 4.86 | 3.30 |
+| lor_rearm | 1 | 1 | 1 | 1 | 1 |
+| lor_sticky | 1 | 1 | 1 | 1 | 1 |
+| lor_clear | 1 | 1 | 1 | 1 | 1 |
+| forced_hold_gate (errors) | 0 | 0 | 0 | 0 | 0 |
+| reset_on_ref | 1 | 1 | 1 | 1 | 1 |
+| lor_trip (periods, worst seed) | 5.13 | 7.19 | 5.01 | 4.92 | 3.50 |
+| lor_trip_floor (periods, shortest seed) | 4.88 | 6.82 | 4.74 | 4.70 | 3.33 |
+| refmon_cases CPU (s) | 392 | 388 | 425 | 386 | 395 |
+| refmon CPU (s) | 67 | 87 | 71 | 73 | 62 |
+
+Together the two benches take 448 to 496 s of CPU a corner here, over the 3 CPU-minutes a corner of the
+architecture's budgets (section 6); the five fb rates take 55 % of the cases' time points.
+
+The sweep of fb's offset against ref from -20 to +20 ps in 0.5 ps steps, 10 reference periods each, runs outside
+CI (`make refmon-sweep`). On the monitor of commit 8d66955 (static refwin, branch h/refmon2, runs of 2026-12-21) it
+gave no fbdead trip over its 810 periods and every refwin period was 64 reference periods, at every corner:
 
 | corner | fb's offset at the pins (ps) | trips | refwin errors | CPU (s) |
 |---|---|---|---|---|
@@ -447,6 +492,10 @@ refwin period was 64 reference periods, at every corner:
 | ss_hot | -21.95 .. 18.41 | 0 | 0 | 1,039 |
 | ff_cold | -21.27 .. 19.03 | 0 | 0 | 1,120 |
 | ff_hot | -21.31 .. 18.84 | 0 | 0 | 1,125 |
+
+On the static count (commit 6566328, the command of `make refmon-sweep-tt`, run of 2026-12-21 on branch h/refmon),
+the sweep at tt again gave no fbdead trip, no lor trip and no refwin error, with fb's offset at the pins from -22.00
+to 18.26 ps and 1,917 s of CPU on a loaded machine. The other corners have not been swept on the static count.
 
 ### pfd
 
@@ -556,21 +605,105 @@ The three planted faults of this configuration were caught in that run: fault_he
 heal-check`), fault_logic_lor_broken (row logic_failures) and fault_cp_unit_halved (row bw_low, 4.58 to 6.40 MHz
 at the five corners).
 
+### Reference spur
+
+Bench spur (`signoff sim signoff/pll.toml spur --corner tt`) holds the pump and filter in lock at 6.0 GHz with
+N = 24 and prints the reference spur (ref_spur_dbc, row spur) and the static phase error (static_phase_ps, row
+static_phase) of the worst of nine samples: nominal devices and the eight named mismatch seeds.
+
+- The band is the one the logic's search picks at the corner with nominal devices, and its icp code comes from
+  rtl/icp_table.mem. The ring (vco fed by bias) runs at three held vctrl points 15 mV apart about the vctrl that
+  gives 6.0 GHz; the quadratic through them gives that vctrl (v6) and Kvco, its slope there.
+- A seed's three points are 40 mV apart about the nominal v6 in the same band. Its band is the one nearest 6.0
+  GHz at vmid, each neighbour's rate taken as the measured curve times that neighbour's nominal rate over the
+  band's (the capacitors set a band's ratio to the next; mismatch moves the current they share), and its v6 and
+  Kvco come from that curve.
+- The lock run has the pfd, cp, lpf and bias on transistors, ref and fb at 250 MHz from kit drivers with fb a fixed
+  offset after ref, each input loaded by a kit inverter in place of lockwin and refmon, the ring's gates on vbp
+  and vbn as their capacitance, and vctrl and the filter's node preset to v6 in the operating point (found with
+  0.1 nA/V from every node to ground, 1 nA/V where that finds none; lock_runs_shunted counts those). After one
+  period it reads two windows, each at its own offset: the net charge a period into the filter (the drift of
+  (C1 v(nz) + C2 vctrl) / (C1 + C2), the filter's voltage once its charge has shared out), vctrl's complex
+  component at fref over whole periods (a Fourier sum, with the line through the window's ends taken off), and the
+  mean t_fb - t_ref at the PFD's inputs.
+- A first run with one-period windows at fb 5 ps early and 5 ps late places the offset of zero charge; a second
+  with two-period windows at most 2 ps either side of it, both on its side of zero unless it lies within 2 ps of
+  zero, gives the static offset (where the line through the two charges crosses zero) and V1, the magnitude of
+  the line through the two components at that offset. The spur is 20 log10(beta / 2) dBc with
+  beta = Kvco V1 / fref (narrow-band FM).
+
+In lock a type-II loop holds fb where the pump's net charge a period is zero, and vctrl repeats every period. A
+run with fb held at that offset from ref and vctrl at its settled value is therefore the closed loop in its
+periodic steady state, to first order: the loop's own response to the ripple moves fb's edge by beta / (2 pi
+6.0 GHz), 0.1 ps or less at every corner. Up and dn differ on a seed, so the charge and the ripple each bend at
+zero offset; the windows are kept on one side of it (notes/failures.md).
+
+Figures of the runs of commit 8042e61, with main's d0a2c00 merged (`signoff sim signoff/pll.toml spur --corner
+CORNER`, 2026-12-21 18:30 to 18:43 UTC, schematics, two corners at a time on a shared machine):
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| band (search, nominal), icp | 11, 101 | 13, 110 | 13, 110 | 10, 101 | 10, 101 |
+| v6 (V), Kvco (GHz/V), nominal | 0.365, 9.49 | 0.310, 8.24 | 0.321, 8.93 | 0.381, 9.73 | 0.375, 12.16 |
+| V1 (uV), spur (dBc), nominal | 8.07, -76.3 | 3.93, -83.8 | 2.72, -86.3 | 11.13, -73.3 | 14.25, -69.2 |
+| static offset (ps), nominal | -0.36 | 3.84 | 3.00 | -2.90 | -3.37 |
+| ref_spur_dbc, worst seed (row spur, at most -32) | -56.9 (505) | -63.1 (505) | -56.9 (505) | -59.9 (505) | -55.3 (505) |
+| static_phase_ps, worst seed (stretch row, at most 15) | 18.2 (505) | 15.2 (505) | 22.5 (505) | 16.5 (505) | 21.0 (505) |
+| seeds whose band moved from the corner's | 6 | 6 | 5 | 8 | 6 |
+| cpu_s | 247 | 258 | 173 | 226 | 266 |
+
+The spur meets its limit by 23 dB or more at every corner; the static phase misses its stretch limit at every
+corner on seed 505. The static offsets of the eight seeds at tt are -8.5, 0.3, -4.6, 2.9, -18.2, 0.7, -4.2 and
+10.3 ps. Up and dn, set equal in the pump's dummy branch, differ at vctrl on a seed, and the loop pays for the
+difference over the reset pulse with a phase offset; the ripple grows with it (V1 63 uV on seed 505 at tt, where
+the nominal devices give 8). The nominal offsets lie within 3.3 ps of the whole transistor loops' static phase at
+each corner (below: -0.46, 4.4, 6.3, -3.3 and -3.0 ps, on the circuits of 8357930 and the corners before 25a9d85).
+
+The bench agrees with a direct FFT of vctrl in the whole transistor loop at tt: benches/loop.py whole, as `make lock`
+runs it, on the circuits of 25a9d85 (the bench's cells are unchanged from it to 8042e61: its nominal figures at tt
+are V1 8.07 uV, -76.3 dBc and a static offset of -0.36 ps, in the runs of e7ea728 and 8042e61 alike); the loop run
+started 2026-12-21 16:19 UTC, took 5,672 s of CPU, locked at 0.162 us and read a static phase of -0.38 ps over its
+last 32 edges. `python3 benches/spur.py --fft build/lock/tt/whole.dat --kvco 9.49177 --periods P` resamples vctrl
+evenly over the last P whole reference periods, takes off its least-squares line and reads the fref bin, through the
+bench's nominal Kvco:
+
+| last periods of the whole loop | t_fb - t_ref over them (ps) | V1 (uV) | spur (dBc) | against the bench |
+|---|---|---|---|---|
+| 8 (0.386..0.418 us) | -1.25 to -1.68 | 8.60 | -75.7 | 0.6 dB higher |
+| 12 (0.370..0.418 us) | -1.09 to -1.68 | 11.66 | -73.1 | 3.2 dB higher |
+| 16 (0.354..0.418 us) | -0.84 to -1.68 | 15.33 | -70.7 | 5.6 dB higher |
+| 32 (0.290..0.418 us) | +2.24 to -1.68 | 47.12 | -61.0 | 15.3 dB higher |
+
+At 0.42 us the loop is still settling, and each picosecond off the zero-charge offset adds about 40 uV at fref
+(twice Icp times the offset over T, through the filter's 3 kOhm at 250 MHz; 38 uV/ps in the bench's runs at tt):
+only the last 8 periods, over which t_fb - t_ref moves by 0.4 ps, are in lock to that measure, and there the two
+agree within 0.6 dB. The whole loop's fb comes from
+the counters with slower edges than the bench's kit driver (10 ps against 5 ps, 20 to 80 %), which moves its zero
+offset by about 0.6 ps. Before the bench's shunt was lowered to 0.1 nA/V it read 28.8 uV at tt (notes/failures.md).
+
 ## The loop on transistors
 
 The whole transistor loop costs about 6 s of CPU a nanosecond of circuit time (about 45 CPU-minutes for 0.42 us
 at tt), so CI runs the specification's two runs in its place (bench loop), and the whole loop runs outside CI
 (`make lock` at tt, `make lock-corners` at every corner).
 
-- The settling run has the pfd, cp, lpf and bias on transistors, with a behavioural ring and divider (an XSPICE
-  oscillator following this run's own measured band curve, and kit inverters on its output) at N = 24 and 6.0 GHz.
-  It starts from the band the search would pick and that band's icp from the table, with vctrl at vmid, and steps
-  the reference's phase by 200 ps once the loop has locked. It prints lock_us, lock_held, static_phase_ps and the
-  settling time and peak error against the model's step response (settle_err_pct, peak_err_pct).
+- The settling run has the pfd, cp, lpf and bias on transistors, with a behavioural ring and divider at N = 24 and
+  6.0 GHz: an XSPICE oscillator (d_osc) at the ring's own rate, following this run's measured band curve, divided
+  by 24 by an XSPICE divider (d_fdiv), with fb's edges through kit inverters. The ring's gates load vbp and vbn as
+  circuits/vco.sp puts them (4,032 and 3,024 fins, counted from the netlist). It starts from the band the search
+  would pick and that band's icp from the table, with vctrl at vmid, and steps the reference's phase by 200 ps at
+  0.3 us, once the loop has locked. It prints lock_us, static_phase_ps and the settling time and peak error against
+  the model's (settle_err_pct, peak_err_pct). Its own check: every fb edge after the step within 2 ps of the
+  integral of the ring's curve over the run's vctrl (settling_osc_edge_ps), or the run fails.
 - The transistor cycles run every block on transistors, the logic's pins tied to the codes, for ten reference
   cycles started in lock (vctrl at the value the band needs for 6.0 GHz), with the reference 30 ps early for five
   cycles and 30 ps late for five. They print count_errors (fb periods whose oscillator count is not 24), sign_ok
-  (vctrl moves to cancel each offset) and power_mw (all of vdd over the ten cycles, /1 into 50 fF).
+  (vctrl moves to cancel each offset), power_mw (all of vdd over the ten cycles, /1 into 50 fF) and lock_held:
+  1 when refmon keeps hold, lor and fbdead low through the whole run and every reference edge before the late
+  half's 60 ps step keeps |t_fb - t_ref| under 50 ps.
+- The pulse run drives the pfd, cp, bias and filter with one cycle of fb on the reference, then one with fb 200 ps
+  ahead of it, vctrl at the 6.0 GHz value, and gives the model the pump's current in those pulses
+  (pump_pulse_ua, beside the steady current of bench model's 0.4 ns pulses, pump_steady_ua).
 
 The settling run holds every node to ground through 1 GOhm (rshunt) and starts the PFD idle with upb and dnb at
 vdd: without them the pfd, cp and bias have no operating point at the cold corners. The transistor cycles start
@@ -579,32 +712,41 @@ and the bias lines and vctrl held at their operating point for the first 30 ps w
 charge); the reference copies fb until it is armed at 0.5 ns, so every early fb edge is paired, and a 5 ns run of
 the ring on its real loads corrects the 6.0 GHz vctrl before the cycles.
 
-Figures of the CI run of commit 61c41c6 (bench loop, schematics, nominal devices):
+Figures of bench loop at commit 10848b4 on the circuits of 25a9d85 (`signoff sim signoff/pll.toml loop`, one corner
+at a time, schematics, nominal devices, 2026-12-21 17:05 to 17:56 UTC on a machine loaded 7 to 10 on 8 cores, so
+the CPU times are high):
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | run |
 |---|---|---|---|---|---|---|
-| preset band (f at vmid), icp | 11 (5.86 GHz), 101 | 12 (5.85 GHz), 110 | 13 (6.03 GHz), 110 | 10 (5.94 GHz), 101 | 10 (5.81 GHz), 101 | the bench's band search and table read |
-| 6.0 GHz vctrl (V), Kvco (GHz/V) | 0.365, 9.22 | 0.349, 9.32 | 0.329, 7.02 | 0.372, 13.1 | 0.389, 9.07 | settling run's band curve |
-| lock (us), static phase (ps) | 0.073, -0.2 | 0.077, 5.0 | 0.065, 1.2 | 0.025, -2.5 | 0.073, -3.0 | settling run |
-| settling to 20 ps after the 200 ps step (ns): transistors, model | 75.5, 49.2 | 79.5, 54.7 | 84.5, 70.7 | 63.8, 49.4 | 63.0, 33.0 | settling run |
-| peak error after the step (ps): transistors, model | 36.8, 22.7 | 41.9, 24.3 | 30.2, 24.2 | 56.1, 30.9 | 34.2, 20.3 | settling run |
-| the behavioural ring's largest fb edge error after the step (ps) | 16.5 | 17.3 | 10.2 | 35.0 | 22.0 | settling run |
+| preset band (f at vmid), icp | 11 (5.86 GHz), 101 | 13 (6.19 GHz), 110 | 13 (6.11 GHz), 110 | 10 (5.87 GHz), 101 | 10 (5.91 GHz), 101 | the bench's band search and table read |
+| 6.0 GHz vctrl (V), Kvco (GHz/V) | 0.365, 9.22 | 0.310, 8.17 | 0.321, 9.25 | 0.381, 9.79 | 0.375, 11.84 | settling run's band curve |
+| lock (us), static phase (ps) | 0.085, -0.1 | 0.145, 3.7 | 0.097, 4.0 | 0.061, -2.0 | 0.029, -3.1 | settling run |
+| Icp of the preset code (uA): steady, in the PFD's pulses | 29.6, 31.1 | 32.7, 34.9 | 32.1, 33.0 | 31.3, 33.7 | 31.2, 32.4 | bench model's pump run; pulse run |
+| settling to 20 ps after the 200 ps step (ns): transistors, model | 50.5, 52.5 | 11.1, 11.1 | 67.3, 70.2 | 28.3, 31.4 | 49.9, 52.2 | settling run |
+| peak error after the step (ps): transistors, model | 23.6, 24.3 | 17.1, 17.5 | 29.1, 28.3 | 20.1, 21.1 | 30.8, 31.6 | settling run |
+| model against transistors: settling, peak (%) | 3.9, 2.9 | 0.2, 2.5 | 4.2, 2.8 | 10.8, 5.1 | 4.5, 2.5 | settling run |
+| the behavioural ring's largest fb edge error after the step (ps) | 0.58 | 0.67 | 0.36 | 0.55 | 0.69 | settling run |
 | oscillator count of each fb period | 24 | 24 | 24 | 24 | 24 | transistor cycles |
-| t_fb - t_ref, first edge of the early and late halves (ps) | 32.4, -63.8 | 29.4, -64.8 | 31.1, -76.8 | 38.0, -75.2 | 30.1, -81.3 | transistor cycles |
-| phase gained through vctrl over the early and late halves (ps) | 33.8, -56.1 | 31.1, -55.9 | 42.2, -51.4 | 50.7, -66.4 | 49.8, -65.5 | transistor cycles |
-| filter's settled charge, change over the early and late halves (mV) | 0.31, -0.67 | 0.16, -0.73 | 0.14, -1.01 | 0.29, -0.89 | 0.11, -1.10 | transistor cycles |
+| t_fb - t_ref, first edge of the early and late halves (ps) | 32.4, -63.8 | 27.3, -67.9 | 34.1, -72.1 | 37.9, -75.0 | 27.6, -79.0 | transistor cycles |
+| phase gained through vctrl over the early and late halves (ps) | 33.8, -56.1 | 32.6, -61.4 | 40.8, -47.6 | 51.5, -64.9 | 44.3, -65.2 | transistor cycles |
+| filter's settled charge, change over the early and late halves (mV) | 0.31, -0.67 | 0.13, -0.72 | 0.19, -0.93 | 0.28, -0.90 | 0.15, -1.05 | transistor cycles |
+| lock held (refmon's hold, lor and fbdead low; early half within 50 ps) | 1 | 1 | 1 | 1 | 1 | transistor cycles |
 | maximum time step of the cycles (ps) | 5 | 5 | 5 | 3.2 | 4 | transistor cycles |
-| power, /1 into 50 fF (mW) | 1.52 | 1.31 | 1.27 | 1.76 | 1.92 | transistor cycles |
+| power, /1 into 50 fF (mW) | 1.52 | 1.21 | 1.29 | 1.74 | 1.94 | transistor cycles |
+| CPU (s): settling run, pulse run, cycles, whole bench | 165, 8, 488, 761 | 185, 14, 500, 820 | 176, 11, 485, 778 | 144, 14, 756, 1036 | 145, 14, 600, 870 | the bench's cpu figures |
 
-The settling time is read where the error's envelope enters the 20 ps band, interpolated between reference edges,
-and the model is run as the settling run runs the circuit (lock from vmid, the run's first edges, the step at
-the run's time), both traces read the same way. The model still differs from the transistors by 16 to 48 %: the
-behavioural ring (XSPICE d_osc) misplaces fb's edges while vctrl moves within a period (the row above), and on the
-circuits before the bias redesign the model agreed within 11 % once those errors were put into its divider
-(notes/failures.md). loop_sign reads the phase that the ring gained through vctrl in each half (the change of
+The settling time is read where the error's envelope enters the 20 ps band, interpolated between reference edges.
+The loop is still settling from its lock when the step comes (its slow mode, about 45 ns), so each trace is the
+error less that tail: a constant and one exponential fitted over the 40 edges before the step and carried on under
+the response; the constant is the static phase. The model is run as the settling run runs the circuit (lock from
+vmid, the run's first edges, the step at the run's time), with the preset code's Icp from the pulse run, and both
+traces are read the same way. The pump's 100 to 300 ps pulses deliver 3 to 8 % more than its steady current, and
+with the steady current the model settled 5 to 31 % slower than the transistors. The behavioural ring at fb's rate
+that the settling run had before misplaced fb's edges by 10 to 35 ps while the pump's pulses moved vctrl within a
+period, and the model then differed by 16 to 48 % (CI run of 61c41c6). loop_sign reads the phase that the ring gained through vctrl in each half (the change of
 t_fb - t_ref from the half's first edge to its last); the filter's settled charge cannot tell it, since a type-II
 loop returns that charge to its old value once the offset is cancelled. With the bias lines held at the start,
-the cycles start in lock: the first early edge reads 29 to 38 ps where 30 ps is applied, and the charge moves up
+the cycles start in lock: the first early edge reads 27 to 38 ps where 30 ps is applied, and the charge moves up
 in the early half and down in the late half at every corner (in the CI run of 1c7b514, before that hold, the first
 early edge read -6 to 23 ps and both halves' charge changes were negative).
 
@@ -702,11 +844,11 @@ duty squared.
 | Gamma_rms, Gamma_dc (n1, q_max = 68.3 fC) | 1.18, -0.045 |
 | free-running ring: L at 1 MHz and 10 MHz | -86.3, -106.4 dBc/Hz |
 
-These figures come from bench model at tt on the schematics of commit 1da32c4 (`make phase-noise`, which runs
+These figures come from bench model at tt on the schematics of commit d0a2c00 (`make phase-noise`, which runs
 `signoff sim signoff/pll.toml model --corner tt`, 2026-12-21), where the band search picked band 11 with vctrl
-0.367 V, Kvco 9.48 GHz/V, Icp 29.6 uA and a crossover of 14.9 MHz. The pump's duty was 1.8 % (the PFD's 71.9 ps
-reset pulse), and the noise runs took 51 s of the bench's CPU time. The plot below is that run's own, made by `make
-phase-noise`.
+0.367 V, Kvco 9.48 GHz/V, Icp 29.6 uA and a crossover of 14.9 MHz. The same run on commit 1da32c4, whose pfd, cp,
+lpf, bias and vco are the same, gave the same figures. The pump's duty was 1.8 % (the PFD's 71.9 ps reset pulse),
+and the noise runs took 47 s of the bench's CPU time. The plot below is that run's own, made by `make phase-noise`.
 
 ![phase noise by source at tt](phase_noise_tt.png)
 

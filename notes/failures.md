@@ -434,6 +434,101 @@ ngspice names the deck's first node (iref, fb) or no cause, at every step down t
 rshunt 1e8, abstol, vntol, reltol, gear, xmu, itl4, a capacitor on the bench's iref source. Suspected, not shown:
 Newton in the ring's starve stacks near Vds = 0 at -40 C.
 
+## loop bench: the settling run's ring at fb's rate (review F13)
+Seen (CI run of 61c41c6): the stand-in's fb edges 10..35 ps off the integral of its own table
+(settling_osc_edge_ps); at tt the run settled in 75.5 ns with a 36.8 ps peak after the 200 ps step, the model in
+49.2 ns with 22.7 ps. Cause: an XSPICE d_osc at f(vctrl)/N places its next edge from the rate at its last time
+point, one edge in 2 ns, while each pump pulse puts a spike on vctrl that decays in R1 C2 (1.6 ns). Fix: d_osc at
+the ring's own rate (an edge every 83 ps at 6 GHz) and an XSPICE d_fdiv by 24; the run fails when an fb edge is
+2 ps or more off the table. settling_osc_edge_ps 0.55..1.19 ps at the five corners; at tt the transistors then
+settled in 43.1 ns with a 21.5 ps peak (runs of 2026-12-21 on 25a9d85's circuits). The same deck loaded vbp and
+vbn with 336 and 252 fins where circuits/vco.sp has 4,032 and 3,024: the count is now read from the netlist.
+
+## loop bench: the stand-in ring's first edge
+d_osc let a rising edge 17 ps after time 0 pass unseen (one at 42 ps it took), so fb's first edge came a ring
+period late. Fix: the ring's first edge at least 0.4 of its period in (fb's first edge up to 70 ps later).
+
+## loop bench: settling run stalls on fb's edges (ff_cold, ff_hot)
+Seen: "Timestep too small" with no node named, at 50, 40 and 35 ps maximum steps, on fb's edges (ff_cold at
+1.37 ns and 7.13 ns, ff_hot at 253 and 257 ns; the late ones cost about 100 s of CPU each). Cause: the stand-in's
+20 ps dac_bridge edges into fb's kit driver. Tried on the ff_cold deck: no breakpoint mark, trap, the default
+chgtol (still stalled); trtol 3 or 7 in place of the 1 XSPICE sets (stalled at 1.0..1.4 ns). Fix: 5 ps edges;
+both ff corners then ran whole at 50 ps.
+
+## loop bench: the lock's tail under the step response
+Seen: at ff_cold the transistors' peak read 19.8 ps and the model's 20.7 ps, either side of the 20 ps band, and
+settling 9.8 against 32.4 ns (230 %). Cause: the step came while the loop still settled from its lock (its slow
+mode, 41..47 ns); the mean of the 16 edges before the step left 1.3..2.8 ps of that tail in each trace (the model
+at tt: peak 23.1 ps with the step at 0.25 us, 25.0 ps at 0.6 us), and the transistors' tail ends at their static
+error (-1.8 ps at ff_cold) where the model's ends at zero. Fix: the tail fitted over the 40 edges before the step
+(a constant and one exponential; 43 ns in the transistors, 47 ns in the model at ff_cold) and taken off the trace.
+
+## loop bench: no lock before the step at ss_cold
+With the corners' new resistor pairing (kr 1.2, kc 1.2 at ss_cold) the band search picks band 13 (6.19 GHz at
+vmid), 23 mV from vmid, and the settling run locked at 0.141 us: the step at 0.25 us came first, and the
+fallback run to 1.16 us costs about four times as much. Fix: the step at 0.3 us.
+
+## model: Icp from the pump's steady current (model_settle, model_peak)
+Seen: with the lock's tail taken off, the model still settled 5..31 % slower than the transistors and peaked
+1..2 ps higher (ff_cold: 28.3 against 37.0 ns, 30.5 %); fitting one factor on Icp to each run's first 20 edges
+gave 1.04..1.06 at every corner. Cause: the model took Icp as the mean of up and dn over the second half of
+0.4 ns pulses into a held vctrl, and the PFD's 100..300 ps dn pulses into the filter deliver more: a pulse run
+(pfd, cp, bias and filter; a lock cycle, then fb 200 ps ahead) read 31.1 against 29.6 uA at tt, 33.7 against
+31.3 at ff_cold (1.03..1.08 over the corners). Fix: the preset code's Icp from that pulse run; settle/peak
+error 0.5..10.8 % and 1.1..5.1 % on the same settling runs. Open: the up side's charge grows with its pulse
+(ff_cold: 19 uA over its first 25 ps, 54 uA over 100..200 ps) and depends on the cycles before it, so one
+pulse run does not give it; bench model's bandwidths still use the steady currents.
+
+## loop bench: rail sweep at ff_cold
+With the new pairing the rails' DC sweep printed "singular matrix" on its first point (a diode's internal
+node) before gmin stepping found it, and the run counted as failed. Fix: the band runs' options (rshunt,
+itl1, pivrel 1e-6).
+
+## loop bench: stalls at ff_cold, their cause (transistor ring)
+The tune deck at ff_cold (two rings and their bias, 4.4 ns) stalls at 4 and 5 ps maximum steps within 0.2..0.8 ns,
+naming iref0 or xv0.x1.sn (a starve node) with the step cut to 5e-24 s, with or without 10 Mohm or 100 fF on the
+iref source and with gear. With a copy of the kit's FF card with igcmod = 0 (the gate-to-channel tunnelling
+current off; a diagnosis only, no bench uses it) it ran whole at 4 and 5 ps (18.6 s at 5 ps against 23.6 s at
+3.2 ps on the kit's card); gidlmod = 0 still stalled. The stalls come from the kit's gate-current model at
+-40 C on nodes held only by small currents. The benches keep the kit's card, so the cycles still start at 3.2 ps
+at ff_cold.
+## spur bench: the first reference edge stopped the lock run
+Seen at tt: "Timestep too small" 14 ps after the first reference edge (in the kit driver), with maximum steps of
+10, 20 and 50 ps, gear or trap; without rshunt it ran 5 ns further, then stopped at a PFD reset. Fix: reltol 1e-4
+(3e-4 still stopped, and so did 1e-4 with trtol 20).
+
+## spur bench: V1 extrapolated across zero offset
+Seen (tt, seed 505): windows at fb 3 ps early and 3 ps late put zero charge at -26.7 ps and V1 there at 47 uV; a
+run with both windows near -28 ps read 106 uV. Cause: up and dn differ by 13 % at that vctrl, so the net charge and
+vctrl's component at fref each have a kink at zero offset, and a line through points either side of it does not
+hold beyond them. Tried: one run with windows at -8, 0 and +8 ps and the line on the zero's side (45 uV where two
+runs read 67 uV at seed 505, 34 where they read 29 nominal). Fix: a first run with one-period windows at +-5 ps
+places the zero; a second with its windows at most 2 ps either side of it, both on its side of zero unless it lies
+within 2 ps of zero, gives the figures.
+
+## spur bench: one period's ripple alternates
+Seen at tt, nominal devices, fb at ref: vctrl's component at fref over single periods read 24, 37, 25, 38 uV (gear,
+20 ps) and 44, 18, 44, 18 uV (trap, 50 ps); over pairs of periods 30.6 to 31.2 uV in both. Cause not found. Fix:
+windows of two periods.
+
+## spur bench: over its CPU budget (pending)
+At tt 279 s against 180 (92f66f8, machine load 7 to 11): the band search 18 s, each sample's Kvco points 7 to 17 s
+(a seed whose 6.0 GHz lay beyond its points ran them again), its two lock runs 12 to 22 s. Done: the hold pin tied
+by 1 Ohm in place of a kit driver (a lock run 8.7 -> 5.7 s), the first reference edge at 0.3 ns, a seed's points 40
+mV apart and its band picked from them before any re-centring (tt 279 -> 229 s, figures within 0.2 ps and 0.1 dB).
+Now 173 to 266 s a corner (8042e61, two corners at a time). Tried: a 200 ps maximum step (10 % fewer points, V1
+within 0.6 %), the first lock run without a settling period (its zero 1.7 ps off at seed 505, V1 0.4 dB off, no CPU
+saved), one run of three windows (see above). The two lock runs and the ring's points take about 20 s a sample.
+
+## spur bench: the ripple 9 dB above the whole transistor loop's
+Seen at tt, nominal devices: the bench read V1 = 28.8 uV at zero charge (fb 0.16 ps after ref); the whole loop
+(make lock's run on the same circuits, 0.42 us) read about 10 uV at zero drift, fb 1.1 ps before ref. Tried first:
+ref and fb slowed to the whole loop's edges (27.2 uV), trap at 4 ps steps (28.8 uV). Cause: rshunt 1e9, taken from
+the settling run for the operating point at the cold corners, drains about 0.4 nA from vctrl and from the filter's
+node; the pulse's net charge balances it, and the hump it leaves after each pulse is the extra ripple. Fix: rshunt
+1e10 (no operating point at ss_cold and ff_cold with 1e11), 1e9 only where 1e10 finds none: V1 8.07 uV at -0.36 ps
+(tt), against 8.60 uV by a direct FFT of the whole loop's last 8 periods.
+
 ## logic: a torn configuration word taken and acknowledged (F14)
 Cause: cfg_req, cfg_sel and cfg_n each passed its own two-flop synchroniser, and jorvane_cfg took the word on the
 edge that first saw the toggle, so a write in fb's setup window could pass the toggle with some data bits still
@@ -599,3 +694,30 @@ Seen (bench osc, ss_hot, on the constant-gm bias): band 15 at the range's high e
 44.62 % (vco_duty_low; 45.6 % worst on the landed bias), a new sample of the ring as above. The largest band step
 at vmid, nominal devices, read 12.88 % at ss_hot (12.74 % on the landed bias, row band_step pending); the ring
 current at vmid there is 35.5 uA where it was 34.6 uA. Not mended.
+## refmon: fbdead's count stepped with the reference stopped (refmon_fbdead_counter_leak), h/refmon
+Cause: K1..K4 were TSPC flops on refb; with no clock edge their dynamic nodes float and leak, and a flipped output
+is a step of the count. Fix: four static master-slave flops (refmon_dff) clocked by refb and ref, as refwin's first
+stage, with chn in each master's NAND, so a changed sample loads 0000 at ref's next falling edge (at once while ref
+is low); the decode is NOR(b3, b4n, ch), as a clear moves b3 and b4 on one edge. Row fbdead_ref_stop (refmon_cases,
+lor run): fbdead stays low through a 154 ns stop of both clocks with the count 4 steps in. Not reproduced: the old
+counter, in the same run at ff_hot with nominal devices, did not trip either (the find came from a different run),
+so the row shows that the new count holds, not that it catches the old one. Still TSPC: XP1..XP3, which keep the
+previous sample; their drift can move ch, which clears the count.
+
+## refmon benches over their CPU budget (review F19), h/refmon
+Measured in Newton iterations (load-free) on a 4-period deck of fb at 4.47 x ref, tt: chgtol 1e-16 after the
+power-on 8,045 -> 5,053 (-37 %); trtol 10 on top, 9 % fewer (stalled at ff_cold); reltol 2e-3 (stalled at tt and
+ff_cold); 5 ps source edges +5 %; a 200 ps maximum step -2 %. chgtol 1e-16 stalled at ff_cold in vdd's ramp, at tt
+where lor and fbdead flipped and where the reference came back, and at ss_cold and ss_hot where hold switched: kept
+at 1e-17 through the power-on and the trtol-1 windows (now also around fbdead's trips) and 5e-17 elsewhere (the
+first 60 ns of the rates run at ss_cold: 2,327 -> 1,771 points). The timer's wait at 400 ps stalled at lor's flip
+at ss_cold and ff_cold; 200 ps kept (ss_cold 589 -> 449 points a seed, figures within 0.0001 period). Also kept:
+three runs from power-on in place of one deck, fb rates 9 periods, fb stopped while the reference is stopped (at
+trtol 1 each of its edges took about 70 points), the timer's rst_n released before its only reference edge (figures
+within 0.001 period of the run with three edges). Table points: cases 23,764 (tt, before) -> 16,600..17,300 (every
+corner, of which the rates run 8,900..9,600), timer 5,969 (tt, before) -> 2,900..3,700. CPU on this machine at a
+load of 6..10: cases 577 s (tt, before) -> 386..425 s, timer 122 s (tt, before) -> 62..87 s. Still over the 180 s
+together a corner: the five fb rates are 55 % of the cases' points, at about 100 points a reference period and
+20 a fb transition. The lor run stalled once in its long stop at ss_hot (80.1 ns) and ff_hot (72.7 ns; the old counter stalled
+there at the same time), cause not read (TSPC stages that drift and flip stalled runs before, notes above); each
+reran once, paced.
