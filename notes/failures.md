@@ -721,3 +721,13 @@ together a corner: the five fb rates are 55 % of the cases' points, at about 100
 20 a fb transition. The lor run stalled once in its long stop at ss_hot (80.1 ns) and ff_hot (72.7 ns; the old counter stalled
 there at the same time), cause not read (TSPC stages that drift and flip stalled runs before, notes above); each
 reran once, paced.
+
+## loop: bw_high on the bias with its noise filters (attempt 5, bw_high pending)
+Seen (bench model at the five corners on merge commit d67d796, one run a corner, 2026-12-21): bw_max 20.11 (tt),
+15.47 (ss_cold), 14.03 (ss_hot), 26.05 (ff_cold, seed 505, N = 20) and 23.31 MHz (ff_hot); bw_min 8.39 (ss_cold) to
+10.86 MHz; phase margin 50.9 (ff_cold) to 60.4 deg; jitter 3.37 ps at tt. The four-times output side left the
+nominal crossovers where they were (ff_cold 12.72..16.80 MHz) but not the seeds' spread at ff_cold (0.79 to 1.55 of
+nominal), which comes from the pump's unit cells and nb diodes (notes above). model/icp_design.py on these runs
+gives the landed table at --low-margin 0 and raises bands 8 and 11 at 0.1, which only raises bw_max: the landed
+table was kept. bw_high stays pending; the lever is the pump's mismatch (more averaged unit cells and nb diodes,
+or a lower gm/ID in them), not the table.
