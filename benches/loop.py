@@ -48,7 +48,7 @@ RING_T, RING_FROM = 5.0e-9, 3.0e-9   # ring run: its length, and the start of th
 # 5.942 GHz, and the cycles, begun at fb's first edge at 3.6 ns, started 32 ps fast in their first cycle
 RING_PERIODS = 10
 T_ARM = 0.5e-9               # transistor cycles: the reference starts on fb's first rising edge after this
-BIAS_HOLD = (30e-12, 10e-12)   # the bias lines held at the start, then let go over (see bias_hold)
+BIAS_HOLD = (300e-12, 10e-12)   # the bias lines held at the start, then let go over (see bias_hold)
 START_LAG = 200e-12          # settling run: fb's first edge behind the reference's first edge
 RING_FIRST_EDGE = 0.4        # the behavioural ring's first edge, in its periods: d_osc let one at 17 ps pass
                              # unseen (one at 42 ps it took), and fb came a ring period late

@@ -511,7 +511,7 @@ START = {"iref": 0.282, "xpll.vbp": 0.3335, "xpll.vbn": 0.3575, "xpll.nb": 0.340
 
 def test_bias_hold_holds_each_bias_line_at_its_start_value_then_lets_go():
     lines = loop.bias_hold(START)
-    assert lines[1] == "vbh bhold 0 pwl(0 1 3e-11 1 4e-11 0)"          # held 30 ps, let go over 10 ps
+    assert lines[1] == "vbh bhold 0 pwl(0 1 3e-10 1 3.1e-10 0)"        # held 300 ps, let go over 10 ps
     held = {line.split()[2]: line for line in lines[2:]}
     assert set(held) == set(loop.BIAS_LINES)
     assert "(0.3335 - v(xpll.vbp))" in held["xpll.vbp"] and "(0.282 - v(iref))" in held["iref"]

@@ -731,3 +731,11 @@ nominal), which comes from the pump's unit cells and nb diodes (notes above). mo
 gives the landed table at --low-margin 0 and raises bands 8 and 11 at 0.1, which only raises bw_max: the landed
 table was kept. bw_high stays pending; the lever is the pump's mismatch (more averaged unit cells and nb diodes,
 or a lower gm/ID in them), not the table.
+
+## loop bench: the transistor cycles started off lock on the four-times bias
+Seen (bench loop at tt on merge commit d67d796, run l1-tt, 2026-12-21): loop_sign 0 and lock_held 0, fb 115 ps off
+the reference in the first cycle and both halves' vctrl steps negative. Cause: the cycles start from uic with the
+bias lines held for 30 ps while the devices' internal nodes charge; with the steering pair at four times its fins,
+vctrl rose 57 mV over the 0.3 ns after the hold (the pair's internal nodes still charging), with the PFD idle.
+Fix: the hold at 300 ps (fb's first edge comes at about 0.74 ns): on the same deck vctrl then moved 0.1 mV after
+the release (a copy of l1-tt's cycles deck cut at 1.2 ns; 150 ps still let it rise 16 mV).
