@@ -14,12 +14,19 @@ DECK = Path(__file__).resolve().parent / "refmon_cases.sp"
 T = 4e-9                # reference period
 T0 = 1e-9               # first reference rising edge
 EDGE = 20e-12           # source edge into each driver
-COLUMNS = ["ref", "fb", "rst_n", "clr", "hold_l", "gate_l", "refwin", "lor", "fbdead", "rstb_a", "hold", "gate"]
+COUNT = ["b1", "b2", "b3", "b4"]   # fbdead's 4-bit Johnson count of unchanged samples, inside refmon
+COLUMNS = ["ref", "fb", "rst_n", "clr", "hold_l", "gate_l", "refwin", "lor", "fbdead", "rstb_a", "hold", "gate"] + COUNT
 OFFSETS_PS = [-20 + 0.5 * k for k in range(81)]     # the sweep, held 10 periods each (review F6)
 SWEEP_HOLD = 10
-# reference periods of each fb rate in the rates run: fbdead trips after 8 unchanged samples, so a rate that trips
-# shows it within 9
-STRETCH = 9
+# reference periods of each fb rate in the rates run. fbdead trips at the 7th step of its count of unchanged samples;
+# the rates run reads that count before every reference edge, and a rate whose count reaches COUNT_TRIP steps counts
+# as a trip: a sample taken as fb's count moves costs at most one sample, so at 125 MHz (one unchanged sample every
+# second edge) the count reaches 2 at most, in lock and above 2 x ref 1. A count that has stopped shows 3 steps from
+# a rate's 4th sample; 9 periods a rate, to wait for fbdead itself, took 2.2 times the points.
+STRETCH = 4
+COUNT_TRIP = 3
+COUNT_STATES = {"0000": 0, "1000": 1, "1100": 2, "1110": 3, "1111": 4, "0111": 5, "0011": 6, "0001": 7}
+COUNT_READ = 0.25e-9    # the count is read this long before a reference edge at the source, ref low and settled
 RELEASE = 6.5e-9        # rst_n's release in the cases runs: between the reference's 2nd and 3rd edges
 TIMER_RELEASE = 0.5e-9  # rst_n's release in the timer run, before the reference's first edge
 TIMER_LAST = 0          # the timer run's last reference edge: the first after rst_n's release
@@ -175,8 +182,9 @@ def fb_at(src, times, width=None):
 
 
 def rates_stimulus():
-    """fb in lock, at 125 MHz, near 2 x and 4 x ref and at 4.47 x, STRETCH periods each from edge 2; the logic's four
-    hold_l, gate_l combinations read at edges 5, 7, 9, 11. Returns the sources and the named moments."""
+    """fb in lock, at 125 MHz, near 2 x and 4 x ref and at 4.47 x, STRETCH periods each from edge 2, each from the
+    state the one before left; the logic's four hold_l, gate_l combinations read at edges 5, 7, 9, 11. Returns the
+    sources and the named moments."""
     src, at = base_sources(), {}
     a = 2 + 5 * STRETCH
     ref_run(src, 0, a)
@@ -196,6 +204,8 @@ def rates_stimulus():
         n = int(STRETCH * ratio)
         fb_at(src, [tref(first) + 7e-12 + i * T / ratio for i in range(n)], T / ratio / 2)
     at["quiet"] = [(tref(3), tref(a))]
+    # fbdead's count read before each edge after each of the rate's samples
+    at["count_reads"] = [[tref(2 + j * STRETCH + m) - COUNT_READ for m in range(1, STRETCH + 1)] for j in range(5)]
     at["ref_runs"] = (tref(3), tref(a))
     at["tight"] = []
     STOP[0] = tref(a) + 0.2e-9
@@ -424,10 +434,22 @@ def gate_errors(t, w, vdd, moments):
                for when, h, g in moments)
 
 
+def count_steps(t, w, vdd, when):
+    """The step of fbdead's count of unchanged samples at `when`, 0..7 (fbdead rises at 7)."""
+    state = "".join(str(level_at(t, w[bit], vdd, when)) for bit in COUNT)
+    if state not in COUNT_STATES:
+        raise measure.MeasureError(f"fbdead's count in state {state} at {when:.4g} s, not a Johnson state")
+    return COUNT_STATES[state]
+
+
 def rates_figures(t, w, vdd, at):
-    """fbdead stays low at each fb rate; lor stays low; the four hold_l, gate_l combinations."""
+    """fbdead stays low at each fb rate and its count stays under COUNT_TRIP; lor stays low; the four hold_l,
+    gate_l combinations."""
+    deepest = [max(count_steps(t, w, vdd, when) for when in reads) for reads in at["count_reads"]]
     return {"rstb_a_release_ok": release_ok(t, w, vdd),
-            "fbdead_false_trips": sum(high_in(t, w["fbdead"], vdd, a, b) for a, b in at["quiet"]),
+            "fbdead_false_trips": sum(high_in(t, w["fbdead"], vdd, a, b) for a, b in at["quiet"]) +
+            sum(d >= COUNT_TRIP for d in deepest),
+            "fbdead_count_max_steps": max(deepest),
             "lor_false_trips": high_in(t, w["lor"], vdd, *at["ref_runs"]),
             "hold_gate_errors": gate_errors(t, w, vdd, at["combos"])}
 
@@ -476,6 +498,7 @@ def cases_figures(parts):
     every = list(parts.values())
     return {"rstb_a_release_ok": min(f["rstb_a_release_ok"] for f in every),
             "fbdead_false_trips": parts["rates"]["fbdead_false_trips"],
+            "fbdead_count_max_steps": parts["rates"]["fbdead_count_max_steps"],
             "fbdead_trip_periods": parts["fbdead"]["fbdead_trip_periods"],
             "fbdead_trip_late_periods": parts["fbdead"]["fbdead_trip_late_periods"],
             "fbdead_held": parts["fbdead"]["fbdead_held"],

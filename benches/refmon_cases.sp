@@ -39,10 +39,10 @@ Cw_gate gate vss {cw}
 * a charge tolerance under the 0.15 fF nodes' charge: with the default, ngspice stalls at the first edges;
 * chgtol and trtol as benches/refmon.py sets them over the run
 .options method=trap chgtol=CHGTOL trtol=TRTOL
-.save v(ref) v(fb) v(rst_n) v(clr) v(hold_l) v(gate_l) v(refwin) v(lor) v(fbdead) v(rstb_a) v(hold) v(gate)
+.save v(ref) v(fb) v(rst_n) v(clr) v(hold_l) v(gate_l) v(refwin) v(lor) v(fbdead) v(rstb_a) v(hold) v(gate) v(xrm.b1) v(xrm.b2) v(xrm.b3) v(xrm.b4)
 .tran 1p TSTOP 0 MAXSTEP uic
 .control
 RUN
 set wr_singlescale
-wrdata waves.txt v(ref) v(fb) v(rst_n) v(clr) v(hold_l) v(gate_l) v(refwin) v(lor) v(fbdead) v(rstb_a) v(hold) v(gate)
+wrdata waves.txt v(ref) v(fb) v(rst_n) v(clr) v(hold_l) v(gate_l) v(refwin) v(lor) v(fbdead) v(rstb_a) v(hold) v(gate) v(xrm.b1) v(xrm.b2) v(xrm.b3) v(xrm.b4)
 .endc

@@ -261,14 +261,18 @@ def rises(source):
     return [t0 for (t0, v0), (t1, v1) in zip(source.points, source.points[1:]) if v0 == 0 and v1 == 1]
 
 
-def test_cases_quiet_part_holds_each_fb_rate_long_enough():
+def test_rates_run_holds_each_fb_rate_and_reads_its_count():
     src, at = refmon.rates_stimulus()
     fb = np.array(rises(src["sfb"]))
     s = refmon.STRETCH
-    assert s >= 9                             # fbdead trips after 8 unchanged samples: a rate that trips shows it
+    assert s > refmon.COUNT_TRIP             # a count that has stopped reaches COUNT_TRIP steps inside its rate
     for k, per_period in enumerate([1, 0.5, 2.02, 4.04, 4.47]):
         start, end = refmon.tref(2 + k * s) - 10e-12, refmon.tref(2 + (k + 1) * s) - 10e-12
         assert np.count_nonzero((fb >= start) & (fb < end)) == int(s * per_period), per_period
+        reads = at["count_reads"][k]
+        edges = [refmon.tref(2 + k * s + m) for m in range(1, s + 1)]
+        assert len(reads) == s and all(e - T / 2 < r < e for r, e in zip(reads, edges))
+    assert len(at["count_reads"]) == 5
     (quiet_start, quiet_end), = at["quiet"]
     assert quiet_start <= refmon.tref(3) and quiet_end >= refmon.tref(2 + 5 * s)
     assert quiet_end < refmon.STOP[0]
@@ -488,8 +492,59 @@ def test_gate_errors_counts_each_wrong_level():
         refmon.gate_errors(t, w, VDD, [(30e-9, 1, 1)])
 
 
+def count_waves(t, states):
+    """b1..b4 of fbdead's count, 0..VDD, in state states[k] (a string of four bits) from time k ns."""
+    return {bit: step_at(t, [(k * 1e-9, int(state[j])) for k, state in enumerate(states)])
+            for j, bit in enumerate(refmon.COUNT)}
+
+
+def test_count_steps_known_answer():
+    order = ["0000", "1000", "1100", "1110", "1111", "0111", "0011", "0001"]
+    t = np.arange(0, 10e-9, 10e-12)
+    w = count_waves(t, order)
+    assert [refmon.count_steps(t, w, VDD, k * 1e-9 + 0.5e-9) for k in range(8)] == list(range(8))
+    w = count_waves(t, ["0000", "0100"])
+    with pytest.raises(measure.MeasureError):
+        refmon.count_steps(t, w, VDD, 1.5e-9)
+
+
+def rates_run_waves(steps_at=()):
+    """The rates run's sources with fbdead low, rstb_a released on time, hold and gate right, and fbdead's count at
+    the given (time, state) pairs, 0000 elsewhere."""
+    src, at = refmon.rates_stimulus()
+    t = np.arange(0, refmon.STOP[0], 10e-12)
+    w = {name: sampled(src["s" + name], t) for name in ["ref", "fb", "rst_n", "clr", "hold_l", "gate_l"]}
+    w["lor"] = w["fbdead"] = np.zeros_like(t)
+    w["rstb_a"] = step_at(t, [(refmon.tref(3) + 0.1e-9, 1)])
+    w["hold"], w["gate"] = w["hold_l"], w["gate_l"]
+    for j, bit in enumerate(refmon.COUNT):
+        w[bit] = step_at(t, [(when, int(state[j])) for when, state in steps_at])
+    return t, w, at
+
+
+def test_rates_figures_count_a_rate_whose_count_reaches_three_steps():
+    t, w, at = rates_run_waves()
+    f = refmon.rates_figures(t, w, VDD, at)
+    assert f["fbdead_false_trips"] == 0 and f["fbdead_count_max_steps"] == 0
+    assert f["rstb_a_release_ok"] == 1 and f["lor_false_trips"] == 0 and f["hold_gate_errors"] == 0
+    # two steps at 125 MHz: no trip; three in the fast rates' window: one
+    edge = at["count_reads"][1][1] + refmon.COUNT_READ
+    t, w, at = rates_run_waves([(edge - 2.5e-9, "1000"), (edge - 1.5e-9, "1100"), (edge + 0.5e-9, "0000")])
+    f = refmon.rates_figures(t, w, VDD, at)
+    assert f["fbdead_false_trips"] == 0 and f["fbdead_count_max_steps"] == 2
+    edge = at["count_reads"][3][2] + refmon.COUNT_READ
+    t, w, at = rates_run_waves([(edge - 4.5e-9, "1000"), (edge - 3.5e-9, "1100"), (edge - 1.5e-9, "1110"),
+                                (edge + 0.5e-9, "0000")])
+    f = refmon.rates_figures(t, w, VDD, at)
+    assert f["fbdead_false_trips"] == 1 and f["fbdead_count_max_steps"] == 3
+    t, w, at = rates_run_waves()
+    w["fbdead"] = step_at(t, [(at["quiet"][0][1] - 1e-9, 1)])
+    assert refmon.rates_figures(t, w, VDD, at)["fbdead_false_trips"] == 1
+
+
 def parts(**changes):
-    base = {"rates": {"rstb_a_release_ok": 1, "fbdead_false_trips": 0, "lor_false_trips": 0, "hold_gate_errors": 0},
+    base = {"rates": {"rstb_a_release_ok": 1, "fbdead_false_trips": 0, "fbdead_count_max_steps": 1, "lor_false_trips": 0,
+                      "hold_gate_errors": 0},
             "fbdead": {"rstb_a_release_ok": 1, "fbdead_trip_periods": 8, "fbdead_trip_late_periods": 9,
                        "fbdead_held": 1, "fbdead_clear_ok": 1, "lor_false_trips": 0, "hold_gate_errors": 0},
             "lor": {"rstb_a_release_ok": 1, "lor_false_trips": 0, "lor_trip_periods": 5.0, "lor_trip_high_periods": 5.1,
@@ -503,6 +558,7 @@ def parts(**changes):
 
 def test_cases_figures_known_answer():
     f = refmon.cases_figures(parts())
+    assert f["fbdead_count_max_steps"] == 1
     assert f["fbdead_trip_periods"] == 8 and f["fbdead_trip_late_periods"] == 9
     assert f["lor_trip_high_periods"] == 5.1 and f["fbdead_stop_trips"] == 0
     assert f["rstb_a_release_ok"] == 1 and f["lor_false_trips"] == 0 and f["hold_gate_errors"] == 0
