@@ -20,9 +20,10 @@ OFFSETS_PS = [-20 + 0.5 * k for k in range(81)]     # the sweep, held 10 periods
 SWEEP_HOLD = 10
 # reference periods of each fb rate in the rates run. fbdead trips at the 7th step of its count of unchanged samples;
 # the rates run reads that count before every reference edge, and a rate whose count reaches COUNT_TRIP steps counts
-# as a trip: a sample taken as fb's count moves costs at most one sample, so at 125 MHz (one unchanged sample every
-# second edge) the count reaches 2 at most, in lock and above 2 x ref 1. A count that has stopped shows 3 steps from
-# a rate's 4th sample; 9 periods a rate, to wait for fbdead itself, took 2.2 times the points.
+# as a trip: a sample taken as fb's count moves costs at most one sample, so the count reaches 2 at most at 125 MHz
+# (one unchanged sample every second edge) and at the run's start (one sample after rst_n's release before fb's
+# first edge), 1 elsewhere. A count that has stopped shows 3 steps from a rate's 4th sample; 9 periods a rate, to
+# wait for fbdead itself, took 2.2 times the points.
 STRETCH = 4
 COUNT_TRIP = 3
 COUNT_STATES = {"0000": 0, "1000": 1, "1100": 2, "1110": 3, "1111": 4, "0111": 5, "0011": 6, "0001": 7}
@@ -217,25 +218,25 @@ def fbdead_stimulus():
     named moments."""
     src, at = base_sources(), {}
     # stop A: fb's edges 30 ps after the reference's from edge 2, the last after edge A (ref's driver carries the
-    # heavier load: about 20 ps at the pins); back at A + 11, clr at A + 14.5
+    # heavier load: about 20 ps at the pins); back at A + 10, half a period after the latest legal trip, clr at A + 12.5
     A = 5
     fb_at(src, [tref(k) + 30e-12 for k in range(2, A + 1)])
-    fb_at(src, [tref(k) for k in range(A + 11, A + 17)])
-    src["sclr"].pulse(tref(A + 14) + 2e-9, T)
-    # stop B: fb's last edge 1 ps before edge B; back at B + 11, clr at B + 13.5
-    B = A + 17
+    fb_at(src, [tref(k) for k in range(A + 10, A + 15)])
+    src["sclr"].pulse(tref(A + 12) + 2e-9, T)
+    # stop B: fb's last edge 1 ps before edge B; back at B + 10, clr at B + 12.5
+    B = A + 15
     fb_at(src, [tref(B) - 1e-12])
-    fb_at(src, [tref(k) for k in range(B + 11, B + 18)])
-    src["sclr"].pulse(tref(B + 13) + 2e-9, T)
-    ref_run(src, 0, B + 17)
-    at["stops"] = [(tref(A) + 30e-12, tref(A + 11)), (tref(B) - 1e-12, tref(B + 11))]
-    at["fd_held"] = (tref(A + 12), tref(A + 14) + 2e-9)
-    at["fd_clear"] = [(tref(A + 16), tref(A + 17)), (tref(B + 15), tref(B + 17))]
-    at["fd_gate"] = tref(A + 13) + 1e-9
-    at["ref_runs"] = (tref(3), tref(B + 17))
+    fb_at(src, [tref(k) for k in range(B + 10, B + 16)])
+    src["sclr"].pulse(tref(B + 12) + 2e-9, T)
+    ref_run(src, 0, B + 15)
+    at["stops"] = [(tref(A) + 30e-12, tref(A + 10)), (tref(B) - 1e-12, tref(B + 10))]
+    at["fd_held"] = (tref(A + 11), tref(A + 12) + 2e-9)
+    at["fd_clear"] = [(tref(A + 14), tref(A + 15)), (tref(B + 14), tref(B + 15))]
+    at["fd_gate"] = tref(A + 11) + 1e-9
+    at["ref_runs"] = (tref(3), tref(B + 15))
     # trtol TIGHT around the reference's falling edges after the 8th and 9th empty edges, where fbdead's latch flips
     at["tight"] = [(tref(last + 8) + T / 2 - 1e-9, tref(last + 9) + T / 2 + 1e-9) for last in (A, B)]
-    STOP[0] = tref(B + 17)
+    STOP[0] = tref(B + 15)
     return src, at
 
 

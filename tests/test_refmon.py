@@ -169,11 +169,11 @@ def test_lor_run_stops_reference_and_fb_together_for_150_ns():
     assert at["tight"][-1][1] == pytest.approx(refmon.STOP[0])
 
 
-def test_fbdead_stops_are_at_least_eleven_periods():
+def test_fbdead_stops_are_at_least_ten_periods():
     src, at = refmon.fbdead_stimulus()
     fb = np.array(rises(src["sfb"]))
     for (last, back), (start, end) in zip(at["stops"], at["tight"]):
-        assert (back - last) / T > 10.9           # a trip after 9 empty edges is still inside the stop
+        assert (back - last) / T > 9.9            # a trip after 9 empty edges is still inside the stop
         assert not np.any((fb > last + 1e-9) & (fb < back - 1e-9))
         # trtol TIGHT over the falling edges after the 8th and 9th empty edges
         assert start < last + 8.5 * T < last + 9.5 * T < end < back
@@ -472,6 +472,40 @@ def test_lor_figures_see_fbdead_in_the_stop_and_a_late_lor():
     assert f["fbdead_stop_trips"] == 1 and f["lor_trip_periods"] == pytest.approx(6.5, abs=0.01)
     t, w, at = lor_run_waves(fbdead_at=refmon.STOP[0] - 1e-9)
     assert refmon.lor_figures(t, w, VDD, at)["fbdead_stop_trips"] == 1
+
+
+def fbdead_run_waves(trips=(8.6, 8.6), cleared=True):
+    """The fbdead run's sources with fbdead rising `trips` periods after each stop's last reference edge and, when
+    cleared, falling with each clr."""
+    src, at = refmon.fbdead_stimulus()
+    t = np.arange(0, refmon.STOP[0], 10e-12)
+    w = {name: sampled(src["s" + name], t) for name in ["ref", "fb", "rst_n", "clr", "hold_l", "gate_l"]}
+    clr_up = rises(src["sclr"])
+    steps = []
+    for (last, _), trip, clr in zip(at["stops"], trips, clr_up):
+        steps += [(refmon.tref(round((last - refmon.T0) / T)) + trip * T, 1)] + ([(clr + 0.1e-9, 0)] if cleared else [])
+    w["fbdead"] = step_at(t, steps)
+    w["lor"] = np.zeros_like(t)
+    w["rstb_a"] = step_at(t, [(refmon.tref(3) + 0.1e-9, 1)])
+    w["hold"] = np.maximum(w["hold_l"], w["fbdead"])
+    w["gate"] = np.minimum(w["gate_l"], VDD - w["fbdead"])
+    return t, w, at
+
+
+def test_fbdead_figures_known_answer():
+    t, w, at = fbdead_run_waves()
+    f = refmon.fbdead_figures(t, w, VDD, at)
+    # stop A: fb after edge A, so edges A + 1..A + 8; stop B: fb 1 ps before edge B, which counts too
+    assert f["fbdead_trip_periods"] == 8 and f["fbdead_trip_late_periods"] == 9
+    assert f["fbdead_held"] == 1 and f["fbdead_clear_ok"] == 1 and f["hold_gate_errors"] == 0
+    assert f["rstb_a_release_ok"] == 1 and f["lor_false_trips"] == 0
+    t, w, at = fbdead_run_waves(trips=(9.6, 6.6))
+    f = refmon.fbdead_figures(t, w, VDD, at)
+    assert f["fbdead_trip_periods"] == 7 and f["fbdead_trip_late_periods"] == 9
+    t, w, at = fbdead_run_waves(trips=(10.6, 8.6))       # after fb's return at A + 10: no trip in the stop
+    assert math.isnan(refmon.fbdead_figures(t, w, VDD, at)["fbdead_trip_late_periods"])
+    t, w, at = fbdead_run_waves(cleared=False)
+    assert refmon.fbdead_figures(t, w, VDD, at)["fbdead_clear_ok"] == 0
 
 
 def test_release_ok_counts_the_second_edge():
