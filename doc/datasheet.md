@@ -391,15 +391,25 @@ reruns only one of them:
 
 | run | what it does | rows |
 |---|---|---|
-| rates | fb in lock, at 125 MHz, near 2 x and 4 x ref and at 4.47 x, 9 reference periods each; the four hold_l, gate_l combinations | fbdead_quiet, forced_hold_gate |
-| fbdead | two stops of fb, its last edge 30 ps after and 1 ps before a reference edge at the sources, each followed by fb's return and a clr | fbdead_trip, fbdead_trip_late, fbdead_sticky, fbdead_clear, forced_hold_gate |
+| rates | fb in lock, at 125 MHz, near 2 x and 4 x ref and at 4.47 x, 4 reference periods each, each from the state the one before left, with fbdead's count of unchanged samples read before every reference edge; the four hold_l, gate_l combinations | fbdead_quiet, forced_hold_gate |
+| fbdead | two stops of fb, its last edge 30 ps after and 1 ps before a reference edge at the sources, each followed by fb's return 10 periods after its last edge (half a period after the latest legal trip) and a clr | fbdead_trip, fbdead_trip_late, fbdead_sticky, fbdead_clear, forced_hold_gate |
 | lor | the reference stopped low for 154 ns with fb stopped too and fbdead's count 4 steps in, a clr while it is absent and one after its return, then the reference stuck high | lor_rearm, lor_sticky, lor_clear, lor_trip_high, fbdead_ref_stop, forced_hold_gate |
 
-Every run checks rstb_a's release (reset_on_ref) and that lor stays low while the reference runs (lor_quiet). With
-the static count, every row of both benches met at every corner (nominal devices; bench refmon over the named
-seeds). The runs are `signoff sim signoff/pll.toml BENCH --corner C` of 2026-12-21 on branch h/refmon: tt on commit
-7e6c6ea (main's d0a2c00 merged), the other corners on commit 6566328. CPU is as each bench printed it on a machine
-at a load of 6 to 10 of its 8 cores; the lor run stalled once at ss_hot and ff_hot and reran, paced.
+Every run checks rstb_a's release (reset_on_ref) and that lor stays low while the reference runs (lor_quiet).
+In the rates run a rate counts as a false trip (fbdead_quiet) when fbdead rises, or when fbdead's count of unchanged
+samples reaches 3 of the 7 steps that set it: a sample taken as fb's count moves costs at most one sample, so the
+count reaches 2 at most (at 125 MHz, and at the run's start, where rst_n's release leaves one unchanged sample
+before fb's first edge), 1 elsewhere, while a count that has stopped shows 3 steps from a rate's 4th sample. Each
+rate held 9 periods, long enough for fbdead itself to rise, took 2.2 times the run's time points (review F19). The
+deepest count read (figure fbdead_count_max_steps) was 2, at the run's start, at each corner run; by rate 2, 1, 1,
+0, 0.
+
+With the static count, every row of both benches met at every corner (nominal devices; bench refmon over the named
+seeds). The runs are `signoff sim signoff/pll.toml BENCH --corner C` of 2026-12-21 on branch h/refmon: tt, ss_cold
+and ff_hot on commit 799d786 (the rates and fbdead runs as above), ss_hot and ff_cold on commit 6566328 (each rate
+9 periods, each fbdead stop 11; not rerun since, so their count is not read). CPU is as each bench printed it on a
+machine at a load of 6 to 10 of its 8 cores; the lor run stalled once at ss_hot and ff_hot and reran, paced (at
+ff_hot, 72.65 ns: the drift of the previous-sample stage clears fbdead's count 44 ns into the reference's stop).
 
 | row | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -418,11 +428,16 @@ at a load of 6 to 10 of its 8 cores; the lor run stalled once at ss_hot and ff_h
 | reset_on_ref | 1 | 1 | 1 | 1 | 1 |
 | lor_trip (periods, worst seed) | 5.13 | 7.19 | 5.01 | 4.92 | 3.50 |
 | lor_trip_floor (periods, shortest seed) | 4.88 | 6.82 | 4.74 | 4.70 | 3.33 |
-| refmon_cases CPU (s) | 392 | 388 | 425 | 386 | 395 |
-| refmon CPU (s) | 67 | 87 | 71 | 73 | 62 |
+| fbdead_count_max_steps (steps of 7) | 2 | 2 | not run | not run | 2 |
+| refmon_cases CPU (s) | 320 | 322 | 425 | 386 | 380 (a stall, rerun) |
+| refmon CPU (s) | 95 | 102 | 71 | 73 | 92 |
 
-Together the two benches take 448 to 496 s of CPU a corner here, over the 3 CPU-minutes a corner of the
-architecture's budgets (section 6); the five fb rates take 55 % of the cases' time points.
+Together the two benches take 415, 424 and 473 s of CPU a corner at tt, ss_cold and ff_hot (commit 799d786, the
+timer's runs on the same commit, at a load of 6 to 10), where commit 149e9c7 took 586, 588 and 628 s at a load of 8
+to 11: the cases' time points fell from 16,625..17,323 to 10,486..11,251 and the timer's did not change (2,922..3,651
+over the eight seeds). That is still over the 3 CPU-minutes a corner of the architecture's budgets (section 6) on
+this machine under load, where a time point costs about 30 ms; at the tools notes' 16 us a transistor a point
+(about 9 ms here) the same points would take about 130 s, an estimate, not a run.
 
 The sweep of fb's offset against ref from -20 to +20 ps in 0.5 ps steps, 10 reference periods each, runs outside
 CI (`make refmon-sweep`). On the monitor of commit 8d66955 (static refwin, branch h/refmon2, runs of 2026-12-21) it
