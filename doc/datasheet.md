@@ -401,15 +401,16 @@ samples reaches 3 of the 7 steps that set it: a sample taken as fb's count moves
 count reaches 2 at most (at 125 MHz, and at the run's start, where rst_n's release leaves one unchanged sample
 before fb's first edge), 1 elsewhere, while a count that has stopped shows 3 steps from a rate's 4th sample. Each
 rate held 9 periods, long enough for fbdead itself to rise, took 2.2 times the run's time points (review F19). The
-deepest count read (figure fbdead_count_max_steps) was 2, at the run's start, at each corner run; by rate 2, 1, 1,
-0, 0.
+deepest count read (figure fbdead_count_max_steps) was 2, at the run's start, at every corner; by rate 2, 1, 1, 0,
+0 at tt, ss_cold and ff_hot.
 
 With the static count, every row of both benches met at every corner (nominal devices; bench refmon over the named
-seeds). The runs are `signoff sim signoff/pll.toml BENCH --corner C` of 2026-12-21 on branch h/refmon: tt, ss_cold
-and ff_hot on commit 799d786 (the rates and fbdead runs as above), ss_hot and ff_cold on commit 6566328 (each rate
-9 periods, each fbdead stop 11; not rerun since, so their count is not read). CPU is as each bench printed it on a
-machine at a load of 6 to 10 of its 8 cores; the lor run stalled once at ss_hot and ff_hot and reran, paced (at
-ff_hot, 72.65 ns: the drift of the previous-sample stage clears fbdead's count 44 ns into the reference's stop).
+seeds). The runs are `signoff sim signoff/pll.toml BENCH --corner C` of 2026-12-21 on branch h/refmon: bench
+refmon_cases at every corner on commit 799d786 (the rates and fbdead runs as above); bench refmon at tt, ss_cold and
+ff_hot on 799d786, at ss_hot and ff_cold on commit 6566328 (its runs are the same on both). CPU is as each bench
+printed it on a machine at a load of 6 to 10 of its 8 cores; the lor run stalled once at ss_hot (80.11 ns) and
+ff_hot (72.65 ns) and reran, paced: the drift of the previous-sample stage clears fbdead's count there, 44 to 51 ns
+into the reference's stop.
 
 | row | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -428,8 +429,8 @@ ff_hot, 72.65 ns: the drift of the previous-sample stage clears fbdead's count 4
 | reset_on_ref | 1 | 1 | 1 | 1 | 1 |
 | lor_trip (periods, worst seed) | 5.13 | 7.19 | 5.01 | 4.92 | 3.50 |
 | lor_trip_floor (periods, shortest seed) | 4.88 | 6.82 | 4.74 | 4.70 | 3.33 |
-| fbdead_count_max_steps (steps of 7) | 2 | 2 | not run | not run | 2 |
-| refmon_cases CPU (s) | 320 | 322 | 425 | 386 | 380 (a stall, rerun) |
+| fbdead_count_max_steps (steps of 7) | 2 | 2 | 2 | 2 | 2 |
+| refmon_cases CPU (s) | 320 | 322 | 297 (a stall, rerun) | 308 | 380 (a stall, rerun) |
 | refmon CPU (s) | 95 | 102 | 71 | 73 | 92 |
 
 Together the two benches take 415, 424 and 473 s of CPU a corner at tt, ss_cold and ff_hot (commit 799d786, the
@@ -437,7 +438,8 @@ timer's runs on the same commit, at a load of 6 to 10), where commit 149e9c7 too
 to 11: the cases' time points fell from 16,625..17,323 to 10,486..11,251 and the timer's did not change (2,922..3,651
 over the eight seeds). That is still over the 3 CPU-minutes a corner of the architecture's budgets (section 6) on
 this machine under load, where a time point costs about 30 ms; at the tools notes' 16 us a transistor a point
-(about 9 ms here) the same points would take about 130 s, an estimate, not a run.
+(about 8 ms for the monitor's 485 devices and the kit drivers and loads) the same points would take about 115 s, an
+estimate, not a run.
 
 The sweep of fb's offset against ref from -20 to +20 ps in 0.5 ps steps, 10 reference periods each, runs outside
 CI (`make refmon-sweep`). On the monitor of commit 8d66955 (static refwin, branch h/refmon2, runs of 2026-12-21) it
