@@ -640,23 +640,23 @@ at 2.9 and 4.9 ns; 60 ps source edges: stalled at 5.0 and 6.5 ns (rst_n's releas
 points, 80.8 s (between edges the steps stay near 200 ps, held by the truncation error); chgtol 1e-16: 2,888 points,
 83.8 s. The rates run at 4 periods and a 400 ps step at ff_hot: 3,982 points for 4,300, not kept (7 %, and not run
 at the other corners).
-Kept: (1) each fb rate 4 periods in place of 9, with fbdead's count (b1..b4 inside refmon) read before every reference
-edge; a rate whose count reaches 3 steps counts as a false trip, beside fbdead itself (datasheet, refmon). Read at
-tt, ss_cold and ff_hot: by rate 2, 1, 1, 0, 0 steps at most, the 2 at the run's start (rst_n's release leaves one
-unchanged sample before fb's first edge, and the sample at fb's first edge, at ref's own source time, read the old
-count); rates run 4,261..4,347 points. (2) fbdead's stops end with fb back 10 periods after its last edge (was 11),
-half a period after the latest legal trip, and clr 2.5 periods later: 35 periods for 39. (3) the fbdead run at a 400
-ps maximum step: no stall at any of the five corners (tt, ss_cold, ff_hot on the 39-period run, ss_hot and ff_cold
-on the 35-period one); 3,325..3,431 points for 4,498..4,557 with (2). After (commit 799d786, runs f_cases_C and
-f_timer_C, load 6 to 10): refmon_cases 320 / 322 / 380 s (a stall, rerun), 10,486..11,251 points for 16,625..17,323
-(35..37 % fewer); refmon 94.9 / 102.2 / 92.4 s on the same points as before (its runs did not change; the CPU moved
-with the load): 415 / 424 / 473 s together, for 586 / 588 / 628. Every row's figure is the same as before at the
-three corners, to the printed digit (lor_trip_high 5.0898 / 7.3514 / 3.3039 periods; lor_trip and lor_trip_floor
-from the timer, whose runs are unchanged; fbdead_trip 8, fbdead_trip_late 9). Still over the 180 s together a corner
-under this load, where a time point costs about 30 ms against about 8 ms quiet (tools notes: 16 us a transistor a
-point; about 115 s a corner, not run). ff_hot's lor run stalls at 72.65 ns every time (about 60 s for the paced
-rerun): all four bits of fbdead's count fall at once there, 44 ns into the reference's stop, when the
+Kept: (1) each fb rate 4 periods in place of 9, with fbdead's count (b1..b4 inside refmon) read before every
+reference edge; a rate whose count reaches 3 steps counts as a false trip, beside fbdead itself (datasheet, refmon).
+Read at tt, ss_cold and ff_hot: by rate 2, 1, 1, 0, 0 steps at most, the 2 at the run's start (rst_n's release
+leaves one unchanged sample before fb's first edge, and the sample at fb's first edge, at ref's own source time,
+read the old count); rates run 4,261..4,347 points. (2) fbdead's stops end with fb back 10 periods after its last
+edge (was 11), half a period after the latest legal trip, and clr 2.5 periods later: 35 periods for 39. (3) the
+fbdead run at a 400 ps maximum step: no stall at any of the five corners (tt, ss_cold, ff_hot on the 39-period run,
+ss_hot and ff_cold on the 35-period one); 3,325..3,431 points for 4,498..4,557 with (2). After (commit 799d786, runs
+f_cases_C and f_timer_C, load 6 to 10): refmon_cases 320 / 322 / 380 s (a stall, rerun), 10,486..11,251 points for
+16,625..17,323 (35..37 % fewer); refmon 94.9 / 102.2 / 92.4 s on the same points as before (its runs did not change;
+the CPU moved with the load): 415 / 424 / 473 s together, for 586 / 588 / 628. Every row's figure is the same as
+before at the three corners, to the printed digit (lor_trip_high 5.0898 / 7.3514 / 3.3039 periods; lor_trip and
+lor_trip_floor from the timer, whose runs are unchanged; fbdead_trip 8, fbdead_trip_late 9). Still over the 180 s
+together a corner under this load, where a time point costs about 30 ms against about 8 ms quiet (tools notes: 16 us
+a transistor a point; about 115 s a corner, not run). ff_hot's lor run stalls at 72.65 ns every time (about 60 s for
+the paced rerun): all four bits of fbdead's count fall at once there, 44 ns into the reference's stop, when the
 previous-sample TSPC stage has drifted far enough to flip ch (the datasheet's refmon section says the drift can
-clear the count), after a 200 ps step at trtol 1. At ss_hot the same (stall at 80.11 ns, the count cleared at 80.38 ns). refmon_cases at
-ss_hot and ff_cold on 799d786 (f_cases_ss_hot, f_cases_ff_cold): 297 s (with that rerun) and 308 s, every row
-met, the count's deepest 2.
+clear the count), after a 200 ps step at trtol 1. At ss_hot the same (stall at 80.11 ns, the count cleared at 80.38
+ns). refmon_cases at ss_hot and ff_cold on 799d786 (f_cases_ss_hot, f_cases_ff_cold): 297 s (with that rerun) and
+308 s, every row met, the count's deepest 2.
