@@ -33,10 +33,10 @@ TIMER_RELEASE = 0.5e-9  # rst_n's release in the timer run, before the reference
 TIMER_LAST = 0          # the timer run's last reference edge: the first after rst_n's release
 STOP_PERIODS = 39       # the lor run's reference stop, stopped low: 154 ns from its last falling edge
 # maximum steps, each tried in turn while ngspice stalls. The rates and fbdead runs at 400 ps: no stall at any corner
-# on the static count (on the TSPC count the rates run stalled at ff_hot at 200 ps, where 100 ps let trtol 7 through
-# the slow drifts of its nodes), 8 % fewer points in the rates run and a fifth in the fbdead run; the lor and timer
-# runs wait for lor at trtol 1, where 200 ps halves the points of the wait (at 400 ps the timer stalled at lor's flip
-# at ss_cold and ff_cold)
+# with refwin and fbdead's count static (while they were TSPC, the rates run stalled at ff_hot at 200 ps, where 100 ps
+# let trtol 7 through the slow drifts of their nodes), 8 % fewer points in the rates run and a fifth in the fbdead
+# run; the lor and timer runs wait for lor at trtol 1, where 200 ps halves the points of the wait (at 400 ps the
+# timer stalled at lor's flip at ss_cold and ff_cold)
 STEPS = {"rates": [400e-12, 100e-12, 50e-12, 10e-12], "fbdead": [400e-12, 100e-12, 50e-12, 10e-12],
          "lor": [200e-12, 100e-12, 10e-12],
          "timer": [200e-12, 100e-12, 10e-12], "sweep": [200e-12, 50e-12, 10e-12]}
