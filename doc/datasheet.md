@@ -402,15 +402,15 @@ count reaches 2 at most (at 125 MHz, and at the run's start, where rst_n's relea
 before fb's first edge), 1 elsewhere, while a count that has stopped shows 3 steps from a rate's 4th sample. Each
 rate held 9 periods, long enough for fbdead itself to rise, took 2.2 times the run's time points (review F19). The
 deepest count read (figure fbdead_count_max_steps) was 2, at the run's start, at every corner; by rate 2, 1, 1, 0,
-0 at tt, ss_cold and ff_hot.
+0 at each.
 
 With the static count, every row of both benches met at every corner (nominal devices; bench refmon over the named
 seeds). The runs are `signoff sim signoff/pll.toml BENCH --corner C` of 2026-12-21 on branch h/refmon: bench
-refmon_cases at every corner on commit 799d786 (the rates and fbdead runs as above); bench refmon at tt, ss_cold and
-ff_hot on 799d786, at ss_hot and ff_cold on commit 6566328 (its runs are the same on both). CPU is as each bench
-printed it on a machine at a load of 6 to 10 of its 8 cores; the lor run stalled once at ss_hot (80.11 ns) and
-ff_hot (72.65 ns) and reran, paced: the drift of the previous-sample stage clears fbdead's count there, 44 to 51 ns
-into the reference's stop.
+refmon_cases at every corner on commit c197a53 (the rates and fbdead runs as above, at a 400 ps maximum step); bench
+refmon at tt, ss_cold and ff_hot on c197a53, at ss_hot and ff_cold on commit 6566328 (its runs are the same on
+both). CPU is as each bench printed it on a machine at a load of 6 to 10 of its 8 cores, which moves it by up to
+half for the same time points; the lor run stalled once at ss_hot (80.11 ns) and ff_hot (72.65 ns) and reran,
+paced: the drift of the previous-sample stage clears fbdead's count there, 44 to 51 ns into the reference's stop.
 
 | row | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -430,16 +430,17 @@ into the reference's stop.
 | lor_trip (periods, worst seed) | 5.13 | 7.19 | 5.01 | 4.92 | 3.50 |
 | lor_trip_floor (periods, shortest seed) | 4.88 | 6.82 | 4.74 | 4.70 | 3.33 |
 | fbdead_count_max_steps (steps of 7) | 2 | 2 | 2 | 2 | 2 |
-| refmon_cases CPU (s) | 320 | 322 | 297 (a stall, rerun) | 308 | 380 (a stall, rerun) |
-| refmon CPU (s) | 95 | 102 | 71 | 73 | 92 |
+| refmon_cases CPU (s) | 193 | 193 | 338 (a stall, rerun) | 261 | 235 (a stall, rerun) |
+| refmon CPU (s) | 121 | 125 | 71 | 73 | 115 |
 
-Together the two benches take 415, 424 and 473 s of CPU a corner at tt, ss_cold and ff_hot (commit 799d786, the
-timer's runs on the same commit, at a load of 6 to 10), where commit 149e9c7 took 586, 588 and 628 s at a load of 8
-to 11: the cases' time points fell from 16,625..17,323 to 10,486..11,251 and the timer's did not change (2,922..3,651
-over the eight seeds). That is still over the 3 CPU-minutes a corner of the architecture's budgets (section 6) on
-this machine under load, where a time point costs about 30 ms; at the tools notes' 16 us a transistor a point
-(about 8 ms for the monitor's 485 devices and the kit drivers and loads) the same points would take about 115 s, an
-estimate, not a run.
+Together the two benches took 314, 318 and 350 s of CPU a corner at tt, ss_cold and ff_hot on c197a53 (the cases
+at a load of about 6, the timer at about 10), where commit 149e9c7 took 586, 588 and 628 s at a load of 8 to 11. The
+cases' time points fell from 16,625..17,323 to 10,142..10,933 a corner (rates run 9,227..9,368 to 3,917..3,986,
+fbdead run 4,498..4,557 to 3,325..3,431, lor run unchanged); the timer's did not change (2,922..3,651 over the eight
+seeds). Run side by side at tt (load about 9), the old cases took 455 s and the new 306 s. The pair is still over
+the 3 CPU-minutes a corner of the architecture's budgets (section 6) on this machine under load, where a time point
+costs 19 to 30 ms; at the tools notes' 16 us a transistor a point (about 8 ms for the monitor's 485 devices and the
+kit drivers and loads) the same points would take about 115 s, an estimate, not a run.
 
 The sweep of fb's offset against ref from -20 to +20 ps in 0.5 ps steps, 10 reference periods each, runs outside
 CI (`make refmon-sweep`). On the monitor of commit 8d66955 (static refwin, branch h/refmon2, runs of 2026-12-21) it

@@ -647,16 +647,20 @@ leaves one unchanged sample before fb's first edge, and the sample at fb's first
 read the old count); rates run 4,261..4,347 points. (2) fbdead's stops end with fb back 10 periods after its last
 edge (was 11), half a period after the latest legal trip, and clr 2.5 periods later: 35 periods for 39. (3) the
 fbdead run at a 400 ps maximum step: no stall at any of the five corners (tt, ss_cold, ff_hot on the 39-period run,
-ss_hot and ff_cold on the 35-period one); 3,325..3,431 points for 4,498..4,557 with (2). After (commit 799d786, runs
-f_cases_C and f_timer_C, load 6 to 10): refmon_cases 320 / 322 / 380 s (a stall, rerun), 10,486..11,251 points for
-16,625..17,323 (35..37 % fewer); refmon 94.9 / 102.2 / 92.4 s on the same points as before (its runs did not change;
-the CPU moved with the load): 415 / 424 / 473 s together, for 586 / 588 / 628. Every row's figure is the same as
-before at the three corners, to the printed digit (lor_trip_high 5.0898 / 7.3514 / 3.3039 periods; lor_trip and
-lor_trip_floor from the timer, whose runs are unchanged; fbdead_trip 8, fbdead_trip_late 9). Still over the 180 s
-together a corner under this load, where a time point costs about 30 ms against about 8 ms quiet (tools notes: 16 us
-a transistor a point; about 115 s a corner, not run). ff_hot's lor run stalls at 72.65 ns every time (about 60 s for
-the paced rerun): all four bits of fbdead's count fall at once there, 44 ns into the reference's stop, when the
-previous-sample TSPC stage has drifted far enough to flip ch (the datasheet's refmon section says the drift can
-clear the count), after a 200 ps step at trtol 1. At ss_hot the same (stall at 80.11 ns, the count cleared at 80.38
-ns). refmon_cases at ss_hot and ff_cold on 799d786 (f_cases_ss_hot, f_cases_ff_cold): 297 s (with that rerun) and
-308 s, every row met, the count's deepest 2.
+ss_hot and ff_cold on the 35-period one); 3,325..3,431 points for 4,498..4,557 with (2). (4) the rates run at 400 ps
+too: no stall at any corner, 3,752..4,094 points for 4,106..4,409. After (commit c197a53, runs g_cases_C and
+g_timer_C): refmon_cases 193 / 193 / 235 s at tt / ss_cold / ff_hot (load about 6; ff_hot with a stall and paced
+rerun), 10,142..10,933 points for 16,625..17,323 (37..39 % fewer); refmon 121 / 125 / 115 s (load about 10) on the
+same points as before (its runs did not change; its CPU moved from 66..91 s with the load alone): 314 / 318 / 350 s
+together, for 586 / 588 / 628. Side by side at tt (build/exp pair runs, load about 9): the old cases 455 s, the new
+306 s. ss_hot 338 s (the lor run stalled at 80.11 ns and reran) and ff_cold 261 s on c197a53, every row met, the
+count's deepest 2. Every row's figure is the same as before at every corner run, to the printed digit (lor_trip_high
+5.0898 / 7.3514 / 3.3039 periods at tt / ss_cold / ff_hot; lor_trip and lor_trip_floor from the timer, whose runs
+are unchanged; fbdead_trip 8, fbdead_trip_late 9). Still over the 180 s together a corner under load, where a time
+point costs 19 to 30 ms against about 8 ms quiet (tools notes: 16 us a transistor a point; about 115 s a corner, not
+run). ff_hot's lor run stalls at 72.65 ns every time (about 35 to 60 s for the paced rerun): all four bits of
+fbdead's count fall at once there, 44 ns into the reference's stop, when the previous-sample TSPC stage has drifted
+far enough to flip ch (the datasheet's refmon section says the drift can clear the count), after a 200 ps step at
+trtol 1; at ss_hot the same (stall at 80.11 ns, the count cleared at 80.38 ns). Not tried: the timer, where half of
+each seed's 410 points are the power-on and rst_n's release at trtol 1 (trtol loosened before 1 ns stalled,
+POWER_ON's note).
