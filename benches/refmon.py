@@ -14,20 +14,31 @@ DECK = Path(__file__).resolve().parent / "refmon_cases.sp"
 T = 4e-9                # reference period
 T0 = 1e-9               # first reference rising edge
 EDGE = 20e-12           # source edge into each driver
-COLUMNS = ["ref", "fb", "rst_n", "clr", "hold_l", "gate_l", "refwin", "lor", "fbdead", "rstb_a", "hold", "gate"]
+COUNT = ["b1", "b2", "b3", "b4"]   # fbdead's 4-bit Johnson count of unchanged samples, inside refmon
+COLUMNS = ["ref", "fb", "rst_n", "clr", "hold_l", "gate_l", "refwin", "lor", "fbdead", "rstb_a", "hold", "gate"] + COUNT
 OFFSETS_PS = [-20 + 0.5 * k for k in range(81)]     # the sweep, held 10 periods each (review F6)
 SWEEP_HOLD = 10
-# reference periods of each fb rate in the rates run: fbdead trips after 8 unchanged samples, so a rate that trips
-# shows it within 9
-STRETCH = 9
+# reference periods of each fb rate in the rates run. fbdead trips at the 7th step of its count of unchanged samples;
+# the rates run reads that count before every reference edge, and a rate whose count reaches COUNT_TRIP steps counts
+# as a trip: a sample taken as fb's count moves costs at most one sample, so the count reaches 2 at most at 125 MHz
+# (one unchanged sample every second edge) and at the run's start (one sample after rst_n's release before fb's
+# first edge), 1 elsewhere. A count that has stopped shows 3 steps from a rate's 4th sample; 9 periods a rate, to
+# wait for fbdead itself, took 2.2 times the points.
+STRETCH = 4
+COUNT_TRIP = 3
+COUNT_STATES = {"0000": 0, "1000": 1, "1100": 2, "1110": 3, "1111": 4, "0111": 5, "0011": 6, "0001": 7}
+COUNT_READ = 0.25e-9    # the count is read this long before a reference edge at the source, ref low and settled
 RELEASE = 6.5e-9        # rst_n's release in the cases runs: between the reference's 2nd and 3rd edges
 TIMER_RELEASE = 0.5e-9  # rst_n's release in the timer run, before the reference's first edge
 TIMER_LAST = 0          # the timer run's last reference edge: the first after rst_n's release
 STOP_PERIODS = 39       # the lor run's reference stop, stopped low: 154 ns from its last falling edge
-# maximum steps, each tried in turn while ngspice stalls: 100 ps lets trtol 7 through the slow drifts of the TSPC
-# nodes at ff_hot (at 200 ps it stalled there); the lor and timer runs wait for lor at trtol 1, where 200 ps halves
-# the points of the wait (at 400 ps the timer stalled at lor's flip at ss_cold and ff_cold)
-STEPS = {"rates": [100e-12, 50e-12, 10e-12], "fbdead": [100e-12, 50e-12, 10e-12], "lor": [200e-12, 100e-12, 10e-12],
+# maximum steps, each tried in turn while ngspice stalls. The rates and fbdead runs at 400 ps: no stall at any corner
+# with refwin and fbdead's count static (while they were TSPC, the rates run stalled at ff_hot at 200 ps, where 100 ps
+# let trtol 7 through the slow drifts of their nodes), 8 % fewer points in the rates run and a fifth in the fbdead
+# run; the lor and timer runs wait for lor at trtol 1, where 200 ps halves the points of the wait (at 400 ps the
+# timer stalled at lor's flip at ss_cold and ff_cold)
+STEPS = {"rates": [400e-12, 100e-12, 50e-12, 10e-12], "fbdead": [400e-12, 100e-12, 50e-12, 10e-12],
+         "lor": [200e-12, 100e-12, 10e-12],
          "timer": [200e-12, 100e-12, 10e-12], "sweep": [200e-12, 50e-12, 10e-12]}
 LOR_END = 0.9           # after the last tolerance change, a run ends once lor is above this share of vdd
 # ngspice's step tolerance (trtol). 1 through the power-on and wherever a slow timer ends in the lor latch's flip or
@@ -175,8 +186,9 @@ def fb_at(src, times, width=None):
 
 
 def rates_stimulus():
-    """fb in lock, at 125 MHz, near 2 x and 4 x ref and at 4.47 x, STRETCH periods each from edge 2; the logic's four
-    hold_l, gate_l combinations read at edges 5, 7, 9, 11. Returns the sources and the named moments."""
+    """fb in lock, at 125 MHz, near 2 x and 4 x ref and at 4.47 x, STRETCH periods each from edge 2, each from the
+    state the one before left; the logic's four hold_l, gate_l combinations read at edges 5, 7, 9, 11. Returns the
+    sources and the named moments."""
     src, at = base_sources(), {}
     a = 2 + 5 * STRETCH
     ref_run(src, 0, a)
@@ -196,6 +208,8 @@ def rates_stimulus():
         n = int(STRETCH * ratio)
         fb_at(src, [tref(first) + 7e-12 + i * T / ratio for i in range(n)], T / ratio / 2)
     at["quiet"] = [(tref(3), tref(a))]
+    # fbdead's count read before each edge after each of the rate's samples
+    at["count_reads"] = [[tref(2 + j * STRETCH + m) - COUNT_READ for m in range(1, STRETCH + 1)] for j in range(5)]
     at["ref_runs"] = (tref(3), tref(a))
     at["tight"] = []
     STOP[0] = tref(a) + 0.2e-9
@@ -207,25 +221,25 @@ def fbdead_stimulus():
     named moments."""
     src, at = base_sources(), {}
     # stop A: fb's edges 30 ps after the reference's from edge 2, the last after edge A (ref's driver carries the
-    # heavier load: about 20 ps at the pins); back at A + 11, clr at A + 14.5
+    # heavier load: about 20 ps at the pins); back at A + 10, half a period after the latest legal trip, clr at A + 12.5
     A = 5
     fb_at(src, [tref(k) + 30e-12 for k in range(2, A + 1)])
-    fb_at(src, [tref(k) for k in range(A + 11, A + 17)])
-    src["sclr"].pulse(tref(A + 14) + 2e-9, T)
-    # stop B: fb's last edge 1 ps before edge B; back at B + 11, clr at B + 13.5
-    B = A + 17
+    fb_at(src, [tref(k) for k in range(A + 10, A + 15)])
+    src["sclr"].pulse(tref(A + 12) + 2e-9, T)
+    # stop B: fb's last edge 1 ps before edge B; back at B + 10, clr at B + 12.5
+    B = A + 15
     fb_at(src, [tref(B) - 1e-12])
-    fb_at(src, [tref(k) for k in range(B + 11, B + 18)])
-    src["sclr"].pulse(tref(B + 13) + 2e-9, T)
-    ref_run(src, 0, B + 17)
-    at["stops"] = [(tref(A) + 30e-12, tref(A + 11)), (tref(B) - 1e-12, tref(B + 11))]
-    at["fd_held"] = (tref(A + 12), tref(A + 14) + 2e-9)
-    at["fd_clear"] = [(tref(A + 16), tref(A + 17)), (tref(B + 15), tref(B + 17))]
-    at["fd_gate"] = tref(A + 13) + 1e-9
-    at["ref_runs"] = (tref(3), tref(B + 17))
+    fb_at(src, [tref(k) for k in range(B + 10, B + 16)])
+    src["sclr"].pulse(tref(B + 12) + 2e-9, T)
+    ref_run(src, 0, B + 15)
+    at["stops"] = [(tref(A) + 30e-12, tref(A + 10)), (tref(B) - 1e-12, tref(B + 10))]
+    at["fd_held"] = (tref(A + 11), tref(A + 12) + 2e-9)
+    at["fd_clear"] = [(tref(A + 14), tref(A + 15)), (tref(B + 14), tref(B + 15))]
+    at["fd_gate"] = tref(A + 11) + 1e-9
+    at["ref_runs"] = (tref(3), tref(B + 15))
     # trtol TIGHT around the reference's falling edges after the 8th and 9th empty edges, where fbdead's latch flips
     at["tight"] = [(tref(last + 8) + T / 2 - 1e-9, tref(last + 9) + T / 2 + 1e-9) for last in (A, B)]
-    STOP[0] = tref(B + 17)
+    STOP[0] = tref(B + 15)
     return src, at
 
 
@@ -424,10 +438,22 @@ def gate_errors(t, w, vdd, moments):
                for when, h, g in moments)
 
 
+def count_steps(t, w, vdd, when):
+    """The step of fbdead's count of unchanged samples at `when`, 0..7 (fbdead rises at 7)."""
+    state = "".join(str(level_at(t, w[bit], vdd, when)) for bit in COUNT)
+    if state not in COUNT_STATES:
+        raise measure.MeasureError(f"fbdead's count in state {state} at {when:.4g} s, not a Johnson state")
+    return COUNT_STATES[state]
+
+
 def rates_figures(t, w, vdd, at):
-    """fbdead stays low at each fb rate; lor stays low; the four hold_l, gate_l combinations."""
+    """fbdead stays low at each fb rate and its count stays under COUNT_TRIP; lor stays low; the four hold_l,
+    gate_l combinations."""
+    deepest = [max(count_steps(t, w, vdd, when) for when in reads) for reads in at["count_reads"]]
     return {"rstb_a_release_ok": release_ok(t, w, vdd),
-            "fbdead_false_trips": sum(high_in(t, w["fbdead"], vdd, a, b) for a, b in at["quiet"]),
+            "fbdead_false_trips": sum(high_in(t, w["fbdead"], vdd, a, b) for a, b in at["quiet"]) +
+            sum(d >= COUNT_TRIP for d in deepest),
+            "fbdead_count_max_steps": max(deepest),
             "lor_false_trips": high_in(t, w["lor"], vdd, *at["ref_runs"]),
             "hold_gate_errors": gate_errors(t, w, vdd, at["combos"])}
 
@@ -476,6 +502,7 @@ def cases_figures(parts):
     every = list(parts.values())
     return {"rstb_a_release_ok": min(f["rstb_a_release_ok"] for f in every),
             "fbdead_false_trips": parts["rates"]["fbdead_false_trips"],
+            "fbdead_count_max_steps": parts["rates"]["fbdead_count_max_steps"],
             "fbdead_trip_periods": parts["fbdead"]["fbdead_trip_periods"],
             "fbdead_trip_late_periods": parts["fbdead"]["fbdead_trip_late_periods"],
             "fbdead_held": parts["fbdead"]["fbdead_held"],

@@ -739,3 +739,38 @@ bias lines held for 30 ps while the devices' internal nodes charge; with the ste
 vctrl rose 57 mV over the 0.3 ns after the hold (the pair's internal nodes still charging), with the PFD idle.
 Fix: the hold at 300 ps (fb's first edge comes at about 0.74 ns): on the same deck vctrl then moved 0.1 mV after
 the release (a copy of l1-tt's cycles deck cut at 1.2 ns; 150 ps still let it rise 16 mV).
+## refmon benches over their CPU budget, second pass (review F19), h/refmon
+Before (commit 149e9c7, runs base_cases_C and base_timer_C of 2026-12-21, load 8 to 11 of 8 cores): refmon_cases 501
+/ 497 / 561 s at tt / ss_cold / ff_hot (rates run 298..314 s and 9,227..9,368 points, fbdead 124..126 s and
+4,498..4,557, lor 75 s and 2,868..2,900, at ff_hot 123 s with a paced rerun after a stall), refmon 84.5 / 90.7 /
+66.4 s (2,922..3,651 points over 8 seeds): 586..628 s together a corner. A lock period took about 110 points: about
+30 at each edge (steps of 2..5 ps for about 80 ps after it), the rest between. Tried on the rates run at tt, 3
+periods a rate (3,320 points, 86.8 s): the sources as B-source pwl, which set no breakpoint at each corner: stalled
+at 2.9 and 4.9 ns; 60 ps source edges: stalled at 5.0 and 6.5 ns (rst_n's release); a 400 ps maximum step: 3,051
+points, 80.8 s (between edges the steps stay near 200 ps, held by the truncation error); chgtol 1e-16: 2,888 points,
+83.8 s. The rates run at 4 periods and a 400 ps step at ff_hot: 3,982 points for 4,300, not kept (7 %, and not run
+at the other corners).
+Kept: (1) each fb rate 4 periods in place of 9, with fbdead's count (b1..b4 inside refmon) read before every
+reference edge; a rate whose count reaches 3 steps counts as a false trip, beside fbdead itself (datasheet, refmon).
+Read at tt, ss_cold and ff_hot: by rate 2, 1, 1, 0, 0 steps at most, the 2 at the run's start (rst_n's release
+leaves one unchanged sample before fb's first edge, and the sample at fb's first edge, at ref's own source time,
+read the old count); rates run 4,261..4,347 points. (2) fbdead's stops end with fb back 10 periods after its last
+edge (was 11), half a period after the latest legal trip, and clr 2.5 periods later: 35 periods for 39. (3) the
+fbdead run at a 400 ps maximum step: no stall at any of the five corners (tt, ss_cold, ff_hot on the 39-period run,
+ss_hot and ff_cold on the 35-period one); 3,325..3,431 points for 4,498..4,557 with (2). (4) the rates run at 400 ps
+too: no stall at any corner, 3,752..4,094 points for 4,106..4,409. After (commit c197a53, runs g_cases_C and
+g_timer_C): refmon_cases 193 / 193 / 235 s at tt / ss_cold / ff_hot (load about 6; ff_hot with a stall and paced
+rerun), 10,142..10,933 points for 16,625..17,323 (37..39 % fewer); refmon 121 / 125 / 115 s (load about 10) on the
+same points as before (its runs did not change; its CPU moved from 66..91 s with the load alone): 314 / 318 / 350 s
+together, for 586 / 588 / 628. Side by side at tt (build/exp pair runs, load about 9): the old cases 455 s, the new
+306 s. ss_hot 338 s (the lor run stalled at 80.11 ns and reran) and ff_cold 261 s on c197a53, every row met, the
+count's deepest 2. Every row's figure is the same as before at every corner run, to the printed digit (lor_trip_high
+5.0898 / 7.3514 / 3.3039 periods at tt / ss_cold / ff_hot; lor_trip and lor_trip_floor from the timer, whose runs
+are unchanged; fbdead_trip 8, fbdead_trip_late 9). Still over the 180 s together a corner under load, where a time
+point costs 19 to 30 ms against about 8 ms quiet (tools notes: 16 us a transistor a point; about 115 s a corner, not
+run). ff_hot's lor run stalls at 72.65 ns every time (about 35 to 60 s for the paced rerun): all four bits of
+fbdead's count fall at once there, 44 ns into the reference's stop, when the previous-sample TSPC stage has drifted
+far enough to flip ch (the datasheet's refmon section says the drift can clear the count), after a 200 ps step at
+trtol 1; at ss_hot the same (stall at 80.11 ns, the count cleared at 80.38 ns). Not tried: the timer, where half of
+each seed's 410 points are the power-on and rst_n's release at trtol 1 (trtol loosened before 1 ns stalled,
+POWER_ON's note).
