@@ -2,6 +2,7 @@
 """Bench spur: the reference spur and the static phase error in lock at 6.0 GHz, N = 24."""
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -28,6 +29,11 @@ KVCO_SPAN = 0.015            # V between the nominal ring's Kvco points about it
 SEED_SPACING = 0.04          # V between a seed's points about the nominal settled vctrl: the seeds move it by up to
                              # 85 mV at tt
 LOG_SLOPE = 1.5              # /V, d(ln f)/d(vctrl) assumed only to place the Kvco points
+# A ring run is sized for a range of rates about its guess (bench osc): its time step for the highest, its length for
+# the lowest. A searched band's rate at vmid lies within 0.91..1.11 of the nearest band measured times BAND_STEP a band
+# (adjacent bands step 9 to 12.5 %)
+SEARCH_SPREAD = (0.85, 1.2)
+BAND_STEP = 1.089
 FIRST_EDGE = 0.3e-9          # the reference's first rising edge
 SETTLE_PERIODS = 1           # periods before the first window, from the idle operating point
 WINDOW_PERIODS = 2           # whole periods a window: one period's V1 alternates by 20 % (tt), a pair's within 2 %
@@ -43,7 +49,10 @@ OPTIONS = ".options method=gear chgtol=1e-15 reltol=1e-4 rshunt={rshunt:.0e}"
 # ff_cold, 0.1 nA/V did (V1 3.9 uV at ss_cold where 10 pA/V read 2.8). The larger shunt serves only where the
 # smaller finds no operating point
 SHUNTS = [1e10, 1e9]
-STEPS = [50e-12, 35e-12, 20e-12]
+# maximum steps, the next taken when ngspice stalls: 100 ps took 18 % fewer points than 50 ps, V1 within 0.1 dB and
+# the offset within 0.01 ps (ss_cold, seed 606); 140 and 200 ps read V1 0.2 dB high there
+STEPS = [100e-12, 50e-12, 20e-12]
+SOURCE_NODES = {"vdd", "vdrv", "refs", "fbs"}   # nodes the lock deck's voltage sources set, left out of a guess
 
 
 # ---- measurements
@@ -173,21 +182,27 @@ def settled_vctrl(points):
 # ---- decks
 
 def pwl_clock(delays, t_stop):
-    """A 250 MHz clock from FIRST_EDGE, each period's rising edge delayed by delays[k] (the last holds on)."""
+    """A 250 MHz clock from FIRST_EDGE, each period's rising edge delayed by delays[k] (the last holds on), its
+    falling edge not: ref's and fb's falling edges share their corners, each a breakpoint after which ngspice
+    restarts with small steps (the PFD acts on rising edges; fb's fall moved with its rise took 8 to 12 % more
+    points, the figures within 0.02 ps and 0.01 dB at tt)."""
     points, k = ["0 0"], 0
     while FIRST_EDGE + k * T_REF < t_stop:
-        t = FIRST_EDGE + k * T_REF + delays[min(k, len(delays) - 1)]
-        for dt, high in ((-EDGE / 2, 0), (EDGE / 2, 1), (T_REF / 2 - EDGE / 2, 1), (T_REF / 2 + EDGE / 2, 0)):
-            points.append(f"{t + dt:.6g} {'{vdd}' if high else 0}")
+        t = FIRST_EDGE + k * T_REF
+        rise = t + delays[min(k, len(delays) - 1)]
+        for at, high in ((rise - EDGE / 2, 0), (rise + EDGE / 2, 1), (t + T_REF / 2 - EDGE / 2, 1),
+                         (t + T_REF / 2 + EDGE / 2, 0)):
+            points.append(f"{at:.6g} {'{vdd}' if high else 0}")
         k += 1
     return f"pwl({' '.join(points)})"
 
 
-def lock_deck(name, icp, v6, offsets, periods=WINDOW_PERIODS, rshunt=SHUNTS[0]):
+def lock_deck(name, icp, v6, offsets, periods=WINDOW_PERIODS, rshunt=SHUNTS[0], guess=None):
     """pfd, cp, lpf and bias on transistors in lock: ref and fb through kit drivers, fb offsets[k] after ref in the
-    k-th window (the periods before the first at its offset), vctrl and the filter at v6 in the operating point."""
+    k-th window (the periods before the first at its offset), to the last window's end; vctrl and the filter at v6
+    and the PFD idle in the operating point, each node of `guess` (node: V) its first guess there."""
     spans = windows(len(offsets), periods)
-    t_stop = spans[-1][1] + 2 * BEFORE_EDGE
+    t_stop = spans[-1][1] + 1e-12       # the last window's end, and a point past it for the table's read
     delays = [offsets[0]] * SETTLE_PERIODS + [x for x in offsets for _ in range(periods)]
     lines = ["vsup vdd 0 {vdd}", "vdrv vdrv 0 {vdd}", "irf iref 0 20u",
              f"vrs refs 0 {pwl_clock([0.0], t_stop)}", f"vfs fbs 0 {pwl_clock(delays, t_stop)}",
@@ -209,16 +224,72 @@ def lock_deck(name, icp, v6, offsets, periods=WINDOW_PERIODS, rshunt=SHUNTS[0]):
     nodes = loop.lpf_nodes()
     preset = " ".join(f"v(xlpf.{n})={v6:.5f}" for n in nodes)
     lines += ["* start the PFD idle, vctrl and the filter at the settled vctrl",
-              f".ic v(upb)={{vdd}} v(dnb)={{vdd}} v(vctrl)={v6:.5f} {preset}",
-              OPTIONS.format(rshunt=rshunt),
-              f".tran 1p {t_stop:.6g} 0 MAXSTEP",
+              f".ic v(upb)={{vdd}} v(dnb)={{vdd}} v(vctrl)={v6:.5f} {preset}"]
+    held = SOURCE_NODES | {"upb", "dnb", "vctrl", *(f"xlpf.{n}" for n in nodes)}
+    guessed = [(n, v) for n, v in (guess or {}).items() if n not in held]
+    lines += [".nodeset " + " ".join(f"v({n})={v:.6g}" for n, v in guessed[k:k + 8]) for k in range(0, len(guessed), 8)]
+    lines += [OPTIONS.format(rshunt=rshunt),
+              f".tran 1p {t_stop:.9g} 0 MAXSTEP",
               ".control", "set noaskquit", "run",
               f"wrdata {name}.dat v(ref) v(fb) v(vctrl) " + " ".join(f"v(xlpf.{n})" for n in nodes),
               "quit", ".endc"]
     return "\n".join(lines), spans
 
 
+def operating_point(log):
+    """Each node's voltage (node: V) in the initial transient solution ngspice prints in batch mode; branch
+    currents left out."""
+    block = re.search(r"Initial Transient Solution\n-+\n\s*\nNode\s+Voltage\n-+\s+-+\n(.*?)\n\s*\n", log, re.S)
+    if not block:
+        raise MeasureError("no initial transient solution in the run's log")
+    values = {}
+    for line in block[1].split("\n"):
+        words = line.split()
+        try:
+            name, value = words[0], float(words[1])
+        except (IndexError, ValueError):
+            raise MeasureError(f"a garbled line in the initial transient solution: {line!r}") from None
+        if len(words) != 2 or not math.isfinite(value):
+            raise MeasureError(f"a garbled line in the initial transient solution: {line!r}")
+        if "#" not in name:
+            values[name] = value
+    return values
+
+
 # ---- runs
+
+def band_rate(bench, band, seen):
+    """The ring's f in band at vmid (nominal devices), its run sized about the nearest band in `seen` (band: f at
+    vmid), or about the plan's rate as bench osc sizes band 8's; added to seen."""
+    vmid = round(bench.vdd / 2, 4)
+    guess, spread = None, (osc.GUESS_LOW, osc.GUESS_HIGH)
+    if band == 8 and not seen:
+        guess, spread = {(band, vmid): osc._estimate(bench, band, vmid)}, osc.FIRST
+    elif seen:
+        near = min(seen, key=lambda b: abs(b - band))
+        guess, spread = {(band, vmid): seen[near] * BAND_STEP ** (band - near)}, SEARCH_SPREAD
+    seen[band] = osc.band_curves(bench, [band], [vmid], guess=guess, spread=spread)[(band, vmid)][0]
+    if not math.isfinite(seen[band]):
+        raise MeasureError(f"band {band} gave no frequency at vmid")
+    return seen[band]
+
+
+def search_band(bench):
+    """The band the logic's search leaves (loop.search_band: a 4-step binary search on f at vmid from BAND_RESET,
+    then the nearer of the two bracketing bands), and every band measured on the way; each run after the first
+    sized about the nearest band measured."""
+    seen = {}
+
+    def f_at(band):
+        return seen[band] if band in seen else band_rate(bench, band, seen)
+    band = pll.PKG["BAND_RESET"]
+    for step in (4, 2, 1):
+        band += -step if f_at(band) > F_TARGET else step
+    other = band - 1 if f_at(band) > F_TARGET else band + 1
+    if 0 <= other <= 15:
+        f_at(other)
+    return loop.nearest_band(seen), seen
+
 
 def ring_points(bench, band, centre, seed, spacing, tag):
     """The ring's (vctrl, f) in band at three held points `spacing` apart about centre, in one run."""
@@ -262,23 +333,25 @@ def kvco_run(bench, band, centre, seed, spacing):
     raise MeasureError(f"band {band}: 6.0 GHz not found within three runs of points")
 
 
-def lock_run(bench, name, icp, v6, offsets, seed, periods=WINDOW_PERIODS):
-    """Each window's figures, fb at offsets[k] after ref in the k-th."""
-    for k, rshunt in enumerate(SHUNTS):
-        deck, spans = lock_deck(name, icp, v6, offsets, periods, rshunt)
+def lock_run(bench, name, icp, v6, offsets, seed, periods=WINDOW_PERIODS, guess=None, shunts=SHUNTS):
+    """Each window's figures, fb at offsets[k] after ref in the k-th; the run's operating point (node: V), found
+    from `guess`; the shunt it ran with (the first of `shunts` that found an operating point)."""
+    for k, rshunt in enumerate(shunts):
+        deck, spans = lock_deck(name, icp, v6, offsets, periods, rshunt, guess)
         try:
-            bench.run(name, deck, steps=STEPS, seed=seed)
+            log = bench.run(name, deck, steps=STEPS, seed=seed)
             break
         except BenchError:
             log = bench.dir / f"{name}.log"
-            if k + 1 == len(SHUNTS) or "operating point could not" not in log.read_text():
+            if k + 1 == len(shunts) or "operating point could not" not in log.read_text():
                 raise
             log.replace(bench.dir / f"{name}.shunt{k}.log")
             bench.say(f"{name}: no operating point with a shunt of {1 / rshunt:.0e} A/V (its log is kept); "
-                      f"again with {1 / SHUNTS[k + 1]:.0e} A/V")
+                      f"again with {1 / shunts[k + 1]:.0e} A/V")
             bench.shunted += 1
     values = fit.filter_values(bench.kr, bench.kc)
-    return table_figures(bench.dir / f"{name}.dat", bench.vdd, values["C1"], values["C2"], spans, periods)
+    found = table_figures(bench.dir / f"{name}.dat", bench.vdd, values["C1"], values["C2"], spans, periods)
+    return found, operating_point(log), rshunt
 
 
 def quadratic(points):
@@ -307,10 +380,12 @@ def offsets_about(static):
     return [static - half, static + half]
 
 
-def sample(bench, band, icp_table, centre, seed, f_vmid):
+def sample(bench, band, icp_table, centre, seed, f_vmid, ops):
     """One sample's figures: its band, the ring's settled vctrl and Kvco there, the zero-charge offset and V1 there.
     A seed's points are taken in the corner's band about the nominal settled vctrl, and its band is the nearest 6.0
-    GHz at vmid (see moved_band)."""
+    GHz at vmid (see moved_band). The two lock runs share one operating point (fb's offsets come later); `ops` holds
+    the last operating point (node: V) found for each icp code, the first guess of the next sample's (any code's when
+    its own has none: plain Newton then finds it for some seeds, and gmin stepping for the others)."""
     tag = "nominal" if seed is None else f"seed{seed}"
     spacing = KVCO_SPAN if seed is None else SEED_SPACING
     vmid = round(bench.vdd / 2, 4)
@@ -330,12 +405,14 @@ def sample(bench, band, icp_table, centre, seed, f_vmid):
     coarse = [-COARSE_SPREAD, COARSE_SPREAD]
     bench.say(f"{tag}: band {band}, icp {icp}, 6.0 GHz at {v6:.4f} V, Kvco {kvco / 1e9:.2f} GHz/V; first lock run "
               f"with fb {coarse[0] * 1e12:.1f} and {coarse[1] * 1e12:.1f} ps after ref")
-    found = lock_run(bench, f"lock_{tag}_first", icp, v6, coarse, seed, periods=1)
+    guess = ops.get(icp, next(iter(ops.values()), None))
+    found, ops[icp], rshunt = lock_run(bench, f"lock_{tag}_first", icp, v6, coarse, seed, periods=1, guess=guess)
     first = zero_charge([x["offset"] for x in found], [x["charge"] for x in found])
     fine = offsets_about(first)
     bench.say(f"{tag}: zero charge near {first * 1e12:.2f} ps; lock run with fb {fine[0] * 1e12:.1f} and "
               f"{fine[1] * 1e12:.1f} ps after ref")
-    static, v1 = lock_figures(lock_run(bench, f"lock_{tag}", icp, v6, fine, seed))
+    found, _, _ = lock_run(bench, f"lock_{tag}", icp, v6, fine, seed, guess=ops[icp], shunts=[rshunt])
+    static, v1 = lock_figures(found)
     spur = spur_dbc(kvco, v1)
     bench.say(f"{tag}: static offset {static * 1e12:.2f} ps, V1 {v1 * 1e6:.2f} uV, spur {spur:.1f} dBc")
     return {"band": band, "icp": icp, "v6": v6, "kvco": kvco, "static_ps": static * 1e12,
@@ -391,16 +468,17 @@ def main():
     try:
         icp_table = pll.read_icp_table()
         bench.say("band search at vmid (bias and ring, nominal devices)")
-        band, f_vmid = loop.search_band(bench)
+        band, f_vmid = search_band(bench)
         vmid = round(bench.vdd / 2, 4)
         for neighbour in (band - 1, band + 1):
             if 0 <= neighbour <= 15 and neighbour not in f_vmid:
-                f_vmid[neighbour] = osc.band_curves(bench, [neighbour], [vmid])[(neighbour, vmid)][0]
+                band_rate(bench, neighbour, f_vmid)
         centre = vmid + math.log(F_TARGET / f_vmid[band]) / LOG_SLOPE
-        nominal = sample(bench, band, icp_table, centre, None, f_vmid)
+        ops = {}
+        nominal = sample(bench, band, icp_table, centre, None, f_vmid, ops)
         samples["nominal"] = nominal
         for seed in SEEDS:
-            samples[seed] = sample(bench, band, icp_table, nominal["v6"], seed, f_vmid)
+            samples[seed] = sample(bench, band, icp_table, nominal["v6"], seed, f_vmid, ops)
         spur, spur_seed = worst(samples, "spur_dbc")
         static, static_seed = worst(samples, "static_abs_ps")
     except (BenchError, MeasureError, ValueError) as error:

@@ -231,3 +231,90 @@ def test_settled_near_and_the_secant_beyond_the_points():
     assert spur.secant_vctrl(low) == pytest.approx(0.32 - 0.3e9 / 7.5e9, rel=1e-9)
     v6, kvco = spur.settled_near([(0.32, 5.8e9), (0.36, 6.1e9), (0.40, 6.4e9)], 0.04)
     assert v6 == pytest.approx(0.32 + 0.2 / 7.5, rel=1e-9) and kvco == pytest.approx(7.5e9, rel=1e-9)
+
+
+# the operating point a lock run's log prints, the next run's first guess
+OP_LOG = """Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        0.7
+iref                                  0.282033
+xlv2.x_pm_invx1_asap7_75t_l%y.18        0.699996
+vctrl                                  0.36463
+vsup#branch                       -0.000248369
+
+
+No. of Data Rows : 985
+"""
+
+
+def test_operating_point_of_a_known_log():
+    op = spur.operating_point("Circuit: * lock\n\n" + OP_LOG)
+    assert op == {"vdd": 0.7, "iref": 0.282033, "xlv2.x_pm_invx1_asap7_75t_l%y.18": 0.699996, "vctrl": 0.36463}
+
+
+def test_operating_point_missing_or_garbled_fails():
+    with pytest.raises(measure.MeasureError):
+        spur.operating_point("doAnalyses: TRAN:  Timestep too small\n")
+    with pytest.raises(measure.MeasureError):
+        spur.operating_point(OP_LOG.replace("0.282033", "nan"))
+    with pytest.raises(measure.MeasureError):
+        spur.operating_point(OP_LOG.replace("0.282033", "0.28 V"))
+
+
+def test_a_guess_becomes_nodesets_but_not_the_held_nodes():
+    guess = {"vdd": 0.7, "refs": 0.0, "iref": 0.28, "vctrl": 0.30, "upb": 0.0, "xcp.n1": 0.41}
+    deck, _ = spur.lock_deck("lock", 5, 0.36463, [-2e-12, 2e-12], guess=guess)
+    nodesets = " ".join(line for line in deck.split("\n") if line.startswith(".nodeset"))
+    assert "v(iref)=0.28" in nodesets and "v(xcp.n1)=0.41" in nodesets
+    for held in ("vdd", "refs", "vctrl", "upb"):
+        assert f"v({held})=" not in nodesets
+    assert "v(vctrl)=0.36463" in deck and ".nodeset" not in spur.lock_deck("lock", 5, 0.36463, [0.0, 0.0])[0]
+
+
+# the clocks: fb's rising edge moves, its falling edge stays with ref's
+def test_clock_moves_the_rising_edge_only():
+    text = spur.pwl_clock([-5e-12, 7e-12], 2.5 * T)
+    pairs = text[len("pwl("):-1].split()
+    times = [float(x) for x in pairs[0::2]]
+    ref = [float(x) for x in spur.pwl_clock([0.0], 2.5 * T)[len("pwl("):-1].split()[0::2]]
+    assert times[1] - ref[1] == pytest.approx(-5e-12, abs=1e-17)       # first rise
+    assert times[5] - ref[5] == pytest.approx(7e-12, abs=1e-17)        # second rise
+    assert times[3:5] == pytest.approx(ref[3:5], abs=1e-17)           # first fall
+    assert times[7:9] == pytest.approx(ref[7:9], abs=1e-17)           # second fall
+    assert np.all(np.diff(times) > 0)
+
+
+# the band search
+def test_search_finds_the_band_nearest_6_ghz_and_sizes_later_runs(monkeypatch):
+    rates = {b: 4.6e9 * 1.095 ** (b - 8) for b in range(16)}       # band 11 at 6.04 GHz, band 10 at 5.52
+    runs = []
+
+    def band_curves(bench, bands, vctrls, guess=None, spread=None, **kwargs):
+        (band,), (v,) = bands, vctrls
+        runs.append((band, guess, spread))
+        return {(band, v): (rates[band], 50.0)}
+    monkeypatch.setattr(spur.osc, "band_curves", band_curves)
+
+    class Bench:
+        vdd = 0.7
+    band, seen = spur.search_band(Bench())
+    assert band == 11 and seen == {b: rates[b] for b in seen}
+    assert [r[0] for r in runs] == [8, 12, 10, 11]
+    assert runs[0][2] == spur.osc.FIRST
+    for band, guess, spread in runs[1:]:
+        (f,) = guess.values()
+        assert spread[0] * f < rates[band] < spread[1] * f
+
+
+def test_search_fails_on_a_band_with_no_frequency(monkeypatch):
+    def band_curves(bench, bands, vctrls, **kwargs):
+        return {(bands[0], vctrls[0]): (math.nan, math.nan)}
+    monkeypatch.setattr(spur.osc, "band_curves", band_curves)
+
+    class Bench:
+        vdd = 0.7
+    with pytest.raises(measure.MeasureError):
+        spur.search_band(Bench())
