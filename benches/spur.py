@@ -182,17 +182,14 @@ def settled_vctrl(points):
 # ---- decks
 
 def pwl_clock(delays, t_stop):
-    """A 250 MHz clock from FIRST_EDGE, each period's rising edge delayed by delays[k] (the last holds on), its
-    falling edge not: ref's and fb's falling edges share their corners, each a breakpoint after which ngspice
-    restarts with small steps (the PFD acts on rising edges; fb's fall moved with its rise took 8 to 12 % more
-    points, the figures within 0.02 ps and 0.01 dB at tt)."""
+    """A 250 MHz clock from FIRST_EDGE, each period delayed by delays[k] (the last holds on): fb's falling edge moves
+    with its rising edge, as the divider's does. (With fb's falling edge on ref's, 8 to 12 % fewer points, the
+    nominal figures at ff_cold moved 0.21 ps and 0.64 dB: the pump's charge follows the falling edges too.)"""
     points, k = ["0 0"], 0
     while FIRST_EDGE + k * T_REF < t_stop:
-        t = FIRST_EDGE + k * T_REF
-        rise = t + delays[min(k, len(delays) - 1)]
-        for at, high in ((rise - EDGE / 2, 0), (rise + EDGE / 2, 1), (t + T_REF / 2 - EDGE / 2, 1),
-                         (t + T_REF / 2 + EDGE / 2, 0)):
-            points.append(f"{at:.6g} {'{vdd}' if high else 0}")
+        t = FIRST_EDGE + k * T_REF + delays[min(k, len(delays) - 1)]
+        for dt, high in ((-EDGE / 2, 0), (EDGE / 2, 1), (T_REF / 2 - EDGE / 2, 1), (T_REF / 2 + EDGE / 2, 0)):
+            points.append(f"{t + dt:.6g} {'{vdd}' if high else 0}")
         k += 1
     return f"pwl({' '.join(points)})"
 

@@ -274,16 +274,12 @@ def test_a_guess_becomes_nodesets_but_not_the_held_nodes():
     assert "v(vctrl)=0.36463" in deck and ".nodeset" not in spur.lock_deck("lock", 5, 0.36463, [0.0, 0.0])[0]
 
 
-# the clocks: fb's rising edge moves, its falling edge stays with ref's
-def test_clock_moves_the_rising_edge_only():
-    text = spur.pwl_clock([-5e-12, 7e-12], 2.5 * T)
-    pairs = text[len("pwl("):-1].split()
-    times = [float(x) for x in pairs[0::2]]
+# the clocks: fb's whole period moves with its offset
+def test_clock_moves_each_period_by_its_delay():
+    times = [float(x) for x in spur.pwl_clock([-5e-12, 7e-12], 2.5 * T)[len("pwl("):-1].split()[0::2]]
     ref = [float(x) for x in spur.pwl_clock([0.0], 2.5 * T)[len("pwl("):-1].split()[0::2]]
-    assert times[1] - ref[1] == pytest.approx(-5e-12, abs=1e-17)       # first rise
-    assert times[5] - ref[5] == pytest.approx(7e-12, abs=1e-17)        # second rise
-    assert times[3:5] == pytest.approx(ref[3:5], abs=1e-17)           # first fall
-    assert times[7:9] == pytest.approx(ref[7:9], abs=1e-17)           # second fall
+    assert np.array(times[1:5]) - np.array(ref[1:5]) == pytest.approx([-5e-12] * 4, abs=1e-17)
+    assert np.array(times[5:]) - np.array(ref[5:]) == pytest.approx([7e-12] * (len(ref) - 5), abs=1e-17)
     assert np.all(np.diff(times) > 0)
 
 
