@@ -554,26 +554,29 @@ Bench spur (`signoff sim signoff/pll.toml spur --corner tt`) holds the pump and 
 N = 24 and prints the reference spur (ref_spur_dbc, row spur) and the static phase error (static_phase_ps, row
 static_phase) of the worst of nine samples: nominal devices and the eight named mismatch seeds.
 
-- The band is the one the logic's search picks at the corner with nominal devices, and its icp code comes from
-  rtl/icp_table.mem. The ring (vco fed by bias) runs at three held vctrl points 15 mV apart about the vctrl that
-  gives 6.0 GHz; the quadratic through them gives that vctrl (v6) and Kvco, its slope there.
-- A seed's three points are 40 mV apart about the nominal v6 in the same band. Its band is the one nearest 6.0
-  GHz at vmid, each neighbour's rate taken as the measured curve times that neighbour's nominal rate over the
-  band's (the capacitors set a band's ratio to the next; mismatch moves the current they share), and its v6 and
-  Kvco come from that curve.
+- The band is the one the logic's search picks at the corner with nominal devices (each search run after the first
+  sized about the rate of the nearest band already measured), and its icp code comes from rtl/icp_table.mem. The
+  ring (vco fed by bias) runs at three held vctrl points 15 mV apart about the vctrl that gives 6.0 GHz; the
+  quadratic through them gives that vctrl (v6) and Kvco, its slope there.
+- A seed's three points are 40 mV apart about the nominal v6 in the same band. Its band is the one nearest 6.0 GHz
+  at vmid, each neighbour's rate taken as the measured curve times that neighbour's nominal rate over the band's
+  (the capacitors set a band's ratio to the next; mismatch moves the current they share), and its v6 and Kvco come
+  from that curve.
 - The lock run has the pfd, cp, lpf and bias on transistors, ref and fb at 250 MHz from kit drivers with fb a fixed
-  offset after ref, each input loaded by a kit inverter in place of lockwin and refmon, the ring's gates on vbp
-  and vbn as their capacitance, and vctrl and the filter's node preset to v6 in the operating point (found with
-  0.1 nA/V from every node to ground, 1 nA/V where that finds none; lock_runs_shunted counts those). After one
-  period it reads two windows, each at its own offset: the net charge a period into the filter (the drift of
-  (C1 v(nz) + C2 vctrl) / (C1 + C2), the filter's voltage once its charge has shared out), vctrl's complex
-  component at fref over whole periods (a Fourier sum, with the line through the window's ends taken off), and the
-  mean t_fb - t_ref at the PFD's inputs.
-- A first run with one-period windows at fb 5 ps early and 5 ps late places the offset of zero charge; a second
-  with two-period windows at most 2 ps either side of it, both on its side of zero unless it lies within 2 ps of
-  zero, gives the static offset (where the line through the two charges crosses zero) and V1, the magnitude of
-  the line through the two components at that offset. The spur is 20 log10(beta / 2) dBc with
-  beta = Kvco V1 / fref (narrow-band FM).
+  offset after ref, each input loaded by a kit inverter in place of lockwin and refmon, the ring's gates on vbp and
+  vbn as their capacitance, and vctrl and the filter's node preset to v6 in the operating point (found with 0.1 nA/V
+  from every node to ground, 1 nA/V where that finds none; lock_runs_shunted counts those). A sample's first run
+  starts its operating point from the last one found with the same icp code (else the nominal sample's), its second
+  from the first's (the two differ only in fb's later edges). After one period it reads two windows, each at its own
+  offset, and stops at the second's end: the net charge a period into the filter (the drift of (C1 v(nz) + C2 vctrl)
+  / (C1 + C2), the filter's voltage once its charge has shared out), vctrl's complex component at fref over whole
+  periods (a Fourier sum, with the line through the window's ends taken off), and the mean t_fb - t_ref at the PFD's
+  inputs.
+- A first run with one-period windows at fb 5 ps early and 5 ps late places the offset of zero charge; a second with
+  two-period windows at most 2 ps either side of it, both on its side of zero unless it lies within 2 ps of zero,
+  gives the static offset (where the line through the two charges crosses zero) and V1, the magnitude of the line
+  through the two components at that offset. The spur is 20 log10(beta / 2) dBc with beta = Kvco V1 / fref
+  (narrow-band FM).
 
 In lock a type-II loop holds fb where the pump's net charge a period is zero, and vctrl repeats every period. A
 run with fb held at that offset from ref and vctrl at its settled value is therefore the closed loop in its
@@ -581,30 +584,38 @@ periodic steady state, to first order: the loop's own response to the ripple mov
 6.0 GHz), 0.1 ps or less at every corner. Up and dn differ on a seed, so the charge and the ripple each bend at
 zero offset; the windows are kept on one side of it (notes/failures.md).
 
-Figures of the runs of commit 8042e61, with main's d0a2c00 merged (`signoff sim signoff/pll.toml spur --corner
-CORNER`, 2026-12-21 18:30 to 18:43 UTC, schematics, two corners at a time on a shared machine):
+Figures of the runs of commit e766c7d (`signoff sim signoff/pll.toml spur --corner CORNER`, 2026-12-21 19:57 to
+20:09 UTC, schematics, tt, ss_cold and ff_hot together, then ss_hot and ff_cold, on a machine loaded 8 to 10 by
+other runs):
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | band (search, nominal), icp | 11, 101 | 13, 110 | 13, 110 | 10, 101 | 10, 101 |
-| v6 (V), Kvco (GHz/V), nominal | 0.365, 9.49 | 0.310, 8.24 | 0.321, 8.93 | 0.381, 9.73 | 0.375, 12.16 |
-| V1 (uV), spur (dBc), nominal | 8.07, -76.3 | 3.93, -83.8 | 2.72, -86.3 | 11.13, -73.3 | 14.25, -69.2 |
-| static offset (ps), nominal | -0.36 | 3.84 | 3.00 | -2.90 | -3.37 |
-| ref_spur_dbc, worst seed (row spur, at most -32) | -56.9 (505) | -63.1 (505) | -56.9 (505) | -59.9 (505) | -55.3 (505) |
-| static_phase_ps, worst seed (stretch row, at most 15) | 18.2 (505) | 15.2 (505) | 22.5 (505) | 16.5 (505) | 21.0 (505) |
+| v6 (V), Kvco (GHz/V), nominal | 0.365, 9.47 | 0.310, 8.23 | 0.321, 8.91 | 0.381, 9.83 | 0.375, 12.15 |
+| V1 (uV), spur (dBc), nominal | 8.10, -76.3 | 4.01, -83.6 | 2.69, -86.4 | 11.26, -73.1 | 14.21, -69.2 |
+| static offset (ps), nominal | -0.39 | 3.88 | 2.99 | -2.93 | -3.37 |
+| ref_spur_dbc, worst seed (row spur, at most -32) | -56.9 (505) | -63.1 (505) | -57.0 (505) | -59.9 (505) | -55.3 (505) |
+| static_phase_ps, worst seed (stretch row, at most 15) | 18.3 (505) | 15.1 (505) | 22.5 (505) | 16.5 (505) | 21.0 (505) |
 | seeds whose band moved from the corner's | 6 | 6 | 5 | 8 | 6 |
-| cpu_s | 247 | 258 | 173 | 226 | 266 |
+| cpu_s | 301 | 310 | 219 | 279 | 315 |
+
+The worst-seed and nominal figures are within 0.2 dB and 0.05 ps of the previous version's (149e9c7, the same
+circuits) at every corner. cpu_s is as each run printed it and grows with the machine's load: 149e9c7 printed 354,
+364 and 371 s at tt, ss_cold and ff_hot, three at a time under the same kind of load; the two versions run side by
+side at tt on one netlist (20:09 to 20:15 UTC) took 280 s before and 208 s after. The bench is still over the plan's
+3 CPU-minutes a corner on a loaded machine (notes/failures.md).
 
 The spur meets its limit by 23 dB or more at every corner; the static phase misses its stretch limit at every
-corner on seed 505. The static offsets of the eight seeds at tt are -8.5, 0.3, -4.6, 2.9, -18.2, 0.7, -4.2 and
-10.3 ps. Up and dn, set equal in the pump's dummy branch, differ at vctrl on a seed, and the loop pays for the
+corner on seed 505. The static offsets of the eight seeds at tt are -8.5, 0.3, -4.6, 2.9, -18.3, 0.7, -4.2 and
+10.2 ps. Up and dn, set equal in the pump's dummy branch, differ at vctrl on a seed, and the loop pays for the
 difference over the reset pulse with a phase offset; the ripple grows with it (V1 63 uV on seed 505 at tt, where
-the nominal devices give 8). The nominal offsets lie within 3.3 ps of the whole transistor loops' static phase at
+the nominal devices give 8). The nominal offsets lie within 3.4 ps of the whole transistor loops' static phase at
 each corner (below: -0.46, 4.4, 6.3, -3.3 and -3.0 ps, on the circuits of 8357930 and the corners before 25a9d85).
 
 The bench agrees with a direct FFT of vctrl in the whole transistor loop at tt: benches/loop.py whole, as `make lock`
 runs it, on the circuits of 25a9d85 (the bench's cells are unchanged from it to 8042e61: its nominal figures at tt
-are V1 8.07 uV, -76.3 dBc and a static offset of -0.36 ps, in the runs of e7ea728 and 8042e61 alike); the loop run
+are V1 8.07 uV, -76.3 dBc and a static offset of -0.36 ps, in the runs of e7ea728 and 8042e61 alike, and 8.10 uV,
+-76.3 dBc and -0.39 ps in the run of e766c7d above; the last column compares with 8.07 uV); the loop run
 started 2026-12-21 16:19 UTC, took 5,672 s of CPU, locked at 0.162 us and read a static phase of -0.38 ps over its
 last 32 edges. `python3 benches/spur.py --fft build/lock/tt/whole.dat --kvco 9.49177 --periods P` resamples vctrl
 evenly over the last P whole reference periods, takes off its least-squares line and reads the fref bin, through the

@@ -519,6 +519,33 @@ mV apart and its band picked from them before any re-centring (tt 279 -> 229 s, 
 Now 173 to 266 s a corner (8042e61, two corners at a time). Tried: a 200 ps maximum step (10 % fewer points, V1
 within 0.6 %), the first lock run without a settling period (its zero 1.7 ps off at seed 505, V1 0.4 dB off, no CPU
 saved), one run of three windows (see above). The two lock runs and the ring's points take about 20 s a sample.
+Second pass (e766c7d against 149e9c7, signoff runs three corners at a time, machine load 8 to 11): tt 354 -> 301 s,
+ss_cold 364 -> 310, ff_hot 371 -> 315 (then ss_hot 219 and ff_cold 279, two at a time); the two side by side at tt on
+one netlist outside signoff, so under one load: 280 -> 208 s. Done: a 100 ps maximum step (ss_cold seed 606, second
+run: 1013 -> 831 points, V1 within 0.1 dB; 140 and 200 ps read V1 0.2 dB high), each run stopped at its last window's
+end (it ran 0.6 ns and one reference edge past it), the second run's operating point started from the first's (623 to
+758 Newton iterations -> 5) and a first run's from the last sample's with the same icp code (15 iterations where plain
+Newton converges; 2 to 4 first runs a corner still need gmin stepping), and each band search run after the first sized
+about the nearest band measured (the search 17 to 22 s, was 22 to 30). Worst-seed and nominal figures within 0.2 dB
+and 0.05 ps at every corner (the nominal spur at ff_cold 0.20 dB: Kvco 1 % higher, its points placed about a centre
+from a differently sized search run); at tt, ss_cold and ff_hot every seed within 0.21 dB and 0.12 ps but seed 808 at
+ss_cold, V1 0.38 dB lower (20.4 uV, was 21.3): its first run's zero is a line through +-5 ps carried 8 ps out, and
+moved from 13.8 to 13.2 ps; the second run's windows moved with it and read V1 off another span. (With 200 ps steps
+that zero moved 2 ps and V1 0.8 dB: V1 depends on where the windows fall by that much there, pending.)
+Tried and dropped: fb's falling edge on ref's (8 to 12 % fewer points: the corners of two edges a few ps apart are
+four breakpoints, each followed by small steps; but the nominal figures at ff_cold moved 0.21 ps and 0.64 dB, the
+pump's charge follows the falling edges too); the second run from the first run's last state (.ic on every node) with
+no settling period (V1 1.7 to 4.0 dB low at tt and ff_hot: the period before a window carries into it; with the
+period, no CPU saved); the second run from its operating point with no settling period (V1 0.3 dB low); reltol 1e-3,
+3e-4 or trtol 20 after the first 1.5 ns (stop, option, resume: stalled on node iref at a later edge) and 2e-4 (V1 1.3
+dB low); chgtol 3e-15 or 1e-14 (stalled at the first edge); ref's and fb's falling edges over 150 or 500 ps (stalled
+at the first); a nodeset on the ring runs (901 -> 680 Newton iterations, no CPU saved; osc's decks in any case); a
+seed's Kvco from two points and the nominal curve's bend (the bend, a / f, runs from -1.5 to +1.4 /V^2 over the seeds:
+up to 5 % in Kvco).
+Where it goes now (tt): the search 17 to 22 s, the nominal ring 12 to 14 s, a seed's ring run 12 to 16 s (its
+operating point takes 900 Newton iterations with gmin stepping, a quarter of the run), a sample's two lock runs 14 to
+19 s (eight reference edges of about 100 points each, after the operating point). Still over 3 minutes a corner on a
+loaded machine (pending).
 
 ## spur bench: the ripple 9 dB above the whole transistor loop's
 Seen at tt, nominal devices: the bench read V1 = 28.8 uV at zero charge (fb 0.16 ps after ref); the whole loop
@@ -628,3 +655,11 @@ together a corner: the five fb rates are 55 % of the cases' points, at about 100
 20 a fb transition. The lor run stalled once in its long stop at ss_hot (80.1 ns) and ff_hot (72.7 ns; the old counter stalled
 there at the same time), cause not read (TSPC stages that drift and flip stalled runs before, notes above); each
 reran once, paced.
+
+## spur bench: a seed's bias is two samples (pending)
+Seen (ngspice at tt, seed 505, bias alone at vctrl 0.36 V): vbn 0.3450 V, nb 0.3195 V; the same deck with an
+unconnected pfd instance before the bias: 0.3532 and 0.3406 V; with it after the bias: as alone. Cause: ngspice draws
+each device's offset in the order the deck instantiates them. The ring runs (bench osc's decks) instantiate bias
+first, the lock deck pfd and cp before it, so a seed's v6 and Kvco come from one draw of the bias and its pump's
+bias (nb, pb, vmid) from another. Fix, not made: bias first in the lock deck; it draws every seed's pfd and cp
+anew, so every seed's figures move, and the bias is being changed on another branch.
