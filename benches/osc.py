@@ -37,11 +37,18 @@ PIN_OHMS, HOLD_OHMS = 10.0, 0.1
 T_PIN = 0.05e-9         # pinned after a step: the control pair and the mirrors settle in tens of ps (f within 0.03 %
                         # of 0.1 ns's)
 HOLD_PERIODS = 0.5      # held while the ring let go about mid-rail swings up
-# (A run's first point starts from the operating point, where the buffer's coupling capacitor holds the pinned n3's
-# level, not the running ring's mean. It charges through Rb over about 1.2 ns, and until then osc's duty reads low and
-# f off: seed 707, band 15 at the range's high edge, tt, read 47.6 % and +0.3 % here, 48.8 % and -0.6 % with the
-# hold of 3 periods let go at once, and 50.5 % after 3 ns. Not mended.)
 RELEASE_PERIODS = 0.75  # the hold's release: f within 0.13 % of 25-period runs (tt, bands 0, 8, 11, 12, 15)
+# A run's first point starts from the operating point, where the buffer's coupling capacitor Cc holds the pinned n3's
+# level, not the running ring's mean (up to 34 mV apart on a seed); through Rb it settles over about 3 ns, and the
+# window read osc's duty up to 2 points off. So a restore runs from the first point's release until RESTORE_PERIODS
+# past its hold's release, then lets go as the hold did, before the window opens; it drives
+# the mean of the buffer's ob - bi over one period (what Rb carries; zero once Cc has settled) to zero: an
+# integrator (from the pins' release, so it starts at zero), a line that delays it by a period, and a current into bi
+# in proportion to their difference, with a loop time constant of about a period. It lets go in the hold's release steps; at its end it carries no current.
+RESTORE_PERIODS = 2.0
+RESTORE_C = 5e-15       # F: the restore's current is RESTORE_C / period per volt of the mean
+RESTORE_SCALE = 1e-9    # s: the integrator's node holds the integral of ob - bi over this
+
 # the hold's strength in its steps, 180 mS down to 60 uS (in nine steps f moved by 0.08 % at most, tt)
 RELEASE = [math.exp(-4.0 - 2 * k) for k in range(5)]
 WINDOW_PERIODS = PERIODS + 1.3   # ring_figures needs PERIODS whole periods, from the first edge within one
@@ -55,6 +62,9 @@ OPTIONS = ".options method=trap rshunt=1e9 itl1=400"
 # failed, ran once more 1 mV higher and 1.3 times finer (tt's probe and band runs); at 1e-6 it printed none, and the
 # sweep's values agree with the default's to 41 nV. (It still did on two seeds' sweeps: see bias_targets.)
 BAND_OPTIONS = OPTIONS + " pivrel=1e-6"
+# The ring's decks start at gmin stepping: the plain Newton steps from zero failed in every one of them (bench osc,
+# every corner, main and 9533b23) and took about 0.8 s of each operating point's 1.8 s (ff_cold, seed 707, loaded)
+RING_OPTIONS = BAND_OPTIONS + " noopiter"
 GUESS_LOW, GUESS_HIGH = 0.75, 1.3  # a point's range about a guessed rate (mismatch moves a seed's rate)
 PLAN_LOW, PLAN_HIGH = 0.55, 1.8    # and about the plan's rate, with no guess (the corners span about 2:1)
 PLANNED = (0.85, 1.2)   # about the plan's rate scaled to a measured band (the plan's Kvco/f and steps are tt's)
@@ -216,13 +226,16 @@ def ring_lines(bench, band=0):
               f"cl osc vss {LOAD}"]
     for net in ["iref", "vctrl", "vmid", "pb", "nb", "vbp", "vbn", "vhi", "vlo", "osc"]:
         lines.append(f"cw_{net} {net} vss {{cw}}")
-    for src in ["vc vctrl", "vpin pin", "vhold hold", "vtbn tbn", "vtbp tbp"]:
+    for src in ["vc vctrl", "vpin pin", "vhold hold", "vtbn tbn", "vtbp tbp", "vrs rs"]:
         lines.append(f"{src} vss pwl(0 0 1 0)")
+    lines += [f"brs_int vss rsi i = v(xv.ob, xv.bi) * (1 - v(pin))", f"crs_int rsi vss {RESTORE_SCALE:.4g}",
+              "ers_buf rsb vss rsi vss 1", "trs rsb vss rsd vss z0=1k td=1e-10", "rrs_end rsd vss 1k",
+              "brs vss xv.bi i = v(rs) * (v(rsi) - v(rsd))"]
     for node, dv in KICK:
         lines.append(f"bpin_{node} xv.{node} vss i = v(xv.{node}, vss) * v(pin) / {PIN_OHMS} - {bench.vdd / 2 + dv:.4f} "
                      f"* v(pin) / {PIN_OHMS}")
     lines += [f"bhold_n vbn vss i = v(vbn, tbn) * v(hold) / {HOLD_OHMS}",
-              f"bhold_p vbp vss i = v(vbp, tbp) * v(hold) / {HOLD_OHMS}", BAND_OPTIONS]
+              f"bhold_p vbp vss i = v(vbp, tbp) * v(hold) / {HOLD_OHMS}", RING_OPTIONS]
     return lines
 
 
@@ -232,7 +245,7 @@ def schedule(vctrls, ranges, targets):
     RELEASE_PERIODS of it, then measured over WINDOW_PERIODS of it; the pins and the hold close again at the
     window's end."""
     t = 0.0
-    waves = {name: [] for name in ("vc", "vpin", "vhold", "vtbn", "vtbp")}
+    waves = {name: [] for name in ("vc", "vpin", "vhold", "vtbn", "vtbp", "vrs")}
     windows = []
     for k, (v, (f_lo, _)) in enumerate(zip(vctrls, ranges)):
         bn, bp = targets(v)
@@ -244,21 +257,39 @@ def schedule(vctrls, ranges, targets):
             waves["vhold"] += [(t, 0), (t + T_EDGE, 1)]
             release = t + T_EDGE + T_PIN
         else:
-            for name, value in (("vc", v), ("vtbn", bn), ("vtbp", bp), ("vpin", 1), ("vhold", 1)):
+            for name, value in (("vc", v), ("vtbn", bn), ("vtbp", bp), ("vpin", 1), ("vhold", 1), ("vrs", 0)):
                 waves[name].append((0.0, value))
             release = T_EDGE
         waves["vpin"] += [(release, 1), (release + T_EDGE, 0)]
         start = release + T_EDGE + HOLD_PERIODS / f_lo
         step = RELEASE_PERIODS / f_lo / (len(RELEASE) - 1)
-        waves["vhold"] += [(start, 1)] + [(start + T_EDGE + k * step, g) for k, g in enumerate(RELEASE)]
+        waves["vhold"] += [(start, 1)] + [(start + T_EDGE + j * step, g) for j, g in enumerate(RELEASE)]
         opened = start + T_EDGE + RELEASE_PERIODS / f_lo
         waves["vhold"].append((opened + T_EDGE, 0))
+        if not k:
+            # the restore runs on RESTORE_PERIODS past the hold's release (the ring's mean moves as the hold lets go)
+            gain = restore_gain(period(ranges[0]))
+            start = opened + T_EDGE + RESTORE_PERIODS / f_lo
+            waves["vrs"] += [(release, 0), (release + T_EDGE, gain), (start, gain)]
+            waves["vrs"] += [(start + T_EDGE + j * step, gain * g / RELEASE[0]) for j, g in enumerate(RELEASE)]
+            opened = start + T_EDGE + RELEASE_PERIODS / f_lo
+            waves["vrs"].append((opened + T_EDGE, 0))
         t = opened + T_EDGE + WINDOW_PERIODS / f_lo
         windows.append((opened + T_EDGE, t))
         prev = (bn, bp)
     for name in waves:
         waves[name].append((t + 1e-12, waves[name][-1][1]))
     return waves, windows, t
+
+
+def period(rates):
+    """The period a point's run expects: at the geometric middle of its (lowest, highest) rate."""
+    return 1 / math.sqrt(rates[0] * rates[1])
+
+
+def restore_gain(t_period):
+    """vrs's level while the restore is on: RESTORE_C / period per volt of the one-period mean of ob - bi."""
+    return RESTORE_C * RESTORE_SCALE / t_period ** 2
 
 
 def _band_run(bench, ranges, seed, tag, fine=1.0):
@@ -277,6 +308,7 @@ def _band_run(bench, ranges, seed, tag, fine=1.0):
         tmax = 1 / (fine * STEPS_PER_CYCLE * max(ranges[(band, v)][1] for v in vctrls))
         lines += [f"alter vbs{i} dc = {bench.vdd * bit:.4g}" for i, bit in enumerate(bits(band))]
         lines += alter_pwl(waves)
+        lines.append(f"alter @trs[td] = {period(ranges[(band, vctrls[0])]):.6g}")
         lines += [f"tran {tmax:.4g} {stop:.6g} 0 {tmax:.4g}", f"wrdata {name}_b{band}.dat v(osc)", "destroy all"]
     lines += ["quit", ".endc"]
     bench.run(name, "\n".join(lines), seed=seed)
@@ -395,7 +427,7 @@ def supply_power(bench, band, vctrl, f_hz):
     stop = start + periods / f_hz
     step = 1 / (STEPS_PER_CYCLE * f_hz)
     lines = ring_lines(bench, band) + [".control", "set noaskquit"]
-    lines += alter_pwl(waves)
+    lines += alter_pwl(waves) + [f"alter @trs[td] = {1 / f_hz:.6g}"]
     lines += [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", "wrdata power.dat i(vsup)", "quit", ".endc"]
     bench.run("power", "\n".join(lines))
     table = measure.load_table(bench.dir / "power.dat", 2)

@@ -37,12 +37,22 @@ X3 n2 n3 vbp vbn b0n b1n s0 s1 s2 s3 vdd vss vco_stage
 * buffer to full-swing edges
 * The first inverter is biased at its own threshold through Rb, and takes n3 through Cc: a threshold
 * offset then moves no edge (with n3 dc-coupled, 20 mV offsets gave a duty of 42..62 % at tt)
-Cc n3 bi {4f*kc} ; 20 x the inverter's input: n3's swing passes at 95 %
-Rb bi ob {300k*kr} ; R C 1.2 ns: a corner at 0.13 GHz, under a seventh of the slowest seed's rate (0.3 ns drooped at 1 GHz: duty 61 %)
-Nop1 ob bi vdd vdd pmos_lvt l=21n nfin=2 ; small load on n3 through Cc
-Non1 ob bi vss vss nmos_lvt l=21n nfin=2
-Nop2 osc ob vdd vdd pmos_lvt l=21n nfin=4 ; about 9 ps into 3 fF (sizing/inv_delay_tt.csv)
-Non2 osc ob vss vss nmos_lvt l=21n nfin=4
+* The first inverter's threshold still moves the duty a little, since Rb holds bi's mean at ob's mean, not at the
+* threshold: its devices are four 1-fin instances each, which average their offsets (2 fins in one: 2 points)
+Cc n3 bi {8f*kc} ; 20 x the inverter's input: n3's swing passes at 95 %
+Rb bi ob {150k*kr} ; R C 1.2 ns: a corner at 0.13 GHz, under a seventh of the slowest seed's rate (0.3 ns drooped at 1 GHz: duty 61 %)
+Nop1a ob bi vdd vdd pmos_lvt l=21n nfin=1
+Nop1b ob bi vdd vdd pmos_lvt l=21n nfin=1
+Nop1c ob bi vdd vdd pmos_lvt l=21n nfin=1
+Nop1d ob bi vdd vdd pmos_lvt l=21n nfin=1
+Non1a ob bi vss vss nmos_lvt l=21n nfin=1
+Non1b ob bi vss vss nmos_lvt l=21n nfin=1
+Non1c ob bi vss vss nmos_lvt l=21n nfin=1
+Non1d ob bi vss vss nmos_lvt l=21n nfin=1
+Nop2a osc ob vdd vdd pmos_lvt l=21n nfin=4 ; 8 fins into 3 fF: the edges' rise and fall skew is a smaller share of a
+Nop2b osc ob vdd vdd pmos_lvt l=21n nfin=4 ; period (4 fins: 48.5 % at ss_hot, 50.5 % at ff_cold, nominal, band 15)
+Non2a osc ob vss vss nmos_lvt l=21n nfin=4
+Non2b osc ob vss vss nmos_lvt l=21n nfin=4
 
 Cw_n1 n1 vss {cw}
 Cw_n2 n2 vss {cw}

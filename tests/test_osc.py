@@ -280,14 +280,17 @@ def test_schedule_windows_follow_the_hold():
     waves, windows, stop = osc.schedule([0.2, 0.35], [(2e9, 2.2e9), (4e9, 4.4e9)], targets)
     (a0, b0), (a1, b1) = windows
     hold_off = [t for t, level in waves["vhold"] if level == 0]
-    assert a0 == pytest.approx(4 * osc.T_EDGE + (osc.HOLD_PERIODS + osc.RELEASE_PERIODS) / 2e9)
+    # the first point's window opens after the restore's RESTORE_PERIODS and its release, past the hold's release
+    assert a0 == pytest.approx(6 * osc.T_EDGE + (osc.HOLD_PERIODS + 2 * osc.RELEASE_PERIODS + osc.RESTORE_PERIODS) / 2e9)
     hold_on = [t for (t, level), (_, before) in zip(waves["vhold"][1:], waves["vhold"][:-1]) if level == 1 and before == 0]
     # the second point, after its step, is held HOLD_PERIODS before its release
     assert a1 == pytest.approx(hold_on[0] + osc.T_PIN + 3 * osc.T_EDGE + (osc.HOLD_PERIODS + osc.RELEASE_PERIODS) / 4e9)
     assert b0 - a0 == pytest.approx(osc.WINDOW_PERIODS / 2e9)
     assert b1 - a1 == pytest.approx(osc.WINDOW_PERIODS / 4e9)
     assert b0 <= a1 and b1 == pytest.approx(stop)
-    assert min(hold_off) == pytest.approx(a0)        # the window opens as the hold has let go
+    assert min(hold_off) == pytest.approx(4 * osc.T_EDGE + (osc.HOLD_PERIODS + osc.RELEASE_PERIODS) / 2e9)
+    restore_off = [t for t, level in waves["vrs"] if level == 0]
+    assert max(restore_off) == pytest.approx(stop + 1e-12) and a0 in restore_off   # the window opens as it has let go
     # vctrl and the hold's targets step together at the second point, while the ring is pinned
     step = [t for (t, v), (_, w) in zip(waves["vc"][1:], waves["vc"][:-1]) if v != w][0]
     assert step == pytest.approx(b0 + osc.T_EDGE)
@@ -305,6 +308,23 @@ def test_schedule_hold_lets_go_in_falling_steps_over_its_release():
     assert max(held) == pytest.approx(osc.T_EDGE + osc.T_EDGE + osc.HOLD_PERIODS / 2e9)
     assert steps[-1][0] - steps[0][0] == pytest.approx(osc.RELEASE_PERIODS / 2e9)
     assert windows[0][0] >= steps[-1][0]                                 # measured only once it has let go
+
+
+def test_schedule_restore_at_the_first_point_only():
+    waves, windows, _ = osc.schedule([0.2, 0.35], [(2e9, 2.2e9), (4e9, 4.4e9)], lambda v: (0.3, 0.4))
+    gain = osc.restore_gain(osc.period((2e9, 2.2e9)))
+    on = [t for t, level in waves["vrs"] if level == pytest.approx(gain)]
+    assert min(on) == pytest.approx(2 * osc.T_EDGE)                     # from the pins' release
+    steps = [level for t, level in waves["vrs"] if 0 < level < gain * 0.999]
+    assert len(steps) == len(osc.RELEASE) - 1 and all(b < a for a, b in zip(steps, steps[1:]))
+    assert all(level == 0 for t, level in waves["vrs"] if t >= windows[0][0])   # off in both windows
+
+
+def test_restore_gain_known_answer():
+    # RESTORE_C / period per volt of the mean, the mean read as (integral over a period) / RESTORE_SCALE * period
+    assert osc.restore_gain(1e-10) == pytest.approx(osc.RESTORE_C * osc.RESTORE_SCALE / 1e-20)
+    assert osc.restore_gain(2e-10) == pytest.approx(osc.restore_gain(1e-10) / 4)
+    assert osc.period((4e9, 9e9)) == pytest.approx(1 / 6e9)
 
 
 def test_schedule_times_rise():
