@@ -41,10 +41,11 @@ RELEASE_PERIODS = 0.75  # the hold's release: f within 0.13 % of 25-period runs 
 # A run's first point starts from the operating point, where the buffer's coupling capacitor Cc holds the pinned n3's
 # level, not the running ring's mean (up to 34 mV apart on a seed); through Rb it settles over about 3 ns, and the
 # window read osc's duty up to 2 points off. So a restore runs from the first point's release until RESTORE_PERIODS
-# past its hold's release, then lets go as the hold did, before the window opens; it drives
-# the mean of the buffer's ob - bi over one period (what Rb carries; zero once Cc has settled) to zero: an
-# integrator (from the pins' release, so it starts at zero), a line that delays it by a period, and a current into bi
-# in proportion to their difference, with a loop time constant of about a period. It lets go in the hold's release steps; at its end it carries no current.
+# past its hold's release (the ring's mean moves as the hold lets go), then lets go in the hold's steps before the
+# window opens. It drives the mean of ob - bi over one period (what Rb carries, zero once Cc has settled) to zero: an
+# integrator, a line that delays it by a period, and a current into bi in proportion to their difference (a loop time
+# constant of about a period). The integrator runs only while the restore does, so it starts at zero and the line is
+# quiet in the windows (fed on through them, it stalled two runs on iref at ff_cold).
 RESTORE_PERIODS = 2.0
 RESTORE_C = 5e-15       # F: the restore's current is RESTORE_C / period per volt of the mean
 RESTORE_SCALE = 1e-9    # s: the integrator's node holds the integral of ob - bi over this
@@ -226,9 +227,9 @@ def ring_lines(bench, band=0):
               f"cl osc vss {LOAD}"]
     for net in ["iref", "vctrl", "vmid", "pb", "nb", "vbp", "vbn", "vhi", "vlo", "osc"]:
         lines.append(f"cw_{net} {net} vss {{cw}}")
-    for src in ["vc vctrl", "vpin pin", "vhold hold", "vtbn tbn", "vtbp tbp", "vrs rs"]:
+    for src in ["vc vctrl", "vpin pin", "vhold hold", "vtbn tbn", "vtbp tbp", "vrs rs", "vri ri"]:
         lines.append(f"{src} vss pwl(0 0 1 0)")
-    lines += [f"brs_int vss rsi i = v(xv.ob, xv.bi) * (1 - v(pin))", f"crs_int rsi vss {RESTORE_SCALE:.4g}",
+    lines += [f"brs_int vss rsi i = v(xv.ob, xv.bi) * v(ri)", f"crs_int rsi vss {RESTORE_SCALE:.4g}",
               "ers_buf rsb vss rsi vss 1", "trs rsb vss rsd vss z0=1k td=1e-10", "rrs_end rsd vss 1k",
               "brs vss xv.bi i = v(rs) * (v(rsi) - v(rsd))"]
     for node, dv in KICK:
@@ -245,7 +246,7 @@ def schedule(vctrls, ranges, targets):
     RELEASE_PERIODS of it, then measured over WINDOW_PERIODS of it; the pins and the hold close again at the
     window's end."""
     t = 0.0
-    waves = {name: [] for name in ("vc", "vpin", "vhold", "vtbn", "vtbp", "vrs")}
+    waves = {name: [] for name in ("vc", "vpin", "vhold", "vtbn", "vtbp", "vrs", "vri")}
     windows = []
     for k, (v, (f_lo, _)) in enumerate(zip(vctrls, ranges)):
         bn, bp = targets(v)
@@ -257,7 +258,7 @@ def schedule(vctrls, ranges, targets):
             waves["vhold"] += [(t, 0), (t + T_EDGE, 1)]
             release = t + T_EDGE + T_PIN
         else:
-            for name, value in (("vc", v), ("vtbn", bn), ("vtbp", bp), ("vpin", 1), ("vhold", 1), ("vrs", 0)):
+            for name, value in (("vc", v), ("vtbn", bn), ("vtbp", bp), ("vpin", 1), ("vhold", 1), ("vrs", 0), ("vri", 0)):
                 waves[name].append((0.0, value))
             release = T_EDGE
         waves["vpin"] += [(release, 1), (release + T_EDGE, 0)]
@@ -274,6 +275,7 @@ def schedule(vctrls, ranges, targets):
             waves["vrs"] += [(start + T_EDGE + j * step, gain * g / RELEASE[0]) for j, g in enumerate(RELEASE)]
             opened = start + T_EDGE + RELEASE_PERIODS / f_lo
             waves["vrs"].append((opened + T_EDGE, 0))
+            waves["vri"] += [(release, 0), (release + T_EDGE, 1), (opened + T_EDGE, 1), (opened + 2 * T_EDGE, 0)]
         t = opened + T_EDGE + WINDOW_PERIODS / f_lo
         windows.append((opened + T_EDGE, t))
         prev = (bn, bp)

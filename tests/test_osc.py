@@ -318,6 +318,11 @@ def test_schedule_restore_at_the_first_point_only():
     steps = [level for t, level in waves["vrs"] if 0 < level < gain * 0.999]
     assert len(steps) == len(osc.RELEASE) - 1 and all(b < a for a, b in zip(steps, steps[1:]))
     assert all(level == 0 for t, level in waves["vrs"] if t >= windows[0][0])   # off in both windows
+    # its integrator runs from the pins' release until the restore has let go, and rests in the windows
+    ri = waves["vri"]
+    assert min(t for t, level in ri if level == 1) == pytest.approx(2 * osc.T_EDGE)
+    assert max(t for t, level in ri if level == 1) == pytest.approx(windows[0][0])
+    assert all(level == 0 for t, level in ri if t > windows[0][0] + osc.T_EDGE)
 
 
 def test_restore_gain_known_answer():
