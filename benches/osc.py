@@ -45,8 +45,8 @@ RELEASE_PERIODS = 0.75  # the hold's release: f within 0.13 % of 25-period runs 
 # window opens. It drives the mean of ob - bi over one period (what Rb carries, zero once Cc has settled) to zero: an
 # integrator, a line that delays it by a period, and a current into bi in proportion to their difference (a loop time
 # constant of about a period). The integrator runs only while the restore does, so it starts at zero and the line is
-# quiet in the windows (fed on through them, it stalled two runs on iref at ff_cold). The line sets no breakpoints
-# (rel, abs 1e6): its own, on a delayed copy of a smooth integral, stalled another run on iref while the restore ran.
+# quiet in the windows, and the line sets no breakpoints of its own (rel, abs 1e6). Its currents are microamps: at
+# 1 A a volt into 1 nF, runs stalled on iref now and then (5 in 15 corners' runs), even with the restore idle.
 RESTORE_PERIODS = 2.0
 RESTORE_C = 5e-15       # F: the restore's current is RESTORE_C / period per volt of the mean
 RESTORE_SCALE = 1e-9    # s: the integrator's node holds the integral of ob - bi over this
@@ -230,8 +230,9 @@ def ring_lines(bench, band=0):
         lines.append(f"cw_{net} {net} vss {{cw}}")
     for src in ["vc vctrl", "vpin pin", "vhold hold", "vtbn tbn", "vtbp tbp", "vrs rs", "vri ri"]:
         lines.append(f"{src} vss pwl(0 0 1 0)")
-    lines += [f"brs_int vss rsi i = v(xv.ob, xv.bi) * v(ri)", f"crs_int rsi vss {RESTORE_SCALE:.4g}",
-              "ers_buf rsb vss rsi vss 1", "trs rsb vss rsd vss z0=1k td=1e-10 rel=1e6 abs=1e6", "rrs_end rsd vss 1k",
+    lines += [f"brs_int vss rsi i = 1e-6 * v(xv.ob, xv.bi) * v(ri)", f"crs_int rsi vss {1e-6 * RESTORE_SCALE:.4g}",
+              "ers_buf rsb vss rsi vss 1", "trs rsb vss rsd vss z0=1meg td=1e-10 rel=1e6 abs=1e6",
+              "rrs_end rsd vss 1meg",
               "brs vss xv.bi i = v(rs) * (v(rsi) - v(rsd))"]
     for node, dv in KICK:
         lines.append(f"bpin_{node} xv.{node} vss i = v(xv.{node}, vss) * v(pin) / {PIN_OHMS} - {bench.vdd / 2 + dv:.4f} "

@@ -371,7 +371,7 @@ gminsteps 5 or source stepping in osc's decks (4 minutes for 13 operating points
 its output during the hold (duty overshot 2.7 points); a 3-period first-point hold (+15 s at tt, f still 0.7 % off).
 Open: duty_min is set by the seeds' band 15 at the range's high edge, the first point of its run, where the
 buffer's coupling capacitor is still charging through Rb (1.2 ns): seed 707 at tt reads 47.6 % there and 50.5 %
-after 3 ns, so the row's figure is low by about a point (margin at ss_hot 0.6 points).
+after 3 ns, so the row's figure is low by about a point (margin at ss_hot 0.6 points). Mended on h/duty: the restore, below.
 
 ## model bench: over its CPU budget, levers measured (not cut)
 Measured (branch h/model2, main 8357930): 189..251 s a corner, of which osc's band runs 158..197 s; one pass of
@@ -678,7 +678,7 @@ corners on the bias of 9b81d7b (2026-12-21):
    bw_max 14.13 (ss_hot), 15.79 (ss_cold), 20.23 (tt), 23.54 (ff_hot) and 26.36 MHz (ff_cold, seed 505). bw_high stays
    pending; a pump whose unit cells and nb diodes average more instances, or run at a lower gm/ID, is the lever.
 
-## osc: duty 55.19 % at ff_cold, seed 707 (vco_duty_high, open)
+## osc: duty 55.19 % at ff_cold, seed 707 (vco_duty_high; mended on h/duty, below)
 Seen (bench osc, ff_cold, on the constant-gm bias): band 15 at the range's high edge, seed 707, 9.99 GHz at
 55.19 % (52.5 % worst on the landed bias). The offsets are drawn in netlist order with the bias first, so the
 bias's 14 added devices gave every seed's ring a new sample. With offsets on the bias alone (drawn as in the full
@@ -689,7 +689,7 @@ Seen (bench model at tt after the merge of main): jitter 8.54 ps rms, of which t
 the landed bias). The ring current at vmid now carries the noise of the tail copy and the vmid tail (24 uA each) on
 top of the floor's. Not mended; the bias's noise is the jitter row's main source either way.
 
-## osc: duty 44.62 % at ss_hot, seed 202, and band_step 12.88 % at ss_hot (open)
+## osc: duty 44.62 % at ss_hot, seed 202, and band_step 12.88 % at ss_hot (duty mended on h/duty, below)
 Seen (bench osc, ss_hot, on the constant-gm bias): band 15 at the range's high edge, seed 202, 9.24 GHz at
 44.62 % (vco_duty_low; 45.6 % worst on the landed bias), a new sample of the ring as above. The largest band step
 at vmid, nominal devices, read 12.88 % at ss_hot (12.74 % on the landed bias, row band_step pending); the ring
