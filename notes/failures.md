@@ -731,3 +731,52 @@ nominal), which comes from the pump's unit cells and nb diodes (notes above). mo
 gives the landed table at --low-margin 0 and raises bands 8 and 11 at 0.1, which only raises bw_max: the landed
 table was kept. bw_high stays pending; the lever is the pump's mismatch (more averaged unit cells and nb diodes,
 or a lower gm/ID in them), not the table.
+
+## osc: duty 44.59 % at ss_hot and 55.14 % at ff_cold on the filtered bias (vco_duty_low, vco_duty_high), h/duty
+Seen (bench osc on 9533b23, runs o1-CORNER of h/noise): band 15 at the range's high edge, seed 202 at ss_hot and
+seed 707 at ff_cold, each the first point of its run. Two causes.
+Measurement: the window opened 0.23 ns after the operating point, where Cc holds the pinned n3 (vdd/2) less the
+first inverter's threshold, while the running ring's n3 mean sits up to 34 mV away (seed 707, ff_cold: 0.410 V
+against 0.377 V); Rb settles it over about 3 ns. The same points run for 5 ns read 46.0 % (ss_hot 202) and 54.16 %
+(ff_cold 707); nominal devices 48.54 and 50.46 % where the window read 47.61 and 48.86 %.
+Design: offsets on subsets of the devices (every offset drawn as in the seed, the others multiplied by 0; 3 ns
+runs): ff_cold 707, first buffer inverter alone 52.45 %, ring legs 51.67, ring inverters 50.94, band switches 50.46,
+second inverter 50.31, none 50.46; ss_hot 202, first inverter 48.11, ring inverters 48.10, legs 48.52, bias 48.41,
+none 48.54. Rb holds bi's mean at ob's mean, not at the inverter's threshold, so that threshold still moves the
+crossing; and at ss_hot the nominal buffer sits 1.5 points low, from its second inverter's rise and fall (one more
+fin of four on its p moved band 15 by +2.85 points at ss_hot, on its n by -2.1).
+Fix, vco.sp: the first inverter in four 1-fin instances a side (Cc 8f and Rb 150k: the same R C), the second
+inverter 8 fins a side. Band 15 at the high edge, nominal, 3 ns: ss_hot 49.70 %, tt 50.10, ff_cold 50.56; f moved
+-0.01 % (ss_hot) to -0.05 % (ff_cold). The ring's and bias's offsets are drawn before the buffer's, so the seeds keep
+them (ff_cold 707, legs alone: 51.68 %, was 51.67); 6 ns runs: ss_hot 202 50.37 %, ff_cold 707 52.83 %.
+Fix, bench osc: a restore drives the one-period mean of ob - bi to zero from a run's first release until 2 periods
+past its hold's release, then lets go (see RESTORE_PERIODS). Read by the bench against the 6 ns runs: ss_hot 202
+50.49 % (50.37), 9.2633 GHz (9.2628); ff_cold 707 52.94 % (52.83), 10.0150 GHz (10.0162). Not kept: the restore let
+go with the hold (53.46 % at ff_cold 707: the ring's n3 mean moves by 7 mV as the hold lets go); its integrator at
+1 A a volt into 1 nF (runs stalled on iref: d1 3, d2 1, d3 3 of three corners each, one of them the whole of tt's
+nominal bands; with its nodes in microamps the deck that stalled ran through, but d4 still stalled 3 seed runs at
+ff_cold, each run again 1 mV higher: open, see below).
+The other points of a run follow a vctrl step with Cc as the point before left it and are not restored: band 15,
+nominal, ss_hot, at vdd after 0.498 V read 48.96 %, and 49.74 % after 3 ns more (open; a restore a point needs a
+line a point, and about 3 periods each).
+The ring's decks also skip the plain Newton steps from zero (noopiter): they failed in every operating point of the
+bench (main and 9533b23), and took 0.8 s of its 1.8 s (ff_cold 707: op alone 1.75 -> 0.98 s, the seed's deck 11.2 ->
+8.1 s, figures equal to 1e-9 V).
+band_step at ss_hot: the design moved no step (bands 11 and 12 at vmid, each the first point of its own run, nominal:
+13.04 % with the old buffer, 13.03 % with the new); the bench's row reads 12.96 % (d3), 12.95 % on 9533b23, and
+varied by 0.08 points between runs that differ only in how the restore was built (d1 13.03 %).
+Bench osc with both fixes (commit 5213751, runs build/sim/d4-CORNER, 2026-12-21): vco_duty ss_hot 48.71..52.13 %,
+ff_cold 49.72..52.95 %, tt 49.09..52.35 % (9533b23: 44.59..52.99, 47.30..55.14, 45.88..53.28); band_step ss_hot
+12.957 % (12.951), tt 10.432 % (10.425), ff_cold 9.91 %; power_6g ss_hot 1.447 mW (1.444). Earlier builds of the
+restore gave the same duty within 0.2 points (d2 at 21e923c: 48.71..51.92, 49.72..52.98, 49.10..52.78 %).
+CPU (open): against 9533b23 run at the same time (build/old, a copy of that commit): ss_hot 295.5 s against 275.0 s,
+tt 377.4 s against 310.4 s, of which 33 s were tt's seed 303 run again 1 and 2 mV higher after stalls on iref
+(ff_cold: 383.5 s with 3 such runs again, 37 s). The restore's 2.75 more periods at each run's first point cost more
+than noopiter saves; and with the restore acting, runs stall on iref more often (12 runs again in 12 corner runs
+d1..d4, one of them on its last try; 1 in 7 corner runs without it). The deck that stalled (d4 ff_cold seed 202)
+ran through without the restore's elements, with them idle, and with half its gain: no cause found.
+Why osc's cpu_s grew from 80..98 s (CI on main, quiet) to 317..378 s: mostly the load. Runs o-main-tt and
+o-noise-tt (/work/h/cmp, osc at tt on main and on h/noise, started together at 19:25) printed 327.9 s and 388.4 s:
+the filtered bias costs 18 % under the same load, as band runs about 15 % longer (bias 136 devices where main has
+122, so each Newton step costs more) and 15 s of runs again (probe 4.8 s, seed 303 10.6 s: points outside the range
+their run was sized for); the other 3.3 to 4 times is the machine's load.
