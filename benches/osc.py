@@ -47,7 +47,7 @@ RELEASE_PERIODS = 0.75  # the hold's release: f within 0.13 % of 25-period runs 
 # constant of about a period). The integrator runs only while the restore does, so it starts at zero and the line is
 # quiet in the windows, and the line sets no breakpoints of its own (rel, abs 1e6). Its currents are microamps: at
 # 1 A a volt into 1 nF, runs stalled on iref now and then (5 in 15 corners' runs), even with the restore idle.
-RESTORE_PERIODS = 2.0
+RESTORE_PERIODS = 1.0
 RESTORE_C = 5e-15       # F: the restore's current is RESTORE_C / period per volt of the mean
 RESTORE_SCALE = 1e-9    # s: the integrator's node holds the integral of ob - bi over this
 
