@@ -749,9 +749,10 @@ Fix, vco.sp: the first inverter in four 1-fin instances a side (Cc 8f and Rb 150
 inverter 8 fins a side. Band 15 at the high edge, nominal, 3 ns: ss_hot 49.70 %, tt 50.10, ff_cold 50.56; f moved
 -0.01 % (ss_hot) to -0.05 % (ff_cold). The ring's and bias's offsets are drawn before the buffer's, so the seeds keep
 them (ff_cold 707, legs alone: 51.68 %, was 51.67); 6 ns runs: ss_hot 202 50.37 %, ff_cold 707 52.83 %.
-Fix, bench osc: a restore drives the one-period mean of ob - bi to zero from a run's first release until 2 periods
+Fix, bench osc: a restore drives the one-period mean of ob - bi to zero from a run's first release until a period
 past its hold's release, then lets go (see RESTORE_PERIODS). Read by the bench against the 6 ns runs: ss_hot 202
-50.49 % (50.37), 9.2633 GHz (9.2628); ff_cold 707 52.94 % (52.83), 10.0150 GHz (10.0162). Not kept: the restore let
+50.40 % (50.37), 9.2629 GHz (9.2628); ff_cold 707 52.78 % (52.83), 10.0166 GHz (10.0162); with 2 periods (d1..d4)
+50.49 and 52.94 %. Not kept: the restore let
 go with the hold (53.46 % at ff_cold 707: the ring's n3 mean moves by 7 mV as the hold lets go); its integrator at
 1 A a volt into 1 nF (runs stalled on iref: d1 3, d2 1, d3 3 of three corners each, one of them the whole of tt's
 nominal bands; with its nodes in microamps the deck that stalled ran through, but d4 still stalled 3 seed runs at
@@ -765,16 +766,21 @@ bench (main and 9533b23), and took 0.8 s of its 1.8 s (ff_cold 707: op alone 1.7
 band_step at ss_hot: the design moved no step (bands 11 and 12 at vmid, each the first point of its own run, nominal:
 13.04 % with the old buffer, 13.03 % with the new); the bench's row reads 12.96 % (d3), 12.95 % on 9533b23, and
 varied by 0.08 points between runs that differ only in how the restore was built (d1 13.03 %).
-Bench osc with both fixes (commit 5213751, runs build/sim/d4-CORNER, 2026-12-21): vco_duty ss_hot 48.71..52.13 %,
-ff_cold 49.72..52.95 %, tt 49.09..52.35 % (9533b23: 44.59..52.99, 47.30..55.14, 45.88..53.28); band_step ss_hot
-12.957 % (12.951), tt 10.432 % (10.425), ff_cold 9.91 %; power_6g ss_hot 1.447 mW (1.444). Earlier builds of the
-restore gave the same duty within 0.2 points (d2 at 21e923c: 48.71..51.92, 49.72..52.98, 49.10..52.78 %).
+Bench osc with both fixes (commit 31ccee9, runs build/sim/d5-CORNER, 2026-12-21): vco_duty ss_hot 48.76..52.29 %,
+ff_cold 49.85..52.83 %, tt 49.05..52.33 % (9533b23: 44.59..52.99, 47.30..55.14, 45.88..53.28); band_step ss_hot
+12.949 % (12.951), tt 10.421 % (10.425), ff_cold 9.93 %; power_6g ss_hot 1.447 mW (1.444). The restore of 2
+periods gave the same duty within 0.2 points (d4 at 5213751: 48.71..52.13, 49.72..52.95, 49.09..52.35 %; d2 at
+21e923c: 48.71..51.92, 49.72..52.98, 49.10..52.78 %). ss_cold and ff_hot not run on this branch.
 CPU (open): against 9533b23 run at the same time (build/old, a copy of that commit): ss_hot 295.5 s against 275.0 s,
 tt 377.4 s against 310.4 s, of which 33 s were tt's seed 303 run again 1 and 2 mV higher after stalls on iref
 (ff_cold: 383.5 s with 3 such runs again, 37 s). The restore's 2.75 more periods at each run's first point cost more
 than noopiter saves; and with the restore acting, runs stall on iref more often (12 runs again in 12 corner runs
-d1..d4, one of them on its last try; 1 in 7 corner runs without it). The deck that stalled (d4 ff_cold seed 202)
-ran through without the restore's elements, with them idle, and with half its gain: no cause found.
+d1..d5, two of them on the last try, tt seed 303's run again, d4 and d5; 1 in 7 corner runs on 9533b23). d5 printed
+341.7, 431.7 and 422.4 s (ss_hot, ff_cold, tt; loaded, with 35.5 s and 26.1 s of runs again at ff_cold and tt).
+No cause found: the deck that stalled in d4 (ff_cold seed 202) ran through without the restore's elements, with them
+idle, and with half its gain; tt seed 303's run again stalled also without them, and ran through with the old buffer,
+with the second inverter at 4 fins, or with the first inverter as one 2-fin device. The stalls move with any change
+to the run (iref's convergence, as in the notes above); the bench's two tries 1 and 2 mV higher caught each one.
 Why osc's cpu_s grew from 80..98 s (CI on main, quiet) to 317..378 s: mostly the load. Runs o-main-tt and
 o-noise-tt (/work/h/cmp, osc at tt on main and on h/noise, started together at 19:25) printed 327.9 s and 388.4 s:
 the filtered bias costs 18 % under the same load, as band runs about 15 % longer (bias 136 devices where main has
