@@ -771,16 +771,17 @@ ff_cold 49.85..52.83 %, tt 49.05..52.33 % (9533b23: 44.59..52.99, 47.30..55.14, 
 12.949 % (12.951), tt 10.421 % (10.425), ff_cold 9.93 %; power_6g ss_hot 1.447 mW (1.444). The restore of 2
 periods gave the same duty within 0.2 points (d4 at 5213751: 48.71..52.13, 49.72..52.95, 49.09..52.35 %; d2 at
 21e923c: 48.71..51.92, 49.72..52.98, 49.10..52.78 %). ss_cold and ff_hot not run on this branch.
-CPU (open): against 9533b23 run at the same time (build/old, a copy of that commit): ss_hot 295.5 s against 275.0 s,
-tt 377.4 s against 310.4 s, of which 33 s were tt's seed 303 run again 1 and 2 mV higher after stalls on iref
-(ff_cold: 383.5 s with 3 such runs again, 37 s). The restore's 2.75 more periods at each run's first point cost more
-than noopiter saves; and with the restore acting, runs stall on iref more often (12 runs again in 12 corner runs
-d1..d5, two of them on the last try, tt seed 303's run again, d4 and d5; 1 in 7 corner runs on 9533b23). d5 printed
-341.7, 431.7 and 422.4 s (ss_hot, ff_cold, tt; loaded, with 35.5 s and 26.1 s of runs again at ff_cold and tt).
-No cause found: the deck that stalled in d4 (ff_cold seed 202) ran through without the restore's elements, with them
-idle, and with half its gain; tt seed 303's run again stalled also without them, and ran through with the old buffer,
-with the second inverter at 4 fins, or with the first inverter as one 2-fin device. The stalls move with any change
-to the run (iref's convergence, as in the notes above); the bench's two tries 1 and 2 mV higher caught each one.
+CPU (open): with the restore of 2 periods (d4), against 9533b23 run at the same time (build/old, a copy of that
+commit): ss_hot 295.5 s against 275.0 s, tt 377.4 s against 310.4 s, of which 33 s were tt's seed 303 run again 1
+and 2 mV higher after stalls on iref (ff_cold: 383.5 s with 3 such runs again, 37 s). The restore's 2.75 more
+periods (1.75 now) at each run's first point cost more than noopiter saves; and with the restore acting, runs stall
+on iref more often (16 runs again in 15 corner runs d1..d5, two of them on the last try, tt seed 303's run again, d4
+and d5; 1 in 7 corner runs on 9533b23). d5 printed 341.7, 431.7 and 422.4 s (ss_hot, ff_cold, tt; loaded, also by
+three stall tests run beside them, with 35.5 s and 26.1 s of runs again at ff_cold and tt). No cause found: the deck
+that stalled in d4 (ff_cold seed 202) ran through without the restore's elements, with them idle, and with half its
+gain; tt seed 303's run again stalled also without them, and ran through with the old buffer, with the second
+inverter at 4 fins, or with the first inverter as one 2-fin device. The stalls move with any change to the run
+(iref's convergence, as in the notes above); the bench's two tries 1 and 2 mV higher caught each one.
 Why osc's cpu_s grew from 80..98 s (CI on main, quiet) to 317..378 s: mostly the load. Runs o-main-tt and
 o-noise-tt (/work/h/cmp, osc at tt on main and on h/noise, started together at 19:25) printed 327.9 s and 388.4 s:
 the filtered bias costs 18 % under the same load, as band runs about 15 % longer (bias 136 devices where main has
