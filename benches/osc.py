@@ -45,8 +45,8 @@ RELEASE_PERIODS = 0.75  # the hold's release: f within 0.13 % of 25-period runs 
 # window opens. It drives the mean of ob - bi over one period (what Rb carries, zero once Cc has settled) to zero: an
 # integrator, a line that delays it by a period, and a current into bi in proportion to their difference (a loop time
 # constant of about a period). The integrator runs only while the restore does, so it starts at zero and the line is
-# quiet in the windows, and the line sets no breakpoints of its own (rel, abs 1e6). Its currents are microamps: at
-# 1 A a volt into 1 nF, runs stalled on iref now and then (5 in 15 corners' runs), even with the restore idle.
+# quiet in the windows, and the line sets no breakpoints of its own (rel, abs 1e6). Its currents are microamps (at 1 A
+# a volt into 1 nF a deck stalled on iref that ran through so; runs still stall on iref now and then, see the notes).
 RESTORE_PERIODS = 1.0
 RESTORE_C = 5e-15       # F: the restore's current is RESTORE_C / period per volt of the mean
 RESTORE_SCALE = 1e-9    # s: the integrator's node holds the integral of ob - bi over this
@@ -246,7 +246,7 @@ def schedule(vctrls, ranges, targets):
     """The sources' waveforms for points at vctrls (in order) and their windows: each point pinned for T_PIN after
     its step (the first from the operating point), held HOLD_PERIODS of its lowest rate more and let go over
     RELEASE_PERIODS of it, then measured over WINDOW_PERIODS of it; the pins and the hold close again at the
-    window's end."""
+    window's end. The first point's window opens later, after the restore (vrs, its integrator vri; see RESTORE_PERIODS)."""
     t = 0.0
     waves = {name: [] for name in ("vc", "vpin", "vhold", "vtbn", "vtbp", "vrs", "vri")}
     windows = []
@@ -260,7 +260,8 @@ def schedule(vctrls, ranges, targets):
             waves["vhold"] += [(t, 0), (t + T_EDGE, 1)]
             release = t + T_EDGE + T_PIN
         else:
-            for name, value in (("vc", v), ("vtbn", bn), ("vtbp", bp), ("vpin", 1), ("vhold", 1), ("vrs", 0), ("vri", 0)):
+            for name, value in (("vc", v), ("vtbn", bn), ("vtbp", bp), ("vpin", 1), ("vhold", 1), ("vrs", 0),
+                                ("vri", 0)):
                 waves[name].append((0.0, value))
             release = T_EDGE
         waves["vpin"] += [(release, 1), (release + T_EDGE, 0)]
