@@ -246,7 +246,8 @@ def schedule(vctrls, ranges, targets):
     """The sources' waveforms for points at vctrls (in order) and their windows: each point pinned for T_PIN after
     its step (the first from the operating point), held HOLD_PERIODS of its lowest rate more and let go over
     RELEASE_PERIODS of it, then measured over WINDOW_PERIODS of it; the pins and the hold close again at the
-    window's end. The first point's window opens later, after the restore (vrs, its integrator vri; see RESTORE_PERIODS)."""
+    window's end. The first point's window opens later, after the restore (vrs, its integrator vri; see
+    RESTORE_PERIODS)."""
     t = 0.0
     waves = {name: [] for name in ("vc", "vpin", "vhold", "vtbn", "vtbp", "vrs", "vri")}
     windows = []

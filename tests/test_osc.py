@@ -281,7 +281,8 @@ def test_schedule_windows_follow_the_hold():
     (a0, b0), (a1, b1) = windows
     hold_off = [t for t, level in waves["vhold"] if level == 0]
     # the first point's window opens after the restore's RESTORE_PERIODS and its release, past the hold's release
-    assert a0 == pytest.approx(6 * osc.T_EDGE + (osc.HOLD_PERIODS + 2 * osc.RELEASE_PERIODS + osc.RESTORE_PERIODS) / 2e9)
+    periods = osc.HOLD_PERIODS + 2 * osc.RELEASE_PERIODS + osc.RESTORE_PERIODS
+    assert a0 == pytest.approx(6 * osc.T_EDGE + periods / 2e9)
     hold_on = [t for (t, level), (_, before) in zip(waves["vhold"][1:], waves["vhold"][:-1]) if level == 1 and before == 0]
     # the second point, after its step, is held HOLD_PERIODS before its release
     assert a1 == pytest.approx(hold_on[0] + osc.T_PIN + 3 * osc.T_EDGE + (osc.HOLD_PERIODS + osc.RELEASE_PERIODS) / 4e9)
