@@ -782,6 +782,10 @@ that stalled in d4 (ff_cold seed 202) ran through without the restore's elements
 gain; tt seed 303's run again stalled also without them, and ran through with the old buffer, with the second
 inverter at 4 fins, or with the first inverter as one 2-fin device. The stalls move with any change to the run
 (iref's convergence, as in the notes above); the bench's two tries 1 and 2 mV higher caught each one.
+With the restore of 1 period (d6-tt at 68f8e3f against old-tt2, 9533b23, started together at 20:31): 385.5 s against
+335.1 s (+15 %), of which 28.1 s were seed 303's run again 1 and 2 mV higher after stalls on iref (+7 % without
+them); bands_nominal 169.6 s against 147.8 s; duty 49.05..52.33 % against 45.88..53.28 %, band_step 10.421 % against
+10.425 %. The CPU rule is not met: osc is 7 to 15 % dearer than on 9533b23 under the same load.
 Why osc's cpu_s grew from 80..98 s (CI on main, quiet) to 317..378 s: mostly the load. Runs o-main-tt and
 o-noise-tt (/work/h/cmp, osc at tt on main and on h/noise, started together at 19:25) printed 327.9 s and 388.4 s:
 the filtered bias costs 18 % under the same load, as band runs about 15 % longer (bias 136 devices where main has
