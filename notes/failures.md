@@ -371,7 +371,7 @@ gminsteps 5 or source stepping in osc's decks (4 minutes for 13 operating points
 its output during the hold (duty overshot 2.7 points); a 3-period first-point hold (+15 s at tt, f still 0.7 % off).
 Open: duty_min is set by the seeds' band 15 at the range's high edge, the first point of its run, where the
 buffer's coupling capacitor is still charging through Rb (1.2 ns): seed 707 at tt reads 47.6 % there and 50.5 %
-after 3 ns, so the row's figure is low by about a point (margin at ss_hot 0.6 points).
+after 3 ns, so the row's figure is low by about a point (margin at ss_hot 0.6 points). Mended on h/duty: the restore, below.
 
 ## model bench: over its CPU budget, levers measured (not cut)
 Measured (branch h/model2, main 8357930): 189..251 s a corner, of which osc's band runs 158..197 s; one pass of
@@ -705,7 +705,7 @@ corners on the bias of 9b81d7b (2026-12-21):
    bw_max 14.13 (ss_hot), 15.79 (ss_cold), 20.23 (tt), 23.54 (ff_hot) and 26.36 MHz (ff_cold, seed 505). bw_high stays
    pending; a pump whose unit cells and nb diodes average more instances, or run at a lower gm/ID, is the lever.
 
-## osc: duty 55.19 % at ff_cold, seed 707 (vco_duty_high, open)
+## osc: duty 55.19 % at ff_cold, seed 707 (vco_duty_high; mended on h/duty, below)
 Seen (bench osc, ff_cold, on the constant-gm bias): band 15 at the range's high edge, seed 707, 9.99 GHz at
 55.19 % (52.5 % worst on the landed bias). The offsets are drawn in netlist order with the bias first, so the
 bias's 14 added devices gave every seed's ring a new sample. With offsets on the bias alone (drawn as in the full
@@ -716,7 +716,7 @@ Seen (bench model at tt after the merge of main): jitter 8.54 ps rms, of which t
 the landed bias). The ring current at vmid now carries the noise of the tail copy and the vmid tail (24 uA each) on
 top of the floor's. Not mended; the bias's noise is the jitter row's main source either way.
 
-## osc: duty 44.62 % at ss_hot, seed 202, and band_step 12.88 % at ss_hot (open)
+## osc: duty 44.62 % at ss_hot, seed 202, and band_step 12.88 % at ss_hot (duty mended on h/duty, below)
 Seen (bench osc, ss_hot, on the constant-gm bias): band 15 at the range's high edge, seed 202, 9.24 GHz at
 44.62 % (vco_duty_low; 45.6 % worst on the landed bias), a new sample of the ring as above. The largest band step
 at vmid, nominal devices, read 12.88 % at ss_hot (12.74 % on the landed bias, row band_step pending); the ring
@@ -808,3 +808,62 @@ each device's offset in the order the deck instantiates them. The ring runs (ben
 first, the lock deck pfd and cp before it, so a seed's v6 and Kvco come from one draw of the bias and its pump's
 bias (nb, pb, vmid) from another. Fix, not made: bias first in the lock deck; it draws every seed's pfd and cp
 anew, so every seed's figures move, and the bias is being changed on another branch.
+## osc: duty 44.59 % at ss_hot and 55.14 % at ff_cold on the filtered bias (vco_duty_low, vco_duty_high), h/duty
+Seen (bench osc on 9533b23, runs o1-CORNER of h/noise): band 15 at the range's high edge, seed 202 at ss_hot and
+seed 707 at ff_cold, each the first point of its run. Two causes.
+Measurement: the window opened 0.23 ns after the operating point, where Cc holds the pinned n3 (vdd/2) less the
+first inverter's threshold, while the running ring's n3 mean sits up to 34 mV away (seed 707, ff_cold: 0.410 V
+against 0.377 V); Rb settles it over about 3 ns. The same points run for 5 ns read 46.0 % (ss_hot 202) and 54.16 %
+(ff_cold 707); nominal devices 48.54 and 50.46 % where the window read 47.61 and 48.86 %.
+Design: offsets on subsets of the devices (every offset drawn as in the seed, the others multiplied by 0; 3 ns
+runs): ff_cold 707, first buffer inverter alone 52.45 %, ring legs 51.67, ring inverters 50.94, band switches 50.46,
+second inverter 50.31, none 50.46; ss_hot 202, first inverter 48.11, ring inverters 48.10, legs 48.52, bias 48.41,
+none 48.54. Rb holds bi's mean at ob's mean, not at the inverter's threshold, so that threshold still moves the
+crossing; and at ss_hot the nominal buffer sits 1.5 points low, from its second inverter's rise and fall (one more
+fin of four on its p moved band 15 by +2.85 points at ss_hot, on its n by -2.1).
+Fix, vco.sp: the first inverter in four 1-fin instances a side (Cc 8f and Rb 150k: the same R C), the second
+inverter 8 fins a side. Band 15 at the high edge, nominal, 3 ns: ss_hot 49.70 %, tt 50.10, ff_cold 50.56; f moved
+-0.01 % (ss_hot) to -0.05 % (ff_cold). The ring's and bias's offsets are drawn before the buffer's, so the seeds keep
+them (ff_cold 707, legs alone: 51.68 %, was 51.67); 6 ns runs: ss_hot 202 50.37 %, ff_cold 707 52.83 %.
+Fix, bench osc: a restore drives the one-period mean of ob - bi to zero from a run's first release until a period
+past its hold's release, then lets go (see RESTORE_PERIODS). Read by the bench against the 6 ns runs: ss_hot 202
+50.40 % (50.37), 9.2629 GHz (9.2628); ff_cold 707 52.78 % (52.83), 10.0166 GHz (10.0162); with 2 periods (d1..d4)
+50.49 and 52.94 %. Not kept: the restore let
+go with the hold (53.46 % at ff_cold 707: the ring's n3 mean moves by 7 mV as the hold lets go); its integrator at
+1 A a volt into 1 nF (runs stalled on iref: d1 3, d2 1, d3 3 of three corners each, one of them the whole of tt's
+nominal bands; with its nodes in microamps the deck that stalled ran through, but d4 still stalled 3 seed runs at
+ff_cold, each run again 1 mV higher: open, see below).
+The other points of a run follow a vctrl step with Cc as the point before left it and are not restored: band 15,
+nominal, ss_hot, at vdd after 0.498 V read 48.96 %, and 49.74 % after 3 ns more (open; a restore a point needs a
+line a point, and about 3 periods each).
+The ring's decks also skip the plain Newton steps from zero (noopiter): they failed in every operating point of the
+bench (main and 9533b23), and took 0.8 s of its 1.8 s (ff_cold 707: op alone 1.75 -> 0.98 s, the seed's deck 11.2 ->
+8.1 s, figures equal to 1e-9 V).
+band_step at ss_hot: the design moved no step (bands 11 and 12 at vmid, each the first point of its own run, nominal:
+13.04 % with the old buffer, 13.03 % with the new); the bench's row reads 12.96 % (d3), 12.95 % on 9533b23, and
+varied by 0.08 points between runs that differ only in how the restore was built (d1 13.03 %).
+Bench osc with both fixes (commit 31ccee9, runs build/sim/d5-CORNER, 2026-12-21): vco_duty ss_hot 48.76..52.29 %,
+ff_cold 49.85..52.83 %, tt 49.05..52.33 % (9533b23: 44.59..52.99, 47.30..55.14, 45.88..53.28); band_step ss_hot
+12.949 % (12.951), tt 10.421 % (10.425), ff_cold 9.93 %; power_6g ss_hot 1.447 mW (1.444). The restore of 2
+periods gave the same duty within 0.2 points (d4 at 5213751: 48.71..52.13, 49.72..52.95, 49.09..52.35 %; d2 at
+21e923c: 48.71..51.92, 49.72..52.98, 49.10..52.78 %). ss_cold and ff_hot not run on this branch.
+CPU (open): with the restore of 2 periods (d4), against 9533b23 run at the same time (build/old, a copy of that
+commit): ss_hot 295.5 s against 275.0 s, tt 377.4 s against 310.4 s, of which 33 s were tt's seed 303 run again 1
+and 2 mV higher after stalls on iref (ff_cold: 383.5 s with 3 such runs again, 37 s). The restore's 2.75 more
+periods (1.75 now) at each run's first point cost more than noopiter saves; and with the restore acting, runs stall
+on iref more often (16 runs again in 15 corner runs d1..d5, two of them on the last try, tt seed 303's run again, d4
+and d5; 1 in 7 corner runs on 9533b23). d5 printed 341.7, 431.7 and 422.4 s (ss_hot, ff_cold, tt; loaded, also by
+three stall tests run beside them, with 35.5 s and 26.1 s of runs again at ff_cold and tt). No cause found: the deck
+that stalled in d4 (ff_cold seed 202) ran through without the restore's elements, with them idle, and with half its
+gain; tt seed 303's run again stalled also without them, and ran through with the old buffer, with the second
+inverter at 4 fins, or with the first inverter as one 2-fin device. The stalls move with any change to the run
+(iref's convergence, as in the notes above); the bench's two tries 1 and 2 mV higher caught each one.
+With the restore of 1 period (d6-tt at 68f8e3f against old-tt2, 9533b23, started together at 20:31): 385.5 s against
+335.1 s (+15 %), of which 28.1 s were seed 303's run again 1 and 2 mV higher after stalls on iref (+7 % without
+them); bands_nominal 169.6 s against 147.8 s; duty 49.05..52.33 % against 45.88..53.28 %, band_step 10.421 % against
+10.425 %. The CPU rule is not met: osc is 7 to 15 % dearer than on 9533b23 under the same load.
+Why osc's cpu_s grew from 80..98 s (CI on main, quiet) to 317..378 s: mostly the load. Runs o-main-tt and
+o-noise-tt (/work/h/cmp, osc at tt on main and on h/noise, started together at 19:25) printed 327.9 s and 388.4 s:
+the filtered bias costs 18 % under the same load, as band runs about 15 % longer (bias 136 devices where main has
+122, so each Newton step costs more) and 15 s of runs again (probe 4.8 s, seed 303 10.6 s: points outside the range
+their run was sized for); the other 3.3 to 4 times is the machine's load.
