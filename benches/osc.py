@@ -155,16 +155,16 @@ def measured(bench, ranges, seed=None, tag=""):
 
 
 def _shifted_run(bench, ranges, seed, tag):
-    """_band_run (its curves and rough rates), tried again with every vctrl 1 mV higher and a finer step, then 2 mV and finer still, when
+    """_band_run (its curves and rough rates), tried again with every vctrl 1 mV higher and a finer step, then 2 and 3 mV and finer still, when
     ngspice stalls ("Timestep too small", seen on the kit drivers' parasitic nodes at ff_cold) or reports a
     singular matrix (seen, rarely, in the operating point of a mismatch sample)."""
-    for shift, fine in ((0.0, 1.0), (1e-3, 1.3), (2e-3, 1.7)):
+    for shift, fine in ((0.0, 1.0), (1e-3, 1.3), (2e-3, 1.7), (3e-3, 2.2)):
         moved = {(b, v + shift): r for (b, v), r in ranges.items()}
         try:
             found = _band_run(bench, moved, seed, tag + (f"_up{shift * 1e3:.0f}mv" if shift else ""), fine)
         except BenchError as error:
             text = str(error).lower()
-            if ("singular matrix" not in text and "timestep too small" not in text) or shift == 2e-3:
+            if ("singular matrix" not in text and "timestep too small" not in text) or shift == 3e-3:
                 raise
             # (signoff reads ngspice's own words in a bench's output as a failure: name the run only)
             bench.say(f"a band run stopped early (its log is kept); again with vctrl {shift * 1e3 + 1:.0f} mV higher "
