@@ -3,9 +3,10 @@ Jorvane design review
 
 Each finding of the design reviews is listed with the case that fails, its severity, the fix (or the
 reason for none) and the bench, row or test that covers it. Findings R1 to R10 come from the review of
-the plan before any circuit, cases S1 to S6 from the second reading of the plan, and F1 to F12 from the
-review of the first locking loop. The first two rounds gave no severity; theirs were labelled by reading
-each record: high where the finding blocks a binding row or CI, medium where it risks one.
+the plan before any circuit, cases S1 to S6 from the second reading of the plan, F1 to F12 from the
+review of the first locking loop, and F13 to F19 from the review of the corners. The first two rounds gave
+no severity; theirs were labelled by reading each record: high where the finding blocks a binding row or CI,
+medium where it risks one.
 
 A status of *holds* means that the named row or test runs in ``make test`` and passes at every corner it
 names. *Pending* means that the row is on ``signoff/pending`` with its reason and best figure.
@@ -250,3 +251,85 @@ Review of the first locking loop
      - The detector holds to the ring's clamped maximum at every corner.
      - row heal_false (bench div)
      - holds (heal_false 0 at every corner, up to the clamp measured in the run)
+
+Review of the corners
+---------------------
+
+Findings F13 to F19 come from the review that read the netlists, RTL, benches and documents against the
+specification after the logic, the model and the corners had landed. Severity is the review's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 26 20 15
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - F13
+     - The settling run's stand-in ring ran at fb's rate (d_osc at f(vctrl)/N), so its fb edges landed 10..33 ps
+       off the integral of its own table and missed the proportional path's spike on vctrl; at tt the run settled
+       in 75 ns with a 36.8 ps peak where the model gave 49 ns and 22.7 ps. vbp and vbn were loaded with 336 and
+       252 fins where circuits/vco.sp has 4,032 and 3,024.
+     - high
+     - The stand-in at the ring's own rate (d_osc at f(vctrl), then d_fdiv by N); the run fails when an fb edge is
+       2 ps or more off the table. The bias-line fins are read from circuits/vco.sp. The lock's fitted tail is
+       taken off the step trace, and the model's Icp comes from the pump's charge in the PFD's pulses. lock_held
+       comes from the transistor cycles with refmon in them.
+     - rows model_settle, model_peak and lock_stays (bench loop); the edge check and the fin count in
+       tests/test_loop.py
+     - holds: settling_osc_edge_ps 0.35..1.07 ps, model_settle 1.5..9.0 % and model_peak 3.0..3.8 % at the five
+       corners, lock_stays 1 at every corner (CI run of 70a3cd3)
+   * - F14
+     - cfg_req, cfg_sel and cfg_n passed one synchroniser bit by bit and the data were captured on the edge that
+       first saw the toggle: a word written in fb's setup window could be taken as N = 23, /1.
+     - high
+     - Only the toggle is synchronised; cfg_n and cfg_sel are captured one fb edge after the synchronised toggle
+       is seen. The datasheet states the protocol (data held from the toggle until cfg_ack).
+     - case torn_cfg of bench logic (data with the toggle, data an edge late, some bits late), row logic_failures;
+       tests/test_logic.py (the torn words)
+     - holds: bench logic 0 failures with case torn_cfg (CI run of 70a3cd3)
+   * - F15
+     - The crossover relied on the resistors' spread following temperature: with kr 0.8 hot and 1.2 cold,
+       bw_min 7.58 MHz at ss_hot and bw_max 21.92 MHz at ff_cold.
+     - high
+     - The lock's corners pair kr 0.8 with hot and 1.2 with cold. The steering pair's tails come from a
+       constant-gm reference on a kr resistor, so dI/dvctrl scales as 1/kr at every temperature; the icp table was
+       re-derived by model/icp_design.py.
+     - rows bw_low, bw_high and phase_margin (bench model, every corner, the named seeds)
+     - pending: bw_low (8.38..10.84 MHz) and phase_margin (50.7..60.5 deg) hold at every corner; bw_high misses at
+       tt (20.39), ff_hot (23.28) and ff_cold (26.25 MHz), from the pump's mismatch at the cold corners (CI run of
+       70a3cd3; row pll:spec:bw_high of signoff/pending, attempts in notes/failures.md)
+   * - F16
+     - With the prescaler's clock started 0.5 ns after rstb's release, heal rose at the release and latched the
+       compensators on.
+     - medium
+     - The detector is armed by the first clock edge after the reset, and its set node is cleared before.
+     - row heal_false (bench div: a start with clk held low through the release, every corner);
+       fault_heal_removed
+     - holds: heal_false 0 at every corner with the clock held through the release; fault_heal_removed caught by
+       make heal-check (CI run of 70a3cd3)
+   * - F17
+     - With fb stopped the fb-clocked status read "locked, gate open" for the whole outage.
+     - medium
+     - refmon's gate, lor and fbdead are pins of the PLL for the SoC to synchronise; the datasheet says that the
+       fb-clocked registers stop with fb.
+     - case fb_death of bench logic (reads gate, lor and fbdead during the outage), row logic_failures
+     - holds: bench logic 0 failures with case fb_death (CI run of 70a3cd3)
+   * - F18
+     - The datasheet's pins section gave another icp table and unit than rtl/icp_table.mem and bench model.
+     - medium
+     - doc/icp_table.py prints the table into the datasheet from rtl/icp_table.mem; bench model prints the unit
+       current it measures (icp_unit_ua).
+     - tests/test_icp_table.py (the table, and that the datasheet's copy is current)
+     - holds (tests/test_icp_table.py, run by make test)
+   * - F19
+     - CI's CPU had no room for the rows still to come: refmon_cases alone took 404..772 s a corner loaded.
+     - medium
+     - refmon_cases in three runs from power-on with shorter fb-rate cases and looser charge tolerance outside its
+       trip windows; each bench prints cpu_s; the README's table of CPU a bench and corner.
+     - the CI run named in the README (CPU by bench and corner); row bench_budgets of signoff/pending
+     - pending: refmon_cases took 207..286 s a corner (404..772 s in the review's run), but CI's benches took 298
+       CPU-minutes on this machine (the README's table), over the 160; row bench_budgets of signoff/pending

@@ -31,50 +31,55 @@ SystemVerilog clocked from the feedback clock, and the loop model is NumPy and S
 
 ## Results
 
-Figures of the sign-off run `signoff run signoff/pll.toml` in CI's script on a clean clone of commit 61c41c6
-(`bash .ci/run` with an empty HOME, 2026-12-21, 8 cores, nothing else running), on the schematics with nominal
-devices and the named mismatch seeds where the bench runs them: SIGNOFF OPEN, every failing item on the pending
-list, 6,607 s of CPU (110 CPU-minutes) and 23 minutes of wall time. CI's script on a clean clone of commit d4abce3
-(documents changed) gave the same figure for every row and SIGNOFF OPEN, exit 0, with 6,854 s of CPU (114
-CPU-minutes; div and model read 10 to 20 % higher) and 24 minutes of wall time. A row not met or not built stands
-in `signoff/pending` with its reason.
+Figures of the sign-off run `signoff run signoff/pll.toml` in CI's script on a clean clone of commit 70a3cd3
+(`bash .ci/run` with an empty HOME, 2026-12-21, 8 cores), on the schematics with nominal devices and the named
+mismatch seeds where the bench runs them. Every row met or listed, but that run ended SIGNOFF FAIL: four rows of
+`signoff/pending` (jitter, spur, model_settle, model_peak) had come to be met, and signoff fails a pending row under
+which nothing fails; they were taken off the list. The jitter figure is an estimate from sensitivities and device
+noise (the ring's impulse sensitivity and .noise of every block through the model's closed-loop transfers), not a
+noisy transient. A row not met or not built stands in `signoff/pending` with its reason.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| osc_low (GHz) | <= 3.0 | 1.93 | 1.63 | 1.64 | 2.38 | 2.29 | met |
-| osc_high (GHz) | >= 6.0 | 9.66 | 8.60 | 7.92 | 10.22 | 10.10 | met |
-| osc_overlap (%) | >= 10 | 85.9 | 76.6 | 66.6 | 89.8 | 88.7 | met |
-| band_step, own (%) | <= 12 | 10.41 | 13.04 | 12.74 | 10.02 | 9.84 | pending |
-| band_top_vmid, own (GHz) | >= 6.6 | 8.22 | 7.60 | 7.28 | 8.67 | 8.29 | met |
-| band_bottom_vmid, own (GHz) | <= 2.7 | 2.16 | 1.78 | 1.78 | 2.55 | 2.56 | met |
-| band_width, own (%) | >= 25 | 51.5 | 40.9 | 29.8 | 62.9 | 60.1 | met |
-| vco_duty_low, vco_duty_high, own (%) | 45..55 | 46.5..52.3 | 46.5..52.2 | 45.6..52.1 | 47.6..52.5 | 46.8..52.0 | met |
+| osc_low (GHz) | <= 3.0 | 1.91 | 1.78 | 1.64 | 2.43 | 1.91 | met |
+| osc_high (GHz) | >= 6.0 | 9.01 | 7.35 | 8.27 | 7.95 | 9.59 | met |
+| osc_overlap (%) | >= 10 | 87.7 | 71.2 | 78.5 | 84.9 | 92.7 | met |
+| band_step, own (%) | <= 12 | 10.42 | 13.05 | 12.95 | 9.93 | 9.90 | pending |
+| band_top_vmid, own (GHz) | >= 6.6 | 8.16 | 7.31 | 7.51 | 8.32 | 8.50 | met |
+| band_bottom_vmid, own (GHz) | <= 2.7 | 2.13 | 1.71 | 1.83 | 2.46 | 2.61 | met |
+| band_width, own (%) | >= 25 | 57.5 | 35.4 | 42.0 | 46.5 | 78.6 | met |
+| vco_duty_low, vco_duty_high, own (%) | 45..55 | 49.0..52.3 | 48.9..52.4 | 48.8..52.3 | 49.9..52.8 | 49.6..52.4 | met |
 | band_code_rising, own | 1 | 1 | 1 | 1 | 1 | 1 | met |
 | div_errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | div_low (GHz) | <= 0.4 | 0.4 | 0.4 | 0.4 | 0.4 | 0.4 | met |
-| div_high (GHz) | >= 6.6 | 10.51 | 9.27 | 8.80 | 11.38 | 11.42 | met |
+| div_high (GHz) | >= 6.6 | 10.78 | 8.92 | 9.17 | 10.95 | 11.49 | met |
 | div_reach (%) | >= 0 | 0 | 0 | 0 | 0 | 0 | met |
 | heal_repair, heal_flag, heal_false (own) | <= 2, 1, 0 | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | met |
-| bw_low (MHz) | >= 8 | 10.19 | 8.37 | 8.52 | 9.93 | 11.92 | met |
-| bw_high (MHz) | <= 20 | 18.1 | 15.3 | 15.1 | 19.5 | 20.82 | pending |
-| phase_margin (deg) | >= 50 | 57.9 | 59.9 | 59.6 | 56.3 | 55.8 | met |
-| relock_step (us) | <= 1 | 0.60 | 0.86 | 0.72 | 0.45 | 0.43 | met |
-| relock_cold (us) | <= 5 | 2.25 | 2.30 | 2.51 | 2.13 | 2.27 | met |
-| cp_leakage, own (% of Icp) | <= 0.5 | 0.0003 | 0.0002 | 0.0002 | 0.0006 | 0.0010 | met |
-| lock (us) | <= 1 | 0.073 | 0.077 | 0.065 | 0.025 | 0.073 | met |
-| lock_typical (us) | <= 1 | 0.073 | | | | | met |
+| bw_low (MHz) | >= 8 | 9.87 | 8.38 | 8.61 | 10.23 | 10.84 | met |
+| bw_high (MHz) | <= 20 | 20.39 | 15.85 | 14.12 | 26.25 | 23.28 | pending |
+| phase_margin (deg) | >= 50 | 56.0 | 58.8 | 60.5 | 50.7 | 54.2 | met |
+| relock_step (us) | <= 1 | 0.60 | 0.81 | 0.78 | 0.52 | 0.41 | met |
+| relock_cold (us) | <= 5 | 2.22 | 2.40 | 2.34 | 2.41 | 2.27 | met |
+| cp_leakage, own (% of Icp) | <= 0.5 | 0.0004 | 0.0002 | 0.0002 | 0.0003 | 0.0013 | met |
+| jitter (ps rms, 1 to 125 MHz, estimate) | <= 5 | 3.36 | | | | | met |
+| jitter_stretch (ps rms, estimate) | <= 4 | 3.36 | | | | | met (stretch) |
+| spur (dBc) | <= -32 | -63.95 | -68.25 | -58.54 | -67.50 | -60.69 | met |
+| static_phase (ps) | <= 15 | 19.00 | 17.46 | 30.66 | 22.25 | 21.90 | missed (stretch) |
+| lock (us) | <= 1 | 0.109 | 0.061 | 0.117 | 0.121 | 0.017 | met |
+| lock_typical (us) | <= 1 | 0.109 | | | | | met |
 | lock_stays, own | 1 | 1 | 1 | 1 | 1 | 1 | met |
-| model_settle (%) | <= 20 | 34.9 | 31.2 | 16.3 | 22.5 | 47.6 | pending |
-| model_peak (%) | <= 20 | 38.4 | 41.9 | 19.9 | 45.0 | 40.7 | pending |
+| model_settle (%) | <= 20 | 4.36 | 8.96 | 4.10 | 1.50 | 5.58 | met |
+| model_peak (%) | <= 20 | 3.20 | 3.77 | 3.60 | 3.56 | 3.03 | met |
+| settling_osc_edge_ps, the run's own check (ps) | < 2 | 0.35 | 0.63 | 0.45 | 0.53 | 1.07 | met |
 | loop_count | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | loop_sign | 1 | 1 | 1 | 1 | 1 | 1 | met |
-| power (mW) | <= 12 | 1.52 | | | | | met |
-| lor_trip (periods) | <= 8 | 5.13 | 4.95 | 7.30 | 3.44 | 5.02 | met |
-| lor_trip_floor, own (periods) | >= 3 | 4.88 | 4.70 | 6.90 | 3.30 | 4.76 | met |
-| lor_trip_high, own (periods) | 3..8 | 5.09 | 4.89 | 7.47 | 3.24 | 4.98 | met |
-| other refmon_cases rows, own (fbdead_quiet, fbdead_trip 8, fbdead_trip_late 9, sticky, clear, lor rows, forced_hold_gate, reset_on_ref) | as named | held | held | held | held | held | met |
-| logic_failures, logic_reset, lor_detect (periods) | 0, 0, <= 16 | 0, 0, 7.74 | | | | | met |
-| jitter, spur, lock_window, lock_window_floor, postdiv_pulse, flow_* | see the limits | not built yet | | | | | pending |
+| power (mW) | <= 12 | 1.78 | | | | | met |
+| lor_trip (periods) | <= 8 | 5.13 | 7.19 | 5.01 | 4.92 | 3.50 | met |
+| lor_trip_floor, own (periods) | >= 3 | 4.88 | 6.82 | 4.74 | 4.70 | 3.33 | met |
+| lor_trip_high, own (periods) | 3..8 | 5.09 | 7.35 | 4.96 | 4.86 | 3.30 | met |
+| other refmon_cases rows, own (fbdead_quiet, fbdead_trip 8, fbdead_trip_late 9, fbdead_ref_stop, sticky, clear, lor rows, forced_hold_gate, reset_on_ref) | as named | held | held | held | held | held | met |
+| logic_failures, logic_reset, lor_detect (periods) | 0, 0, <= 16 | 0, 0, 7.78 | | | | | met |
+| lock_window, lock_window_floor, postdiv_pulse, flow_* | see the limits | not built yet | | | | | pending |
 
 The three planted faults of this configuration were caught in that run (fault_heal_removed by `make
 heal-check`, fault_logic_lor_broken by row logic_failures, fault_cp_unit_halved by row bw_low at every corner, 4.58
@@ -90,24 +95,26 @@ held lock, static phase -3.3 to 6.3 ps, power 1.27 to 1.91 mW. Its transient at 
 
 ## Simulation cost
 
-CPU time of each bench a corner, as each printed it (cpu_s), in the CI run of commit 61c41c6. That run took
-6,607 s of CPU (110 CPU-minutes, under CI's 160) and 23 minutes of wall time on 8 cores; on two cores it would take
-about 55 minutes. Against the run of 1c7b514 (8,318 s): bench osc releases the hold on the bias lines in steps and
-sets its static pins from sources, bench loop holds the bias lines for its first 30 ps and tries a 5 ps step first,
-the refmon timer stops at the first reference edge after the reset, and fault_cp_unit_halved came in (bench model
-again at every corner). CPU times on this machine move by 10 to 30 % with its load, and a stall costs a rerun
-(refmon_cases at ff_hot).
+CPU time of each bench a corner, as each printed it (cpu_s), in the CI run of commit 70a3cd3: 17,906 s (298
+CPU-minutes) in the benches before the planted faults, and about 44 minutes of wall time for them on 8 cores. That
+is over CI's 160 CPU-minutes (row bench_budgets of `signoff/pending`). The machine is slower than the one of the
+earlier runs: it ran bench osc of commit 61c41c6 at tt in 300 s, where that commit's CI run took 92 s, so on that
+machine the same benches would take about 90 CPU-minutes. Against 61c41c6 the benches gained the spur bench, the
+jitter estimate (about 50 s at tt), the settling run at the ring's own rate and its pulse run (bench loop), the
+start with the clock held through the release (bench div), a bias of 136 devices with filtered lines (about 18 %
+more in osc, in a paired run) and the restore of the buffer's coupling capacitor (bench osc); refmon_cases lost
+about half its points. A stall costs a rerun.
 
 | bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | plan's budget a corner |
 |---|---|---|---|---|---|---|
-| osc | 92 s | 87 s | 80 s | 98 s | 91 s | 120 s |
-| div | 162 s | 161 s | 150 s | 199 s | 172 s | 300 s |
-| model | 129 s | 118 s | 112 s | 177 s | 154 s | 180 s |
-| loop | 379 s | 381 s | 362 s | 488 s | 437 s | 480 s |
-| refmon (lor timer, 8 seeds) | 66 s | 71 s | 80 s | 64 s | 66 s | 180 s with refmon_cases |
-| refmon_cases | 250 s | 242 s | 222 s | 231 s | 386 s (a stall, rerun) | |
-| logic (once) | 64 s | | | | | 600 s with the flow |
-| faults (fault_heal_removed, fault_logic_lor_broken, fault_cp_unit_halved, once) | 398 s of wall time together | | | | | |
+| osc | 442 s | 614 s | 389 s | 472 s | 475 s | 120 s |
+| div | 840 s | 813 s | 733 s | 924 s | 822 s | 300 s |
+| model | 693 s | 603 s | 530 s | 707 s | 613 s | 180 s |
+| loop | 902 s | 890 s | 775 s | 1,114 s | 914 s | 480 s |
+| spur | 366 s | 407 s | 318 s | 398 s | 357 s | 180 s |
+| refmon (lor timer, 8 seeds) | 84 s | 90 s | 81 s | 90 s | 60 s | 180 s with refmon_cases |
+| refmon_cases | 208 s | 207 s | 286 s | 267 s | 285 s | |
+| logic (once) | 140 s | | | | | 600 s with the flow |
 
 Outside CI: the whole transistor loop (`make lock`, `make lock-corners`) cost 2,165 to 2,791 s of CPU a corner
 (run of commit 8357930, beside other work), and the F6 offset sweep (`make refmon-sweep`) 994 to 1,125 s a

@@ -581,49 +581,57 @@ Row postdiv_pulse, at every corner with mismatch, is not built yet (bench postdi
 ## Results
 
 Every row of the specification and the project's own rows ("own"), from the sign-off run in CI's script on a clean
-clone of commit 61c41c6 (`bash .ci/run`, 2026-12-21, SIGNOFF OPEN), on the schematics with nominal devices and the named
-mismatch seeds where the bench runs them. The rows of benches osc, div, refmon, refmon_cases and logic are
-transistor (or RTL) figures; bw_low, bw_high, phase_margin, relock_step and relock_cold are the model's, from
-the blocks measured on transistors in the same run; lock, lock_stays, model_settle and model_peak come from the
+clone of commit 70a3cd3 (`bash .ci/run`, 2026-12-21), on the schematics with nominal devices and the named mismatch
+seeds where the bench runs them. That run ended SIGNOFF FAIL only because four pending rows had come to be met
+(jitter, spur, model_settle, model_peak), since taken off the list. The rows of benches osc, div, refmon,
+refmon_cases and logic are transistor (or RTL) figures; bw_low, bw_high, phase_margin, relock_step, relock_cold and
+jitter are the model's, from the blocks measured on transistors in the same run (jitter an estimate from the
+ring's impulse sensitivity and .noise, not a noisy transient); spur and static_phase come from transistor pfd, cp,
+lpf and bias in lock with Kvco measured on the ring; lock, lock_stays, model_settle and model_peak come from the
 settling run, which has a behavioural ring and divider (below); loop_count, loop_sign and power from the whole
 loop on transistors. signoff/pending lists every row not met, with its reason.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| osc_low (GHz) | <= 3.0 | 1.93 | 1.63 | 1.64 | 2.38 | 2.29 | met |
-| osc_high (GHz) | >= 6.0 | 9.66 | 8.60 | 7.92 | 10.22 | 10.10 | met |
-| osc_overlap (%) | >= 10 | 85.9 | 76.6 | 66.6 | 89.8 | 88.7 | met |
-| band_step, own (%) | <= 12 | 10.41 | 13.04 | 12.74 | 10.02 | 9.84 | pending |
-| band_top_vmid, own (GHz) | >= 6.6 | 8.22 | 7.60 | 7.28 | 8.67 | 8.29 | met |
-| band_bottom_vmid, own (GHz) | <= 2.7 | 2.16 | 1.78 | 1.78 | 2.55 | 2.56 | met |
-| band_width, own (%) | >= 25 | 51.5 | 40.9 | 29.8 | 62.9 | 60.1 | met |
-| vco_duty_low, vco_duty_high, own (%) | 45..55 | 46.5..52.3 | 46.5..52.2 | 45.6..52.1 | 47.6..52.5 | 46.8..52.0 | met |
+| osc_low (GHz) | <= 3.0 | 1.91 | 1.78 | 1.64 | 2.43 | 1.91 | met |
+| osc_high (GHz) | >= 6.0 | 9.01 | 7.35 | 8.27 | 7.95 | 9.59 | met |
+| osc_overlap (%) | >= 10 | 87.7 | 71.2 | 78.5 | 84.9 | 92.7 | met |
+| band_step, own (%) | <= 12 | 10.42 | 13.05 | 12.95 | 9.93 | 9.90 | pending |
+| band_top_vmid, own (GHz) | >= 6.6 | 8.16 | 7.31 | 7.51 | 8.32 | 8.50 | met |
+| band_bottom_vmid, own (GHz) | <= 2.7 | 2.13 | 1.71 | 1.83 | 2.46 | 2.61 | met |
+| band_width, own (%) | >= 25 | 57.5 | 35.4 | 42.0 | 46.5 | 78.6 | met |
+| vco_duty_low, vco_duty_high, own (%) | 45..55 | 49.0..52.3 | 48.9..52.4 | 48.8..52.3 | 49.9..52.8 | 49.6..52.4 | met |
 | band_code_rising, own | 1 | 1 | 1 | 1 | 1 | 1 | met |
 | div_errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | div_low (GHz) | <= 0.4 | 0.4 | 0.4 | 0.4 | 0.4 | 0.4 | met |
-| div_high (GHz) | >= 6.6 | 10.51 | 9.27 | 8.80 | 11.38 | 11.42 | met |
+| div_high (GHz) | >= 6.6 | 10.78 | 8.92 | 9.17 | 10.95 | 11.49 | met |
 | div_reach (%) | >= 0 | 0 | 0 | 0 | 0 | 0 | met |
 | heal_repair, heal_flag, heal_false (own) | <= 2, 1, 0 | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | met |
-| bw_low (MHz) | >= 8 | 10.19 | 8.37 | 8.52 | 9.93 | 11.92 | met |
-| bw_high (MHz) | <= 20 | 18.1 | 15.3 | 15.1 | 19.5 | 20.82 | pending |
-| phase_margin (deg) | >= 50 | 57.9 | 59.9 | 59.6 | 56.3 | 55.8 | met |
-| relock_step (us) | <= 1 | 0.60 | 0.86 | 0.72 | 0.45 | 0.43 | met |
-| relock_cold (us) | <= 5 | 2.25 | 2.30 | 2.51 | 2.13 | 2.27 | met |
-| cp_leakage, own (% of Icp) | <= 0.5 | 0.0003 | 0.0002 | 0.0002 | 0.0006 | 0.0010 | met |
-| lock (us) | <= 1 | 0.073 | 0.077 | 0.065 | 0.025 | 0.073 | met |
-| lock_typical (us) | <= 1 | 0.073 | | | | | met |
+| bw_low (MHz) | >= 8 | 9.87 | 8.38 | 8.61 | 10.23 | 10.84 | met |
+| bw_high (MHz) | <= 20 | 20.39 | 15.85 | 14.12 | 26.25 | 23.28 | pending |
+| phase_margin (deg) | >= 50 | 56.0 | 58.8 | 60.5 | 50.7 | 54.2 | met |
+| relock_step (us) | <= 1 | 0.60 | 0.81 | 0.78 | 0.52 | 0.41 | met |
+| relock_cold (us) | <= 5 | 2.22 | 2.40 | 2.34 | 2.41 | 2.27 | met |
+| cp_leakage, own (% of Icp) | <= 0.5 | 0.0004 | 0.0002 | 0.0002 | 0.0003 | 0.0013 | met |
+| jitter (ps rms, 1 to 125 MHz, estimate) | <= 5 | 3.36 | | | | | met |
+| jitter_stretch (ps rms, estimate) | <= 4 | 3.36 | | | | | met (stretch) |
+| spur (dBc) | <= -32 | -63.95 | -68.25 | -58.54 | -67.50 | -60.69 | met |
+| static_phase (ps) | <= 15 | 19.00 | 17.46 | 30.66 | 22.25 | 21.90 | missed (stretch) |
+| lock (us) | <= 1 | 0.109 | 0.061 | 0.117 | 0.121 | 0.017 | met |
+| lock_typical (us) | <= 1 | 0.109 | | | | | met |
 | lock_stays, own | 1 | 1 | 1 | 1 | 1 | 1 | met |
-| model_settle (%) | <= 20 | 34.9 | 31.2 | 16.3 | 22.5 | 47.6 | pending |
-| model_peak (%) | <= 20 | 38.4 | 41.9 | 19.9 | 45.0 | 40.7 | pending |
+| model_settle (%) | <= 20 | 4.36 | 8.96 | 4.10 | 1.50 | 5.58 | met |
+| model_peak (%) | <= 20 | 3.20 | 3.77 | 3.60 | 3.56 | 3.03 | met |
+| settling_osc_edge_ps, the run's own check (ps) | < 2 | 0.35 | 0.63 | 0.45 | 0.53 | 1.07 | met |
 | loop_count | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | loop_sign | 1 | 1 | 1 | 1 | 1 | 1 | met |
-| power (mW) | <= 12 | 1.52 | | | | | met |
-| lor_trip (periods) | <= 8 | 5.13 | 4.95 | 7.30 | 3.44 | 5.02 | met |
-| lor_trip_floor, own (periods) | >= 3 | 4.88 | 4.70 | 6.90 | 3.30 | 4.76 | met |
-| lor_trip_high, own (periods) | 3..8 | 5.09 | 4.89 | 7.47 | 3.24 | 4.98 | met |
-| other refmon_cases rows, own (fbdead_quiet, fbdead_trip 8, fbdead_trip_late 9, sticky, clear, lor rows, forced_hold_gate, reset_on_ref) | as named | held | held | held | held | held | met |
-| logic_failures, logic_reset, lor_detect (periods) | 0, 0, <= 16 | 0, 0, 7.74 | | | | | met |
-| jitter, spur, lock_window, lock_window_floor, postdiv_pulse, flow_* | see the limits | not built yet | | | | | pending |
+| power (mW) | <= 12 | 1.78 | | | | | met |
+| lor_trip (periods) | <= 8 | 5.13 | 7.19 | 5.01 | 4.92 | 3.50 | met |
+| lor_trip_floor, own (periods) | >= 3 | 4.88 | 6.82 | 4.74 | 4.70 | 3.33 | met |
+| lor_trip_high, own (periods) | 3..8 | 5.09 | 7.35 | 4.96 | 4.86 | 3.30 | met |
+| other refmon_cases rows, own (fbdead_quiet, fbdead_trip 8, fbdead_trip_late 9, fbdead_ref_stop, sticky, clear, lor rows, forced_hold_gate, reset_on_ref) | as named | held | held | held | held | held | met |
+| logic_failures, logic_reset, lor_detect (periods) | 0, 0, <= 16 | 0, 0, 7.78 | | | | | met |
+| lock_window, lock_window_floor, postdiv_pulse, flow_* | see the limits | not built yet | | | | | pending |
 
 The three planted faults of this configuration were caught in that run: fault_heal_removed (`make
 heal-check`), fault_logic_lor_broken (row logic_failures) and fault_cp_unit_halved (row bw_low, 4.58 to 6.40 MHz
