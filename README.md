@@ -35,7 +35,9 @@ Figures of the sign-off run `signoff run signoff/pll.toml` in CI's script on a c
 (`bash .ci/run` with an empty HOME, 2026-12-21, 8 cores), on the schematics with nominal devices and the named
 mismatch seeds where the bench runs them. Every row met or listed, but that run ended SIGNOFF FAIL: four rows of
 `signoff/pending` (jitter, spur, model_settle, model_peak) had come to be met, and signoff fails a pending row under
-which nothing fails; they were taken off the list. The jitter figure is an estimate from sensitivities and device
+which nothing fails; they were taken off the list. CI's script on a clean clone of commit 923e4bb (that list
+mended) gave the same figure for every row and SIGNOFF OPEN, exit 0, in 64 minutes of wall time and 340
+CPU-minutes on 8 cores. The jitter figure is an estimate from sensitivities and device
 noise (the ring's impulse sensitivity and .noise of every block through the model's closed-loop transfers), not a
 noisy transient. A row not met or not built stands in `signoff/pending` with its reason.
 
@@ -82,8 +84,8 @@ noisy transient. A row not met or not built stands in `signoff/pending` with its
 | lock_window, lock_window_floor, postdiv_pulse, flow_* | see the limits | not built yet | | | | | pending |
 
 The three planted faults of this configuration were caught in that run (fault_heal_removed by `make
-heal-check`, fault_logic_lor_broken by row logic_failures, fault_cp_unit_halved by row bw_low at every corner, 4.58
-to 6.40 MHz).
+heal-check`, fault_logic_lor_broken by row logic_failures, fault_cp_unit_halved by row bw_low at every corner, 4.48
+to 6.17 MHz); the faults took 1,818 s of wall time together.
 
 The loop figures come from bench loop's two runs: lock, lock_stays and the model comparison from the settling run
 (transistor pfd, cp, lpf and bias with a behavioural ring and divider), loop_count, loop_sign and power from ten
@@ -96,8 +98,11 @@ held lock, static phase -3.3 to 6.3 ps, power 1.27 to 1.91 mW. Its transient at 
 ## Simulation cost
 
 CPU time of each bench a corner, as each printed it (cpu_s), in the CI run of commit 70a3cd3: 17,906 s (298
-CPU-minutes) in the benches before the planted faults, and about 44 minutes of wall time for them on 8 cores. That
-is over CI's 160 CPU-minutes (row bench_budgets of `signoff/pending`). The machine is slower than the one of the
+CPU-minutes) in the benches before the planted faults, and about 44 minutes of wall time for them on 8 cores; the
+whole script took 74 minutes of wall time and 356 CPU-minutes (the user time that `time` printed), the planted
+faults about 50 of them (fault_cp_unit_halved reruns bench model at every corner). That is over CI's 160
+CPU-minutes (row bench_budgets of `signoff/pending`), and on two cores of this machine it would exceed CI's 120
+minutes. The machine is slower than the one of the
 earlier runs: it ran bench osc of commit 61c41c6 at tt in 300 s, where that commit's CI run took 92 s, so on that
 machine the same benches would take about 90 CPU-minutes. Against 61c41c6 the benches gained the spur bench, the
 jitter estimate (about 50 s at tt), the settling run at the ring's own rate and its pulse run (bench loop), the

@@ -634,7 +634,7 @@ loop on transistors. signoff/pending lists every row not met, with its reason.
 | lock_window, lock_window_floor, postdiv_pulse, flow_* | see the limits | not built yet | | | | | pending |
 
 The three planted faults of this configuration were caught in that run: fault_heal_removed (`make
-heal-check`), fault_logic_lor_broken (row logic_failures) and fault_cp_unit_halved (row bw_low, 4.58 to 6.40 MHz
+heal-check`), fault_logic_lor_broken (row logic_failures) and fault_cp_unit_halved (row bw_low, 4.48 to 6.17 MHz
 at the five corners).
 
 ### Reference spur
