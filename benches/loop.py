@@ -703,17 +703,22 @@ def whole_deck(band, icp, t_stop):
 
 # ---- runs
 
-def search_band(bench):
+def search_band(bench, rate=None):
     """The band the logic's search leaves: a 4-step binary search on f at vmid from BAND_RESET, then the
-    nearer of the two bracketing bands; returns it and every band measured on the way."""
+    nearer of the two bracketing bands; returns it and every band measured on the way. rate(band, seen) measures
+    a band at vmid (by default one osc run a band, unsized)."""
     vmid = round(bench.vdd / 2, 4)
     seen = {}
 
+    def measured(band, seen):
+        f = osc.band_curves(bench, [band], [vmid])[(band, vmid)][0]
+        if not math.isfinite(f):
+            raise MeasureError(f"band {band} gave no frequency at vmid")
+        return f
+
     def f_at(band):
         if band not in seen:
-            seen[band] = osc.band_curves(bench, [band], [vmid])[(band, vmid)][0]
-            if not math.isfinite(seen[band]):
-                raise MeasureError(f"band {band} gave no frequency at vmid")
+            seen[band] = (rate or measured)(band, seen)
         return seen[band]
     band = pll.PKG["BAND_RESET"]
     for step in (4, 2, 1):

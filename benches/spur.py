@@ -272,20 +272,9 @@ def band_rate(bench, band, seen):
 
 
 def search_band(bench):
-    """The band the logic's search leaves (loop.search_band: a 4-step binary search on f at vmid from BAND_RESET,
-    then the nearer of the two bracketing bands), and every band measured on the way; each run after the first
-    sized about the nearest band measured."""
-    seen = {}
-
-    def f_at(band):
-        return seen[band] if band in seen else band_rate(bench, band, seen)
-    band = pll.PKG["BAND_RESET"]
-    for step in (4, 2, 1):
-        band += -step if f_at(band) > F_TARGET else step
-    other = band - 1 if f_at(band) > F_TARGET else band + 1
-    if 0 <= other <= 15:
-        f_at(other)
-    return loop.nearest_band(seen), seen
+    """The band the logic's search leaves (loop.search_band), each run after the first sized about the nearest band
+    measured."""
+    return loop.search_band(bench, lambda band, seen: band_rate(bench, band, seen))
 
 
 def ring_points(bench, band, centre, seed, spacing, tag):
