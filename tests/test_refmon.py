@@ -438,18 +438,25 @@ def step_at(t, times_levels):
     return sampled(s, t)
 
 
+def source_waves(src):
+    """A run's sources sampled every 10 ps over its length, and rstb_a released 0.1 ns after the third reference
+    edge."""
+    t = np.arange(0, refmon.STOP[0], 10e-12)
+    w = {name: sampled(src["s" + name], t) for name in ["ref", "fb", "rst_n", "clr", "hold_l", "gate_l"]}
+    w["rstb_a"] = step_at(t, [(refmon.tref(3) + 0.1e-9, 1)])
+    return t, w
+
+
 def lor_run_waves(lor_low=5.0, lor_high=5.0, fbdead_at=None):
     """The lor run's sources with a lor, fbdead, hold and gate of known answer."""
     src, at = refmon.lor_stimulus()
-    t = np.arange(0, refmon.STOP[0], 10e-12)
-    w = {name: sampled(src["s" + name], t) for name in ["ref", "fb", "rst_n", "clr", "hold_l", "gate_l"]}
+    t, w = source_waves(src)
     ref_high_last = at["ref_high"]
     clr1, clr2 = at["rearm"][0], at["lor_held"][1]
     lor = [(at["ref_low"] + lor_low * T, 1), (clr1 + 0.1e-9, 0), (clr1 + T / 2 + 0.1e-9, 1), (clr2 + 0.1e-9, 0),
            (ref_high_last + lor_high * T, 1)]
     w["lor"] = step_at(t, lor)
     w["fbdead"] = step_at(t, [] if fbdead_at is None else [(fbdead_at, 1)])
-    w["rstb_a"] = step_at(t, [(refmon.tref(3) + 0.1e-9, 1)])
     w["hold"] = np.maximum(w["lor"], w["hold_l"])
     w["gate"] = np.minimum(w["gate_l"], VDD - w["lor"])
     return t, w, at
@@ -478,15 +485,13 @@ def fbdead_run_waves(trips=(8.6, 8.6), cleared=True):
     """The fbdead run's sources with fbdead rising `trips` periods after each stop's last reference edge and, when
     cleared, falling with each clr."""
     src, at = refmon.fbdead_stimulus()
-    t = np.arange(0, refmon.STOP[0], 10e-12)
-    w = {name: sampled(src["s" + name], t) for name in ["ref", "fb", "rst_n", "clr", "hold_l", "gate_l"]}
+    t, w = source_waves(src)
     clr_up = rises(src["sclr"])
     steps = []
     for (last, _), trip, clr in zip(at["stops"], trips, clr_up):
         steps += [(refmon.tref(round((last - refmon.T0) / T)) + trip * T, 1)] + ([(clr + 0.1e-9, 0)] if cleared else [])
     w["fbdead"] = step_at(t, steps)
     w["lor"] = np.zeros_like(t)
-    w["rstb_a"] = step_at(t, [(refmon.tref(3) + 0.1e-9, 1)])
     w["hold"] = np.maximum(w["hold_l"], w["fbdead"])
     w["gate"] = np.minimum(w["gate_l"], VDD - w["fbdead"])
     return t, w, at
@@ -546,10 +551,8 @@ def rates_run_waves(steps_at=()):
     """The rates run's sources with fbdead low, rstb_a released on time, hold and gate right, and fbdead's count at
     the given (time, state) pairs, 0000 elsewhere."""
     src, at = refmon.rates_stimulus()
-    t = np.arange(0, refmon.STOP[0], 10e-12)
-    w = {name: sampled(src["s" + name], t) for name in ["ref", "fb", "rst_n", "clr", "hold_l", "gate_l"]}
+    t, w = source_waves(src)
     w["lor"] = w["fbdead"] = np.zeros_like(t)
-    w["rstb_a"] = step_at(t, [(refmon.tref(3) + 0.1e-9, 1)])
     w["hold"], w["gate"] = w["hold_l"], w["gate_l"]
     for j, bit in enumerate(refmon.COUNT):
         w[bit] = step_at(t, [(when, int(state[j])) for when, state in steps_at])
