@@ -15,7 +15,7 @@ from spice import Bench, BenchError  # noqa: E402
 
 # Every (P, S) with S <= P and N = 4P + S in 12..24, S >= 4 included
 SETTINGS = [(p, s) for p in range(3, 7) for s in range(8) if s <= p and 12 <= 4 * p + s <= 24]
-# One period a seed at the lowest rate, each after a load of the same setting so that it lasts N:
+# One period a seed at the lowest rate, each after a load with the same carry (below) so that it lasts N:
 # every P, every S of 0..4, N = 12 13 15 17 20 22 24 24
 LOW_SETTINGS = [(3, 0), (3, 1), (3, 3), (4, 1), (4, 4), (5, 2), (5, 4), (6, 0)]
 LOW_GHZ, HIGH_GHZ = 0.4, 6.6
@@ -33,7 +33,8 @@ CLEAR_AFTER = 4              # clk cycles from the kick to heal_clr: inside the 
 SHORT_PULSE = 3              # an fb pulse under this many clk periods is a runt (a true one lasts a pout cycle)
 # gear: trap at the default trtol stalls on the kit driver's inner node in the 0.4 GHz periods; chgtol for
 # that driver at the cold corners; on a stall, once more with the old 0.4 GHz decks' trap and trtol
-OPTIONS = "method=gear chgtol=1e-16"
+# trtol=14: 21 % fewer iterations, pout and fb edges within 1.4 ps of trtol=7 (tt); 20 stalls at ss_cold
+OPTIONS = "method=gear chgtol=1e-16 trtol=14"
 FALLBACK_OPTIONS = "method=trap chgtol=1e-16 trtol=2"
 MAX_STEP = 200e-12           # the clk edges' PWL corners set the step at every rate; this caps the 0.4 GHz flats
 SAVED = ["clk", "xpre.q2b", "pout", "fb", "heal", "xpre.en"]
@@ -43,6 +44,13 @@ START_DELAY = 0.5e-9         # clk's first rise after the release
 START_LOW_CYCLES = 2         # then clk at 0.4 GHz (long low phases with the comparator on)
 START_TOP_CYCLES = 6         # and at the top rate
 START_SETTING = (3, 1)
+
+
+def carry(p, s):
+    """The /5 cycles that a load of (P, S) leaves to the period after its own: the S cycles after the load, less
+    the P - 3 that its period holds after the load. A period lasts N = 4P + S when the load before it carried
+    as many."""
+    return max(0, s - p + 3)
 
 
 def bits(value, width=3):
@@ -403,14 +411,15 @@ def seed_deck(seed_index, vdd, f_top_ghz, seeds=len(SEEDS)):
     """One seed's deck: reset and a lead-in at 6.6 GHz, fb periods at the top rate with the seed's top_plan
     settings, and one period at 0.4 GHz with its LOW_SETTINGS entry, in which a kick on q1 latches the
     compensators on. Even seeds: the 0.4 GHz period last, after a top-rate period of the same setting (the top
-    rate with the compensators off). Odd seeds: the lead-in loads the 0.4 GHz period's setting, that period
-    comes first, and the top rate follows with the compensators on."""
+    rate with the compensators off). Odd seeds: the lead-in loads the P = 3 setting of the same carry as the 0.4
+    GHz period's (the shortest lead-in after which that period lasts N), that period comes first, and the top
+    rate follows with the compensators on."""
     x = LOW_SETTINGS[seed_index % len(LOW_SETTINGS)]
     d0, d1 = DUTIES[seed_index % 2], DUTIES[1 - seed_index % 2]
     top = [(f_top_ghz, (d1, d0)[k % 2], *t) for k, t in enumerate(top_plan(seeds)[seed_index])]
     low = (LOW_GHZ, d1, *x)
     if seed_index % 2:
-        return Deck(f"div_s{seed_index}", vdd, [(HIGH_GHZ, d0, *x), low, *top], kick_entry=1)
+        return Deck(f"div_s{seed_index}", vdd, [(HIGH_GHZ, d0, 3, carry(*x)), low, *top], kick_entry=1)
     return Deck(f"div_s{seed_index}", vdd, [(HIGH_GHZ, d0, 3, 1), *top, low], kick_entry=len(top) + 1)
 
 

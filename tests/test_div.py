@@ -86,6 +86,24 @@ def test_model_gives_n(low):
             assert 4 * p + modulus[a:b].sum() == 4 * p + s
 
 
+def test_carry_sets_the_next_period():
+    # after a load of the same carry a period lasts N = 4P + S clocks; after another carry it does not
+    for p, s in div.SETTINGS:
+        for before in div.SETTINGS:
+            fb, modulus = div.loads_and_moduli([before, (p, s), (p, s)], 0, 80)
+            n = 4 * p + modulus[fb[0]:fb[1]].sum()
+            assert fb[1] - fb[0] == p
+            assert (n == 4 * p + s) == (div.carry(*before) == div.carry(p, s))
+    assert div.carry(3, 3) == 3 and div.carry(6, 0) == 0 and div.carry(5, 4) == 2
+
+
+def test_odd_lead_in_is_short():
+    # the odd seeds' lead-in loads P = 3, so the 0.4 GHz period starts eleven clocks after reset
+    for index in range(1, len(div.SEEDS), 2):
+        deck = div.seed_deck(index, VDD, TOP)
+        assert deck.settings[0][0] == 3 and deck.fb_clk[0] == div.RESET_CYCLES + 7
+
+
 def test_settings_cover_every_ratio():
     assert sorted({4 * p + s for p, s in div.SETTINGS}) == list(range(12, 25))
     assert any(s >= 4 for p, s in div.SETTINGS) and all(s <= p for p, s in div.SETTINGS)
@@ -148,8 +166,8 @@ def test_plans_cover_the_sweep():
             if f_ghz == div.LOW_GHZ:
                 low.append((p, s))
                 assert k == deck.kick_entry
-                # loaded after a period of the same setting: the 0.4 GHz period lasts N clocks
-                assert deck.settings[k - 1] == (p, s)
+                # loaded after a period of the same carry: the 0.4 GHz period lasts N clocks
+                assert div.carry(*deck.settings[k - 1]) == div.carry(p, s)
                 assert sum(1 for f, _ in deck.rates if f == div.LOW_GHZ) == 4 * p + s
             else:
                 top.add((p, s))
