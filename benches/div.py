@@ -23,7 +23,7 @@ DUTIES = (0.45, 0.55)
 RAMP = 10e-12                # 0..vdd ramp at the driver's input, as the ring buffer's edges
 RESET_CYCLES = 4             # clk cycles with rstb low: the prescaler needs two edges to reach its reset state
 LAUNCH_CYCLES = 2            # p and s change this many clk cycles after the edge that raises fb
-TAIL_CYCLES = 2              # clk cycles at HIGH_GHZ after the last planned fb rise
+TAIL_CYCLES = 1              # clk cycles at HIGH_GHZ after the last planned fb rise (fb at 90 % in 97 ps, ss_cold)
 RAMP_CORNER = 20e-12         # supply ramp's PWL corners
 GUARD = 30e-12               # a PWL corner this long before each slow edge, so that a long time step ends before it
 KICK_AMPS = 60e-6
@@ -33,8 +33,7 @@ CLEAR_AFTER = 4              # clk cycles from the kick to heal_clr: inside the 
 SHORT_PULSE = 3              # an fb pulse under this many clk periods is a runt (a true one lasts a pout cycle)
 # gear: trap at the default trtol stalls on the kit driver's inner node in the 0.4 GHz periods; chgtol for
 # that driver at the cold corners; on a stall, once more with the old 0.4 GHz decks' trap and trtol
-# trtol=14: 21 % fewer iterations, pout and fb edges within 1.4 ps of trtol=7 (tt); 20 stalls at ss_cold
-OPTIONS = "method=gear chgtol=1e-16 trtol=14"
+OPTIONS = "method=gear chgtol=1e-16"
 FALLBACK_OPTIONS = "method=trap chgtol=1e-16 trtol=2"
 MAX_STEP = 200e-12           # the clk edges' PWL corners set the step at every rate; this caps the 0.4 GHz flats
 SAVED = ["clk", "xpre.q2b", "pout", "fb", "heal", "xpre.en"]
@@ -51,6 +50,12 @@ def carry(p, s):
     the P - 3 that its period holds after the load. A period lasts N = 4P + S when the load before it carried
     as many."""
     return max(0, s - p + 3)
+
+
+def lead_in(p, s):
+    """The shortest lead-in for a period of (P, S): the least P' with the same S and carry, so that the period
+    lasts N and the lead-in keeps its /5 cycles at 6.6 GHz (only (6, 0) shortens, to (3, 0))."""
+    return max(3, s + 3 - carry(p, s)), s
 
 
 def bits(value, width=3):
@@ -411,15 +416,14 @@ def seed_deck(seed_index, vdd, f_top_ghz, seeds=len(SEEDS)):
     """One seed's deck: reset and a lead-in at 6.6 GHz, fb periods at the top rate with the seed's top_plan
     settings, and one period at 0.4 GHz with its LOW_SETTINGS entry, in which a kick on q1 latches the
     compensators on. Even seeds: the 0.4 GHz period last, after a top-rate period of the same setting (the top
-    rate with the compensators off). Odd seeds: the lead-in loads the P = 3 setting of the same carry as the 0.4
-    GHz period's (the shortest lead-in after which that period lasts N), that period comes first, and the top
-    rate follows with the compensators on."""
+    rate with the compensators off). Odd seeds: the lead-in loads the 0.4 GHz period's lead_in setting, that
+    period comes first, and the top rate follows with the compensators on."""
     x = LOW_SETTINGS[seed_index % len(LOW_SETTINGS)]
     d0, d1 = DUTIES[seed_index % 2], DUTIES[1 - seed_index % 2]
     top = [(f_top_ghz, (d1, d0)[k % 2], *t) for k, t in enumerate(top_plan(seeds)[seed_index])]
     low = (LOW_GHZ, d1, *x)
     if seed_index % 2:
-        return Deck(f"div_s{seed_index}", vdd, [(HIGH_GHZ, d0, 3, carry(*x)), low, *top], kick_entry=1)
+        return Deck(f"div_s{seed_index}", vdd, [(HIGH_GHZ, d0, *lead_in(*x)), low, *top], kick_entry=1)
     return Deck(f"div_s{seed_index}", vdd, [(HIGH_GHZ, d0, 3, 1), *top, low], kick_entry=len(top) + 1)
 
 

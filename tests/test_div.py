@@ -97,11 +97,15 @@ def test_carry_sets_the_next_period():
     assert div.carry(3, 3) == 3 and div.carry(6, 0) == 0 and div.carry(5, 4) == 2
 
 
-def test_odd_lead_in_is_short():
-    # the odd seeds' lead-in loads P = 3, so the 0.4 GHz period starts eleven clocks after reset
-    for index in range(1, len(div.SEEDS), 2):
-        deck = div.seed_deck(index, VDD, TOP)
-        assert deck.settings[0][0] == 3 and deck.fb_clk[0] == div.RESET_CYCLES + 7
+def test_odd_lead_in_keeps_s_and_carry():
+    # the odd seeds' lead-in: the same S and carry as the 0.4 GHz setting, the least P; (6, 0) after (3, 0)
+    for p, s in div.SETTINGS:
+        q, t = div.lead_in(p, s)
+        assert t == s and div.carry(q, t) == div.carry(p, s) and 3 <= q <= p
+        assert not any(div.carry(r, s) == div.carry(p, s) for r in range(max(3, s), q))
+    assert div.lead_in(6, 0) == (3, 0) and div.lead_in(5, 2) == (5, 2) and div.lead_in(3, 1) == (3, 1)
+    deck = div.seed_deck(7, VDD, TOP)
+    assert deck.settings[:2] == [(3, 0), (6, 0)] and deck.fb_clk[0] == div.RESET_CYCLES + 7
 
 
 def test_settings_cover_every_ratio():
