@@ -867,3 +867,14 @@ o-noise-tt (/work/h/cmp, osc at tt on main and on h/noise, started together at 1
 the filtered bias costs 18 % under the same load, as band runs about 15 % longer (bias 136 devices where main has
 122, so each Newton step costs more) and 15 s of runs again (probe 4.8 s, seed 303 10.6 s: points outside the range
 their run was sized for); the other 3.3 to 4 times is the machine's load.
+
+## div bench: trtol 14 stalled on the kit driver's first inverter (CPU cut, h/c-div)
+Seen: with gear at trtol 14 (21 % fewer Newton iterations on seed 101 at tt, pout and fb edges within 1.4 ps of
+trtol 7) start_s3 stalled at tt (1.173 ns, 73 ps after clk's first edge) and div_s0 at ss_cold (24.82 ns, 37 ps
+after a 0.4 GHz edge), both at xdrv.xa.n_m0_d with the inverter settled (its output within 30 uV of a rail); trtol
+20 stalled at ss_cold seed 606 in the 6.6 GHz lead-in. Not moved by itl4 40, vntol 3e-6 to 1e-7, abstol 1e-10 to
+1e-13, gmin 1e-10, rshunt 1e12 or 1e14, chgtol 1e-17, or an INVx1 first stage (same node). The held-low corners of
+the start decks at 50 or 100 ps in place of 20 ps (11 % fewer iterations) stalled at tt seed 606 and ss_cold seed
+404; clk as a B-source (no breakpoints) stalled at 0.94 ns. Fix: none; trtol 7 and 20 ps corners kept. The
+bench's CPU is its edges (about 38 points an edge at 0.4 GHz, 24 at the top rate, steps of 2 to 5 ps for about
+100 ps after each edge while the prescaler's stages settle) over its cases.
