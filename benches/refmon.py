@@ -217,8 +217,8 @@ def rates_stimulus():
 
 
 def fbdead_stimulus():
-    """Two stops of fb with the reference running, each followed by fb's return and a clr. Returns the sources and the
-    named moments."""
+    """Two stops of fb with the reference running, the first followed by fb's return and a clr; the run ends as fb
+    would return after the second. Returns the sources and the named moments."""
     src, at = base_sources(), {}
     # stop A: fb's edges 30 ps after the reference's from edge 2, the last after edge A (ref's driver carries the
     # heavier load: about 20 ps at the pins); back at A + 10, half a period after the latest legal trip, clr at A + 12.5
@@ -226,20 +226,19 @@ def fbdead_stimulus():
     fb_at(src, [tref(k) + 30e-12 for k in range(2, A + 1)])
     fb_at(src, [tref(k) for k in range(A + 10, A + 15)])
     src["sclr"].pulse(tref(A + 12) + 2e-9, T)
-    # stop B: fb's last edge 1 ps before edge B; back at B + 10, clr at B + 12.5
+    # stop B: fb's last edge 1 ps before edge B; the run ends at B + 10, half a period after the latest legal trip
+    # (fb's return and a clr after it would repeat stop A's, at the cost of 5 periods)
     B = A + 15
     fb_at(src, [tref(B) - 1e-12])
-    fb_at(src, [tref(k) for k in range(B + 10, B + 16)])
-    src["sclr"].pulse(tref(B + 12) + 2e-9, T)
-    ref_run(src, 0, B + 15)
+    ref_run(src, 0, B + 9)
     at["stops"] = [(tref(A) + 30e-12, tref(A + 10)), (tref(B) - 1e-12, tref(B + 10))]
     at["fd_held"] = (tref(A + 11), tref(A + 12) + 2e-9)
-    at["fd_clear"] = [(tref(A + 14), tref(A + 15)), (tref(B + 14), tref(B + 15))]
+    at["fd_clear"] = [(tref(A + 14), tref(A + 15))]
     at["fd_gate"] = tref(A + 11) + 1e-9
-    at["ref_runs"] = (tref(3), tref(B + 15))
+    at["ref_runs"] = (tref(3), tref(B + 10))
     # trtol TIGHT around the reference's falling edges after the 8th and 9th empty edges, where fbdead's latch flips
     at["tight"] = [(tref(last + 8) + T / 2 - 1e-9, tref(last + 9) + T / 2 + 1e-9) for last in (A, B)]
-    STOP[0] = tref(B + 15)
+    STOP[0] = tref(B + 10)
     return src, at
 
 
@@ -247,30 +246,32 @@ def lor_stimulus(stop=STOP_PERIODS):
     """The reference stopped low for `stop` periods with fb stopped too, then stuck high. Returns the sources and the
     named moments."""
     src, at = base_sources(), {}
-    # the reference runs to edge L, stopped low until edge R, then stuck high from R + 7; clr at L + 8.5 while absent
-    # and at R + 3.5. fb's last edge 30 ps after edge L - 5, so that fbdead's count has taken 4 of its 7 steps when
+    # the reference runs to edge L, stopped low until edge R, then stuck high from R + 5; clr at L + 8.5 while absent
+    # and at R + 2.5. fb's last edge 30 ps after edge L - 5, so that fbdead's count has taken 4 of its 7 steps when
     # the reference stops; fb back in lock at R
     L = 7
     R = L + stop
     ref_run(src, 0, L)
-    ref_run(src, R, R + 6)
-    src["sref"].set(tref(R + 7), 1)
+    ref_run(src, R, R + 4)
+    src["sref"].set(tref(R + 5), 1)
     fb_at(src, [tref(k) + 30e-12 for k in range(1, L - 4)])
-    fb_at(src, [tref(k) for k in range(R, R + 8)])
+    fb_at(src, [tref(k) for k in range(R, R + 6)])
     src["sclr"].pulse(tref(L + 8) + 2e-9, T / 2)
-    src["sclr"].pulse(tref(R + 3) + 2e-9, T / 2)
+    src["sclr"].pulse(tref(R + 2) + 2e-9, T / 2)
     at["ref_low"] = tref(L)
     at["lor_gate"] = tref(L + 8) + 1e-9
     at["rearm"] = (tref(L + 8) + 2e-9, tref(R) - 1e-9)
-    at["lor_held"] = (tref(R - 1), tref(R + 3) + 2e-9)
-    at["lor_clear"] = (tref(R + 4), tref(R + 7))
-    at["ref_high"] = tref(R + 7)
+    at["lor_held"] = (tref(R - 1), tref(R + 2) + 2e-9)
+    at["lor_clear"] = (tref(R + 3), tref(R + 5))
+    at["ref_high"] = tref(R + 5)
     at["ref_runs"] = (tref(3), tref(L) + 2e-9)
     at["fd_stop"] = tref(L)
-    # trtol TIGHT from 1 ns after the reference's last falling edge until it has come back and emptied its timer,
-    # and from 1 ns after its last rising edge to the end
-    at["tight"] = [(tref(L) + T / 2 + 1e-9, tref(R + 1) + T / 2), (tref(R + 7) + 1e-9, tref(R + 17))]
-    STOP[0] = tref(R + 17)
+    # trtol TIGHT from 1 ns after the reference's last falling edge until 1 ns after the clr that lets lor rise again
+    # (the timer is full by then), from 1 ns before the reference comes back until it has emptied its timer, and from
+    # 1 ns after its last rising edge to the end
+    at["tight"] = [(tref(L) + T / 2 + 1e-9, tref(L + 8) + 2e-9 + T / 2 + 1e-9), (tref(R) - 1e-9, tref(R + 1) + T / 2),
+                   (tref(R + 5) + 1e-9, tref(R + 15))]
+    STOP[0] = tref(R + 15)
     return src, at
 
 

@@ -148,7 +148,8 @@ def test_cases_moments_in_order():
         assert at["ref_runs"][0] < at["ref_runs"][1] <= refmon.STOP[0], part
     src, at = refmon.fbdead_stimulus()
     assert at["stops"][0][0] < at["fd_held"][0] < at["fd_gate"] < at["fd_held"][1] < at["fd_clear"][0][0]
-    assert at["fd_clear"][0][1] - 2e-12 < at["stops"][1][0] < at["stops"][1][1] < at["fd_clear"][1][0]
+    assert at["fd_clear"][0][1] - 2e-12 < at["stops"][1][0] < at["stops"][1][1] == refmon.STOP[0]
+    assert len(at["fd_clear"]) == 1
     src, at = refmon.lor_stimulus()
     assert at["ref_low"] < at["lor_gate"] < at["rearm"][0] < at["rearm"][1] < at["lor_held"][1] < at["lor_clear"][0]
     assert at["lor_clear"][1] <= at["ref_high"]
@@ -249,12 +250,16 @@ def test_deck_fills_every_placeholder():
 
 def test_cases_tight_windows_hold_the_lor_events():
     src, at = refmon.lor_stimulus()
-    (low_start, low_end), (high_start, high_end) = at["tight"]
+    (low_start, low_end), (back_start, back_end), (high_start, high_end) = at["tight"]
     back = at["rearm"][1] + 1e-9              # the reference's return after it stopped low
-    # after the reference's last falling edge, before the earliest trip (3 periods), until after its return
+    clr_down = [t0 for (t0, v0), (t1, v1) in zip(src["sclr"].points, src["sclr"].points[1:]) if v0 == 1 and v1 == 0]
+    # after the reference's last falling edge, before the earliest trip (3 periods), until after the clr that lets lor
+    # rise again on the full timer; around its return until its first falling edge; after it sticks high
     assert at["ref_low"] + T / 2 < low_start < at["ref_low"] + 3 * T
-    assert at["lor_held"][0] < low_end and back + 1e-9 < low_end < at["lor_held"][1]
+    assert clr_down[0] + 0.5e-9 < low_end < clr_down[0] + T
+    assert back - 2e-9 < back_start < back < back + T / 2 < back_end < at["lor_held"][1]
     assert at["ref_high"] < high_start < at["ref_high"] + 3 * T and high_end == refmon.STOP[0]
+    assert refmon.STOP[0] - at["ref_high"] >= 10 * T - 1e-12     # a trip up to 8 periods late is inside the run
 
 
 def rises(source):
@@ -488,8 +493,9 @@ def fbdead_run_waves(trips=(8.6, 8.6), cleared=True):
     t, w = source_waves(src)
     clr_up = rises(src["sclr"])
     steps = []
-    for (last, _), trip, clr in zip(at["stops"], trips, clr_up):
-        steps += [(refmon.tref(round((last - refmon.T0) / T)) + trip * T, 1)] + ([(clr + 0.1e-9, 0)] if cleared else [])
+    for (last, _), trip, clr in zip(at["stops"], trips, clr_up + [None]):
+        steps += [(refmon.tref(round((last - refmon.T0) / T)) + trip * T, 1)] + ([(clr + 0.1e-9, 0)] if cleared and clr
+                                                                               else [])
     w["fbdead"] = step_at(t, steps)
     w["lor"] = np.zeros_like(t)
     w["hold"] = np.maximum(w["hold_l"], w["fbdead"])
@@ -508,6 +514,8 @@ def test_fbdead_figures_known_answer():
     f = refmon.fbdead_figures(t, w, VDD, at)
     assert f["fbdead_trip_periods"] == 7 and f["fbdead_trip_late_periods"] == 9
     t, w, at = fbdead_run_waves(trips=(10.6, 8.6))       # after fb's return at A + 10: no trip in the stop
+    assert math.isnan(refmon.fbdead_figures(t, w, VDD, at)["fbdead_trip_late_periods"])
+    t, w, at = fbdead_run_waves(trips=(8.6, 10.6))       # after the run's end at B + 10: no trip in the stop
     assert math.isnan(refmon.fbdead_figures(t, w, VDD, at)["fbdead_trip_late_periods"])
     t, w, at = fbdead_run_waves(cleared=False)
     assert refmon.fbdead_figures(t, w, VDD, at)["fbdead_clear_ok"] == 0
