@@ -50,6 +50,9 @@ START, TIGHT, LOOSE = 1, 1, 7
 # fbdead flipped and where the reference came back, ss_cold and ss_hot where hold switched)
 CHARGE_START, CHARGE = 1e-17, 5e-17
 POWER_ON = 1e-9         # vdd's 0.2 ns ramp from 0 V and the settling of the TSPC nodes (at 0.3 ns, stalls at 0.4..0.8 ns)
+# the timer run's: its rst_n release at 0.5 ns then runs at LOOSE, 14 % fewer Newton iterations, lor's time within 1e-5
+# period (ss_cold, ff_cold, nominal devices)
+TIMER_POWER_ON = 0.45e-9
 
 
 def tref(k):
@@ -378,7 +381,7 @@ def pace_source(windows, step=PACE):
     return "Vpace pace 0 pwl(" + " ".join(f"{t:.9g} 0" for t in points) + ")\n" if windows else ""
 
 
-def simulate(bench, mode, src, windows, seed=None, lor_end=False):
+def simulate(bench, mode, src, windows, seed=None, lor_end=False, power_on=POWER_ON):
     """Run one deck with the tolerances of `tolerances` over the windows, at STEPS' first maximum step. This is the bench's one retry path (each run asks Bench.run for one maximum step, so Bench.run never retries
     on its own): a run that stalls runs again with steps of at most PACE around each stall so far, up to RETRIES
     times or until it stalls inside a paced window; then at TIGHT and CHARGE_START throughout, at each of STEPS'
@@ -388,7 +391,7 @@ def simulate(bench, mode, src, windows, seed=None, lor_end=False):
     from spice import BenchError
     name = mode if seed is None else f"{mode}_seed{seed}"
     log, paced, stalls, tight_steps = bench.dir / f"{name}.log", [], 0, iter(STEPS[mode])
-    steps, maxstep, end_on_lor, label = tolerances(windows, STOP[0]), STEPS[mode][0], lor_end, "scheduled"
+    steps, maxstep, end_on_lor, label = tolerances(windows, STOP[0], power_on), STEPS[mode][0], lor_end, "scheduled"
     while True:
         try:
             return run_deck(bench, name, src, steps, [maxstep], seed, end_on_lor, paced)
@@ -560,7 +563,8 @@ def main():
             for seed in mismatch.SEEDS:
                 bench.say(f"seed {seed}")
                 src, at = timer_stimulus()
-                t, w = load_named(simulate(bench, mode, src, at["tight"], seed, lor_end=True), bench.vdd, lor_end=True)
+                table = simulate(bench, mode, src, at["tight"], seed, lor_end=True, power_on=TIMER_POWER_ON)
+                t, w = load_named(table, bench.vdd, lor_end=True)
                 figures.append(timer_figure(t, w, bench.vdd, at["last"]))
                 bench.say(f"seed {seed}: lor after {figures[-1]:.4g} periods")
             report = {"lor_trip_periods": measure.worst(figures),

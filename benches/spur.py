@@ -37,6 +37,10 @@ BAND_STEP = 1.089
 FIRST_EDGE = 0.3e-9          # the reference's first rising edge
 SETTLE_PERIODS = 1           # periods before the first window, from the idle operating point
 WINDOW_PERIODS = 2           # whole periods a window: one period's V1 alternates by 20 % (tt), a pair's within 2 %
+# the second lock run's windows: the first one period, after the settling period (within 0.3 % of the next in charge
+# and V1, tt, nominal and seeds 101, 505); the second two, its first period carrying the step from the first offset
+# (4 to 10 % off the next)
+FINE_PERIODS = (1, WINDOW_PERIODS)
 COARSE_SPREAD = 5e-12        # the first run's offsets either side of zero, one period a window
 FINE_SPREAD = 2e-12          # the second run's offsets about its estimate
 BEFORE_EDGE = 0.3e-9         # each window's ends: this long before a reference edge, the pump idle
@@ -124,11 +128,20 @@ def settled(t, vctrl, nz, c1, c2, at):
     return (c1 * np.interp(at, t, nz) + c2 * np.interp(at, t, vctrl)) / (c1 + c2)
 
 
-def windows(count=2, periods=WINDOW_PERIODS):
-    """(t0, t1) of each window: `periods` whole periods after SETTLE_PERIODS, each end BEFORE_EDGE before a
-    reference edge."""
-    first = FIRST_EDGE + SETTLE_PERIODS * T_REF - BEFORE_EDGE
-    return [(first + k * periods * T_REF, first + (k + 1) * periods * T_REF) for k in range(count)]
+def lengths(count, periods):
+    """Each of `count` windows' whole periods: `periods` for all, or one number a window."""
+    found = [periods] * count if isinstance(periods, int) else list(periods)
+    if len(found) != count or not all(isinstance(n, int) and n >= 1 for n in found):
+        raise ValueError(f"{count} windows of {periods} periods")
+    return found
+
+
+def windows(count=2, periods=WINDOW_PERIODS, settle=SETTLE_PERIODS):
+    """(t0, t1) of each window: `periods` whole periods (one number for all, or one a window) after `settle`
+    periods, each end BEFORE_EDGE before a reference edge."""
+    first = FIRST_EDGE + settle * T_REF - BEFORE_EDGE
+    ends = first + T_REF * np.cumsum([0] + lengths(count, periods))
+    return [(float(a), float(b)) for a, b in zip(ends[:-1], ends[1:])]
 
 
 def window_figures(table, vdd, c1, c2, t0, t1, periods=WINDOW_PERIODS):
@@ -151,9 +164,10 @@ def window_figures(table, vdd, c1, c2, t0, t1, periods=WINDOW_PERIODS):
 
 
 def table_figures(path, vdd, c1, c2, spans, periods=WINDOW_PERIODS):
-    """window_figures of each window (t0, t1) in spans, from a lock run's ngspice table."""
+    """window_figures of each window (t0, t1) in spans, of `periods` (one number for all, or one a window), from a
+    lock run's ngspice table."""
     table = measure.load_table(path, 8)
-    return [window_figures(table, vdd, c1, c2, t0, t1, periods) for t0, t1 in spans]
+    return [window_figures(table, vdd, c1, c2, t0, t1, n) for (t0, t1), n in zip(spans, lengths(len(spans), periods))]
 
 
 def lock_figures(found):
@@ -200,7 +214,8 @@ def lock_deck(name, icp, v6, offsets, periods=WINDOW_PERIODS, rshunt=SHUNTS[0], 
     and the PFD idle in the operating point, each node of `guess` (node: V) its first guess there."""
     spans = windows(len(offsets), periods)
     t_stop = spans[-1][1] + 1e-12       # the last window's end, and a point past it for the table's read
-    delays = [offsets[0]] * SETTLE_PERIODS + [x for x in offsets for _ in range(periods)]
+    each = lengths(len(offsets), periods)
+    delays = [offsets[0]] * SETTLE_PERIODS + [x for x, n in zip(offsets, each) for _ in range(n)]
     lines = ["vsup vdd 0 {vdd}", "vdrv vdrv 0 {vdd}", "irf iref 0 20u",
              f"vrs refs 0 {pwl_clock([0.0], t_stop)}", f"vfs fbs 0 {pwl_clock(delays, t_stop)}",
              "xdr refs ref vdrv 0 drive", "xdf fbs fb vdrv 0 drive",
@@ -320,8 +335,9 @@ def kvco_run(bench, band, centre, seed, spacing):
 
 
 def lock_run(bench, name, icp, v6, offsets, seed, periods=WINDOW_PERIODS, guess=None, shunts=SHUNTS):
-    """Each window's figures, fb at offsets[k] after ref in the k-th; the run's operating point (node: V), found
-    from `guess`; the shunt it ran with (the first of `shunts` that found an operating point)."""
+    """Each window's figures, fb at offsets[k] after ref in the k-th (periods: each window's, or one for all); the
+    run's operating point (node: V), found from `guess`; the shunt it ran with (the first of `shunts` that found an
+    operating point)."""
     for k, rshunt in enumerate(shunts):
         deck, spans = lock_deck(name, icp, v6, offsets, periods, rshunt, guess)
         try:
@@ -397,7 +413,7 @@ def sample(bench, band, icp_table, centre, seed, f_vmid, ops):
     fine = offsets_about(first)
     bench.say(f"{tag}: zero charge near {first * 1e12:.2f} ps; lock run with fb {fine[0] * 1e12:.1f} and "
               f"{fine[1] * 1e12:.1f} ps after ref")
-    found, _, _ = lock_run(bench, f"lock_{tag}", icp, v6, fine, seed, guess=ops[icp], shunts=[rshunt])
+    found, _, _ = lock_run(bench, f"lock_{tag}", icp, v6, fine, seed, FINE_PERIODS, guess=ops[icp], shunts=[rshunt])
     static, v1 = lock_figures(found)
     spur = spur_dbc(kvco, v1)
     bench.say(f"{tag}: static offset {static * 1e12:.2f} ps, V1 {v1 * 1e6:.2f} uV, spur {spur:.1f} dBc")

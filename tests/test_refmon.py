@@ -287,6 +287,10 @@ def test_timer_stimulus_stops_after_its_last_edge_then_tight():
     assert refmon.tref(1) < refmon.base_sources()["srst_n"].points[1][0] < refmon.tref(2)
     release = refmon.base_sources(refmon.TIMER_RELEASE)["srst_n"].points[1][0]
     assert refmon.POWER_ON / 2 <= release < refmon.tref(0) - 2 * refmon.EDGE
+    # the timer's power-on ends before its release, which then runs at LOOSE
+    assert 0.3e-9 < refmon.TIMER_POWER_ON < release
+    steps = refmon.tolerances([(4e-9, 40e-9)], 40e-9, refmon.TIMER_POWER_ON)
+    assert steps[1] == (refmon.TIMER_POWER_ON, refmon.LOOSE, refmon.CHARGE)
     for last, after in [(refmon.TIMER_LAST, [0]), (2, [0, 1, 2])]:
         src, at = refmon.timer_stimulus(last)
         assert src["srst_n"].points[1][0] == pytest.approx(release)

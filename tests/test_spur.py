@@ -314,3 +314,31 @@ def test_search_fails_on_a_band_with_no_frequency(monkeypatch):
         vdd = 0.7
     with pytest.raises(measure.MeasureError):
         spur.search_band(Bench())
+
+
+def test_windows_start_after_the_settling_periods():
+    first, second = spur.windows(2, 1, settle=0)
+    assert first[0] == pytest.approx(spur.FIRST_EDGE - spur.BEFORE_EDGE) and first[0] >= 0
+    assert second[0] == pytest.approx(first[1]) and first[1] - first[0] == pytest.approx(spur.T_REF)
+    (a, b), _ = spur.windows(2, 2)
+    assert a == pytest.approx(spur.FIRST_EDGE + spur.SETTLE_PERIODS * spur.T_REF - spur.BEFORE_EDGE)
+    assert b - a == pytest.approx(2 * spur.T_REF)
+
+
+def test_windows_of_one_length_each():
+    (a0, a1), (b0, b1) = spur.windows(2, (1, 2))
+    assert a1 - a0 == pytest.approx(spur.T_REF) and b0 == pytest.approx(a1) and b1 - b0 == pytest.approx(2 * spur.T_REF)
+    assert spur.lengths(2, 3) == [3, 3] and spur.lengths(2, (1, 2)) == [1, 2]
+    for bad in [(1,), (1, 0), (1, 2, 3), (1.5, 2)]:
+        with pytest.raises(ValueError):
+            spur.lengths(2, bad)
+
+
+def test_fine_lock_deck_holds_each_offset_for_its_window():
+    deck, spans = spur.lock_deck("lock", 5, 0.36463, [-2e-12, 3e-12], spur.FINE_PERIODS)
+    assert [round((b - a) / T) for a, b in spans] == [1, 2]
+    line = next(x for x in deck.split("\n") if x.startswith("vfs "))
+    fb = [float(x) for x in line[len("vfs fbs 0 pwl("):-1].split()[0::2]][1::4]     # each period's first corner
+    ref = [spur.FIRST_EDGE + k * T - spur.EDGE / 2 for k in range(len(fb))]
+    assert np.array(fb) - np.array(ref) == pytest.approx([-2e-12, -2e-12, 3e-12, 3e-12, 3e-12][:len(fb)], abs=1e-17)
+    assert spans[-1][1] < spur.FIRST_EDGE + 4 * T
