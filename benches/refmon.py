@@ -18,18 +18,20 @@ COUNT = ["b1", "b2", "b3", "b4"]   # fbdead's 4-bit Johnson count of unchanged s
 COLUMNS = ["ref", "fb", "rst_n", "clr", "hold_l", "gate_l", "refwin", "lor", "fbdead", "rstb_a", "hold", "gate"] + COUNT
 OFFSETS_PS = [-20 + 0.5 * k for k in range(81)]     # the sweep, held 10 periods each (review F6)
 SWEEP_HOLD = 10
-# reference periods of each fb rate in the rates run. fbdead trips at the 7th step of its count of unchanged samples;
-# the rates run reads that count before every reference edge, and a rate whose count reaches COUNT_TRIP steps counts
-# as a trip: a sample taken as fb's count moves costs at most one sample, so the count reaches 2 at most at 125 MHz
-# (one unchanged sample every second edge) and at the run's start (one sample after rst_n's release before fb's
-# first edge), 1 elsewhere. A count that has stopped shows 3 steps from a rate's 4th sample; 9 periods a rate, to
-# wait for fbdead itself, took 2.2 times the points.
-STRETCH = 4
-COUNT_TRIP = 3
+# the rates run: fb in lock, at 125 MHz, near 2 x and 4 x ref and at 4.47 x (fb edges a reference period), each for
+# its reference periods. fbdead trips at the 7th step of its count of unchanged samples; the run reads that count
+# before every reference edge, and a rate whose count reaches its read's COUNT_TRIP steps counts as a trip. A sample
+# taken as fb's count moves costs at most one sample, so the count reaches 2 at most at 125 MHz (one unchanged sample
+# every second edge), at the run's start (one sample after rst_n's release before fb's first edge) and at a rate's
+# first read (the rate before it), 1 elsewhere; a count that has stopped reaches 2 by a rate's 3rd read and 3 by its
+# 4th. So the rates at 1 x and faster take 3 periods, a trip from 2 steps after their first read, and 125 MHz 4 with a
+# trip at 3; 9 periods a rate, to wait for fbdead itself, took 2.2 times the points
+RATES = [1, 0.5, 2.02, 4.04, 4.47]
+STRETCH = [3, 4, 3, 3, 3]
+COUNT_TRIP = [[3, 2, 2], [3, 3, 3, 3], [3, 2, 2], [3, 2, 2], [3, 2, 2]]
 COUNT_STATES = {"0000": 0, "1000": 1, "1100": 2, "1110": 3, "1111": 4, "0111": 5, "0011": 6, "0001": 7}
 COUNT_READ = 0.25e-9    # the count is read this long before a reference edge at the source, ref low and settled
-RELEASE = 6.5e-9        # rst_n's release in the cases runs: between the reference's 2nd and 3rd edges
-TIMER_RELEASE = 0.5e-9  # rst_n's release in the timer run, before the reference's first edge
+RELEASE = 0.5e-9        # rst_n's release, before the reference's first edge (rstb_a's release on its 2nd)
 TIMER_LAST = 0          # the timer run's last reference edge: the first after rst_n's release
 STOP_PERIODS = 39       # the lor run's reference stop, stopped low: 154 ns from its last falling edge
 # maximum steps, each tried in turn while ngspice stalls. The rates and fbdead runs at 400 ps: no stall at any corner
@@ -49,10 +51,10 @@ START, TIGHT, LOOSE = 1, 1, 7
 # takes about a quarter fewer time points at the edges (at 1e-16, ff_cold stalled in vdd's ramp, tt where lor or
 # fbdead flipped and where the reference came back, ss_cold and ss_hot where hold switched)
 CHARGE_START, CHARGE = 1e-17, 5e-17
-POWER_ON = 1e-9         # vdd's 0.2 ns ramp from 0 V and the settling of the TSPC nodes (at 0.3 ns, stalls at 0.4..0.8 ns)
-# the timer run's: its rst_n release at 0.5 ns then runs at LOOSE, 14 % fewer Newton iterations, lor's time within 1e-5
-# period (ss_cold, ff_cold, nominal devices)
-TIMER_POWER_ON = 0.45e-9
+# vdd's 0.2 ns ramp from 0 V and the settling of the TSPC nodes: at 0.3 ns, stalls at 0.4..0.8 ns; at 0.45 ns, with
+# rst_n's release at 0.5 ns at LOOSE, the timer ran through at every corner with 14 % fewer Newton iterations than at
+# 1 ns, lor's time within 1e-5 period
+POWER_ON = 0.45e-9
 
 
 def tref(k):
@@ -189,31 +191,30 @@ def fb_at(src, times, width=None):
 
 
 def rates_stimulus():
-    """fb in lock, at 125 MHz, near 2 x and 4 x ref and at 4.47 x, STRETCH periods each from edge 2, each from the
-    state the one before left; the logic's four hold_l, gate_l combinations read at edges 5, 7, 9, 11. Returns the
-    sources and the named moments."""
+    """fb at each of RATES for its STRETCH periods from the reference's first edge, each from the state the one before
+    left; the logic's four hold_l, gate_l combinations read at edges 3, 5, 7, 9. Returns the sources and the named
+    moments."""
     src, at = base_sources(), {}
-    a = 2 + 5 * STRETCH
+    starts = [sum(STRETCH[:j]) for j in range(len(RATES) + 1)]
+    a = starts[-1]
     ref_run(src, 0, a)
-    fb_at(src, [tref(k) for k in range(2, 2 + STRETCH)])
-    src["shold_l"].set(tref(6) + 1e-9, 0)
-    src["sgate_l"].set(tref(8) + 1e-9, 1)
-    src["shold_l"].set(tref(10) + 1e-9, 1)
-    src["shold_l"].set(tref(12) + 1e-9, 0)
-    at["combos"] = [(tref(k) + 3e-9, h, g) for k, h, g in [(5, 1, 0), (7, 0, 0), (9, 0, 1), (11, 1, 1)]]
+    fb_at(src, [tref(k) for k in range(starts[0], starts[1])])
+    src["shold_l"].set(tref(4) + 1e-9, 0)
+    src["sgate_l"].set(tref(6) + 1e-9, 1)
+    src["shold_l"].set(tref(8) + 1e-9, 1)
+    src["shold_l"].set(tref(10) + 1e-9, 0)
+    at["combos"] = [(tref(k) + 3e-9, h, g) for k, h, g in [(3, 1, 0), (5, 0, 0), (7, 0, 1), (9, 1, 1)]]
     # fb at 125 MHz (N = 24 at 3 GHz), its edges 3 ps before every second reference edge, its last high phase ended
     # a period before the next rate
-    first = 2 + STRETCH
-    fb_at(src, [tref(k) - 3e-12 for k in range(first, first + STRETCH - 1, 2)], T)
+    fb_at(src, [tref(k) - 3e-12 for k in range(starts[1], starts[2] - 1, 2)], T)
     # fb near 2 x ref, near 4 x ref and at the ring's clamp over 12 (4.47 x), each from 7 ps after a reference edge
-    for j, ratio in enumerate([2.02, 4.04, 4.47]):
-        first = 2 + (2 + j) * STRETCH
-        n = int(STRETCH * ratio)
-        fb_at(src, [tref(first) + 7e-12 + i * T / ratio for i in range(n)], T / ratio / 2)
-    at["quiet"] = [(tref(3), tref(a))]
+    for j in range(2, len(RATES)):
+        ratio = RATES[j]
+        fb_at(src, [tref(starts[j]) + 7e-12 + i * T / ratio for i in range(int(STRETCH[j] * ratio))], T / ratio / 2)
+    at["quiet"] = [(tref(1), tref(a))]
     # fbdead's count read before each edge after each of the rate's samples
-    at["count_reads"] = [[tref(2 + j * STRETCH + m) - COUNT_READ for m in range(1, STRETCH + 1)] for j in range(5)]
-    at["ref_runs"] = (tref(3), tref(a))
+    at["count_reads"] = [[tref(start + m) - COUNT_READ for m in range(1, n + 1)] for start, n in zip(starts, STRETCH)]
+    at["ref_runs"] = (tref(1), tref(a))
     at["tight"] = []
     STOP[0] = tref(a) + 0.2e-9
     return src, at
@@ -223,22 +224,23 @@ def fbdead_stimulus():
     """Two stops of fb with the reference running, the first followed by fb's return and a clr; the run ends as fb
     would return after the second. Returns the sources and the named moments."""
     src, at = base_sources(), {}
-    # stop A: fb's edges 30 ps after the reference's from edge 2, the last after edge A (ref's driver carries the
-    # heavier load: about 20 ps at the pins); back at A + 10, half a period after the latest legal trip, clr at A + 12.5
-    A = 5
-    fb_at(src, [tref(k) + 30e-12 for k in range(2, A + 1)])
-    fb_at(src, [tref(k) for k in range(A + 10, A + 15)])
-    src["sclr"].pulse(tref(A + 12) + 2e-9, T)
+    # stop A: fb's edges 30 ps after the reference's from its first, the last after edge A (ref's driver carries the
+    # heavier load: about 20 ps at the pins); back at A + 10, half a period after the latest legal trip; clr at
+    # A + 11.75, after the count has cleared on fb's return (ref's falling edge at A + 11.5)
+    A = 3
+    fb_at(src, [tref(k) + 30e-12 for k in range(0, A + 1)])
+    fb_at(src, [tref(k) for k in range(A + 10, A + 13)])
+    src["sclr"].pulse(tref(A + 11) + 3e-9, T / 2)
     # stop B: fb's last edge 1 ps before edge B; the run ends at B + 10, half a period after the latest legal trip
     # (fb's return and a clr after it would repeat stop A's, at the cost of 5 periods)
-    B = A + 15
+    B = A + 13
     fb_at(src, [tref(B) - 1e-12])
     ref_run(src, 0, B + 9)
     at["stops"] = [(tref(A) + 30e-12, tref(A + 10)), (tref(B) - 1e-12, tref(B + 10))]
-    at["fd_held"] = (tref(A + 11), tref(A + 12) + 2e-9)
-    at["fd_clear"] = [(tref(A + 14), tref(A + 15))]
+    at["fd_held"] = (tref(A + 11), tref(A + 11) + 3e-9)
+    at["fd_clear"] = [(tref(A + 12) + 1.5e-9, tref(A + 13))]
     at["fd_gate"] = tref(A + 11) + 1e-9
-    at["ref_runs"] = (tref(3), tref(B + 10))
+    at["ref_runs"] = (tref(1), tref(B + 10))
     # trtol TIGHT around the reference's falling edges after the 8th and 9th empty edges, where fbdead's latch flips
     at["tight"] = [(tref(last + 8) + T / 2 - 1e-9, tref(last + 9) + T / 2 + 1e-9) for last in (A, B)]
     STOP[0] = tref(B + 10)
@@ -252,12 +254,12 @@ def lor_stimulus(stop=STOP_PERIODS):
     # the reference runs to edge L, stopped low until edge R, then stuck high from R + 5; clr at L + 8.5 while absent
     # and at R + 2.5. fb's last edge 30 ps after edge L - 5, so that fbdead's count has taken 4 of its 7 steps when
     # the reference stops; fb back in lock at R
-    L = 7
+    L = 5
     R = L + stop
     ref_run(src, 0, L)
     ref_run(src, R, R + 4)
     src["sref"].set(tref(R + 5), 1)
-    fb_at(src, [tref(k) + 30e-12 for k in range(1, L - 4)])
+    fb_at(src, [tref(L - 5) + 30e-12])
     fb_at(src, [tref(k) for k in range(R, R + 6)])
     src["sclr"].pulse(tref(L + 8) + 2e-9, T / 2)
     src["sclr"].pulse(tref(R + 2) + 2e-9, T / 2)
@@ -267,7 +269,7 @@ def lor_stimulus(stop=STOP_PERIODS):
     at["lor_held"] = (tref(R - 1), tref(R + 2) + 2e-9)
     at["lor_clear"] = (tref(R + 3), tref(R + 5))
     at["ref_high"] = tref(R + 5)
-    at["ref_runs"] = (tref(3), tref(L) + 2e-9)
+    at["ref_runs"] = (tref(1), tref(L) + 2e-9)
     at["fd_stop"] = tref(L)
     # trtol TIGHT from 1 ns after the reference's last falling edge until 1 ns after the clr that lets lor rise again
     # (the timer is full by then), from 1 ns before the reference comes back until it has emptied its timer, and from
@@ -299,7 +301,7 @@ def sweep_stimulus():
     return src, {"window": (tref(first), tref(last)), "tight": []}
 
 
-def timer_stimulus(last=TIMER_LAST, release=TIMER_RELEASE):
+def timer_stimulus(last=TIMER_LAST, release=RELEASE):
     """rst_n released at `release`; the reference runs to its edge `last`, the first after the release, and stops
     low; fb stays locked to it. rst_n holds both timers empty until its release and the reference's high phase
     empties Cta again (Ron Cta about 0.4 ns, five time constants), so lor's time from the last edge is the same after
@@ -381,7 +383,7 @@ def pace_source(windows, step=PACE):
     return "Vpace pace 0 pwl(" + " ".join(f"{t:.9g} 0" for t in points) + ")\n" if windows else ""
 
 
-def simulate(bench, mode, src, windows, seed=None, lor_end=False, power_on=POWER_ON):
+def simulate(bench, mode, src, windows, seed=None, lor_end=False):
     """Run one deck with the tolerances of `tolerances` over the windows, at STEPS' first maximum step. This is the bench's one retry path (each run asks Bench.run for one maximum step, so Bench.run never retries
     on its own): a run that stalls runs again with steps of at most PACE around each stall so far, up to RETRIES
     times or until it stalls inside a paced window; then at TIGHT and CHARGE_START throughout, at each of STEPS'
@@ -391,7 +393,7 @@ def simulate(bench, mode, src, windows, seed=None, lor_end=False, power_on=POWER
     from spice import BenchError
     name = mode if seed is None else f"{mode}_seed{seed}"
     log, paced, stalls, tight_steps = bench.dir / f"{name}.log", [], 0, iter(STEPS[mode])
-    steps, maxstep, end_on_lor, label = tolerances(windows, STOP[0], power_on), STEPS[mode][0], lor_end, "scheduled"
+    steps, maxstep, end_on_lor, label = tolerances(windows, STOP[0]), STEPS[mode][0], lor_end, "scheduled"
     while True:
         try:
             return run_deck(bench, name, src, steps, [maxstep], seed, end_on_lor, paced)
@@ -451,13 +453,15 @@ def count_steps(t, w, vdd, when):
 
 
 def rates_figures(t, w, vdd, at):
-    """fbdead stays low at each fb rate and its count stays under COUNT_TRIP; lor stays low; the four hold_l,
-    gate_l combinations."""
-    deepest = [max(count_steps(t, w, vdd, when) for when in reads) for reads in at["count_reads"]]
+    """fbdead stays low at each fb rate and its count stays under each read's COUNT_TRIP; lor stays low; the four
+    hold_l, gate_l combinations."""
+    steps = [[count_steps(t, w, vdd, when) for when in reads] for reads in at["count_reads"]]
+    if [len(s) for s in steps] != [len(trip) for trip in COUNT_TRIP]:
+        raise measure.MeasureError(f"{[len(s) for s in steps]} count reads by rate, {STRETCH} wanted")
     return {"rstb_a_release_ok": release_ok(t, w, vdd),
             "fbdead_false_trips": sum(high_in(t, w["fbdead"], vdd, a, b) for a, b in at["quiet"]) +
-            sum(d >= COUNT_TRIP for d in deepest),
-            "fbdead_count_max_steps": max(deepest),
+            sum(any(n >= trip for n, trip in zip(s, trips)) for s, trips in zip(steps, COUNT_TRIP)),
+            "fbdead_count_max_steps": max(max(s) for s in steps),
             "lor_false_trips": high_in(t, w["lor"], vdd, *at["ref_runs"]),
             "hold_gate_errors": gate_errors(t, w, vdd, at["combos"])}
 
@@ -563,7 +567,7 @@ def main():
             for seed in mismatch.SEEDS:
                 bench.say(f"seed {seed}")
                 src, at = timer_stimulus()
-                table = simulate(bench, mode, src, at["tight"], seed, lor_end=True, power_on=TIMER_POWER_ON)
+                table = simulate(bench, mode, src, at["tight"], seed, lor_end=True)
                 t, w = load_named(table, bench.vdd, lor_end=True)
                 figures.append(timer_figure(t, w, bench.vdd, at["last"]))
                 bench.say(f"seed {seed}: lor after {figures[-1]:.4g} periods")

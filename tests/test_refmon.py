@@ -269,28 +269,34 @@ def rises(source):
 def test_rates_run_holds_each_fb_rate_and_reads_its_count():
     src, at = refmon.rates_stimulus()
     fb = np.array(rises(src["sfb"]))
-    s = refmon.STRETCH
-    assert s > refmon.COUNT_TRIP             # a count that has stopped reaches COUNT_TRIP steps inside its rate
-    for k, per_period in enumerate([1, 0.5, 2.02, 4.04, 4.47]):
-        start, end = refmon.tref(2 + k * s) - 10e-12, refmon.tref(2 + (k + 1) * s) - 10e-12
+    assert refmon.RATES == [1, 0.5, 2.02, 4.04, 4.47] and refmon.STRETCH == [3, 4, 3, 3, 3]
+    first = 0
+    for k, (per_period, s, trips) in enumerate(zip(refmon.RATES, refmon.STRETCH, refmon.COUNT_TRIP)):
+        start, end = refmon.tref(first) - 10e-12, refmon.tref(first + s) - 10e-12
         assert np.count_nonzero((fb >= start) & (fb < end)) == int(s * per_period), per_period
         reads = at["count_reads"][k]
-        edges = [refmon.tref(2 + k * s + m) for m in range(1, s + 1)]
+        edges = [refmon.tref(first + m) for m in range(1, s + 1)]
         assert len(reads) == s and all(e - T / 2 < r < e for r, e in zip(reads, edges))
+        # a count that stops at the rate's start (any step up to 2 at its first read) trips by its last read, one
+        # that moves at least every second sample (at most one more step after the first read at 125 MHz) does not
+        assert len(trips) == s and trips[0] == 3 and all(k_ + (s - 1) >= trips[-1] for k_ in range(3))
+        assert all(trip > (2 if per_period == 0.5 else 1) for trip in trips[1:])
+        first += s
     assert len(at["count_reads"]) == 5
     (quiet_start, quiet_end), = at["quiet"]
-    assert quiet_start <= refmon.tref(3) and quiet_end >= refmon.tref(2 + 5 * s)
+    assert quiet_start <= refmon.tref(1) and quiet_end >= refmon.tref(first)
     assert quiet_end < refmon.STOP[0]
+    # the hold_l, gate_l combinations are read inside the run
+    assert at["combos"][-1][0] < refmon.tref(first)
 
 
 def test_timer_stimulus_stops_after_its_last_edge_then_tight():
-    assert refmon.tref(1) < refmon.base_sources()["srst_n"].points[1][0] < refmon.tref(2)
-    release = refmon.base_sources(refmon.TIMER_RELEASE)["srst_n"].points[1][0]
+    release = refmon.base_sources()["srst_n"].points[1][0]
     assert refmon.POWER_ON / 2 <= release < refmon.tref(0) - 2 * refmon.EDGE
-    # the timer's power-on ends before its release, which then runs at LOOSE
-    assert 0.3e-9 < refmon.TIMER_POWER_ON < release
-    steps = refmon.tolerances([(4e-9, 40e-9)], 40e-9, refmon.TIMER_POWER_ON)
-    assert steps[1] == (refmon.TIMER_POWER_ON, refmon.LOOSE, refmon.CHARGE)
+    # the power-on ends before the release, which then runs at LOOSE
+    assert 0.3e-9 < refmon.POWER_ON < release
+    steps = refmon.tolerances([(4e-9, 40e-9)], 40e-9)
+    assert steps[1] == (refmon.POWER_ON, refmon.LOOSE, refmon.CHARGE)
     for last, after in [(refmon.TIMER_LAST, [0]), (2, [0, 1, 2])]:
         src, at = refmon.timer_stimulus(last)
         assert src["srst_n"].points[1][0] == pytest.approx(release)
@@ -448,11 +454,11 @@ def step_at(t, times_levels):
 
 
 def source_waves(src):
-    """A run's sources sampled every 10 ps over its length, and rstb_a released 0.1 ns after the third reference
+    """A run's sources sampled every 10 ps over its length, and rstb_a released 0.1 ns after the second reference
     edge."""
     t = np.arange(0, refmon.STOP[0], 10e-12)
     w = {name: sampled(src["s" + name], t) for name in ["ref", "fb", "rst_n", "clr", "hold_l", "gate_l"]}
-    w["rstb_a"] = step_at(t, [(refmon.tref(3) + 0.1e-9, 1)])
+    w["rstb_a"] = step_at(t, [(refmon.tref(1) + 0.1e-9, 1)])
     return t, w
 
 
@@ -529,7 +535,8 @@ def test_release_ok_counts_the_second_edge():
     ref = [refmon.tref(k) for k in range(8)]
     t, r = square(ref, T / 2, 40e-9)
     rst_n = step_at(t, [(refmon.RELEASE, 1)])
-    for rise, ok in [(ref[3] + 0.1e-9, 1), (ref[2] + 0.1e-9, 0), (ref[4] + 0.1e-9, 0), (ref[3] + 0.5e-9, 0)]:
+    assert ref[0] - 1e-9 < refmon.RELEASE < ref[0]
+    for rise, ok in [(ref[1] + 0.1e-9, 1), (ref[0] + 0.1e-9, 0), (ref[2] + 0.1e-9, 0), (ref[1] + 0.5e-9, 0)]:
         w = {"ref": r, "rst_n": rst_n, "rstb_a": step_at(t, [(rise, 1)])}
         assert refmon.release_ok(t, w, VDD) == ok, rise
 
@@ -571,7 +578,7 @@ def rates_run_waves(steps_at=()):
     return t, w, at
 
 
-def test_rates_figures_count_a_rate_whose_count_reaches_three_steps():
+def test_rates_figures_count_a_rate_whose_count_reaches_its_trip():
     t, w, at = rates_run_waves()
     f = refmon.rates_figures(t, w, VDD, at)
     assert f["fbdead_false_trips"] == 0 and f["fbdead_count_max_steps"] == 0
@@ -586,6 +593,23 @@ def test_rates_figures_count_a_rate_whose_count_reaches_three_steps():
                                 (edge + 0.5e-9, "0000")])
     f = refmon.rates_figures(t, w, VDD, at)
     assert f["fbdead_false_trips"] == 1 and f["fbdead_count_max_steps"] == 3
+    # a fast rate: two steps at its first read (the rate before it) pass, two at a later read trip
+    first = at["count_reads"][2][0] + refmon.COUNT_READ
+    t, w, at = rates_run_waves([(first - 2.5e-9, "1000"), (first - 1.5e-9, "1100"), (first + 0.5e-9, "0000")])
+    f = refmon.rates_figures(t, w, VDD, at)
+    assert f["fbdead_false_trips"] == 0 and f["fbdead_count_max_steps"] == 2
+    later = at["count_reads"][2][1] + refmon.COUNT_READ
+    t, w, at = rates_run_waves([(later - 2.5e-9, "1000"), (later - 1.5e-9, "1100"), (later + 0.5e-9, "0000")])
+    f = refmon.rates_figures(t, w, VDD, at)
+    assert f["fbdead_false_trips"] == 1 and f["fbdead_count_max_steps"] == 2
+    # the lock rate's start: two steps at the first read, as rst_n's release leaves them, pass
+    first = at["count_reads"][0][0] + refmon.COUNT_READ
+    t, w, at = rates_run_waves([(first - 2.5e-9, "1000"), (first - 1.5e-9, "1100"), (first + 0.5e-9, "0000")])
+    assert refmon.rates_figures(t, w, VDD, at)["fbdead_false_trips"] == 0
+    # a read missing (a run cut short) fails
+    at["count_reads"][2] = at["count_reads"][2][:2]
+    with pytest.raises(measure.MeasureError):
+        refmon.rates_figures(t, w, VDD, at)
     t, w, at = rates_run_waves()
     w["fbdead"] = step_at(t, [(at["quiet"][0][1] - 1e-9, 1)])
     assert refmon.rates_figures(t, w, VDD, at)["fbdead_false_trips"] == 1
