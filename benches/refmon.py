@@ -31,7 +31,9 @@ STRETCH = [3, 4, 3, 3, 3]
 COUNT_TRIP = [[3, 2, 2], [3, 3, 3, 3], [3, 2, 2], [3, 2, 2], [3, 2, 2]]
 COUNT_STATES = {"0000": 0, "1000": 1, "1100": 2, "1110": 3, "1111": 4, "0111": 5, "0011": 6, "0001": 7}
 COUNT_READ = 0.25e-9    # the count is read this long before a reference edge at the source, ref low and settled
-RELEASE = 0.5e-9        # rst_n's release, before the reference's first edge (rstb_a's release on its 2nd)
+RELEASE = 6.5e-9        # rst_n's release in the cases runs: between the reference's 2nd and 3rd edges (released at
+                        # 0.5 ns, before any edge, rstb_a rose at once: its synchroniser needs edges in reset)
+TIMER_RELEASE = 0.5e-9  # rst_n's release in the timer run, before the reference's first edge
 TIMER_LAST = 0          # the timer run's last reference edge: the first after rst_n's release
 STOP_PERIODS = 39       # the lor run's reference stop, stopped low: 154 ns from its last falling edge
 # maximum steps, each tried in turn while ngspice stalls. The rates and fbdead runs at 400 ps: no stall at any corner
@@ -52,8 +54,8 @@ START, TIGHT, LOOSE = 1, 1, 7
 # fbdead flipped and where the reference came back, ss_cold and ss_hot where hold switched)
 CHARGE_START, CHARGE = 1e-17, 5e-17
 # vdd's 0.2 ns ramp from 0 V and the settling of the TSPC nodes: at 0.3 ns, stalls at 0.4..0.8 ns; at 0.45 ns, with
-# rst_n's release at 0.5 ns at LOOSE, the timer ran through at every corner with 14 % fewer Newton iterations than at
-# 1 ns, lor's time within 1e-5 period
+# the timer's rst_n release at 0.5 ns at LOOSE, it ran through at every corner with 14 % fewer Newton iterations than
+# at 1 ns, lor's time within 1e-5 period
 POWER_ON = 0.45e-9
 
 
@@ -191,19 +193,18 @@ def fb_at(src, times, width=None):
 
 
 def rates_stimulus():
-    """fb at each of RATES for its STRETCH periods from the reference's first edge, each from the state the one before
-    left; the logic's four hold_l, gate_l combinations read at edges 3, 5, 7, 9. Returns the sources and the named
-    moments."""
+    """fb at each of RATES for its STRETCH periods from edge 2, each from the state the one before left; the logic's
+    four hold_l, gate_l combinations read at edges 5, 7, 9, 11. Returns the sources and the named moments."""
     src, at = base_sources(), {}
-    starts = [sum(STRETCH[:j]) for j in range(len(RATES) + 1)]
+    starts = [2 + sum(STRETCH[:j]) for j in range(len(RATES) + 1)]
     a = starts[-1]
     ref_run(src, 0, a)
     fb_at(src, [tref(k) for k in range(starts[0], starts[1])])
-    src["shold_l"].set(tref(4) + 1e-9, 0)
-    src["sgate_l"].set(tref(6) + 1e-9, 1)
-    src["shold_l"].set(tref(8) + 1e-9, 1)
-    src["shold_l"].set(tref(10) + 1e-9, 0)
-    at["combos"] = [(tref(k) + 3e-9, h, g) for k, h, g in [(3, 1, 0), (5, 0, 0), (7, 0, 1), (9, 1, 1)]]
+    src["shold_l"].set(tref(6) + 1e-9, 0)
+    src["sgate_l"].set(tref(8) + 1e-9, 1)
+    src["shold_l"].set(tref(10) + 1e-9, 1)
+    src["shold_l"].set(tref(12) + 1e-9, 0)
+    at["combos"] = [(tref(k) + 3e-9, h, g) for k, h, g in [(5, 1, 0), (7, 0, 0), (9, 0, 1), (11, 1, 1)]]
     # fb at 125 MHz (N = 24 at 3 GHz), its edges 3 ps before every second reference edge, its last high phase ended
     # a period before the next rate
     fb_at(src, [tref(k) - 3e-12 for k in range(starts[1], starts[2] - 1, 2)], T)
@@ -211,10 +212,10 @@ def rates_stimulus():
     for j in range(2, len(RATES)):
         ratio = RATES[j]
         fb_at(src, [tref(starts[j]) + 7e-12 + i * T / ratio for i in range(int(STRETCH[j] * ratio))], T / ratio / 2)
-    at["quiet"] = [(tref(1), tref(a))]
+    at["quiet"] = [(tref(3), tref(a))]
     # fbdead's count read before each edge after each of the rate's samples
     at["count_reads"] = [[tref(start + m) - COUNT_READ for m in range(1, n + 1)] for start, n in zip(starts, STRETCH)]
-    at["ref_runs"] = (tref(1), tref(a))
+    at["ref_runs"] = (tref(3), tref(a))
     at["tight"] = []
     STOP[0] = tref(a) + 0.2e-9
     return src, at
@@ -224,11 +225,11 @@ def fbdead_stimulus():
     """Two stops of fb with the reference running, the first followed by fb's return and a clr; the run ends as fb
     would return after the second. Returns the sources and the named moments."""
     src, at = base_sources(), {}
-    # stop A: fb's edges 30 ps after the reference's from its first, the last after edge A (ref's driver carries the
+    # stop A: fb's edges 30 ps after the reference's from edge 2, the last after edge A (ref's driver carries the
     # heavier load: about 20 ps at the pins); back at A + 10, half a period after the latest legal trip; clr at
     # A + 11.75, after the count has cleared on fb's return (ref's falling edge at A + 11.5)
-    A = 3
-    fb_at(src, [tref(k) + 30e-12 for k in range(0, A + 1)])
+    A = 5
+    fb_at(src, [tref(k) + 30e-12 for k in range(2, A + 1)])
     fb_at(src, [tref(k) for k in range(A + 10, A + 13)])
     src["sclr"].pulse(tref(A + 11) + 3e-9, T / 2)
     # stop B: fb's last edge 1 ps before edge B; the run ends at B + 10, half a period after the latest legal trip
@@ -240,7 +241,7 @@ def fbdead_stimulus():
     at["fd_held"] = (tref(A + 11), tref(A + 11) + 3e-9)
     at["fd_clear"] = [(tref(A + 12) + 1.5e-9, tref(A + 13))]
     at["fd_gate"] = tref(A + 11) + 1e-9
-    at["ref_runs"] = (tref(1), tref(B + 10))
+    at["ref_runs"] = (tref(3), tref(B + 10))
     # trtol TIGHT around the reference's falling edges after the 8th and 9th empty edges, where fbdead's latch flips
     at["tight"] = [(tref(last + 8) + T / 2 - 1e-9, tref(last + 9) + T / 2 + 1e-9) for last in (A, B)]
     STOP[0] = tref(B + 10)
@@ -254,12 +255,12 @@ def lor_stimulus(stop=STOP_PERIODS):
     # the reference runs to edge L, stopped low until edge R, then stuck high from R + 5; clr at L + 8.5 while absent
     # and at R + 2.5. fb's last edge 30 ps after edge L - 5, so that fbdead's count has taken 4 of its 7 steps when
     # the reference stops; fb back in lock at R
-    L = 5
+    L = 7
     R = L + stop
     ref_run(src, 0, L)
     ref_run(src, R, R + 4)
     src["sref"].set(tref(R + 5), 1)
-    fb_at(src, [tref(L - 5) + 30e-12])
+    fb_at(src, [tref(k) + 30e-12 for k in range(1, L - 4)])
     fb_at(src, [tref(k) for k in range(R, R + 6)])
     src["sclr"].pulse(tref(L + 8) + 2e-9, T / 2)
     src["sclr"].pulse(tref(R + 2) + 2e-9, T / 2)
@@ -269,7 +270,7 @@ def lor_stimulus(stop=STOP_PERIODS):
     at["lor_held"] = (tref(R - 1), tref(R + 2) + 2e-9)
     at["lor_clear"] = (tref(R + 3), tref(R + 5))
     at["ref_high"] = tref(R + 5)
-    at["ref_runs"] = (tref(1), tref(L) + 2e-9)
+    at["ref_runs"] = (tref(3), tref(L) + 2e-9)
     at["fd_stop"] = tref(L)
     # trtol TIGHT from 1 ns after the reference's last falling edge until 1 ns after the clr that lets lor rise again
     # (the timer is full by then), from 1 ns before the reference comes back until it has emptied its timer, and from
@@ -301,7 +302,7 @@ def sweep_stimulus():
     return src, {"window": (tref(first), tref(last)), "tight": []}
 
 
-def timer_stimulus(last=TIMER_LAST, release=RELEASE):
+def timer_stimulus(last=TIMER_LAST, release=TIMER_RELEASE):
     """rst_n released at `release`; the reference runs to its edge `last`, the first after the release, and stops
     low; fb stays locked to it. rst_n holds both timers empty until its release and the reference's high phase
     empties Cta again (Ron Cta about 0.4 ns, five time constants), so lor's time from the last edge is the same after

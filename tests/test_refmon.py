@@ -270,7 +270,7 @@ def test_rates_run_holds_each_fb_rate_and_reads_its_count():
     src, at = refmon.rates_stimulus()
     fb = np.array(rises(src["sfb"]))
     assert refmon.RATES == [1, 0.5, 2.02, 4.04, 4.47] and refmon.STRETCH == [3, 4, 3, 3, 3]
-    first = 0
+    first = 2
     for k, (per_period, s, trips) in enumerate(zip(refmon.RATES, refmon.STRETCH, refmon.COUNT_TRIP)):
         start, end = refmon.tref(first) - 10e-12, refmon.tref(first + s) - 10e-12
         assert np.count_nonzero((fb >= start) & (fb < end)) == int(s * per_period), per_period
@@ -284,16 +284,17 @@ def test_rates_run_holds_each_fb_rate_and_reads_its_count():
         first += s
     assert len(at["count_reads"]) == 5
     (quiet_start, quiet_end), = at["quiet"]
-    assert quiet_start <= refmon.tref(1) and quiet_end >= refmon.tref(first)
+    assert quiet_start <= refmon.tref(3) and quiet_end >= refmon.tref(first)
     assert quiet_end < refmon.STOP[0]
     # the hold_l, gate_l combinations are read inside the run
     assert at["combos"][-1][0] < refmon.tref(first)
 
 
 def test_timer_stimulus_stops_after_its_last_edge_then_tight():
-    release = refmon.base_sources()["srst_n"].points[1][0]
+    assert refmon.tref(1) < refmon.base_sources()["srst_n"].points[1][0] < refmon.tref(2)
+    release = refmon.base_sources(refmon.TIMER_RELEASE)["srst_n"].points[1][0]
     assert refmon.POWER_ON / 2 <= release < refmon.tref(0) - 2 * refmon.EDGE
-    # the power-on ends before the release, which then runs at LOOSE
+    # the power-on ends before the timer's release, which then runs at LOOSE
     assert 0.3e-9 < refmon.POWER_ON < release
     steps = refmon.tolerances([(4e-9, 40e-9)], 40e-9)
     assert steps[1] == (refmon.POWER_ON, refmon.LOOSE, refmon.CHARGE)
@@ -454,11 +455,11 @@ def step_at(t, times_levels):
 
 
 def source_waves(src):
-    """A run's sources sampled every 10 ps over its length, and rstb_a released 0.1 ns after the second reference
+    """A run's sources sampled every 10 ps over its length, and rstb_a released 0.1 ns after the third reference
     edge."""
     t = np.arange(0, refmon.STOP[0], 10e-12)
     w = {name: sampled(src["s" + name], t) for name in ["ref", "fb", "rst_n", "clr", "hold_l", "gate_l"]}
-    w["rstb_a"] = step_at(t, [(refmon.tref(1) + 0.1e-9, 1)])
+    w["rstb_a"] = step_at(t, [(refmon.tref(3) + 0.1e-9, 1)])
     return t, w
 
 
@@ -535,8 +536,7 @@ def test_release_ok_counts_the_second_edge():
     ref = [refmon.tref(k) for k in range(8)]
     t, r = square(ref, T / 2, 40e-9)
     rst_n = step_at(t, [(refmon.RELEASE, 1)])
-    assert ref[0] - 1e-9 < refmon.RELEASE < ref[0]
-    for rise, ok in [(ref[1] + 0.1e-9, 1), (ref[0] + 0.1e-9, 0), (ref[2] + 0.1e-9, 0), (ref[1] + 0.5e-9, 0)]:
+    for rise, ok in [(ref[3] + 0.1e-9, 1), (ref[2] + 0.1e-9, 0), (ref[4] + 0.1e-9, 0), (ref[3] + 0.5e-9, 0)]:
         w = {"ref": r, "rst_n": rst_n, "rstb_a": step_at(t, [(rise, 1)])}
         assert refmon.release_ok(t, w, VDD) == ok, rise
 
