@@ -57,6 +57,7 @@ CHARGE_START, CHARGE = 1e-17, 5e-17
 # the timer's rst_n release at 0.5 ns at LOOSE, it ran through at every corner with 14 % fewer Newton iterations than
 # at 1 ns, lor's time within 1e-5 period
 POWER_ON = 0.45e-9
+LOR_POWER_ON = 1e-9     # the lor run's: its time points as before, where it stalls at ss_hot and ff_hot alone
 
 
 def tref(k):
@@ -252,32 +253,32 @@ def lor_stimulus(stop=STOP_PERIODS):
     """The reference stopped low for `stop` periods with fb stopped too, then stuck high. Returns the sources and the
     named moments."""
     src, at = base_sources(), {}
-    # the reference runs to edge L, stopped low until edge R, then stuck high from R + 5; clr at L + 8.5 while absent
-    # and at R + 2.5. fb's last edge 30 ps after edge L - 5, so that fbdead's count has taken 4 of its 7 steps when
+    # the reference runs to edge L, stopped low until edge R, then stuck high from R + 7; clr at L + 8.5 while absent
+    # and at R + 3.5. fb's last edge 30 ps after edge L - 5, so that fbdead's count has taken 4 of its 7 steps when
     # the reference stops; fb back in lock at R
     L = 7
     R = L + stop
     ref_run(src, 0, L)
-    ref_run(src, R, R + 4)
-    src["sref"].set(tref(R + 5), 1)
+    ref_run(src, R, R + 6)
+    src["sref"].set(tref(R + 7), 1)
     fb_at(src, [tref(k) + 30e-12 for k in range(1, L - 4)])
-    fb_at(src, [tref(k) for k in range(R, R + 6)])
+    fb_at(src, [tref(k) for k in range(R, R + 8)])
     src["sclr"].pulse(tref(L + 8) + 2e-9, T / 2)
-    src["sclr"].pulse(tref(R + 2) + 2e-9, T / 2)
+    src["sclr"].pulse(tref(R + 3) + 2e-9, T / 2)
     at["ref_low"] = tref(L)
     at["lor_gate"] = tref(L + 8) + 1e-9
     at["rearm"] = (tref(L + 8) + 2e-9, tref(R) - 1e-9)
-    at["lor_held"] = (tref(R - 1), tref(R + 2) + 2e-9)
-    at["lor_clear"] = (tref(R + 3), tref(R + 5))
-    at["ref_high"] = tref(R + 5)
+    at["lor_held"] = (tref(R - 1), tref(R + 3) + 2e-9)
+    at["lor_clear"] = (tref(R + 4), tref(R + 7))
+    at["ref_high"] = tref(R + 7)
     at["ref_runs"] = (tref(3), tref(L) + 2e-9)
     at["fd_stop"] = tref(L)
-    # trtol TIGHT from 1 ns after the reference's last falling edge until 1 ns after the clr that lets lor rise again
-    # (the timer is full by then), from 1 ns before the reference comes back until it has emptied its timer, and from
-    # 1 ns after its last rising edge to the end
-    at["tight"] = [(tref(L) + T / 2 + 1e-9, tref(L + 8) + 2e-9 + T / 2 + 1e-9), (tref(R) - 1e-9, tref(R + 1) + T / 2),
-                   (tref(R + 5) + 1e-9, tref(R + 15))]
-    STOP[0] = tref(R + 15)
+    # trtol TIGHT from 1 ns after the reference's last falling edge until it has come back and emptied its timer,
+    # and from 1 ns after its last rising edge to the end. (With the return 2 periods shorter and trtol 7 in the stop
+    # once lor had risen again, 5 % fewer points, the run stalled at ss_cold too, at lor's last rise.)
+    at["tight"] = [(tref(L) + T / 2 + 1e-9, tref(R + 1) + T / 2), (tref(R + 7) + 1e-9, tref(R + 17))]
+    at["power_on"] = LOR_POWER_ON
+    STOP[0] = tref(R + 17)
     return src, at
 
 
@@ -384,7 +385,7 @@ def pace_source(windows, step=PACE):
     return "Vpace pace 0 pwl(" + " ".join(f"{t:.9g} 0" for t in points) + ")\n" if windows else ""
 
 
-def simulate(bench, mode, src, windows, seed=None, lor_end=False):
+def simulate(bench, mode, src, windows, seed=None, lor_end=False, power_on=POWER_ON):
     """Run one deck with the tolerances of `tolerances` over the windows, at STEPS' first maximum step. This is the bench's one retry path (each run asks Bench.run for one maximum step, so Bench.run never retries
     on its own): a run that stalls runs again with steps of at most PACE around each stall so far, up to RETRIES
     times or until it stalls inside a paced window; then at TIGHT and CHARGE_START throughout, at each of STEPS'
@@ -394,7 +395,7 @@ def simulate(bench, mode, src, windows, seed=None, lor_end=False):
     from spice import BenchError
     name = mode if seed is None else f"{mode}_seed{seed}"
     log, paced, stalls, tight_steps = bench.dir / f"{name}.log", [], 0, iter(STEPS[mode])
-    steps, maxstep, end_on_lor, label = tolerances(windows, STOP[0]), STEPS[mode][0], lor_end, "scheduled"
+    steps, maxstep, end_on_lor, label = tolerances(windows, STOP[0], power_on), STEPS[mode][0], lor_end, "scheduled"
     while True:
         try:
             return run_deck(bench, name, src, steps, [maxstep], seed, end_on_lor, paced)
@@ -581,7 +582,8 @@ def main():
                 src, at = stimulus()
                 bench.say(f"{part}: {STOP[0] * 1e9:.0f} ns from power-on")
                 lor_end = part == "lor"
-                t, w = load_named(simulate(bench, part, src, at["tight"], lor_end=lor_end), bench.vdd, lor_end=lor_end)
+                table = simulate(bench, part, src, at["tight"], lor_end=lor_end, power_on=at.get("power_on", POWER_ON))
+                t, w = load_named(table, bench.vdd, lor_end=lor_end)
                 parts[part] = FIGURES[part](t, w, bench.vdd, at)
                 bench.say(f"{part}: cpu_s {bench.cpu.get(part, 0.0):.1f}")
             report = cases_figures(parts)

@@ -250,17 +250,15 @@ def test_deck_fills_every_placeholder():
 
 def test_cases_tight_windows_hold_the_lor_events():
     src, at = refmon.lor_stimulus()
-    (low_start, low_end), (back_start, back_end), (high_start, high_end) = at["tight"]
+    (low_start, low_end), (high_start, high_end) = at["tight"]
     back = at["rearm"][1] + 1e-9              # the reference's return after it stopped low
-    clr_down = [t0 for (t0, v0), (t1, v1) in zip(src["sclr"].points, src["sclr"].points[1:]) if v0 == 1 and v1 == 0]
-    # after the reference's last falling edge, before the earliest trip (3 periods), until after the clr that lets lor
-    # rise again on the full timer; around its return until its first falling edge; after it sticks high
+    # after the reference's last falling edge, before the earliest trip (3 periods), until after its return
     assert at["ref_low"] + T / 2 < low_start < at["ref_low"] + 3 * T
-    assert clr_down[0] + 0.5e-9 < low_end < clr_down[0] + T
-    assert back - 2e-9 < back_start < back < back + T / 2 < back_end < at["lor_held"][1]
+    assert at["lor_held"][0] < low_end and back + 1e-9 < low_end < at["lor_held"][1]
     assert at["ref_high"] < high_start < at["ref_high"] + 3 * T and high_end == refmon.STOP[0]
-    assert refmon.STOP[0] - at["ref_high"] >= 10 * T - 1e-12     # a trip up to 8 periods late is inside the run
-
+    # its own power-on, as long as before; the other runs' shorter one ends before their first edge
+    assert at["power_on"] == refmon.LOR_POWER_ON <= refmon.tref(0) and refmon.POWER_ON < refmon.LOR_POWER_ON
+    assert "power_on" not in refmon.rates_stimulus()[1] and "power_on" not in refmon.fbdead_stimulus()[1]
 
 def rises(source):
     return [t0 for (t0, v0), (t1, v1) in zip(source.points, source.points[1:]) if v0 == 0 and v1 == 1]
