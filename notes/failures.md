@@ -867,3 +867,41 @@ o-noise-tt (/work/h/cmp, osc at tt on main and on h/noise, started together at 1
 the filtered bias costs 18 % under the same load, as band runs about 15 % longer (bias 136 devices where main has
 122, so each Newton step costs more) and 15 s of runs again (probe 4.8 s, seed 303 10.6 s: points outside the range
 their run was sized for); the other 3.3 to 4 times is the machine's load.
+## refmon and spur benches over their CPU budget, third pass (CPU cut to 40 %), c/spur
+Seen (profile runs at tt of f05b294, build/sim/prof-*-tt, load about 7): refmon_cases 279 s on 10,261 points
+(rates 3,986, fbdead 3,407, lor 2,868), a point about 30 ms (3,258 Newton steps on 944 points for the first 30 ns of
+the rates run, 7 ms a step, 86 % of it device loads: 485 transistors in refmon, about 100 in drivers and loads); refmon
+(timer) 96 s on 3,282 points, half of each seed's in the first nanosecond; spur 302 s, of which ring runs 163 s
+(about 11 ms a point, 1,300 points a 3-point run), lock runs 126 s (12 ms a point, 150 points a period) and bias
+sweeps 13 s. No cut that keeps every check reaches the target (cases about 110 s, spur about 150 s a corner).
+Tried and not kept:
+- rates run, chgtol 1e-16 (for 5e-17) from the 2.02 x rate on: stalled at tt at 81.1 ns, inside the 4.47 x rate
+  (trouble node xdref.xa.n_m0_d, the reference driver's, as in every stall seen here).
+- lor run: the stall at hot corners is fbdead's count clearing in the stop (notes above); trtol 7 in the quiet part of
+  the stop and method gear both stalled at the same 80.10 ns at ss_hot (the lor deck alone to 90 ns).
+- every cases run with rst_n released at 0.5 ns (before the reference's first edge, as the timer's) to save the two
+  periods of reset: rstb_a rose 25 ps after rst_n with no reference edge (its synchroniser needs edges while rst_n
+  is low), row reset_on_ref missed at tt (run shiftfail-tt of eeef5a6). Undone in c7d2fc3.
+- spur, the nominal's and the re-centred seeds' Kvco runs sized for 0.9..1.12 of their guess (for 0.75..1.3): nominal
+  Kvco 9.84 -> 9.67 GHz/V and v6 +0.8 mV at tt (run spur1-tt): a point's rate moves about 0.1 % with its run's
+  sizing, and the 3-point slope over 15 mV magnifies it. The first lock run without its settling period: its zero
+  charge moved 0.3 ps (tt, nominal), which moved the second run's offsets (-3.4/-1.1 for -4.0/0.0 ps) and nominal V1
+  9.55 -> 8.64 uV. Both undone.
+- the timer's rst_n released at 0.25 ns inside the power-on: the same 404 points as at 0.5 ns.
+- the lor run's return 2 periods shorter (stuck high at R + 5) and trtol 7 in its stop once lor had risen again
+  (2,713 points for 2,868 at tt): it stalled at ss_cold at 234.4 ns, at lor's rise with the reference stuck high
+  (trtol 1 there as before), and reran whole (lor 151..159 s, runs cases1-ss_cold of d89e891 and cases3-ss_cold of
+  c7d2fc3). Undone in 46e36b6: the lor run is the one before, with its own 1 ns power-on, and stalls at ss_hot and
+  ff_hot alone, as before.
+Kept (figures and runs in the report of this branch): the timer's power-on tolerances until 0.45 ns (its release at
+trtol 7; no stall at any corner, lor's time equal to 1e-5 period), and the rates and fbdead runs' too; the fbdead
+run ends 10 periods after stop B (fb's return and a clr after it repeated stop A's) and its clr comes 1.25 periods
+after fb's return; the rates run at 3 periods a rate (125 MHz 4) with a trip from 2 steps after a rate's first read
+(rates_figures; the reads by rate at every corner: 2 0 0 | 0 0 1 0 | 1 0 0 | 0 0 0 | 0 0 0); spur's second lock run
+with a 1-period first window (its first period after the settling one reads within 0.3 % of the next).
+After (load 6 to 10 of 8 cores; every row's status and every refmon figure equal to 923e4bb's at every corner):
+refmon_cases 222 / 245 / 257 / 272 / 319 s at tt / ss_cold / ss_hot / ff_cold / ff_hot (runs cases4-C of 46e36b6;
+tt 8,929 points for 10,261, ss_hot and ff_hot with the lor run's paced rerun as before), refmon 83 / 81 / 65 / 75 /
+68 s (timer2-C of 9d0ed5f, 2,532..3,250 points over 8 seeds, tt 2,894 for 3,282), spur 289 / 334 / 243 / 349 /
+324 s (spur2-C of 9d0ed5f; lock runs 106 s at tt for 126). Side by side with the profile runs of f05b294 at tt:
+cases 279 -> 222 s, refmon 96 -> 83 s, spur 302 -> 289 s. Still over the targets by about 2 times.
