@@ -148,7 +148,8 @@ def test_cases_moments_in_order():
         assert at["ref_runs"][0] < at["ref_runs"][1] <= refmon.STOP[0], part
     src, at = refmon.fbdead_stimulus()
     assert at["stops"][0][0] < at["fd_held"][0] < at["fd_gate"] < at["fd_held"][1] < at["fd_clear"][0][0]
-    assert at["fd_clear"][0][1] - 2e-12 < at["stops"][1][0] < at["stops"][1][1] < at["fd_clear"][1][0]
+    assert at["fd_clear"][0][1] - 2e-12 < at["stops"][1][0] < at["stops"][1][1] == refmon.STOP[0]
+    assert len(at["fd_clear"]) == 1
     src, at = refmon.lor_stimulus()
     assert at["ref_low"] < at["lor_gate"] < at["rearm"][0] < at["rearm"][1] < at["lor_held"][1] < at["lor_clear"][0]
     assert at["lor_clear"][1] <= at["ref_high"]
@@ -255,7 +256,9 @@ def test_cases_tight_windows_hold_the_lor_events():
     assert at["ref_low"] + T / 2 < low_start < at["ref_low"] + 3 * T
     assert at["lor_held"][0] < low_end and back + 1e-9 < low_end < at["lor_held"][1]
     assert at["ref_high"] < high_start < at["ref_high"] + 3 * T and high_end == refmon.STOP[0]
-
+    # its own power-on, as long as before; the other runs' shorter one ends before their first edge
+    assert at["power_on"] == refmon.LOR_POWER_ON <= refmon.tref(0) and refmon.POWER_ON < refmon.LOR_POWER_ON
+    assert "power_on" not in refmon.rates_stimulus()[1] and "power_on" not in refmon.fbdead_stimulus()[1]
 
 def rises(source):
     return [t0 for (t0, v0), (t1, v1) in zip(source.points, source.points[1:]) if v0 == 0 and v1 == 1]
@@ -264,24 +267,35 @@ def rises(source):
 def test_rates_run_holds_each_fb_rate_and_reads_its_count():
     src, at = refmon.rates_stimulus()
     fb = np.array(rises(src["sfb"]))
-    s = refmon.STRETCH
-    assert s > refmon.COUNT_TRIP             # a count that has stopped reaches COUNT_TRIP steps inside its rate
-    for k, per_period in enumerate([1, 0.5, 2.02, 4.04, 4.47]):
-        start, end = refmon.tref(2 + k * s) - 10e-12, refmon.tref(2 + (k + 1) * s) - 10e-12
+    assert refmon.RATES == [1, 0.5, 2.02, 4.04, 4.47] and refmon.STRETCH == [3, 4, 3, 3, 3]
+    first = 2
+    for k, (per_period, s, trips) in enumerate(zip(refmon.RATES, refmon.STRETCH, refmon.COUNT_TRIP)):
+        start, end = refmon.tref(first) - 10e-12, refmon.tref(first + s) - 10e-12
         assert np.count_nonzero((fb >= start) & (fb < end)) == int(s * per_period), per_period
         reads = at["count_reads"][k]
-        edges = [refmon.tref(2 + k * s + m) for m in range(1, s + 1)]
+        edges = [refmon.tref(first + m) for m in range(1, s + 1)]
         assert len(reads) == s and all(e - T / 2 < r < e for r, e in zip(reads, edges))
+        # a count that stops at the rate's start (any step up to 2 at its first read) trips by its last read, one
+        # that moves at least every second sample (at most one more step after the first read at 125 MHz) does not
+        assert len(trips) == s and trips[0] == 3 and all(k_ + (s - 1) >= trips[-1] for k_ in range(3))
+        assert all(trip > (2 if per_period == 0.5 else 1) for trip in trips[1:])
+        first += s
     assert len(at["count_reads"]) == 5
     (quiet_start, quiet_end), = at["quiet"]
-    assert quiet_start <= refmon.tref(3) and quiet_end >= refmon.tref(2 + 5 * s)
+    assert quiet_start <= refmon.tref(3) and quiet_end >= refmon.tref(first)
     assert quiet_end < refmon.STOP[0]
+    # the hold_l, gate_l combinations are read inside the run
+    assert at["combos"][-1][0] < refmon.tref(first)
 
 
 def test_timer_stimulus_stops_after_its_last_edge_then_tight():
     assert refmon.tref(1) < refmon.base_sources()["srst_n"].points[1][0] < refmon.tref(2)
     release = refmon.base_sources(refmon.TIMER_RELEASE)["srst_n"].points[1][0]
     assert refmon.POWER_ON / 2 <= release < refmon.tref(0) - 2 * refmon.EDGE
+    # the power-on ends before the timer's release, which then runs at LOOSE
+    assert 0.3e-9 < refmon.POWER_ON < release
+    steps = refmon.tolerances([(4e-9, 40e-9)], 40e-9)
+    assert steps[1] == (refmon.POWER_ON, refmon.LOOSE, refmon.CHARGE)
     for last, after in [(refmon.TIMER_LAST, [0]), (2, [0, 1, 2])]:
         src, at = refmon.timer_stimulus(last)
         assert src["srst_n"].points[1][0] == pytest.approx(release)
@@ -488,8 +502,9 @@ def fbdead_run_waves(trips=(8.6, 8.6), cleared=True):
     t, w = source_waves(src)
     clr_up = rises(src["sclr"])
     steps = []
-    for (last, _), trip, clr in zip(at["stops"], trips, clr_up):
-        steps += [(refmon.tref(round((last - refmon.T0) / T)) + trip * T, 1)] + ([(clr + 0.1e-9, 0)] if cleared else [])
+    for (last, _), trip, clr in zip(at["stops"], trips, clr_up + [None]):
+        steps += [(refmon.tref(round((last - refmon.T0) / T)) + trip * T, 1)] + ([(clr + 0.1e-9, 0)] if cleared and clr
+                                                                               else [])
     w["fbdead"] = step_at(t, steps)
     w["lor"] = np.zeros_like(t)
     w["hold"] = np.maximum(w["hold_l"], w["fbdead"])
@@ -508,6 +523,8 @@ def test_fbdead_figures_known_answer():
     f = refmon.fbdead_figures(t, w, VDD, at)
     assert f["fbdead_trip_periods"] == 7 and f["fbdead_trip_late_periods"] == 9
     t, w, at = fbdead_run_waves(trips=(10.6, 8.6))       # after fb's return at A + 10: no trip in the stop
+    assert math.isnan(refmon.fbdead_figures(t, w, VDD, at)["fbdead_trip_late_periods"])
+    t, w, at = fbdead_run_waves(trips=(8.6, 10.6))       # after the run's end at B + 10: no trip in the stop
     assert math.isnan(refmon.fbdead_figures(t, w, VDD, at)["fbdead_trip_late_periods"])
     t, w, at = fbdead_run_waves(cleared=False)
     assert refmon.fbdead_figures(t, w, VDD, at)["fbdead_clear_ok"] == 0
@@ -559,7 +576,7 @@ def rates_run_waves(steps_at=()):
     return t, w, at
 
 
-def test_rates_figures_count_a_rate_whose_count_reaches_three_steps():
+def test_rates_figures_count_a_rate_whose_count_reaches_its_trip():
     t, w, at = rates_run_waves()
     f = refmon.rates_figures(t, w, VDD, at)
     assert f["fbdead_false_trips"] == 0 and f["fbdead_count_max_steps"] == 0
@@ -574,6 +591,23 @@ def test_rates_figures_count_a_rate_whose_count_reaches_three_steps():
                                 (edge + 0.5e-9, "0000")])
     f = refmon.rates_figures(t, w, VDD, at)
     assert f["fbdead_false_trips"] == 1 and f["fbdead_count_max_steps"] == 3
+    # a fast rate: two steps at its first read (the rate before it) pass, two at a later read trip
+    first = at["count_reads"][2][0] + refmon.COUNT_READ
+    t, w, at = rates_run_waves([(first - 2.5e-9, "1000"), (first - 1.5e-9, "1100"), (first + 0.5e-9, "0000")])
+    f = refmon.rates_figures(t, w, VDD, at)
+    assert f["fbdead_false_trips"] == 0 and f["fbdead_count_max_steps"] == 2
+    later = at["count_reads"][2][1] + refmon.COUNT_READ
+    t, w, at = rates_run_waves([(later - 2.5e-9, "1000"), (later - 1.5e-9, "1100"), (later + 0.5e-9, "0000")])
+    f = refmon.rates_figures(t, w, VDD, at)
+    assert f["fbdead_false_trips"] == 1 and f["fbdead_count_max_steps"] == 2
+    # the lock rate's start: two steps at the first read, as rst_n's release leaves them, pass
+    first = at["count_reads"][0][0] + refmon.COUNT_READ
+    t, w, at = rates_run_waves([(first - 2.5e-9, "1000"), (first - 1.5e-9, "1100"), (first + 0.5e-9, "0000")])
+    assert refmon.rates_figures(t, w, VDD, at)["fbdead_false_trips"] == 0
+    # a read missing (a run cut short) fails
+    at["count_reads"][2] = at["count_reads"][2][:2]
+    with pytest.raises(measure.MeasureError):
+        refmon.rates_figures(t, w, VDD, at)
     t, w, at = rates_run_waves()
     w["fbdead"] = step_at(t, [(at["quiet"][0][1] - 1e-9, 1)])
     assert refmon.rates_figures(t, w, VDD, at)["fbdead_false_trips"] == 1
