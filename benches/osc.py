@@ -1,14 +1,16 @@
 """Bench osc: the ring's bands over the pump's compliance range."""
 import math
+import re
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 from mismatch import SEEDS  # noqa: E402
-from spice import Bench, BenchError  # noqa: E402
+from spice import ERRORS, Bench, BenchError  # noqa: E402
 
 BANDS = list(range(16))
 ICP_MID = 4             # icp = 100: the pump's mid code, 40 uA
@@ -54,6 +56,28 @@ RESTORE_SCALE = 1e-9    # s: the integrator's node holds the integral of ob - bi
 # the hold's strength in its steps, 180 mS down to 60 uS (in nine steps f moved by 0.08 % at most, tt)
 RELEASE = [math.exp(-4.0 - 2 * k) for k in range(5)]
 WINDOW_PERIODS = PERIODS + 1.3   # ring_figures needs PERIODS whole periods, from the first edge within one
+
+
+class Timing(NamedTuple):
+    """How a band run measures its points: whole periods read, from rising edges or from edges of either kind (the
+    window then holds the periods and at most 0.55 of one more: duty 45..55 %), trap steps a period, and a longest
+    step (s, or none); apart: one deck a band, its operating point guessed from another band's (see op_guess)."""
+    periods: int
+    either: bool
+    steps: int
+    longest: float = math.inf
+    apart: bool = False
+
+    def window(self):
+        return self.periods + (0.65 if self.either else 1.3)
+
+
+FULL = Timing(PERIODS, False, STEPS_PER_CYCLE)
+# bench osc's own sweep: against FULL, f within -0.38..+0.06 % and duty within 1 point (tt, bands 0, 8, 15 at the
+# range's edges and vmid: the 24 steps read f 0.1 to 0.4 % lower; the later points of a run read their duty 1 period
+# earlier after their step, while the buffer's Cc still settles); 30 % fewer Newton iterations a band run. Steps
+# over 15 ps stalled on osc's edges (band 0 alone at the range's low edge, 20 to 27 ps: 8 of 10 such runs at tt)
+SURVEY = Timing(2, True, 24, 15e-12, True)
 T_EDGE = 20e-12         # the steps of vctrl, the pins and the hold
 # 1 nA/V from every node and 400 Newton steps before gmin stepping: without them the operating point of
 # vco and bias failed at ss_cold on one seed, and at tt another passed through a singular matrix
@@ -67,6 +91,10 @@ BAND_OPTIONS = OPTIONS + " pivrel=1e-6"
 # The ring's decks start at gmin stepping: the plain Newton steps from zero failed in every one of them (bench osc,
 # every corner, main and 9533b23) and took about 0.8 s of each operating point's 1.8 s (ff_cold, seed 707, loaded)
 RING_OPTIONS = BAND_OPTIONS + " noopiter"
+# the pump's deck too: its plain Newton steps failed at tt, 1169 -> 770 iterations, the range's edges within 2 uV
+PUMP_OPTIONS = OPTIONS + " noopiter"
+# a deck whose operating point is guessed starts with plain Newton steps, and gives up on them soon
+GUESSED_OPTIONS = BAND_OPTIONS.replace("itl1=400", "itl1=50")
 GUESS_LOW, GUESS_HIGH = 0.75, 1.3  # a point's range about a guessed rate (mismatch moves a seed's rate)
 PLAN_LOW, PLAN_HIGH = 0.55, 1.8    # and about the plan's rate, with no guess (the corners span about 2:1)
 PLANNED = (0.85, 1.2)   # about the plan's rate scaled to a measured band (the plan's Kvco/f and steps are tt's)
@@ -89,17 +117,19 @@ def _estimate(bench, band, vctrl):
     return F_BAND0 * F_RATIO ** band * math.exp(KVCO_F * (min(vctrl, V_CLAMP * bench.vdd) - bench.vdd / 2))
 
 
-def band_curves(bench, bands, vctrls, seed=None, guess=None, wide=1.0, tag="", spread=(GUESS_LOW, GUESS_HIGH)):
+def band_curves(bench, bands, vctrls, seed=None, guess=None, wide=1.0, tag="", spread=(GUESS_LOW, GUESS_HIGH),
+                timing=FULL):
     """f_hz and duty_pct of each band at each held vctrl: vco fed by bias as in the loop.
 
     One ngspice run, with one transient a band from its own operating point, its points in vctrl's order (see KICK).
     guess: optional dict (band, vctrl) -> f_hz from an earlier run; a point's run is sized for spread[0] to
     spread[1] times its guess (else from the plan, see point_curves). See measured for the points that run again.
+    timing: how the points are read (see Timing).
     """
-    return point_curves(bench, [(b, v) for b in bands for v in vctrls], seed, guess, wide, tag, spread)
+    return point_curves(bench, [(b, v) for b in bands for v in vctrls], seed, guess, wide, tag, spread, timing)
 
 
-def point_curves(bench, points, seed=None, guess=None, wide=1.0, tag="", spread=(GUESS_LOW, GUESS_HIGH)):
+def point_curves(bench, points, seed=None, guess=None, wide=1.0, tag="", spread=(GUESS_LOW, GUESS_HIGH), timing=FULL):
     """band_curves at the given (band, vctrl) points. A point with no guess is sized for PLAN_LOW / wide to PLAN_HIGH
     times the plan's rate; when three or more have none, the middle one of them runs first so, and the plan scaled to
     the rate it gave sizes the others (PLANNED)."""
@@ -108,7 +138,7 @@ def point_curves(bench, points, seed=None, guess=None, wide=1.0, tag="", spread=
     found, planned = {}, {}
     if len(unknown) >= 3:
         first = unknown[len(unknown) // 2]
-        found = measured(bench, {first: plan_range(bench, first, wide)}, seed, (tag + "_first").lstrip("_"))
+        found = measured(bench, {first: plan_range(bench, first, wide)}, seed, (tag + "_first").lstrip("_"), timing)
         scale = found[first][0] / _estimate(bench, *first)
         if math.isfinite(scale):
             planned = {p: scale * _estimate(bench, *p) for p in unknown if p != first}
@@ -122,7 +152,7 @@ def point_curves(bench, points, seed=None, guess=None, wide=1.0, tag="", spread=
             ranges[p] = (spread[0] * guess[p], spread[1] * guess[p])
         elif p not in found:
             ranges[p] = plan_range(bench, p, wide)
-    return {**measured(bench, ranges, seed, tag), **found}
+    return {**measured(bench, ranges, seed, tag, timing), **found}
 
 
 def plan_range(bench, point, wide=1.0):
@@ -131,14 +161,14 @@ def plan_range(bench, point, wide=1.0):
     return PLAN_LOW / wide * est, PLAN_HIGH * est
 
 
-def measured(bench, ranges, seed=None, tag=""):
+def measured(bench, ranges, seed=None, tag="", timing=FULL):
     """Each point's (f_hz, duty_pct) from one run sized by ranges: (band, vctrl) -> (lowest, highest) rate its run
     allows. A point whose rate falls outside its range runs once more, sized for the rate it gave; a point that gave
     under three whole periods runs once more sized for the rough rate its window showed, or three times wider; a
     point that still does gives nan."""
     if not ranges:
         return {}
-    curves, rough = _shifted_run(bench, ranges, seed, tag)
+    curves, rough = _shifted_run(bench, ranges, seed, tag, timing)
     again = {}
     for point, (f, _) in curves.items():
         low, high = ranges[point]
@@ -150,32 +180,69 @@ def measured(bench, ranges, seed=None, tag=""):
     if again:
         bench.say(f"{len(again)} point(s) outside the range their run was sized for, or under three periods: again, "
                   "sized for the rate they gave")
-        curves.update(_shifted_run(bench, again, seed, (tag + "_again").lstrip("_"))[0])
+        curves.update(_shifted_run(bench, again, seed, (tag + "_again").lstrip("_"), timing)[0])
     return curves
 
 
-def _shifted_run(bench, ranges, seed, tag):
-    """_band_run (its curves and rough rates), tried again with every vctrl 1 mV higher and a finer step, then 2 and 3 mV and finer still, when
-    ngspice stalls ("Timestep too small", seen on the kit drivers' parasitic nodes at ff_cold) or reports a
-    singular matrix (seen, rarely, in the operating point of a mismatch sample)."""
-    for shift, fine in ((0.0, 1.0), (1e-3, 1.3), (2e-3, 1.7), (3e-3, 2.2)):
-        moved = {(b, v + shift): r for (b, v), r in ranges.items()}
+# a band whose transient stopped early runs again alone, every vctrl of it this much higher, its step this much finer
+RETRIES = ((0.0, 1.0), (1e-3, 1.3), (2e-3, 1.7), (3e-3, 2.2))
+
+
+def _shifted_run(bench, ranges, seed, tag, timing=FULL):
+    """_band_run (its curves and rough rates). A band whose transient stopped early (ngspice's "Timestep too small",
+    seen on a rail flag's edge after a vctrl step and on the kit drivers' parasitic nodes at ff_cold, or a singular
+    matrix, seen rarely in the operating point of a mismatch sample) runs again alone with its vctrls 1 mV higher and a
+    finer step, then 2 and 3 mV and finer still; the bands that ran through keep their points."""
+    curves, rough, todo = {}, {}, dict(ranges)
+    for shift, fine in RETRIES:
+        moved = {(b, v + shift): r for (b, v), r in todo.items()}
+        found, coarse, stopped = _band_run(bench, moved, seed, (tag + (f"_up{shift * 1e3:.0f}mv" if shift else ""))
+                                           .lstrip("_"), fine, timing)
+        for b, v in todo:
+            if b not in stopped:
+                curves[(b, v)], rough[(b, v)] = found[(b, v + shift)], coarse[(b, v + shift)]
+        todo = {p: r for p, r in todo.items() if p[0] in stopped}
+        if not todo:
+            return curves, rough
+        # (signoff reads ngspice's own words in a bench's output as a failure: name the run only)
+        bench.say(f"band(s) {', '.join(map(str, sorted(stopped)))} of a band run stopped early (its log is kept)"
+                  + (f"; again with vctrl {shift * 1e3 + 1:.0f} mV higher and a finer step" if shift < RETRIES[-1][0]
+                     else ""))
+    raise BenchError(f"band(s) {', '.join(map(str, sorted(stopped)))} stopped early on every try "
+                     f"({RETRIES[-1][0] * 1e3:.0f} mV higher the last); see the run's logs")
+
+
+def stopped_bands(log, tables):
+    """The bands of a failed band run that stopped early: tables maps each band to (its data file, its transient's
+    stop). A band stopped when its data is missing or ends before its stop. The run's errors must all be stalls or
+    singular matrices (and what follows them: an aborted transient, a vector missing after it); when they are but no
+    band's data is short, every band counts as stopped (a warning in an operating point that did converge)."""
+    for line in log.splitlines():
+        if ERRORS.search(line) and not re.search(r"(?i)timestep too small|singular matrix|simulation\(s\) aborted|"
+                                                  r"no such vector", line):
+            return None
+    short = set()
+    for band, (path, stop) in tables.items():
         try:
-            found = _band_run(bench, moved, seed, tag + (f"_up{shift * 1e3:.0f}mv" if shift else ""), fine)
-        except BenchError as error:
-            text = str(error).lower()
-            if ("singular matrix" not in text and "timestep too small" not in text) or shift == 3e-3:
-                raise
-            # (signoff reads ngspice's own words in a bench's output as a failure: name the run only)
-            bench.say(f"a band run stopped early (its log is kept); again with vctrl {shift * 1e3 + 1:.0f} mV higher "
-                      "and a finer step")
+            table = measure.load_table(path, 2)
+        except (OSError, measure.MeasureError):
+            short.add(band)
             continue
-        return ({(b, v): found[0][(b, v + shift)] for (b, v) in ranges},
-                {(b, v): found[1][(b, v + shift)] for (b, v) in ranges})
+        if table[-1, 0] < stop * (1 - 1e-5):
+            short.add(band)
+    return short or set(tables)
+
+
+_SWEEPS = {}   # (run folder, seed) -> (lowest, highest vctrl, the function): a sweep serves every later run inside it
 
 
 def bias_targets(bench, vctrls, seed=None):
-    """vbn and vbp of bias alone against vctrl, from a DC sweep in BIAS_STEP steps over vctrls: a function of vctrl."""
+    """vbn and vbp of bias alone against vctrl, from a DC sweep in BIAS_STEP steps over vctrls: a function of vctrl.
+    A sweep already run for the seed in this folder over all of vctrls serves again (read between its points, the
+    targets agree within 5 uV of any other sweep's, see BIAS_STEP)."""
+    key = (str(bench.dir), seed)
+    if key in _SWEEPS and _SWEEPS[key][0] <= min(vctrls) and max(vctrls) <= _SWEEPS[key][1]:
+        return _SWEEPS[key][2]
     lines = [".param vsup={vdd}", "vsup vdd 0 {vsup}", "vss vss 0 0", "iref iref vss 20u", "vc vctrl vss 0",
              "xb iref vctrl vmid pb nb vbp vbn vhi vlo vdd vss bias"]
     lines += [f"cw_{net} {net} vss {{cw}}" for net in ["iref", "vctrl", "vmid", "pb", "nb", "vbp", "vbn", "vhi", "vlo"]]
@@ -204,6 +271,7 @@ def bias_targets(bench, vctrls, seed=None):
         if not v[0] <= vctrl <= v[-1] + 1e-9:
             raise measure.MeasureError(f"{name}: vctrl {vctrl:.4f} V outside the sweep")
         return float(np.interp(vctrl, v, table[:, 1])), float(np.interp(vctrl, v, table[:, 3]))
+    _SWEEPS[key] = (min(vctrls), max(vctrls), at)
     return at
 
 
@@ -242,10 +310,10 @@ def ring_lines(bench, band=0):
     return lines
 
 
-def schedule(vctrls, ranges, targets):
+def schedule(vctrls, ranges, targets, window=WINDOW_PERIODS):
     """The sources' waveforms for points at vctrls (in order) and their windows: each point pinned for T_PIN after
     its step (the first from the operating point), held HOLD_PERIODS of its lowest rate more and let go over
-    RELEASE_PERIODS of it, then measured over WINDOW_PERIODS of it; the pins and the hold close again at the
+    RELEASE_PERIODS of it, then measured over `window` periods of it; the pins and the hold close again at the
     window's end. The first point's window opens later, after the restore (vrs, its integrator vri; see
     RESTORE_PERIODS)."""
     t = 0.0
@@ -280,7 +348,7 @@ def schedule(vctrls, ranges, targets):
             opened = start + T_EDGE + RELEASE_PERIODS / f_lo
             waves["vrs"].append((opened + T_EDGE, 0))
             waves["vri"] += [(release, 0), (release + T_EDGE, 1), (opened + T_EDGE, 1), (opened + 2 * T_EDGE, 0)]
-        t = opened + T_EDGE + WINDOW_PERIODS / f_lo
+        t = opened + T_EDGE + window / f_lo
         windows.append((opened + T_EDGE, t))
         prev = (bn, bp)
     for name in waves:
@@ -298,47 +366,131 @@ def restore_gain(t_period):
     return RESTORE_C * RESTORE_SCALE / t_period ** 2
 
 
-def _band_run(bench, ranges, seed, tag, fine=1.0):
+def _band_run(bench, ranges, seed, tag, fine=1.0, timing=FULL):
     """One ngspice run of band_curves: ranges maps each (band, vctrl) to the (lowest, highest) rate its run allows;
-    one transient a band. Returns the points' (f_hz, duty_pct), and a rough rate of each from whatever edges its
-    window held (nan under two), which sizes a point that gave under three periods when it runs again."""
+    one transient a band (timing.apart: one deck a band, its operating point guessed, see op_guess). Returns the
+    points' (f_hz, duty_pct), a rough rate of each from whatever edges its window held (nan under two), which sizes a
+    point that gave too few periods when it runs again, and the set of bands whose transient stopped early (see
+    stopped_bands; their points are left out)."""
     name = "bands_" + ("nominal" if seed is None else f"seed{seed}") + (f"_{tag}" if tag else "")
     targets = bias_targets(bench, [v for _, v in ranges], seed)
     bands = sorted({b for b, _ in ranges})
-    lines = ring_lines(bench) + [".control", "set noaskquit"]
-    windows = {}
+    blocks, windows, stops, firsts = {}, {}, {}, {}
     for band in bands:
         vctrls = sorted(v for b, v in ranges if b == band)
-        waves, found, stop = schedule(vctrls, [ranges[(band, v)] for v in vctrls], targets)
+        waves, found, stops[band] = schedule(vctrls, [ranges[(band, v)] for v in vctrls], targets, timing.window())
         windows.update({(band, v): w for v, w in zip(vctrls, found)})
-        tmax = 1 / (fine * STEPS_PER_CYCLE * max(ranges[(band, v)][1] for v in vctrls))
-        lines += [f"alter vbs{i} dc = {bench.vdd * bit:.4g}" for i, bit in enumerate(bits(band))]
-        lines += alter_pwl(waves)
-        lines.append(f"alter @trs[td] = {period(ranges[(band, vctrls[0])]):.6g}")
-        lines += [f"tran {tmax:.4g} {stop:.6g} 0 {tmax:.4g}", f"wrdata {name}_b{band}.dat v(osc)", "destroy all"]
-    lines += ["quit", ".endc"]
-    bench.run(name, "\n".join(lines), seed=seed)
+        firsts[band] = vctrls[0]
+        tmax = min(1 / (timing.steps * max(ranges[(band, v)][1] for v in vctrls)), timing.longest) / fine
+        blocks[band] = [f"alter vbs{i} dc = {bench.vdd * bit:.4g}" for i, bit in enumerate(bits(band))]
+        blocks[band] += alter_pwl(waves)
+        blocks[band].append(f"alter @trs[td] = {period(ranges[(band, vctrls[0])]):.6g}")
+        blocks[band] += [f"tran {tmax:.4g} {stops[band]:.6g} 0 {tmax:.4g}", f"wrdata {name}_b{band}.dat v(osc)",
+                         "destroy all"]
+    tables = {band: (bench.dir / f"{name}_b{band}.dat", stops[band]) for band in bands}
+    for path, _ in tables.values():
+        path.unlink(missing_ok=True)
+    decks = {name: bands}
+    if timing.apart:
+        decks = {f"{name}_b{band}": [band] for band in bands}
+    stopped = set()
+    for deck, its in decks.items():
+        lines = ring_lines(bench)
+        key = (str(bench.dir), seed, round(firsts[its[0]], 4))
+        if timing.apart and fine == 1.0 and key in _OPS:
+            lines[-1] = GUESSED_OPTIONS
+            lines.append(nodeset_lines(op_guess(_OPS[key], its[0], bench.vdd)))
+        lines += [".control", "set noaskquit"] + [x for band in its for x in blocks[band]] + ["quit", ".endc"]
+        try:
+            bench.run(deck, "\n".join(lines), seed=seed)
+        except BenchError:
+            log = bench.dir / f"{deck}.log"
+            found = stopped_bands(log.read_text() if log.exists() else "", {b: tables[b] for b in its})
+            if found is None:
+                raise
+            stopped |= found
+        if timing.apart and its[0] not in stopped:
+            _OPS[key] = operating_point((bench.dir / f"{deck}.log").read_text())
     curves, rough = {}, {}
-    for band in bands:
+    for band in sorted(set(bands) - stopped):
         table = measure.load_table(bench.dir / f"{name}_b{band}.dat", 2)
         for v in sorted(v for b, v in ranges if b == band):
             start, end = windows[(band, v)]
             keep = (table[:, 0] >= start) & (table[:, 0] <= end)
-            curves[(band, v)] = ring_figures(table[keep, 0], table[keep, 1], bench.vdd / 2)
+            curves[(band, v)] = ring_figures(table[keep, 0], table[keep, 1], bench.vdd / 2, timing)
             up = measure.crossings(table[keep, 0], table[keep, 1], bench.vdd / 2, "rise") if keep.sum() > 1 else []
             rough[(band, v)] = 1 / float(np.median(np.diff(up))) if len(up) > 2 else math.nan
-    return curves, rough
+    return curves, rough, stopped
 
 
-def ring_figures(t, v, level):
-    """(f_hz, duty_pct) over the last three whole periods; nan if fewer. (The window opens on a running ring, its
-    hold let go: no start-up edge to drop.)"""
+# The operating point of a band run's first point, by (run folder, seed, vctrl): node -> V. Another band's point at
+# the same vctrl and seed starts from it, its band's own nodes set by the bits (op_guess): plain Newton steps then
+# find the point in about 20 iterations where gmin stepping took 600 (tt; from another vctrl or from nominal devices
+# for a seed they failed, so only the same seed and vctrl serve).
+_OPS = {}
+
+
+def operating_point(log):
+    """The node voltages ngspice printed as a transient's initial solution (its devices' inner nodes left out)."""
+    if "Initial Transient Solution" not in log:
+        return {}
+    text = log.split("Initial Transient Solution", 1)[1].split("\n\n\n", 1)[0]
+    nodes = {}
+    for node, value in re.findall(r"(?m)^(\S+)\s+(-?\d\S*)\s*$", text):
+        if "#" not in node:
+            try:
+                nodes[node] = float(value)
+            except ValueError:
+                pass
+    return nodes
+
+
+def op_guess(nodes, band, vdd):
+    """nodes (another band's operating point) with the band's own nodes of vco set for this band: the bits and their
+    inverses, the quarter's one-hot select and its NOR gates' inner nodes (in between), and each stage's band
+    switches, at 0 V while on and at their off plates' level (vdd, less the leak's 1 to 2 mV) while off."""
+    b = bits(band)
+    quarter = band >> 2
+    guess = dict(nodes)
+    wanted = {}
+    for k in range(4):
+        wanted[f"b{k}"], wanted[f"xv.b{k}n"] = vdd * b[k], vdd * (1 - b[k])
+    for q in range(4):
+        wanted[f"xv.s{q}"] = vdd if q == quarter else 0.0
+        wanted[f"xv.t{q}"] = vdd if q == quarter else 0.9 * vdd
+        for stage in (1, 2, 3):
+            wanted[f"xv.x{stage}.g{q}"] = 0.0 if q == quarter else vdd - 0.002
+            for k in range(2):
+                wanted[f"xv.x{stage}.u{q}{k}"] = 0.0 if q == quarter and not b[k] else vdd - 0.001
+    guess.update({node: value for node, value in wanted.items() if node in nodes})
+    return guess
+
+
+def nodeset_lines(nodes, per_line=6):
+    """A .nodeset card for the nodes, with continuation lines."""
+    items = [f"v({node})={value:.6g}" for node, value in nodes.items()]
+    return "\n".join((".nodeset " if k == 0 else "+ ") + " ".join(items[k:k + per_line])
+                     for k in range(0, len(items), per_line))
+
+
+def ring_figures(t, v, level, timing=FULL):
+    """(f_hz, duty_pct) over the last timing.periods whole periods, from rising edges or (timing.either) from the last
+    edge of either kind; nan if fewer. (The window opens on a running ring, its hold let go: no start-up edge to
+    drop.)"""
     if len(t) < 2:
         return math.nan, math.nan
     up = measure.crossings(t, v, level, "rise")
-    if len(up) < PERIODS + 1:
+    if not timing.either:
+        if len(up) < timing.periods + 1:
+            return math.nan, math.nan
+        return measure.frequency(t, v, level, timing.periods), measure.duty_pct(t, v, level, timing.periods)
+    edges = sorted([(x, 1) for x in up] + [(x, 0) for x in measure.crossings(t, v, level, "fall")])
+    span = edges[len(edges) - 1 - 2 * timing.periods:] if len(edges) > 2 * timing.periods else []
+    if not span or any(a[1] == b[1] for a, b in zip(span, span[1:])):
         return math.nan, math.nan
-    return measure.frequency(t, v, level, PERIODS), measure.duty_pct(t, v, level, PERIODS)
+    length = span[-1][0] - span[0][0]
+    high = sum(b[0] - a[0] for a, b in zip(span, span[1:]) if a[1])
+    return timing.periods / length, 100 * high / length
 
 
 def pump_currents(bench, code=ICP_MID):
@@ -349,8 +501,10 @@ def pump_currents(bench, code=ICP_MID):
              "xb iref vcb vmid pb nb vbp vbn vhi vlo vdd vss bias"]
     for net in ["iref", "vmid", "pb", "nb", "vbp", "vbn", "vhi", "vlo"]:
         lines.append(f"cw_{net} {net} vss {{cw}}")
-    # pulse up then dn through kit drivers; the complements from an inverted source
-    t_up, t_dn, width = 0.6e-9, 1.8e-9, 0.8e-9
+    # pulse up then dn through kit drivers; the complements from an inverted source (from 0.6 and 1.8 ns with a 0.2 ns
+    # tail, the edges moved by 2 uV at tt)
+    t_up, width = 0.35e-9, 0.8e-9
+    t_dn = t_up + width + 0.4e-9
     lines += [f"vup su vss pwl(0 0 {t_up:.4g} 0 {t_up + 20e-12:.4g} {{vsup}} {t_up + width:.4g} {{vsup}} "
               f"{t_up + width + 20e-12:.4g} 0)",
               f"vupb sub vss pwl(0 {{vsup}} {t_up:.4g} {{vsup}} {t_up + 20e-12:.4g} 0 {t_up + width:.4g} 0 "
@@ -370,8 +524,8 @@ def pump_currents(bench, code=ICP_MID):
     for k, v in enumerate(grid):
         lines += [f"vc{k} vc{k} vss {v:.4g}",
                   f"xcp{k} up upb dn dnb hold vmid vc{k} pb nb icp0 icp1 icp2 vdd vss cp"]
-    stop = t_dn + width + 0.2e-9
-    lines += [OPTIONS, ".control", "set noaskquit",
+    stop = t_dn + 0.95 * width + 20e-12
+    lines += [PUMP_OPTIONS, ".control", "set noaskquit",
               f"tran 10p {stop:.4g} 0 10p",
               "wrdata pump.dat v(vmid) " + " ".join(f"i(vc{k})" for k in range(len(grid))),
               "quit", ".endc"]
@@ -426,14 +580,19 @@ def compliance(bench):
 
 
 def supply_power(bench, band, vctrl, f_hz):
-    """Mean power (W) drawn from vdd by vco and bias over whole periods of one band at one held vctrl."""
-    periods = 8
+    """Mean power (W) drawn from vdd by vco and bias over whole periods of one band at one held vctrl (its operating
+    point guessed from a band run's at that vctrl, when there is one)."""
+    periods = 4             # whole periods: 8 read the same to 0.1 % (tt, ss_cold)
     waves, windows, _ = schedule([vctrl], [(f_hz, f_hz)], bias_targets(bench, [vctrl]))
     start = windows[0][0] + 1.0 / f_hz
     stop = start + periods / f_hz
     step = 1 / (STEPS_PER_CYCLE * f_hz)
-    lines = ring_lines(bench, band) + [".control", "set noaskquit"]
-    lines += alter_pwl(waves) + [f"alter @trs[td] = {1 / f_hz:.6g}"]
+    lines = ring_lines(bench, band)
+    key = (str(bench.dir), None, round(vctrl, 4))
+    if key in _OPS:
+        lines[-1] = GUESSED_OPTIONS
+        lines.append(nodeset_lines(op_guess(_OPS[key], band, bench.vdd)))
+    lines += [".control", "set noaskquit"] + alter_pwl(waves) + [f"alter @trs[td] = {1 / f_hz:.6g}"]
     lines += [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", "wrdata power.dat i(vsup)", "quit", ".endc"]
     bench.run("power", "\n".join(lines))
     table = measure.load_table(bench.dir / "power.dat", 2)
@@ -559,10 +718,13 @@ def interpolate_guess(probe, bands, vctrls):
 
 def nominal_curves(bench, vctrls):
     """Every band at every vctrl, and band 15 also at vdd, nominal devices. Band 8 at vmid scales the plan; a probe
-    of bands 0, 8 and 15, sized by the scaled plan, sizes the runs of the rest."""
+    of bands 0, 8 and 15, sized by the scaled plan, sizes the runs of the rest. All read as SURVEY, from one sweep
+    of the bias."""
     vmid = round(bench.vdd / 2, 4)
+    bias_targets(bench, [min(vctrls), bench.vdd])
     bench.say("band 8 at vmid, nominal devices, for the corner's rate")
-    first = band_curves(bench, [8], [vmid], guess={(8, vmid): _estimate(bench, 8, vmid)}, spread=FIRST, tag="first")
+    first = band_curves(bench, [8], [vmid], guess={(8, vmid): _estimate(bench, 8, vmid)}, spread=FIRST, tag="first",
+                        timing=SURVEY)
     scale = first[(8, vmid)][0] / _estimate(bench, 8, vmid)
     if not math.isfinite(scale):
         raise measure.MeasureError("band 8 gave no frequency at vmid")
@@ -571,10 +733,11 @@ def nominal_curves(bench, vctrls):
     points = [(b, v) for b in probe_bands for v in vctrls if (b, v) != (8, vmid)] + [(15, bench.vdd)]
     plan = {(b, v): scale * _estimate(bench, b, v) for b, v in points}
     curves = dict(first)
-    curves.update(point_curves(bench, points, guess=plan, spread=PLANNED, tag="probe"))
+    curves.update(point_curves(bench, points, guess=plan, spread=PLANNED, tag="probe", timing=SURVEY))
     rest = [b for b in BANDS if b not in probe_bands]
     bench.say("the other bands, nominal devices")
-    curves.update(band_curves(bench, rest, vctrls, guess=interpolate_guess(curves, rest, vctrls), spread=PROBED))
+    curves.update(band_curves(bench, rest, vctrls, guess=interpolate_guess(curves, rest, vctrls), spread=PROBED,
+                              timing=SURVEY))
     return curves
 
 
@@ -593,7 +756,7 @@ def main():
                   for b, v in [(0, v_low), (15, v_high)]}
         for seed in SEEDS:
             bench.say(f"seed {seed}: band 0 at the range's low edge, band 15 at its high edge")
-            curves = measured(bench, ranges, seed)
+            curves = measured(bench, ranges, seed, timing=SURVEY)
             samples.append(sample_figures(curves, v_low, v_mid, v_high))
         bench.say("vhi and vlo trip points; power at the band nearest 6 GHz at vmid")
         v_hi_trip, v_lo_trip = flag_trips(bench)

@@ -70,6 +70,35 @@ def test_ring_figures_from_a_table_case():
     assert duty == pytest.approx(45, abs=0.5)
 
 
+# SURVEY: f and duty over the last two periods from an edge of either kind, nan under two
+def test_ring_figures_survey_known_answer():
+    t, v = square(4e9, 0.46, 2e-9, points=400)
+    f, duty = osc.ring_figures(t, v, 0.35, osc.SURVEY)
+    assert f == pytest.approx(4e9, rel=1e-3)
+    assert duty == pytest.approx(46, abs=0.5)
+
+
+def test_ring_figures_survey_window_ends_on_either_edge():
+    # 2.6 periods from 0.05 periods in: the last edge is a fall, two periods back from it is the window's first edge
+    for delay, duty in [(0.05e-9 / 4, 0.54), (0.6e-9 / 4, 0.46)]:
+        t, v = square(4e9, duty, osc.SURVEY.window() / 4e9, points=400, delay=delay)
+        f, got = osc.ring_figures(t, 0.7 - v, 0.35, osc.SURVEY)
+        assert f == pytest.approx(4e9, rel=2e-3)
+        assert got == pytest.approx(100 * (1 - duty), abs=0.5)
+
+
+def test_ring_figures_survey_too_few_periods_and_stopped_ring_are_nan():
+    t, v = square(4e9, 0.5, 0.45e-9, points=400)
+    assert all(math.isnan(x) for x in osc.ring_figures(t, v, 0.35, osc.SURVEY))
+    t = np.linspace(0, 2e-9, 500)
+    assert all(math.isnan(x) for x in osc.ring_figures(t, np.full_like(t, 0.7), 0.35, osc.SURVEY))
+
+
+def test_survey_window_holds_its_periods_at_the_lowest_rate():
+    assert osc.SURVEY.window() == pytest.approx(osc.SURVEY.periods + 0.65)
+    assert osc.FULL.window() == pytest.approx(osc.WINDOW_PERIODS)
+
+
 def test_garbled_table_fails(tmp_path):
     bad = tmp_path / "ring.dat"
     bad.write_text("0 0.1\n1e-12 nonsense\n")
@@ -350,7 +379,7 @@ def fake_runs(monkeypatch, answers):
     """_shifted_run replaced: each call returns answers[call][point] as (f, rough); the calls' ranges are kept."""
     calls = []
 
-    def run(bench, ranges, seed, tag):
+    def run(bench, ranges, seed, tag, timing=osc.FULL):
         calls.append((dict(ranges), tag))
         got = answers[len(calls) - 1]
         return ({p: (got[p][0], 50.0) for p in ranges}, {p: got[p][1] for p in ranges})
@@ -448,3 +477,109 @@ def test_bias_targets_other_failures_and_points_outside_fail(tmp_path):
     at = osc.bias_targets(SweepBench(tmp_path, None), [0.2, 0.5])
     with pytest.raises(measure.MeasureError):
         at(0.7)
+
+
+# a band run's transients that stopped early, and the bands that run again
+STALL_LOG = "doAnalyses: TRAN:  Timestep too small; time = 4.7e-09: trouble with node \"iref\"\ntran simulation(s) aborted\n"
+
+
+def write_band(path, stop):
+    np.savetxt(path, np.column_stack([np.linspace(0, stop, 50), np.zeros(50)]))
+
+
+def test_stopped_bands_finds_the_short_and_missing_tables(tmp_path):
+    write_band(tmp_path / "b0.dat", 4.7e-9)
+    write_band(tmp_path / "b8.dat", 9e-9)
+    tables = {0: (tmp_path / "b0.dat", 9e-9), 8: (tmp_path / "b8.dat", 9e-9), 15: (tmp_path / "b15.dat", 3e-9)}
+    assert osc.stopped_bands(STALL_LOG, tables) == {0, 15}
+
+
+def test_stopped_bands_other_errors_are_not_stalls(tmp_path):
+    write_band(tmp_path / "b0.dat", 4.7e-9)
+    tables = {0: (tmp_path / "b0.dat", 9e-9)}
+    assert osc.stopped_bands(STALL_LOG + "Error: unknown subckt: vco\n", tables) is None
+
+
+def test_stopped_bands_every_band_when_none_is_short(tmp_path):
+    write_band(tmp_path / "b0.dat", 9e-9)
+    write_band(tmp_path / "b8.dat", 9e-9)
+    tables = {0: (tmp_path / "b0.dat", 9e-9), 8: (tmp_path / "b8.dat", 9e-9)}
+    assert osc.stopped_bands("Warning: singular matrix:  check nodes n1\n", tables) == {0, 8}
+
+
+def test_shifted_run_runs_only_the_stopped_band_again(monkeypatch):
+    calls = []
+
+    def band_run(bench, ranges, seed, tag, fine, timing):
+        calls.append((sorted(ranges), tag, fine))
+        stopped = {0} if len(calls) < 3 else set()
+        return ({p: (1e9 * (p[0] + 1), 50.0) for p in ranges}, {p: 1e9 for p in ranges}, stopped)
+    monkeypatch.setattr(osc, "_band_run", band_run)
+    ranges = {(0, 0.2): (1e9, 2e9), (0, 0.5): (2e9, 3e9), (8, 0.2): (3e9, 4e9)}
+    curves, _ = osc._shifted_run(Quiet(), ranges, None, "probe", osc.SURVEY)
+    assert calls[0][0] == [(0, 0.2), (0, 0.5), (8, 0.2)]
+    assert calls[1][0] == [(0, pytest.approx(0.201)), (0, pytest.approx(0.501))] and calls[1][1] == "probe_up1mv"
+    assert calls[2][1] == "probe_up2mv" and calls[2][2] > calls[1][2] > 1
+    assert set(curves) == set(ranges) and curves[(8, 0.2)][0] == 9e9
+
+
+def test_shifted_run_fails_when_every_try_stopped(monkeypatch):
+    monkeypatch.setattr(osc, "_band_run", lambda bench, ranges, seed, tag, fine, timing: ({}, {}, {0}))
+    with pytest.raises(osc.BenchError):
+        osc._shifted_run(Quiet(), {(0, 0.2): (1e9, 2e9)}, None, "", osc.FULL)
+
+
+def test_bias_targets_sweep_serves_the_runs_inside_it(tmp_path):
+    bench = SweepBench(tmp_path, None)
+    osc.bias_targets(bench, [0.15, 0.7])
+    at = osc.bias_targets(bench, [0.2, 0.5])
+    assert len(bench.decks) == 1 and at(0.5) == (pytest.approx(0.35), pytest.approx(0.35))
+    osc.bias_targets(bench, [0.1, 0.5])
+    osc.bias_targets(bench, [0.2, 0.5], seed=101)
+    assert len(bench.decks) == 3
+
+
+# a band's operating point guessed from another band's
+OP_LOG = """Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        0.7
+iref                                  0.252142
+b0                                         0.7
+xv.b0n                                       0
+xv.s0                                      0.7
+xv.x1.u00                                    0
+xv.x1.g1                                 0.698
+xv.x1.nin#dnode                          0.123
+vsup#branch                        -0.00221936
+
+
+No. of Data Rows : 417
+"""
+
+
+def test_operating_point_reads_the_nodes_not_the_branches_or_inner_nodes():
+    assert osc.operating_point(OP_LOG) == {"vdd": 0.7, "iref": 0.252142, "b0": 0.7, "xv.b0n": 0.0, "xv.s0": 0.7,
+                                           "xv.x1.u00": 0.0, "xv.x1.g1": 0.698}
+    assert osc.operating_point("no such table") == {}
+
+
+def test_op_guess_sets_the_band_nodes_it_has():
+    nodes = osc.operating_point(OP_LOG)
+    guess = osc.op_guess(nodes, 6, 0.7)                               # band 6: b = 0110, quarter 1
+    assert guess["iref"] == 0.252142 and guess["vdd"] == 0.7
+    assert guess["b0"] == 0 and guess["xv.b0n"] == pytest.approx(0.7)
+    assert guess["xv.s0"] == 0 and guess["xv.x1.g1"] == 0              # quarter 1 on: its switch node low
+    assert guess["xv.x1.u00"] == pytest.approx(0.699)                   # quarter 0 off: its plates high
+    assert set(guess) == set(nodes)
+    assert osc.op_guess(nodes, 1, 0.7)["xv.x1.u00"] == pytest.approx(0.699)   # b0 = 1: Cu0 off
+    assert osc.op_guess(nodes, 2, 0.7)["xv.x1.u00"] == 0                      # quarter 0, b0 = 0: Cu0 on
+
+
+def test_nodeset_lines_continue_every_node():
+    text = osc.nodeset_lines({f"n{k}": k / 10 for k in range(8)}, per_line=3)
+    lines = text.split("\n")
+    assert lines[0].startswith(".nodeset v(n0)=0 ") and all(x.startswith("+ ") for x in lines[1:])
+    assert len(lines) == 3 and text.count("v(") == 8 and "v(n7)=0.7" in text
