@@ -61,12 +61,14 @@ WINDOW_PERIODS = PERIODS + 1.3   # ring_figures needs PERIODS whole periods, fro
 class Timing(NamedTuple):
     """How a band run measures its points: whole periods read, from rising edges or from edges of either kind (the
     window then holds the periods and at most 0.55 of one more: duty 45..55 %), trap steps a period, and a longest
-    step (s, or none); apart: one deck a band, its operating point guessed from another band's (see op_guess)."""
+    step (s, or none); apart: one deck a point, its operating point guessed from another band's (see op_guess); the
+    restore's periods at a deck's first point (see RESTORE_PERIODS)."""
     periods: int
     either: bool
     steps: int
     longest: float = math.inf
     apart: bool = False
+    restore: float = RESTORE_PERIODS
 
     def window(self):
         return self.periods + (0.65 if self.either else 1.3)
@@ -76,8 +78,10 @@ FULL = Timing(PERIODS, False, STEPS_PER_CYCLE)
 # bench osc's own sweep: against FULL, f within -0.38..+0.06 % and duty within 1 point (tt, bands 0, 8, 15 at the
 # range's edges and vmid: the 24 steps read f 0.1 to 0.4 % lower; the later points of a run read their duty 1 period
 # earlier after their step, while the buffer's Cc still settles); 30 % fewer Newton iterations a band run. Steps
-# over 15 ps stalled on osc's edges (band 0 alone at the range's low edge, 20 to 27 ps: 8 of 10 such runs at tt)
-SURVEY = Timing(2, True, 24, 15e-12, True)
+# over 15 ps stalled on osc's edges (band 0 alone at the range's low edge, 20 to 27 ps: 8 of 10 such runs at tt).
+# One deck a point: no vctrl step, so no rail flag's edge to stall on, and every point restored; a restore of half
+# a period read duty within 0.2 points and f within 0.16 % of one period's (tt, the points above and seed 707's).
+SURVEY = Timing(2, True, 24, 15e-12, True, 0.5)
 T_EDGE = 20e-12         # the steps of vctrl, the pins and the hold
 # 1 nA/V from every node and 400 Newton steps before gmin stepping: without them the operating point of
 # vco and bias failed at ss_cold on one seed, and at tt another passed through a singular matrix
@@ -91,14 +95,19 @@ BAND_OPTIONS = OPTIONS + " pivrel=1e-6"
 # The ring's decks start at gmin stepping: the plain Newton steps from zero failed in every one of them (bench osc,
 # every corner, main and 9533b23) and took about 0.8 s of each operating point's 1.8 s (ff_cold, seed 707, loaded)
 RING_OPTIONS = BAND_OPTIONS + " noopiter"
-# the pump's deck too: its plain Newton steps failed at tt, 1169 -> 770 iterations, the range's edges within 2 uV
+# the pump's deck and the flags' sweep too: their plain Newton steps failed (pump at tt: 1169 -> 770 iterations, the
+# range's edges within 2 uV)
 PUMP_OPTIONS = OPTIONS + " noopiter"
+# and the bias's sweeps: their plain Newton steps failed at the first point and once more on the way (tt, seed 101:
+# 1843 -> 1041 iterations, vbn and vbp within 12 nV)
+BIAS_OPTIONS = BAND_OPTIONS + " noopiter"
 # a deck whose operating point is guessed starts with plain Newton steps, and gives up on them soon
 GUESSED_OPTIONS = BAND_OPTIONS.replace("itl1=400", "itl1=50")
 GUESS_LOW, GUESS_HIGH = 0.75, 1.3  # a point's range about a guessed rate (mismatch moves a seed's rate)
 PLAN_LOW, PLAN_HIGH = 0.55, 1.8    # and about the plan's rate, with no guess (the corners span about 2:1)
 PLANNED = (0.85, 1.2)   # about the plan's rate scaled to a measured band (the plan's Kvco/f and steps are tt's)
-PROBED = (0.93, 1.08)   # about a rate interpolated between probed bands (adjacent bands step 9 to 12 %)
+PROBED = (0.955, 1.055) # about a rate interpolated between probed bands: the other bands' points read 0.986..1.027 of it
+                        # (vmid, every corner, bench osc at 923e4bb; tt's edges 0.990..1.025, at ad956a1)
 BIAS_STEP = 5e-3        # V: read between its points, the hold's targets are within 5 uV of a 1 mV sweep's (tt)
 FIRST = (0.75, 1.4)     # band 8 at vmid about the plan's rate: 0.87..1.16 of it over the corners (bench osc, 8357930)
 # about the nominal rate, for a seed's points: band 0 at the range's low edge read 0.79..1.18 of it, band 15 at the
@@ -189,27 +198,28 @@ RETRIES = ((0.0, 1.0), (1e-3, 1.3), (2e-3, 1.7), (3e-3, 2.2))
 
 
 def _shifted_run(bench, ranges, seed, tag, timing=FULL):
-    """_band_run (its curves and rough rates). A band whose transient stopped early (ngspice's "Timestep too small",
-    seen on a rail flag's edge after a vctrl step and on the kit drivers' parasitic nodes at ff_cold, or a singular
-    matrix, seen rarely in the operating point of a mismatch sample) runs again alone with its vctrls 1 mV higher and a
-    finer step, then 2 and 3 mV and finer still; the bands that ran through keep their points."""
+    """_band_run (its curves and rough rates). A point whose transient stopped early (ngspice's "Timestep too small",
+    seen on a rail flag's edge after a vctrl step and on osc's edges at coarse steps, or a singular matrix, seen rarely
+    in the operating point of a mismatch sample) runs again alone with its vctrl 1 mV higher and a finer step, then 2
+    and 3 mV and finer still; the points that ran through are kept."""
     curves, rough, todo = {}, {}, dict(ranges)
     for shift, fine in RETRIES:
         moved = {(b, v + shift): r for (b, v), r in todo.items()}
         found, coarse, stopped = _band_run(bench, moved, seed, (tag + (f"_up{shift * 1e3:.0f}mv" if shift else ""))
                                            .lstrip("_"), fine, timing)
         for b, v in todo:
-            if b not in stopped:
+            if (b, v + shift) not in stopped:
                 curves[(b, v)], rough[(b, v)] = found[(b, v + shift)], coarse[(b, v + shift)]
-        todo = {p: r for p, r in todo.items() if p[0] in stopped}
+        todo = {(b, v): r for (b, v), r in todo.items() if (b, v + shift) in stopped}
         if not todo:
             return curves, rough
         # (signoff reads ngspice's own words in a bench's output as a failure: name the run only)
-        bench.say(f"band(s) {', '.join(map(str, sorted(stopped)))} of a band run stopped early (its log is kept)"
+        bands = ", ".join(map(str, sorted({b for b, _ in todo})))
+        bench.say(f"{len(todo)} point(s) of band(s) {bands} stopped early (the logs are kept)"
                   + (f"; again with vctrl {shift * 1e3 + 1:.0f} mV higher and a finer step" if shift < RETRIES[-1][0]
                      else ""))
-    raise BenchError(f"band(s) {', '.join(map(str, sorted(stopped)))} stopped early on every try "
-                     f"({RETRIES[-1][0] * 1e3:.0f} mV higher the last); see the run's logs")
+    raise BenchError(f"band(s) {bands} stopped early on every try ({RETRIES[-1][0] * 1e3:.0f} mV higher the last); "
+                     "see the run's logs")
 
 
 def stopped_bands(log, tables):
@@ -251,7 +261,7 @@ def bias_targets(bench, vctrls, seed=None):
     # from the low end, else from the high end: the first operating point printed "singular matrix" now and then
     # before gmin stepping found it (ss_cold seed 505, ss_hot seed 202, from the low end), and the run counts as failed
     for start, stop, step in ((low, high, BIAS_STEP), (high, low, -BIAS_STEP)):
-        deck = lines + [BAND_OPTIONS, ".control", "set noaskquit", f"dc vc {start:.5g} {stop:.5g} {step:.4g}",
+        deck = lines + [BIAS_OPTIONS, ".control", "set noaskquit", f"dc vc {start:.5g} {stop:.5g} {step:.4g}",
                         f"wrdata {name}.dat v(vbn) v(vbp)", "quit", ".endc"]
         try:
             bench.run(name, "\n".join(deck), seed=seed)
@@ -310,12 +320,12 @@ def ring_lines(bench, band=0):
     return lines
 
 
-def schedule(vctrls, ranges, targets, window=WINDOW_PERIODS):
+def schedule(vctrls, ranges, targets, window=WINDOW_PERIODS, restore=RESTORE_PERIODS):
     """The sources' waveforms for points at vctrls (in order) and their windows: each point pinned for T_PIN after
     its step (the first from the operating point), held HOLD_PERIODS of its lowest rate more and let go over
     RELEASE_PERIODS of it, then measured over `window` periods of it; the pins and the hold close again at the
     window's end. The first point's window opens later, after the restore (vrs, its integrator vri; see
-    RESTORE_PERIODS)."""
+    RESTORE_PERIODS) of `restore` periods."""
     t = 0.0
     waves = {name: [] for name in ("vc", "vpin", "vhold", "vtbn", "vtbp", "vrs", "vri")}
     windows = []
@@ -342,7 +352,7 @@ def schedule(vctrls, ranges, targets, window=WINDOW_PERIODS):
         if not k:
             # the restore runs on RESTORE_PERIODS past the hold's release (the ring's mean moves as the hold lets go)
             gain = restore_gain(period(ranges[0]))
-            start = opened + T_EDGE + RESTORE_PERIODS / f_lo
+            start = opened + T_EDGE + restore / f_lo
             waves["vrs"] += [(release, 0), (release + T_EDGE, gain), (start, gain)]
             waves["vrs"] += [(start + T_EDGE + j * step, gain * g / RELEASE[0]) for j, g in enumerate(RELEASE)]
             opened = start + T_EDGE + RELEASE_PERIODS / f_lo
@@ -368,53 +378,57 @@ def restore_gain(t_period):
 
 def _band_run(bench, ranges, seed, tag, fine=1.0, timing=FULL):
     """One ngspice run of band_curves: ranges maps each (band, vctrl) to the (lowest, highest) rate its run allows;
-    one transient a band (timing.apart: one deck a band, its operating point guessed, see op_guess). Returns the
-    points' (f_hz, duty_pct), a rough rate of each from whatever edges its window held (nan under two), which sizes a
-    point that gave too few periods when it runs again, and the set of bands whose transient stopped early (see
-    stopped_bands; their points are left out)."""
+    one transient a band, its points in vctrl's order (timing.apart: one deck a point, its operating point guessed,
+    see op_guess). Returns the points' (f_hz, duty_pct), a rough rate of each from whatever edges its window held (nan
+    under two), which sizes a point that gave too few periods when it runs again, and the set of points whose
+    transient stopped early (see stopped_bands; they are left out)."""
     name = "bands_" + ("nominal" if seed is None else f"seed{seed}") + (f"_{tag}" if tag else "")
     targets = bias_targets(bench, [v for _, v in ranges], seed)
     bands = sorted({b for b, _ in ranges})
-    blocks, windows, stops, firsts = {}, {}, {}, {}
-    for band in bands:
-        vctrls = sorted(v for b, v in ranges if b == band)
-        waves, found, stops[band] = schedule(vctrls, [ranges[(band, v)] for v in vctrls], targets, timing.window())
-        windows.update({(band, v): w for v, w in zip(vctrls, found)})
-        firsts[band] = vctrls[0]
-        tmax = min(1 / (timing.steps * max(ranges[(band, v)][1] for v in vctrls)), timing.longest) / fine
-        blocks[band] = [f"alter vbs{i} dc = {bench.vdd * bit:.4g}" for i, bit in enumerate(bits(band))]
-        blocks[band] += alter_pwl(waves)
-        blocks[band].append(f"alter @trs[td] = {period(ranges[(band, vctrls[0])]):.6g}")
-        blocks[band] += [f"tran {tmax:.4g} {stops[band]:.6g} 0 {tmax:.4g}", f"wrdata {name}_b{band}.dat v(osc)",
-                         "destroy all"]
-    tables = {band: (bench.dir / f"{name}_b{band}.dat", stops[band]) for band in bands}
-    for path, _ in tables.values():
-        path.unlink(missing_ok=True)
-    decks = {name: bands}
     if timing.apart:
-        decks = {f"{name}_b{band}": [band] for band in bands}
+        runs = {(b, v): (f"{name}_b{b}_{round(v * 1e4)}", b, [v]) for b, v in sorted(ranges)}
+        decks = {stem: [key] for key, (stem, _, _) in runs.items()}
+    else:
+        runs = {b: (f"{name}_b{b}", b, sorted(v for x, v in ranges if x == b)) for b in bands}
+        decks = {name: bands}
+    blocks, windows, tables = {}, {}, {}
+    for key, (stem, band, vctrls) in runs.items():
+        waves, found, stop = schedule(vctrls, [ranges[(band, v)] for v in vctrls], targets, timing.window(),
+                                      timing.restore)
+        windows.update({(band, v): w for v, w in zip(vctrls, found)})
+        tmax = min(1 / (timing.steps * max(ranges[(band, v)][1] for v in vctrls)), timing.longest) / fine
+        blocks[key] = [f"alter vbs{i} dc = {bench.vdd * bit:.4g}" for i, bit in enumerate(bits(band))]
+        blocks[key] += alter_pwl(waves)
+        blocks[key].append(f"alter @trs[td] = {period(ranges[(band, vctrls[0])]):.6g}")
+        blocks[key] += [f"tran {tmax:.4g} {stop:.6g} 0 {tmax:.4g}", f"wrdata {stem}.dat v(osc)", "destroy all"]
+        tables[key] = (bench.dir / f"{stem}.dat", stop)
+        tables[key][0].unlink(missing_ok=True)
     stopped = set()
-    for deck, its in decks.items():
+    for deck, keys in decks.items():
         lines = ring_lines(bench)
-        key = (str(bench.dir), seed, round(firsts[its[0]], 4))
-        if timing.apart and fine == 1.0 and key in _OPS:
+        _, band, vctrls = runs[keys[0]]
+        at = (str(bench.dir), seed, round(vctrls[0], 4))
+        if timing.apart and fine == 1.0 and at in _OPS:
             lines[-1] = GUESSED_OPTIONS
-            lines.append(nodeset_lines(op_guess(_OPS[key], its[0], bench.vdd)))
-        lines += [".control", "set noaskquit"] + [x for band in its for x in blocks[band]] + ["quit", ".endc"]
+            lines.append(nodeset_lines(op_guess(_OPS[at], band, bench.vdd)))
+        lines += [".control", "set noaskquit"] + [x for key in keys for x in blocks[key]] + ["quit", ".endc"]
         try:
             bench.run(deck, "\n".join(lines), seed=seed)
         except BenchError:
             log = bench.dir / f"{deck}.log"
-            found = stopped_bands(log.read_text() if log.exists() else "", {b: tables[b] for b in its})
+            found = stopped_bands(log.read_text() if log.exists() else "", {key: tables[key] for key in keys})
             if found is None:
                 raise
             stopped |= found
-        if timing.apart and its[0] not in stopped:
-            _OPS[key] = operating_point((bench.dir / f"{deck}.log").read_text())
+        if timing.apart and keys[0] not in stopped:
+            _OPS[at] = operating_point((bench.dir / f"{deck}.log").read_text())
+    stopped = {(b, v) for (b, v) in ranges if (b, v) in stopped or b in stopped}
     curves, rough = {}, {}
-    for band in sorted(set(bands) - stopped):
-        table = measure.load_table(bench.dir / f"{name}_b{band}.dat", 2)
-        for v in sorted(v for b, v in ranges if b == band):
+    for key, (stem, band, vctrls) in runs.items():
+        if (band, vctrls[0]) in stopped:
+            continue
+        table = measure.load_table(tables[key][0], 2)
+        for v in vctrls:
             start, end = windows[(band, v)]
             keep = (table[:, 0] >= start) & (table[:, 0] <= end)
             curves[(band, v)] = ring_figures(table[keep, 0], table[keep, 1], bench.vdd / 2, timing)
@@ -423,10 +437,10 @@ def _band_run(bench, ranges, seed, tag, fine=1.0, timing=FULL):
     return curves, rough, stopped
 
 
-# The operating point of a band run's first point, by (run folder, seed, vctrl): node -> V. Another band's point at
-# the same vctrl and seed starts from it, its band's own nodes set by the bits (op_guess): plain Newton steps then
-# find the point in about 20 iterations where gmin stepping took 600 (tt; from another vctrl or from nominal devices
-# for a seed they failed, so only the same seed and vctrl serve).
+# The operating point of a deck's first point, by (run folder, seed, vctrl): node -> V. Another band's point at the
+# same vctrl and seed starts from it, its band's own nodes set by the bits (op_guess): plain Newton steps then find
+# the point in about 20 iterations where gmin stepping took 600 (tt; from another vctrl or from nominal devices for
+# a seed they failed, so only the same seed and vctrl serve).
 _OPS = {}
 
 
@@ -582,7 +596,7 @@ def compliance(bench):
 def supply_power(bench, band, vctrl, f_hz):
     """Mean power (W) drawn from vdd by vco and bias over whole periods of one band at one held vctrl (its operating
     point guessed from a band run's at that vctrl, when there is one)."""
-    periods = 4             # whole periods: 8 read the same to 0.1 % (tt, ss_cold)
+    periods = 4             # whole periods: 8 read the same within 0.01 % (tt, ss_cold)
     waves, windows, _ = schedule([vctrl], [(f_hz, f_hz)], bias_targets(bench, [vctrl]))
     start = windows[0][0] + 1.0 / f_hz
     stop = start + periods / f_hz
@@ -614,7 +628,8 @@ def flag_trips(bench):
     lines = [".param vsup={vdd}", "vsup vdd 0 {vsup}", "vss vss 0 0", "iref iref vss 20u", "vc vctrl vss 0",
              "xb iref vctrl vmid pb nb vbp vbn vhi vlo vdd vss bias"]
     lines += [f"cw_{net} {net} vss {{cw}}" for net in ["iref", "vctrl", "vmid", "pb", "nb", "vbp", "vbn", "vhi", "vlo"]]
-    lines += [OPTIONS, ".control", "set noaskquit", f"dc vc 0 {bench.vdd:.4g} 0.002", "wrdata flags.dat v(vhi) v(vlo)", "quit", ".endc"]
+    lines += [PUMP_OPTIONS, ".control", "set noaskquit", f"dc vc 0 {bench.vdd:.4g} 0.002", "wrdata flags.dat v(vhi) v(vlo)",
+              "quit", ".endc"]
     bench.run("flags", "\n".join(lines))
     table = measure.load_table(bench.dir / "flags.dat", 4)
     return trip_points(table[:, 0], table[:, 1], table[:, 3], bench.vdd / 2)

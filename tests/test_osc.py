@@ -507,12 +507,12 @@ def test_stopped_bands_every_band_when_none_is_short(tmp_path):
     assert osc.stopped_bands("Warning: singular matrix:  check nodes n1\n", tables) == {0, 8}
 
 
-def test_shifted_run_runs_only_the_stopped_band_again(monkeypatch):
+def test_shifted_run_runs_only_the_stopped_points_again(monkeypatch):
     calls = []
 
     def band_run(bench, ranges, seed, tag, fine, timing):
         calls.append((sorted(ranges), tag, fine))
-        stopped = {0} if len(calls) < 3 else set()
+        stopped = {p for p in ranges if p[0] == 0} if len(calls) < 3 else set()
         return ({p: (1e9 * (p[0] + 1), 50.0) for p in ranges}, {p: 1e9 for p in ranges}, stopped)
     monkeypatch.setattr(osc, "_band_run", band_run)
     ranges = {(0, 0.2): (1e9, 2e9), (0, 0.5): (2e9, 3e9), (8, 0.2): (3e9, 4e9)}
@@ -524,7 +524,7 @@ def test_shifted_run_runs_only_the_stopped_band_again(monkeypatch):
 
 
 def test_shifted_run_fails_when_every_try_stopped(monkeypatch):
-    monkeypatch.setattr(osc, "_band_run", lambda bench, ranges, seed, tag, fine, timing: ({}, {}, {0}))
+    monkeypatch.setattr(osc, "_band_run", lambda bench, ranges, seed, tag, fine, timing: ({}, {}, set(ranges)))
     with pytest.raises(osc.BenchError):
         osc._shifted_run(Quiet(), {(0, 0.2): (1e9, 2e9)}, None, "", osc.FULL)
 
@@ -583,3 +583,9 @@ def test_nodeset_lines_continue_every_node():
     lines = text.split("\n")
     assert lines[0].startswith(".nodeset v(n0)=0 ") and all(x.startswith("+ ") for x in lines[1:])
     assert len(lines) == 3 and text.count("v(") == 8 and "v(n7)=0.7" in text
+
+
+def test_schedule_shorter_restore_opens_the_first_window_earlier():
+    _, long, _ = osc.schedule([0.2], [(2e9, 2.2e9)], lambda v: (0.3, 0.4))
+    _, short, _ = osc.schedule([0.2], [(2e9, 2.2e9)], lambda v: (0.3, 0.4), restore=0.5)
+    assert long[0][0] - short[0][0] == pytest.approx((osc.RESTORE_PERIODS - 0.5) / 2e9)
