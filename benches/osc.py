@@ -285,6 +285,20 @@ def bias_targets(bench, vctrls, seed=None):
     return at
 
 
+def behavioural(lines, waves):
+    """ring_lines with the sources of the waves (one point's) as behavioural sources of time: they set no breakpoints
+    (each corner of a PWL source's wave cut the next step tenfold and cost about three steps: a point of 155 time
+    points took 208, tt)."""
+    out = []
+    for line in lines:
+        name = line.split(" ", 1)[0]
+        if name in waves and line.endswith("vss pwl(0 0 1 0)"):
+            wave = ", ".join(f"{x:.6g}" for point in waves[name] for x in point)
+            line = f"b{name} {line.split()[1]} vss v = pwl(time, {wave})"
+        out.append(line)
+    return out
+
+
 def alter_pwl(waves):
     """ngspice control lines that set each source's PWL to its wave [(t, v), ...]."""
     return [f"alter @{src}[pwl] = [ " + " ".join(f"{x:.6g}" for point in wave for x in point) + " ]"
@@ -391,21 +405,24 @@ def _band_run(bench, ranges, seed, tag, fine=1.0, timing=FULL):
     else:
         runs = {b: (f"{name}_b{b}", b, sorted(v for x, v in ranges if x == b)) for b in bands}
         decks = {name: bands}
-    blocks, windows, tables = {}, {}, {}
+    blocks, windows, tables, sources = {}, {}, {}, {}
     for key, (stem, band, vctrls) in runs.items():
         waves, found, stop = schedule(vctrls, [ranges[(band, v)] for v in vctrls], targets, timing.window(),
                                       timing.restore)
         windows.update({(band, v): w for v, w in zip(vctrls, found)})
         tmax = min(1 / (timing.steps * max(ranges[(band, v)][1] for v in vctrls)), timing.longest) / fine
         blocks[key] = [f"alter vbs{i} dc = {bench.vdd * bit:.4g}" for i, bit in enumerate(bits(band))]
-        blocks[key] += alter_pwl(waves)
+        if timing.apart:
+            sources[key] = waves
+        else:
+            blocks[key] += alter_pwl(waves)
         blocks[key].append(f"alter @trs[td] = {period(ranges[(band, vctrls[0])]):.6g}")
         blocks[key] += [f"tran {tmax:.4g} {stop:.6g} 0 {tmax:.4g}", f"wrdata {stem}.dat v(osc)", "destroy all"]
         tables[key] = (bench.dir / f"{stem}.dat", stop)
         tables[key][0].unlink(missing_ok=True)
     stopped = set()
     for deck, keys in decks.items():
-        lines = ring_lines(bench)
+        lines = ring_lines(bench) if not timing.apart else behavioural(ring_lines(bench), sources[keys[0]])
         _, band, vctrls = runs[keys[0]]
         at = (str(bench.dir), seed, round(vctrls[0], 4))
         if timing.apart and fine == 1.0 and at in _OPS:
@@ -601,12 +618,12 @@ def supply_power(bench, band, vctrl, f_hz):
     start = windows[0][0] + 1.0 / f_hz
     stop = start + periods / f_hz
     step = 1 / (STEPS_PER_CYCLE * f_hz)
-    lines = ring_lines(bench, band)
+    lines = behavioural(ring_lines(bench, band), waves)
     key = (str(bench.dir), None, round(vctrl, 4))
     if key in _OPS:
         lines[-1] = GUESSED_OPTIONS
         lines.append(nodeset_lines(op_guess(_OPS[key], band, bench.vdd)))
-    lines += [".control", "set noaskquit"] + alter_pwl(waves) + [f"alter @trs[td] = {1 / f_hz:.6g}"]
+    lines += [".control", "set noaskquit", f"alter @trs[td] = {1 / f_hz:.6g}"]
     lines += [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", "wrdata power.dat i(vsup)", "quit", ".endc"]
     bench.run("power", "\n".join(lines))
     table = measure.load_table(bench.dir / "power.dat", 2)

@@ -589,3 +589,10 @@ def test_schedule_shorter_restore_opens_the_first_window_earlier():
     _, long, _ = osc.schedule([0.2], [(2e9, 2.2e9)], lambda v: (0.3, 0.4))
     _, short, _ = osc.schedule([0.2], [(2e9, 2.2e9)], lambda v: (0.3, 0.4), restore=0.5)
     assert long[0][0] - short[0][0] == pytest.approx((osc.RESTORE_PERIODS - 0.5) / 2e9)
+
+
+def test_behavioural_gives_the_waves_sources_as_functions_of_time():
+    lines = ["vc vctrl vss pwl(0 0 1 0)", "vpin pin vss pwl(0 0 1 0)", "vsup vdd 0 {vsup}"]
+    out = osc.behavioural(lines, {"vc": [(0.0, 0.35), (1e-9, 0.35)], "vpin": [(0.0, 1), (2e-11, 0)]})
+    assert out == ["bvc vctrl vss v = pwl(time, 0, 0.35, 1e-09, 0.35)", "bvpin pin vss v = pwl(time, 0, 1, 2e-11, 0)",
+                   "vsup vdd 0 {vsup}"]
