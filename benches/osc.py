@@ -75,13 +75,13 @@ class Timing(NamedTuple):
 
 
 FULL = Timing(PERIODS, False, STEPS_PER_CYCLE)
-# bench osc's own sweep: against FULL, f within -0.38..+0.06 % and duty within 1 point (tt, bands 0, 8, 15 at the
-# range's edges and vmid: the 24 steps read f 0.1 to 0.4 % lower; the later points of a run read their duty 1 period
-# earlier after their step, while the buffer's Cc still settles); 30 % fewer Newton iterations a band run. Steps
-# over 15 ps stalled on osc's edges (band 0 alone at the range's low edge, 20 to 27 ps: 8 of 10 such runs at tt).
-# One deck a point: no vctrl step, so no rail flag's edge to stall on, and every point restored; a restore of half
-# a period read duty within 0.2 points and f within 0.16 % of one period's (tt, the points above and seed 707's).
-SURVEY = Timing(2, True, 24, 15e-12, True, 0.5)
+# bench osc's own sweep: one deck a point, so no vctrl step (no rail flag's edge to stall on) and every point
+# restored, over half a period (duty within 0.2 points and f within 0.16 % of one period's: tt, bands 0, 8, 15 at the
+# range's edges and vmid, and seed 707's points); two periods from an edge of either kind; 28 steps a period at the
+# middle of a point's range, so that points sized wider or narrower read alike (f 0.1 to 0.5 % under FULL's, where a
+# band's slower points took the steps of its fastest), and none over 15 ps (20 to 27 ps stalled on osc's edges: 8 of
+# 10 runs of band 0 alone at the range's low edge, tt). About 40 % of FULL's Newton iterations a point.
+SURVEY = Timing(2, True, 28, 15e-12, True, 0.5)
 T_EDGE = 20e-12         # the steps of vctrl, the pins and the hold
 # 1 nA/V from every node and 400 Newton steps before gmin stepping: without them the operating point of
 # vco and bias failed at ss_cold on one seed, and at tt another passed through a singular matrix
@@ -225,8 +225,9 @@ def _shifted_run(bench, ranges, seed, tag, timing=FULL):
 def stopped_bands(log, tables):
     """The bands of a failed band run that stopped early: tables maps each band to (its data file, its transient's
     stop). A band stopped when its data is missing or ends before its stop. The run's errors must all be stalls or
-    singular matrices (and what follows them: an aborted transient, a vector missing after it); when they are but no
-    band's data is short, every band counts as stopped (a warning in an operating point that did converge)."""
+    singular matrices (and what follows them: an aborted transient, a vector missing after it). When no band's data
+    is short, the run's only words were a singular matrix's warning in gmin steps that went on to converge (seen at
+    ss_cold, seed 303): none stopped; with a stall's words every band counts as stopped."""
     for line in log.splitlines():
         if ERRORS.search(line) and not re.search(r"(?i)timestep too small|singular matrix|simulation\(s\) aborted|"
                                                   r"no such vector", line):
@@ -240,7 +241,9 @@ def stopped_bands(log, tables):
             continue
         if table[-1, 0] < stop * (1 - 1e-5):
             short.add(band)
-    return short or set(tables)
+    if short or not re.search(r"(?i)timestep too small|simulation\(s\) aborted", log):
+        return short
+    return set(tables)
 
 
 _SWEEPS = {}   # (run folder, seed) -> (lowest, highest vctrl, the function): a sweep serves every later run inside it
@@ -410,7 +413,10 @@ def _band_run(bench, ranges, seed, tag, fine=1.0, timing=FULL):
         waves, found, stop = schedule(vctrls, [ranges[(band, v)] for v in vctrls], targets, timing.window(),
                                       timing.restore)
         windows.update({(band, v): w for v, w in zip(vctrls, found)})
-        tmax = min(1 / (timing.steps * max(ranges[(band, v)][1] for v in vctrls)), timing.longest) / fine
+        # (apart: steps a period at the middle of the point's range, so that points sized wider or narrower read
+        # alike; else at the highest rate of the band's points)
+        rate = 1 / period(ranges[key]) if timing.apart else max(ranges[(band, v)][1] for v in vctrls)
+        tmax = min(1 / (timing.steps * rate), timing.longest) / fine
         blocks[key] = [f"alter vbs{i} dc = {bench.vdd * bit:.4g}" for i, bit in enumerate(bits(band))]
         if timing.apart:
             sources[key] = waves

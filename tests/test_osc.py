@@ -500,11 +500,12 @@ def test_stopped_bands_other_errors_are_not_stalls(tmp_path):
     assert osc.stopped_bands(STALL_LOG + "Error: unknown subckt: vco\n", tables) is None
 
 
-def test_stopped_bands_every_band_when_none_is_short(tmp_path):
+def test_stopped_bands_a_warning_before_convergence_stops_none_a_stall_every_band(tmp_path):
     write_band(tmp_path / "b0.dat", 9e-9)
     write_band(tmp_path / "b8.dat", 9e-9)
     tables = {0: (tmp_path / "b0.dat", 9e-9), 8: (tmp_path / "b8.dat", 9e-9)}
-    assert osc.stopped_bands("Warning: singular matrix:  check nodes n1\n", tables) == {0, 8}
+    assert osc.stopped_bands("Warning: singular matrix:  check nodes n1\n", tables) == set()
+    assert osc.stopped_bands(STALL_LOG, tables) == {0, 8}
 
 
 def test_shifted_run_runs_only_the_stopped_points_again(monkeypatch):
