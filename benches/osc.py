@@ -80,7 +80,7 @@ FULL = Timing(PERIODS, False, STEPS_PER_CYCLE)
 # range's edges and vmid, and seed 707's points); two periods from an edge of either kind; 28 steps a period at the
 # middle of a point's range, so that points sized wider or narrower read alike (f 0.1 to 0.5 % under FULL's, where a
 # band's slower points took the steps of its fastest), and none over 15 ps (20 to 27 ps stalled on osc's edges: 8 of
-# 10 runs of band 0 alone at the range's low edge, tt). About 40 % of FULL's Newton iterations a point.
+# 10 runs of band 0 alone at the range's low edge, tt). About half of FULL's Newton iterations a point (tt).
 SURVEY = Timing(2, True, 28, 15e-12, True, 0.5)
 T_EDGE = 20e-12         # the steps of vctrl, the pins and the hold
 # 1 nA/V from every node and 400 Newton steps before gmin stepping: without them the operating point of
