@@ -867,3 +867,28 @@ o-noise-tt (/work/h/cmp, osc at tt on main and on h/noise, started together at 1
 the filtered bias costs 18 % under the same load, as band runs about 15 % longer (bias 136 devices where main has
 122, so each Newton step costs more) and 15 s of runs again (probe 4.8 s, seed 303 10.6 s: points outside the range
 their run was sized for); the other 3.3 to 4 times is the machine's load.
+## osc: band runs stalled on a rail flag's edge and on osc's edges (CPU cut, branch c/osc)
+Seen (bench osc, tt and ss_cold, while cutting its CPU): "Timestep too small ... node iref" 24 to 34 ps after a
+vctrl step while the ring was pinned (tt band 0, 0.163 -> 0.35 V; ss_cold band 0, 0.1535 -> 0.3325 V), and in runs
+of band 0 alone at the range's low edge at steps of 20 to 27 ps (8 of 10 such runs at tt, 24 steps a period).
+Cause: at the first, vlo falls as vctrl crosses its trip (0.71 -> 0.28 V in one step; ngspice names iref, the big
+capacitance on the flag's mirror line); at the second, the buffer's edge taken in one coarse step. Fix: bench osc's
+own sweep runs each point in its own deck (no vctrl step in a run) with steps of at most 15 ps, and a point that
+still stops runs again alone, not its whole band run. Not kept: xmu 0.45 (ran through, f +0.5 to +1.3 %); itl4 40,
+abstol 1e-10, trtol 1 and chgtol 1e-13 (stalled all the same, elsewhere); gmin 1e-11 (ran through, but it is a leak).
+Also seen: plain Newton steps failed before gmin stepping in the pump's deck, in the bias's sweeps (at the first
+point and once more) and in the flags' sweep; noopiter there: pump 1169 -> 770 iterations, seed 101's sweep 1843 ->
+1041, edges within 2 uV and vbn, vbp within 12 nV (tt). A .nodeset of another band's operating point at the same
+vctrl and seed, the band's own nodes set by its bits, finds a point in about 20 iterations where gmin stepping took
+600; from another vctrl, or from nominal devices for a seed (even with the seed's own bias nodes), plain Newton
+failed. PWL sources' corners cost about three steps each (22 % of a point's time points); behavioural sources of
+time set none. A hold of 0.35 and a release of 0.5 periods moved duty by up to 0.4 points: not kept.
+The clamp point (band 15 at vdd) read 10.880 GHz at tt as the last point of band 15's run, straight after a step
+from the range's high edge; as a first point, settled, it reads 10.751 GHz over 10 periods (32 steps) and 10.730
+GHz in the sweep: f_clamp_ghz moves -1.4 % with the cut.
+Open: at 15 ps osc's edges still stall at the ff corners (ff_cold: bands 2 and 3 and six seeds' band 0, all at the
+range's low edge, each caught by its run again 1 mV higher at 11.5 ps, about 40 s; ff_hot: one point).
+CPU after the cut (runs build/sim/f-CORNER at c010516/32a2511, machine loaded by other benches, load 4 to 7):
+tt 217.4, ss_cold 251.7, ss_hot 197.7, ff_cold 259.0, ff_hot 232.9 s (CI's run of 923e4bb: 450.1, 614.2, 356.5,
+482.3, 448.1 s). The old code (f05b294) run beside the new under the same load: tt 400.5 against 253.6 s (ad956a1)
+and 413.8 against 237.2 s (468be18); ff_cold 438.4 against 299.9 s (32a2511, with the eight runs again above).
