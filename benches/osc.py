@@ -80,8 +80,16 @@ FULL = Timing(PERIODS, False, STEPS_PER_CYCLE)
 # range's edges and vmid, and seed 707's points); two periods from an edge of either kind; 28 steps a period at the
 # middle of a point's range, so that points sized wider or narrower read alike (f 0.1 to 0.5 % under FULL's, where a
 # band's slower points took the steps of its fastest), and none over 15 ps (20 to 27 ps stalled on osc's edges: 8 of
-# 10 runs of band 0 alone at the range's low edge, tt). About half of FULL's Newton iterations a point (tt).
+# 10 runs of band 0 alone at the range's low edge, tt). About half of FULL's Newton iterations a point (tt). The
+# longest step shrinks at a corner faster than the plan (see survey): osc's edges are faster there.
 SURVEY = Timing(2, True, 28, 15e-12, True, 0.5)
+
+
+def survey(scale):
+    """SURVEY at a corner whose rate is scale times the plan's: its longest step 15 ps over scale squared when scale
+    is over 1 (ff_cold, 1.12: 15 ps stalled 8 of 65 points, 13.4 ps one of 7 of them, 12 ps none)."""
+    return SURVEY._replace(longest=SURVEY.longest / max(1.0, scale) ** 2)
+
 T_EDGE = 20e-12         # the steps of vctrl, the pins and the hold
 # 1 nA/V from every node and 400 Newton steps before gmin stepping: without them the operating point of
 # vco and bias failed at ss_cold on one seed, and at tt another passed through a singular matrix
@@ -756,8 +764,8 @@ def interpolate_guess(probe, bands, vctrls):
 
 def nominal_curves(bench, vctrls):
     """Every band at every vctrl, and band 15 also at vdd, nominal devices. Band 8 at vmid scales the plan; a probe
-    of bands 0, 8 and 15, sized by the scaled plan, sizes the runs of the rest. All read as SURVEY, from one sweep
-    of the bias."""
+    of bands 0, 8 and 15, sized by the scaled plan, sizes the runs of the rest. All read as SURVEY at the corner's
+    rate (returned with the curves), from one sweep of the bias."""
     vmid = round(bench.vdd / 2, 4)
     bias_targets(bench, [min(vctrls), bench.vdd])
     bench.say("band 8 at vmid, nominal devices, for the corner's rate")
@@ -766,17 +774,18 @@ def nominal_curves(bench, vctrls):
     scale = first[(8, vmid)][0] / _estimate(bench, 8, vmid)
     if not math.isfinite(scale):
         raise measure.MeasureError("band 8 gave no frequency at vmid")
+    timing = survey(scale)
     probe_bands = [0, 8, 15]
     bench.say("probe: bands 0, 8, 15 at every vctrl, and band 15 at vdd, nominal devices")
     points = [(b, v) for b in probe_bands for v in vctrls if (b, v) != (8, vmid)] + [(15, bench.vdd)]
     plan = {(b, v): scale * _estimate(bench, b, v) for b, v in points}
     curves = dict(first)
-    curves.update(point_curves(bench, points, guess=plan, spread=PLANNED, tag="probe", timing=SURVEY))
+    curves.update(point_curves(bench, points, guess=plan, spread=PLANNED, tag="probe", timing=timing))
     rest = [b for b in BANDS if b not in probe_bands]
     bench.say("the other bands, nominal devices")
     curves.update(band_curves(bench, rest, vctrls, guess=interpolate_guess(curves, rest, vctrls), spread=PROBED,
-                              timing=SURVEY))
-    return curves
+                              timing=timing))
+    return curves, timing
 
 
 def main():
@@ -787,14 +796,14 @@ def main():
         v_mid = round(bench.vdd / 2, 4)
         v_low, v_high = round(v_low, 4), round(v_high, 4)
         bench.say(f"compliance range {v_low:.3f}..{v_high:.3f} V")
-        nominal = nominal_curves(bench, [v_low, v_mid, v_high])
+        nominal, timing = nominal_curves(bench, [v_low, v_mid, v_high])
         samples = [sample_figures(nominal, v_low, v_mid, v_high)]
         ranges = {(b, v): ((SEED_SPREAD[b][0] * nominal[(b, v)][0], SEED_SPREAD[b][1] * nominal[(b, v)][0])
                            if math.isfinite(nominal[(b, v)][0]) else plan_range(bench, (b, v)))
                   for b, v in [(0, v_low), (15, v_high)]}
         for seed in SEEDS:
             bench.say(f"seed {seed}: band 0 at the range's low edge, band 15 at its high edge")
-            curves = measured(bench, ranges, seed, timing=SURVEY)
+            curves = measured(bench, ranges, seed, timing=timing)
             samples.append(sample_figures(curves, v_low, v_mid, v_high))
         bench.say("vhi and vlo trip points; power at the band nearest 6 GHz at vmid")
         v_hi_trip, v_lo_trip = flag_trips(bench)

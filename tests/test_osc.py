@@ -597,3 +597,9 @@ def test_behavioural_gives_the_waves_sources_as_functions_of_time():
     out = osc.behavioural(lines, {"vc": [(0.0, 0.35), (1e-9, 0.35)], "vpin": [(0.0, 1), (2e-11, 0)]})
     assert out == ["bvc vctrl vss v = pwl(time, 0, 0.35, 1e-09, 0.35)", "bvpin pin vss v = pwl(time, 0, 1, 2e-11, 0)",
                    "vsup vdd 0 {vsup}"]
+
+
+def test_survey_shortens_its_longest_step_at_a_fast_corner_only():
+    assert osc.survey(0.85) == osc.SURVEY
+    assert osc.survey(1.12).longest == pytest.approx(15e-12 / 1.12 ** 2)
+    assert osc.survey(1.12)._replace(longest=osc.SURVEY.longest) == osc.SURVEY
