@@ -886,9 +886,13 @@ time set none. A hold of 0.35 and a release of 0.5 periods moved duty by up to 0
 The clamp point (band 15 at vdd) read 10.880 GHz at tt as the last point of band 15's run, straight after a step
 from the range's high edge; as a first point, settled, it reads 10.751 GHz over 10 periods (32 steps) and 10.730
 GHz in the sweep: f_clamp_ghz moves -1.4 % with the cut.
-Open: at 15 ps osc's edges still stall at the ff corners (ff_cold: bands 2 and 3 and six seeds' band 0, all at the
-range's low edge, each caught by its run again 1 mV higher at 11.5 ps, about 40 s; ff_hot: one point).
-CPU after the cut (runs build/sim/f-CORNER at c010516/32a2511, machine loaded by other benches, load 4 to 7):
-tt 217.4, ss_cold 251.7, ss_hot 197.7, ff_cold 259.0, ff_hot 232.9 s (CI's run of 923e4bb: 450.1, 614.2, 356.5,
-482.3, 448.1 s). The old code (f05b294) run beside the new under the same load: tt 400.5 against 253.6 s (ad956a1)
-and 413.8 against 237.2 s (468be18); ff_cold 438.4 against 299.9 s (32a2511, with the eight runs again above).
+At 15 ps osc's edges still stalled at the ff corners (ff_cold: bands 2 and 3 and six seeds' band 0 at the range's
+low edge, each caught by its run again 1 mV higher at 11.5 ps, about 40 s; ff_hot one point). Fix: the longest step
+shrinks with the square of the corner's rate over the plan's (ff_cold 12.0 ps: those decks ran through; one point
+still ran again at ff_cold in h-ff_cold).
+CPU after the cut (runs build/sim/h-CORNER at 4cd8084, machine loaded by other benches, load 3 to 7): tt 237.6,
+ss_cold 232.6, ss_hot 202.4, ff_cold 249.6, ff_hot 246.9 s (CI's run of 923e4bb: 450.1, 614.2, 356.5, 482.3, 448.1 s).
+The old code (f05b294) run beside the new under the same load: tt 400.5 against 253.6 s (ad956a1) and 413.8 against
+237.2 s (468be18); ff_cold 438.4 against 299.9 s (32a2511, with the eight runs again above). Open: the seeds' 16
+operating points take gmin stepping (about 600 iterations each, a third of the seeds' CPU), and osc stays at about
+55 to 60 % of its old CPU under the same load, not 40 %.
