@@ -916,3 +916,32 @@ tt 8,929 points for 10,261, ss_hot and ff_hot with the lor run's paced rerun as 
 68 s (timer2-C of 9d0ed5f, 2,532..3,250 points over 8 seeds, tt 2,894 for 3,282), spur 289 / 334 / 243 / 349 /
 324 s (spur2-C of 9d0ed5f; lock runs 106 s at tt for 126). Side by side with the profile runs of f05b294 at tt:
 cases 279 -> 222 s, refmon 96 -> 83 s, spur 302 -> 289 s. Still over the targets by about 2 times.
+## osc: band runs stalled on a rail flag's edge and on osc's edges (CPU cut, branch c/osc)
+Seen (bench osc, tt and ss_cold, while cutting its CPU): "Timestep too small ... node iref" 24 to 34 ps after a
+vctrl step while the ring was pinned (tt band 0, 0.163 -> 0.35 V; ss_cold band 0, 0.1535 -> 0.3325 V), and in runs
+of band 0 alone at the range's low edge at steps of 20 to 27 ps (8 of 10 such runs at tt, 24 steps a period).
+Cause: at the first, vlo falls as vctrl crosses its trip (0.71 -> 0.28 V in one step; ngspice names iref, the big
+capacitance on the flag's mirror line); at the second, the buffer's edge taken in one coarse step. Fix: bench osc's
+own sweep runs each point in its own deck (no vctrl step in a run) with steps of at most 15 ps, and a point that
+still stops runs again alone, not its whole band run. Not kept: xmu 0.45 (ran through, f +0.5 to +1.3 %); itl4 40,
+abstol 1e-10, trtol 1 and chgtol 1e-13 (stalled all the same, elsewhere); gmin 1e-11 (ran through, but it is a leak).
+Also seen: plain Newton steps failed before gmin stepping in the pump's deck, in the bias's sweeps (at the first
+point and once more) and in the flags' sweep; noopiter there: pump 1169 -> 770 iterations, seed 101's sweep 1843 ->
+1041, edges within 2 uV and vbn, vbp within 12 nV (tt). A .nodeset of another band's operating point at the same
+vctrl and seed, the band's own nodes set by its bits, finds a point in about 20 iterations where gmin stepping took
+600; from another vctrl, or from nominal devices for a seed (even with the seed's own bias nodes), plain Newton
+failed. PWL sources' corners cost about three steps each (22 % of a point's time points); behavioural sources of
+time set none. A hold of 0.35 and a release of 0.5 periods moved duty by up to 0.4 points: not kept.
+The clamp point (band 15 at vdd) read 10.880 GHz at tt as the last point of band 15's run, straight after a step
+from the range's high edge; as a first point, settled, it reads 10.751 GHz over 10 periods (32 steps) and 10.730
+GHz in the sweep: f_clamp_ghz moves -1.4 % with the cut.
+At 15 ps osc's edges still stalled at the ff corners (ff_cold: bands 2 and 3 and six seeds' band 0 at the range's
+low edge, each caught by its run again 1 mV higher at 11.5 ps, about 40 s; ff_hot one point). Fix: the longest step
+shrinks with the square of the corner's rate over the plan's (ff_cold 12.0 ps: those decks ran through; one point
+still ran again at ff_cold in h-ff_cold).
+CPU after the cut (runs build/sim/h-CORNER at 4cd8084, machine loaded by other benches, load 3 to 7): tt 237.6,
+ss_cold 232.6, ss_hot 202.4, ff_cold 249.6, ff_hot 246.9 s (CI's run of 923e4bb: 450.1, 614.2, 356.5, 482.3, 448.1 s).
+The old code (f05b294) run beside the new under the same load: tt 400.5 against 253.6 s (ad956a1) and 413.8 against
+237.2 s (468be18); ff_cold 438.4 against 299.9 s (32a2511, with the eight runs again above). Open: the seeds' 16
+operating points take gmin stepping (about 600 iterations each, a third of the seeds' CPU), and osc stays at about
+55 to 60 % of its old CPU under the same load, not 40 %.
