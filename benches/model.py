@@ -24,6 +24,10 @@ GUESS_SCALE = 1.0        # runs sized for the expected f (osc.band_curves starts
 SPREAD = (0.85, 1.2)     # a run's range about it: LOG_SLOPE is a guess (the bands' Kvco/f is 1.2 to 2 /V)
 PULSE = 0.4e-9           # pump pulse width, s
 EDGE = 20e-12
+PUMP_STEP = 10e-12       # the pump runs' step: Icp within 0.15 % of 5 ps's (tt, 23 points)
+# the pump decks' operating point: spice3 gmin stepping, then source stepping (300 Newton steps, where ngspice's
+# dynamic gmin stepping took 850 at tt; currents equal to 1e-6); ngspice's own again if that fails
+PUMP_OPTIONS = ".options method=trap noopiter gminsteps=3"
 JITTER_N = 24            # the jitter row's ratio: 6.0 GHz from 250 MHz
 JITTER_CORNERS = ("tt",)
 
@@ -56,7 +60,7 @@ def pwl_pulse(start, low, high):
             f"{start + PULSE + EDGE:.4g} {low})")
 
 
-def pump_currents(bench, points, seed=None):
+def pump_currents(bench, points, seed=None, step=5e-12):
     """{code: [(vctrl, up, dn, idle)]} at the (code, vctrl) points: one pump each, up then dn pulsed alone.
 
     Currents in A: up and dn positive, idle signed (into vctrl).
@@ -80,9 +84,13 @@ def pump_currents(bench, points, seed=None):
         lines += [f"vc{k} vc{k} vss {v:.5g}", f"xcp{k} up upb dn dnb hold vmid vc{k} pb nb {pins} vdd vss cp"]
     stop = t_dn + PULSE + 0.1e-9
     name = "pumps" if seed is None else f"pumps_seed{seed}"
-    lines += [".options method=trap", ".control", "set noaskquit", f"tran 5p {stop:.4g} 0 5p",
-              f"wrdata {name}.dat " + " ".join(f"i(vc{k})" for k in range(len(points))), "quit", ".endc"]
-    bench.run(name, "\n".join(lines), seed=seed)
+    tail = [".control", "set noaskquit", f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+            f"wrdata {name}.dat " + " ".join(f"i(vc{k})" for k in range(len(points))), "quit", ".endc"]
+    try:
+        bench.run(name, "\n".join(lines + [PUMP_OPTIONS] + tail), seed=seed)
+    except BenchError:
+        bench.say(f"{name}: no operating point by source stepping; again with ngspice's own")
+        bench.run(name, "\n".join(lines + [".options method=trap"] + tail), seed=seed)
     table = measure.load_table(bench.dir / f"{name}.dat", 2 * len(points))
     t, currents = table[:, 0], table[:, 1::2]
 
@@ -127,7 +135,7 @@ def reset_delay(bench):
     """
     lines = [".param vsup={vdd}", "vsup vdd 0 pwl(0 0 0.2n {vsup})", "vss vss 0 0", "iref iref vss pwl(0 0 0.3n 20u)",
              "vcb vctrl vss pwl(0 0 0.2n {vsup/2})",
-             "vref sref vss pulse(0 {vsup} 1n 20p 20p 0.98n 2n)", "vfb sfb vss pulse(0 {vsup} 1n 20p 20p 0.98n 2n)",
+             "vref sref vss pulse(0 {vsup} 0.6n 20p 20p 0.48n 1n)", "vfb sfb vss pulse(0 {vsup} 0.6n 20p 20p 0.48n 1n)",
              "vzero szero vss 0", "vone sone vss pwl(0 0 0.2n {vsup})",
              "xdr sref ref vdd vss drive", "xdf sfb fb vdd vss drive", "xdz szero zero vdd vss drive",
              "xdo sone one vdd vss drive",
@@ -137,7 +145,8 @@ def reset_delay(bench):
     lines += [f"cw_{net} {net} vss {{cw}}" for net in
               ["ref", "fb", "up", "upb", "dn", "dnb", "zero", "one", "iref", "vmid", "pb", "nb", "vbp", "vbn", "vhi",
                "vlo"]]
-    lines += [".options method=trap", ".tran 1p 3.5n 0 MAXSTEP uic", ".control", "run", "wrdata pfd.dat v(up) v(dn)",
+    # the second edge at 1.6 ns: its width within 0.42 ps of the second edge at 3 ns (ss_hot; 0.19 ps at tt, ff_hot)
+    lines += [".options method=trap", ".tran 1p 2.1n 0 MAXSTEP uic", ".control", "run", "wrdata pfd.dat v(up) v(dn)",
               ".endc"]
     bench.run("pfd", "\n".join(lines), steps=[2e-12, 1.5e-12, 1e-12])
     table = measure.load_table(bench.dir / "pfd.dat", 4)
@@ -146,7 +155,7 @@ def reset_delay(bench):
     for wave in (up, dn):
         rise = measure.crossings(t, wave, bench.vdd / 2, "rise")
         fall = measure.crossings(t, wave, bench.vdd / 2, "fall")
-        rise, fall = rise[rise > 2.9e-9], fall[fall > 2.9e-9]
+        rise, fall = rise[rise > 1.5e-9], fall[fall > 1.5e-9]
         if len(rise) != 1 or len(fall) != 1 or fall[0] < rise[0]:
             raise measure.MeasureError("pfd run: no single whole up or dn pulse after the second edge")
         widths.append(fall[0] - rise[0])
@@ -163,20 +172,70 @@ def log_of(error):
     return f"its log: {found[1]}" if found else "its log is kept in the run folder"
 
 
-def curves_retried(bench, bands, vctrls, seed=None, guess=None, spread=(osc.GUESS_LOW, osc.GUESS_HIGH)):
-    """osc.band_curves, tried again 1 mV and 2 mV off when ngspice stalls (an edge badly on the grid)."""
+def points_retried(bench, points, seed=None, guess=None, spread=(osc.GUESS_LOW, osc.GUESS_HIGH), tag=""):
+    """osc.point_curves at (band, vctrl) points, tried again 1 mV and 2 mV off when ngspice stalls (an edge badly
+    on the grid)."""
     for nudge in (0.0, 0.001, 0.002):
-        shifted = [round(v + nudge, 4) for v in vctrls]
+        shifted = [(b, round(v + nudge, 4)) for b, v in points]
         moved = None if guess is None else {(b, round(v + nudge, 4)): f for (b, v), f in guess.items()}
         try:
-            found = osc.band_curves(bench, bands, shifted, seed=seed, guess=moved, spread=spread)
+            found = osc.point_curves(bench, shifted, seed=seed, guess=moved, spread=spread, tag=tag)
         except BenchError as error:
             # a stall or a failed operating point moves with the grid and the bias point: try 1 mV higher
             if nudge == 0.002:
                 raise
-            bench.say(f"bands {bands} stopped early ({log_of(error)}); trying vctrl {1000 * (nudge + 0.001):.0f} mV higher")
+            bench.say(f"bands {sorted({b for b, _ in points})} stopped early ({log_of(error)}); trying vctrl "
+                      f"{1000 * (nudge + 0.001):.0f} mV higher")
             continue
         return {(b, round(v - nudge, 4)): value for (b, v), value in found.items()}
+
+
+# ---- the survey: each band the search visits, at vmid
+
+
+def search_needs(f_vmid, fref=fit.FREF):
+    """The bands not yet in f_vmid that the search counts next, over every ratio."""
+    wanted = set()
+
+    def count(band):
+        if band not in f_vmid:
+            raise LookupError(band)
+        return f_vmid[band]
+    for N in ratios():
+        try:
+            pll.search(count, N, fref)
+        except LookupError as missing:
+            wanted.add(missing.args[0])
+    return wanted
+
+
+def survey(bench, f_vmid, bands, vmid):
+    """Measure the given bands at vmid in one run and return their (f, duty) points: band 8 first, about the plan,
+    the rest sized as osc.point_curves sizes a survey of every band (the plan scaled to band 8's rate), so that
+    each band's transient is the one such a survey makes."""
+    reset = pll.PKG["BAND_RESET"]
+    if reset not in f_vmid:
+        if list(bands) != [reset]:
+            raise ValueError(f"survey: band {reset} comes first")
+        guess, spread = None, (osc.GUESS_LOW, osc.GUESS_HIGH)
+    else:
+        scale = f_vmid[reset] / osc._estimate(bench, reset, vmid)
+        guess = {(b, vmid): scale * osc._estimate(bench, b, vmid) for b in bands}
+        spread = osc.PLANNED
+    found = points_retried(bench, [(b, vmid) for b in sorted(bands)], guess=guess, spread=spread,
+                           tag="survey_" + "_".join(map(str, sorted(bands))))
+    if any(not math.isfinite(found[(b, vmid)][0]) for b in bands):
+        raise measure.MeasureError("a band gave no frequency at vmid")
+    return found
+
+
+def surveyed(bench, curves, bands, vmid):
+    """curves and the survey's f at vmid with the given bands added (those not yet measured)."""
+    todo = sorted(b for b in bands if (b, vmid) not in curves)
+    if todo:
+        bench.say(f"band {', '.join(map(str, todo))} at vmid, nominal devices")
+        curves.update(survey(bench, {b: f for (b, v), (f, _) in curves.items() if v == vmid}, todo, vmid))
+    return {b: f for (b, v), (f, _) in curves.items() if v == vmid}
 
 
 def expected_vctrl(f_vmid, N, vmid):
@@ -191,32 +250,36 @@ def chord(pair, N):
     return v1 + (N * fit.FREF - f1) / kvco, kvco
 
 
-def run_pairs(bench, band, centres, f_vmid, vmid, seed=None, scale=None):
-    """A pair of points SPAN either side of each centre, in one run sized alike, with vmid in the same run.
+def run_pairs(bench, centres, f_vmid, vmid, seed=None):
+    """A pair of points SPAN either side of each centre ({band: [centres]}), every band in one run, each band's
+    points sized alike (one step and length a transient) for the rate at their mean vctrl (with vmid's, nominal
+    devices). Returns {band: {centre: pair}} and the points.
 
-    A run sized for fewer steps a period reads every ring about 1 % slow, so each run's frequencies are scaled
-    by the survey's f(vmid) over the run's own (or by the given scale, for a seed).
+    The nominal pair runs no longer take vmid itself, to scale them to the survey: the scale was 1 within 0.08 %
+    (tt, eight bands). They are sized as when they did, and a seed's as ever: a seed's Kvco over 80 mV moves by
+    about 1 % for 0.1 % on one end's f, as a point read at another step a period gives.
     """
-    vctrls = sorted({round(c + dv, 4) for c in centres for dv in (-SPAN, SPAN)} | ({vmid} if scale is None else set()))
-    # one guess for the whole run: every point gets the same time step and length
-    guess = GUESS_SCALE * f_vmid * math.exp(LOG_SLOPE * (float(np.mean(vctrls)) - vmid))
-    found = curves_retried(bench, [band], vctrls, seed=seed, guess={(band, v): guess for v in vctrls},
-                           spread=SPREAD if seed is None else (osc.GUESS_LOW, osc.GUESS_HIGH))
-    if scale is None:
-        scale = f_vmid / found[(band, vmid)][0]
-    return (*pair_points(found, band, centres, vmid, scale), scale)
+    points, guess = [], {}
+    for band, cs in centres.items():
+        vctrls = sorted({round(c + dv, 4) for c in cs for dv in (-SPAN, SPAN)})
+        sized = vctrls + ([vmid] if seed is None else [])
+        rate = GUESS_SCALE * f_vmid[band] * math.exp(LOG_SLOPE * (float(np.mean(sized)) - vmid))
+        points += [(band, v) for v in vctrls]
+        guess.update({(band, v): rate for v in vctrls})
+    found = points_retried(bench, points, seed=seed, guess=guess,
+                           spread=SPREAD if seed is None else (osc.GUESS_LOW, osc.GUESS_HIGH),
+                           tag="pairs" if seed is None else "")
+    return {band: pair_points(found, band, cs) for band, cs in centres.items()}, found
 
 
-def pair_points(found, band, centres, vmid, scale):
-    """Each centre's pair (v, f) and the run's points scaled, vmid's own point left out unless a pair needs it
-    (a pair point may fall on vmid itself)."""
+def pair_points(found, band, centres):
+    """Each centre's pair (v, f) from a run's points."""
     pairs = {round(c + dv, 4) for c in centres for dv in (-SPAN, SPAN)}
-    points = {(b, v): (f * scale, duty) for (b, v), (f, duty) in found.items() if v != vmid or v in pairs}
-    missing = sorted(v for v in pairs if (band, v) not in points)
+    missing = sorted(v for v in pairs if (band, v) not in found)
     if missing:
         raise measure.MeasureError(f"band {band}: the run gave no point at {missing} V")
-    return {c: tuple((round(c + dv, 4), points[(band, round(c + dv, 4))][0]) for dv in (-SPAN, SPAN))
-            for c in centres}, points
+    return {c: tuple((round(c + dv, 4), found[(band, round(c + dv, 4))][0]) for dv in (-SPAN, SPAN))
+            for c in centres}
 
 
 def loop_case(params, band, N, vctrl, kvco):
@@ -281,18 +344,18 @@ def main():
         _, v_hi, v_lo = osc.bias_flags(bench)
         blocks = dict(vdd=bench.vdd, vmid=vmid, v_hi=v_hi, v_lo=v_lo, t_reset=t_reset)
 
-        # survey every band at vmid, as the search sees them
-        bench.say("every band at vmid, nominal devices")
-        curves = curves_retried(bench, list(range(16)), [vmid])
-        if any(not math.isfinite(curves[(b, vmid)][0]) for b in range(16)):
-            raise measure.MeasureError("a band gave no frequency at vmid")
+        # survey the bands the search visits for every ratio, at vmid, one level of the search a run
+        curves = {}
+        survey_f = surveyed(bench, curves, [pll.PKG["BAND_RESET"]], vmid)
+        while search_needs(survey_f):
+            survey_f = surveyed(bench, curves, search_needs(survey_f), vmid)
 
         # bracket each ratio's settled vctrl with a pair of points in the band the search picks, then in the
         # band a rail step reaches when it settles outside v_lo..v_hi
-        survey = {b: curves[(b, vmid)][0] for b in range(16)}
-        in_use = {N: pll.search(survey.get, N, fit.FREF) for N in ratios()}
-        pairs, scales = {}, {}
+        in_use = {N: pll.search(survey_f.get, N, fit.FREF) for N in ratios()}
+        pairs = {}
         for attempt in range(5):
+            survey_f = surveyed(bench, curves, {b for b in in_use.values() if b is not None}, vmid)
             todo = {}
             for N, band in in_use.items():
                 if band is None:
@@ -304,17 +367,18 @@ def main():
                         continue
                     centre = min(max(vctrl, 0.05), bench.vdd - 0.05)
                 else:
-                    centre = expected_vctrl(survey[band], N, vmid)
+                    centre = expected_vctrl(survey_f[band], N, vmid)
                 todo.setdefault(band, {})[N] = round(centre, 4)
-            for band, centres in sorted(todo.items()):
-                bench.say(f"band {band} about {', '.join(f'{c:.3f}' for c in sorted(set(centres.values())))} V, "
-                          "nominal devices")
-                found, points, scales[band] = run_pairs(bench, band, sorted(set(centres.values())), survey[band],
-                                                        vmid)
-                bench.say(f"band {band}: that run read {100 * (1 - 1 / scales[band]):.2f} % slow at vmid")
+            if todo:
+                bench.say("pairs about the settled vctrl, nominal devices: " + "; ".join(
+                    f"band {band} about {', '.join(f'{c:.3f}' for c in sorted(set(cs.values())))} V"
+                    for band, cs in sorted(todo.items())))
+                found, points = run_pairs(bench, {band: sorted(set(cs.values())) for band, cs in todo.items()},
+                                          survey_f, vmid)
                 curves.update({key: value for key, value in points.items() if key not in curves})
-                for N, centre in centres.items():
-                    pairs[N] = (band, found[centre])
+                for band, centres in todo.items():
+                    for N, centre in centres.items():
+                        pairs[N] = (band, found[band][centre])
             moved = dict(in_use)
             for N, band in in_use.items():
                 if band is None or N not in pairs:
@@ -335,7 +399,7 @@ def main():
         points += sorted({(table[in_use[N]], round(v, 4)) for N, v in settled.items()})
         points += [(table[pll.PKG["BAND_RESET"]], round(v_low, 4)), (table[pll.PKG["BAND_RESET"]], round(v_high, 4))]
         bench.say(f"pump currents at {len(points)} (code, vctrl) points")
-        pump = pump_currents(bench, points)
+        pump = pump_currents(bench, points, step=PUMP_STEP)
         currents = {code: [row[:3] for row in rows] for code, rows in pump.items()}
     except (BenchError, measure.MeasureError, ValueError) as error:
         bench.fail(str(error))
@@ -388,25 +452,26 @@ def main():
     unreached = [N for N, row in rows.items() if not math.isfinite(row[3])]
     bw_min, bw_max, pm_min = {"nominal": rows[n_low][3]}, {"nominal": rows[n_high][3]}, {"nominal": rows[n_pm][4]}
 
-    # mismatch: the extreme ratios again at each named seed, with that seed's Kvco and Icp
+    # mismatch: the extreme ratios again at each named seed, with that seed's Kvco and Icp, in one run a seed
     try:
+        cases = sorted({n_low, n_high, n_pm})
+        centres = {}
+        for N in cases:
+            centres.setdefault(rows[N][0], set()).add(round(rows[N][1], 4))
         for seed in SEEDS:
-            cases = sorted({n_low, n_high, n_pm})
             bench.say(f"seed {seed}: N = {', '.join(map(str, cases))} near their settled vctrl")
             result = {}
-            seeded = {}
-            for N in cases:
-                band, vctrl = rows[N][0], round(rows[N][1], 4)
-                try:
-                    found, _, _ = run_pairs(bench, band, [vctrl], survey[band], vmid, seed=seed, scale=scales[band])
-                    seeded[N] = found[vctrl]
-                except BenchError as error:
-                    # a sample the simulator cannot start has no figure, so the rows fail at this corner
-                    bench.say(f"seed {seed}: band {band} gave no figure ({log_of(error)})")
-                    seeded[N] = None
+            try:
+                found, _ = run_pairs(bench, {band: sorted(cs) for band, cs in centres.items()}, survey_f, vmid,
+                                     seed=seed)
+                seeded = {N: found[rows[N][0]][round(rows[N][1], 4)] for N in cases}
+            except BenchError as error:
+                # a sample the simulator cannot start has no figure, so the rows fail at this corner
+                bench.say(f"seed {seed}: the bands gave no figure ({log_of(error)})")
+                seeded = dict.fromkeys(cases)
             try:
                 seed_pump = pump_currents(bench, sorted({(table[rows[N][0]], round(rows[N][1], 4)) for N in cases}),
-                                          seed=seed)
+                                          seed=seed, step=PUMP_STEP)
             except BenchError as error:
                 bench.say(f"seed {seed}: the pump gave no figure ({log_of(error)})")
                 seeded = dict.fromkeys(cases)
@@ -432,8 +497,18 @@ def main():
 
     # relock times from the event-driven loop, nominal devices
     bench.say("relock times: cold start, returning reference at every N, ratio steps within a band")
-    params = fit.make_params(curves, currents, N=pll.PKG["N_RESET"], table=table, kr=bench.kr, kc=bench.kc, **blocks)
-    relock = pll.relock_times(params)
+    while True:
+        params = fit.make_params(curves, currents, N=pll.PKG["N_RESET"], table=table, kr=bench.kr, kc=bench.kc,
+                                 **blocks)
+        try:
+            relock = pll.relock_times(params)
+            break
+        except pll.UnmeasuredBand as missing:
+            # a band the search did not visit (a rail step): measure it and start again
+            try:
+                surveyed(bench, curves, [missing.band], vmid)
+            except (BenchError, measure.MeasureError, ValueError) as error:
+                bench.fail(str(error))
     for name, value in relock["cold"].items():
         bench.say(f"{name}: {value * 1e6:.3f} us")
 

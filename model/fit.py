@@ -48,10 +48,13 @@ def band_points(curves, band, vmid):
     """A band's curve; a band measured at vmid alone takes the shape of the nearest band measured over the range.
 
     The logic holds vctrl at vmid while it counts such a band, so only its vmid point bears on the search.
+    A band with no point at all stays empty (pll.curve raises UnmeasuredBand if the model meets it).
     """
     rows = measured(curves, band)
     if len(rows) >= 3:
         return rows
+    if len(rows) == 0:
+        return np.zeros((0, 2))
     full = [b for b in range(16) if len(measured(curves, b)) >= 3]
     if not full or len(rows) < 1:
         raise ValueError(f"band {band}: no frequency at vmid, or no band measured over the range")

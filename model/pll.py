@@ -87,10 +87,20 @@ class Params:
 # ---- oscillator
 
 
+class UnmeasuredBand(ValueError):
+    """A band the model met that the bench did not measure (it measures the bands the search visits)."""
+
+    def __init__(self, band):
+        super().__init__(f"band {band}: not measured")
+        self.band = band
+
+
 def curve(params, band):
     """f(vctrl) of one band: a monotone cubic through its measured points."""
     if band not in params._curves:
         points = np.asarray(params.bands[band], float)
+        if points.size == 0:
+            raise UnmeasuredBand(band)
         points = points[np.isfinite(points[:, 1])]
         if len(points) < 2:
             raise ValueError(f"band {band}: under two measured points")

@@ -323,23 +323,58 @@ def test_log_of_names_the_log_and_no_simulator_words():
     assert bench.log_of(BenchError("ngspice pumps: Error")) == "its log is kept in the run folder"
 
 
-def test_pair_points_keep_a_pair_point_on_vmid_and_leave_vmid_out_otherwise():
+def test_pair_points_read_each_centre_and_a_point_on_vmid():
     span = bench.SPAN
-    vmid = 0.35
-    centre = round(vmid + span, 4)                       # its lower point falls on vmid itself
-    found = {(10, vmid): (5.0e9, 50.0), (10, round(centre + span, 4)): (5.4e9, 50.0)}
-    pairs, points = bench.pair_points(found, 10, [centre], vmid, 2.0)
-    assert pairs[centre] == ((vmid, 10.0e9), (round(centre + span, 4), 10.8e9))
-    other = round(vmid + 3 * span, 4)
-    found = {(10, vmid): (5.0e9, 50.0), (10, round(other - span, 4)): (5.2e9, 50.0),
-             (10, round(other + span, 4)): (5.4e9, 50.0)}
-    pairs, points = bench.pair_points(found, 10, [other], vmid, 1.0)
-    assert (10, vmid) not in points and pairs[other][1][1] == 5.4e9
+    centre = round(0.35 + span, 4)                       # its lower point falls on vmid itself
+    found = {(10, 0.35): (5.0e9, 50.0), (10, round(centre + span, 4)): (5.4e9, 50.0), (11, 0.35): (6e9, 50.0)}
+    pairs = bench.pair_points(found, 10, [centre])
+    assert pairs[centre] == ((0.35, 5.0e9), (round(centre + span, 4), 5.4e9))
 
 
 def test_pair_points_missing_a_point_fails():
     with pytest.raises(bench.measure.MeasureError):
-        bench.pair_points({(10, 0.35): (5.0e9, 50.0)}, 10, [0.40], 0.35, 1.0)
+        bench.pair_points({(10, 0.35): (5.0e9, 50.0)}, 10, [0.40])
+
+
+def test_survey_starts_at_band_8_about_the_plan_and_sizes_the_rest_from_it(monkeypatch):
+    rings = FakeRings(slow=0.0)
+    monkeypatch.setattr(bench.osc, "point_curves", rings)
+    said = Said()
+    said.vdd = 0.7
+    with pytest.raises(ValueError):
+        bench.survey(said, {}, [4, 8], 0.35)
+    first = bench.survey(said, {}, [8], 0.35)
+    assert rings.calls[0][0] == [(8, 0.35)] and rings.calls[0][2] == {}
+    scale = first[(8, 0.35)][0] / bench.osc._estimate(said, 8, 0.35)
+    bench.survey(said, {8: first[(8, 0.35)][0]}, [12, 4], 0.35)
+    assert rings.calls[1][0] == [(4, 0.35), (12, 0.35)] and rings.calls[1][3] == bench.osc.PLANNED
+    assert rings.calls[1][2][(12, 0.35)] == pytest.approx(scale * bench.osc._estimate(said, 12, 0.35))
+
+
+def test_search_needs_the_next_level_of_the_search():
+    rate = {b: 2.2e9 * 1.09 ** b for b in range(16)}
+    assert bench.search_needs({}) == {8}
+    # from band 8 (4.4 GHz) ratios 12..17 go down to band 4 and 18..24 up to band 12
+    assert bench.search_needs({8: rate[8]}) == {4, 12}
+    assert bench.search_needs(rate) == set()
+    # band 0 (2.2 GHz, under every ratio's 3.0 GHz and more) is on no ratio's path
+    known = dict(rate)
+    del known[0]
+    assert bench.search_needs(known) == set()
+    del known[5]
+    assert bench.search_needs(known) == {5}
+
+
+def test_a_band_never_measured_stops_the_model_by_name():
+    curves = {(b, 0.35): (2.2e9 * 1.09 ** b, 50.0) for b in range(4, 13)}
+    curves.update({(8, v): (4.4e9 + 8e9 * (v - 0.35), 50.0) for v in (0.3, 0.4)})
+    bands = [fit.band_points(curves, b, 0.35) for b in range(16)]
+    assert len(bands[3]) == 0 and len(bands[5]) == 3
+    params = make(bands=bands)
+    assert pll.f_osc(params, 5, 0.35) == pytest.approx(2.2e9 * 1.09 ** 5)
+    with pytest.raises(pll.UnmeasuredBand) as raised:
+        pll.f_osc(params, 3, 0.35)
+    assert raised.value.band == 3
 
 
 # the pump's currents from a table of known pulses
@@ -384,6 +419,22 @@ def test_pump_currents_fail_with_no_table_or_a_garbled_one(tmp_path):
         bench.pump_currents(FakePumpBench(tmp_path, write=False), [(4, 0.35)])
 
 
+def test_pump_currents_at_the_step_asked_and_again_with_ngspice_s_own_operating_point(tmp_path):
+    fake = FakePumpBench(tmp_path)
+    decks = []
+    run = fake.run
+
+    def fails_once(name, body, seed=None):
+        decks.append(body)
+        if len(decks) == 1:
+            raise bench.BenchError("ngspice pumps: simulation(s) aborted; see /run/pumps.log")
+        return run(name, body, seed)
+    fake.run, fake.say = fails_once, lambda text: None
+    found = bench.pump_currents(fake, [(4, 0.35)], step=10e-12)
+    assert "gminsteps=3" in decks[0] and "gminsteps" not in decks[1] and "tran 1e-11 " in decks[1]
+    assert found[4][0][1] == pytest.approx(5.0e-6, rel=1e-9)
+
+
 def test_pump_currents_refuse_a_swapped_sign(tmp_path):
     fake = FakePumpBench(tmp_path)
     fake.UP = -fake.UP
@@ -391,9 +442,9 @@ def test_pump_currents_refuse_a_swapped_sign(tmp_path):
         bench.pump_currents(fake, [(4, 0.35)])
 
 
-# the pair runs, on a stand-in for osc.band_curves: known bands, each run reading a set share slow
+# the pair runs, on a stand-in for osc.point_curves
 class FakeRings:
-    """osc.band_curves' stand-in: band b's f(v) = F0 (1 + 0.08 b) + K (v - 0.35), each run's reading `slow`
+    """osc.point_curves' stand-in: band b's f(v) = F0 (1 + 0.08 b) + K (v - 0.35), each run's reading `slow`
     below it; a run whose turn in `stall` is True raises BenchError as a stalled ngspice run does."""
     F0, K = 5.0e9, 8.0e9
 
@@ -403,11 +454,11 @@ class FakeRings:
     def true(self, band, v):
         return self.F0 * (1 + 0.08 * band) + self.K * (v - 0.35)
 
-    def __call__(self, bench_, bands, vctrls, seed=None, guess=None, wide=1.0, tag="", spread=None):
-        self.calls.append((list(bands), list(vctrls), seed, dict(guess or {}), spread))
+    def __call__(self, bench_, points, seed=None, guess=None, wide=1.0, tag="", spread=None):
+        self.calls.append((list(points), seed, dict(guess or {}), spread))
         if self.stall and self.stall.pop(0):
             raise bench.BenchError("ngspice bands_nominal: timestep too small; see /run/bands_nominal.log")
-        return {(b, v): (self.true(b, v) * (1 - self.slow), 50.0) for b in bands for v in vctrls}
+        return {(b, v): (self.true(b, v) * (1 - self.slow), 50.0) for b, v in points}
 
 
 class Said:
@@ -418,40 +469,44 @@ class Said:
         self.lines.append(text)
 
 
-def test_run_pairs_scale_a_band_to_the_survey_and_read_its_line(monkeypatch):
-    rings = FakeRings(slow=0.003)
-    monkeypatch.setattr(bench.osc, "band_curves", rings)
-    f_vmid = rings.true(5, 0.35)
-    pairs, points, scale = bench.run_pairs(Said(), 5, [0.30, 0.40], f_vmid, 0.35)
-    assert rings.calls[0][1] == [0.26, 0.34, 0.35, 0.36, 0.44]       # the pairs and vmid in one run
-    assert scale == pytest.approx(1 / 0.997, rel=1e-12)
-    assert (5, 0.35) not in points and len(points) == 4
-    for c in (0.30, 0.40):
-        vctrl, kvco = bench.chord(pairs[c], 24)
+def test_run_pairs_every_band_in_one_run_and_read_its_line(monkeypatch):
+    rings = FakeRings(slow=0.0)
+    monkeypatch.setattr(bench.osc, "point_curves", rings)
+    f_vmid = {5: rings.true(5, 0.35), 6: rings.true(6, 0.35)}
+    found, points = bench.run_pairs(Said(), {5: [0.30, 0.40], 6: [0.37]}, f_vmid, 0.35)
+    assert len(rings.calls) == 1
+    assert rings.calls[0][0] == [(5, 0.26), (5, 0.34), (5, 0.36), (5, 0.44), (6, 0.33), (6, 0.41)]
+    assert len(points) == 6
+    for band, c in ((5, 0.30), (5, 0.40), (6, 0.37)):
+        vctrl, kvco = bench.chord(found[band][c], 24)
         assert kvco == pytest.approx(rings.K, rel=1e-9)
-        assert rings.true(5, vctrl) == pytest.approx(24 * bench.fit.FREF, rel=1e-12)
-    # one rate for every point of the run (one step and length a transient), at their mean vctrl
-    assert list(rings.calls[0][3].values()) == [pytest.approx(f_vmid, rel=1e-12)] * 5
-    assert rings.calls[0][4] == bench.SPREAD
-    # a seed's run: no vmid, the nominal run's scale, the wider spread
-    pairs, _, scale = bench.run_pairs(Said(), 5, [0.37], f_vmid, 0.35, seed=505, scale=1.01)
-    assert rings.calls[1][1] == [0.33, 0.41] and rings.calls[1][2] == 505 and scale == 1.01
-    assert pairs[0.37][0][1] == pytest.approx(rings.true(5, 0.33) * 0.997 * 1.01, rel=1e-12)
+        assert rings.true(band, vctrl) == pytest.approx(24 * bench.fit.FREF, rel=1e-12)
+    # one rate for every point of a band (one step and length a transient), at their mean vctrl
+    guess = rings.calls[0][2]
+    assert [guess[(5, v)] for v in (0.26, 0.34, 0.36, 0.44)] == [pytest.approx(f_vmid[5], rel=1e-12)] * 4
+    assert guess[(6, 0.33)] == pytest.approx(f_vmid[6] * math.exp(0.04 / 3), rel=1e-12)   # at (0.33 + 0.41 + 0.35) / 3
+    assert rings.calls[0][3] == bench.SPREAD
+    # a seed's run: sized at its pair's mean vctrl alone, the wider spread
+    found, _ = bench.run_pairs(Said(), {5: [0.37]}, f_vmid, 0.35, seed=505)
+    assert rings.calls[1][1] == 505 and rings.calls[1][3] == (bench.osc.GUESS_LOW, bench.osc.GUESS_HIGH)
+    assert rings.calls[1][2] == {(5, 0.33): pytest.approx(f_vmid[5] * math.exp(0.02)),
+                                 (5, 0.41): pytest.approx(f_vmid[5] * math.exp(0.02))}
+    assert found[5][0.37][0] == (0.33, pytest.approx(rings.true(5, 0.33), rel=1e-12))
 
 
-def test_curves_retried_moves_a_stalled_run_1_mv_and_names_the_points_as_asked(monkeypatch):
+def test_points_retried_moves_a_stalled_run_1_mv_and_names_the_points_as_asked(monkeypatch):
     rings = FakeRings(slow=0.0, stall=[True, False])
-    monkeypatch.setattr(bench.osc, "band_curves", rings)
+    monkeypatch.setattr(bench.osc, "point_curves", rings)
     said = Said()
-    found = bench.curves_retried(said, [5], [0.31, 0.35], guess={(5, 0.31): 5e9, (5, 0.35): 5e9})
+    found = bench.points_retried(said, [(5, 0.31), (5, 0.35)], guess={(5, 0.31): 5e9, (5, 0.35): 5e9})
     assert sorted(found) == [(5, 0.31), (5, 0.35)]
-    assert rings.calls[1][1] == [0.311, 0.351] and (5, 0.311) in rings.calls[1][3]
+    assert rings.calls[1][0] == [(5, 0.311), (5, 0.351)] and (5, 0.311) in rings.calls[1][2]
     assert found[(5, 0.31)][0] == pytest.approx(rings.true(5, 0.311), rel=1e-12)
     assert "1 mV higher" in said.lines[0] and "timestep" not in said.lines[0].lower()
     # a run that stalls at every nudge fails
-    monkeypatch.setattr(bench.osc, "band_curves", FakeRings(stall=[True, True, True]))
+    monkeypatch.setattr(bench.osc, "point_curves", FakeRings(stall=[True, True, True]))
     with pytest.raises(bench.BenchError):
-        bench.curves_retried(said, [5], [0.31])
+        bench.points_retried(said, [(5, 0.31)])
 
 
 # the pump's current in the PFD's pulses
