@@ -25,9 +25,6 @@ SPREAD = (0.85, 1.2)     # a run's range about it: LOG_SLOPE is a guess (the ban
 PULSE = 0.4e-9           # pump pulse width, s
 EDGE = 20e-12
 PUMP_STEP = 10e-12       # the pump runs' step: Icp within 0.15 % of 5 ps's (tt, 23 points)
-# the pump decks' operating point: spice3 gmin stepping, then source stepping (300 Newton steps, where ngspice's
-# dynamic gmin stepping took 850 at tt; currents equal to 1e-6); ngspice's own again if that fails
-PUMP_OPTIONS = ".options method=trap noopiter gminsteps=3"
 JITTER_N = 24            # the jitter row's ratio: 6.0 GHz from 250 MHz
 JITTER_CORNERS = ("tt",)
 
@@ -84,13 +81,9 @@ def pump_currents(bench, points, seed=None, step=5e-12):
         lines += [f"vc{k} vc{k} vss {v:.5g}", f"xcp{k} up upb dn dnb hold vmid vc{k} pb nb {pins} vdd vss cp"]
     stop = t_dn + PULSE + 0.1e-9
     name = "pumps" if seed is None else f"pumps_seed{seed}"
-    tail = [".control", "set noaskquit", f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-            f"wrdata {name}.dat " + " ".join(f"i(vc{k})" for k in range(len(points))), "quit", ".endc"]
-    try:
-        bench.run(name, "\n".join(lines + [PUMP_OPTIONS] + tail), seed=seed)
-    except BenchError:
-        bench.say(f"{name}: no operating point by source stepping; again with ngspice's own")
-        bench.run(name, "\n".join(lines + [".options method=trap"] + tail), seed=seed)
+    lines += [".options method=trap", ".control", "set noaskquit", f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+              f"wrdata {name}.dat " + " ".join(f"i(vc{k})" for k in range(len(points))), "quit", ".endc"]
+    bench.run(name, "\n".join(lines), seed=seed)
     table = measure.load_table(bench.dir / f"{name}.dat", 2 * len(points))
     t, currents = table[:, 0], table[:, 1::2]
 
@@ -251,24 +244,23 @@ def chord(pair, N):
 
 
 def run_pairs(bench, centres, f_vmid, vmid, seed=None):
-    """A pair of points SPAN either side of each centre ({band: [centres]}), every band in one run, each band's
-    points sized alike (one step and length a transient) for the rate at their mean vctrl (with vmid's, nominal
-    devices). Returns {band: {centre: pair}} and the points.
+    """A pair of points SPAN either side of each centre ({band: [centres]}), one run a band (a run that stalls
+    runs again 1 mV higher, and takes only its own band with it), each band's points sized alike (one step and
+    length a transient) for the rate at their mean vctrl (with vmid's, nominal devices). Returns
+    {band: {centre: pair}} and the points.
 
     The nominal pair runs no longer take vmid itself, to scale them to the survey: the scale was 1 within 0.08 %
     (tt, eight bands). They are sized as when they did, and a seed's as ever: a seed's Kvco over 80 mV moves by
     about 1 % for 0.1 % on one end's f, as a point read at another step a period gives.
     """
-    points, guess = [], {}
-    for band, cs in centres.items():
+    found = {}
+    for band, cs in sorted(centres.items()):
         vctrls = sorted({round(c + dv, 4) for c in cs for dv in (-SPAN, SPAN)})
         sized = vctrls + ([vmid] if seed is None else [])
         rate = GUESS_SCALE * f_vmid[band] * math.exp(LOG_SLOPE * (float(np.mean(sized)) - vmid))
-        points += [(band, v) for v in vctrls]
-        guess.update({(band, v): rate for v in vctrls})
-    found = points_retried(bench, points, seed=seed, guess=guess,
-                           spread=SPREAD if seed is None else (osc.GUESS_LOW, osc.GUESS_HIGH),
-                           tag="pairs" if seed is None else "")
+        found.update(points_retried(bench, [(band, v) for v in vctrls], seed=seed, guess={(band, v): rate for v in vctrls},
+                                    spread=SPREAD if seed is None else (osc.GUESS_LOW, osc.GUESS_HIGH),
+                                    tag="pairs" if seed is None else ""))
     return {band: pair_points(found, band, cs) for band, cs in centres.items()}, found
 
 

@@ -419,19 +419,15 @@ def test_pump_currents_fail_with_no_table_or_a_garbled_one(tmp_path):
         bench.pump_currents(FakePumpBench(tmp_path, write=False), [(4, 0.35)])
 
 
-def test_pump_currents_at_the_step_asked_and_again_with_ngspice_s_own_operating_point(tmp_path):
-    fake = FakePumpBench(tmp_path)
+def test_pump_currents_at_the_step_asked(tmp_path):
     decks = []
-    run = fake.run
 
-    def fails_once(name, body, seed=None):
-        decks.append(body)
-        if len(decks) == 1:
-            raise bench.BenchError("ngspice pumps: simulation(s) aborted; see /run/pumps.log")
-        return run(name, body, seed)
-    fake.run, fake.say = fails_once, lambda text: None
-    found = bench.pump_currents(fake, [(4, 0.35)], step=10e-12)
-    assert "gminsteps=3" in decks[0] and "gminsteps" not in decks[1] and "tran 1e-11 " in decks[1]
+    class Keeps(FakePumpBench):
+        def run(self, name, body, seed=None):
+            decks.append(body)
+            return super().run(name, body, seed)
+    found = bench.pump_currents(Keeps(tmp_path), [(4, 0.35)], step=10e-12)
+    assert "tran 1e-11 " in decks[0]
     assert found[4][0][1] == pytest.approx(5.0e-6, rel=1e-9)
 
 
@@ -469,13 +465,13 @@ class Said:
         self.lines.append(text)
 
 
-def test_run_pairs_every_band_in_one_run_and_read_its_line(monkeypatch):
+def test_run_pairs_one_run_a_band_and_read_its_line(monkeypatch):
     rings = FakeRings(slow=0.0)
     monkeypatch.setattr(bench.osc, "point_curves", rings)
     f_vmid = {5: rings.true(5, 0.35), 6: rings.true(6, 0.35)}
-    found, points = bench.run_pairs(Said(), {5: [0.30, 0.40], 6: [0.37]}, f_vmid, 0.35)
-    assert len(rings.calls) == 1
-    assert rings.calls[0][0] == [(5, 0.26), (5, 0.34), (5, 0.36), (5, 0.44), (6, 0.33), (6, 0.41)]
+    found, points = bench.run_pairs(Said(), {6: [0.37], 5: [0.30, 0.40]}, f_vmid, 0.35)
+    assert [call[0] for call in rings.calls] == [[(5, 0.26), (5, 0.34), (5, 0.36), (5, 0.44)], [(6, 0.33), (6, 0.41)]]
+    rings.calls[0][2].update(rings.calls.pop(1)[2])
     assert len(points) == 6
     for band, c in ((5, 0.30), (5, 0.40), (6, 0.37)):
         vctrl, kvco = bench.chord(found[band][c], 24)
