@@ -243,35 +243,35 @@ def chord(pair, N):
     return v1 + (N * fit.FREF - f1) / kvco, kvco
 
 
-def run_pairs(bench, centres, f_vmid, vmid, seed=None):
-    """A pair of points SPAN either side of each centre ({band: [centres]}), one run a band (a run that stalls
-    runs again 1 mV higher, and takes only its own band with it), each band's points sized alike (one step and
-    length a transient) for the rate at their mean vctrl (with vmid's, nominal devices). Returns
-    {band: {centre: pair}} and the points.
+def run_pairs(bench, band, centres, f_vmid, vmid, seed=None, scale=None):
+    """A pair of points SPAN either side of each centre, in one run sized alike, with vmid in the same run.
 
-    The nominal pair runs no longer take vmid itself, to scale them to the survey: the scale was 1 within 0.08 %
-    (tt, eight bands). They are sized as when they did, and a seed's as ever: a seed's Kvco over 80 mV moves by
-    about 1 % for 0.1 % on one end's f, as a point read at another step a period gives.
+    A run sized for fewer steps a period reads every ring about 1 % slow, so each run's frequencies are scaled
+    by the survey's f(vmid) over the run's own (or by the given scale, for a seed). vmid also comes between a
+    band's pair points: read after a step of 80 mV in place of 20 mV, a pair's upper point read 0.1 to 0.2 % off,
+    and a ratio's settled vctrl moved across the end of its band's points (ss_cold, notes/failures.md).
     """
-    found = {}
-    for band, cs in sorted(centres.items()):
-        vctrls = sorted({round(c + dv, 4) for c in cs for dv in (-SPAN, SPAN)})
-        sized = vctrls + ([vmid] if seed is None else [])
-        rate = GUESS_SCALE * f_vmid[band] * math.exp(LOG_SLOPE * (float(np.mean(sized)) - vmid))
-        found.update(points_retried(bench, [(band, v) for v in vctrls], seed=seed, guess={(band, v): rate for v in vctrls},
-                                    spread=SPREAD if seed is None else (osc.GUESS_LOW, osc.GUESS_HIGH),
-                                    tag="pairs" if seed is None else ""))
-    return {band: pair_points(found, band, cs) for band, cs in centres.items()}, found
+    vctrls = sorted({round(c + dv, 4) for c in centres for dv in (-SPAN, SPAN)} | ({vmid} if scale is None else set()))
+    # one guess for the whole run: every point gets the same time step and length
+    guess = GUESS_SCALE * f_vmid * math.exp(LOG_SLOPE * (float(np.mean(vctrls)) - vmid))
+    found = points_retried(bench, [(band, v) for v in vctrls], seed=seed, guess={(band, v): guess for v in vctrls},
+                           spread=SPREAD if seed is None else (osc.GUESS_LOW, osc.GUESS_HIGH),
+                           tag="pairs" if seed is None else "")
+    if scale is None:
+        scale = f_vmid / found[(band, vmid)][0]
+    return (*pair_points(found, band, centres, vmid, scale), scale)
 
 
-def pair_points(found, band, centres):
-    """Each centre's pair (v, f) from a run's points."""
+def pair_points(found, band, centres, vmid, scale):
+    """Each centre's pair (v, f) and the run's points scaled, vmid's own point left out unless a pair needs it
+    (a pair point may fall on vmid itself)."""
     pairs = {round(c + dv, 4) for c in centres for dv in (-SPAN, SPAN)}
-    missing = sorted(v for v in pairs if (band, v) not in found)
+    points = {(b, v): (f * scale, duty) for (b, v), (f, duty) in found.items() if v != vmid or v in pairs}
+    missing = sorted(v for v in pairs if (band, v) not in points)
     if missing:
         raise measure.MeasureError(f"band {band}: the run gave no point at {missing} V")
-    return {c: tuple((round(c + dv, 4), found[(band, round(c + dv, 4))][0]) for dv in (-SPAN, SPAN))
-            for c in centres}
+    return {c: tuple((round(c + dv, 4), points[(band, round(c + dv, 4))][0]) for dv in (-SPAN, SPAN))
+            for c in centres}, points
 
 
 def loop_case(params, band, N, vctrl, kvco):
@@ -345,7 +345,7 @@ def main():
         # bracket each ratio's settled vctrl with a pair of points in the band the search picks, then in the
         # band a rail step reaches when it settles outside v_lo..v_hi
         in_use = {N: pll.search(survey_f.get, N, fit.FREF) for N in ratios()}
-        pairs = {}
+        pairs, scales = {}, {}
         for attempt in range(5):
             survey_f = surveyed(bench, curves, {b for b in in_use.values() if b is not None}, vmid)
             todo = {}
@@ -361,16 +361,15 @@ def main():
                 else:
                     centre = expected_vctrl(survey_f[band], N, vmid)
                 todo.setdefault(band, {})[N] = round(centre, 4)
-            if todo:
-                bench.say("pairs about the settled vctrl, nominal devices: " + "; ".join(
-                    f"band {band} about {', '.join(f'{c:.3f}' for c in sorted(set(cs.values())))} V"
-                    for band, cs in sorted(todo.items())))
-                found, points = run_pairs(bench, {band: sorted(set(cs.values())) for band, cs in todo.items()},
-                                          survey_f, vmid)
+            for band, centres in sorted(todo.items()):
+                bench.say(f"band {band} about {', '.join(f'{c:.3f}' for c in sorted(set(centres.values())))} V, "
+                          "nominal devices")
+                found, points, scales[band] = run_pairs(bench, band, sorted(set(centres.values())), survey_f[band],
+                                                        vmid)
+                bench.say(f"band {band}: that run read {100 * (1 - 1 / scales[band]):.2f} % slow at vmid")
                 curves.update({key: value for key, value in points.items() if key not in curves})
-                for band, centres in todo.items():
-                    for N, centre in centres.items():
-                        pairs[N] = (band, found[band][centre])
+                for N, centre in centres.items():
+                    pairs[N] = (band, found[centre])
             moved = dict(in_use)
             for N, band in in_use.items():
                 if band is None or N not in pairs:
@@ -416,7 +415,6 @@ def main():
         bench.say(f"N = {N}: band {band}, icp {table[band]}, vctrl {vctrl:.3f} V, Kvco {kvco / 1e9:.2f} GHz/V, "
                   f"Icp {params.icp_amps[table[band]] * 1e6:.1f} uA, fc {rows[N][3] / 1e6:.2f} MHz, "
                   f"pm {rows[N][4]:.1f} deg")
-    write_tables(bench, curves, currents, rows)
 
     # random jitter at 6.0 GHz, at the corners of the jitter rows only
     jitter_figures = {}
@@ -444,23 +442,22 @@ def main():
     unreached = [N for N, row in rows.items() if not math.isfinite(row[3])]
     bw_min, bw_max, pm_min = {"nominal": rows[n_low][3]}, {"nominal": rows[n_high][3]}, {"nominal": rows[n_pm][4]}
 
-    # mismatch: the extreme ratios again at each named seed, with that seed's Kvco and Icp, in one run a seed
+    # mismatch: the extreme ratios again at each named seed, with that seed's Kvco and Icp
     try:
-        cases = sorted({n_low, n_high, n_pm})
-        centres = {}
-        for N in cases:
-            centres.setdefault(rows[N][0], set()).add(round(rows[N][1], 4))
         for seed in SEEDS:
+            cases = sorted({n_low, n_high, n_pm})
             bench.say(f"seed {seed}: N = {', '.join(map(str, cases))} near their settled vctrl")
             result = {}
-            try:
-                found, _ = run_pairs(bench, {band: sorted(cs) for band, cs in centres.items()}, survey_f, vmid,
-                                     seed=seed)
-                seeded = {N: found[rows[N][0]][round(rows[N][1], 4)] for N in cases}
-            except BenchError as error:
-                # a sample the simulator cannot start has no figure, so the rows fail at this corner
-                bench.say(f"seed {seed}: the bands gave no figure ({log_of(error)})")
-                seeded = dict.fromkeys(cases)
+            seeded = {}
+            for N in cases:
+                band, vctrl = rows[N][0], round(rows[N][1], 4)
+                try:
+                    found, _, _ = run_pairs(bench, band, [vctrl], survey_f[band], vmid, seed=seed, scale=scales[band])
+                    seeded[N] = found[vctrl]
+                except BenchError as error:
+                    # a sample the simulator cannot start has no figure, so the rows fail at this corner
+                    bench.say(f"seed {seed}: band {band} gave no figure ({log_of(error)})")
+                    seeded[N] = None
             try:
                 seed_pump = pump_currents(bench, sorted({(table[rows[N][0]], round(rows[N][1], 4)) for N in cases}),
                                           seed=seed, step=PUMP_STEP)
@@ -501,6 +498,7 @@ def main():
                 surveyed(bench, curves, [missing.band], vmid)
             except (BenchError, measure.MeasureError, ValueError) as error:
                 bench.fail(str(error))
+    write_tables(bench, curves, currents, rows)
     for name, value in relock["cold"].items():
         bench.say(f"{name}: {value * 1e6:.3f} us")
 

@@ -323,17 +323,23 @@ def test_log_of_names_the_log_and_no_simulator_words():
     assert bench.log_of(BenchError("ngspice pumps: Error")) == "its log is kept in the run folder"
 
 
-def test_pair_points_read_each_centre_and_a_point_on_vmid():
+def test_pair_points_keep_a_pair_point_on_vmid_and_leave_vmid_out_otherwise():
     span = bench.SPAN
-    centre = round(0.35 + span, 4)                       # its lower point falls on vmid itself
-    found = {(10, 0.35): (5.0e9, 50.0), (10, round(centre + span, 4)): (5.4e9, 50.0), (11, 0.35): (6e9, 50.0)}
-    pairs = bench.pair_points(found, 10, [centre])
-    assert pairs[centre] == ((0.35, 5.0e9), (round(centre + span, 4), 5.4e9))
+    vmid = 0.35
+    centre = round(vmid + span, 4)                       # its lower point falls on vmid itself
+    found = {(10, vmid): (5.0e9, 50.0), (10, round(centre + span, 4)): (5.4e9, 50.0)}
+    pairs, points = bench.pair_points(found, 10, [centre], vmid, 2.0)
+    assert pairs[centre] == ((vmid, 10.0e9), (round(centre + span, 4), 10.8e9))
+    other = round(vmid + 3 * span, 4)
+    found = {(10, vmid): (5.0e9, 50.0), (10, round(other - span, 4)): (5.2e9, 50.0),
+             (10, round(other + span, 4)): (5.4e9, 50.0)}
+    pairs, points = bench.pair_points(found, 10, [other], vmid, 1.0)
+    assert (10, vmid) not in points and pairs[other][1][1] == 5.4e9
 
 
 def test_pair_points_missing_a_point_fails():
     with pytest.raises(bench.measure.MeasureError):
-        bench.pair_points({(10, 0.35): (5.0e9, 50.0)}, 10, [0.40])
+        bench.pair_points({(10, 0.35): (5.0e9, 50.0)}, 10, [0.40], 0.35, 1.0)
 
 
 def test_survey_starts_at_band_8_about_the_plan_and_sizes_the_rest_from_it(monkeypatch):
@@ -465,29 +471,26 @@ class Said:
         self.lines.append(text)
 
 
-def test_run_pairs_one_run_a_band_and_read_its_line(monkeypatch):
-    rings = FakeRings(slow=0.0)
+def test_run_pairs_scale_a_band_to_the_survey_and_read_its_line(monkeypatch):
+    rings = FakeRings(slow=0.003)
     monkeypatch.setattr(bench.osc, "point_curves", rings)
-    f_vmid = {5: rings.true(5, 0.35), 6: rings.true(6, 0.35)}
-    found, points = bench.run_pairs(Said(), {6: [0.37], 5: [0.30, 0.40]}, f_vmid, 0.35)
-    assert [call[0] for call in rings.calls] == [[(5, 0.26), (5, 0.34), (5, 0.36), (5, 0.44)], [(6, 0.33), (6, 0.41)]]
-    rings.calls[0][2].update(rings.calls.pop(1)[2])
-    assert len(points) == 6
-    for band, c in ((5, 0.30), (5, 0.40), (6, 0.37)):
-        vctrl, kvco = bench.chord(found[band][c], 24)
+    f_vmid = rings.true(5, 0.35)
+    pairs, points, scale = bench.run_pairs(Said(), 5, [0.30, 0.40], f_vmid, 0.35)
+    assert rings.calls[0][0] == [(5, 0.26), (5, 0.34), (5, 0.35), (5, 0.36), (5, 0.44)]   # the pairs and vmid
+    assert scale == pytest.approx(1 / 0.997, rel=1e-12)
+    assert (5, 0.35) not in points and len(points) == 4
+    for c in (0.30, 0.40):
+        vctrl, kvco = bench.chord(pairs[c], 24)
         assert kvco == pytest.approx(rings.K, rel=1e-9)
-        assert rings.true(band, vctrl) == pytest.approx(24 * bench.fit.FREF, rel=1e-12)
-    # one rate for every point of a band (one step and length a transient), at their mean vctrl
-    guess = rings.calls[0][2]
-    assert [guess[(5, v)] for v in (0.26, 0.34, 0.36, 0.44)] == [pytest.approx(f_vmid[5], rel=1e-12)] * 4
-    assert guess[(6, 0.33)] == pytest.approx(f_vmid[6] * math.exp(0.04 / 3), rel=1e-12)   # at (0.33 + 0.41 + 0.35) / 3
+        assert rings.true(5, vctrl) == pytest.approx(24 * bench.fit.FREF, rel=1e-12)
+    # one rate for every point of the run (one step and length a transient), at their mean vctrl
+    assert list(rings.calls[0][2].values()) == [pytest.approx(f_vmid, rel=1e-12)] * 5
     assert rings.calls[0][3] == bench.SPREAD
-    # a seed's run: sized at its pair's mean vctrl alone, the wider spread
-    found, _ = bench.run_pairs(Said(), {5: [0.37]}, f_vmid, 0.35, seed=505)
-    assert rings.calls[1][1] == 505 and rings.calls[1][3] == (bench.osc.GUESS_LOW, bench.osc.GUESS_HIGH)
-    assert rings.calls[1][2] == {(5, 0.33): pytest.approx(f_vmid[5] * math.exp(0.02)),
-                                 (5, 0.41): pytest.approx(f_vmid[5] * math.exp(0.02))}
-    assert found[5][0.37][0] == (0.33, pytest.approx(rings.true(5, 0.33), rel=1e-12))
+    # a seed's run: no vmid, the nominal run's scale, the wider spread
+    pairs, _, scale = bench.run_pairs(Said(), 5, [0.37], f_vmid, 0.35, seed=505, scale=1.01)
+    assert rings.calls[1][0] == [(5, 0.33), (5, 0.41)] and rings.calls[1][1] == 505 and scale == 1.01
+    assert rings.calls[1][3] == (bench.osc.GUESS_LOW, bench.osc.GUESS_HIGH)
+    assert pairs[0.37][0][1] == pytest.approx(rings.true(5, 0.33) * 0.997 * 1.01, rel=1e-12)
 
 
 def test_points_retried_moves_a_stalled_run_1_mv_and_names_the_points_as_asked(monkeypatch):
