@@ -248,8 +248,8 @@ def run_pairs(bench, band, centres, f_vmid, vmid, seed=None, scale=None):
 
     A run sized for fewer steps a period reads every ring about 1 % slow, so each run's frequencies are scaled
     by the survey's f(vmid) over the run's own (or by the given scale, for a seed). vmid also comes between a
-    band's pair points: read after a step of 80 mV in place of 20 mV, a pair's upper point read 0.1 to 0.2 % off,
-    and a ratio's settled vctrl moved across the end of its band's points (ss_cold, notes/failures.md).
+    band's pair points: read after a step of 80 mV in place of 20 mV, a pair's upper point read 0.05 % off, and
+    the relock model's worst ratio step moved (ss_cold, notes/failures.md).
     """
     vctrls = sorted({round(c + dv, 4) for c in centres for dv in (-SPAN, SPAN)} | ({vmid} if scale is None else set()))
     # one guess for the whole run: every point gets the same time step and length

@@ -867,3 +867,25 @@ o-noise-tt (/work/h/cmp, osc at tt on main and on h/noise, started together at 1
 the filtered bias costs 18 % under the same load, as band runs about 15 % longer (bias 136 devices where main has
 122, so each Newton step costs more) and 15 s of runs again (probe 4.8 s, seed 303 10.6 s: points outside the range
 their run was sized for); the other 3.3 to 4 times is the machine's load.
+
+## model bench's CPU cut (h/c-model): three tries that moved figures
+Seen (runs build/sim/v1-tt, v2-tt, cut-ss_cold, fin-ss_cold of the first try, h/c-model, 2026-12-22), against CI's
+run of 923e4bb:
+- A survey sized from the bands already measured (geometric between them) moved each band's f at vmid by up to
+  0.1 %, the pairs' centres by 1 to 2 mV and Kvco by up to 1 %; the nominal fc at N = 13 and 14 came within 0.01
+  MHz (14.98, 14.97), so bw_max was taken at N = 13: 20.15 MHz against 20.39 (v1-tt). Fix: each band's run sized as
+  the survey of all sixteen sized it (the plan scaled to band 8's rate); its figures then read as before.
+- A seed's points each sized for the nominal rate there moved seed 505's Kvco at N = 14 by 1.8 % (bw_max 20.02
+  against 20.39 MHz, v2-tt): before, one end of that pair was read again at a coarser step (out of its range), and
+  a 0.1 % step difference between a chord's ends moves its slope over 80 mV by about 1 %. Fix: a seed's runs sized
+  as before.
+- Pair runs without vmid (the scale it gave was 1 within 0.08 %) and all bands in one run: at ss_cold the merged
+  run stopped early on one band and all eight ran again 1 and 2 mV higher (220 s); per band, the pair points still
+  read up to 0.05 % off (a band's upper point came after a step of 80 mV, not of 20 mV: band 12 at 0.3516 V,
+  5.7592 against 5.7623 GHz), and relock_step read 1.016 us (limit 1.0; 0.808 before), its worst ratio step now
+  22 to 23 in band 12. Fix: the nominal pair runs take vmid again, one run a band; relock_step 0.807994 us as before
+  (fin-ss_cold).
+- The pump decks from spice3 gmin and source stepping (300 Newton steps at tt where ngspice's dynamic gmin
+  stepping takes 850) found no operating point at ss_cold, nominal or any seed; dropped.
+- The ring's kick run at 35 points a cycle stopped ("Timestep too small") on a kick at tt; 45 ran through, and a
+  stall now runs again at 70.
