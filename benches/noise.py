@@ -25,10 +25,7 @@ KICK_CHARGE = 2e-15        # C: 3 % of the node's swing charge, so the edges mov
 KICK_WIDTH = 2e-12         # s, base of the triangular kick
 T_START = 2.5e-9           # the ring's start before the first kick; its bias and band plates still settle, so
                            # each kick's reading fits a drift
-# time points a cycle: 45 read the free ring's jitter 5 % above 70's and the loop's jitter 0.2 % above (tt, band
-# 11, 0.3705 V), within what a 0.1 mV move of vctrl gives at 70; 35 stalled on a kick, so a stall runs at 70
-STEPS_PER_CYCLE = 45
-STALL_STEPS = 70
+STEPS_PER_CYCLE = 70
 POINTS = 16                # bias points over the cycle for .noise
 NOISE_SWEEP = "dec 2 1e3 1e8"
 PARTS = ("up", "down", "total")
@@ -45,9 +42,9 @@ STAGE_SLEW = 0.7 / 20e-12  # V/s: a kit gate's edge at the switching level
 # ---- the impulse sensitivity function
 
 
-def ring_deck(bench, band, vctrl, kicks, spacing, steps=None):
+def ring_deck(bench, band, vctrl, kicks, spacing):
     """vco fed by bias at a held vctrl, osc loaded by kit inverters for the prescaler's and post-divider's inputs,
-    and charge kicks into the ring node at kick times t_k = T_START + k spacing; `steps` time points a cycle."""
+    and charge kicks into the ring node at kick times t_k = T_START + k spacing."""
     lines = [".param vsup={vdd}", "vsup vdd 0 {vsup}", "vss vss 0 0", "iref iref vss 20u", f"vc vctrl vss {vctrl:.5f}"]
     lines += [f"vbs{k} b{k} vss {bench.vdd * bit:.4g}" for k, bit in enumerate(osc.bits(band))]
     lines += ["xb iref vctrl vmid pb nb vbp vbn vhi vlo vdd vss bias",
@@ -61,7 +58,7 @@ def ring_deck(bench, band, vctrl, kicks, spacing, steps=None):
     for t in kick_times(kicks, spacing):
         wave += [f"{t - KICK_WIDTH / 2:.6g} 0", f"{t:.6g} {peak:.6g}", f"{t + KICK_WIDTH / 2:.6g} 0"]
     stop = T_START + (kicks + 0.5) * spacing
-    tmax = spacing / KICK_PERIODS / (STEPS_PER_CYCLE if steps is None else steps)
+    tmax = spacing / KICK_PERIODS / STEPS_PER_CYCLE
     lines += [f"ikick vss xv.{KICK_NODE} pwl({' '.join(wave)})",
               f".ic v(xv.{KICK_NODE})=0", osc.OPTIONS, ".control", "set noaskquit",
               f"tran {tmax:.4g} {stop:.6g} 0 {tmax:.4g}",
@@ -110,17 +107,8 @@ def isf_run(bench, band, vctrl, f_hz, kicks=KICKS, name="isf"):
     """One transient with `kicks` charge kicks: the sensitivity g(x) = dphi/dq (rad/C) at each kick's phase, the
     period, and the waveforms (t, n1, n3, vbn, vbp) of the clean periods before the first kick."""
     spacing = kick_spacing(f_hz, kicks)
-    for steps in dict.fromkeys((STEPS_PER_CYCLE, STALL_STEPS)):
-        deck = ring_deck(bench, band, vctrl, kicks, spacing, steps)
-        try:
-            bench.run(name, deck.replace("isf.dat", f"{name}.dat"))
-            break
-        except BenchError as error:
-            if "timestep too small" not in str(error).lower() or steps == STALL_STEPS:
-                raise
-            # (signoff reads ngspice's own words in a bench's output as a failure: name the run only)
-            bench.say(f"{name} stopped early at {steps} points a cycle (its log is kept); again at {STALL_STEPS}")
-            (bench.dir / f"{name}.log").replace(bench.dir / f"{name}.stall.log")
+    deck = ring_deck(bench, band, vctrl, kicks, spacing)
+    bench.run(name, deck.replace("isf.dat", f"{name}.dat"))
     return read_isf(bench.dir / f"{name}.dat", bench.vdd, kicks, spacing)
 
 

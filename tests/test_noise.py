@@ -239,39 +239,3 @@ def test_cycle_points_follow_the_waveforms():
     assert (vbn, vbp) == pytest.approx((0.3, 0.4))
     with pytest.raises(measure.MeasureError):
         noise.cycle_points(dict(ring, edges=edges[:1]))
-
-
-class StallingBench:
-    """A bench whose ngspice stalls on the first `stalls` runs and keeps each deck."""
-
-    def __init__(self, directory, stalls=1, words="Timestep too small"):
-        self.dir, self.vdd, self.stalls, self.words, self.decks = Path(directory), 0.7, stalls, words, []
-
-    def run(self, name, deck):
-        self.decks.append(deck)
-        (self.dir / f"{name}.log").write_text(self.words)
-        if len(self.decks) <= self.stalls:
-            raise BenchError(f"ngspice {name}: {self.words}; see {self.dir / name}.log")
-        return ""
-
-    def say(self, text):
-        pass
-
-
-def test_isf_run_at_its_step_and_a_stall_again_at_the_finer_one(monkeypatch, tmp_path):
-    import re
-    monkeypatch.setattr(noise, "read_isf", lambda path, vdd, kicks, spacing: path.name)
-    spacing = noise.kick_spacing(F0, noise.KICKS)
-    fake = StallingBench(tmp_path, stalls=0)
-    assert noise.isf_run(fake, 11, 0.37, F0) == "isf.dat"
-    steps = [spacing / noise.KICK_PERIODS / float(re.search(r"(?m)^tran (\S+)", d)[1]) for d in fake.decks]
-    assert steps == [pytest.approx(noise.STEPS_PER_CYCLE, rel=1e-3)]
-    fake = StallingBench(tmp_path, stalls=1)
-    assert noise.isf_run(fake, 11, 0.37, F0) == "isf.dat" and (tmp_path / "isf.stall.log").exists()
-    steps = [spacing / noise.KICK_PERIODS / float(re.search(r"(?m)^tran (\S+)", d)[1]) for d in fake.decks]
-    assert steps == [pytest.approx(noise.STEPS_PER_CYCLE, rel=1e-3), pytest.approx(noise.STALL_STEPS, rel=1e-3)]
-    # a stall at the finer step too, or another error, fails
-    with pytest.raises(BenchError):
-        noise.isf_run(StallingBench(tmp_path, stalls=2), 11, 0.37, F0)
-    with pytest.raises(BenchError):
-        noise.isf_run(StallingBench(tmp_path, stalls=1, words="singular matrix"), 11, 0.37, F0)
