@@ -964,5 +964,6 @@ run of 923e4bb:
   (fin-ss_cold).
 - The pump decks from spice3 gmin and source stepping (300 Newton steps at tt where ngspice's dynamic gmin
   stepping takes 850) found no operating point at ss_cold, nominal or any seed; dropped.
-- The ring's kick run at 35 points a cycle stopped ("Timestep too small") on a kick at tt; 45 ran through, and a
-  stall now runs again at 70.
+- The ring's kick run at 35 points a cycle stopped ("Timestep too small") on a kick at tt; 45 ran through, but
+  moved gamma_rms by 5.3 % (jitter_ps by 0.2 %) against 70, for about 30 s of CPU at tt only. Fix: back at 70
+  points a cycle, the resolution of the datasheet's ISF table and phase-noise plot.
