@@ -39,8 +39,9 @@ CYCLE_STEPS = [5e-12, 4e-12, 3.2e-12]   # the transistor cycles' maximum time st
 # where the first steps stall, each stall costs its part of a run and the tune and ring run again: at ff_hot the
 # cycles stalled at 5 ps 8.4 ns in; at ff_cold every deck with the transistor ring stalled at 3.6..5 ps (the ring
 # run at 4 and 5 ps, the tune at 3.6..4.5 ps, the cycles at 3.6 ps 14.5 ns in, at 9 Newton iterations a point
-# where 3.2 ps took 4), while the cycles ran whole at 3.2 ps (runs of 2026-12-21 on 8357930's circuits)
-CYCLE_STEPS_AT = {"ff_hot": [4e-12, 3.2e-12], "ff_cold": [3.2e-12, 2.8e-12]}
+# where 3.2 ps took 4), while the cycles ran whole at 3.2 ps (runs of 2026-12-21 on 8357930's circuits); in CI's
+# run of 923e4bb 3.2 ps stalled at ff_cold and 2.8 ps ran whole, so ff_cold starts there
+CYCLE_STEPS_AT = {"ff_hot": [4e-12, 3.2e-12], "ff_cold": [2.8e-12, 2.4e-12]}
 CYCLES = 10
 RING_T, RING_FROM = 5.0e-9, 3.0e-9   # ring run: its length, and the start of the periods it counts (about 12):
 # with the bias held the ring runs at its rate within 0.5 ns at tt, but at ff_hot its band plates, held only by
@@ -65,6 +66,8 @@ CW_FIN = 0.04e-15            # gate capacitance a fin near threshold (ngspice, 7
 # matching loop or the bias did not serve
 PULSE_OFFSETS = (0.0, STEP)  # the pulse run's cycles: fb on the reference (lock), then fb the step ahead of it
 PULSE_STEPS = [5e-12, 4e-12]   # its maximum steps (10 ps stalled at tt on node iref)
+KLU = ".options klu"          # the decks with the transistor ring: the same points and iterations as Sparse
+                             # (vctrl within 1 uV over 6 ns of the cycles at tt), a third less factor time
 RSHUNT_NOTE = "1 nA/V from every node (1e-5 of Icp at vmid): the operating point converges at the cold corners"
 PINS = ("ref iref rst_n b0 b1 b2 b3 p0 p1 p2 s0 s1 s2 icp0 icp1 icp2 sel0 sel1 gate_l hold_l clr heal_clr "
         "clk_tile fb inwin refwin lor fbdead gate heal vhi vlo").split()
@@ -564,7 +567,7 @@ def cycles_deck(band, icp, v6, d_drive, t_stop, start):
     lines += bias_hold(start)
     start = dict(start, **{f"xpll.xlpf.{n}": v6 for n in lpf_nodes()}, **quiet_start(band))
     lines += [ic_line(start),
-              ".options method=trap",
+              ".options method=trap", KLU,
               f".tran 1p {t_stop:.6g} 0 MAXSTEP uic",
               ".control", "set noaskquit",
               f"* end 0.8 ns after the last cycle's reference edge; t_stop allows fb's first edge a whole period late",
@@ -609,7 +612,7 @@ def ring_deck(band, icp, vctrl, t_stop, start):
             ("xvco", "xcnt")}
     lines += bias_hold(start)
     lines += [ic_line(dict(kept, **ring)),
-              ".options method=trap",
+              ".options method=trap", KLU,
               f".tran 1p {t_stop:.6g} 0 MAXSTEP uic",
               ".control", "set noaskquit", "run", "wrdata ring.dat v(xpll.osc)", "quit", ".endc"]
     return "\n".join(lines)
@@ -628,7 +631,7 @@ def tune_deck(band, vctrls, t_stop):
         lines += [f"cw_{n}{k} {n}{k} 0 {{cw}}" for n in
                   ("iref", "vctrl", "vmid", "pb", "nb", "vbp", "vbn", "vhi", "vlo", "osc", "pin", "din")]
     lines += [".ic " + " ".join(f"v(xv{k}.{osc.KICK_NODE})=0" for k in range(len(vctrls))),
-              osc.OPTIONS, f".tran 1p {t_stop:.4g} 0 MAXSTEP", ".control", "set noaskquit", "run",
+              osc.OPTIONS, KLU, f".tran 1p {t_stop:.4g} 0 MAXSTEP", ".control", "set noaskquit", "run",
               "wrdata tune.dat " + " ".join(f"v(osc{k})" for k in range(len(vctrls))), "quit", ".endc"]
     return "\n".join(lines)
 
@@ -694,7 +697,7 @@ def whole_deck(band, icp, t_stop):
                  "vrst rsts 0 pwl(0 0 1n 0 1.02n {vdd})", "xdrst rsts rst_n vdrv 0 drive", "rclr clr 0 1"])]
     lines += [f"cw_{n} {n} 0 {{cw}}" for n in PINS + ["refs", "rsts"]]
     lines += [f".ic v(xpll.vctrl)={{vdd/2}} {lpf_ic} v(xpll.vmid)={{vdd/2}}",
-              ".options method=trap",
+              ".options method=trap", KLU,
               f".tran 1p {t_stop:.6g} 0 MAXSTEP uic",
               ".control", "set noaskquit", "run",
               "wrdata whole.dat v(ref) v(fb) v(xpll.vctrl) i(vsup) v(vhi) v(vlo)", "quit", ".endc"]
@@ -730,17 +733,17 @@ def search_band(bench, rate=None):
 
 
 def fit_band(bench, band, v_lo, v_hi, f_vmid):
-    """The band's curve between the rail flags' trip points, and a first 6.0 GHz vctrl and Kvco. One run a point,
-    each from its own operating point: in one run with vctrl stepped, a point held after a step of 75..97 mV read
-    1.7..2.3 % low (the bias had not settled), and beside the next point, 3 mV on, it put a 45 GHz/V kink in the
-    curve that the settling run's ring and the model then read differently."""
+    """The band's curve between the rail flags' trip points, and a first 6.0 GHz vctrl and Kvco. vmid's point is
+    the band search's (f_vmid); the other four come from one osc run, which pins and holds the bias after each
+    step of vctrl (without that hold, a point after a step of 75..97 mV read 1.7..2.3 % low and put a 45 GHz/V kink
+    in the curve; with it, the four read within 0.12 % of a run a point at tt)."""
     vmid = round(bench.vdd / 2, 4)
     grid = sorted({round(float(v), 4) for v in (v_lo, (v_lo + vmid) / 2, vmid, (vmid + v_hi) / 2, v_hi)})
-    bench.say(f"band {band} from {v_lo:.3f} to {v_hi:.3f} V, one run a point")
-    freqs = []
-    for v in grid:
-        guess = {(band, v): f_vmid * (1 + (v - vmid) / 0.7)}
-        freqs.append(osc.band_curves(bench, [band], [v], guess=guess)[(band, v)][0])
+    others = [v for v in grid if v != vmid]
+    bench.say(f"band {band} from {v_lo:.3f} to {v_hi:.3f} V, one run")
+    guess = {(band, v): f_vmid * (1 + (v - vmid) / 0.7) for v in others}
+    found = osc.band_curves(bench, [band], others, guess=guess)
+    freqs = [f_vmid if v == vmid else found[(band, v)][0] for v in grid]
     v6 = vctrl_for(grid, freqs)
     k = min(max(int(np.searchsorted(grid, v6)), 1), len(grid) - 1)
     kvco = (freqs[k] - freqs[k - 1]) / (grid[k] - grid[k - 1])

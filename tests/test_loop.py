@@ -321,6 +321,21 @@ def test_nearest_band_either_side():
         loop.nearest_band({3: math.nan})
 
 
+def test_fit_band_takes_vmid_from_the_search_and_the_rest_from_one_run(monkeypatch, tmp_path):
+    calls = []
+
+    def band_curves(bench, bands, vctrls, guess=None):
+        calls.append((bands, list(vctrls)))
+        return {(b, v): (6e9 + 10e9 * (v - 0.35), 50.0) for b in bands for v in vctrls}
+    monkeypatch.setattr(loop.osc, "band_curves", band_curves)
+    bench = FakeBench(tmp_path)
+    bench.vdd = 0.7
+    fit = loop.fit_band(bench, 11, 0.25, 0.51, 5.9e9)
+    assert calls == [([11], [0.25, 0.3, 0.43, 0.51])]
+    assert dict(fit["points"])[0.35] == 5.9e9 and dict(fit["points"])[0.43] == pytest.approx(6.8e9)
+    assert fit["v6"] == pytest.approx(0.35 + 0.1e9 / 0.9e9 * 0.08) and fit["kvco"] == pytest.approx(0.9e9 / 0.08)
+
+
 def test_vctrl_for_a_known_line():
     v = [0.2, 0.3, 0.4, 0.5]
     f = [5.0e9, 5.5e9, 6.0e9, 6.5e9]
@@ -580,7 +595,7 @@ def test_cycle_steps_by_corner_fall_back_to_finer_steps():
     for corner in ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold", ""):
         steps = loop.cycle_steps(corner)
         assert len(steps) >= 2 and all(a > b for a, b in zip(steps, steps[1:])), corner
-    assert loop.cycle_steps("ff_cold")[0] == 3.2e-12 and loop.cycle_steps("tt") == loop.CYCLE_STEPS
+    assert loop.cycle_steps("ff_cold")[0] == 2.8e-12 and loop.cycle_steps("tt") == loop.CYCLE_STEPS
 
 
 # the ring's load on its bias lines
