@@ -66,8 +66,9 @@ CW_FIN = 0.04e-15            # gate capacitance a fin near threshold (ngspice, 7
 # matching loop or the bias did not serve
 PULSE_OFFSETS = (0.0, STEP)  # the pulse run's cycles: fb on the reference (lock), then fb the step ahead of it
 PULSE_STEPS = [5e-12, 4e-12]   # its maximum steps (10 ps stalled at tt on node iref)
-KLU = ".options klu"          # the decks with the transistor ring: the same points and iterations as Sparse
-                             # (vctrl within 1 uV over 6 ns of the cycles at tt), a third less factor time
+KLU = ".options klu"          # the uic decks with the transistor ring: the same points and iterations as Sparse
+                             # (vctrl within 1 uV over 6 ns of the cycles at tt), a third less factor time; the
+                             # tune's operating point with KLU printed "singular matrix" at tt and ff_cold
 RSHUNT_NOTE = "1 nA/V from every node (1e-5 of Icp at vmid): the operating point converges at the cold corners"
 PINS = ("ref iref rst_n b0 b1 b2 b3 p0 p1 p2 s0 s1 s2 icp0 icp1 icp2 sel0 sel1 gate_l hold_l clr heal_clr "
         "clk_tile fb inwin refwin lor fbdead gate heal vhi vlo").split()
@@ -631,7 +632,7 @@ def tune_deck(band, vctrls, t_stop):
         lines += [f"cw_{n}{k} {n}{k} 0 {{cw}}" for n in
                   ("iref", "vctrl", "vmid", "pb", "nb", "vbp", "vbn", "vhi", "vlo", "osc", "pin", "din")]
     lines += [".ic " + " ".join(f"v(xv{k}.{osc.KICK_NODE})=0" for k in range(len(vctrls))),
-              osc.OPTIONS, KLU, f".tran 1p {t_stop:.4g} 0 MAXSTEP", ".control", "set noaskquit", "run",
+              osc.OPTIONS, f".tran 1p {t_stop:.4g} 0 MAXSTEP", ".control", "set noaskquit", "run",
               "wrdata tune.dat " + " ".join(f"v(osc{k})" for k in range(len(vctrls))), "quit", ".endc"]
     return "\n".join(lines)
 
