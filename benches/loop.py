@@ -42,6 +42,8 @@ CYCLE_STEPS = [5e-12, 4e-12, 3.2e-12]   # the transistor cycles' maximum time st
 # where 3.2 ps took 4), while the cycles ran whole at 3.2 ps (runs of 2026-12-21 on 8357930's circuits); in CI's
 # run of 923e4bb 3.2 ps stalled at ff_cold and 2.8 ps ran whole, so ff_cold starts there
 CYCLE_STEPS_AT = {"ff_hot": [4e-12, 3.2e-12], "ff_cold": [2.8e-12, 2.4e-12]}
+SHIFTS = (0.0, 1e-3, 2e-3)   # V: a tune or ring run that stalls runs again at its step with vctrl this much higher
+                             # (at tt the tune stalled at 5 ps 2 ns in, and the ring run and cycles then ran at 4 ps)
 CYCLES = 10
 RING_T, RING_FROM = 5.0e-9, 3.0e-9   # ring run: its length, and the start of the periods it counts (about 12):
 # with the bias held the ring runs at its rate within 0.5 ns at tt, but at ff_hot its band plates, held only by
@@ -641,13 +643,35 @@ def tune_v6(bench, band, v_guess, step):
     """The 6.0 GHz vctrl and Kvco of the ring at the transistor cycles' time step, over 6 periods from 3 ns.
     Points 12 mV either side of the band's curve's 6.0 GHz vctrl: Kvco is the ring run's correction's slope,
     and at ss_cold a secant over 50 mV read 10.6 GHz/V where the slope near 6.0 GHz is about 15."""
-    vctrls = [round(v_guess + dv, 4) for dv in (-0.012, 0.012)]
     bench.say(f"band {band} at the transistor cycles' time step, near {v_guess:.4f} V")
-    bench.run("tune", tune_deck(band, vctrls, 4.4e-9), steps=[step])
+
+    def run(shift):
+        vctrls = [round(v_guess + shift + dv, 4) for dv in (-0.012, 0.012)]
+        bench.run("tune", tune_deck(band, vctrls, 4.4e-9), steps=[step])
+        return vctrls
+    vctrls = shifted(bench, run)
     table = measure.load_table(bench.dir / "tune.dat", 2 * len(vctrls))
     keep = table[:, 0] > 3e-9
     freqs = [measure.frequency(table[keep, 0], table[keep, 2 * k + 1], bench.vdd / 2, 6) for k in range(len(vctrls))]
     return vctrl_for(vctrls, freqs), (freqs[1] - freqs[0]) / (vctrls[1] - vctrls[0]), freqs
+
+
+def shifted(bench, run, shifts=SHIFTS):
+    """run(shift) at the first of shifts (V, on the run's vctrl) where its ngspice run does not stall. A stall
+    keeps the log as NAME.shiftK.log; any other failure, or a stall at the last shift, is raised (to stepped)."""
+    for k, shift in enumerate(shifts):
+        try:
+            return run(shift)
+        except BenchError as error:
+            name = re.match(r"ngspice (\S+):", str(error))
+            if not STALL.search(str(error)) or not name or k + 1 == len(shifts):
+                raise
+            log = bench.dir / f"{name[1]}.log"
+            if log.exists():
+                log.rename(bench.dir / f"{name[1]}.shift{k}.log")
+            bench.say(f"the {name[1]} run stalled (its log is kept); again at the same step with vctrl "
+                      f"{shifts[k + 1] * 1e3:.0f} mV higher")
+    raise BenchError("no shift given")
 
 
 def start_point(bench, icp, v6):
@@ -866,13 +890,18 @@ def drive_delay(bench):
 
 
 def ring_run(bench, band, icp, v_tune, step):
-    """The ring's rate, loaded as the whole loop loads it, at a held vctrl: its last RING_PERIODS whole periods
-    after RING_FROM."""
+    """(vctrl, rate) of the ring loaded as the whole loop loads it, at a held vctrl at or just above v_tune (see
+    shifted): its last RING_PERIODS whole periods after RING_FROM."""
     bench.say(f"ring run: the ring loaded as in the whole loop, vctrl held at {v_tune:.4f} V")
-    bench.run("ring", ring_deck(band, icp, v_tune, RING_T, start_point(bench, icp, v_tune)), steps=[step])
+
+    def run(shift):
+        v = round(v_tune + shift, 4)
+        bench.run("ring", ring_deck(band, icp, v, RING_T, start_point(bench, icp, v)), steps=[step])
+        return v
+    v = shifted(bench, run)
     table = measure.load_table(bench.dir / "ring.dat", 2)
     keep = table[:, 0] >= RING_FROM
-    return measure.frequency(table[keep, 0], table[keep, 1], bench.vdd / 2, RING_PERIODS)
+    return v, measure.frequency(table[keep, 0], table[keep, 1], bench.vdd / 2, RING_PERIODS)
 
 
 def cycle_steps(corner):
@@ -910,8 +939,8 @@ def cycles_run(bench, band, icp, fit):
 
     def at_step(step):
         v_tune, kvco, _ = tune_v6(bench, band, fit["v6"], step)
-        f_ring = ring_run(bench, band, icp, v_tune, step)
-        v6 = v_tune + (F_TARGET - f_ring) / kvco
+        v_ring, f_ring = ring_run(bench, band, icp, v_tune, step)
+        v6 = v_ring + (F_TARGET - f_ring) / kvco
         bench.say(f"transistor cycles: whole loop from vctrl = {v6:.4f} V, reference {OFFSET * 1e12:.0f} ps "
                   f"early then late (driver {d_drive * 1e12:.1f} ps)")
         start = start_point(bench, icp, v6)

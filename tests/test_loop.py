@@ -524,6 +524,36 @@ START = {"iref": 0.282, "xpll.vbp": 0.3335, "xpll.vbn": 0.3575, "xpll.nb": 0.340
          "xpll.vmid": 0.35, "xpll.vctrl": 0.368}
 
 
+def test_shifted_runs_again_at_a_higher_vctrl_after_a_stall(tmp_path):
+    bench, tried = FakeBench(tmp_path), []
+
+    def run(shift):
+        tried.append(shift)
+        if shift == 0.0:
+            (tmp_path / "tune.log").write_text("stalled\n")
+            raise loop.BenchError("ngspice tune: Timestep too small; see tune.log")
+        return 0.37 + shift
+    assert loop.shifted(bench, run, (0.0, 1e-3, 2e-3)) == pytest.approx(0.371)
+    assert tried == [0.0, 1e-3]
+    assert (tmp_path / "tune.shift0.log").read_text() == "stalled\n" and not (tmp_path / "tune.log").exists()
+    assert "timestep" not in " ".join(bench.said).lower()
+
+
+def test_shifted_raises_other_failures_and_a_stall_at_the_last_shift(tmp_path):
+    def broken(shift):
+        raise loop.BenchError("ngspice ring: singular matrix; see ring.log")
+    with pytest.raises(loop.BenchError, match="singular"):
+        loop.shifted(FakeBench(tmp_path), broken, (0.0, 1e-3))
+    tried = []
+
+    def stalls(shift):
+        tried.append(shift)
+        raise loop.BenchError("ngspice ring: Timestep too small; see ring.log")
+    with pytest.raises(loop.BenchError, match="ring"):
+        loop.shifted(FakeBench(tmp_path), stalls, (0.0, 1e-3))
+    assert tried == [0.0, 1e-3]
+
+
 def test_bias_hold_holds_each_bias_line_at_its_start_value_then_lets_go():
     lines = loop.bias_hold(START)
     assert lines[1] == "vbh bhold 0 pwl(0 1 3e-10 1 3.1e-10 0)"        # held 300 ps, let go over 10 ps
