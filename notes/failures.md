@@ -867,3 +867,20 @@ o-noise-tt (/work/h/cmp, osc at tt on main and on h/noise, started together at 1
 the filtered bias costs 18 % under the same load, as band runs about 15 % longer (bias 136 devices where main has
 122, so each Newton step costs more) and 15 s of runs again (probe 4.8 s, seed 303 10.6 s: points outside the range
 their run was sized for); the other 3.3 to 4 times is the machine's load.
+
+## loop bench: the ten cycles alone are over 420 s of CPU a corner (open)
+Seen: CI's run of 923e4bb took 906..1247 s a corner against a target of about 420 s; the ten transistor cycles
+alone took 568..826 s and the settling run 187..207 s. Profile at tt (run base-tt of f05b294): the cycles are 41.6
+ns of the whole pll (4,096 equations) at the 5 ps maximum step, 4.4 Newton iterations a point, 87 % of the time in
+the device loads; the settling run is about 200 points a reference period, 120 of them on the edges of ref, fb, up
+and dn, at 3.9 iterations a point. The reference starts 0.8 ns in, so the cycles have no settling to cut.
+Tried and dropped (first 6 ns of the cycles, first 10..30 ns of the settling run, at tt): the cycles at 8 and 10 ps
+(stalled on fb at 0.03 to 2.2 ns, 7.2 iterations a point at 8 ps), gear (4 % more iterations), reltol 2e-3,
+abstol 1e-9 and vntol 1e-5 (iterations within 4 %); the whole settling run at 100 ps (19 % fewer points, no less
+CPU, settling_osc_edge_ps 0.35 to 1.06 ps and lock_us 0.109 to 0.113 us), and with chgtol 3e-15 (stalled at 1.3
+ns); KLU in the tune, whose operating point then printed "singular matrix" at tt and ff_cold, which fails the run.
+The band fit's four points in one osc run moved the fitted curve by up to 0.12 % (tt), and at ss_cold the settling
+run then locked three reference edges later (lock_us 0.061 to 0.073 us) with its static error 0.8 ps smaller.
+At tt the tune then stalled at 5 ps (2 ns in, node xv0.x1.sn), and the ring run and cycles went to 4 ps (cycles 694
+s where 5 ps took 579 s in CI's run); a tune or ring run that stalls now runs again at its step 1 mV higher.
+Open: under a 12 s a simulated ns at tt, the ten cycles that the specification names cannot come under 420 s.
