@@ -883,4 +883,4 @@ The band fit's four points in one osc run moved the fitted curve by up to 0.12 %
 run then locked three reference edges later (lock_us 0.061 to 0.073 us) with its static error 0.8 ps smaller.
 At tt the tune then stalled at 5 ps (2 ns in, node xv0.x1.sn), and the ring run and cycles went to 4 ps (cycles 694
 s where 5 ps took 579 s in CI's run); a tune or ring run that stalls now runs again at its step 1 mV higher.
-Open: under a 12 s a simulated ns at tt, the ten cycles that the specification names cannot come under 420 s.
+Open: at about 12 s of CPU a simulated ns (tt), the ten cycles that the specification names cannot come under 420 s.
