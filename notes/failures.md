@@ -884,3 +884,7 @@ run then locked three reference edges later (lock_us 0.061 to 0.073 us) with its
 At tt the tune then stalled at 5 ps (2 ns in, node xv0.x1.sn), and the ring run and cycles went to 4 ps (cycles 694
 s where 5 ps took 579 s in CI's run); a tune or ring run that stalls now runs again at its step 1 mV higher.
 Open: at about 12 s of CPU a simulated ns (tt), the ten cycles that the specification names cannot come under 420 s.
+Done (b753b86's bench; runs cut3-tt, cut3-ss_cold, cut3-ss_hot, cut3-ff_hot and cut2-ff_cold, whose code differs
+only in the retry that did not act there): cpu_s 916, 900, 889, 1323 and 1062 s (CI's 956, 934, 906, 1247, 997 s)
+on a machine at a load of 5 to 8; side by side at ff_hot, f05b294's bench 1168 s (old-ff_hot) and this one 1055 s
+(pair-ff_hot). Every row of the bench kept its status at every corner.
