@@ -39,8 +39,11 @@ CYCLE_STEPS = [5e-12, 4e-12, 3.2e-12]   # the transistor cycles' maximum time st
 # where the first steps stall, each stall costs its part of a run and the tune and ring run again: at ff_hot the
 # cycles stalled at 5 ps 8.4 ns in; at ff_cold every deck with the transistor ring stalled at 3.6..5 ps (the ring
 # run at 4 and 5 ps, the tune at 3.6..4.5 ps, the cycles at 3.6 ps 14.5 ns in, at 9 Newton iterations a point
-# where 3.2 ps took 4), while the cycles ran whole at 3.2 ps (runs of 2026-12-21 on 8357930's circuits)
-CYCLE_STEPS_AT = {"ff_hot": [4e-12, 3.2e-12], "ff_cold": [3.2e-12, 2.8e-12]}
+# where 3.2 ps took 4), while the cycles ran whole at 3.2 ps (runs of 2026-12-21 on 8357930's circuits); in CI's
+# run of 923e4bb 3.2 ps stalled at ff_cold and 2.8 ps ran whole, so ff_cold starts there
+CYCLE_STEPS_AT = {"ff_hot": [4e-12, 3.2e-12], "ff_cold": [2.8e-12, 2.4e-12]}
+SHIFTS = (0.0, 1e-3, 2e-3)   # V: a tune or ring run that stalls runs again at its step with vctrl this much higher
+                             # (at tt the tune stalled at 5 ps 2 ns in, and the ring run and cycles then ran at 4 ps)
 CYCLES = 10
 RING_T, RING_FROM = 5.0e-9, 3.0e-9   # ring run: its length, and the start of the periods it counts (about 12):
 # with the bias held the ring runs at its rate within 0.5 ns at tt, but at ff_hot its band plates, held only by
@@ -65,6 +68,9 @@ CW_FIN = 0.04e-15            # gate capacitance a fin near threshold (ngspice, 7
 # matching loop or the bias did not serve
 PULSE_OFFSETS = (0.0, STEP)  # the pulse run's cycles: fb on the reference (lock), then fb the step ahead of it
 PULSE_STEPS = [5e-12, 4e-12]   # its maximum steps (10 ps stalled at tt on node iref)
+KLU = ".options klu"          # the uic decks with the transistor ring: the same points and iterations as Sparse
+                             # (vctrl within 1 uV over 6 ns of the cycles at tt), a third less factor time; the
+                             # tune's operating point with KLU printed "singular matrix" at tt and ff_cold
 RSHUNT_NOTE = "1 nA/V from every node (1e-5 of Icp at vmid): the operating point converges at the cold corners"
 PINS = ("ref iref rst_n b0 b1 b2 b3 p0 p1 p2 s0 s1 s2 icp0 icp1 icp2 sel0 sel1 gate_l hold_l clr heal_clr "
         "clk_tile fb inwin refwin lor fbdead gate heal vhi vlo").split()
@@ -564,7 +570,7 @@ def cycles_deck(band, icp, v6, d_drive, t_stop, start):
     lines += bias_hold(start)
     start = dict(start, **{f"xpll.xlpf.{n}": v6 for n in lpf_nodes()}, **quiet_start(band))
     lines += [ic_line(start),
-              ".options method=trap",
+              ".options method=trap", KLU,
               f".tran 1p {t_stop:.6g} 0 MAXSTEP uic",
               ".control", "set noaskquit",
               f"* end 0.8 ns after the last cycle's reference edge; t_stop allows fb's first edge a whole period late",
@@ -609,7 +615,7 @@ def ring_deck(band, icp, vctrl, t_stop, start):
             ("xvco", "xcnt")}
     lines += bias_hold(start)
     lines += [ic_line(dict(kept, **ring)),
-              ".options method=trap",
+              ".options method=trap", KLU,
               f".tran 1p {t_stop:.6g} 0 MAXSTEP uic",
               ".control", "set noaskquit", "run", "wrdata ring.dat v(xpll.osc)", "quit", ".endc"]
     return "\n".join(lines)
@@ -637,13 +643,35 @@ def tune_v6(bench, band, v_guess, step):
     """The 6.0 GHz vctrl and Kvco of the ring at the transistor cycles' time step, over 6 periods from 3 ns.
     Points 12 mV either side of the band's curve's 6.0 GHz vctrl: Kvco is the ring run's correction's slope,
     and at ss_cold a secant over 50 mV read 10.6 GHz/V where the slope near 6.0 GHz is about 15."""
-    vctrls = [round(v_guess + dv, 4) for dv in (-0.012, 0.012)]
     bench.say(f"band {band} at the transistor cycles' time step, near {v_guess:.4f} V")
-    bench.run("tune", tune_deck(band, vctrls, 4.4e-9), steps=[step])
+
+    def run(shift):
+        vctrls = [round(v_guess + shift + dv, 4) for dv in (-0.012, 0.012)]
+        bench.run("tune", tune_deck(band, vctrls, 4.4e-9), steps=[step])
+        return vctrls
+    vctrls = shifted(bench, run)
     table = measure.load_table(bench.dir / "tune.dat", 2 * len(vctrls))
     keep = table[:, 0] > 3e-9
     freqs = [measure.frequency(table[keep, 0], table[keep, 2 * k + 1], bench.vdd / 2, 6) for k in range(len(vctrls))]
     return vctrl_for(vctrls, freqs), (freqs[1] - freqs[0]) / (vctrls[1] - vctrls[0]), freqs
+
+
+def shifted(bench, run, shifts=SHIFTS):
+    """run(shift) at the first of shifts (V, on the run's vctrl) where its ngspice run does not stall. A stall
+    keeps the log as NAME.shiftK.log; any other failure, or a stall at the last shift, is raised (to stepped)."""
+    for k, shift in enumerate(shifts):
+        try:
+            return run(shift)
+        except BenchError as error:
+            name = re.match(r"ngspice (\S+):", str(error))
+            if not STALL.search(str(error)) or not name or k + 1 == len(shifts):
+                raise
+            log = bench.dir / f"{name[1]}.log"
+            if log.exists():
+                log.rename(bench.dir / f"{name[1]}.shift{k}.log")
+            bench.say(f"the {name[1]} run stalled (its log is kept); again at the same step with vctrl "
+                      f"{shifts[k + 1] * 1e3:.0f} mV higher")
+    raise BenchError("no shift given")
 
 
 def start_point(bench, icp, v6):
@@ -694,7 +722,7 @@ def whole_deck(band, icp, t_stop):
                  "vrst rsts 0 pwl(0 0 1n 0 1.02n {vdd})", "xdrst rsts rst_n vdrv 0 drive", "rclr clr 0 1"])]
     lines += [f"cw_{n} {n} 0 {{cw}}" for n in PINS + ["refs", "rsts"]]
     lines += [f".ic v(xpll.vctrl)={{vdd/2}} {lpf_ic} v(xpll.vmid)={{vdd/2}}",
-              ".options method=trap",
+              ".options method=trap", KLU,
               f".tran 1p {t_stop:.6g} 0 MAXSTEP uic",
               ".control", "set noaskquit", "run",
               "wrdata whole.dat v(ref) v(fb) v(xpll.vctrl) i(vsup) v(vhi) v(vlo)", "quit", ".endc"]
@@ -730,17 +758,17 @@ def search_band(bench, rate=None):
 
 
 def fit_band(bench, band, v_lo, v_hi, f_vmid):
-    """The band's curve between the rail flags' trip points, and a first 6.0 GHz vctrl and Kvco. One run a point,
-    each from its own operating point: in one run with vctrl stepped, a point held after a step of 75..97 mV read
-    1.7..2.3 % low (the bias had not settled), and beside the next point, 3 mV on, it put a 45 GHz/V kink in the
-    curve that the settling run's ring and the model then read differently."""
+    """The band's curve between the rail flags' trip points, and a first 6.0 GHz vctrl and Kvco. vmid's point is
+    the band search's (f_vmid); the other four come from one osc run, which pins and holds the bias after each
+    step of vctrl (without that hold, a point after a step of 75..97 mV read 1.7..2.3 % low and put a 45 GHz/V kink
+    in the curve; with it, the four read within 0.12 % of a run a point at tt)."""
     vmid = round(bench.vdd / 2, 4)
     grid = sorted({round(float(v), 4) for v in (v_lo, (v_lo + vmid) / 2, vmid, (vmid + v_hi) / 2, v_hi)})
-    bench.say(f"band {band} from {v_lo:.3f} to {v_hi:.3f} V, one run a point")
-    freqs = []
-    for v in grid:
-        guess = {(band, v): f_vmid * (1 + (v - vmid) / 0.7)}
-        freqs.append(osc.band_curves(bench, [band], [v], guess=guess)[(band, v)][0])
+    others = [v for v in grid if v != vmid]
+    bench.say(f"band {band} from {v_lo:.3f} to {v_hi:.3f} V, one run")
+    guess = {(band, v): f_vmid * (1 + (v - vmid) / 0.7) for v in others}
+    found = osc.band_curves(bench, [band], others, guess=guess)
+    freqs = [f_vmid if v == vmid else found[(band, v)][0] for v in grid]
     v6 = vctrl_for(grid, freqs)
     k = min(max(int(np.searchsorted(grid, v6)), 1), len(grid) - 1)
     kvco = (freqs[k] - freqs[k - 1]) / (grid[k] - grid[k - 1])
@@ -862,13 +890,18 @@ def drive_delay(bench):
 
 
 def ring_run(bench, band, icp, v_tune, step):
-    """The ring's rate, loaded as the whole loop loads it, at a held vctrl: its last RING_PERIODS whole periods
-    after RING_FROM."""
+    """(vctrl, rate) of the ring loaded as the whole loop loads it, at a held vctrl at or just above v_tune (see
+    shifted): its last RING_PERIODS whole periods after RING_FROM."""
     bench.say(f"ring run: the ring loaded as in the whole loop, vctrl held at {v_tune:.4f} V")
-    bench.run("ring", ring_deck(band, icp, v_tune, RING_T, start_point(bench, icp, v_tune)), steps=[step])
+
+    def run(shift):
+        v = round(v_tune + shift, 4)
+        bench.run("ring", ring_deck(band, icp, v, RING_T, start_point(bench, icp, v)), steps=[step])
+        return v
+    v = shifted(bench, run)
     table = measure.load_table(bench.dir / "ring.dat", 2)
     keep = table[:, 0] >= RING_FROM
-    return measure.frequency(table[keep, 0], table[keep, 1], bench.vdd / 2, RING_PERIODS)
+    return v, measure.frequency(table[keep, 0], table[keep, 1], bench.vdd / 2, RING_PERIODS)
 
 
 def cycle_steps(corner):
@@ -906,8 +939,8 @@ def cycles_run(bench, band, icp, fit):
 
     def at_step(step):
         v_tune, kvco, _ = tune_v6(bench, band, fit["v6"], step)
-        f_ring = ring_run(bench, band, icp, v_tune, step)
-        v6 = v_tune + (F_TARGET - f_ring) / kvco
+        v_ring, f_ring = ring_run(bench, band, icp, v_tune, step)
+        v6 = v_ring + (F_TARGET - f_ring) / kvco
         bench.say(f"transistor cycles: whole loop from vctrl = {v6:.4f} V, reference {OFFSET * 1e12:.0f} ps "
                   f"early then late (driver {d_drive * 1e12:.1f} ps)")
         start = start_point(bench, icp, v6)

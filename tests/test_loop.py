@@ -321,6 +321,21 @@ def test_nearest_band_either_side():
         loop.nearest_band({3: math.nan})
 
 
+def test_fit_band_takes_vmid_from_the_search_and_the_rest_from_one_run(monkeypatch, tmp_path):
+    calls = []
+
+    def band_curves(bench, bands, vctrls, guess=None):
+        calls.append((bands, list(vctrls)))
+        return {(b, v): (6e9 + 10e9 * (v - 0.35), 50.0) for b in bands for v in vctrls}
+    monkeypatch.setattr(loop.osc, "band_curves", band_curves)
+    bench = FakeBench(tmp_path)
+    bench.vdd = 0.7
+    fit = loop.fit_band(bench, 11, 0.25, 0.51, 5.9e9)
+    assert calls == [([11], [0.25, 0.3, 0.43, 0.51])]
+    assert dict(fit["points"])[0.35] == 5.9e9 and dict(fit["points"])[0.43] == pytest.approx(6.8e9)
+    assert fit["v6"] == pytest.approx(0.35 + 0.1e9 / 0.9e9 * 0.08) and fit["kvco"] == pytest.approx(0.9e9 / 0.08)
+
+
 def test_vctrl_for_a_known_line():
     v = [0.2, 0.3, 0.4, 0.5]
     f = [5.0e9, 5.5e9, 6.0e9, 6.5e9]
@@ -509,6 +524,36 @@ START = {"iref": 0.282, "xpll.vbp": 0.3335, "xpll.vbn": 0.3575, "xpll.nb": 0.340
          "xpll.vmid": 0.35, "xpll.vctrl": 0.368}
 
 
+def test_shifted_runs_again_at_a_higher_vctrl_after_a_stall(tmp_path):
+    bench, tried = FakeBench(tmp_path), []
+
+    def run(shift):
+        tried.append(shift)
+        if shift == 0.0:
+            (tmp_path / "tune.log").write_text("stalled\n")
+            raise loop.BenchError("ngspice tune: Timestep too small; see tune.log")
+        return 0.37 + shift
+    assert loop.shifted(bench, run, (0.0, 1e-3, 2e-3)) == pytest.approx(0.371)
+    assert tried == [0.0, 1e-3]
+    assert (tmp_path / "tune.shift0.log").read_text() == "stalled\n" and not (tmp_path / "tune.log").exists()
+    assert "timestep" not in " ".join(bench.said).lower()
+
+
+def test_shifted_raises_other_failures_and_a_stall_at_the_last_shift(tmp_path):
+    def broken(shift):
+        raise loop.BenchError("ngspice ring: singular matrix; see ring.log")
+    with pytest.raises(loop.BenchError, match="singular"):
+        loop.shifted(FakeBench(tmp_path), broken, (0.0, 1e-3))
+    tried = []
+
+    def stalls(shift):
+        tried.append(shift)
+        raise loop.BenchError("ngspice ring: Timestep too small; see ring.log")
+    with pytest.raises(loop.BenchError, match="ring"):
+        loop.shifted(FakeBench(tmp_path), stalls, (0.0, 1e-3))
+    assert tried == [0.0, 1e-3]
+
+
 def test_bias_hold_holds_each_bias_line_at_its_start_value_then_lets_go():
     lines = loop.bias_hold(START)
     assert lines[1] == "vbh bhold 0 pwl(0 1 3e-10 1 3.1e-10 0)"        # held 300 ps, let go over 10 ps
@@ -580,7 +625,7 @@ def test_cycle_steps_by_corner_fall_back_to_finer_steps():
     for corner in ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold", ""):
         steps = loop.cycle_steps(corner)
         assert len(steps) >= 2 and all(a > b for a, b in zip(steps, steps[1:])), corner
-    assert loop.cycle_steps("ff_cold")[0] == 3.2e-12 and loop.cycle_steps("tt") == loop.CYCLE_STEPS
+    assert loop.cycle_steps("ff_cold")[0] == 2.8e-12 and loop.cycle_steps("tt") == loop.CYCLE_STEPS
 
 
 # the ring's load on its bias lines

@@ -967,3 +967,23 @@ run of 923e4bb:
 - The ring's kick run at 35 points a cycle stopped ("Timestep too small") on a kick at tt; 45 ran through, but
   moved gamma_rms by 5.3 % (jitter_ps by 0.2 %) against 70, for about 30 s of CPU at tt only. Fix: back at 70
   points a cycle, the resolution of the datasheet's ISF table and phase-noise plot.
+## loop bench: the ten cycles alone are over 420 s of CPU a corner (open)
+Seen: CI's run of 923e4bb took 906..1247 s a corner against a target of about 420 s; the ten transistor cycles
+alone took 568..826 s and the settling run 187..207 s. Profile at tt (run base-tt of f05b294): the cycles are 41.6
+ns of the whole pll (4,096 equations) at the 5 ps maximum step, 4.4 Newton iterations a point, 87 % of the time in
+the device loads; the settling run is about 200 points a reference period, 120 of them on the edges of ref, fb, up
+and dn, at 3.9 iterations a point. The reference starts 0.8 ns in, so the cycles have no settling to cut.
+Tried and dropped (first 6 ns of the cycles, first 10..30 ns of the settling run, at tt): the cycles at 8 and 10 ps
+(stalled on fb at 0.03 to 2.2 ns, 7.2 iterations a point at 8 ps), gear (4 % more iterations), reltol 2e-3,
+abstol 1e-9 and vntol 1e-5 (iterations within 4 %); the whole settling run at 100 ps (19 % fewer points, no less
+CPU, settling_osc_edge_ps 0.35 to 1.06 ps and lock_us 0.109 to 0.113 us), and with chgtol 3e-15 (stalled at 1.3
+ns); KLU in the tune, whose operating point then printed "singular matrix" at tt and ff_cold, which fails the run.
+The band fit's four points in one osc run moved the fitted curve by up to 0.12 % (tt), and at ss_cold the settling
+run then locked three reference edges later (lock_us 0.061 to 0.073 us) with its static error 0.8 ps smaller.
+At tt the tune then stalled at 5 ps (2 ns in, node xv0.x1.sn), and the ring run and cycles went to 4 ps (cycles 694
+s where 5 ps took 579 s in CI's run); a tune or ring run that stalls now runs again at its step 1 mV higher.
+Open: at about 12 s of CPU a simulated ns (tt), the ten cycles that the specification names cannot come under 420 s.
+Done (b753b86's bench; runs cut3-tt, cut3-ss_cold, cut3-ss_hot, cut3-ff_hot and cut2-ff_cold, whose code differs
+only in the retry that did not act there): cpu_s 916, 900, 889, 1323 and 1062 s (CI's 956, 934, 906, 1247, 997 s)
+on a machine at a load of 5 to 8; side by side at ff_hot, f05b294's bench 1168 s (old-ff_hot) and this one 1055 s
+(pair-ff_hot). Every row of the bench kept its status at every corner.
