@@ -454,15 +454,17 @@ reruns only one of them:
 
 | run | what it does | rows |
 |---|---|---|
-| rates | fb in lock, at 125 MHz, near 2 x and 4 x ref and at 4.47 x, 4 reference periods each, each from the state the one before left, with fbdead's count of unchanged samples read before every reference edge; the four hold_l, gate_l combinations | fbdead_quiet, forced_hold_gate |
-| fbdead | two stops of fb, its last edge 30 ps after and 1 ps before a reference edge at the sources, each followed by fb's return 10 periods after its last edge (half a period after the latest legal trip) and a clr | fbdead_trip, fbdead_trip_late, fbdead_sticky, fbdead_clear, forced_hold_gate |
+| rates | fb in lock, at 125 MHz, near 2 x and 4 x ref and at 4.47 x, 3 reference periods each (125 MHz 4), each from the state the one before left, with fbdead's count of unchanged samples read before every reference edge; the four hold_l, gate_l combinations | fbdead_quiet, forced_hold_gate |
+| fbdead | two stops of fb, its last edge 30 ps after and 1 ps before a reference edge at the sources; the first followed by fb's return 10 periods after its last edge (half a period after the latest legal trip) and a clr, the run ending as fb would return after the second | fbdead_trip, fbdead_trip_late, fbdead_sticky, fbdead_clear, forced_hold_gate |
 | lor | the reference stopped low for 154 ns with fb stopped too and fbdead's count 4 steps in, a clr while it is absent and one after its return, then the reference stuck high | lor_rearm, lor_sticky, lor_clear, lor_trip_high, fbdead_ref_stop, forced_hold_gate |
 
 Every run checks rstb_a's release (reset_on_ref) and that lor stays low while the reference runs (lor_quiet).
 In the rates run a rate counts as a false trip (fbdead_quiet) when fbdead rises, or when fbdead's count of unchanged
-samples reaches 3 of the 7 steps that set it: a sample taken as fb's count moves costs at most one sample, so the
-count reaches 2 at most (at 125 MHz, and at the run's start, where rst_n's release leaves one unchanged sample
-before fb's first edge), 1 elsewhere, while a count that has stopped shows 3 steps from a rate's 4th sample. Each
+samples reaches a read's bound of the 7 steps that set it: a sample taken as fb's count moves costs at most one
+sample, so the count reaches 2 at most (at 125 MHz, at the run's start, where rst_n's release leaves one unchanged
+sample before fb's first edge, and at a rate's first read, which still holds the rate before), 1 elsewhere, while a
+count that has stopped reaches 2 by a rate's 3rd read and 3 by its 4th. So the rates at 1 x ref and faster are held
+3 periods and trip from 2 steps after their first read, and 125 MHz is held 4 and trips at 3 at every read. Each
 rate held 9 periods, long enough for fbdead itself to rise, took 2.2 times the run's time points (review F19). The
 deepest count read (figure fbdead_count_max_steps) was 2, at the run's start, at every corner; by rate 2, 1, 1, 0,
 0 at each.
