@@ -18,7 +18,7 @@ sys.path.insert(0, str(BENCHES))
 import measure  # noqa: E402
 import osc  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from spice import STALL, Bench, BenchError, corner_setup  # noqa: E402
+from spice import ERRORS, STALL, Bench, BenchError, corner_setup  # noqa: E402
 
 CELLS = ["pfd", "cp", "lpf", "bias", "vco", "prescaler", "counters", "lockwin", "refmon", "postdiv"]
 FREF = 250e6
@@ -674,6 +674,17 @@ def shifted(bench, run, shifts=SHIFTS):
     raise BenchError("no shift given")
 
 
+def converged_through_singular(log):
+    """True when an operating point's only errors are singular-matrix warnings, each followed by a gmin or source
+    stepping that completed (at ff_cold, v6 0.3475 V: node xbias.nlk#t on gmin stepping's first step)."""
+    found = list(ERRORS.finditer(log))
+    if not found or any("singular matrix" not in m[0].lower() for m in found):
+        return False
+    after = log[found[-1].end():]
+    return bool(re.search(r"(?i)(gmin|source) stepping completed", after)) and not re.search(r"(?i)stepping failed",
+                                                                                              after)
+
+
 def start_point(bench, icp, v6):
     """The pfd, cp, lpf and bias operating point with vctrl held at v6 and the PFD idle, as .ic values for
     their nodes inside circuits/pll.sp: from zero, the pump's matching loop takes tens of ns to settle and
@@ -688,7 +699,13 @@ def start_point(bench, icp, v6):
              "vfub upb 0 {vdd}", "vfdb dnb 0 {vdd}",
              f"* {RSHUNT_NOTE}", ".options rshunt=1e9",
              ".control", "set noaskquit", "op", "print all", "quit", ".endc"]
-    log = bench.run("start", "\n".join(lines))
+    try:
+        log = bench.run("start", "\n".join(lines))
+    except BenchError as error:
+        log = (bench.dir / "start.log").read_text() if (bench.dir / "start.log").exists() else ""
+        if not converged_through_singular(log):
+            raise
+        bench.say("start: a singular matrix in ngspice's gmin stepping, which then converged (its log is kept)")
     joined = {"up", "upb", "dn", "dnb", "vmid", "vctrl", "pb", "nb", "vbp", "vbn"}
     values = {}
     for name, value in re.findall(r"(?m)^([\w.#]+) = ([-+\d.eE]+)\s*$", log):

@@ -718,3 +718,17 @@ def test_pulse_deck_puts_fb_the_step_ahead_in_its_last_cycle():
     fb = next(line for line in deck.splitlines() if line.startswith("vfs "))
     assert "8.79e-09 0" in fb and "8.81e-09 {vdd}" in fb and "4.99e-09 0 5.01e-09 {vdd}" in fb
     assert "vam vpump vctrl 0" in deck.splitlines() and "MAXSTEP" in deck
+
+
+def test_start_accepts_a_singular_matrix_that_gmin_stepping_passed():
+    log = (CASES / "loop_start_singular.txt").read_text()
+    assert loop.converged_through_singular(log)
+
+
+def test_start_refuses_a_failed_stepping_another_error_or_a_bare_singular_matrix():
+    log = (CASES / "loop_start_singular.txt").read_text()
+    assert not loop.converged_through_singular(log.replace("gmin stepping completed", "gmin stepping failed"))
+    assert not loop.converged_through_singular(log + "\nError: no such vector vctrl\n")
+    assert not loop.converged_through_singular(log.replace("Note: Dynamic gmin stepping completed", ""))
+    assert not loop.converged_through_singular(log.replace("Warning: singular matrix:  check node n.xbias.nlk#t", ""))
+    assert not loop.converged_through_singular("")
