@@ -987,3 +987,24 @@ Done (b753b86's bench; runs cut3-tt, cut3-ss_cold, cut3-ss_hot, cut3-ff_hot and 
 only in the retry that did not act there): cpu_s 916, 900, 889, 1323 and 1062 s (CI's 956, 934, 906, 1247, 997 s)
 on a machine at a load of 5 to 8; side by side at ff_hot, f05b294's bench 1168 s (old-ff_hot) and this one 1055 s
 (pair-ff_hot). Every row of the bench kept its status at every corner.
+## loop bench: the start's operating point failed on a singular matrix at ff_cold (CI's script on b85743e)
+Seen: bench loop at ff_cold exited with "ngspice start: singular matrix" before the transistor cycles; the row
+items lock, lock_stays, model_settle, model_peak, loop_count and loop_sign had no ff_cold value, and signoff's spec
+check ended in error. The start deck (pfd, cp, lpf and bias with vctrl held at v6) had converged: ngspice printed
+the warning on node xbias.nlk#t in dynamic gmin stepping's first step, then "Dynamic gmin stepping completed" and
+every node. The band fit's one-run points (c/loop) moved ff_cold's v6 from 0.3436 to 0.3475 V, where the first
+step meets it; the bench runner reads any "singular matrix" as a failure.
+Fix (bd3132a): the start stands when every error in its log is a singular matrix followed by a completed gmin or
+source stepping (loop.converged_through_singular, tests/test_loop.py with tests/cases/loop_start_singular.txt,
+trimmed from that run's log); a failed stepping or any other error still fails the bench.
+## CI's CPU, the cut of 2026-12-22 (row bench_budgets)
+Tried: five cuts a bench (branches c/osc, c/div, c/model, c/loop, c/spur), each in simulated time, points and
+reruns, none in what a row is judged over; targets of about 40 % of each bench's CPU in CI's run of 923e4bb.
+Figures by bench (CI's script on b85743e, 8 cores, cpu_s a corner, against 923e4bb's): osc 184..212 s (357..614),
+div 537..657 (729..903), model 349..506 (538..690), loop 873..1,049 (906..1,247), spur 233..311 (262..343),
+refmon 67..88 (71..92), refmon_cases 224..290 (237..352). Only osc reached its target: its own sweep reads two
+periods from either edge, one deck a point with a guessed operating point, and a stalled point reruns alone. div's
+time is its clock edges (about 38 points an edge at 0.4 GHz); the loop's ten transistor cycles cost about 12 s of
+CPU a simulated ns; model's ring runs are sized points that each need their settling; refmon's time points cost
+about 25 ms each for its 485 devices and their drivers. Open: with the faults, CI is still over 160 CPU-minutes on
+this machine; the next levers are in the circuits and the benches' shared ring runs, not in simulated time.
