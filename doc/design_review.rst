@@ -331,5 +331,6 @@ specification after the logic, the model and the corners had landed. Severity is
      - refmon_cases in three runs from power-on with shorter fb-rate cases and looser charge tolerance outside its
        trip windows; each bench prints cpu_s; the README's table of CPU a bench and corner.
      - the CI run named in the README (CPU by bench and corner); row bench_budgets of signoff/pending
-     - pending: refmon_cases took 207..286 s a corner (404..772 s in the review's run), but CI's benches took 298
-       CPU-minutes on this machine (the README's table), over the 160; row bench_budgets of signoff/pending
+     - pending: refmon_cases took 225..294 s a corner (404..772 s in the review's run); after the cut of
+       2026-12-22 CI's benches took 247 CPU-minutes on this machine (CI run of bd3132a, the README's table; 298 in
+       the run of 923e4bb), over the 160; row bench_budgets of signoff/pending

@@ -31,48 +31,45 @@ SystemVerilog clocked from the feedback clock, and the loop model is NumPy and S
 
 ## Results
 
-Figures of the sign-off run `signoff run signoff/pll.toml` in CI's script on a clean clone of commit 70a3cd3
-(`bash .ci/run` with an empty HOME, 2026-12-21, 8 cores), on the schematics with nominal devices and the named
-mismatch seeds where the bench runs them. Every row met or listed, but that run ended SIGNOFF FAIL: four rows of
-`signoff/pending` (jitter, spur, model_settle, model_peak) had come to be met, and signoff fails a pending row under
-which nothing fails; they were taken off the list. CI's script on a clean clone of commit 923e4bb (that list
-mended) gave the same figure for every row and SIGNOFF OPEN, exit 0, in 64 minutes of wall time and 340
-CPU-minutes on 8 cores. The jitter figure is an estimate from sensitivities and device
+Figures of the sign-off run `signoff run signoff/pll.toml` in CI's script on a clean clone of commit bd3132a
+(`bash .ci/run` with an empty HOME, 2026-12-22, 8 cores), on the schematics with nominal devices and the named
+mismatch seeds where the bench runs them. It ended SIGNOFF OPEN, exit 0: every row is met or stands in
+`signoff/pending`, which is not a sign-off. The jitter figure is an estimate from sensitivities and device
 noise (the ring's impulse sensitivity and .noise of every block through the model's closed-loop transfers), not a
 noisy transient. A row not met or not built stands in `signoff/pending` with its reason.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
 | osc_low (GHz) | <= 3.0 | 1.91 | 1.78 | 1.64 | 2.43 | 1.91 | met |
-| osc_high (GHz) | >= 6.0 | 9.01 | 7.35 | 8.27 | 7.95 | 9.59 | met |
-| osc_overlap (%) | >= 10 | 87.7 | 71.2 | 78.5 | 84.9 | 92.7 | met |
-| band_step, own (%) | <= 12 | 10.42 | 13.05 | 12.95 | 9.93 | 9.90 | pending |
-| band_top_vmid, own (GHz) | >= 6.6 | 8.16 | 7.31 | 7.51 | 8.32 | 8.50 | met |
-| band_bottom_vmid, own (GHz) | <= 2.7 | 2.13 | 1.71 | 1.83 | 2.46 | 2.61 | met |
-| band_width, own (%) | >= 25 | 57.5 | 35.4 | 42.0 | 46.5 | 78.6 | met |
-| vco_duty_low, vco_duty_high, own (%) | 45..55 | 49.0..52.3 | 48.9..52.4 | 48.8..52.3 | 49.9..52.8 | 49.6..52.4 | met |
+| osc_high (GHz) | >= 6.0 | 8.96 | 7.33 | 8.25 | 7.94 | 9.57 | met |
+| osc_overlap (%) | >= 10 | 87.8 | 71.0 | 78.5 | 84.5 | 92.7 | met |
+| band_step, own (%) | <= 12 | 10.55 | 12.78 | 13.03 | 10.24 | 9.78 | pending |
+| band_top_vmid, own (GHz) | >= 6.6 | 8.13 | 7.29 | 7.49 | 8.30 | 8.49 | met |
+| band_bottom_vmid, own (GHz) | <= 2.7 | 2.13 | 1.71 | 1.83 | 2.45 | 2.62 | met |
+| band_width, own (%) | >= 25 | 57.7 | 35.8 | 42.2 | 46.7 | 77.0 | met |
+| vco_duty_low, vco_duty_high, own (%) | 45..55 | 49.2..52.2 | 49.3..52.4 | 49.3..51.9 | 49.2..52.7 | 49.7..52.3 | met |
 | band_code_rising, own | 1 | 1 | 1 | 1 | 1 | 1 | met |
 | div_errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | div_low (GHz) | <= 0.4 | 0.4 | 0.4 | 0.4 | 0.4 | 0.4 | met |
 | div_high (GHz) | >= 6.6 | 10.78 | 8.92 | 9.17 | 10.95 | 11.49 | met |
 | div_reach (%) | >= 0 | 0 | 0 | 0 | 0 | 0 | met |
 | heal_repair, heal_flag, heal_false (own) | <= 2, 1, 0 | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | met |
-| bw_low (MHz) | >= 8 | 9.87 | 8.38 | 8.61 | 10.23 | 10.84 | met |
-| bw_high (MHz) | <= 20 | 20.39 | 15.85 | 14.12 | 26.25 | 23.28 | pending |
-| phase_margin (deg) | >= 50 | 56.0 | 58.8 | 60.5 | 50.7 | 54.2 | met |
-| relock_step (us) | <= 1 | 0.60 | 0.81 | 0.78 | 0.52 | 0.41 | met |
+| bw_low (MHz) | >= 8 | 9.86 | 8.38 | 8.61 | 10.25 | 10.85 | met |
+| bw_high (MHz) | <= 20 | 20.37 | 15.85 | 14.13 | 26.30 | 23.31 | pending |
+| phase_margin (deg) | >= 50 | 56.0 | 58.8 | 60.5 | 50.6 | 54.2 | met |
+| relock_step (us) | <= 1 | 0.60 | 0.80 | 0.78 | 0.52 | 0.41 | met |
 | relock_cold (us) | <= 5 | 2.22 | 2.40 | 2.34 | 2.41 | 2.27 | met |
 | cp_leakage, own (% of Icp) | <= 0.5 | 0.0004 | 0.0002 | 0.0002 | 0.0003 | 0.0013 | met |
-| jitter (ps rms, 1 to 125 MHz, estimate) | <= 5 | 3.36 | | | | | met |
-| jitter_stretch (ps rms, estimate) | <= 4 | 3.36 | | | | | met (stretch) |
-| spur (dBc) | <= -32 | -63.95 | -68.25 | -58.54 | -67.50 | -60.69 | met |
-| static_phase (ps) | <= 15 | 19.00 | 17.46 | 30.66 | 22.25 | 21.90 | missed (stretch) |
-| lock (us) | <= 1 | 0.109 | 0.061 | 0.117 | 0.121 | 0.017 | met |
+| jitter (ps rms, 1 to 125 MHz, estimate) | <= 5 | 3.37 | | | | | met |
+| jitter_stretch (ps rms, estimate) | <= 4 | 3.37 | | | | | met (stretch) |
+| spur (dBc) | <= -32 | -63.96 | -68.19 | -58.52 | -67.58 | -60.68 | met |
+| static_phase (ps) | <= 15 | 19.00 | 17.44 | 30.67 | 22.22 | 21.91 | missed (stretch) |
+| lock (us) | <= 1 | 0.109 | 0.073 | 0.113 | 0.121 | 0.017 | met |
 | lock_typical (us) | <= 1 | 0.109 | | | | | met |
 | lock_stays, own | 1 | 1 | 1 | 1 | 1 | 1 | met |
-| model_settle (%) | <= 20 | 4.36 | 8.96 | 4.10 | 1.50 | 5.58 | met |
-| model_peak (%) | <= 20 | 3.20 | 3.77 | 3.60 | 3.56 | 3.03 | met |
-| settling_osc_edge_ps, the run's own check (ps) | < 2 | 0.35 | 0.63 | 0.45 | 0.53 | 1.07 | met |
+| model_settle (%) | <= 20 | 4.78 | 1.64 | 4.08 | 0.94 | 4.81 | met |
+| model_peak (%) | <= 20 | 2.98 | 0.91 | 3.61 | 2.54 | 2.74 | met |
+| settling_osc_edge_ps, the run's own check (ps) | < 2 | 0.38 | 0.29 | 0.47 | 0.51 | 1.12 | met |
 | loop_count | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | loop_sign | 1 | 1 | 1 | 1 | 1 | 1 | met |
 | power (mW) | <= 12 | 1.78 | | | | | met |
@@ -85,7 +82,7 @@ noisy transient. A row not met or not built stands in `signoff/pending` with its
 
 The three planted faults of this configuration were caught in that run (fault_heal_removed by `make
 heal-check`, fault_logic_lor_broken by row logic_failures, fault_cp_unit_halved by row bw_low at every corner, 4.48
-to 6.17 MHz); the faults took 1,818 s of wall time together.
+to 6.17 MHz); the faults took 1,191 s of wall time together.
 
 The loop figures come from bench loop's two runs: lock, lock_stays and the model comparison from the settling run
 (transistor pfd, cp, lpf and bias with a behavioural ring and divider), loop_count, loop_sign and power from ten
@@ -97,29 +94,27 @@ held lock, static phase -3.3 to 6.3 ps, power 1.27 to 1.91 mW. Its transient at 
 
 ## Simulation cost
 
-CPU time of each bench a corner, as each printed it (cpu_s), in the CI run of commit 70a3cd3: 17,906 s (298
-CPU-minutes) in the benches before the planted faults, and about 44 minutes of wall time for them on 8 cores; the
-whole script took 74 minutes of wall time and 356 CPU-minutes (the user time that `time` printed), the planted
-faults about 50 of them (fault_cp_unit_halved reruns bench model at every corner). That is over CI's 160
-CPU-minutes (row bench_budgets of `signoff/pending`), and on two cores of this machine it would exceed CI's 120
-minutes. The machine is slower than the one of the
-earlier runs: it ran bench osc of commit 61c41c6 at tt in 300 s, where that commit's CI run took 92 s, so on that
-machine the same benches would take about 90 CPU-minutes. Against 61c41c6 the benches gained the spur bench, the
-jitter estimate (about 50 s at tt), the settling run at the ring's own rate and its pulse run (bench loop), the
-start with the clock held through the release (bench div), a bias of 136 devices with filtered lines (about 18 %
-more in osc, in a paired run) and the restore of the buffer's coupling capacitor (bench osc); refmon_cases lost
-about half its points. A stall costs a rerun.
+CPU time of each bench a corner, as each printed it (cpu_s), in the CI run of commit bd3132a: 14,829 s (247
+CPU-minutes) in the benches before the planted faults; the whole script took 57 minutes of wall time on 8 cores
+and 290 CPU-minutes (the user time that `time` printed). That is over CI's 160 CPU-minutes (row bench_budgets of
+`signoff/pending`). The cut of 2026-12-22 took the benches from 298 to 247 CPU-minutes against the CI run of
+923e4bb, in simulated time, points and reruns, with every row's status kept and each figure's move recorded in
+notes/failures.md: osc by 56 %, model 27 %, div 16 %, refmon and refmon_cases 11 to 13 %, spur 12 %, loop 2 %. In a
+run on two cores of this machine with nothing else running (CI's script on commit 37f0419, stopped after osc and
+div), osc took 173..209 s a corner and div 526..659 s, 0 to 20 % under their 8-core figures here: the machine's own
+load does not explain the overrun. The host's speed moves it more: osc of commit 61c41c6 took 92 s at tt in its
+own CI run and 300 s on this machine. A stall costs a rerun.
 
 | bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | plan's budget a corner |
 |---|---|---|---|---|---|---|
-| osc | 442 s | 614 s | 389 s | 472 s | 475 s | 120 s |
-| div | 840 s | 813 s | 733 s | 924 s | 822 s | 300 s |
-| model | 693 s | 603 s | 530 s | 707 s | 613 s | 180 s |
-| loop | 902 s | 890 s | 775 s | 1,114 s | 914 s | 480 s |
-| spur | 366 s | 407 s | 318 s | 398 s | 357 s | 180 s |
-| refmon (lor timer, 8 seeds) | 84 s | 90 s | 81 s | 90 s | 60 s | 180 s with refmon_cases |
-| refmon_cases | 208 s | 207 s | 286 s | 267 s | 285 s | |
-| logic (once) | 140 s | | | | | 600 s with the flow |
+| osc | 205 s | 207 s | 176 s | 235 s | 217 s | 120 s |
+| div | 693 s | 740 s | 573 s | 744 s | 704 s | 300 s |
+| model | 510 s | 407 s | 363 s | 452 s | 455 s | 180 s |
+| loop | 918 s | 953 s | 848 s | 1,202 s | 1,006 s | 480 s |
+| spur | 292 s | 263 s | 248 s | 312 s | 262 s | 180 s |
+| refmon (lor timer, 8 seeds) | 58 s | 67 s | 74 s | 89 s | 67 s | 180 s with refmon_cases |
+| refmon_cases | 259 s | 254 s | 294 s | 225 s | 283 s | |
+| logic (once) | 175 s | | | | | 600 s with the flow |
 
 Outside CI: the whole transistor loop (`make lock`, `make lock-corners`) cost 2,165 to 2,791 s of CPU a corner
 (run of commit 8357930, beside other work), and the F6 offset sweep (`make refmon-sweep`) 994 to 1,125 s a

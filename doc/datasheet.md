@@ -583,9 +583,8 @@ Row postdiv_pulse, at every corner with mismatch, is not built yet (bench postdi
 ## Results
 
 Every row of the specification and the project's own rows ("own"), from the sign-off run in CI's script on a clean
-clone of commit 70a3cd3 (`bash .ci/run`, 2026-12-21), on the schematics with nominal devices and the named mismatch
-seeds where the bench runs them. That run ended SIGNOFF FAIL only because four pending rows had come to be met
-(jitter, spur, model_settle, model_peak), since taken off the list. The rows of benches osc, div, refmon,
+clone of commit bd3132a (`bash .ci/run`, 2026-12-22), on the schematics with nominal devices and the named mismatch
+seeds where the bench runs them; it ended SIGNOFF OPEN. The rows of benches osc, div, refmon,
 refmon_cases and logic are transistor (or RTL) figures; bw_low, bw_high, phase_margin, relock_step, relock_cold and
 jitter are the model's, from the blocks measured on transistors in the same run (jitter an estimate from the
 ring's impulse sensitivity and .noise, not a noisy transient); spur and static_phase come from transistor pfd, cp,
@@ -596,35 +595,35 @@ loop on transistors. signoff/pending lists every row not met, with its reason.
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
 | osc_low (GHz) | <= 3.0 | 1.91 | 1.78 | 1.64 | 2.43 | 1.91 | met |
-| osc_high (GHz) | >= 6.0 | 9.01 | 7.35 | 8.27 | 7.95 | 9.59 | met |
-| osc_overlap (%) | >= 10 | 87.7 | 71.2 | 78.5 | 84.9 | 92.7 | met |
-| band_step, own (%) | <= 12 | 10.42 | 13.05 | 12.95 | 9.93 | 9.90 | pending |
-| band_top_vmid, own (GHz) | >= 6.6 | 8.16 | 7.31 | 7.51 | 8.32 | 8.50 | met |
-| band_bottom_vmid, own (GHz) | <= 2.7 | 2.13 | 1.71 | 1.83 | 2.46 | 2.61 | met |
-| band_width, own (%) | >= 25 | 57.5 | 35.4 | 42.0 | 46.5 | 78.6 | met |
-| vco_duty_low, vco_duty_high, own (%) | 45..55 | 49.0..52.3 | 48.9..52.4 | 48.8..52.3 | 49.9..52.8 | 49.6..52.4 | met |
+| osc_high (GHz) | >= 6.0 | 8.96 | 7.33 | 8.25 | 7.94 | 9.57 | met |
+| osc_overlap (%) | >= 10 | 87.8 | 71.0 | 78.5 | 84.5 | 92.7 | met |
+| band_step, own (%) | <= 12 | 10.55 | 12.78 | 13.03 | 10.24 | 9.78 | pending |
+| band_top_vmid, own (GHz) | >= 6.6 | 8.13 | 7.29 | 7.49 | 8.30 | 8.49 | met |
+| band_bottom_vmid, own (GHz) | <= 2.7 | 2.13 | 1.71 | 1.83 | 2.45 | 2.62 | met |
+| band_width, own (%) | >= 25 | 57.7 | 35.8 | 42.2 | 46.7 | 77.0 | met |
+| vco_duty_low, vco_duty_high, own (%) | 45..55 | 49.2..52.2 | 49.3..52.4 | 49.3..51.9 | 49.2..52.7 | 49.7..52.3 | met |
 | band_code_rising, own | 1 | 1 | 1 | 1 | 1 | 1 | met |
 | div_errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | div_low (GHz) | <= 0.4 | 0.4 | 0.4 | 0.4 | 0.4 | 0.4 | met |
 | div_high (GHz) | >= 6.6 | 10.78 | 8.92 | 9.17 | 10.95 | 11.49 | met |
 | div_reach (%) | >= 0 | 0 | 0 | 0 | 0 | 0 | met |
 | heal_repair, heal_flag, heal_false (own) | <= 2, 1, 0 | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | met |
-| bw_low (MHz) | >= 8 | 9.87 | 8.38 | 8.61 | 10.23 | 10.84 | met |
-| bw_high (MHz) | <= 20 | 20.39 | 15.85 | 14.12 | 26.25 | 23.28 | pending |
-| phase_margin (deg) | >= 50 | 56.0 | 58.8 | 60.5 | 50.7 | 54.2 | met |
-| relock_step (us) | <= 1 | 0.60 | 0.81 | 0.78 | 0.52 | 0.41 | met |
+| bw_low (MHz) | >= 8 | 9.86 | 8.38 | 8.61 | 10.25 | 10.85 | met |
+| bw_high (MHz) | <= 20 | 20.37 | 15.85 | 14.13 | 26.30 | 23.31 | pending |
+| phase_margin (deg) | >= 50 | 56.0 | 58.8 | 60.5 | 50.6 | 54.2 | met |
+| relock_step (us) | <= 1 | 0.60 | 0.80 | 0.78 | 0.52 | 0.41 | met |
 | relock_cold (us) | <= 5 | 2.22 | 2.40 | 2.34 | 2.41 | 2.27 | met |
 | cp_leakage, own (% of Icp) | <= 0.5 | 0.0004 | 0.0002 | 0.0002 | 0.0003 | 0.0013 | met |
-| jitter (ps rms, 1 to 125 MHz, estimate) | <= 5 | 3.36 | | | | | met |
-| jitter_stretch (ps rms, estimate) | <= 4 | 3.36 | | | | | met (stretch) |
-| spur (dBc) | <= -32 | -63.95 | -68.25 | -58.54 | -67.50 | -60.69 | met |
-| static_phase (ps) | <= 15 | 19.00 | 17.46 | 30.66 | 22.25 | 21.90 | missed (stretch) |
-| lock (us) | <= 1 | 0.109 | 0.061 | 0.117 | 0.121 | 0.017 | met |
+| jitter (ps rms, 1 to 125 MHz, estimate) | <= 5 | 3.37 | | | | | met |
+| jitter_stretch (ps rms, estimate) | <= 4 | 3.37 | | | | | met (stretch) |
+| spur (dBc) | <= -32 | -63.96 | -68.19 | -58.52 | -67.58 | -60.68 | met |
+| static_phase (ps) | <= 15 | 19.00 | 17.44 | 30.67 | 22.22 | 21.91 | missed (stretch) |
+| lock (us) | <= 1 | 0.109 | 0.073 | 0.113 | 0.121 | 0.017 | met |
 | lock_typical (us) | <= 1 | 0.109 | | | | | met |
 | lock_stays, own | 1 | 1 | 1 | 1 | 1 | 1 | met |
-| model_settle (%) | <= 20 | 4.36 | 8.96 | 4.10 | 1.50 | 5.58 | met |
-| model_peak (%) | <= 20 | 3.20 | 3.77 | 3.60 | 3.56 | 3.03 | met |
-| settling_osc_edge_ps, the run's own check (ps) | < 2 | 0.35 | 0.63 | 0.45 | 0.53 | 1.07 | met |
+| model_settle (%) | <= 20 | 4.78 | 1.64 | 4.08 | 0.94 | 4.81 | met |
+| model_peak (%) | <= 20 | 2.98 | 0.91 | 3.61 | 2.54 | 2.74 | met |
+| settling_osc_edge_ps, the run's own check (ps) | < 2 | 0.38 | 0.29 | 0.47 | 0.51 | 1.12 | met |
 | loop_count | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | loop_sign | 1 | 1 | 1 | 1 | 1 | 1 | met |
 | power (mW) | <= 12 | 1.78 | | | | | met |
