@@ -274,8 +274,7 @@ def lor_stimulus(stop=STOP_PERIODS):
     at["ref_runs"] = (tref(3), tref(L) + 2e-9)
     at["fd_stop"] = tref(L)
     # trtol TIGHT from 1 ns after the reference's last falling edge until it has come back and emptied its timer,
-    # and from 1 ns after its last rising edge to the end. (With the return 2 periods shorter and trtol 7 in the stop
-    # once lor had risen again, 5 % fewer points, the run stalled at ss_cold too, at lor's last rise.)
+    # and from 1 ns after its last rising edge to the end
     at["tight"] = [(tref(L) + T / 2 + 1e-9, tref(R + 1) + T / 2), (tref(R + 7) + 1e-9, tref(R + 17))]
     at["power_on"] = LOR_POWER_ON
     STOP[0] = tref(R + 17)
