@@ -656,22 +656,29 @@ def tune_v6(bench, band, v_guess, step):
     return vctrl_for(vctrls, freqs), (freqs[1] - freqs[0]) / (vctrls[1] - vctrls[0]), freqs
 
 
-def shifted(bench, run, shifts=SHIFTS):
-    """run(shift) at the first of shifts (V, on the run's vctrl) where its ngspice run does not stall. A stall
-    keeps the log as NAME.shiftK.log; any other failure, or a stall at the last shift, is raised (to stepped)."""
-    for k, shift in enumerate(shifts):
+def on_stall(bench, run, values, suffix, again):
+    """run(value) at the first of values where its ngspice run does not stop with "Timestep too small". A stall keeps
+    the log as NAME.SUFFIXk.log and says again(value, next value); any other failure, or a stall at the last value,
+    is raised. (signoff reads ngspice's own words in a bench's output as a failure: name the run only.)"""
+    for k, value in enumerate(values):
         try:
-            return run(shift)
+            return run(value)
         except BenchError as error:
             name = re.match(r"ngspice (\S+):", str(error))
-            if not STALL.search(str(error)) or not name or k + 1 == len(shifts):
+            if not STALL.search(str(error)) or not name or k + 1 == len(values):
                 raise
             log = bench.dir / f"{name[1]}.log"
             if log.exists():
-                log.rename(bench.dir / f"{name[1]}.shift{k}.log")
-            bench.say(f"the {name[1]} run stalled (its log is kept); again at the same step with vctrl "
-                      f"{shifts[k + 1] * 1e3:.0f} mV higher")
-    raise BenchError("no shift given")
+                log.rename(bench.dir / f"{name[1]}.{suffix}{k}.log")
+            bench.say(f"the {name[1]} run stalled{again(value, values[k + 1])}")
+    raise BenchError(f"no {suffix} value given")
+
+
+def shifted(bench, run, shifts=SHIFTS):
+    """run(shift) at the first of shifts (V, on the run's vctrl) where its ngspice run does not stall; logs kept as
+    NAME.shiftK.log; a stall at the last shift is raised (to stepped)."""
+    return on_stall(bench, run, shifts, "shift",
+                    lambda _, nxt: f" (its log is kept); again at the same step with vctrl {nxt * 1e3:.0f} mV higher")
 
 
 def converged_through_singular(log):
@@ -931,20 +938,9 @@ def stepped(bench, run, steps=CYCLE_STEPS):
     with "Timestep too small" (an edge that falls badly on the step grid, notes/failures.md) has its log kept as
     NAME.stallK.log, and run is tried whole at the next step: the ring's rate moves with the step, so the tune,
     the ring run and the cycles keep one step. Any other failure, or a stall at the last step, is raised."""
-    for k, step in enumerate(steps):
-        try:
-            return run(step), step
-        except BenchError as error:
-            name = re.match(r"ngspice (\S+):", str(error))
-            if not STALL.search(str(error)) or not name or k + 1 == len(steps):
-                raise
-            log = bench.dir / f"{name[1]}.log"
-            if log.exists():
-                log.rename(bench.dir / f"{name[1]}.stall{k}.log")
-            # (signoff reads ngspice's own words in a bench's output as a failure: name the run only)
-            bench.say(f"the {name[1]} run stalled at a maximum step of {step * 1e12:.3g} ps (its log is kept); "
-                      f"tune, ring run and cycles again at {steps[k + 1] * 1e12:.3g} ps")
-    raise BenchError("no maximum step given")
+    return on_stall(bench, lambda step: (run(step), step), steps, "stall",
+                    lambda step, nxt: f" at a maximum step of {step * 1e12:.3g} ps (its log is kept); tune, ring "
+                                      f"run and cycles again at {nxt * 1e12:.3g} ps")
 
 
 def cycles_run(bench, band, icp, fit):
