@@ -192,13 +192,13 @@ def search_needs(f_vmid, fref=fit.FREF):
 
     def count(band):
         if band not in f_vmid:
-            raise LookupError(band)
+            raise pll.UnmeasuredBand(band)
         return f_vmid[band]
     for N in ratios():
         try:
             pll.search(count, N, fref)
-        except LookupError as missing:
-            wanted.add(missing.args[0])
+        except pll.UnmeasuredBand as missing:
+            wanted.add(missing.band)
     return wanted
 
 
