@@ -206,8 +206,9 @@ def osc_edge_error(t, vctrl, fb, cntl, rate, t_step, count=N, before=STATIC_EDGE
     less its median over the `before` periods before the step (a steady part the loop takes as a static offset),
     over the ring's rate. The stand-in's own error, not the loop's."""
     t, vctrl, fb = np.asarray(t, float), np.asarray(vctrl, float), np.asarray(fb, float)
-    if t.ndim != 1 or t.shape != vctrl.shape or t.size < 2 or np.any(np.diff(t) <= 0):
-        raise MeasureError("ring edges: one vctrl a time point and rising times wanted")
+    # two time points closer than wrdata's nine digits print as one time: a repeat, never a fall
+    if t.ndim != 1 or t.shape != vctrl.shape or t.size < 2 or np.any(np.diff(t) < 0):
+        raise MeasureError("ring edges: one vctrl a time point and times that never fall wanted")
     if not np.all(np.isfinite(vctrl)):
         raise MeasureError("ring edges: vctrl is missing at a time point")
     f = np.interp(vctrl, cntl, rate)

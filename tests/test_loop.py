@@ -296,6 +296,19 @@ def test_trusted_ring_refuses_an_edge_2_ps_off():
             loop.trusted_ring(bad)
 
 
+def test_osc_edge_error_takes_a_repeated_printed_time():
+    # wrdata's nine digits print two time points 0.1 fs apart at 337 ns as one time (settling run, tt)
+    t, vctrl, fb, cntl, rate = ring_run()
+    k = t.size // 2
+    t2, v2 = np.insert(t, k, t[k]), np.insert(vctrl, k, vctrl[k])
+    assert loop.osc_edge_error(t2, v2, fb, cntl, rate, 40e-9, count=1, before=8) == pytest.approx(
+        loop.osc_edge_error(t, vctrl, fb, cntl, rate, 40e-9, count=1, before=8), abs=1e-15)
+    falling = t.copy()
+    falling[k] = t[k - 2]
+    with pytest.raises(measure.MeasureError):
+        loop.osc_edge_error(falling, vctrl, fb, cntl, rate, 40e-9, count=1, before=8)
+
+
 def test_osc_edge_error_refuses_missing_input():
     t, vctrl, fb, cntl, rate = ring_run()
     with pytest.raises(measure.MeasureError):

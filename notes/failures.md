@@ -1008,3 +1008,11 @@ time is its clock edges (about 38 points an edge at 0.4 GHz); the loop's ten tra
 CPU a simulated ns; model's ring runs are sized points that each need their settling; refmon's time points cost
 about 25 ms each for its 485 devices and their drivers. Open: with the faults, CI is still over 160 CPU-minutes on
 this machine; the next levers are in the circuits and the benches' shared ring runs, not in simulated time.
+## loop bench: the settling run's printed times repeated at tt (another machine, 2026-12-22)
+Seen: bench loop at tt failed with "ring edges: one vctrl a time point and rising times wanted" on an AMD EPYC
+machine, where the Xeon of earlier runs had passed the same commit (a93a26a). The settling run's table held two
+time points 0.1 fs apart at 337 ns (after a very short step), which wrdata's nine digits print as one time;
+osc_edge_error refused any time that did not rise.
+Fix: osc_edge_error refuses a falling time and takes a repeated one (a zero-length interval adds nothing to the
+ring's phase); tests/test_loop.py has both. At tt the bench then gave the earlier figures (lock 0.109 us, settle 4.78
+%, peak 2.98 %, power 1.78 mW) in 486 s of CPU (918 s in CI's run of bd3132a on the Xeon).
