@@ -331,6 +331,8 @@ specification after the logic, the model and the corners had landed. Severity is
      - refmon_cases in three runs from power-on with shorter fb-rate cases and looser charge tolerance outside its
        trip windows; each bench prints cpu_s; the README's table of CPU a bench and corner.
      - the CI run named in the README (CPU by bench and corner); row bench_budgets of signoff/pending
-     - pending: refmon_cases took 225..294 s a corner (404..772 s in the review's run); after the cut of
-       2026-12-22 CI's benches took 247 CPU-minutes on this machine (CI run of bd3132a, the README's table; 298 in
-       the run of 923e4bb), over the 160; row bench_budgets of signoff/pending
+     - pending: CI's script took 159.1 CPU-minutes on an AMD EPYC machine (CI run of 02abe68, the README's
+       table), under the 160 by less than one and with no room for lockwin, postdiv and the flow; the same benches
+       took 290 on the Xeon machine of the CI run of bd3132a. refmon with refmon_cases took 184..214 s a corner
+       in the run of 02abe68 (404..772 s in the review's run), over its 180 s share; row bench_budgets of
+       signoff/pending

@@ -31,10 +31,11 @@ SystemVerilog clocked from the feedback clock, and the loop model is NumPy and S
 
 ## Results
 
-Figures of the sign-off run `signoff run signoff/pll.toml` in CI's script on a clean clone of commit bd3132a
-(`bash .ci/run` with an empty HOME, 2026-12-22, 8 cores), on the schematics with nominal devices and the named
-mismatch seeds where the bench runs them. It ended SIGNOFF OPEN, exit 0: every row is met or stands in
-`signoff/pending`, which is not a sign-off. The jitter figure is an estimate from sensitivities and device
+Figures of the sign-off run `signoff run signoff/pll.toml` in CI's script on a clean clone of commit 02abe68
+(`bash .ci/run` with an empty HOME, 2026-12-22, 8 cores of an AMD EPYC machine), on the schematics with nominal
+devices and the named mismatch seeds where the bench runs them. It ended SIGNOFF OPEN, exit 0: every row is met or
+stands in `signoff/pending`, which is not a sign-off. Every figure in the table below is the same as in the CI run
+of bd3132a on an earlier machine (read row by row). The jitter figure is an estimate from sensitivities and device
 noise (the ring's impulse sensitivity and .noise of every block through the model's closed-loop transfers), not a
 noisy transient. A row not met or not built stands in `signoff/pending` with its reason.
 
@@ -82,7 +83,7 @@ noisy transient. A row not met or not built stands in `signoff/pending` with its
 
 The three planted faults of this configuration were caught in that run (fault_heal_removed by `make
 heal-check`, fault_logic_lor_broken by row logic_failures, fault_cp_unit_halved by row bw_low at every corner, 4.48
-to 6.17 MHz); the faults took 1,191 s of wall time together.
+to 6.17 MHz); the faults took 723 s of wall time and 1,362 s of CPU in their benches together.
 
 The loop figures come from bench loop's two runs: lock, lock_stays and the model comparison from the settling run
 (transistor pfd, cp, lpf and bias with a behavioural ring and divider), loop_count, loop_sign and power from ten
@@ -94,27 +95,32 @@ held lock, static phase -3.3 to 6.3 ps, power 1.27 to 1.91 mW. Its transient at 
 
 ## Simulation cost
 
-CPU time of each bench a corner, as each printed it (cpu_s), in the CI run of commit bd3132a: 14,829 s (247
-CPU-minutes) in the benches before the planted faults; the whole script took 57 minutes of wall time on 8 cores
-and 290 CPU-minutes (the user time that `time` printed). That is over CI's 160 CPU-minutes (row bench_budgets of
-`signoff/pending`). The cut of 2026-12-22 took the benches from 298 to 247 CPU-minutes against the CI run of
-923e4bb, in simulated time, points and reruns, with every row's status kept and each figure's move recorded in
-notes/failures.md: osc by 56 %, model 27 %, div 16 %, refmon and refmon_cases 11 to 13 %, spur 12 %, loop 2 %. In a
-run on two cores of this machine with nothing else running (CI's script on commit 37f0419, stopped after osc and
-div), osc took 173..209 s a corner and div 526..659 s, 0 to 20 % under their 8-core figures here: the machine's own
-load does not explain the overrun. The host's speed moves it more: osc of commit 61c41c6 took 92 s at tt in its
-own CI run and 300 s on this machine. A stall costs a rerun.
+CPU time of each bench a corner, as each printed it (cpu_s), in the CI run of commit 02abe68 on 8 cores of an AMD
+EPYC machine: 8,029 s (134 CPU-minutes) in the benches, and 1,362 s more in the planted faults' benches (bench
+model at five corners for fault_cp_unit_halved, bench logic for fault_logic_lor_broken). The whole script took 32.5
+minutes of wall time and 159.1 CPU-minutes (9,546 s of user time that `time` printed, and 34 s of system time):
+under CI's 160 CPU-minutes, by less than one. The same script on the same benches took 290 CPU-minutes on the
+Xeon machine of the CI run of bd3132a (57 minutes on 8 cores): the host moves each bench's CPU by 1.2 to 2.2
+times, so the total holds only on a machine as fast as this one. The plan's shares a corner (architecture, section
+6) leave no room here for the benches still to come (lockwin, postdiv and the flow), and div, model, loop and
+refmon with refmon_cases are over their shares (row bench_budgets of `signoff/pending`).
 
 | bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | plan's budget a corner |
 |---|---|---|---|---|---|---|
-| osc | 205 s | 207 s | 176 s | 235 s | 217 s | 120 s |
-| div | 693 s | 740 s | 573 s | 744 s | 704 s | 300 s |
-| model | 510 s | 407 s | 363 s | 452 s | 455 s | 180 s |
-| loop | 918 s | 953 s | 848 s | 1,202 s | 1,006 s | 480 s |
-| spur | 292 s | 263 s | 248 s | 312 s | 262 s | 180 s |
-| refmon (lor timer, 8 seeds) | 58 s | 67 s | 74 s | 89 s | 67 s | 180 s with refmon_cases |
-| refmon_cases | 259 s | 254 s | 294 s | 225 s | 283 s | |
-| logic (once) | 175 s | | | | | 600 s with the flow |
+| osc | 102 s | 102 s | 95 s | 111 s | 108 s | 120 s |
+| div | 315 s | 321 s | 294 s | 361 s | 321 s | 300 s |
+| model | 258 s | 202 s | 186 s | 258 s | 244 s | 180 s |
+| loop | 549 s | 529 s | 504 s | 752 s | 599 s | 480 s |
+| spur | 142 s | 136 s | 122 s | 177 s | 155 s | 180 s |
+| refmon (lor timer, 8 seeds) | 47 s | 47 s | 39 s | 48 s | 41 s | 180 s with refmon_cases |
+| refmon_cases | 137 s | 140 s | 158 s | 154 s | 173 s | |
+| logic (once) | 98 s | | | | | 600 s with the flow |
+
+Loop at ff_cold runs its transistor cycles at 2.8 ps steps (5 ps at tt, ss_cold and ss_hot, 4 ps at ff_hot), and
+refmon_cases' lor run at ss_hot and ff_hot stalls once where fbdead's count clears in the reference stop and runs
+again paced (67 s where the other corners take 38 to 43 s). The cut of 2026-12-22 took the benches from 298 to 247
+CPU-minutes on the Xeon machine (CI runs of 923e4bb and bd3132a), in simulated time, points and reruns, with every
+row's status kept and each figure's move recorded in notes/failures.md.
 
 Outside CI: the whole transistor loop (`make lock`, `make lock-corners`) cost 2,165 to 2,791 s of CPU a corner
 (run of commit 8357930, beside other work), and the F6 offset sweep (`make refmon-sweep`) 994 to 1,125 s a

@@ -503,9 +503,12 @@ at a load of about 6, the timer at about 10), where commit 149e9c7 took 586, 588
 cases' time points fell from 16,625..17,323 to 10,142..10,933 a corner (rates run 9,227..9,368 to 3,917..3,986,
 fbdead run 4,498..4,557 to 3,325..3,431, lor run unchanged); the timer's did not change (2,922..3,651 over the eight
 seeds). Run side by side at tt (load about 9), the old cases took 455 s and the new 306 s. The pair is still over
-the 3 CPU-minutes a corner of the architecture's budgets (section 6) on this machine under load, where a time point
+the 3 CPU-minutes a corner of the architecture's budgets (section 6) on that machine under load, where a time point
 costs 19 to 30 ms; at the tools notes' 16 us a transistor a point (about 8 ms for the monitor's 485 devices and the
-kit drivers and loads) the same points would take about 115 s, an estimate, not a run.
+kit drivers and loads) the same points would take about 115 s, an estimate, not a run. In CI's run of 02abe68 (8
+cores of an AMD EPYC machine, at a load of about 8) the pair took 184, 188, 197, 202 and 214 s (tt, ss_cold,
+ss_hot, ff_cold, ff_hot), still 2 to 19 % over the 180 s share; the lor run's stall at ss_hot and ff_hot cost about
+25 s at each.
 
 The sweep of fb's offset against ref from -20 to +20 ps in 0.5 ps steps, 10 reference periods each, runs outside
 CI (`make refmon-sweep`). On the monitor of commit 8d66955 (static refwin, branch h/refmon2, runs of 2026-12-21) it
@@ -583,7 +586,8 @@ Row postdiv_pulse, at every corner with mismatch, is not built yet (bench postdi
 ## Results
 
 Every row of the specification and the project's own rows ("own"), from the sign-off run in CI's script on a clean
-clone of commit bd3132a (`bash .ci/run`, 2026-12-22), on the schematics with nominal devices and the named mismatch
+clone of commit 02abe68 (`bash .ci/run`, 2026-12-22; every figure of this table is the same as in the run of
+bd3132a on an earlier machine), on the schematics with nominal devices and the named mismatch
 seeds where the bench runs them; it ended SIGNOFF OPEN. The rows of benches osc, div, refmon,
 refmon_cases and logic are transistor (or RTL) figures; bw_low, bw_high, phase_margin, relock_step, relock_cold and
 jitter are the model's, from the blocks measured on transistors in the same run (jitter an estimate from the

@@ -1016,3 +1016,14 @@ osc_edge_error refused any time that did not rise.
 Fix: osc_edge_error refuses a falling time and takes a repeated one (a zero-length interval adds nothing to the
 ring's phase); tests/test_loop.py has both. At tt the bench then gave the earlier figures (lock 0.109 us, settle 4.78
 %, peak 2.98 %, power 1.78 mW) in 486 s of CPU (918 s in CI's run of bd3132a on the Xeon).
+## CI's CPU on another machine, and refmon_cases' lor stall (row bench_budgets, review F19)
+Seen: CI's script on a clean clone of 02abe68 (the benches of bd3132a, and the loop's time check above) took 159.1
+CPU-minutes and 32.5 minutes on 8 cores of an AMD EPYC machine, where bd3132a's took 290 and 57 on the Xeon machine
+of the earlier runs; each bench's cpu_s fell by 1.2 (refmon at tt) to 2.2 times (div at tt), and every figure was
+the same. Under the 160 by less than one: no room for lockwin, postdiv and the flow.
+Tried (refmon with refmon_cases at 184..214 s a corner against a 180 s share): the lor run at ss_hot and ff_hot
+stalls once, at 80.11 and 72.65 ns, and reruns paced (52 and 56 s where the cold corners take 35 s, run alone).
+With trtol back at 7 through the idle part of the reference's stop (TIGHT only until lor has risen again after the
+first clr and from 1 ns before the reference returns) it stalled at the same moments (80.1 and 72.7 ns) at every
+try: the stall is where fbdead's count clears by itself, 44 to 51 ns into the stop (b1..b4 all fell at 72.93 ns at
+ff_hot), a regenerative flip in an idle stretch, not the step tolerance. Reverted; the pair stays over its share.
