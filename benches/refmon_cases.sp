@@ -39,6 +39,7 @@ Cw_gate gate vss {cw}
 * a charge tolerance under the 0.15 fF nodes' charge: with the default, ngspice stalls at the first edges;
 * chgtol and trtol as benches/refmon.py sets them over the run
 .options method=trap chgtol=CHGTOL trtol=TRTOL
+.options klu ; the kit cells' parasitic nets make most of the matrix: Sparse's time points, a tenth less CPU
 .save v(ref) v(fb) v(rst_n) v(clr) v(hold_l) v(gate_l) v(refwin) v(lor) v(fbdead) v(rstb_a) v(hold) v(gate) v(xrm.b1) v(xrm.b2) v(xrm.b3) v(xrm.b4)
 .tran 1p TSTOP 0 MAXSTEP uic
 .control

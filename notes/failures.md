@@ -1027,3 +1027,11 @@ With trtol back at 7 through the idle part of the reference's stop (TIGHT only u
 first clr and from 1 ns before the reference returns) it stalled at the same moments (80.1 and 72.7 ns) at every
 try: the stall is where fbdead's count clears by itself, 44 to 51 ns into the stop (b1..b4 all fell at 72.93 ns at
 ff_hot), a regenerative flip in an idle stretch, not the step tolerance. Reverted; the pair stays over its share.
+Then (same row): KLU in refmon_cases.sp, the deck of refmon_cases, the lor timer and the offset sweep. The kit
+drivers' and loads' parasitic nets (INVx4 alone brings about 110 resistors and capacitors) make most of the matrix.
+Side by side at tt on 02abe68's circuits, KLU took the same time points in every run (rates 3,156, fbdead 2,905, lor
+2,868) with figures within 1e-8 of Sparse's, and 5 to 12 % less CPU (fbdead 39.9 s against 44.5 s, two pairs); the
+timer 38.1 and 45.8 s at ff_hot and ff_cold (CI's 41.3 and 48.4). KLU in bench div took 48 s for the deck where
+Sparse took 31 s (seed 101, tt, gear): left at Sparse. Also tried for the lor stall, at ss_hot and ff_hot: xmu 0.4
+(stalled at the same moments, and at ff_hot again at 226 ns: 95 s) and a 150 ps maximum step (stalled at the same
+moments, 9 % more points); neither kept.
