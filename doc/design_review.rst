@@ -331,8 +331,7 @@ specification after the logic, the model and the corners had landed. Severity is
      - refmon_cases in three runs from power-on with shorter fb-rate cases and looser charge tolerance outside its
        trip windows; each bench prints cpu_s; the README's table of CPU a bench and corner.
      - the CI run named in the README (CPU by bench and corner); row bench_budgets of signoff/pending
-     - pending: CI's script took 159.1 CPU-minutes on an AMD EPYC machine (CI run of 02abe68, the README's
-       table), under the 160 by less than one and with no room for lockwin, postdiv and the flow; the same benches
-       took 290 on the Xeon machine of the CI run of bd3132a. refmon with refmon_cases took 184..214 s a corner
-       in the run of 02abe68 (404..772 s in the review's run), over its 180 s share; row bench_budgets of
-       signoff/pending
+     - holds: refmon with refmon_cases took 156..170 s a corner (404..772 s in the review's run; 180 s share)
+       and CI's script 150.6 CPU-minutes on an AMD EPYC machine (CI run of d60d6a2, the README's table). The 9
+       CPU-minutes left do not hold lockwin, postdiv and the flow at the plan's shares, and the same benches took
+       290 CPU-minutes on the Xeon machine of the CI run of bd3132a: row bench_budgets of signoff/pending

@@ -31,7 +31,7 @@ SystemVerilog clocked from the feedback clock, and the loop model is NumPy and S
 
 ## Results
 
-Figures of the sign-off run `signoff run signoff/pll.toml` in CI's script on a clean clone of commit 02abe68
+Figures of the sign-off run `signoff run signoff/pll.toml` in CI's script on a clean clone of commit d60d6a2
 (`bash .ci/run` with an empty HOME, 2026-12-22, 8 cores of an AMD EPYC machine), on the schematics with nominal
 devices and the named mismatch seeds where the bench runs them. It ended SIGNOFF OPEN, exit 0: every row is met or
 stands in `signoff/pending`, which is not a sign-off. Every figure in the table below is the same as in the CI run
@@ -83,7 +83,7 @@ noisy transient. A row not met or not built stands in `signoff/pending` with its
 
 The three planted faults of this configuration were caught in that run (fault_heal_removed by `make
 heal-check`, fault_logic_lor_broken by row logic_failures, fault_cp_unit_halved by row bw_low at every corner, 4.48
-to 6.17 MHz); the faults took 723 s of wall time and 1,362 s of CPU in their benches together.
+to 6.17 MHz); the faults took 675 s of wall time and 1,276 s of CPU in their benches together.
 
 The loop figures come from bench loop's two runs: lock, lock_stays and the model comparison from the settling run
 (transistor pfd, cp, lpf and bias with a behavioural ring and divider), loop_count, loop_sign and power from ten
@@ -95,32 +95,34 @@ held lock, static phase -3.3 to 6.3 ps, power 1.27 to 1.91 mW. Its transient at 
 
 ## Simulation cost
 
-CPU time of each bench a corner, as each printed it (cpu_s), in the CI run of commit 02abe68 on 8 cores of an AMD
-EPYC machine: 8,029 s (134 CPU-minutes) in the benches, and 1,362 s more in the planted faults' benches (bench
-model at five corners for fault_cp_unit_halved, bench logic for fault_logic_lor_broken). The whole script took 32.5
-minutes of wall time and 159.1 CPU-minutes (9,546 s of user time that `time` printed, and 34 s of system time):
-under CI's 160 CPU-minutes, by less than one. The same script on the same benches took 290 CPU-minutes on the
-Xeon machine of the CI run of bd3132a (57 minutes on 8 cores): the host moves each bench's CPU by 1.2 to 2.2
-times, so the total holds only on a machine as fast as this one. The plan's shares a corner (architecture, section
-6) leave no room here for the benches still to come (lockwin, postdiv and the flow), and div, model, loop and
-refmon with refmon_cases are over their shares (row bench_budgets of `signoff/pending`).
+CPU time of each bench a corner, as each printed it (cpu_s), in the CI run of commit d60d6a2 on 8 cores of an AMD
+EPYC machine: 7,607 s (127 CPU-minutes) in the benches, and 1,276 s more in the planted faults' benches (bench
+model at five corners for fault_cp_unit_halved, bench logic for fault_logic_lor_broken). The whole script took 30.3
+minutes of wall time and 150.6 CPU-minutes (9,035 s of user time that `time` printed, and 33 s of system time):
+under CI's 160 CPU-minutes. The run of 02abe68 (Sparse in refmon's deck) took 159.1 CPU-minutes on the same
+machine, and the same benches took 290 CPU-minutes on the Xeon machine of the CI run of bd3132a (57 minutes on 8
+cores): the host moves each bench's CPU by 1.2 to 2.2 times, so the total holds only on a machine as fast as this
+one. The 9 CPU-minutes left are short of the plan's shares for the benches still to come (architecture, section 6:
+lockwin and postdiv 5 CPU-minutes a corner, the flow 10 once with the logic), and div, model and loop are over
+their shares (row bench_budgets of `signoff/pending`).
 
 | bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | plan's budget a corner |
 |---|---|---|---|---|---|---|
-| osc | 102 s | 102 s | 95 s | 111 s | 108 s | 120 s |
-| div | 315 s | 321 s | 294 s | 361 s | 321 s | 300 s |
-| model | 258 s | 202 s | 186 s | 258 s | 244 s | 180 s |
-| loop | 549 s | 529 s | 504 s | 752 s | 599 s | 480 s |
-| spur | 142 s | 136 s | 122 s | 177 s | 155 s | 180 s |
-| refmon (lor timer, 8 seeds) | 47 s | 47 s | 39 s | 48 s | 41 s | 180 s with refmon_cases |
-| refmon_cases | 137 s | 140 s | 158 s | 154 s | 173 s | |
-| logic (once) | 98 s | | | | | 600 s with the flow |
+| osc | 109 s | 107 s | 113 s | 122 s | 115 s | 120 s |
+| div | 329 s | 341 s | 304 s | 366 s | 334 s | 300 s |
+| model | 263 s | 209 s | 190 s | 243 s | 237 s | 180 s |
+| loop | 489 s | 473 s | 462 s | 652 s | 547 s | 480 s |
+| spur | 139 s | 133 s | 123 s | 162 s | 141 s | 180 s |
+| refmon (lor timer, 8 seeds) | 31 s | 39 s | 36 s | 42 s | 35 s | 180 s with refmon_cases |
+| refmon_cases | 125 s | 118 s | 134 s | 124 s | 132 s | |
+| logic (once) | 90 s | | | | | 600 s with the flow |
 
 Loop at ff_cold runs its transistor cycles at 2.8 ps steps (5 ps at tt, ss_cold and ss_hot, 4 ps at ff_hot), and
 refmon_cases' lor run at ss_hot and ff_hot stalls once where fbdead's count clears in the reference stop and runs
-again paced (67 s where the other corners take 38 to 43 s). The cut of 2026-12-22 took the benches from 298 to 247
-CPU-minutes on the Xeon machine (CI runs of 923e4bb and bd3132a), in simulated time, points and reruns, with every
-row's status kept and each figure's move recorded in notes/failures.md.
+again paced (about 25 s more). refmon's deck runs with KLU since d60d6a2 (the same time points as Sparse, about a
+tenth less CPU). The cut of 2026-12-22 took the benches from 298 to 247 CPU-minutes on the Xeon machine (CI runs of
+923e4bb and bd3132a), in simulated time, points and reruns, with every row's status kept and each figure's move
+recorded in notes/failures.md. CPU moves with the machine's load by a tenth or more between runs of one commit.
 
 Outside CI: the whole transistor loop (`make lock`, `make lock-corners`) cost 2,165 to 2,791 s of CPU a corner
 (run of commit 8357930, beside other work), and the F6 offset sweep (`make refmon-sweep`) 994 to 1,125 s a

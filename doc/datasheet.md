@@ -507,8 +507,9 @@ the 3 CPU-minutes a corner of the architecture's budgets (section 6) on that mac
 costs 19 to 30 ms; at the tools notes' 16 us a transistor a point (about 8 ms for the monitor's 485 devices and the
 kit drivers and loads) the same points would take about 115 s, an estimate, not a run. In CI's run of 02abe68 (8
 cores of an AMD EPYC machine, at a load of about 8) the pair took 184, 188, 197, 202 and 214 s (tt, ss_cold,
-ss_hot, ff_cold, ff_hot), still 2 to 19 % over the 180 s share; the lor run's stall at ss_hot and ff_hot cost about
-25 s at each.
+ss_hot, ff_cold, ff_hot), 2 to 19 % over the 180 s share; with KLU in the deck (d60d6a2, the same time points)
+CI's run took 156, 156, 170, 166 and 167 s, within it. The lor run's stall at ss_hot and ff_hot costs about 25 s at
+each.
 
 The sweep of fb's offset against ref from -20 to +20 ps in 0.5 ps steps, 10 reference periods each, runs outside
 CI (`make refmon-sweep`). On the monitor of commit 8d66955 (static refwin, branch h/refmon2, runs of 2026-12-21) it
@@ -586,8 +587,8 @@ Row postdiv_pulse, at every corner with mismatch, is not built yet (bench postdi
 ## Results
 
 Every row of the specification and the project's own rows ("own"), from the sign-off run in CI's script on a clean
-clone of commit 02abe68 (`bash .ci/run`, 2026-12-22; every figure of this table is the same as in the run of
-bd3132a on an earlier machine), on the schematics with nominal devices and the named mismatch
+clone of commit d60d6a2 (`bash .ci/run`, 2026-12-22; every figure of this table is the same as in the runs of
+02abe68 and of bd3132a, the latter on an earlier machine), on the schematics with nominal devices and the named mismatch
 seeds where the bench runs them; it ended SIGNOFF OPEN. The rows of benches osc, div, refmon,
 refmon_cases and logic are transistor (or RTL) figures; bw_low, bw_high, phase_margin, relock_step, relock_cold and
 jitter are the model's, from the blocks measured on transistors in the same run (jitter an estimate from the

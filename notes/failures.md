@@ -1035,3 +1035,7 @@ timer 38.1 and 45.8 s at ff_hot and ff_cold (CI's 41.3 and 48.4). KLU in bench d
 Sparse took 31 s (seed 101, tt, gear): left at Sparse. Also tried for the lor stall, at ss_hot and ff_hot: xmu 0.4
 (stalled at the same moments, and at ff_hot again at 226 ns: 95 s) and a 150 ps maximum step (stalled at the same
 moments, 9 % more points); neither kept.
+CI's script on a clean clone of d60d6a2 (KLU in refmon's deck, nothing else changed): 150.6 CPU-minutes and 30.3
+minutes on 8 cores of the AMD EPYC machine, refmon with refmon_cases 156..170 s a corner (184..214 s in 02abe68's
+run), every figure as before (lor_trip_high at ss_cold 7.35142 against 7.3514 periods); the lor run still stalled
+once at ss_hot and ff_hot.
