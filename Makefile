@@ -6,7 +6,7 @@ CORNER  ?= tt
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CORES   := $(shell nproc)
 
-.PHONY: lock lock-corners refmon-sweep phase-noise test deps sizing checks heal-check clean
+.PHONY: lock lock-corners refmon-sweep phase-noise tuning margins crossings test deps sizing checks heal-check clean
 
 # install the Python packages
 deps: build/.deps
@@ -35,6 +35,27 @@ phase-noise: deps
 	rm -rf build/sim/phase-noise
 	-$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/sim/phase-noise
 	$(PYTHON) benches/noise.py plot build/sim/phase-noise doc/phase_noise_tt.png
+
+# plot the ring's tuning curves: every band at every corner, nominal devices (about 2 CPU-minutes a corner; make -j5 tuning)
+tuning: $(addprefix tuning-,$(CORNERS))
+	$(PYTHON) benches/osc.py plot build/tuning doc/tuning.png
+tuning-%: deps
+	$(PYTHON) benches/corner.py $* build/tuning/$* vco,bias,cp $(PYTHON) benches/osc.py tuning
+
+# sign off every row at doubled wire loads, outside CI, and tabulate the margins at 1x and 2x; the 1x figures come
+# from the last signoff run in this folder (make test), named by ONE_X_RUN
+ONE_X_RUN ?= signoff run in this folder (make test)
+margins: deps
+	$(PYTHON) benches/margins.py run --cores $(CORES) --out build/margins
+	$(PYTHON) benches/margins.py table build/signoff/pll-1x/spec/values.csv "$(ONE_X_RUN)" \
+	  build/signoff/pll-2x/spec/values.csv "$$(cat build/margins/run.txt)" doc/margins.md
+
+# run every block's bench at the crossings of the specification's ranges, outside CI, into the datasheet
+CROSSINGS := ff_hot_0v665 ss_cold_kr0.8 ss_hot_kr1.2 ff_cold_kr0.8 ff_hot_kr1.2 ss_cold_kc0.8 ff_hot_kc1.2 tt_cold tt_hot
+crossings: $(addprefix crossing-,$(CROSSINGS))
+	$(PYTHON) benches/crossings.py table build/crossings doc/datasheet.md
+crossing-%: deps
+	$(PYTHON) benches/crossings.py run $* --cores 2
 
 # run the tests, print the pending list, then sign off every row at every corner
 test: deps

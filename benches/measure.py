@@ -1,6 +1,8 @@
 """Waveform measurements for the benches."""
+import datetime
 import math
 import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -106,3 +108,15 @@ def read_figures(text):
     for name, value in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b", text):
         found[name] = float(value)
     return found
+
+
+def run_name():
+    """The commit of the tree that made the run, and the date."""
+    root = Path(__file__).resolve().parent.parent
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root, capture_output=True,
+                             text=True)
+    if commit.returncode:
+        raise MeasureError("no git commit to name the run")
+    tree = commit.stdout.strip() + (" with changes" if changed.stdout.strip() else "")
+    return f"commit {tree}, {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d}"

@@ -368,19 +368,6 @@ def read_csv(path):
     return {name: data[:, k] for k, name in enumerate(names)}
 
 
-def run_name():
-    """The commit of the tree that made the run, and the date."""
-    import datetime
-    import subprocess
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
-                             text=True)
-    if commit.returncode:
-        raise measure.MeasureError("no git commit to name the run")
-    tree = commit.stdout.strip() + (" with changes" if changed.stdout.strip() else "")
-    return f"commit {tree}, {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d}"
-
-
 def plot(args):
     """doc/phase_noise_tt.png: the output phase noise by source and the ring's sensitivity, from a run of bench
     model at tt."""
@@ -409,7 +396,7 @@ def plot(args):
     right.plot(isf["x"], isf["g_rad_per_fc"], "o-", ms=3)
     right.set(xlabel="phase after n1 rises (cycles)", ylabel="dphi/dq (rad/fC)")
     right.grid(True, alpha=0.3)
-    figure.suptitle(f"Output phase noise at 6.0 GHz by source, tt (estimate; bench model, {run_name()})", fontsize=9)
+    figure.suptitle(f"Output phase noise at 6.0 GHz by source, tt (estimate; bench model, {measure.run_name()})", fontsize=9)
     figure.tight_layout()
     figure.savefig(args.png, dpi=90)
     print(f"plot: wrote {args.png}")

@@ -838,5 +838,102 @@ def bias_flags(bench):
     return float(table[len(table) // 2, 1]), v_hi, v_lo
 
 
+TUNING_POINTS = 4        # vctrl points from each edge of the compliance range to vmid, vmid counted once each side
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+
+
+def tuning():
+    """Every band's f against vctrl over the pump's compliance range, nominal devices, into tuning.csv."""
+    bench = Bench("osc")
+    try:
+        bench.say("pump currents over vctrl (mid icp code), nominal devices")
+        v_low, v_high = (round(v, 4) for v in compliance(bench))
+        v_mid = round(bench.vdd / 2, 4)
+        vctrls = sorted({round(float(v), 4) for v in np.concatenate([np.linspace(v_low, v_mid, TUNING_POINTS),
+                                                                     np.linspace(v_mid, v_high, TUNING_POINTS)])})
+        bench.say(f"every band at {len(vctrls)} points of {v_low:.3f}..{v_high:.3f} V")
+        curves, _ = nominal_curves(bench, vctrls)
+    except (BenchError, measure.MeasureError) as error:
+        bench.fail(str(error))
+    missing = [point for point in curves if not math.isfinite(curves[point][0])]
+    if missing:
+        bench.fail(f"no frequency at {len(missing)} point(s), the first band {missing[0][0]} at {missing[0][1]} V")
+    lines = ["band,vctrl_v,f_ghz,duty_pct"]
+    lines += [f"{b},{v:.4f},{curves[(b, v)][0] / 1e9:.5f},{curves[(b, v)][1]:.3f}" for b in BANDS for v in vctrls]
+    (bench.dir / "tuning.csv").write_text("\n".join(lines) + "\n")
+    (bench.dir / "run.txt").write_text(f"{measure.run_name()}\n")
+    bench.say(f"wrote {bench.dir / 'tuning.csv'}")
+    bench.report({"v_low": v_low, "v_high": v_high})
+
+
+def read_tuning(path):
+    """band -> (vctrl, f_ghz) arrays from a tuning.csv, each band's vctrl rising; a short or garbled file fails."""
+    path = Path(path)
+    if not path.exists():
+        raise measure.MeasureError(f"{path}: no such table")
+    rows = path.read_text().split("\n")
+    if rows[0].strip() != "band,vctrl_v,f_ghz,duty_pct":
+        raise measure.MeasureError(f"{path}: not a tuning table (its header: {rows[0][:40]!r})")
+    bands = {}
+    for number, row in enumerate(rows[1:], 2):
+        if not row.strip():
+            continue
+        try:
+            band, vctrl, f_ghz, _ = row.split(",")
+            band, vctrl, f_ghz = int(band), float(vctrl), float(f_ghz)
+        except ValueError:
+            raise measure.MeasureError(f"{path}, line {number}: unparsed ({row[:40]!r})") from None
+        if not (math.isfinite(f_ghz) and f_ghz > 0):
+            raise measure.MeasureError(f"{path}, line {number}: no frequency")
+        bands.setdefault(band, []).append((vctrl, f_ghz))
+    if sorted(bands) != BANDS or len({len(points) for points in bands.values()}) != 1:
+        raise measure.MeasureError(f"{path}: every band 0..15 with as many points each wanted")
+    out = {}
+    for band, points in bands.items():
+        v, f = np.array(sorted(points)).T
+        if v.size < 3 or np.any(np.diff(v) <= 0):
+            raise measure.MeasureError(f"{path}: band {band}'s vctrl does not rise")
+        out[band] = (v, f)
+    return out
+
+
+def plot(run, png):
+    """The tuning curves: every band at tt, and the top and bottom bands at every corner, from make tuning's runs."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    tables = {corner: read_tuning(Path(run) / corner / "tuning.csv") for corner in CORNERS}
+    names = sorted({(Path(run) / corner / "run.txt").read_text().strip() for corner in CORNERS})
+    figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.8), sharey=True)
+    for band, (v, f) in tables["tt"].items():
+        left.plot(v, f, "-", lw=1, color=plt.cm.viridis(band / 15))
+        left.annotate(str(band), (v[-1], f[-1]), fontsize=6, xytext=(2, 0), textcoords="offset points")
+    left.set(title="every band, tt", xlabel="vctrl (V)", ylabel="osc (GHz)")
+    for corner, table in tables.items():
+        line, = right.plot(*table[15], "-", lw=1.2, label=corner)
+        right.plot(*table[0], "--", lw=1.2, color=line.get_color())
+    right.set(title="band 15 (solid) and band 0 (dashed)", xlabel="vctrl (V)")
+    right.legend(fontsize=7)
+    for axis in (left, right):
+        axis.axhspan(3.0, 6.0, color="0.9", zorder=0)
+        axis.grid(True, alpha=0.3)
+    figure.suptitle(f"Ring tuning over the pump's compliance range, nominal devices (make tuning, {'; '.join(names)})",
+                    fontsize=9)
+    figure.tight_layout()
+    figure.savefig(png, dpi=90)
+    print(f"osc: wrote {png}")
+
+
 if __name__ == "__main__":
-    main()
+    if sys.argv[1:2] == ["tuning"]:
+        tuning()
+    elif sys.argv[1:2] == ["plot"] and len(sys.argv) == 4:
+        try:
+            plot(sys.argv[2], sys.argv[3])
+        except measure.MeasureError as error:
+            sys.exit(f"osc plot: {error}")
+    elif len(sys.argv) == 1:
+        main()
+    else:
+        sys.exit("usage: osc.py [tuning | plot RUN PNG]")

@@ -603,3 +603,33 @@ def test_survey_shortens_its_longest_step_at_a_fast_corner_only():
     assert osc.survey(0.85) == osc.SURVEY
     assert osc.survey(1.12).longest == pytest.approx(15e-12 / 1.12 ** 2)
     assert osc.survey(1.12)._replace(longest=osc.SURVEY.longest) == osc.SURVEY
+
+
+def tuning_rows(f_of):
+    return ["band,vctrl_v,f_ghz,duty_pct"] + [f"{b},{v:.4f},{f_of(b, v):.5f},50.000"
+                                              for b in range(16) for v in (0.5, 0.2, 0.35)]
+
+
+def test_read_tuning_known_answer(tmp_path):
+    path = tmp_path / "tuning.csv"
+    path.write_text("\n".join(tuning_rows(lambda b, v: 2.0 * 1.1 ** b * (1 + v))) + "\n")
+    table = osc.read_tuning(path)
+    v, f = table[3]
+    assert list(v) == [0.2, 0.35, 0.5]
+    assert f[0] == pytest.approx(2.0 * 1.1 ** 3 * 1.2, rel=1e-5)
+    assert table[15][1][-1] > table[0][1][-1] * 4
+
+
+def test_read_tuning_garbled_short_or_missing_fails(tmp_path):
+    with pytest.raises(osc.measure.MeasureError, match="unparsed"):
+        osc.read_tuning(CASES / "tuning_garbled.csv")
+    short = tmp_path / "short.csv"
+    short.write_text("\n".join(tuning_rows(lambda b, v: 3.0)[:-3]) + "\n")
+    with pytest.raises(osc.measure.MeasureError, match="every band"):
+        osc.read_tuning(short)
+    zero = tmp_path / "zero.csv"
+    zero.write_text("\n".join(tuning_rows(lambda b, v: 0.0)) + "\n")
+    with pytest.raises(osc.measure.MeasureError, match="no frequency"):
+        osc.read_tuning(zero)
+    with pytest.raises(osc.measure.MeasureError, match="no such table"):
+        osc.read_tuning(tmp_path / "none.csv")
