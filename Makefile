@@ -67,5 +67,10 @@ heal-check: check-div_check_heal
 	elif grep -Eq '^heal_flagged = 0$$' build/check/div_check_heal.log; then echo "heal-check: the kick did not raise heal"; exit 1; \
 	else echo "heal-check: no heal_flagged figure in build/check/div_check_heal.log"; exit 1; fi
 
+# run the logic's OpenROAD flow into build/flow and print its figures
+.PHONY: flow
+flow:
+	$(PYTHON) benches/flow.py build/flow
+
 clean:
 	rm -rf build
