@@ -67,10 +67,12 @@ heal-check: check-div_check_heal
 	elif grep -Eq '^heal_flagged = 0$$' build/check/div_check_heal.log; then echo "heal-check: the kick did not raise heal"; exit 1; \
 	else echo "heal-check: no heal_flagged figure in build/check/div_check_heal.log"; exit 1; fi
 
-# run the logic's OpenROAD flow into build/flow and print its figures
-.PHONY: flow
+# run the logic's OpenROAD flow up to global routing into build/flow (as CI does), or the full route
+.PHONY: flow flow-route
 flow:
 	$(PYTHON) benches/flow.py build/flow
+flow-route:
+	$(PYTHON) benches/flow.py --full build/flow-route
 
 clean:
 	rm -rf build

@@ -1,4 +1,5 @@
 """Bench flow: the logic through the kit's stock OpenROAD flow on asap7."""
+import json
 import math
 import os
 import re
@@ -14,6 +15,12 @@ SCRIPT = ROOT / "flow" / "run.sh"
 DESIGN = "asap7/jorvane_logic/base"
 CORNERS = ("slow", "fast")
 DERATES = ("set_timing_derate -early 0.9500", "set_timing_derate -late 1.0500")
+
+# where the flow stops: its make target, final report, that report's title, SDC, metrics and their prefix
+GLOBAL_ROUTE = {"target": "grt", "report": "5_global_route", "title": "global route", "sdc": "5_1_grt.sdc",
+                "metrics": "5_1_grt.json", "prefix": "globalroute"}
+FULL_ROUTE = {"target": "finish", "report": "6_finish", "title": "finish", "sdc": "6_final.sdc",
+              "metrics": "6_report.json", "prefix": "finish"}
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 
 
@@ -60,10 +67,10 @@ def worst_slack(slack, path):
     return worst
 
 
-def read_power(path):
-    """{corner: total power in W} from the final report's report_power section."""
+def read_power(path, title="finish"):
+    """{corner: total power in W} from a stage report's report_power section."""
     text = read_text(path)
-    section = re.search(r"(?ms)^finish report_power\n-+\n(.*?)(?=^=+$|\Z)", text)
+    section = re.search(rf"(?ms)^{title} report_power\n-+\n(.*?)(?=^=+$|\Z)", text)
     if not section:
         raise FlowError(f"{path}: no report_power section")
     power, corner = {}, None
@@ -82,6 +89,7 @@ def read_power(path):
     return power
 
 
+# at the SDC's period, with OpenSTA's default activity (each input 0.1 toggles a period, carried through the logic)
 def power_mw(power):
     """The higher corner's total power, in mW."""
     return max(power[corner] for corner in CORNERS) * 1e3
@@ -98,24 +106,27 @@ def read_drc(path):
     return int(counts[-1])
 
 
-def read_cells(path):
-    """(cells without fill and tap cells, their area in um^2) from the final report's cell type report."""
-    text = read_text(path)
-    rows = dict(re.findall(r"(?m)^  (\S.*?)\s{2,}(\d+)\s+[\d.]+$", text))
-    area = re.search(rf"(?m)^Design area ({NUMBER}) um\^2 ", text)
-    if "Total" not in rows or not area:
-        raise FlowError(f"{path}: no cell type report or design area")
-    return int(rows["Total"]) - int(rows.get("Fill cell", 0)) - int(rows.get("Tap cell", 0)), float(area[1])
+def read_cells(path, prefix="finish"):
+    """(standard cells, tap and tie cells included, and their area in um^2) from a stage's metrics."""
+    try:
+        metrics = json.loads(read_text(path))
+        cells = metrics[f"{prefix}__design__instance__count__stdcell"]
+        area = metrics[f"{prefix}__design__instance__area__stdcell"]
+    except (ValueError, KeyError):
+        raise FlowError(f"{path}: no cell count or area") from None
+    if not isinstance(cells, int) or not isinstance(area, (int, float)) or not math.isfinite(area):
+        raise FlowError(f"{path}: unparsed cell count or area")
+    return cells, float(area)
 
 
-def run_flow(out):
-    """Run the flow script into out, echo each finished step; an exit code other than 0 is a failure."""
+def run_flow(out, target):
+    """Run the flow script into out up to target, echo each finished step; a non-zero exit is a failure."""
     log = out / "flow.log"
     for kind in ("logs", "objects", "reports", "results"):
         shutil.rmtree(out / kind, ignore_errors=True)
-    say(f"running {SCRIPT.relative_to(ROOT)} into {out} (log {log.name})")
+    say(f"running {SCRIPT.relative_to(ROOT)} into {out} up to {target} (log {log.name})")
     with open(log, "w") as record:
-        process = subprocess.Popen([str(SCRIPT), str(out)], cwd=ROOT, stdout=subprocess.PIPE,
+        process = subprocess.Popen([str(SCRIPT), str(out), target], cwd=ROOT, stdout=subprocess.PIPE,
                                    stderr=subprocess.STDOUT, text=True)
         for line in process.stdout:
             record.write(line)
@@ -126,37 +137,45 @@ def run_flow(out):
         raise FlowError(f"the flow stopped with exit code {code}; see {log}")
 
 
+def measure(out, end):
+    """The figures of a finished flow: slack by corner, the worst of each kind, power, DRC count, cells."""
+    reports, logs, results = (out / kind / DESIGN for kind in ("reports", "logs", "results"))
+    sdc = read_text(results / end["sdc"])
+    if not all(derate in sdc for derate in DERATES):
+        raise FlowError(f"{results / end['sdc']}: the 5 % derate is missing")
+    slack = read_corner_slack(reports / f"{end['report']}_corner_slack.rpt")
+    power = read_power(reports / f"{end['report']}.rpt", end["title"])
+    for corner in CORNERS:
+        say(f"corner {corner}: setup slack {slack.get(corner, {}).get('max')} ps, "
+            f"hold slack {slack.get(corner, {}).get('min')} ps, power {power[corner] * 1e3:.3f} mW")
+    figures = {"setup_slack_ps": worst_slack(slack, "max"), "hold_slack_ps": worst_slack(slack, "min")}
+    if end is FULL_ROUTE:
+        figures["drc_violations"] = read_drc(logs / "5_2_route.log")
+    figures["power_mw"] = power_mw(power)
+    figures["cells"], figures["area_um2"] = read_cells(logs / end["metrics"], end["prefix"])
+    return figures
+
+
 def main():
-    out = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "")).resolve()
-    if not os.environ.get("SIGNOFF_DIR") and len(sys.argv) < 2:
-        sys.exit("usage: python3 benches/flow.py [OUT] (OUT defaults to $SIGNOFF_DIR)")
+    arguments = sys.argv[1:]
+    end = FULL_ROUTE if "--full" in arguments else GLOBAL_ROUTE
+    folders = [argument for argument in arguments if argument != "--full"]
+    if len(folders) > 1 or not (folders or os.environ.get("SIGNOFF_DIR")):
+        sys.exit("usage: python3 benches/flow.py [--full] [OUT]   (OUT defaults to $SIGNOFF_DIR)")
+    out = Path(folders[0] if folders else os.environ["SIGNOFF_DIR"]).resolve()
     out.mkdir(parents=True, exist_ok=True)
     start = time.monotonic()
     try:
-        run_flow(out)
-        reports, logs, results = (out / kind / DESIGN for kind in ("reports", "logs", "results"))
-        sdc = read_text(results / "6_final.sdc")
-        if not all(derate in sdc for derate in DERATES):
-            raise FlowError(f"{results / '6_final.sdc'}: the 5 % derate is missing")
-        slack = read_corner_slack(reports / "6_corner_slack.rpt")
-        setup, hold = worst_slack(slack, "max"), worst_slack(slack, "min")
-        drc = read_drc(logs / "5_2_route.log")
-        power = read_power(reports / "6_finish.rpt")
-        cells, area = read_cells(logs / "6_report.log")
+        run_flow(out, end["target"])
+        figures = measure(out, end)
     except FlowError as error:
         print(f"flow bench failed: {error}", file=sys.stderr)
         sys.exit(1)
-    for corner in CORNERS:
-        say(f"corner {corner}: setup slack {slack[corner]['max']:.2f} ps, hold slack {slack[corner]['min']:.2f} ps, "
-            f"power {power[corner] * 1e3:.3f} mW")
     say(f"wall time {time.monotonic() - start:.0f} s")
 
-    # power at the SDC's period, the higher corner; OpenSTA's default activity (0.1 toggles a period at the inputs)
     used = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = used.ru_utime + used.ru_stime + children.ru_utime + children.ru_stime
-    figures = {"setup_slack_ps": setup, "hold_slack_ps": hold, "drc_violations": drc,
-               "power_mw": power_mw(power), "cells": cells, "area_um2": area, "cpu_s": cpu}
+    figures["cpu_s"] = used.ru_utime + used.ru_stime + children.ru_utime + children.ru_stime
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
 

@@ -20,12 +20,17 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN = 10
+export SETUP_SLACK_MARGIN = 50
 
 # floorplan
-export CORE_UTILIZATION = 40
+export CORE_UTILIZATION = 50
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 1
-export PLACE_DENSITY = 0.60
+export PLACE_DENSITY = 0.65
 
-# write the routed design's worst slack at each corner
+# reuse global routing's pin access in the detailed router
+export DETAILED_ROUTE_ARGS = -no_pin_access -droute_end_iter 64 -verbose 1
+
+# write the worst slack at each corner, after global routing and in the final report
+export POST_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/slack.tcl
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/slack.tcl

@@ -1,7 +1,7 @@
 # Jorvane logic constraints
 current_design jorvane_logic
 
-# fb's fastest: the ring's clamp over N = 12 at ff_cold, 11.36 GHz in bench osc (11.556 GHz in bench div at ff_hot)
+# fb at its fastest: the ring's clamp over N = 12, 11.36 GHz at ff_cold (bench osc), 11.556 GHz at ff_hot (bench div)
 set period 1000
 create_clock -name fb -period $period [get_ports fb]
 
@@ -12,7 +12,7 @@ set_timing_derate -early 0.95
 # time no path from the monitors' flags and the reset: each enters two flops on fb
 set_false_path -from [get_ports {inwin refwin lor fbdead vhi vlo heal cfg_req rst_n}]
 
-# the SoC holds cfg_n and cfg_sel from cfg_req's toggle until cfg_ack, and they are read two edges after it
+# the SoC holds cfg_n and cfg_sel from cfg_req's toggle until cfg_ack; the logic reads them three fb edges later
 set_false_path -from [get_ports {cfg_n[*] cfg_sel[*]}]
 
 # the blocks take the codes on fb's falling edge, half a period after the logic launches them (plan section 2)

@@ -1,5 +1,6 @@
 # Worst slack by corner
-set report [open $::env(REPORTS_DIR)/6_corner_slack.rpt w]
+set stage [expr {[design_is_routed] ? "6_finish" : "5_global_route"}]
+set report [open $::env(REPORTS_DIR)/${stage}_corner_slack.rpt w]
 foreach corner $::env(CORNERS) {
   puts $report "Corner: $corner"
   foreach path {max min} {

@@ -72,7 +72,16 @@ def test_drc_count():
         flow.read_drc(CASES / "flow_route_unfinished.txt")
 
 
-def test_cells_and_area():
-    assert flow.read_cells(CASES / "flow_report.txt") == (974, pytest.approx(126.0))
+def test_power_after_global_routing():
+    power = flow.read_power(CASES / "flow_global_route.rpt", "global route")
+    assert flow.power_mw(power) == pytest.approx(0.803)
     with pytest.raises(flow.FlowError):
-        flow.read_cells(CASES / "flow_route.txt")
+        flow.read_power(CASES / "flow_global_route.rpt", "finish")
+
+
+def test_cells_and_area():
+    assert flow.read_cells(CASES / "flow_metrics.json", "globalroute") == (1071, pytest.approx(125.286))
+    with pytest.raises(flow.FlowError):
+        flow.read_cells(CASES / "flow_metrics.json", "finish")
+    with pytest.raises(flow.FlowError):
+        flow.read_cells(CASES / "flow_metrics_garbled.json", "globalroute")
