@@ -1039,3 +1039,19 @@ CI's script on a clean clone of d60d6a2 (KLU in refmon's deck, nothing else chan
 minutes on 8 cores of the AMD EPYC machine, refmon with refmon_cases 156..170 s a corner (184..214 s in 02abe68's
 run), every figure as before (lor_trip_high at ss_cold 7.35142 against 7.3514 periods); the lor run still stalled
 once at ss_hot and ff_hot.
+
+## flow: the full route over the bench's 5 CPU-minutes (row flow_drc pending), w-flow
+Seen: the stock flow to its final report took 443 s of CPU with two threads (utilisation 40 %, density 0.60): the
+detailed router 235 s (its four iterations 58, 83, 39 and 6 s for 183, 25, 3 and 0 violations, and 37 s redoing
+global routing's pin access), global routing 55 s (40 s of it pin access), and each of the other OpenROAD steps 6 to
+12 s, about 6 s of it reading both corners' Liberty. Cause: the router's first two iterations cost 60 to 90 s on
+ASAP7 whatever the floorplan. Attempts, each a whole run or the route step alone:
+- one thread: router 230 s, the same violations;
+- utilisation 60 %, density 0.75: 444 s in all, router 164 s (254, 34, 2, 0 violations);
+- one site of cell padding: first iterations 81 s and 76 s (149, 30 violations);
+- top routing layer M5: 72 s and 78 s (156, 18 violations);
+- the router reusing global routing's pin access (-no_pin_access): 37 s less, the same violations (kept);
+- the M2 power rails taken out of a copy (not a flow): first iteration 76 s, 233 violations, no change.
+Fix: CI's bench stops at global routing, 199 s of CPU, with setup and hold slack from global routing's parasitics;
+the full route is make flow-route: 463 s of CPU (run beside the CI bench), 0 violations, setup 110.48 ps, hold
+23.91 ps.
