@@ -40,7 +40,7 @@ def read_text(path):
 
 
 def read_corner_slack(path):
-    """{corner: {"max": setup slack, "min": hold slack}} in ps, from the final report's slack by corner."""
+    """{corner: {"max": setup slack, "min": hold slack}} in ps, from a stage's slack by corner."""
     slack, corner = {}, None
     for number, line in enumerate(read_text(path).splitlines(), 1):
         header = re.fullmatch(r"Corner: (\w+)", line.strip())
