@@ -23,7 +23,26 @@ def write(name, rows):
             out.write("  ".join(f"{value:.6e}" for value in row) + "\n")
 
 
+def postdiv_cases():
+    """clk_tile at /1 from a 6 GHz ring at 45 % duty, 20 ps edges, with its sixth high pulse cut to 25 ps (a runt),
+    and osc beside it; and a garbled table."""
+    t = np.arange(0, 3e-9, 1e-12)
+    period, high, edge = 1 / 6e9, 0.45 / 6e9, 20e-12
+    osc = square(t, 6e9, 0.45, edge=edge, delay=0.3e-9)
+    clk = square(t, 6e9, 0.45, edge=edge, delay=0.3e-9)
+    start = 0.3e-9 + 5 * period
+    runt = (t > start) & (t < start + period)
+    clk[runt] = 0.7 * np.interp(t[runt] - start, [0, edge, 25e-12, 25e-12 + edge, high], [0, 1, 1, 0, 0])
+    write("postdiv_runt.dat", zip(t, clk, osc))
+    with open(HERE / "postdiv_garbled.dat", "w") as out:
+        out.write(NOTE)
+        for row in list(zip(t, clk, osc))[:20]:
+            out.write("  ".join(f"{value:.6e}" for value in row) + "\n")
+        out.write("3.000000e-11  ***  0.000000e+00\n")
+
+
 def main():
+    postdiv_cases()
     t = np.arange(0, 5e-9, 5e-12)
     write("square_1ghz_40pct.dat", zip(t, square(t, 1e9, 0.4)))
     with open(HERE / "garbled_table.dat", "w") as out:
