@@ -21,14 +21,17 @@ OSC_START = 0.05e-9          # osc's first rising edge at its source; the supply
 # rising edge (ORIGIN): every clock's rising edges then lie on ORIGIN + k T1 (/1), + 2k T1 (/2), + 4k T1 (/4)
 RELEASE = OSC_START + 0.7 * T1
 ORIGIN = OSC_START + T1
-DELAY = 0.75 * T1            # bound on a cause's delay to the flop or pin it moves (source, inverters, flops, mux)
+DELAY = T1                   # bound on a cause's delay to what it moves (sources, inverters, flops, mux; the /4 path to
+                             # clk_tile takes 125 ps at ss_hot)
 SEL = {1: (0, 0), 2: (1, 0), 4: (0, 1)}      # (sel0, sel1) for each ratio
 SAVED = ["clk_tile", "osc"]
-# trap at 5 ps; on a stall, gear with a tight charge tolerance. Longer steps stalled on the osc driver's inner node
-# (tt: gear at 6 ps in three runs of ten, trap and gear at 7 to 10 ps in most)
+# trap at 5 ps, then 4 ps; on a stall at both, gear with a tight charge tolerance at 5 ps. Every stall named the osc
+# driver's inner node: at tt longer steps stalled (gear at 6 ps in three runs of ten, 7 to 10 ps in most); at ff_cold
+# trap at 5 ps stalled in six runs of ten, as c2 or c4 toggled, at the same moment with any step or tolerance tried
 OPTIONS = "method=trap"
+STEPS = [5e-12, 4e-12]
 FALLBACK_OPTIONS = "method=gear chgtol=1e-16"
-MAX_STEP, FALLBACK_STEP = 5e-12, 5e-12
+FALLBACK_STEP = 5e-12
 # One tour of events dealt over the runs (nominal devices at 45 and 55 %, then each seed at DUTIES[index % 2]), as
 # the CPU allows: each run starts from its own reset release at its first ratio and takes its events in sequence.
 # ("walk", parity) walks the gate over every position of the ratio's period (WALK_POSITIONS of them), off and on
@@ -270,12 +273,12 @@ def plans():
 def simulate(bench, plan, seed):
     """Run one plan (again with FALLBACK_OPTIONS on a stall) and return its table."""
     try:
-        bench.run(plan.name, plan.body(bench.vdd), steps=[MAX_STEP], seed=seed)
+        bench.run(plan.name, plan.body(bench.vdd), steps=STEPS, seed=seed)
     except BenchError as error:
         if "timestep too small" not in str(error).lower():
             raise
         (bench.dir / f"{plan.name}.log").rename(bench.dir / f"{plan.name}.stall.log")
-        bench.say(f"{plan.name} stalled with {OPTIONS} at {MAX_STEP * 1e12:g} ps; again with {FALLBACK_OPTIONS} at "
+        bench.say(f"{plan.name} stalled with {OPTIONS} at {STEPS[-1] * 1e12:g} ps; again with {FALLBACK_OPTIONS} at "
                   f"{FALLBACK_STEP * 1e12:g} ps")
         bench.run(plan.name, plan.body(bench.vdd, FALLBACK_OPTIONS), steps=[FALLBACK_STEP], seed=seed)
     return measure.load_table(bench.dir / f"{plan.name}.dat", len(SAVED) + 1)
