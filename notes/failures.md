@@ -1039,3 +1039,20 @@ CI's script on a clean clone of d60d6a2 (KLU in refmon's deck, nothing else chan
 minutes on 8 cores of the AMD EPYC machine, refmon with refmon_cases 156..170 s a corner (184..214 s in 02abe68's
 run), every figure as before (lor_trip_high at ss_cold 7.35142 against 7.3514 periods); the lor run still stalled
 once at ss_hot and ff_hot.
+
+## postdiv bench: a tour of every event at every seed is ten times its CPU share (w-postdiv)
+Seen: with osc at 6 GHz a run takes about 280 time points a ns (trap at 5 ps: four PWL corners an osc cycle, each
+followed by about five short steps, and 5 ps steps between), at 4.5 to 7 ms a point on the loaded machine. A tour of
+the events (reset releases, the six sel changes, the gate walked over a period at each ratio at 1/8 of an osc
+period) is 45 to 60 ns, so one tour for each duty and seed would take 10 to 20 times the bench's 60 s a corner.
+Fix: one tour dealt over the ten runs (nominal devices at 45 and 55 %, each seed at one duty), the gate walked at
+/2 and /4 at 1/4 and 1/3 of an osc period; the supply on from time 0 (its 0.1 ns ramp took about 40 points a run)
+and rstb released after one osc cycle in reset. Attempts: the first deal, with /2 and /4 walked at 1/8 of an osc
+period, 10,837 points, 72 s at ss_cold; the final one 10,153 points, 46 to 73 s a corner without a stall.
+Stalls: trap or gear at 6 to 10 ps stalled at tt; at ff_cold trap at 5 ps stalled in six runs of ten as c2 or c4
+toggled, each at the same moment with trtol 50, reltol 1e-4, vntol 1e-4, abstol 1e-10, gmin 1e-9, rshunt 1e9, xmu
+0.3, chgtol 1e-15 or 1e-16 (trap), gear maxord 1 or 3, 4.5 or 5.5 ps, a 5 fF load or 0.3 fF on the driver's mid
+net; every stall named xdrv.xa.n_m0_d, as bench div's did. trap at 4 ps passes four of the six, gear with chgtol
+1e-16 the other two (1.6 times the points): 12,949 points and 86 s at ff_cold, over the share (row bench_budgets).
+Also: the /4 path from osc to clk_tile takes 125 ps at ss_hot, past the plan's first delay bound of 0.75 osc
+periods (no whole tile period in a /4 window); the bound is now one osc period.
