@@ -25,9 +25,8 @@ DELAY = T1                   # bound on a cause's delay to what it moves (source
                              # clk_tile takes 125 ps at ss_hot)
 SEL = {1: (0, 0), 2: (1, 0), 4: (0, 1)}      # (sel0, sel1) for each ratio
 SAVED = ["clk_tile", "osc"]
-# trap at 5 ps, then 4 ps; on a stall at both, gear with a tight charge tolerance at 5 ps. Every stall named the osc
-# driver's inner node: at tt longer steps stalled (gear at 6 ps in three runs of ten, 7 to 10 ps in most); at ff_cold
-# trap at 5 ps stalled in six runs of ten, as c2 or c4 toggled, at the same moment with any step or tolerance tried
+# trap at 5 ps, then 4 ps, then gear with a tight charge tolerance (1.6 times the points): longer steps stall on the
+# osc driver's inner node, and at ff_cold trap stalls in some runs as c2 or c4 toggles
 OPTIONS = "method=trap"
 STEPS = [5e-12, 4e-12]
 FALLBACK_OPTIONS = "method=gear chgtol=1e-16"
