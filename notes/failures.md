@@ -1054,5 +1054,8 @@ toggled, each at the same moment with trtol 50, reltol 1e-4, vntol 1e-4, abstol 
 0.3, chgtol 1e-15 or 1e-16 (trap), gear maxord 1 or 3, 4.5 or 5.5 ps, a 5 fF load or 0.3 fF on the driver's mid
 net; every stall named xdrv.xa.n_m0_d, as bench div's did. trap at 4 ps passes four of the six, gear with chgtol
 1e-16 the other two (1.6 times the points): 12,949 points and 86 s at ff_cold, over the share (row bench_budgets).
+Dealing the /4 visits to the 45 % runs (the two that fell back both ran /4 at 55 %) stalled nine runs of ten at
+ff_cold, three of them at 4 ps too: 14,527 points, 167 s; reverted. No option tried passes every run with fewer points
+than gear at chgtol 1e-16 (trap at chgtol 3e-17 took as many).
 Also: the /4 path from osc to clk_tile takes 125 ps at ss_hot, past the plan's first delay bound of 0.75 osc
 periods (no whole tile period in a /4 window); the bound is now one osc period.
