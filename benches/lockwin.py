@@ -1,0 +1,222 @@
+"""Lock window bench."""
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import mismatch  # noqa: E402
+
+DECK = Path(__file__).resolve().parent / "lockwin.sp"
+T = 4e-9                # reference period
+T0 = 1e-9               # first reference rising edge
+EDGE = 20e-12           # source edge into each driver
+RELEASE = 0.5e-9        # rstb's release: vdd is up at 0.2 ns, the first reference edge comes at T0
+FB_HIGH = 4 / 6e9       # fb's pulse: one prescaler cycle of four ring periods at 6 GHz, the divider's shortest
+WARM = 1                # a cycle at no error after the release, not read
+# the coarse sweep's errors (t_fb - t_ref at the sources, ps), each sign taken from inside the window outward for
+# fb late and from outside inward for fb early, so that inwin must both fall and rise
+COARSE_PS = [14, 26, 32, 38, 44, 50, 56, 68]
+FINE_PS = 1.0           # the fine sweep's step, inside the coarse sweep's span from last in to first out of each sign
+FINE_MAX = 12           # most fine points a sign
+READ_FROM = 0.3e-9      # inwin is read from this long after the registering edge (ref falling)
+READ_TO = T - 0.05e-9   # to just before the next registering edge
+CLEAN = 0.1             # a verdict is clean when inwin stays within this share of vdd of one rail
+STEPS = [200e-12, 50e-12, 10e-12]   # maximum steps, each tried in turn while ngspice stalls
+# ngspice's step and charge tolerances (trtol, chgtol): tight through vdd's ramp and rstb's release, where the kit
+# drivers' inner nodes stall at the defaults, looser after it. A run that stalls runs again with them tight also
+# through each reference rising edge and the delay lines' edges after it, which takes about twice the points
+POWER_ON = 0.8e-9
+EDGE_WINDOW = (-0.05e-9, 0.2e-9)
+TIGHT = (1, 1e-17)
+LOOSE = (7, 1e-17)
+
+
+def tref(k):
+    """Time of the reference's k-th rising edge at its source."""
+    return T0 + k * T
+
+
+def pwl(name, edges, vdd):
+    """A PWL source that rises at each (time, width) pulse's start and falls at its end, with EDGE ramps."""
+    points = [(0.0, 0.0)]
+    for start, width in edges:
+        if start < points[-1][0] + EDGE:
+            raise ValueError(f"source {name}: a pulse at {start:.4g} s overlaps the one before")
+        points += [(start, 0.0), (start + EDGE, vdd), (start + width, vdd), (start + width + EDGE, 0.0)]
+    return f"V{name} {name} 0 pwl(" + " ".join(f"{t:.9g} {v:.4g}" for t, v in points) + ")\n"
+
+
+def stimulus(offsets, vdd):
+    """ref at every tref(k), fb at tref(k) + offsets[k] (seconds), after WARM cycles at no error; rstb released at
+    RELEASE. Returns the sources and the run's stop time."""
+    offsets = [0.0] * WARM + list(offsets)
+    ref = [(tref(k), T / 2) for k in range(len(offsets))]
+    fb = [(tref(k) + offset, FB_HIGH) for k, offset in enumerate(offsets)]
+    release = f"Vsrstb srstb_n 0 pwl(0 {vdd:.4g} {RELEASE:.6g} {vdd:.4g} {RELEASE + EDGE:.6g} 0)\n"
+    stop = tref(len(offsets) - 1) + T / 2 + READ_TO
+    return pwl("sref", ref, vdd) + pwl("sfb", fb, vdd) + release, stop
+
+
+# ----- measurements
+
+def cycle_verdicts(t, ref, fb, inwin, vdd, cycles):
+    """t_fb - t_ref at the block's pins (s) and inwin's verdict (1 in, 0 out) for each reference edge after the
+    first; there must be `cycles` edges. A verdict is read from READ_FROM to READ_TO after the edge that registers
+    it (ref falling) and must be a clean level throughout."""
+    t, ref, fb, inwin = (np.asarray(x, float) for x in (t, ref, fb, inwin))
+    up = measure.crossings(t, ref, vdd / 2, "rise")
+    down = measure.crossings(t, ref, vdd / 2, "fall")
+    if len(up) != cycles or len(down) != cycles:
+        raise measure.MeasureError(f"{len(up)} ref rises and {len(down)} falls, {cycles} cycles wanted")
+    errors = measure.phase_errors(up, measure.crossings(t, fb, vdd / 2, "rise"), T / 4)
+    if np.any(np.isnan(errors)):
+        raise measure.MeasureError(f"no fb edge near the reference edge at {up[np.isnan(errors)][0]:.4g} s")
+    verdicts = []
+    for k in range(1, cycles):
+        inside = (t >= down[k] + READ_FROM) & (t <= down[k] + READ_TO)
+        if not np.any(inside):
+            raise measure.MeasureError(f"no inwin points after the reference edge at {up[k]:.4g} s")
+        low, high = np.min(inwin[inside]), np.max(inwin[inside])
+        if low > (1 - CLEAN) * vdd:
+            verdicts.append(1)
+        elif high < CLEAN * vdd:
+            verdicts.append(0)
+        else:
+            raise measure.MeasureError(f"inwin is not a clean level after the reference edge at {up[k]:.4g} s "
+                                       f"({low:.3g} to {high:.3g} V)")
+    return errors[1:], np.array(verdicts)
+
+
+def window_edges(errors, verdicts):
+    """For each sign (+1: fb late, -1: fb early), the largest |error| read in and the smallest read out (s). A sign
+    without both verdicts cannot give its edges."""
+    errors, verdicts = np.asarray(errors, float), np.asarray(verdicts)
+    if errors.shape != verdicts.shape or not np.all(np.isin(verdicts, (0, 1))):
+        raise measure.MeasureError("the verdict table must pair each error with a verdict of 0 or 1")
+    edges = {}
+    for sign in (1, -1):
+        side = errors * sign > 0
+        inside, outside = side & (verdicts == 1), side & (verdicts == 0)
+        if not np.any(inside) or not np.any(outside):
+            raise measure.MeasureError(f"fb {'late' if sign > 0 else 'early'}: {np.count_nonzero(inside)} errors "
+                                       f"read in and {np.count_nonzero(outside)} out; both are needed")
+        edges[sign] = (float(np.max(np.abs(errors[inside]))), float(np.min(np.abs(errors[outside]))))
+    return edges
+
+
+def window_figures(edges):
+    """window_ps: the largest error either sign read in; window_min_ps: the smallest read out."""
+    return {"window_ps": max(edges[s][0] for s in (1, -1)) * 1e12,
+            "window_min_ps": min(edges[s][1] for s in (1, -1)) * 1e12}
+
+
+def fine_targets(edges, step=FINE_PS * 1e-12, most=FINE_MAX):
+    """Errors at the pins (s) for the fine sweep: the points inside each sign's span from its last in to its first
+    out (whichever is smaller first), in steps of at most `step`; fb late from inside outward, fb early from outside
+    inward. The coarse sweep has read the span's ends."""
+    targets = []
+    for sign in (1, -1):
+        low, high = sorted(edges[sign])
+        n = min(most + 1, max(1, int(np.ceil((high - low) / step - 1e-9))))
+        span = list(np.linspace(low, high, n + 1)[1:-1])
+        targets += [sign * e for e in (span if sign > 0 else span[::-1])]
+    return targets
+
+
+def pin_skew(programmed, errors):
+    """The drivers' skew: the error at the pins less the one programmed at the sources, the median over cycles."""
+    programmed, errors = np.asarray(programmed, float), np.asarray(errors, float)
+    if programmed.shape != errors.shape:
+        raise measure.MeasureError(f"{errors.size} errors measured, {programmed.size} programmed")
+    return float(np.median(errors - programmed))
+
+
+# ----- runs
+
+def tolerances(cycles, edges=False):
+    """(time, trtol, chgtol) changes: TIGHT from time 0 to POWER_ON, and with edges in EDGE_WINDOW about each
+    reference edge; LOOSE elsewhere."""
+    changes = [(POWER_ON, *LOOSE)]
+    for k in range(cycles if edges else 0):
+        start, end = tref(k) + EDGE_WINDOW[0], tref(k) + EDGE_WINDOW[1]
+        if start <= changes[-1][0]:
+            raise ValueError(f"the tight window from {start:.4g} s starts before the change at {changes[-1][0]:.4g} s")
+        changes += [(start, *TIGHT), (end, *LOOSE)]
+    return changes
+
+
+def control(changes, stop):
+    """ngspice control lines that run to each change of tolerances, make it, and resume. A run that ends before a
+    change (a stall) quits, so that ngspice does not start it again on resume."""
+    lines, verb = [], "run"
+    for t, trtol, chgtol in changes:
+        if t >= stop:
+            break
+        lines += [f"stop when time > {t:.6g}", verb, f"if time[length(time) - 1] < {t:.6g}", "quit 1", "end", "delete all",
+                  f"option trtol={trtol} chgtol={chgtol:g}"]
+        verb = "resume"
+    return "\n".join(lines + [verb])
+
+
+def load_waves(table, stop):
+    data = measure.load_table(table, 5)
+    if data[-1, 0] < stop - 1e-12:
+        raise measure.MeasureError(f"{table.name}: the run stopped at {data[-1, 0]:.4g} s of {stop:.4g} s")
+    return data[:, 0], data[:, 1], data[:, 2], data[:, 4]
+
+
+def sweep(bench, name, offsets, seed):
+    """One run from power-on with fb at the given offsets (s) after the warm cycles: the errors at the pins and the
+    verdicts of every cycle after the first."""
+    from spice import BenchError
+    sources, stop = stimulus(offsets, bench.vdd)
+    (bench.dir / "stimulus.spice").write_text(sources)
+    body = DECK.read_text().split("\n", 1)[1]
+    body = body.replace("TSTOP", f"{stop:.6g}").replace("TRTOL", str(TIGHT[0])).replace("CHGTOL", f"{TIGHT[1]:g}")
+    try:
+        bench.run(name, body.replace("RUN", control(tolerances(WARM + len(offsets)), stop)), steps=STEPS[:1],
+                  seed=seed)
+    except BenchError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        (bench.dir / f"{name}.log").replace(bench.dir / f"{name}.stall.log")
+        bench.say(f"{name} stalled (its log: {name}.stall.log); again, tight through every reference edge")
+        bench.run(name, body.replace("RUN", control(tolerances(WARM + len(offsets), edges=True), stop)), steps=STEPS,
+                  seed=seed)
+    table = bench.dir / f"{name}.txt"
+    (bench.dir / "waves.txt").replace(table)
+    t, ref, fb, inwin = load_waves(table, stop)
+    return cycle_verdicts(t, ref, fb, inwin, bench.vdd, WARM + len(offsets))
+
+
+def sample(bench, seed):
+    """The window of one sample (nominal devices for seed None): a coarse sweep, then a fine one about its edges."""
+    label = "nominal" if seed is None else f"seed{seed}"
+    coarse = [e * 1e-12 for e in COARSE_PS] + [-e * 1e-12 for e in reversed(COARSE_PS)]
+    errors, verdicts = sweep(bench, f"coarse_{label}", coarse, seed)
+    skew = pin_skew([0.0] * (WARM - 1) + coarse, errors)
+    targets = fine_targets(window_edges(errors, verdicts))
+    more, fine_verdicts = sweep(bench, f"fine_{label}", [e - skew for e in targets], seed)
+    errors, verdicts = np.concatenate([errors, more]), np.concatenate([verdicts, fine_verdicts])
+    edges = window_edges(errors, verdicts)
+    bench.say(f"{label}: fb late in up to {edges[1][0] * 1e12:.2f} ps, out from {edges[1][1] * 1e12:.2f} ps; "
+              f"fb early in up to {edges[-1][0] * 1e12:.2f} ps, out from {edges[-1][1] * 1e12:.2f} ps "
+              f"(drivers' skew {skew * 1e12:.2f} ps; cpu_s {bench.cpu_s():.1f})")
+    return window_figures(edges)
+
+
+def main():
+    from spice import Bench, BenchError
+    bench = Bench("lockwin")
+    try:
+        figures = [sample(bench, seed) for seed in [None] + mismatch.SEEDS]
+    except (BenchError, measure.MeasureError, ValueError) as error:
+        bench.fail(str(error))
+    bench.report({"window_ps": measure.worst([f["window_ps"] for f in figures]),
+                  "window_min_ps": measure.worst([f["window_min_ps"] for f in figures], larger_is_worse=False)})
+
+
+if __name__ == "__main__":
+    main()
