@@ -18,19 +18,28 @@ WARM = 1                # a cycle at no error after the release, not read
 # the coarse sweep's errors (t_fb - t_ref at the sources, ps), each sign taken from inside the window outward for
 # fb late and from outside inward for fb early, so that inwin must both fall and rise
 COARSE_PS = [14, 26, 32, 38, 44, 50, 56, 68]
-FINE_PS = 1.0           # the fine sweep's step, inside the coarse sweep's span from last in to first out of each sign
+# a seed's first sweep: these errors about the middle of each of nominal devices' edges, from the same side (a seed
+# whose edge lies outside them sweeps COARSE_PS instead)
+NEAR_PS = [-6, -3, 0, 3, 6]
+# nominal devices' first sweep: these errors about 39 ps at the sources (30 to 48 ps)
+DESIGN = ({1: (39e-12, 39e-12), -1: (39e-12, 39e-12)}, 0.0)
+DESIGN_PS = [-9, -6, -3, 0, 3, 6, 9]
+FINE_PS = 1.0           # the fine sweep's step, inside the first sweep's span from last in to first out of each sign
 FINE_MAX = 12           # most fine points a sign
 READ_FROM = 0.3e-9      # inwin is read from this long after the registering edge (ref falling)
 READ_TO = T - 0.05e-9   # to just before the next registering edge
 CLEAN = 0.1             # a verdict is clean when inwin stays within this share of vdd of one rail
-STEPS = [200e-12, 50e-12, 10e-12]   # maximum steps, each tried in turn while ngspice stalls
+# maximum steps, each tried in turn while ngspice stalls, then again at TIGHT through the edges. A fine sweep's points
+# lie at the window's edges, where a flop's dynamic node is left between the rails and settles slowly: gear stalled
+# there at 400 ps (ff_hot, 4 of 8 seeds; ss_hot, 1), never at 50 ps
+STEPS = {"first": [400e-12, 50e-12], "fine": [100e-12, 50e-12], "tight": [50e-12, 10e-12]}
 # ngspice's step and charge tolerances (trtol, chgtol): tight through vdd's ramp and rstb's release, where the kit
-# drivers' inner nodes stall at the defaults, looser after it. A run that stalls runs again with them tight also
-# through each reference rising edge and the delay lines' edges after it, which takes about twice the points
+# drivers' inner nodes stall at the defaults, looser after it (at chgtol 1e-16 gear stalled at ff_hot). A run that
+# stalls runs again with them tight also through each reference rising edge and the delay lines' edges after it
 POWER_ON = 0.8e-9
 EDGE_WINDOW = (-0.05e-9, 0.2e-9)
 TIGHT = (1, 1e-17)
-LOOSE = (7, 1e-17)
+LOOSE = (7, 5e-17)
 
 
 def tref(k):
@@ -112,6 +121,12 @@ def window_figures(edges):
             "window_min_ps": min(edges[s][1] for s in (1, -1)) * 1e12}
 
 
+def worst(figures):
+    """The worst of several samples' window figures: the widest window_ps and the narrowest window_min_ps."""
+    return {"window_ps": measure.worst([f["window_ps"] for f in figures]),
+            "window_min_ps": measure.worst([f["window_min_ps"] for f in figures], larger_is_worse=False)}
+
+
 def fine_targets(edges, step=FINE_PS * 1e-12, most=FINE_MAX):
     """Errors at the pins (s) for the fine sweep: the points inside each sign's span from its last in to its first
     out (whichever is smaller first), in steps of at most `step`; fb late from inside outward, fb early from outside
@@ -167,55 +182,76 @@ def load_waves(table, stop):
     return data[:, 0], data[:, 1], data[:, 2], data[:, 4]
 
 
-def sweep(bench, name, offsets, seed):
-    """One run from power-on with fb at the given offsets (s) after the warm cycles: the errors at the pins and the
-    verdicts of every cycle after the first."""
-    from spice import BenchError
+def sweep(bench, name, offsets, seed, steps):
+    """One run from power-on with fb at the given offsets (s) after the warm cycles, at the given maximum steps in
+    turn: the errors at the pins and the verdicts of every cycle after the warm ones."""
+    from spice import STALL, BenchError
     sources, stop = stimulus(offsets, bench.vdd)
     (bench.dir / "stimulus.spice").write_text(sources)
     body = DECK.read_text().split("\n", 1)[1]
     body = body.replace("TSTOP", f"{stop:.6g}").replace("TRTOL", str(TIGHT[0])).replace("CHGTOL", f"{TIGHT[1]:g}")
     try:
-        bench.run(name, body.replace("RUN", control(tolerances(WARM + len(offsets)), stop)), steps=STEPS[:1],
-                  seed=seed)
-    except BenchError as error:
-        if "timestep too small" not in str(error).lower():
+        bench.run(name, body.replace("RUN", control(tolerances(WARM + len(offsets)), stop)), steps=steps, seed=seed)
+    except BenchError:
+        log = bench.dir / f"{name}.log"
+        if not (log.exists() and STALL.search(log.read_text())):
             raise
-        (bench.dir / f"{name}.log").replace(bench.dir / f"{name}.stall.log")
+        log.replace(bench.dir / f"{name}.stall.log")
         bench.say(f"{name} stalled (its log: {name}.stall.log); again, tight through every reference edge")
-        bench.run(name, body.replace("RUN", control(tolerances(WARM + len(offsets), edges=True), stop)), steps=STEPS,
-                  seed=seed)
+        bench.run(name, body.replace("RUN", control(tolerances(WARM + len(offsets), edges=True), stop)),
+                  steps=STEPS["tight"], seed=seed)
     table = bench.dir / f"{name}.txt"
     (bench.dir / "waves.txt").replace(table)
     t, ref, fb, inwin = load_waves(table, stop)
     return cycle_verdicts(t, ref, fb, inwin, bench.vdd, WARM + len(offsets))
 
 
-def sample(bench, seed):
-    """The window of one sample (nominal devices for seed None): a coarse sweep, then a fine one about its edges."""
+def near_targets(edges, near=NEAR_PS):
+    """Errors at the pins (s) about the middle of each sign's edges: fb late from inside outward, fb early from
+    outside inward."""
+    late, early = (sum(edges[sign]) / 2 for sign in (1, -1))
+    return [late + e * 1e-12 for e in near] + [-(early + e * 1e-12) for e in reversed(near)]
+
+
+def sample(bench, seed, nominal=None):
+    """The window of one sample (nominal devices for seed None) and the sample's edges and drivers' skew: a first
+    sweep about the nominal edges (nominal: their edges and skew) or the design's, or a coarse one where the edges
+    lie outside it, then a fine one inside its spans from last in to first out."""
     label = "nominal" if seed is None else f"seed{seed}"
     coarse = [e * 1e-12 for e in COARSE_PS] + [-e * 1e-12 for e in reversed(COARSE_PS)]
-    errors, verdicts = sweep(bench, f"coarse_{label}", coarse, seed)
-    skew = pin_skew([0.0] * (WARM - 1) + coarse, errors)
-    targets = fine_targets(window_edges(errors, verdicts))
-    more, fine_verdicts = sweep(bench, f"fine_{label}", [e - skew for e in targets], seed)
+    about = DESIGN if nominal is None else nominal
+    first = [e - about[1] for e in near_targets(about[0], NEAR_PS if nominal else DESIGN_PS)]
+    errors, verdicts = sweep(bench, f"first_{label}", first, seed, STEPS["first"])
+    skew = pin_skew([0.0] * (WARM - 1) + first, errors)
+    try:
+        edges = window_edges(errors, verdicts)
+    except measure.MeasureError as error:
+        bench.say(f"{label}: {error} about the {'nominal' if nominal else 'design'} edges; the coarse sweep instead")
+        errors, verdicts = sweep(bench, f"coarse_{label}", coarse, seed, STEPS["first"])
+        skew = pin_skew([0.0] * (WARM - 1) + coarse, errors)
+        edges = window_edges(errors, verdicts)
+    targets = fine_targets(edges)
+    more, fine_verdicts = sweep(bench, f"fine_{label}", [e - skew for e in targets], seed, STEPS["fine"])
     errors, verdicts = np.concatenate([errors, more]), np.concatenate([verdicts, fine_verdicts])
     edges = window_edges(errors, verdicts)
     bench.say(f"{label}: fb late in up to {edges[1][0] * 1e12:.2f} ps, out from {edges[1][1] * 1e12:.2f} ps; "
               f"fb early in up to {edges[-1][0] * 1e12:.2f} ps, out from {edges[-1][1] * 1e12:.2f} ps "
               f"(drivers' skew {skew * 1e12:.2f} ps; cpu_s {bench.cpu_s():.1f})")
-    return window_figures(edges)
+    return window_figures(edges), (edges, skew)
 
 
 def main():
     from spice import Bench, BenchError
     bench = Bench("lockwin")
     try:
-        figures = [sample(bench, seed) for seed in [None] + mismatch.SEEDS]
+        figures, nominal = [], None
+        for seed in [None] + mismatch.SEEDS:
+            found, edges = sample(bench, seed, nominal)
+            figures.append(found)
+            nominal = nominal or edges
     except (BenchError, measure.MeasureError, ValueError) as error:
         bench.fail(str(error))
-    bench.report({"window_ps": measure.worst([f["window_ps"] for f in figures]),
-                  "window_min_ps": measure.worst([f["window_min_ps"] for f in figures], larger_is_worse=False)})
+    bench.report(worst(figures))
 
 
 if __name__ == "__main__":

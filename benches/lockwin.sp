@@ -32,8 +32,10 @@ Cw_srstb_n srstb_n vss {cw}
 
 * from power-on: the TSPC nodes have no operating point, so the run starts at 0 V
 * a shunt for the MOS capacitors' inner nodes, singular at 0 V (1e11 ohm: 7 pA at 0.7 V, under their leakage);
+* gear: trap stalled at the delay lines' and flops' edges at ff_cold and ff_hot, and in the slow settling of a
+* flop near its window's edge at ss_hot, at every maximum step down to 50 ps;
 * chgtol and trtol as benches/lockwin.py sets them over the run
-.options method=trap chgtol=CHGTOL trtol=TRTOL rshunt=1e11
+.options method=gear chgtol=CHGTOL trtol=TRTOL rshunt=1e11
 .options klu
 .save v(ref) v(fb) v(rstb) v(inwin)
 .tran 1p TSTOP 0 MAXSTEP uic

@@ -1,34 +1,44 @@
 * lockwin: lock-window detector
 .subckt lockwin ref fb rstb inwin vdd vss
 * delay ref
-Nra1p ra1 ref vdd vdd pmos_lvt l=21n nfin=1 ; 1 fin: a slow edge into Nca1 makes most of the window
-Nra1n ra1 ref vss vss nmos_lvt l=21n nfin=1 ; 1 fin, same as the pmos (sizing/inv_delay_tt.csv: 1 fin row)
-Nca1 vss ra1 vss vss nmos_lvt l=21n nfin=38 ; MOS capacitor, the window trim: 38 fins (about 2.4 fF) for a 40..45 ps window at tt (bench lockwin); a gate capacitor, not an ideal C: no kc spread
-Nra2p refd ra1 vdd vdd pmos_lvt l=21n nfin=2 ; 2 fins: sharp clock edge into flop A's three clock gates
-Nra2n refd ra1 vss vss nmos_lvt l=21n nfin=2 ; 2 fins: 4.3 ps into 0.5 fF (sizing/inv_delay_tt.csv)
+Nra1p ra1 ref vdd vdd pmos_lvt l=21n nfin=1 ; resets the line in ref's low phase, off the judged edge
+Nra1n ra1 ref vss vss nmos_lvt l=21n nfin=1 ; 1 fin: its on-resistance, slow at ss and hot, offsets Rra's low end at the hot corners
+Rra ra1 ra2 {10k*kr} ; with Nrac and the detector's gates, sets most of the window
+Nrac vss ra2 vss vss nmos_lvt l=21n nfin=5 ; MOS capacitor, the window trim: 5 fins for 35..45 ps over the corners (bench lockwin); no kc spread
+Nra3p0 refd ra2 vdd vdd pmos_lvt l=21n nfin=1 ; detector pull-up, two 1-fin instances whose offsets average
+Nra3p1 refd ra2 vdd vdd pmos_lvt l=21n nfin=1
+Nra3n0 refd ra2 vss vss nmos_lvt l=21n nfin=3 ; 12 fins against 2: switches near the nmos threshold, so ra2 falls further where devices are fast
+Nra3n1 refd ra2 vss vss nmos_lvt l=21n nfin=3 ; four instances, whose offsets average
+Nra3n2 refd ra2 vss vss nmos_lvt l=21n nfin=3
+Nra3n3 refd ra2 vss vss nmos_lvt l=21n nfin=3
 * delay fb
 Nfa1p fa1 fb vdd vdd pmos_lvt l=21n nfin=1 ; copy of Nra1p
 Nfa1n fa1 fb vss vss nmos_lvt l=21n nfin=1 ; copy of Nra1n
-Ncb1 vss fa1 vss vss nmos_lvt l=21n nfin=38 ; copy of Nca1 (window trim)
-Nfa2p fbd fa1 vdd vdd pmos_lvt l=21n nfin=2 ; copy of Nra2p
-Nfa2n fbd fa1 vss vss nmos_lvt l=21n nfin=2 ; copy of Nra2n
+Rfa fa1 fa2 {10k*kr} ; copy of Rra
+Nfac vss fa2 vss vss nmos_lvt l=21n nfin=5 ; copy of Nrac (window trim)
+Nfa3p0 fbd fa2 vdd vdd pmos_lvt l=21n nfin=1 ; copy of Nra3p0
+Nfa3p1 fbd fa2 vdd vdd pmos_lvt l=21n nfin=1
+Nfa3n0 fbd fa2 vss vss nmos_lvt l=21n nfin=3 ; copies of Nra3n0..3
+Nfa3n1 fbd fa2 vss vss nmos_lvt l=21n nfin=3
+Nfa3n2 fbd fa2 vss vss nmos_lvt l=21n nfin=3
+Nfa3n3 fbd fa2 vss vss nmos_lvt l=21n nfin=3
 * sample fb on delayed ref
 NAp1 xa1 fb vdd vdd pmos_lvt l=21n nfin=1 ; input p-latch, 1 fin: at 250 MHz speed is no issue, least load on fb
 NAp2 xa refd xa1 vdd pmos_lvt l=21n nfin=1 ; clocked pmos of the input latch
-NAn1 xa fb vss vss nmos_lvt l=21n nfin=1 ; input latch pull-down
+NAn1 xa fb vss vss nmos_lvt l=21n nfin=2 ; input latch pull-down; 2 fins, as the evaluate stack: a short race, so the flop adds little to the window
 NAp3 ya refd vdd vdd pmos_lvt l=21n nfin=1 ; precharge while refd is low
-NAn2 ya xa yam vss nmos_lvt l=21n nfin=1 ; evaluate stack, 1 fin
-NAn3 yam refd vss vss nmos_lvt l=21n nfin=1 ; clocked foot
+NAn2 ya xa yam vss nmos_lvt l=21n nfin=2 ; evaluate stack, 2 fins
+NAn3 yam refd vss vss nmos_lvt l=21n nfin=2 ; clocked foot
 NAp4 qa_n ya vdd vdd pmos_lvt l=21n nfin=1 ; output stage, drives only the NOR below
 NAn4 qa_n refd qam vss nmos_lvt l=21n nfin=1 ; clocked output pull-down
 NAn5 qam ya vss vss nmos_lvt l=21n nfin=1 ; output pull-down
 * sample ref on delayed fb
 NBp1 xb1 ref vdd vdd pmos_lvt l=21n nfin=1 ; copy of NAp1
 NBp2 xb fbd xb1 vdd pmos_lvt l=21n nfin=1 ; copy of NAp2
-NBn1 xb ref vss vss nmos_lvt l=21n nfin=1 ; copy of NAn1
+NBn1 xb ref vss vss nmos_lvt l=21n nfin=2 ; copy of NAn1
 NBp3 yb fbd vdd vdd pmos_lvt l=21n nfin=1 ; copy of NAp3
-NBn2 yb xb ybm vss nmos_lvt l=21n nfin=1 ; copy of NAn2
-NBn3 ybm fbd vss vss nmos_lvt l=21n nfin=1 ; copy of NAn3
+NBn2 yb xb ybm vss nmos_lvt l=21n nfin=2 ; copy of NAn2
+NBn3 ybm fbd vss vss nmos_lvt l=21n nfin=2 ; copy of NAn3
 NBp4 qb_n yb vdd vdd pmos_lvt l=21n nfin=1 ; copy of NAp4
 NBn4 qb_n fbd qbm vss nmos_lvt l=21n nfin=1 ; copy of NAn4
 NBn5 qbm yb vss vss nmos_lvt l=21n nfin=1 ; copy of NAn5
@@ -54,8 +64,10 @@ Nop inwin qc_n vdd vdd pmos_lvt l=21n nfin=2 ; 2 fins: 6.7 ps into 1 fF of logic
 Non inwin qc_n vss vss nmos_lvt l=21n nfin=2 ; 2 fins, as the pmos
 * add wire loads
 Cw_ra1 ra1 vss {cw}
+Cw_ra2 ra2 vss {cw}
 Cw_refd refd vss {cw}
 Cw_fa1 fa1 vss {cw}
+Cw_fa2 fa2 vss {cw}
 Cw_fbd fbd vss {cw}
 Cw_xa1 xa1 vss {cw}
 Cw_xa xa vss {cw}

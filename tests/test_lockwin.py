@@ -1,0 +1,186 @@
+"""Tests of the lock window bench's measurements."""
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import lockwin  # noqa: E402
+import measure  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+VDD = 0.7
+T = lockwin.T
+STEP = 1e-12
+
+
+def pulses(t, starts, width, slew=10e-12):
+    """0..VDD pulses rising at each of starts (crossing VDD/2 there) for `width` seconds."""
+    v = np.zeros_like(t)
+    for up in starts:
+        rise = np.clip((t - up) / slew + 0.5, 0, 1)
+        fall = np.clip((up + width - t) / slew + 0.5, 0, 1)
+        v = np.maximum(v, np.minimum(rise, fall))
+    return v * VDD
+
+
+def run(errors, late=40e-12, early=40e-12, level=None):
+    """Waveforms of a window that reads fb late up to `late` and fb early up to `early` as in lock: ref every T,
+    fb at each error, inwin registered on ref's falling edge. level: inwin's level after one cycle, in place of
+    the verdict."""
+    n = len(errors)
+    t = np.arange(0, lockwin.tref(n - 1) + T, STEP)
+    ref_up = np.array([lockwin.tref(k) + 30e-12 for k in range(n)])
+    ref = pulses(t, ref_up, T / 2)
+    fb = pulses(t, ref_up + np.array(errors), lockwin.FB_HIGH)
+    inwin = np.zeros_like(t)
+    for k, e in enumerate(errors):
+        verdict = -early <= e <= late
+        value = VDD * verdict if level is None or k != 1 else level
+        inwin[t >= ref_up[k] + T / 2 + 20e-12] = value
+    return t, ref, fb, inwin
+
+
+# ----- verdicts and edges from waveforms
+
+def test_known_window():
+    errors = [0, 20e-12, 39e-12, 41e-12, 60e-12, -60e-12, -46e-12, -44e-12, -20e-12]
+    t, ref, fb, inwin = run(errors, late=40e-12, early=45e-12)
+    found, verdicts = lockwin.cycle_verdicts(t, ref, fb, inwin, VDD, len(errors))
+    assert found == pytest.approx(errors[1:], abs=0.05e-12)
+    assert list(verdicts) == [1, 1, 0, 0, 0, 0, 1, 1]
+    edges = lockwin.window_edges(found, verdicts)
+    assert edges[1] == pytest.approx((39e-12, 41e-12), abs=0.05e-12)
+    assert edges[-1] == pytest.approx((44e-12, 46e-12), abs=0.05e-12)
+    figures = lockwin.window_figures(edges)
+    assert figures["window_ps"] == pytest.approx(44, abs=0.05)
+    assert figures["window_min_ps"] == pytest.approx(41, abs=0.05)
+
+
+def test_signs_are_not_swapped():
+    # fb late reads the narrower side here: a swap of the signs would give 30 and 50
+    errors = [0, 29e-12, 31e-12, -49e-12, -51e-12]
+    t, ref, fb, inwin = run(errors, late=30e-12, early=50e-12)
+    edges = lockwin.window_edges(*lockwin.cycle_verdicts(t, ref, fb, inwin, VDD, len(errors)))
+    assert edges[1] == pytest.approx((29e-12, 31e-12), abs=0.05e-12)
+    assert edges[-1] == pytest.approx((49e-12, 51e-12), abs=0.05e-12)
+
+
+def test_a_window_twice_as_wide():
+    errors = [0, 79e-12, 81e-12, -81e-12, -79e-12]
+    t, ref, fb, inwin = run(errors, late=80e-12, early=80e-12)
+    figures = lockwin.window_figures(lockwin.window_edges(*lockwin.cycle_verdicts(t, ref, fb, inwin, VDD, 5)))
+    assert figures == pytest.approx({"window_ps": 79, "window_min_ps": 81}, abs=0.05)
+
+
+def test_a_non_monotonic_window_reads_its_largest_in_and_smallest_out():
+    errors = np.array([38, 39, 40, 41]) * 1e-12
+    verdicts = np.array([1, 0, 1, 0])
+    edges = lockwin.window_edges(np.concatenate([errors, -errors]), np.concatenate([verdicts, verdicts]))
+    assert edges[1] == pytest.approx((40e-12, 39e-12))
+
+
+def test_inwin_between_the_rails_fails():
+    errors = [0, 10e-12, 60e-12]
+    t, ref, fb, inwin = run(errors, level=VDD / 2)
+    with pytest.raises(measure.MeasureError, match="not a clean level"):
+        lockwin.cycle_verdicts(t, ref, fb, inwin, VDD, len(errors))
+
+
+def test_a_glitch_in_the_reading_time_fails():
+    errors = [0, 10e-12, 60e-12]
+    t, ref, fb, inwin = run(errors)
+    glitch = (t > lockwin.tref(1) + T / 2 + 1e-9) & (t < lockwin.tref(1) + T / 2 + 1.1e-9)
+    inwin[glitch] = 0
+    with pytest.raises(measure.MeasureError, match="not a clean level"):
+        lockwin.cycle_verdicts(t, ref, fb, inwin, VDD, len(errors))
+
+
+def test_a_missing_cycle_fails():
+    errors = [0, 10e-12, 60e-12]
+    t, ref, fb, inwin = run(errors)
+    with pytest.raises(measure.MeasureError, match="cycles wanted"):
+        lockwin.cycle_verdicts(t, ref, fb, inwin, VDD, len(errors) + 1)
+
+
+def test_a_missing_fb_edge_fails():
+    errors = [0, 10e-12, 60e-12]
+    t, ref, _, inwin = run(errors)
+    fb = pulses(t, [lockwin.tref(0) + 30e-12], lockwin.FB_HIGH)
+    with pytest.raises(measure.MeasureError, match="no fb edge"):
+        lockwin.cycle_verdicts(t, ref, fb, inwin, VDD, len(errors))
+
+
+def test_a_sign_without_an_out_verdict_fails():
+    with pytest.raises(measure.MeasureError, match="fb early"):
+        lockwin.window_edges([40e-12, 41e-12, -40e-12, -60e-12], [1, 0, 1, 1])
+
+
+def test_a_garbled_verdict_table_fails():
+    with pytest.raises(measure.MeasureError):
+        lockwin.window_edges([40e-12, 41e-12, -40e-12, -41e-12], [1, 0, 1, 0.5])
+    with pytest.raises(measure.MeasureError):
+        lockwin.window_edges([40e-12, 41e-12, -40e-12], [1, 0, 1, 0])
+
+
+# ----- worst over samples
+
+def test_worst_in_both_orders():
+    a = {"window_ps": 44.0, "window_min_ps": 41.0}
+    b = {"window_ps": 47.0, "window_min_ps": 35.0}
+    c = {"window_ps": 40.0, "window_min_ps": 38.0}
+    for order in ([a, b, c], [c, b, a], [b, a, c]):
+        assert lockwin.worst(order) == {"window_ps": 47.0, "window_min_ps": 35.0}
+
+
+def test_a_sample_without_figures_fails_the_worst():
+    figures = lockwin.worst([{"window_ps": 44.0, "window_min_ps": 41.0}, {"window_ps": math.nan, "window_min_ps": 40}])
+    assert math.isnan(figures["window_ps"])
+
+
+# ----- sweeps
+
+def test_fine_targets_inside_each_span():
+    edges = {1: (38e-12, 44e-12), -1: (40e-12, 43e-12)}
+    targets = np.array(lockwin.fine_targets(edges)) * 1e12
+    assert targets == pytest.approx([39, 40, 41, 42, 43, -42, -41])
+
+
+def test_near_targets_about_the_middle_of_each_edge():
+    edges = {1: (40e-12, 42e-12), -1: (44e-12, 45e-12)}
+    targets = np.array(lockwin.near_targets(edges, near=[-3, 0, 3])) * 1e12
+    assert targets == pytest.approx([38, 41, 44, -47.5, -44.5, -41.5])
+
+
+def test_pin_skew():
+    assert lockwin.pin_skew([10e-12, -20e-12, 30e-12], [12e-12, -18e-12, 32.5e-12]) == pytest.approx(2e-12)
+    with pytest.raises(measure.MeasureError):
+        lockwin.pin_skew([10e-12], [12e-12, 13e-12])
+
+
+def test_tight_windows_follow_the_edges():
+    changes = lockwin.tolerances(3, edges=True)
+    assert changes[0] == (lockwin.POWER_ON, *lockwin.LOOSE)
+    assert [c[0] for c in changes[1:3]] == pytest.approx([lockwin.tref(0) + lockwin.EDGE_WINDOW[0],
+                                                          lockwin.tref(0) + lockwin.EDGE_WINDOW[1]])
+    assert len(lockwin.tolerances(3)) == 1
+
+
+# ----- tables
+
+def test_garbled_table_fails():
+    with pytest.raises(measure.MeasureError):
+        lockwin.load_waves(CASES / "lockwin_garbled.txt", 3e-9)
+
+
+def test_short_run_fails():
+    with pytest.raises(measure.MeasureError, match="stopped"):
+        lockwin.load_waves(CASES / "lockwin_short.txt", 10e-9)
+
+
+def test_missing_table_fails():
+    with pytest.raises(measure.MeasureError):
+        lockwin.load_waves(CASES / "no_such_lockwin_table.txt", 1e-9)
