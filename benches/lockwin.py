@@ -14,15 +14,16 @@ T0 = 1e-9               # first reference rising edge
 EDGE = 20e-12           # source edge into each driver
 RELEASE = 0.5e-9        # rstb's release: vdd is up at 0.2 ns, the first reference edge comes at T0
 FB_HIGH = 4 / 6e9       # fb's pulse: one prescaler cycle of four ring periods at 6 GHz, the divider's shortest
-WARM = 1                # a cycle at no error after the release, not read
+WARM = 0                # cycles at no error after the release, not read
 # the coarse sweep's errors (t_fb - t_ref at the sources, ps), each sign taken from inside the window outward for
 # fb late and from outside inward for fb early, so that inwin must both fall and rise
 COARSE_PS = [14, 26, 32, 38, 44, 50, 56, 68]
 # a seed's first sweep: these errors about the middle of each of nominal devices' edges, from the same side (a seed
 # whose edge lies outside them sweeps COARSE_PS instead)
 NEAR_PS = [-6, -3, 0, 3, 6]
-# nominal devices' first sweep: these errors about 39 ps at the sources (30 to 48 ps)
-DESIGN = ({1: (39e-12, 39e-12), -1: (39e-12, 39e-12)}, 0.0)
+# nominal devices' first sweep: these errors about 39 ps at the pins (30 to 48 ps), with the drivers' skew at tt
+# (fb's driver is the slower: 1.4 to 4.1 ps over the corners)
+DESIGN = ({1: (39e-12, 39e-12), -1: (39e-12, 39e-12)}, 2.5e-12)
 DESIGN_PS = [-9, -6, -3, 0, 3, 6, 9]
 FINE_PS = 1.0           # the fine sweep's step, inside the first sweep's span from last in to first out of each sign
 FINE_MAX = 12           # most fine points a sign
@@ -70,9 +71,9 @@ def stimulus(offsets, vdd):
 
 # ----- measurements
 
-def cycle_verdicts(t, ref, fb, inwin, vdd, cycles):
+def cycle_verdicts(t, ref, fb, inwin, vdd, cycles, skip=WARM):
     """t_fb - t_ref at the block's pins (s) and inwin's verdict (1 in, 0 out) for each reference edge after the
-    first; there must be `cycles` edges. A verdict is read from READ_FROM to READ_TO after the edge that registers
+    first `skip`; there must be `cycles` edges. A verdict is read from READ_FROM to READ_TO after the edge that registers
     it (ref falling) and must be a clean level throughout."""
     t, ref, fb, inwin = (np.asarray(x, float) for x in (t, ref, fb, inwin))
     up = measure.crossings(t, ref, vdd / 2, "rise")
@@ -83,7 +84,7 @@ def cycle_verdicts(t, ref, fb, inwin, vdd, cycles):
     if np.any(np.isnan(errors)):
         raise measure.MeasureError(f"no fb edge near the reference edge at {up[np.isnan(errors)][0]:.4g} s")
     verdicts = []
-    for k in range(1, cycles):
+    for k in range(skip, cycles):
         inside = (t >= down[k] + READ_FROM) & (t <= down[k] + READ_TO)
         if not np.any(inside):
             raise measure.MeasureError(f"no inwin points after the reference edge at {up[k]:.4g} s")
@@ -95,7 +96,7 @@ def cycle_verdicts(t, ref, fb, inwin, vdd, cycles):
         else:
             raise measure.MeasureError(f"inwin is not a clean level after the reference edge at {up[k]:.4g} s "
                                        f"({low:.3g} to {high:.3g} V)")
-    return errors[1:], np.array(verdicts)
+    return errors[skip:], np.array(verdicts, dtype=int)
 
 
 def window_edges(errors, verdicts):
@@ -183,8 +184,8 @@ def load_waves(table, stop):
 
 
 def sweep(bench, name, offsets, seed, steps):
-    """One run from power-on with fb at the given offsets (s) after the warm cycles, at the given maximum steps in
-    turn: the errors at the pins and the verdicts of every cycle after the warm ones."""
+    """One run from power-on with fb at the given offsets (s) after WARM cycles, at the given maximum steps in turn:
+    the errors at the pins and the verdicts of the offsets' cycles."""
     from spice import STALL, BenchError
     sources, stop = stimulus(offsets, bench.vdd)
     (bench.dir / "stimulus.spice").write_text(sources)
@@ -222,18 +223,19 @@ def sample(bench, seed, nominal=None):
     about = DESIGN if nominal is None else nominal
     first = [e - about[1] for e in near_targets(about[0], NEAR_PS if nominal else DESIGN_PS)]
     errors, verdicts = sweep(bench, f"first_{label}", first, seed, STEPS["first"])
-    skew = pin_skew([0.0] * (WARM - 1) + first, errors)
+    skew = pin_skew(first, errors)
     try:
         edges = window_edges(errors, verdicts)
     except measure.MeasureError as error:
         bench.say(f"{label}: {error} about the {'nominal' if nominal else 'design'} edges; the coarse sweep instead")
         errors, verdicts = sweep(bench, f"coarse_{label}", coarse, seed, STEPS["first"])
-        skew = pin_skew([0.0] * (WARM - 1) + coarse, errors)
+        skew = pin_skew(coarse, errors)
         edges = window_edges(errors, verdicts)
     targets = fine_targets(edges)
-    more, fine_verdicts = sweep(bench, f"fine_{label}", [e - skew for e in targets], seed, STEPS["fine"])
-    errors, verdicts = np.concatenate([errors, more]), np.concatenate([verdicts, fine_verdicts])
-    edges = window_edges(errors, verdicts)
+    if targets:
+        more, fine_verdicts = sweep(bench, f"fine_{label}", [e - skew for e in targets], seed, STEPS["fine"])
+        errors, verdicts = np.concatenate([errors, more]), np.concatenate([verdicts, fine_verdicts])
+        edges = window_edges(errors, verdicts)
     bench.say(f"{label}: fb late in up to {edges[1][0] * 1e12:.2f} ps, out from {edges[1][1] * 1e12:.2f} ps; "
               f"fb early in up to {edges[-1][0] * 1e12:.2f} ps, out from {edges[-1][1] * 1e12:.2f} ps "
               f"(drivers' skew {skew * 1e12:.2f} ps; cpu_s {bench.cpu_s():.1f})")

@@ -4,7 +4,7 @@
 Nra1p ra1 ref vdd vdd pmos_lvt l=21n nfin=1 ; resets the line in ref's low phase, off the judged edge
 Nra1n ra1 ref vss vss nmos_lvt l=21n nfin=1 ; 1 fin: its on-resistance, slow at ss and hot, offsets Rra's low end at the hot corners
 Rra ra1 ra2 {10k*kr} ; with Nrac and the detector's gates, sets most of the window
-Nrac vss ra2 vss vss nmos_lvt l=21n nfin=5 ; MOS capacitor, the window trim: 5 fins for 35..45 ps over the corners (bench lockwin); no kc spread
+Nrac vss ra2 vss vss nmos_lvt l=21n nfin=3 ; MOS capacitor, the window trim: 3 fins for 35..46 ps over the corners (bench lockwin); no kc spread
 Nra3p0 refd ra2 vdd vdd pmos_lvt l=21n nfin=1 ; detector pull-up, two 1-fin instances whose offsets average
 Nra3p1 refd ra2 vdd vdd pmos_lvt l=21n nfin=1
 Nra3n0 refd ra2 vss vss nmos_lvt l=21n nfin=3 ; 12 fins against 2: switches near the nmos threshold, so ra2 falls further where devices are fast
@@ -15,7 +15,7 @@ Nra3n3 refd ra2 vss vss nmos_lvt l=21n nfin=3
 Nfa1p fa1 fb vdd vdd pmos_lvt l=21n nfin=1 ; copy of Nra1p
 Nfa1n fa1 fb vss vss nmos_lvt l=21n nfin=1 ; copy of Nra1n
 Rfa fa1 fa2 {10k*kr} ; copy of Rra
-Nfac vss fa2 vss vss nmos_lvt l=21n nfin=5 ; copy of Nrac (window trim)
+Nfac vss fa2 vss vss nmos_lvt l=21n nfin=3 ; copy of Nrac (window trim)
 Nfa3p0 fbd fa2 vdd vdd pmos_lvt l=21n nfin=1 ; copy of Nra3p0
 Nfa3p1 fbd fa2 vdd vdd pmos_lvt l=21n nfin=1
 Nfa3n0 fbd fa2 vss vss nmos_lvt l=21n nfin=3 ; copies of Nra3n0..3
@@ -25,20 +25,20 @@ Nfa3n3 fbd fa2 vss vss nmos_lvt l=21n nfin=3
 * sample fb on delayed ref
 NAp1 xa1 fb vdd vdd pmos_lvt l=21n nfin=1 ; input p-latch, 1 fin: at 250 MHz speed is no issue, least load on fb
 NAp2 xa refd xa1 vdd pmos_lvt l=21n nfin=1 ; clocked pmos of the input latch
-NAn1 xa fb vss vss nmos_lvt l=21n nfin=2 ; input latch pull-down; 2 fins, as the evaluate stack: a short race, so the flop adds little to the window
+NAn1 xa fb vss vss nmos_lvt l=21n nfin=1 ; input latch pull-down
 NAp3 ya refd vdd vdd pmos_lvt l=21n nfin=1 ; precharge while refd is low
-NAn2 ya xa yam vss nmos_lvt l=21n nfin=2 ; evaluate stack, 2 fins
-NAn3 yam refd vss vss nmos_lvt l=21n nfin=2 ; clocked foot
+NAn2 ya xa yam vss nmos_lvt l=21n nfin=1 ; evaluate stack, 1 fin
+NAn3 yam refd vss vss nmos_lvt l=21n nfin=1 ; clocked foot
 NAp4 qa_n ya vdd vdd pmos_lvt l=21n nfin=1 ; output stage, drives only the NOR below
 NAn4 qa_n refd qam vss nmos_lvt l=21n nfin=1 ; clocked output pull-down
 NAn5 qam ya vss vss nmos_lvt l=21n nfin=1 ; output pull-down
 * sample ref on delayed fb
 NBp1 xb1 ref vdd vdd pmos_lvt l=21n nfin=1 ; copy of NAp1
 NBp2 xb fbd xb1 vdd pmos_lvt l=21n nfin=1 ; copy of NAp2
-NBn1 xb ref vss vss nmos_lvt l=21n nfin=2 ; copy of NAn1
+NBn1 xb ref vss vss nmos_lvt l=21n nfin=1 ; copy of NAn1
 NBp3 yb fbd vdd vdd pmos_lvt l=21n nfin=1 ; copy of NAp3
-NBn2 yb xb ybm vss nmos_lvt l=21n nfin=2 ; copy of NAn2
-NBn3 ybm fbd vss vss nmos_lvt l=21n nfin=2 ; copy of NAn3
+NBn2 yb xb ybm vss nmos_lvt l=21n nfin=1 ; copy of NAn2
+NBn3 ybm fbd vss vss nmos_lvt l=21n nfin=1 ; copy of NAn3
 NBp4 qb_n yb vdd vdd pmos_lvt l=21n nfin=1 ; copy of NAp4
 NBn4 qb_n fbd qbm vss nmos_lvt l=21n nfin=1 ; copy of NAn4
 NBn5 qbm yb vss vss nmos_lvt l=21n nfin=1 ; copy of NAn5

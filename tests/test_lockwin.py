@@ -49,7 +49,7 @@ def run(errors, late=40e-12, early=40e-12, level=None):
 def test_known_window():
     errors = [0, 20e-12, 39e-12, 41e-12, 60e-12, -60e-12, -46e-12, -44e-12, -20e-12]
     t, ref, fb, inwin = run(errors, late=40e-12, early=45e-12)
-    found, verdicts = lockwin.cycle_verdicts(t, ref, fb, inwin, VDD, len(errors))
+    found, verdicts = lockwin.cycle_verdicts(t, ref, fb, inwin, VDD, len(errors), skip=1)
     assert found == pytest.approx(errors[1:], abs=0.05e-12)
     assert list(verdicts) == [1, 1, 0, 0, 0, 0, 1, 1]
     edges = lockwin.window_edges(found, verdicts)
@@ -64,7 +64,7 @@ def test_signs_are_not_swapped():
     # fb late reads the narrower side here: a swap of the signs would give 30 and 50
     errors = [0, 29e-12, 31e-12, -49e-12, -51e-12]
     t, ref, fb, inwin = run(errors, late=30e-12, early=50e-12)
-    edges = lockwin.window_edges(*lockwin.cycle_verdicts(t, ref, fb, inwin, VDD, len(errors)))
+    edges = lockwin.window_edges(*lockwin.cycle_verdicts(t, ref, fb, inwin, VDD, len(errors), skip=1))
     assert edges[1] == pytest.approx((29e-12, 31e-12), abs=0.05e-12)
     assert edges[-1] == pytest.approx((49e-12, 51e-12), abs=0.05e-12)
 
@@ -72,7 +72,7 @@ def test_signs_are_not_swapped():
 def test_a_window_twice_as_wide():
     errors = [0, 79e-12, 81e-12, -81e-12, -79e-12]
     t, ref, fb, inwin = run(errors, late=80e-12, early=80e-12)
-    figures = lockwin.window_figures(lockwin.window_edges(*lockwin.cycle_verdicts(t, ref, fb, inwin, VDD, 5)))
+    figures = lockwin.window_figures(lockwin.window_edges(*lockwin.cycle_verdicts(t, ref, fb, inwin, VDD, 5, skip=1)))
     assert figures == pytest.approx({"window_ps": 79, "window_min_ps": 81}, abs=0.05)
 
 
@@ -87,7 +87,7 @@ def test_inwin_between_the_rails_fails():
     errors = [0, 10e-12, 60e-12]
     t, ref, fb, inwin = run(errors, level=VDD / 2)
     with pytest.raises(measure.MeasureError, match="not a clean level"):
-        lockwin.cycle_verdicts(t, ref, fb, inwin, VDD, len(errors))
+        lockwin.cycle_verdicts(t, ref, fb, inwin, VDD, len(errors), skip=1)
 
 
 def test_a_glitch_in_the_reading_time_fails():
@@ -96,14 +96,14 @@ def test_a_glitch_in_the_reading_time_fails():
     glitch = (t > lockwin.tref(1) + T / 2 + 1e-9) & (t < lockwin.tref(1) + T / 2 + 1.1e-9)
     inwin[glitch] = 0
     with pytest.raises(measure.MeasureError, match="not a clean level"):
-        lockwin.cycle_verdicts(t, ref, fb, inwin, VDD, len(errors))
+        lockwin.cycle_verdicts(t, ref, fb, inwin, VDD, len(errors), skip=1)
 
 
 def test_a_missing_cycle_fails():
     errors = [0, 10e-12, 60e-12]
     t, ref, fb, inwin = run(errors)
     with pytest.raises(measure.MeasureError, match="cycles wanted"):
-        lockwin.cycle_verdicts(t, ref, fb, inwin, VDD, len(errors) + 1)
+        lockwin.cycle_verdicts(t, ref, fb, inwin, VDD, len(errors) + 1, skip=1)
 
 
 def test_a_missing_fb_edge_fails():
@@ -111,7 +111,7 @@ def test_a_missing_fb_edge_fails():
     t, ref, _, inwin = run(errors)
     fb = pulses(t, [lockwin.tref(0) + 30e-12], lockwin.FB_HIGH)
     with pytest.raises(measure.MeasureError, match="no fb edge"):
-        lockwin.cycle_verdicts(t, ref, fb, inwin, VDD, len(errors))
+        lockwin.cycle_verdicts(t, ref, fb, inwin, VDD, len(errors), skip=1)
 
 
 def test_a_sign_without_an_out_verdict_fails():
