@@ -1,4 +1,5 @@
 """Lock window bench."""
+import re
 import sys
 from pathlib import Path
 
@@ -20,7 +21,7 @@ WARM = 0                # cycles at no error after the release, not read
 COARSE_PS = [14, 26, 32, 38, 44, 50, 56, 68]
 # a seed's first sweep: these errors about the middle of each of nominal devices' edges, from the same side (a seed
 # whose edge lies outside them sweeps COARSE_PS instead)
-NEAR_PS = [-6, -3, 0, 3, 6]
+NEAR_PS = [-4.5, -1.5, 1.5, 4.5]
 # nominal devices' first sweep: these errors about 39 ps at the pins (30 to 48 ps), with the drivers' skew at tt
 # (fb's driver is the slower: 1.4 to 4.1 ps over the corners)
 DESIGN = ({1: (39e-12, 39e-12), -1: (39e-12, 39e-12)}, 2.5e-12)
@@ -30,10 +31,17 @@ FINE_MAX = 12           # most fine points a sign
 READ_FROM = 0.3e-9      # inwin is read from this long after the registering edge (ref falling)
 READ_TO = T - 0.05e-9   # to just before the next registering edge
 CLEAN = 0.1             # a verdict is clean when inwin stays within this share of vdd of one rail
-# maximum steps, each tried in turn while ngspice stalls, then again at TIGHT through the edges. A fine sweep's points
-# lie at the window's edges, where a flop's dynamic node is left between the rails and settles slowly: gear stalled
-# there at 400 ps (ff_hot, 4 of 8 seeds; ss_hot, 1), never at 50 ps
-STEPS = {"first": [400e-12, 50e-12], "fine": [100e-12, 50e-12], "tight": [50e-12, 10e-12]}
+# maximum steps, each tried in turn while ngspice stalls, then again at TIGHT through every edge. A fine sweep's
+# points lie at the window's edges, where a flop's dynamic node is left between the rails and settles slowly: there
+# gear stalled at 100 ps and ran at 50 ps (ss_hot, 4 of 8 seeds); a first sweep that stalled at 400 ps stalled at
+# 50 ps too (ss_cold, seed 808)
+STEPS = {"first": [400e-12], "fine": [100e-12, 50e-12], "tight": [50e-12, 10e-12]}
+# a run that stalls runs again with steps of at most PACE from PACE_AROUND[0] before each stall to PACE_AROUND[1]
+# after it, up to RETRIES times, before it runs at TIGHT through every edge
+PACE = 10e-12
+PACE_AROUND = (0.3e-9, 0.5e-9)
+RETRIES = 3
+STALL_AT = re.compile(r"(?i)timestep too small; time = ([-+0-9.e]+)")
 # ngspice's step and charge tolerances (trtol, chgtol): tight through vdd's ramp and rstb's release, where the kit
 # drivers' inner nodes stall at the defaults, looser after it (at chgtol 1e-16 gear stalled at ff_hot). A run that
 # stalls runs again with them tight also through each reference rising edge and the delay lines' edges after it
@@ -183,24 +191,60 @@ def load_waves(table, stop):
     return data[:, 0], data[:, 1], data[:, 2], data[:, 4]
 
 
+def paced(windows, step=PACE):
+    """A PWL source with corners `step` apart in each (start, end) window: ngspice takes a time point at each corner,
+    so no step there is longer than `step`. Its node drives nothing."""
+    points = [0.0]
+    for start, end in windows:
+        if not points[-1] < start < end:
+            raise ValueError(f"paced window {start:.4g}..{end:.4g} s is not after {points[-1]:.4g} s")
+        n = max(1, int(np.ceil((end - start) / step - 1e-9)))
+        points += list(np.linspace(start, end, n + 1))
+    return "Vpace pace 0 pwl(" + " ".join(f"{t:.9g} 0" for t in points) + ")\n" if windows else ""
+
+
+def with_window(windows, t, stop):
+    """The windows with one more from PACE_AROUND[0] before t to PACE_AROUND[1] after it, overlaps merged."""
+    merged = []
+    for start, end in sorted(list(windows) + [(max(t - PACE_AROUND[0], POWER_ON), min(t + PACE_AROUND[1], stop))]):
+        if merged and start <= merged[-1][1]:
+            merged[-1] = (merged[-1][0], max(merged[-1][1], end))
+        else:
+            merged.append((start, end))
+    return merged
+
+
 def sweep(bench, name, offsets, seed, steps):
     """One run from power-on with fb at the given offsets (s) after WARM cycles, at the given maximum steps in turn:
-    the errors at the pins and the verdicts of the offsets' cycles."""
-    from spice import STALL, BenchError
+    the errors at the pins and the verdicts of the offsets' cycles. A run that stalls runs again paced about each
+    stall so far, up to RETRIES times, then at TIGHT through every edge."""
+    from spice import BenchError
     sources, stop = stimulus(offsets, bench.vdd)
-    (bench.dir / "stimulus.spice").write_text(sources)
     body = DECK.read_text().split("\n", 1)[1]
     body = body.replace("TSTOP", f"{stop:.6g}").replace("TRTOL", str(TIGHT[0])).replace("CHGTOL", f"{TIGHT[1]:g}")
-    try:
-        bench.run(name, body.replace("RUN", control(tolerances(WARM + len(offsets)), stop)), steps=steps, seed=seed)
-    except BenchError:
-        log = bench.dir / f"{name}.log"
-        if not (log.exists() and STALL.search(log.read_text())):
-            raise
-        log.replace(bench.dir / f"{name}.stall.log")
-        bench.say(f"{name} stalled (its log: {name}.stall.log); again, tight through every reference edge")
-        bench.run(name, body.replace("RUN", control(tolerances(WARM + len(offsets), edges=True), stop)),
-                  steps=STEPS["tight"], seed=seed)
+    loose = body.replace("RUN", control(tolerances(WARM + len(offsets)), stop))
+    log, windows = bench.dir / f"{name}.log", []
+    for k in range(RETRIES + 1):
+        (bench.dir / "stimulus.spice").write_text(sources + paced(windows))
+        try:
+            bench.run(name, loose, steps=steps if not windows else steps[-1:], seed=seed)
+            break
+        except BenchError:
+            stalled = STALL_AT.search(log.read_text()) if log.exists() else None
+            if not stalled:
+                raise
+        log.replace(bench.dir / f"{name}.retry{k}.log")
+        t = float(stalled[1])
+        if any(a <= t <= b for a, b in windows) or k == RETRIES:
+            (bench.dir / "stimulus.spice").write_text(sources)
+            bench.say(f"{name} stalled at {t * 1e9:.4g} ns (its log: {name}.retry{k}.log); again, tight through "
+                      f"every reference edge")
+            bench.run(name, body.replace("RUN", control(tolerances(WARM + len(offsets), edges=True), stop)),
+                      steps=STEPS["tight"], seed=seed)
+            break
+        windows = with_window(windows, t, stop)
+        bench.say(f"{name} stalled at {t * 1e9:.4g} ns (its log: {name}.retry{k}.log); again with steps of at most "
+                  f"{PACE * 1e12:.3g} ps about it")
     table = bench.dir / f"{name}.txt"
     (bench.dir / "waves.txt").replace(table)
     t, ref, fb, inwin = load_waves(table, stop)

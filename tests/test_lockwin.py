@@ -184,3 +184,21 @@ def test_short_run_fails():
 def test_missing_table_fails():
     with pytest.raises(measure.MeasureError):
         lockwin.load_waves(CASES / "no_such_lockwin_table.txt", 1e-9)
+
+
+def test_paced_windows():
+    windows = lockwin.with_window([], 5.2e-9, 20e-9)
+    assert len(windows) == 1
+    assert windows[0] == pytest.approx((5.2e-9 - lockwin.PACE_AROUND[0], 5.2e-9 + lockwin.PACE_AROUND[1]))
+    merged = lockwin.with_window(windows, 5.9e-9, 20e-9)
+    assert len(merged) == 1 and merged[0][1] == pytest.approx(5.9e-9 + lockwin.PACE_AROUND[1])
+    corners = lockwin.paced([(1e-9, 1.1e-9)], step=10e-12).split("(")[1].split()[::2]
+    assert [float(c) for c in corners][1:] == pytest.approx(list(np.linspace(1e-9, 1.1e-9, 11)))
+    assert lockwin.paced([]) == ""
+    with pytest.raises(ValueError):
+        lockwin.paced([(2e-9, 3e-9), (2.5e-9, 4e-9)])
+
+
+def test_stall_time_is_read():
+    log = 'doAnalyses: TRAN:  Timestep too small; time = 9.17136e-09, timestep = 6.25e-23: trouble with node "x"'
+    assert float(lockwin.STALL_AT.search(log)[1]) == pytest.approx(9.17136e-9)
