@@ -81,8 +81,8 @@ def stimulus(offsets, vdd):
 
 def cycle_verdicts(t, ref, fb, inwin, vdd, cycles, skip=WARM):
     """t_fb - t_ref at the block's pins (s) and inwin's verdict (1 in, 0 out) for each reference edge after the
-    first `skip`; there must be `cycles` edges. A verdict is read from READ_FROM to READ_TO after the edge that registers
-    it (ref falling) and must be a clean level throughout."""
+    first `skip`; there must be `cycles` edges. A verdict is read from READ_FROM to READ_TO after the edge that
+    registers it (ref falling) and must be a clean level throughout."""
     t, ref, fb, inwin = (np.asarray(x, float) for x in (t, ref, fb, inwin))
     up = measure.crossings(t, ref, vdd / 2, "rise")
     down = measure.crossings(t, ref, vdd / 2, "fall")
@@ -139,7 +139,7 @@ def worst(figures):
 def fine_targets(edges, step=FINE_PS * 1e-12, most=FINE_MAX):
     """Errors at the pins (s) for the fine sweep: the points inside each sign's span from its last in to its first
     out (whichever is smaller first), in steps of at most `step`; fb late from inside outward, fb early from outside
-    inward. The coarse sweep has read the span's ends."""
+    inward. The first sweep has read the span's ends."""
     targets = []
     for sign in (1, -1):
         low, high = sorted(edges[sign])
@@ -166,7 +166,8 @@ def tolerances(cycles, edges=False):
     for k in range(cycles if edges else 0):
         start, end = tref(k) + EDGE_WINDOW[0], tref(k) + EDGE_WINDOW[1]
         if start <= changes[-1][0]:
-            raise ValueError(f"the tight window from {start:.4g} s starts before the change at {changes[-1][0]:.4g} s")
+            raise ValueError(f"the tight window from {start:.4g} s starts before the change at "
+                             f"{changes[-1][0]:.4g} s")
         changes += [(start, *TIGHT), (end, *LOOSE)]
     return changes
 
@@ -178,8 +179,8 @@ def control(changes, stop):
     for t, trtol, chgtol in changes:
         if t >= stop:
             break
-        lines += [f"stop when time > {t:.6g}", verb, f"if time[length(time) - 1] < {t:.6g}", "quit 1", "end", "delete all",
-                  f"option trtol={trtol} chgtol={chgtol:g}"]
+        lines += [f"stop when time > {t:.6g}", verb, f"if time[length(time) - 1] < {t:.6g}", "quit 1", "end",
+                  "delete all", f"option trtol={trtol} chgtol={chgtol:g}"]
         verb = "resume"
     return "\n".join(lines + [verb])
 

@@ -2,12 +2,12 @@
 .subckt lockwin ref fb rstb inwin vdd vss
 * delay ref
 Nra1p ra1 ref vdd vdd pmos_lvt l=21n nfin=1 ; resets the line in ref's low phase, off the judged edge
-Nra1n ra1 ref vss vss nmos_lvt l=21n nfin=1 ; 1 fin: its on-resistance, slow at ss and hot, offsets Rra's low end at the hot corners
+Nra1n ra1 ref vss vss nmos_lvt l=21n nfin=1 ; 1 fin: its on-resistance, slow at ss and hot, offsets Rra's low end when hot
 Rra ra1 ra2 {10k*kr} ; with Nrac and the detector's gates, sets most of the window
-Nrac vss ra2 vss vss nmos_lvt l=21n nfin=3 ; MOS capacitor, the window trim: 3 fins for 35..46 ps over the corners (bench lockwin); no kc spread
+Nrac vss ra2 vss vss nmos_lvt l=21n nfin=3 ; MOS capacitor, the window trim: 3 fins, 35..47 ps over the corners (bench lockwin)
 Nra3p0 refd ra2 vdd vdd pmos_lvt l=21n nfin=1 ; detector pull-up, two 1-fin instances whose offsets average
 Nra3p1 refd ra2 vdd vdd pmos_lvt l=21n nfin=1
-Nra3n0 refd ra2 vss vss nmos_lvt l=21n nfin=3 ; 12 fins against 2: switches near the nmos threshold, so ra2 falls further where devices are fast
+Nra3n0 refd ra2 vss vss nmos_lvt l=21n nfin=3 ; 12 fins against 2: switches near the nmos threshold, lower where devices are fast
 Nra3n1 refd ra2 vss vss nmos_lvt l=21n nfin=3 ; four instances, whose offsets average
 Nra3n2 refd ra2 vss vss nmos_lvt l=21n nfin=3
 Nra3n3 refd ra2 vss vss nmos_lvt l=21n nfin=3

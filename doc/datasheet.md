@@ -546,21 +546,38 @@ the up inverter's, so up and upb (and dn and dnb) switch together. The block has
 
 ### lockwin
 
-The lock-window detector sets inwin after a reference rising edge whose error against fb's rising edge lies
-inside the window (30 to 50 ps either sign), and clears it after one outside (ports ref fb rstb inwin vdd vss;
-rstb low clears inwin). ref and fb pass two equal delay lines, each an inverter pair whose first node carries a
-MOS capacitor. Flop A samples fb on the delayed reference edge (fb came no later than ref plus the window), and
-flop B samples ref on the delayed fb edge. Both high means the edges lie inside the window, which is the line's
-delay less the flops' set-up offset. Flop C registers the verdict on the reference's falling edge, 2 ns after
-the judged rising edge, and holds it for one reference period. The three flops are TSPC: at 250 MHz no node
-floats for more than 2 ns. The block has 45 devices.
+The lock-window detector sets inwin after a reference rising edge whose error against fb's rising edge lies inside
+the window (30 to 50 ps either sign), and clears it after one outside (ports ref fb rstb inwin vdd vss; rstb low
+clears inwin). ref and fb pass two equal delay lines. In each, a 1-fin inverter discharges a 3-fin MOS capacitor
+through an ideal 10 kOhm resistor, and a detector inverter with 12 nmos fins against 2 pmos fins gives the delayed
+edge. The resistor's spread (low at the hot corners, where the devices are slow) and the detector's threshold,
+which follows the nmos threshold (lower at the fast corners, so the node falls further), hold the window's edges
+within 35 to 47 ps over the corners with nominal devices. The detector's devices are several instances, so their
+offsets average. Flop A samples fb on the delayed reference edge (fb came no later than ref plus the window), and
+flop B samples ref on the delayed fb edge. Both high means the edges lie inside the window. Flop C registers the
+verdict on the reference's falling edge, 2 ns after the judged rising edge, and holds it for one reference period.
+The three flops are TSPC: at 250 MHz no node floats for more than 2 ns. Close to a window edge flops A and B can
+leave their output between the rails until leakage settles it, so the verdict there rests on that settling. The
+block has 53 transistors and 2 resistors.
 
-| figure at tt | value | run |
-|---|---|---|
-| in lock up to | 40 ps, both signs | benches/check/lockwin_check.sp (schematic, nominal devices) |
-| out of lock from | 42.5 ps, both signs | the same run |
+Bench lockwin drives ref through the kit driver and fb through two kit inverters like the divider's output stage,
+loads inwin with a kit inverter, and starts from power-on with rstb released before the first reference edge. It
+steps fb against ref one error a reference cycle, first about the nominal edges and then at 1 ps inside each edge's
+span, for nominal devices and the eight named seeds. window_ps is the largest error either sign read as in lock,
+and window_min_ps the smallest read as out of lock, each at the worst seed.
 
-The window at every corner with mismatch (rows lock_window and lock_window_floor) is not built yet.
+| corner | window_ps, worst seed | window_min_ps, worst seed | cpu_s |
+|---|---|---|---|
+| tt | 40.65 (seed 404) | 36.44 (seed 101) | 47.0 |
+| ss_cold | 46.01 (seed 404) | 39.46 (seed 101) | 46.8 |
+| ss_hot | 48.44 (seed 404) | 42.11 (seed 101) | 46.2 |
+| ff_cold | 38.96 (seed 404) | 34.82 (seed 404) | 47.9 |
+| ff_hot | 37.75 (seed 404) | 34.77 (seed 505) | 48.0 |
+
+The figures are from the schematic, each corner run alone by `signoff sim signoff/pll.toml lockwin --corner CORNER`.
+With the machine loaded by other runs the same bench took up to 70 s of CPU a corner. The check deck
+benches/check/lockwin_check.sp (ideal sources, nominal devices, tt, 2.5 ps steps) reads in lock up to 35 ps and
+out of lock from 37.5 ps, both signs, with rstb clearing inwin.
 
 ### postdiv
 

@@ -1039,3 +1039,49 @@ CI's script on a clean clone of d60d6a2 (KLU in refmon's deck, nothing else chan
 minutes on 8 cores of the AMD EPYC machine, refmon with refmon_cases 156..170 s a corner (184..214 s in 02abe68's
 run), every figure as before (lor_trip_high at ss_cold 7.35142 against 7.3514 periods); the lor run still stalled
 once at ss_hot and ff_hot.
+## lockwin: the window spread 35.8 to 55.7 ps over the corners and seeds (lock_window, lock_window_floor)
+Seen: bench lockwin on the first design (each line a 1-fin inverter into a 38-fin MOS capacitor, then a 2-fin
+inverter): nominal devices read in up to 41.7 ps at tt, 47.0 at ss_cold, 52.2 at ss_hot, 35.8 at ff_cold and 38.8 at
+ff_hot; with the seeds, window_ps and window_min_ps 45.25 and 38.35 at tt, 51.52 and 42.37 at ss_cold, 55.70 and
+46.31 at ss_hot. Cause: every part of the window slows with the devices (1.46 from ff_cold to ss_hot), and single
+1-fin devices set each edge's offset. Tried (nominal devices; "ss_hot/ff_hot" is ss_hot's fb-early edge against
+ff_hot's fb-late edge, the window's extremes):
+1. A line alone into 0.5 fF at the five corners, slowest over fastest: the first line 1.40; a detector switching
+   near the nmos threshold after the capacitor, two inverters after it, 1.47; an ideal R of 10k*kr between the
+   inverter and the capacitor (R's low end is at the hot corners, where the devices are slow) 1.10 to 1.17.
+2. In the block, R 10k, 22 fins, the detector and two inverters: 56.6 ps at tt, 63.3 at ss_cold; trap stalled at
+   ff_cold and ff_hot. R at the nmos source, 8 fins: 48.5 at tt, 54.9 ss_cold, 56.1 ss_hot, 45.7 ff_cold, 44.3 ff_hot.
+3. R after the inverter and the detector (2 pmos fins, 8 nmos fins, in instances) as the line's last stage, 12 fins:
+   ss_hot/ff_hot 48.2/38.8. With 12 nmos fins: 52.2/42.5 at 10 fins, 49.3/38.9 at 7, 47.0/37.0 at 5; 16 fins 58.2/48.5.
+4. Flop A's and B's input pull-down, evaluate device and foot at 2 fins: 46.1/37.3 at 7 fins, 44.5/34.7 at 5; with
+   the seeds 48.34 at ss_hot and 34.62 at ff_hot, met, but gear stalled at ff_cold at every maximum step.
+5. Attempt 4 with the stacks at 1 fin and a 3-fin trim: 45.2/34.8, and both rows met at every corner with the seeds.
+6. A keeper on each flop's dynamic node (two pmos in series, gated by the flop's output and its input latch), so
+   that a node left between the rails settles at once: the window 5 ps wider (45.5 ps at ss_cold, fb late) and ngspice
+   still stalled at ss_cold. Not kept.
+Fix: attempt 5 (the datasheet's lockwin table). The detector's nmos in four instances and its pmos in two average
+their offsets; over the seeds an edge moves from its nominal place by -2.5 to +2.3 ps at ss_hot.
+
+## lockwin bench: ngspice stalled where a flop settles slowly
+Seen: in trap at trtol 7, "Timestep too small" (reported at the ref driver's inner node, xdref.xa.n_m0_d) 50 to 90
+ps after reference edges at ff_cold and ff_hot, and at ss_hot 1.5 ns after an edge (first design, seed 202), at every
+maximum step down to 50 ps at the ff corners. Cause: at an error near a window edge, fb pulls xa low while ya is
+being discharged: ya is left at 0.32 V and qa_n at 0.34 V, and nothing restores them, so they drift for 1 to 2 ns
+before ref falls and flop C takes the verdict. Other dynamic nodes are kicked 50 mV past the rails by the clock
+edges. Fix: gear, chgtol 5e-17 after power-on (an ff_hot coarse run: 2,750 points and 5.8 s where trap stalled;
+trap at a 100 ps maximum step took 8.3 s; gear at chgtol 1e-16 stalled); fine sweeps at
+100 ps, then 50 ps; a run that still stalls runs again with 10 ps steps from 0.3 ns before the stall to 0.5 ns
+after it (one such rerun served each of the three stalls at ss_cold), and at trtol 1 through every edge last. With
+the flop stacks at 2 fins gear stalled at ff_cold at any maximum step. Open: flops A and B do not regenerate, so
+close to an edge the verdict rests on that drift; the bench found a clean inwin at every point it read.
+
+## lockwin bench's CPU (nominal devices and 8 seeds a corner, 60 s share)
+Tried: the first bench (a coarse sweep of 12 errors a sign and a fine one at 1 ps, two warm cycles, the kit drive on
+ref and rstb, kit inverters for ref's and fb's other gates) took 93.5 s at tt on the first design. Cut: rstb through
+one INVx1, the other gates as their capacitance (16 and 18 fins at 0.04 fF), no warm cycle (nominal edges within
+0.12 ps of a run with one), each seed's first sweep about nominal devices' edges (4 errors a sign, 3 ps apart, the
+coarse sweep where an edge lies outside them), then 2 fine errors a sign: 12 reference cycles a seed, 18 for
+nominal devices. That is about 160 time points a cycle at 2.5 to 3 ms a point. A stall costs a paced rerun of its
+run. Also tried: ref through an INVx1 and an INVx2 in place of the kit drive (more points in gear), trtol 12 in gear
+(no gain at tt, edges moved by up to 0.6 ps). The figures by corner are in the datasheet's lockwin table: 46 to 48 s a
+corner with each corner run alone, 65 to 70 s with the machine loaded (two of these runs and other benches at once).
