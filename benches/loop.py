@@ -44,6 +44,8 @@ CYCLE_STEPS = [5e-12, 4e-12, 3.2e-12]   # the transistor cycles' maximum time st
 CYCLE_STEPS_AT = {"ff_hot": [4e-12, 3.2e-12], "ff_cold": [2.8e-12, 2.4e-12]}
 SHIFTS = (0.0, 1e-3, 2e-3)   # V: a tune or ring run that stalls runs again at its step with vctrl this much higher
                              # (at tt the tune stalled at 5 ps 2 ns in, and the ring run and cycles then ran at 4 ps)
+# at tt the tune at 0 mV stalls at 5 ps 2.05 ns in (node xv0.x1.sn) and runs whole at 1 mV, so it starts there
+TUNE_SHIFTS_AT = {"tt": (1e-3, 2e-3)}
 CYCLES = 10
 RING_T, RING_FROM = 5.0e-9, 3.0e-9   # ring run: its length, and the start of the periods it counts (about 12):
 # with the bias held the ring runs at its rate within 0.5 ns at tt, but at ff_hot its band plates, held only by
@@ -650,7 +652,7 @@ def tune_v6(bench, band, v_guess, step):
         vctrls = [round(v_guess + shift + dv, 4) for dv in (-0.012, 0.012)]
         bench.run("tune", tune_deck(band, vctrls, 4.4e-9), steps=[step])
         return vctrls
-    vctrls = shifted(bench, run)
+    vctrls = shifted(bench, run, TUNE_SHIFTS_AT.get(bench.corner, SHIFTS))
     table = measure.load_table(bench.dir / "tune.dat", 2 * len(vctrls))
     keep = table[:, 0] > 3e-9
     freqs = [measure.frequency(table[keep, 0], table[keep, 2 * k + 1], bench.vdd / 2, 6) for k in range(len(vctrls))]
