@@ -1039,3 +1039,27 @@ CI's script on a clean clone of d60d6a2 (KLU in refmon's deck, nothing else chan
 minutes on 8 cores of the AMD EPYC machine, refmon with refmon_cases 156..170 s a corner (184..214 s in 02abe68's
 run), every figure as before (lor_trip_high at ss_cold 7.35142 against 7.3514 periods); the lor run still stalled
 once at ss_hot and ff_hot.
+## model and loop benches over their CPU shares, second pass (row bench_budgets), w-budget
+Seen (runs build/sim/*-base of ede067f on the AMD EPYC machine, load 2 to 10): model 388 s at tt (pair runs 111, the
+seeds' ring runs 104 with their pump decks 24 and bias sweeps 7, the kick run 56, the survey 40, the pump decks 27,
+pfd 6) and 405 s at ff_cold (pairs 111, seeds 176, survey 59, pump decks 47); loop 647 s at tt (cycles 350,
+settling 173, tune 37, band search 37, ring run 23, pulses 13), 691 and 662 s at ss_cold and ss_hot (cycles 392 and
+383), 1,062 s at ff_cold (cycles 732 at 2.8 ps) and 848 s at ff_hot (cycles 536 at 4 ps). Each run gives a figure
+of its own; the CPU is time points of devices (about 7 ms a point for bias and ring, 9 ms for the settling run, 42
+ms for the whole loop at tt). The only run that gave nothing was tt's first tune, which stalled at 5 ps 2.05 ns in.
+Tried and not kept:
+- KLU in the settling deck (tt): 19,534 points for 19,562 and 153 s for 149 s side by side, and its operating point
+  printed singular-matrix warnings on two xbias nodes, which fail the run.
+- The pump decks' operating point, 12 of the nominal pump deck's 16.5 s at tt (852 Newton iterations of dynamic gmin
+  stepping) and 2.5 of a seed's 5.4 s: noopiter took 751 iterations and no less CPU side by side (22.8 against 21.9
+  s), and moved the currents by up to 3.9 nA (9.4310 against 9.4271 uA); KLU took 383 iterations with
+  singular-matrix warnings; with gminfactor 30 and 100 it took 863 and 839. Another path to the operating point
+  moves the pump's currents by 0.04 %, so none serves.
+- Bench loop at ff_cold with the cycles' steps 4, 3.2 and 2.8 ps (for 2.8 and 2.4): the tune stalled at 4 and at
+  3.2 ps at every shift (0.56 to 1.71 ns in, nodes xv0.x1.sn, xv0.x1.sm and xv0.b0n), as on 8357930's circuits.
+Read from these runs and not tried: the cycles' stop at rph 10.15 (for 10.2) saves 0.2 ns of 41.6 and leaves about
+0.06 ns after the last read; the settling run's 30 edges after the step cut to 25 would end 8 ns after ss_hot's
+settling (92.1 ns).
+Fix: tt's tune starts 1 mV higher (all 38 figures as before at tt). Open: no run is left in either bench that the
+figures do not need. The ten transistor cycles (54 to 69 % of loop) and the seeds' and pair runs (63 to 71 % of
+model) are the levers, and each cut in their points tried so far moved a figure (above and in the first pass).
