@@ -1120,3 +1120,27 @@ nominal devices. That is about 160 time points a cycle at 2.5 to 3 ms a point. A
 run. Also tried: ref through an INVx1 and an INVx2 in place of the kit drive (more points in gear), trtol 12 in gear
 (no gain at tt, edges moved by up to 0.6 ps). The figures by corner are in the datasheet's lockwin table: 46 to 48 s a
 corner with each corner run alone, 65 to 70 s with the machine loaded (two of these runs and other benches at once).
+## model and loop benches over their CPU shares, second pass (row bench_budgets), w-budget
+Seen (runs build/sim/*-base of ede067f on the AMD EPYC machine, load 2 to 10): model 388 s at tt (pair runs 111, the
+seeds' ring runs 104 with their pump decks 24 and bias sweeps 7, the kick run 56, the survey 40, the pump decks 27,
+pfd 6) and 405 s at ff_cold (pairs 111, seeds 176, survey 59, pump decks 47); loop 647 s at tt (cycles 350,
+settling 173, tune 37, band search 37, ring run 23, pulses 13), 691 and 662 s at ss_cold and ss_hot (cycles 392 and
+383), 1,062 s at ff_cold (cycles 732 at 2.8 ps) and 848 s at ff_hot (cycles 536 at 4 ps). Each run gives a figure
+of its own; the CPU is time points of devices (about 7 ms a point for bias and ring, 9 ms for the settling run, 42
+ms for the whole loop at tt). The only run that gave nothing was tt's first tune, which stalled at 5 ps 2.05 ns in.
+Tried and not kept:
+- KLU in the settling deck (tt): 19,534 points for 19,562 and 153 s for 149 s side by side, and its operating point
+  printed singular-matrix warnings on two xbias nodes, which fail the run.
+- The pump decks' operating point, 12 of the nominal pump deck's 16.5 s at tt (852 Newton iterations of dynamic gmin
+  stepping) and 2.5 of a seed's 5.4 s: noopiter took 751 iterations and no less CPU side by side (22.8 against 21.9
+  s), and moved the currents by up to 3.9 nA (9.4310 against 9.4271 uA); KLU took 383 iterations with
+  singular-matrix warnings; with gminfactor 30 and 100 it took 863 and 839. Another path to the operating point
+  moves the pump's currents by 0.04 %, so none serves.
+- Bench loop at ff_cold with the cycles' steps 4, 3.2 and 2.8 ps (for 2.8 and 2.4): the tune stalled at 4 and at
+  3.2 ps at every shift (0.56 to 1.71 ns in, nodes xv0.x1.sn, xv0.x1.sm and xv0.b0n), as on 8357930's circuits.
+Read from these runs and not tried: the cycles' stop at rph 10.15 (for 10.2) saves 0.2 ns of 41.6 and leaves about
+0.06 ns after the last read; the settling run's 30 edges after the step cut to 25 would end 8 ns after ss_hot's
+settling (92.1 ns).
+Fix: tt's tune starts 1 mV higher (all 38 figures as before at tt). Open: no run is left in either bench that the
+figures do not need. The ten transistor cycles (54 to 69 % of loop) and the seeds' and pair runs (63 to 71 % of
+model) are the levers, and each cut in their points tried so far moved a figure (above and in the first pass).
