@@ -214,6 +214,38 @@ reference stopped in the search's first count at N = 24, where fb is slowest), r
 model_mismatch_edges 0, in 144 s of CPU. The plant's lost-reference timer trips after 5 periods, so lor_ref_periods is 5 periods plus the logic's 1 to 2 fb
 periods. With the transistor refmon's 3..8 periods (bench refmon), the flag comes within 11 periods at 250 MHz fb.
 
+### Implementation (bench flow)
+
+The logic goes through the kit's stock OpenROAD-flow-scripts flow on the asap7 platform (flow/config.mk,
+flow/constraint.sdc, run by flow/run.sh with two OpenROAD threads). Synthesis uses the slow (WC) Liberty, and the
+flow times and repairs both its slow and fast corners (WC and BC NLDM Liberty) with a 10 ps hold margin and a 50
+ps setup margin. The SDC clocks fb at 1,000 ps, faster than fb can run: the ring's clamp over N = 12 is 11.36 GHz
+at ff_cold (bench osc) and 11.556 GHz at ff_hot (bench div), so fb reaches 963 MHz. Every cell and net delay is
+derated by 5 % (late 1.05, early 0.95). The monitors' flags, cfg_req and rst_n enter two flops and are not timed.
+cfg_n and cfg_sel are not timed either, since you hold them from cfg_req's toggle until cfg_ack and the logic
+reads them three fb edges after the toggle. The outputs must settle by fb's falling edge, because the counters
+take P and S half an fb period after the edge that launches them. The stock platform gives the logic the kit's
+RVT cells.
+
+Bench flow runs the flow up to global routing in CI and prints the worst setup and hold slack at each corner,
+timed on global routing's parasitics (rows flow_setup and flow_hold). The full route costs about 2.5 times the
+CPU of the rest, more than the bench's share, so the detailed router's count (row flow_drc) comes from `make
+flow-route` outside CI.
+
+| figure | to global routing (bench flow) | full route (make flow-route) |
+|---|---|---|
+| setup slack, slow and fast (ps) | 89.21, 302.06 | 110.48, 326.57 |
+| hold slack, slow and fast (ps) | 52.74, 22.45 | 48.05, 23.91 |
+| detailed router's DRC violations | not run | 0 |
+| power at 1 GHz fb, slow and fast (mW) | 0.484, 0.808 | 0.460, 0.743 |
+| cells (with about 122 taps and 130 ties), area | 1,084, 125.5 um2 | 1,084, 125.5 um2 |
+| CPU (s) | 189 | 463 |
+
+The figures are from runs of the flow of commit e256e34 on 2026-12-22 (`signoff sim signoff/pll.toml flow` and
+`make flow-route`, on a loaded machine). The power is OpenSTA's with its default activity (each input toggles 0.1
+times a clock period, carried through the logic) at the SDC's 1 GHz. At 6.0 GHz with N = 24, fb runs at 250 MHz, so
+the logic's share of the power row is about a quarter of this.
+
 ## Blocks
 
 Each block is one subcircuit in circuits/, with the reason for each device's size beside it. circuits/pll.sp
@@ -599,7 +631,28 @@ SoC's rst_n through refmon, never the logic) may cut a pulse, and its release is
 | shortest tile-clock pulse over every ratio change and gate edge | 44.8 % of the faster period, with a 45 % and a 55 % ring | benches/check/postdiv_check.sp (schematic, nominal devices) |
 | power at /1 into 50 fF, 6 GHz | 0.18 mW | the same run |
 
-Row postdiv_pulse, at every corner with mismatch, is not built yet (bench postdiv).
+Bench postdiv drives osc at 6.0 GHz through a kit inverter with the ring buffer's edge rate, at 45 % and 55 % duty,
+feeds sel0, sel1, gate and rstb through kit drivers and loads clk_tile with the tile's 50 fF. It measures every high
+and low time of clk_tile between crossings of vdd/2 and prints the shortest as a share of the faster period of the
+two ratios involved (min_pulse_pct, row postdiv_pulse). The events are one tour dealt over ten runs, each from its
+own reset release, to keep the bench within its CPU share:
+
+| run | duty | events |
+|---|---|---|
+| nominal devices | 45 % | reset release at /1, the gate walked over a period at /1, sel /1 to /2 and back |
+| nominal devices | 55 % | reset release at /1, the gate walked over a period at /1, sel /1 to /4 and back |
+| seed 101 | 45 % | reset release at /2, the gate walked at /2 |
+| seed 202 | 55 % | reset release at /2, sel /2 to /4 |
+| seed 303 | 45 % | reset release at /4, the gate walked at /4 |
+| seed 404 | 55 % | reset release at /4, sel /4 to /2 |
+| seeds 505 to 808 | 45 % and 55 % in turn | reset release at /1 |
+
+A walk moves each gate edge by one step after the last, off and on in turn: an eighth of an osc period at /1 (the
+two nominal walks are offset, so both kinds of edge land on every position), a quarter at /2 and a third at /4.
+Every run also checks that the tile period at its starting ratio is the right multiple of osc's, and fails if not.
+No seed sees every event; signoff/pending keeps that written down. At every corner the shortest pulse is a plain
+/1 pulse after a reset release, at a seed: no sel change or gate edge gave a shorter one. With the gate's
+synchroniser bypassed (fault_gate_sync_removed), a gate opening at /1 leaves a 5.5 % runt at tt.
 
 ## Results
 
@@ -943,6 +996,25 @@ The sensitivity's result does not hang on the kick count, the kick's size or the
 Doubling the kicks moves Gamma_rms by 0.8 % and the ring's jitter by 0.6 %. Gamma_dc is near zero (under 4 % of
 Gamma_rms) and moves by up to 0.02 between runs, but the ring's flicker noise is under 3 % of its phase noise at
 1 MHz, so this moves the ring's jitter by under 1 %.
+
+## Margins at doubled wire loads
+
+Nothing analog is drawn on ASAP7, so the layout's step is a second sign-off with every local net's wire load doubled
+(0.30 fF for the specification's 0.15 fF, `make margins`, which runs `signoff run signoff/pll.toml -D wires=2x`).
+doc/margins.md, written by that target, lists every row's binding figure at 1x and 2x with its margin.
+
+`make margins` has not run on this tree yet: doc/margins.md is not written, and no row has a 2x figure.
+
+## Crossings
+
+Each block's bench also ran once outside CI at the crossings of the specification's ranges beyond the five corners
+(`make crossings`, through `signoff sim` with the case's settings): FF at 110 C and the low supply, SS and FF with
+the other resistor pairing (kr 0.8 cold, 1.2 hot), SS with kc 0.8 and FF with kc 1.2, and tt at both ends of the
+temperature range. Each cell is the row's worst figure over the bench's samples at that case, marked where signoff
+did not read it as met.
+
+<!-- crossings: generated by benches/crossings.py table; do not edit by hand -->
+<!-- end of crossings -->
 
 ## Carried from the 65 nm original
 
