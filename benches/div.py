@@ -32,9 +32,9 @@ HEAL_CYCLES = 3              # pout cycles from the kicked one that row heal_rep
 CLEAR_AFTER = 4              # clk cycles from the kick to heal_clr: inside the kicked period (heal rises in 50 ps)
 SHORT_PULSE = 3              # an fb pulse under this many clk periods is a runt (a true one lasts a pout cycle)
 # gear: trap at the default trtol stalls on the kit driver's inner node in the 0.4 GHz periods; chgtol for
-# that driver at the cold corners; on a stall, once more with the old 0.4 GHz decks' trap and trtol
-OPTIONS = "method=gear chgtol=1e-16"
-FALLBACK_OPTIONS = "method=trap chgtol=1e-16 trtol=2"
+# that driver at the cold corners; trtol 10 for a tenth fewer time points than 7 (fb's edges within 0.7 ps, and
+# 14 stalls on that driver); on a stall, the next in turn (last the old 0.4 GHz decks' trap and trtol)
+OPTIONS = ["method=gear chgtol=1e-16 trtol=10", "method=gear chgtol=1e-16", "method=trap chgtol=1e-16 trtol=2"]
 MAX_STEP = 200e-12           # the clk edges' PWL corners set the step at every rate; this caps the 0.4 GHz flats
 SAVED = ["clk", "xpre.q2b", "pout", "fb", "heal", "xpre.en"]
 # a start with clk held low through rstb's release, as a ring that starts after rst_n (review F16)
@@ -139,7 +139,7 @@ class Deck:
         k = int(np.searchsorted(self.launch, t, side="right")) - 1
         return self.settings[max(k, 0)]
 
-    def body(self, options=OPTIONS):
+    def body(self, options=OPTIONS[0]):
         v = self.vdd
         # ramp the supply from 0 (uic) in 0.2 ns, with a corner every RAMP_CORNER to hold the first steps short:
         # a long first step stalls at the cold corners
@@ -428,16 +428,16 @@ def seed_deck(seed_index, vdd, f_top_ghz, seeds=len(SEEDS)):
 
 
 def simulate(bench, deck, seed):
-    """Run one deck (again with FALLBACK_OPTIONS on a stall) and return its table."""
-    try:
-        bench.run(deck.name, deck.body(), steps=[MAX_STEP], seed=seed)
-    except BenchError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-        stalled = bench.dir / f"{deck.name}.log"
-        stalled.rename(bench.dir / f"{deck.name}.stall.log")
-        bench.say(f"{deck.name} stalled with {OPTIONS}; again with {FALLBACK_OPTIONS}")
-        bench.run(deck.name, deck.body(FALLBACK_OPTIONS), steps=[MAX_STEP], seed=seed)
+    """Run one deck with each of OPTIONS in turn while it stalls, and return its table."""
+    for k, options in enumerate(OPTIONS):
+        try:
+            bench.run(deck.name, deck.body(options), steps=[MAX_STEP], seed=seed)
+            break
+        except BenchError as error:
+            if "timestep too small" not in str(error).lower() or k + 1 == len(OPTIONS):
+                raise
+            (bench.dir / f"{deck.name}.log").rename(bench.dir / f"{deck.name}.stall{k}.log")
+            bench.say(f"{deck.name} stalled with {options}; again with {OPTIONS[k + 1]}")
     return measure.load_table(bench.dir / f"{deck.name}.dat", len(SAVED) + 1)
 
 

@@ -381,3 +381,34 @@ def test_nominal_start_counts_in_heal_false_both_orders():
     # a seed's start deck counts with its seed
     out = div.figures([seed + [(start_deck, {**flagged, "false_flags": 2})], seed], 9.0, [[(start_deck, quiet)]])
     assert out["heal_false_flags"] == 2 and out["f_high_ghz"] == 9.0
+
+
+class LadderBench:
+    """A bench whose ngspice stalls with the first `stalls` option sets, or fails with another error."""
+
+    def __init__(self, folder, stalls, error="Timestep too small"):
+        self.dir, self.stalls, self.error, self.used, self.said = folder, stalls, error, [], []
+
+    def run(self, name, body, steps=None, seed=None):
+        self.used.append(body)
+        (self.dir / f"{name}.log").write_text(body)
+        if len(self.used) <= self.stalls:
+            raise div.BenchError(f"ngspice {name}: {self.error}; see {name}.log")
+        np.savetxt(self.dir / f"{name}.dat", np.ones((3, len(div.SAVED) + 1)))
+
+    def say(self, text):
+        self.said.append(text)
+
+
+def test_stall_takes_the_next_options_in_turn(tmp_path):
+    deck = type("D", (), {"name": "div_s0", "body": lambda self, options: options})()
+    bench = LadderBench(tmp_path, stalls=1)
+    assert div.simulate(bench, deck, 101).shape == (3, len(div.SAVED) + 1)
+    assert bench.used == div.OPTIONS[:2] and (tmp_path / "div_s0.stall0.log").exists()
+    # a stall with every option set, or any other error, fails the bench
+    with pytest.raises(div.BenchError):
+        div.simulate(LadderBench(tmp_path, stalls=len(div.OPTIONS)), deck, 101)
+    other = LadderBench(tmp_path, stalls=1, error="singular matrix")
+    with pytest.raises(div.BenchError):
+        div.simulate(other, deck, 101)
+    assert other.used == div.OPTIONS[:1]
