@@ -1039,3 +1039,35 @@ CI's script on a clean clone of d60d6a2 (KLU in refmon's deck, nothing else chan
 minutes on 8 cores of the AMD EPYC machine, refmon with refmon_cases 156..170 s a corner (184..214 s in 02abe68's
 run), every figure as before (lor_trip_high at ss_cold 7.35142 against 7.3514 periods); the lor run still stalled
 once at ss_hot and ff_hot.
+## div bench: the cut to 200 s a corner stops at the kit driver's stall (row bench_budgets)
+Seen: bench div took 304..366 s a corner in CI's script on d60d6a2; the budget wants about 200. Where it goes (tt,
+trtol 7, 41,001 points): the seed decks 83 % (of their points the 0.4 GHz periods 40 %, the top rate 38 %, reset and
+lead-in at 6.6 GHz 20 %), the nine start decks 17 % (300 of each one's 760 points before clk starts). An edge costs
+about 24 points at the top rate and 45 at 0.4 GHz; device loads are 88 % of ngspice's time, at 3.6 Newton
+iterations a step with a fifth of the steps rejected by the truncation test. The plan repeats nothing: each
+top-rate setting and each seed's 0.4 GHz period runs once. So only the step tolerance is left, and every looser one
+stalls on the clk driver's first inverter, xdrv.xa.n_m0_d, as its output settles through the rail.
+Fix (b2caed7): gear at trtol 10 first, then trtol 7, then trap at trtol 2: points -11.5 % at tt, -10.4 % at
+ff_cold and -8.0 % at ss_hot, every figure unchanged at all five corners, fb's edges after the release within 1.4
+ps of trtol 7's (seed 101's first 5 ns at tt: 1.6 ps from a trtol 2, chgtol 3e-17 run, where trtol 7 is 1.2 ps).
+div_s2 at ss_hot stalls at 27.7 ns with trtol 10 and reruns at 7 (2,470 points lost: ss_hot gains 1.4 % in all);
+no other deck stalls at the five corners. Side by side at ff_cold, seed 606's deck took 84.1 s against 93.1 s. The start decks' edges before the release differ by up to tens of ps, and a start deck may then
+give one fb rise more or less (start_s6): the power-up state that clk held low leaves; heal_false stays 0.
+Tried (seed 101's first 5 ns at tt against trtol 7's 9,148 iterations, unless said):
+- trtol 14 (the same as reltol 2e-3): 7,267 iterations, fb 1.1 ps off; the whole bench stalled in 4 of 34 decks at
+  tt and ff_cold (div_s5, start_s3; div_s2, div_s4) and cost more CPU than trtol 7 with the reruns. trtol 28:
+  stalled at 4.34 ns, 49 ps after a 0.4 GHz edge, the driver's first output at -4.5 mV, then 26 uV.
+- trap at trtol 7: 6,723 (fb within 0.5 ps); the whole bench stalled in 8 of 34 decks.
+- chgtol 3e-16: 6,577, fb 2.4 ps off; 1e-15 stalled at 0.25 ns. 5e-17: 10,939.
+- clk from a B-source (pwl, or tanh edges: no breakpoints), gear, trap or gear at maxord 1: stalled at 0.41 ns,
+  as the input began to fall; with a breakpoint 8 or 15 ps before each edge, 8,572 (-5 %) and edges 1 ps off.
+- against the stall (trtol 28, chgtol 1e-15): 100 ohm, 1k or 5k between the source and the driver (the trouble
+  moved to clkin), 0.02 fF on the first stage's drains, a kit INVx1 before the driver or two plain devices in place
+  of its first stage (the trouble moved to that stage's output), itl4 50 or 100, gmin 1e-9, vntol 1e-4, rshunt
+  1e9: all stalled.
+- no guard corner and a 1 ns longest step (whole seed-101 deck): 14,307 to 13,994 iterations, edges within 0.09
+  ps; not taken for 2 % (the guard is the 0.4 GHz stall fix).
+- vntol 1e-5 or 1e-4, abstol 1e-10, itl4 30, maxord 3 (ngspice raises gear's order to 2 only): within 3 %.
+- clk straight from the source, no driver: 7,984 (-13 %), clk 10 ps early; no loads on fb and heal: 9,130.
+Open: the bench at about 300 s a corner in CI's terms; the 200 s needs a step tolerance that the driver's first
+stage does not stall on.
