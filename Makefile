@@ -6,7 +6,7 @@ CORNER  ?= tt
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CORES   := $(shell nproc)
 
-.PHONY: lock lock-corners refmon-sweep phase-noise tuning margins crossings test deps sizing checks heal-check clean
+.PHONY: lock lock-plot lock-corners refmon-sweep phase-noise tuning margins crossings test deps sizing checks heal-check clean
 
 # install the Python packages
 deps: build/.deps
@@ -18,7 +18,11 @@ build/.deps: requirements.txt
 # run the whole transistor loop at tt (the main job)
 lock: deps
 	$(PYTHON) benches/loop.py whole --corner tt --out build/lock/tt
-	cp build/lock/tt/lock.png doc/lock_tt.png
+	$(MAKE) lock-plot
+
+# plot the lock transient of the last whole-loop run at tt, titled with the run that made it
+lock-plot: deps
+	$(PYTHON) benches/loop.py plot --corner tt --out build/lock/tt doc/lock_tt.png
 
 # run the whole transistor loop at every corner, one core each (make -j5 lock-corners)
 lock-corners: $(addprefix lock-,$(CORNERS))

@@ -1080,6 +1080,7 @@ def whole_loop(corner, out, t_sim):
     folder = Path(out or ROOT / "build" / "lock" / corner).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     corner_header(corner, folder)
+    (folder / "run.txt").write_text(f"make lock at {corner}, {measure.run_name()}\n")
     bench = Bench("loop")
     try:
         band, f_vmid = search_band(bench)
@@ -1100,16 +1101,24 @@ def whole_loop(corner, out, t_sim):
             figures["static_phase_ps"] = float(np.mean(errors[-LOCK_CYCLES:])) * 1e12
         t, high = table[:, 0], (table[:, 9] > level) | (table[:, 11] > level)
         figures["rail_flag_ns"] = float(np.sum(np.diff(t, prepend=t[0])[high])) * 1e9
-        plot_lock(folder, corner, ref, errors, table[:, 0], table[:, 5], lock_us)
+        plot_lock(folder, corner, folder / "lock.png")
     except (BenchError, MeasureError, ValueError) as error:
         bench.fail(str(error))
     bench.report(figures)
 
 
-def plot_lock(folder, corner, ref, errors, t, vctrl, lock_us):
+def plot_lock(folder, corner, png):
+    """The lock transient of a whole-loop run folder (whole.dat and run.txt), titled with the run that made it."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    run = (folder / "run.txt").read_text().strip()
+    table = measure.load_table(folder / "whole.dat", 12)
+    level = (table[:, 1].max() + table[:, 1].min()) / 2
+    ref, fb = edges(table, 1, level), edges(table, 3, level)
+    errors = measure.phase_errors(ref, fb, T_REF / 2)
+    lock_us, _ = lock_figures(ref, errors, 1.02e-9)
+    t, vctrl = table[:, 0], table[:, 5]
     fig, (a, b) = plt.subplots(2, 1, figsize=(6.4, 4.6), sharex=True)
     a.plot(ref * 1e6, errors * 1e12, ".", ms=2)
     for y in (LOCK_LIMIT, -LOCK_LIMIT):
@@ -1117,24 +1126,32 @@ def plot_lock(folder, corner, ref, errors, t, vctrl, lock_us):
     a.set_ylim(-400, 400)
     a.set_ylabel("t_fb - t_ref (ps)")
     a.set_title(f"Jorvane whole transistor loop at {corner}, N = 24, 6.0 GHz: " +
-                (f"lock at {lock_us:.3f} us" if math.isfinite(lock_us) else "no lock"), fontsize=9)
+                (f"lock at {lock_us:.3f} us" if math.isfinite(lock_us) else "no lock") + f"\n({run})", fontsize=9)
     step = max(1, len(t) // 4000)
     b.plot(t[::step] * 1e6, vctrl[::step], lw=0.7)
     b.set_ylabel("vctrl (V)")
     b.set_xlabel("time (us)")
     fig.tight_layout()
-    fig.savefig(folder / "lock.png", dpi=80)
+    fig.savefig(png, dpi=80)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["loop", "whole"])
+    parser.add_argument("mode", choices=["loop", "whole", "plot"])
+    parser.add_argument("png", nargs="?", help="plot: the plot to write from the run folder --out")
     parser.add_argument("--corner", default="tt", help="whole: a corner of signoff/pll.limits.toml")
     parser.add_argument("--out", help="whole: the run folder (default build/lock/CORNER)")
     parser.add_argument("--t-sim-us", type=float, default=0.42, help="whole: simulated time")
     args = parser.parse_args()
     if args.mode == "loop":
         bench_loop()
+    elif args.mode == "plot":
+        if not args.out or not args.png:
+            parser.error("plot needs --out FOLDER and PNG")
+        try:
+            plot_lock(Path(args.out), args.corner, Path(args.png))
+        except (OSError, MeasureError, ValueError) as error:
+            sys.exit(f"loop plot: {error}")
     else:
         whole_loop(args.corner, args.out, args.t_sim_us * 1e-6)
 

@@ -745,3 +745,37 @@ def test_start_refuses_a_failed_stepping_another_error_or_a_bare_singular_matrix
     assert not loop.converged_through_singular(log.replace("Note: Dynamic gmin stepping completed", ""))
     assert not loop.converged_through_singular(log.replace("Warning: singular matrix:  check node n.xbias.nlk#t", ""))
     assert not loop.converged_through_singular("")
+
+
+def _whole_run(folder, fb_offsets, run="make lock at tt, commit abc1234, 2026-12-22"):
+    """A whole-loop run folder: ref at 250 MHz in column 1, fb delayed by fb_offsets[k] at ref's k-th edge in
+    column 3, vctrl 0.35 V in column 5, every other column 0."""
+    step = 10e-12
+    t = np.arange(0, 64 * loop.T_REF, step)
+    ref = ((t % loop.T_REF) < loop.T_REF / 2) * 0.7
+    k = np.minimum((t // loop.T_REF).astype(int), len(fb_offsets) - 1)
+    fb = (((t - np.asarray(fb_offsets)[k]) % loop.T_REF) < loop.T_REF / 2) * 0.7
+    table = np.zeros((t.size, 12))
+    table[:, 0], table[:, 1], table[:, 3], table[:, 5] = t, ref, fb, 0.35
+    np.savetxt(folder / "whole.dat", table)
+    if run is not None:
+        (folder / "run.txt").write_text(run + "\n")
+
+
+def test_lock_plot_names_its_run(tmp_path):
+    _whole_run(tmp_path, [0.0] * 64)
+    loop.plot_lock(tmp_path, "tt", tmp_path / "lock.png")
+    assert (tmp_path / "lock.png").stat().st_size > 1000
+
+
+def test_lock_plot_without_its_run_fails(tmp_path):
+    _whole_run(tmp_path, [0.0] * 64, run=None)
+    with pytest.raises(OSError):
+        loop.plot_lock(tmp_path, "tt", tmp_path / "lock.png")
+
+
+def test_lock_plot_of_a_garbled_table_fails(tmp_path):
+    _whole_run(tmp_path, [0.0] * 64)
+    (tmp_path / "whole.dat").write_text("0 0.7 0\nnot a number\n")
+    with pytest.raises(loop.MeasureError):
+        loop.plot_lock(tmp_path, "tt", tmp_path / "lock.png")
