@@ -155,15 +155,19 @@ Other targets: `make lock-corners` (the whole loop at every corner, `make -j2 lo
 ```
 circuits/   one .subckt a leaf block; pll.sp joins them; wires_1x/2x.spice (the wire load a net)
 sizing/     sweep.py and the tables it writes (current per fin, gm/ID, inverter delay at tt)
-benches/    the sign-off benches: osc.py, div.py, model.py, loop.py, refmon.py (with refmon_cases.sp), logic.py;
+benches/    the sign-off benches: osc.py, div.py, model.py, loop.py, spur.py, refmon.py (with refmon_cases.sp),
+            lockwin.py (with lockwin.sp), postdiv.py, logic.py, flow.py; noise.py (jitter by source);
             spice.py (ngspice runs, kit-inverter drivers), measure.py (waveform measurements), mismatch.py
-            (the named seeds), corner.py (a bench at a corner outside signoff), standins.sp (the settling
-            run's behavioural ring and divider); check/ holds the designers' check decks at tt
+            (the named seeds), corner.py (a bench at a corner outside signoff), crossings.py and margins.py
+            (the runs outside CI and their tables), standins.sp (the settling run's behavioural ring and divider);
+            check/ holds the designers' check decks at tt
+flow/       the logic's OpenROAD-flow-scripts flow on asap7: config.mk, constraint.sdc, run.sh, slack.tcl
 model/      pll.py (the loop's equations and the event-driven loop), fit.py, icp_design.py
 rtl/        the control logic, one module a file, its parameters and the icp table
 tb/         the logic bench (cocotb on Icarus, around the model's event-driven loop) and the reset test
 tests/      tests of the measurement code; cases/ their inputs; faults/ the planted faults' patches
 signoff/    pll.limits.toml (the locked limits), pll.toml (cells, benches, the project's own rows), pending
-doc/        datasheet.md, design_review.rst, lock_tt.png
+doc/        datasheet.md, design_review.rst, margins.md, icp_table.py (the datasheet's icp table), and the
+            plots lock_tt.png, tuning.png, phase_noise_tt.png
 notes/      failures.md: each design failure, its cause and its fix
 ```
