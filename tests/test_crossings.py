@@ -82,3 +82,27 @@ def test_margins_garbled_or_missing_values_fail(tmp_path):
     (tmp_path / "bad.csv").write_text("a,b\n1,2\n")
     with pytest.raises(measure.MeasureError, match="not a values table"):
         margins.read_values(tmp_path / "bad.csv")
+
+
+def test_rows_read_a_row_that_was_not_measured():
+    text = ("row jitter, not measured: 1 of 1 runs gave no value: at ff_hot vdd=0.665, no line 'jitter_ps = number' "
+            "was printed (only: v_low)\nrow spur, met on the schematic: -59.7703 dBc (at most -32) at ff_hot vdd=0.665\n")
+    found = crossings.rows(text)
+    assert found["jitter"][:2] == ("not measured", "")
+    assert found["spur"] == ("met on the schematic", "-59.7703", "ff_hot vdd=0.665")
+
+
+def test_table_marks_a_row_judged_at_other_corners_only(tmp_path):
+    for case in crossings.CASES:
+        (tmp_path / case).mkdir()
+        (tmp_path / case / "signoff.out").write_text(
+            "row jitter, not measured: 1 of 1 runs gave no value: at tt, no line 'jitter_ps = number' was printed\n")
+        (tmp_path / case / "run.txt").write_text("commit abc1234, 2026-12-22\nexit 1\n")
+    sheet = tmp_path / "sheet.md"
+    sheet.write_text(f"x\n{crossings.BEGIN}\n{crossings.END}\ny\n")
+    crossings.table(tmp_path, sheet)
+    line = next(row for row in sheet.read_text().splitlines() if row.startswith("| jitter |"))
+    cells = [cell.strip() for cell in line.strip("|").split("|")][2:]
+    tt_cases = [case for case in crossings.CASES if crossings.CASES[case][0] == "tt"]
+    for case, cell in zip(crossings.CASES, cells):
+        assert (cell == "not measured") if case in tt_cases else (cell == "judged at tt only")
