@@ -119,6 +119,17 @@ def read_cells(path, prefix="finish"):
     return cells, float(area)
 
 
+def finished_step(line):
+    """(step, its time) from a flow log line that ends a step: the stock flow's elapsed time or a session's CPU."""
+    session = re.fullmatch(rf"Stage (\d_\w+) CPU ({NUMBER}) s", line.strip())
+    if session:
+        return session[1], f"{session[2]} s of CPU"
+    stock = re.match(r"(\d_\d?_?\w+)\s+(\d+)\s+\d+", line)
+    if stock:
+        return stock[1], f"{stock[2]} s"
+    return None
+
+
 def run_flow(out, target):
     """Run the flow script into out up to target, echo each finished step; a non-zero exit is a failure."""
     log = out / "flow.log"
@@ -130,8 +141,9 @@ def run_flow(out, target):
                                    stderr=subprocess.STDOUT, text=True)
         for line in process.stdout:
             record.write(line)
-            if re.match(r"\d_\d?_?\w+\s+\d+\s+\d+", line):
-                say(f"step {line.split()[0]} done, {line.split()[1]} s")
+            step = finished_step(line)
+            if step:
+                say(f"step {step[0]} done, {step[1]}")
         code = process.wait()
     if code:
         raise FlowError(f"the flow stopped with exit code {code}; see {log}")

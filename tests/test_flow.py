@@ -85,3 +85,10 @@ def test_cells_and_area():
         flow.read_cells(CASES / "flow_metrics.json", "finish")
     with pytest.raises(flow.FlowError):
         flow.read_cells(CASES / "flow_metrics_garbled.json", "globalroute")
+
+
+def test_finished_steps():
+    lines = (CASES / "flow_steps.txt").read_text().splitlines()
+    steps = [flow.finished_step(line) for line in lines]
+    assert [step for step in steps if step] == [("1_synth", "7 s"), ("3_3_place_gp", "6.80 s of CPU"),
+                                                ("5_1_grt", "53.47 s of CPU")]
