@@ -228,9 +228,13 @@ take P and S half an fb period after the edge that launches them. The stock plat
 RVT cells.
 
 Bench flow runs the flow up to global routing in CI and prints the worst setup and hold slack at each corner,
-timed on global routing's parasitics (rows flow_setup and flow_hold). The full route costs about 2.5 times the
-CPU of the rest, more than the bench's share, so the detailed router's count (row flow_drc) comes from `make
-flow-route` outside CI.
+timed on global routing's parasitics (rows flow_setup and flow_hold). Up to global routing, flow/run.sh runs the
+kit's stage scripts in two OpenROAD sessions (flow/stages.tcl) rather than one OpenROAD process a stage, so both
+corners' Liberty is read twice rather than twelve times, and the stages before global routing skip their timing
+reports; every stage's database is bit for bit the stock flow's. Of the bench's CPU, global routing's pin access
+takes about half (45 to 57 s). The full route costs about five times the CPU of the rest, more than the bench's
+share, so the detailed router's count (row flow_drc) comes from `make flow-route` outside CI, through the stock
+flow.
 
 | figure | to global routing (bench flow) | full route (make flow-route) |
 |---|---|---|
@@ -239,12 +243,13 @@ flow-route` outside CI.
 | detailed router's DRC violations | not run | 0 |
 | power at 1 GHz fb, slow and fast (mW) | 0.484, 0.808 | 0.460, 0.743 |
 | cells (with about 122 taps and 130 ties), area | 1,084, 125.5 um2 | 1,084, 125.5 um2 |
-| CPU (s) | 189 | 463 |
+| CPU (s) | 83 to 103 | 463 |
 
-The figures are from runs of the flow of commit e256e34 on 2026-12-22 (`signoff sim signoff/pll.toml flow` and
-`make flow-route`, on a loaded machine). The power is OpenSTA's with its default activity (each input toggles 0.1
-times a clock period, carried through the logic) at the SDC's 1 GHz. At 6.0 GHz with N = 24, fb runs at 250 MHz, so
-the logic's share of the power row is about a quarter of this.
+The figures are from runs of the flow of commit e256e34 on 2026-12-22 (`signoff sim signoff/pll.toml flow` and `make
+flow-route`, on a loaded machine), and the bench's CPU from five runs of the sessions on branch w-bflow, the same
+day, where three runs of the stock flow beside them took 197 to 204 s. The power is OpenSTA's with its default
+activity (each input toggles 0.1 times a clock period, carried through the logic) at the SDC's 1 GHz. At 6.0 GHz
+with N = 24, fb runs at 250 MHz, so the logic's share of the power row is about a quarter of this.
 
 ## Blocks
 

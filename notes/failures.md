@@ -1176,3 +1176,33 @@ Tried (seed 101's first 5 ns at tt against trtol 7's 9,148 iterations, unless sa
 - clk straight from the source, no driver: 7,984 (-13 %), clk 10 ps early; no loads on fb and heal: 9,130.
 Open: the bench at about 300 s a corner in CI's terms; the 200 s needs a step tolerance that the driver's first
 stage does not stall on.
+## flow bench's CPU: an OpenROAD process a stage, each reading the Liberty (w-bflow)
+Seen: bench flow took 231 s of CPU alone, and 201.5 and 204 s side by side later. The flow's logs (user+sys, run
+alone): yosys 2.9 + 8.5 s, 1_synth 7.5, floorplan's four steps 11.7, 9.7, 7.2 and 7.9, placement's five 11.5,
+10.1, 17.3, 11.4 and 13.7, CTS 22.0, global routing 67.7 (pin access 52 of it, DRT-0267), and about 22 s in make's
+reparses, noop.tcl and the elapsed-time script between steps. Each OpenROAD step spends 7 to 9 s reading both
+corners' Liberty (read alone: 9.3 to 9.9 s, 7.5 to 8.0 s uncompressed); macro placement, tap cells and the PDN do
+little else. The bench's own STA (slack.tcl) is 0.6 s. Tried, side by side, each checked by the sha1 of every
+stage's database against the stock flow's:
+- NUM_CORES 1 against 2: 220 against 228 s in the stock flow, 91.8 and 101.2 against 94.6 and 91.3 s in the
+  sessions below; pin access 44 to 57 s of CPU either way. The same databases. Kept at 2 (pin access's wall 36 to
+  44 s against 62 to 65 s).
+- the Liberty uncompressed (copies of the same files), with NUM_CORES 1: 211 against 220 s, the same databases.
+  Not kept: two reads are left after the sessions.
+- global routing without pin_access (stubbed in a PRE_GLOBAL_ROUTE_TCL): the step 18 s, but setup 87.92 / 301.71
+  ps and hold 52.34 / 22.62 ps at slow / fast: global routing uses the access points. Not kept.
+- every stage from 1_synth to 5_1_grt in one session: 112.8 s, but 3_3_place_gp's database differs and setup
+  107.09 / 312.71, hold 53.23 / 24.13 ps. Sessions give the stock databases from 1_synth through 2_1_floorplan,
+  and from 2_2 (a fresh start from floorplan's database) through 5_1_grt; one carrying floorplan's state in memory
+  (its repair_timing ran there) moves global placement's first timing-driven repair (+0.6 % area against +0.8 %).
+- the stages before global routing without report_metrics (SKIP_REPORT_METRICS, their reports unread): 97.6
+  against 109.0 s in the sessions (floorplan 1.4 to 0.5, placement 12.1 to 8.4, CTS 11.6 to 10.1 s), the same
+  databases. Kept.
+Fix: flow/run.sh to global routing: yosys by make, then the stock stage scripts in two OpenROAD sessions
+(flow/stages.tcl), 1_synth and 2_1_floorplan, then 2_2_floorplan_macro to 5_1_grt, the stages before global routing
+without reports. Every database as the stock flow's; setup 89.21 / 302.06 ps, hold 52.74 / 22.45 ps, power, cells
+and area unchanged. Side by side: 98.0 and 82.8 s against 204 and 201.5 s for the stock flow, with signoff sim
+beside them at 94.6 s; the committed scripts 89.4 s, and 103.1 s in signoff sim, against 196.8 s. What is left (one
+profiled run): the Liberty 7 to 10 s a session (in 1_synth's and 2_2's figures), yosys 6 to 8 s, floorplan 0.5,
+placement 6 to 8, CTS 7 to 11 (clock_tree_synthesis 10), global routing 52 to 60 (pin access 45, repair_design and
+repair_timing 2.6, check_antennas 1.3, slack.tcl 0.6). The full route (make flow-route) keeps the stock flow.
