@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Bench postdiv: tile-clock pulses across ratio changes, gate edges and reset releases."""
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -17,6 +18,7 @@ DUTIES = (0.45, 0.55)
 RAMP = 10e-12                # 0..vdd ramp at the osc driver's input, as the ring buffer's edges (bench div)
 PIN_EDGE = 10e-12            # sel, gate and rstb sources, each into a kit inverter
 OSC_START = 0.05e-9          # osc's first rising edge at its source; the supply is on from time 0 (uic)
+TSTEP = OSC_START - RAMP / 2  # ngspice breaks at .tran's step: on osc's first corner it costs no time points
 # rstb rises in osc's low phase at both duties, after one osc cycle in reset, so c2 and c4 first rise on the next osc
 # rising edge (ORIGIN): every clock's rising edges then lie on ORIGIN + k T1 (/1), + 2k T1 (/2), + 4k T1 (/4)
 RELEASE = OSC_START + 0.7 * T1
@@ -25,10 +27,13 @@ DELAY = T1                   # bound on a cause's delay to what it moves (source
                              # clk_tile takes 125 ps at ss_hot)
 SEL = {1: (0, 0), 2: (1, 0), 4: (0, 1)}      # (sel0, sel1) for each ratio
 SAVED = ["clk_tile", "osc"]
-# trap at 5 ps, then 4 ps, then gear with a tight charge tolerance (1.6 times the points): longer steps stall on the
-# osc driver's inner node, and at ff_cold trap stalls in some runs as c2 or c4 toggles
-OPTIONS = "method=trap"
-STEPS = [5e-12, 4e-12]
+# trap at 5 ps, then 4 and 3 ps, then gear with a tight charge tolerance (1.8 times the points): longer steps stall on
+# the osc driver's inner node. At ff_cold trap at 5 ps stalls as c2 or c4 toggles, so there the runs that visit /2 or
+# /4 start at 3 ps; the reset runs at /1, which set the row, start at 5 ps. Newton's tolerances looser than the
+# defaults: 4 to 6 % fewer iterations, pulses within 0.02 points
+OPTIONS = "method=trap reltol=2e-3 vntol=1e-5 abstol=1e-11"
+STEPS = [5e-12, 4e-12, 3e-12]
+FIRST_STEP = {"ff_cold": 3e-12}
 FALLBACK_OPTIONS = "method=gear chgtol=1e-16"
 FALLBACK_STEP = 5e-12
 # One tour of events dealt over the runs (nominal devices at 45 and 55 %, then each seed at DUTIES[index % 2]), as
@@ -85,6 +90,7 @@ class Plan:
         self.pins = {"sel0": Source(sel0), "sel1": Source(sel1), "gate": Source(1), "rstb": Source(0)}
         self.pins["rstb"].set(RELEASE, 1)
         self.segments, self.openings, self.steady, self.labels = [], [], [], []
+        self.ratios = {ratio}
         # reset: the clock's first rising edge on ORIGIN passes its request, the first pulse one period later
         first = ORIGIN + ratio * T1
         self.steady.append((first, first + ratio * T1 + DELAY, ratio))
@@ -118,6 +124,7 @@ class Plan:
         start = next_edge(off + DELAY, ratio)
         # the new branch's first pulse: enabled half a period after this edge, high a period after it
         self.ratio, self.t = ratio, start + 1.5 * ratio * T1 + DELAY
+        self.ratios.add(ratio)
 
     def walk(self, parity):
         """Gate edges off, on, off, ... over every position of the ratio's period (WALK_POSITIONS of them), each a
@@ -158,7 +165,7 @@ class Plan:
         for net in ["oscin", "osc", "clk_tile"] + [p for pin in self.pins for p in (pin, pin + "in")]:
             lines.append(f"cw_{net} {net} vss {{cw}}")
         lines += [".save " + " ".join(f"v({n})" for n in SAVED), f".options {options}",
-                  f".tran 1p {self.tstop:.6g} 0 MAXSTEP uic", ".control", "run", "set wr_singlescale",
+                  f".tran {TSTEP:.6g} {self.tstop:.6g} 0 MAXSTEP uic", ".control", "run", "set wr_singlescale",
                   f"wrdata {self.name}.dat " + " ".join(f"v({n})" for n in SAVED), ".endc"]
         return "\n".join(lines)
 
@@ -269,15 +276,31 @@ def plans():
     return out
 
 
+def steps(plan, corner):
+    """The plan's maximum steps in turn: from FIRST_STEP at its corner for a run that visits /2 or /4."""
+    if corner in FIRST_STEP and plan.ratios != {1}:
+        return [step for step in STEPS if step <= FIRST_STEP[corner]]
+    return STEPS
+
+
+def stalled_points(folder, name):
+    """Time points that the run's stalled attempts took, from their logs."""
+    logs = sorted(folder.glob(f"{name}.stall*.log"))
+    return sum(int(m[1]) for log in logs for m in re.finditer(r"No\. of Data Rows\s*:\s*(\d+)", log.read_text()))
+
+
 def simulate(bench, plan, seed):
-    """Run one plan (again with FALLBACK_OPTIONS on a stall) and return its table."""
+    """Run one plan at each of its steps in turn while it stalls, then with FALLBACK_OPTIONS, and return its table."""
+    ladder = steps(plan, bench.corner)
+    for old in bench.dir.glob(f"{plan.name}.stall*.log"):
+        old.unlink()
     try:
-        bench.run(plan.name, plan.body(bench.vdd), steps=STEPS, seed=seed)
+        bench.run(plan.name, plan.body(bench.vdd), steps=ladder, seed=seed)
     except BenchError as error:
         if "timestep too small" not in str(error).lower():
             raise
         (bench.dir / f"{plan.name}.log").rename(bench.dir / f"{plan.name}.stall.log")
-        bench.say(f"{plan.name} stalled with {OPTIONS} at {STEPS[-1] * 1e12:g} ps; again with {FALLBACK_OPTIONS} at "
+        bench.say(f"{plan.name} stalled with {OPTIONS} at {ladder[-1] * 1e12:g} ps; again with {FALLBACK_OPTIONS} at "
                   f"{FALLBACK_STEP * 1e12:g} ps")
         bench.run(plan.name, plan.body(bench.vdd, FALLBACK_OPTIONS), steps=[FALLBACK_STEP], seed=seed)
     return measure.load_table(bench.dir / f"{plan.name}.dat", len(SAVED) + 1)
@@ -286,22 +309,25 @@ def simulate(bench, plan, seed):
 def main():
     bench = Bench("postdiv")
     try:
-        figures, points = [], 0
+        figures, points, stalled = [], 0, 0
         for seed, plan in plans():
             who = "nominal devices" if seed is None else f"seed {seed}"
             events = sorted({label.split(",")[0] for _, label in plan.events() if label != "end"})
             bench.say(f"{who}, osc at {F_OSC / 1e9:g} GHz and {plan.duty * 100:.0f} % duty, "
                       f"{plan.tstop * 1e9:.2f} ns: {'; '.join(events)}")
             table = simulate(bench, plan, seed)
+            lost = stalled_points(bench.dir, plan.name)
             result = judge(plan, table, bench.vdd)
             bench.say(f"{who}: shortest pulse {result['min_pulse_pct']:.2f} % of the faster period, "
                       f"{'high' if result['high'] else 'low'}, at {result['at'] * 1e9:.3f} ns ({result['event']}); "
                       f"{result['pulses']} pulses, osc {result['osc_duty_pct']:.1f} % duty at the block; "
-                      f"cpu {bench.cpu[plan.name]:.1f} s over {len(table)} time points")
+                      f"cpu {bench.cpu[plan.name]:.1f} s over {len(table)} time points"
+                      + (f" and {lost} in stalled attempts" if lost else ""))
             points += len(table)
+            stalled += lost
             figures.append(result["min_pulse_pct"])
         # time points do not depend on the machine's load, CPU seconds do: both, to compare runs on two machines
-        bench.say(f"{points} time points in the runs, {bench.cpu_s():.0f} s of CPU in all")
+        bench.say(f"{points} time points in the runs and {stalled} in stalled attempts, {bench.cpu_s():.0f} s of CPU in all")
     except (BenchError, measure.MeasureError, ValueError) as error:
         bench.fail(str(error))
     bench.report({"min_pulse_pct": measure.worst(figures, larger_is_worse=False)})

@@ -194,3 +194,73 @@ def test_pin_sources_are_inverted_for_their_kit_inverters():
     assert source.pwl(VDD) == "0 0 1e-09 0 1.01e-09 0.7"
     with pytest.raises(ValueError):
         source.set(1.01e-9, 1)
+
+
+# ----- the solver ladder
+
+class LadderBench:
+    """A bench at a corner whose ngspice stalls in the first `stalls` calls, or fails with another error."""
+
+    def __init__(self, folder, corner, stalls, error="Timestep too small"):
+        self.dir, self.corner, self.vdd, self.stalls, self.error = folder, corner, VDD, stalls, error
+        self.calls, self.said = [], []
+
+    def run(self, name, body, steps=None, seed=None):
+        self.calls.append((body.split(".options ")[1].split("\n")[0], steps))
+        (self.dir / f"{name}.log").write_text("No. of Data Rows : 40\n")
+        if len(self.calls) <= self.stalls:
+            raise postdiv.BenchError(f"ngspice {name}: {self.error}; see {name}.log")
+        np.savetxt(self.dir / f"{name}.dat", np.ones((3, len(postdiv.SAVED) + 1)))
+
+    def say(self, text):
+        self.said.append(text)
+
+
+def test_ff_cold_starts_runs_past_1_at_the_short_step():
+    plans = dict((p.name, p) for _, p in postdiv.plans())
+    for name, plan in plans.items():
+        assert postdiv.steps(plan, "tt") == postdiv.STEPS
+        if plan.ratios == {1}:
+            assert postdiv.steps(plan, "ff_cold") == postdiv.STEPS
+        else:
+            assert postdiv.steps(plan, "ff_cold") == [postdiv.FIRST_STEP["ff_cold"]]
+    # the reset runs at /1, which set the row, and the runs that visit /2 or /4
+    assert {name for name, plan in plans.items() if plan.ratios == {1}} == {"seed505", "seed606", "seed707", "seed808"}
+    assert postdiv.STEPS == sorted(postdiv.STEPS, reverse=True)
+
+
+def test_a_stall_on_every_step_falls_back_to_gear(tmp_path):
+    plan = dict((p.name, p) for _, p in postdiv.plans())["seed303"]
+    bench = LadderBench(tmp_path, "ff_cold", stalls=1)
+    assert postdiv.simulate(bench, plan, 303).shape == (3, len(postdiv.SAVED) + 1)
+    assert bench.calls == [(postdiv.OPTIONS, [3e-12]), (postdiv.FALLBACK_OPTIONS, [postdiv.FALLBACK_STEP])]
+    assert (tmp_path / "seed303.stall.log").exists() and postdiv.stalled_points(tmp_path, "seed303") == 40
+    # without a stall: one call, the whole ladder of steps at tt, and no stalled points left from before
+    bench = LadderBench(tmp_path, "tt", stalls=0)
+    postdiv.simulate(bench, plan, 303)
+    assert bench.calls == [(postdiv.OPTIONS, postdiv.STEPS)] and postdiv.stalled_points(tmp_path, "seed303") == 0
+    # a stall with the fallback too, or any other error, fails the run
+    with pytest.raises(postdiv.BenchError):
+        postdiv.simulate(LadderBench(tmp_path, "tt", stalls=2), plan, 303)
+    other = LadderBench(tmp_path, "tt", stalls=1, error="singular matrix")
+    with pytest.raises(postdiv.BenchError):
+        postdiv.simulate(other, plan, 303)
+    assert len(other.calls) == 1
+
+
+def test_stalled_points_add_every_stalled_attempt(tmp_path):
+    (tmp_path / "seed707.stall0.log").write_text("x\nNo. of Data Rows : 72\ny\n")
+    (tmp_path / "seed707.stall.log").write_text("No. of Data Rows : 415\n")
+    (tmp_path / "seed707.log").write_text("No. of Data Rows : 244\n")
+    (tmp_path / "seed70.stall0.log").write_text("No. of Data Rows : 9\n")
+    assert postdiv.stalled_points(tmp_path, "seed707") == 487
+    assert postdiv.stalled_points(tmp_path, "seed808") == 0
+
+
+def test_tran_step_lies_on_a_corner_of_osc():
+    # ngspice breaks at .tran's step; on a corner of osc's source it adds no time points
+    _, plan = postdiv.plans()[6]
+    body = plan.body(VDD)
+    corners = [float(x) for x in body.split("vosc oscin vss pwl(")[1].split(")")[0].split()[0::2]]
+    step = float(body.split(".tran ")[1].split()[0])
+    assert min(abs(c - step) for c in corners) < 1e-18 and step == pytest.approx(postdiv.TSTEP)

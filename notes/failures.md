@@ -1176,3 +1176,49 @@ Tried (seed 101's first 5 ns at tt against trtol 7's 9,148 iterations, unless sa
 - clk straight from the source, no driver: 7,984 (-13 %), clk 10 ps early; no loads on fb and heal: 9,130.
 Open: the bench at about 300 s a corner in CI's terms; the 200 s needs a step tolerance that the driver's first
 stage does not stall on.
+## postdiv bench's CPU: ff_cold's stalls, and where the time points go (row bench_budgets), w-bpostdiv
+Seen (signoff sim one corner at a time, 43fb058's bench beside the new one, Newton iterations from `rusage totiter`
+in copies of both): 10,153 time points at tt, ss_cold, ss_hot and ff_hot (36,543 to 37,533 iterations); at ff_cold
+12,949 in the runs and 4,985 more in eight stalled attempts (six runs, nominal_55 and seed404 twice), 79,473
+iterations of which 29,724 in the stalled attempts. Cause of the points: at trap's 5 ps the truncation test never
+cuts a step (trtol 14 took the same 3,169 points in seed303 at tt), so a run's points are the step cap and the osc
+source's corners: after each corner ngspice steps a tenth of the step and doubles (0.5, 1, 2, 4 ps), nine points an
+edge, 18 of the 46 or so in each osc cycle. Cause of the stalls: at ff_cold trap at 5 ps stalls as c2 or c4 toggles
+(five of the six runs that visit /2 or /4, 32 to 57 ps after osc's rising edge, again each /4 period once passed),
+always naming xdrv.xa.n_m0_d; seed707 stalls at its reset at /1. About 100 Newton iterations go into each rejected
+step of a stall, whatever itl4 (2 to 40). The figure moves with the step grid: seed606 at tt 44.02 % at 5 ps, 43.76
+at 4 ps, 43.91 at 1 ps (trap and gear at chgtol 1e-17 within 0.002); at ff_cold 44.07, 44.38 and 44.23. So the reset
+runs at /1, which give each corner's figure, keep trap at 5 ps. Tried (seed303 at tt unless said):
+- Longer steps: trap at 6 ps stalled at 1.29 ns; trap at 8 ps ran (2,494 points) but stalled seed101 and seed404 at
+  tt (0.76 and 0.15 ns); trap at 10 ps stalled seeds 101, 303 and 404, gear at 8 and 10 ps every one of seeds 101
+  to 404 but seed303 at 8 ps (2,502 points); gear chgtol 1e-16 at 10 ps 4,144 points, and at 10 ps with trtol 30 or
+  100, or chgtol 3e-16, it stalled, as trap at chgtol 1e-16 and trtol 30.
+- Gear at 5 ps: 3,179 points; at ff_cold it stalled three of four runs (nominal_55 at the same 3.941 ns as trap).
+- KLU: the same points, 18,873 iterations against 11,562 and 37 s against 24 s side by side; at ff_cold it stalled
+  at the same moment.
+- ngspice's resume after "Timestep too small" starts the run again from time 0 ("Note: run starting"), so a stall
+  cannot be continued with other options. Trap at 5 ps with gear chgtol 1e-16 only from 0.1 ns before each stall
+  to 0.2 ns after it (stop, option, resume): nominal_55 and seed404 stalled again one /4 period later each time,
+  four attempts, more points than the ladder.
+- At ff_cold (the six runs that visit /2 or /4 and seed707): trap at 4.5 ps stalled three of seven (nominal_55,
+  seed202, seed404), 4 ps three (the same), 3.5 ps one of six (seed404), 3 ps none of seven; xmu 0.1 to 0.45 ran
+  seed707 (its pulse 44.59 to 45.21 % for 44.96) but stalled seed101 except at 0.35; gear chgtol 3e-16 stalled three
+  of six, 1e-15 five of five; at seed707's stall abstol 1e-14, vntol 1e-8, pivrel 1e-2, pivtol 1e-20 and gmin 1e-15
+  stalled at the same moment; reltol 1e-5 ran seed707 in 391 points for 213.
+  seed707's stall went away with the postdiv fed from an ideal copy of osc (the driver on its wire load alone) and
+  with 50 ohm between driver and block, not with 1 or 10 ohm.
+- osc's first edge at 30 or 20 ps for 50: 4 and 6 points a run fewer; at 20 ps the reset runs lost their first two
+  pulses and seed606 stalled at ff_cold. Not kept.
+- Newton's tolerances: reltol 2e-3, vntol 1e-5 and abstol 1e-11 took 3.6 to 4.3 % fewer iterations for the same
+  points (nominal_55 and seed303 at tt), pulses within 0.003 points, no new stall at ff_cold; reltol 3e-3 5 %.
+Fix: .tran's step at osc's first corner (ngspice broke at the 1 ps step: 7 points a run); Newton's tolerances as
+above; the ladder trap 5, 4, 3 ps, then gear; at ff_cold the runs that visit /2 or /4 start at 3 ps (nominal_45
+2,071 points, nominal_55 2,403, seed101 1,889, seed202 1,110, seed303 4,670, seed404 1,445). Side by side: tt 10,066
+points, 35,673 iterations (-4.5 %); ss_cold 10,066, 35,572 (-5.2 %); ss_hot 10,066, 34,873 (-4.6 %); ff_hot 10,066,
+34,990 (-6.2 %); ff_cold 14,442 and 64 in one stalled attempt (seed707), 48,354 iterations (-39 %), 53.9 s of CPU
+against 89.4 s. Figures: tt 44.015, ss_cold 43.151 (43.150), ss_hot 42.774, ff_cold 44.072, ff_hot 44.162 %; every
+run's pulse within 0.02 points except at ff_cold, where the runs at 3 ps moved by up to 0.12 (nominal_45 45.14 for
+45.05, nominal_55 44.54 for 44.61, seed202 49.00 for 49.12). With fault_gate_sync_removed: tt 5.50 % (5.49),
+11,096 points with a stalled attempt of seed101 (11,197), 40,470 iterations (42,411); ff_cold 8.58 % (8.83), 14,506
+points (16,987), 48,236 iterations (75,158). Open: at tt, ss and ff_hot the points are the 5 ps cap and osc's corners;
+a longer step needs the stall on the kit driver's node gone (benches div and lockwin meet it too).
