@@ -42,11 +42,18 @@ PACE = 10e-12
 PACE_AROUND = (0.3e-9, 0.5e-9)
 RETRIES = 3
 STALL_AT = re.compile(r"(?i)timestep too small; time = ([-+0-9.e]+)")
-# ngspice's step and charge tolerances (trtol, chgtol): tight through vdd's ramp and rstb's release, where the kit
-# drivers' inner nodes stall at the defaults, looser after it (at chgtol 1e-16 gear stalled at ff_hot). A run that
-# stalls runs again with them tight also through each reference rising edge and the delay lines' edges after it
+# ngspice's step and charge tolerances (trtol, chgtol) over a run: LEAD's from time 0 to LEAD_END, early in vdd's
+# ramp, where the kit drivers' inner nodes stall at LOOSE's chgtol (ff_cold, every run at 0.05 ns), and LOOSE after
+# it (at chgtol 1e-16 gear stalled at ff_hot). The run still pauses at POWER_ON, where ngspice then starts again with
+# a short step, so that its steps into the first reference edge follow those of the tight lead-in before (without
+# the pause seed 505's first sweep at ff_hot read an unclean inwin). A run that stalls before POWER_ON runs again
+# with TIGHT to POWER_ON, through vdd's ramp and rstb's release; one that stalls after it runs again paced, and
+# last with TIGHT to POWER_ON and through each reference rising edge and the delay lines' edges after it
+LEAD = (7, 1e-17)
+LEAD_END = 0.1e-9
 POWER_ON = 0.8e-9
 EDGE_WINDOW = (-0.05e-9, 0.2e-9)
+COUNT = "rusage traniter tranpoints"   # the run's Newton iterations and time points so far, which the bench sums
 TIGHT = (1, 1e-17)
 LOOSE = (7, 5e-17)
 
@@ -159,10 +166,13 @@ def pin_skew(programmed, errors):
 
 # ----- runs
 
-def tolerances(cycles, edges=False):
-    """(time, trtol, chgtol) changes: TIGHT from time 0 to POWER_ON, and with edges in EDGE_WINDOW about each
-    reference edge; LOOSE elsewhere."""
-    changes = [(POWER_ON, *LOOSE)]
+def tolerances(cycles, lead=True, edges=False):
+    """(time, trtol, chgtol) from time 0: LEAD to LEAD_END (lead) or TIGHT to POWER_ON, and with edges TIGHT in
+    EDGE_WINDOW about each reference edge; LOOSE elsewhere, with a change at POWER_ON in any case."""
+    if lead and not edges:
+        changes = [(0.0, *LEAD), (LEAD_END, *LOOSE), (POWER_ON, *LOOSE)]
+    else:
+        changes = [(0.0, *TIGHT), (POWER_ON, *LOOSE)]
     for k in range(cycles if edges else 0):
         start, end = tref(k) + EDGE_WINDOW[0], tref(k) + EDGE_WINDOW[1]
         if start <= changes[-1][0]:
@@ -173,16 +183,17 @@ def tolerances(cycles, edges=False):
 
 
 def control(changes, stop):
-    """ngspice control lines that run to each change of tolerances, make it, and resume. A run that ends before a
-    change (a stall) quits, so that ngspice does not start it again on resume."""
+    """ngspice control lines that run to each change of tolerances after the first (time 0, the deck's own), make
+    it, and resume. A run that ends before a change (a stall) quits, so that ngspice does not start it again on
+    resume."""
     lines, verb = [], "run"
-    for t, trtol, chgtol in changes:
+    for t, trtol, chgtol in changes[1:]:
         if t >= stop:
             break
-        lines += [f"stop when time > {t:.6g}", verb, f"if time[length(time) - 1] < {t:.6g}", "quit 1", "end",
+        lines += [f"stop when time > {t:.6g}", verb, COUNT, f"if time[length(time) - 1] < {t:.6g}", "quit 1", "end",
                   "delete all", f"option trtol={trtol} chgtol={chgtol:g}"]
         verb = "resume"
-    return "\n".join(lines + [verb])
+    return "\n".join(lines + [verb, COUNT])
 
 
 def load_waves(table, stop):
@@ -217,18 +228,23 @@ def with_window(windows, t, stop):
 
 def sweep(bench, name, offsets, seed, steps):
     """One run from power-on with fb at the given offsets (s) after WARM cycles, at the given maximum steps in turn:
-    the errors at the pins and the verdicts of the offsets' cycles. A run that stalls runs again paced about each
-    stall so far, up to RETRIES times, then at TIGHT through every edge."""
+    the errors at the pins and the verdicts of the offsets' cycles. A run that stalls before POWER_ON runs again
+    with TIGHT to it; one that stalls after it runs again paced about each stall so far, up to RETRIES times in
+    all, then at TIGHT through every edge."""
     from spice import BenchError
     sources, stop = stimulus(offsets, bench.vdd)
     body = DECK.read_text().split("\n", 1)[1]
-    body = body.replace("TSTOP", f"{stop:.6g}").replace("TRTOL", str(TIGHT[0])).replace("CHGTOL", f"{TIGHT[1]:g}")
-    loose = body.replace("RUN", control(tolerances(WARM + len(offsets)), stop))
-    log, windows = bench.dir / f"{name}.log", []
+    body = body.replace("TSTOP", f"{stop:.6g}")
+
+    def deck(changes):
+        _, trtol, chgtol = changes[0]
+        return body.replace("TRTOL", str(trtol)).replace("CHGTOL", f"{chgtol:g}").replace("RUN", control(changes, stop))
+
+    cycles, lead, log, windows = WARM + len(offsets), True, bench.dir / f"{name}.log", []
     for k in range(RETRIES + 1):
         (bench.dir / "stimulus.spice").write_text(sources + paced(windows))
         try:
-            bench.run(name, loose, steps=steps if not windows else steps[-1:], seed=seed)
+            bench.run(name, deck(tolerances(cycles, lead)), steps=steps if not windows else steps[-1:], seed=seed)
             break
         except BenchError:
             stalled = STALL_AT.search(log.read_text()) if log.exists() else None
@@ -236,12 +252,16 @@ def sweep(bench, name, offsets, seed, steps):
                 raise
         log.replace(bench.dir / f"{name}.retry{k}.log")
         t = float(stalled[1])
-        if any(a <= t <= b for a, b in windows) or k == RETRIES:
+        if t < POWER_ON and lead and k < RETRIES:
+            lead = False
+            bench.say(f"{name} stalled at {t * 1e9:.4g} ns (its log: {name}.retry{k}.log); again, tight to "
+                      f"{POWER_ON * 1e9:.3g} ns")
+            continue
+        if t < POWER_ON or any(a <= t <= b for a, b in windows) or k == RETRIES:
             (bench.dir / "stimulus.spice").write_text(sources)
             bench.say(f"{name} stalled at {t * 1e9:.4g} ns (its log: {name}.retry{k}.log); again, tight through "
                       f"every reference edge")
-            bench.run(name, body.replace("RUN", control(tolerances(WARM + len(offsets), edges=True), stop)),
-                      steps=STEPS["tight"], seed=seed)
+            bench.run(name, deck(tolerances(cycles, edges=True)), steps=STEPS["tight"], seed=seed)
             break
         windows = with_window(windows, t, stop)
         bench.say(f"{name} stalled at {t * 1e9:.4g} ns (its log: {name}.retry{k}.log); again with steps of at most "
@@ -249,7 +269,7 @@ def sweep(bench, name, offsets, seed, steps):
     table = bench.dir / f"{name}.txt"
     (bench.dir / "waves.txt").replace(table)
     t, ref, fb, inwin = load_waves(table, stop)
-    return cycle_verdicts(t, ref, fb, inwin, bench.vdd, WARM + len(offsets))
+    return cycle_verdicts(t, ref, fb, inwin, bench.vdd, cycles)
 
 
 def near_targets(edges, near=NEAR_PS):
@@ -283,7 +303,8 @@ def sample(bench, seed, nominal=None):
         edges = window_edges(errors, verdicts)
     bench.say(f"{label}: fb late in up to {edges[1][0] * 1e12:.2f} ps, out from {edges[1][1] * 1e12:.2f} ps; "
               f"fb early in up to {edges[-1][0] * 1e12:.2f} ps, out from {edges[-1][1] * 1e12:.2f} ps "
-              f"(drivers' skew {skew * 1e12:.2f} ps; cpu_s {bench.cpu_s():.1f})")
+              f"(drivers' skew {skew * 1e12:.2f} ps; cpu_s {bench.cpu_s():.1f}, time points "
+              f"{bench.counts['points']:,}, Newton iterations {bench.counts['iterations']:,} so far)")
     return window_figures(edges), (edges, skew)
 
 

@@ -14,6 +14,9 @@ ROOT = Path(__file__).resolve().parent.parent
 ERRORS = re.compile(r"(?mi)^\s*(error\b(?!: measure)(?!: &)|fatal\b)|simulation\(s\) aborted|timestep too small|"
                     r"no such vector|unable to open|undefined parameter|singular matrix|unknown subckt")
 STALL = re.compile(r"(?i)timestep too small")
+# a deck's own count, where its control prints `rusage traniter tranpoints` (the last print is the run's total)
+COUNTS = {"iterations": re.compile(r"Transient iterations = (\d+)"),
+          "points": re.compile(r"Transient timepoints = (\d+)")}
 
 # Kit inverters for the benches' drivers (the kit's LVT library, as its .sp netlist gives them)
 KIT_LIBRARY = "asap7/netlist/asap7sc7p5t_28_L.sp"
@@ -69,6 +72,7 @@ class Bench:
         self.kr = float(os.environ.get("SIGNOFF_KR", "1"))
         self.kc = float(os.environ.get("SIGNOFF_KC", "1"))
         self.cpu = {}
+        self.counts = {key: 0 for key in COUNTS}
         (self.dir / "kit_cells.spice").write_text(kit_cells() + DRIVER)
         self._seeded = set()
 
@@ -107,6 +111,9 @@ class Bench:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir, capture_output=True, text=True)
             self.cpu[name] = self.cpu.get(name, 0.0) + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
             log = done.stdout + done.stderr
+            for key, pattern in COUNTS.items():
+                found = pattern.findall(log)
+                self.counts[key] += int(found[-1]) if found else 0
             (self.dir / f"{name}.log").write_text(log)
             if STALL.search(log) and k + 1 < len(steps):
                 (self.dir / f"{name}.stall{k}.log").write_text(log)

@@ -1,5 +1,6 @@
 """Tests of the lock window bench's measurements."""
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -163,10 +164,12 @@ def test_pin_skew():
 
 def test_tight_windows_follow_the_edges():
     changes = lockwin.tolerances(3, edges=True)
-    assert changes[0] == (lockwin.POWER_ON, *lockwin.LOOSE)
-    assert [c[0] for c in changes[1:3]] == pytest.approx([lockwin.tref(0) + lockwin.EDGE_WINDOW[0],
+    assert changes[:2] == [(0.0, *lockwin.TIGHT), (lockwin.POWER_ON, *lockwin.LOOSE)]
+    assert lockwin.tolerances(3) == [(0.0, *lockwin.LEAD), (lockwin.LEAD_END, *lockwin.LOOSE),
+                                     (lockwin.POWER_ON, *lockwin.LOOSE)]
+    assert lockwin.tolerances(3, lead=False) == [(0.0, *lockwin.TIGHT), (lockwin.POWER_ON, *lockwin.LOOSE)]
+    assert [c[0] for c in changes[2:4]] == pytest.approx([lockwin.tref(0) + lockwin.EDGE_WINDOW[0],
                                                           lockwin.tref(0) + lockwin.EDGE_WINDOW[1]])
-    assert len(lockwin.tolerances(3)) == 1
 
 
 # ----- tables
@@ -202,3 +205,74 @@ def test_paced_windows():
 def test_stall_time_is_read():
     log = 'doAnalyses: TRAN:  Timestep too small; time = 9.17136e-09, timestep = 6.25e-23: trouble with node "x"'
     assert float(lockwin.STALL_AT.search(log)[1]) == pytest.approx(9.17136e-9)
+
+
+class StallingBench:
+    """Stands in for spice.Bench: each run stalls at the next of `stalls` (s), then runs write clean waveforms of
+    fb at `offsets` against a window of 40 ps either sign."""
+
+    def __init__(self, folder, stalls, offsets):
+        self.dir, self.vdd, self.stalls, self.offsets = folder, VDD, list(stalls), list(offsets)
+        self.decks, self.said = [], []
+
+    def run(self, name, body, steps=None, seed=None):
+        from spice import BenchError
+        self.decks.append((body, (self.dir / "stimulus.spice").read_text(), steps))
+        if self.stalls:
+            (self.dir / f"{name}.log").write_text(f"doAnalyses: TRAN:  Timestep too small; time = "
+                                                  f"{self.stalls.pop(0):g}, timestep = 5e-22\n")
+            raise BenchError(f"ngspice {name}: timestep too small")
+        (self.dir / f"{name}.log").write_text("")
+        offsets = self.offsets
+        stop = float(re.search(r"\.tran 1p (\S+)", body)[1])
+        t = np.arange(0, stop + STEP, STEP)
+        ref_up = np.array([lockwin.tref(k) for k in range(len(offsets))])
+        ref, fb = pulses(t, ref_up, T / 2), pulses(t, ref_up + np.array(offsets), lockwin.FB_HIGH)
+        inwin = np.zeros_like(t)
+        for k, e in enumerate(offsets):
+            inwin[t >= ref_up[k] + T / 2 + 20e-12] = VDD * (abs(e) <= 40e-12)
+        np.savetxt(self.dir / "waves.txt", np.column_stack([t, ref, fb, np.zeros_like(t), inwin]))
+
+    def say(self, text):
+        self.said.append(text)
+
+
+def stalling_sweep(tmp_path, stalls, offsets=(20e-12, 60e-12, -60e-12, -20e-12)):
+    bench = StallingBench(tmp_path, stalls, offsets)
+    errors, verdicts = lockwin.sweep(bench, "first_x", list(offsets), None, lockwin.STEPS["first"])
+    assert errors == pytest.approx(list(offsets), abs=0.05e-12)
+    assert list(verdicts) == [1, 0, 0, 1]
+    return bench
+
+
+def test_a_run_that_does_not_stall_runs_once_with_the_lead_in_tolerances(tmp_path):
+    bench = stalling_sweep(tmp_path, [])
+    body, stimulus, _ = bench.decks[0]
+    assert len(bench.decks) == 1 and "Vpace" not in stimulus
+    assert f"chgtol={lockwin.LEAD[1]:g} trtol={lockwin.LEAD[0]}" in body
+    assert f"stop when time > {lockwin.LEAD_END:.6g}" in body
+    assert f"stop when time > {lockwin.POWER_ON:.6g}" in body
+    assert f"option trtol={lockwin.LOOSE[0]} chgtol={lockwin.LOOSE[1]:g}" in body
+
+
+def test_a_stall_in_the_lead_in_runs_again_tight_to_power_on(tmp_path):
+    bench = stalling_sweep(tmp_path, [0.05e-9])
+    body, stimulus, _ = bench.decks[1]
+    assert len(bench.decks) == 2 and "Vpace" not in stimulus
+    assert f"chgtol={lockwin.TIGHT[1]:g} trtol={lockwin.TIGHT[0]}" in body
+    assert f"stop when time > {lockwin.POWER_ON:.6g}" in body
+    assert "tight to 0.8 ns" in bench.said[0]
+
+
+def test_a_second_stall_in_the_lead_in_runs_tight_through_every_edge(tmp_path):
+    bench = stalling_sweep(tmp_path, [0.05e-9, 0.5e-9])
+    body, _, steps = bench.decks[2]
+    assert len(bench.decks) == 3 and steps == lockwin.STEPS["tight"]
+    assert f"stop when time > {lockwin.tref(0) + lockwin.EDGE_WINDOW[0]:.6g}" in body
+
+
+def test_a_stall_after_power_on_runs_again_paced_about_it(tmp_path):
+    bench = stalling_sweep(tmp_path, [9.2e-9])
+    body, stimulus, _ = bench.decks[1]
+    assert len(bench.decks) == 2 and "Vpace" in stimulus
+    assert f"chgtol={lockwin.LEAD[1]:g} trtol={lockwin.LEAD[0]}" in body
