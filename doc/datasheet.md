@@ -598,16 +598,18 @@ steps fb against ref one error a reference cycle, first about the nominal edges 
 span, for nominal devices and the eight named seeds. window_ps is the largest error either sign read as in lock,
 and window_min_ps the smallest read as out of lock, each at the worst seed.
 
-| corner | window_ps, worst seed | window_min_ps, worst seed | cpu_s |
-|---|---|---|---|
-| tt | 40.65 (seed 404) | 36.44 (seed 101) | 47.0 |
-| ss_cold | 46.01 (seed 404) | 39.46 (seed 101) | 46.8 |
-| ss_hot | 48.44 (seed 404) | 42.11 (seed 101) | 46.2 |
-| ff_cold | 38.96 (seed 404) | 34.82 (seed 404) | 47.9 |
-| ff_hot | 37.75 (seed 404) | 34.77 (seed 505) | 48.0 |
+| corner | window_ps, worst seed | window_min_ps, worst seed | time points | cpu_s |
+|---|---|---|---|---|
+| tt | 40.66 (seed 404) | 36.44 (seed 101) | 25,509 | 53.2 |
+| ss_cold | 46.01 (seed 404) | 39.46 (seed 101) | 26,646 | 55.4 |
+| ss_hot | 48.44 (seed 404) | 42.11 (seed 101) | 25,931 | 57.0 |
+| ff_cold | 38.95 (seed 404) | 34.83 (seed 404) | 27,751 | 60.5 |
+| ff_hot | 37.75 (seed 404) | 34.77 (seed 505) | 27,661 | 58.0 |
 
-The figures are from the schematic, each corner run alone by `signoff sim signoff/pll.toml lockwin --corner CORNER`.
-With the machine loaded by other runs the same bench took up to 70 s of CPU a corner. The check deck
+The figures are from the schematic, by `signoff sim signoff/pll.toml lockwin --corner CORNER` with the five corners
+at once beside other work. The bench before its cheaper lead-in (aff4488) took 28,003 to 30,359 time points, 46 to
+48 s of CPU a corner with each corner run alone and 58 to 67 s beside these runs, and its figures differed by at
+most 0.012 ps (40.65 at tt, 38.96 and 34.82 at ff_cold). The check deck
 benches/check/lockwin_check.sp (ideal sources, nominal devices, tt, 2.5 ps steps) reads in lock up to 35 ps and
 out of lock from 37.5 ps, both signs, with rstb clearing inwin.
 

@@ -1176,3 +1176,41 @@ Tried (seed 101's first 5 ns at tt against trtol 7's 9,148 iterations, unless sa
 - clk straight from the source, no driver: 7,984 (-13 %), clk 10 ps early; no loads on fb and heal: 9,130.
 Open: the bench at about 300 s a corner in CI's terms; the 200 s needs a step tolerance that the driver's first
 stage does not stall on.
+## lockwin bench: its CPU cut stops at the verdicts near the window's edges (row bench_budgets), w-blockwin
+Seen (runs of 43fb058 with the runs' time points counted, five corners at once beside other work): 28,003 time
+points and 92,993 Newton iterations at tt, 29,199 at ss_cold, 28,310 at ss_hot, 30,359 at ff_cold, 30,260 at ff_hot,
+stalls in the first sweeps' slow settling (ss_cold seed 808, ss_hot seed 505, ff_hot seeds 505 and 707) and one fine
+sweep at 100 ps (ff_hot seed 404). A cycle costs about 155 points at 400 ps and 190 at 100 ps, the lead-in to the
+first edge about 240 of a first sweep's 1,751 (tt, seed 101: vdd's ramp 130, rstb's release 45), and a stall about
+950 (the run to the stall and the paced run's extra). Tried, figures against 40.65/36.44 (tt), 46.01/39.46
+(ss_cold), 48.44/42.11 (ss_hot), 38.96/34.82 (ff_cold), 37.75/34.77 (ff_hot); "runner" is a script of mine that
+ran the bench's sweeps outside signoff, with its own .spiceinit (from the same decks it moved the figures by up to
+0.0013 ps and changed which runs stalled):
+- A looser LOOSE first: trtol 10 (runner: tt 26,201 points, 39.88/36.79; ff_hot 37.63/34.68), chgtol 1e-16
+  (runner: tt 40.67/36.98) and trtol 8 at all five (40.04/36.52, 46.23/40.30, 49.42/42.53, 38.13/35.13,
+  37.80/34.85, 3 to 9 % fewer points) read points near the edges the other way, without a stall. At ff_hot seed
+  505's +37.2 ps (a flop left between the rails) runner runs at TIGHT throughout with 10 and 20 ps steps read in, as
+  the bench does; LOOSE at 10 ps read out.
+- The first sweeps' step cap at 800 ps (runner, tt seed 101): 1 % fewer points, errors up to 0.07 ps off. Fine
+  sweeps at 400 ps first, then 100 and 50 (with the lead-in below): tt 3.5 % fewer points and 40.73/36.31, ss_hot
+  4.1 % and 48.44/42.11, ff_hot five stalls and no gain.
+- Sparse for KLU (with the lead-in below): the same points within 4 and the same figures, 45.5 against 46.0 s side
+  by side at tt. itl4 30 (runner): no change at all, the stalls at the same moments.
+- The lead-in at LOOSE from time 0: 9 to 11 % fewer points at tt, ss_hot and ff_hot, figures within 0.011 ps; at
+  ff_cold every run stalled in vdd's ramp at 0.048 ns (at ss_cold seed 101 at 0.068 ns), and the bench failed
+  ("paced window 8e-10..5.48e-10 s is not after 0 s": a stall before 0.8 ns had no rerun). With a rerun tight to
+  0.8 ns on such a stall, ff_cold took 31,583 points. One-cycle runs (runner) of the nine samples at the five
+  corners: chgtol 1e-17 at trtol 7 to 0.1 ns, then LOOSE, about 280 points a run (430 tight, 330 tight to 0.1 ns),
+  no stall.
+- That lead-in with its tolerances changed at 0.1 ns only: ff_hot failed, seed 505's first sweep stalled twice (10.76
+  and 11.8 ns) and then read inwin unclean after its +37.2 ps edge (0.085 to 0.725 V). With the run still paused at
+  0.8 ns, where ngspice starts again with a short step as it did after the tight lead-in, it passes.
+Fix: that last one (aff4488, which also counts each run's time points and Newton iterations in the bench's log):
+25,509 points at tt (-8.9 %), 26,646 at ss_cold (-8.7 %), 25,931 at ss_hot (-8.4 %), 27,751 at ff_cold (-8.6 %),
+27,661 at ff_hot (-8.6 %); side by side with 43fb058, 53.2 against 57.9 s, 55.4/60.6, 57.0/62.8, 60.5/66.5 and
+58.0/65.0. Each of the 612 errors read gives the same verdict as before; errors move by up to 0.24 ps (mostly a
+run's first cycle) and the figures by up to 0.012 ps: 40.6595/36.4388 (40.6474/36.4393), 46.0135/39.4604
+(46.0135/39.4618), 48.4377/42.1095 (48.4377/42.1090), 38.9532/34.8286 (38.9585/34.8247), ff_hot the same. The
+stalls are the same runs as before. Open: about 20 s of CPU over the five corners, not the few minutes CI is over.
+What is left is the edges' points at trtol 7, and a looser tolerance moves the verdicts of points near an edge,
+where the flops settle slowly.
