@@ -1,10 +1,15 @@
 * lockwin: lock-window detector
 .subckt lockwin ref fb rstb inwin vdd vss
+* bias the resistors' bypass devices
+Rb1 vdd nb {114k*kr} ; with Rb2, nb at 0.43 vdd whatever kr; 3.5 uA
+Rb2 nb vss {86k*kr}
+Nbc vss nb vss vss nmos_lvt l=21n nfin=4 ; MOS capacitor, holds nb against the edges coupled through Nrb and Nfb
 * delay ref
 Nra1p ra1 ref vdd vdd pmos_lvt l=21n nfin=1 ; resets the line in ref's low phase, off the judged edge
-Nra1n ra1 ref vss vss nmos_lvt l=21n nfin=1 ; 1 fin: its on-resistance, slow at ss and hot, offsets Rra's low end when hot
-Rra ra1 ra2 {10k*kr} ; with Nrac and the detector's gates, sets most of the window
-Nrac vss ra2 vss vss nmos_lvt l=21n nfin=3 ; MOS capacitor, the window trim: 3 fins, 35..47 ps over the corners (bench lockwin)
+Nra1n ra1 ref vss vss nmos_lvt l=21n nfin=2 ; 2 fins: its on-resistance, slow at ss and hot, a small share beside Rra
+Rra ra1 ra2 {19k*kr} ; sets most of the window: 19k puts it at 32..49 ps over corners and crossings (bench lockwin)
+Nrb ra2 nb ra1 vss nmos_lvt l=21n nfin=1 ; 1 fin near threshold bypasses Rra more when hot, where the rest is slow
+Nrac vss ra2 vss vss nmos_lvt l=21n nfin=1 ; MOS capacitor, 1 fin: the detector's gates are most of the load
 Nra3p0 refd ra2 vdd vdd pmos_lvt l=21n nfin=1 ; detector pull-up, two 1-fin instances whose offsets average
 Nra3p1 refd ra2 vdd vdd pmos_lvt l=21n nfin=1
 Nra3n0 refd ra2 vss vss nmos_lvt l=21n nfin=3 ; 12 fins against 2: switches near the nmos threshold, lower where devices are fast
@@ -13,9 +18,10 @@ Nra3n2 refd ra2 vss vss nmos_lvt l=21n nfin=3
 Nra3n3 refd ra2 vss vss nmos_lvt l=21n nfin=3
 * delay fb
 Nfa1p fa1 fb vdd vdd pmos_lvt l=21n nfin=1 ; copy of Nra1p
-Nfa1n fa1 fb vss vss nmos_lvt l=21n nfin=1 ; copy of Nra1n
-Rfa fa1 fa2 {10k*kr} ; copy of Rra
-Nfac vss fa2 vss vss nmos_lvt l=21n nfin=3 ; copy of Nrac (window trim)
+Nfa1n fa1 fb vss vss nmos_lvt l=21n nfin=2 ; copy of Nra1n
+Rfa fa1 fa2 {18.1k*kr} ; 5 % under Rra: fb's edge, from the divider's weaker driver, is the slower
+Nfb fa2 nb fa1 vss nmos_lvt l=21n nfin=1 ; copy of Nrb
+Nfac vss fa2 vss vss nmos_lvt l=21n nfin=1 ; copy of Nrac
 Nfa3p0 fbd fa2 vdd vdd pmos_lvt l=21n nfin=1 ; copy of Nra3p0
 Nfa3p1 fbd fa2 vdd vdd pmos_lvt l=21n nfin=1
 Nfa3n0 fbd fa2 vss vss nmos_lvt l=21n nfin=3 ; copies of Nra3n0..3
@@ -63,6 +69,7 @@ NCp6 qc_n rstb vdd vdd pmos_lvt l=21n nfin=1 ; clear: holds qc_n high (inwin low
 Nop inwin qc_n vdd vdd pmos_lvt l=21n nfin=2 ; 2 fins: 6.7 ps into 1 fF of logic input and wire (sizing/inv_delay_tt.csv)
 Non inwin qc_n vss vss nmos_lvt l=21n nfin=2 ; 2 fins, as the pmos
 * add wire loads
+Cw_nb nb vss {cw}
 Cw_ra1 ra1 vss {cw}
 Cw_ra2 ra2 vss {cw}
 Cw_refd refd vss {cw}

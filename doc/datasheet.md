@@ -585,17 +585,21 @@ the up inverter's, so up and upb (and dn and dnb) switch together. The block has
 
 The lock-window detector sets inwin after a reference rising edge whose error against fb's rising edge lies inside
 the window (30 to 50 ps either sign), and clears it after one outside (ports ref fb rstb inwin vdd vss; rstb low
-clears inwin). ref and fb pass two equal delay lines. In each, a 1-fin inverter discharges a 3-fin MOS capacitor
-through an ideal 10 kOhm resistor, and a detector inverter with 12 nmos fins against 2 pmos fins gives the delayed
-edge. The resistor's spread (low at the hot corners, where the devices are slow) and the detector's threshold,
-which follows the nmos threshold (lower at the fast corners, so the node falls further), hold the window's edges
-within 35 to 47 ps over the corners with nominal devices. The detector's devices are several instances, so their
+clears inwin). ref and fb pass two delay lines. In each, an inverter with a 2-fin nmos discharges the detector's
+input through an ideal resistor, and a detector inverter with 12 nmos fins against 2 pmos fins gives the delayed edge.
+The resistor (19 kOhm for ref, 18.1 kOhm for fb, whose edge from the divider's driver is the slower) sets most of the
+window, so the devices' spread over process and temperature is a smaller share of it. A 1-fin nmos across each
+resistor has its gate at 0.43 vdd, from a divider of two ideal resistors (114 and 86 kOhm, 3.5 uA) whose ratio does
+not move with their spread. It conducts near its threshold, so its current rises with temperature while the other
+devices slow down, and it shortens the window at the hot corners. The detector's threshold follows the nmos
+threshold (lower at the fast corners, so the node falls further). With nominal devices the window's edges lie within
+32.6 to 47.3 ps over the corners and the crossings below. The detector's devices are several instances, so their
 offsets average. Flop A samples fb on the delayed reference edge (fb came no later than ref plus the window), and
 flop B samples ref on the delayed fb edge. Both high means the edges lie inside the window. Flop C registers the
 verdict on the reference's falling edge, 2 ns after the judged rising edge, and holds it for one reference period.
 The three flops are TSPC: at 250 MHz no node floats for more than 2 ns. Close to a window edge flops A and B can
 leave their output between the rails until leakage settles it, so the verdict there rests on that settling. The
-block has 53 transistors and 2 resistors.
+block has 56 transistors and 4 resistors.
 
 Bench lockwin drives ref through the kit driver and fb through two kit inverters like the divider's output stage,
 loads inwin with a kit inverter, and starts from power-on with rstb released before the first reference edge. It
@@ -603,18 +607,29 @@ steps fb against ref one error a reference cycle, first about the nominal edges 
 span, for nominal devices and the eight named seeds. window_ps is the largest error either sign read as in lock,
 and window_min_ps the smallest read as out of lock, each at the worst seed.
 
-| corner | window_ps, worst seed | window_min_ps, worst seed | cpu_s |
+| case | window_ps, worst seed | window_min_ps, worst seed | cpu_s |
 |---|---|---|---|
-| tt | 40.65 (seed 404) | 36.44 (seed 101) | 47.0 |
-| ss_cold | 46.01 (seed 404) | 39.46 (seed 101) | 46.8 |
-| ss_hot | 48.44 (seed 404) | 42.11 (seed 101) | 46.2 |
-| ff_cold | 38.96 (seed 404) | 34.82 (seed 404) | 47.9 |
-| ff_hot | 37.75 (seed 404) | 34.77 (seed 505) | 48.0 |
+| tt | 39.86 (seed 808) | 36.85 (seed 707) | 56.9 |
+| ss_cold | 44.59 (seed 202) | 39.19 (seed 707) | 56.9 |
+| ss_hot | 41.58 (seed 202) | 36.37 (seed 707) | 55.4 |
+| ff_cold | 43.44 (seed 707) | 40.41 (seed 303) | 65.0 |
+| ff_hot | 36.65 (seed 202) | 34.38 (seed 707) | 57.3 |
+| ss_hot, kr 1.2 | 48.88 (seed 202) | 43.30 (seed 707) | 67.6 |
+| ff_hot, kr 1.2 | 45.14 (seed 202) | 41.41 (seed 303) | 63.5 |
+| ss_cold, kr 0.8 | 37.31 (seed 707) | 32.12 (seed 707) | 55.3 |
+| ff_cold, kr 0.8 | 33.90 (seed 808) | 31.62 (seed 707) | 58.4 |
+| ss_cold, kc 0.8 | 44.59 (seed 202) | 39.19 (seed 707) | 57.3 |
+| ff_hot, kc 1.2 | 36.65 (seed 202) | 34.38 (seed 707) | 58.3 |
+| ff_hot, 0.665 V | 37.65 (seed 404) | 35.14 (seed 707) | 55.3 |
+| tt, -40 C | 38.15 (seed 808) | 35.17 (seed 707) | 56.3 |
+| tt, 110 C | 41.91 (seed 202) | 38.67 (seed 707) | 52.3 |
 
-The figures are from the schematic, each corner run alone by `signoff sim signoff/pll.toml lockwin --corner CORNER`.
-With the machine loaded by other runs the same bench took up to 70 s of CPU a corner. The check deck
-benches/check/lockwin_check.sp (ideal sources, nominal devices, tt, 2.5 ps steps) reads in lock up to 35 ps and
-out of lock from 37.5 ps, both signs, with rstb clearing inwin.
+The figures are from the schematic, each case run by `signoff sim signoff/pll.toml lockwin --corner CORNER`, with
+`--at NAME=VALUE` for the crossings, twelve at once on a machine loaded by other runs. The widest window is at SS,
+110 C with the resistors at their high end, and the narrowest at FF, -40 C with the resistors at their low end. The
+block has no ideal capacitor, so kc leaves the window unchanged. The check deck benches/check/lockwin_check.sp
+(ideal sources, nominal devices, tt, 2.5 ps steps) reads in lock up to 37.5 ps and out of lock from 40 ps, both signs,
+with rstb clearing inwin.
 
 ### postdiv
 

@@ -1120,6 +1120,43 @@ nominal devices. That is about 160 time points a cycle at 2.5 to 3 ms a point. A
 run. Also tried: ref through an INVx1 and an INVx2 in place of the kit drive (more points in gear), trtol 12 in gear
 (no gain at tt, edges moved by up to 0.6 ps). The figures by corner are in the datasheet's lockwin table: 46 to 48 s a
 corner with each corner run alone, 65 to 70 s with the machine loaded (two of these runs and other benches at once).
+## lockwin: the window past 50 ps at SS, 110 C with the resistors at their high end (crossings), w-lwmend
+Seen: `signoff sim signoff/pll.toml lockwin --corner ss_hot --at kr=1.2` read lock_window 52.03 ps (window_min 45.57),
+and at ff_cold with kr 0.8 the floor was 30.125 ps (window_ps 32.97). With nominal devices the window ran from 31.27
+ps (ff_cold, kr 0.8, out of lock) to 47.71 ps (ss_hot, kr 1.2, in lock), 1.53 to 1, where the limits less the seeds'
+spread (+4.3 ps over the nominal edge at ss_hot kr 1.2, -1.2 ps at ff_cold kr 0.8) leave about 1.46. Cause: the
+corners pair the resistor's low end with the hot corners, where the devices are slow, and the pairing hid most of
+the devices' spread. At one kr the window is 1.3 to 1.45 times longer at ss_hot than at ff_cold, hot is 4.7 to 7.4
+ps slower than cold at either process, and the flops' own part (the window less the line's delay: 5 ps at ff_cold
+kr 0.8, 9.4 ps at ss_hot kr 1.2) grows with the devices too. Each variant below was first screened with nominal
+devices through the bench's own sweep at the extreme cases (largest error read in over smallest read out), then the
+chosen one was run by the bench at every case (window_ps/window_min_ps, worst seed).
+1. Design 1, a larger share from the resistor. Screened: 5k with an 8-fin capacitor 1.62, 20k with 1 fin 1.45,
+   the detector's nmos at 2 or 5 fins an instance 1.62 and 1.52, the line's inverter nmos at 2 fins 1.42 to 1.44
+   (17 to 20k), at 3 fins 1.40 to 1.45, at 4 fins 1.41 to 1.44; with the detector's nmos at 4 or 5 fins (11 to
+   15k) 1.41 to 1.48. Run: 2 fins, 1-fin capacitor, 17.5k for ref and
+   16.5k for fb (fb early's edge was up to 2 ps wider than fb late's). tt 38.95/35.31, ss_cold 44.31/40.13, ss_hot
+   41.82/37.55, ff_cold 42.99/38.84, ff_hot 37.34/32.67, ss_hot kr 1.2 48.30/43.82, ff_hot kr 1.2 47.97/41.07,
+   ss_cold kr 0.8 36.32/33.22, ff_cold kr 0.8 33.11/29.85 (floor missed), ss_cold kc 0.8 44.31/40.13, ff_hot kc 1.2
+   37.34/32.67, ff_hot 0.665 V 38.23/33.32. Not kept: the floor missed by 0.15 ps, and a window long enough to clear
+   it leaves under 1 ps at ss_hot kr 1.2. The resistor is now most of the window (25 ps per unit of kr at ff_hot),
+   so its 20 % spread sets the rest.
+2. Design 2, design 1 with a 1-fin nmos across each resistor, its gate at a fixed share of vdd from a divider of two
+   ideal resistors (a ratio, so kr cancels). Near threshold its current rises with temperature while the other
+   devices slow down (1 fin, 0.26 V on the gate, drain at vdd: 0.37 uA at ss_cold, 1.5 at ss_hot, 0.98 at ff_cold,
+   3.1 at ff_hot), so it shortens the hot corners' window. Screened: gate at 0.37 vdd 1.38, 0.43 vdd 1.36 to 1.37,
+   0.45 vdd 1.38, 0.48 vdd 1.37, 0.33 vdd with 2 fins 1.40. Run: 0.43 vdd (114k over 86k, 3.5 uA), 19k for ref and
+   18.1k for fb. tt 39.86/36.85, ss_cold 44.59/39.19, ss_hot 41.58/36.37, ff_cold 43.44/40.41, ff_hot 36.65/34.38,
+   ss_hot kr 1.2 48.88/43.30, ff_hot kr 1.2 45.14/41.41, ss_cold kr 0.8 37.31/32.12, ff_cold kr 0.8 33.90/31.62,
+   ss_cold kc 0.8 44.59/39.19, ff_hot kc 1.2 36.65/34.38, ff_hot 0.665 V 37.65/35.14, and tt at -40 C 38.15/35.17
+   and at 110 C 41.91/38.67. Every case met.
+Fix: design 2 (the datasheet's lockwin table). The margins are 1.1 ps under 50 at ss_hot kr 1.2 and 1.6 ps over 30
+at ff_cold kr 0.8. CPU: 55.3 to 67.6 s a case, twelve cases at once on a machine at load 16 to 24, where the first
+design took 58.6 s (ff_cold kr 0.8) and 86.5 s (ss_hot kr 1.2) in the same hour; the bench prints no time-point
+count. Its stall handling served at seven of the twelve cases (a fine sweep stalled at 100 ps and ran at 50 ps,
+and at ss_hot kr 1.2 one paced rerun). Left: kc has nothing to act on in this block, and the seeds still add up to
+2.5 ps over the nominal edge (ss_hot kr 1.2, at fb early).
+
 ## model and loop benches over their CPU shares, second pass (row bench_budgets), w-budget
 Seen (runs build/sim/*-base of ede067f on the AMD EPYC machine, load 2 to 10): model 388 s at tt (pair runs 111, the
 seeds' ring runs 104 with their pump decks 24 and bias sweeps 7, the kick run 56, the survey 40, the pump decks 27,
