@@ -6,7 +6,7 @@ CORNER  ?= tt
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CORES   := $(shell nproc)
 
-.PHONY: lock lock-plot lock-corners refmon-sweep phase-noise tuning margins crossings test deps sizing checks heal-check clean
+.PHONY: lock lock-plot lock-corners refmon-sweep phase-noise tuning margins margins-table crossings test deps sizing checks heal-check clean
 
 # install the Python packages
 deps: build/.deps
@@ -51,15 +51,24 @@ tuning-%: deps
 ONE_X_RUN ?= signoff run in this folder (make test)
 margins: deps
 	$(PYTHON) benches/margins.py run --cores $(CORES) --out build/margins
+	$(MAKE) margins-table
+
+# the table alone; AGAIN names benches run again at 2x since (make margins-again-BENCH), whose rows replace the run's
+AGAIN ?=
+margins-table: deps
 	$(PYTHON) benches/margins.py table build/signoff/pll-1x/spec/values.csv "$(ONE_X_RUN)" \
-	  build/signoff/pll-2x/spec/values.csv "$$(cat build/margins/run.txt)" doc/margins.md
+	  build/signoff/pll-2x/spec/values.csv "$$(cat build/margins/run.txt)" doc/margins.md \
+	  $(foreach b,$(AGAIN),--again build/margins/again-$(b)/spec/values.csv "$$(cat build/margins/again-$(b)/run.txt)")
+margins-again-%: deps
+	$(PYTHON) benches/margins.py again $* --cores 5 --out build/margins/again-$*
 
 # run every block's bench at the crossings of the specification's ranges, outside CI, into the datasheet
+# (BENCHES="lockwin" runs some benches again after their blocks changed; their rows replace the run's)
 CROSSINGS := ff_hot_0v665 ss_cold_kr0.8 ss_hot_kr1.2 ff_cold_kr0.8 ff_hot_kr1.2 ss_cold_kc0.8 ff_hot_kc1.2 tt_cold tt_hot
 crossings: $(addprefix crossing-,$(CROSSINGS))
 	$(PYTHON) benches/crossings.py table build/crossings doc/datasheet.md
 crossing-%: deps
-	$(PYTHON) benches/crossings.py run $* --cores 2
+	$(PYTHON) benches/crossings.py run $* --cores 2 $(if $(BENCHES),--benches $(BENCHES))
 
 # run the tests, print the pending list, then sign off every row at every corner
 test: deps

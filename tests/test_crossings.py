@@ -106,3 +106,46 @@ def test_table_marks_a_row_judged_at_other_corners_only(tmp_path):
     tt_cases = [case for case in crossings.CASES if crossings.CASES[case][0] == "tt"]
     for case, cell in zip(crossings.CASES, cells):
         assert (cell == "not measured") if case in tt_cases else (cell == "judged at tt only")
+
+
+def test_table_takes_a_bench_run_again_over_the_whole_run(tmp_path):
+    for case in crossings.CASES:
+        (tmp_path / case).mkdir()
+        (tmp_path / case / "signoff.out").write_text(
+            "row lock_window, missed on the schematic: 52.0331 ps (at most 50) at ss_hot kr=1.2\n")
+        (tmp_path / case / "run.txt").write_text("commit aaa1111, 2026-12-22\nexit 1\n")
+        (tmp_path / case / "signoff-lockwin.out").write_text(
+            "row lock_window, met on the schematic: 48.8812 ps (at most 50) at ss_hot kr=1.2\n")
+        (tmp_path / case / "run-lockwin.txt").write_text("commit bbb2222, 2026-12-22\nexit 0\n")
+    sheet = tmp_path / "sheet.md"
+    sheet.write_text(f"x\n{crossings.BEGIN}\n{crossings.END}\n")
+    crossings.table(tmp_path, sheet)
+    text = sheet.read_text()
+    line = next(row for row in text.splitlines() if row.startswith("| lock_window |"))
+    assert "48.8812" in line and "52.0331" not in line
+    assert "lockwin again by crossings.py run tt_hot --benches lockwin, commit bbb2222" in text
+
+
+def test_table_fails_on_a_bench_run_again_without_its_name(tmp_path):
+    for case in crossings.CASES:
+        (tmp_path / case).mkdir()
+        (tmp_path / case / "signoff.out").write_text("")
+        (tmp_path / case / "run.txt").write_text("commit aaa1111, 2026-12-22\nexit 0\n")
+        (tmp_path / case / "signoff-lockwin.out").write_text("")
+    sheet = tmp_path / "sheet.md"
+    sheet.write_text(f"x\n{crossings.BEGIN}\n{crossings.END}\n")
+    with pytest.raises(measure.MeasureError, match="is not named"):
+        crossings.table(tmp_path, sheet)
+
+
+def test_margins_rows_run_again_replace_the_2x_run(tmp_path):
+    again = tmp_path / "again.csv"
+    again.write_text("row,where,value,unit,netlist\nlock_window_floor,ss_cold,31,ps,schematic\n")
+    out = tmp_path / "margins.md"
+    margins.table(CASES / "margins_1x.csv", "run one", CASES / "margins_2x.csv", "run two", out,
+                  [(again, "run three")])
+    text = out.read_text()
+    floor = next(line for line in text.splitlines() if line.startswith("| lock_window_floor |"))
+    assert "| 32 | ss_cold | +2 | 31 | ss_cold | +1 |" in floor
+    assert "- 2x, rows lock_window_floor run again: run three" in text
+    assert "Rows that hold at 1x and fail at 2x: none." in text
