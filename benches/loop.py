@@ -741,14 +741,37 @@ def drive_deck():
     return "\n".join(lines)
 
 
-def whole_deck(band, icp, t_stop):
-    """The whole loop from power-on: preset codes, vctrl at vmid, rst_n released on the reference."""
+# the bias's filtered lines (1 Mohm, 4 pF: 4 us) and the rail each capacitor hangs from
+BIAS_SLOW = {"irf": "vdd", "pgf": "vdd", "ngf": "vss"}
+
+
+def bias_slow_lines(bench):
+    """The bias's slow lines at vctrl = vmid, from bias alone at its operating point: {node: volts}."""
+    lines = ["vsup vdd 0 {vdd}", "vss vss 0 0", "iref iref vss 20u", "vc vctrl vss {vdd/2}",
+             "xb iref vctrl vmid pb nb vbp vbn vhi vlo vdd vss bias",
+             *[f"cw_{net} {net} vss {{cw}}" for net in ["iref", "vctrl", "vmid", "pb", "nb", "vbp", "vbn", "vhi", "vlo"]],
+             osc.BIAS_OPTIONS, ".control", "set noaskquit", "op",
+             *[f"echo bias_{n} = $&v(xb.{n})" for n in BIAS_SLOW], "quit", ".endc"]
+    log = bench.run("bias_slow", "\n".join(lines))
+    found = measure.read_figures(log)
+    missing = [n for n in BIAS_SLOW if f"bias_{n}" not in found]
+    if missing:
+        raise MeasureError(f"bias_slow: no operating point for {', '.join(missing)}")
+    return {n: found[f"bias_{n}"] for n in BIAS_SLOW}
+
+
+def whole_deck(band, icp, t_stop, bias_slow):
+    """The whole loop from power-on: preset codes, vctrl at vmid, rst_n released on the reference. The bias's filtered
+    lines start charged to their settled values (bias_slow): from 0 V they take about 20 us, past the run's end."""
     lpf_ic = " ".join(f"v(xpll.xlpf.{n})={{vdd/2}}" for n in lpf_nodes())
+    # each capacitor keeps its charge through the 0.2 ns supply ramp, so a line on vdd starts at its value less vdd
+    slow_ic = " ".join(f"v(xpll.xbias.{n})={v:.5f}" if BIAS_SLOW[n] == "vss" else f"v(xpll.xbias.{n})={{{v:.5f}-vdd}}"
+                       for n, v in bias_slow.items())
     lines = ["vrs refs 0 pulse(0 {vdd} 2.5n 20p 20p 1.98n 4n)", "xdr refs ref vdrv 0 drive",
              *whole_pins(band, icp, supply="pwl(0 0 0.2n {vdd})", reset=[
                  "vrst rsts 0 pwl(0 0 1n 0 1.02n {vdd})", "xdrst rsts rst_n vdrv 0 drive", "rclr clr 0 1"])]
     lines += [f"cw_{n} {n} 0 {{cw}}" for n in PINS + ["refs", "rsts"]]
-    lines += [f".ic v(xpll.vctrl)={{vdd/2}} {lpf_ic} v(xpll.vmid)={{vdd/2}}",
+    lines += [f".ic v(xpll.vctrl)={{vdd/2}} {lpf_ic} v(xpll.vmid)={{vdd/2}} {slow_ic}",
               ".options method=trap", KLU,
               f".tran 1p {t_stop:.6g} 0 MAXSTEP uic",
               ".control", "set noaskquit", "run",
@@ -1087,7 +1110,9 @@ def whole_loop(corner, out, t_sim):
         icp = pll.read_icp_table()[band]
         bench.say(f"whole loop at {corner}: band {band} ({f_vmid[band] / 1e9:.3f} GHz at vmid), icp {icp}, "
                   f"{t_sim * 1e6:.2f} us (about 6 s of CPU a nanosecond at tt)")
-        bench.run("whole", whole_deck(band, icp, t_sim), steps=[4e-12, 3.6e-12, 3.2e-12, 2e-12])
+        slow = bias_slow_lines(bench)
+        bench.say("bias's filtered lines start at " + ", ".join(f"{n} {v:.4f} V" for n, v in slow.items()))
+        bench.run("whole", whole_deck(band, icp, t_sim, slow), steps=[4e-12, 3.6e-12, 3.2e-12, 2e-12])
         table = measure.load_table(folder / "whole.dat", 12)
         level = bench.vdd / 2
         ref, fb = edges(table, 1, level), edges(table, 3, level)

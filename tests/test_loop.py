@@ -617,7 +617,7 @@ def test_ring_loads_refuse_a_netlist_without_its_blocks(tmp_path):
 
 # the whole loop's pins, shared by the cycles, the ring run and make lock
 def test_whole_deck_shares_the_pins_and_keeps_its_power_on_start():
-    whole = loop.whole_deck(11, 5, 0.42e-6).splitlines()
+    whole = loop.whole_deck(11, 5, 0.42e-6, {"irf": 0.40, "pgf": 0.45, "ngf": 0.30}).splitlines()
     cycles = loop.cycles_deck(11, 5, 0.368, 13e-12, 46e-9, START).splitlines()
     shared = [line for line in loop.whole_pins(11, 5) if not line.startswith(("vsup", "vdrv", "rrst"))]
     for line in shared:
@@ -625,6 +625,13 @@ def test_whole_deck_shares_the_pins_and_keeps_its_power_on_start():
     assert "vsup vdd 0 pwl(0 0 0.2n {vdd})" in whole and "vsup vdd 0 {vdd}" in cycles
     assert "xdrst rsts rst_n vdrv 0 drive" in whole and "rclr clr 0 1" in whole and "rrst rst_n vlog 1" not in whole
     assert "rrst rst_n vlog 1" in cycles
+
+
+def test_whole_deck_starts_the_bias_slow_lines_charged_through_the_supply_ramp():
+    whole = loop.whole_deck(11, 5, 0.42e-6, {"irf": 0.40, "pgf": 0.45, "ngf": 0.30})
+    ic = next(line for line in whole.splitlines() if line.startswith(".ic"))
+    assert "v(xpll.xbias.irf)={0.40000-vdd}" in ic and "v(xpll.xbias.pgf)={0.45000-vdd}" in ic
+    assert "v(xpll.xbias.ngf)=0.30000" in ic
 
 
 def test_ring_deck_takes_the_ring_loads_under_pll_pins():

@@ -1327,3 +1327,16 @@ run's first cycle) and the figures by up to 0.012 ps: 40.6595/36.4388 (40.6474/3
 stalls are the same runs as before. Open: about 20 s of CPU over the five corners, not the few minutes CI is over.
 What is left is the edges' points at trtol 7, and a looser tolerance moves the verdicts of points near an edge,
 where the flops settle slowly.
+
+## make lock-corners: no lock at any corner on 43fb058 (the bias's filtered lines started at 0 V)
+Seen (`make -j5 lock-corners` on 43fb058, 0.42 us from preset codes, beside other runs): lock_us nan and lock_held 0 at
+all five corners (bands tt 11, ss_cold 13, ss_hot 12, ff_cold 11, ff_hot 10; icp 4; 4,073 to 4,820 s of CPU
+loaded). fb gave five edges at tt and then stopped (sparse edges at ss_cold); vdd's current was about 0.26 mA, the
+ring nearly off; refmon then held vctrl at vmid. Cause: the bias's noise filters (1 Mohm and 4 pF on irf, pgf and
+ngf, 4 us, added after the 8357930 runs) start at 0 V under uic, and the ring's tails and floor take about 20 us to
+come up, far past the run's end. CI's bench loop was not touched: its cycles start from the bias's operating point.
+Fix (benches/loop.py, whole_deck): the three filtered lines start at their values from the bias's own operating
+point at vctrl = vdd/2 (tt: irf 0.2519, pgf 0.3924, ngf 0.2926 V), a line on vdd set at its value less vdd so that
+its capacitor keeps its charge through the 0.2 ns supply ramp. Check at tt over 80 ns: fb's edges 4.13 ns apart at
+first, 4.00 ns by 70 ns, 2.64 mA from vdd on average over 40..80 ns, 808 s of CPU (10 s a ns). A chip's power-on takes
+those 20 us for the bias lines; the datasheet says so, and no bench simulates it.
