@@ -30,6 +30,10 @@ POINTS = 16                # bias points over the cycle for .noise
 NOISE_SWEEP = "dec 2 1e3 1e8"
 PARTS = ("up", "down", "total")
 NOISE_OPTIONS = ".options sparse"   # KLU breaks .noise
+# the pump deck's second try, when ngspice finds no operating point (TT, -40 C): with up and dn on, neither switch
+# holds the dummy node, so only leakage sets it, too little at -40 C for Newton's steps
+PUMP_START = [".options rshunt=1e12", ".nodeset v(xcp.vdum)=0.2"]
+OP_FAILED = re.compile(r"operating point could not be simulated|Transient op failed")
 F_CAP = 1e9                # Hz: the node's capacitance is read from the held output's admittance here
 
 # the dividers' and post-divider's edge jitter: a short estimate (edge_jitter), not a simulation
@@ -259,9 +263,10 @@ def bias_deck(vctrl):
                       "setplot noise1", "wrdata noise_bias.dat inoise_spectrum", "quit", ".endc"])
 
 
-def pump_deck(icp, vctrl):
+def pump_deck(icp, vctrl, start=False, name="noise_pump"):
     """The pump with up and dn both on (the PFD's reset pulse in lock), vctrl held at the lock point by a source
-    whose current, the pump's output, is read as a voltage."""
+    whose current, the pump's output, is read as a voltage. With start, the deck's second try: a 1 Tohm shunt on
+    every node and a start for the dummy node, which both switches leave to leakage alone."""
     pins = " ".join("vsup_n" if bit else "vss" for bit in osc.bits(icp, 3))
     return "\n".join([".param vsup={vdd}", "vsup vdd 0 {vsup}", "vsupn vsup_n 0 {vsup}", "vss vss 0 0",
                       "iref iref vss 20u", "vdummy dummy vss 0 ac 1", "rdummy dummy vss 1k",
@@ -269,8 +274,9 @@ def pump_deck(icp, vctrl):
                       f"vc vctrl vss {vctrl:.5f}", "hpump pump vss vc 1",
                       f"xcp vsup_n vss vsup_n vss vss vmid vctrl pb nb {pins} vdd vss cp",
                       *[f"cw_{n} {n} vss {{cw}}" for n in ("iref", "vctrl", "vmid", "pb", "nb", "vbp", "vbn")],
-                      NOISE_OPTIONS, ".control", "set noaskquit", f"noise v(pump) vdummy {NOISE_SWEEP}",
-                      "setplot noise1", "wrdata noise_pump.dat onoise_spectrum", "quit", ".endc"])
+                      NOISE_OPTIONS, *(PUMP_START if start else []), ".control", "set noaskquit",
+                      f"noise v(pump) vdummy {NOISE_SWEEP}", "setplot noise1", f"wrdata {name}.dat onoise_spectrum",
+                      "quit", ".endc"])
 
 
 def bias_noise(bench, vctrl):
@@ -281,8 +287,17 @@ def bias_noise(bench, vctrl):
 
 def pump_noise(bench, icp, vctrl):
     """(W, F) of the pump's output noise current with up and dn on, A^2/Hz and A^2."""
-    bench.run("noise_pump", pump_deck(icp, vctrl))
-    return white_and_flicker(*noise_table(bench.dir / "noise_pump.dat"))
+    name = "noise_pump"
+    try:
+        bench.run(name, pump_deck(icp, vctrl))
+    except BenchError:
+        log = bench.dir / f"{name}.log"
+        if not (log.exists() and OP_FAILED.search(log.read_text())):
+            raise
+        bench.say(f"{name}: no operating point; again with the shunt and the dummy node's start")
+        name = "noise_pump_start"
+        bench.run(name, pump_deck(icp, vctrl, start=True, name=name))
+    return white_and_flicker(*noise_table(bench.dir / f"{name}.dat"))
 
 
 # ---- the sources together

@@ -239,3 +239,38 @@ def test_cycle_points_follow_the_waveforms():
     assert (vbn, vbp) == pytest.approx((0.3, 0.4))
     with pytest.raises(measure.MeasureError):
         noise.cycle_points(dict(ring, edges=edges[:1]))
+
+
+class PumpBench:
+    """A bench whose first pump deck fails with `first`, written to its log as ngspice would."""
+
+    def __init__(self, folder, first):
+        self.dir, self.first, self.decks, self.said = folder, first, [], []
+
+    def run(self, name, deck):
+        self.decks.append((name, deck))
+        if len(self.decks) == 1 and self.first:
+            (self.dir / f"{name}.log").write_text(self.first)
+            raise BenchError(f"ngspice {name}: Error")
+        f = np.logspace(3, 8, 11)
+        (self.dir / f"{name}.dat").write_text("".join(f"{fk:.6e} {math.sqrt(4e-24 + 1e-17 / fk):.6e}\n" for fk in f))
+
+    def say(self, text):
+        self.said.append(text)
+
+
+def test_pump_noise_tries_again_on_a_failed_operating_point_only(tmp_path):
+    bench = PumpBench(tmp_path, "Error: The operating point could not be simulated successfully.")
+    W, F = noise.pump_noise(bench, 4, 0.37)
+    assert (W, F) == (pytest.approx(4e-24, rel=1e-6), pytest.approx(1e-17, rel=1e-6))
+    (first, deck1), (second, deck2) = bench.decks
+    assert first == "noise_pump" and second == "noise_pump_start"
+    assert "rshunt" not in deck1 and ".options rshunt=1e12" in deck2 and ".nodeset v(xcp.vdum)=" in deck2
+    assert "wrdata noise_pump_start.dat" in deck2 and bench.said
+    # a deck that runs is not run again, and its deck has no shunt
+    once = PumpBench(tmp_path, "")
+    noise.pump_noise(once, 4, 0.37)
+    assert [name for name, _ in once.decks] == ["noise_pump"]
+    # any other error fails at once
+    with pytest.raises(BenchError):
+        noise.pump_noise(PumpBench(tmp_path, "Error: unknown subckt cp"), 4, 0.37)

@@ -1340,3 +1340,31 @@ point at vctrl = vdd/2 (tt: irf 0.2519, pgf 0.3924, ngf 0.2926 V), a line on vdd
 its capacitor keeps its charge through the 0.2 ns supply ramp. Check at tt over 80 ns: fb's edges 4.13 ns apart at
 first, 4.00 ns by 70 ns, 2.64 mA from vdd on average over 40..80 ns, 808 s of CPU (10 s a ns). A chip's power-on takes
 those 20 us for the bias lines; the datasheet says so, and no bench simulates it.
+
+## model bench: the pump's noise deck found no operating point at TT, -40 C (crossing tt_cold), w-jitcold
+Seen (`make crossing-tt_cold` on 43fb058; again with `signoff sim signoff/pll.toml model --corner tt --at temp=-40`
+on 50c1295 with the fix below, whose first deck is 50c1295's): no jitter; deck noise_pump (up and dn both on, vctrl
+0.31741 V, code 4) failed gmin stepping, source stepping and the transient op ("trouble with node iref", every node
+NaN). The deck by hand at -40 C failed at 0.35 V code 3 and 0.37048 V code 4 too; the bias deck alone converged.
+Cause: with up and dn both on, all four dummy switches are off, so the dummy node vdum is held by nothing but the
+off switches' and Npa's gate leakage. The amplifier then rails vpu (tt, 0.37048 V, code 4: vdum 0.286 V, vpu 7 mV,
+59 uA net into vctrl), and at -40 C the leakage is too small for Newton's steps, which end in NaN. At tt the deck
+converges only by the transient op, which leaves vdum where its transient stopped.
+Tried (by hand, TT, -40 C, 0.37048 V, code 4, unless named; W in A^2/Hz):
+- gmin 1e-15, 1e-13, 1e-11 or 1e-10, or noopiter: converge there (W 1.2656e-23 to 1.2660e-23), but gmin 1e-15,
+  1e-11, 1e-10 and noopiter fail at 0.33 V code 4 (1e-10 and noopiter also at code 7). Over 19 points (-40, -20, 0,
+  25, 110 C at 0.33, 0.37048, 0.41 V, code 4; codes 0 and 7 at -40 and 25 C) gmin 1e-11 failed at one, noopiter at
+  two. A nodeset of the bias's nodes from its operating point (iref, nb, pb), method gear, or itl1 1000, itl6 500,
+  gminsteps and srcsteps 100: fail as before.
+- nodeset vdum 0.2 V: 15 of 21 points at -40 C (0.30..0.43 V, codes 2, 4, 6); rshunt 1e12: 18 of 21; rshunt 1e13: 2
+  of the 7 that failed either. rshunt 1e12 with the nodeset: those 7, and 83 of 84 over -40, -20, 25 and 110 C,
+  0.30..0.43 V, codes 2, 4, 6 (fails at -40 C, 0.39 V, code 2).
+- In the deck itself at tt, the nodeset or noopiter take gmin stepping in place of the transient op, and W moves
+  from 1.5002e-23 to 1.4621e-23 (2.5 %; F 7.0067e-18 to 6.9691e-18); gmin 1e-11 kept the transient op (1.5001e-23).
+- vdum held at vctrl by a source: converges at once at -40 C, but in another state (vpu 0.271 V, the amplifier's
+  noise reaching the up cells: 1.67e-9 against 9.4e-11 A/rtHz at 1 kHz); not run at tt.
+Fix (benches/noise.py, pump_noise): the deck as it was first, so tt is unchanged; only on ngspice's failed operating
+point a second deck, noise_pump_start, with rshunt 1e12 and vdum's nodeset at 0.2 V. TT, -40 C: jitter 3.320 ps
+(ring 0.716, bias 3.018, R1 1.099, pump 0.434), the second deck converging by gmin stepping. Open: the second try
+failed at one point in 84, and the deck's state is not the lock's (vpu railed, vdum set by leakage): the pump's
+noise figure rests on it at every case.
