@@ -1362,7 +1362,8 @@ Tried (by hand, TT, -40 C, 0.37048 V, code 4, unless named; W in A^2/Hz):
 - In the deck itself at tt, the nodeset or noopiter take gmin stepping in place of the transient op, and W moves
   from 1.5002e-23 to 1.4621e-23 (2.5 %; F 7.0067e-18 to 6.9691e-18); gmin 1e-11 kept the transient op (1.5001e-23).
 - vdum held at vctrl by a source: converges at once at -40 C, but in another state (vpu 0.271 V, the amplifier's
-  noise reaching the up cells: 1.67e-9 against 9.4e-11 A/rtHz at 1 kHz); not run at tt.
+  noise reaching the up cells: 1.67e-9 against 9.4e-11 A/rtHz at 1 kHz). At tt, 0.37048 V, code 4, it gives W
+  2.516e-23 and F 1.738e-15 against the deck's 1.500e-23 and 7.007e-18; its jitter was not run.
 Fix (benches/noise.py, pump_noise): the deck as it was first, so tt is unchanged; only on ngspice's failed operating
 point a second deck, noise_pump_start, with rshunt 1e12 and vdum's nodeset at 0.2 V. TT, -40 C: jitter 3.320 ps
 (ring 0.716, bias 3.018, R1 1.099, pump 0.434), the second deck converging by gmin stepping. Open: the second try
