@@ -1109,7 +1109,7 @@ def whole_loop(corner, out, t_sim):
         band, f_vmid = search_band(bench)
         icp = pll.read_icp_table()[band]
         bench.say(f"whole loop at {corner}: band {band} ({f_vmid[band] / 1e9:.3f} GHz at vmid), icp {icp}, "
-                  f"{t_sim * 1e6:.2f} us (about 6 s of CPU a nanosecond at tt)")
+                  f"{t_sim * 1e6:.2f} us (about 10 s of CPU a nanosecond at tt)")
         slow = bias_slow_lines(bench)
         bench.say("bias's filtered lines start at " + ", ".join(f"{n} {v:.4f} V" for n, v in slow.items()))
         bench.run("whole", whole_deck(band, icp, t_sim, slow), steps=[4e-12, 3.6e-12, 3.2e-12, 2e-12])

@@ -43,6 +43,8 @@ printed from it by doc/icp_table.py, and a test fails when the two differ.
 
 ## Normal operation
 
+At power-on the bias's three filtered lines (1 Mohm and 4 pF each, its noise filters) take about 20 us to charge, and the ring runs slowly or not at all until they have: hold rst_n low for at least 20 us after vdd and iref are up. No bench simulates this: the benches start those lines charged (the whole loop from the bias's operating point; notes/failures.md has the run of commit 43fb058 that started them at 0 V and never locked).
+
 After the SoC releases rst_n, refmon releases rstb_a on the second reference edge, so the prescaler, the counters,
 the lock window and the post-divider start before the logic leaves reset. The logic leaves reset on the second fb
 edge after rst_n rises, with N = 16, band 1000, vctrl held at vmid (hold_l = 1) and the tile clock gated off.
@@ -1078,7 +1080,7 @@ the corners (bw_high, now also at ff_hot with kc 1.2 and at tt, -40 C; band_step
 project's own band_bottom_vmid at FF, 110 C and the low supply (2.759 GHz against 2.7; osc_low still reaches 2.29
 GHz there), each listed in `signoff/pending` with its figure. The lock window missed at SS, 110 C with kr 1.2 (52.03
 ps) on the first delay line; the line with the kr-free bypass (lockwin section) was run again at every crossing and
-holds at all nine. jitter is judged at tt only; bench model computed it at 110 C, but at -40 C its pump noise deck found no operating point (trouble with node iref), so it printed none; that failure is listed in `signoff/pending`. The
+holds at all nine. jitter is judged at tt only; bench model computed it at 110 C, but at -40 C its pump noise deck found no operating point (trouble with node iref), so it printed none. With the deck's retry from a start point (commit b397e07; tt's figures unchanged) it gives 3.32 ps rms at TT, -40 C (`signoff sim signoff/pll.toml model --corner tt --at temp=-40` on that commit, 2026-12-22). That deck's state is not the lock's (row jitter_pump_deck_state of `signoff/pending`). The
 stretch row static_phase is left out of the table (16.1 to 28.3 ps at the crossings, as at the corners).
 
 ## Carried from the 65 nm original
