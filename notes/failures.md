@@ -1340,3 +1340,60 @@ point at vctrl = vdd/2 (tt: irf 0.2519, pgf 0.3924, ngf 0.2926 V), a line on vdd
 its capacitor keeps its charge through the 0.2 ns supply ramp. Check at tt over 80 ns: fb's edges 4.13 ns apart at
 first, 4.00 ns by 70 ns, 2.64 mA from vdd on average over 40..80 ns, 808 s of CPU (10 s a ns). A chip's power-on takes
 those 20 us for the bias lines; the datasheet says so, and no bench simulates it.
+
+## osc: band 0 at vmid 2.759 GHz at FF, 110 C, 0.665 V (crossing_band_bottom_vmid, open), w-bandbot
+Seen: `signoff sim signoff/pll.toml osc --corner ff_hot --at vdd=0.665 -j 1` on 50c1295 (2026-12-22) read band 0 at
+vmid 2.7592 GHz against at most 2.7, as make crossing-ff_hot_0v665 did on 43fb058; at ff_hot (0.735 V) the same bench
+reads 2.6155 GHz. Every other row of the bench holds at the case (osc_low 2.295 GHz, band_top_vmid 9.007 GHz,
+band_step 9.68 %). Runs below are bench osc through signoff sim, one corner a run, on 50c1295 with the attempt's
+change in the worktree (not committed), 2026-12-22; each figure is the bench's own (nominal devices for the vmid
+rows). Base runs of the same bench on 50c1295: ff_hot bottom 2.6155, top 8.492 GHz; ss_hot step 13.03 % (bands 11 to
+12), top 7.488; ss_cold step 12.78 % (11 to 12), top 7.286, bottom 1.708; ff_cold step 10.24 %, bottom 2.455.
+Cause: the ring's rate at one current rises as the supply falls, and nothing in the bias turns that back.
+- At vctrl = vmid the tail copy into vbn cancels the vmid half's tail whatever vmid is, so vmid = vdd/2 falling with
+  vdd moves no current by itself: the ring takes the floor, a copy of iref. A deck of bias and vco alone (band 0 and
+  band 15, vctrl held at vdd/2, ff_hot, a transient of 6 ns, nominal devices; scratch, not kept) gave a replica of the
+  vbn diode's stacked pair 37.78 uA at 0.735 V and 36.90 uA at 0.665 V (-2.3 %, the copies' drain voltage only).
+- The ring swings nearly rail to rail: n3 0.033..0.692 V at 0.735 V, 0.030..0.623 V at 0.665 V (-10 %). Each edge
+  moves 10 % less charge, so at the same current f rises: band 0 2.625 to 2.769 GHz (+5.5 %), band 15 8.541 to 9.054
+  GHz (+6.0 %) in that deck; the bench's vmid figures rose 5.3 to 6.1 % over every band. The devices' own capacitance
+  grows at the lower swing and takes back about 3 of the 8 points that charge and current alone give.
+- The band capacitors' share is not the cause: every band rises alike, band 0 (the most fixed capacitance) a little
+  less than band 15. It is a supply coefficient of the ring at vmid, about -0.56 in ln f against ln vdd. Band 0 has
+  the least room at the fast end: 2.6155 GHz at ff_hot is 3.2 % under 2.7, and the low supply adds 5.5 %.
+- Turning it back in the bias would take a ring current rising with vdd by about 0.56 of its share, about 118 uA/V
+  into the vbn diode. A resistor from vdd (about 8.5k kr, 45 uA at tt in place of as much floor) gives that only in
+  proportion to 1/kr, largest at ff_hot (kr 0.8): about 16 uA, 11 % of the ring current, more there at the nominal
+  supply. A vmid tap below vdd/2 for the pair gives its 300 uA/V slope times the tap's share of the supply step, under
+  1 uA across 0.735 to 0.665 V for a 20 mV offset. Both are estimates by hand; neither was built. So the attempts take
+  the room from the top instead: the worst top at vmid is 7.209 GHz (ss_hot, kr 1.2, crossings on 43fb058), 9 % over
+  6.6, where band 0 needs 2.2 %.
+Attempts (case = ff_hot at 0.665 V; bottom and top at vmid in GHz, band_step in %):
+1. Quarter 0's capacitance, tapered so that band 0 falls about 4 % and band 3 about 1 % (Cb0 169 to 172 fF, Cu00 28.8
+   to 32.2, Cu01 60.1 to 67.9, the switches in proportion: Nq0 199, Nu00 66, Nu01 139 fins). Case: bottom 2.648, top
+   8.940, step 10.94 (bands 1 to 2). ss_hot: step 12.79 and bands 3 to 4 12.17 (10.56 on the base), top 7.440.
+   ss_cold: step 12.77, bands 1 to 2 and 2 to 3 12.03 each (10.72, 10.70 on the base), top 7.234. ff_cold: step 10.91,
+   bottom 2.357. Not kept: quarter 0's steps rise 0.7 to 1.6 points at SS and three pass 12 % there; the SS steps have
+   no 4 % to give.
+2. The floor 144 to 136 uA: two of its four instances 8 fins on 3.13k kr (were 9 fins on 2.78k), the same density and
+   source drop. Every band falls 3 to 5 %, no step moves by a capacitor, and the slope (Kvco in Hz/V) is the pair's,
+   unchanged. Case: bottom 2.630, top 8.630, step 9.63, osc_low 2.138. tt: bottom 2.027, top 7.797, step 10.37,
+   overlap 88.7 %, width 61.8 %, osc_high 8.665, duty 49.15..52.33 %. ss_hot: top 7.256, step 12.85 (13.03 on the
+   base), osc_high 8.061, overlap 80.9 %, width 45.8 %. ss_cold: top 7.019, step 13.14 (12.78 on the base), osc_high
+   7.075, overlap 73.9 %, width 38.5 %. ff_cold: bottom 2.328, step 10.76, overlap 85.7 %. ff_hot: bottom 2.482, top
+   8.100, step 9.97, overlap 93.4 %. ss_hot at kr 1.2 (the worst top among the crossings): top 6.967, step 12.91. Duty
+   49.1..52.8 % everywhere. Holds band_bottom_vmid at the case with 2.6 % and every row but band_step at all five
+   corners; band_step misses at ss_cold and ss_hot as on the base, and at ss_cold bands 11 to 12 read 0.36 points
+   higher (band 12 fell 4.0 %, band 11 4.3 %: the top quarter has no base capacitor, so the devices' own capacitance,
+   which moved with the lower current, is more of its load). One run a corner; the sweep's own spread is about 0.3
+   points.
+3. Half of each: the floor 144 to 140 uA (one instance 8 fins on 3.13k) and quarter 0 tapered by half of attempt 1
+   (Cb0 170.4 fF, Cu00 30.5, Cu01 64.0; Nq0 194, Nu00 63, Nu01 131 fins). Case: bottom 2.642, top 8.784, step 10.23.
+   ss_hot: top 7.348, step 12.79, bands 3 to 4 11.29. ss_cold: top 7.132, step 12.74, bands 1 to 2 11.44, 2 to 3
+   11.40. ff_cold: bottom 2.354, step 10.39. tt and ff_hot not run. Holds the case and keeps the top 1.3 to 1.6 %
+   higher than attempt 2, but quarter 0's steps at SS come within 0.56 points of 12 %.
+Why it stays open: attempt 2 mends the case, but no attempt holds every row of bench osc at all five corners, since
+band_step misses at ss_cold and ss_hot before and after (row band_step pending, bands 11 to 12), so no circuit was
+changed. Attempt 2's cost is 3.1 to 4.8 % of the top band over the corners and, on one run, 0.36 points more on the
+ss_cold step that already misses. Not run with the attempts: the other benches the ring current reaches (div, model,
+loop, lockwin, postdiv), the seeds' rows beyond bench osc's own, and the crossings but ss_hot at kr 1.2.
