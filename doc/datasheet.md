@@ -267,8 +267,8 @@ average, and carries about 1.5 mA at vmid. The bands are capacitors only (ideal 
 spread by kc, switched at their bottom plate by nmos to vss). The band number is 4 b[3:2] + 2 b1 + b0. b[3:2]
 picks a quarter through a shared NOR decoder, which connects that quarter's base capacitor Cb, and b1 = 0 and
 b0 = 0 add the quarter's Cu1 and Cu0. Idle bottom plates are held at vdd through 47 to 150 kOhm, sized against
-the switches' leakage. The buffer's first inverter is AC-coupled from the ring (4 fF) and self-biased through
-300 kOhm (R C 1.2 ns, under a seventh of the slowest seed's rate), which holds the duty near 50 % under mismatch.
+the switches' leakage. The buffer's first inverter is AC-coupled from the ring (8 fF) and self-biased through
+150 kOhm (R C 1.2 ns, under a seventh of the slowest seed's rate), which holds the duty near 50 % under mismatch.
 A deck that starts the ring must allow for this coupling to settle.
 
 | quarter (bands) | Cb per stage | Cu0 | Cu1 |
@@ -283,26 +283,26 @@ Each node also carries Cf = 30 fF and about 40 fF of device capacitance.
 The bias block takes iref in five averaged diode instances and takes nb's feed and the ring's floor straight from
 them. Each of these pmos devices sits on a source resistor of 100 mV at 4 uA a fin, which cut the seeds' spread of
 the ring current at vmid by a quarter to a third. nb is the pump's unit gate (eight 1-fin diodes at 2.5 uA a
-fin), pb is taken from nb, and the floor is 36 uA in four instances into the vbn diode.
+fin), pb is taken from nb, and the floor is 144 uA in four instances of 36 uA into the vbn diode.
 
-The steering pair compares vctrl with vmid in weak inversion (200 fins a device, two devices a side), with split
-tails and Rs = 9.6 kOhm kr between the sources. Only the vmid half's drain is on vbn, so no mirror carries the
+The steering pair compares vctrl with vmid in weak inversion (800 fins a device, two devices a side), with split
+tails and Rs = 2.4 kOhm kr between the sources. Only the vmid half's drain is on vbn, so no mirror carries the
 slope, and dI/dvctrl = 1/(Rs + 2/gm). The tails come from a constant-gm reference: two nmos at densities 32:1 in
 weak inversion, with Rg = 14.7 kOhm kr under the wider one, carry n Ut ln 32 / Rg, and the tails take three times
-that. The tails' 2/gm is then 2 Rg / (3 ln 32), about 2.8 kOhm kr, so both terms of the slope scale with kr at
+that, four times over. The tails' 2/gm is then 2 Rg / (12 ln 32), about 0.7 kOhm kr, so both terms of the slope scale with kr at
 every temperature and Icp R1 Kvco does not move with the resistor spread (design review F15). The tails follow the
-reference over the corners (16 uA a side at ss_cold and ff_cold, 24 uA at tt, 39 uA at ss_hot and ff_hot). A copy
+reference over the corners (64 to 156 uA a side, 96 uA at tt). A copy
 of one tail into vbn cancels the vmid tail at vctrl = vmid, so the ring current there is the floor at every corner.
-A limiter on the vctrl half (a copy of its tail and 20 uA from iref) stops the steered current 20 uA above the
-floor, so at vctrl = vdd the ring current is 52 uA at tt, the clamp that keeps the ring within the divider's reach;
+A limiter on the vctrl half (a copy of its tail and 80 uA from iref) stops the steered current 80 uA above the
+floor, so at vctrl = vdd the vbn diode takes about 210 uA at tt, the clamp that keeps the ring within the divider's reach;
 at the cold corners the vmid tail runs out first. Every device of these weak-inversion mirrors has its own source
 resistor (40 mV on the nmos, 50 mV on the pmos), since a 20 mV offset moves a bare device's current by a factor
 near e at -40 C. vmid = vdd/2, and vhi and vlo flag vctrl above and below the pump's range. The vco has 58 device
 lines and the bias 136.
 
-The check deck benches/check/bias_check.sp sweeps the bias alone in DC with nominal devices and reads the ring
+The figures above are those of the bias as built. The check deck benches/check/bias_check.sp sweeps the bias alone in DC with nominal devices and reads the ring
 current in a replica of the vbn diode. Run on the circuit of commit 9b81d7b with each corner's model card,
-temperature, supply, kr and kc in place of tt's (2026-12-21), it gives the following. R1 x slope is the slope at vmid
+temperature, supply, kr and kc in place of tt's (2026-12-21), it gives the following (on that bias the devices into the vbn diode ran at a quarter of today's currents, before the change for noise below). R1 x slope is the slope at vmid
 times R1 = 8.2 kOhm kr, the bias's share of the loop's crossover, which on the landed bias ran from 0.489 (ss_hot) to
 0.678 (ff_cold). The same sweep with every device's offset drawn for the eight named seeds gives the ring current at
 vmid a standard deviation of 3.5 uA at ss_hot and 4.6 uA at ff_cold (2.3 and 4.8 uA on the landed bias).
