@@ -1167,7 +1167,7 @@ def main():
     parser.add_argument("--corner", default="tt", help="whole: a corner of signoff/pll.limits.toml")
     parser.add_argument("--out", help="whole: the run folder (default build/lock/CORNER)")
     parser.add_argument("--t-sim-us", type=float, default=0.42, help="whole: simulated time")
-    args = parser.parse_args()
+    args = parser.parse_intermixed_args()  # the Makefile gives PNG after the options
     if args.mode == "loop":
         bench_loop()
     elif args.mode == "plot":

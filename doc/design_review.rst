@@ -76,13 +76,16 @@ Review of the plan
      - high
      - postdiv synchronises gate and each sel to the clock it acts on.
      - row postdiv_pulse and fault fault_gate_sync_removed (bench postdiv)
-     - not built (bench postdiv); the synchroniser is in circuits/postdiv.sp
+     - holds: postdiv_pulse 42.77 (ss_hot) to 44.16 % (ff_hot) at the five corners (release run of 50c1295,
+       2026-12-22); fault_gate_sync_removed fails the row (5.50 % at tt in bench postdiv's fault run of w-bpostdiv)
    * - R8
      - A lock window sized to 50 ps at ss_cold shrinks to about 25 ps at ff_hot, near the static error.
      - medium
      - Window 30 to 50 ps at every corner and seed.
      - rows lock_window, lock_window_floor (bench lockwin)
-     - not built (bench lockwin)
+     - holds: lock_window 36.65 to 44.59 ps and lock_window_floor 34.38 to 40.40 ps at the five corners, worst
+       seed (release run of 50c1295, 2026-12-22), and within 30..50 ps at the nine crossings on the delay line with
+       the kr-free bypass (datasheet, Crossings)
    * - R9
      - The simulation budget was off by 3x (loop) to 100x (divider).
      - high
@@ -149,7 +152,8 @@ Second reading of the plan
      - Bench postdiv drives osc with the ring buffer's edges at 45 % and 55 % duty; bench osc holds the
        ring's duty within 45 to 55 %.
      - rows vco_duty_low, vco_duty_high (bench osc); row postdiv_pulse (bench postdiv)
-     - duty rows hold where bench osc ran; postdiv_pulse not built
+     - holds: vco_duty 49.21 to 52.72 % and postdiv_pulse 42.77 to 44.16 % at the five corners (release run of
+       50c1295, 2026-12-22)
 
 Review of the first locking loop
 --------------------------------

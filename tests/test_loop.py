@@ -786,3 +786,11 @@ def test_lock_plot_of_a_garbled_table_fails(tmp_path):
     (tmp_path / "whole.dat").write_text("0 0.7 0\nnot a number\n")
     with pytest.raises(loop.MeasureError):
         loop.plot_lock(tmp_path, "tt", tmp_path / "lock.png")
+
+
+def test_lock_plot_takes_its_png_after_the_options_as_the_makefile_gives_it(monkeypatch, tmp_path):
+    seen = []
+    monkeypatch.setattr(loop, "plot_lock", lambda folder, corner, png: seen.append((folder, corner, png)))
+    monkeypatch.setattr(sys, "argv", ["loop.py", "plot", "--corner", "tt", "--out", str(tmp_path), "lock.png"])
+    loop.main()
+    assert seen == [(tmp_path, "tt", Path("lock.png"))]

@@ -79,7 +79,11 @@ noisy transient. A row not met or not built stands in `signoff/pending` with its
 | lor_trip_high, own (periods) | 3..8 | 5.09 | 7.35 | 4.96 | 4.86 | 3.30 | met |
 | other refmon_cases rows, own (fbdead_quiet, fbdead_trip 8, fbdead_trip_late 9, fbdead_ref_stop, sticky, clear, lor rows, forced_hold_gate, reset_on_ref) | as named | held | held | held | held | held | met |
 | logic_failures, logic_reset, lor_detect (periods) | 0, 0, <= 16 | 0, 0, 7.78 | | | | | met |
-| lock_window, lock_window_floor, postdiv_pulse, flow_* | see the limits | not built yet | | | | | pending |
+| lock_window (ps) | <= 50 | 39.86 | 44.59 | 41.56 | 43.43 | 36.65 | met |
+| lock_window_floor (ps) | >= 30 | 36.85 | 39.19 | 35.81 | 40.40 | 34.38 | met |
+| postdiv_pulse (% of the faster period) | >= 40 | 44.01 | 43.15 | 42.77 | 44.07 | 44.16 | met |
+| flow_setup, flow_hold (ps, at global routing) | >= 0, >= 0 | 89.21, 22.45 | | | | | met |
+| flow_drc (router's count) | 0 | not measured in CI (0 in `make flow-route`) | | | | | pending |
 
 The three planted faults of this configuration were caught in that run (fault_heal_removed by `make
 heal-check`, fault_logic_lor_broken by row logic_failures, fault_cp_unit_halved by row bw_low at every corner, 4.48
