@@ -77,7 +77,7 @@ Review of the plan
      - postdiv synchronises gate and each sel to the clock it acts on.
      - row postdiv_pulse and fault fault_gate_sync_removed (bench postdiv)
      - holds: postdiv_pulse 42.77 (ss_hot) to 44.16 % (ff_hot) at the five corners (release run of 50c1295,
-       2026-12-22); fault_gate_sync_removed fails the row (5.50 % at tt in bench postdiv's fault run of w-bpostdiv)
+       2026-12-22); fault_gate_sync_removed fails the row at every corner (3.39 to 8.58 %, same run)
    * - R8
      - A lock window sized to 50 ps at ss_cold shrinks to about 25 ps at ff_hot, near the static error.
      - medium

@@ -92,8 +92,8 @@ to 6.17 MHz); the faults took 675 s of wall time and 1,276 s of CPU in their ben
 The loop figures come from bench loop's two runs: lock, lock_stays and the model comparison from the settling run
 (transistor pfd, cp, lpf and bias with a behavioural ring and divider), loop_count, loop_sign and power from ten
 reference cycles with every block on transistors, started in lock. The whole transistor loop (`make
-lock-corners`, run of 2026-12-21 09:14 UTC on commit 8357930) locked at every corner in 0.08 to 0.17 us and
-held lock, static phase -3.3 to 6.3 ps, power 1.27 to 1.91 mW. Its transient at tt:
+lock-corners`, run of 2026-12-22 20:06 UTC on commit 50c1295) locked at every corner in 0.11 to 0.21 us and
+held lock, static phase -5.8 to -0.3 ps, power 1.39 to 2.31 mW. Its transient at tt:
 
 ![lock at tt](doc/lock_tt.png)
 
@@ -128,8 +128,8 @@ tenth less CPU). The cut of 2026-12-22 took the benches from 298 to 247 CPU-minu
 923e4bb and bd3132a), in simulated time, points and reruns, with every row's status kept and each figure's move
 recorded in notes/failures.md. CPU moves with the machine's load by a tenth or more between runs of one commit.
 
-Outside CI: the whole transistor loop (`make lock`, `make lock-corners`) cost 2,165 to 2,791 s of CPU a corner
-(run of commit 8357930, beside other work), and the F6 offset sweep (`make refmon-sweep`) 994 to 1,125 s a
+Outside CI: the whole transistor loop (`make lock`, `make lock-corners`) cost 5,355 to 6,311 s of CPU a corner
+(run of commit 50c1295, beside the release check; 808 s for its first 80 ns at tt alone), and the F6 offset sweep (`make refmon-sweep`) 994 to 1,125 s a
 corner (runs of branch h/refmon2, no trip at any corner).
 
 ## Set-up and the two commands
@@ -142,7 +142,7 @@ signoff's last line is its verdict, and only **SIGNOFF PASS** is signed off. SIG
 is on the pending list, which is not a sign-off.
 
 - `make lock` runs the main job: the whole transistor loop at tt from preset codes (0.42 us, all ten blocks on
-  transistors, about 45 CPU-minutes at tt). It prints the lock time, power and the codes it preset, and writes the
+  transistors, about 70 CPU-minutes at tt). It prints the lock time, power and the codes it preset, and writes the
   lock-transient plot doc/lock_tt.png.
 - `make test` runs the tests of the project's own measurement code (tests/), prints `signoff/pending` (every row
   not met and every part not built yet, with its reason), then runs `signoff run signoff/pll.toml` on every core:

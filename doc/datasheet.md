@@ -829,8 +829,8 @@ offset by about 0.6 ps. Before the bench's shunt was lowered to 0.1 nA/V it read
 
 ## The loop on transistors
 
-The whole transistor loop costs about 6 s of CPU a nanosecond of circuit time (about 45 CPU-minutes for 0.42 us
-at tt), so CI runs the specification's two runs in its place (bench loop), and the whole loop runs outside CI
+The whole transistor loop costs about 10 s of CPU a nanosecond of circuit time (808 s for 80 ns at tt on commit
+50c1295 on a quiet machine, so about 70 CPU-minutes for 0.42 us), so CI runs the specification's two runs in its place (bench loop), and the whole loop runs outside CI
 (`make lock` at tt, `make lock-corners` at every corner).
 
 - The settling run has the pfd, cp, lpf and bias on transistors, with a behavioural ring and divider at N = 24 and
@@ -897,25 +897,29 @@ in the early half and down in the late half at every corner (in the CI run of 1c
 early edge read -6 to 23 ps and both halves' charge changes were negative).
 
 The whole transistor loop at every corner (`make -j5 lock-corners`, 0.42 us from preset codes, every block on
-transistors, nominal devices, N = 24 at 6.0 GHz) ran on the circuits of commit 8357930 (the bias, pump, ring buffer
-and filter of 1c7b514), started 2026-12-21 09:14 UTC beside four helpers' bench runs (so its CPU times are high).
-It locked at every corner and stayed locked:
+transistors, nominal devices, N = 24 at 6.0 GHz) ran on the circuits of commit 50c1295, started 2026-12-22 20:06 UTC
+beside the release check (`signoff run --release -j 3`) and two helpers' bench runs, so its CPU times are high. It
+locked at every corner and stayed locked:
 
 | corner | preset band (f at vmid), icp | lock (us) | lock held | static phase (ps) | power (mW) | vctrl on a rail flag (ns) | CPU (s) |
 |---|---|---|---|---|---|---|---|
-| tt | 11 (5.86 GHz), 101 | 0.162 | 1 | -0.46 | 1.52 | 11.2 | 2,257 |
-| ss_cold | 12 (5.86 GHz), 110 | 0.098 | 1 | 4.4 | 1.30 | 3.1 | 2,245 |
-| ss_hot | 13 (6.04 GHz), 110 | 0.174 | 1 | 6.3 | 1.27 | 8.8 | 2,165 |
-| ff_cold | 10 (5.95 GHz), 101 | 0.110 | 1 | -3.3 | 1.76 | 14.0 | 2,791 (a) |
-| ff_hot | 10 (5.83 GHz), 101 | 0.078 | 1 | -3.0 | 1.91 | 4.9 | 2,239 |
+| tt | 11 (5.82 GHz), 100 | 0.146 | 1 | -2.5 | 1.78 | 0.90 | 5,544 |
+| ss_cold | 13 (6.03 GHz), 100 | 0.214 | 1 | -5.8 | 1.39 | 1.00 | 5,603 |
+| ss_hot | 12 (5.84 GHz), 100 | 0.190 | 1 | -0.3 | 1.67 | 0.83 | 5,355 |
+| ff_cold | 11 (6.25 GHz), 100 | 0.154 | 1 | -4.5 | 1.84 | 1.07 | 6,311 (a) |
+| ff_hot | 10 (5.96 GHz), 100 | 0.106 | 1 | -4.2 | 2.31 | 0.85 | 5,542 |
 
-(a) At ff_cold ngspice stopped ("Timestep too small") with 4 ps and 3.6 ps maximum steps; the run at 3.2 ps
-finished. Lock is the first reference edge from which 32 edges keep |t_fb - t_ref| under 50 ps; static phase is the
-mean error over the last 32 edges; power is all of vdd over those edges, /1 into 50 fF. The plot at tt,
-doc/lock_tt.png, is that run's own (made by benches/loop.py whole, which `make lock` copies into doc/).
+(a) At ff_cold ngspice stopped at 4.4 ns ("Timestep too small" in the reference's kit-inverter driver) with a 4 ps
+maximum step; the run at 3.6 ps finished. Lock is the first reference edge from which 32 edges keep |t_fb - t_ref|
+under 50 ps; static phase is the mean error over the last 32 edges; power is all of vdd over those edges, /1 into
+50 fF. The bias's three filtered lines (1 Mohm, 4 pF) start at their values from the bias's own operating point at
+vmid: from 0 V they take about 20 us, and the run of the same target on commit 43fb058, which started them there,
+locked at no corner (the ring stayed nearly off; notes/failures.md). The plot at tt, doc/lock_tt.png, is this run's
+own (`make lock-plot` on its tt folder).
 
-The earlier run on the circuits of commit 73e515b (started 2026-12-21 04:06 UTC) also locked and held at every
-corner: lock 0.066..0.246 us, static phase -2.2..18.4 ps, power 1.21..1.91 mW, CPU 2,477..3,276 s.
+The earlier runs on the circuits of commits 8357930 (2026-12-21 09:14 UTC) and 73e515b (2026-12-21 04:06 UTC), before
+the bias's noise filters and its four-times currents, also locked and held at every corner: lock 0.078..0.174 and
+0.066..0.246 us, static phase -3.3..6.3 and -2.2..18.4 ps, power 1.27..1.91 and 1.21..1.91 mW.
 
 ![lock at tt](lock_tt.png)
 
