@@ -1091,6 +1091,25 @@ ps) on the first delay line; the line with the kr-free bypass (lockwin section) 
 holds at all nine. jitter is judged at tt only; bench model computed it at 110 C, but at -40 C its pump noise deck found no operating point (trouble with node iref), so it printed none. With the deck's retry from a start point (commit b397e07; tt's figures unchanged) it gives 3.32 ps rms at TT, -40 C (`signoff sim signoff/pll.toml model --corner tt --at temp=-40` on that commit, 2026-12-22). That deck's state is not the lock's (row jitter_pump_deck_state of `signoff/pending`). The
 stretch row static_phase is left out of the table (16.1 to 28.3 ps at the crossings, as at the corners).
 
+## Release check
+
+`signoff run signoff/pll.toml --release -j 3` ran once, on commit 50c1295 (2026-12-22, 20:06 to 22:21 UTC, beside
+the whole loop at every corner). Its verdict: **SIGNOFF FAIL** (not signed off). The lock matched (2 of 2 items);
+the planted faults were all caught (4 of 4: fault_heal_removed by make heal-check, fault_logic_lor_broken by
+logic_failures at 21, fault_gate_sync_removed by postdiv_pulse at 3.39 to 8.58 % at the five corners,
+fault_cp_unit_halved by bw_low at 4.48 to 6.17 MHz); spec passed 54 of 57 items. A release admits no open item, and
+three rows of the specification are open, each with its best figure and its attempts in notes/failures.md:
+
+| row | limit | best figure (worst corner) | attempts | stands as |
+|---|---|---|---|---|
+| bw_high | <= 20 MHz | 26.30 MHz at ff_cold (seed 505, N = 16); 20.37 at tt, 23.31 at ff_hot | six on the old bias, five on the new | unmet: the pump's mismatch at the cold corners, not the icp table |
+| band_step | <= 12 % | 13.03 % at ss_hot, 12.78 % at ss_cold (band 11 to 12) | five sizings of the quarters, and the output buffer | unmet at the SS corners |
+| flow_drc | 0 | not measured in CI (the flow stops at global routing); 0 in `make flow-route` (flow of e256e34) | the router's CPU cut (notes/failures.md) | open in CI only |
+
+The project's own open items (the pump noise deck's state, the bottom band at the low supply, bench coverage and the
+CPU budget) stand in `signoff/pending` with their reasons. static_phase, a stretch row, misses at every corner
+(17.4 to 30.7 ps; not designed for).
+
 ## Carried from the 65 nm original
 
 "A 65-nm CMOS Implementation of Efficient PLL Using Self-Healing Prescalar" (section III, section IV) used a

@@ -1425,3 +1425,5 @@ band_step misses at ss_cold and ss_hot before and after (row band_step pending, 
 changed. Attempt 2's cost is 3.1 to 4.8 % of the top band over the corners and, on one run, 0.36 points more on the
 ss_cold step that already misses. Not run with the attempts: the other benches the ring current reaches (div, model,
 loop, lockwin, postdiv), the seeds' rows beyond bench osc's own, and the crossings but ss_hot at kr 1.2.
+Then `make -j5 lock-corners` on 50c1295 (2026-12-22 20:06 UTC, beside the release check): locked and held at all
+five corners, lock 0.106 to 0.214 us, 5,355 to 6,311 s of CPU a corner loaded (datasheet, "The loop on transistors").
