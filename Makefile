@@ -58,7 +58,7 @@ AGAIN ?=
 margins-table: deps
 	$(PYTHON) benches/margins.py table build/signoff/pll-1x/spec/values.csv "$(ONE_X_RUN)" \
 	  build/signoff/pll-2x/spec/values.csv "$$(cat build/margins/run.txt)" doc/margins.md \
-	  $(foreach b,$(AGAIN),--again build/margins/again-$(b)/spec/values.csv "$$(cat build/margins/again-$(b)/run.txt)")
+	  $(foreach b,$(AGAIN),--again build/margins/again-$(b)/signoff/spec/values.csv "$$(cat build/margins/again-$(b)/run.txt)")
 margins-again-%: deps
 	$(PYTHON) benches/margins.py again $* --cores 5 --out build/margins/again-$*
 

@@ -41,7 +41,9 @@ def again(bench, cores, out):
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     name = measure.run_name()
-    command = ["signoff", "sim", "signoff/pll.toml", bench, "-D", "wires=2x", "-j", str(cores), "--out", str(out)]
+    # signoff writes into a folder of its own only: the log and run.txt stand beside it
+    command = ["signoff", "sim", "signoff/pll.toml", bench, "-D", "wires=2x", "-j", str(cores), "--out",
+               str(out / "signoff")]
     print(f"margins: {' '.join(command)}", flush=True)
     with open(out / "signoff.out", "w") as log:
         done = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)

@@ -269,19 +269,23 @@ def bias_targets(bench, vctrls, seed=None):
     lines += [f"cw_{net} {net} vss {{cw}}" for net in ["iref", "vctrl", "vmid", "pb", "nb", "vbp", "vbn", "vhi", "vlo"]]
     name = "bias_dc" + ("" if seed is None else f"_seed{seed}")
     low, high = min(vctrls) - BIAS_STEP, max(vctrls) + 2 * BIAS_STEP
-    # from the low end, else from the high end: the first operating point printed "singular matrix" now and then
-    # before gmin stepping found it (ss_cold seed 505, ss_hot seed 202, from the low end), and the run counts as failed
-    for start, stop, step in ((low, high, BIAS_STEP), (high, low, -BIAS_STEP)):
+    # from the low end, else from the high end, else both again half a step wider: the first operating point printed
+    # "singular matrix" now and then before gmin stepping found it (ss_cold seed 505, ss_hot seed 202, from the low
+    # end; ff_cold seed 101 at doubled wire loads, from both ends), and the run counts as failed
+    half = BIAS_STEP / 2
+    tries = [(low, high, BIAS_STEP, "from_low"), (high, low, -BIAS_STEP, "from_high"),
+             (low - half, high + half, BIAS_STEP, "from_low_wider"), (high + half, low - half, -BIAS_STEP, "last")]
+    for (start, stop, step, tag), following in zip(tries, tries[1:] + [None]):
         deck = lines + [BIAS_OPTIONS, ".control", "set noaskquit", f"dc vc {start:.5g} {stop:.5g} {step:.4g}",
                         f"wrdata {name}.dat v(vbn) v(vbp)", "quit", ".endc"]
         try:
             bench.run(name, "\n".join(deck), seed=seed)
             break
         except BenchError as error:
-            if "singular matrix" not in str(error).lower() or step < 0:
+            if "singular matrix" not in str(error).lower() or following is None:
                 raise
-            (bench.dir / f"{name}.log").replace(bench.dir / f"{name}.from_low.log")
-            bench.say(f"{name} stopped early (its log: {name}.from_low.log); again from the sweep's high end")
+            (bench.dir / f"{name}.log").replace(bench.dir / f"{name}.{tag}.log")
+            bench.say(f"{name} stopped early (its log: {name}.{tag}.log); again from {following[0]:.5g} V")
     table = measure.load_table(bench.dir / f"{name}.dat", 4)
     table = table[np.argsort(table[:, 0])]
     v = table[:, 0]

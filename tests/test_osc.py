@@ -438,16 +438,16 @@ def test_point_curves_guess_sets_the_range(monkeypatch):
 
 # the bias's sweep, run again from its high end on a singular-matrix warning
 class SweepBench(Quiet):
-    """bench.run replaced: the first deck fails with `first_error` (None: it passes); a passing deck writes a table of
+    """bench.run replaced: the first `failing` decks fail with `first_error` (None: they pass); a passing deck writes a table of
     vbn = 0.3 + v / 10 and vbp = 0.4 - v / 10 in the deck's own sweep order."""
 
-    def __init__(self, folder, first_error):
-        self.dir, self.first_error, self.decks = folder, first_error, []
+    def __init__(self, folder, first_error, failing=1):
+        self.dir, self.first_error, self.decks, self.failing = folder, first_error, [], failing
 
     def run(self, name, body, seed=None):
         self.decks.append(body)
         (self.dir / f"{name}.log").write_text("log")
-        if len(self.decks) == 1 and self.first_error:
+        if len(self.decks) <= self.failing and self.first_error:
             raise osc.BenchError(f"ngspice {name}: {self.first_error}; see {name}.log")
         start, stop, step = [float(x) for x in body.split("dc vc ")[1].split()[:3]]
         v = np.arange(start, stop + step / 2, step)
@@ -469,6 +469,24 @@ def test_bias_targets_singular_matrix_runs_again_from_the_high_end(tmp_path):
     assert (tmp_path / "bias_dc.from_low.log").exists()
     assert at(0.2) == (pytest.approx(0.32), pytest.approx(0.38))        # the falling sweep read in vctrl's order
     assert at(0.35) == (pytest.approx(0.335), pytest.approx(0.365))
+
+
+def test_bias_targets_singular_at_both_ends_runs_half_a_step_wider(tmp_path):
+    bench = SweepBench(tmp_path, "Warning: singular matrix", failing=2)
+    at = osc.bias_targets(bench, [0.2, 0.5])
+    sweeps = [[float(x) for x in deck.split("dc vc ")[1].split()[:3]] for deck in bench.decks]
+    assert len(sweeps) == 3 and sweeps[2][2] > 0
+    assert sweeps[2][0] == pytest.approx(sweeps[0][0] - osc.BIAS_STEP / 2)
+    assert sweeps[2][1] == pytest.approx(sweeps[0][1] + osc.BIAS_STEP / 2)
+    assert (tmp_path / "bias_dc.from_low.log").exists() and (tmp_path / "bias_dc.from_high.log").exists()
+    assert at(0.2) == (pytest.approx(0.32), pytest.approx(0.38))
+
+
+def test_bias_targets_singular_at_every_try_fails(tmp_path):
+    bench = SweepBench(tmp_path, "Warning: singular matrix", failing=9)
+    with pytest.raises(osc.BenchError):
+        osc.bias_targets(bench, [0.2, 0.5])
+    assert len(bench.decks) == 4
 
 
 def test_bias_targets_other_failures_and_points_outside_fail(tmp_path):

@@ -1427,3 +1427,16 @@ ss_cold step that already misses. Not run with the attempts: the other benches t
 loop, lockwin, postdiv), the seeds' rows beyond bench osc's own, and the crossings but ss_hot at kr 1.2.
 Then `make -j5 lock-corners` on 50c1295 (2026-12-22 20:06 UTC, beside the release check): locked and held at all
 five corners, lock 0.106 to 0.214 us, 5,355 to 6,311 s of CPU a corner loaded (datasheet, "The loop on transistors").
+
+## osc bench at doubled wire loads: the bias's DC sweep singular from both ends (ff_cold, seed 101)
+Seen: `signoff run signoff/pll.toml -D wires=2x --only spec` on 55a9016 (2026-12-22): bench osc failed at ff_cold,
+"ngspice bias_dc_seed101: singular matrix", so every osc row had no 2x figure. The sweep's first operating point
+printed "singular matrix" before gmin stepping found it, from the low end and again from the high end; both sweeps
+then ran through (76 points). The wires are capacitors and move no DC point: the sweep's ends moved by a few mV with
+the vctrl points that the 2x bands gave, and the first point's gmin stepping printed the warning from there.
+Fix: two more tries, each end half a step (2.5 mV) wider (0.1348 and 0.5156 V at that case: no warning either way).
+Bench osc at 2x then ran at all five corners (`benches/margins.py again osc --cores 2`, the script of `make
+margins-again-osc`, with this fix), with the same rows met as at 1x and
+band_step missed at ss_cold and ss_hot as at 1x; at 1x the first sweep serves as before.
+`benches/margins.py again` wrote its log into signoff's --out folder before signoff ran, and signoff refused the
+folder; signoff now writes into a folder of its own (again-BENCH/signoff) with the log and run.txt beside it.
