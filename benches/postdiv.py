@@ -23,8 +23,8 @@ TSTEP = OSC_START - RAMP / 2  # ngspice breaks at .tran's step: on osc's first c
 # rising edge (ORIGIN): every clock's rising edges then lie on ORIGIN + k T1 (/1), + 2k T1 (/2), + 4k T1 (/4)
 RELEASE = OSC_START + 0.7 * T1
 ORIGIN = OSC_START + T1
-DELAY = T1                   # bound on a cause's delay to what it moves (sources, inverters, flops, mux; the /4 path to
-                             # clk_tile takes 125 ps at ss_hot)
+DELAY = 1.25 * T1            # bound on a cause's delay to what it moves (sources, inverters, flops, mux): from osc's
+                             # source to clk_tile at /4 139 ps at ss_hot, 169 ps with doubled wire loads
 SEL = {1: (0, 0), 2: (1, 0), 4: (0, 1)}      # (sel0, sel1) for each ratio
 SAVED = ["clk_tile", "osc"]
 # trap at 5 ps, then 4 and 3 ps, then gear with a tight charge tolerance (1.8 times the points): longer steps stall on

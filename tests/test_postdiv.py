@@ -130,6 +130,19 @@ def test_window_without_a_period_fails():
         postdiv.ratio_errors(START + 4 * T1 * np.arange(3), [(START + 0.5 * T1, START + 3 * T1, 4)])
 
 
+def test_reset_windows_hold_a_period_up_to_the_bound():
+    # a tile clock on the plan's grid, late by any delay up to DELAY, gives each reset window one whole period
+    # (the slowest path, /4 at ss_hot with doubled wire loads, is 169 ps from osc's source); later, none
+    assert postdiv.DELAY > 169e-12
+    for _, plan in postdiv.plans():
+        for start, end, ratio in plan.steady:
+            grid = postdiv.ORIGIN + ratio * T1 * np.arange(1, 8)
+            for delay in (20e-12, 169e-12, postdiv.DELAY - 1e-12):
+                assert postdiv.ratio_errors(grid + delay, [(start, end, ratio)]) == []
+            with pytest.raises(measure.MeasureError, match="no whole tile period"):
+                postdiv.ratio_errors(grid + postdiv.DELAY + 1e-12, [(start, end, ratio)])
+
+
 def test_wrong_ratio_fails_the_run():
     table = case()
     with pytest.raises(measure.MeasureError, match="runs steady"):

@@ -1427,3 +1427,29 @@ ss_cold step that already misses. Not run with the attempts: the other benches t
 loop, lockwin, postdiv), the seeds' rows beyond bench osc's own, and the crossings but ss_hot at kr 1.2.
 Then `make -j5 lock-corners` on 50c1295 (2026-12-22 20:06 UTC, beside the release check): locked and held at all
 five corners, lock 0.106 to 0.214 us, 5,355 to 6,311 s of CPU a corner loaded (datasheet, "The loop on transistors").
+
+## postdiv bench: the /4 window missed its second tile rise with doubled wire loads (m-postdiv)
+Seen: `signoff run signoff/pll.toml -D wires=2x --only spec` on 55a9016 failed bench postdiv at ss_hot, seed 303
+(reset release at /4): "no whole tile period in the /4 window 8.833e-10..1.717e-09 s". Cause: the bench's DELAY, one
+osc period (167 ps), bounds a cause's delay to what it moves, and the /4 path outgrew it. From osc's source to clk_tile
+at ss_hot (vdd/2, nominal devices, 45 %; the bench's decks with the inner nodes saved, rerun in ngspice): /1 65 ps at
+1x and 69 at 2x, /2 107 and 124, /4 139 and 169 (the bench's osc driver 12 ps of each). seed 303's /4 rises came
+167.2 ps after their source edges, 0.5 ps past the window (27 to 29 ps inside it at 1x). At 2x the /4 path's 1-fin
+c4b and c4 take 19.5 and 18.1 ps, the mux's NAND3 21.5, the last stage 25.4. The same bound placed the sel changes:
+at 2x, at ss_cold and ss_hot, /4 to /1 took one osc period more (q4 reached the /1 request after the next osc edge),
+so nominal_55's run ended before the first /1 pulse, unjudged and unflagged. The design meets its rows there: no
+delay from osc to clk_tile is specified, and the later handshake lengthens the low between the branches (236 % of an
+osc period against 152 % at 1x). Attempts (signoff sim, one corner a run, two at a time; CPU seconds move about 10 %
+with the load, time points not):
+1. Bench: DELAY 1.25 osc periods (208 ps, 23 % over the slowest path at 2x). 2x: ss_hot 42.855 %, tt 43.946,
+   ss_cold 43.208, ff_cold 44.285, ff_hot 44.310; every change's run holds the new ratio's pulses, 1x and 2x. 1x: tt
+   44.015, ss_cold 43.151, ss_hot 42.774, ff_cold 44.072, ff_hot 44.162 % (as on 55a9016); 10,793 time points for
+   10,066 (ff_cold 15,512 for 14,442), +7.2 %; cpu_s 30.2, 31.2, 31.4, 38.3, 25.8 against 30.6, 28.7, 25.6, 38.0,
+   29.4 for 55a9016's bench in the same session. Any bound over one period costs the same: the sel changes wait a
+   period more (the plans' runs 35.8 ns at one period, 38.3 at 1.05, 38.6 at 1.25, 39.0 at 1.5).
+2. Circuit: c4b and c4 at 2 fins (were 1), the bench as on 55a9016: /4 158 ps from source at 2x, 132 at 1x. 2x
+   ss_hot 42.855 %, the /4 windows 8.7 ps from their ends, and the /4 to /1 run still ends before its first /1
+   pulse. 1x: 44.015, 43.151, 42.766, 44.072, 44.162 %; 10,066 time points. Not landed: the bound stays within 5 %
+   of the path, and a shorter /4 path is asked by the bench, not by the specification.
+fault_gate_sync_removed with attempt 1's bench: tt 5.49 %, ss_cold 4.08, ss_hot 3.39, ff_cold 8.58, ff_hot 8.28.
+Fix: attempt 1.
