@@ -677,6 +677,17 @@ No seed sees every event; signoff/pending keeps that written down. At every corn
 /1 pulse after a reset release, at a seed: no sel change or gate edge gave a shorter one. With the gate's
 synchroniser bypassed (fault_gate_sync_removed), a gate opening at /1 leaves a 5.5 % runt at tt.
 
+The delay from osc at the block to a rising clk_tile edge, for the integrator's clock tree (bench postdiv's decks at
+ss_hot, nominal devices, 45 % duty, run again with the inner nodes saved on commit 55a9016's block):
+
+| ratio | 1x wires | 2x wires |
+|---|---|---|
+| /1 | 53 ps | 56 ps |
+| /2 | 95 ps | 111 ps |
+| /4 | 127 ps | 157 ps |
+
+The bench bounds any cause's delay to what it moves by 1.25 osc periods (208 ps at 6 GHz), above the slowest of these.
+
 ## Results
 
 Every row of the specification and the project's own rows ("own"), from the sign-off run in CI's script on a clean
