@@ -53,18 +53,23 @@ Ngp1 gm qa_n vdd vdd pmos_lvt l=21n nfin=1 ; NOR2 series pmos; 1 fin: inl has 2 
 Ngp2 inl qb_n gm vdd pmos_lvt l=21n nfin=1 ; NOR2 series pmos
 Ngn1 inl qa_n vss vss nmos_lvt l=21n nfin=1 ; NOR2 pull-down
 Ngn2 inl qb_n vss vss nmos_lvt l=21n nfin=1 ; NOR2 pull-down
-* register on falling ref
-NCn1 xc1 inl vss vss nmos_lvt l=21n nfin=1 ; input n-latch, transparent while ref is high
-NCn2 xc ref xc1 vss nmos_lvt l=21n nfin=1 ; clocked nmos of the input latch
-NCp1 xc inl vdd vdd pmos_lvt l=21n nfin=1 ; input latch pull-up
-NCn3 yc ref vss vss nmos_lvt l=21n nfin=1 ; pre-discharge while ref is high
-NCp2 yc xc ycm vdd pmos_lvt l=21n nfin=1 ; evaluate stack while ref is low
-NCp3 ycm ref vdd vdd pmos_lvt l=21n nfin=1 ; clocked head
-NCn4 qc_n yc qcm vss nmos_lvt l=21n nfin=1 ; output pull-down
-NCn6 qcm rstb vss vss nmos_lvt l=21n nfin=1 ; clear: cuts the pull-down while rstb is low
-NCp4 qc_n ref qcp vdd pmos_lvt l=21n nfin=1 ; clocked output pull-up
-NCp5 qcp yc vdd vdd pmos_lvt l=21n nfin=1 ; output pull-up
-NCp6 qc_n rstb vdd vdd pmos_lvt l=21n nfin=1 ; clear: holds qc_n high (inwin low) while rstb is low
+* register on falling ref: the master closes a regenerative loop at ref's falling edge, so that an inl left between
+* the rails by flop A or B resolves to a rail; the slave passes it while ref is low
+NCbp refb ref vdd vdd pmos_lvt l=21n nfin=1 ; refb = not ref for the pass gates and keepers
+NCbn refb ref vss vss nmos_lvt l=21n nfin=1 ; 1 fin: three gates of load
+NCm1n inl ref cm vss nmos_lvt l=21n nfin=1 ; master pass gate, open while ref is high
+NCm1p inl refb cm vdd pmos_lvt l=21n nfin=1 ; master pass gate, pmos half
+NCm2p cmb cm vdd vdd pmos_lvt l=21n nfin=1 ; cmb = NAND2(cm, rstb)
+NCm3p cmb rstb vdd vdd pmos_lvt l=21n nfin=1 ; clear forces cmb high
+NCm2n cmb cm cmx vss nmos_lvt l=21n nfin=1 ; NAND2 series nmos
+NCm3n cmx rstb vss vss nmos_lvt l=21n nfin=1 ; NAND2 series nmos (clear)
+NCm4p cmf1 cmb vdd vdd pmos_lvt l=21n nfin=1 ; master keeper, on while ref is low: no fight with the pass gate
+NCm5p cm ref cmf1 vdd pmos_lvt l=21n nfin=1 ; keeper clock pmos
+NCm4n cm refb cmf2 vss nmos_lvt l=21n nfin=1 ; keeper clock nmos
+NCm5n cmf2 cmb vss vss nmos_lvt l=21n nfin=1 ; keeper nmos
+NCs1n cmb refb qc_n vss nmos_lvt l=21n nfin=1 ; slave pass gate, open while ref is low
+NCs1p cmb ref qc_n vdd pmos_lvt l=21n nfin=1 ; slave pass gate, pmos half; qc_n holds its rail while ref is high
+NCs2p qc_n rstb vdd vdd pmos_lvt l=21n nfin=1 ; clear: holds qc_n high (inwin low) while rstb is low
 * drive inwin
 Nop inwin qc_n vdd vdd pmos_lvt l=21n nfin=2 ; 2 fins: 6.7 ps into 1 fF of logic input and wire (sizing/inv_delay_tt.csv)
 Non inwin qc_n vss vss nmos_lvt l=21n nfin=2 ; 2 fins, as the pmos
@@ -90,11 +95,11 @@ Cw_qb_n qb_n vss {cw}
 Cw_qbm qbm vss {cw}
 Cw_gm gm vss {cw}
 Cw_inl inl vss {cw}
-Cw_xc1 xc1 vss {cw}
-Cw_xc xc vss {cw}
-Cw_yc yc vss {cw}
-Cw_ycm ycm vss {cw}
+Cw_refb refb vss {cw}
+Cw_cm cm vss {cw}
+Cw_cmb cmb vss {cw}
+Cw_cmx cmx vss {cw}
+Cw_cmf1 cmf1 vss {cw}
+Cw_cmf2 cmf2 vss {cw}
 Cw_qc_n qc_n vss {cw}
-Cw_qcm qcm vss {cw}
-Cw_qcp qcp vss {cw}
 .ends lockwin

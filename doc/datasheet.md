@@ -599,9 +599,11 @@ threshold (lower at the fast corners, so the node falls further). With nominal d
 offsets average. Flop A samples fb on the delayed reference edge (fb came no later than ref plus the window), and
 flop B samples ref on the delayed fb edge. Both high means the edges lie inside the window. Flop C registers the
 verdict on the reference's falling edge, 2 ns after the judged rising edge, and holds it for one reference period.
-The three flops are TSPC: at 250 MHz no node floats for more than 2 ns. Close to a window edge flops A and B can
-leave their output between the rails until leakage settles it, so the verdict there rests on that settling. The
-block has 56 transistors and 4 resistors.
+Flops A and B are TSPC: at 250 MHz no node floats for more than 2 ns. Close to a window edge they can leave their
+output between the rails until leakage settles it, so the verdict there rests on that settling. Flop C's master
+closes a regenerative loop at the falling edge, so such a level resolves to one rail and inwin is a clean level
+either way; its slave passes the master while ref is low and holds the level while ref is high. The block has 59
+transistors and 4 resistors.
 
 Bench lockwin drives ref through the kit driver and fb through two kit inverters like the divider's output stage,
 loads inwin with a kit inverter, and starts from power-on with rstb released before the first reference edge. It
