@@ -1427,3 +1427,41 @@ ss_cold step that already misses. Not run with the attempts: the other benches t
 loop, lockwin, postdiv), the seeds' rows beyond bench osc's own, and the crossings but ss_hot at kr 1.2.
 Then `make -j5 lock-corners` on 50c1295 (2026-12-22 20:06 UTC, beside the release check): locked and held at all
 five corners, lock 0.106 to 0.214 us, 5,355 to 6,311 s of CPU a corner loaded (datasheet, "The loop on transistors").
+
+## lockwin: inwin between the rails for a whole reference cycle at FF, 110 C with doubled wires, m-lockwin
+Seen: `signoff run signoff/pll.toml -D wires=2x --only spec` on 55a9016, bench lockwin at ff_hot: seed 808's first
+sweep failed, "inwin is not a clean level after the reference edge at 9.02e-09 s (0.369 to 0.582 V)". Its deck run
+again alone gave the same 1,414 rows; with the block's nodes saved it was the third of eight errors, fb late by 44.46
+ps at the pins (41.37 read in and 47.41 out in the same run). fb reached flop A 9.8 ps after refd: ya stayed at 0.34
+to 0.35 V through ref's high phase (9.06 to 11.05 ns), qa_n at 0.35 to 0.37 V and inl at 0.13 to 0.52 V from 9.2 ns.
+Flop C's input stage had xc at 0.06 V against that inl; when ref fell its pmos (gate at 0.40 V) pulled xc to 0.72 V
+within 40 ps, and flop A's precharge kicked qa_n to 0.42 V and inl to 0.05 V besides. yc's charge stopped at 0.37 V
+and yc floated there through ref's low phase; qc_n sat at 0.35 to 0.41 V between its pull-up and pull-down, then
+floated at 0.33 V through the high phase. inwin was between 10 and 90 % of vdd from 11.12 to 15.04 ns, the whole
+cycle up to flop C's next edge. Cause: flop C did not regenerate. A TSPC input stage is no latch for a level between
+the rails, and a partial evaluation leaves its dynamic nodes there until the next edge. Flops A and B leave inl
+between the rails close to a window edge (the open point of "lockwin bench: ngspice stalled where a flop settles
+slowly"); at 1x the bench had not met it at ref's falling edge. inwin is a register's output into the logic's
+synchroniser: so close to an edge either verdict will do, a level that is neither for a cycle will not.
+Tried (window_ps/window_min_ps; 55a9016 at 1x, run here: tt 39.86/36.85, ss_cold 44.59/39.19, ss_hot 41.56/35.82,
+ff_cold 43.43/40.40, ff_hot 36.65/34.38, and 154.7 to 167.9 s of CPU over the five corners in four runs, 135,502 time
+points and 462,756 Newton iterations; each run `signoff sim` at one corner, two at once beside other work):
+1. Flop C as refmon's static master-slave flop on ref's falling edge: an inverter for refb; master pass gate, NAND2
+   with rstb and clocked keeper; slave pass gate, clocked keeper whose pull-down rstb cuts, clear pmos (22
+   transistors for 14 with the output inverter; the block 64). ff_hot 2x 44.33/41.33, every verdict clean; 1x
+   39.96/37.02, 44.35/39.17, 41.65/35.96, 43.40/40.36, 36.61/34.28. CPU 179.0 and 190.0 s (+13 %), 138,047 points,
+   485,849 iterations; one ff_hot deck alone, best of eight runs, 1.07 s against 0.96 (84 transistors for 76).
+2. Attempt 1 without the slave's keeper: the slave holds qc_n through ref's high phase as the TSPC output did, the
+   clear pmos kept (17 transistors, the block 59). Runs of 0d18b2e: ff_hot 2x 44.50/41.35, every verdict clean; 1x
+   40.09/37.12, 44.75/39.12, 41.58/35.66, 43.38/40.34, 36.65/34.28, each seed's edges within 1.05 ps (the fine
+   sweep's step) of 55a9016's. CPU 167.9, 173.1 and 174.6 s (+5.5 %), 136,180 points (+0.5 %), 470,790 iterations
+   (+1.7 %); by corner, three runs against four: tt 33.7/33.1, ss_cold 35.0/33.1, ss_hot 31.9/32.1, ff_cold
+   36.7/34.3, ff_hot 34.7/30.4 s, where ff_hot's fine sweeps of seeds 404 and 606 stalled at the kit driver's node
+   and ran paced (28,515 points against 26,545). One deck alone, best of eight: 1.03 s against 0.96. With the same
+   devices before that commit: 2x tt 49.81/45.06, ss_cold 56.81/49.48, ss_hot 53.45/46.74, ff_cold 50.97/47.73, all
+   verdicts clean (55a9016: 49.12/45.10, 57.06/49.43, 53.50/46.55, 51.03/47.68); ss_hot kr 1.2 48.90/43.39 and ff_cold
+   kr 0.8 33.83/31.45 (datasheet 48.88/43.30, 33.90/31.62); lockwin_check at tt in up to 37.5 ps, out from 40, rstb
+   clearing inwin. Across seed 808's fb-late edge at ff_hot 2x in 0.05 and 0.2 ps steps, inl stood at 0.22 and 0.65 V
+   at ref's fall and the master reached a rail within 26 ps.
+Fix: attempt 2 (0d18b2e, branch m-lockwin). Left: the datasheet's lockwin table and the whole loop's runs are of the
+TSPC flop C, and at 2x lock_window exceeds 50 ps at ss_cold, ss_hot and ff_cold with either flop C.
