@@ -613,24 +613,25 @@ and window_min_ps the smallest read as out of lock, each at the worst seed.
 
 | case | window_ps, worst seed | window_min_ps, worst seed | cpu_s |
 |---|---|---|---|
-| tt | 39.86 (seed 808) | 36.85 (seed 707) | 56.9 |
-| ss_cold | 44.59 (seed 202) | 39.19 (seed 707) | 56.9 |
-| ss_hot | 41.58 (seed 202) | 36.37 (seed 707) | 55.4 |
-| ff_cold | 43.44 (seed 707) | 40.41 (seed 303) | 65.0 |
-| ff_hot | 36.65 (seed 202) | 34.38 (seed 707) | 57.3 |
-| ss_hot, kr 1.2 | 48.88 (seed 202) | 43.30 (seed 707) | 67.6 |
-| ff_hot, kr 1.2 | 45.14 (seed 202) | 41.41 (seed 303) | 63.5 |
-| ss_cold, kr 0.8 | 37.31 (seed 707) | 32.12 (seed 707) | 55.3 |
-| ff_cold, kr 0.8 | 33.90 (seed 808) | 31.62 (seed 707) | 58.4 |
-| ss_cold, kc 0.8 | 44.59 (seed 202) | 39.19 (seed 707) | 57.3 |
-| ff_hot, kc 1.2 | 36.65 (seed 202) | 34.38 (seed 707) | 58.3 |
-| ff_hot, 0.665 V | 37.65 (seed 404) | 35.14 (seed 707) | 55.3 |
-| tt, -40 C | 38.15 (seed 808) | 35.17 (seed 707) | 56.3 |
-| tt, 110 C | 41.91 (seed 202) | 38.67 (seed 707) | 52.3 |
+| tt | 40.09 (seed 808) | 37.12 (seed 707) | 29.0 |
+| ss_cold | 44.75 (seed 202) | 39.12 (seed 707) | 33.4 |
+| ss_hot | 41.58 (seed 202) | 35.66 (seed 707) | 30.9 |
+| ff_cold | 43.38 (seed 707) | 40.34 (seed 303) | 35.4 |
+| ff_hot | 36.65 (seed 202) | 34.28 (seed 707) | 34.4 |
+| ss_hot, kr 1.2 | 48.90 (seed 202) | 43.39 (seed 707) | 43.2 |
+| ff_hot, kr 1.2 | 45.10 (seed 202) | 41.43 (seed 303) | 38.3 |
+| ss_cold, kr 0.8 | 37.36 (seed 707) | 32.86 (seed 707) | 30.5 |
+| ff_cold, kr 0.8 | 33.83 (seed 808) | 31.45 (seed 707) | 42.2 |
+| ss_cold, kc 0.8 | 44.75 (seed 202) | 39.12 (seed 707) | 32.3 |
+| ff_hot, kc 1.2 | 36.65 (seed 202) | 34.28 (seed 707) | 32.3 |
+| ff_hot, 0.665 V | 37.62 (seed 404) | 34.55 (seed 707) | 31.2 |
+| tt, -40 C | 38.10 (seed 707) | 35.71 (seed 707) | 41.1 |
+| tt, 110 C | 41.94 (seed 202) | 38.36 (seed 707) | 40.3 |
 
-The figures are from the schematic, each case run by `signoff sim signoff/pll.toml lockwin --corner CORNER`, with
-`--at NAME=VALUE` for the crossings, twelve at once on a machine loaded by other runs, with the bench as it was before its cheaper lead-in (aff4488), which moved
-the figures of the earlier line by at most 0.012 ps and takes 8.4 to 8.9 % fewer time points. The widest window is at SS,
+The figures are from the schematic with flop C's regenerative master (commit 47257be), each case run by
+`signoff sim signoff/pll.toml lockwin --corner CORNER -j 1`, with `--at NAME=VALUE` for the crossings, one at a time
+on 2026-12-22 beside the whole-loop runs of the same commit (cpu_s read on that loaded machine). Against the TSPC
+flop C before it, the edges moved by at most 1.05 ps, the fine sweep's step. The widest window is at SS,
 110 C with the resistors at their high end, and the narrowest at FF, -40 C with the resistors at their low end. The
 block has no ideal capacitor, so kc leaves the window unchanged. The check deck benches/check/lockwin_check.sp
 (ideal sources, nominal devices, tt, 2.5 ps steps) reads in lock up to 37.5 ps and out of lock from 40 ps, both signs,
@@ -1095,6 +1096,9 @@ did not read it as met.
 Runs: ff_hot_0v665 (FF, 110 C, at the low supply): make crossing-ff_hot_0v665, commit 43fb058, 2026-12-22, and lockwin again by crossings.py run ff_hot_0v665 --benches lockwin, commit e6e86ef, 2026-12-22; ss_cold_kr0.8 (SS, -40 C, resistors at their low end): make crossing-ss_cold_kr0.8, commit 43fb058, 2026-12-22, and lockwin again by crossings.py run ss_cold_kr0.8 --benches lockwin, commit e6e86ef, 2026-12-22; ss_hot_kr1.2 (SS, 110 C, resistors at their high end): make crossing-ss_hot_kr1.2, commit 43fb058, 2026-12-22, and lockwin again by crossings.py run ss_hot_kr1.2 --benches lockwin, commit e6e86ef, 2026-12-22; ff_cold_kr0.8 (FF, -40 C, resistors at their low end): make crossing-ff_cold_kr0.8, commit 43fb058, 2026-12-22, and lockwin again by crossings.py run ff_cold_kr0.8 --benches lockwin, commit e6e86ef, 2026-12-22; ff_hot_kr1.2 (FF, 110 C, resistors at their high end): make crossing-ff_hot_kr1.2, commit 43fb058, 2026-12-22, and lockwin again by crossings.py run ff_hot_kr1.2 --benches lockwin, commit e6e86ef, 2026-12-22; ss_cold_kc0.8 (SS, -40 C, capacitors at their low end): make crossing-ss_cold_kc0.8, commit 43fb058, 2026-12-22, and lockwin again by crossings.py run ss_cold_kc0.8 --benches lockwin, commit e6e86ef, 2026-12-22; ff_hot_kc1.2 (FF, 110 C, capacitors at their high end): make crossing-ff_hot_kc1.2, commit 43fb058, 2026-12-22, and lockwin again by crossings.py run ff_hot_kc1.2 --benches lockwin, commit e6e86ef, 2026-12-22; tt_cold (TT, -40 C): make crossing-tt_cold, commit 43fb058, 2026-12-22, and lockwin again by crossings.py run tt_cold --benches lockwin, commit e6e86ef, 2026-12-22; tt_hot (TT, 110 C): make crossing-tt_hot, commit 43fb058, 2026-12-22, and lockwin again by crossings.py run tt_hot --benches lockwin, commit e6e86ef, 2026-12-22.
 
 <!-- end of crossings -->
+
+The lock window's cells are of the TSPC flop C. With flop C's regenerative master (commit 47257be) the lockwin table
+in the block's section gives the nine crossings again: every edge within 0.74 ps of these cells, both rows held.
 
 Every block worked at every crossing: no bench failed to run. The rows missed there are the two already missed at
 the corners (bw_high, now also at ff_hot with kc 1.2 and at tt, -40 C; band_step at the SS crossings) and the
