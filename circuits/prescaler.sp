@@ -12,9 +12,9 @@ Np1y  y1  clk vdd vdd pmos_lvt l=21n nfin=2   ; precharges y1 while clk is low
 Nn1x  y1  x1  f1c vss nmos_lvt l=21n nfin=2   ; 2 fins: the three-high evaluate stack still discharges y1 in about 6 ps
 Nn1c  f1c clk f1d vss nmos_lvt l=21n nfin=2   ; evaluate on clk high
 Nn1r  f1d rstb vss vss nmos_lvt l=21n nfin=2  ; reset: y1 cannot discharge, so q1 = 0 at the next clk high
-Np1q  q1  y1  vdd vdd pmos_lvt l=21n nfin=2   ; 2 fins: 6.7 ps into about 1 fF (F2 input, latch, comparator, compensator; sizing/inv_delay_tt.csv)
-Nn1q  q1  clk f1e vss nmos_lvt l=21n nfin=2   ; output stage pull-down, clocked
-Nn1s  f1e y1  vss vss nmos_lvt l=21n nfin=2   ; output stage pull-down
+Np1q  q1  y1  vdd vdd pmos_lvt l=21n nfin=3   ; 3 fins: q1 settles against its compensator within a high phase at the clamp (ss_hot, 2x wires)
+Nn1q  q1  clk f1e vss nmos_lvt l=21n nfin=3   ; output stage pull-down, clocked, as the pull-up
+Nn1s  f1e y1  vss vss nmos_lvt l=21n nfin=3   ; output stage pull-down
 
 * capture q2b = not q1 in F2
 Np2a  f2a q1  vdd vdd pmos_lvt l=21n nfin=2   ; stage 1 pull-up
@@ -36,9 +36,9 @@ Np3y  y3  clk vdd vdd pmos_lvt l=21n nfin=1   ; precharge
 Nn3x  y3  x3  f3b vss nmos_lvt l=21n nfin=2   ; 2 fins: three-high evaluate stack (x3, mc, clk)
 Nn3m  f3b mc  f3c vss nmos_lvt l=21n nfin=2   ; modulus control in the evaluate stack
 Nn3c  f3c clk vss vss nmos_lvt l=21n nfin=2   ; evaluate on clk high
-Np3q  q3  y3  vdd vdd pmos_lvt l=21n nfin=1   ; 1 fin: q3 drives only F1's NOR and its keeper, under 0.5 fF
-Nn3q  q3  clk f3d vss nmos_lvt l=21n nfin=1   ; output stage pull-down, clocked
-Nn3s  f3d y3  vss vss nmos_lvt l=21n nfin=1   ; output stage pull-down
+Np3q  q3  y3  vdd vdd pmos_lvt l=21n nfin=2   ; 2 fins: q3 passes its keeper's trip point within a high phase at the clamp (ss_hot, 2x wires)
+Nn3q  q3  clk f3d vss nmos_lvt l=21n nfin=2   ; output stage pull-down, clocked, as the pull-up
+Nn3s  f3d y3  vss vss nmos_lvt l=21n nfin=2   ; output stage pull-down
 
 * invert q2 and buffer pout
 Npi   q2  q2b vdd vdd pmos_lvt l=21n nfin=2   ; 2 fins: q2 drives F1's NOR and the pout buffer, about 1 fF: 6.7 ps
@@ -76,10 +76,10 @@ Nng1  cdarm clkb g1 vss nmos_lvt l=21n nfin=2  ; 2 fins: the series pair pulls d
 Nng2  g1  arm  vss vss nmos_lvt l=21n nfin=2   ; series pull-down, second of the pair
 
 * copy q1 into the shadow latch L while cd is high
-Npl1  l1  cdb vdd vdd pmos_lvt l=21n nfin=1   ; clocked inverter q1 -> lb
-Npl2  lb  q1  l1  vdd pmos_lvt l=21n nfin=1   ; 1 fin: least load on the watched node
-Nnl2  lb  q1  l2  vss nmos_lvt l=21n nfin=1
-Nnl1  l2  cd  vss vss nmos_lvt l=21n nfin=1
+Npl1  l1  cdb vdd vdd pmos_lvt l=21n nfin=2   ; clocked inverter q1 -> lb
+Npl2  lb  q1  l1  vdd pmos_lvt l=21n nfin=2   ; 2 fins: L takes q1 before the compensator restores it (ss_hot, 2x wires)
+Nnl2  lb  q1  l2  vss nmos_lvt l=21n nfin=2   ; 2 fins, as its pull-up
+Nnl1  l2  cd  vss vss nmos_lvt l=21n nfin=2
 Npl3  l   lb  vdd vdd pmos_lvt l=21n nfin=1   ; l: the held copy of q1
 Nnl3  l   lb  vss vss nmos_lvt l=21n nfin=1
 Npl4  l3  cd  vdd vdd pmos_lvt l=21n nfin=1   ; clocked feedback l -> lb, on while cd is low

@@ -1427,3 +1427,47 @@ ss_cold step that already misses. Not run with the attempts: the other benches t
 loop, lockwin, postdiv), the seeds' rows beyond bench osc's own, and the crossings but ss_hot at kr 1.2.
 Then `make -j5 lock-corners` on 50c1295 (2026-12-22 20:06 UTC, beside the release check): locked and held at all
 five corners, lock 0.106 to 0.214 us, 5,355 to 6,311 s of CPU a corner loaded (datasheet, "The loop on transistors").
+
+## div at 2x wires: seeds 404 and 606 miscount at the clamp at ss_hot (div_errors, heal_false at 2x), m-div
+Seen: `signoff run signoff/pll.toml -D wires=2x --only spec` on 55a9016: bench div at ss_hot read errors 1, div_high
+6.6 GHz (reach -26.6 % against a clamp of 8.992 GHz; 9.172 at 1x), heal_repair 4 and heal_false 1. Seeds 404 and 606
+give one error each at 8.992 GHz, 606 also a false heal. Every other corner held at 2x and every corner at 1x.
+Cause: both seeds run the top rate after the kick, with the compensators latched on (odd seeds; the even ones run it
+before the kick). While clk is low q1 floats and its compensator holds it at the shadow latch's copy L, so a new q1
+must be in L before clk falls and the compensator takes it back. Read on the bench's own decks div_s3 and div_s5
+from that run, rerun with ngspice with internal nodes saved (scratch, not kept):
+- seed 404, third top-rate cycle (45.47 ns): q1 fell past mid-supply within 12 ps and to 0.10 V, but L's clocked 1-fin input inverter
+  opens only when cdb falls, three inverter delays after clk rises, and lb had reached 0.12 V as clk fell 50 ps
+  after rising. The compensator pulled q1 back to 0.50 V by the next edge, L never flipped, F2 read q1 high, and the
+  q1-q2 loop stood still for 14 clk cycles (a pout cycle of 18).
+- seed 606, first top-rate cycle (58.51 ns): q1, pulled up by F1's 2-fin output stage against the compensator's
+  stacked 1-fin pull-down, reached only 0.50 V as clk fell; the compensator took it back, L never flipped, and the
+  comparator raised heal at 58.77 ns (the false flag); pout cycles of 7, 6 and 7 clk.
+- next in line: F3's 1-fin q3 against its keeper. With q1 mended (attempts 1 and 2) q3 reached 0.31 V in its
+  high phase, the keeper pulled it back to 0, and seed 606's swallow was lost (an fb period of 20 clk cycles for
+  (5,1), in place of 21).
+So the first stage to fail is F1's output q1 with the shadow latch that copies it, racing the q1 compensator; then
+F3's output q3, racing its keeper.
+Attempts: each a `signoff sim signoff/pll.toml div --corner ss_hot -D wires=2x` on 55a9016 with the change in the
+worktree, 2026-12-22 (rows in the order errors, div_high, reach, heal_repair, heal_flag, heal_false; CPU, points):
+1. L's clocked input inverter 2 fins (Npl1, Npl2, Nnl2, Nnl1; were 1): 1, 6.6 GHz, -26.6 %, 1, 1, 0; 247 s, 36,480.
+   Seed 404 held; seed 606 lost its swallow at q3.
+2. F1's output stage 3 fins (Np1q, Nn1q, Nn1s; were 2): the same rows as attempt 1; 254 s, 36,698. The same q3 loss.
+3. Both, and F3's output stage 2 fins (Np3q, Nn3q, Nn3s; were 1): 0, 8.992 GHz, 0 %, 0, 1, 0; 246 s, 36,668.
+   Screened first on decks div_s3 and div_s5 with the bench's own judge (scratch): F3 alone failed both seeds (q1
+   first); L and F3 held both, |l - lb| at cd's fall at least 0.34 V; F1 and F3 held both, at least 0.10 V; all
+   three at least 0.41 V (0.037 V on the base), a rising q1 at clk's fall at least 0.59 V and q3 0.63 V.
+Attempt 3 at 1x, one corner a run (div_high in GHz; errors 0, heal_repair 0, heal_flag 1, heal_false 0 at each;
+CPU and points, against the base 55a9016 run on this machine in the same hour): tt 10.775, 244.0 s, 36,206 (base
+251.7 s, 36,281); ss_cold 8.923, 285.5 s, 36,759 (269.2 s, 36,817); ss_hot 9.172, 260.3 s, 33,827 (272.6 s, 34,241,
+where the base's div_s2 stalled at trtol 10 and reran); ff_cold 10.946, 307.6 s, 40,739 (311.5 s, 40,441); ff_hot
+11.485, 281.5 s, 37,080 (296.8 s, 37,128). Points within -1.2 to +0.7 %; CPU 1,379 s against 1,402 in all, each
+corner within -5.2 to +6.1 % on a machine shared with other runs. At 2x, every row met at the other four corners
+too, div_high at the clamp: tt 10.559, ss_cold 8.745, ff_cold 10.729, ff_hot 11.263 GHz (301, 304, 328, 279 s).
+make check-div_check and make heal-check at tt: every count as expected, heal flagged.
+Cost: 10 devices one fin larger each, 2 more fins on clk (27 in place of 25, straight from the ring's output in
+the loop). The prescaler alone at tt, 1x, nominal devices, compensators off (scratch deck, its own supply): 23.9 to
+25.4 uA at 6 GHz /4, 23.8 to 25.5 uA /5 (+6 to +7 %), 42.5 to 45.6 uA at 10.775 GHz /5 (+7 %), and 45.5 to 45.3 uA
+at 10.775 GHz /4; the supply of the clk driver and the pout load +1.3 to +1.4 %.
+Fix: attempt 3 (m-div). Not rerun with it: bench loop (the only other bench with the transistor prescaler), and
+benches osc and noise, whose 3 fF load stands for the prescaler's and post-divider's inputs.
