@@ -411,8 +411,7 @@ the next reset, also while clk stops.
 Bench div also starts the divider with clk held low through the release, with nominal devices and each named
 seed: the supply ramps, rstb rises at 0.6 ns, and clk starts 0.5 ns later with two cycles at 0.4 GHz and six at the
 top rate. Row heal_false counts the heal flags of these starts with those of the sweep. The figures below come from
-bench div at commit 7be4749 (`signoff sim signoff/pll.toml div --corner C`, 2026-12-21), worst seed; at tt
-the run of commit d0a2c00 (same day) gave the same figures.
+bench div at commit b9d33ce (`signoff sim signoff/pll.toml div --corner C`, one corner a run, 2026-12-23), worst seed.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -421,7 +420,14 @@ the run of commit d0a2c00 (same day) gave the same figures.
 | heal_repair (wrong periods) | <= 2 | 0 | 0 | 0 | 0 | 0 |
 | div_errors | 0 | 0 | 0 | 0 | 0 | 0 |
 | div_low (GHz), div_reach (%) | <= 0.4, >= 0 | 0.4, 0 | 0.4, 0 | 0.4, 0 | 0.4, 0 | 0.4, 0 |
-| div_high (GHz), at the ring's clamp | >= 6.6 | 10.512 | 9.196 | 8.892 | 11.280 | 11.556 |
+| div_high (GHz), at the ring's clamp | >= 6.6 | 10.775 | 8.923 | 9.172 | 10.946 | 11.485 |
+
+F1's output stage has 3 fins, F3's 2 and the shadow latch's clocked input inverter 2: once the compensators are on,
+a new q1 must reach the shadow latch, and q3 must beat its keeper, before clk falls. With 2, 1 and 1 fins (commit
+55a9016) seeds 404 and 606 lost a period at ss_hot at the ring's clamp (8.99 GHz) with every wire load doubled
+(the margins below): q1 was pulled back by its compensator before the latch flipped, and one swallow was lost at
+q3. The prescaler alone draws 6 to 7 % more at 6 GHz (25.4 against 23.9 uA at /4, tt), and clk sees 27 fins where
+it saw 25.
 
 With the 91-device prescaler of main at 654a9a5, which had no arm latch, the same bench (commit 36c9cde, tt,
 2026-12-21) gave heal_false 1: in all nine starts heal rose 0.27 to 0.62 ns into the run, in reset or within 25 ps
