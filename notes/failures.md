@@ -1545,3 +1545,48 @@ the loop). The prescaler alone at tt, 1x, nominal devices, compensators off (scr
 at 10.775 GHz /4; the supply of the clk driver and the pout load +1.3 to +1.4 %.
 Fix: attempt 3 (m-div). Not rerun with it: bench loop (the only other bench with the transistor prescaler), and
 benches osc and noise, whose 3 fF load stands for the prescaler's and post-divider's inputs.
+
+## lockwin: the window past 50 ps with doubled wire loads at ss_cold, ss_hot and ff_cold, m-lw2x
+Seen: on 47257be, `signoff sim signoff/pll.toml lockwin --corner ss_cold -D wires=2x -j 1` read 56.81/49.48 ps
+(window_ps/window_min_ps, cpu_s 55.3); at 1x the rows held (tt 40.09, ss_cold 44.75, ss_hot 41.58, ff_cold 43.38,
+ff_hot 36.65 ps). Cause: the timing nodes carry little capacitance of their own. A one-edge deck of the block from
+the bench's drivers (nominal devices, ss_cold, each edge bisected to 0.1 ps; a screen in build/, not kept) moved by
+these per 0.15 fF more on a pair of nets (fb late/fb early): ra2/fa2 +4.1/+3.8 ps, ya/yb +2.7/+2.7, refd/fbd
++2.4/+2.4, yam/ybm +1.9/+2.0, ra1/fa1 +1.3/+1.3, xa/xb -1.8/-1.5 (the input latch's node: slower to fall, a shorter
+window), and xa1, qa_n, qam, nb under 0.2; all nets 42.2/42.8 to 53.1/54.5. The lines' nets give 7.5 ps, flops A
+and B 3.5. Screened there too: the flops' evaluate stacks at 2 or 3 fins halve their share but shorten the kr-free
+part, so the corners spread more (the margin over the ten corner cases, nominal edges with 2 ps over and 3.5 under
+for the seeds: -0.4 ps at 2 fins with lines at twice the size, against +0.6 at 1 fin; 3 fins stalled at ff_cold in
+the screen). Attempt 1's sizes screened +0.8 ps, lines at four times the size +0.7, attempt 1 with a 6-fin capacitor
++0.9; the detector's nmos at 6 or 7 fins an instance against 3 pmos, or the bypass gate at 0.50, 0.55, 0.70 or 0.90
+vdd, no gain.
+Tried (each run `signoff sim ... lockwin --corner C [-D wires=2x] [--at kr=K] -j 1`, two at once on two cores):
+1. Both lines three times the size: the line inverter's nmos 6 fins, the MOS capacitor 3, the bypass nmos 3, the
+   detector 2 x 3 pmos and 4 x 9 nmos fins; 7.6k and 7.24k. ss_cold 2x 47.45/41.93 (47.4 s). 1x: tt 38.83/35.03
+   (32.9 s), ss_cold 41.01/35.74 (30.5), ss_hot 37.15/32.40 (28.3), ff_cold 45.16/41.66 (43.4), ff_hot 35.98/33.72
+   (41.5). 2x: tt 43.75/40.23 (39.2), ss_hot 44.31/38.67 (33.7), ff_cold 49.18/45.14 (41.1), ff_hot 40.21/37.64
+   (37.9). Crossings at 1x: ss_hot kr 1.2 45.15/40.08 (33.9), ff_cold kr 0.8 34.06/30.92 (37.4), ss_cold kr 0.8
+   33.52/28.61 (55.3), floor missed.
+2. Attempt 1 with 7.4k and 7.05k (ff_cold 2x was 0.8 ps from 50). ss_cold 2x 47.46/41.55 (45.2 s). 1x: tt
+   38.05/34.85 (36.3 s), ss_cold 40.23/35.40 (38.2), ss_hot 36.67/31.50 (29.8), ff_cold 43.80/40.45 (41.0), ff_hot
+   35.26/32.98 (47.3). 2x: tt 42.75/39.27 (38.1), ss_hot 44.24/38.48 (41.4), ff_cold 47.82/44.69 (41.3), ff_hot
+   40.16/37.03 (49.5). The window grows 4.0 to 7.6 ps from 1x to 2x (7.6 to 12.1 on 47257be). Crossings at 1x:
+   ss_hot kr 1.2 44.19/39.59, ff_hot kr 1.2 44.74/40.99, ff_cold kr 0.8 33.23/30.91, ss_cold kr 0.8 33.13/28.81
+   (floor missed; 47257be 37.36/32.86, run here, 42.4 s), the other five held (their figures were kept on the
+   attempt's branch only); at 2x ss_hot kr
+   1.2 52.25/45.91 (missed), ff_cold kr 0.8 37.21/34.13. lockwin_check at tt: in up to 35 ps, out from 37.5.
+3. Lines at twice the size (nmos 4 fins, capacitor 2, bypass 2, detector 2 x 2 and 4 x 6), 10.3k and 9.8k, so
+   that fb carries 7 fins of the block rather than 9. ss_cold 2x 48.39/42.36 (54.8 s). 1x: tt 37.50/34.18 (39.8 s),
+   ss_cold 40.34/35.41 (56.1), ss_hot 37.73/32.21 (34.4), ff_cold 42.89/39.46 (40.3), ff_hot 34.81/32.54 (40.8). 2x:
+   tt 43.88/39.68 (41.6), ss_hot 46.37/40.03 (48.3), ff_cold 47.58/44.30 (47.7), ff_hot 39.88/37.65 (47.7).
+   Crossings at 1x: ss_hot kr 1.2 44.57/39.70 (37.6), ff_cold kr 0.8 32.33/30.09 (37.9), ss_cold kr 0.8 33.37/28.95
+   (64.4), floor missed.
+Result: attempt 2 (not landed) holds both rows at the five corners at 1x and at 2x, at least 1.50 ps inside the
+limits (ss_hot 1x floor 31.50, ff_cold 2x 47.82), each run under 60 s of CPU. It does not hold the crossing SS, -40 C,
+resistors at their low end, at 1x: seed 707 reads out of lock from 28.81 ps, where 47257be held at 32.86. Over the
+corners at both loads and the crossings at 1x the edges span 28.81 to 47.82 ps, 19 of the 20 ps the rows allow, so a
+resistor value alone cannot hold them all with margin, and no attempt held ss_hot kr 1.2 at 2x. Left: seed 707's
+fb-late edge sets the floor in every case (3 to 4 ps under nominal devices); the fb load grows from 5 to 9 fins and
+ref's from 10 to 14, where benches spur and loop (its driver's delay) stand kit inverters for lockwin's and refmon's
+inputs; neither they nor the whole loop were run with these sizes. No attempt landed: lockwin stays as of
+47257be, and lock_window misses at 2x at ss_cold, ss_hot and ff_cold (Jorvane margins at doubled wire loads).
