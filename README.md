@@ -128,8 +128,8 @@ tenth less CPU). The cut of 2026-12-22 took the benches from 298 to 247 CPU-minu
 923e4bb and bd3132a), in simulated time, points and reruns, with every row's status kept and each figure's move
 recorded in notes/failures.md. CPU moves with the machine's load by a tenth or more between runs of one commit.
 
-Outside CI: the whole transistor loop (`make lock`, `make lock-corners`) cost 5,355 to 6,311 s of CPU a corner
-(run of commit 50c1295, beside the release check; 808 s for its first 80 ns at tt alone), and the F6 offset sweep (`make refmon-sweep`) 994 to 1,125 s a
+Outside CI: the whole transistor loop (`make lock`, `make lock-corners`) cost 3,411 to 4,222 s of CPU a corner
+(run of commit 7200a7b beside one or two other runs; 3,533 s at tt, 4,222 s at ff_cold at a 3.2 ps step), and the F6 offset sweep (`make refmon-sweep`) 994 to 1,125 s a
 corner (runs of branch h/refmon2, no trip at any corner).
 
 ## Set-up and the two commands
@@ -142,7 +142,7 @@ signoff's last line is its verdict, and only **SIGNOFF PASS** is signed off. SIG
 is on the pending list, which is not a sign-off.
 
 - `make lock` runs the main job: the whole transistor loop at tt from preset codes (0.42 us, all ten blocks on
-  transistors, about 70 CPU-minutes at tt). It prints the lock time, power and the codes it preset, and writes the
+  transistors, about 60 CPU-minutes at tt). It prints the lock time, power and the codes it preset, and writes the
   lock-transient plot doc/lock_tt.png.
 - `make test` runs the tests of the project's own measurement code (tests/), prints `signoff/pending` (every row
   not met and every part not built yet, with its reason), then runs `signoff run signoff/pll.toml` on every core:

@@ -849,8 +849,8 @@ offset by about 0.6 ps. Before the bench's shunt was lowered to 0.1 nA/V it read
 
 ## The loop on transistors
 
-The whole transistor loop costs about 10 s of CPU a nanosecond of circuit time (808 s for 80 ns at tt on commit
-50c1295 on a quiet machine, so about 70 CPU-minutes for 0.42 us), so CI runs the specification's two runs in its place (bench loop), and the whole loop runs outside CI
+The whole transistor loop costs about 8 to 10 s of CPU a nanosecond of circuit time (3,533 s for 0.42 us at tt on
+commit 7200a7b, about 60 CPU-minutes, beside one or two other runs), so CI runs the specification's two runs in its place (bench loop), and the whole loop runs outside CI
 (`make lock` at tt, `make lock-corners` at every corner).
 
 - The settling run has the pfd, cp, lpf and bias on transistors, with a behavioural ring and divider at N = 24 and
@@ -917,20 +917,22 @@ in the early half and down in the late half at every corner (in the CI run of 1c
 early edge read -6 to 23 ps and both halves' charge changes were negative).
 
 The whole transistor loop at every corner (`make -j5 lock-corners`, 0.42 us from preset codes, every block on
-transistors, nominal devices, N = 24 at 6.0 GHz) ran on the circuits of commit 50c1295, started 2026-12-22 20:06 UTC
-beside the release check (`signoff run --release -j 3`) and two helpers' bench runs, so its CPU times are high. It
-locked at every corner and stayed locked:
+transistors, nominal devices, N = 24 at 6.0 GHz) ran on the circuits of commit 7200a7b (lockwin's flop C with a
+regenerative master, the prescaler's larger output stages), started 2026-12-23 00:19 UTC beside one or two bench runs
+at doubled wire loads. It locked at every corner and stayed locked:
 
 | corner | preset band (f at vmid), icp | lock (us) | lock held | static phase (ps) | power (mW) | vctrl on a rail flag (ns) | CPU (s) |
 |---|---|---|---|---|---|---|---|
-| tt | 11 (5.82 GHz), 100 | 0.146 | 1 | -2.5 | 1.78 | 0.90 | 5,544 |
-| ss_cold | 13 (6.03 GHz), 100 | 0.214 | 1 | -5.8 | 1.39 | 1.00 | 5,603 |
-| ss_hot | 12 (5.84 GHz), 100 | 0.190 | 1 | -0.3 | 1.67 | 0.83 | 5,355 |
-| ff_cold | 11 (6.25 GHz), 100 | 0.154 | 1 | -4.5 | 1.84 | 1.07 | 6,311 (a) |
-| ff_hot | 10 (5.96 GHz), 100 | 0.106 | 1 | -4.2 | 2.31 | 0.85 | 5,542 |
+| tt | 11 (5.82 GHz), 100 | 0.146 | 1 | -2.4 | 1.78 | 0.90 | 3,533 |
+| ss_cold | 13 (6.03 GHz), 100 | 0.214 | 1 | -5.8 | 1.39 | 1.00 | 3,521 |
+| ss_hot | 12 (5.84 GHz), 100 | 0.190 | 1 | -0.3 | 1.68 | 0.83 | 3,411 |
+| ff_cold | 11 (6.25 GHz), 100 | 0.154 | 1 | -5.0 | 1.84 | 1.07 | 4,222 (a) |
+| ff_hot | 10 (5.96 GHz), 100 | 0.106 | 1 | -4.2 | 2.32 | 0.85 | 3,528 |
 
-(a) At ff_cold ngspice stopped at 4.4 ns ("Timestep too small" in the reference's kit-inverter driver) with a 4 ps
-maximum step; the run at 3.6 ps finished. Lock is the first reference edge from which 32 edges keep |t_fb - t_ref|
+(a) At ff_cold ngspice stopped at 2.5 ns with a 4 ps maximum step and at 3.0 ns with 3.6 ps ("Timestep too small"
+in the reference's kit-inverter driver, xdr.xa); the run at 3.2 ps finished. The run of the same target on the
+circuits of 50c1295 (2026-12-22, beside the release check, so its CPU times are high: 5,355 to 6,311 s) gave the same
+lock times within 1 ns, static phases within 0.6 ps and powers within 0.01 mW. Lock is the first reference edge from which 32 edges keep |t_fb - t_ref|
 under 50 ps; static phase is the mean error over the last 32 edges; power is all of vdd over those edges, /1 into
 50 fF. The bias's three filtered lines (1 Mohm, 4 pF) start at their values from the bias's own operating point at
 vmid: from 0 V they take about 20 us, and the run of the same target on commit 43fb058, which started them there,
