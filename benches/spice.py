@@ -14,6 +14,16 @@ ROOT = Path(__file__).resolve().parent.parent
 ERRORS = re.compile(r"(?mi)^\s*(error\b(?!: measure)(?!: &)|fatal\b)|simulation\(s\) aborted|timestep too small|"
                     r"no such vector|unable to open|undefined parameter|singular matrix|unknown subckt")
 STALL = re.compile(r"(?i)timestep too small")
+
+
+def failure(log):
+    """The words that name a failed run: a stall where there is one, since singular-matrix warnings come before a
+    stall (the whole loop's cycles at tt, on refmon's node, 7200a7b) and the callers run a stall again at a finer
+    step; else the first of ngspice's errors; None for a clean log."""
+    found = STALL.search(log) or ERRORS.search(log)
+    return found[0] if found else None
+
+
 # a deck's own count, where its control prints `rusage traniter tranpoints` (the last print is the run's total)
 COUNTS = {"iterations": re.compile(r"Transient iterations = (\d+)"),
           "points": re.compile(r"Transient timepoints = (\d+)")}
@@ -119,9 +129,9 @@ class Bench:
                 (self.dir / f"{name}.stall{k}.log").write_text(log)
                 self.say(f"{name} stalled at a maximum step of {step * 1e12:.3g} ps; trying {steps[k + 1] * 1e12:.3g} ps")
                 continue
-            found = ERRORS.search(log)
+            found = failure(log)
             if done.returncode or found:
-                raise BenchError(f"ngspice {name}: {found[0] if found else 'exit code %d' % done.returncode}; "
+                raise BenchError(f"ngspice {name}: {found or 'exit code %d' % done.returncode}; "
                                  f"see {self.dir / (name + '.log')}")
             return log
         raise BenchError(f"ngspice {name}: no step served")

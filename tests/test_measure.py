@@ -149,3 +149,13 @@ def test_kit_cells_fail_without_the_kit(monkeypatch, tmp_path):
 def test_kit_cells_fail_on_an_unknown_cell():
     with pytest.raises(spice.BenchError):
         spice.kit_cells(["INVx99_ASAP7_75t_L"])
+
+
+def test_failure_names_a_stall_before_the_warnings_that_came_first():
+    log = ("Warning: singular matrix:  check node n.xpll.xrm.xw5.ns1p#t\n\n"
+           "doAnalyses: TRAN:  Timestep too small; time = 1.8175e-09, timestep = 6.25e-24: trouble with node \"fb\"\n"
+           "run simulation(s) aborted\n")
+    assert spice.failure(log).lower() == "timestep too small"
+    assert spice.failure("Warning: singular matrix:  check node n1\n").lower() == "singular matrix"
+    assert spice.failure("Error: unknown subckt: vco\n").lower().startswith("error")
+    assert spice.failure("No. of Data Rows : 386\nngspice-45 done\n") is None
