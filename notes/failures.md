@@ -1590,3 +1590,13 @@ fb-late edge sets the floor in every case (3 to 4 ps under nominal devices); the
 ref's from 10 to 14, where benches spur and loop (its driver's delay) stand kit inverters for lockwin's and refmon's
 inputs; neither they nor the whole loop were run with these sizes. No attempt landed: lockwin stays as of
 47257be, and lock_window misses at 2x at ss_cold, ss_hot and ff_cold (Jorvane margins at doubled wire loads).
+
+## loop bench at tt: the cycles' stall read as a singular matrix (CI's run of 60f3297)
+Seen: CI's script on a clean clone of 60f3297 (2026-12-23, the prescaler of b9d33ce and lockwin's new flop C) ended
+SIGNOFF FAIL: bench loop at tt failed, "ngspice cycles: singular matrix". The cycles deck at 5 ps had printed six
+singular-matrix warnings (node xpll.xrm.xw5.ns1p, in refmon) and then stopped with "Timestep too small" at 1.82 ns
+(node fb). The bench named the run by the first of ngspice's errors, the warning, so bench loop's stepped retry,
+which runs the tune, ring run and cycles again at the next step after a stall, did not see a stall.
+Fix (783ee08): a failed run is named by its stall where there is one, else by its first error (spice.failure, with
+a test). `signoff sim signoff/pll.toml loop --corner tt` then stalled at 5 ps, ran whole at 4 ps and met every row
+(lock 0.109 us, power 1.78 mW, 464 s of CPU).
