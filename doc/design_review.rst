@@ -83,16 +83,17 @@ Review of the plan
      - medium
      - Window 30 to 50 ps at every corner and seed.
      - rows lock_window, lock_window_floor (bench lockwin)
-     - holds: lock_window 36.65 to 44.59 ps and lock_window_floor 34.38 to 40.40 ps at the five corners, worst
-       seed (release run of 50c1295, 2026-12-22), and within 30..50 ps at the nine crossings on the delay line with
-       the kr-free bypass (datasheet, Crossings)
+     - holds: lock_window 36.65 to 44.75 ps and lock_window_floor 34.28 to 40.34 ps at the five corners, worst
+       seed (CI run of 783ee08, 2026-12-23, flop C with a regenerative master), and within 30..50 ps at the nine
+       crossings (datasheet, lockwin); at doubled wire loads lock_window misses at ss_cold, ss_hot and ff_cold
+       (datasheet, Margins at doubled wire loads)
    * - R9
      - The simulation budget was off by 3x (loop) to 100x (divider).
      - high
      - Budgets from transistors x points, every bench printing cpu_s, the loop in two runs.
      - the README's table of each bench's CPU time a corner
-     - holds: CI took 110 CPU-minutes (CI run of 61c41c6); refmon and refmon_cases, and loop at ff_cold, exceed
-       their share of the plan's budget (bench_budgets, bench_loop_budget)
+     - holds: CI took 132.3 CPU-minutes with every bench (CI run of 783ee08); model at three corners and loop at
+       tt and ff_cold exceed their share of the plan's budget (bench_budgets)
    * - R10
      - Benches lacked the blocks whose figures they need.
      - medium
@@ -335,7 +336,8 @@ specification after the logic, the model and the corners had landed. Severity is
      - refmon_cases in three runs from power-on with shorter fb-rate cases and looser charge tolerance outside its
        trip windows; each bench prints cpu_s; the README's table of CPU a bench and corner.
      - the CI run named in the README (CPU by bench and corner); row bench_budgets of signoff/pending
-     - holds: refmon with refmon_cases took 156..170 s a corner (404..772 s in the review's run; 180 s share)
-       and CI's script 150.6 CPU-minutes on an AMD EPYC machine (CI run of d60d6a2, the README's table). The 9
-       CPU-minutes left do not hold lockwin, postdiv and the flow at the plan's shares, and the same benches took
-       290 CPU-minutes on the Xeon machine of the CI run of bd3132a: row bench_budgets of signoff/pending
+     - holds: refmon with refmon_cases took 122..138 s a corner (404..772 s in the review's run; 180 s share)
+       and CI's script 132.3 CPU-minutes with every bench built, lockwin, postdiv and the flow among them, on a
+       quiet AMD EPYC machine (CI run of 783ee08, the README's table); on a loaded or slower host the same work
+       took 150.6 (d60d6a2, without those three) and 290 CPU-minutes (bd3132a, Xeon): row bench_budgets of
+       signoff/pending

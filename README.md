@@ -31,11 +31,12 @@ SystemVerilog clocked from the feedback clock, and the loop model is NumPy and S
 
 ## Results
 
-Figures of the sign-off run `signoff run signoff/pll.toml` in CI's script on a clean clone of commit d60d6a2
-(`bash .ci/run` with an empty HOME, 2026-12-22, 8 cores of an AMD EPYC machine), on the schematics with nominal
+Figures of the sign-off run `signoff run signoff/pll.toml` in CI's script on a clean clone of commit 783ee08
+(`bash .ci/run` with an empty HOME, 2026-12-23, 8 cores of an AMD EPYC machine), on the schematics with nominal
 devices and the named mismatch seeds where the bench runs them. It ended SIGNOFF OPEN, exit 0: every row is met or
-stands in `signoff/pending`, which is not a sign-off. Every figure in the table below is the same as in the CI run
-of bd3132a on an earlier machine (read row by row). The jitter figure is an estimate from sensitivities and device
+stands in `signoff/pending`, which is not a sign-off. Against the release check's run of 50c1295, the lock
+window's rows moved by up to 0.27 ps (flop C's regenerative master); the rows compared with it (osc_low, div_high,
+bw_high, lock, lor_trip, spur, static_phase, model_settle) read the same at this table's precision. The jitter figure is an estimate from sensitivities and device
 noise (the ring's impulse sensitivity and .noise of every block through the model's closed-loop transfers), not a
 noisy transient. A row not met or not built stands in `signoff/pending` with its reason.
 
@@ -79,49 +80,54 @@ noisy transient. A row not met or not built stands in `signoff/pending` with its
 | lor_trip_high, own (periods) | 3..8 | 5.09 | 7.35 | 4.96 | 4.86 | 3.30 | met |
 | other refmon_cases rows, own (fbdead_quiet, fbdead_trip 8, fbdead_trip_late 9, fbdead_ref_stop, sticky, clear, lor rows, forced_hold_gate, reset_on_ref) | as named | held | held | held | held | held | met |
 | logic_failures, logic_reset, lor_detect (periods) | 0, 0, <= 16 | 0, 0, 7.78 | | | | | met |
-| lock_window (ps) | <= 50 | 39.86 | 44.59 | 41.56 | 43.43 | 36.65 | met |
-| lock_window_floor (ps) | >= 30 | 36.85 | 39.19 | 35.81 | 40.40 | 34.38 | met |
+| lock_window (ps) | <= 50 | 40.09 | 44.75 | 41.58 | 43.38 | 36.65 | met |
+| lock_window_floor (ps) | >= 30 | 37.12 | 39.12 | 35.66 | 40.34 | 34.28 | met |
 | postdiv_pulse (% of the faster period) | >= 40 | 44.01 | 43.15 | 42.77 | 44.07 | 44.16 | met |
 | flow_setup, flow_hold (ps, at global routing) | >= 0, >= 0 | 89.21, 22.45 | | | | | met |
 | flow_drc (router's count) | 0 | not measured in CI (0 in `make flow-route`) | | | | | pending |
 
-The three planted faults of this configuration were caught in that run (fault_heal_removed by `make
-heal-check`, fault_logic_lor_broken by row logic_failures, fault_cp_unit_halved by row bw_low at every corner, 4.48
-to 6.17 MHz); the faults took 675 s of wall time and 1,276 s of CPU in their benches together.
+The four planted faults of this configuration were caught in that run (fault_heal_removed by `make heal-check`,
+fault_logic_lor_broken by row logic_failures at 21, fault_gate_sync_removed by row postdiv_pulse at 3.39 to 8.58 %,
+fault_cp_unit_halved by row bw_low at every corner, 4.48 to 6.17 MHz); the faults took 550 s of wall time and
+1,182 s of CPU in their benches together.
 
 The loop figures come from bench loop's two runs: lock, lock_stays and the model comparison from the settling run
 (transistor pfd, cp, lpf and bias with a behavioural ring and divider), loop_count, loop_sign and power from ten
 reference cycles with every block on transistors, started in lock. The whole transistor loop (`make
-lock-corners`, run of 2026-12-22 20:06 UTC on commit 50c1295) locked at every corner in 0.11 to 0.21 us and
-held lock, static phase -5.8 to -0.3 ps, power 1.39 to 2.31 mW. Its transient at tt:
+lock-corners`, run of 2026-12-23 00:19 UTC on commit 7200a7b, the circuits of 783ee08) locked at every corner in
+0.11 to 0.21 us and held lock, static phase -5.8 to -0.3 ps, power 1.39 to 2.32 mW. Its transient at tt:
 
 ![lock at tt](doc/lock_tt.png)
 
 ## Simulation cost
 
-CPU time of each bench a corner, as each printed it (cpu_s), in the CI run of commit d60d6a2 on 8 cores of an AMD
-EPYC machine: 7,607 s (127 CPU-minutes) in the benches, and 1,276 s more in the planted faults' benches (bench
-model at five corners for fault_cp_unit_halved, bench logic for fault_logic_lor_broken). The whole script took 30.3
-minutes of wall time and 150.6 CPU-minutes (9,035 s of user time that `time` printed, and 33 s of system time):
-under CI's 160 CPU-minutes. The run of 02abe68 (Sparse in refmon's deck) took 159.1 CPU-minutes on the same
-machine, and the same benches took 290 CPU-minutes on the Xeon machine of the CI run of bd3132a (57 minutes on 8
-cores): the host moves each bench's CPU by 1.2 to 2.2 times, so the total holds only on a machine as fast as this
-one. The 9 CPU-minutes left are short of the plan's shares for the benches still to come (architecture, section 6:
-lockwin and postdiv 5 CPU-minutes a corner, the flow 10 once with the logic), and div, model and loop are over
-their shares (row bench_budgets of `signoff/pending`).
+CPU time of each bench a corner, as each printed it (cpu_s), in the CI run of commit 783ee08 (2026-12-23) on 8 cores
+of an AMD EPYC machine with nothing else running: 6,587 s (110 CPU-minutes) in the benches, and 1,182 s more in
+the planted faults' benches (bench model at five corners for fault_cp_unit_halved 952 s, bench postdiv at five
+corners for fault_gate_sync_removed 147 s, bench logic for fault_logic_lor_broken 83 s). The whole script took 25.1
+minutes of wall time and 132.3 CPU-minutes (7,895 s of user time that `time` printed, and 41 s of system time):
+under CI's 160 CPU-minutes. The host moves each bench's CPU: the same benches without lockwin, postdiv and the flow
+took 150.6 CPU-minutes in the CI run of d60d6a2 on a loaded machine of the same kind, and 290 on the Xeon machine of
+bd3132a's run, so the total holds only on a machine as fast and as quiet as this one. Over the plan's shares a
+corner (architecture, section 6): model at tt, ff_cold and ff_hot (203 to 218 s against 180) and loop at tt and
+ff_cold (490 and 564 s against 480); row bench_budgets of `signoff/pending`.
 
 | bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | plan's budget a corner |
 |---|---|---|---|---|---|---|
-| osc | 109 s | 107 s | 113 s | 122 s | 115 s | 120 s |
-| div | 329 s | 341 s | 304 s | 366 s | 334 s | 300 s |
-| model | 263 s | 209 s | 190 s | 243 s | 237 s | 180 s |
-| loop | 489 s | 473 s | 462 s | 652 s | 547 s | 480 s |
-| spur | 139 s | 133 s | 123 s | 162 s | 141 s | 180 s |
-| refmon (lor timer, 8 seeds) | 31 s | 39 s | 36 s | 42 s | 35 s | 180 s with refmon_cases |
-| refmon_cases | 125 s | 118 s | 134 s | 124 s | 132 s | |
-| logic (once) | 90 s | | | | | 600 s with the flow |
+| osc | 79 s | 78 s | 72 s | 86 s | 86 s | 120 s |
+| div | 220 s | 229 s | 205 s | 275 s | 239 s | 300 s |
+| model | 218 s | 180 s | 156 s | 212 s | 203 s | 180 s |
+| loop | 490 s | 414 s | 385 s | 564 s | 463 s | 480 s |
+| spur | 129 s | 121 s | 104 s | 141 s | 123 s | 180 s |
+| refmon (lor timer, 8 seeds) | 29 s | 33 s | 28 s | 38 s | 31 s | 180 s with refmon_cases |
+| refmon_cases | 101 s | 95 s | 94 s | 94 s | 107 s | |
+| lockwin | 28 s | 30 s | 28 s | 32 s | 33 s | 120 s |
+| postdiv | 30 s | 31 s | 30 s | 42 s | 33 s | 180 s |
+| logic (once) | 96 s | | | | | 600 s with the flow |
+| flow (once, to global routing) | 51 s | | | | | (with logic) |
 
-Loop at ff_cold runs its transistor cycles at 2.8 ps steps (5 ps at tt, ss_cold and ss_hot, 4 ps at ff_hot), and
+Loop at ff_cold runs its transistor cycles at 2.8 ps steps (5 ps at ss_cold and ss_hot, 4 ps at ff_hot; at tt the
+cycles stalled at 5 ps and ran again, with their tune and ring run, at 4 ps), and
 refmon_cases' lor run at ss_hot and ff_hot stalls once where fbdead's count clears in the reference stop and runs
 again paced (about 25 s more). refmon's deck runs with KLU since d60d6a2 (the same time points as Sparse, about a
 tenth less CPU). The cut of 2026-12-22 took the benches from 298 to 247 CPU-minutes on the Xeon machine (CI runs of

@@ -700,8 +700,9 @@ The bench bounds any cause's delay to what it moves by 1.25 osc periods (208 ps 
 ## Results
 
 Every row of the specification and the project's own rows ("own"), from the sign-off run in CI's script on a clean
-clone of commit d60d6a2 (`bash .ci/run`, 2026-12-22; every figure of this table is the same as in the runs of
-02abe68 and of bd3132a, the latter on an earlier machine), on the schematics with nominal devices and the named mismatch
+clone of commit 783ee08 (`bash .ci/run`, 2026-12-23; against the release check's run of 50c1295 the lock
+window's rows moved by up to 0.27 ps, with flop C's regenerative master, and the rows compared with it, osc_low,
+div_high, bw_high, lock, lor_trip, spur, static_phase and model_settle, read the same), on the schematics with nominal devices and the named mismatch
 seeds where the bench runs them; it ended SIGNOFF OPEN. The rows of benches osc, div, refmon,
 refmon_cases and logic are transistor (or RTL) figures; bw_low, bw_high, phase_margin, relock_step, relock_cold and
 jitter are the model's, from the blocks measured on transistors in the same run (jitter an estimate from the
@@ -750,15 +751,15 @@ loop on transistors. signoff/pending lists every row not met, with its reason.
 | lor_trip_high, own (periods) | 3..8 | 5.09 | 7.35 | 4.96 | 4.86 | 3.30 | met |
 | other refmon_cases rows, own (fbdead_quiet, fbdead_trip 8, fbdead_trip_late 9, fbdead_ref_stop, sticky, clear, lor rows, forced_hold_gate, reset_on_ref) | as named | held | held | held | held | held | met |
 | logic_failures, logic_reset, lor_detect (periods) | 0, 0, <= 16 | 0, 0, 7.78 | | | | | met |
-| lock_window (ps) | <= 50 | 39.86 | 44.59 | 41.56 | 43.43 | 36.65 | met |
-| lock_window_floor (ps) | >= 30 | 36.85 | 39.19 | 35.81 | 40.40 | 34.38 | met |
+| lock_window (ps) | <= 50 | 40.09 | 44.75 | 41.58 | 43.38 | 36.65 | met |
+| lock_window_floor (ps) | >= 30 | 37.12 | 39.12 | 35.66 | 40.34 | 34.28 | met |
 | postdiv_pulse (% of the faster period) | >= 40 | 44.01 | 43.15 | 42.77 | 44.07 | 44.16 | met |
 | flow_setup, flow_hold (ps, at global routing) | >= 0, >= 0 | 89.21, 22.45 | | | | | met |
 | flow_drc (router's count) | 0 | not measured in CI (0 in `make flow-route`) | | | | | pending |
 
-The three planted faults of this configuration were caught in that run: fault_heal_removed (`make
-heal-check`), fault_logic_lor_broken (row logic_failures) and fault_cp_unit_halved (row bw_low, 4.48 to 6.17 MHz
-at the five corners).
+The four planted faults of this configuration were caught in that run: fault_heal_removed (`make
+heal-check`), fault_logic_lor_broken (row logic_failures, 21), fault_gate_sync_removed (row postdiv_pulse, 3.39 to
+8.58 %) and fault_cp_unit_halved (row bw_low, 4.48 to 6.17 MHz at the five corners).
 
 ### Reference spur
 
@@ -1054,9 +1055,34 @@ Gamma_rms) and moves by up to 0.02 between runs, but the ring's flicker noise is
 
 Nothing analog is drawn on ASAP7, so the layout's step is a second sign-off with every local net's wire load doubled
 (0.30 fF for the specification's 0.15 fF, `make margins`, which runs `signoff run signoff/pll.toml -D wires=2x`).
-doc/margins.md, written by that target, lists every row's binding figure at 1x and 2x with its margin.
+Jorvane margins at doubled wire loads (doc/margins.md, written by `benches/margins.py table`) lists every row's
+binding figure at 1x and 2x with its corner and margin, and names the runs:
 
-`make margins` has not run on this tree yet: doc/margins.md is not written, and no row has a 2x figure.
+- 2x: `signoff run signoff/pll.toml -D wires=2x --only spec -j 8` on commit 55a9016 (2026-12-22, 22:45 to 23:04 UTC;
+  the spec stage only, so the planted faults were not run at 2x), then each bench whose block or bench changed after
+  it run again at 2x at every corner (`benches/margins.py again BENCH`, the script of `make margins-again-BENCH`):
+  osc with the bench of affd70b, postdiv with that of 70ec225, lockwin on 47257be, div and loop on 7200a7b. The
+  other benches' blocks did not change after 55a9016.
+- 1x: the sign-off run in CI's script on a clean clone of commit 783ee08 (2026-12-23), on the circuits of all the
+  mends below.
+
+At 2x on 55a9016 four benches failed or missed rows that hold at 1x, and each was mended (notes/failures.md):
+
+| bench, corner | seen at 2x | cause | mend | at 2x after it |
+|---|---|---|---|---|
+| osc, ff_cold | no figure: the bias's DC sweep printed "singular matrix" from both ends (seed 101) | the sweep's first gmin stepping, from ends a few mV off the 1x ones | the bench tries both ends half a step wider (affd70b) | every osc row as at 1x |
+| postdiv, ss_hot | no figure: no whole tile period in a /4 window | the /4 path (169 ps from osc's source) outran the bench's bound of one osc period | the bound 1.25 periods (63f0d78); 1x figures unchanged | 42.86 % |
+| lockwin, ff_hot | no figure: inwin between the rails for a whole reference cycle (seed 808, 44.5 ps) | flop C (TSPC) did not regenerate a level left mid-rail by flop A | flop C with a regenerative master and a pass-gate slave (0d18b2e) | every verdict clean |
+| div, ss_hot | div_errors 1, div_reach -26.6 %, heal_repair 4, heal_false 1 (seeds 404, 606 at the 8.99 GHz clamp) | with the compensators on, q1 lost to its compensator before the shadow latch flipped, then q3 to its keeper | F1's output 3 fins, F3's 2, the latch's input inverter 2 (b9d33ce) | 0 errors, reach 0 %, 8.992 GHz |
+
+One row holds at 1x and fails at 2x: lock_window, at ss_cold (56.81 ps), ss_hot (53.45) and ff_cold (50.97); tt
+49.81 and ff_hot 44.50 ps hold, and lock_window_floor holds at 41.35 ps or more. The delay lines' timing nodes
+carry little capacitance of their own, so 0.15 fF more a net adds 7.6 to 12.1 ps. Three attempts (the lines two and
+three times their size with the resistors scaled) hold both rows at every corner at 1x and 2x, but each breaks the
+floor at the 1x crossing SS, -40 C, kr 0.8 (28.6 to 29.0 ps against 32.86): over the corners at both loads and the
+crossings the edges then span 19 of the 20 ps the rows allow. None landed; the next lever is seed 707's fb-late
+edge, which sets the floor in every case (notes/failures.md). The rows missed at 1x (bw_high, band_step, and the
+stretch row static_phase) miss at 2x too; flow_drc has no figure at either, as in CI.
 
 ## Crossings
 
@@ -1130,6 +1156,11 @@ three rows of the specification are open, each with its best figure and its atte
 | bw_high | <= 20 MHz | 26.30 MHz at ff_cold (seed 505, N = 16); 20.37 at tt, 23.31 at ff_hot | six on the old bias, five on the new | unmet: the pump's mismatch at the cold corners, not the icp table |
 | band_step | <= 12 % | 13.03 % at ss_hot, 12.78 % at ss_cold (band 11 to 12) | five sizings of the quarters, and the output buffer | unmet at the SS corners |
 | flow_drc | 0 | not measured in CI (the flow stops at global routing); 0 in `make flow-route` (flow of e256e34) | the router's CPU cut (notes/failures.md) | open in CI only |
+
+After the release check, the margins at doubled wire loads changed two circuits (lockwin's flop C, 0d18b2e; the
+prescaler's output stages, b9d33ce) and three benches (osc, postdiv, and the stall's name in every bench). The
+release check was not run again; CI's run of 783ee08 on those circuits ended SIGNOFF OPEN with the same three open
+rows and the same figures for them, and its faults stage caught all four faults.
 
 The project's own open items (the pump noise deck's state, the bottom band at the low supply, bench coverage and the
 CPU budget) stand in `signoff/pending` with their reasons. static_phase, a stretch row, misses at every corner
