@@ -24,10 +24,10 @@ def read_spread(path=LIMITS):
     return {c["name"]: (c.get("params", {}).get("kr", 1.0), c.get("params", {}).get("kc", 1.0)) for c in corners}
 
 
-def read_seed_ratios(folder):
+def read_seed_ratios(path):
     """(low, high): the worst seed's fc over nominal devices' at the same N, from the figures a bench model run
-    printed at the end of its command.log (bw_min_mhz over bw_nominal_min_mhz, bw_max_mhz over bw_nominal_max_mhz)."""
-    path = Path(folder) / "command.log"
+    printed (the end of its command.log: bw_min_mhz over bw_nominal_min_mhz, bw_max_mhz over bw_nominal_max_mhz)."""
+    path = Path(path)
     if not path.exists():
         raise ValueError(f"{path}: no log; run bench model at that corner first")
     figures = dict(re.findall(r"(?m)^(bw_\w+_mhz) = ([-+.\deE]+|nan)$", path.read_text()))
@@ -114,7 +114,7 @@ def main():
         if corner not in spread:
             parser.error(f"no corner {corner} in {LIMITS}")
         runs[corner] = read_rows(folder)
-        seeds[corner] = read_seed_ratios(folder)
+        seeds[corner] = read_seed_ratios(Path(folder) / "command.log")
         print(f"read {corner}: {len(runs[corner])} ratios, worst seed {seeds[corner][0]:.2f} and "
               f"{seeds[corner][1]:.2f} of nominal", file=sys.stderr)
     codes = sorted({int(code) for code in args.codes.split(",")})

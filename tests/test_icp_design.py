@@ -13,7 +13,7 @@ CASES = ROOT / "tests" / "cases"
 
 # read the low and high ratios of a known log, each against its own nominal figure
 def test_seed_ratios_known_answer():
-    low, high = icp_design.read_seed_ratios(CASES / "icp_design_run")
+    low, high = icp_design.read_seed_ratios(CASES / "icp_design_run.txt")
     assert low == pytest.approx(9 / 12)
     assert high == pytest.approx(22 / 20)
 
@@ -21,9 +21,9 @@ def test_seed_ratios_known_answer():
 # a figure that is not a number, or a run with no log, must fail
 def test_seed_ratios_garbled_or_missing():
     with pytest.raises(ValueError):
-        icp_design.read_seed_ratios(CASES / "icp_design_garbled")
+        icp_design.read_seed_ratios(CASES / "icp_design_garbled.txt")
     with pytest.raises(ValueError):
-        icp_design.read_seed_ratios(CASES / "no_such_run")
+        icp_design.read_seed_ratios(CASES / "no_such_run.txt")
 
 
 # take each corner's resistor and capacitor spread from the limits file, the low resistor end hot
