@@ -274,7 +274,8 @@ def bias_targets(bench, vctrls, seed=None):
     # end; ff_cold seed 101 at doubled wire loads, from both ends), and the run counts as failed
     half = BIAS_STEP / 2
     tries = [(low, high, BIAS_STEP, "from_low"), (high, low, -BIAS_STEP, "from_high"),
-             (low - half, high + half, BIAS_STEP, "from_low_wider"), (high + half, low - half, -BIAS_STEP, "last")]
+             (low - half, high + half, BIAS_STEP, "from_low_wider"),
+             (high + half, low - half, -BIAS_STEP, "from_high_wider")]
     for (start, stop, step, tag), following in zip(tries, tries[1:] + [None]):
         deck = lines + [BIAS_OPTIONS, ".control", "set noaskquit", f"dc vc {start:.5g} {stop:.5g} {step:.4g}",
                         f"wrdata {name}.dat v(vbn) v(vbp)", "quit", ".endc"]
