@@ -106,7 +106,9 @@ of an AMD EPYC machine with nothing else running: 6,587 s (110 CPU-minutes) in t
 the planted faults' benches (bench model at five corners for fault_cp_unit_halved 952 s, bench postdiv at five
 corners for fault_gate_sync_removed 147 s, bench logic for fault_logic_lor_broken 83 s). The whole script took 25.1
 minutes of wall time and 132.3 CPU-minutes (7,895 s of user time that `time` printed, and 41 s of system time):
-under CI's 160 CPU-minutes. The host moves each bench's CPU: the same benches without lockwin, postdiv and the flow
+under CI's 160 CPU-minutes. CI's script on a clean clone of 7a2a78c (a test input renamed and a retry's tag, no
+bench figure moved) gave the same values.csv and took 136.8 CPU-minutes (8,163 s user, 43 s system, 26.2 minutes).
+The host moves each bench's CPU: the same benches without lockwin, postdiv and the flow
 took 150.6 CPU-minutes in the CI run of d60d6a2 on a loaded machine of the same kind, and 290 on the Xeon machine of
 bd3132a's run, so the total holds only on a machine as fast and as quiet as this one. Over the plan's shares a
 corner (architecture, section 6): model at tt, ff_cold and ff_hot (203 to 218 s against 180) and loop at tt and
