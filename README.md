@@ -180,6 +180,6 @@ tb/         the logic bench (cocotb on Icarus, around the model's event-driven l
 tests/      tests of the measurement code; cases/ their inputs; faults/ the planted faults' patches
 signoff/    pll.limits.toml (the locked limits), pll.toml (cells, benches, the project's own rows), pending
 doc/        datasheet.md, design_review.rst, margins.md, icp_table.py (the datasheet's icp table), and the
-            plots lock_tt.png, tuning.png, phase_noise_tt.png
+            plots lock_tt.png and tuning.png (make phase-noise adds phase_noise_tt.png)
 notes/      failures.md: each design failure, its cause and its fix
 ```

@@ -18,7 +18,7 @@ devices' own. Frequencies and delays below carry that caveat.
 | pin | dir | meaning |
 |---|---|---|
 | ref | in | 250 MHz reference |
-| iref | in | bias current: the SoC sinks 20 uA from this pin |
+| iref | in | bias current: the SoC sinks 20 uA from this pin, which sits at 0.25 V at tt, 0.16 V at ss_cold, 0.24 V at ss_hot, 0.26 V at ff_cold and 0.35 V at ff_hot. The sink must hold 20 uA down to the lowest of these |
 | rst_n | in | the SoC's reset, asynchronous, active low. It reaches the divider, the lock window and the post-divider through refmon's rstb_a, released on ref |
 | b[3:0] | in | band number, higher is faster (0000 slowest, 1111 fastest, reset 1000) |
 | p[2:0], s[2:0] | in | N = 4P + S with P = 3 to 6 and S = 0 to 7, S <= P. The counters load P and S on the second pout edge after fb rises. The logic drives P = N div 4 and S = N mod 4 |
@@ -29,6 +29,12 @@ devices' own. Frequencies and delays below carry that caveat.
 | fb | out | the feedback clock, which also clocks the logic |
 | inwin, refwin, lor, fbdead, heal, vhi, vlo | out | lock window, reference window (ref/64), lost reference, dead feedback, healing status, vctrl above or below the pump's range |
 | gate | out | refmon's tile-clock gate, gate_l and not (lor or fbdead). With lor and fbdead it is the SoC's status of the tile clock while fb is stopped; synchronise all three to your own clock |
+
+iref is the gate and drain of the bias's five pmos input diodes, each on a 100 mV source resistor. Its level above
+is the DC operating point of the bias alone with vctrl at vmid: benches/check/bias_check.sp with each corner's model
+card, temperature, supply, kr and kc in place of tt's, v(iref) read at its operating point, on the circuits of commit
+44ba145 (2026-12-23). vctrl does not move it (0 V, vmid and vdd read the same at ss_cold). At the nine crossings
+(Crossings, below) it reads 0.20 to 0.35 V, and 0.16 V at SS, -40 C with kc 0.8, which is ss_cold in DC.
 
 The icp table is rtl/icp_table.mem, written by model/icp_design.py from bench model's runs at the five corners.
 It is the same at every corner, and the RTL, the model and the benches read this one file. The table below is
@@ -48,6 +54,9 @@ At power-on the bias's three filtered lines (1 Mohm and 4 pF each, its noise fil
 After the SoC releases rst_n, refmon releases rstb_a on the second reference edge, so the prescaler, the counters,
 the lock window and the post-divider start before the logic leaves reset. The logic leaves reset on the second fb
 edge after rst_n rises, with N = 16, band 1000, vctrl held at vmid (hold_l = 1) and the tile clock gated off.
+For another N, write cfg_n and toggle cfg_req once rst_n has risen: the search then runs at that N, as in the
+cold-start figures (case cold_start of bench logic asks for each N this way). A request made after lock relocks
+without a search (below), which the cold-start figures do not describe.
 
 The band search keeps vctrl at vmid and counts fb cycles while refwin is high (32 reference periods). Four counts
 set the band bits from b3 down, and a fifth count picks the nearer of the two bracketing bands. The logic then
@@ -108,15 +117,16 @@ read the tile clock's state from refmon's gate, lor and fbdead (below).
 
 | state | code | hold_l | gate_l | leaves for |
 |---|---|---|---|---|
-| START | 000 | 1 | 0 | SEARCH on the next edge |
-| SEARCH | 001 | 1 | 0 | LOCKING with the chosen band, or CAL_FAIL |
+| START | 000 | 1 | 0 | SEARCH on the next edge, at the new N on a request |
+| SEARCH | 001 | 1 | 0 | LOCKING with the chosen band, or CAL_FAIL; SEARCH again at the new N on a request |
 | LOCKING | 010 | 0 | 0 | LOCKED; a band step on a rail; SEARCH on the time-out; CHANGE on a request |
 | LOCKED | 011 | 0 | 1 | LOCKING on lost lock; CHANGE on a request |
 | CHANGE | 100 | 0 | 0 | LOCKING once N and sel are applied |
 | LOST | 101 | 1 | 0 | WAIT_REF after the clr pulse |
 | WAIT_REF | 110 | 1 | 0 | SEARCH on a refwin edge with both flags clear, else LOST |
 | CAL_FAIL | 111 | 1 | 0 | SEARCH after TIMEOUT_REFWIN refwin periods, or at once on a request |
-A lor or fbdead seen in any state but LOST and WAIT_REF sends the logic to LOST.
+A lor or fbdead seen in any state but LOST and WAIT_REF sends the logic to LOST. A request in LOST or WAIT_REF applies
+N and sel without leaving the state, and the search that follows runs at the new N.
 
 Reset state: hold_l = 1, gate_l = 0, b = 1000, N = 16 (P = 4, S = 0), sel = 00, icp = the table's code for band 8.
 
@@ -333,8 +343,7 @@ first Newton step of an operating point could otherwise meet a singular matrix. 
 | integrated jitter, all sources | 3.37 ps rms |
 
 These come from bench model at tt on the circuits of commit 70c107a (2026-12-21, run folder model-tt3); the run
-of merge commit d67d796 at tt gave the same 3.37 ps (bias 3.05, R1 1.14, ring 0.71, pump 0.45, dividers 0.09,
-post-divider 0.03 ps).
+of merge commit d67d796 at tt gave the same 3.37 ps (every source under Jitter, below).
 
 Bench osc measures every band at the edges of the pump's compliance range and at vmid, with nominal devices, and
 reruns band 0 at the low edge and band 15 at the high edge for each named mismatch seed. The compliance range is
@@ -1007,34 +1016,21 @@ duty squared.
 
 | figure at tt, 6.0 GHz | value |
 |---|---|
-| integrated jitter, 1 to 125 MHz | 7.00 ps rms |
-| bias | 6.87 ps |
-| R1 | 1.05 ps |
-| ring's own devices | 0.69 ps |
-| pump | 0.46 ps |
-| dividers (estimate) | 0.10 ps |
+| integrated jitter, 1 to 125 MHz | 3.37 ps rms |
+| bias | 3.05 ps |
+| R1 | 1.14 ps |
+| ring's own devices | 0.71 ps |
+| pump | 0.45 ps |
+| dividers (estimate) | 0.09 ps |
 | post-divider at /1 (estimate) | 0.03 ps |
-| Gamma_rms, Gamma_dc (n1, q_max = 68.3 fC) | 1.18, -0.045 |
-| free-running ring: L at 1 MHz and 10 MHz | -86.3, -106.4 dBc/Hz |
 
-These figures come from bench model at tt on the schematics of commit d0a2c00 (`make phase-noise`, which runs
-`signoff sim signoff/pll.toml model --corner tt`, 2026-12-21), where the band search picked band 11 with vctrl
-0.367 V, Kvco 9.48 GHz/V, Icp 29.6 uA and a crossover of 14.9 MHz. The same run on commit 1da32c4, whose pfd, cp,
-lpf, bias and vco are the same, gave the same figures. The pump's duty was 1.8 % (the PFD's 71.9 ps reset pulse),
-and the noise runs took 47 s of the bench's CPU time. The plot below is that run's own, made by `make phase-noise`.
-
-![phase noise by source at tt](phase_noise_tt.png)
-
-The jitter misses the specification's 5 ps, and the stretch row's 4 ps, because of the bias. Its noise on vbn -
-vbp, referred to vctrl, is 69 nV/rtHz white, about six times R1's 11.7 nV/rtHz (through vbn alone it reads 65
-nV/rtHz, through vbp alone 79 nV/rtHz), and no single device sets it. The ring's current is a 42 x copy of a vbn
-diode of about 36 uA, and the floor's mirrors carry their own noise in full. A low-pass on vbn or vbp below the
-crossover would sit in the control path. In a copy of the bias with every device's fins and iref four times (not
-part of the design), the bias's noise halved.
-
-The plan's hand estimate (R1 about 1 ps, the ring about 0.4 ps, the pump about 0.4 ps, about 1.2 ps in all) is
-confirmed for those three sources (R1 1.05, the ring 0.69, the pump 0.46 ps) and refuted for the total, because it
-leaves out the bias.
+These figures come from bench model at tt on the schematics of merge commit d67d796 (2026-12-21); the run on the
+circuits of commit 70c107a gave the same 3.37 ps, and CI's run of 783ee08 reads 3.37 ps (Results). The bias is the
+largest source; its noise referred to vctrl, and the filters and output side that set it, are under vco and bias.
+That run's sensitivity and free-running phase noise were not kept. On the schematics of commit d0a2c00, whose ring
+stages are today's (its bias and the ring's buffer have changed since), Gamma_rms was 1.18 and Gamma_dc -0.045 at n1
+(q_max = 68.3 fC), and the free-running ring's L was -86.3 dBc/Hz at 1 MHz and -106.4 dBc/Hz at 10 MHz. No plot of
+the phase noise by source is given here: `make phase-noise` draws doc/phase_noise_tt.png from a new run.
 
 The sensitivity's result does not hang on the kick count, the kick's size or the time step. Runs of the ring alone
 (`python3 benches/noise.py ring --out DIR --band 11 --vctrl 0.367` with the options named, at tt on commit 1da32c4,
