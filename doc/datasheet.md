@@ -55,8 +55,7 @@ After the SoC releases rst_n, refmon releases rstb_a on the second reference edg
 the lock window and the post-divider start before the logic leaves reset. The logic leaves reset on the second fb
 edge after rst_n rises, with N = 16, band 1000, vctrl held at vmid (hold_l = 1) and the tile clock gated off.
 For another N, write cfg_n and toggle cfg_req once rst_n has risen: the search then runs at that N, as in the
-cold-start figures (case cold_start of bench logic asks for each N this way). A request made after lock relocks
-without a search (below), which the cold-start figures do not describe.
+cold-start figures (case cold_start of bench logic asks for each N this way).
 
 The band search keeps vctrl at vmid and counts fb cycles while refwin is high (32 reference periods). Four counts
 set the band bits from b3 down, and a fifth count picks the nearer of the two bracketing bands. The logic then
@@ -65,8 +64,8 @@ that is, under 50 ps of phase error. The logic then opens the tile-clock gate. A
 and a cold start locks in 1.8 to 2.0 us in the logic bench.
 
 You change N and the post-divider with cfg_n, cfg_sel and a toggle of cfg_req. The logic shuts the gate, waits
-for the gate to be off, applies N and sel, and relocks without a new search. The band steps only if vhi or vlo
-stays high for 16 fb cycles. The gate reopens once the loop is locked again. A cfg_n outside 12 to 24 is refused
+for the gate to be off, applies N and sel, and relocks without a new search, which the cold-start figures do not
+describe. The band steps only if vhi or vlo stays high for 16 fb cycles. The gate reopens once the loop is locked again. A cfg_n outside 12 to 24 is refused
 with status_cfg_err, and the old N stays.
 
 ## Special cases
@@ -1024,8 +1023,8 @@ duty squared.
 | dividers (estimate) | 0.09 ps |
 | post-divider at /1 (estimate) | 0.03 ps |
 
-These figures come from bench model at tt on the schematics of merge commit d67d796 (2026-12-21); the run on the
-circuits of commit 70c107a gave the same 3.37 ps, and CI's run of 783ee08 reads 3.37 ps (Results). The bias is the
+These figures come from bench model at tt on the schematics of merge commit d67d796 (2026-12-21); CI's run of
+783ee08 reads the same 3.37 ps (Results). The bias is the
 largest source; its noise referred to vctrl, and the filters and output side that set it, are under vco and bias.
 That run's sensitivity and free-running phase noise were not kept. On the schematics of commit d0a2c00, whose ring
 stages are today's (its bias and the ring's buffer have changed since), Gamma_rms was 1.18 and Gamma_dc -0.045 at n1
